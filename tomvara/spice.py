@@ -1,0 +1,99 @@
+"""Run ngspice decks for the command benches, inside signoff or alone."""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from tomvara import corners
+
+ROOT = corners.ROOT
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner, models and cells of one bench run.
+
+    Inside signoff every value comes from the SIGNOFF_* variables. Alone, the
+    corner comes from TOMVARA_CORNER (default tt), the models from a header
+    written under build/sim and the cells from every file in cells/.
+    """
+
+    def __init__(self, bench):
+        self.bench = bench
+        if "SIGNOFF_HEADER" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.seed = os.environ.get("SIGNOFF_SEED", "")
+        else:
+            self.corner = os.environ.get("TOMVARA_CORNER", "tt")
+            self.dir = ROOT / "build" / "run" / bench / self.corner
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            table = corners.write_header(self.header, self.corner)
+            self.netlist = self.dir / "cells.spice"
+            self.netlist.write_text("".join(
+                path.read_text() + "\n" for path in sorted((ROOT / "cells").glob("*.spice"))))
+            self.vdd = float(table["vdd"])
+            self.temp = float(table["temp"])
+            self.process = table["process"]
+            self.seed = ""
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self, title):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".param supply={self.vdd}\n")
+
+
+ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
+                   r"doAnalyses: TRAN|Timestep too small|singular matrix", re.I)
+
+
+def run(setup, name, deck, timeout=3600):
+    """Write DECK as NAME.sp in the run folder, run it and return its log.
+
+    Raises SimulationError on a non-zero exit, a time-out or an error line.
+    """
+    path = setup.dir / f"{name}.sp"
+    path.write_text(deck)
+    log = setup.dir / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.dir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS vectors: time and one array each."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, got {data.shape}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def figure(name, value):
+    """Print one figure for signoff."""
+    if not np.isfinite(value):
+        raise SimulationError(f"figure {name} is not a number ({value})")
+    print(f"{name} = {value:.6g}", flush=True)
