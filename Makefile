@@ -3,12 +3,16 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/*.sp)))
 RUN = build/blocks/$(CORNER)/$@
 
-.PHONY: all gmid blocks test clean $(BLOCKS)
+.PHONY: all gmid lsweep blocks test signoff check lock clean $(BLOCKS)
 
 all: gmid blocks
 
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# Channel-length sweep of the cross pair, recorded in doc/vco_length_sweep.md
+lsweep:
+	$(PYTHON) tools/length_sweep.py
 
 # BLOCK DECKS
 # Each deck runs in its own folder beside header.spice (the corner's models)
@@ -18,13 +22,26 @@ blocks: $(BLOCKS)
 $(BLOCKS):
 	mkdir -p $(RUN)
 	$(PYTHON) tomvara/corners.py $(CORNER) $(RUN)/header.spice
-	cat cells/*.spice > $(RUN)/cells.spice
+	cat $(filter-out cells/tomvara.spice,$(wildcard cells/*.spice)) > $(RUN)/cells.spice
 	cp benches/$@.sp $(RUN)/
 	cd $(RUN) && ngspice -b $@.sp > $@.log 2>&1 || (tail -20 $@.log; exit 1)
 	@grep -E '^[a-z_0-9]+ = ' $(RUN)/$@.log | sed 's/^/$@ $(CORNER): /'
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending.
+signoff:
+	signoff run signoff/tomvara.toml
+
+check: all test signoff
+
+# MAIN JOB
+# The closed loop at typical, then the lock-transient plot from its run folder.
+lock:
+	TOMVARA_CORNER=tt $(PYTHON) benches/loop.py
+	$(PYTHON) tools/plot_lock.py build/run/loop/tt doc/lock_transient.png
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
+import time
 
 import numpy as np
 
@@ -15,6 +17,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+TOP = ROOT / "cells" / "tomvara.spice"
+
+
+def leaf_cells():
+    """Every block file but the top level, which decks include themselves."""
+    return [path for path in sorted((ROOT / "cells").glob("*.spice")) if path != TOP]
+
+
 class Setup:
     """Corner, models and cells of one bench run.
 
@@ -25,6 +35,7 @@ class Setup:
 
     def __init__(self, bench):
         self.bench = bench
+        self.started = time.monotonic()
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -42,12 +53,17 @@ class Setup:
             table = corners.write_header(self.header, self.corner)
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("".join(
-                path.read_text() + "\n" for path in sorted((ROOT / "cells").glob("*.spice"))))
+                path.read_text() + "\n" for path in leaf_cells()))
             self.vdd = float(table["vdd"])
             self.temp = float(table["temp"])
             self.process = table["process"]
             self.seed = ""
         self.dir.mkdir(parents=True, exist_ok=True)
+
+    def done(self):
+        """Log the bench's wall time on standard error, where no figure is read."""
+        seconds = time.monotonic() - self.started
+        print(f"bench {self.bench} at {self.corner}: wall time {seconds:.0f} s", file=sys.stderr)
 
     def preamble(self, title):
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -55,7 +71,7 @@ class Setup:
 
 
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
-                   r"doAnalyses: TRAN|Timestep too small|singular matrix", re.I)
+                   r"doAnalyses: TRAN|Timestep too small|singular matrix|ignored!", re.I)
 
 
 def run(setup, name, deck, timeout=3600):
@@ -86,9 +102,16 @@ def read_wrdata(path, columns):
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"missing simulation output {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable ({exc})") from exc
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: expected {2 * columns} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: holds a value that is not a number")
+    if np.any(data[:, 0::2] != data[:, :1]):
+        raise SimulationError(f"{path}: the vectors do not share one time axis")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 

@@ -1,0 +1,125 @@
+"""Settling run of the closed loop at one corner (signoff bench `loop`)."""
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tomvara import dividers, measure, operating, spice  # noqa: E402
+
+REFERENCE = operating.REFERENCE
+RATIO = operating.RATIO
+PRESET_OFFSET = 2e6        # preset frequency error, the most the fit is trusted to
+PHASE_OFFSET = 300e-12     # fb lags ref at the start
+CYCLES = 320               # reference cycles in the settling run
+HOLD_CYCLES = 32
+
+
+def characterise(setup):
+    fit = operating.tuning_fit(setup)
+    fit["vi_preset"] = float(operating.vi_for(fit, setup, fit["target_hz"] + PRESET_OFFSET))
+    chain = dividers.chain(setup, frequency=fit["target_hz"])
+    fit["divider_delay"] = float(chain["delay"])
+    fit["divider_power"] = float(chain["power"])
+    return fit
+
+
+def polynomial(coefficients, variable):
+    terms = []
+    order = len(coefficients) - 1
+    for index, value in enumerate(coefficients):
+        power = order - index
+        terms.append(f"({value:.9e})" + "".join(f"*{variable}" for _ in range(power)))
+    return "+".join(terms)
+
+
+def settling_deck(setup, fit, cycles=CYCLES):
+    mid = setup.vdd / 2
+    target = RATIO * REFERENCE
+    stop = cycles / REFERENCE
+    deviation = (f"{polynomial(fit['vi_poly'], 'x')}+{polynomial(fit['vp_poly'], 'y')}"
+                 f"-{target:.9e}")
+    deviation = deviation.replace("x", f"(v(vi)-{mid})").replace("y", f"(v(vp)-{mid})")
+    first = 1 / REFERENCE
+    return f"""Tomvara settling run, behavioural oscillator and dividers
+.include {setup.header}
+.include {setup.netlist}
+.option method=trap reltol=1e-4
+vsup vdd 0 {setup.vdd}
+vgnd vss 0 0
+
+* REFERENCE
+vref refsrc 0 pulse(0 {setup.vdd} {first - 75e-12:.6e} 150p 150p {0.5 / REFERENCE - 150e-12:.6e} {1 / REFERENCE:.6e})
+rref refsrc ref 50
+
+* CONTROL
+ven en 0 {setup.vdd}
+vcpen cp_en 0 {setup.vdd}
+vpreset preset 0 0
+
+* TRANSISTOR BLOCKS
+xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcpp vdd vss up upb dn dnb vp ib_cpp cp_en cp
+xcpi vdd vss up upb dn dnb vi ib_cpi cp_en cp
+xlfp vdd vss vp lf_prop
+xlfi vdd vss vi preset lf_int
+xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+
+* UNUSED BIAS OUTPUTS
+* Each goes into a diode-connected load like the block it feeds.
+{unused_bias_loads()}
+* BEHAVIOURAL OSCILLATOR AND DIVIDERS
+* Fitted at this corner: phase deviation from {target / 1e9:.3f} GHz in oscillator
+* cycles, divided by {RATIO}. The chain's latency ({fit['divider_delay'] * 1e9:.2f} ns) is a fixed
+* shift folded into the starting phase, so fb starts {PHASE_OFFSET * 1e12:.0f} ps behind ref.
+* fb is held low until a quarter cycle before its first edge, which follows ref's.
+cphase phase 0 1
+bphase 0 phase i = {deviation}
+bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first + PHASE_OFFSET:.6e})+v(phase)/{RATIO}))))
++ *(1+tanh((time-{first + PHASE_OFFSET - 0.25 / REFERENCE:.6e})/20e-12))
+cvarp vp 0 {fit.get('vp_varactor_f', 0.0):.4e}
+.ic v(vi)={fit['vi_preset']:.6f} v(phase)=0
+
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 20p
+wrdata settle.dat v(ref) v(fb) v(vp) v(vi)
+.endc
+.end
+"""
+
+
+def unused_bias_loads():
+    lines = []
+    for name in ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det"):
+        lines.append(f"xload_{name} {name} {name} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 "
+                     "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    return "\n".join(lines)
+
+
+def main():
+    setup = spice.Setup("loop")
+    fit = characterise(setup)
+    (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
+
+    spice.run(setup, "settle", settling_deck(setup, fit))
+    time, (ref, fb, vp, vi) = spice.read_wrdata(setup.dir / "settle.dat", 4)
+    ref_edges = measure.edges(time, ref, setup.vdd / 2)
+    fb_edges = measure.edges(time, fb, setup.vdd / 2)
+    errors = measure.phase_error(ref_edges, fb_edges)
+    np.savetxt(setup.dir / "phase_error.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    hold = measure.hold_error(ref_edges, fb_edges, last=HOLD_CYCLES)
+
+    spice.figure("hold_error_ps", hold * 1e12)
+    spice.figure("preset_error_mhz", PRESET_OFFSET / 1e6)
+    spice.figure("code", fit["code"])
+    spice.figure("ki_mhz_per_v", fit["ki_hz_per_v"] / 1e6)
+    spice.figure("kp_mhz_per_v", fit["kp_hz_per_v"] / 1e6)
+    setup.done()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,101 @@
+Static phase offset of the integral and proportional pumps
+.include header.spice
+.include cells.spice
+.option method=trap abstol=1e-10 vntol=1e-5
+.param period=8n edge=150p
+
+* SUPPLY
+Vsupply vdd 0 {vdd}
+
+* REFERENCE AND FEEDBACK
+* Both come from sources behind 50 Ohm of poly with 150 ps edges.
+Vref ref_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+Vfb fb_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+XRref ref_source ref sky130_fd_pr__res_generic_po w=1 l=1
+XRfb fb_source fb sky130_fd_pr__res_generic_po w=1 l=1
+
+* BIAS
+Xbias vdd 0 vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+XMtail_load ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMdiv1_load ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMdiv2_load ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMc2c1_load ib_c2c1 ib_c2c1 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMc2c2_load ib_c2c2 ib_c2c2 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMmon_load ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+
+* PHASE DETECTOR, PUMPS AND FILTERS
+* Each pump's charge is read through a zero-volt sense source. vi starts at
+* vdd/2 and the 20 pF holds it there within a millivolt over the run.
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xproportional vdd 0 up upb dn dnb vp_pump ib_cpp vdd cp
+Vsense_proportional vp_pump vp 0
+Xfilter_proportional vdd 0 vp lf_prop
+Xintegral vdd 0 up upb dn dnb vi_pump ib_cpi vdd cp
+Vsense_integral vi_pump vi 0
+Xfilter_integral vdd 0 vi 0 lf_int
+.ic v(vi)={vdd/2}
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let offsets = vector(5)
+let offsets[0] = -30p
+let offsets[1] = 0
+let offsets[2] = 30p
+let integral_fc = 0 * offsets
+let proportional_fc = 0 * offsets
+let valid = 0 * offsets + 1
+let k = 0
+
+* Three offsets give the slopes, then one run at each pump's estimate refines it.
+while k < 5
+  if k eq 3
+    let slope = (const.integral_fc[2] - const.integral_fc[0]) / (const.offsets[2] - const.offsets[0])
+    let const.offsets[3] = const.offsets[1] - const.integral_fc[1] / slope
+  end
+  if k eq 4
+    let slope = (const.proportional_fc[2] - const.proportional_fc[0]) / (const.offsets[2] - const.offsets[0])
+    let const.offsets[4] = const.offsets[1] - const.proportional_fc[1] / slope
+  end
+  let delay = 1n + const.offsets[const.k]
+  alter @vfb[pulse] = [ 0 $&const.supply $&delay 150p 150p 3.85n 8n ]
+  tran 1p 46n 0 5p
+
+  * two cycles after four to settle, from quiet to quiet
+  meas tran integral integ i(vsense_integral) from=29n to=45n
+  meas tran proportional integ i(vsense_proportional) from=29n to=45n
+  let const.integral_fc[const.k] = 0.5e15 * integral
+  let const.proportional_fc[const.k] = 0.5e15 * proportional
+  let const.valid[const.k] = (abs(integral) < 1e-12) & (abs(proportional) < 1e-12)
+  let const.k = const.k + 1
+end
+
+setplot const
+if vecmin(valid) > 0
+  let slope_integral = (integral_fc[2] - integral_fc[0]) / (offsets[2] - offsets[0])
+  let slope_proportional = (proportional_fc[2] - proportional_fc[0]) / (offsets[2] - offsets[0])
+  let offset_integral = 1e12 * (offsets[3] - integral_fc[3] / slope_integral)
+  let offset_proportional = 1e12 * (offsets[4] - proportional_fc[4] / slope_proportional)
+  let charge_integral_zero = integral_fc[1]
+  let charge_proportional_zero = proportional_fc[1]
+  echo "charge_int_zero_fc = $&charge_integral_zero"
+  echo "charge_prop_zero_fc = $&charge_proportional_zero"
+  echo "static_offset_int_ps = $&offset_integral"
+  echo "static_offset_prop_ps = $&offset_proportional"
+else
+  echo "static offset bench: a charge measure failed"
+  print offsets integral_fc proportional_fc
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+import csv
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tomvara import oscillator, spice  # noqa: E402
+from tomvara.measure import MeasureError  # noqa: E402
+
+WINDOW = 0.2
+
+
+def main():
+    setup = spice.Setup("vco")
+    half = setup.vdd / 2
+    offsets = (-WINDOW, 0.0, WINDOW)
+    points = [(code, half + offset, half) for code in range(16) for offset in offsets]
+    results = oscillator.characterise(setup, points, "vco")
+
+    with open(setup.dir / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code", "vi_v", "vp_v", "frequency_hz", "amplitude_v", "stress_v"])
+        for (code, vi, vp), (hertz, amplitude, stress) in zip(points, results):
+            writer.writerow([setup.corner, code, f"{vi:.4f}", f"{vp:.4f}", f"{hertz:.6e}",
+                             f"{amplitude:.4f}", f"{stress:.4f}"])
+
+    frequency = results[:, 0].reshape(16, 3)
+    low, high = frequency[:, 0], frequency[:, 2]
+    if np.any(high <= low):
+        raise spice.SimulationError("frequency does not rise with vi at every code")
+    overlap = high[1:] - low[:-1]
+    edges = [i for i, (code, vi, _) in enumerate(points) if code in (0, 15) and vi != half]
+
+    spice.figure("fmin_ghz", low.min() / 1e9)
+    spice.figure("fmax_ghz", high.max() / 1e9)
+    spice.figure("overlap_min_mhz", overlap.min() / 1e6)
+    spice.figure("stress_v", results[edges, 2].max())
+    setup.done()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError) as error:
+        sys.exit(f"vco: {error}")

@@ -1,0 +1,166 @@
+.subckt bias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon
+
+* ENABLE
+* minimum inverter: en is static
+XMen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter
+XMen_b_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CONSTANT-GM CORE
+* gm of the unit NMOS is 1/Rs with the 4:1 pair, so it tracks the resistor and not the mobility.
+* gm/ID 10 at L 2: 10 uA unit, 100 uS
+XMcore_n1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf=2
++ ad=1.131 as=1.131 pd=8.38 ps=8.38
+* four units of Mcore_n1 for the 4:1 ratio
+XMcore_n2 pcore nbias source_rs vss sky130_fd_pr__nfet_01v8 w=15.6 l=2 nf=8
++ ad=4.524 as=4.524 pd=31.78 ps=31.78
+* gm/ID 10 at L 1: four 2.5 uA fingers, 10 uA
+XMcore_p1 nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* diode of the core mirror, same as Mcore_p1
+XMcore_p2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* START-UP
+* kick pulls pcore low only while nbias sits at vss.
+* long and weak: about 1 uA, loses to Mstart_sense
+XMstart_pull kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sinks 15 uA at the core's nbias, so kick falls to near vss
+XMstart_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 0.5: off by decades once kick is low
+XMstart_kick pcore kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SHUTDOWN
+* holds the core mirror off while en is low
+XMshut_core pcore en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds nbias at vss
+XMshut_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the V/R mirror off
+XMshut_regulator regulate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeps the start-up off
+XMshut_kick kick en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 250 Ohm against 100 kOhm: 0.25 % of the set point
+XMshut_divider divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CONSTANT-GM OUTPUTS
+* Every PMOS finger is 2.25 um at L 1 and carries 2.5 uA at gm/ID 10.
+* 40 fingers: 100 uA
+XMtail ib_tail pcore vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=40
++ ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 40 fingers: 100 uA
+XMdiv1 ib_div1 pcore vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=40
++ ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 30 fingers: 75 uA
+XMdiv2 ib_div2 pcore vdd vdd sky130_fd_pr__pfet_01v8 w=67.5 l=1 nf=30
++ ad=19.575 as=19.575 pd=135.58 ps=135.58
+* 20 fingers: 50 uA
+XMc2c1 ib_c2c1 pcore vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=20
++ ad=13.05 as=13.05 pd=90.58 ps=90.58
+* 20 fingers: 50 uA
+XMc2c2 ib_c2c2 pcore vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=20
++ ad=13.05 as=13.05 pd=90.58 ps=90.58
+* 8 fingers: 20 uA
+XMdet ib_det pcore vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=8
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 4 fingers: 10 uA
+XMmon ib_mon pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* V/R REFERENCE FOR THE PUMPS
+* The set point is vdd/2 across an xhigh_po resistor, so Ip times the filter's
+* xhigh_po R follows only the supply.
+* one core unit: 10 uA tail
+XMamp_tail amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf=2
++ ad=1.131 as=1.131 pd=8.38 ps=8.38
+* gm/ID 18 at L 1: 5 uA, input on the diode side
+XMamp_sense amp_diode resistor_top amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* matches Mamp_sense
+XMamp_set regulate set_point amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* gm/ID 10 at L 1: 5 uA load
+XMamp_diode amp_diode amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* matches Mamp_diode
+XMamp_load regulate amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* V/R units: ten 0.9 um fingers at L 1, gm/ID 10 at 10 uA; two units through Rset
+XMregulator1 resistor_top regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMregulator2 resistor_top regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* four V/R units: 40 uA
+XMcpp1 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMcpp2 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMcpp3 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMcpp4 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* INTEGRAL PUMP BIAS
+* A small PMOS does not scale with its width in this kit (3 uA from a 0.9 um
+* finger came out 20 % high), so 3 uA is made by a 10:3 NMOS mirror of one
+* V/R unit and turned around by a matched PMOS pair.
+* one V/R unit: 10 uA into the divider mirror
+XMcpi_feed cpi_divide regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* ten 1 uA units at L 1, deep in weak inversion for a ratio set by count
+XMcpi_diode1 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode2 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode3 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode4 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode5 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode6 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode7 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode8 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode9 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_diode10 cpi_divide cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* three units: 3 uA
+XMcpi_sink1 cpi_turn cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_sink2 cpi_turn cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMcpi_sink3 cpi_turn cpi_divide vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* gm/ID 12 at L 1: 3 uA diode, copied 1:1 to ib_cpi
+XMcpi_turn cpi_turn cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* matches Mcpi_turn
+XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* RESISTORS AND COMPENSATION
+* 10.4 kOhm xhigh_po: gm = 1/Rs = 96 uS, 10 uA in the core
+XRs source_rs vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.3
+* 45 kOhm xhigh_po: 20 uA at vdd/2, the filter resistor's own material
+XRset resistor_top vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.27
+* 100 kOhm pair: vdd/2 set point for 9 uA
+XRdivider_top vdd set_point vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+* matches the upper half
+XRdivider_bottom set_point divider_foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+* 3 pF MIM to vdd: dominant pole of the V/R loop, 70 degrees with the pole at resistor_top
+XCcompensation regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+.ends bias

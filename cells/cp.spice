@@ -1,0 +1,159 @@
+.subckt cp vdd vss up upb dn dnb out ib en
+
+* MIRRORS
+* Ratios come from repeated unit devices: the kit's Vth correction and
+* binning follow the total width, so one wide device does not scale exactly.
+* gm/ID 8 at L 1: 40 uA unit, Vdsat near 0.2 V
+XMbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* one unit: 40 uA into the PMOS diode
+XMcopy bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* gm/ID 10 at L 1: Vsg 1.18 V keeps 0.4 V compliance at 1.71 V
+XMdiode diode_top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+* The diode is taken across a replica of the on switch, so the reference PMOS
+* sees about the Vsd of the eight source units below a conducting switch.
+* one eighth of a 16 um switch at L 0.15
+XMreplica bias_p vss diode_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* eight PMOS units: 320 uA, gm/gds 300 keeps the current flat over vp
+XMsource1 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource2 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource3 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource4 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource5 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource6 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource7 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMsource8 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
++ ad=10.44 as=10.44 pd=72.58 ps=72.58
+* eight NMOS units: 320 uA
+XMsink1 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink2 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink3 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink4 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink5 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink6 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink7 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink8 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+
+* STEERING SWITCHES
+* L 0.15: saturated at low vp, so it cascodes the source; 220 Ohm at vp 1.3 V
+XMup_out out gate_up_out source_up vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+* matches the output switch, so source_up holds its voltage
+XMup_dummy dummy gate_up_dummy source_up vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+* L 0.15: 70 Ohm on at 320 uA, 25 mV of the 0.4 V compliance
+XMdn_out out gate_dn_out sink_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches the output switch
+XMdn_dummy dummy gate_dn_dummy sink_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ENABLE AND SWITCH DRIVERS
+* minimum inverter: en is static
+XMenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter: en is static
+XMenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives 16 um switch gate, rise near 30 ps
+XMnand_up_pa gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable leg
+XMnand_up_pb gate_up_out en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair, twice the unit width for the fall
+XMnand_up_na gate_up_out up nand_up vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* enable leg, bottom of the stack
+XMnand_up_nb nand_up en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* series PMOS pair, three times the NMOS for the rise
+XMnor_up_pa nor_up upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* enable leg
+XMnor_up_pb gate_up_dummy enb nor_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pull-down of the dummy switch gate
+XMnor_up_na gate_up_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* holds the dummy switch on while en is low
+XMnor_up_nb gate_up_dummy enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* series PMOS pair, drives the 8 um NMOS switch gate
+XMnor_dn_pa nor_dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* enable leg
+XMnor_dn_pb gate_dn_out enb nor_dn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-down of the output switch gate
+XMnor_dn_na gate_dn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the output switch off while en is low
+XMnor_dn_nb gate_dn_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up of the dummy switch gate
+XMnand_dn_pa gate_dn_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* holds the dummy switch on while en is low
+XMnand_dn_pb gate_dn_dummy en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* series pair
+XMnand_dn_na gate_dn_dummy dn nand_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable leg, bottom of the stack
+XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DUMMY BUFFER
+* The steering nodes carry about 45 fF, so any voltage step between the
+* dummy and the output on a switch edge leaves charge in the filter: 1 mV
+* costs about 1 ps of static offset in the 24 uA pump. A two-stage follower
+* holds the dummy at the output, and its currents scale with ib, so one
+* cell serves both pumps.
+* L 2 halves the unit current: about ib/2 in the tail
+XMbuffer_tail buffer_tail ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=2 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* gm/ID 17 at L 0.5, ib/4 each; 10 um keeps the tail in saturation at 0.85 V in
+XMbuffer_feedback buffer_mirror dummy buffer_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* matches the feedback device; its gate adds about 20 fF to the output
+XMbuffer_input buffer_gate out buffer_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 10 at L 1 at 40 uA ib, the mirror pole sits far above the crossover
+XMbuffer_diode buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* matches the diode
+XMbuffer_load buffer_gate buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* eight loads wide for 2 ib at the mirror's Vsg: gm2 about 4 gm1
+XMbuffer_drive dummy buffer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+* two units: 2 ib, eight times the worst idle mismatch into the dummy
+XMbuffer_sink1 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMbuffer_sink2 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* 1 pF Miller MIM: with the 1 pF load both the second pole and the zero sit near 4x the crossover
+XCcompensation dummy buffer_gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF MIM: holds the dummy node through a steering edge
+XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends cp

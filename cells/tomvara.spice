@@ -1,0 +1,48 @@
+* Tomvara top level
+.subckt tomvara vdd vss ref en vco_en cp_en preset chop b0 b1 b2 b3 t0 t1 t2 t3 t4
++ fclk ref_half fb_half vi_hi vi_lo duty_hi
+
+* BIAS
+xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+
+* OSCILLATOR
+xcoil vdd vss outp outn vdd coil
+xtank vdd vss outp outn vp vi b0 b1 b2 b3 tail vco_tank
+xtail vdd vss ib_tail tail vco_en vco_tail
+
+* FEEDBACK DIVIDERS
+xdiv1 vdd vss outp outn d1p d1n d1qp d1qn ib_div1 cml_div2
+xdiv2 vdd vss d1p d1n d2p d2n d2qp d2qn ib_div2 cml_div2
+xc2c1 vdd vss d2qp d2qn c1g ib_c2c1 cml2cmos
+xdiv8 vdd vss c1g fb tspc_div8
+
+* PHASE DETECTOR AND PUMPS
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcpp vdd vss up upb dn dnb vp ib_cpp cp_en cp
+xcpi vdd vss up upb dn dnb vi ib_cpi cp_en cp
+xlfp vdd vss vp lf_prop
+xlfi vdd vss vi preset lf_int
+xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+
+* LOGIC CLOCKS
+xhref vdd vss ref ref_half tspc_half
+xhfb vdd vss fb fb_half tspc_half
+
+* FORWARDED CLOCK
+xc2c2 vdd vss d1qp d1qn c2g ib_c2c2 cml2cmos
+xdrv vdd vss c2g fclk t0 t1 t2 t3 t4 clk_drv
+xdet vdd vss fclk chop ib_det duty_hi duty_det
+
+* WIRE ESTIMATES
+* Lumped metal-2/3 capacitance of the long routes at about 0.1 fF/um.
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+cw_d1qp d1qp vss 20f
+cw_d1qn d1qn vss 20f
+cw_c2g c2g vss 15f
+cw_fb fb vss 25f
+cw_ref ref vss 30f
+cw_vp vp vss 20f
+cw_vi vi vss 30f
+cw_fclk fclk vss 40f
+.ends tomvara

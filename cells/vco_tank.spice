@@ -1,0 +1,137 @@
+.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
+* CROSS PAIR
+xpairp outp outn tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
++ ad=85.55 as=85.55 pd=624.2 ps=624.2
+* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.6 times the tank loss at slow
+xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
++ ad=85.55 as=85.55 pd=624.2 ps=624.2
+* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.6 times the tank loss at slow
+
+* VARACTORS
+* The wells sit on the tank (vdd DC) and the gates on the controls, so the gate
+* is about 0.9 V below the well, on the steep edge of inversion. Raising vi or vp
+* weakens the inversion layer and lowers C, so the frequency rises with both.
+xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+* Ki about 230 MHz/V at 4 GHz, covers a bank step with vi inside +-0.2 V
+xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+* Ki about 230 MHz/V at 4 GHz, covers a bank step with vi inside +-0.2 V
+xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+* Kp about 50 MHz/V, a quarter of Ki
+xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+* Kp about 50 MHz/V, a quarter of Ki
+
+* FIXED CAPACITANCE
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* 57 fF puts code 0 at 4.45 GHz at tt
+
+* BANK
+* Each bit is a pair of unit MIM capacitors (5 um x 5 um, 51 fF) per weight
+* with an NMOS switch between them. An open switch is held at mid-rail rather
+* than vdd, so the swing coupled through the MIM keeps its gate oxide under vdd.
+xmidhi vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+* 100 kOhm a side, 9 uA
+xmidlo mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+* 100 kOhm a side, 9 uA
+
+* bit 0, 1 unit a side (25 fF across the tank when closed)
+xcap0p0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap0n0 outn c0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xswitch0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
++ ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 20 um per unit at L 0.15: the closed bank has a Q of about 45 at 4 GHz
+xdown0a a0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold0a a0 b0 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+xdown0c c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold0c c0 b0 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+
+* bit 1, 2 units a side (50 fF across the tank when closed)
+xcap1p0 outp a1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap1p1 outp a1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap1n0 outn c1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap1n1 outn c1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xswitch1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=11.6 as=11.6 pd=82.32 ps=82.32
+* 20 um per unit at L 0.15: the closed bank has a Q of about 45 at 4 GHz
+xdown1a a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold1a a1 b1 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+xdown1c c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold1c c1 b1 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+
+* bit 2, 4 units a side (100 fF across the tank when closed)
+xcap2p0 outp a2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2p1 outp a2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2p2 outp a2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2p3 outp a2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2n0 outn c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2n1 outn c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2n2 outn c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap2n3 outn c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xswitch2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8
++ ad=23.2 as=23.2 pd=164.6 ps=164.6
+* 20 um per unit at L 0.15: the closed bank has a Q of about 45 at 4 GHz
+xdown2a a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold2a a2 b2 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+xdown2c c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold2c c2 b2 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+
+* bit 3, 8 units a side (200 fF across the tank when closed)
+xcap3p0 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p1 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p2 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p3 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p4 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p5 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p6 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3p7 outp a3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n0 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n1 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n2 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n3 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n4 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n5 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n6 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap3n7 outn c3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xswitch3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
++ ad=46.4 as=46.4 pd=329.3 ps=329.3
+* 20 um per unit at L 0.15: the closed bank has a Q of about 45 at 4 GHz
+xdown3a a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold3a a3 b3 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+xdown3c c3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC path only, grounds the switch while it is closed
+xhold3c c3 b3 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak and long, biases the open switch without loading the tank
+.ends vco_tank

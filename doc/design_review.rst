@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete
+failing case, and the plan was fixed before any block was sized. A second
+reading of the plan added cases S1 to S4. The last column names the test or
+run that covers each case. Where that part is not built yet, it gives the key
+of ``signoff/pending`` under which the case is carried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bandwidth rule ignored the ripple pole and the PFD delay. The
+       first-cut pump and filter gave 2.5 to 2.6 MHz at typical, and a Kp 25 %
+       low gave 1.52 dB of peaking.
+     - high
+     - Loop re-centred on the sampled third-order loop: Ip 320 uA, R 20 kOhm,
+       Cp 0.475 pF, Ii 24 uA, Cint 20 pF. Spread budget Ip R Kp within 20 %
+       and zero ratio 0.75 to 1.33.
+     - ``tests/test_linear.py`` (Cp = 0 and wc/wz = 6.09 gives -3 dB at
+       1.161 wc). Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking``
+       not built yet (pending key ``model``).
+   * - R2
+     - The whole transistor loop may not fit 30 minutes a corner.
+     - high
+     - Cost measured first on a 20 ns slice. Settling run on a behavioural
+       oscillator and dividers where the transistor run is too long. Bench
+       ``cycles`` always runs the whole transistor deck.
+     - ``doc/loop_cost.md`` (ms per step at tt), bench ``cycles`` with rows
+       ``cycles_count`` and ``cycles_correction`` at every corner, bench wall
+       times in the CI log.
+   * - R3
+     - A mid-rail vi preset left 28 MHz to settle, which does not settle below
+       25 ps in 2 us.
+     - high
+     - Code and vi preset from the fitted oscillator to within 2 MHz, with a
+       300 ps phase error, over 2.5 us.
+     - Bench ``loop`` (row ``lock_typical``), which presets vi for exactly
+       2 MHz above the target. The model run beside it is not built yet
+       (pending key ``model``).
+   * - R4
+     - One count over 512 cycles is 7.8 MHz, so the search residual could
+       exceed 0.2 V at slow.
+     - high
+     - Neighbour comparison over 4096 cycles and the step rule S/2 + 2 counts
+       within 0.75 Ki 0.2 V.
+     - Not built yet (pending keys ``model`` and ``logic``).
+   * - R5
+     - Preset residual, window and drift left too little room for the ramps.
+     - high
+     - Window 0.4 V to vdd - 0.4 V, residual 0.15 V, Ki sized on measured
+       drift with 20 % to spare.
+     - Not built yet (pending key ``model``). See also S1.
+   * - R6
+     - Nothing could turn the pumps off, so the proportional path pulled the
+       search count. ``chop``, ``presetb`` and the detector bias had no source.
+     - high
+     - ``cp`` has ``en``. ``lf_int`` makes its own complement of ``preset``.
+       ``duty_det`` has ``ib``.
+     - ``benches/pump_off.sp`` (vp and vi move under 5 mV over 1000 reference
+       cycles with the oscillator 25 MHz off). Logic assertions not built yet
+       (pending key ``logic``).
+   * - R7
+     - A count lock detector could not see a slipping loop.
+     - medium
+     - Running fb minus ref count, never reset, flag at 2. ``vi_mon`` feeds
+       loss of lock.
+     - Not built yet (pending keys ``logic`` and ``model``).
+   * - R8
+     - The duty bench could not replay the detector and left out the stages
+       that set the duty.
+     - medium
+     - Duty bench from 4 GHz through ``cml_div2``, ``cml2cmos``, driver and
+       detector, with the detector settled at each decision.
+     - Not built yet (pending key ``duty-bench``).
+   * - R9
+     - The jitter budget had no margin at slow.
+     - medium
+     - Ip doubled and R halved, shares re-allocated.
+     - Not built yet (pending key ``noise-budget``).
+   * - R10
+     - The tank swings above the thin-oxide rating at fast.
+     - medium
+     - Amplitude held near the start-up floor, stress reported.
+     - Row ``oxide_stress`` of bench ``vco`` at every corner.
+   * - R11
+     - A dead oscillator could pass the count checks, since the first CML
+       divider can free-run.
+     - low
+     - Search fails on a count that does not change with code. ``cycles``
+       counts on the tank.
+     - ``cycles_count`` counts oscillator cycles on the tank nodes. The
+       divider's self-oscillation frequency is printed by
+       ``benches/cml_div2.sp``. The search case is not built yet (pending
+       key ``logic``).
+   * - S1
+     - ``vi_mon`` trips 0.1 V inside the window, so at 1.71 V a ramp that the
+       drift budget accepts raises a loss-of-lock flag while still locked.
+     - high
+     - Budget drift plus 20 % to ``vi_mon``'s worst trip points, comparator
+       offset included, and use the trips measured at each corner in the
+       model's ramps.
+     - ``benches/vi_mon.sp`` prints the trips at each corner. The budget and
+       ramps are not built yet (pending key ``model``).
+   * - S2
+     - Search, ramps and bandwidth judged at 125 MHz alone can miss a
+       reference that puts the target half a bank step from a code centre.
+     - high
+     - Run the model's search, both ramps and the bandwidth over 121.875 to
+       128.125 MHz in steps well under a bank step over 32, worst figure
+       reported.
+     - Not built yet (pending key ``model``).
+   * - S3
+     - The polarity of ``duty_hi`` with ``chop`` high was undefined between
+       detector and logic, so a chopped search could run backwards.
+     - medium
+     - ``duty_det`` restores polarity after the comparator, so ``duty_hi``
+       high means duty above 50 % in both chop states.
+     - ``benches/duty_det.sp`` (both chop states at 49 % and 51 %). The RTL
+       bench is not built yet (pending key ``logic``).
+   * - S4
+     - The band search rejects a reference at 3.9 or 4.1 GHz that only the
+       end code reaches with vi off centre.
+     - medium
+     - Accept an end code when the target lies within half the adjacent
+       measured step beyond it. Search must succeed at 121.875 and
+       128.125 MHz at every corner and temperature end.
+     - Not built yet (pending keys ``logic`` and ``model``).

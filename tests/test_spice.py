@@ -1,0 +1,116 @@
+import pathlib
+import types
+
+import numpy as np
+import pytest
+
+from tomvara import spice
+from tomvara.spice import SimulationError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+RC_DECK = """RC step for the runner's tests
+v1 in 0 pwl(0 0 1n 0 1.001n 1)
+r1 in out 1k
+c1 out 0 1p
+.option method=trap
+.control
+set num_threads=1
+tran 20p 5n
+wrdata rc.txt v(in) v(out)
+meas tran rise_time when v(out)=0.5 rise=1
+let half_ps = rise_time * 1e12
+echo "half_ps = $&half_ps"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def bench(tmp_path):
+    return types.SimpleNamespace(dir=tmp_path)
+
+
+# READ_WRDATA
+
+def test_read_wrdata_of_an_rc_step():
+    # rc_step.txt is ngspice's own output for rc_step.sp beside it.
+    time, (source, output) = spice.read_wrdata(CASES / "rc_step.txt", 2)
+    assert time.shape == source.shape == output.shape == (269,)
+    assert np.interp(3e-9, time, source) == pytest.approx(1.0)
+    for t in (2e-9, 3e-9, 5e-9):
+        assert np.interp(t, time, output) == pytest.approx(1 - np.exp(-(t - 1.0005e-9) / 1e-9), abs=1e-4)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+@pytest.mark.parametrize("columns", [1, 3])
+def test_read_wrdata_wrong_column_count(columns):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(CASES / "rc_step.txt", columns)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text", ["", "0.0 1.0\n", "0.0 1.0 2.0\n1.0 2.0 3.0\n"],
+                         ids=["empty", "one row", "odd columns"])
+def test_read_wrdata_short_or_odd_file(tmp_path, text):
+    path = tmp_path / "short.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)
+
+
+def test_read_wrdata_garbled_file(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0.0 0.0\n1e-12 Error: no such vector\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)
+
+
+def test_read_wrdata_not_a_number(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("0.0 0.0\n1e-12 nan\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)
+
+
+def test_read_wrdata_time_axes_differ(tmp_path):
+    path = tmp_path / "axes.txt"
+    path.write_text("0.0 0.0 0.0 1.0\n1e-12 1.0 2e-12 1.0\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 2)
+
+
+def test_run_refuses_a_dropped_line(bench):
+    deck = "dropped line\nv1 a 0 1\nr9 a\n.op\n.end\n"
+    with pytest.raises(SimulationError):
+        spice.run(bench, "dropped", deck)
+
+
+# RUN
+
+def test_run_returns_the_log(bench):
+    log = spice.run(bench, "rc", RC_DECK)
+    half = float(log.split("half_ps = ")[1].split()[0])
+    assert half == pytest.approx(1000.5 + 1000 * np.log(2), rel=1e-3)
+    assert (bench.dir / "rc.log").read_text() == log
+    time, (_, output) = spice.read_wrdata(bench.dir / "rc.txt", 2)
+    assert output[-1] == pytest.approx(1 - np.exp(-4), abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    ("r1 in out 1k", "r1 in out 1k\n.include /absent/cells.spice"),
+    ("meas tran rise_time when v(out)=0.5", "meas tran rise_time when v(out)=5"),
+    ("c1 out 0 1p", "c1 out 0 1p\nc2 out float 1p\nc3 float 0 1p"),
+], ids=["missing include", "failed measure", "singular matrix"])
+def test_run_raises_on_a_failed_deck(bench, change):
+    with pytest.raises(SimulationError):
+        spice.run(bench, "broken", RC_DECK.replace(*change))
+
+
+def test_run_raises_on_a_time_out(bench):
+    with pytest.raises(SimulationError):
+        spice.run(bench, "slow", RC_DECK.replace("tran 20p 5n", "tran 1f 1m"), timeout=0.5)

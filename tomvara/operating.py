@@ -1,0 +1,49 @@
+"""Operating point of the loop at one corner from the oscillator's own runs."""
+import numpy as np
+
+from tomvara import oscillator
+
+REFERENCE = 125e6
+RATIO = 32
+CODES = 16
+WINDOW = 0.3          # vi span of the fit around mid-rail
+VP_STEP = 0.15
+
+
+def tuning_fit(setup, target=RATIO * REFERENCE):
+    """Pick the bank code nearest TARGET at mid-rail and fit f(vi, vp) on it.
+
+    Frequency is a cubic in vi and a quadratic in vp about mid-rail, each from
+    the oscillator's transistor runs at this corner.
+    """
+    mid = setup.vdd / 2
+    centres = oscillator.measure(setup, [(code, mid, mid) for code in range(CODES)])
+    code = int(np.argmin(np.abs(centres - target)))
+
+    vi_offsets = np.linspace(-WINDOW, WINDOW, 7)
+    vp_offsets = np.array([-VP_STEP, VP_STEP])
+    points = [(code, mid + dv, mid) for dv in vi_offsets] + [(code, mid, mid + dv) for dv in vp_offsets]
+    freqs = oscillator.measure(setup, points)
+    vi_poly = np.polyfit(vi_offsets, freqs[:7], 3)
+    centre = np.polyval(vi_poly, 0.0)
+    vp_poly = np.polyfit([-VP_STEP, 0.0, VP_STEP], [freqs[7], centre, freqs[8]], 2)
+    vp_poly[-1] = 0.0
+    return {
+        "code": code,
+        "target_hz": target,
+        "centres_hz": centres.tolist(),
+        "vi_poly": vi_poly.tolist(),
+        "vp_poly": vp_poly.tolist(),
+        "ki_hz_per_v": float(np.polyval(np.polyder(vi_poly), 0.0)),
+        "kp_hz_per_v": float(vp_poly[-2]),
+    }
+
+
+def vi_for(fit, setup, frequency):
+    """vi at which the fit gives FREQUENCY with vp at mid-rail."""
+    grid = np.linspace(-WINDOW, WINDOW, 6001)
+    error = np.abs(np.polyval(fit["vi_poly"], grid) - frequency)
+    best = int(np.argmin(error))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"{frequency / 1e9:.4f} GHz lies outside code {fit['code']}'s fitted span")
+    return setup.vdd / 2 + grid[best]

@@ -1,0 +1,54 @@
+# Tomvara
+
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 20 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector.
+
+```
+ ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (20 kOhm to mid-rail, Cp) ------+
+  |            +--> cp (24 uA) ---> vi: lf_int (20 pF, preset to mid-rail) -----+--> vco_tank + coil + vco_tail
+  |            ^                     +--> vi_mon --> vi_hi, vi_lo               |     (bank b3..b0)
+  |            |                                                                |
+  |           fb <-- tspc_div8 <-- cml2cmos <-- cml_div2 (1 GHz) <-- cml_div2 <--+
+  |            |                                                 (2 GHz)
+  |            +--> tspc_half --> fb_half                            +--> cml2cmos --> clk_drv --> fclk (200 fF)
+  +--> tspc_half --> ref_half                                                  duty_det <-- fclk --> duty_hi
+ bias (constant gm, V/R for the pumps) feeds every ib
+```
+
+Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables (`make gmid`), with the reason for each size beside the device. `cells/tomvara.spice` is the top level, with wire-load estimates on the long nets.
+
+## Results
+
+Figures come from `signoff run signoff/tomvara.toml` on the schematic (no block is drawn yet). The settling run of bench `loop` has transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the same corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Bench `cycles` is the whole transistor deck.
+
+RESULTS_TABLE
+
+Rows not in the table are not built yet. `signoff/pending` lists each with its reason.
+
+## Use
+
+The main job closes the loop at typical and writes the lock transient, `doc/lock_transient.png`:
+
+    make lock
+
+The tests are the project's own pytest cases, then the whole sign-off of every configuration in `signoff/`:
+
+    make check
+
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. `.ci/run` installs the Python packages (`requirements.txt`) and runs `make check`.
+
+Single benches while designing:
+
+| Command | What it runs |
+|---|---|
+| `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner |
+| `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone |
+| `signoff sim signoff/tomvara.toml cycles --corner tt` | one sign-off bench through signoff |
+| `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
+| `python3 tools/loop_cost.py` | the whole transistor deck's cost on a 20 ns slice |
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each case with the test or run that covers it.
+- `doc/failures/`: each design failure with its cause and fix.
+- `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps.
+- `doc/tuning.png`, `doc/lock_transient.png`: tuning curves and the lock transient.
