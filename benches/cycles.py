@@ -67,9 +67,9 @@ cload fclk vss 200f
 
 .control
 set num_threads=1
-save v(xtop.outp) v(xtop.outn) v(ref) v(xtop.fb) v(xtop.vi) v(xtop.vp) i(vsup)
+save v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)
 tran 2p {stop:.6e} 0 5p
-wrdata {data} v(xtop.outp) v(xtop.outn) v(ref) v(xtop.fb) v(xtop.vi) v(xtop.vp) i(vsup)
+wrdata {data} v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)
 .endc
 .end
 """
@@ -83,7 +83,7 @@ def main():
 
     # warm-up alone, to find where fb's edges fall
     spice.run(setup, "warm", deck(setup, fit, vi, WARM_UP, "warm.dat"))
-    time, (outp, outn, _, fb, _, _, _) = spice.read_wrdata(setup.dir / "warm.dat", 7)
+    time, (outp, outn, _, _, _, _, _, fb) = spice.read_wrdata(setup.dir / "warm.dat", 8)
     running = measure.frequency(time, outp - outn, level=0.0, start=WARM_UP / 2)
     fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
     settled = fb_edges[fb_edges > WARM_UP / 2]
@@ -101,7 +101,8 @@ def main():
 
     stop = WARM_UP + (CYCLES + 1.5) * PERIOD
     spice.run(setup, "cycles", deck(setup, fit, vi, stop, "cycles.dat", reference_edge))
-    time, (outp, outn, ref, fb, vi_wave, _, supply) = spice.read_wrdata(setup.dir / "cycles.dat", 7)
+    # Phase is read at the PFD's buffered clocks, where it is compared.
+    time, (outp, outn, ref, fb, vi_wave, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
 
     ref_edges = measure.crossings(time, ref, setup.vdd / 2, "rise")
     fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
@@ -111,15 +112,9 @@ def main():
     errors = measure.phase_error(ref_edges, fb_edges)
 
     # count on the tank itself
-    # Each fb edge is moved to the middle of the tank cycle it falls in, so a
-    # tank crossing that lands on an fb edge cannot be counted twice or missed.
     tank_edges = measure.crossings(time, outp - outn, 0.0, "rise")
     fb_counted = fb_edges[(fb_edges > ref_edges[0] - PERIOD / 2) & (fb_edges < ref_edges[-1] + PERIOD / 2)]
-    before = np.searchsorted(tank_edges, fb_counted) - 1
-    if np.any(before < 0) or np.any(before + 1 >= tank_edges.size):
-        raise spice.SimulationError("an fb edge lies outside the tank's counted cycles")
-    boundaries = 0.5 * (tank_edges[before] + tank_edges[before + 1])
-    counts = measure.cycle_counts(tank_edges, boundaries)
+    counts = measure.centred_counts(tank_edges, fb_counted)
     count_error = int(np.sum(counts - RATIO))
 
     # correction sign from each cycle's charge on the integral capacitor

@@ -85,7 +85,7 @@ cvarp vp 0 {fit.get('vp_varactor_f', 0.0):.4e}
 .control
 set num_threads=1
 tran 10p {stop:.6e} 0 20p
-wrdata settle.dat v(ref) v(fb) v(vp) v(vi)
+wrdata settle.dat v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 .endc
 .end
 """
@@ -105,6 +105,8 @@ def main():
     (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
 
     spice.run(setup, "settle", settling_deck(setup, fit))
+    # Phase is read where the PFD compares it, after its matched input buffers,
+    # so the edge shapes of the bench's sources do not enter the figure.
     time, (ref, fb, vp, vi) = spice.read_wrdata(setup.dir / "settle.dat", 4)
     ref_edges = measure.edges(time, ref, setup.vdd / 2)
     fb_edges = measure.edges(time, fb, setup.vdd / 2)

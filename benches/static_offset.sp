@@ -33,7 +33,8 @@ XMmon_load ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 
 * PHASE DETECTOR, PUMPS AND FILTERS
 * Each pump's charge is read through a zero-volt sense source. vi starts at
-* vdd/2 and the 20 pF holds it there within a millivolt over the run.
+* vi_start and the 20 pF holds it there within a millivolt over the run.
+.param vi_start={vdd/2}
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xproportional vdd 0 up upb dn dnb vp_pump ib_cpp vdd cp
 Vsense_proportional vp_pump vp 0
@@ -41,7 +42,7 @@ Xfilter_proportional vdd 0 vp lf_prop
 Xintegral vdd 0 up upb dn dnb vi_pump ib_cpi vdd cp
 Vsense_integral vi_pump vi 0
 Xfilter_integral vdd 0 vi 0 lf_int
-.ic v(vi)={vdd/2}
+.ic v(vi)={vi_start}
 
 .control
 set num_threads=1
@@ -49,53 +50,81 @@ op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
-let offsets = vector(5)
+let shifts = vector(3)
+let shifts[0] = 0
+let shifts[1] = -0.1
+let shifts[2] = 0.1
+let offsets = vector(3)
 let offsets[0] = -30p
 let offsets[1] = 0
 let offsets[2] = 30p
-let integral_fc = 0 * offsets
-let proportional_fc = 0 * offsets
-let valid = 0 * offsets + 1
-let k = 0
+let integral_fc = vector(9)
+let proportional_fc = vector(9)
+let valid = 0 * vector(9)
+let zero_integral = vector(3)
+let zero_proportional = vector(3)
+let j = 0
+let index = 0
 
-* Three offsets give the slopes, then one run at each pump's estimate refines it.
-while k < 5
-  if k eq 3
-    let slope = (const.integral_fc[2] - const.integral_fc[0]) / (const.offsets[2] - const.offsets[0])
-    let const.offsets[3] = const.offsets[1] - const.integral_fc[1] / slope
-  end
-  if k eq 4
-    let slope = (const.proportional_fc[2] - const.proportional_fc[0]) / (const.offsets[2] - const.offsets[0])
-    let const.offsets[4] = const.offsets[1] - const.proportional_fc[1] / slope
-  end
-  let delay = 1n + const.offsets[const.k]
-  alter @vfb[pulse] = [ 0 $&const.supply $&delay 150p 150p 3.85n 8n ]
-  tran 1p 46n 0 5p
+* vi at vdd/2, then 0.1 V below and above
+while j < 3
+  let level = const.supply / 2 + const.shifts[const.j]
+  alterparam vi_start = $&level
+  reset
+  let k = 0
+  while k < 3
+    let const.index = 3 * const.j + const.k
+    let delay = 1n + const.offsets[const.k]
+    alter @vfb[pulse] = [ 0 $&const.supply $&delay 150p 150p 3.85n 8n ]
+    tran 1p 46n 0 5p
 
-  * two cycles after four to settle, from quiet to quiet
-  meas tran integral integ i(vsense_integral) from=29n to=45n
-  meas tran proportional integ i(vsense_proportional) from=29n to=45n
-  let const.integral_fc[const.k] = 0.5e15 * integral
-  let const.proportional_fc[const.k] = 0.5e15 * proportional
-  let const.valid[const.k] = (abs(integral) < 1e-12) & (abs(proportional) < 1e-12)
-  let const.k = const.k + 1
+    * two cycles after four to settle, from quiet to quiet
+    meas tran integral integ i(vsense_integral) from=29n to=45n
+    meas tran proportional integ i(vsense_proportional) from=29n to=45n
+    let const.integral_fc[const.index] = 0.5e15 * integral
+    let const.proportional_fc[const.index] = 0.5e15 * proportional
+    let const.valid[const.index] = (abs(integral) lt 1e-12) & (abs(proportional) lt 1e-12)
+    let const.k = const.k + 1
+  end
+  setplot const
+
+  * zero of each charge, linear within the bracketing pair of offsets
+  let q = integral_fc[3 * j] + 0 * offsets
+  let q[1] = integral_fc[3 * j + 1]
+  let q[2] = integral_fc[3 * j + 2]
+  if q[1] * q[2] < 0
+    let zero_integral[j] = offsets[1] - q[1] * (offsets[2] - offsets[1]) / (q[2] - q[1])
+  else
+    let zero_integral[j] = offsets[1] - q[1] * (offsets[1] - offsets[0]) / (q[1] - q[0])
+  end
+  let q[0] = proportional_fc[3 * j]
+  let q[1] = proportional_fc[3 * j + 1]
+  let q[2] = proportional_fc[3 * j + 2]
+  if q[1] * q[2] < 0
+    let zero_proportional[j] = offsets[1] - q[1] * (offsets[2] - offsets[1]) / (q[2] - q[1])
+  else
+    let zero_proportional[j] = offsets[1] - q[1] * (offsets[1] - offsets[0]) / (q[1] - q[0])
+  end
+  let j = j + 1
 end
 
 setplot const
 if vecmin(valid) > 0
-  let slope_integral = (integral_fc[2] - integral_fc[0]) / (offsets[2] - offsets[0])
-  let slope_proportional = (proportional_fc[2] - proportional_fc[0]) / (offsets[2] - offsets[0])
-  let offset_integral = 1e12 * (offsets[3] - integral_fc[3] / slope_integral)
-  let offset_proportional = 1e12 * (offsets[4] - proportional_fc[4] / slope_proportional)
   let charge_integral_zero = integral_fc[1]
   let charge_proportional_zero = proportional_fc[1]
+  let offset_integral = 1e12 * zero_integral[0]
+  let offset_proportional = 1e12 * zero_proportional[0]
+  let offset_integral_low = 1e12 * zero_integral[1]
+  let offset_integral_high = 1e12 * zero_integral[2]
   echo "charge_int_zero_fc = $&charge_integral_zero"
   echo "charge_prop_zero_fc = $&charge_proportional_zero"
   echo "static_offset_int_ps = $&offset_integral"
   echo "static_offset_prop_ps = $&offset_proportional"
+  echo "static_offset_int_vi_low_ps = $&offset_integral_low"
+  echo "static_offset_int_vi_high_ps = $&offset_integral_high"
 else
   echo "static offset bench: a charge measure failed"
-  print offsets integral_fc proportional_fc
+  print integral_fc proportional_fc
 end
 .endc
 .end

@@ -152,8 +152,8 @@ XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * RESISTORS AND COMPENSATION
-* 10.4 kOhm xhigh_po: gm = 1/Rs = 96 uS, 10 uA in the core
-XRs source_rs vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.3
+* 9.2 kOhm xhigh_po: 10 uA in the core with the kit's nf handling (ngbehavior hsa)
+XRs source_rs vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.85
 * 45 kOhm xhigh_po: 20 uA at vdd/2, the filter resistor's own material
 XRset resistor_top vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.27
 * 100 kOhm pair: vdd/2 set point for 9 uA

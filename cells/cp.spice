@@ -53,74 +53,79 @@ XMsink8 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * STEERING SWITCHES
-* L 0.15: saturated at low vp, so it cascodes the source; 220 Ohm at vp 1.3 V
-XMup_out out gate_up_out source_up vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58
+* L 0.15, 8 um: a smaller channel charge into the output; 440 Ohm, 0.14 V at 320 uA
+XMup_out out gate_up_out source_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches the output switch, so source_up holds its voltage
-XMup_dummy dummy gate_up_dummy source_up vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58
-* L 0.15: 70 Ohm on at 320 uA, 25 mV of the 0.4 V compliance
-XMdn_out out gate_dn_out sink_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+XMup_dummy dummy gate_up_dummy source_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 0.15, 4 um: 140 Ohm on at 320 uA, 45 mV of the 0.4 V compliance
+XMdn_out out gate_dn_out sink_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matches the output switch
-XMdn_dummy dummy gate_dn_dummy sink_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdn_dummy dummy gate_dn_dummy sink_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ENABLE AND SWITCH DRIVERS
+* The PMOS switches conduct only within about 0.1 V of vss and the NMOS ones
+* near vdd, so gates that cross at mid-rail leave both paths of a side open for
+* tens of ps. At 24 uA the stranded charge on the steering node takes longer
+* than the reset pulse to drain, and it drains into the dummy. Every switch gate
+* therefore moves quickly towards on and slowly towards off.
 * minimum inverter: en is static
 XMenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum inverter: en is static
 XMenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives 16 um switch gate, rise near 30 ps
-XMnand_up_pa gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak pull-up: the output switch turns off slowly
+XMnand_up_pa gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable leg
-XMnand_up_pb gate_up_out en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* series pair, twice the unit width for the fall
+XMnand_up_pb gate_up_out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair: at 3 um the up switch turns on late enough to offset the steering charge at 24 uA
 XMnand_up_na gate_up_out up nand_up vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 * enable leg, bottom of the stack
 XMnand_up_nb nand_up en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-* series PMOS pair, three times the NMOS for the rise
-XMnor_up_pa nor_up upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* series PMOS pair, weak: the dummy switch turns off slowly
+XMnor_up_pa nor_up upb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 * enable leg
-XMnor_up_pb gate_up_dummy enb nor_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pull-down of the dummy switch gate
-XMnor_up_na gate_up_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMnor_up_pb gate_up_dummy enb nor_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* strong pull-down: the dummy switch turns on quickly
+XMnor_up_na gate_up_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the dummy switch on while en is low
-XMnor_up_nb gate_up_dummy enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-* series PMOS pair, drives the 8 um NMOS switch gate
-XMnor_dn_pa nor_dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMnor_up_nb gate_up_dummy enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series PMOS pair, strong: the output switch turns on quickly
+XMnor_dn_pa nor_dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * enable leg
-XMnor_dn_pb gate_dn_out enb nor_dn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pull-down of the output switch gate
-XMnor_dn_na gate_dn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnor_dn_pb gate_dn_out enb nor_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* weak pull-down: the output switch turns off slowly
+XMnor_dn_na gate_dn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * holds the output switch off while en is low
-XMnor_dn_nb gate_dn_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up of the dummy switch gate
-XMnand_dn_pa gate_dn_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMnor_dn_nb gate_dn_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* strong pull-up: the dummy switch turns on quickly
+XMnand_dn_pa gate_dn_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the dummy switch on while en is low
-XMnand_dn_pb gate_dn_dummy en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-* series pair
-XMnand_dn_na gate_dn_dummy dn nand_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnand_dn_pb gate_dn_dummy en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series pair, weak: the dummy switch turns off slowly
+XMnand_dn_na gate_dn_dummy dn nand_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable leg, bottom of the stack
-XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMMY BUFFER
 * The steering nodes carry about 45 fF, so any voltage step between the

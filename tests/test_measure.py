@@ -257,3 +257,24 @@ BAD_TRAINS = {
 def test_edge_trains_must_be_sound(case, call):
     with pytest.raises(MeasureError):
         call(EDGES + 20e-12, BAD_TRAINS[case])
+
+
+# CENTRED COUNTS
+
+def test_centred_counts_survive_a_slow_edge_on_a_fast_edge():
+    fast = np.arange(0, 100) * 1.0
+    slow = np.array([10.0, 42.0, 74.0])
+    assert measure.centred_counts(fast, slow).tolist() == [32, 32]
+    assert measure.centred_counts(fast, slow + 1e-9).tolist() == [32, 32]
+    assert measure.centred_counts(fast, slow - 1e-9).tolist() == [32, 32]
+
+
+def test_centred_counts_see_a_short_cycle_in_either_place():
+    fast = np.arange(0, 100) * 1.0
+    assert measure.centred_counts(fast, np.array([10.0, 41.0, 74.0])).tolist() == [31, 33]
+    assert measure.centred_counts(fast, np.array([10.0, 43.0, 74.0])).tolist() == [33, 31]
+
+
+def test_centred_counts_refuse_a_slow_edge_outside():
+    with pytest.raises(measure.MeasureError):
+        measure.centred_counts(np.arange(0, 10) * 1.0, np.array([2.0, 12.0]))

@@ -114,3 +114,18 @@ def test_run_raises_on_a_failed_deck(bench, change):
 def test_run_raises_on_a_time_out(bench):
     with pytest.raises(SimulationError):
         spice.run(bench, "slow", RC_DECK.replace("tran 20p 5n", "tran 1f 1m"), timeout=0.5)
+
+
+def test_read_wrdata_drops_a_repeated_time_point(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("0.0 0.0\n1e-12 1.0\n1e-12 2.0\n2e-12 3.0\n")
+    time, (value,) = spice.read_wrdata(path, 1)
+    assert time.tolist() == [0.0, 1e-12, 2e-12]
+    assert value.tolist() == [0.0, 2.0, 3.0]
+
+
+def test_read_wrdata_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text("0.0 0.0\n2e-12 1.0\n1e-12 2.0\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)

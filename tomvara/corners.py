@@ -7,6 +7,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tomvara.limits.toml"
 COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
+# The kit's own ngspice settings, which signoff applies too: BSIM nf against W
+# as the models expect, and no model check on load.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 RESCAP = {"typ": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 
 
@@ -65,3 +69,4 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: corners.py CORNER HEADER_PATH")
     write_header(sys.argv[2], sys.argv[1])
+    (pathlib.Path(sys.argv[2]).parent / ".spiceinit").write_text(SPICEINIT)

@@ -171,3 +171,17 @@ def cycle_counts(fast_edges, slow_edges):
     fast = _edge_train(fast_edges, "fast")
     slow = _edge_train(slow_edges, "slow", 2)
     return np.diff(np.searchsorted(fast, slow, side="left"))
+
+
+def centred_counts(fast_edges, slow_edges):
+    """cycle_counts with each slow edge moved to the middle of its fast cycle.
+
+    A fast edge that lands on a slow edge can then be neither counted twice nor
+    missed. Every slow edge must lie between two fast edges.
+    """
+    fast = _edge_train(fast_edges, "fast", 2)
+    slow = _edge_train(slow_edges, "slow", 2)
+    before = np.searchsorted(fast, slow, side="right") - 1
+    if np.any(before < 0) or np.any(before + 1 >= fast.size):
+        raise MeasureError("a slow edge lies outside the fast edges")
+    return cycle_counts(fast, 0.5 * (fast[before] + fast[before + 1]))

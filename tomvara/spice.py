@@ -58,6 +58,7 @@ class Setup:
             self.temp = float(table["temp"])
             self.process = table["process"]
             self.seed = ""
+            (self.dir / ".spiceinit").write_text(corners.SPICEINIT)
         self.dir.mkdir(parents=True, exist_ok=True)
 
     def done(self):
@@ -112,6 +113,12 @@ def read_wrdata(path, columns):
         raise SimulationError(f"{path}: holds a value that is not a number")
     if np.any(data[:, 0::2] != data[:, :1]):
         raise SimulationError(f"{path}: the vectors do not share one time axis")
+
+    # ngspice writes a breakpoint's time point twice, so the first copy is dropped
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    data = data[np.append(step > 0, True)]
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 

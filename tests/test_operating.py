@@ -1,0 +1,50 @@
+import sys
+import pathlib
+
+import numpy as np
+import pytest
+
+from tomvara import operating
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+
+class Supply:
+    vdd = 1.8
+
+
+FIT = {"code": 7, "vi_poly": [0.0, 0.0, 200e6, 4.0e9]}
+
+
+@pytest.mark.parametrize("offset", [-2e6, 3e6])
+def test_vi_for_inverts_the_fit(offset):
+    vi = operating.vi_for(FIT, Supply, 4.0e9 + offset)
+    assert vi == pytest.approx(0.9 + offset / 200e6, abs=2e-4)
+
+
+def test_vi_for_refuses_a_frequency_outside_the_span():
+    with pytest.raises(ValueError):
+        operating.vi_for(FIT, Supply, 4.0e9 + 100e6)
+
+
+def test_polynomial_text_matches_polyval():
+    coefficients = [-2.2e8, -5.4e7, 2.2e8, 4.0e9]
+    text = loop.polynomial(coefficients, "x")
+    for x in (-0.3, 0.0, 0.17):
+        assert eval(text, {"x": x}) == pytest.approx(np.polyval(coefficients, x), rel=1e-9)
+
+
+def test_settling_deck_deviation_has_the_right_sign(tmp_path):
+    class Setup:
+        vdd = 1.8
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+
+    fit = {"vi_poly": [0.0, 0.0, 200e6, 4.0e9], "vp_poly": [0.0, 50e6, 0.0], "vi_preset": 0.91,
+           "divider_delay": 5e-10}
+    deck = loop.settling_deck(Setup, fit, cycles=4)
+    line = next(text for text in deck.splitlines() if text.startswith("bphase"))
+    expression = line.split("i =", 1)[1].replace("v(vi)", "vi").replace("v(vp)", "vp")
+    assert eval(expression, {"vi": 1.0, "vp": 0.9}) == pytest.approx(20e6, rel=1e-9)
+    assert eval(expression, {"vi": 0.9, "vp": 0.8}) == pytest.approx(-5e6, rel=1e-9)
