@@ -35,7 +35,10 @@ test:
 signoff:
 	signoff run signoff/tomvara.toml
 
-check: all test signoff
+check:
+	$(MAKE) -j4 all
+	$(MAKE) test
+	$(MAKE) signoff
 
 # MAIN JOB
 # The closed loop at typical, then the lock-transient plot from its run folder.

@@ -11,7 +11,7 @@ from tomvara import measure, operating, spice  # noqa: E402
 REFERENCE = operating.REFERENCE
 RATIO = operating.RATIO
 PERIOD = 1 / REFERENCE
-WARM_UP = 8 * PERIOD      # oscillator start-up and divider flush, pumps off
+WARM_UP = 5 * PERIOD      # oscillator start-up and divider flush, pumps off
 LEAD = 100e-12            # ref leads fb by this much at the first counted cycle
 CYCLES = 10
 TRIM = 16                 # forwarded-clock trim at mid-code
@@ -82,7 +82,7 @@ def main():
     (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
 
     # warm-up alone, to find where fb's edges fall
-    spice.run(setup, "warm", deck(setup, fit, vi, WARM_UP, "warm.dat"))
+    spice.run(setup, "warm", spice.seeded(setup, "warm", deck(setup, fit, vi, WARM_UP, "warm.dat")))
     time, (outp, outn, _, _, _, _, _, fb) = spice.read_wrdata(setup.dir / "warm.dat", 8)
     running = measure.frequency(time, outp - outn, level=0.0, start=WARM_UP / 2)
     fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
@@ -100,7 +100,7 @@ def main():
     reference_edge = first - LEAD
 
     stop = WARM_UP + (CYCLES + 1.5) * PERIOD
-    spice.run(setup, "cycles", deck(setup, fit, vi, stop, "cycles.dat", reference_edge))
+    spice.run(setup, "cycles", spice.seeded(setup, "cycles", deck(setup, fit, vi, stop, "cycles.dat", reference_edge)))
     # Phase is read at the PFD's buffered clocks, where it is compared.
     time, (outp, outn, ref, fb, vi_wave, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
 

@@ -14,6 +14,7 @@ PRESET_OFFSET = 2e6        # preset frequency error, the most the fit is trusted
 PHASE_OFFSET = 300e-12     # fb lags ref at the start
 CYCLES = 320               # reference cycles in the settling run
 HOLD_CYCLES = 32
+VP_VARACTOR = 78e-15       # small varactor seen from vp, mean over the swing at tt
 
 
 def characterise(setup):
@@ -79,7 +80,8 @@ cphase phase 0 1
 bphase 0 phase i = {deviation}
 bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first + PHASE_OFFSET:.6e})+v(phase)/{RATIO}))))
 + *(1+tanh((time-{first + PHASE_OFFSET - 0.25 / REFERENCE:.6e})/20e-12))
-cvarp vp 0 {fit.get('vp_varactor_f', 0.0):.4e}
+* The small varactor's capacitance stays on vp, as lf_prop's MIM was sized with it.
+cvarp vp 0 {VP_VARACTOR:.4e}
 .ic v(vi)={fit['vi_preset']:.6f} v(phase)=0
 
 .control
@@ -104,7 +106,7 @@ def main():
     fit = characterise(setup)
     (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
 
-    spice.run(setup, "settle", settling_deck(setup, fit))
+    spice.run(setup, "settle", spice.seeded(setup, "settle", settling_deck(setup, fit)))
     # Phase is read where the PFD compares it, after its matched input buffers,
     # so the edge shapes of the bench's sources do not enter the figure.
     time, (ref, fb, vp, vi) = spice.read_wrdata(setup.dir / "settle.dat", 4)

@@ -75,10 +75,11 @@ ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
                    r"doAnalyses: TRAN|Timestep too small|singular matrix|ignored!", re.I)
 
 
-def run(setup, name, deck, timeout=3600):
+def run(setup, name, deck, timeout=3600, allow=()):
     """Write DECK as NAME.sp in the run folder, run it and return its log.
 
-    Raises SimulationError on a non-zero exit, a time-out or an error line.
+    Raises SimulationError on a non-zero exit, a time-out or an error line,
+    unless the line holds one of the strings in ALLOW.
     """
     path = setup.dir / f"{name}.sp"
     path.write_text(deck)
@@ -93,9 +94,37 @@ def run(setup, name, deck, timeout=3600):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     for line in text.splitlines():
-        if ERROR.search(line):
+        if ERROR.search(line) and not any(word in line for word in allow):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
+
+
+SEED_TEMPERATURE = 27
+NODE = re.compile(r"^([\w.]+) = ([-+\d.eE]+)$")
+
+
+def seeded(setup, name, deck):
+    """DECK with .nodeset lines from its own operating point at 27 C.
+
+    The whole transistor deck's operating point fails to converge at -40 C, so
+    it is first solved at room temperature on the same models and that solution
+    is given as node sets. The deck itself still runs at the corner.
+    """
+    header = setup.dir / f"{name}_seed_header.spice"
+    header.write_text(re.sub(r"^\.temp .*$", f".temp {SEED_TEMPERATURE}",
+                             setup.header.read_text(), flags=re.M))
+    circuit = deck.split(".control", 1)[0].replace(str(setup.header), str(header))
+    # The kit's resistor model can blow up during gmin stepping, which ngspice
+    # reports as a singular matrix and then recovers from.
+    log = run(setup, f"{name}_seed", circuit + ".control\nop\nprint all\n.endc\n.end\n",
+              allow=("singular matrix",))
+    nodes = [NODE.match(line.strip()) for line in log.splitlines()]
+    sets = [f".nodeset v({match[1]})={match[2]}" for match in nodes
+            if match and "#" not in match[1] and "branch" not in match[1]]
+    if len(sets) < 10:
+        raise SimulationError(f"{name}: the seed operating point gave {len(sets)} node voltages")
+    before, after = deck.split(".control", 1)
+    return before + "\n".join(sets) + "\n\n.control" + after
 
 
 def read_wrdata(path, columns):

@@ -2,16 +2,16 @@
 
 The pair was sized in two steps, following Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator (sections III.A, III.C and IV). The first step sets the width so that the pair's negative conductance, Re(Y) across the tank nodes with the coil removed, is at least three times the tank's loss over 3.5 to 4.5 GHz at every code and corner. The second step sweeps the channel length at a fixed W/L of 1333 and keeps the length with the lowest estimated phase noise that still meets the first step and the tuning range.
 
-The table was made with `python3 tools/length_sweep.py` at tt (the ratio also at slow) on the drawn cells. For each length the fixed MIM capacitor across the tank is trimmed so that code 0 keeps the drawn design's top frequency. A length fails when the pair's own capacitance exceeds what that capacitor can give up.
+The table was made with `make lsweep` (`python3 tools/length_sweep.py`) at tt, the ratio also at slow, on the cells as committed and with the kit's ngspice settings. For each length the fixed MIM capacitor across the tank is trimmed so that code 0 keeps the drawn design's top frequency. A length fails when the pair's own capacitance exceeds what that capacitor can give up.
 
 | L (um) | W (um) | ratio tt | ratio slow | code 0 top (GHz) | code 15 bottom (GHz) | fixed MIM (fF) | amplitude (V) | Q | gm (mS) | gamma | flicker corner (MHz) | estimate at 1 MHz (dBc/Hz) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | 200 | 3.89 | 3.29 | 4.505 | 3.670 | 195 | 1.06 | 9.1 | 23.0 | 1.35 | 31.1 | -104.4 | ok |
-| 0.18 | 240 | 4.56 | 3.52 | 4.481 | 3.683 | 138 | 1.09 | 9.0 | 26.1 | 1.64 | 15.8 | -107.0 | ok |
-| 0.22 | 295 | 4.71 | 3.65 | 4.435 | 3.678 | 57 | 1.10 | 8.8 | 27.0 | 1.81 | 10.2 | -108.6 | ok, drawn |
-| 0.25 | 335 | | | | | | | | | | | | fails, the pair alone exceeds the tank's capacitance at code 0 |
-| 0.3 | 400 | | | | | | | | | | | | fails, as above |
-| 0.4 | 535 | | | | | | | | | | | | fails, as above |
+| 0.15 | 200 | 4.17 | 3.29 | 4.521 | 3.671 | 192 | 1.02 | 9.1 | 25.4 | 1.48 | 24.57 | -104.7 | ok |
+| 0.18 | 240 | 4.49 | 3.41 | 4.497 | 3.680 | 136 | 1.06 | 9.0 | 26.8 | 1.67 | 14.91 | -106.7 | ok |
+| 0.22 | 295 | 4.51 | 3.48 | 4.452 | 3.674 | 57 | 1.07 | 8.8 | 27.1 | 1.82 | 9.93 | -108.2 | ok, drawn |
+| 0.25 | 335 | | | | | | | | | | | | failed: the pair alone exceeds the tank's capacitance at code 0 |
+| 0.3 | 400 | | | | | | | | | | | | failed: the pair alone exceeds the tank's capacitance at code 0 |
+| 0.4 | 535 | | | | | | | | | | | | failed: the pair alone exceeds the tank's capacitance at code 0 |
 
 ## How the estimate is made
 
@@ -26,4 +26,4 @@ The tail's own noise is left out because the tail is the same in every row. Taki
 
 ## Choice
 
-The estimate improves by about 4 dB from 0.15 to 0.22 um, almost all of it from the lower flicker corner of the longer device. The longer pair also raises the start-up margin at slow from 3.29 to 3.65. An earlier pass of the same sweep, made while the pair was still drawn at 0.15 um with 214 fF of fixed capacitance, also fitted 0.25 um with an estimate of -109.5 dBc/Hz, but with only 21 fF of fixed capacitance left and code 0 at 4.33 GHz at tt. We kept 0.22 um, because 0.9 dB on a pessimistic estimate does not pay for losing the top-frequency margin at the slow corner, where code 0 reaches 4.32 GHz against the required 4.1 GHz.
+The estimate improves by 3.5 dB from 0.15 to 0.22 um, almost all of it from the lower flicker corner of the longer device. The longer pair also raises the start-up margin at slow from 3.29 to 3.48. An earlier pass of the same sweep, run without the kit's ngspice settings while the pair was still drawn at 0.15 um with 214 fF of fixed capacitance, also fitted 0.25 um with an estimate of -109.5 dBc/Hz, but with only 21 fF of fixed capacitance left and code 0 at 4.33 GHz at tt. We kept 0.22 um, because 0.9 dB on a pessimistic estimate does not pay for losing the top-frequency margin at the slow corner, where code 0 reaches 4.34 GHz against the required 4.1 GHz.

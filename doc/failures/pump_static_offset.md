@@ -24,18 +24,18 @@ With the dummy held at the output, two smaller terms remained. The channel charg
 
 ## Results
 
-The figures come from `make CORNER=X static_offset` with the present cells.
+The figures come from `make CORNER=X static_offset` with the present cells and the kit's ngspice settings.
 
 | Corner | vdd/2 - 0.1 V | vdd/2 | vdd/2 + 0.1 V | Proportional at vdd/2 |
 |---|---|---|---|---|
-| tt | -9.6 ps | -5.0 ps | -9.1 ps | +25 ps |
-| slow | -4.1 ps | -2.2 ps | -6.7 ps | +39 ps |
-| fast | -14.4 ps | -2.4 ps | -6.8 ps | +14 ps |
+| tt | -10.1 ps | -4.4 ps | -8.8 ps | +24.7 ps |
+| slow | -4.8 ps | -1.2 ps | -7.3 ps | +35.9 ps |
+| fast | -9.5 ps | -3.6 ps | -7.7 ps | +15.3 ps |
 
-With the new cells, the settling run (`TOMVARA_CORNER=tt python3 benches/loop.py`, vi near 0.86 V in lock) ended at 6.1 ps. About 14 ps of any hold error from that run is not in the pumps. The PFD's input inverters are 14 ps slower on the 150 ps ref ramp than on the bench's sharper fb edge.
+The settling run (`TOMVARA_CORNER=tt python3 benches/loop.py`) now ends with a hold error of 7.9 ps at tt. It reads the phase at the PFD's buffered clocks, because the PFD's input inverters are about 14 ps slower on the bench's 150 ps ref ramp than on the sharper fb edge of the behavioural divider, and that difference belongs to the bench's sources rather than to the loop.
 
 ## Open points
 
-- The constant charge is offset by a time skew, which does not track it over corners or supply. The fast corner at vi 0.1 V low is outside 10 ps.
+- The constant charge is offset by a time skew, which does not track it over corners or supply. At tt the offset reaches 10.1 ps with vi 0.1 V low, just outside the 10 ps stretch figure.
 - The proportional pump now reaches zero charge 15 to 40 ps away from the integral pump. In lock it therefore carries about 10 fC a cycle, which leaves roughly 20 mV of ripple on vp. By the budget's scaling this estimates a reference spur near -55 dBc, against -70 dBc with the first cell. This passes the -42 dBc limit but is worse than before.
 - A steering node with less capacitance, or a PMOS switch with more gate drive, would remove the constant charge at its cause.
