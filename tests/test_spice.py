@@ -129,3 +129,40 @@ def test_read_wrdata_refuses_time_running_backwards(tmp_path):
     path.write_text("0.0 0.0\n2e-12 1.0\n1e-12 2.0\n")
     with pytest.raises(SimulationError):
         spice.read_wrdata(path, 1)
+
+
+RAW = """Title: rc
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xtop.vi)\tvoltage
+\t2\ti(v1)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t8.550000000000000e-01
+\t-7.000000000000000e-04
+
+ 1\t1.000000000000000e-12
+\t9.000000000000000e-01
+\t-6.000000000000000e-04
+"""
+
+
+def test_first_point_reads_node_voltages_at_time_zero(tmp_path):
+    path = tmp_path / "seed.raw"
+    path.write_text(RAW)
+    assert spice.first_point(path) == {"v(xtop.vi)": 0.855}
+
+
+@pytest.mark.parametrize("text", ["", "Title: rc\nNo. Variables: 2\n"], ids=["empty", "no tables"])
+def test_first_point_refuses_a_garbled_rawfile(tmp_path, text):
+    path = tmp_path / "seed.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        spice.first_point(path)
+
+
+def test_first_point_refuses_a_missing_rawfile(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.first_point(tmp_path / "absent.raw")

@@ -100,31 +100,49 @@ def run(setup, name, deck, timeout=3600, allow=()):
 
 
 SEED_TEMPERATURE = 27
-NODE = re.compile(r"^([\w.]+) = ([-+\d.eE]+)$")
 
 
 def seeded(setup, name, deck):
-    """DECK with .nodeset lines from its own operating point at 27 C.
+    """DECK with .nodeset lines from its own starting point at 27 C.
 
-    The whole transistor deck's operating point fails to converge at -40 C, so
-    it is first solved at room temperature on the same models and that solution
-    is given as node sets. The deck itself still runs at the corner.
+    The whole transistor deck's operating point does not converge at the slow
+    and fast corners, so it is first solved at room temperature on the same
+    models, with the deck's own .ic, and that solution is given as node sets.
+    The deck itself still runs at the corner.
     """
     header = setup.dir / f"{name}_seed_header.spice"
     header.write_text(re.sub(r"^\.temp .*$", f".temp {SEED_TEMPERATURE}",
                              setup.header.read_text(), flags=re.M))
     circuit = deck.split(".control", 1)[0].replace(str(setup.header), str(header))
+    raw = setup.dir / f"{name}_seed.raw"
     # The kit's resistor model can blow up during gmin stepping, which ngspice
     # reports as a singular matrix and then recovers from.
-    log = run(setup, f"{name}_seed", circuit + ".control\nop\nprint all\n.endc\n.end\n",
-              allow=("singular matrix",))
-    nodes = [NODE.match(line.strip()) for line in log.splitlines()]
-    sets = [f".nodeset v({match[1]})={match[2]}" for match in nodes
-            if match and "#" not in match[1] and "branch" not in match[1]]
+    run(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
+        f"write {raw.name}\n.endc\n.end\n", allow=("singular matrix",))
+    sets = [f".nodeset {node}={value:.6g}" for node, value in first_point(raw).items()
+            if "#" not in node]
     if len(sets) < 10:
-        raise SimulationError(f"{name}: the seed operating point gave {len(sets)} node voltages")
+        raise SimulationError(f"{name}: the seed run gave {len(sets)} node voltages")
     before, after = deck.split(".control", 1)
     return before + "\n".join(sets) + "\n\n.control" + after
+
+
+def first_point(path):
+    """Node voltages at the first time point of an ASCII rawfile."""
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as exc:
+        raise SimulationError(f"{path}: not an ASCII rawfile") from exc
+    names = [lines[names_at + index].split()[1] for index in range(count)]
+    kinds = [lines[names_at + index].split()[2] for index in range(count)]
+    values = [float(lines[values_at + index].split()[-1]) for index in range(count)]
+    return {name: value for name, kind, value in zip(names, kinds, values)
+            if kind == "voltage" and name.startswith("v(")}
 
 
 def read_wrdata(path, columns):
