@@ -63,25 +63,17 @@ def test_read_wrdata_short_or_odd_file(tmp_path, text):
         spice.read_wrdata(path, 1)
 
 
-def test_read_wrdata_garbled_file(tmp_path):
-    path = tmp_path / "garbled.txt"
-    path.write_text("0.0 0.0\n1e-12 Error: no such vector\n")
+@pytest.mark.parametrize("text, columns", [
+    ("0.0 0.0\n1e-12 Error: no such vector\n", 1),
+    ("0.0 0.0\n1e-12 nan\n", 1),
+    ("0.0 0.0 0.0 1.0\n1e-12 1.0 2e-12 1.0\n", 2),
+    ("0.0 0.0\n2e-12 1.0\n1e-12 2.0\n", 1),
+], ids=["garbled", "not a number", "time axes differ", "time runs backwards"])
+def test_read_wrdata_refuses_a_bad_file(tmp_path, text, columns):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
     with pytest.raises(SimulationError):
-        spice.read_wrdata(path, 1)
-
-
-def test_read_wrdata_not_a_number(tmp_path):
-    path = tmp_path / "nan.txt"
-    path.write_text("0.0 0.0\n1e-12 nan\n")
-    with pytest.raises(SimulationError):
-        spice.read_wrdata(path, 1)
-
-
-def test_read_wrdata_time_axes_differ(tmp_path):
-    path = tmp_path / "axes.txt"
-    path.write_text("0.0 0.0 0.0 1.0\n1e-12 1.0 2e-12 1.0\n")
-    with pytest.raises(SimulationError):
-        spice.read_wrdata(path, 2)
+        spice.read_wrdata(path, columns)
 
 
 def test_run_refuses_a_dropped_line(bench):
@@ -122,13 +114,6 @@ def test_read_wrdata_drops_a_repeated_time_point(tmp_path):
     time, (value,) = spice.read_wrdata(path, 1)
     assert time.tolist() == [0.0, 1e-12, 2e-12]
     assert value.tolist() == [0.0, 2.0, 3.0]
-
-
-def test_read_wrdata_refuses_time_running_backwards(tmp_path):
-    path = tmp_path / "backwards.txt"
-    path.write_text("0.0 0.0\n2e-12 1.0\n1e-12 2.0\n")
-    with pytest.raises(SimulationError):
-        spice.read_wrdata(path, 1)
 
 
 RAW = """Title: rc

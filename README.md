@@ -18,11 +18,24 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tab
 
 ## Results
 
-Figures come from `signoff run signoff/tomvara.toml` on the schematic (no block is drawn yet). The settling run of bench `loop` has transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the same corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Bench `cycles` is the whole transistor deck.
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` (through `make check`) on the schematic, with junction areas and estimated wire loads. No block is drawn yet. The settling run of bench `loop` has transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the same corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Bench `cycles` is the whole transistor deck.
 
-RESULTS_TABLE
+| Row | Specification's limit | tt | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.674 | 3.494 | 3.829 | vco, transistors | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.452 | 4.336 | 4.535 | vco, transistors | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 43.2 | 28.2 | 48.6 | vco, transistors | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.51 | 3.48 | 5.43 | gm, transistors | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.82 | 1.73 | 1.91 | vco, transistors | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.9 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.9 | 5.1 | 8.1 | loop, settling run | met |
+| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, whole transistor deck | met |
+| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, whole transistor deck | met |
+| power (`cycles.power_mw`) | at most 40 mW | 20.4 | | | cycles, whole transistor deck | met |
 
-Rows not in the table are not built yet. `signoff/pending` lists each with its reason.
+The last run ends `SIGNOFF OPEN`: every row that is not in the table belongs to a part that is not built yet (the phase-domain model, the noise budget, the pump and duty benches, the logic and its flow), and `signoff/pending` lists each with its reason. The planted tail-ratio fault (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`.
+
+The settling run starts 2 MHz and 300 ps from lock and runs 320 reference cycles. Its hold error is read at the PFD's buffered clocks. The whole transistor deck runs ten reference cycles started 100 ps from lock after a five-cycle warm-up (`doc/loop_bringup.md`).
 
 ## Use
 
