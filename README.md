@@ -53,7 +53,7 @@ Single benches while designing:
 
 | Command | What it runs |
 |---|---|
-| `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner |
+| `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner (`make varactor` prints the varactors' C-V and the bank's steps) |
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone |
 | `signoff sim signoff/tomvara.toml cycles --corner tt` | one sign-off bench through signoff |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
