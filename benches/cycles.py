@@ -115,7 +115,10 @@ def main():
     tank_edges = measure.crossings(time, outp - outn, 0.0, "rise")
     fb_counted = fb_edges[(fb_edges > ref_edges[0] - PERIOD / 2) & (fb_edges < ref_edges[-1] + PERIOD / 2)]
     counts = measure.centred_counts(tank_edges, fb_counted)
-    count_error = int(np.sum(counts - RATIO))
+    if counts.size != CYCLES:
+        raise spice.SimulationError(f"{counts.size} fb cycles counted on the tank, expected {CYCLES}")
+    # Each cycle's miscount adds, so a 31 cannot hide behind a 33.
+    count_error = int(np.sum(np.abs(counts - RATIO)))
 
     # correction sign from each cycle's charge on the integral capacitor
     sign_errors = 0

@@ -20,6 +20,8 @@ VP_VARACTOR = 78e-15       # small varactor seen from vp, mean over the swing at
 def characterise(setup):
     fit = operating.tuning_fit(setup)
     fit["vi_preset"] = float(operating.vi_for(fit, setup, fit["target_hz"] + PRESET_OFFSET))
+    fit["preset_offset_hz"] = PRESET_OFFSET
+    fit["phase_offset_s"] = PHASE_OFFSET
     chain = dividers.chain(setup, frequency=fit["target_hz"])
     fit["divider_delay"] = float(chain["delay"])
     fit["divider_power"] = float(chain["power"])

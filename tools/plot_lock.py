@@ -15,10 +15,6 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tomvara import linear  # noqa: E402
 
-PHASE_OFFSET = 300e-12
-PRESET_OFFSET = 2e6
-
-
 def main(folder, output):
     folder = pathlib.Path(folder)
     fit = json.loads((folder / "fit.json").read_text())
@@ -26,7 +22,7 @@ def main(folder, output):
     loop = linear.Loop(ip=linear.FIRST_CUT.ip, r=linear.FIRST_CUT.r, cp=linear.FIRST_CUT.cp,
                        kp=fit["kp_hz_per_v"], ii=linear.FIRST_CUT.ii, cint=linear.FIRST_CUT.cint,
                        ki=fit["ki_hz_per_v"], n=linear.FIRST_CUT.n, period=linear.FIRST_CUT.period)
-    time, predicted = linear.step_response(loop, PHASE_OFFSET, PRESET_OFFSET, edges.size)
+    time, predicted = linear.step_response(loop, fit["phase_offset_s"], fit["preset_offset_hz"], edges.size)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.plot((edges - edges[0]) * 1e6, errors * 1e12, ".", markersize=3,
