@@ -66,9 +66,24 @@ class Setup:
         seconds = time.monotonic() - self.started
         print(f"bench {self.bench} at {self.corner}: wall time {seconds:.0f} s", file=sys.stderr)
 
-    def preamble(self, title):
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+    def preamble(self, title, temperature=None):
+        header = self.header if temperature is None else self.header_at(temperature)
+        return (f"{title}\n.include {header}\n.include {self.netlist}\n"
                 f".param supply={self.vdd}\n")
+
+    def header_at(self, temperature):
+        """The corner's header with its .temp line set to TEMPERATURE (C).
+
+        Process, supply and passives stay at the corner; only the junction
+        temperature moves, for the fits at -40, 27 and 125 C.
+        """
+        text = self.header.read_text()
+        lines = re.findall(r"^\.temp\b.*$", text, flags=re.M)
+        if len(lines) != 1:
+            raise SimulationError(f"{self.header}: expected one .temp line, found {len(lines)}")
+        path = self.dir / f"header_{temperature:g}C.spice"
+        path.write_text(re.sub(r"^\.temp\b.*$", f".temp {temperature:g}", text, flags=re.M))
+        return path
 
 
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
@@ -110,9 +125,7 @@ def seeded(setup, name, deck):
     models, with the deck's own .ic, and that solution is given as node sets.
     The deck itself still runs at the corner.
     """
-    header = setup.dir / f"{name}_seed_header.spice"
-    header.write_text(re.sub(r"^\.temp .*$", f".temp {SEED_TEMPERATURE}",
-                             setup.header.read_text(), flags=re.M))
+    header = setup.header_at(SEED_TEMPERATURE)
     circuit = deck.split(".control", 1)[0].replace(str(setup.header), str(header))
     raw = setup.dir / f"{name}_seed.raw"
     # The kit's resistor model can blow up during gmin stepping, which ngspice
