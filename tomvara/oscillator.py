@@ -81,10 +81,13 @@ def circuit(setup, code, vi, vp):
     return "".join(text)
 
 
-def deck(setup, points):
-    """One deck for every point: the first point's circuit, altered for the rest."""
+def deck(setup, points, temperature=None):
+    """One deck for every point: the first point's circuit, altered for the rest.
+
+    TEMPERATURE (C) moves the junction temperature away from the corner's.
+    """
     code, vi, vp = points[0]
-    lines = [setup.preamble("Oscillator tuning points"), circuit(setup, code, vi, vp),
+    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, vi, vp),
              f".ic v(outp)={setup.vdd + 0.05} v(outn)={setup.vdd - 0.05}\n",
              ".option method=trap\n", ".control\n", "set num_threads=1\n"]
     for index, (code, vi, vp) in enumerate(points):
@@ -98,15 +101,15 @@ def deck(setup, points):
     return "".join(lines)
 
 
-def simulate(setup, points, name="oscillator"):
+def simulate(setup, points, name="oscillator", temperature=None):
     """Run POINTS (code, vi, vp) and return a list of (time, {node: voltage})."""
     points = list(points)
     if not points:
         raise ValueError("no points to simulate")
-    spice.run(setup, name, deck(setup, points))
+    spice.run(setup, name, deck(setup, points, temperature).replace("wrdata point", f"wrdata {name}_point"))
     waves = []
     for index in range(len(points)):
-        time, values = spice.read_wrdata(setup.dir / f"point{index}.dat", len(NODES))
+        time, values = spice.read_wrdata(setup.dir / f"{name}_point{index}.dat", len(NODES))
         waves.append((time, dict(zip(NODES, values))))
     return waves
 
@@ -134,15 +137,16 @@ def analyse(time, nodes, vdd):
     return hertz, amplitude, stress
 
 
-def characterise(setup, points, name="oscillator"):
+def characterise(setup, points, name="oscillator", temperature=None):
     """Frequency (Hz), differential peak amplitude (V) and stress (V) of each point."""
-    results = [analyse(time, nodes, setup.vdd) for time, nodes in simulate(setup, points, name)]
+    results = [analyse(time, nodes, setup.vdd)
+               for time, nodes in simulate(setup, points, name, temperature)]
     return np.array(results).reshape(-1, 3)
 
 
-def measure(setup, points):
+def measure(setup, points, name="oscillator", temperature=None):
     """Oscillation frequency in Hz of each (code, vi, vp) point at the setup's corner."""
-    return characterise(setup, points)[:, 0]
+    return characterise(setup, points, name, temperature)[:, 0]
 
 
 AC_START, AC_STOP, AC_POINTS = 3.5e9, 4.5e9, 21
