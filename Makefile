@@ -46,5 +46,12 @@ lock:
 	TOMVARA_CORNER=tt $(PYTHON) benches/loop.py
 	$(PYTHON) tools/plot_lock.py build/run/loop/tt doc/lock_transient.png
 
+# CROSSINGS
+# Every block deck and row bench once at each crossing of the corners, outside
+# CI, recorded in doc/crossings.md. The loop and cycles runs take about 7 minutes each.
+.PHONY: crossings
+crossings:
+	$(PYTHON) tools/crossings.py --record doc/crossings.md
+
 clean:
 	rm -rf build

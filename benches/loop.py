@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tomvara import dividers, measure, operating, spice  # noqa: E402
+from tomvara import dividers, fits, measure, model, monitor, operating, pumps, spice  # noqa: E402
 
 REFERENCE = operating.REFERENCE
 RATIO = operating.RATIO
@@ -14,7 +14,8 @@ PRESET_OFFSET = 2e6        # preset frequency error, the most the fit is trusted
 PHASE_OFFSET = 300e-12     # fb lags ref at the start
 CYCLES = 320               # reference cycles in the settling run
 HOLD_CYCLES = 32
-VP_VARACTOR = 78e-15       # small varactor seen from vp, mean over the swing at tt
+WIRES = pumps.WIRES
+COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's quintic
 
 
 def characterise(setup):
@@ -25,7 +26,75 @@ def characterise(setup):
     chain = dividers.chain(setup, frequency=fit["target_hz"])
     fit["divider_delay"] = float(chain["delay"])
     fit["divider_power"] = float(chain["power"])
+    fit["pumps"] = pumps.characterise(setup, name="pumps")
+    fit["monitor"] = monitor.characterise(setup, name="monitor")
+    fit["hold"] = fits.hold(setup, setup.temp)
     return fit
+
+
+def comparison_parameters(setup, fit):
+    """The model's parameter set for the settling run: its own oscillator fit and pumps.
+
+    The settling run is at the corner's temperature alone, so every temperature's
+    table is the same. The behavioural oscillator's quintic in vi is refitted as
+    the model's 1/f^2 polynomial, and its vp term is read at the filter's rest point.
+    """
+    mid = setup.vdd / 2
+    pump = fit["pumps"]
+    rest = pump["v_rest_v"]
+    span = fit.get("vi_span_v", operating.window(setup))
+    offsets = np.linspace(-span, span, 201)
+    shift = np.polyval(fit["vp_poly"], rest - mid)
+    frequencies = np.polyval(fit["vi_poly"], offsets) + shift
+    centre = float(np.polyval(fit["vi_poly"], 0.0) + shift)
+    poly, _ = fits.vi_polynomial(offsets, frequencies, centre, COMPARISON_ORDER)
+    bank = list(fit["centres_hz"])
+    bank[fit["code"]] = centre
+    table = {key: float(pump[key]) for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a",
+                                               "q_p_offset_c", "q_i_offset_c", "reset_s",
+                                               "r_ohm", "cp_f", "cint_f", "v_rest_v")}
+    table.update(fit["monitor"])
+    table.update(fit["hold"])
+    table.update({"bank_hz": [float(f) for f in bank], "vi_poly": [poly.tolist()],
+                  "kp_hz_per_v": float(np.polyval(np.polyder(fit["vp_poly"]), rest - mid)),
+                  "kp_reference_hz": centre, "divider_delay_s": fit["divider_delay"]})
+    parameters = {"run": f"loop bench at {setup.corner}", "corner": setup.corner, "vdd": setup.vdd,
+                  "fref_nominal_hz": REFERENCE, "ratio": RATIO, "temperatures_c": list(model.TEMPERATURES),
+                  "vi_centre_v": mid, "vi_span_v": [mid - span, mid + span], "vi_codes": [fit["code"]]}
+    for temperature in model.TEMPERATURES:
+        parameters[f"{temperature}"] = dict(table)
+    return model.validate(parameters)
+
+
+def model_run(setup, fit, parameters, cycles):
+    """The model started as the settling run: same code, preset, phase and frequency error."""
+    loop = model.Loop(parameters, REFERENCE, setup.temp, fit["code"])
+    loop.state[model.E] = PHASE_OFFSET
+    loop.state[model.VI] = fit["vi_preset"]
+    return loop.run(cycles).error
+
+
+def model_error_pct(settled, predicted):
+    """rms of the model's phase error less the settling run's, over the settling run's rms."""
+    settled = np.asarray(settled, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if settled.shape != predicted.shape or settled.size < 2:
+        raise measure.MeasureError("the two phase-error traces must have the same length")
+    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(predicted))):
+        raise measure.MeasureError("a phase-error trace holds a value that is not a number")
+    scale = np.sqrt(np.mean(settled**2))
+    if scale == 0:
+        raise measure.MeasureError("the settling run's phase error is zero throughout")
+    return float(100 * np.sqrt(np.mean((predicted - settled)**2)) / scale)
+
+
+def hold_drift(errors, last=HOLD_CYCLES):
+    """Change of the phase error across the last LAST cycles, from a straight-line fit (s)."""
+    errors = np.asarray(errors, dtype=float)
+    if last < 2 or errors.size < last or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"need {last} finite phase errors, got {errors.size}")
+    slope = np.polyfit(np.arange(last), errors[-last:], 1)[0]
+    return float(slope * (last - 1))
 
 
 def polynomial(coefficients, variable):
@@ -82,8 +151,16 @@ cphase phase 0 1
 bphase 0 phase i = {deviation}
 bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first + PHASE_OFFSET:.6e})+v(phase)/{RATIO}))))
 + *(1+tanh((time-{first + PHASE_OFFSET - 0.25 / REFERENCE:.6e})/20e-12))
-* The small varactor's capacitance stays on vp, as lf_prop's MIM was sized with it.
-cvarp vp 0 {VP_VARACTOR:.4e}
+* The tank's varactors load vp and vi, wells at the coil's centre tap.
+xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+xvarpp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+xvarpn vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+{wire_loads()}
 .ic v(vi)={fit['vi_preset']:.6f} v(phase)=0
 
 .control
@@ -93,6 +170,10 @@ wrdata settle.dat v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 .endc
 .end
 """
+
+
+def wire_loads():
+    return "\n".join(f"cw_{net} {net} 0 {value:.3g}" for net, value in WIRES.items())
 
 
 def unused_bias_loads():
@@ -119,7 +200,15 @@ def main():
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
     hold = measure.hold_error(ref_edges, fb_edges, last=HOLD_CYCLES)
 
+    parameters = comparison_parameters(setup, fit)
+    model.save_parameters(parameters, setup.dir / "model_parameters.json")
+    predicted = model_run(setup, fit, parameters, errors.size)
+    np.savetxt(setup.dir / "model_phase_error.csv", np.column_stack([ref_edges[:errors.size], predicted]),
+               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+
     spice.figure("hold_error_ps", hold * 1e12)
+    spice.figure("hold_drift_ps", hold_drift(errors) * 1e12)
+    spice.figure("model_error_pct", model_error_pct(errors, predicted))
     spice.figure("preset_error_mhz", PRESET_OFFSET / 1e6)
     spice.figure("code", fit["code"])
     spice.figure("ki_mhz_per_v", fit["ki_hz_per_v"] / 1e6)
@@ -128,4 +217,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, model.ParameterError, OSError) as error:
+        sys.exit(f"loop: {error}")

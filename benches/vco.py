@@ -10,6 +10,7 @@ from tomvara import oscillator, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
 WINDOW = 0.2
+STARTUP_CODES = (0, 15)    # end codes of the bank
 
 
 def main():
@@ -17,14 +18,14 @@ def main():
     half = setup.vdd / 2
     offsets = (-WINDOW, 0.0, WINDOW)
     points = [(code, half + offset, half) for code in range(16) for offset in offsets]
-    results = oscillator.characterise(setup, points, "vco")
+    results = oscillator.survey(setup, points, "vco")
 
     with open(setup.dir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "code", "vi_v", "vp_v", "frequency_hz", "amplitude_v", "stress_v"])
-        for (code, vi, vp), (hertz, amplitude, stress) in zip(points, results):
+        writer.writerow(["corner", "code", "vi_v", "vp_v", "frequency_hz", "amplitude_v", "stress_v", "tail_a"])
+        for (code, vi, vp), (hertz, amplitude, stress, tail) in zip(points, results):
             writer.writerow([setup.corner, code, f"{vi:.4f}", f"{vp:.4f}", f"{hertz:.6e}",
-                             f"{amplitude:.4f}", f"{stress:.4f}"])
+                             f"{amplitude:.4f}", f"{stress:.4f}", f"{tail:.5e}"])
 
     frequency = results[:, 0].reshape(16, 3)
     low, high = frequency[:, 0], frequency[:, 2]
@@ -37,6 +38,10 @@ def main():
     spice.figure("fmax_ghz", high.max() / 1e9)
     spice.figure("overlap_min_mhz", overlap.min() / 1e6)
     spice.figure("stress_v", results[edges, 2].max())
+    spice.figure("startup_ns", oscillator.startup(setup, STARTUP_CODES, "vco_startup").max() * 1e9)
+    middle = points.index((8, half, half))
+    spice.figure("tail_ma", results[middle, 3] * 1e3)
+    spice.figure("amplitude_v", results[middle, 1])
     setup.done()
 
 

@@ -3,32 +3,33 @@ Oscillator at code 8 with both controls at mid-rail
 .include cells.spice
 
 vdd vdd 0 {vdd}
-xcoil vdd 0 outp outn vdd coil
+vtank ct 0 {vdd}
+xcoil vdd 0 outp outn ct coil
 xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank
-xtail vdd 0 ib tail en vco_tail
+xtail vdd 0 ib_tail tail en vco_tail
+cwirep outp 0 8f
+cwiren outn 0 8f
 
-* tail reference through a PMOS mirror
-iref ref 0 100u
-xdiode ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmirror ib ref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=2.9 as=2.9 pd=21.16 ps=21.16
+* bias cell, its unused outputs into diode loads like their blocks
+xbias vdd 0 en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xloaddiv2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 nf=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xloadc2c1 ib_c2c1 ib_c2c1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadc2c2 ib_c2c2 ib_c2c2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18
+xloadcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18
+xloaddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
-* first divider on the tank, 100 uA from its own mirror
-xdiv vdd 0 outp outn divip divin divqp divqn ibdiv cml_div2
-irefdiv refdiv 0 100u
-xdiodediv refdiv refdiv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmirrordiv ibdiv refdiv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=2.9 as=2.9 pd=21.16 ps=21.16
+* first divider on the tank, fed by the bias cell
+xdiv vdd 0 outp outn divip divin divqp divqn ib_div1 cml_div2
 
-* controls behind kit resistors and filter capacitors
+* controls on the loop filters' own cells, preset open
+xlfp vdd 0 vp lf_prop
+xlfi vdd 0 vi low lf_int
 vvi vidrive 0 {vdd/2}
 xri vidrive vi 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
-xcint vi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vvp vpdrive 0 {vdd/2}
 xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
-xcp vp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * code 8 and enable through inverters
 vhigh high 0 {vdd}
@@ -61,7 +62,7 @@ xinv0n b0 high 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 .control
 set num_threads=1
 op
-let tail = @m.xtail.xtail.msky130_fd_pr__nfet_01v8[id]
+let tail = -i(vtank)
 let tail_ua = tail * 1e6
 echo "tail_ua = $&tail_ua"
 

@@ -55,9 +55,6 @@ XMshut_divider divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * CONSTANT-GM OUTPUTS
 * Every PMOS finger is 2.25 um at L 1 and carries 2.5 uA at gm/ID 10.
 * 40 fingers: 100 uA
-XMtail ib_tail pcore vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=40
-+ ad=26.1 as=26.1 pd=180.58 ps=180.58
-* 40 fingers: 100 uA
 XMdiv1 ib_div1 pcore vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=40
 + ad=26.1 as=26.1 pd=180.58 ps=180.58
 * 30 fingers: 75 uA
@@ -150,6 +147,68 @@ XMcpi_turn cpi_turn cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 * matches Mcpi_turn
 XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* TAIL REFERENCE
+* The oscillator's frequency follows its tail current through the amplitude, so
+* the tail gets a fraction of vdd across a res_high_po resistor rather than the
+* constant-gm current, which rises 70 % from -40 to 125 C. The res_high_po TC of
+* +0.5e-3/K leaves the tail 8 % lower at 125 C than at -40 C, the direction that
+* offsets a little of the varactors' own drift.
+* one core unit: 10 uA tail
+XMtail_amp_tail tail_amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf=2
++ ad=1.131 as=1.131 pd=8.38 ps=8.38
+* gm/ID 18 at L 1: 5 uA, input on the diode side
+XMtail_sense tail_amp_diode tail_top tail_amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* matches Mtail_sense
+XMtail_set tail_regulate tail_set_point tail_amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+* gm/ID 10 at L 1: 5 uA load
+XMtail_diode tail_amp_diode tail_amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* matches Mtail_diode
+XMtail_load tail_regulate tail_amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* tail units: ten 0.9 um fingers at L 1, gm/ID 10 at 10 uA; two units through Rtail
+XMtail_ref1 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail_ref2 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* ten tail units: 100 uA into the tail's reference diode
+XMtail1 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail2 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail3 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail4 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail5 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail6 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail7 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail8 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail9 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail10 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* holds the tail units off while en is low
+XMtail_shut tail_regulate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 250 Ohm against 200 kOhm
+XMtail_shut_divider tail_divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 40 kOhm res_high_po: 22.5 uA at vdd/2
+XRtail tail_top vss vss sky130_fd_pr__res_high_po w=0.35 l=42.6
+* 200 kOhm pair: vdd/2 set point for 4.5 uA
+XRtail_divider_top vdd tail_set_point vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+* matches the upper half
+XRtail_divider_bottom tail_set_point tail_divider_foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+* 3 pF MIM to vdd: dominant pole of the tail loop
+XCtail_compensation tail_regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * RESISTORS AND COMPENSATION
 * 9.2 kOhm xhigh_po: 10 uA in the core with the kit's nf handling (ngbehavior hsa)

@@ -1,19 +1,24 @@
 .subckt lf_int vdd vss vi preset
 
 * INTEGRATING CAPACITOR
-* four 50 um square MIMs: 5 pF each, Cint = 20 pF
+* eight 50 um square MIMs: 5 pF each, Cint = 40 pF, twice the first cut with Ki
+* so that the loop's zero stays where it was
 XCint1 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCint2 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCint3 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCint4 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCint5 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCint6 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCint7 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCint8 vi vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * PRESET TO MID-RAIL
-* 40 kOhm xhigh_po pair: 20 kOhm Thevenin, 0.4 us to charge Cint
-XRtop vdd middle vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
+* 20 kOhm xhigh_po pair: 10 kOhm Thevenin, 0.5 us to charge Cint as before it doubled
+XRtop vdd middle vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.35
 * matches the upper half
-XRbottom middle vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
+XRbottom middle vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.35
 * TRANSMISSION GATE
-* L 0.5 for low leakage when open; 2 kOhm closed against 20 kOhm
+* L 0.5 for low leakage when open; 2 kOhm closed against 10 kOhm
 XMgate_n vi preset middle vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS half of the gate, covers vi near vdd

@@ -11,22 +11,18 @@ xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 * The wells sit on the tank (vdd DC) and the gates on the controls, so the gate
 * is about 0.9 V below the well, on the steep edge of inversion. Raising vi or vp
 * weakens the inversion layer and lowers C, so the frequency rises with both.
-xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-* Ki about 230 MHz/V at 4 GHz, covers a bank step with vi inside +-0.2 V
-xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-* Ki about 230 MHz/V at 4 GHz, covers a bank step with vi inside +-0.2 V
+xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
++ ad=41.76 as=41.76 pd=306.6 ps=306.6
+* Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
+xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
++ ad=41.76 as=41.76 pd=306.6 ps=306.6
+* Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
 xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 * Kp about 50 MHz/V, a quarter of Ki
 xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 * Kp about 50 MHz/V, a quarter of Ki
-
-* FIXED CAPACITANCE
-xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-* 57 fF puts code 0 at 4.45 GHz at tt
 
 * BANK
 * Each bit is a pair of unit MIM capacitors (5 um x 5 um, 51 fF) per weight

@@ -25,7 +25,7 @@ def test_vi_for_inverts_the_fit(offset):
 
 def test_vi_for_refuses_a_frequency_outside_the_span():
     with pytest.raises(ValueError):
-        operating.vi_for(FIT, Supply, 4.0e9 + 100e6)
+        operating.vi_for(FIT, Supply, 4.0e9 + 150e6)
 
 
 def test_polynomial_text_matches_polyval():

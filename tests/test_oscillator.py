@@ -55,3 +55,91 @@ def test_a_garbled_waveform_raises():
     nodes["outp"][100] = np.nan
     with pytest.raises(MeasureError):
         oscillator.analyse(time, nodes, VDD)
+
+
+def test_tail_current_is_the_settled_mean():
+    time, nodes = tank(4e9, 1.0)
+    nodes["tank_current"] = np.where(time < oscillator.SETTLE, 9e-3, 3.2e-3 + 1e-3 * np.sin(2 * np.pi * 8e9 * time))
+    assert oscillator.tail_current(time, nodes) == pytest.approx(3.2e-3, rel=0.01)
+
+
+def test_tail_current_refuses_a_garbled_wave():
+    time, nodes = tank(4e9, 1.0)
+    nodes["tank_current"] = np.full_like(time, 3e-3)
+    nodes["tank_current"][-5] = np.nan
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tail_current(time, nodes)
+
+
+TOP = """* WIRE ESTIMATES
+cw_outp outp vss 12f
+cw_outn outn vss 8f
+cw_vp vp vss 20f
+cw_vi vi vss 0.03p
+"""
+
+
+def test_wire_estimates_are_read_from_the_top_level(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP)
+    wires = oscillator.wire_estimates(path)
+    assert wires["outp"] == pytest.approx(12e-15)
+    assert wires["outn"] == pytest.approx(8e-15)
+    assert wires["vi"] == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("text", [TOP.replace("cw_outn outn vss 8f\n", ""),
+                                  TOP + "cw_outn outn vss 9f\n",
+                                  TOP.replace("12f", "twelve")])
+def test_a_missing_or_garbled_wire_estimate_raises(tmp_path, text):
+    path = tmp_path / "top.spice"
+    path.write_text(text)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.wire_estimates(path)
+
+
+class Setup:
+    vdd = 1.8
+
+
+def calibrated(monkeypatch, log, points):
+    monkeypatch.setattr(oscillator.spice, "run", lambda setup, name, deck: log)
+    monkeypatch.setattr(oscillator, "calibration_deck", lambda setup, code, temperature=None: "")
+    return oscillator.source_settings(Setup, points, "test")
+
+
+def test_sources_go_past_the_target_by_the_control_gain(monkeypatch):
+    # vp moves 0.18 V for 0.2 V at its source (gain 0.9); vi follows exactly
+    log = "calibration0 0.900 0.901\ncalibration1 1.080 1.101\n"
+    ((code, vi, vp), (_, vi_low, vp_low)) = calibrated(monkeypatch, log, [(3, 1.2, 1.05), (3, 0.6, 0.75)])
+    assert code == 3
+    assert vp == pytest.approx(0.9 + 0.15 / 0.9, abs=1e-6)
+    assert vp_low == pytest.approx(0.9 - 0.15 / 0.9, abs=1e-6)
+    assert vi == pytest.approx(0.9 + 0.299, abs=1e-6)
+    assert vi_low == pytest.approx(0.9 - 0.301, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["calibration0 0.9 0.9\n",
+                                 "calibration0 0.9 0.9\ncalibration1 0.9 1.1\n",
+                                 "calibration0 0.9 0.9\ncalibration1 nan 1.1\n"])
+def test_a_missing_or_dead_calibration_raises(monkeypatch, log):
+    with pytest.raises(oscillator.OscillatorError):
+        calibrated(monkeypatch, log, [(3, 1.2, 1.05)])
+
+
+def test_startup_time_of_a_growing_tank():
+    time = np.arange(0, oscillator.STOP, oscillator.STEP)
+    envelope = 1.0 - np.exp(-time / 1e-9)
+    nodes = {"outp": VDD + 0.5 * envelope * np.sin(2 * np.pi * 4e9 * time),
+             "outn": VDD - 0.5 * envelope * np.sin(2 * np.pi * 4e9 * time)}
+    # 90 % of the envelope at 2.30 ns, less one half-cycle at most
+    assert oscillator.startup_time(time, nodes) == pytest.approx(2.30e-9 - 0.0625e-9, abs=0.07e-9)
+    assert oscillator.startup_time(time, nodes, fraction=0.5) == pytest.approx(0.693e-9, abs=0.07e-9)
+
+
+def test_startup_time_refuses_a_tank_that_only_decays():
+    time, nodes = tank(4e9, 1.0)
+    nodes["outp"] = VDD + 0.5 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 4e9 * time)
+    nodes["outn"] = 2 * VDD - nodes["outp"]
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.startup_time(time, nodes)

@@ -11,7 +11,18 @@ COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "l
 # as the models expect, and no model check on load.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-RESCAP = {"typ": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+LEVELS = {"typ": "nom", "high": "high", "low": "low"}
+
+# CROSSINGS
+# Run outside CI only, so they stay out of the locked limits file. The first two
+# keep their own corner's passives, the last two skew the passives against the
+# transistors at their corner's supply and temperature.
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "fast_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "slow_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "fast_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
 
 
 def corners():
@@ -20,16 +31,45 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def header_text(name, process=None, vdd=None, temp=None, mismatch=False):
-    corner = dict(corners()[name])
+def crossings():
+    return {name: dict(entry, name=name) for name, entry in CROSSINGS.items()}
+
+
+def lookup(name):
+    """A sign-off corner of the locked file or a crossing, by name."""
+    table = corners()
+    table.update((key, value) for key, value in crossings().items() if key not in table)
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}: expected one of {', '.join(table)}")
+    return dict(table[name])
+
+
+def rescap_file(res, cap):
+    if (res == "typ") != (cap == "typ"):
+        raise ValueError(f"the kit has no passives section for res {res} with cap {cap}")
+    if res == "typ":
+        return "res_typical__cap_typical"
+    return f"res_{res}__cap_{cap}"
+
+
+def header_text(name, process=None, vdd=None, temp=None, mismatch=False, res=None, cap=None):
+    corner = lookup(name)
     if process:
         corner["process"] = process
     if vdd is not None:
         corner["vdd"] = vdd
     if temp is not None:
         corner["temp"] = temp
-    rescap = RESCAP[corner.get("res", "typ")]
-    level = {"typ": "nom"}.get(corner.get("res", "typ"), corner.get("res", "typ"))
+    if res:
+        corner["res"] = res
+    if cap:
+        corner["cap"] = cap
+    corner.setdefault("res", "typ")
+    corner.setdefault("cap", corner["res"])
+    for part in ("res", "cap"):
+        if corner[part] not in LEVELS:
+            raise ValueError(f"{name}: {part} must be one of {', '.join(LEVELS)}, not {corner[part]!r}")
+    rescap = rescap_file(corner["res"], corner["cap"])
     process = corner["process"]
     continuous = COMBINED / "continuous"
     lines = [
@@ -40,8 +80,8 @@ def header_text(name, process=None, vdd=None, temp=None, mismatch=False):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {continuous}/parameters_fet_{process}.spice",
-        f".include {continuous}/parameters_res_{level}.spice",
-        f".include {continuous}/parameters_cap_{level}.spice",
+        f".include {continuous}/parameters_res_{LEVELS[corner['res']]}.spice",
+        f".include {continuous}/parameters_cap_{LEVELS[corner['cap']]}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {continuous}/models_{part}.spice")

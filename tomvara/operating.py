@@ -6,32 +6,47 @@ from tomvara import oscillator
 REFERENCE = 125e6
 RATIO = 32
 CODES = 16
-WINDOW = 0.3          # vi span of the fit around mid-rail
+WINDOW = 0.5          # vi span of the fit around mid-rail at 1.8 V, past the vi monitor's trips
+VI_POINTS = 11
+VI_ORDER = 5
 VP_STEP = 0.15
+
+
+def window(setup):
+    """Half-span in V of the fit about mid-rail, scaled to the supply."""
+    return WINDOW * setup.vdd / 1.8
 
 
 def tuning_fit(setup, target=RATIO * REFERENCE):
     """Pick the bank code nearest TARGET at mid-rail and fit f(vi, vp) on it.
 
-    Frequency is a cubic in vi and a quadratic in vp about mid-rail, each from
-    the oscillator's transistor runs at this corner.
+    Frequency is a quintic in vi over the whole fitted span and a quadratic in
+    vp about mid-rail, each from the oscillator's transistor runs at this corner,
+    with the tail on the bias cell and both controls on their filters.
     """
     mid = setup.vdd / 2
-    centres = oscillator.measure(setup, [(code, mid, mid) for code in range(CODES)])
+    span = window(setup)
+    centres = oscillator.measure(setup, [(code, mid, mid) for code in range(CODES)], "centres")
     code = int(np.argmin(np.abs(centres - target)))
 
-    vi_offsets = np.linspace(-WINDOW, WINDOW, 7)
+    vi_offsets = np.linspace(-span, span, VI_POINTS)
     vp_offsets = np.array([-VP_STEP, VP_STEP])
     points = [(code, mid + dv, mid) for dv in vi_offsets] + [(code, mid, mid + dv) for dv in vp_offsets]
-    freqs = oscillator.measure(setup, points)
-    vi_poly = np.polyfit(vi_offsets, freqs[:7], 3)
+    freqs = oscillator.measure(setup, points, "fit")
+    vi_freqs = freqs[:VI_POINTS]
+    vi_poly = np.polyfit(vi_offsets, vi_freqs, VI_ORDER)
+    residual = vi_freqs - np.polyval(vi_poly, vi_offsets)
     centre = np.polyval(vi_poly, 0.0)
-    vp_poly = np.polyfit([-VP_STEP, 0.0, VP_STEP], [freqs[7], centre, freqs[8]], 2)
+    vp_poly = np.polyfit([-VP_STEP, 0.0, VP_STEP], [freqs[-2], centre, freqs[-1]], 2)
     vp_poly[-1] = 0.0
     return {
         "code": code,
         "target_hz": target,
         "centres_hz": centres.tolist(),
+        "vi_span_v": span,
+        "vi_offsets_v": vi_offsets.tolist(),
+        "vi_hz": vi_freqs.tolist(),
+        "vi_residual_hz": float(np.max(np.abs(residual))),
         "vi_poly": vi_poly.tolist(),
         "vp_poly": vp_poly.tolist(),
         "ki_hz_per_v": float(np.polyval(np.polyder(vi_poly), 0.0)),
@@ -40,8 +55,9 @@ def tuning_fit(setup, target=RATIO * REFERENCE):
 
 
 def vi_for(fit, setup, frequency):
-    """vi at which the fit gives FREQUENCY with vp at mid-rail."""
-    grid = np.linspace(-WINDOW, WINDOW, 6001)
+    """vi at which the fit gives FREQUENCY with vp at mid-rail, inside the fitted span only."""
+    span = fit.get("vi_span_v", window(setup))
+    grid = np.linspace(-span, span, 6001)
     error = np.abs(np.polyval(fit["vi_poly"], grid) - frequency)
     best = int(np.argmin(error))
     if best in (0, grid.size - 1):

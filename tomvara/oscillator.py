@@ -1,13 +1,17 @@
 """Oscillator transients: frequency, amplitude and device stress at one corner."""
+import pathlib
+import re
+
 import numpy as np
 
 from tomvara import spice
-from tomvara.measure import frequency as mean_frequency
+from tomvara.measure import crossings, frequency as mean_frequency
 
 STOP = 15e-9
 STEP = 4e-12
 SETTLE = 7e-9
 MIN_AMPLITUDE = 0.2
+TAIL_RATIO = 32       # vco_tail's tail fingers over its reference finger
 
 # Node groups of every thin-oxide device in vco_tank, for the stress figure
 NODES = ["outp", "outn", "tail", "vi", "vp"] + [f"b{k}" for k in range(4)] \
@@ -27,26 +31,58 @@ def bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def divider_load(setup, plus="outp", minus="outn", tag=""):
-    """The first CML divider on the tank, or its input gates until that cell exists."""
-    if ".subckt cml_div2" in setup.netlist.read_text().lower():
-        return (f"xdiv{tag} vdd 0 {plus} {minus} ip{tag} in{tag} qp{tag} qn{tag} ibdiv{tag} cml_div2\n"
-                + mirror(f"div{tag}", f"ibdiv{tag}", 100e-6))
-    return (f"xloadp{tag} mid{tag} {plus} mid{tag} 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4\n"
-            "+ ad=5.8 as=5.8 pd=42.32 ps=42.32\n"
-            f"xloadn{tag} mid{tag} {minus} mid{tag} 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4\n"
-            "+ ad=5.8 as=5.8 pd=42.32 ps=42.32\n"
-            f"xmidhi{tag} vdd mid{tag} 0 sky130_fd_pr__res_xhigh_po w=0.69 l=20\n"
-            f"xmidlo{tag} mid{tag} 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=20\n")
+BIAS_PORTS = ["ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_cpp", "ib_cpi",
+              "ib_det", "ib_mon"]
+
+# Input device of each block fed by a bias output that the bench leaves out
+BIAS_LOADS = {
+    "ib_div2": "w=4.4 l=0.3 nf=2 ad=1.276 as=1.276 pd=9.38 ps=9.38",
+    "ib_c2c1": "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "ib_c2c2": "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "ib_cpp": "w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18",
+    "ib_cpi": "w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18",
+    "ib_det": "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "ib_mon": "w=5.3 l=1 nf=2 ad=1.537 as=1.537 pd=11.18 ps=11.18",
+}
+
+# Wire estimates of the top level read on the oscillator's own nets
+WIRES = {"outp": "cw_outp", "outn": "cw_outn", "vp": "cw_vp", "vi": "cw_vi"}
 
 
-def mirror(name, out, current):
-    """Bench-side PMOS mirror sourcing CURRENT into OUT from an ideal reference."""
-    return (f"iref{name} ref{name} 0 {current:g}\n"
-            f"xdiode{name} ref{name} ref{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2\n"
-            "+ ad=2.9 as=2.9 pd=21.16 ps=21.16\n"
-            f"xout{name} {out} ref{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2\n"
-            "+ ad=2.9 as=2.9 pd=21.16 ps=21.16\n")
+def wire_estimates(path=spice.TOP):
+    """Capacitance in F of each net in WIRES, from the top level's cw_ lines."""
+    text = pathlib.Path(path).read_text()
+    values = {}
+    for net, name in WIRES.items():
+        found = re.findall(rf"^{name}\s+{net}\s+vss\s+(\S+)\s*$", text, flags=re.M | re.I)
+        if len(found) != 1:
+            raise OscillatorError(f"{path}: expected one {name} line on {net}, found {len(found)}")
+        values[net] = spice_number(found[0])
+    return values
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)[a-z]*", text.strip().lower())
+    if not match:
+        raise OscillatorError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def bias(tag="", enable="en"):
+    """The bias cell, its tail and first-divider outputs used, the rest in loads like their blocks."""
+    ports = " ".join(f"{port}{tag}" for port in BIAS_PORTS)
+    lines = [f"xbias{tag} vdd 0 {enable} {ports} bias\n"]
+    for port, size in BIAS_LOADS.items():
+        lines.append(f"xload{port}{tag} {port}{tag} {port}{tag} 0 0 sky130_fd_pr__nfet_01v8 {size}\n")
+    return "".join(lines)
+
+
+def divider_load(plus="outp", minus="outn", tag=""):
+    """The first CML divider on the tank, fed by the bias cell's ib_div1."""
+    return f"xdiv{tag} vdd 0 {plus} {minus} ip{tag} in{tag} qp{tag} qn{tag} ib_div1{tag} cml_div2\n"
 
 
 def driver(name, level, vdd):
@@ -58,60 +94,125 @@ def driver(name, level, vdd):
             "+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
 
 
-def controls(vi, vp):
-    """vi and vp behind the loop filter's own impedances (Cint, and R with Cp)."""
-    return (f"vvi vidrive 0 {vi:.4f}\n"
+def controls(vi, vp, vdd):
+    """vi and vp on the loop filters' own cells, each moved from a bench source by a kit resistor."""
+    return (f"xlfp vdd 0 vp lf_prop\n"
+            f"xlfi vdd 0 vi preset lf_int\n"
+            + driver("preset", 0, vdd) +
+            f"vvi vidrive 0 {vi:.4f}\n"
             "xri vidrive vi 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n"
-            "xcint vi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
             f"vvp vpdrive 0 {vp:.4f}\n"
-            "xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n"
-            "xcp vp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12\n")
+            "xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n")
 
 
 def circuit(setup, code, vi, vp):
+    wires = wire_estimates()
     text = [f"vdd vdd 0 {setup.vdd}\n",
-            "xcoil vdd 0 outp outn vdd coil\n",
+            "* centre tap on its own source, whose current is the tail's\n",
+            f"vtank ct 0 {setup.vdd}\n",
+            "xcoil vdd 0 outp outn ct coil\n",
             "xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank\n",
-            "xtail vdd 0 ib tail en vco_tail\n",
-            "* wire estimate of the top level\n",
-            "cwirep outp 0 8f\n", "cwiren outn 0 8f\n",
-            mirror("tail", "ib", 100e-6), divider_load(setup), controls(vi, vp),
-            driver("en", 1, setup.vdd)]
+            "xtail vdd 0 ib_tail tail en vco_tail\n",
+            bias(), divider_load(), controls(vi, vp, setup.vdd), driver("en", 1, setup.vdd),
+            "* wire estimates of the top level\n"]
+    text += [f"cwire{net} {net} 0 {value:.4g}\n" for net, value in wires.items()]
     text += [driver(f"b{k}", bit, setup.vdd) for k, bit in enumerate(bits(code))]
     return "".join(text)
 
 
-def deck(setup, points, temperature=None):
+CALIBRATION_STEP = 0.2
+
+
+def calibration_deck(setup, code, temperature=None):
+    """Operating points at two source settings, for the gain from each bench source to its control."""
+    mid = setup.vdd / 2
+    lines = [setup.preamble("Oscillator control calibration", temperature),
+             circuit(setup, code, mid, mid), ".control\n", "set num_threads=1\n"]
+    for index, offset in enumerate((0.0, CALIBRATION_STEP)):
+        lines += [f"alter vvi dc = {mid + offset:.4f}\n", f"alter vvp dc = {mid + offset:.4f}\n",
+                  "op\n", "let vp_level = v(vp)\n", "let vi_level = v(vi)\n",
+                  f'echo "calibration{index} $&vp_level $&vi_level"\n', "destroy all\n"]
+    lines += [".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def source_settings(setup, points, name, temperature=None):
+    """Bench source voltages that put vi and vp at each point's values.
+
+    lf_prop holds vp at its rest point through 20 kOhm, so the source behind its
+    kit resistor must go a little further than the target.
+    """
+    log = spice.run(setup, f"{name}_calibration", calibration_deck(setup, points[0][0], temperature))
+    levels = {}
+    for line in log.splitlines():
+        match = re.match(r"^calibration([01])\s+(\S+)\s+(\S+)\s*$", line.strip())
+        if match:
+            levels[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(levels) != [0, 1]:
+        raise OscillatorError(f"{name}: calibration printed {len(levels)} of 2 operating points")
+    mid = setup.vdd / 2
+    settings = []
+    for control in (0, 1):
+        rest, moved = levels[0][control], levels[1][control]
+        gain = (moved - rest) / CALIBRATION_STEP
+        if not (np.isfinite(gain) and 0.5 < gain <= 1.0 + 1e-6):
+            raise OscillatorError(f"{name}: control {('vp', 'vi')[control]} gain {gain:.3f} from its source")
+        settings.append((rest, gain))
+    (vp_rest, vp_gain), (vi_rest, vi_gain) = settings
+    return [(code, mid + (vi - vi_rest) / vi_gain, mid + (vp - vp_rest) / vp_gain)
+            for code, vi, vp in points]
+
+
+def deck(setup, points, temperature=None, sources=None, extra=""):
     """One deck for every point: the first point's circuit, altered for the rest.
 
     TEMPERATURE (C) moves the junction temperature away from the corner's.
+    SOURCES gives the bench sources' (code, vi, vp) settings, the points themselves by default.
+    EXTRA is added to the circuit.
     """
-    code, vi, vp = points[0]
-    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, vi, vp),
+    sources = points if sources is None else sources
+    code, vi, vp = sources[0]
+    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, vi, vp), extra,
              f".ic v(outp)={setup.vdd + 0.05} v(outn)={setup.vdd - 0.05}\n",
              ".option method=trap\n", ".control\n", "set num_threads=1\n"]
-    for index, (code, vi, vp) in enumerate(points):
-        lines.append(f"alter vvi dc = {vi:.4f}\nalter vvp dc = {vp:.4f}\n")
+    for index, (code, vi, vp) in enumerate(sources):
+        lines.append(f"alter vvi dc = {vi:.5f}\nalter vvp dc = {vp:.5f}\n")
         for k, bit in enumerate(bits(code)):
             lines.append(f"alter vinb{k} dc = {0 if bit else setup.vdd}\n")
         lines.append(f"tran {STEP:g} {STOP:g} 0 {STEP:g}\n")
-        lines.append(f"wrdata point{index}.dat " + " ".join(f"v({n})" for n in NODES) + "\n")
+        lines.append(f"wrdata point{index}.dat " + " ".join(f"v({n})" for n in NODES) + " i(vtank)\n")
         lines.append("destroy all\n")
     lines += [".endc\n", ".end\n"]
     return "".join(lines)
 
 
-def simulate(setup, points, name="oscillator", temperature=None):
-    """Run POINTS (code, vi, vp) and return a list of (time, {node: voltage})."""
+def simulate(setup, points, name="oscillator", temperature=None, extra=""):
+    """Run POINTS (code, vi, vp) and return a list of (time, {node: voltage}).
+
+    Each dictionary also holds "tank_current", the centre tap's supply current.
+    """
     points = list(points)
     if not points:
         raise ValueError("no points to simulate")
-    spice.run(setup, name, deck(setup, points, temperature).replace("wrdata point", f"wrdata {name}_point"))
+    sources = source_settings(setup, points, name, temperature)
+    text = deck(setup, points, temperature, sources, extra).replace("wrdata point", f"wrdata {name}_point")
+    spice.run(setup, name, text)
     waves = []
     for index in range(len(points)):
-        time, values = spice.read_wrdata(setup.dir / f"{name}_point{index}.dat", len(NODES))
-        waves.append((time, dict(zip(NODES, values))))
+        time, values = spice.read_wrdata(setup.dir / f"{name}_point{index}.dat", len(NODES) + 1)
+        nodes = dict(zip(NODES, values[:-1]))
+        # ngspice gives the source's branch current into its positive node
+        nodes["tank_current"] = -values[-1]
+        waves.append((time, nodes))
     return waves
+
+
+def tail_current(time, nodes):
+    """Mean current drawn by the tank over the settled part, in A."""
+    current = settled(time, np.asarray(nodes["tank_current"], dtype=float))
+    if current.size < 2 or not np.all(np.isfinite(current)):
+        raise OscillatorError("no settled tank current")
+    return float(np.mean(current))
 
 
 def settled(time, wave):
@@ -144,6 +245,99 @@ def characterise(setup, points, name="oscillator", temperature=None):
     return np.array(results).reshape(-1, 3)
 
 
+def startup_time(time, nodes, fraction=0.9, settle=SETTLE):
+    """Time in s from which every half-cycle peak of the tank stays at FRACTION of its settled amplitude.
+
+    The settled amplitude is taken from SETTLE onwards.
+    """
+    difference = np.asarray(nodes["outp"], dtype=float) - np.asarray(nodes["outn"], dtype=float)
+    target = fraction * 0.5 * np.ptp(difference[time >= settle])
+    edges = crossings(time, difference, 0.0, "both")
+    peaks = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        peaks.append(np.abs(difference[inside]).max() if np.any(inside) else 0.0)
+    low = np.nonzero(np.array(peaks) < target)[0]
+    if len(peaks) < 2 or (low.size and low[-1] >= len(peaks) - 2):
+        raise OscillatorError(f"the tank does not hold {fraction:.0%} of its settled amplitude")
+    return float(edges[low[-1] + 1] if low.size else edges[0])
+
+
+def survey(setup, points, name="survey", temperature=None, extra=""):
+    """Frequency (Hz), amplitude (V), stress (V) and tail current (A) of each point."""
+    results = [analyse(time, nodes, setup.vdd) + (tail_current(time, nodes),)
+               for time, nodes in simulate(setup, points, name, temperature, extra)]
+    return np.array(results).reshape(-1, 4)
+
+
+TRIM = 0.1
+
+
+def tail_sensitivity(setup, code, name="sensitivity", temperature=None):
+    """Frequency change in Hz for a 10 % rise of the tail current, on CODE at mid-rail.
+
+    A bench source adds and then takes away a tenth of the bias cell's tail
+    reference at ib_tail, and the slope is read between the two runs.
+    """
+    mid = setup.vdd / 2
+    centre = survey(setup, [(code, mid, mid)], f"{name}_centre", temperature)[0]
+    reference = centre[3] / TAIL_RATIO
+    runs = [survey(setup, [(code, mid, mid)], f"{name}_{tag}", temperature,
+                   f"itrim 0 ib_tail dc {sign * TRIM * reference:.4e}\n")[0]
+            for tag, sign in (("up", 1), ("down", -1))]
+    slope = (runs[0][0] - runs[1][0]) / (runs[0][3] - runs[1][3])
+    return centre, slope * TRIM * centre[3]
+
+
+ENABLE_AT = 1e-9
+KICK_AT = 1.5e-9
+STARTUP_STOP = 25e-9
+STARTUP_SETTLE = 17e-9
+
+
+def startup_deck(setup, codes, temperature=None):
+    """Tank from rest: vco_tail enabled at ENABLE_AT with the bias cell already running.
+
+    A noiseless run never leaves the balanced point, so a 0.6 fC kick on outp
+    stands in for the devices' noise.
+    """
+    mid = setup.vdd / 2
+    text = circuit(setup, codes[0], mid, mid).replace(
+        "xtail vdd 0 ib_tail tail en vco_tail", "xtail vdd 0 ib_tail tail vco_en vco_tail")
+    lines = [setup.preamble("Oscillator start-up", temperature), text,
+             f"vinvco_en invco_en 0 pwl(0 {setup.vdd} {ENABLE_AT:.3e} {setup.vdd} {ENABLE_AT + 100e-12:.3e} 0)\n",
+             "xdrvpvco_en vco_en invco_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1\n"
+             "+ ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
+             "xdrvnvco_en vco_en invco_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n"
+             "+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
+             f"ikick 0 outp pulse(0 20u {KICK_AT:.3e} 10p 10p 20p 1)\n",
+             ".option method=trap\n", ".control\n", "set num_threads=1\n"]
+    for index, code in enumerate(codes):
+        for k, bit in enumerate(bits(code)):
+            lines.append(f"alter vinb{k} dc = {0 if bit else setup.vdd}\n")
+        lines.append(f"tran {STEP:g} {STARTUP_STOP:g} 0 {STEP:g}\n")
+        lines.append(f"wrdata start{index}.dat v(outp) v(outn)\n")
+        lines.append("destroy all\n")
+    lines += [".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def startup(setup, codes, name="startup", temperature=None):
+    """Time in s from vco_tail's enable to a settled amplitude, for each bank code."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to start")
+    spice.run(setup, name, startup_deck(setup, codes, temperature).replace("wrdata start", f"wrdata {name}_start"))
+    times = []
+    for index in range(len(codes)):
+        time, (outp, outn) = spice.read_wrdata(setup.dir / f"{name}_start{index}.dat", 2)
+        nodes = {"outp": outp, "outn": outn}
+        if 0.5 * np.ptp(outp[time >= STARTUP_SETTLE] - outn[time >= STARTUP_SETTLE]) < MIN_AMPLITUDE:
+            raise OscillatorError(f"{name}: code {codes[index]} does not start")
+        times.append(startup_time(time, nodes, settle=STARTUP_SETTLE) - ENABLE_AT)
+    return np.array(times)
+
+
 def measure(setup, points, name="oscillator", temperature=None):
     """Oscillation frequency in Hz of each (code, vi, vp) point at the setup's corner."""
     return characterise(setup, points, name, temperature)[:, 0]
@@ -157,21 +351,20 @@ def conductance_deck(setup):
     half = vdd / 2
     lines = [setup.preamble("Pair conductance against tank loss"), f"vdd vdd 0 {vdd}\n"]
 
-    # Tank and tail, with the tail on and off
+    # Tank and tail, with the tail on and off, each on its own bias cell
     for tag, enable in (("on", 1), ("off", 0)):
         lines += [f"vp{tag} outp{tag} 0 dc {vdd} ac 0.5\n",
                   f"vn{tag} outn{tag} 0 dc {vdd} ac 0.5 180\n",
                   f"xtank{tag} vdd 0 outp{tag} outn{tag} vp vi b0 b1 b2 b3 tail{tag} vco_tank\n",
-                  f"xtail{tag} vdd 0 ib{tag} tail{tag} en{tag} vco_tail\n",
-                  mirror(tag, f"ib{tag}", 100e-6),
-                  driver(f"en{tag}", enable, vdd),
-                  divider_load(setup, f"outp{tag}", f"outn{tag}", tag)]
+                  f"xtail{tag} vdd 0 ib_tail{tag} tail{tag} en{tag} vco_tail\n",
+                  bias(tag), driver(f"en{tag}", enable, vdd),
+                  divider_load(f"outp{tag}", f"outn{tag}", tag)]
 
     # Coil alone, centre tap at vdd
     lines += [f"vpcoil outpcoil 0 dc {vdd} ac 0.5\n",
               f"vncoil outncoil 0 dc {vdd} ac 0.5 180\n",
               "xcoil vdd 0 outpcoil outncoil vdd coil\n",
-              controls(half, half)]
+              driver("en", 1, vdd), controls(half, half, vdd)]
     lines += [driver(f"b{k}", 0, vdd) for k in range(4)]
     lines += [".control\n", "set num_threads=1\n"]
     for code in range(16):
@@ -204,3 +397,21 @@ def conductance_ratios(setup, name="gm"):
     """Pair -G over tank loss at each code and frequency."""
     pair, loss = conductances(setup, name)
     return pair / loss
+
+
+def drift_table(setup, code=8, temperatures=(-40, 27, 125), startup_codes=(0, 15)):
+    """Tail current, amplitude, frequency, its tail sensitivity and the slowest start-up at each temperature."""
+    rows = []
+    for temperature in temperatures:
+        centre, sensitivity = tail_sensitivity(setup, code, f"drift{temperature:g}", temperature)
+        slowest = startup(setup, startup_codes, f"drift{temperature:g}_startup", temperature).max()
+        rows.append((temperature, centre[3], centre[1], centre[0], sensitivity, slowest))
+    return rows
+
+
+if __name__ == "__main__":
+    run = spice.Setup("drift")
+    print("corner temperature_c tail_ma amplitude_v frequency_mhz mhz_per_10pct_tail startup_ns")
+    for temperature, tail, amplitude, hertz, sensitivity, slowest in drift_table(run):
+        print(f"{run.corner} {temperature:g} {tail * 1e3:.3f} {amplitude:.3f} {hertz / 1e6:.1f} "
+              f"{sensitivity / 1e6:.1f} {slowest * 1e9:.2f}", flush=True)

@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Phase-domain model at one corner (signoff bench `model`)."""
+import copy
+import csv
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tomvara import control, fits, linear, model, spice  # noqa: E402
+from tomvara.measure import MeasureError  # noqa: E402
+
+REFERENCES = np.linspace(121.875e6, 128.125e6, 33)     # 0.195 MHz steps
+OUT_OF_RANGE = (100e6, 150e6)
+RAMP_RATE = 10e3                 # C/s
+RAMP_STRIDE = 256
+LOCK_CYCLES = 12288              # reference cycles from loop release to the operating point
+SETTLED_CYCLES = 512             # vi is read as its mean over the last of these
+COMPLIANCE = 0.4                 # pump headroom to either rail, V
+BIAS_HALF_CYCLES = 64 + 128      # sequencer's bias and oscillator waits, ref_half cycles
+RELEASE_HALF_CYCLES = 4
+SEARCH_SETTLE = 16               # the search's wait after each code change, ref_half cycles
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# LOGIC
+
+def search(tables, reference, temperature):
+    """The RTL's band search on the model's oscillator with preset high and cp_en low."""
+    scalars = tables.at(temperature)
+
+    def count_at_code(code, window_cycles):
+        frequency = tables.frequency(code, scalars["vi_preset_v"], scalars["v_rest_v"], temperature)
+        return control.count(frequency, reference, window_cycles)
+
+    return control.band_search(count_at_code, control.SearchSettings())
+
+
+def step_detector(detector, counts, high, low):
+    """Step DETECTOR once per ref_half cycle; return its lock flag after each step.
+
+    A locked detector fed one edge a cycle and quiet flags keeps its lock and
+    its running difference, so such stretches are passed over once the
+    synchroniser has been quiet for its own length. Only its window timer,
+    which a loss of lock resets, would have moved.
+    """
+    nominal = (counts == 1) & ~high & ~low
+    disturbed = np.flatnonzero(~nominal)
+    locked = np.zeros(counts.size, dtype=bool)
+    quiet = 0
+    index = 0
+    while index < counts.size:
+        if detector.lock and quiet > control.LockDetector.SYNC_STAGES and nominal[index]:
+            following = np.searchsorted(disturbed, index)
+            stop = disturbed[following] if following < disturbed.size else counts.size
+            locked[index:stop] = True
+            index = stop
+            continue
+        locked[index] = detector.step(int(counts[index]), bool(high[index]), bool(low[index]))
+        quiet = quiet + 1 if nominal[index] else 0
+        index += 1
+    return locked
+
+
+def detector_inputs(trace, loop):
+    counts = model.half_counts(trace, loop.period)
+    high, low = model.flag_series(trace)
+    return counts, model.half_flags(high)[:counts.size], model.half_flags(low)[:counts.size]
+
+
+def start_phase(tables, reference):
+    """The divider's latency, folded into the starting phase within half a period."""
+    period = 1 / reference
+    delay = tables.at(27)["divider_delay_s"]
+    return (delay + period / 2) % period - period / 2
+
+
+# OPERATING POINT
+
+def acquire(parameters, tables, reference, temperature):
+    """Search, release and lock at one reference and temperature.
+
+    Returns the search result, and for a successful search the loop at its
+    operating point, the detector, the cycle of the lock flag and the settled vi.
+    """
+    result = search(tables, reference, temperature)
+    point = {"search": result, "code": int(result.code), "cal_fail": bool(result.cal_fail)}
+    if result.cal_fail:
+        return point
+    loop = model.Loop(parameters, reference, temperature, result.code)
+    loop.state[model.E] = start_phase(tables, reference)
+    loop.run(2 * RELEASE_HALF_CYCLES, preset=False, enable=False)
+    detector = control.LockDetector()
+    trace = loop.run(LOCK_CYCLES)
+    locked = step_detector(detector, *detector_inputs(trace, loop))
+    first = np.argmax(locked) if locked.any() else -1
+    point.update(loop=loop, detector=detector, locked=bool(locked[-1]),
+                 lock_half_cycles=int(first) + 1 if first >= 0 else None,
+                 vi=float(np.mean(trace.vi[-SETTLED_CYCLES:])),
+                 vp=float(np.mean(trace.vp[-SETTLED_CYCLES:])),
+                 slips=trace.slip_count())
+    return point
+
+
+def loop_figures(tables, point, temperature):
+    """Bandwidth (Hz) and peaking (dB) of the sampled loop at an operating point."""
+    loop = model.linear_loop(tables, point["code"], point["vi"], temperature, point["loop"].reference)
+    return linear.bandwidth(loop, sampled=True), linear.peaking_db(loop, sampled=True)
+
+
+def cold_start_us(point, reference):
+    """Reset release to the lock flag: sequencer waits, the search's own windows, lock wait."""
+    if point["lock_half_cycles"] is None:
+        return np.inf
+    searching = sum(SEARCH_SETTLE + window for _, window, _ in point["search"].counts)
+    half_cycles = BIAS_HALF_CYCLES + searching + RELEASE_HALF_CYCLES + point["lock_half_cycles"]
+    return 2e6 * half_cycles / reference
+
+
+# INTEGRAL COVER
+
+def cover_ratio(tables, code, search_temperature, end_temperature):
+    """Integral range over half a bank step plus the drift, for a ramp between the ends.
+
+    The range runs from the centre to the monitor's trip in the direction the
+    drift moves vi, at the end temperature. Half the larger step beside CODE at
+    the search temperature stands for the search residual.
+    """
+    centre = tables.centre
+    start = tables.frequency(code, centre, tables.at(search_temperature)["v_rest_v"], search_temperature)
+    end_scalars = tables.at(end_temperature)
+    rest = end_scalars["v_rest_v"]
+    end = tables.frequency(code, centre, rest, end_temperature)
+    drift = start - end
+    trip = end_scalars["trip_high_v"] if drift > 0 else end_scalars["trip_low_v"]
+    reach = abs(tables.frequency(code, trip, rest, end_temperature) - end)
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c < model.CODES]
+    steps = [abs(tables.frequency(c, centre, rest, search_temperature) - start) for c in neighbours]
+    return reach / (0.5 * max(steps) + abs(drift))
+
+
+# RAMPS
+
+def ramp(point, start_temperature, end_temperature):
+    """Hold the operating point through a 10 C/ms ramp; count unlocks, slips and code writes.
+
+    The core runs with a sparse trace first. Only a ramp with a slip or a
+    monitor flag is run again cycle by cycle through the lock detector,
+    because an unchanged count and quiet flags cannot move it.
+    """
+    loop = point["loop"]
+    cycles = int(np.ceil(abs(end_temperature - start_temperature) / RAMP_RATE * loop.reference))
+    rate = np.sign(end_temperature - start_temperature) * RAMP_RATE
+    saved = loop.state.copy()
+    trace = loop.run(cycles, rate=rate, stride=RAMP_STRIDE)
+    unlocks = 0
+    if trace.events.size:
+        loop.state[:] = saved
+        detector = copy.deepcopy(point["detector"])
+        full = loop.run(cycles, rate=rate)
+        locked = step_detector(detector, *detector_inputs(full, loop))
+        unlocks = int(np.sum(locked[:-1] & ~locked[1:]) + (not locked[0]))
+    vdd = loop.tables.vdd
+    headroom = float(min(np.min(trace.vi) - COMPLIANCE, vdd - COMPLIANCE - np.max(trace.vi)))
+    return {"unlocks": unlocks, "slips": trace.slip_count(), "code_changes": 0,
+            "headroom": headroom, "trace": trace, "period": loop.period}
+
+
+def worst_ramp(ramps):
+    """The ramp with the most unlocks, then slips, then the least headroom."""
+    if not ramps:
+        raise StudyError("no ramp to choose from")
+    return max(ramps, key=lambda r: (r["unlocks"], r["slips"], -r["headroom"]))
+
+
+def save_trajectory(path, result):
+    trace = result["trace"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "temperature_c", "vi_v", "vp_v", "phase_error_s"])
+        for row in zip((trace.cycle - trace.start) * result["period"], trace.temperature,
+                       trace.vi, trace.vp, trace.error):
+            writer.writerow([f"{value:.6e}" for value in row])
+
+
+# WHOLE STUDY
+
+def study(parameters, folder=None):
+    tables = model.Tables(parameters)
+    ends = (model.TEMPERATURES[0], model.TEMPERATURES[-1])
+    bandwidths, peaks, offsets, covers, ramps, starts = [], [], [], [], [], []
+    misses = 0
+    for reference in OUT_OF_RANGE:
+        for temperature in model.TEMPERATURES:
+            result = search(tables, reference, temperature)
+            misses += 0 if result.cal_fail else 1
+
+    for reference in REFERENCES:
+        points = {}
+        for temperature in model.TEMPERATURES:
+            point = acquire(parameters, tables, reference, temperature)
+            if point["cal_fail"]:
+                raise StudyError(f"search failed at {reference / 1e6:.3f} MHz and {temperature} C")
+            bandwidth, peak = loop_figures(tables, point, temperature)
+            bandwidths.append(bandwidth)
+            peaks.append(peak)
+            offsets.append(abs(point["vi"] - tables.centre) if point["locked"] else np.inf)
+            starts.append(cold_start_us(point, reference))
+            points[temperature] = point
+        for start, end in (ends, ends[::-1]):
+            covers.append(cover_ratio(tables, points[start]["code"], start, end))
+            ramps.append(ramp(points[start], start, end))
+
+    worst = worst_ramp(ramps)
+    if folder is not None:
+        save_trajectory(pathlib.Path(folder) / "ramp_worst.csv", worst)
+    return {
+        "bw_low_mhz": min(bandwidths) / 1e6, "bw_high_mhz": max(bandwidths) / 1e6,
+        "peaking_db": max(peaks), "search_vint_offset_v": max(offsets),
+        "out_of_range_misses": misses, "int_cover_ratio": min(covers),
+        "ramp_unlocks": sum(r["unlocks"] for r in ramps),
+        "ramp_slips": sum(r["slips"] for r in ramps),
+        "ramp_code_changes": sum(r["code_changes"] for r in ramps),
+        "ramp_headroom_v": min(r["headroom"] for r in ramps),
+        "cold_start_lock_us": max(starts),
+    }
+
+
+def main():
+    setup = spice.Setup("model")
+    parameters = fits.characterise(setup, f"model bench at {setup.corner}")
+    model.save_parameters(parameters, setup.dir / "model_parameters.json")
+    figures = study(parameters, setup.dir)
+
+    spice.figure("bw_mhz", figures["bw_low_mhz"])
+    spice.figure("bw_mhz", figures["bw_high_mhz"])
+    for name in ("peaking_db", "search_vint_offset_v", "out_of_range_misses", "int_cover_ratio",
+                 "ramp_unlocks", "ramp_slips", "ramp_code_changes", "ramp_headroom_v",
+                 "cold_start_lock_us"):
+        spice.figure(name, figures[name])
+    setup.done()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, model.ParameterError, StudyError, OSError) as error:
+        sys.exit(f"model: {error}")

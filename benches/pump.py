@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tomvara import oscillator, pumps, spice  # noqa: E402
+from tomvara.measure import MeasureError  # noqa: E402
+
+TARGET = 4e9
+FIRST_CODES = (8, 9)
+GAIN_STEP = 0.05           # control step for Kp and Ki, V
+CYCLES = 10
+SPUR_CYCLES = 4
+SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
+
+
+def gains(setup):
+    """Code nearest TARGET at mid-rail, its frequency, Kp and Ki (Hz/V).
+
+    Two neighbouring codes give the local bank step, which picks the code.
+    """
+    mid = setup.vdd / 2
+    first = oscillator.measure(setup, [(code, mid, mid) for code in FIRST_CODES], "pump_codes")
+    step = (first[0] - first[1]) / (FIRST_CODES[1] - FIRST_CODES[0])
+    if not step > 0:
+        raise spice.SimulationError(f"frequency does not fall from code {FIRST_CODES[0]} "
+                                    f"to {FIRST_CODES[1]}")
+    code = int(np.clip(np.rint(FIRST_CODES[0] + (first[0] - TARGET) / step), 0, 15))
+    known = dict(zip(FIRST_CODES, first))
+    points = [(code, mid + GAIN_STEP, mid), (code, mid, mid + GAIN_STEP)]
+    if code not in known:
+        points.insert(0, (code, mid, mid))
+    values = oscillator.measure(setup, points, "pump_gains")
+    centre = known.get(code, values[0])
+    return code, float(centre), (values[-1] - centre) / GAIN_STEP, (values[-2] - centre) / GAIN_STEP
+
+
+def main():
+    setup = spice.Setup("pump")
+    code, centre, kp, ki = gains(setup)
+    if not (kp > 0 and ki > 0):
+        raise spice.SimulationError(f"tuning gains must be positive: Kp {kp:.3g}, Ki {ki:.3g} Hz/V")
+
+    zero, residual, search, filters, slope = pumps.locate_zero(setup, "pump")
+
+    # vp starts at its mean for the proportional pump's net charge at that offset
+    proportional = float(search["charge_p"][-1])
+    vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * pumps.REFERENCE
+    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=vp_start)
+    time = run["time"]
+    edges = run["stops"][-SPUR_CYCLES - 1:]
+    levels = np.interp(edges, time, run["vp"])
+    if np.ptp(levels) > SETTLED:
+        raise spice.SimulationError(f"vp has not settled over the spur cycles ({np.ptp(levels) * 1e3:.2f} mV)")
+    drift = float(run["charge_i"][-1])
+    if abs(drift) > 2 * pumps.SEARCH_TOLERANCE * slope:
+        raise spice.SimulationError(f"the integral charge moved to {drift:.3g} C over the spur run")
+    keep = time <= edges[-1]
+    spur = pumps.spur(time[keep], run["vp"][keep], run["vi"][keep], kp, ki, pumps.REFERENCE, SPUR_CYCLES)
+
+    record = {"corner": setup.corner, "code": code, "centre_hz": centre, "kp_hz_per_v": kp,
+              "ki_hz_per_v": ki, "zero_charge_s": zero, "zero_residual_c": residual,
+              "proportional_charge_c": proportional, **filters,
+              "spur_charge_i_c": run["charge_i"].tolist(), "spur_charge_p_c": run["charge_p"].tolist()}
+    (setup.dir / "pump.json").write_text(json.dumps(record, indent=1))
+
+    spice.figure("spur_dbc", spur)
+    spice.figure("static_phase_error_ps", abs(zero) * 1e12)
+    spice.figure("zero_charge_ps", zero * 1e12)
+    spice.figure("kp_mhz_per_v", kp / 1e6)
+    spice.figure("ki_mhz_per_v", ki / 1e6)
+    spice.figure("code", code)
+    spice.figure("vp_offset_mv", (vp_start - filters["v_rest_v"]) * 1e3)
+    setup.done()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as error:
+        sys.exit(f"pump: {error}")

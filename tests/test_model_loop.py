@@ -1,0 +1,72 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from tomvara import model
+from tomvara.measure import MeasureError
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+
+class Setup:
+    vdd = 1.8
+    temp = 27.0
+    corner = "tt"
+
+
+PUMPS = {"ip_up_a": 320e-6, "ip_dn_a": 310e-6, "ii_up_a": 24e-6, "ii_dn_a": 24e-6,
+         "q_p_offset_c": 1e-15, "q_i_offset_c": 0.0, "reset_s": 150e-12, "r_ohm": 20e3,
+         "cp_f": 0.475e-12, "cint_f": 20.4e-12, "v_rest_v": 0.899}
+TRIPS = {"trip_high_v": 1.3, "release_high_v": 1.286, "trip_low_v": 0.5, "release_low_v": 0.514}
+FIT = {"code": 8, "centres_hz": [4.0e9 - 50e6 * (code - 8) for code in range(16)],
+       "vi_poly": [0.0, 0.0, 5e6, -1e7, 220e6, 4.0e9], "vp_poly": [2e6, 50e6, 0.0],
+       "vi_span_v": 0.5, "vi_preset": 0.909, "divider_delay": 5.85e-10,
+       "pumps": PUMPS, "monitor": TRIPS, "hold": {"leak_a": 1e-12, "vi_preset_v": 0.9}}
+
+
+def test_model_error_known_answer():
+    settled = np.array([3.0, -4.0, 3.0, -4.0])
+    assert loop.model_error_pct(settled, settled) == 0.0
+    # rms of the settling run 3.536, of the difference 1
+    assert loop.model_error_pct(settled, settled + 1.0) == pytest.approx(100 / np.sqrt(12.5))
+    assert loop.model_error_pct(settled, 2 * settled) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("settled, predicted", [
+    ([1.0, 2.0], [1.0]), ([0.0, 0.0], [1.0, 1.0]), ([1.0, np.nan], [1.0, 1.0]), ([], []),
+])
+def test_model_error_refuses_bad_traces(settled, predicted):
+    with pytest.raises(MeasureError):
+        loop.model_error_pct(settled, predicted)
+
+
+@pytest.mark.parametrize("slope", [-0.5e-12, 0.25e-12])
+def test_hold_drift_of_a_ramp(slope):
+    errors = np.concatenate([np.full(100, 50e-12), 2e-12 + slope * np.arange(32)])
+    assert loop.hold_drift(errors) == pytest.approx(31 * slope, rel=1e-9)
+
+
+def test_hold_drift_ignores_a_flat_offset_and_refuses_short_traces():
+    assert loop.hold_drift(np.full(40, -7e-12)) == pytest.approx(0.0, abs=1e-24)
+    with pytest.raises(MeasureError):
+        loop.hold_drift(np.zeros(10))
+
+
+def test_comparison_parameters_keep_the_settling_oscillator():
+    parameters = loop.comparison_parameters(Setup, FIT)
+    tables = model.Tables(parameters)
+    for vi, vp in ((0.9, 0.899), (1.2, 0.899), (0.55, 0.92)):
+        expected = np.polyval(FIT["vi_poly"], vi - 0.9) + np.polyval(FIT["vp_poly"], vp - 0.9)
+        assert tables.frequency(8, vi, vp, 27) == pytest.approx(expected, abs=0.2e6)
+    assert parameters["27"]["ip_dn_a"] == 310e-6
+    assert parameters["-40"] == parameters["125"] == parameters["27"]
+
+
+def test_model_run_starts_as_the_settling_run():
+    parameters = loop.comparison_parameters(Setup, FIT)
+    errors = loop.model_run(Setup, FIT, parameters, 3)
+    assert errors[0] == loop.PHASE_OFFSET
+    assert errors[1] < errors[0]

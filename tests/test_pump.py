@@ -1,0 +1,239 @@
+import re
+import types
+
+import numpy as np
+import pytest
+from scipy import special
+
+from tomvara import pumps
+from tomvara.pumps import PumpError
+
+REFERENCE = 125e6
+
+
+def uneven_time(stop, points, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+
+
+def sideband_db(deviation, reference=REFERENCE):
+    beta = deviation / reference
+    return 20 * np.log10(special.jv(1, beta) / special.jv(0, beta))
+
+
+# SIDEBANDS
+
+def test_sine_deviation_gives_the_bessel_sideband():
+    time = uneven_time(12 / REFERENCE, 12 * 400)
+    deviation = 1e6 * np.cos(2 * np.pi * REFERENCE * time)
+    lower, upper = pumps.sidebands(time, deviation, REFERENCE, 8)
+    assert lower == pytest.approx(sideband_db(1e6), abs=0.1)
+    assert upper == pytest.approx(sideband_db(1e6), abs=0.1)
+
+
+def test_large_deviation_follows_the_bessel_ratio():
+    time = uneven_time(6 / REFERENCE, 6 * 500)
+    deviation = 40e6 * np.sin(2 * np.pi * REFERENCE * time + 0.3)
+    lower, upper = pumps.sidebands(time, deviation, REFERENCE, 4)
+    assert upper == pytest.approx(sideband_db(40e6), abs=0.1)
+
+
+def test_twice_the_gain_raises_the_spur_6_db():
+    time = uneven_time(10 / REFERENCE, 10 * 300)
+    vp = 0.9 + 0.02 * np.cos(2 * np.pi * REFERENCE * time)
+    vi = np.full_like(time, 0.9)
+    single = pumps.spur(time, vp, vi, 50e6, 200e6, REFERENCE, 8)
+    double = pumps.spur(time, vp, vi, 100e6, 200e6, REFERENCE, 8)
+    assert single == pytest.approx(sideband_db(1e6), abs=0.1)
+    assert double - single == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_vi_ripple_enters_through_ki():
+    time = uneven_time(10 / REFERENCE, 10 * 300)
+    vp = np.full_like(time, 0.9)
+    vi = 0.9 + 1e-3 * np.cos(2 * np.pi * REFERENCE * time)
+    assert pumps.spur(time, vp, vi, 50e6, 200e6, REFERENCE, 8) == pytest.approx(
+        sideband_db(0.2e6), abs=0.1)
+
+
+def test_spur_is_the_larger_sideband_in_both_orders():
+    time = uneven_time(10 / REFERENCE, 10 * 400)
+    angle = 2 * np.pi * REFERENCE * time
+    deviation = 20e6 * np.cos(angle) + 30e6 * np.cos(2 * angle)
+    lower, upper = pumps.sidebands(time, deviation, REFERENCE, 8)
+    flipped_lower, flipped_upper = pumps.sidebands(time, -deviation, REFERENCE, 8)
+    assert abs(lower - upper) > 0.5
+    assert flipped_lower == pytest.approx(upper, abs=1e-6)
+    assert flipped_upper == pytest.approx(lower, abs=1e-6)
+
+    vi = np.zeros_like(time)
+    forward = pumps.spur(time, deviation / 50e6, vi, 50e6, 200e6, REFERENCE, 8)
+    backward = pumps.spur(time, -deviation / 50e6, vi, 50e6, 200e6, REFERENCE, 8)
+    assert forward == pytest.approx(max(lower, upper)) == pytest.approx(backward)
+
+
+def test_steady_frequency_offset_is_no_spur():
+    time = uneven_time(10 / REFERENCE, 10 * 300)
+    deviation = 3e6 + 1e6 * np.cos(2 * np.pi * REFERENCE * time)
+    assert max(pumps.sidebands(time, deviation, REFERENCE, 8)) == pytest.approx(sideband_db(1e6), abs=0.1)
+
+
+@pytest.mark.parametrize("damage", ["nan", "backwards", "short", "shape"])
+def test_garbled_waveform_fails(damage):
+    time = uneven_time(10 / REFERENCE, 3000)
+    vp = 0.9 + 0.01 * np.cos(2 * np.pi * REFERENCE * time)
+    vi = np.full_like(time, 0.9)
+    cycles = 8
+    if damage == "nan":
+        vp[100] = np.nan
+    elif damage == "backwards":
+        time[200], time[201] = time[201], time[200]
+    elif damage == "short":
+        cycles = 11
+    else:
+        vi = vi[:-1]
+    with pytest.raises(PumpError):
+        pumps.spur(time, vp, vi, 50e6, 200e6, REFERENCE, cycles)
+
+
+def test_missing_waveform_fails():
+    with pytest.raises(PumpError):
+        pumps.spur([], [], [], 50e6, 200e6, REFERENCE, 1)
+
+
+# CHARGE CURVE
+
+def curve(offsets, q0=0.15e-15, up=30e-6, dn=32e-6):
+    offsets = np.asarray(offsets)
+    return q0 + up * np.maximum(offsets, 0) + dn * np.minimum(offsets, 0)
+
+
+def test_fit_recovers_each_side():
+    offsets = np.array(pumps.CURVE_OFFSETS)
+    q0, up, dn = pumps.fit_curve(offsets, curve(offsets))
+    assert q0 == pytest.approx(0.15e-15, rel=1e-9)
+    assert up == pytest.approx(30e-6, rel=1e-9)
+    assert dn == pytest.approx(32e-6, rel=1e-9)
+
+    q0, up, dn = pumps.fit_curve(offsets, curve(offsets, up=32e-6, dn=30e-6))
+    assert (up, dn) == pytest.approx((32e-6, 30e-6), rel=1e-9)
+
+
+def test_fit_refuses_a_falling_curve_and_one_sided_offsets():
+    offsets = np.array(pumps.CURVE_OFFSETS)
+    with pytest.raises(PumpError):
+        pumps.fit_curve(offsets, -curve(offsets))
+    with pytest.raises(PumpError):
+        pumps.fit_curve([0.0, 20e-12, 60e-12], [0.0, 1e-15, 2e-15])
+    with pytest.raises(PumpError):
+        pumps.fit_curve(offsets, np.where(offsets > 0, np.nan, 0.0))
+
+
+def test_curve_zero_uses_the_side_it_falls_on():
+    assert pumps.curve_zero(0.32e-15, 30e-6, 32e-6) == pytest.approx(-10e-12)
+    assert pumps.curve_zero(-0.3e-15, 30e-6, 32e-6) == pytest.approx(10e-12)
+
+
+def test_secant_takes_the_bracketing_partner():
+    points = [(0.0, 0.15e-15), (0.0, 0.16e-15), (20e-12, 0.75e-15), (-20e-12, -0.49e-15)]
+    assert pumps.secant(points) == pytest.approx(-20e-12 * 0.15 / 0.64)
+    assert pumps.secant(list(reversed(points))) == pytest.approx(-20e-12 * 0.15 / 0.64)
+    with pytest.raises(PumpError):
+        pumps.secant([(0.0, 1e-16), (0.0, 2e-16)])
+
+
+def fake_runs(monkeypatch, law):
+    calls = []
+
+    def run(setup, offsets, name, temperature=None, vi=None, admittance=False, vp=None):
+        calls.append(offsets[-1])
+        return {"charge_i": np.array([law(offset) for offset in offsets])}
+
+    monkeypatch.setattr(pumps, "run_offsets", run)
+    return calls
+
+
+def test_search_finds_the_kinked_zero(monkeypatch):
+    law = lambda offset: float(curve([offset], q0=0.5e-15)[0]) + 2e-18 * np.sin(offset * 1e12)
+    calls = fake_runs(monkeypatch, law)
+    start = [(0.0, law(0.0)), (-10e-12, law(-10e-12))]
+    offset, residual, _ = pumps.search_zero(types.SimpleNamespace(), start, 31e-6, "test")
+    assert offset == pytest.approx(-0.5e-15 / 32e-6, abs=pumps.SEARCH_TOLERANCE)
+    assert abs(residual) <= pumps.SEARCH_TOLERANCE * 31e-6
+    assert len(calls) <= pumps.SEARCH_RUNS
+
+
+def test_search_gives_up_after_its_runs(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda offset: 1e-15 + 1e-30 * offset)
+    with pytest.raises(PumpError):
+        pumps.search_zero(types.SimpleNamespace(), [(0.0, 1e-15), (-10e-12, 1e-15 - 1e-29)],
+                          30e-6, "test")
+    assert len(calls) <= pumps.SEARCH_RUNS
+
+
+# DECK PIECES
+
+def test_clock_edges_follow_the_offsets():
+    text = pumps.clock("fb", [0.0, 20e-12, -20e-12], 1.8)
+    values = [float(number) for number in re.search(r"pwl\(([^)]*)\)", text).group(1).split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    rising = []
+    for index in range(len(times) - 1):
+        if levels[index] < 0.9 <= levels[index + 1]:
+            rising.append(np.interp(0.9, levels[index:index + 2], times[index:index + 2]))
+    expected = pumps.FIRST + pumps.EDGE / 2 + np.arange(3) * pumps.PERIOD + np.array([0, 20e-12, -20e-12])
+    assert rising == pytest.approx(expected, abs=1e-15)
+
+
+def test_pulse_width_of_one_trapezoid_and_refusal_of_two():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = np.clip((time - 2e-9) / 20e-12, 0, 1) * np.clip((2.2e-9 - time) / 20e-12 + 1, 0, 1)
+    assert pumps.pulse_width(time, 1.8 * wave, 0.9, 1e-9, 5e-9) == pytest.approx(200e-12, abs=1e-13)
+    doubled = wave + np.roll(wave, 3000)
+    with pytest.raises(PumpError):
+        pumps.pulse_width(time, 1.8 * doubled, 0.9, 1e-9, 6e-9)
+
+
+def test_admittance_reads_two_points_and_refuses_garbage(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 1e6 2.0e4 -1.0e3\n 1e7 1.0e4 -5.0e3\n")
+    frequency, admittance = pumps.admittance(good)
+    assert frequency == pytest.approx([1e6, 1e7])
+    assert admittance[0] == pytest.approx(1 / complex(2e4, -1e3))
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" 1e6 2.0e4\n")
+    with pytest.raises(PumpError):
+        pumps.admittance(bad)
+    with pytest.raises((PumpError, OSError)):
+        pumps.admittance(tmp_path / "absent.dat")
+
+
+# SETTLING WITH OFFSETS
+
+def test_settling_without_offsets_is_the_linear_loop():
+    from tomvara import linear
+    time, error = pumps.settling(linear.FIRST_CUT, 0.0, 0.0, 300e-12, 2e6, 200)
+    _, plain = linear.step_response(linear.FIRST_CUT, 300e-12, 2e6, 200)
+    assert error == pytest.approx(plain, abs=1e-18)
+
+
+def test_proportional_offset_acts_as_a_frequency_pull():
+    from tomvara import linear
+    loop = linear.FIRST_CUT
+    charge = -10e-15
+    pull = loop.kp * loop.r * charge / loop.period
+    _, error = pumps.settling(loop, -5e-12, charge, 300e-12, 2e6, 300)
+    _, plain = linear.step_response(loop, 305e-12, 2e6 + pull, 300)
+    assert pull == pytest.approx(-1.25e6)
+    assert error == pytest.approx(plain - 5e-12, abs=1e-18)
+
+    _, unpulled = pumps.settling(loop, -5e-12, 0.0, 300e-12, 2e6, 300)
+    _, opposite = pumps.settling(loop, -5e-12, -charge, 300e-12, 2e6, 300)
+    assert opposite.min() < unpulled.min() - 10e-12 < error.min() - 20e-12
+
+
+def test_settling_refuses_a_missing_offset():
+    from tomvara import linear
+    with pytest.raises(PumpError):
+        pumps.settling(linear.FIRST_CUT, float("nan"), 0.0, 300e-12, 2e6, 10)

@@ -1,0 +1,219 @@
+"""Model parameters from transistor runs at one corner and three junction temperatures."""
+import concurrent.futures
+import re
+
+import numpy as np
+
+from tomvara import model, monitor, oscillator, pumps, spice
+
+TEMPERATURES = model.TEMPERATURES
+WORKERS = 2                     # ngspice runs at once
+VI_OFFSETS = (-0.45, -0.22, 0.22, 0.45)   # at 1.8 V, scaled to the supply
+VI_ORDER = 3
+VP_STEP = 0.1
+VI_TARGETS = (4.15e9, 3.85e9)   # the two codes nearest these carry the vi sweep
+END_CODES = (0, 15)
+# The end temperatures read five codes and map the 27 C bank onto them by a
+# quadratic in 1/f^2, because the amplitude, and with it each code's share of
+# varactor capacitance, moves with temperature.
+MAP_ORDER = 2
+MAP_RESIDUAL = 3e6
+
+
+class FitError(spice.SimulationError):
+    pass
+
+
+def offsets(setup):
+    return np.array(VI_OFFSETS) * setup.vdd / 1.8
+
+
+# LEAKAGE AND PRESET LEVEL
+
+def hold_deck(setup, temperature, preset):
+    """vi forced to mid-rail with preset low for the leakage, or left to the preset."""
+    vdd = setup.vdd
+    loads = "\n".join(f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 "
+                      "ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in monitor.UNUSED_BIAS)
+    if preset:
+        drive = f"vpreset preset 0 {vdd}\n"
+        read = 'let level = v(vi)\necho "preset_level_v = $&level"\n'
+    else:
+        drive = f"vpreset preset 0 0\nvforce vforced 0 {vdd / 2:.4f}\nvsense vforced vi 0\n"
+        read = 'let leak = i(vsense)\necho "hold_leak_a = $&leak"\n'
+    return setup.preamble("Integral node leakage and preset level", temperature) + f"""
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+{loads}
+xlfi vdd vss vi preset lf_int
+xmon vdd vss vi ib_mon hi lo vi_mon
+* the tank's large varactors, wells at the coil's centre tap
+xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+{drive}.control
+set num_threads=1
+op
+{read}.endc
+.end
+"""
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise FitError(f"expected one line '{name} = ...' in the log, found {len(found)}")
+    value = float(found[0])
+    if not np.isfinite(value):
+        raise FitError(f"{name} is not a number")
+    return value
+
+
+def hold(setup, temperature):
+    leak = echoed(spice.run(setup, f"hold_{temperature}", hold_deck(setup, temperature, False)),
+                  "hold_leak_a")
+    level = echoed(spice.run(setup, f"preset_{temperature}", hold_deck(setup, temperature, True)),
+                   "preset_level_v")
+    return {"leak_a": leak, "vi_preset_v": level}
+
+
+# OSCILLATOR
+
+def vi_polynomial(offsets_v, frequencies, centre_hz, order=VI_ORDER):
+    """1/f^2 against vi offset, less the centre's, as a polynomial with no constant term."""
+    x = np.asarray(offsets_v, dtype=float)
+    u = 1 / np.asarray(frequencies, dtype=float)**2 - 1 / centre_hz**2
+    if x.size < order or not np.all(np.isfinite(u)):
+        raise FitError(f"the vi fit needs {order} finite points, got {x.size}")
+    matrix = np.column_stack([x**power for power in range(order, 0, -1)])
+    coefficients, *_ = np.linalg.lstsq(matrix, u, rcond=None)
+    poly = np.append(coefficients, 0.0)
+    fitted = (1 / centre_hz**2 + np.polyval(poly, x))**-0.5
+    return poly, float(np.max(np.abs(fitted - frequencies)))
+
+
+def map_bank(room_bank, codes, measured):
+    """The 27 C bank moved onto a few codes measured at another temperature.
+
+    1/f^2 is a quadratic in 1/f27^2, fitted on CODES, then applied to every code.
+    Returns the 16 frequencies and the largest residual (Hz) on the measured codes.
+    """
+    room = np.asarray(room_bank, dtype=float)
+    codes = list(codes)
+    if len(codes) < MAP_ORDER + 2:
+        raise FitError(f"the bank map needs {MAP_ORDER + 2} codes or more")
+    scale = room[codes[0]]**2
+    x = scale / room[codes]**2
+    y = scale / np.asarray(measured, dtype=float)**2
+    coefficients = np.polyfit(x, y, MAP_ORDER)
+    bank = (np.polyval(coefficients, scale / room**2) / scale)**-0.5
+    return bank, float(np.max(np.abs(bank[codes] - measured)))
+
+
+def choose_vi_codes(bank):
+    codes = sorted({int(np.argmin(np.abs(np.asarray(bank) - target))) for target in VI_TARGETS})
+    if len(codes) != 2:
+        raise FitError(f"the bank gives one code for both vi targets: {codes}")
+    return codes
+
+
+def oscillator_points(setup, temperature, vi_codes, rest, bank_codes):
+    mid = setup.vdd / 2
+    points = [(code, mid, rest) for code in bank_codes]
+    points += [(code, mid + dv, rest) for code in vi_codes for dv in offsets(setup)]
+    points += [(vi_codes[0], mid, rest - VP_STEP), (vi_codes[0], mid, rest + VP_STEP)]
+    return points
+
+
+def oscillator_fit(setup, temperature, vi_codes, rest, bank_codes, results):
+    """bank_hz of BANK_CODES, vi_poly on VI_CODES and Kp at one temperature, from RESULTS."""
+    count = len(bank_codes)
+    frequency = results[:, 0]
+    bank = dict(zip(bank_codes, frequency[:count]))
+    sweep = frequency[count:count + 4 * len(vi_codes)].reshape(len(vi_codes), -1)
+    polys, residual = [], 0.0
+    for code, row in zip(vi_codes, sweep):
+        poly, error = vi_polynomial(offsets(setup), row, bank[code])
+        polys.append(poly.tolist())
+        residual = max(residual, error)
+    low, high = frequency[-2:]
+    kp = (high - low) / (2 * VP_STEP)
+    return bank, polys, residual, float(kp), float(bank[vi_codes[0]])
+
+
+# WHOLE CHARACTERISATION
+
+def _room(setup):
+    pump = pumps.characterise(setup, temperature=27, name="pumps_27")
+    trips = monitor.characterise(setup, 27, "monitor_27")
+    held = hold(setup, 27)
+    bank = oscillator.characterise(setup, [(code, setup.vdd / 2, pump["v_rest_v"])
+                                           for code in range(model.CODES)], "bank_27", 27)
+    return pump, trips, held, bank
+
+
+def _end(setup, temperature):
+    pump = pumps.characterise(setup, temperature=temperature, name=f"pumps_{temperature}")
+    trips = monitor.characterise(setup, temperature, f"monitor_{temperature}")
+    return pump, trips, hold(setup, temperature)
+
+
+def characterise(setup, run, divider_delay=0.0):
+    """The model's parameter set at the setup's corner, with RUN naming the bench run."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        room = pool.submit(_room, setup)
+        ends = {t: pool.submit(_end, setup, t) for t in (-40, 125)}
+        pump27, trips27, held27, bank27 = room.result()
+        first = {27: (pump27, trips27, held27)}
+        first.update((t, job.result()) for t, job in ends.items())
+
+    room_bank = bank27[:, 0]
+    vi_codes = choose_vi_codes(room_bank)
+    end_codes = sorted(set(END_CODES) | set(vi_codes) | {int(np.mean(vi_codes))})
+    plans = {t: (vi_codes, end_codes if t != 27 else []) for t in TEMPERATURES}
+
+    def sweep(temperature):
+        codes = plans[temperature][1] if temperature != 27 else vi_codes
+        rest = first[temperature][0]["v_rest_v"]
+        points = oscillator_points(setup, temperature, vi_codes, rest, codes)
+        return oscillator.characterise(setup, points, f"tuning_{temperature}", temperature)
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        sweeps = {t: pool.submit(sweep, t) for t in TEMPERATURES}
+        sweeps = {t: job.result() for t, job in sweeps.items()}
+
+    mid = setup.vdd / 2
+    parameters = {"run": run, "corner": setup.corner, "vdd": setup.vdd,
+                  "fref_nominal_hz": 125e6, "ratio": model.RATIO,
+                  "temperatures_c": list(TEMPERATURES), "vi_centre_v": mid,
+                  "vi_span_v": [float(mid + offsets(setup)[0]), float(mid + offsets(setup)[-1])],
+                  "vi_codes": vi_codes, "fit": {}}
+    for temperature in TEMPERATURES:
+        pump, trips, held = first[temperature]
+        codes = vi_codes if temperature == 27 else end_codes
+        bank_at, polys, residual, kp, kp_reference = oscillator_fit(
+            setup, temperature, vi_codes, pump["v_rest_v"], codes, sweeps[temperature])
+        if temperature == 27:
+            bank, map_error = room_bank, 0.0
+            amplitude = bank27[:, 1]
+        else:
+            bank, map_error = map_bank(room_bank, codes, [bank_at[c] for c in codes])
+            amplitude = sweeps[temperature][:len(codes), 1]
+        if map_error > MAP_RESIDUAL:
+            raise FitError(f"{temperature} C: the 27 C bank maps onto the measured codes "
+                           f"within {map_error / 1e6:.1f} MHz only")
+        table = {key: float(pump[key]) for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a",
+                                                   "q_p_offset_c", "q_i_offset_c", "reset_s",
+                                                   "r_ohm", "cp_f", "cint_f", "v_rest_v")}
+        table.update({key: float(value) for key, value in trips.items()})
+        table.update(held)
+        table.update({"bank_hz": [float(f) for f in bank], "vi_poly": polys, "kp_hz_per_v": kp,
+                      "kp_reference_hz": kp_reference, "divider_delay_s": float(divider_delay)})
+        parameters[f"{temperature}"] = table
+        parameters["fit"][f"{temperature}"] = {
+            "vi_residual_hz": residual, "bank_map_residual_hz": map_error,
+            "amplitude_v": [float(a) for a in amplitude],
+            "zero_charge_s": float(pump["zero_charge_s"])}
+    return model.validate(parameters)

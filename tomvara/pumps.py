@@ -1,0 +1,380 @@
+"""Charge per cycle of both pumps against phase offset, on transistors at one corner."""
+import numpy as np
+
+from tomvara import linear, measure, spice
+
+REFERENCE = 125e6
+PERIOD = 1 / REFERENCE
+EDGE = 150e-12
+FIRST = 2.5e-9              # first reference edge starts rising here
+WARM_CYCLES = 2
+CURVE_OFFSETS = (0.0, 20e-12, -20e-12, 60e-12, -60e-12, 0.0)
+SEARCH_RUNS = 4
+SEARCH_TOLERANCE = 0.25e-12  # integral charge within this many seconds of its current
+SEARCH_LIMIT = 1e-9
+PROBE = 10e-12
+FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
+MAX_STEP = 5e-12
+QUIET = 2e-9                # charge windows open this long before a reference edge
+
+# Top-level loads (wire estimates of cells/tomvara.spice)
+WIRES = {"ref": 30e-15, "fb": 25e-15, "vp": 20e-15, "vi": 30e-15}
+
+
+class PumpError(spice.SimulationError):
+    pass
+
+
+def clock(name, offsets, vdd):
+    """PWL clock whose k-th rising edge starts at FIRST + k PERIOD + OFFSETS[k]."""
+    points = ["0 0"]
+    for index, offset in enumerate(offsets):
+        start = FIRST + index * PERIOD + offset
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
+                   f"{start + PERIOD / 2:.6e} {vdd}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
+
+
+def circuit(setup, offsets, vi, vp=None):
+    """Bias, PFD, both pumps and both filters, loaded as in the top level.
+
+    Each pump's current into its filter is read through a zero-volt source.
+    """
+    vdd = setup.vdd
+    references = [0.0] * len(offsets)
+    loads = "\n".join(
+        f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 "
+        "ad=1.16 as=1.16 pd=8.58 ps=8.58"
+        for net in ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det"))
+    wires = "\n".join(f"cw_{net} {net} vss {value:.3g}" for net, value in WIRES.items())
+    return f"""vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* REFERENCE AND FEEDBACK
+* Both come from equal sources behind the kit's poly, with {EDGE * 1e12:.0f} ps edges.
+{clock("ref", references, vdd)}{clock("fb", offsets, vdd)}xrref ref_source ref sky130_fd_pr__res_generic_po w=1 l=1
+xrfb fb_source fb sky130_fd_pr__res_generic_po w=1 l=1
+xhalf_ref vdd vss ref ref_half tspc_half
+xhalf_fb vdd vss fb fb_half tspc_half
+
+* BIAS
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+{loads}
+
+* PHASE DETECTOR, PUMPS AND FILTERS
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcpp vdd vss up upb dn dnb vp_pump ib_cpp vdd cp
+vsense_p vp_pump vp 0
+xcpi vdd vss up upb dn dnb vi_pump ib_cpi vdd cp
+vsense_i vi_pump vi 0
+xlfp vdd vss vp lf_prop
+xlfi vdd vss vi preset lf_int
+vpreset preset 0 0
+xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+
+* VARACTORS ON THE CONTROLS
+* The tank's own devices, wells at the coil's centre tap.
+xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
++ ad=20.88 as=20.88 pd=153.3 ps=153.3
+xvarpp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+xvarpn vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+
+* WIRE ESTIMATES
+{wires}
+.ic v(vi)={vi:.6f}{"" if vp is None else f" v(vp)={vp:.6f}"}
+"""
+
+
+def transient_deck(setup, offsets, vi, temperature, data, admittance=None, vp=None):
+    """Transient through OFFSETS, optionally after an AC run of the filters.
+
+    With ADMITTANCE (a file stem), vp and vi are first driven by AC currents
+    with preset closed, so vi has a DC path, and preset opens for the transient.
+    """
+    stop = FIRST + len(offsets) * PERIOD
+    preset, small_signal = 0, ""
+    if admittance:
+        preset = setup.vdd
+        small_signal = f"""op
+print v(vp)
+ac lin 10 1e6 1e7
+wrdata {admittance}_p.dat v(vp)
+alter @ipin_p[acmag] = 0
+alter @ipin_i[acmag] = 1
+ac lin 10 1e6 1e7
+wrdata {admittance}_i.dat v(vi)
+alter vpreset dc = 0
+"""
+    return (setup.preamble("Pump charge per cycle against phase offset", temperature)
+            + circuit(setup, offsets, vi, vp).replace("vpreset preset 0 0", f"vpreset preset 0 {preset}")
+            + f""".option method=trap abstol=1e-10 vntol=1e-5 klu
+ipin_p 0 vp dc 0 ac {1 if admittance else 0}
+ipin_i 0 vi dc 0 ac 0
+.control
+set num_threads=1
+{small_signal}tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
+wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
+.endc
+.end
+""")
+
+
+def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=False, vp=None):
+    """One transient through OFFSETS (s, fb minus ref), one reference cycle each.
+
+    Returns the time axis, the waveforms and each cycle's charge into vp and vi
+    (C), with every window running from quiet to quiet.
+    """
+    vi = setup.vdd / 2 if vi is None else vi
+    data = f"{name}.dat"
+    stem = f"{name}_filter" if admittance else None
+    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp))
+    time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
+
+    # a zero-volt source's current flows into its positive node, out of the pump
+    starts = FIRST + np.arange(len(offsets)) * PERIOD - QUIET
+    stops = starts + PERIOD
+    if starts[0] < time[0] or stops[-1] > time[-1]:
+        raise PumpError(f"{name}: the run does not cover every charge window")
+    charge_p = np.array([measure.charge(time, current_p, a, b) for a, b in zip(starts, stops)])
+    charge_i = np.array([measure.charge(time, current_i, a, b) for a, b in zip(starts, stops)])
+    result = {"time": time, "up": up, "dn": dn, "vp": vp, "vi": vi_wave,
+              "charge_p": charge_p, "charge_i": charge_i, "starts": starts, "stops": stops}
+    if admittance:
+        result.update(filter_figures(setup, stem, log))
+    return result
+
+
+def pulse_width(time, wave, level, start, stop):
+    """Width of the one pulse of WAVE above LEVEL between START and STOP."""
+    inside = (time >= start) & (time <= stop)
+    rising = measure.crossings(time[inside], wave[inside], level, "rise")
+    falling = measure.crossings(time[inside], wave[inside], level, "fall")
+    if rising.size != 1 or falling.size != 1 or falling[0] <= rising[0]:
+        raise PumpError(f"expected one pulse from {start:.3g} s to {stop:.3g} s, "
+                        f"found {rising.size} rising and {falling.size} falling edges")
+    return float(falling[0] - rising[0])
+
+
+def fit_curve(offsets, charges):
+    """Least-squares fit of Q = Q0 + I_up max(e, 0) + I_dn min(e, 0).
+
+    Returns Q0 (C), I_up and I_dn (A). Each side needs an offset of its own.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1:
+        raise PumpError("offsets and charges must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise PumpError("a charge or an offset is not a number")
+    if not (np.any(offsets > 0) and np.any(offsets < 0)) or offsets.size < 3:
+        raise PumpError("the fit needs offsets on both sides of zero")
+    matrix = np.column_stack([np.ones_like(offsets), np.maximum(offsets, 0), np.minimum(offsets, 0)])
+    (q0, up, dn), *_ = np.linalg.lstsq(matrix, charges, rcond=None)
+    if up <= 0 or dn <= 0:
+        raise PumpError(f"charge does not rise with offset (I_up {up:.3g} A, I_dn {dn:.3g} A)")
+    return float(q0), float(up), float(dn)
+
+
+def curve_zero(q0, up, dn):
+    """Offset where the fitted curve crosses zero charge, s."""
+    return -q0 / up if q0 < 0 else -q0 / dn
+
+
+def secant(points):
+    """Next offset (s) through the (offset, charge) point nearest zero charge.
+
+    Its partner is the nearest point on the other side of zero, or else the
+    next nearest at another offset.
+    """
+    ranked = sorted(points, key=lambda point: abs(point[1]))
+    if not ranked:
+        raise PumpError("the secant needs two points")
+    first, first_charge = ranked[0]
+    others = [point for point in ranked[1:] if point[0] != first]
+    across = [point for point in others if point[1] * first_charge < 0]
+    if not others:
+        raise PumpError("the secant needs two points at different offsets")
+    second, second_charge = (across or others)[0]
+    if first_charge == second_charge:
+        raise PumpError("the integral charge did not move between two offsets")
+    return first - first_charge * (first - second) / (first_charge - second_charge)
+
+
+def search_zero(setup, points, slope, name, temperature=None, vi=None, vp=None):
+    """Secant search for the offset where the integral pump's charge nets to zero.
+
+    POINTS holds (offset, charge) pairs already measured, SLOPE (A) the charge's
+    slope that sets the tolerance. Each run holds its offset for three cycles
+    and reads the last. Raises PumpError when the bounded count of runs ends with
+    the charge still outside the tolerance.
+    """
+    points = list(points)
+    for index in range(SEARCH_RUNS):
+        offset = secant(points)
+        if abs(offset) > SEARCH_LIMIT:
+            raise PumpError(f"{name}: the search left the PFD's range at {offset * 1e12:.1f} ps")
+        result = run_offsets(setup, [offset] * 3, f"{name}_search{index}", temperature, vi, vp=vp)
+        charge = float(result["charge_i"][-1])
+        points.append((offset, charge))
+        if abs(charge) <= SEARCH_TOLERANCE * slope:
+            return offset, charge, result
+    raise PumpError(f"{name}: no zero of the integral charge within {SEARCH_RUNS} runs "
+                    f"(last {points[-1][1]:.3g} C at {points[-1][0] * 1e12:.2f} ps)")
+
+
+def locate_zero(setup, name, temperature=None, vi=None):
+    """The integral pump's zero-charge offset from scratch.
+
+    Returns the offset (s), its residual charge (C), the last run, the filters'
+    figures and the charge's slope (A).
+
+    The first run steps from zero offset to -PROBE, which gives the secant's
+    first two points.
+    """
+    first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
+                        admittance=True)
+    points = [(0.0, float(first["charge_i"][1])), (-PROBE, float(first["charge_i"][3]))]
+    slope = abs(points[0][1] - points[1][1]) / PROBE
+    offset, residual, result = search_zero(setup, points, slope, name, temperature, vi)
+    filters = {key: first[key] for key in FILTER_KEYS}
+    return offset, residual, result, filters, slope
+
+
+def admittance(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise PumpError(f"{path}: expected AC points of one complex vector")
+    frequency = data[:, 0]
+    return frequency, 1 / (data[:, 1] + 1j * data[:, 2])
+
+
+def filter_figures(setup, stem, log):
+    """Thevenin R and rest point of vp, and the capacitance on vp and on vi."""
+    rest = [float(line.split("=")[1]) for line in log.splitlines()
+            if line.strip().lower().startswith("v(vp)")]
+    if len(rest) != 1:
+        raise PumpError(f"{stem}: no operating point for vp in the log")
+    frequency, vp = admittance(setup.dir / f"{stem}_p.dat")
+    _, vi = admittance(setup.dir / f"{stem}_i.dat")
+    omega = 2 * np.pi * frequency[-1]
+    return {"r_ohm": float(1 / vp[0].real), "v_rest_v": rest[0],
+            "cp_f": float(vp[-1].imag / omega), "cint_f": float(vi[-1].imag / omega)}
+
+
+def characterise(setup, temperature=None, name="pumps", vi=None):
+    """Both pumps as the loop sees them at the setup's corner and TEMPERATURE (C).
+
+    Currents are the slopes of charge per cycle against offset on each side of
+    zero, as delivered into the filters. The offset charges are what each pump
+    delivers at zero offset beyond I_up t_rst - I_dn t_rst, with t_rst the PFD's
+    up and dn pulse at zero offset measured at mid-rail on the pump inputs. vi
+    defaults to mid-rail.
+    """
+    offsets = [0.0] * WARM_CYCLES + list(CURVE_OFFSETS)
+    curve = run_offsets(setup, offsets, f"{name}_curve", temperature, vi, admittance=True)
+    measured = slice(WARM_CYCLES, None)
+    points = np.array(CURVE_OFFSETS)
+    q_p, ip_up, ip_dn = fit_curve(points, curve["charge_p"][measured])
+    q_i, ii_up, ii_dn = fit_curve(points, curve["charge_i"][measured])
+
+    # reset pulse at the last zero-offset cycle
+    start, stop = curve["starts"][-1], curve["stops"][-1]
+    half = setup.vdd / 2
+    widths = [pulse_width(curve["time"], curve[net], half, start, stop) for net in ("up", "dn")]
+    reset = float(np.mean(widths))
+
+    points = list(zip(points.tolist(), curve["charge_i"][measured].tolist()))
+    zero, residual, _ = search_zero(setup, points, 0.5 * (ii_up + ii_dn), name, temperature, vi)
+    result = {
+        "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
+        "q_p_offset_c": q_p - (ip_up - ip_dn) * reset,
+        "q_i_offset_c": q_i - (ii_up - ii_dn) * reset,
+        "q_p_zero_c": q_p, "q_i_zero_c": q_i,
+        "reset_s": reset, "reset_up_s": widths[0], "reset_dn_s": widths[1],
+        "zero_charge_s": float(zero), "zero_residual_c": residual,
+        "zero_charge_p_s": float(curve_zero(q_p, ip_up, ip_dn)),
+        "curve_offsets_s": list(CURVE_OFFSETS),
+        "curve_p_c": curve["charge_p"][measured].tolist(),
+        "curve_i_c": curve["charge_i"][measured].tolist(),
+    }
+    result.update({key: curve[key] for key in FILTER_KEYS})
+    return result
+
+
+# REFERENCE SPUR
+
+SPUR_SAMPLES = 256          # phase samples a reference cycle
+
+
+def sidebands(time, deviation, reference, cycles):
+    """Lower and upper sidebands at -+REFERENCE, dBc, of a carrier deviating by DEVIATION (Hz).
+
+    The phase is the integral of the deviation less its mean over the last
+    CYCLES whole reference cycles, and each sideband is that cycle window's
+    Fourier coefficient of exp(j phase) over the carrier's.
+    """
+    time = np.asarray(time, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    if time.ndim != 1 or time.shape != deviation.shape or time.size < 2:
+        raise PumpError("time and deviation must be one-dimensional arrays of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation))):
+        raise PumpError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time must increase")
+    if not (np.isfinite(reference) and reference > 0) or int(cycles) != cycles or cycles < 1:
+        raise PumpError(f"need a positive reference and a whole count of cycles, got {reference}, {cycles}")
+    stop = time[-1]
+    start = stop - cycles / reference
+    if start < time[0]:
+        raise PumpError(f"the waveform holds fewer than {cycles} reference cycles")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, deviation)
+    steps = np.diff(points)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * steps)))
+    mean = area[-1] / (stop - start)
+    phase = 2 * np.pi * (area - mean * (points - start))
+
+    count = int(cycles) * SPUR_SAMPLES
+    grid = start + np.arange(count) / (SPUR_SAMPLES * reference)
+    carrier = np.exp(1j * np.interp(grid, points, phase))
+    tone = np.exp(-2j * np.pi * reference * (grid - start))
+    centre = abs(np.mean(carrier))
+    lower = abs(np.mean(carrier * np.conj(tone)))
+    upper = abs(np.mean(carrier * tone))
+    return 20 * np.log10(lower / centre), 20 * np.log10(upper / centre)
+
+
+def spur(time, vp, vi, kp, ki, reference, cycles):
+    """The larger reference sideband (dBc) from vp and vi through Kp and Ki (Hz/V)."""
+    for name, gain in (("kp", kp), ("ki", ki)):
+        if not np.isfinite(gain):
+            raise PumpError(f"{name} is not a number")
+    vp = np.asarray(vp, dtype=float)
+    vi = np.asarray(vi, dtype=float)
+    if vp.shape != vi.shape:
+        raise PumpError("vp and vi must share one time axis")
+    return max(sidebands(time, kp * vp + ki * vi, reference, cycles))
+
+
+# LINEAR LOOP WITH THE PUMPS' OFFSETS
+
+def settling(loop, zero, proportional_charge, phase0, freq0, cycles):
+    """Phase error (s) of LOOP at each reference edge, with the pumps' offsets.
+
+    The loop settles where the integral pump's charge nets to zero, ZERO (s),
+    and there the proportional pump still delivers PROPORTIONAL_CHARGE (C) a
+    cycle. That charge holds vp off its rest point and pulls the oscillator by
+    Kp R Q / T, which adds to the starting frequency error FREQ0 (Hz).
+    """
+    if not all(np.isfinite(value) for value in (zero, proportional_charge, phase0, freq0)):
+        raise PumpError("settling needs finite offsets and starting errors")
+    pull = loop.kp * loop.r * proportional_charge / loop.period
+    time, error = linear.step_response(loop, phase0 - zero, freq0 + pull, cycles)
+    return time, error + zero

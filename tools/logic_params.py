@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Write the logic bench's parameter sets, tests/cases/logic_sets.json, from recorded runs."""
+import argparse
+import csv
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tomvara import corners, model  # noqa: E402
+
+OUTPUT = ROOT / "tests" / "cases" / "logic_sets.json"
+SPARE = 0.2
+WINDOW = 0.2            # vi offsets of the vco bench's points
+SPAN = 0.45             # vi span of the sets, past the monitor's trips
+KI_OVER_KP = 4.0
+
+# First-cut loop of the architecture
+FIRST_CUT = {"ip_a": 320e-6, "ii_a": 24e-6, "reset_s": 150e-12, "r_ohm": 20e3, "cp_f": 0.475e-12,
+             "cint_f": 20e-12}
+
+# vi_mon trip points over the corners from the architecture's window rule, with
+# the lower supply taking the narrower window; the hysteresis is the model's first cut.
+TRIPS = {"tt": (0.495, 1.305), "slow": (0.52, 1.24), "fast": (0.47, 1.37)}
+HYSTERESIS = 0.014
+
+
+def read_tuning(path):
+    """bank_hz, and 1/f^2 against vi offset per code, from a vco bench tuning.csv."""
+    rows = list(csv.DictReader(open(path)))
+    if len(rows) != 48:
+        raise ValueError(f"{path}: expected 48 points, found {len(rows)}")
+    table = {}
+    for row in rows:
+        table.setdefault(int(row["code"]), {})[round(float(row["vi_v"]), 4)] = float(row["frequency_hz"])
+    bank, polys, slopes = [], [], []
+    for code in range(model.CODES):
+        points = sorted(table[code].items())
+        vi = np.array([p[0] for p in points])
+        hertz = np.array([p[1] for p in points])
+        centre = vi[1]
+        offsets = vi - centre
+        if not np.allclose(offsets, [-WINDOW, 0.0, WINDOW], atol=1e-3):
+            raise ValueError(f"{path}: code {code} lacks the points at 0 and +-{WINDOW} V")
+        inverse = hertz**-2 - hertz[1]**-2
+        quadratic, linear_term = np.linalg.solve(
+            np.array([[offsets[0]**2, offsets[0]], [offsets[2]**2, offsets[2]]]), inverse[[0, 2]])
+        bank.append(hertz[1])
+        polys.append([quadratic, linear_term, 0.0])
+        slopes.append((hertz[2] - hertz[0]) / (2 * WINDOW))
+    return np.array(bank), np.array(polys), float(np.mean(slopes)), centre
+
+
+def parameter_set(run, corner, vdd, centre, bank, polys, ki, pump_scale=1.0, trip_scale=1.0):
+    low, high = TRIPS[corner]
+    mid = vdd / 2
+    trip_low = mid - trip_scale * (mid - low)
+    trip_high = mid + trip_scale * (high - mid)
+    ip = FIRST_CUT["ip_a"] * pump_scale
+    ii = FIRST_CUT["ii_a"] * pump_scale
+    table = {"bank_hz": [float(f) for f in bank], "vi_poly": [[float(c) for c in p] for p in polys],
+             "kp_hz_per_v": ki / KI_OVER_KP, "kp_reference_hz": 4.0e9,
+             "ip_up_a": ip, "ip_dn_a": ip, "ii_up_a": ii, "ii_dn_a": ii,
+             "q_p_offset_c": 0.0, "q_i_offset_c": 0.0, "reset_s": FIRST_CUT["reset_s"],
+             "r_ohm": FIRST_CUT["r_ohm"], "cp_f": FIRST_CUT["cp_f"], "cint_f": FIRST_CUT["cint_f"],
+             "leak_a": 0.0, "v_rest_v": mid, "vi_preset_v": mid,
+             "trip_high_v": trip_high, "trip_low_v": trip_low,
+             "release_high_v": trip_high - HYSTERESIS, "release_low_v": trip_low + HYSTERESIS,
+             "divider_delay_s": 0.0}
+    parameters = {"run": run, "corner": corner, "vdd": vdd, "fref_nominal_hz": 125e6,
+                  "ratio": model.RATIO, "temperatures_c": list(model.TEMPERATURES),
+                  "vi_centre_v": centre, "vi_span_v": [centre - SPAN, centre + SPAN],
+                  "vi_codes": list(range(model.CODES))}
+    for temperature in model.TEMPERATURES:
+        parameters[f"{temperature}"] = json.loads(json.dumps(table))
+    return model.validate(parameters)
+
+
+def scaled(bank, polys, ki, step_scale, ki_target):
+    """BANK with its steps scaled about the code nearest 4 GHz, and the vi term scaled to KI_TARGET."""
+    anchor = int(np.argmin(np.abs(bank - 4.0e9)))
+    return bank[anchor] + step_scale * (bank - bank[anchor]), polys * (ki_target / ki)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=pathlib.Path, default=ROOT / "build" / "run" / "vco")
+    parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    args = parser.parse_args()
+
+    table = corners.corners()
+    fits = {}
+    for corner in ("tt", "slow", "fast"):
+        path = args.runs / corner / "tuning.csv"
+        fits[corner] = read_tuning(path)
+
+    sets = {}
+    names = {"tt": "tt", "slow": "hot", "fast": "cold"}
+    for corner, name in names.items():
+        bank, polys, ki, centre = fits[corner]
+        entry = table[corner]
+        run = f"TOMVARA_CORNER={corner} python3 benches/vco.py with the architecture's first-cut loop"
+        sets[name] = {"temperature_c": entry["temp"],
+                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, ki)}
+
+    steps = {c: np.diff(fits[c][0]) for c in fits}
+    kis = {c: fits[c][2] for c in fits}
+    for name, corner, sign in (("low", "slow", -1), ("high", "fast", 1)):
+        bank, polys, ki, centre = fits[corner]
+        factor = 1 + sign * SPARE
+        extreme = min(kis.values()) if sign < 0 else max(kis.values())
+        own_step = np.mean(steps[corner])
+        wide = min(np.mean(s) for s in steps.values()) if sign < 0 else max(np.mean(s) for s in steps.values())
+        bank, polys = scaled(bank, polys, ki, factor * wide / own_step, factor * extreme)
+        entry = table[corner]
+        run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py, bank steps, Ki, Kp, pump currents and "
+               f"trip distances {factor:.1f} x the corners' {'least' if sign < 0 else 'largest'}")
+        sets[name] = {"temperature_c": entry["temp"],
+                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys,
+                                                  factor * extreme, pump_scale=factor,
+                                                  trip_scale=factor)}
+
+    document = {"generated": "generated by tools/logic_params.py from the runs named in each set; "
+                             "do not edit", "sets": sets}
+    args.out.write_text(json.dumps(document, indent=1) + "\n")
+    print(f"wrote {len(sets)} sets to {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -8,4 +8,13 @@ Two effects add up:
 
 We now measure the tank's own frequency in the warm-up run of `cycles`, move vi by the error over the fitted Ki, and scale the predicted fb edges by the same ratio before the reference is placed. The second tt run started 104 ps off, with the warm-up error printed as `warm_error_mhz` (-7.9 MHz).
 
-In the signoff run of the present cells the warm-up error is -4.6 MHz at tt, -31.8 MHz at slow and +0.2 MHz at fast, and the first counted cycle starts 100, 141 and 96 ps off. The slow corner's larger error is not explained yet. Its bias cell gives the tail 110 uA against the bench mirror's 100 uA, which is one candidate, since the amplitude moves the varactors' mean capacitance. The correction is a single step, so at slow fb still drifts a little during the ten cycles. The settling run of `loop` is not affected, because its behavioural oscillator is the fit itself.
+With the first cells the signoff run gave a warm-up error of -4.6 MHz at tt, -31.8 MHz at slow and +0.2 MHz at fast, and 50 to 70 MHz at cold crossings with high passives. The oscillator bench was not the whole deck's oscillator. Its tail came from an ideal 100 uA reference through a bench mirror, while the top level feeds it from the bias cell, whose current follows the resistor corner and the temperature, and the frequency follows the amplitude through the varactors. At slow the bias cell gave the tail 3.65 mA against the bench's 3.2 mA.
+
+The oscillator is now characterised on its real surroundings, not on the whole top level:
+- the bias cell feeds the tail, and the first CML divider on the tank draws from its `ib_div1`, while its other outputs go into diode loads like the inputs of their blocks;
+- vp and vi sit on `lf_prop` and `lf_int` themselves, each moved by a bench source behind a kit resistor (a two-point operating-point run sets each source, since `lf_prop` holds vp at its rest point through 20 kOhm);
+- the tank carries the top level's wire estimates, read from the `cw_outp`, `cw_outn`, `cw_vp` and `cw_vi` lines of `cells/tomvara.spice`, so one figure serves both.
+
+The fit also reaches further. f(vi) is a quintic over 11 points across mid-rail +-0.5 V at 1.8 V, scaled to the supply, which lies past the vi monitor's trips (0.47 to 0.52 V and 1.24 to 1.37 V over the corners). `operating.vi_for` refuses a frequency outside that span rather than extrapolate. At slow the quintic's worst residual over the 11 points is 17 kHz.
+
+With these surroundings the warm-up error from `signoff sim signoff/tomvara.toml cycles --corner X` is -1.06 MHz at tt with the constant-gm tail, and -1.43 MHz at slow with the tail's own reference (doc/failures/vco_tail_bias_drift.md). The specification's agreement is held by the project row `fit_agreement` on `cycles.warm_error_mhz`, within 5 MHz at every corner.
