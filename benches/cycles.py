@@ -11,8 +11,9 @@ from tomvara import measure, operating, spice  # noqa: E402
 REFERENCE = operating.REFERENCE
 RATIO = operating.RATIO
 PERIOD = 1 / REFERENCE
-WARM_UP = 5 * PERIOD      # oscillator start-up and divider flush, pumps off
-LEAD = 100e-12            # ref leads fb by this much at the first counted cycle
+WARM_UP = 5 * PERIOD      # oscillator start-up and divider flush
+ENABLE = WARM_UP - 1.5 * PERIOD   # pumps on, after the reference's first edge
+LEAD = 100e-12            # ref leads fb by this much at its first edge
 CYCLES = 10
 TRIM = 16                 # forwarded-clock trim at mid-code
 
@@ -31,7 +32,9 @@ def deck(setup, fit, vi, stop, data, reference_edge=None):
     else:
         reference = (f"vref refsrc 0 pulse(0 {vdd} {reference_edge - 75e-12:.6e} 150p 150p "
                      f"{PERIOD / 2 - 150e-12:.6e} {PERIOD:.6e})")
-        enable = (f"vcpen cp_en 0 pwl(0 0 {WARM_UP:.6e} 0 {WARM_UP + 100e-12:.6e} {vdd})")
+        # The pumps come on a cycle and a half before the counted window, so the
+        # charge their enable injects on vi has settled before the first counted cycle.
+        enable = (f"vcpen cp_en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + 100e-12:.6e} {vdd})")
     controls = "\n".join(
         [f"vb{index} b{index} 0 {vdd * level}" for index, level in enumerate(bank)]
         + [f"vt{index} t{index} 0 {vdd * level}" for index, level in enumerate(trim)])

@@ -11,14 +11,14 @@ XRpreset preset_source preset sky130_fd_pr__res_generic_po w=1 l=1
 
 * FILTERS WITH VARACTOR LOADS
 * The varactors are pfet_01v8 with drain, source and body tied, about 0.08 pF
-* on vp and 0.4 pF on vi, with the tank nodes held at vdd.
+* on vp and 0.65 pF on vi, with the tank nodes held at vdd.
 Xproportional vdd 0 vp lf_prop
 XMvaractor_p vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 Iprobe_p 0 vp dc 0 ac 1
 Xintegral vdd 0 vi preset lf_int
-XMvaractor_i vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5
-+ ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMvaractor_i vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
 Iprobe_i 0 vi dc 0 ac 1
 .ic v(vi)=0
 

@@ -21,7 +21,7 @@ RESOLUTION_HZ = 2e6         # a code within this of the nearest one is accepted 
 # Bench-side detector and start-up, the same for every case unless a case sets its own
 DEFAULTS = {"start_phase_s": 1e-9, "duty_untrimmed_pct": 50.6, "duty_step_pct": 0.25,
             "comparator_offset_pct": 0.4, "detector_tau_s": 25e-9, "dead_hz": 0.0,
-            "hold_offset_hz": 0.0}
+            "hold_offset_hz": 0.0, "fb_half_start": 0.0}
 
 
 class BenchError(RuntimeError):
@@ -107,8 +107,10 @@ def cases(sets):
     table.append(("reference_150_cold", "search", "cold", 150e6, {}, {}))
     table.append(("dead_oscillator", "search", "tt", nominal, {"expect": 0}, {"dead_hz": 32 * nominal}))
     table.append(("offset_10mhz", "offset", "tt", nominal, {}, {"hold_offset_hz": 10e6}))
-    table.append(("slips_lost", "slips", "tt", nominal, {"direction": 1}, {}))
-    table.append(("slips_extra", "slips", "tt", nominal, {"direction": -1}, {}))
+    for phase in (0, 1):
+        suffix = "_other_phase" if phase else ""
+        table.append((f"slips_lost{suffix}", "slips", "tt", nominal, {"direction": 1}, {"fb_half_start": phase}))
+        table.append((f"slips_extra{suffix}", "slips", "tt", nominal, {"direction": -1}, {"fb_half_start": phase}))
     table.append(("vi_high", "vi", "tt", nominal, {"direction": 1}, {}))
     table.append(("vi_low", "vi", "tt", nominal, {"direction": -1}, {}))
     table.append(("reset_in_search", "reset", "tt", nominal, {}, {}))

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Phase-domain model at one corner (signoff bench `model`)."""
 import copy
 import csv
 import pathlib
@@ -46,14 +45,21 @@ def step_detector(detector, counts, high, low):
     A locked detector fed one edge a cycle and quiet flags keeps its lock and
     its running difference, so such stretches are passed over once the
     synchroniser has been quiet for its own length. Only its window timer,
-    which a loss of lock resets, would have moved.
+    which a loss of lock resets, would have moved. Once a monitor flag is held
+    to the end and the detector has dropped lock, the rest is left out.
     """
     nominal = (counts == 1) & ~high & ~low
     disturbed = np.flatnonzero(~nominal)
+    flagged = high | low
+    held = counts.size - np.argmin(flagged[::-1]) if not flagged.all() else 0
+    held = held if flagged[-1] else counts.size
     locked = np.zeros(counts.size, dtype=bool)
     quiet = 0
     index = 0
     while index < counts.size:
+        # A flag held to the end keeps the detector from locking again, so it cannot lose lock
+        if index > held + control.LockDetector.SYNC_STAGES and not detector.lock:
+            break
         if detector.lock and quiet > control.LockDetector.SYNC_STAGES and nominal[index]:
             following = np.searchsorted(disturbed, index)
             stop = disturbed[following] if following < disturbed.size else counts.size
@@ -148,9 +154,10 @@ def cover_ratio(tables, code, search_temperature, end_temperature):
 def ramp(point, start_temperature, end_temperature):
     """Hold the operating point through a 10 C/ms ramp; count unlocks, slips and code writes.
 
-    The core runs with a sparse trace first. Only a ramp with a slip or a
-    monitor flag is run again cycle by cycle through the lock detector,
-    because an unchanged count and quiet flags cannot move it.
+    The core runs with a sparse trace first. A ramp with a slip or a monitor
+    flag is run again cycle by cycle through the lock detector, from the last
+    trace row before its first event, because until then the detector is
+    locked with one edge a cycle and quiet flags, which cannot move it.
     """
     loop = point["loop"]
     cycles = int(np.ceil(abs(end_temperature - start_temperature) / RAMP_RATE * loop.reference))
@@ -159,9 +166,13 @@ def ramp(point, start_temperature, end_temperature):
     trace = loop.run(cycles, rate=rate, stride=RAMP_STRIDE)
     unlocks = 0
     if trace.events.size:
+        row = (int(trace.events[0, 0]) - trace.start) // RAMP_STRIDE
         loop.state[:] = saved
+        loop.state[[model.E, model.VI, model.VP, model.TEMPERATURE]] = (
+            trace.error[row], trace.vi[row], trace.vp[row], trace.temperature[row])
+        loop.state[model.CYCLE] = trace.cycle[row]
         detector = copy.deepcopy(point["detector"])
-        full = loop.run(cycles, rate=rate)
+        full = loop.run(cycles - row * RAMP_STRIDE, rate=rate)
         locked = step_detector(detector, *detector_inputs(full, loop))
         unlocks = int(np.sum(locked[:-1] & ~locked[1:]) + (not locked[0]))
     vdd = loop.tables.vdd

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tomvara import oscillator, pumps, spice  # noqa: E402
+from tomvara import linear, oscillator, pumps, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
 TARGET = 4e9
@@ -15,6 +15,11 @@ GAIN_STEP = 0.05           # control step for Kp and Ki, V
 CYCLES = 10
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
+
+# Start of the settling run (bench loop): fb 300 ps behind ref, oscillator 2 MHz high
+SETTLING_PHASE = 300e-12
+SETTLING_FREQUENCY = 2e6
+SETTLING_CYCLES = 320
 
 
 def gains(setup):
@@ -44,7 +49,7 @@ def main():
     if not (kp > 0 and ki > 0):
         raise spice.SimulationError(f"tuning gains must be positive: Kp {kp:.3g}, Ki {ki:.3g} Hz/V")
 
-    zero, residual, search, filters, slope = pumps.locate_zero(setup, "pump")
+    zero, residual, search, filters, slope, probe = pumps.locate_zero(setup, "pump")
 
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])
@@ -61,9 +66,21 @@ def main():
     keep = time <= edges[-1]
     spur = pumps.spur(time[keep], run["vp"][keep], run["vi"][keep], kp, ki, pumps.REFERENCE, SPUR_CYCLES)
 
+    # linear loop from the settling run's start, with the gains near zero offset
+    probe_slope = (probe["charge_p"][0] - probe["charge_p"][1]) / pumps.PROBE
+    loop = linear.Loop(ip=probe_slope, r=filters["r_ohm"], cp=filters["cp_f"], kp=kp, ii=slope,
+                       cint=filters["cint_f"], ki=ki, n=32, period=pumps.PERIOD)
+    undershoot = {}
+    for key, (offset, charge) in {"offsets": (zero, proportional), "none": (0.0, 0.0)}.items():
+        _, error = pumps.settling(loop, offset, charge, SETTLING_PHASE, SETTLING_FREQUENCY,
+                                  SETTLING_CYCLES)
+        undershoot[key] = float(error.min())
+
     record = {"corner": setup.corner, "code": code, "centre_hz": centre, "kp_hz_per_v": kp,
               "ki_hz_per_v": ki, "zero_charge_s": zero, "zero_residual_c": residual,
               "proportional_charge_c": proportional, **filters,
+              "probe_charge_p_c": probe["charge_p"].tolist(), "probe_charge_i_c": probe["charge_i"].tolist(),
+              "settling_undershoot_s": undershoot,
               "spur_charge_i_c": run["charge_i"].tolist(), "spur_charge_p_c": run["charge_p"].tolist()}
     (setup.dir / "pump.json").write_text(json.dumps(record, indent=1))
 
@@ -74,6 +91,8 @@ def main():
     spice.figure("ki_mhz_per_v", ki / 1e6)
     spice.figure("code", code)
     spice.figure("vp_offset_mv", (vp_start - filters["v_rest_v"]) * 1e3)
+    spice.figure("settling_undershoot_ps", undershoot["offsets"] * 1e12)
+    spice.figure("settling_undershoot_no_offset_ps", undershoot["none"] * 1e12)
     setup.done()
 
 

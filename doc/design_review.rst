@@ -52,7 +52,10 @@ of ``signoff/pending`` under which the case is carried.
      - high
      - Neighbour comparison over 4096 cycles and the step rule S/2 + 2 counts
        within 0.75 Ki 0.2 V.
-     - Not built yet (pending keys ``model`` and ``logic``).
+     - Logic-bench cases ``search_*`` (expected code, vi within 0.2 V of
+       centre at lock) and ``tests/test_control.py`` (a target one count off
+       mid-step takes the nearer neighbour, in both orders). Row
+       ``search_centre`` not built yet (pending key ``model``).
    * - R5
      - Preset residual, window and drift left too little room for the ramps.
      - high
@@ -66,14 +69,18 @@ of ``signoff/pending`` under which the case is carried.
      - ``cp`` has ``en``. ``lf_int`` makes its own complement of ``preset``.
        ``duty_det`` has ``ib``.
      - ``benches/pump_off.sp`` (vp and vi move under 5 mV over 1000 reference
-       cycles with the oscillator 25 MHz off). Logic assertions not built yet
-       (pending key ``logic``).
+       cycles with the oscillator 25 MHz off). Every logic-bench case asserts
+       that ``cp_en`` is low through the search, never high with ``preset``,
+       and low after ``cal_fail``.
    * - R7
      - A count lock detector could not see a slipping loop.
      - medium
      - Running fb minus ref count, never reset, flag at 2. ``vi_mon`` feeds
        loss of lock.
-     - Not built yet (pending keys ``logic`` and ``model``).
+     - Logic-bench cases ``offset_10mhz`` (it catches the planted fault that
+       clears the difference every window), ``slips_lost``, ``slips_extra``,
+       ``vi_high`` and ``vi_low``. The model's ramps are not built yet
+       (pending key ``model``).
    * - R8
      - The duty bench could not replay the detector and left out the stages
        that set the duty.
@@ -99,8 +106,9 @@ of ``signoff/pending`` under which the case is carried.
        counts on the tank.
      - ``cycles_count`` counts oscillator cycles on the tank nodes. The
        divider's self-oscillation frequency is printed by
-       ``benches/cml_div2.sp``. The search case is not built yet (pending
-       key ``logic``).
+       ``benches/cml_div2.sp``. Logic-bench case ``dead_oscillator`` has the
+       divider free-running at the target frequency and must end in
+       ``cal_fail``.
    * - S1
      - ``vi_mon`` trips 0.1 V inside the window, so at 1.71 V a ramp that the
        drift budget accepts raises a loss-of-lock flag while still locked.
@@ -124,8 +132,9 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - ``duty_det`` restores polarity after the comparator, so ``duty_hi``
        high means duty above 50 % in both chop states.
-     - ``benches/duty_det.sp`` (both chop states at 49 % and 51 %). The RTL
-       bench is not built yet (pending key ``logic``).
+     - ``benches/duty_det.sp`` (both chop states at 49 % and 51 %).
+       Logic-bench cases ``duty_offset_high`` and ``duty_offset_low`` trim to
+       within one code of 50 % with a comparator offset of either sign.
    * - S4
      - The band search rejects a reference at 3.9 or 4.1 GHz that only the
        end code reaches with vi off centre.
@@ -133,4 +142,8 @@ of ``signoff/pending`` under which the case is carried.
      - Accept an end code when the target lies within half the adjacent
        measured step beyond it. Search must succeed at 121.875 and
        128.125 MHz at every corner and temperature end.
-     - Not built yet (pending keys ``logic`` and ``model``).
+     - Logic-bench cases ``search_*`` at 121.875 and 128.125 MHz on the slow
+       (125 C) and fast (-40 C) tuning and on sets 20 % beyond them, and
+       ``tests/test_control.py`` at both end codes. The model's search at
+       every corner and temperature end is not built yet (pending key
+       ``model``).

@@ -32,6 +32,9 @@ module band_search #(
     logic [3:0]       low_code;
     logic [3:0]       trial;
     logic             window_end;
+    logic             decide_fail;
+    logic [3:0]       decide_code;
+    logic signed [WIDTH+1:0] low_count, high_count, step;
 
     assign reading    = count - start_count;
     assign low_code   = (result == 4'd15) ? 4'd14 : result;
@@ -42,27 +45,24 @@ module band_search #(
     // NEIGHBOUR DECISION
     // Frequency falls as the code rises, so the lower code has the higher count.
     // An end code is kept when the target lies within half the measured step
-    // beyond it; a step under MIN_STEP means the count does not follow the code.
-    logic       decide_fail;
-    logic [3:0] decide_code;
+    // beyond it. A step under MIN_STEP means the count does not follow the code.
+    assign low_count  = $signed({2'b00, count_low});
+    assign high_count = $signed({2'b00, reading});
+    assign step       = low_count - high_count;
 
     always_comb begin
-        int low_count, high_count, step;
-        low_count   = int'(count_low);
-        high_count  = int'(reading);
-        step        = low_count - high_count;
         decide_fail = 1'b0;
         decide_code = low_code;
-        if (step < MIN_STEP) begin
+        if (step < (WIDTH+2)'(MIN_STEP)) begin
             decide_fail = 1'b1;
-        end else if (low_count < FINE) begin
-            if (low_code == 4'd0 && 2 * (FINE - low_count) > step)
+        end else if (low_count < (WIDTH+2)'(FINE)) begin
+            if (low_code == 4'd0 && 2 * ((WIDTH+2)'(FINE) - low_count) > step)
                 decide_fail = 1'b1;
-        end else if (high_count > FINE) begin
+        end else if (high_count > (WIDTH+2)'(FINE)) begin
             decide_code = low_code + 4'd1;
-            if (low_code == 4'd14 && 2 * (high_count - FINE) > step)
+            if (low_code == 4'd14 && 2 * (high_count - (WIDTH+2)'(FINE)) > step)
                 decide_fail = 1'b1;
-        end else if (low_count - FINE > FINE - high_count) begin
+        end else if (low_count - (WIDTH+2)'(FINE) > (WIDTH+2)'(FINE) - high_count) begin
             decide_code = low_code + 4'd1;
         end
     end

@@ -30,6 +30,8 @@ module lock_detector #(
     logic             window_ok;
     logic signed [7:0] edge_step;
     logic signed [7:0] next_difference;
+    logic signed [7:0] lowest, highest;   // extremes of the difference since lock
+    logic signed [7:0] next_lowest, next_highest;
     logic             slipped;
 
     assign edges      = count - previous;
@@ -39,10 +41,16 @@ module lock_detector #(
                         && !flagged && !vi_hi && !vi_lo;
 
     // RUNNING DIFFERENCE
-    // A burst of edges is clipped to 7 so that it cannot wrap the difference.
+    // The count is sampled near its own edges in lock, so the difference may
+    // sit one count off zero from the lock cycle on. Lock is lost when it has
+    // moved by 2 between its extremes, so that a shift of 2 counts is flagged
+    // whatever the sampling phase was at lock. A burst of edges is clipped to 7
+    // so that it cannot wrap the difference.
     assign edge_step       = (edges > WIDTH'(7)) ? 8'sd7 : $signed({5'b0, edges[2:0]});
     assign next_difference = difference + edge_step - 8'sd1;
-    assign slipped         = (next_difference >= 8'sd2) || (next_difference <= -8'sd2);
+    assign next_lowest     = (next_difference < lowest) ? next_difference : lowest;
+    assign next_highest    = (next_difference > highest) ? next_difference : highest;
+    assign slipped         = next_highest - next_lowest >= 8'sd2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,6 +64,8 @@ module lock_detector #(
             lost_vi_hi   <= 1'b0;
             lost_vi_lo   <= 1'b0;
             difference   <= '0;
+            lowest       <= '0;
+            highest      <= '0;
             window_count <= '0;
         end else if (!enable) begin
             previous     <= count;
@@ -68,6 +78,8 @@ module lock_detector #(
             lost_vi_hi   <= 1'b0;
             lost_vi_lo   <= 1'b0;
             difference   <= '0;
+            lowest       <= '0;
+            highest      <= '0;
         end else begin
             previous   <= count;
             lost_count <= 1'b0;
@@ -94,6 +106,8 @@ module lock_detector #(
                         good       <= '0;
                         lock       <= 1'b1;
                         difference <= '0;
+                        lowest     <= '0;
+                        highest    <= '0;
                     end else begin
                         good <= good + 1'b1;
                     end
@@ -111,6 +125,8 @@ module lock_detector #(
                 flagged      <= 1'b0;
             end else begin
                 difference <= next_difference;
+                lowest     <= next_lowest;
+                highest    <= next_highest;
             end
         end
     end

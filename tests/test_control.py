@@ -137,6 +137,19 @@ def test_an_extra_edge_is_plus_one():
     assert detector.lock and detector.difference == 0
 
 
+@pytest.mark.parametrize("first, then", [(0, 2), (2, 0)])
+def test_a_shift_of_two_from_an_offset_difference_loses_lock(first, then):
+    detector = locked()
+    detector.step(first)
+    for _ in range(50):
+        detector.step(1)
+    assert detector.lock and abs(detector.difference) == 1
+    detector.step(then)
+    assert detector.lock and detector.difference == 0
+    detector.step(then)
+    assert not detector.lock and detector.lost_count
+
+
 def test_alternating_edges_hold_lock():
     detector = locked()
     for cycle in range(1000):

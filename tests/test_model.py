@@ -146,6 +146,16 @@ def test_half_counts_of_a_steady_and_a_slipping_train():
     assert counts.max() == 2
 
 
+def test_half_counts_with_fb_on_the_reference_edges():
+    # fb_half rises half a ref_half cycle from the window edges, so a phase
+    # error dithering about zero still gives one edge a window.
+    loop = locked()
+    trace = loop.run(64, enable=False)
+    trace.error[:] = 1e-12 * (-1.0)**(np.arange(64) // 2)
+    assert model.half_counts(trace, 8e-9).tolist() == [1] * 32
+    assert model.half_counts(trace, 8e-9, phase=0.0).tolist() != [1] * 32
+
+
 # TEMPERATURE
 
 def test_quadratic_through_three_temperatures():

@@ -143,3 +143,47 @@ def test_startup_time_refuses_a_tank_that_only_decays():
     nodes["outn"] = 2 * VDD - nodes["outp"]
     with pytest.raises(oscillator.OscillatorError):
         oscillator.startup_time(time, nodes)
+
+
+def write_spectrum(path, frequency, density):
+    path.write_text("".join(f"{f:.6e} {d:.6e}\n" for f, d in zip(frequency, density)))
+
+
+def test_noise_is_interpolated_on_log_axes(tmp_path):
+    frequency = np.logspace(3, 8, 21)
+    write_spectrum(tmp_path / "n.dat", frequency, 1e-9 * np.sqrt(1e6 / frequency) + 0 * frequency)
+    values = oscillator.noise_at(tmp_path / "n.dat", [1e4, 3e6])
+    assert values[0] == pytest.approx(10e-9, rel=1e-3)
+    assert values[1] == pytest.approx(1e-9 / np.sqrt(3), rel=1e-3)
+
+
+@pytest.mark.parametrize("frequencies", [[1e2], [1e9]])
+def test_noise_outside_the_run_raises(tmp_path, frequencies):
+    frequency = np.logspace(3, 8, 21)
+    write_spectrum(tmp_path / "n.dat", frequency, np.full_like(frequency, 1e-9))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.noise_at(tmp_path / "n.dat", frequencies)
+
+
+def test_a_missing_or_garbled_spectrum_raises(tmp_path):
+    with pytest.raises(oscillator.spice.SimulationError):
+        oscillator.noise_at(tmp_path / "none.dat", [1e4])
+    (tmp_path / "bad.dat").write_text("1e3 nan\n1e4 1e-9\n")
+    with pytest.raises(oscillator.spice.SimulationError):
+        oscillator.noise_at(tmp_path / "bad.dat", [1e3])
+
+
+def test_settling_is_read_from_the_enable():
+    time = np.linspace(0, 3e-6, 3001)
+    current = np.where(time < 0.1e-6, 0.0, 3.4e-3 * (1 - np.exp(-(time - 0.1e-6) / 0.3e-6)))
+    # 1 % of the final value after ln(100) time constants
+    assert oscillator.settled_after(time, current, 0.1e-6) == pytest.approx(0.3e-6 * np.log(100), rel=0.02)
+
+
+def test_settling_refuses_a_dead_or_unsettled_tail():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.settled_after(time, np.zeros_like(time), 0.1e-6)
+    ramp = np.where(time < 0.1e-6, 0.0, 3.4e-3 * (1 - np.exp(-(time - 0.1e-6) / 3e-6)))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.settled_after(time, ramp, 0.1e-6)

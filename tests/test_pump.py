@@ -134,12 +134,11 @@ def test_curve_zero_uses_the_side_it_falls_on():
     assert pumps.curve_zero(-0.3e-15, 30e-6, 32e-6) == pytest.approx(10e-12)
 
 
-def test_secant_takes_the_bracketing_partner():
-    points = [(0.0, 0.15e-15), (0.0, 0.16e-15), (20e-12, 0.75e-15), (-20e-12, -0.49e-15)]
-    assert pumps.secant(points) == pytest.approx(-20e-12 * 0.15 / 0.64)
-    assert pumps.secant(list(reversed(points))) == pytest.approx(-20e-12 * 0.15 / 0.64)
-    with pytest.raises(PumpError):
-        pumps.secant([(0.0, 1e-16), (0.0, 2e-16)])
+def test_next_offset_uses_the_last_two_points():
+    points = [(0.0, 0.15e-15), (-5e-12, -0.01e-15)]
+    assert pumps.next_offset(points, 30e-6) == pytest.approx(-5e-12 + 0.01 / 0.16 * -5e-12 * -1)
+    assert pumps.next_offset(points[:1], 30e-6) == pytest.approx(-5e-12)
+    assert pumps.next_offset([(0.0, 0.15e-15), (0.0, 0.15e-15)], 30e-6) == pytest.approx(-5e-12)
 
 
 def fake_runs(monkeypatch, law):
@@ -156,18 +155,18 @@ def fake_runs(monkeypatch, law):
 def test_search_finds_the_kinked_zero(monkeypatch):
     law = lambda offset: float(curve([offset], q0=0.5e-15)[0]) + 2e-18 * np.sin(offset * 1e12)
     calls = fake_runs(monkeypatch, law)
-    start = [(0.0, law(0.0)), (-10e-12, law(-10e-12))]
-    offset, residual, _ = pumps.search_zero(types.SimpleNamespace(), start, 31e-6, "test")
+    offset, residual, _ = pumps.search_zero(types.SimpleNamespace(), 0.0, 25e-6, "test")
     assert offset == pytest.approx(-0.5e-15 / 32e-6, abs=pumps.SEARCH_TOLERANCE)
     assert abs(residual) <= pumps.SEARCH_TOLERANCE * 31e-6
     assert len(calls) <= pumps.SEARCH_RUNS
+    with pytest.raises(PumpError):
+        pumps.search_zero(types.SimpleNamespace(), 0.0, -25e-6, "test")
 
 
 def test_search_gives_up_after_its_runs(monkeypatch):
     calls = fake_runs(monkeypatch, lambda offset: 1e-15 + 1e-30 * offset)
     with pytest.raises(PumpError):
-        pumps.search_zero(types.SimpleNamespace(), [(0.0, 1e-15), (-10e-12, 1e-15 - 1e-29)],
-                          30e-6, "test")
+        pumps.search_zero(types.SimpleNamespace(), 0.0, 30e-6, "test")
     assert len(calls) <= pumps.SEARCH_RUNS
 
 

@@ -82,6 +82,9 @@ def band_search(count_at_code, settings=SearchSettings()):
 class LockDetector:
     """Lock after GOOD windows within one count, then a running difference that is never reset.
 
+    Lock is lost when the difference has moved by 2 between its extremes since
+    lock, or on a monitor flag.
+
     Step once per ref_half cycle with the fb_half edges the detector counts in
     that cycle and the monitor flags as they reach the logic's synchronisers.
     """
@@ -100,6 +103,7 @@ class LockDetector:
     def _clear(self):
         self.lock = False
         self.difference = 0
+        self.lowest = self.highest = 0
         self.window_count = getattr(self, "window_count", 0)
         self.lost_count = self.lost_vi_hi = self.lost_vi_lo = False
         self._timer = 0
@@ -124,7 +128,8 @@ class LockDetector:
         window_ok = (self.window - 1 <= reading <= self.window + 1 and not self._flagged
                      and not high and not low)
         difference = self.difference + min(edges, 7) - 1
-        slipped = abs(difference) >= 2
+        lowest, highest = min(self.lowest, difference), max(self.highest, difference)
+        slipped = highest - lowest >= 2
 
         # Windows
         if window_end:
@@ -145,18 +150,18 @@ class LockDetector:
                 elif self._good == self.GOOD - 1:
                     self._good = 0
                     self.lock = True
-                    self.difference = 0
+                    self.difference = self.lowest = self.highest = 0
                 else:
                     self._good += 1
         elif slipped or high or low:
             self.lock = False
             self.lost_count, self.lost_vi_hi, self.lost_vi_lo = slipped, high, low
-            self.difference = 0
+            self.difference = self.lowest = self.highest = 0
             self._timer = 0
             self._edges = 0
             self._flagged = False
         else:
-            self.difference = difference
+            self.difference, self.lowest, self.highest = difference, lowest, highest
         return self.lock
 
 

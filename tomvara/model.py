@@ -154,15 +154,20 @@ def weights(temperature, temperatures):
 
     The temperature is held inside the fitted range, so nothing is extrapolated.
     """
-    t = min(max(temperature, temperatures[0]), temperatures[2])
     result = np.empty(3)
+    _fill_weights(temperature, temperatures, result)
+    return result
+
+
+@numba.njit(cache=False)
+def _fill_weights(temperature, temperatures, result):
+    t = min(max(temperature, temperatures[0]), temperatures[2])
     for j in range(3):
         w = 1.0
         for m in range(3):
             if m != j:
                 w *= (t - temperatures[m]) / (temperatures[j] - temperatures[m])
         result[j] = w
-    return result
 
 
 class Tables:
@@ -332,7 +337,7 @@ def advance(state, code, reference, rate, preset, enable, cycles, stride,
 
         # Parameters at this cycle's temperature
         if k == 0 or rate != 0.0:
-            w = weights(state[TEMPERATURE], temperatures)
+            _fill_weights(state[TEMPERATURE], temperatures, w)
             for m in range(scalars.shape[1]):
                 p[m] = w[0] * scalars[0, m] + w[1] * scalars[1, m] + w[2] * scalars[2, m]
         error = state[E]
@@ -513,8 +518,8 @@ def half_counts(trace, period, phase=0.5):
     extra = np.nonzero(np.repeat(count, count) == 2)[0][::2]
     times[extra] -= period
     times = np.sort(times)
-    shift = int(round(2 * phase)) % 2
-    halves = times[(np.arange(times.size) + shift) % 2 == 1]
+    offset = int(round(2 * phase)) % 2
+    halves = times[np.arange(times.size) % 2 == offset]
     windows = np.arange(0, cycles + 1, 2) * period
     return np.diff(np.searchsorted(halves, windows))
 

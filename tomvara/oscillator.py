@@ -289,28 +289,20 @@ def tail_sensitivity(setup, code, name="sensitivity", temperature=None):
     return centre, slope * TRIM * centre[3]
 
 
-ENABLE_AT = 1e-9
 KICK_AT = 1.5e-9
 STARTUP_STOP = 25e-9
 STARTUP_SETTLE = 17e-9
 
 
 def startup_deck(setup, codes, temperature=None):
-    """Tank from rest: vco_tail enabled at ENABLE_AT with the bias cell already running.
+    """Tank from rest with its tail and bias already at their operating point.
 
-    A noiseless run never leaves the balanced point, so a 0.6 fC kick on outp
-    stands in for the devices' noise.
+    A noiseless run never leaves the balanced point, so a 0.4 fC kick on outp
+    at KICK_AT stands in for the devices' noise.
     """
     mid = setup.vdd / 2
-    text = circuit(setup, codes[0], mid, mid).replace(
-        "xtail vdd 0 ib_tail tail en vco_tail", "xtail vdd 0 ib_tail tail vco_en vco_tail")
-    lines = [setup.preamble("Oscillator start-up", temperature), text,
-             f"vinvco_en invco_en 0 pwl(0 {setup.vdd} {ENABLE_AT:.3e} {setup.vdd} {ENABLE_AT + 100e-12:.3e} 0)\n",
-             "xdrvpvco_en vco_en invco_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1\n"
-             "+ ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
-             "xdrvnvco_en vco_en invco_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n"
-             "+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
-             f"ikick 0 outp pulse(0 20u {KICK_AT:.3e} 10p 10p 20p 1)\n",
+    lines = [setup.preamble("Oscillator start-up", temperature), circuit(setup, codes[0], mid, mid),
+             f"ikick 0 outp pulse(0 20u {KICK_AT:.3e} 10p 10p 10p 1)\n",
              ".option method=trap\n", ".control\n", "set num_threads=1\n"]
     for index, code in enumerate(codes):
         for k, bit in enumerate(bits(code)):
@@ -323,7 +315,7 @@ def startup_deck(setup, codes, temperature=None):
 
 
 def startup(setup, codes, name="startup", temperature=None):
-    """Time in s from vco_tail's enable to a settled amplitude, for each bank code."""
+    """Time in s from the kick to a settled amplitude, for each bank code."""
     codes = list(codes)
     if not codes:
         raise ValueError("no codes to start")
@@ -334,7 +326,7 @@ def startup(setup, codes, name="startup", temperature=None):
         nodes = {"outp": outp, "outn": outn}
         if 0.5 * np.ptp(outp[time >= STARTUP_SETTLE] - outn[time >= STARTUP_SETTLE]) < MIN_AMPLITUDE:
             raise OscillatorError(f"{name}: code {codes[index]} does not start")
-        times.append(startup_time(time, nodes, settle=STARTUP_SETTLE) - ENABLE_AT)
+        times.append(startup_time(time, nodes, settle=STARTUP_SETTLE) - KICK_AT)
     return np.array(times)
 
 
@@ -399,6 +391,89 @@ def conductance_ratios(setup, name="gm"):
     return pair / loss
 
 
+NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7)
+TAIL_DRAIN = 0.35     # the tail's drain at the pair's common source, about mid-swing
+
+
+def tail_noise_deck(setup, temperature=None):
+    """.noise of the tail current: bias cell and vco_tail, the tail's drain on a fixed level."""
+    lines = [setup.preamble("Tail current noise", temperature),
+             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 dc {setup.vdd} ac 1\n", bias(),
+             "xtail vdd 0 ib_tail tail en vco_tail\n",
+             "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
+             f"vdrain tail 0 {TAIL_DRAIN}\n",
+             "* noiseless sense of the tail current, 1 V per A\n",
+             "hsense sense 0 vdrain 1\n",
+             ".control\n", "set num_threads=1\n",
+             f"noise v(sense) ven dec 20 {min(NOISE_FREQUENCIES) / 10:g} {max(NOISE_FREQUENCIES) * 10:g}\n",
+             "setplot noise1\n", "wrdata tail_noise.dat onoise_spectrum\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def noise_at(path, frequencies):
+    """Density at each frequency from a wrdata file of one noise spectrum, log-log interpolated."""
+    time, (density,) = spice.read_wrdata(path, 1)
+    if np.any(time <= 0) or np.any(density <= 0):
+        raise OscillatorError(f"{path}: frequencies and densities must be positive")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.min() < time[0] or frequencies.max() > time[-1]:
+        raise OscillatorError(f"{path}: asked for {frequencies.min():g} to {frequencies.max():g} Hz, "
+                              f"the run covers {time[0]:g} to {time[-1]:g} Hz")
+    return np.exp(np.interp(np.log(frequencies), np.log(time), np.log(density)))
+
+
+def tail_noise(setup, name="tail_noise", temperature=None, frequencies=NOISE_FREQUENCIES):
+    """Tail current noise in A/sqrt(Hz) at each frequency."""
+    spice.run(setup, name, tail_noise_deck(setup, temperature).replace("tail_noise.dat", f"{name}.dat"))
+    return noise_at(setup.dir / f"{name}.dat", frequencies)
+
+
+ENABLE_AT = 0.1e-6
+SETTLING_STOP = 3e-6
+SETTLING_TOLERANCE = 0.01
+
+
+def settling_deck(setup, temperature=None):
+    """vco_tail enabled at ENABLE_AT with the bias cell running, its drain on a fixed level."""
+    lines = [setup.preamble("Tail enable", temperature),
+             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 {setup.vdd}\n", bias(),
+             "xtail vdd 0 ib_tail tail vco_en vco_tail\n",
+             "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
+             f"vinvco_en invco_en 0 pwl(0 {setup.vdd} {ENABLE_AT:.3e} {setup.vdd} {ENABLE_AT + 1e-9:.3e} 0)\n",
+             "xdrvpvco_en vco_en invco_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1\n"
+             "+ ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
+             "xdrvnvco_en vco_en invco_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n"
+             "+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
+             f"vdrain tail 0 {TAIL_DRAIN}\n",
+             ".control\n", "set num_threads=1\n", f"tran 1n {SETTLING_STOP:g} 0 5n\n",
+             "wrdata settling.dat -i(vdrain)\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def settled_after(time, current, start, tolerance=SETTLING_TOLERANCE):
+    """Time in s after START from which CURRENT stays within TOLERANCE of its last value."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    final = current[-1]
+    if not np.isfinite(final) or final <= 0:
+        raise OscillatorError(f"no tail current at the end of the run ({final:g} A)")
+    outside = np.nonzero(np.abs(current - final) > tolerance * final)[0]
+    if outside.size == 0 or time[outside[-1]] < start:
+        raise OscillatorError("the tail current was settled before it was enabled")
+    settle = time[min(outside[-1] + 1, time.size - 1)]
+    # A slow tail can look settled over the last few steps alone, so a quarter of the run must hold.
+    if time[-1] - settle < 0.25 * (time[-1] - start):
+        raise OscillatorError("the tail current does not settle within the run")
+    return float(settle - start)
+
+
+def tail_settling(setup, name="tail_settling", temperature=None):
+    """Time in s from vco_tail's enable until its current holds within 1 %."""
+    spice.run(setup, name, settling_deck(setup, temperature).replace("settling.dat", f"{name}.dat"))
+    time, (current,) = spice.read_wrdata(setup.dir / f"{name}.dat", 1)
+    return settled_after(time, current, ENABLE_AT)
+
+
 def drift_table(setup, code=8, temperatures=(-40, 27, 125), startup_codes=(0, 15)):
     """Tail current, amplitude, frequency, its tail sensitivity and the slowest start-up at each temperature."""
     rows = []
@@ -415,3 +490,6 @@ if __name__ == "__main__":
     for temperature, tail, amplitude, hertz, sensitivity, slowest in drift_table(run):
         print(f"{run.corner} {temperature:g} {tail * 1e3:.3f} {amplitude:.3f} {hertz / 1e6:.1f} "
               f"{sensitivity / 1e6:.1f} {slowest * 1e9:.2f}", flush=True)
+    print(f"tail settles within 1 % {tail_settling(run) * 1e6:.2f} us after its enable")
+    print("tail noise nA/sqrt(Hz) at " + ", ".join(f"{f:g}" for f in NOISE_FREQUENCIES) + " Hz: "
+          + ", ".join(f"{value * 1e9:.3f}" for value in tail_noise(run)))

@@ -132,7 +132,11 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=Fals
     vi = setup.vdd / 2 if vi is None else vi
     data = f"{name}.dat"
     stem = f"{name}_filter" if admittance else None
-    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp))
+    # The kit's resistor model can blow up while the operating point is solved,
+    # which ngspice reports (a singular matrix, a power out of range) and then
+    # recovers from by gmin stepping.
+    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp),
+                    allow=("singular matrix", "out of range for ^"))
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
     # a zero-volt source's current flows into its positive node, out of the pump
@@ -185,44 +189,37 @@ def curve_zero(q0, up, dn):
     return -q0 / up if q0 < 0 else -q0 / dn
 
 
-def secant(points):
-    """Next offset (s) through the (offset, charge) point nearest zero charge.
-
-    Its partner is the nearest point on the other side of zero, or else the
-    next nearest at another offset.
-    """
-    ranked = sorted(points, key=lambda point: abs(point[1]))
-    if not ranked:
-        raise PumpError("the secant needs two points")
-    first, first_charge = ranked[0]
-    others = [point for point in ranked[1:] if point[0] != first]
-    across = [point for point in others if point[1] * first_charge < 0]
-    if not others:
-        raise PumpError("the secant needs two points at different offsets")
-    second, second_charge = (across or others)[0]
-    if first_charge == second_charge:
-        raise PumpError("the integral charge did not move between two offsets")
-    return first - first_charge * (first - second) / (first_charge - second_charge)
+def next_offset(points, slope):
+    """Secant step from the last two (offset, charge) points, or a slope step from one."""
+    offset, charge = points[-1]
+    if len(points) > 1:
+        previous, previous_charge = points[-2]
+        if charge != previous_charge and offset != previous:
+            return offset - charge * (offset - previous) / (charge - previous_charge)
+    return offset - charge / slope
 
 
-def search_zero(setup, points, slope, name, temperature=None, vi=None, vp=None):
+def search_zero(setup, start, slope, name, temperature=None, vi=None):
     """Secant search for the offset where the integral pump's charge nets to zero.
 
-    POINTS holds (offset, charge) pairs already measured, SLOPE (A) the charge's
-    slope that sets the tolerance. Each run holds its offset for three cycles
-    and reads the last. Raises PumpError when the bounded count of runs ends with
-    the charge still outside the tolerance.
+    START (s) and SLOPE (A) come from an earlier run. Each search run holds its
+    offset for three cycles and reads the last, so every point of the search
+    has the same history. Raises PumpError when the bounded count of runs ends
+    with the charge still outside the tolerance.
     """
-    points = list(points)
+    if not (np.isfinite(start) and np.isfinite(slope) and slope > 0):
+        raise PumpError(f"{name}: the search needs a finite start and a positive slope")
+    points = []
+    offset = start
     for index in range(SEARCH_RUNS):
-        offset = secant(points)
         if abs(offset) > SEARCH_LIMIT:
             raise PumpError(f"{name}: the search left the PFD's range at {offset * 1e12:.1f} ps")
-        result = run_offsets(setup, [offset] * 3, f"{name}_search{index}", temperature, vi, vp=vp)
+        result = run_offsets(setup, [offset] * 3, f"{name}_search{index}", temperature, vi)
         charge = float(result["charge_i"][-1])
         points.append((offset, charge))
         if abs(charge) <= SEARCH_TOLERANCE * slope:
             return offset, charge, result
+        offset = next_offset(points, slope)
     raise PumpError(f"{name}: no zero of the integral charge within {SEARCH_RUNS} runs "
                     f"(last {points[-1][1]:.3g} C at {points[-1][0] * 1e12:.2f} ps)")
 
@@ -231,18 +228,22 @@ def locate_zero(setup, name, temperature=None, vi=None):
     """The integral pump's zero-charge offset from scratch.
 
     Returns the offset (s), its residual charge (C), the last run, the filters'
-    figures and the charge's slope (A).
+    figures, the integral charge's slope (A) and the probe's charges.
 
-    The first run steps from zero offset to -PROBE, which gives the secant's
-    first two points.
+    The first run steps from zero offset to -PROBE, which gives the search its
+    start and slope.
     """
     first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
                         admittance=True)
-    points = [(0.0, float(first["charge_i"][1])), (-PROBE, float(first["charge_i"][3]))]
-    slope = abs(points[0][1] - points[1][1]) / PROBE
-    offset, residual, result = search_zero(setup, points, slope, name, temperature, vi)
+    charge_zero, charge_probe = float(first["charge_i"][1]), float(first["charge_i"][3])
+    slope = (charge_zero - charge_probe) / PROBE
+    if not slope > 0:
+        raise PumpError(f"{name}: the integral charge does not rise with offset ({slope:.3g} A)")
+    start = -charge_zero / slope
+    offset, residual, result = search_zero(setup, start, slope, name, temperature, vi)
     filters = {key: first[key] for key in FILTER_KEYS}
-    return offset, residual, result, filters, slope
+    probe = {"charge_p": first["charge_p"][[1, 3]], "charge_i": first["charge_i"][[1, 3]]}
+    return offset, residual, result, filters, slope, probe
 
 
 def admittance(path):
@@ -288,8 +289,8 @@ def characterise(setup, temperature=None, name="pumps", vi=None):
     widths = [pulse_width(curve["time"], curve[net], half, start, stop) for net in ("up", "dn")]
     reset = float(np.mean(widths))
 
-    points = list(zip(points.tolist(), curve["charge_i"][measured].tolist()))
-    zero, residual, _ = search_zero(setup, points, 0.5 * (ii_up + ii_dn), name, temperature, vi)
+    zero, residual, _ = search_zero(setup, curve_zero(q_i, ii_up, ii_dn), 0.5 * (ii_up + ii_dn),
+                                    name, temperature, vi)
     result = {
         "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
         "q_p_offset_c": q_p - (ip_up - ip_dn) * reset,

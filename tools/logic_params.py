@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,6 +15,7 @@ from tomvara import corners, model  # noqa: E402
 
 OUTPUT = ROOT / "tests" / "cases" / "logic_sets.json"
 SPARE = 0.2
+MISMATCH = 0.05         # pump up/down mismatch of the architecture's spur budget
 WINDOW = 0.2            # vi offsets of the vco bench's points
 SPAN = 0.45             # vi span of the sets, past the monitor's trips
 KI_OVER_KP = 4.0
@@ -22,10 +24,7 @@ KI_OVER_KP = 4.0
 FIRST_CUT = {"ip_a": 320e-6, "ii_a": 24e-6, "reset_s": 150e-12, "r_ohm": 20e3, "cp_f": 0.475e-12,
              "cint_f": 20e-12}
 
-# vi_mon trip points over the corners from the architecture's window rule, with
-# the lower supply taking the narrower window; the hysteresis is the model's first cut.
-TRIPS = {"tt": (0.495, 1.305), "slow": (0.52, 1.24), "fast": (0.47, 1.37)}
-HYSTERESIS = 0.014
+MONITOR = re.compile(r"^(trip_high|release_high|trip_low|release_low)_mv = ([-+0-9.eE]+)$", re.M)
 
 
 def read_tuning(path):
@@ -54,21 +53,27 @@ def read_tuning(path):
     return np.array(bank), np.array(polys), float(np.mean(slopes)), centre
 
 
-def parameter_set(run, corner, vdd, centre, bank, polys, ki, pump_scale=1.0, trip_scale=1.0):
-    low, high = TRIPS[corner]
+def read_monitor(path):
+    """Trip and release levels (V) from a log of benches/vi_mon.sp."""
+    levels = {name: float(value) / 1e3 for name, value in MONITOR.findall(pathlib.Path(path).read_text())}
+    if len(levels) != 4:
+        raise ValueError(f"{path}: expected the four trip and release levels, found {sorted(levels)}")
+    return levels
+
+
+def parameter_set(run, corner, vdd, centre, bank, polys, ki, monitor, pump_scale=1.0, mismatch=0.0):
     mid = vdd / 2
-    trip_low = mid - trip_scale * (mid - low)
-    trip_high = mid + trip_scale * (high - mid)
     ip = FIRST_CUT["ip_a"] * pump_scale
     ii = FIRST_CUT["ii_a"] * pump_scale
     table = {"bank_hz": [float(f) for f in bank], "vi_poly": [[float(c) for c in p] for p in polys],
              "kp_hz_per_v": ki / KI_OVER_KP, "kp_reference_hz": 4.0e9,
-             "ip_up_a": ip, "ip_dn_a": ip, "ii_up_a": ii, "ii_dn_a": ii,
+             "ip_up_a": ip * (1 + mismatch / 2), "ip_dn_a": ip * (1 - mismatch / 2),
+             "ii_up_a": ii * (1 + mismatch / 2), "ii_dn_a": ii * (1 - mismatch / 2),
              "q_p_offset_c": 0.0, "q_i_offset_c": 0.0, "reset_s": FIRST_CUT["reset_s"],
              "r_ohm": FIRST_CUT["r_ohm"], "cp_f": FIRST_CUT["cp_f"], "cint_f": FIRST_CUT["cint_f"],
              "leak_a": 0.0, "v_rest_v": mid, "vi_preset_v": mid,
-             "trip_high_v": trip_high, "trip_low_v": trip_low,
-             "release_high_v": trip_high - HYSTERESIS, "release_low_v": trip_low + HYSTERESIS,
+             "trip_high_v": monitor["trip_high"], "trip_low_v": monitor["trip_low"],
+             "release_high_v": monitor["release_high"], "release_low_v": monitor["release_low"],
              "divider_delay_s": 0.0}
     parameters = {"run": run, "corner": corner, "vdd": vdd, "fref_nominal_hz": 125e6,
                   "ratio": model.RATIO, "temperatures_c": list(model.TEMPERATURES),
@@ -88,40 +93,63 @@ def scaled(bank, polys, ki, step_scale, ki_target):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=pathlib.Path, default=ROOT / "build" / "run" / "vco")
+    parser.add_argument("--monitor", default=str(ROOT / "build" / "blocks" / "{corner}" / "vi_mon" / "vi_mon.log"),
+                        help="log of benches/vi_mon.sp at {corner}, as make CORNER=... vi_mon leaves it")
     parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    parser.add_argument("--model", type=pathlib.Path, action="append", default=[],
+                        help="a parameter file of the model bench, added at both temperature ends")
     args = parser.parse_args()
 
     table = corners.corners()
     fits = {}
+    monitors = {}
     for corner in ("tt", "slow", "fast"):
-        path = args.runs / corner / "tuning.csv"
-        fits[corner] = read_tuning(path)
+        fits[corner] = read_tuning(args.runs / corner / "tuning.csv")
+        monitors[corner] = read_monitor(args.monitor.format(corner=corner))
 
     sets = {}
     names = {"tt": "tt", "slow": "hot", "fast": "cold"}
     for corner, name in names.items():
         bank, polys, ki, centre = fits[corner]
         entry = table[corner]
-        run = f"TOMVARA_CORNER={corner} python3 benches/vco.py with the architecture's first-cut loop"
+        run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py, benches/vi_mon.sp at {corner}, "
+               "the architecture's first-cut loop")
         sets[name] = {"temperature_c": entry["temp"],
-                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, ki)}
+                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, ki,
+                                                  monitors[corner])}
 
     steps = {c: np.diff(fits[c][0]) for c in fits}
     kis = {c: fits[c][2] for c in fits}
     for name, corner, sign in (("low", "slow", -1), ("high", "fast", 1)):
         bank, polys, ki, centre = fits[corner]
         factor = 1 + sign * SPARE
-        extreme = min(kis.values()) if sign < 0 else max(kis.values())
+        pick = min if sign < 0 else max
+        extreme = pick(kis.values())
         own_step = np.mean(steps[corner])
-        wide = min(np.mean(s) for s in steps.values()) if sign < 0 else max(np.mean(s) for s in steps.values())
+        wide = pick(np.mean(s) for s in steps.values())
         bank, polys = scaled(bank, polys, ki, factor * wide / own_step, factor * extreme)
         entry = table[corner]
-        run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py, bank steps, Ki, Kp, pump currents and "
-               f"trip distances {factor:.1f} x the corners' {'least' if sign < 0 else 'largest'}")
+        mid = entry["vdd"] / 2
+        monitor = {}
+        for side, direction in (("high", 1), ("low", -1)):
+            trip = pick(abs(monitors[c][f"trip_{side}"] - table[c]["vdd"] / 2) for c in fits)
+            hysteresis = abs(monitors[corner][f"trip_{side}"] - monitors[corner][f"release_{side}"])
+            monitor[f"trip_{side}"] = mid + direction * factor * trip
+            monitor[f"release_{side}"] = monitor[f"trip_{side}"] - direction * hysteresis
+        run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py and benches/vi_mon.sp at {corner}, bank "
+               f"steps, Ki, Kp, pump currents and trip distances {factor:.1f} x the corners' "
+               f"{'least' if sign < 0 else 'largest'}, pump up {MISMATCH:.0%} {'below' if sign < 0 else 'above'} down")
         sets[name] = {"temperature_c": entry["temp"],
                       "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys,
-                                                  factor * extreme, pump_scale=factor,
-                                                  trip_scale=factor)}
+                                                  factor * extreme, monitor, pump_scale=factor,
+                                                  mismatch=sign * MISMATCH)}
+
+    # Fitted sets of the model bench, one for each temperature end
+    for path in args.model:
+        parameters = model.load_parameters(path)
+        for temperature in (model.TEMPERATURES[0], model.TEMPERATURES[-1]):
+            sets[f"{parameters['corner']}_{temperature}"] = {"temperature_c": temperature,
+                                                            "parameters": parameters}
 
     document = {"generated": "generated by tools/logic_params.py from the runs named in each set; "
                              "do not edit", "sets": sets}

@@ -30,6 +30,7 @@ module loop_model (
     real    start_phase_s;
     real    duty_untrimmed_pct, duty_step_pct, comparator_offset_pct, detector_tau_s;
     real    dead_hz;                   // fixed divider frequency of a stopped tank, 0 when alive
+    real    fb_half_start;             // 1 starts the fb divider in its other phase
 
     // STIMULUS SET BY THE TESTBENCH
     real    hold_offset_hz = 0.0;      // with hold set the pumps are dead and the oscillator
@@ -94,6 +95,7 @@ module loop_model (
             else if (name == "comparator_offset_pct") comparator_offset_pct = value;
             else if (name == "detector_tau_s") detector_tau_s = value;
             else if (name == "dead_hz") dead_hz = value;
+            else if (name == "fb_half_start") fb_half_start = value;
             else if (name == "hold_offset_hz") hold_offset_hz = value;
             else $fatal(1, "loop_model: unknown parameter %s", name);
         end
@@ -231,7 +233,7 @@ module loop_model (
 
         // FB_HALF EDGES OF THE NEXT CYCLE
         // The next fb edge lies after the present ref edge because e stays
-        // inside one period; an extra edge goes half way from the last one.
+        // inside one period. An extra edge goes half way from the last one.
         delay_ps = (period_s + e_s) * 1e12;
         if (edges == 2) begin
             extra_ps = 0.5 * (last_edge_ps - $realtime + delay_ps);
@@ -262,6 +264,7 @@ module loop_model (
         string path;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "loop_model: no +params file");
         dead_hz = 0.0;
+        fb_half_start = 0.0;
         vi_codes = 0;
         vi_terms = 0;
         read_parameters(path);
@@ -272,8 +275,9 @@ module loop_model (
         drift_hz = 0.0;
         last_edge_ps = 0.0;
         duty_filtered_pct = duty_untrimmed_pct;
+        fb_state = fb_half_start > 0.5;
         ref_half = 1'b0;
-        fb_half = 1'b0;
+        fb_half = fb_state;
         vi_hi = 1'b0;
         vi_lo = 1'b0;
         duty_hi = 1'b0;

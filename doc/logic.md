@@ -12,7 +12,7 @@ The logic is one SystemVerilog top, `rtl/tomvara_ctrl.sv`, clocked by `ref_half`
 | `duty_search` | `rtl/duty_search.sv` | `trim` and `chop` |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | register bus |
 
-The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2118 generic gates with 324 flops, checked by `tests/test_logic_synth.py`. The mapped cell count comes from the stock flow, which is not run yet.
+The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2088 generic gates with 324 flops, checked by `tests/test_logic_synth.py`. The mapped cell count comes from the stock flow, which is not run yet.
 
 ## Ports
 
@@ -45,7 +45,7 @@ The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ct
 | READY | 7 | loop running, detector watching | restart or reset |
 | FAIL | 8 | `preset` high, `cp_en` low, code parked at 8 | restart or reset |
 
-`preset` opens four cycles before the pumps start, so `cp_en` is never high with `preset` high. From reset release the sequence takes 11730 `ref_half` cycles to READY in the logic bench (188 us at 125 MHz), of which the search takes 10336. A loss of lock after READY sets the sticky flags and the detector starts acquiring again. The sequencer does not search again by itself, so the code never moves under traffic.
+`preset` opens four cycles before the pumps start, so `cp_en` is never high with `preset` high. From reset release the sequence takes about 11700 `ref_half` cycles to READY in the logic bench (187 us at 125 MHz), of which the search takes 10336. A loss of lock after READY sets the sticky flags and the detector starts acquiring again. The sequencer does not search again by itself, so the code never moves under traffic.
 
 ## Band search
 
@@ -59,7 +59,7 @@ On a failure `cal_fail` is set, the code is parked at 8, `preset` stays high and
 
 ## Lock detector
 
-The detector runs from the loop's release. It counts `fb_half` edges over windows of `LOCK_WINDOW` cycles (256 after reset) and declares lock after 4 windows in a row within one count of the window, with neither vi flag seen. From lock on it keeps a running fb minus ref difference, one count a cycle, that is never reset while locked. Lock is lost when the difference reaches 2 either way or when a synchronised `vi_hi` or `vi_lo` is seen, and the cause is kept in the status register.
+The detector runs from the loop's release. It counts `fb_half` edges over windows of `LOCK_WINDOW` cycles (256 after reset) and declares lock after 4 windows in a row within one count of the window, with neither vi flag seen. From lock on it keeps a running fb minus ref difference, one count a cycle, that is never reset while locked. In lock the count is read near its own edges, so the difference can sit one count off zero from the lock cycle on. Lock is therefore lost when the lowest and the highest difference since lock are 2 apart, or when a synchronised `vi_hi` or `vi_lo` is seen, and the cause is kept in the status register. A shift of 2 counts (four fb slips) is flagged at any sampling phase.
 
 ## Duty search
 
@@ -91,15 +91,15 @@ Restart returns the sequencer to RESET, stops a search that is running and clear
 
 The loop model follows the equations of `tomvara/model.py` at one fitted temperature, in `real` arithmetic at the reference rate: PFD pulses with the reset overlap, both pumps on their filters in closed-form segments, the oscillator as 1/f² in code and vi with Kp scaled by (f/f_ref)³, the divider, slips, and the vi monitor flags with their release levels. It drives `ref_half` and `fb_half` with real edge times. A lost or extra fb edge from a slip removes or adds an `fb_half` edge in that cycle. `duty_hi` comes from a duty that is linear in the trim code, averaged with the detector's 25 ns time constant, and compared with an offset that changes sign with `chop`. `tests/test_logic_model.py` runs 400 reference cycles from a 300 ps and 20 mV (about 4 MHz) error in Icarus and in `tomvara/model.py`. The two agree within 1e-23 s of phase, so they differ only by rounding.
 
-The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs and the architecture's first-cut loop. Kp is Ki/4 as planned, and the trips are the architecture's range over the corners. Sets `low` and `high` put the bank steps, Ki, Kp, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners.
+The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs, the vi monitor's deck `benches/vi_mon.sp` (trip and release levels, run as `make CORNER=... vi_mon` does it) and the architecture's first-cut loop. Kp is Ki/4 as planned. Sets `low` and `high` put the bank steps, Ki, Kp, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners, with the 5 % pump mismatch of the spur budget in opposite directions. `--model` adds the model bench's fitted parameter files at both temperature ends once they are published.
 
-| Set | C | Bank (GHz) | Steps (MHz) | Ki (MHz/V) | Kp (MHz/V) | Ip, Ii (uA) | Trips (V) | Run |
+| Set | C | Bank (GHz) | Steps (MHz) | Ki (MHz/V) | Kp (MHz/V) | Ip, Ii up/down (uA) | Trips (V) | Runs |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 3.717 to 4.404 | 40.1 to 52.3 | 210 to 256 | 46 to 77 | 320, 24 | 0.495, 1.305 | `TOMVARA_CORNER=tt python3 benches/vco.py` |
-| hot | 125 | 3.527 to 4.243 | 41.3 to 54.5 | 164 to 220 | 33 to 57 | 320, 24 | 0.520, 1.240 | the same at slow |
-| cold | -40 | 3.877 to 4.491 | 35.5 to 47.4 | 211 to 251 | 52 to 80 | 320, 24 | 0.470, 1.370 | the same at fast |
-| low | 125 | 3.618 to 4.190 | 33.0 to 43.6 | 142 to 170 | 28 to 44 | 256, 19.2 | 0.587, 1.163 | slow, 0.8 x the corners' least |
-| high | -40 | 3.855 to 4.592 | 42.6 to 56.9 | 252 to 326 | 62 to 104 | 384, 28.8 | 0.375, 1.455 | fast, 1.2 x the corners' largest |
+| tt | 27 | 3.616 to 4.250 | 37.1 to 48.2 | 397 to 499 | 81 to 132 | 320/320, 24.0/24.0 | 0.497, 1.302 | `TOMVARA_CORNER=tt python3 benches/vco.py`, `benches/vi_mon.sp` at tt |
+| hot | 125 | 3.420 to 4.183 | 42.1 to 57.7 | 366 to 512 | 68 to 125 | 320/320, 24.0/24.0 | 0.472, 1.237 | the same at slow |
+| cold | -40 | 3.877 to 4.491 | 35.5 to 47.4 | 211 to 251 | 52 to 80 | 320/320, 24.0/24.0 | 0.522, 1.367 | the same at fast |
+| low | 125 | 3.538 to 4.149 | 33.7 to 46.2 | 168 to 207 | 31 to 51 | 250/262, 18.7/19.7 | 0.549, 1.161 | slow, 0.8 x the corners' least |
+| high | -40 | 3.855 to 4.592 | 42.6 to 56.9 | 482 to 622 | 118 to 199 | 394/374, 29.5/28.1 | 0.437, 1.451 | fast, 1.2 x the corners' largest |
 
 The bench computes each search case's expected code from the set's own frequencies at the vi preset. Any code within 2 MHz of the nearest one is accepted, and a target more than half the end step beyond an end code must fail. Every case also checks that `cp_en` is never high with `preset` high, never before the search has ended, and never after `cal_fail`.
 
@@ -112,14 +112,15 @@ The bench computes each search case's expected code from the set's own frequenci
 | `dead_oscillator` | tt | 125 | the same, with the divider free-running at exactly 4 GHz so that only the frozen count can fail it |
 | `offset_10mhz` | tt | 125 | pumps dead and oscillator 10 MHz off from release: lock never held over 8 windows, and a count loss of lock whenever lock was seen |
 | `slips_lost`, `slips_extra` | tt | 125 | four fb edges removed (or added) in a row after lock: count loss of lock, no vi cause |
+| `slips_lost_other_phase`, `slips_extra_other_phase` | tt | 125 | the same with `fb_half` started in its other phase |
 | `vi_high`, `vi_low` | tt | 125 | a frequency drift of 3 MHz/us that the loop tracks until vi crosses a trip: loss of lock on that flag alone |
 | `reset_in_search` | tt | 125 | reset 3000 cycles into the search: outputs at reset values, then a clean search and lock |
 | `register_overrides` | tt | 125 | reset values, search counts, bank and trim overrides driven and read back, released to the searched values, then a restart that stops the loop and runs search and lock again |
 | `duty_offset_high`, `duty_offset_low` | tt | 125 | a comparator offset of +1.7 % and -1.7 % of duty (about 30 mV) at 51.8 % and 48.7 % untrimmed duty: trim within one code of 50 %, the chop codes on the right sides |
 
-`python3 benches/logic.py` runs the 27 cases with no failure in 42 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
+`python3 benches/logic.py` runs the 29 cases with no failure in 48 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
 
-The planted fault `tests/faults/lock_difference_cleared.patch` clears the running difference at every window end. Case `offset_10mhz` then holds lock for 9214 cycles with no count loss of lock, so the bench reports 2 failures.
+The planted fault `tests/faults/lock_difference_cleared.patch` clears the running difference and its extremes at every window end. Case `offset_10mhz` then holds lock for 9214 cycles with no count loss of lock, so the bench reports 2 failures.
 
 ## Reset test
 
