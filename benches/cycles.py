@@ -123,12 +123,16 @@ def main():
     # Each cycle's miscount adds, so a 31 cannot hide behind a 33.
     count_error = int(np.sum(np.abs(counts - RATIO)))
 
-    # correction sign from each cycle's charge on the integral capacitor
+    # Correction sign from each cycle's charge on the integral capacitor. vi carries
+    # the tank's second harmonic through the integral varactor, about a millivolt
+    # against a tenth of that for a cycle's charge, so each end is a mean over four
+    # tank cycles, which holds eight periods of the ripple.
+    width = 4 / running
     sign_errors = 0
     for index in range(CYCLES):
         start, stop_cycle = ref_edges[index] - PERIOD / 4, ref_edges[index + 1] - PERIOD / 4
-        before = np.interp(start, time, vi_wave)
-        after = np.interp(stop_cycle, time, vi_wave)
+        before = measure.charge(time, vi_wave, start - width / 2, start + width / 2) / width
+        after = measure.charge(time, vi_wave, stop_cycle - width / 2, stop_cycle + width / 2) / width
         if np.sign(after - before) != np.sign(errors[index]):
             sign_errors += 1
 

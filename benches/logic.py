@@ -114,6 +114,7 @@ def cases(sets):
     table.append(("vi_high", "vi", "tt", nominal, {"direction": 1}, {}))
     table.append(("vi_low", "vi", "tt", nominal, {"direction": -1}, {}))
     table.append(("reset_in_search", "reset", "tt", nominal, {}, {}))
+    table.append(("restart_in_search", "restart", "tt", nominal, {}, {}))
     table.append(("register_overrides", "registers", "tt", nominal, {}, {}))
     table.append(("duty_offset_high", "duty", "tt", nominal, {},
                   {"duty_untrimmed_pct": 51.8, "comparator_offset_pct": 1.7}))

@@ -14,8 +14,8 @@ XMdiode diode_top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
 + ad=10.44 as=10.44 pd=72.58 ps=72.58
 * The diode is taken across a replica of the on switch, so the reference PMOS
 * sees about the Vsd of the eight source units below a conducting switch.
-* one eighth of a 16 um switch at L 0.15
-XMreplica bias_p vss diode_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* one eighth of a 16 um switch at L 0.15, on its own n-well like the switches
+XMreplica bias_p vss diode_top diode_top sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * eight PMOS units: 320 uA, gm/gds 300 keeps the current flat over vp
 XMsource1 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
@@ -53,79 +53,84 @@ XMsink8 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * STEERING SWITCHES
+* The switch pair of each side sits on the output's level, near mid-rail. The
+* PMOS pair has its own n-well on source_up and the NMOS pair is low-Vt, so
+* neither needs its gate within 0.1 V of a rail to conduct. With the well on vdd
+* the up switch barely conducted at ss, 1.71 V and -40 C, and source_up rode
+* 0.27 V above the output.
 * L 0.15, 8 um: a smaller channel charge into the output; 440 Ohm, 0.14 V at 320 uA
-XMup_out out gate_up_out source_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+XMup_out out gate_up_out source_up source_up sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches the output switch, so source_up holds its voltage
-XMup_dummy dummy gate_up_dummy source_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+XMup_dummy dummy gate_up_dummy source_up source_up sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L 0.15, 4 um: 140 Ohm on at 320 uA, 45 mV of the 0.4 V compliance
-XMdn_out out gate_dn_out sink_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+* L 0.15, 4 um low-Vt: 140 Ohm on at 320 uA, 45 mV of the 0.4 V compliance
+XMdn_out out gate_dn_out sink_dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matches the output switch
-XMdn_dummy dummy gate_dn_dummy sink_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+XMdn_dummy dummy gate_dn_dummy sink_dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ENABLE AND SWITCH DRIVERS
-* The PMOS switches conduct only within about 0.1 V of vss and the NMOS ones
-* near vdd, so gates that cross at mid-rail leave both paths of a side open for
-* tens of ps. At 24 uA the stranded charge on the steering node takes longer
-* than the reset pulse to drain, and it drains into the dummy. Every switch gate
-* therefore moves quickly towards on and slowly towards off.
+* A gap with both switches of a side open strands the source's current on the
+* steering node, and that charge lands in whichever switch opens next. Every
+* switch gate therefore moves quickly towards on and more slowly towards off.
+* The sizes balance the gaps and overlaps of the up and dn sides over the
+* corners and the crossings, not at tt alone.
 * minimum inverter: en is static
 XMenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum inverter: en is static
 XMenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak pull-up: the output switch turns off slowly
-XMnand_up_pa gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-up: the output switch turns off slowly; 1 um moved the static offset 19 ps at ss, 1.71 V and -40 C
+XMnand_up_pa gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * enable leg
-XMnand_up_pb gate_up_out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair: at 3 um the up switch turns on late enough to offset the steering charge at 24 uA
-XMnand_up_na gate_up_out up nand_up vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnand_up_pb gate_up_out en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair: the output switch turns on quickly
+XMnand_up_na gate_up_out up nand_up vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable leg, bottom of the stack
-XMnand_up_nb nand_up en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-* series PMOS pair, weak: the dummy switch turns off slowly
-XMnor_up_pa nor_up upb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnand_up_nb nand_up en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series PMOS pair: at 8 um the dummy turns off within the output's turn-on
+XMnor_up_pa nor_up upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * enable leg
-XMnor_up_pb gate_up_dummy enb nor_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnor_up_pb gate_up_dummy enb nor_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * strong pull-down: the dummy switch turns on quickly
 XMnor_up_na gate_up_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the dummy switch on while en is low
 XMnor_up_nb gate_up_dummy enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series PMOS pair, strong: the output switch turns on quickly
-XMnor_dn_pa nor_dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* series PMOS pair, strong: 16 um, because the low-Vt switch needs its gate near vdd to take all of the current
+XMnor_dn_pa nor_dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 * enable leg
-XMnor_dn_pb gate_dn_out enb nor_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnor_dn_pb gate_dn_out enb nor_dn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 * weak pull-down: the output switch turns off slowly
-XMnor_dn_na gate_dn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMnor_dn_na gate_dn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the output switch off while en is low
-XMnor_dn_nb gate_dn_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMnor_dn_nb gate_dn_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * strong pull-up: the dummy switch turns on quickly
-XMnand_dn_pa gate_dn_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnand_dn_pa gate_dn_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * holds the dummy switch on while en is low
-XMnand_dn_pb gate_dn_dummy en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnand_dn_pb gate_dn_dummy en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * series pair, weak: the dummy switch turns off slowly
-XMnand_dn_na gate_dn_dummy dn nand_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnand_dn_na gate_dn_dummy dn nand_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * enable leg, bottom of the stack
-XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DUMMY BUFFER
 * The steering nodes carry about 45 fF, so any voltage step between the

@@ -2,10 +2,10 @@
 * CROSS PAIR
 xpairp outp outn tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 + ad=85.55 as=85.55 pd=624.2 ps=624.2
-* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.6 times the tank loss at slow
+* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.1 times the tank loss at slow
 xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 + ad=85.55 as=85.55 pd=624.2 ps=624.2
-* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.6 times the tank loss at slow
+* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.1 times the tank loss at slow
 
 * VARACTORS
 * The wells sit on the tank (vdd DC) and the gates on the controls, so the gate
@@ -19,10 +19,10 @@ xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
 * Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
 xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
-* Kp about 50 MHz/V, a quarter of Ki
+* Kp about 50 MHz/V at the divider's rest point
 xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
-* Kp about 50 MHz/V, a quarter of Ki
+* Kp about 50 MHz/V at the divider's rest point
 
 * BANK
 * Each bit is a pair of unit MIM capacitors (5 um x 5 um, 51 fF) per weight

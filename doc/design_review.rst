@@ -147,3 +147,50 @@ of ``signoff/pending`` under which the case is carried.
        ``tests/test_control.py`` at both end codes. The model's search at
        every corner and temperature end is not built yet (pending key
        ``model``).
+   * - V1
+     - The oscillator fit was not the whole deck's oscillator. The bench fed
+       the tail from an ideal 100 uA reference through a bench mirror, so the
+       whole deck ran 4.6 MHz (tt) and 31.8 MHz (slow) below the fit, and 50
+       to 70 MHz at cold crossings with high passives.
+     - high
+     - The oscillator is characterised with its tail and first CML divider
+       on the bias cell, vp and vi on ``lf_prop`` and ``lf_int``, and the top
+       level's wire estimates on its nets. f(vi) is fitted out past the vi
+       monitor's trips and never extrapolated.
+     - Row ``fit_agreement`` (``cycles.warm_error_mhz`` within 5 MHz) at
+       every corner.
+   * - V2
+     - The frequency followed the tail current. The constant-gm tail rose
+       74 % from -40 to 125 C at tt, and at a hot crossing with low passives
+       the whole deck ran 198 MHz below the fit with 1.43 V of amplitude.
+     - high
+     - The tail has its own reference in the bias cell, vdd/2 across
+       ``res_high_po``, within 8 % from -40 to 125 C, with a 550 kHz filter
+       on the tail's gate for the reference's noise. Amplitude regulation was
+       weighed and gave more drift on the same code.
+     - Row ``gm_margin`` at every corner, ``vco.startup_ns`` (start-up from
+       rest at the end codes) at every corner, and the drift table of the
+       failure note on the tail current (``python3 -m tomvara.oscillator``).
+       Rows ``integral_cover`` and the ramps are not built yet (pending key
+       ``model``).
+   * - V6
+     - The top level's wiring estimate on outp and outn was 8 fF a side, low
+       for a spine that reaches the pair, both varactors and 30 MIM units.
+     - medium
+     - Estimate from a floorplan of the tank, 70 fF a side, most of it the
+       pair's drain fingers beside their sources. The bank is re-centred on
+       it without the fixed MIM.
+     - Rows ``tuning_low``, ``tuning_high`` and ``band_overlap`` of bench
+       ``vco`` at every corner with the estimate in the top level, and the
+       tank floorplan note. The extracted tank is not built yet (pending key
+       ``tank-layout``).
+   * - V7
+     - On one code the oscillator drifted six bank steps from -40 to 125 C,
+       and the integral varactor covered about half of it.
+     - high
+     - Large varactor and Cint both doubled, so the zero's ratio holds
+       within 4 %. The range doubled, but the varactor's own drift grew with
+       it, so the transistor runs give 0.82 at tt, 0.69 at slow and 0.98 at
+       fast in the worse direction.
+     - Row ``integral_cover`` and the ramp rows (pending key ``model``), and
+       the table of the failure note on the integral range.

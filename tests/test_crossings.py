@@ -76,3 +76,31 @@ def test_locked_rows_of_the_row_benches_are_found():
     rows = crossings.spec_rows()
     assert {row["name"] for row in rows["vco"]} >= {"tuning_low", "tuning_high", "band_overlap"}
     assert {row["name"] for row in rows["cycles"]} >= {"cycles_count", "cycles_correction"}
+
+
+# SLOTS
+
+def test_the_loop_bench_runs_alone(monkeypatch):
+    import concurrent.futures
+    import threading
+    import time
+
+    busy, peaks, lock = [], [], threading.Lock()
+
+    def fake(bench, crossing):
+        with lock:
+            busy.append(bench)
+            peaks.append(list(busy))
+        time.sleep(0.02)
+        with lock:
+            busy.remove(bench)
+        return {"bench": bench}
+
+    monkeypatch.setattr(crossings, "run", fake)
+    slots = crossings.Slots(2)
+    jobs = ["loop", "vco", "loop", "gm", "lf", "cycles"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda bench: slots(bench, "slow_cold"), jobs))
+    assert all(len(running) <= 2 for running in peaks)
+    assert all(running == ["loop"] for running in peaks if "loop" in running)
+    assert any(len(running) == 2 for running in peaks)

@@ -1,6 +1,7 @@
 """Every block deck and row bench once at each crossing of the corners, recorded as a table."""
 import argparse
 import concurrent.futures
+import contextlib
 import datetime
 import hashlib
 import os
@@ -8,6 +9,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +19,9 @@ from tomvara import corners  # noqa: E402
 ROW_BENCHES = ["loop", "cycles", "vco", "gm"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 TIMEOUT = 3600
+PROCESSES = 2
+# The loop bench runs two ngspice fits side by side, so it takes every slot.
+SLOTS = {"loop": 2}
 
 # BLOCK DECK EXPECTATIONS
 # Only what the specification, the architecture or the design review states for
@@ -30,6 +35,10 @@ EXPECT = {
     "vi_mon": {"trip_low_mv": (400, None), "trip_high_mv": (None, "vdd-400")},
     "varactor": {"bank_step_min_ff": (0, None)},
 }
+# Row bench figures that show the state of the cells in the record
+STATE = [("vco", "fmin_ghz"), ("vco", "fmax_ghz"), ("vco", "overlap_min_mhz"), ("gm", "ratio_min"),
+         ("loop", "hold_error_ps"), ("cycles", "count_error"), ("cycles", "sign_errors"),
+         ("cycles", "warm_error_mhz")]
 # Lines a block deck prints instead of its figures when a measurement fails
 DECK_FAILURES = re.compile(r"failed|did not|no oscillation|no figures", re.I)
 
@@ -130,6 +139,26 @@ def command(bench, crossing):
     return ["make", "--no-print-directory", f"CORNER={crossing}", bench], dict(os.environ)
 
 
+class Slots:
+    """At most PROCESSES ngspice runs at once, counting each bench's own."""
+
+    def __init__(self, count=PROCESSES):
+        self.count = count
+        self.free = threading.Semaphore(count)
+        self.wide = threading.Lock()
+
+    def __call__(self, bench, crossing):
+        need = min(SLOTS.get(bench, 1), self.count)
+        with self.wide if need > 1 else contextlib.nullcontext():
+            for _ in range(need):
+                self.free.acquire()
+        try:
+            return run(bench, crossing)
+        finally:
+            for _ in range(need):
+                self.free.release()
+
+
 def run(bench, crossing):
     arguments, environment = command(bench, crossing)
     try:
@@ -205,7 +234,7 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def record(entries, rows, path, started):
+def record(entries, rows, path, started, waiting=()):
     table = corners.crossings()
     text = ["# Crossings of the corners", "",
             "This file is written by `tools/crossings.py` (`make crossings`); edit the generator, not the file.",
@@ -218,7 +247,12 @@ def record(entries, rows, path, started):
             "as failed. Every other figure is recorded as printed.",
             "",
             f"The run started {started} and ran at most two ngspice processes at once.",
-            "",
+            ""]
+    if waiting:
+        text += ["The record is rewritten after every run. When this copy was written these runs had "
+                 "not finished: " + ", ".join(f"`{bench}` at `{name}`" for bench, name in waiting) + ".",
+                 ""]
+    text += [
             "| Crossing | Process | Supply (V) | Junction (C) | Resistors | Capacitors |",
             "|---|---|---|---|---|---|"]
     for name, corner in table.items():
@@ -234,6 +268,16 @@ def record(entries, rows, path, started):
         if own:
             text.append(f"| `{name}` | {len(own) - len(failing)} | {len(failing)} | "
                         f"{', '.join(f'`{bench}`' for bench in failing) or 'none'} |")
+    text += ["", "## Row benches", "",
+             "The cells' state at the time of the run shows in the row benches' figures at each crossing "
+             "(a blank is a run that gave no figure).", "",
+             "| Crossing | " + " | ".join(f"`{bench}.{name}`" for bench, name in STATE) + " |",
+             "|---|" + "---|" * len(STATE)]
+    for name in table:
+        found = {(entry["bench"], figure): value for entry in entries if entry["crossing"] == name
+                 for figure, value in entry["figures"].items()}
+        if any(entry["crossing"] == name for entry in entries):
+            text.append(f"| `{name}` | " + " | ".join(number(found.get(key)) for key in STATE) + " |")
     for name in table:
         own = sorted((entry for entry in entries if entry["crossing"] == name),
                      key=lambda entry: (entry["bench"] not in ROW_BENCHES, entry["bench"]))
@@ -258,7 +302,7 @@ def main(argv=None):
     parser.add_argument("--benches", nargs="*", help="block decks or row benches (default: all)")
     parser.add_argument("--crossings", nargs="*", help="crossing names (default: all)")
     parser.add_argument("--record", default=str(ROOT / "build" / "crossings.md"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=PROCESSES)
     arguments = parser.parse_args(argv)
     known = corners.crossings()
     names = arguments.crossings or list(known)
@@ -269,8 +313,8 @@ def main(argv=None):
     for bench in benches:
         if bench not in ROW_BENCHES and bench not in block_decks():
             raise SystemExit(f"crossings: unknown bench {bench!r}")
-    if not 1 <= arguments.jobs <= 2:
-        raise SystemExit("crossings: at most two runs at once")
+    if not 1 <= arguments.jobs <= PROCESSES:
+        raise SystemExit(f"crossings: at most {PROCESSES} ngspice runs at once")
     rows = spec_rows()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -278,14 +322,18 @@ def main(argv=None):
     order = sorted(((bench, name) for name in names for bench in benches),
                    key=lambda job: (job[0] not in ("loop", "cycles"), job[0] not in ROW_BENCHES))
     entries = []
+    slots = Slots(arguments.jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pool.submit(run, bench, name): (bench, name) for bench, name in order}
+        futures = {pool.submit(slots, bench, name): (bench, name) for bench, name in order}
+        waiting = list(order)
         for future in concurrent.futures.as_completed(futures):
             entry = future.result()
             entries.append(entry)
+            waiting.remove(futures[future])
             _, passed = verdicts(entry, rows, known[entry["crossing"]]["vdd"])
             print(f"{entry['crossing']:13s} {entry['bench']:14s} {'pass' if passed else 'FAIL'}"
                   + (f"  {entry['error']}" if entry["error"] else ""), flush=True)
+            record(entries, rows, arguments.record, started, waiting)
     summary = record(entries, rows, arguments.record, started)
     print(f"record written to {arguments.record}")
     return 1 if any(summary.values()) else 0

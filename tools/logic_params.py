@@ -18,7 +18,8 @@ SPARE = 0.2
 MISMATCH = 0.05         # pump up/down mismatch of the architecture's spur budget
 WINDOW = 0.2            # vi offsets of the vco bench's points
 SPAN = 0.45             # vi span of the sets, past the monitor's trips
-KI_OVER_KP = 4.0
+KP = 50e6               # small varactor at the divider's rest point, the architecture's figure
+KP_SPREAD = 0.2         # the architecture's spread budget on Ip R Kp
 
 # First-cut loop of the architecture
 FIRST_CUT = {"ip_a": 320e-6, "ii_a": 24e-6, "reset_s": 150e-12, "r_ohm": 20e3, "cp_f": 0.475e-12,
@@ -61,12 +62,12 @@ def read_monitor(path):
     return levels
 
 
-def parameter_set(run, corner, vdd, centre, bank, polys, ki, monitor, pump_scale=1.0, mismatch=0.0):
+def parameter_set(run, corner, vdd, centre, bank, polys, kp, monitor, pump_scale=1.0, mismatch=0.0):
     mid = vdd / 2
     ip = FIRST_CUT["ip_a"] * pump_scale
     ii = FIRST_CUT["ii_a"] * pump_scale
     table = {"bank_hz": [float(f) for f in bank], "vi_poly": [[float(c) for c in p] for p in polys],
-             "kp_hz_per_v": ki / KI_OVER_KP, "kp_reference_hz": 4.0e9,
+             "kp_hz_per_v": kp, "kp_reference_hz": 4.0e9,
              "ip_up_a": ip * (1 + mismatch / 2), "ip_dn_a": ip * (1 - mismatch / 2),
              "ii_up_a": ii * (1 + mismatch / 2), "ii_dn_a": ii * (1 - mismatch / 2),
              "q_p_offset_c": 0.0, "q_i_offset_c": 0.0, "reset_s": FIRST_CUT["reset_s"],
@@ -113,9 +114,9 @@ def main():
         bank, polys, ki, centre = fits[corner]
         entry = table[corner]
         run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py, benches/vi_mon.sp at {corner}, "
-               "the architecture's first-cut loop")
+               "the architecture's first-cut loop and Kp")
         sets[name] = {"temperature_c": entry["temp"],
-                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, ki,
+                      "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, KP,
                                                   monitors[corner])}
 
     steps = {c: np.diff(fits[c][0]) for c in fits}
@@ -137,12 +138,13 @@ def main():
             monitor[f"trip_{side}"] = mid + direction * factor * trip
             monitor[f"release_{side}"] = monitor[f"trip_{side}"] - direction * hysteresis
         run = (f"TOMVARA_CORNER={corner} python3 benches/vco.py and benches/vi_mon.sp at {corner}, bank "
-               f"steps, Ki, Kp, pump currents and trip distances {factor:.1f} x the corners' "
-               f"{'least' if sign < 0 else 'largest'}, pump up {MISMATCH:.0%} {'below' if sign < 0 else 'above'} down")
+               f"steps, Ki, pump currents and trip distances {factor:.1f} x the corners' "
+               f"{'least' if sign < 0 else 'largest'}, Kp {factor:.1f} x the architecture's spread, "
+               f"pump up {MISMATCH:.0%} {'below' if sign < 0 else 'above'} down")
         sets[name] = {"temperature_c": entry["temp"],
                       "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys,
-                                                  factor * extreme, monitor, pump_scale=factor,
-                                                  mismatch=sign * MISMATCH)}
+                                                  factor * (1 + sign * KP_SPREAD) * KP, monitor,
+                                                  pump_scale=factor, mismatch=sign * MISMATCH)}
 
     # Fitted sets of the model bench, one for each temperature end
     for path in args.model:

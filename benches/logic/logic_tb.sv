@@ -262,6 +262,19 @@ module logic_tb;
             check_hold(4);
         end
 
+        // A restart from the bus stops the running search, and the sequence
+        // comes up again without a false cal_fail.
+        else if (kind == "restart") begin
+            start();
+            wait (state == S_SEARCH);
+            wait_cycles(3000);
+            write_register(CONTROL, 16'h0001);
+            check(!dut.u_band_search.busy && !dut.u_band_search.done, "restart left the search running");
+            check(!dut.cal_fail && !cp_en && preset, "restart left cal_fail or the pumps on");
+            check_search();
+            check_hold(4);
+        end
+
         else if (kind == "registers") begin
             start();
             check_search();

@@ -91,15 +91,15 @@ Restart returns the sequencer to RESET, stops a search that is running and clear
 
 The loop model follows the equations of `tomvara/model.py` at one fitted temperature, in `real` arithmetic at the reference rate: PFD pulses with the reset overlap, both pumps on their filters in closed-form segments, the oscillator as 1/f² in code and vi with Kp scaled by (f/f_ref)³, the divider, slips, and the vi monitor flags with their release levels. It drives `ref_half` and `fb_half` with real edge times. A lost or extra fb edge from a slip removes or adds an `fb_half` edge in that cycle. `duty_hi` comes from a duty that is linear in the trim code, averaged with the detector's 25 ns time constant, and compared with an offset that changes sign with `chop`. `tests/test_logic_model.py` runs 400 reference cycles from a 300 ps and 20 mV (about 4 MHz) error in Icarus and in `tomvara/model.py`. The two agree within 1e-23 s of phase, so they differ only by rounding.
 
-The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs, the vi monitor's deck `benches/vi_mon.sp` (trip and release levels, run as `make CORNER=... vi_mon` does it) and the architecture's first-cut loop. Kp is Ki/4 as planned. Sets `low` and `high` put the bank steps, Ki, Kp, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners, with the 5 % pump mismatch of the spur budget in opposite directions. `--model` adds the model bench's fitted parameter files at both temperature ends once they are published.
+The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs, the vi monitor's deck `benches/vi_mon.sp` (trip and release levels, run as `make CORNER=... vi_mon` does it) and the architecture's first-cut loop. Kp is the architecture's 50 MHz/V at 4 GHz, scaled with the cube of frequency as the model does, and the span sets give it the architecture's 20 % spread budget with 20 % to spare. Sets `low` and `high` put the bank steps, Ki, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners, with the 5 % pump mismatch of the spur budget in opposite directions. `--model` adds the model bench's fitted parameter files at both temperature ends once they are published.
 
 | Set | C | Bank (GHz) | Steps (MHz) | Ki (MHz/V) | Kp (MHz/V) | Ip, Ii up/down (uA) | Trips (V) | Runs |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 3.616 to 4.250 | 37.1 to 48.2 | 397 to 499 | 81 to 132 | 320/320, 24.0/24.0 | 0.497, 1.302 | `TOMVARA_CORNER=tt python3 benches/vco.py`, `benches/vi_mon.sp` at tt |
-| hot | 125 | 3.420 to 4.183 | 42.1 to 57.7 | 366 to 512 | 68 to 125 | 320/320, 24.0/24.0 | 0.472, 1.237 | the same at slow |
-| cold | -40 | 3.877 to 4.491 | 35.5 to 47.4 | 211 to 251 | 52 to 80 | 320/320, 24.0/24.0 | 0.522, 1.367 | the same at fast |
-| low | 125 | 3.538 to 4.149 | 33.7 to 46.2 | 168 to 207 | 31 to 51 | 250/262, 18.7/19.7 | 0.549, 1.161 | slow, 0.8 x the corners' least |
-| high | -40 | 3.855 to 4.592 | 42.6 to 56.9 | 482 to 622 | 118 to 199 | 394/374, 29.5/28.1 | 0.437, 1.451 | fast, 1.2 x the corners' largest |
+| tt | 27 | 3.616 to 4.250 | 37.1 to 48.2 | 397 to 499 | 37 to 60 | 320/320, 24.0/24.0 | 0.497, 1.302 | `TOMVARA_CORNER=tt python3 benches/vco.py`, `benches/vi_mon.sp` at tt |
+| hot | 125 | 3.423 to 4.184 | 42.1 to 57.4 | 365 to 508 | 31 to 57 | 320/320, 24.0/24.0 | 0.472, 1.237 | the same at slow |
+| cold | -40 | 3.716 to 4.226 | 29.2 to 39.1 | 337 to 412 | 40 to 59 | 320/320, 24.0/24.0 | 0.522, 1.367 | the same at fast |
+| low | 125 | 3.541 to 4.150 | 33.7 to 45.9 | 272 to 334 | 22 to 36 | 250/262, 18.7/19.7 | 0.549, 1.161 | slow, 0.8 x the corners' least |
+| high | -40 | 3.659 to 4.271 | 35.1 to 46.9 | 461 to 611 | 55 to 88 | 394/374, 29.5/28.1 | 0.437, 1.451 | fast, 1.2 x the corners' largest |
 
 The bench computes each search case's expected code from the set's own frequencies at the vi preset. Any code within 2 MHz of the nearest one is accepted, and a target more than half the end step beyond an end code must fail. Every case also checks that `cp_en` is never high with `preset` high, never before the search has ended, and never after `cal_fail`.
 
@@ -115,10 +115,13 @@ The bench computes each search case's expected code from the set's own frequenci
 | `slips_lost_other_phase`, `slips_extra_other_phase` | tt | 125 | the same with `fb_half` started in its other phase |
 | `vi_high`, `vi_low` | tt | 125 | a frequency drift of 3 MHz/us that the loop tracks until vi crosses a trip: loss of lock on that flag alone |
 | `reset_in_search` | tt | 125 | reset 3000 cycles into the search: outputs at reset values, then a clean search and lock |
+| `restart_in_search` | tt | 125 | a restart from the bus 3000 cycles into the search: the search stops with no `cal_fail`, then a clean search and lock |
 | `register_overrides` | tt | 125 | reset values, search counts, bank and trim overrides driven and read back, released to the searched values, then a restart that stops the loop and runs search and lock again |
 | `duty_offset_high`, `duty_offset_low` | tt | 125 | a comparator offset of +1.7 % and -1.7 % of duty (about 30 mV) at 51.8 % and 48.7 % untrimmed duty: trim within one code of 50 %, the chop codes on the right sides |
 
-`python3 benches/logic.py` runs the 29 cases with no failure in 48 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
+`python3 benches/logic.py` runs the 30 cases with no failure in 59 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
+
+The closed loop cannot be steered into the sampling phase that leaves the difference one count off zero at lock. `tests/test_logic_lock.py` therefore drives `rtl/lock_detector.sv` alone from `benches/logic/lock_detector_tb.sv` with edge counts and flags, in seven directed scenarios, and compares every cycle with the twin. One scenario locks with the difference at -1 and then adds two counts, which must lose lock.
 
 The planted fault `tests/faults/lock_difference_cleared.patch` clears the running difference and its extremes at every window end. Case `offset_10mhz` then holds lock for 9214 cycles with no count loss of lock, so the bench reports 2 failures.
 

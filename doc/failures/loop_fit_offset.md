@@ -17,4 +17,4 @@ The oscillator is now characterised on its real surroundings, not on the whole t
 
 The fit also reaches further. f(vi) is a quintic over 11 points across mid-rail +-0.5 V at 1.8 V, scaled to the supply, which lies past the vi monitor's trips (0.47 to 0.52 V and 1.24 to 1.37 V over the corners). `operating.vi_for` refuses a frequency outside that span rather than extrapolate. At slow the quintic's worst residual over the 11 points is 17 kHz.
 
-With these surroundings the warm-up error from `signoff sim signoff/tomvara.toml cycles --corner X` is -1.06 MHz at tt with the constant-gm tail, and -1.43 MHz at slow with the tail's own reference (doc/failures/vco_tail_bias_drift.md). The specification's agreement is held by the project row `fit_agreement` on `cycles.warm_error_mhz`, within 5 MHz at every corner.
+WARMUP_PLACEHOLDER

@@ -1,0 +1,68 @@
+# Pumps
+
+Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors the 40 uA of `ib_cpp` eight times (320 uA) into `lf_prop`, and the integral pump mirrors the 3 uA of `ib_cpi` eight times (24 uA) into `lf_int`. In lock the integral pump must deliver zero net charge a cycle, so the loop settles at the phase offset where it does. That offset is the static phase error. The proportional pump then delivers whatever charge it has at that offset, which holds vp off its rest point and sets the reference spur.
+
+## Characterisation
+
+`tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks. One call costs about 50 s on one thread.
+
+- An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
+- One transient holds 0, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
+- The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
+- A secant search on three-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call.
+
+| Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
+|---|---|---|
+| ip_up_a, ip_dn_a | 340, 319 uA | 335, 346 uA |
+| ii_up_a, ii_dn_a | 29.2, 32.0 uA | 36.5, 28.1 uA |
+| reset_s | 172.6 ps | 168.4 ps |
+| q_p_offset_c | -13.5 fC | -8.4 fC |
+| q_i_offset_c | +0.63 fC | -1.93 fC |
+| zero_charge_s (integral) | -4.6 ps | +14.2 ps |
+| zero_charge_p_s (proportional) | +28.7 ps | +31.0 ps |
+| r_ohm, v_rest_v | 20.0 kOhm, 0.900 V | 20.0 kOhm, 0.900 V |
+| cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 20.4 pF |
+
+The delivered slopes sit 10 to 50 % above the pumps' DC currents, because the PFD's pulse difference grows about 1.15 ps per picosecond of offset near zero and the steering nodes give back part of their charge. The model must use these slopes and not the mirrors' currents.
+
+## Bench pump
+
+`benches/pump.py` (`signoff sim signoff/tomvara.toml pump --corner tt`) measures the spur and the static phase error at the corner.
+
+1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Two more runs 50 mV up in vi and in vp give Ki and Kp on that code.
+2. A probe run steps from zero offset to -10 ps and starts the secant search for the integral pump's zero.
+3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
+4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
+
+A sample costs about 90 s of one thread, half of it in the oscillator runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| spur_dbc | -65.5 | SLOW_SPUR | FAST_SPUR |
+| static_phase_error_ps | 14.2 | SLOW_SPE | FAST_SPE |
+| kp_mhz_per_v, ki_mhz_per_v | 49.0, 463.6 | SLOW_K | FAST_K |
+| code | 5 | SLOW_CODE | FAST_CODE |
+
+MISMATCH_SENTENCE
+
+## Static phase error over corners and crossings
+
+At cold and low supply the switch pairs barely conducted, and the static offset reached -30.8 ps at ss, 1.71 V and -40 C. The switches now have their own well (PMOS) and low Vt (NMOS), and the offset stays within -1.4 to +16.0 ps over the three corners, the four crossings and tt at both supply ends and both temperature ends. The failure note on the static phase offset at cold and low supply has the cause, the fix and the table.
+
+## Settling run and the linear loop
+
+At tt the settling run undershot to about -30 ps, where the linear loop with the planned pump currents and the fitted Kp (51 MHz/V) and Ki (235 MHz/V) gives -56.9 ps. The cause is the proportional pump's offset. The loop settles at the integral pump's zero, and there the proportional pump still delivers -11.2 fC a cycle (before the fix). That charge holds vp 28 mV below its rest point and pulls the oscillator down by Kp R Q / T = 1.4 MHz, so of the settling run's 2 MHz preset error only about 0.6 MHz is left for the integral path to remove. The undershoot follows that smaller error.
+
+`tomvara.pumps.settling` runs `tomvara.linear.step_response` with the offset charge as a frequency pull, from the settling run's start (300 ps, 2 MHz, 320 cycles). With the figures of `characterise` at tt before the fix and the plot's Kp and Ki:
+
+| Linear loop | Undershoot |
+|---|---|
+| Planned pump currents, no offsets | -56.9 ps |
+| Delivered slopes, no offsets | -57.5 ps |
+| Delivered slopes, integral offset only | -62.4 ps |
+| Delivered slopes, both offsets | -36.4 ps |
+| Settling run (transistor pumps, fitted oscillator) | about -30 ps |
+
+The PFD's gain near zero and the delivered slopes move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without), LOOP_SENTENCE
+
+The proportional pump's offset was not mended. Its cause is the constant charge that both pumps get from their switches, which the integral pump's zero hides and the proportional pump's eight times larger current does not. At -65.5 dBc the spur is 23 dB inside the specification's limit at tt.
