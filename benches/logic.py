@@ -101,6 +101,9 @@ def cases(sets):
         for reference in (121.875e6, 125e6, 128.125e6):
             table.append((f"search_{name}_{reference / 1e6:g}", "search", name, reference, {}, {}))
     table.append(("search_tt_125", "search", "tt", nominal, {}, {}))
+    for name in sorted(set(sets) - {"tt", "hot", "cold", "low", "high"}):
+        for reference in (121.875e6, 125e6, 128.125e6):
+            table.append((f"search_{name}_{reference / 1e6:g}", "search", name, reference, {}, {}))
     table.append(("reference_100", "search", "tt", 100e6, {}, {}))
     table.append(("reference_150", "search", "tt", 150e6, {}, {}))
     table.append(("reference_100_hot", "search", "hot", 100e6, {}, {}))

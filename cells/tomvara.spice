@@ -38,8 +38,8 @@ xdet vdd vss fclk chop ib_det duty_hi duty_det
 * outp and outn carry the tank's own wiring from its floorplan instead: the
 * pair's drain fingers, the spine to the bank and coil, the varactor buses and
 * the divider tap, at the kit's nominal extraction values (tank floorplan note).
-cw_outp outp vss 70f
-cw_outn outn vss 70f
+cw_outp outp vss 79f
+cw_outn outn vss 79f
 cw_d1qp d1qp vss 20f
 cw_d1qn d1qn vss 20f
 cw_c2g c2g vss 15f

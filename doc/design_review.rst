@@ -173,11 +173,42 @@ of ``signoff/pending`` under which the case is carried.
        failure note on the tail current (``python3 -m tomvara.oscillator``).
        Rows ``integral_cover`` and the ramps are not built yet (pending key
        ``model``).
+   * - V3
+     - At a cold crossing the settling run held a flat -28 ps against the
+       25 ps hold limit, and at a cold crossing with high passives the whole
+       deck counted one correction of the wrong sign.
+     - medium
+     - The pumps' switch pairs barely conducted at cold and low supply, and
+       a deliberate skew in their drivers hid it at tt. The PMOS pair has its
+       own well on the steering node, the NMOS pair is low-Vt, and the
+       drivers are sized over every corner and crossing. The integral pump's
+       zero-charge offset at ss, 1.71 V, -40 C went from -30.8 ps to -1.4 ps,
+       and it stays within -1.4 to +16.0 ps over the corners and crossings.
+     - Row ``static_phase_error`` of bench ``pump`` (stretch) at every
+       corner, and the table of the failure note on the static phase offset
+       at cold and low supply. The settling run and ``cycles`` at the
+       crossings are not rerun yet (pending key ``crossings``).
+   * - V4
+     - The settling run undershoots to -30 ps where the linear loop from the
+       measured gains gives -57 ps.
+     - medium
+     - Cause found. At the integral pump's zero the proportional pump still
+       delivers about -11 fC a cycle, which pulls the oscillator 1.4 MHz
+       down at tt and leaves less of the 2 MHz preset error for the loop to
+       remove. The linear loop with that pull gives -36 ps. The PFD's gain
+       near zero and the delivered slopes move it by under 1 ps. The model
+       must carry each pump's offset charge. The proportional offset is not
+       mended.
+     - ``tests/test_pump.py`` (an offset charge acts as a frequency pull),
+       the figures ``settling_undershoot_ps`` and
+       ``settling_undershoot_no_offset_ps`` of bench ``pump``, and the pump
+       notes. Row ``model_agreement`` is not built yet (pending key
+       ``model``).
    * - V6
      - The top level's wiring estimate on outp and outn was 8 fF a side, low
        for a spine that reaches the pair, both varactors and 30 MIM units.
      - medium
-     - Estimate from a floorplan of the tank, 70 fF a side, most of it the
+     - Estimate from a floorplan of the tank, 79 fF a side, most of it the
        pair's drain fingers beside their sources. The bank is re-centred on
        it without the fixed MIM.
      - Rows ``tuning_low``, ``tuning_high`` and ``band_overlap`` of bench
@@ -194,3 +225,4 @@ of ``signoff/pending`` under which the case is carried.
        fast in the worse direction.
      - Row ``integral_cover`` and the ramp rows (pending key ``model``), and
        the table of the failure note on the integral range.
+

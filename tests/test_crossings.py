@@ -104,3 +104,17 @@ def test_the_loop_bench_runs_alone(monkeypatch):
     assert all(len(running) <= 2 for running in peaks)
     assert all(running == ["loop"] for running in peaks if "loop" in running)
     assert any(len(running) == 2 for running in peaks)
+
+
+@pytest.mark.parametrize("text, failed", [
+    ("vp_rest_mv = 900\nlf bench: vi did not settle under preset\n", True),
+    ("pfd bench: a pulse measure failed\n", True),
+    ("freq_ghz = 4.0\nno oscillation\n", True),
+    ("vp_rest_mv = 900\npreset_settle_ns = 3500\n", False),
+])
+def test_a_deck_that_reports_a_failed_measure_fails(text, failed):
+    assert (crossings.reported_failure(text) is not None) == failed
+
+
+def test_ngspice_stepping_notes_are_not_failures():
+    assert crossings.reported_failure("Warning: gmin stepping failed\nNote: source stepping failed\n") is None

@@ -125,3 +125,15 @@ def test_fits_cover_the_model_temperatures():
     assert fits.TEMPERATURES == model.TEMPERATURES
     offsets = fits.offsets(Supply)
     assert offsets[0] < -0.4 and offsets[-1] > 0.4
+
+
+def test_oscillator_fit_takes_known_centres():
+    codes, rest = [5, 12], 0.9
+    points = fits.oscillator_points(Supply, 27, codes, rest, [])
+    frequencies = np.array([4.0e9 - 50e6 * (code - 7) + 200e6 * (vi - 0.9) + 50e6 * (vp - rest)
+                            for code, vi, vp in points])
+    results = np.column_stack([frequencies, np.ones_like(frequencies), np.ones_like(frequencies)])
+    known = {5: 4.1e9, 12: 3.75e9}
+    bank, polys, _, kp, reference = fits.oscillator_fit(Supply, 27, codes, rest, [], results, known)
+    assert bank == known and reference == 4.1e9 and kp == pytest.approx(50e6)
+    assert -0.5 * 3.75e9**3 * polys[1][-2] == pytest.approx(200e6, rel=0.02)

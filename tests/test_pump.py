@@ -236,3 +236,38 @@ def test_settling_refuses_a_missing_offset():
     from tomvara import linear
     with pytest.raises(PumpError):
         pumps.settling(linear.FIRST_CUT, float("nan"), 0.0, 300e-12, 2e6, 10)
+
+
+# CONTROL LOADS
+
+TANK = """.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
+xpair outp outn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.22
+xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
++ ad=41.76 as=41.76 pd=306.6 ps=306.6
+xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+.ends vco_tank
+"""
+
+
+def test_varactor_loads_copy_the_tank_with_wells_at_vdd():
+    lines = pumps.varactor_loads("* other cells\n" + TANK).splitlines()
+    assert lines == ["xvarip_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
+                     "+ ad=41.76 as=41.76 pd=306.6 ps=306.6",
+                     "xvarpp_load vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4",
+                     "+ ad=4.64 as=4.64 pd=34.32 ps=34.32"]
+
+
+def test_varactor_loads_need_the_tank_and_both_controls():
+    with pytest.raises(PumpError):
+        pumps.varactor_loads(".subckt cp vdd vss\n.ends cp\n")
+    with pytest.raises(PumpError):
+        pumps.varactor_loads(TANK.replace(" vp outp outp", " vi outp outp"))
+
+
+def test_wire_estimates_read_the_top_level():
+    text = "cw_ref ref vss 30f\ncw_fb fb vss 25f\ncw_vp vp vss 20f\ncw_vi vi vss 0.03p\n"
+    assert pumps.wire_estimates(text) == pytest.approx(
+        {"ref": 30e-15, "fb": 25e-15, "vp": 20e-15, "vi": 30e-15})
+    with pytest.raises(PumpError):
+        pumps.wire_estimates(text.replace("cw_fb fb vss 25f\n", ""))

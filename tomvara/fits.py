@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from tomvara import model, monitor, oscillator, pumps, spice
+from tomvara import dividers, model, monitor, oscillator, pumps, spice
 
 TEMPERATURES = model.TEMPERATURES
 WORKERS = 2                     # ngspice runs at once
@@ -127,11 +127,15 @@ def oscillator_points(setup, temperature, vi_codes, rest, bank_codes):
     return points
 
 
-def oscillator_fit(setup, temperature, vi_codes, rest, bank_codes, results):
-    """bank_hz of BANK_CODES, vi_poly on VI_CODES and Kp at one temperature, from RESULTS."""
+def oscillator_fit(setup, temperature, vi_codes, rest, bank_codes, results, known=None):
+    """bank_hz of BANK_CODES, vi_poly on VI_CODES and Kp at one temperature, from RESULTS.
+
+    KNOWN gives the centre frequency of codes measured in an earlier run.
+    """
     count = len(bank_codes)
     frequency = results[:, 0]
-    bank = dict(zip(bank_codes, frequency[:count]))
+    bank = dict(known or {})
+    bank.update(zip(bank_codes, frequency[:count]))
     sweep = frequency[count:count + 4 * len(vi_codes)].reshape(len(vi_codes), -1)
     polys, residual = [], 0.0
     for code, row in zip(vi_codes, sweep):
@@ -160,24 +164,30 @@ def _end(setup, temperature):
     return pump, trips, hold(setup, temperature)
 
 
-def characterise(setup, run, divider_delay=0.0):
-    """The model's parameter set at the setup's corner, with RUN naming the bench run."""
+def characterise(setup, run):
+    """The model's parameter set at the setup's corner, with RUN naming the bench run.
+
+    The divider chain's latency is measured at the corner's own temperature and
+    given to all three, because it only places the starting phase.
+    """
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         room = pool.submit(_room, setup)
         ends = {t: pool.submit(_end, setup, t) for t in (-40, 125)}
+        chain = pool.submit(dividers.chain, setup, 32 * 125e6)
         pump27, trips27, held27, bank27 = room.result()
         first = {27: (pump27, trips27, held27)}
         first.update((t, job.result()) for t, job in ends.items())
+        divider_delay = chain.result()["delay"]
 
     room_bank = bank27[:, 0]
     vi_codes = choose_vi_codes(room_bank)
     end_codes = sorted(set(END_CODES) | set(vi_codes) | {int(np.mean(vi_codes))})
-    plans = {t: (vi_codes, end_codes if t != 27 else []) for t in TEMPERATURES}
+    # the room temperature's vi codes are already in its bank run
+    bank_codes = {t: [] if t == 27 else end_codes for t in TEMPERATURES}
 
     def sweep(temperature):
-        codes = plans[temperature][1] if temperature != 27 else vi_codes
         rest = first[temperature][0]["v_rest_v"]
-        points = oscillator_points(setup, temperature, vi_codes, rest, codes)
+        points = oscillator_points(setup, temperature, vi_codes, rest, bank_codes[temperature])
         return oscillator.characterise(setup, points, f"tuning_{temperature}", temperature)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -192,9 +202,10 @@ def characterise(setup, run, divider_delay=0.0):
                   "vi_codes": vi_codes, "fit": {}}
     for temperature in TEMPERATURES:
         pump, trips, held = first[temperature]
-        codes = vi_codes if temperature == 27 else end_codes
+        codes = bank_codes[temperature]
+        known = dict(enumerate(room_bank)) if temperature == 27 else None
         bank_at, polys, residual, kp, kp_reference = oscillator_fit(
-            setup, temperature, vi_codes, pump["v_rest_v"], codes, sweeps[temperature])
+            setup, temperature, vi_codes, pump["v_rest_v"], codes, sweeps[temperature], known)
         if temperature == 27:
             bank, map_error = room_bank, 0.0
             amplitude = bank27[:, 1]

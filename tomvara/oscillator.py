@@ -34,7 +34,7 @@ def bits(code):
 BIAS_PORTS = ["ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_cpp", "ib_cpi",
               "ib_det", "ib_mon"]
 
-# Input device of each block fed by a bias output that the bench leaves out
+# Diode loads on the bias outputs whose blocks the bench leaves out, sized like their inputs
 BIAS_LOADS = {
     "ib_div2": "w=4.4 l=0.3 nf=2 ad=1.276 as=1.276 pd=9.38 ps=9.38",
     "ib_c2c1": "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",

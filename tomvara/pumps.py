@@ -1,7 +1,9 @@
 """Charge per cycle of both pumps against phase offset, on transistors at one corner."""
+import re
+
 import numpy as np
 
-from tomvara import linear, measure, spice
+from tomvara import linear, measure, oscillator, spice
 
 REFERENCE = 125e6
 PERIOD = 1 / REFERENCE
@@ -17,12 +19,22 @@ FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
 MAX_STEP = 5e-12
 QUIET = 2e-9                # charge windows open this long before a reference edge
 
-# Top-level loads (wire estimates of cells/tomvara.spice)
-WIRES = {"ref": 30e-15, "fb": 25e-15, "vp": 20e-15, "vi": 30e-15}
+WIRED_NETS = ("ref", "fb", "vp", "vi")
 
 
 class PumpError(spice.SimulationError):
     pass
+
+
+def wire_estimates(text):
+    """Capacitance (F) of the top level's cw_NET estimate on each wired net."""
+    values = {}
+    for net in WIRED_NETS:
+        found = re.findall(rf"^cw_{net}\s+{net}\s+vss\s+(\S+)\s*$", text, flags=re.M | re.I)
+        if len(found) != 1:
+            raise PumpError(f"the top level has {len(found)} wire estimates on {net}, expected one")
+        values[net] = oscillator.spice_number(found[0])
+    return values
 
 
 def clock(name, offsets, vdd):
@@ -33,6 +45,29 @@ def clock(name, offsets, vdd):
         points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
                    f"{start + PERIOD / 2:.6e} {vdd}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
+
+
+VARACTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(vp|vi)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet\S*)"
+                      r"((?:[^\n]*)(?:\n\+[^\n]*)*)", re.M | re.I)
+
+
+def varactor_loads(netlist):
+    """Copies of vco_tank's varactors on vp and vi, with their wells at vdd.
+
+    A varactor is a PMOS with drain, source and body on one tank node and its
+    gate on a control. Both controls must have one.
+    """
+    tank = re.search(r"^\.subckt\s+vco_tank\b.*?^\.ends\b", netlist, flags=re.M | re.S | re.I)
+    if not tank:
+        raise PumpError("the netlist has no vco_tank, whose varactors load vp and vi")
+    lines, controls = [], set()
+    for name, drain, gate, source, body, model, rest in VARACTOR.findall(tank.group(0)):
+        if drain == source == body:
+            lines.append(f"{name}_load vdd {gate} vdd vdd {model}{rest}")
+            controls.add(gate.lower())
+    if controls != {"vp", "vi"}:
+        raise PumpError(f"vco_tank has varactors on {sorted(controls)}, expected vp and vi")
+    return "\n".join(lines)
 
 
 def circuit(setup, offsets, vi, vp=None):
@@ -46,7 +81,8 @@ def circuit(setup, offsets, vi, vp=None):
         f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 "
         "ad=1.16 as=1.16 pd=8.58 ps=8.58"
         for net in ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det"))
-    wires = "\n".join(f"cw_{net} {net} vss {value:.3g}" for net, value in WIRES.items())
+    wires = "\n".join(f"cw_{net} {net} vss {value:.4g}"
+                      for net, value in wire_estimates(spice.TOP.read_text()).items())
     return f"""vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -74,14 +110,7 @@ xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
 
 * VARACTORS ON THE CONTROLS
 * The tank's own devices, wells at the coil's centre tap.
-xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-xvarpp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-xvarpn vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
+{varactor_loads(setup.netlist.read_text())}
 
 * WIRE ESTIMATES
 {wires}

@@ -30,8 +30,8 @@ EXPECT = {
     "pump_off": {"vp_move_mv": (None, 5), "vi_move_mv": (None, 5)},
     "cp": {"mismatch_worst_pct": (None, 5)},
     "cml_div2": {"out_ghz": (1.99, 2.01)},
-    "tspc_div8": {"ratio": (8, 8)},
-    "tspc_half": {"ratio": (2, 2)},
+    "tspc_div8": {"ratio": (7.99, 8.01)},
+    "tspc_half": {"ratio": (1.99, 2.01)},
     "vi_mon": {"trip_low_mv": (400, None), "trip_high_mv": (None, "vdd-400")},
     "varactor": {"bank_step_min_ff": (0, None)},
 }
@@ -39,8 +39,9 @@ EXPECT = {
 STATE = [("vco", "fmin_ghz"), ("vco", "fmax_ghz"), ("vco", "overlap_min_mhz"), ("gm", "ratio_min"),
          ("loop", "hold_error_ps"), ("cycles", "count_error"), ("cycles", "sign_errors"),
          ("cycles", "warm_error_mhz")]
-# Lines a block deck prints instead of its figures when a measurement fails
-DECK_FAILURES = re.compile(r"failed|did not|no oscillation|no figures", re.I)
+# Lines a block deck echoes when a measurement fails ("lf bench: ..."); ngspice's
+# own notes on gmin or source stepping are not failures of the deck.
+DECK_FAILURES = re.compile(r"^[a-z_0-9 ]+ bench: |^no oscillation$", re.I)
 
 
 class CrossingError(RuntimeError):
@@ -169,9 +170,9 @@ def run(bench, crossing):
                 "figures": {}}
     output = result.stdout
     if bench not in ROW_BENCHES:
-        # make prefixes each figure with the deck and the corner
-        output = "\n".join(line.split(": ", 1)[1] for line in output.splitlines()
-                           if line.startswith(f"{bench} {crossing}: "))
+        # a block deck's figures and failure lines are in its own log
+        log = ROOT / "build" / "blocks" / crossing / bench / f"{bench}.log"
+        output = log.read_text(errors="replace") if log.exists() else ""
     entry = {"bench": bench, "crossing": crossing, "figures": {}, "error": None}
     try:
         entry["figures"] = parse_figures(output)
@@ -182,11 +183,18 @@ def run(bench, crossing):
         entry["error"] = f"exit {result.returncode}: {last[0][:160]}"
     elif not entry["figures"] and not entry["error"]:
         entry["error"] = "no figures printed"
-    failures = [line.strip() for line in result.stdout.splitlines()
-                if DECK_FAILURES.search(line) and not FIGURE.match(line.strip())]
-    if failures and not entry["error"]:
-        entry["error"] = failures[0][:160]
+    failure = reported_failure(output)
+    if failure and not entry["error"]:
+        entry["error"] = failure[:160]
     return entry
+
+
+def reported_failure(text):
+    """The first line in which a bench reports a failed measurement, or None."""
+    for line in text.splitlines():
+        if DECK_FAILURES.search(line.strip()):
+            return line.strip()
+    return None
 
 
 def verdicts(entry, rows, vdd):

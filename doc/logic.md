@@ -12,7 +12,7 @@ The logic is one SystemVerilog top, `rtl/tomvara_ctrl.sv`, clocked by `ref_half`
 | `duty_search` | `rtl/duty_search.sv` | `trim` and `chop` |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | register bus |
 
-The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2088 generic gates with 324 flops, checked by `tests/test_logic_synth.py`. The mapped cell count comes from the stock flow, which is not run yet.
+The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2282 generic cells, 346 of them flops, checked by `tests/test_logic_synth.py`. The mapped cell count comes from the stock flow, which is not run yet.
 
 ## Ports
 
@@ -91,7 +91,7 @@ Restart returns the sequencer to RESET, stops a search that is running and clear
 
 The loop model follows the equations of `tomvara/model.py` at one fitted temperature, in `real` arithmetic at the reference rate: PFD pulses with the reset overlap, both pumps on their filters in closed-form segments, the oscillator as 1/f² in code and vi with Kp scaled by (f/f_ref)³, the divider, slips, and the vi monitor flags with their release levels. It drives `ref_half` and `fb_half` with real edge times. A lost or extra fb edge from a slip removes or adds an `fb_half` edge in that cycle. `duty_hi` comes from a duty that is linear in the trim code, averaged with the detector's 25 ns time constant, and compared with an offset that changes sign with `chop`. `tests/test_logic_model.py` runs 400 reference cycles from a 300 ps and 20 mV (about 4 MHz) error in Icarus and in `tomvara/model.py`. The two agree within 1e-23 s of phase, so they differ only by rounding.
 
-The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs, the vi monitor's deck `benches/vi_mon.sp` (trip and release levels, run as `make CORNER=... vi_mon` does it) and the architecture's first-cut loop. Kp is the architecture's 50 MHz/V at 4 GHz, scaled with the cube of frequency as the model does, and the span sets give it the architecture's 20 % spread budget with 20 % to spare. Sets `low` and `high` put the bank steps, Ki, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners, with the 5 % pump mismatch of the spur budget in opposite directions. `--model` adds the model bench's fitted parameter files at both temperature ends once they are published.
+The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_params.py` generates from the `vco` bench's tuning runs, the vi monitor's deck `benches/vi_mon.sp` (trip and release levels, run as `make CORNER=... vi_mon` does it) and the architecture's first-cut loop. Kp is the architecture's 50 MHz/V at 4 GHz, scaled with the cube of frequency as the model does, and the span sets give it the architecture's 20 % spread budget with 20 % to spare. Sets `low` and `high` put the bank steps, Ki, the pump currents and the trips' distance from centre 20 % beyond the least and the largest of the three corners, with the 5 % pump mismatch of the spur budget in opposite directions. Sets `slow_-40` and `slow_125` are the model bench's own fit at slow at its two temperature ends, added with `--model`, with the pumps' measured mismatch and offset charges.
 
 | Set | C | Bank (GHz) | Steps (MHz) | Ki (MHz/V) | Kp (MHz/V) | Ip, Ii up/down (uA) | Trips (V) | Runs |
 |---|---|---|---|---|---|---|---|---|
@@ -100,6 +100,8 @@ The parameter sets are in `tests/cases/logic_sets.json`, which `tools/logic_para
 | cold | -40 | 3.716 to 4.226 | 29.2 to 39.1 | 337 to 412 | 40 to 59 | 320/320, 24.0/24.0 | 0.522, 1.367 | the same at fast |
 | low | 125 | 3.541 to 4.150 | 33.7 to 45.9 | 272 to 334 | 22 to 36 | 250/262, 18.7/19.7 | 0.549, 1.161 | slow, 0.8 x the corners' least |
 | high | -40 | 3.659 to 4.271 | 35.1 to 46.9 | 461 to 611 | 55 to 88 | 394/374, 29.5/28.1 | 0.437, 1.451 | fast, 1.2 x the corners' largest |
+| slow_-40 | -40 | 3.603 to 4.413 | 45.8 to 61.6 | 334 to 544 | 30 to 56 | 278/309, 25.5/25.5 | 0.471, 1.236 | `TOMVARA_CORNER=slow python3 benches/model.py`, its -40 C fit |
+| slow_125 | 125 | 3.423 to 4.185 | 43.0 to 58.1 | 341 to 560 | 34 to 61 | 273/311, 32.9/27.7 | 0.472, 1.237 | the same, its 125 C fit |
 
 The bench computes each search case's expected code from the set's own frequencies at the vi preset. Any code within 2 MHz of the nearest one is accepted, and a target more than half the end step beyond an end code must fail. Every case also checks that `cp_en` is never high with `preset` high, never before the search has ended, and never after `cal_fail`.
 
@@ -107,6 +109,7 @@ The bench computes each search case's expected code from the set's own frequenci
 |---|---|---|---|
 | `search_<set>_<reference>` | hot, cold, low, high | 121.875, 125, 128.125 | expected code, ready, vi within 0.2 V of centre, trim within one code of 50 %, then 16 windows of lock with no flag and no slip |
 | `search_tt_125` | tt | 125 | the same |
+| `search_slow_<C>_<reference>` | slow_-40, slow_125 | 121.875, 125, 128.125 | the same |
 | `reference_100`, `reference_150` | tt | 100, 150 | `cal_fail`, code 8, pumps off for 2048 more cycles |
 | `reference_100_hot`, `reference_150_cold` | hot, cold | 100, 150 | the same |
 | `dead_oscillator` | tt | 125 | the same, with the divider free-running at exactly 4 GHz so that only the frozen count can fail it |
@@ -119,7 +122,7 @@ The bench computes each search case's expected code from the set's own frequenci
 | `register_overrides` | tt | 125 | reset values, search counts, bank and trim overrides driven and read back, released to the searched values, then a restart that stops the loop and runs search and lock again |
 | `duty_offset_high`, `duty_offset_low` | tt | 125 | a comparator offset of +1.7 % and -1.7 % of duty (about 30 mV) at 51.8 % and 48.7 % untrimmed duty: trim within one code of 50 %, the chop codes on the right sides |
 
-`python3 benches/logic.py` runs the 30 cases with no failure in 59 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
+`python3 benches/logic.py` runs the 36 cases with no failure in 65 s on one core. `tests/test_logic_twins.py` replays two recorded traces (`slips_lost`, `vi_high`) through the Python twins in `tomvara/control.py` and finds the lock flag, the difference, the search counts and codes and the duty decisions equal to the RTL's cycle by cycle.
 
 The closed loop cannot be steered into the sampling phase that leaves the difference one count off zero at lock. `tests/test_logic_lock.py` therefore drives `rtl/lock_detector.sv` alone from `benches/logic/lock_detector_tb.sv` with edge counts and flags, in seven directed scenarios, and compares every cycle with the twin. One scenario locks with the difference at -1 and then adds two counts, which must lose lock.
 

@@ -54,3 +54,43 @@ The model's jitter transfer, taken from the z-transform of its own response to a
 | `divider_delay_s` | the divider chain's latency |
 
 `model.write_include(parameters, temperature, path)` writes the same table for one fitted temperature as a SystemVerilog include of `localparam` lines.
+
+## Fits
+
+The bench `model` (`benches/model.py`, through `tomvara/fits.py`) makes every parameter on transistors at its own corner, with the process, supply and passives of the corner and the junction at -40, 27 and 125 C in turn. Runs go two at a time.
+
+| Quantity | Run | Fit |
+|---|---|---|
+| bank_hz | `oscillator.characterise` at all 16 codes at 27 C, vi at the centre and vp at rest; five codes (both end codes, the two vi codes and the one between) at -40 and 125 C | at -40 and 125 C, 1/f^2 is a quadratic in the 27 C code's 1/f^2 through the five codes, held within 3 MHz of each |
+| vi_poly | vi at 0.22 and 0.45 V (scaled to vdd/1.8) either side of the centre on the codes nearest 4.15 and 3.85 GHz at 27 C, at each temperature | cubic in 1/f^2 with no constant term, out past the monitor's trips (0.40 V from centre at 1.8 V) |
+| kp_hz_per_v | vp at rest +-0.1 V on the lower vi code, vi at the centre | two-sided slope |
+| pump currents, offset charges, reset pulse, R, v_rest, Cp, Cint | `pumps.characterise` at each temperature | as that function returns them, Cp and Cint with the tank's varactors at the tank's DC level |
+| trips and releases | `monitor.characterise` (vi_mon on the bias cell's ib_mon, vi ramped 0.3 V to vdd - 0.3 V and back over 40 us) | the four crossing levels |
+| leak_a, vi_preset_v | operating points of lf_int, vi_mon and the large varactors, vi forced to the centre, then left to the preset | |
+| divider_delay_s | `dividers.chain` at the corner's own temperature | the same value at all three temperatures, because it only places the starting phase |
+
+A single 1/f^2 map of the bank does not hold over temperature. At tt the amplitude at code 8 moves from 0.97 V at -40 C to 1.23 V at 125 C, so each code's share of varactor capacitance moves with it, and a straight-line map left 9.3 MHz at the end codes. The quadratic map holds within 1.6 MHz.
+
+The bench's cost was timed at slow (`TOMVARA_CORNER=slow /usr/bin/time -v python3 benches/model.py`): 634 CPU seconds, 412 s of wall time. The model runs take about 40 s of that, the rest is ngspice, with the 56 oscillator points at about 6.5 s each the largest part and the three pump characterisations next. That is about 6 % over the 10 CPU minutes we aimed at.
+
+## Rows
+
+Each row is the worst over 33 references from 121.875 to 128.125 MHz (0.195 MHz steps) and over the three temperatures.
+
+| Row | Figure | How it is computed |
+|---|---|---|
+| bandwidth_low, bandwidth_high | `bw_mhz`, printed as the lowest and the highest | search at the temperature, release, 12288 reference cycles of the model, then the -3 dB point of the sampled loop in `tomvara/linear.py` with Ki and Kp taken locally at the settled vi, the pumps' mean currents, the fitted R, Cp and Cint, and the reset pulse as the PFD delay |
+| peaking | `peaking_db` | the same loop's largest gain |
+| search_centre | `search_vint_offset_v` | distance of the settled vi (mean of the last 512 cycles) from vdd/2, after `control.band_search` with preset high and cp_en low, and lock by `control.LockDetector` |
+| search_out_of_range | `out_of_range_misses` | searches at 100 and 150 MHz at each temperature that do not end in cal_fail |
+| integral_cover | `int_cover_ratio` | for the code searched at each end, the frequency reach from the centre to the monitor's trip in the direction the drift moves vi, at the far end, over half the larger step beside the code plus the drift from -40 to 125 C |
+| ramp_unlocks, ramp_slips, ramp_code_changes | same names | after search and lock at -40 C a ramp at 10 C/ms to 125 C, and the reverse from 125 C, 2.06 million reference cycles each, with the lock detector stepped on the model's own fb_half counts and monitor flags |
+| ramp_headroom (stretch) | `ramp_headroom_v` | least distance of vi from 0.4 V or vdd - 0.4 V over the ramps |
+| cold_start (stretch) | `cold_start_lock_us` | the sequencer's bias and oscillator waits, the search's own windows and the model's time from release to the lock flag |
+
+The worst ramp's trajectory (time, temperature, vi, vp and phase error every 256 cycles) is written to `ramp_worst.csv` in the bench's run folder.
+
+Some behaviour of these rows is not obvious:
+- The sequencer never searches again once it is ready, so the code is held through a ramp and `ramp_code_changes` is 0 by construction. A ramp that runs out of integral range shows as an unlock, and as slips once the proportional path cannot hold the frequency either.
+- The pumps' currents are held up to the rails in the model, which has no compliance limit. A negative `ramp_headroom_v` therefore marks a ramp that has already failed, not a figure to trust.
+- The lock detector is stepped only where its outputs can change. Stretches in which it is locked and sees one edge a cycle and quiet flags are passed over, and so is the tail of a ramp that holds a monitor flag to its end after lock was lost. `tests/test_model_bench.py` compares this against stepping every cycle.

@@ -21,27 +21,28 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 | zero_charge_s (integral) | -4.6 ps | +14.2 ps |
 | zero_charge_p_s (proportional) | +28.7 ps | +31.0 ps |
 | r_ohm, v_rest_v | 20.0 kOhm, 0.900 V | 20.0 kOhm, 0.900 V |
-| cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 20.4 pF |
+| cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 40.4 pF |
 
-The delivered slopes sit 10 to 50 % above the pumps' DC currents, because the PFD's pulse difference grows about 1.15 ps per picosecond of offset near zero and the steering nodes give back part of their charge. The model must use these slopes and not the mirrors' currents.
+The after column has `lf_int` at its present 40 pF, the before column at 20 pF. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
 
 ## Bench pump
 
-`benches/pump.py` (`signoff sim signoff/tomvara.toml pump --corner tt`) measures the spur and the static phase error at the corner.
+`benches/pump.py` measures the spur and the static phase error at the corner. The figures below are from `signoff sim signoff/tomvara.toml pump --corner X --samples 0` on the schematic, with the cells after the fix.
 
-1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Two more runs 50 mV up in vi and in vp give Ki and Kp on that code.
+1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Runs on that code at mid-rail (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
 2. A probe run steps from zero offset to -10 ps and starts the secant search for the integral pump's zero.
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-A sample costs about 90 s of one thread, half of it in the oscillator runs.
+A sample costs about 90 s of one thread, 30 to 40 s of it in the oscillator runs, which is over the 1 minute planned for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| spur_dbc | -65.5 | SLOW_SPUR | FAST_SPUR |
-| static_phase_error_ps | 14.2 | SLOW_SPE | FAST_SPE |
-| kp_mhz_per_v, ki_mhz_per_v | 49.0, 463.6 | SLOW_K | FAST_K |
-| code | 5 | SLOW_CODE | FAST_CODE |
+| spur_dbc | -65.5 | -61.6 | -73.9 |
+| static_phase_error_ps | 14.2 | 13.8 | 11.2 |
+| kp_mhz_per_v, ki_mhz_per_v | 49.0, 463.6 | 54.9, 501.0 | 38.2, 378.4 |
+| code | 5 | 3 | 6 |
+| settling_undershoot_ps, without the offsets | -19.6, -42.3 | -7.8, -35.7 | -34.5, -48.8 |
 
 MISMATCH_SENTENCE
 
@@ -65,4 +66,4 @@ At tt the settling run undershot to about -30 ps, where the linear loop with the
 
 The PFD's gain near zero and the delivered slopes move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without), LOOP_SENTENCE
 
-The proportional pump's offset was not mended. Its cause is the constant charge that both pumps get from their switches, which the integral pump's zero hides and the proportional pump's eight times larger current does not. At -65.5 dBc the spur is 23 dB inside the specification's limit at tt.
+The proportional pump's offset was not mended. Both pumps get about the same constant charge from their switches each cycle, and a constant charge moves a pump's zero by the charge over its current, so it costs the 24 uA pump thirteen times the offset it costs the 320 uA pump. Wherever the integral pump's zero is put, the two zeros stay 15 to 40 ps apart until that charge is removed at the switches. At -65.5 dBc the spur is 23 dB inside the specification's limit at tt.

@@ -6,7 +6,7 @@ The tank is placed symmetric about a vertical centre line, with outp on the left
 - the large varactor (32 fingers of 4.5 um, 27 um by 7 um in its n-well) and the small varactor (4 fingers of 4 um) of each side,
 - the bank, 15 unit MIMs a side in a 3 by 5 grid at a 6.5 um pitch, with the four switches in binary groups in a column on the centre line between the two halves.
 
-The coil's ports and the first divider's tap are at the top edge, so the cell is about 80 um wide and 66 um tall. Each side has one spine on met4, 4 um wide and 60 um long, from the pair's drain bus past both varactors and up the bank to the coil port. The MIM top plates (capm, reached from met4) are on the spine, and the bottom plates (met3) go to the switches. The spine's series resistance is 0.57 Ohm a side at 38 mOhm a square.
+The coil's ports and the first divider's tap are at the top edge, so the cell is about 80 um wide and 66 um tall. Each side has one spine on met4 and met5 in parallel, 8 um wide and 60 um long, from the pair's drain bus past both varactors and up the bank to the coil port. The MIM top plates (capm, reached from met4) are on the spine, and the bottom plates (met3) go to the switches. The spine's series resistance is 0.10 Ohm a side at the tech file's 38 and 21 mOhm a square. A 4 um spine on met4 alone would have 0.57 Ohm, about a quarter of the coil's own 2.5 Ohm a side, and would take that much off the tank's Q.
 
 ## Capacitance a side
 
@@ -20,6 +20,7 @@ Values are the kit's nominal extraction values in the Magic tech file for sky130
 | met2 | 17.5 | 37.76 | |
 | met3 | 12.37 | 40.99 | |
 | met4 | 8.42 | 36.68 | |
+| met5 | 6.32 | 38.85 | |
 
 | Segment | Layer | Size | C (fF) |
 |---|---|---|---|
@@ -27,14 +28,15 @@ Values are the kit's nominal extraction values in the Magic tech file for sky130
 | pair drain strips beside the source strips | met1 | 30 x 5 um, 0.23 um wide, 0.27 um space | 25.4 |
 | pair drain bus | met2 | 31 x 1.5 um | 3.3 |
 | gate bar of the opposite device | poly | 31 x 0.4 um | 4.8 |
-| cross-coupling route | met3 | 35 x 1 um | 3.4 |
-| spine, pair to bank and coil port | met4 | 60 x 4 um | 6.7 |
+| cross-coupling route | met3 | 35 x 2 um | 3.9 |
+| spine, pair to bank and coil port | met4 | 60 x 8 um | 9.0 |
+| spine, fringe of the strap above | met5 | 60 x 8 um | 5.3 |
 | bank top-plate links | met4 | 17 x (1.5 x 1.5 um) | 4.1 |
 | large varactor drain and source bus | met2 | 28 x 1.5 um | 3.0 |
 | small varactor drain and source bus | met2 | 6 x 1.5 um | 0.7 |
 | tap to the first divider | met3 | 30 x 1 um | 2.9 |
-| total | | | 70.5 |
+| total | | | 78.6 |
 
-The top level's `cw_outp` and `cw_outn` carry 70 fF each, where the first estimate had 8 fF. The pair's finger wiring is most of it, because every drain strip runs beside two source strips at the contacted pitch, so it couples to the tail node (an AC ground for the differential mode). With the kit's high-capacitance variant (hrhc) the same floorplan gives 79.6 fF.
+The top level's `cw_outp` and `cw_outn` carry 79 fF each, where the first estimate had 8 fF. The pair's finger wiring is most of it, because every drain strip runs beside two source strips at the contacted pitch, so it couples to the tail node (an AC ground for the differential mode). With the kit's high-capacitance variant (hrhc) the same floorplan gives 89.2 fF.
 
 Two parts of the layout are left out. The MIM bottom plates add about 1.2 fF each to the switch nodes, not to outp or outn. The varactors' n-wells (about 220 um2 a side) sit on outp and outn with a junction to the substrate that neither the device models nor the extraction rules hold, so the drawn tank will read somewhat lower in frequency than this estimate.

@@ -17,6 +17,8 @@ The range doubled, but so did the large varactor's share of the drift, and the r
 
 Every figure is from the schematic, from `tomvara.oscillator.survey` at the corner's process, supply and passives and at -40, 27 and 125 C. The code is the one nearest 4.0 GHz at 27 C, vi is at the corner's measured monitor trips (497 and 1302 mV at tt, 472 and 1237 mV at slow, 522 and 1367 mV at fast) and vp at mid-rail. The step is the mean of the two neighbouring steps at 27 C. Ki is the secant over vi = vdd/2 +- 0.2 V and Kp the secant over vp +- 0.1 V, both at 27 C. The zero ratio is taken against the first cut at the same corner, with Cint including the large varactor seen from vi (20.34 and 40.67 pF). Ip R Kp moves by at most 4 %.
 
-Doubling the large varactor added 74 MHz of drift at tt, so its own C-V moves by about a third of a volt of vi from -40 to 125 C whatever its size, because its threshold falls with temperature. A larger varactor therefore cannot bring the ratio much above 0.4 V over 0.33 V. The rest of the tank drifts about 33 MHz at tt by the same difference, and the tail on the bias cell helps, since its current falls 8 % from -40 to 125 C and a lower amplitude raises the frequency (on the first-cut tank at tt, 125 C and code 8, an ideal tail reference lowered from 100 to 80 uA took 0.12 V off the amplitude and raised the frequency by 35 MHz).
+Doubling the large varactor added 74 MHz of drift at tt, so its own C-V moves by about a third of a volt of vi from -40 to 125 C whatever its size, because its threshold falls with temperature. A larger varactor therefore cannot bring the ratio much above 0.4 V over 0.33 V. The rest of the tank drifts about 33 MHz at tt by the same difference, and the tail on the bias cell helps, since its current falls 8 % from -40 to 125 C and a lower amplitude raises the frequency (on the first-cut tank at tt, 125 C and code 8, an ideal tail reference lowered from 100 to 80 uA took 0.12 V off the amplitude and raised the frequency by 35 MHz). With the doubled tank on an ideal, exactly flat 100 uA tail reference the drift at tt is 204 MHz and the ratio 0.71 up and 0.88 down (code 6), so a tail that falls slightly with temperature is worth keeping.
+
+A vp rest point that follows temperature was weighed and set aside. Kp is about 46 MHz/V at the temperature ends, so even 0.4 V of travel in lf_prop would take out only 18 MHz, and lf_prop must stay a 20 kOhm pair of the pump's resistor material so that Ip R holds.
 
 The ratio is still short at every corner. The next step is a varactor whose rest point tracks its own threshold, for example the large varactor coupled to the tank through MIMs with its well biased from a PMOS diode, so that vi only has to absorb the rest of the tank's drift.
