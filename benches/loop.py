@@ -14,7 +14,6 @@ PRESET_OFFSET = 2e6        # preset frequency error, the most the fit is trusted
 PHASE_OFFSET = 300e-12     # fb lags ref at the start
 CYCLES = 320               # reference cycles in the settling run
 HOLD_CYCLES = 32
-WIRES = pumps.WIRES
 COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's quintic
 
 
@@ -106,7 +105,8 @@ def polynomial(coefficients, variable):
     return "+".join(terms)
 
 
-def settling_deck(setup, fit, cycles=CYCLES):
+def settling_deck(setup, fit, cycles=CYCLES, loads=""):
+    """The settling run's deck; LOADS holds the lines that load the control and clock nets."""
     mid = setup.vdd / 2
     target = RATIO * REFERENCE
     stop = cycles / REFERENCE
@@ -151,16 +151,7 @@ cphase phase 0 1
 bphase 0 phase i = {deviation}
 bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first + PHASE_OFFSET:.6e})+v(phase)/{RATIO}))))
 + *(1+tanh((time-{first + PHASE_OFFSET - 0.25 / REFERENCE:.6e})/20e-12))
-* The tank's varactors load vp and vi, wells at the coil's centre tap.
-xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-xvarpp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-xvarpn vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-{wire_loads()}
+{loads}
 .ic v(vi)={fit['vi_preset']:.6f} v(phase)=0
 
 .control
@@ -172,8 +163,12 @@ wrdata settle.dat v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 """
 
 
-def wire_loads():
-    return "\n".join(f"cw_{net} {net} 0 {value:.3g}" for net, value in WIRES.items())
+def control_loads(setup):
+    """The tank's varactors on vp and vi, wells at the coil's centre tap, and the top
+    level's wire estimates on the pump and clock nets, as in the pump fits."""
+    wires = pumps.wire_estimates(spice.TOP.read_text())
+    return "\n".join(["* CONTROL AND CLOCK LOADS", pumps.varactor_loads(setup.netlist.read_text())]
+                     + [f"cw_{net} {net} 0 {value:.4g}" for net, value in wires.items()])
 
 
 def unused_bias_loads():
@@ -189,7 +184,8 @@ def main():
     fit = characterise(setup)
     (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
 
-    spice.run(setup, "settle", spice.seeded(setup, "settle", settling_deck(setup, fit)))
+    deck = settling_deck(setup, fit, loads=control_loads(setup))
+    spice.run(setup, "settle", spice.seeded(setup, "settle", deck))
     # Phase is read where the PFD compares it, after its matched input buffers,
     # so the edge shapes of the bench's sources do not enter the figure.
     time, (ref, fb, vp, vi) = spice.read_wrdata(setup.dir / "settle.dat", 4)

@@ -120,8 +120,6 @@ def loop_figures(tables, point, temperature):
 
 def cold_start_us(point, reference):
     """Reset release to the lock flag: sequencer waits, the search's own windows, lock wait."""
-    if point["lock_half_cycles"] is None:
-        return np.inf
     searching = sum(SEARCH_SETTLE + window for _, window, _ in point["search"].counts)
     half_cycles = BIAS_HALF_CYCLES + searching + RELEASE_HALF_CYCLES + point["lock_half_cycles"]
     return 2e6 * half_cycles / reference
@@ -200,11 +198,20 @@ def save_trajectory(path, result):
 
 # WHOLE STUDY
 
+def failed_ramp():
+    """A ramp whose starting search or lock failed: the lock it needs was never there."""
+    return {"unlocks": 1, "slips": 0, "code_changes": 0, "headroom": np.inf, "trace": None}
+
+
 def study(parameters, folder=None):
+    """Every row's worst figure. A reference inside the range whose search ends
+    in cal_fail, or that never locks, is given vdd/2 as its distance from the
+    centre, the most vi can have, and each ramp from it counts as one unlock.
+    """
     tables = model.Tables(parameters)
     ends = (model.TEMPERATURES[0], model.TEMPERATURES[-1])
     bandwidths, peaks, offsets, covers, ramps, starts = [], [], [], [], [], []
-    misses = 0
+    misses = failures = 0
     for reference in OUT_OF_RANGE:
         for temperature in model.TEMPERATURES:
             result = search(tables, reference, temperature)
@@ -214,29 +221,37 @@ def study(parameters, folder=None):
         points = {}
         for temperature in model.TEMPERATURES:
             point = acquire(parameters, tables, reference, temperature)
-            if point["cal_fail"]:
-                raise StudyError(f"search failed at {reference / 1e6:.3f} MHz and {temperature} C")
+            points[temperature] = point
+            if point["cal_fail"] or not point["locked"]:
+                failures += 1
+                offsets.append(tables.vdd / 2)
+                continue
             bandwidth, peak = loop_figures(tables, point, temperature)
             bandwidths.append(bandwidth)
             peaks.append(peak)
-            offsets.append(abs(point["vi"] - tables.centre) if point["locked"] else np.inf)
+            offsets.append(abs(point["vi"] - tables.centre))
             starts.append(cold_start_us(point, reference))
-            points[temperature] = point
         for start, end in (ends, ends[::-1]):
+            if points[start]["cal_fail"] or not points[start]["locked"]:
+                ramps.append(failed_ramp())
+                continue
             covers.append(cover_ratio(tables, points[start]["code"], start, end))
             ramps.append(ramp(points[start], start, end))
 
-    worst = worst_ramp(ramps)
+    held = [r for r in ramps if r["trace"] is not None]
+    if not (bandwidths and covers and held):
+        raise StudyError("no reference locked at every temperature")
     if folder is not None:
-        save_trajectory(pathlib.Path(folder) / "ramp_worst.csv", worst)
+        save_trajectory(pathlib.Path(folder) / "ramp_worst.csv", worst_ramp(held))
     return {
         "bw_low_mhz": min(bandwidths) / 1e6, "bw_high_mhz": max(bandwidths) / 1e6,
         "peaking_db": max(peaks), "search_vint_offset_v": max(offsets),
+        "search_failures": failures,
         "out_of_range_misses": misses, "int_cover_ratio": min(covers),
         "ramp_unlocks": sum(r["unlocks"] for r in ramps),
         "ramp_slips": sum(r["slips"] for r in ramps),
         "ramp_code_changes": sum(r["code_changes"] for r in ramps),
-        "ramp_headroom_v": min(r["headroom"] for r in ramps),
+        "ramp_headroom_v": min(r["headroom"] for r in held),
         "cold_start_lock_us": max(starts),
     }
 
@@ -249,9 +264,9 @@ def main():
 
     spice.figure("bw_mhz", figures["bw_low_mhz"])
     spice.figure("bw_mhz", figures["bw_high_mhz"])
-    for name in ("peaking_db", "search_vint_offset_v", "out_of_range_misses", "int_cover_ratio",
-                 "ramp_unlocks", "ramp_slips", "ramp_code_changes", "ramp_headroom_v",
-                 "cold_start_lock_us"):
+    for name in ("peaking_db", "search_vint_offset_v", "search_failures", "out_of_range_misses",
+                 "int_cover_ratio", "ramp_unlocks", "ramp_slips", "ramp_code_changes",
+                 "ramp_headroom_v", "cold_start_lock_us"):
         spice.figure(name, figures[name])
     setup.done()
 

@@ -121,3 +121,15 @@ def test_trajectory_file(tmp_path):
     assert rows[0] == "time_s,temperature_c,vi_v,vp_v,phase_error_s"
     assert len(rows) == 5
     assert float(rows[2].split(",")[0]) == pytest.approx(256 * 8e-9)
+
+
+def test_study_marks_a_reference_the_bank_cannot_reach(monkeypatch, tmp_path):
+    # Code 0 sits at 4.35 GHz, so 4.45 GHz fails its search at every temperature
+    monkeypatch.setattr(bench, "REFERENCES", np.array([4.0e9, 4.45e9]) / 32)
+    figures = bench.study(model.first_cut_parameters(), tmp_path)
+    assert figures["search_failures"] == 3
+    assert figures["search_vint_offset_v"] == 0.9
+    assert figures["ramp_unlocks"] == 2
+    assert figures["ramp_slips"] == 0 and figures["out_of_range_misses"] == 0
+    assert figures["bw_low_mhz"] == pytest.approx(1.9, rel=0.1)
+    assert (tmp_path / "ramp_worst.csv").exists()

@@ -70,3 +70,16 @@ def test_model_run_starts_as_the_settling_run():
     errors = loop.model_run(Setup, FIT, parameters, 3)
     assert errors[0] == loop.PHASE_OFFSET
     assert errors[1] < errors[0]
+
+
+def test_control_loads_follow_the_tank_and_the_top_level(tmp_path):
+    cells = sorted((pathlib.Path(loop.__file__).parent.parent / "cells").glob("*.spice"))
+
+    class Cells:
+        netlist = tmp_path / "cells.spice"
+
+    Cells.netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+    text = loop.control_loads(Cells)
+    assert sum(line.split()[2] == "vi" for line in text.splitlines() if "_load " in line) >= 2
+    assert sum(line.split()[2] == "vp" for line in text.splitlines() if "_load " in line) >= 2
+    assert "cw_vp vp 0" in text and "cw_vi vi 0" in text

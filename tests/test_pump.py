@@ -144,7 +144,7 @@ def test_next_offset_uses_the_last_two_points():
 def fake_runs(monkeypatch, law):
     calls = []
 
-    def run(setup, offsets, name, temperature=None, vi=None, admittance=False, vp=None):
+    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None):
         calls.append(offsets[-1])
         return {"charge_i": np.array([law(offset) for offset in offsets])}
 
@@ -204,8 +204,12 @@ def test_admittance_reads_two_points_and_refuses_garbage(tmp_path):
     bad.write_text(" 1e6 2.0e4\n")
     with pytest.raises(PumpError):
         pumps.admittance(bad)
-    with pytest.raises((PumpError, OSError)):
+    with pytest.raises(PumpError):
         pumps.admittance(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" 1e6 nan 3\n 1e7 x 4\n")
+    with pytest.raises(PumpError):
+        pumps.admittance(garbled)
 
 
 # SETTLING WITH OFFSETS

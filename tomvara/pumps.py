@@ -118,30 +118,30 @@ xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
 """
 
 
-def transient_deck(setup, offsets, vi, temperature, data, admittance=None, vp=None):
+def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None):
     """Transient through OFFSETS, optionally after an AC run of the filters.
 
-    With ADMITTANCE (a file stem), vp and vi are first driven by AC currents
+    With STEM (a file stem), vp and vi are first driven by AC currents
     with preset closed, so vi has a DC path, and preset opens for the transient.
     """
     stop = FIRST + len(offsets) * PERIOD
     preset, small_signal = 0, ""
-    if admittance:
+    if stem:
         preset = setup.vdd
         small_signal = f"""op
 print v(vp)
 ac lin 10 1e6 1e7
-wrdata {admittance}_p.dat v(vp)
+wrdata {stem}_p.dat v(vp)
 alter @ipin_p[acmag] = 0
 alter @ipin_i[acmag] = 1
 ac lin 10 1e6 1e7
-wrdata {admittance}_i.dat v(vi)
+wrdata {stem}_i.dat v(vi)
 alter vpreset dc = 0
 """
     return (setup.preamble("Pump charge per cycle against phase offset", temperature)
             + circuit(setup, offsets, vi, vp).replace("vpreset preset 0 0", f"vpreset preset 0 {preset}")
             + f""".option method=trap abstol=1e-10 vntol=1e-5 klu
-ipin_p 0 vp dc 0 ac {1 if admittance else 0}
+ipin_p 0 vp dc 0 ac {1 if stem else 0}
 ipin_i 0 vi dc 0 ac 0
 .control
 set num_threads=1
@@ -152,7 +152,7 @@ wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
 """)
 
 
-def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=False, vp=None):
+def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None):
     """One transient through OFFSETS (s, fb minus ref), one reference cycle each.
 
     Returns the time axis, the waveforms and each cycle's charge into vp and vi
@@ -160,7 +160,7 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=Fals
     """
     vi = setup.vdd / 2 if vi is None else vi
     data = f"{name}.dat"
-    stem = f"{name}_filter" if admittance else None
+    stem = f"{name}_filter" if small_signal else None
     # The kit's resistor model can blow up while the operating point is solved,
     # which ngspice reports (a singular matrix, a power out of range) and then
     # recovers from by gmin stepping.
@@ -168,7 +168,7 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=Fals
                     allow=("singular matrix", "out of range for ^"))
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
-    # a zero-volt source's current flows into its positive node, out of the pump
+    # charge windows from quiet to quiet
     starts = FIRST + np.arange(len(offsets)) * PERIOD - QUIET
     stops = starts + PERIOD
     if starts[0] < time[0] or stops[-1] > time[-1]:
@@ -177,7 +177,7 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, admittance=Fals
     charge_i = np.array([measure.charge(time, current_i, a, b) for a, b in zip(starts, stops)])
     result = {"time": time, "up": up, "dn": dn, "vp": vp, "vi": vi_wave,
               "charge_p": charge_p, "charge_i": charge_i, "starts": starts, "stops": stops}
-    if admittance:
+    if small_signal:
         result.update(filter_figures(setup, stem, log))
     return result
 
@@ -263,7 +263,7 @@ def locate_zero(setup, name, temperature=None, vi=None):
     start and slope.
     """
     first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
-                        admittance=True)
+                        small_signal=True)
     charge_zero, charge_probe = float(first["charge_i"][1]), float(first["charge_i"][3])
     slope = (charge_zero - charge_probe) / PROBE
     if not slope > 0:
@@ -276,7 +276,11 @@ def locate_zero(setup, name, temperature=None, vi=None):
 
 
 def admittance(path):
-    data = np.loadtxt(path, ndmin=2)
+    """Frequencies and admittances of an ngspice wrdata file for a 1 A AC drive."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PumpError(f"{path}: unreadable ({error})") from error
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise PumpError(f"{path}: expected AC points of one complex vector")
     frequency = data[:, 0]
@@ -306,7 +310,7 @@ def characterise(setup, temperature=None, name="pumps", vi=None):
     defaults to mid-rail.
     """
     offsets = [0.0] * WARM_CYCLES + list(CURVE_OFFSETS)
-    curve = run_offsets(setup, offsets, f"{name}_curve", temperature, vi, admittance=True)
+    curve = run_offsets(setup, offsets, f"{name}_curve", temperature, vi, small_signal=True)
     measured = slice(WARM_CYCLES, None)
     points = np.array(CURVE_OFFSETS)
     q_p, ip_up, ip_dn = fit_curve(points, curve["charge_p"][measured])

@@ -64,6 +64,8 @@ At tt the settling run undershot to about -30 ps, where the linear loop with the
 | Delivered slopes, both offsets | -36.4 ps |
 | Settling run (transistor pumps, fitted oscillator) | about -30 ps |
 
-The PFD's gain near zero and the delivered slopes move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without), LOOP_SENTENCE
+The PFD's gain near zero and the delivered slopes move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without).
+
+The fix of the static offset moved the integral pump's zero, and the comparison still holds after it. With the present cells (40 pF Cint, the doubled large varactor) the settling run (`TOMVARA_CORNER=tt python3 benches/loop.py`, code 5, Kp 49.0 and Ki 469 MHz/V from its fit) undershoots to -25.4 ps at 0.38 us and holds +5.4 ps. The linear loop with the figures of `characterise` at tt gives -58.5 ps without the offsets, -43.3 ps with the integral pump's zero alone and -30.7 ps with both. The pull is now -0.69 MHz, because the proportional pump delivers -5.6 fC at the integral pump's new zero.
 
 The proportional pump's offset was not mended. Both pumps get about the same constant charge from their switches each cycle, and a constant charge moves a pump's zero by the charge over its current, so it costs the 24 uA pump thirteen times the offset it costs the 320 uA pump. Wherever the integral pump's zero is put, the two zeros stay 15 to 40 ps apart until that charge is removed at the switches. At -65.5 dBc the spur is 23 dB inside the specification's limit at tt.

@@ -39,3 +39,7 @@ The settling run (`TOMVARA_CORNER=tt python3 benches/loop.py`) now ends with a h
 - The constant charge is offset by a time skew, which does not track it over corners or supply. At tt the offset reaches 10.1 ps with vi 0.1 V low, just outside the 10 ps stretch figure.
 - The proportional pump now reaches zero charge 15 to 40 ps away from the integral pump. In lock it therefore carries about 10 fC a cycle, which leaves roughly 20 mV of ripple on vp. By the budget's scaling this estimates a reference spur near -55 dBc, against -70 dBc with the first cell. This passes the -42 dBc limit but is worse than before.
 - A steering node with less capacitance, or a PMOS switch with more gate drive, would remove the constant charge at its cause.
+
+## Later change
+
+The delayed up turn-on did not hold over corners and supply. At ss, 1.71 V and -40 C the integral offset reached -30.8 ps, and the switch pairs and their drivers were changed again. The note on the static phase offset at cold and low supply has the cause and the new figures.
