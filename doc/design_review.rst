@@ -27,7 +27,11 @@ of ``signoff/pending`` under which the case is carried.
        and zero ratio 0.75 to 1.33.
      - ``tests/test_linear.py`` (Cp = 0 and wc/wz = 6.09 gives -3 dB at
        1.161 wc). Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking``
-       not built yet (pending key ``model``).
+       of bench ``model`` at every corner, from the sampled loop at each
+       post-search operating point, and ``tests/test_model.py`` (the model's
+       own jitter transfer equals the sampled loop's, and a doubled Ip shows
+       in its bandwidth). Fault ``lf_prop_short_resistor`` must fail
+       ``bandwidth_low``.
    * - R2
      - The whole transistor loop may not fit 30 minutes a corner.
      - high
@@ -44,8 +48,9 @@ of ``signoff/pending`` under which the case is carried.
      - Code and vi preset from the fitted oscillator to within 2 MHz, with a
        300 ps phase error, over 2.5 us.
      - Bench ``loop`` (row ``lock_typical``), which presets vi for exactly
-       2 MHz above the target. The model run beside it is not built yet
-       (pending key ``model``).
+       2 MHz above the target, with the model started the same way printed
+       beside it (row ``model_agreement``) and plotted in
+       ``doc/lock_transient.png``.
    * - R4
      - One count over 512 cycles is 7.8 MHz, so the search residual could
        exceed 0.2 V at slow.
@@ -55,13 +60,16 @@ of ``signoff/pending`` under which the case is carried.
      - Logic-bench cases ``search_*`` (expected code, vi within 0.2 V of
        centre at lock) and ``tests/test_control.py`` (a target one count off
        mid-step takes the nearer neighbour, in both orders). Row
-       ``search_centre`` not built yet (pending key ``model``).
+       ``search_centre`` of bench ``model`` over 33 references from 121.875
+       to 128.125 MHz at three temperatures at every corner.
    * - R5
      - Preset residual, window and drift left too little room for the ramps.
      - high
      - Window 0.4 V to vdd - 0.4 V, residual 0.15 V, Ki sized on measured
        drift with 20 % to spare.
-     - Not built yet (pending key ``model``). See also S1.
+     - Rows ``integral_cover``, ``ramp_unlocks``, ``ramp_slips`` and
+       ``ramp_code_changes`` of bench ``model`` at every corner, with
+       ``ramp_headroom`` printed. See also S1.
    * - R6
      - Nothing could turn the pumps off, so the proportional path pulled the
        search count. ``chop``, ``presetb`` and the detector bias had no source.
@@ -79,8 +87,9 @@ of ``signoff/pending`` under which the case is carried.
        loss of lock.
      - Logic-bench cases ``offset_10mhz`` (it catches the planted fault that
        clears the difference every window), ``slips_lost``, ``slips_extra``,
-       ``vi_high`` and ``vi_low``. The model's ramps are not built yet
-       (pending key ``model``).
+       ``vi_high`` and ``vi_low``. Row ``ramp_slips`` counts slips from the
+       model's phase error, and ``ramp_unlocks`` steps ``control.LockDetector``
+       on the model's own counts and flags.
    * - R8
      - The duty bench could not replay the detector and left out the stages
        that set the duty.
@@ -116,8 +125,9 @@ of ``signoff/pending`` under which the case is carried.
      - Budget drift plus 20 % to ``vi_mon``'s worst trip points, comparator
        offset included, and use the trips measured at each corner in the
        model's ramps.
-     - ``benches/vi_mon.sp`` prints the trips at each corner. The budget and
-       ramps are not built yet (pending key ``model``).
+     - ``benches/vi_mon.sp`` prints the trips at each corner. Bench ``model``
+       measures the trips and releases at -40, 27 and 125 C on the bias
+       cell's ``ib_mon`` and uses them in ``integral_cover`` and the ramps.
    * - S2
      - Search, ramps and bandwidth judged at 125 MHz alone can miss a
        reference that puts the target half a bank step from a code centre.
@@ -125,7 +135,8 @@ of ``signoff/pending`` under which the case is carried.
      - Run the model's search, both ramps and the bandwidth over 121.875 to
        128.125 MHz in steps well under a bank step over 32, worst figure
        reported.
-     - Not built yet (pending key ``model``).
+     - Bench ``model``: 33 references in 0.195 MHz steps, three temperatures,
+       the worst of each row printed.
    * - S3
      - The polarity of ``duty_hi`` with ``chop`` high was undefined between
        detector and logic, so a chopped search could run backwards.
@@ -184,6 +195,8 @@ of ``signoff/pending`` under which the case is carried.
        drivers are sized over every corner and crossing. The integral pump's
        zero-charge offset at ss, 1.71 V, -40 C went from -30.8 ps to -1.4 ps,
        and it stays within -1.4 to +16.0 ps over the corners and crossings.
+       Mismatch still spreads it by 10 ps sigma at tt (-1.3 to +29.6 ps over
+       ten samples), which no fix covers yet.
      - Row ``static_phase_error`` of bench ``pump`` (stretch) at every
        corner, and the table of the failure note on the static phase offset
        at cold and low supply. The settling run and ``cycles`` at the
@@ -195,20 +208,28 @@ of ``signoff/pending`` under which the case is carried.
      - Cause found. At the integral pump's zero the proportional pump still
        delivers about -11 fC a cycle, which pulls the oscillator 1.4 MHz
        down at tt and leaves less of the 2 MHz preset error for the loop to
-       remove. The linear loop with that pull gives -36 ps. The PFD's gain
-       near zero and the delivered slopes move it by under 1 ps. The model
-       must carry each pump's offset charge. The proportional offset is not
+       remove. The linear loop with that pull gives -36 ps. A second,
+       smaller cause is the pumps' gain within 10 ps of zero, 1.3 to 1.4
+       times the gain over 60 ps. The model must carry each pump's offset
+       charge and the charge curve near zero. The proportional offset is not
        mended.
      - ``tests/test_pump.py`` (an offset charge acts as a frequency pull),
        the figures ``settling_undershoot_ps`` and
        ``settling_undershoot_no_offset_ps`` of bench ``pump``, and the pump
        notes. Row ``model_agreement`` is not built yet (pending key
        ``model``).
+   * - V5
+     - Settling was not shown. The phase still crept from -30 to -8 ps over
+       2 us of the settling run.
+     - low
+     - The drift over the hold window is printed beside the hold error.
+     - Figure ``hold_drift_ps`` of bench ``loop`` (the change of a straight
+       line fitted to the last 32 cycles' phase error) at every corner.
    * - V6
      - The top level's wiring estimate on outp and outn was 8 fF a side, low
        for a spine that reaches the pair, both varactors and 30 MIM units.
      - medium
-     - Estimate from a floorplan of the tank, 79 fF a side, most of it the
+     - Estimate from a floorplan of the tank, 79 fF a side, half of it the
        pair's drain fingers beside their sources. The bank is re-centred on
        it without the fixed MIM.
      - Rows ``tuning_low``, ``tuning_high`` and ``band_overlap`` of bench
@@ -216,12 +237,14 @@ of ``signoff/pending`` under which the case is carried.
        tank floorplan note. The extracted tank is not built yet (pending key
        ``tank-layout``).
    * - V7
-     - On one code the oscillator drifted six bank steps from -40 to 125 C,
-       and the integral varactor covered about half of it.
+     - On one code the oscillator drifted about six bank steps from -40 to
+       125 C in the whole deck. The integral varactor had about 88 MHz from
+       centre to a monitor trip, so its range ratio was near 0.3, or 0.57
+       with a flat tail current.
      - high
      - Large varactor and Cint both doubled, so the zero's ratio holds
        within 4 %. The range doubled, but the varactor's own drift grew with
-       it, so the transistor runs give 0.82 at tt, 0.69 at slow and 0.98 at
+       it, so the transistor runs give 0.81 at tt, 0.69 at slow and 0.98 at
        fast in the worse direction.
      - Row ``integral_cover`` and the ramp rows (pending key ``model``), and
        the table of the failure note on the integral range.

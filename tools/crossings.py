@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tomvara import corners  # noqa: E402
 
-ROW_BENCHES = ["loop", "cycles", "vco", "gm"]
+ROW_BENCHES = ["gm", "cycles", "loop", "vco"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 TIMEOUT = 3600
 PROCESSES = 2
@@ -42,6 +42,21 @@ STATE = [("vco", "fmin_ghz"), ("vco", "fmax_ghz"), ("vco", "overlap_min_mhz"), (
 # Lines a block deck echoes when a measurement fails ("lf bench: ..."); ngspice's
 # own notes on gmin or source stepping are not failures of the deck.
 DECK_FAILURES = re.compile(r"^[a-z_0-9 ]+ bench: |^no oscillation$", re.I)
+
+
+# Minutes a run takes at tt with one ngspice process, for the order of the runs
+MINUTES = {"loop": 7, "cycles": 7, "vco": 6, "gm": 0.5, "duty_det": 6, "pump_off": 4.5,
+           "static_offset": 2, "pfd": 1.2}
+
+
+def priority(job):
+    """Quick decks first, then the row benches, then the long decks, so that a run
+    stopped early still holds most of the record."""
+    bench, crossing = job
+    minutes = MINUTES.get(bench, 0.5)
+    if bench in ROW_BENCHES:
+        return (1, ROW_BENCHES.index(bench), crossing)
+    return (0 if minutes <= 1 else 2, minutes, bench, crossing)
 
 
 class CrossingError(RuntimeError):
@@ -326,9 +341,7 @@ def main(argv=None):
     rows = spec_rows()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
-    # longest runs first, so the two workers finish together
-    order = sorted(((bench, name) for name in names for bench in benches),
-                   key=lambda job: (job[0] not in ("loop", "cycles"), job[0] not in ROW_BENCHES))
+    order = sorted(((bench, name) for name in names for bench in benches), key=priority)
     entries = []
     slots = Slots(arguments.jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

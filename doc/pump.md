@@ -7,7 +7,7 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 `tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks. One call costs about 50 s on one thread.
 
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
-- One transient holds 0, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
+- One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
 - The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
 - A secant search on three-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call.
 
@@ -40,11 +40,11 @@ A sample costs about 90 s of one thread, 30 to 40 s of it in the oscillator runs
 |---|---|---|---|
 | spur_dbc | -65.5 | -61.6 | -73.9 |
 | static_phase_error_ps | 14.2 | 13.8 | 11.2 |
-| kp_mhz_per_v, ki_mhz_per_v | 49.0, 463.6 | 54.9, 501.0 | 38.2, 378.4 |
+| kp_mhz_per_v, ki_mhz_per_v | 48.9, 460.9 | 54.9, 501.0 | 38.2, 378.4 |
 | code | 5 | 3 | 6 |
-| settling_undershoot_ps, without the offsets | -19.6, -42.3 | -7.8, -35.7 | -34.5, -48.8 |
+| settling_undershoot_ps, without the offsets | -19.6, -42.4 | -7.8, -35.7 | -34.5, -48.8 |
 
-MISMATCH_SENTENCE
+With the kit's mismatch (`signoff sim signoff/tomvara.toml pump --corner tt --samples 10`), the ten samples at tt give spurs from -77.4 to -57.1 dBc. MISMATCH_SLOW_FAST The integral pump's zero moves much more with mismatch than over the corners. At tt it ranges from -1.3 to +29.6 ps over the ten samples (sigma 10 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps.
 
 ## Static phase error over corners and crossings
 
@@ -64,8 +64,10 @@ At tt the settling run undershot to about -30 ps, where the linear loop with the
 | Delivered slopes, both offsets | -36.4 ps |
 | Settling run (transistor pumps, fitted oscillator) | about -30 ps |
 
-The PFD's gain near zero and the delivered slopes move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without).
+The slopes of the fit over ±60 ps move the undershoot by under 1 ps, and the integral offset alone makes it deeper. Only the proportional pump's offset charge brings the linear loop near the settling run, so the model must carry each pump's offset charge (q_p_offset_c) and not only the integral pump's zero. The bench prints the same comparison at each corner from its own runs (`settling_undershoot_ps` with the offsets and `settling_undershoot_no_offset_ps` without), with the slopes its probe run measures within 10 ps of zero.
 
 The fix of the static offset moved the integral pump's zero, and the comparison still holds after it. With the present cells (40 pF Cint, the doubled large varactor) the settling run (`TOMVARA_CORNER=tt python3 benches/loop.py`, code 5, Kp 49.0 and Ki 469 MHz/V from its fit) undershoots to -25.4 ps at 0.38 us and holds +5.4 ps. The linear loop with the figures of `characterise` at tt gives -58.5 ps without the offsets, -43.3 ps with the integral pump's zero alone and -30.7 ps with both. The pull is now -0.69 MHz, because the proportional pump delivers -5.6 fC at the integral pump's new zero.
+
+The gain near zero is a second, smaller cause. Within 10 ps of zero the charge rises 1.3 to 1.4 times faster than over ±60 ps (the proportional pump's slope is 466 uA near zero at tt after the fix, and `make pfd` gives 129 % at 10 ps). With those slopes the bench gives -42.4 ps without the offsets and -19.6 ps with them. The settling run's -25.4 ps lies between the two loops that carry the offsets, and far from both that do not. A model that follows the settling run needs both offset charges and the measured charge curve near zero, not one slope a side.
 
 The proportional pump's offset was not mended. Both pumps get about the same constant charge from their switches each cycle, and a constant charge moves a pump's zero by the charge over its current, so it costs the 24 uA pump thirteen times the offset it costs the 320 uA pump. Wherever the integral pump's zero is put, the two zeros stay 15 to 40 ps apart until that charge is removed at the switches. At -65.5 dBc the spur is 23 dB inside the specification's limit at tt.

@@ -15,6 +15,10 @@ The oscillator is now characterised on its real surroundings, not on the whole t
 - vp and vi sit on `lf_prop` and `lf_int` themselves, each moved by a bench source behind a kit resistor (a two-point operating-point run sets each source, since `lf_prop` holds vp at its rest point through 20 kOhm);
 - the tank carries the top level's wire estimates, read from the `cw_outp`, `cw_outn`, `cw_vp` and `cw_vi` lines of `cells/tomvara.spice`, so one figure serves both.
 
-The fit also reaches further. f(vi) is a quintic over 11 points across mid-rail +-0.5 V at 1.8 V, scaled to the supply, which lies past the vi monitor's trips (0.47 to 0.52 V and 1.24 to 1.37 V over the corners). `operating.vi_for` refuses a frequency outside that span rather than extrapolate. At slow the quintic's worst residual over the 11 points is 17 kHz.
+The fit also reaches further. f(vi) is a quintic over 11 points across mid-rail +-0.5 V at 1.8 V, scaled to the supply, which lies past the vi monitor's trips (0.47 to 0.52 V and 1.24 to 1.37 V over the corners). `operating.vi_for` refuses a frequency outside that span rather than extrapolate. The quintic's worst residual over its 11 points is 134 kHz at tt, 23 kHz at slow and 433 kHz at fast.
 
-WARMUP_PLACEHOLDER
+With these surroundings, the tail's own reference and the present tank, `signoff sim signoff/tomvara.toml cycles --corner X` gives a warm-up error of -1.89 MHz at tt, -2.51 MHz at slow and -1.40 MHz at fast (schematic, whole transistor deck against the fit). The project row `fit_agreement` holds `cycles.warm_error_mhz` within 5 MHz at every corner.
+
+Note that the fit reads the wire estimates when it builds its decks, and the whole deck when it runs. A run made while `cells/tomvara.spice` was being edited once read -11.8 MHz at tt, because its fit had 70 fF on each tank node and its whole deck 79 fF.
+
+With the doubled integral varactor and Cint, the first `cycles` run at tt counted two wrong-sign corrections of ten. Both were artefacts of the bench. vi carries the tank's second harmonic through the integral varactor, about 1 mV peak to peak, against 0.05 to 0.1 mV of charge a cycle, and the sign was read from two single samples. The pumps were also enabled at the warm-up's last instant, so the charge their enable injects fell into the first counted cycles. Each end of a cycle is now a mean over four tank cycles (eight periods of the ripple), and the pumps come on a cycle and a half before the counted window. The same run's waveform then gives ten corrections of the right sign, from +0.063 mV at 92 ps of phase error down to +0.041 mV at 51 ps.
