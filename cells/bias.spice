@@ -151,7 +151,7 @@ XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 * TAIL REFERENCE
 * The oscillator's frequency follows its tail current through the amplitude, so
 * the tail gets a fraction of vdd across a res_high_po resistor rather than the
-* constant-gm current, which rises 70 % from -40 to 125 C. The res_high_po TC of
+* constant-gm current, which rises 75 % from -40 to 125 C. The res_high_po TC of
 * +0.5e-3/K leaves the tail 8 % lower at 125 C than at -40 C, the direction that
 * offsets a little of the varactors' own drift.
 * one core unit: 10 uA tail
@@ -174,7 +174,7 @@ XMtail_ref1 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMtail_ref2 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
-* ten tail units: 100 uA into the tail's reference diode
+* ten tail units: 104 uA into the tail's reference diode at tt, 3.4 mA in the tail
 XMtail1 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMtail2 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10

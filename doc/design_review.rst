@@ -199,8 +199,10 @@ of ``signoff/pending`` under which the case is carried.
        ten samples), which no fix covers yet.
      - Row ``static_phase_error`` of bench ``pump`` (stretch) at every
        corner, and the table of the failure note on the static phase offset
-       at cold and low supply. The settling run and ``cycles`` at the
-       crossings are not rerun yet (pending key ``crossings``).
+       at cold and low supply. The settling run at ss, 1.71 V, -40 C holds
+       7.8 ps at worst, read from its waveforms because the bench stops on a
+       bias-cell warning there. ``cycles`` at the crossings is not rerun yet
+       (pending key ``crossings``).
    * - V4
      - The settling run undershoots to -30 ps where the linear loop from the
        measured gains gives -57 ps.

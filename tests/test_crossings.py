@@ -118,3 +118,21 @@ def test_a_deck_that_reports_a_failed_measure_fails(text, failed):
 
 def test_ngspice_stepping_notes_are_not_failures():
     assert crossings.reported_failure("Warning: gmin stepping failed\nNote: source stepping failed\n") is None
+
+
+def test_a_pending_row_without_its_figure_is_not_a_failure():
+    rows = [{"name": "model_agreement", "figure": "loop.model_error_pct", "max": 20},
+            {"name": "lock_corners", "figure": "loop.hold_error_ps", "max": 25}]
+    table = crossings.judge_rows("loop", {"hold_error_ps": 30.0}, rows, {"model_agreement"})
+    verdicts = {row: verdict for row, _, _, _, verdict in table}
+    assert verdicts == {"model_agreement": "pending (no figure)", "lock_corners": "fail"}
+    table = crossings.judge_rows("loop", {"hold_error_ps": 3.0, "model_error_pct": 40.0}, rows,
+                                 {"model_agreement"})
+    assert {row: verdict for row, _, _, _, verdict in table}["model_agreement"] == "fail"
+
+
+def test_pending_rows_are_read_from_the_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("tomvara:spec:integral_cover  not built\ncrossings  not run\n"
+                    "tomvara:goals:power_total_mw  not built\n")
+    assert crossings.pending_rows(path) == {"integral_cover"}

@@ -48,3 +48,18 @@ def test_settling_deck_deviation_has_the_right_sign(tmp_path):
     expression = line.split("i =", 1)[1].replace("v(vi)", "vi").replace("v(vp)", "vp")
     assert eval(expression, {"vi": 1.0, "vp": 0.9}) == pytest.approx(20e6, rel=1e-9)
     assert eval(expression, {"vi": 0.9, "vp": 0.8}) == pytest.approx(-5e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("vdd, span", [(1.8, 0.5), (1.71, 0.475), (1.89, 0.525)])
+def test_fit_span_scales_with_the_supply(vdd, span):
+    class Corner:
+        pass
+    Corner.vdd = vdd
+    assert operating.window(Corner) == pytest.approx(span)
+
+
+def test_vi_for_keeps_to_the_fitted_span():
+    narrow = dict(FIT, vi_span_v=0.2)
+    assert operating.vi_for(narrow, Supply, 4.0e9 + 30e6) == pytest.approx(0.9 + 0.15, abs=2e-4)
+    with pytest.raises(ValueError):
+        operating.vi_for(narrow, Supply, 4.0e9 + 50e6)

@@ -112,8 +112,16 @@ def within(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def judge_rows(bench, figures, rows):
-    """One verdict per locked row: pass, fail, stretch, or not judged at a crossing."""
+def pending_rows(path=ROOT / "signoff" / "pending"):
+    """Rows that signoff/pending lists as not yet met or not yet built."""
+    if not path.exists():
+        return set()
+    keys = (line.split()[0] for line in path.read_text().splitlines() if line.strip())
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
+
+
+def judge_rows(bench, figures, rows, pending=frozenset()):
+    """One verdict per locked row: pass, fail, stretch, pending, or not judged at a crossing."""
     verdicts = []
     for row in rows:
         name = row["figure"].split(".", 1)[1]
@@ -123,7 +131,7 @@ def judge_rows(bench, figures, rows):
         if "samples" in row or row.get("corners"):
             verdict = "not at crossings"
         elif name not in figures:
-            verdict = "fail (no figure)"
+            verdict = "pending (no figure)" if row["name"] in pending else "fail (no figure)"
         elif row.get("stretch"):
             verdict = "stretch"
         else:
@@ -216,8 +224,8 @@ def verdicts(entry, rows, vdd):
     """Rows of the record for one run, and whether it passed."""
     bench, figures = entry["bench"], entry["figures"]
     if bench in ROW_BENCHES:
-        table = [(row, name, value, limit, verdict)
-                 for row, name, value, limit, verdict in judge_rows(bench, figures, rows.get(bench, []))]
+        table = [(row, name, value, limit, verdict) for row, name, value, limit, verdict
+                 in judge_rows(bench, figures, rows.get(bench, []), pending_rows())]
         judged = {name for _, name, _, _, _ in table}
         table += [("", name, value, "", "recorded") for name, value in figures.items()
                   if name not in judged]

@@ -94,3 +94,28 @@ Some behaviour of these rows is not obvious:
 - The sequencer never searches again once it is ready, so the code is held through a ramp and `ramp_code_changes` is 0 by construction. A ramp that runs out of integral range shows as an unlock, and as slips once the proportional path cannot hold the frequency either.
 - The pumps' currents are held up to the rails in the model, which has no compliance limit. A negative `ramp_headroom_v` therefore marks a ramp that has already failed, not a figure to trust.
 - The lock detector is stepped only where its outputs can change. Stretches in which it is locked and sees one edge a cycle and quiet flags are passed over, and so is the tail of a ramp that holds a monitor flag to its end after lock was lost. `tests/test_model_bench.py` compares this against stepping every cycle.
+
+## Settling run against the model
+
+The bench `loop` (`benches/loop.py`) goes on from its own characterisation to the settling run, which has transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the same corner, with the tank's varactors and the top level's wire estimates on the control and clock nets. The model is then started exactly as the settling run: the same code, the same vi preset (2 MHz above the target), a 300 ps lag and the settling run's own oscillator fit (its quintic in vi refitted as a seventh-order 1/f^2 polynomial, its vp term read at the filter's rest point). Pump currents, offset charges, reset pulse, R, Cp, Cint, leakage and trips come from the same script's transistor runs at the corner's temperature, which is the only temperature the comparison uses, so the three tables of its parameter file are equal.
+
+`model_error_pct` is the rms of the model's phase error less the settling run's over all 320 cycles, as a percentage of the settling run's own rms about zero. `hold_drift_ps` is the change of a straight line fitted to the last 32 cycles' phase error.
+
+| Corner | hold_error_ps | hold_drift_ps | model_error_pct | Run |
+|---|---|---|---|---|
+| tt | 8.30 | 1.30 | 12.3 | `make lock` |
+| slow | 9.30 | 0.94 | 11.1 | `TOMVARA_CORNER=slow python3 benches/loop.py` |
+| fast | 9.09 | 1.88 | 15.8 | `TOMVARA_CORNER=fast python3 benches/loop.py` |
+
+The figures come from the settling run and from the model, as named. `doc/lock_transient.png` shows both traces at tt.
+
+To agree, the model needed each pump's measured charge against phase: its own up and down currents as delivered into the filter, and its offset charge a cycle beyond the pulse-width model. Without them it misses badly, as the table below shows for the same runs (model alone, the settling run's traces unchanged).
+
+| Model variant | tt | slow | fast |
+|---|---|---|---|
+| measured currents and offset charges | 12 % | 11 % | 16 % |
+| measured currents, no offset charges | 133 % | 102 % | 135 % |
+| up and down currents equal, no offset charges | 52 % | 66 % | 32 % |
+| planned currents (320 and 24 uA), no offset charges | 62 % | 68 % | 58 % |
+
+Both offset charges matter. The integral pump's sets where the loop comes to rest, so without it the model settles near -51 ps at tt instead of +10 ps (114 %). The proportional pump's nets about -10 fC a cycle at zero phase error at tt, which pulls the oscillator down by about 1.3 MHz through R and Kp. That pull is why the settling run undershoots less than the linear loop predicts (V4 of the review record), and without it the model undershoots to -53 ps (36 %). The rest of the difference sits in the undershoot itself (-34 ps in the model against -25 ps in the settling run at tt), which a charge-against-phase curve taken at 0, 20 and 60 ps does not resolve near zero.

@@ -4,7 +4,7 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 
 ## Characterisation
 
-`tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks. One call costs about 50 s on one thread.
+`tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks. One call costs 45 to 60 s on one thread.
 
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
 - One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
@@ -13,17 +13,17 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 
 | Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
 |---|---|---|
-| ip_up_a, ip_dn_a | 340, 319 uA | 335, 346 uA |
-| ii_up_a, ii_dn_a | 29.2, 32.0 uA | 36.5, 28.1 uA |
+| ip_up_a, ip_dn_a | 340, 319 uA | 335, 347 uA |
+| ii_up_a, ii_dn_a | 29.2, 32.0 uA | 36.5, 28.2 uA |
 | reset_s | 172.6 ps | 168.4 ps |
 | q_p_offset_c | -13.5 fC | -8.4 fC |
-| q_i_offset_c | +0.63 fC | -1.93 fC |
-| zero_charge_s (integral) | -4.6 ps | +14.2 ps |
-| zero_charge_p_s (proportional) | +28.7 ps | +31.0 ps |
+| q_i_offset_c | +0.63 fC | -1.91 fC |
+| zero_charge_s (integral) | -4.6 ps | +14.0 ps |
+| zero_charge_p_s (proportional) | +28.7 ps | +31.1 ps |
 | r_ohm, v_rest_v | 20.0 kOhm, 0.900 V | 20.0 kOhm, 0.900 V |
-| cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 40.4 pF |
+| cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 40.8 pF |
 
-The after column has `lf_int` at its present 40 pF, the before column at 20 pF. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
+The after column has `lf_int` at its present 40 pF and the doubled large varactor, the before column the 20 pF and the first varactor. The figures come from `characterise` at tt on the schematic. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
 
 ## Bench pump
 
@@ -48,7 +48,7 @@ With the kit's mismatch (`signoff sim signoff/tomvara.toml pump --corner tt --sa
 
 ## Static phase error over corners and crossings
 
-At cold and low supply the switch pairs barely conducted, and the static offset reached -30.8 ps at ss, 1.71 V and -40 C. The switches now have their own well (PMOS) and low Vt (NMOS), and the offset stays within -1.4 to +16.0 ps over the three corners, the four crossings and tt at both supply ends and both temperature ends. The failure note on the static phase offset at cold and low supply has the cause, the fix and the table.
+At cold and low supply the switch pairs barely conducted, and the static offset reached -30.8 ps at ss, 1.71 V and -40 C. The switches now have their own well (PMOS) and low Vt (NMOS), and the offset stays within -1.4 to +16.0 ps over the three corners, the four crossings and tt at both supply ends and both temperature ends. At that crossing the settling run now holds 7.8 ps at worst over its last 32 cycles. The failure note on the static phase offset at cold and low supply has the cause, the fix and the table.
 
 ## Settling run and the linear loop
 

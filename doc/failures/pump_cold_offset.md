@@ -34,6 +34,8 @@ Zero-charge offsets of the integral pump (the static phase error) and of the pro
 | tt, 1.89 V, -40 C | -10.2 ps | +9.1 ps | +24.4 ps | +27.3 ps |
 | tt, 1.89 V, 125 C | +1.9 ps | +3.3 ps | +25.4 ps | +25.0 ps |
 
+The settling run at ss, 1.71 V and -40 C (`TOMVARA_CORNER=slow_cold python3 benches/loop.py`, after the fix) now holds -7.3 ps on average and 7.8 ps at worst over its last 32 cycles, against the flat -28 ps seen before. Those two figures were read from the run's own waveform file, because the bench stopped after its transient on a singular-matrix warning at the bias cell's tail set point. The after column was run with `lf_int` at 40 pF.
+
 The worst static offset fell from 30.8 ps to 16.0 ps and its spread over the cases from 35 ps to 17 ps. Every case is now inside the 25 ps hold limit. The specification's 10 ps stretch figure is still missed at five cases, tt among them, where the offset grew from 4.6 ps to 14.2 ps.
 
 ## Open points

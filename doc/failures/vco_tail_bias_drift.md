@@ -8,9 +8,9 @@ Below about 0.95 V of differential amplitude the frequency hardly moves with the
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | -31.9 MHz | -23.7 MHz | -14.4 MHz |
-| slow | -15.8 MHz | -8.1 MHz | +2.2 MHz |
-| fast | -41.8 MHz | -35.3 MHz | -25.8 MHz |
+| tt | -31.6 MHz | -24.5 MHz | -13.6 MHz |
+| slow | -15.2 MHz | -7.6 MHz | +2.5 MHz |
+| fast | -42.9 MHz | -35.0 MHz | -25.1 MHz |
 
 We weighed amplitude regulation against a flat current with a one-off sweep, not kept in the repository, of the tail reference from 60 to 140 uA through a bench mirror in place of the bias cell (first tank, tt, code 8). At a constant 3.26 mA the tank drifted 136 MHz from -40 to 125 C, while at a constant amplitude of 1.0 V, interpolated from the same sweep, it drifted about 175 MHz. At a constant current the amplitude falls as the tank warms, which offsets part of the varactors' own drift, so we chose a flat tail current.
 
@@ -24,28 +24,28 @@ The current still follows the resistor corner (15 %) and the supply (5 %), so th
 
 ## Before and after
 
-Code 8 at vi = vp = mid-rail, from `oscillator.survey` on the oscillator with its bias cell, first divider, filters and wire estimates (schematic). "Before" is the bias cell of commit 618669b, "after" the present one, both with the present tank. Tail is the centre tap's mean current and amplitude the differential peak.
+Code 8 at vi = vp = mid-rail, from `oscillator.survey` on the oscillator with its bias cell, first divider, filters and wire estimates (schematic). "Before" is the bias cell and `vco_tail` of commit 618669b, "after" the present ones, both with the present tank and wire estimates. Tail is the centre tap's mean current and amplitude the differential peak.
 
 | Corner | Temperature | Tail before | Amplitude before | Frequency before | Tail after | Amplitude after | Frequency after |
 |---|---|---|---|---|---|---|---|
-| tt | -40 C | 2.58 mA | 0.92 V | 4023.4 MHz | 3.58 mA | 1.10 V | 3963.1 MHz |
-| tt | 27 C | 3.32 mA | 1.03 V | 3896.1 MHz | 3.47 mA | 1.05 V | 3889.5 MHz |
-| tt | 125 C | 4.49 mA | 1.17 V | 3715.3 MHz | 3.27 mA | 0.98 V | 3789.3 MHz |
-| slow | -40 C | 2.15 mA | 0.76 V | 3956.9 MHz | 3.06 mA | 0.99 V | 3951.1 MHz |
-| slow | 27 C | 2.70 mA | 0.87 V | 3867.4 MHz | 2.98 mA | 0.94 V | 3867.0 MHz |
-| slow | 125 C | 3.63 mA | 1.00 V | 3725.0 MHz | 2.82 mA | 0.85 V | 3748.6 MHz |
-| fast | -40 C | 3.28 mA | 1.08 V | 4023.5 MHz | 4.24 mA | 1.23 V | 3932.5 MHz |
-| fast | 27 C | 4.24 mA | 1.20 V | 3861.4 MHz | 4.12 mA | 1.18 V | 3874.1 MHz |
-| fast | 125 C | 5.88 mA | 1.41 V | 3666.1 MHz | 3.90 mA | 1.10 V | 3794.3 MHz |
+| tt | -40 C | 2.58 mA | 0.92 V | 4012.2 MHz | 3.56 mA | 1.10 V | 3953.5 MHz |
+| tt | 27 C | 3.30 mA | 1.03 V | 3886.5 MHz | 3.46 mA | 1.05 V | 3880.1 MHz |
+| tt | 125 C | 4.50 mA | 1.17 V | 3707.2 MHz | 3.26 mA | 0.98 V | 3780.3 MHz |
+| slow | -40 C | 2.14 mA | 0.76 V | 3945.9 MHz | 3.06 mA | 0.99 V | 3941.1 MHz |
+| slow | 27 C | 2.68 mA | 0.87 V | 3857.3 MHz | 2.97 mA | 0.93 V | 3857.2 MHz |
+| slow | 125 C | 3.62 mA | 1.00 V | 3716.4 MHz | 2.82 mA | 0.85 V | 3739.3 MHz |
+| fast | -40 C | 3.27 mA | 1.08 V | 4013.3 MHz | 4.23 mA | 1.23 V | 3923.5 MHz |
+| fast | 27 C | 4.23 mA | 1.19 V | 3852.5 MHz | 4.13 mA | 1.17 V | 3865.3 MHz |
+| fast | 125 C | 5.89 mA | 1.40 V | 3658.5 MHz | 3.89 mA | 1.10 V | 3785.7 MHz |
 
-The drift from -40 to 125 C on code 8 went from 308 to 174 MHz at tt, from 232 to 203 MHz at slow and from 357 to 138 MHz at fast. On the first tank the same tail gave 108 MHz at tt, so most of what is left came with the doubled integral varactor. The largest amplitude is 1.23 V at fast and cold, against 1.41 V before at fast and hot.
+The drift from -40 to 125 C on code 8 went from 305 to 173 MHz at tt, from 230 to 202 MHz at slow and from 355 to 138 MHz at fast. On the first tank the same reference gave 108 MHz at tt, so most of what is left came with the doubled integral varactor. The largest amplitude is 1.23 V at fast and cold, against 1.40 V before at fast and hot. At slow the tail is lowest (2.82 mA at 125 C), and `gm_margin` there is 3.11, which leaves little for the spines' series resistance once the tank is drawn.
 
 ## Start-up and settling
 
-Every run of the table starts the tank from rest with its tail at its operating point and a 0.4 fC kick on outp, standing in for device noise. The slowest of codes 0 and 15 reaches 90 % of its settled amplitude 2.0 to 3.4 ns after the kick at tt, 3.2 to 4.2 ns at slow and 1.5 to 2.7 ns at fast over the three temperatures. The tail current itself settles within 1 % 0.41 us after `vco_en` rises at tt, 1.08 us at slow and 0.13 us at fast, inside the sequencer's 2 us oscillator wait (same command, at each corner's own temperature).
+The same command starts the tank from rest, with its tail at its operating point and a 0.4 fC kick on outp standing in for device noise, and bench `vco` prints the slower end code as `startup_ns` at each corner. The slowest of codes 0 and 15 reaches 90 % of its settled amplitude 2.0 to 3.6 ns after the kick at tt, 2.8 to 4.2 ns at slow and 1.4 to 2.9 ns at fast over the three temperatures. The tail current itself settles within 1 % 0.41 us after `vco_en` rises at tt, 1.08 us at slow and 0.13 us at fast, inside the sequencer's 2 us oscillator wait (same command, at each corner's own temperature).
 
 ## Noise
 
-The tail's noise now reaches the phase along two paths: through the impulse sensitivity function, as before, and as frequency modulation through the sensitivity above. The second is not small. Integrating (K i_n / f)^2 from 2 to 100 MHz with the tt sensitivity at 27 C (68 kHz per uA of tail current) and the tail current's noise from `.noise` of the bias cell and `vco_tail` (`oscillator.tail_noise` at tt, run before the gate filter below was added, and again with the bias cell of commit 618669b) gives about 2.0 ps rms with the constant-gm reference and 1.1 ps with the new reference alone, against the specification's 1.5 ps for the whole loop. This is an estimate from simulated sensitivities and device noise, open loop above the loop's bandwidth.
+The tail's noise now reaches the phase along two paths: through the impulse sensitivity function, as before, and as frequency modulation through the sensitivity above. The second is not small. Integrating (K i_n / f)^2 from 2 to 100 MHz with the tt sensitivity at 27 C (71 kHz per uA of tail current) and the tail current's noise from `.noise` of the bias cell and `vco_tail` (`oscillator.tail_noise` at tt, run before the gate filter below was added, and again with the bias cell of commit 618669b) gives about 2.1 ps rms with the constant-gm reference and 1.2 ps with the new reference alone, against the specification's 1.5 ps for the whole loop. This is an estimate from simulated sensitivities and device noise, open loop above the loop's bandwidth.
 
-We therefore filter the tail's gate. A 58 kOhm `res_xhigh_po` and a 5 pF MIM put a pole at 550 kHz between the reference diode and the tail, and a bypass shorts the resistor for the first 0.24 us after `vco_en` rises, so the tail still settles within the sequencer's wait. The tail current's noise at tt falls from 0.93 to 0.41 nA/sqrt(Hz) at 1 MHz and from 0.49 to 0.064 nA/sqrt(Hz) at 10 MHz, and the estimate falls to about 0.23 ps. At 10 MHz what remains is the tail device's own noise. The noise budget must still carry this path at every corner, with the fast corner's larger sensitivity.
+We therefore filter the tail's gate. A 58 kOhm `res_xhigh_po` and a 5 pF MIM put a pole at 550 kHz between the reference diode and the tail, and a bypass shorts the resistor for the first 0.24 us after `vco_en` rises, so the tail still settles within the sequencer's wait. The tail current's noise at tt falls from 0.93 to 0.41 nA/sqrt(Hz) at 1 MHz and from 0.49 to 0.064 nA/sqrt(Hz) at 10 MHz, and the estimate falls to about 0.24 ps at tt. At fast, with its larger sensitivity (-42.9 MHz at -40 C), it is about 0.46 ps. At 10 MHz what remains is the tail device's own noise. The noise budget must still carry this path at every corner.
