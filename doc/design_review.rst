@@ -182,8 +182,7 @@ of ``signoff/pending`` under which the case is carried.
      - Row ``gm_margin`` at every corner, ``vco.startup_ns`` (start-up from
        rest at the end codes) at every corner, and the drift table of the
        failure note on the tail current (``python3 -m tomvara.oscillator``).
-       Rows ``integral_cover`` and the ramps are not built yet (pending key
-       ``model``).
+       Row ``integral_cover`` and the ramp rows (pending key ``model``).
    * - V3
      - At a cold crossing the settling run held a flat -28 ps against the
        25 ps hold limit, and at a cold crossing with high passives the whole
@@ -195,8 +194,8 @@ of ``signoff/pending`` under which the case is carried.
        drivers are sized over every corner and crossing. The integral pump's
        zero-charge offset at ss, 1.71 V, -40 C went from -30.8 ps to -1.4 ps,
        and it stays within -1.4 to +16.0 ps over the corners and crossings.
-       Mismatch still spreads it by 10 ps sigma at tt (-1.3 to +29.6 ps over
-       ten samples), which no fix covers yet.
+       Mismatch still spreads it by 8 to 16 ps sigma (up to +44.3 ps over
+       ten samples at slow), which no fix covers yet.
      - Row ``static_phase_error`` of bench ``pump`` (stretch) at every
        corner, and the table of the failure note on the static phase offset
        at cold and low supply. The settling run at ss, 1.71 V, -40 C holds

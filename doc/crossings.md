@@ -6,7 +6,7 @@ Each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and `cycle
 
 The run started 2026-12-22 02:00 UTC and ran at most two ngspice processes at once.
 
-The record is rewritten after every run. When this copy was written these runs had not finished: `cml_div2` at `slow_cold`, `cml_div2` at `slow_rc_low`, `cp` at `fast_hot`, `cp` at `fast_rc_high`, `cp` at `slow_cold`, `cp` at `slow_rc_low`, `lf` at `fast_hot`, `lf` at `fast_rc_high`, `lf` at `slow_cold`, `lf` at `slow_rc_low`, `tspc_div8` at `fast_hot`, `tspc_div8` at `fast_rc_high`, `tspc_div8` at `slow_cold`, `tspc_div8` at `slow_rc_low`, `tspc_half` at `fast_hot`, `tspc_half` at `fast_rc_high`, `tspc_half` at `slow_cold`, `tspc_half` at `slow_rc_low`, `varactor` at `fast_hot`, `varactor` at `fast_rc_high`, `varactor` at `slow_cold`, `varactor` at `slow_rc_low`, `vco_tank` at `fast_hot`, `vco_tank` at `fast_rc_high`, `vco_tank` at `slow_cold`, `vco_tank` at `slow_rc_low`, `vi_mon` at `fast_hot`, `vi_mon` at `fast_rc_high`, `vi_mon` at `slow_cold`, `vi_mon` at `slow_rc_low`, `gm` at `fast_hot`, `gm` at `fast_rc_high`, `gm` at `slow_cold`, `gm` at `slow_rc_low`, `cycles` at `fast_hot`, `cycles` at `fast_rc_high`, `cycles` at `slow_cold`, `cycles` at `slow_rc_low`, `loop` at `fast_hot`, `loop` at `fast_rc_high`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
+The record is rewritten after every run. When this copy was written these runs had not finished: `cycles` at `fast_hot`, `cycles` at `fast_rc_high`, `cycles` at `slow_cold`, `cycles` at `slow_rc_low`, `loop` at `fast_hot`, `loop` at `fast_rc_high`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
 
 | Crossing | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -19,10 +19,10 @@ The record is rewritten after every run. When this copy was written these runs h
 
 | Crossing | Passed | Failed | Failing runs |
 |---|---|---|---|
-| `slow_cold` | 3 | 0 | none |
-| `fast_hot` | 4 | 0 | none |
-| `slow_rc_low` | 3 | 0 | none |
-| `fast_rc_high` | 4 | 0 | none |
+| `slow_cold` | 11 | 1 | `cp` |
+| `fast_hot` | 12 | 0 | none |
+| `slow_rc_low` | 12 | 0 | none |
+| `fast_rc_high` | 11 | 1 | `cp` |
 
 ## Row benches
 
@@ -30,15 +30,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 | Crossing | `vco.fmin_ghz` | `vco.fmax_ghz` | `vco.overlap_min_mhz` | `gm.ratio_min` | `loop.hold_error_ps` | `cycles.count_error` | `cycles.sign_errors` | `cycles.warm_error_mhz` |
 |---|---|---|---|---|---|---|---|---|
-| `slow_cold` |  |  |  |  |  |  |  |  |
-| `fast_hot` |  |  |  |  |  |  |  |  |
-| `slow_rc_low` |  |  |  |  |  |  |  |  |
-| `fast_rc_high` |  |  |  |  |  |  |  |  |
+| `slow_cold` |  |  |  | 4.615 |  |  |  |  |
+| `fast_hot` |  |  |  | 3.986 |  |  |  |  |
+| `slow_rc_low` |  |  |  | 4.055 |  |  |  |  |
+| `fast_rc_high` |  |  |  | 5.126 |  |  |  |  |
 
 ## slow_cold
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `gm` | gm_margin | `ratio_min` | 4.615 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 92.06 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 47.64 |  | recorded |
@@ -63,11 +64,67 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml2cmos` |  | `duty_pct` | 50.22 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 222.3 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 854.6 |  | recorded |
+| `cml_div2` |  | `out_ghz` | 2 | min 1.99 max 2.01 | pass |
+| `cml_div2` |  | `cin_ff` | 22.88 |  | recorded |
+| `cml_div2` |  | `out_swing_mv` | 721.1 |  | recorded |
+| `cml_div2` |  | `out_cm_mv` | 1384 |  | recorded |
+| `cml_div2` |  | `current_ua` | 1640 |  | recorded |
+| `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
+| `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
+| `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 5.371 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 299 |  | recorded |
+| `cp` |  | `dn_low_ua` | 300.7 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | -0.5665 |  | recorded |
+| `cp` |  | `up_mid_ua` | 298 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 309.4 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -3.75 |  | recorded |
+| `cp` |  | `up_high_ua` | 294.4 |  | recorded |
+| `cp` |  | `dn_high_ua` | 310.6 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -5.371 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.0009523 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.1921 |  | recorded |
+| `lf` |  | `r_kohm` | 23 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4714 |  | recorded |
+| `lf` |  | `rc_ns` | 10.84 |  | recorded |
+| `lf` |  | `cint_pf` | 45.1 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3789 |  | recorded |
+| `lf` |  | `preset_error_mv` | -15.52 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9127 |  | recorded |
+| `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
+| `tspc_div8` |  | `current_ua` | 42.25 |  | recorded |
+| `tspc_div8` |  | `delay_ps` | 392.3 |  | recorded |
+| `tspc_div8` |  | `fmax_ghz` | 5.5 |  | recorded |
+| `tspc_half` |  | `ratio` | 2 | min 1.99 max 2.01 | pass |
+| `tspc_half` |  | `current_ua` | 4.459 |  | recorded |
+| `tspc_half` |  | `delay_ps` | 218.4 |  | recorded |
+| `tspc_half` |  | `fmax_ghz` | 5.5 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 24.18 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 83.31 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 744.8 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 43.73 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 393.4 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 33.87 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 307.3 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 486.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 854 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 25.45 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2934 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.022 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1003 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 472 | min 400 | pass |
+| `vi_mon` |  | `trip_high_mv` | 1235 | max 1310 | pass |
+| `vi_mon` |  | `release_high_mv` | 1223 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 487.8 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 11.71 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 15.76 |  | recorded |
 
 ## fast_hot
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `gm` | gm_margin | `ratio_min` | 3.986 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 105.6 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
@@ -100,11 +157,59 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 100 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 4.187 | max 5 | pass |
+| `cp` |  | `up_low_ua` | 313.6 |  | recorded |
+| `cp` |  | `dn_low_ua` | 300.7 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 4.187 |  | recorded |
+| `cp` |  | `up_mid_ua` | 311.6 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 314.3 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -0.8692 |  | recorded |
+| `cp` |  | `up_high_ua` | 305.5 |  | recorded |
+| `cp` |  | `dn_high_ua` | 318.3 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -4.097 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.1756 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
+| `lf` |  | `r_kohm` | 17 |  | recorded |
+| `lf` |  | `cp_pf` | 0.3983 |  | recorded |
+| `lf` |  | `rc_ns` | 6.768 |  | recorded |
+| `lf` |  | `cint_pf` | 36.83 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3204 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.7192 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
+| `tspc_div8` |  | `current_ua` | 46.44 |  | recorded |
+| `tspc_div8` |  | `delay_ps` | 312.1 |  | recorded |
+| `tspc_div8` |  | `fmax_ghz` | 9 |  | recorded |
+| `tspc_half` |  | `ratio` | 2 | min 1.99 max 2.01 | pass |
+| `tspc_half` |  | `current_ua` | 5.714 |  | recorded |
+| `tspc_half` |  | `delay_ps` | 152.7 |  | recorded |
+| `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 17.06 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 110.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 990.1 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 91.68 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 822.7 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 65.67 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 589.6 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 600.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 863 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 18.92 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3355 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 3.909 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1035 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
+| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
+| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 489.2 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 15.46 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 17.05 |  | recorded |
 
 ## slow_rc_low
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `gm` | gm_margin | `ratio_min` | 4.055 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 112.8 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 141.5 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 129.7 |  | recorded |
@@ -129,11 +234,67 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml2cmos` |  | `duty_pct` | 50.58 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 234.4 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 928.6 |  | recorded |
+| `cml_div2` |  | `out_ghz` | 2 | min 1.99 max 2.01 | pass |
+| `cml_div2` |  | `cin_ff` | 21.46 |  | recorded |
+| `cml_div2` |  | `out_swing_mv` | 552.3 |  | recorded |
+| `cml_div2` |  | `out_cm_mv` | 1468 |  | recorded |
+| `cml_div2` |  | `current_ua` | 1666 |  | recorded |
+| `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
+| `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
+| `cml_div2` |  | `min_amp_3g5_mv` | 150 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 4.531 | max 5 | pass |
+| `cp` |  | `up_low_ua` | 310.3 |  | recorded |
+| `cp` |  | `dn_low_ua` | 296.6 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 4.531 |  | recorded |
+| `cp` |  | `up_mid_ua` | 308.9 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 310.6 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -0.5332 |  | recorded |
+| `cp` |  | `up_high_ua` | 302 |  | recorded |
+| `cp` |  | `dn_high_ua` | 313.2 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -3.633 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.02282 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
+| `lf` |  | `r_kohm` | 17 |  | recorded |
+| `lf` |  | `cp_pf` | 0.3962 |  | recorded |
+| `lf` |  | `rc_ns` | 6.733 |  | recorded |
+| `lf` |  | `cint_pf` | 36.47 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3455 |  | recorded |
+| `lf` |  | `preset_error_mv` | -2.051 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
+| `tspc_div8` |  | `current_ua` | 45.82 |  | recorded |
+| `tspc_div8` |  | `delay_ps` | 420.3 |  | recorded |
+| `tspc_div8` |  | `fmax_ghz` | 6.5 |  | recorded |
+| `tspc_half` |  | `ratio` | 2 | min 1.99 max 2.01 | pass |
+| `tspc_half` |  | `current_ua` | 4.877 |  | recorded |
+| `tspc_half` |  | `delay_ps` | 240.9 |  | recorded |
+| `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 16.34 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 107.8 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 968.4 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 87.64 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 786.7 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 61.6 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 553.8 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 601.2 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 852.8 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 18.13 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3614 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 3.905 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1090 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
+| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
+| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 488.5 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 14.92 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 16.44 |  | recorded |
 
 ## fast_rc_high
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `gm` | gm_margin | `ratio_min` | 5.126 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 95.43 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 61.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 46.41 |  | recorded |
@@ -166,10 +327,57 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 5.106 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 311.3 |  | recorded |
+| `cp` |  | `dn_low_ua` | 305 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 2.034 |  | recorded |
+| `cp` |  | `up_mid_ua` | 310.1 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 318.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -2.56 |  | recorded |
+| `cp` |  | `up_high_ua` | 305.3 |  | recorded |
+| `cp` |  | `dn_high_ua` | 321.3 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -5.106 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.001232 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.2348 |  | recorded |
+| `lf` |  | `r_kohm` | 23 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4812 |  | recorded |
+| `lf` |  | `rc_ns` | 11.07 |  | recorded |
+| `lf` |  | `cint_pf` | 45.89 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3597 |  | recorded |
+| `lf` |  | `preset_error_mv` | -2.883 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 1.11 |  | recorded |
+| `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
+| `tspc_div8` |  | `current_ua` | 47.37 |  | recorded |
+| `tspc_div8` |  | `delay_ps` | 250.9 |  | recorded |
+| `tspc_div8` |  | `fmax_ghz` | 9 |  | recorded |
+| `tspc_half` |  | `ratio` | 2 | min 1.99 max 2.01 | pass |
+| `tspc_half` |  | `current_ua` | 5.041 |  | recorded |
+| `tspc_half` |  | `delay_ps` | 110 |  | recorded |
+| `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 25.01 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 106 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 950.9 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 64.69 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 578.2 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 37.23 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 336.3 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 520.1 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 900.4 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 26.46 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3054 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 3.971 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1019 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 522 | min 400 | pass |
+| `vi_mon` |  | `trip_high_mv` | 1367 | max 1490 | pass |
+| `vi_mon` |  | `release_high_mv` | 1350 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 541.2 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 16.83 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 19.14 |  | recorded |
 
 ## Cell state
 
-The cells were those of commit `a742942`, with uncommitted changes in `cells/bias.spice`.
+The cells were those of commit `3b53f82`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|

@@ -71,7 +71,7 @@ The bench `model` (`benches/model.py`, through `tomvara/fits.py`) makes every pa
 
 A single 1/f^2 map of the bank does not hold over temperature. At tt the amplitude at code 8 moves from 0.97 V at -40 C to 1.23 V at 125 C, so each code's share of varactor capacitance moves with it, and a straight-line map left 9.3 MHz at the end codes. The quadratic map holds within 1.6 MHz.
 
-The bench's cost was timed at slow (`TOMVARA_CORNER=slow /usr/bin/time -v python3 benches/model.py`): 634 CPU seconds, 412 s of wall time. The model runs take about 40 s of that, the rest is ngspice, with the 56 oscillator points at about 6.5 s each the largest part and the three pump characterisations next. That is about 6 % over the 10 CPU minutes we aimed at.
+The bench's cost was timed at slow (`TOMVARA_CORNER=slow /usr/bin/time -v python3 benches/model.py`): 634 CPU seconds, 412 s of wall time. The model runs take about 40 s of that, the rest is ngspice, with the 56 oscillator points at about 6.5 s each the largest part and the three pump characterisations next. That is about 6 % over the 10 CPU minutes we aimed at. The divider chain run (about 24 s at tt) was added after this timing, and two oscillator points at 27 C were dropped, so the bench now costs about 10.7 CPU minutes a corner.
 
 ## Rows
 
@@ -94,6 +94,25 @@ Some behaviour of these rows is not obvious:
 - The sequencer never searches again once it is ready, so the code is held through a ramp and `ramp_code_changes` is 0 by construction. A ramp that runs out of integral range shows as an unlock, and as slips once the proportional path cannot hold the frequency either.
 - The pumps' currents are held up to the rails in the model, which has no compliance limit. A negative `ramp_headroom_v` therefore marks a ramp that has already failed, not a figure to trust.
 - The lock detector is stepped only where its outputs can change. Stretches in which it is locked and sees one edge a cycle and quiet flags are passed over, and so is the tail of a ramp that holds a monitor flag to its end after lock was lost. `tests/test_model_bench.py` compares this against stepping every cycle.
+
+## Results
+
+The model's rows at each corner, from bench `model` (`signoff sim signoff/tomvara.toml model --corner CORNER` at tt and slow, `TOMVARA_CORNER=fast python3 benches/model.py` with one ngspice run at a time at fast). Every figure comes from the model fitted to that corner's schematic runs.
+
+| Row | Specification's limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_low, bandwidth_high (`bw_mhz`) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | FAST_BW |
+| peaking (`peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | FAST_PEAK |
+| search_centre (`search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | FAST_SEARCH |
+| search_out_of_range (`out_of_range_misses`) | 0 | 0 | 0 | FAST_OOR |
+| integral_cover (`int_cover_ratio`) | at least 1 | 0.79 | 0.67 | FAST_COVER |
+| ramp_unlocks | 0 | 37 | 52 | FAST_UNLOCKS |
+| ramp_slips | 0 | 0 | 0 | FAST_SLIPS |
+| ramp_code_changes | 0 | 0 | 0 | FAST_CODES |
+| ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | FAST_HEADROOM |
+| cold_start (`cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | FAST_COLD |
+
+The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. FAST_NOTE
 
 ## Settling run against the model
 

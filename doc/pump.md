@@ -27,7 +27,7 @@ The after column has `lf_int` at its present 40 pF and the doubled large varacto
 
 ## Bench pump
 
-`benches/pump.py` measures the spur and the static phase error at the corner. The figures below are from `signoff sim signoff/tomvara.toml pump --corner X --samples 0` on the schematic, with the cells after the fix.
+`benches/pump.py` measures the spur and the static phase error at the corner. The figures below are the nominal runs of `signoff sim signoff/tomvara.toml pump --corner tt,slow,fast --samples 10` on the schematic, with the cells after the fix.
 
 1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Runs on that code at mid-rail (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
 2. A probe run steps from zero offset to -10 ps and starts the secant search for the integral pump's zero.
@@ -38,13 +38,13 @@ A sample costs about 90 s of one thread, 30 to 40 s of it in the oscillator runs
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| spur_dbc | -65.5 | -61.6 | -73.9 |
+| spur_dbc | -65.5 | -61.7 | -73.9 |
 | static_phase_error_ps | 14.2 | 13.8 | 11.2 |
-| kp_mhz_per_v, ki_mhz_per_v | 48.9, 460.9 | 54.9, 501.0 | 38.2, 378.4 |
+| kp_mhz_per_v, ki_mhz_per_v | 48.9, 460.9 | 54.5, 497.9 | 38.1, 376.5 |
 | code | 5 | 3 | 6 |
-| settling_undershoot_ps, without the offsets | -19.6, -42.4 | -7.8, -35.7 | -34.5, -48.8 |
+| settling_undershoot_ps, without the offsets | -19.6, -42.4 | -7.9, -35.8 | -34.5, -48.9 |
 
-With the kit's mismatch (`signoff sim signoff/tomvara.toml pump --corner tt --samples 10`), the ten samples at tt give spurs from -77.4 to -57.1 dBc. MISMATCH_SLOW_FAST The integral pump's zero moves much more with mismatch than over the corners. At tt it ranges from -1.3 to +29.6 ps over the ten samples (sigma 10 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps.
+With the kit's mismatch the ten samples of the same runs give spurs from -77.4 to -57.1 dBc at tt, -70.3 to -54.2 dBc at slow and -77.6 to -61.2 dBc at fast, so the worst sample keeps 12 dB to the specification's limit. The integral pump's zero moves much more with mismatch than over the corners. It ranges from -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast over the ten samples (sigma 10, 16 and 8 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps.
 
 ## Static phase error over corners and crossings
 

@@ -19,6 +19,8 @@ The fit also reaches further. f(vi) is a quintic over 11 points across mid-rail 
 
 With these surroundings, the tail's own reference and the present tank, `signoff sim signoff/tomvara.toml cycles --corner X` gives a warm-up error of -1.89 MHz at tt, -2.51 MHz at slow and -1.40 MHz at fast (schematic, whole transistor deck against the fit). The project row `fit_agreement` holds `cycles.warm_error_mhz` within 5 MHz at every corner.
 
+Outside CI, `TOMVARA_CORNER=X python3 benches/cycles.py` gives -2.39 MHz at the crossing of cold fast transistors with high passives (`fast_rc_high`), where the first cells ran 50 to 70 MHz off, and -1.38 MHz at fast and hot on 1.71 V with low passives (`fast_hot`), where they ran 198 MHz off. Both count 32 on every cycle with ten corrections of the right sign.
+
 Note that the fit reads the wire estimates when it builds its decks, and the whole deck when it runs. A run made while `cells/tomvara.spice` was being edited once read -11.8 MHz at tt, because its fit had 70 fF on each tank node and its whole deck 79 fF.
 
 With the doubled integral varactor and Cint, the first `cycles` run at tt counted two wrong-sign corrections of ten. Both were artefacts of the bench. vi carries the tank's second harmonic through the integral varactor, about 1 mV peak to peak, against 0.05 to 0.1 mV of charge a cycle, and the sign was read from two single samples. The pumps were also enabled at the warm-up's last instant, so the charge their enable injects fell into the first counted cycles. Each end of a cycle is now a mean over four tank cycles (eight periods of the ripple), and the pumps come on a cycle and a half before the counted window. The same run's waveform then gives ten corrections of the right sign, from +0.063 mV at 92 ps of phase error down to +0.041 mV at 51 ps.
