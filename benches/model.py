@@ -204,9 +204,11 @@ def failed_ramp():
 
 
 def study(parameters, folder=None):
-    """Every row's worst figure. A reference inside the range whose search ends
-    in cal_fail, or that never locks, is given vdd/2 as its distance from the
-    centre, the most vi can have, and each ramp from it counts as one unlock.
+    """Every row's worst figure over the references and temperatures.
+
+    A reference inside the range whose search ends in cal_fail, or that never
+    locks, is given vdd/2 as its distance from the centre, the most vi can
+    have, and each ramp from it counts as one unlock.
     """
     tables = model.Tables(parameters)
     ends = (model.TEMPERATURES[0], model.TEMPERATURES[-1])

@@ -101,18 +101,18 @@ The model's rows at each corner, from bench `model` (`signoff sim signoff/tomvar
 
 | Row | Specification's limit | tt | slow | fast |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (`bw_mhz`) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | FAST_BW |
-| peaking (`peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | FAST_PEAK |
-| search_centre (`search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | FAST_SEARCH |
-| search_out_of_range (`out_of_range_misses`) | 0 | 0 | 0 | FAST_OOR |
-| integral_cover (`int_cover_ratio`) | at least 1 | 0.79 | 0.67 | FAST_COVER |
-| ramp_unlocks | 0 | 37 | 52 | FAST_UNLOCKS |
-| ramp_slips | 0 | 0 | 0 | FAST_SLIPS |
-| ramp_code_changes | 0 | 0 | 0 | FAST_CODES |
-| ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | FAST_HEADROOM |
-| cold_start (`cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | FAST_COLD |
+| bandwidth_low, bandwidth_high (`bw_mhz`) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | 1.48 to 1.94 |
+| peaking (`peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | 1.14 |
+| search_centre (`search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | 0.945 |
+| search_out_of_range (`out_of_range_misses`) | 0 | 0 | 0 | 0 |
+| integral_cover (`int_cover_ratio`) | at least 1 | 0.79 | 0.67 | 0.95 |
+| ramp_unlocks | 0 | 37 | 52 | 11 |
+| ramp_slips | 0 | 0 | 0 | 0 |
+| ramp_code_changes | 0 | 0 | 0 | 0 |
+| ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.099 |
+| cold_start (`cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 |
 
-The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. FAST_NOTE
+The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. At fast the bank does not reach above 4.06 GHz at 125 C, so the four references from 127.54 MHz up end in cal_fail there (`search_failures` = 4). Each counts as vdd/2 in `search_centre` and as one unlock for its ramp from 125 C.
 
 ## Settling run against the model
 
