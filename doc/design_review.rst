@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete
 failing case, and the plan was fixed before any block was sized. A second
-reading of the plan added cases S1 to S4. The last column names the test or
-run that covers each case. Where that part is not built yet, it gives the key
+reading of the plan added cases S1 to S4. Cases V1 to V7 come from a
+review of the first closed loop as built, its benches and one whole sign-off
+run, with the row benches rerun at crossings of the corners. The last column
+names the test or run that covers each case. Where that part is not built yet, it gives the key
 of ``signoff/pending`` under which the case is carried.
 
 .. list-table::
@@ -155,9 +157,11 @@ of ``signoff/pending`` under which the case is carried.
        128.125 MHz at every corner and temperature end.
      - Logic-bench cases ``search_*`` at 121.875 and 128.125 MHz on the slow
        (125 C) and fast (-40 C) tuning and on sets 20 % beyond them, and
-       ``tests/test_control.py`` at both end codes. The model's search at
-       every corner and temperature end is not built yet (pending key
-       ``model``).
+       ``tests/test_control.py`` at both end codes. Rows ``search_centre``
+       and ``search_out_of_range`` of bench ``model`` run the search at
+       every corner, at -40, 27 and 125 C, over the reference sweep;
+       ``search_centre`` misses at fast, where the bank's top falls short at
+       125 C (``signoff/pending``).
    * - V1
      - The oscillator fit was not the whole deck's oscillator. The bench fed
        the tail from an ideal 100 uA reference through a bench mirror, so the
@@ -182,7 +186,8 @@ of ``signoff/pending`` under which the case is carried.
      - Row ``gm_margin`` at every corner, ``vco.startup_ns`` (start-up from
        rest at the end codes) at every corner, and the drift table of the
        failure note on the tail current (``python3 -m tomvara.oscillator``).
-       Row ``integral_cover`` and the ramp rows (pending key ``model``).
+       Row ``integral_cover`` and the ramp rows of bench ``model``, both
+       still unmet (``signoff/pending``).
    * - V3
      - At a cold crossing the settling run held a flat -28 ps against the
        25 ps hold limit, and at a cold crossing with high passives the whole
@@ -217,8 +222,8 @@ of ``signoff/pending`` under which the case is carried.
      - ``tests/test_pump.py`` (an offset charge acts as a frequency pull),
        the figures ``settling_undershoot_ps`` and
        ``settling_undershoot_no_offset_ps`` of bench ``pump``, and the pump
-       notes. Row ``model_agreement`` is not built yet (pending key
-       ``model``).
+       notes. Row ``model_agreement`` of bench ``loop``, whose model carries
+       each pump's measured currents and offset charge.
    * - V5
      - Settling was not shown. The phase still crept from -30 to -8 ps over
        2 us of the settling run.

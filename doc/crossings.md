@@ -6,7 +6,7 @@ Each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and `cycle
 
 The run started 2026-12-22 02:00 UTC and ran at most two ngspice processes at once.
 
-The record is rewritten after every run. When this copy was written these runs had not finished: `cycles` at `slow_cold`, `cycles` at `slow_rc_low`, `loop` at `fast_hot`, `loop` at `fast_rc_high`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
+The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `fast_hot`, `loop` at `fast_rc_high`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
 
 | Crossing | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -19,9 +19,9 @@ The record is rewritten after every run. When this copy was written these runs h
 
 | Crossing | Passed | Failed | Failing runs |
 |---|---|---|---|
-| `slow_cold` | 11 | 1 | `cp` |
+| `slow_cold` | 12 | 1 | `cp` |
 | `fast_hot` | 13 | 0 | none |
-| `slow_rc_low` | 12 | 0 | none |
+| `slow_rc_low` | 13 | 0 | none |
 | `fast_rc_high` | 12 | 1 | `cp` |
 
 ## Row benches
@@ -30,15 +30,20 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 | Crossing | `vco.fmin_ghz` | `vco.fmax_ghz` | `vco.overlap_min_mhz` | `gm.ratio_min` | `loop.hold_error_ps` | `cycles.count_error` | `cycles.sign_errors` | `cycles.warm_error_mhz` |
 |---|---|---|---|---|---|---|---|---|
-| `slow_cold` |  |  |  | 4.615 |  |  |  |  |
+| `slow_cold` |  |  |  | 4.615 |  | 0 | 0 | -1.241 |
 | `fast_hot` |  |  |  | 3.986 |  | 0 | 0 | -1.378 |
-| `slow_rc_low` |  |  |  | 4.055 |  |  |  |  |
+| `slow_rc_low` |  |  |  | 4.055 |  | 0 | 0 | -1.683 |
 | `fast_rc_high` |  |  |  | 5.126 |  | 0 | 0 | -2.389 |
 
 ## slow_cold
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
+| `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
+| `cycles` | power | `power_mw` | 15.76 | max 40 | not at crossings |
+| `cycles` |  | `first_error_ps` | 104.7 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.241 |  | recorded |
 | `gm` | gm_margin | `ratio_min` | 4.615 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 92.06 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
@@ -214,6 +219,11 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
+| `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
+| `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
+| `cycles` | power | `power_mw` | 24.11 | max 40 | not at crossings |
+| `cycles` |  | `first_error_ps` | 100.1 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.683 |  | recorded |
 | `gm` | gm_margin | `ratio_min` | 4.055 | min 3 | pass |
 | `bias` |  | `ib_tail_ua` | 112.8 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 141.5 |  | recorded |
@@ -387,7 +397,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 ## Cell state
 
-The cells were those of commit `ebd2e7c`.
+The cells were those of commit `52e152c`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|
