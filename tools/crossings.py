@@ -270,8 +270,8 @@ def record(entries, rows, path, started, waiting=()):
     text = ["# Crossings of the corners", "",
             "This file is written by `tools/crossings.py` (`make crossings`); edit the generator, not the file.",
             "",
-            "Each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and `cycles` ran once at "
-            "each crossing, on the schematic with the wire estimates of the top level. The crossings are "
+            "`make crossings` runs each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and "
+            "`cycles` once at each crossing, on the schematic with the wire estimates of the top level. The crossings are "
             "outside the sign-off corners, so they run outside CI. Row benches are judged against the "
             "specification's rows that apply at every corner. Block decks are judged only on the figures "
             "the review or the architecture gives a number for, and fail on any measurement they report "

@@ -2,11 +2,11 @@
 
 This file is written by `tools/crossings.py` (`make crossings`); edit the generator, not the file.
 
-Each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and `cycles` ran once at each crossing, on the schematic with the wire estimates of the top level. The crossings are outside the sign-off corners, so they run outside CI. Row benches are judged against the specification's rows that apply at every corner. Block decks are judged only on the figures the review or the architecture gives a number for, and fail on any measurement they report as failed. Every other figure is recorded as printed.
+`make crossings` runs each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and `cycles` once at each crossing, on the schematic with the wire estimates of the top level. The crossings are outside the sign-off corners, so they run outside CI. Row benches are judged against the specification's rows that apply at every corner. Block decks are judged only on the figures the review or the architecture gives a number for, and fail on any measurement they report as failed. Every other figure is recorded as printed.
 
 The run started 2026-12-22 02:00 UTC and ran at most two ngspice processes at once.
 
-The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `fast_hot`, `loop` at `fast_rc_high`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
+The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `slow_cold`, `loop` at `slow_rc_low`, `vco` at `fast_hot`, `vco` at `fast_rc_high`, `vco` at `slow_cold`, `vco` at `slow_rc_low`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`.
 
 | Crossing | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -20,9 +20,9 @@ The record is rewritten after every run. When this copy was written these runs h
 | Crossing | Passed | Failed | Failing runs |
 |---|---|---|---|
 | `slow_cold` | 12 | 1 | `cp` |
-| `fast_hot` | 13 | 0 | none |
+| `fast_hot` | 14 | 0 | none |
 | `slow_rc_low` | 13 | 0 | none |
-| `fast_rc_high` | 12 | 1 | `cp` |
+| `fast_rc_high` | 13 | 1 | `cp` |
 
 ## Row benches
 
@@ -31,9 +31,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | Crossing | `vco.fmin_ghz` | `vco.fmax_ghz` | `vco.overlap_min_mhz` | `gm.ratio_min` | `loop.hold_error_ps` | `cycles.count_error` | `cycles.sign_errors` | `cycles.warm_error_mhz` |
 |---|---|---|---|---|---|---|---|---|
 | `slow_cold` |  |  |  | 4.615 |  | 0 | 0 | -1.241 |
-| `fast_hot` |  |  |  | 3.986 |  | 0 | 0 | -1.378 |
+| `fast_hot` |  |  |  | 3.986 | 1.216 | 0 | 0 | -1.378 |
 | `slow_rc_low` |  |  |  | 4.055 |  | 0 | 0 | -1.683 |
-| `fast_rc_high` |  |  |  | 5.126 |  | 0 | 0 | -2.389 |
+| `fast_rc_high` |  |  |  | 5.126 | 3.247 | 0 | 0 | -2.389 |
 
 ## slow_cold
 
@@ -135,6 +135,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cycles` |  | `first_error_ps` | 91.03 |  | recorded |
 | `cycles` |  | `warm_error_mhz` | -1.378 |  | recorded |
 | `gm` | gm_margin | `ratio_min` | 3.986 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.216 | max 25 | not at crossings |
+| `loop` | lock_corners | `hold_error_ps` | 1.216 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 14.18 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 0.7826 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 3 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 432.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 45.73 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 105.6 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
@@ -315,6 +323,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cycles` |  | `first_error_ps` | 89.58 |  | recorded |
 | `cycles` |  | `warm_error_mhz` | -2.389 |  | recorded |
 | `gm` | gm_margin | `ratio_min` | 5.126 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 3.247 | max 25 | not at crossings |
+| `loop` | lock_corners | `hold_error_ps` | 3.247 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 12.54 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.725 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 6 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 493 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 51.77 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 95.43 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 61.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 46.41 |  | recorded |
@@ -397,7 +413,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 ## Cell state
 
-The cells were those of commit `52e152c`.
+The cells were those of commit `2f5ebba`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|
