@@ -252,6 +252,7 @@ of ``signoff/pending`` under which the case is carried.
        within 4 %. The range doubled, but the varactor's own drift grew with
        it, so the transistor runs give 0.81 at tt, 0.69 at slow and 0.98 at
        fast in the worse direction.
-     - Row ``integral_cover`` and the ramp rows (pending key ``model``), and
-       the table of the failure note on the integral range.
+     - Row ``integral_cover`` and the ramp rows of bench ``model``, still
+       unmet and listed in ``signoff/pending``, and the table of the failure
+       note on the integral range.
 
