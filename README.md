@@ -1,45 +1,72 @@
 # Tomvara
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 20 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail has its own V/R reference, so its current and the tank's amplitude hold over temperature. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
 
 ```
  ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (20 kOhm to mid-rail, Cp) ------+
-  |            +--> cp (24 uA) ---> vi: lf_int (20 pF, preset to mid-rail) -----+--> vco_tank + coil + vco_tail
+  |            +--> cp (24 uA) ---> vi: lf_int (40 pF, preset to mid-rail) -----+--> vco_tank + coil + vco_tail
   |            ^                     +--> vi_mon --> vi_hi, vi_lo               |     (bank b3..b0)
   |            |                                                                |
   |           fb <-- tspc_div8 <-- cml2cmos <-- cml_div2 (1 GHz) <-- cml_div2 <--+
   |            |                                                 (2 GHz)
   |            +--> tspc_half --> fb_half                            +--> cml2cmos --> clk_drv --> fclk (200 fF)
   +--> tspc_half --> ref_half                                                  duty_det <-- fclk --> duty_hi
- bias (constant gm, V/R for the pumps) feeds every ib
+ bias (constant gm for the CML stages, V/R for the pumps and the tail) feeds every ib
+ rtl/tomvara_ctrl.sv (ref_half, fb_half, vi_hi, vi_lo, duty_hi) --> en, vco_en, preset, cp_en, bank, trim, chop
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables (`make gmid`), with the reason for each size beside the device. `cells/tomvara.spice` is the top level, with wire-load estimates on the long nets.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables (`make gmid`), with the reason for each size beside the device. `cells/tomvara.spice` is the top level, with wire-load estimates on the long nets (the tank's from its floorplan, `doc/tank_floorplan.md`). The logic is in `rtl/`, and `tomvara/model.py` is the phase-domain model of the loop at the reference rate.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` (through `make check`) on the schematic, with junction areas and estimated wire loads. No block is drawn yet. The settling run of bench `loop` has transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the same corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Bench `cycles` is the whole transistor deck.
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone, on the schematic with junction areas and estimated wire loads. No block is drawn yet. The run column names the bench and what it simulates:
+- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
+- `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
+- `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
+- `cycles`: the whole transistor deck, ten reference cycles from lock.
+- `logic`, `reset`: RTL simulation in Icarus, with no process corner.
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.674 | 3.494 | 3.829 | vco, transistors | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.452 | 4.336 | 4.535 | vco, transistors | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 43.2 | 28.2 | 48.6 | vco, transistors | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.51 | 3.48 | 5.43 | gm, transistors | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.82 | 1.73 | 1.91 | vco, transistors | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.9 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.9 | 5.1 | 8.1 | loop, settling run | met |
-| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, whole transistor deck | met |
-| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, whole transistor deck | met |
-| power (`cycles.power_mw`) | at most 40 mW | 20.4 | | | cycles, whole transistor deck | met |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.531 | 3.347 | 3.634 | vco | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.330 | 4.277 | 4.290 | vco | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 120.9 | 106.3 | 105.0 | vco | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.66 | 3.11 | 6.44 | gm | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.820 | 1.726 | 1.914 | vco | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | 1.48 to 1.94 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | 1.14 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | | | | | not built |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | 0.945 | model | unmet at fast |
+| search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.79 | 0.67 | 0.95 | model | unmet |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 37 | 52 | 11 | model | unmet |
+| ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
+| ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.099 | model | reported |
+| cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.5 | -61.7 | -73.9 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.2 | -61.2 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
+| duty_trimmed, duty_trimmed_mismatch, duty_untrimmed | 48 to 52 % | | | | | not built |
+| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles | met |
+| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.89 | -2.51 | -1.40 | cycles | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 8.30 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 8.30 | 9.30 | 9.09 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 12.3 | 11.1 | 15.8 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 20.86 | | | cycles | met |
+| logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
+| logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
+| reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
+| route_violations, setup_slack, hold_slack, logic_power, power_total_mw | | | | | | not built |
 
-The last run ends `SIGNOFF OPEN`: every row that is not in the table belongs to a part that is not built yet (the phase-domain model, the noise budget, the pump and duty benches, the logic and its flow), and `signoff/pending` lists each with its reason. The planted tail-ratio fault (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.30, 0.94 and 1.88 ps at tt, slow and fast. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The three planted faults are caught: the tail-ratio slip (`tests/faults/tail_ratio.patch`) by `gm_margin`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`.
 
-The settling run starts 2 MHz and 300 ps from lock and runs 320 reference cycles. Its hold error is read at the PFD's buffered clocks. The whole transistor deck runs ten reference cycles started 100 ps from lock after a five-cycle warm-up (`doc/loop_bringup.md`).
+The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The pumps' static offset also spreads widely with mismatch, up to +44 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 
-The main job closes the loop at typical and writes the lock transient, `doc/lock_transient.png`:
+The main job closes the loop at typical and writes the lock transient with the model's trace beside it, `doc/lock_transient.png`:
 
     make lock
 
@@ -47,21 +74,43 @@ The tests are the project's own pytest cases, then the whole sign-off of every c
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. `.ci/run` installs the Python packages (`requirements.txt`) and runs `make check`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list and runs `make check`.
 
 Single benches while designing:
 
 | Command | What it runs |
 |---|---|
 | `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner (`make varactor` prints the varactors' C-V and the bank's steps) |
-| `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone |
-| `signoff sim signoff/tomvara.toml cycles --corner tt` | one sign-off bench through signoff |
+| `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` |
+| `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
+| `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
+| `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (about 85 minutes on two threads) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
 | `python3 tools/loop_cost.py` | the whole transistor deck's cost on a 20 ns slice |
 
+## Control registers
+
+The logic's registers sit on a small synchronous bus in the `ref_half` domain. All are 16 bits, and read data is valid one cycle after the address. `doc/logic.md` describes the sequencer, the band search, the lock detector and the duty search.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x0000 | 0 restart (write 1), 1 bank override, 2 trim override, 3 clear sticky flags (write 1) |
+| 0x1 | STATUS | r | 0x0000 | 3:0 state, 4 lock, 5 cal_fail, 6 lost, 7 lost on count, 8 lost on vi_hi, 9 lost on vi_lo (6 to 9 sticky), 10 ready |
+| 0x2 | BANK | rw 3:0 | 0x0008 | 3:0 override, 7:4 searched, 11:8 driven |
+| 0x3 | TRIM | rw 4:0 | 0x0010 | 4:0 override, 9:5 searched, 14:10 driven |
+| 0x4 | LOCK_WINDOW | rw 9:0 | 0x0100 | window length in `ref_half` cycles |
+| 0x5 | DETECTOR_WAIT | rw 9:0 | 0x0010 | cycles per duty step |
+| 0x6 | COUNT_LOW | r | 0x0000 | 4096-cycle count at the lower neighbour code |
+| 0x7 | COUNT_HIGH | r | 0x0000 | 4096-cycle count at the upper neighbour code |
+| 0x8 | DUTY_CODES | r | 0x0000 | 4:0 code with chop low, 12:8 code with chop high |
+| 0x9 | LOCK_COUNT | r | 0x0000 | count of the last window |
+| 0xA | LOCK_DIFFERENCE | r | 0x0000 | running fb minus ref difference, signed |
+
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each case with the test or run that covers it.
+- `doc/design_review.rst`: the review of the plan and of the first loop, each case with the test or run that covers it.
 - `doc/failures/`: each design failure with its cause and fix.
-- `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps.
+- `doc/model.md`, `doc/pump.md`, `doc/logic.md`: the phase-domain model and its fits, the pumps and their bench, the control logic.
+- `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/tank_floorplan.md`: the tank's floorplan and wiring estimate.
 - `doc/tuning.png`, `doc/lock_transient.png`: tuning curves and the lock transient.
