@@ -6,7 +6,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _checked(time, value):
+def checked(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -58,7 +58,7 @@ def crossings(time, value, level, edge="rise"):
 
     EDGE is "rise", "fall" or "both".
     """
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     level = _level(level)
     above = value > level
     change = np.nonzero(above[1:] != above[:-1])[0]
@@ -83,7 +83,7 @@ def frequency(time, value, level=None, start=None, min_cycles=4):
 
     LEVEL defaults to the mid-point of the waveform's range after START.
     """
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if start is not None:
         keep = time >= start
         time, value = time[keep], value[keep]
@@ -126,7 +126,7 @@ def hold_error(ref_edges, fb_edges, last=32):
 
 def charge(time, current, start, stop):
     """Integral of CURRENT from START to STOP, in C."""
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     start, stop = _window(time, start, stop)
     return _integral(time, current, start, stop)
 
@@ -140,15 +140,15 @@ def mean_power(time, voltage, current, start, stop):
     voltage = np.asarray(voltage, dtype=float)
     if voltage.ndim == 0:
         voltage = np.full(np.shape(current), voltage)
-    time, current = _checked(time, current)
-    time, voltage = _checked(time, voltage)
+    time, current = checked(time, current)
+    time, voltage = checked(time, voltage)
     start, stop = _window(time, start, stop)
     return _integral(time, voltage * current, start, stop) / (stop - start)
 
 
 def duty(time, value, level, start=None):
     """High time over period, averaged over whole cycles after START, in percent."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if start is not None:
         keep = time >= start
         time, value = time[keep], value[keep]

@@ -52,7 +52,7 @@ def trips(time, vi, high, low, vdd):
     reverse. Returns trip_high (hi set, vi rising), release_high, trip_low (lo
     set, vi falling) and release_low.
     """
-    time, vi = measure._checked(time, vi)
+    time, vi = measure.checked(time, vi)
     half = vdd / 2
     turn = time[np.argmax(vi)]
     found = {}

@@ -395,12 +395,17 @@ NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7)
 TAIL_DRAIN = 0.35     # the tail's drain at the pair's common source, about mid-swing
 
 
+def tail_on_bias(enable):
+    """The bias cell and vco_tail, the first divider's bias in a diode load."""
+    return (bias() + f"xtail vdd 0 ib_tail tail {enable} vco_tail\n"
+            "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
+
+
 def tail_noise_deck(setup, temperature=None):
     """.noise of the tail current: bias cell and vco_tail, the tail's drain on a fixed level."""
     lines = [setup.preamble("Tail current noise", temperature),
-             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 dc {setup.vdd} ac 1\n", bias(),
-             "xtail vdd 0 ib_tail tail en vco_tail\n",
-             "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
+             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 dc {setup.vdd} ac 1\n", tail_on_bias("en"),
              f"vdrain tail 0 {TAIL_DRAIN}\n",
              "* noiseless sense of the tail current, 1 V per A\n",
              "hsense sense 0 vdrain 1\n",
@@ -436,9 +441,7 @@ SETTLING_TOLERANCE = 0.01
 def settling_deck(setup, temperature=None):
     """vco_tail enabled at ENABLE_AT with the bias cell running, its drain on a fixed level."""
     lines = [setup.preamble("Tail enable", temperature),
-             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 {setup.vdd}\n", bias(),
-             "xtail vdd 0 ib_tail tail vco_en vco_tail\n",
-             "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
+             f"vdd vdd 0 {setup.vdd}\n", f"ven en 0 {setup.vdd}\n", tail_on_bias("vco_en"),
              f"vinvco_en invco_en 0 pwl(0 {setup.vdd} {ENABLE_AT:.3e} {setup.vdd} {ENABLE_AT + 1e-9:.3e} 0)\n",
              "xdrvpvco_en vco_en invco_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1\n"
              "+ ad=0.58 as=0.58 pd=4.58 ps=4.58\n",

@@ -352,14 +352,10 @@ def sidebands(time, deviation, reference, cycles):
     CYCLES whole reference cycles, and each sideband is that cycle window's
     Fourier coefficient of exp(j phase) over the carrier's.
     """
-    time = np.asarray(time, dtype=float)
-    deviation = np.asarray(deviation, dtype=float)
-    if time.ndim != 1 or time.shape != deviation.shape or time.size < 2:
-        raise PumpError("time and deviation must be one-dimensional arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation))):
-        raise PumpError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise PumpError("time must increase")
+    try:
+        time, deviation = measure.checked(time, deviation)
+    except measure.MeasureError as exc:
+        raise PumpError(f"deviation waveform: {exc}") from exc
     if not (np.isfinite(reference) and reference > 0) or int(cycles) != cycles or cycles < 1:
         raise PumpError(f"need a positive reference and a whole count of cycles, got {reference}, {cycles}")
     stop = time[-1]
