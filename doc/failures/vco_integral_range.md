@@ -2,6 +2,8 @@
 
 On the code that holds 4.0 GHz the first-cut tank drifted 107 MHz at tt from -40 to 125 C, with vi and vp at mid-rail and the tail on the bias cell. From centre to the vi monitor's trips the large varactor reached only 79 MHz up (at 125 C) and 89 MHz down (at -40 C). The integral range over half a bank step plus that drift was 0.61 up and 0.69 down, where the row asks for 1 and the architecture's window rule for 20 % to spare.
 
+## Attempt 1: a larger varactor
+
 We doubled the large varactor to W = 144 um (32 fingers) a side and doubled Cint to 40 pF, so that the zero's ratio Ii Ki / (Cint Ip R Kp) stays where the first cut put it. Ii and the small varactor are unchanged. The preset divider in `lf_int` was halved to 10 kOhm Thevenin, so that the preset still settles in about 0.5 us. The 57 fF fixed MIM across the tank came out to re-centre the bank.
 
 The range doubled, but so did the large varactor's share of the drift, and the ratio rose by only a third:
@@ -22,3 +24,62 @@ Doubling the large varactor added 72 MHz of drift at tt, so its own C-V moves by
 A vp rest point that follows temperature was weighed and set aside. Kp is about 46 MHz/V at the temperature ends, so even 0.4 V of travel in lf_prop would take out only 18 MHz, and lf_prop must stay a 20 kOhm pair of the pump's resistor material so that Ip R holds.
 
 The ratio is still short at every corner. The next step is a varactor whose rest point tracks its own threshold, for example the large varactor coupled to the tank through MIMs with its well biased from a PMOS diode, so that vi only has to absorb the rest of the tank's drift.
+
+## Attempt 2: a well bias that tracks the varactor's threshold
+
+This attempt was studied on a copy of the cells and is not in `cells/`. The large varactor was taken off the tank nodes. Each side's varactor (pfet_01v8, drain, source and body tied) now sits on its own well node, which is coupled to outp or outn by four 30 um x 30 um cap_mim_m3_1 (7.4 pF a side, about ten times the varactor) and biased through a 1 MOhm xhigh_po resistor from a node `track`. The gate stays on vi. `track` is the source of a PMOS follower (pfet_01v8, W = 20 um, L = 0.5 um, the varactor's own length) whose gate is on the bank's mid-rail divider and whose drain is on vss, fed from vdd by 150 kOhm and decoupled by four 30 um x 30 um MIMs to vss. The follower's |Vgs| falls with temperature as the varactor's threshold does, so the gate-to-well point of the varactor holds its place on the C-V curve. At tt `track` is at 1.79, 1.72 and 1.58 V at -40, 27 and 125 C, at slow 1.71, 1.66 and 1.53 V, and at fast 1.86, 1.78 and 1.63 V (operating points of the tank cell). The met3 bottom plates of the coupling MIMs are carried as 64 fF from each well node to ground, at the floorplan's met3 area and fringe values. The n-well junction is left out as in the product tank.
+
+The bias node's noise reaches the varactor through two low-pass stages (the follower's output on its MIMs, then 1 MOhm on the well node's 7.4 pF, a pole at about 20 kHz). A `.noise` run of the tank cell at 27 C gives 27 nV/sqrt(Hz) on the well node at 10 kHz, 2.9 nV/sqrt(Hz) at 100 kHz and 0.09 nV/sqrt(Hz) at 1 MHz at tt (0.11 nV/sqrt(Hz) at slow), so at 1 MHz it adds under 0.04 Hz/sqrt(Hz) of frequency noise at Ki = 400 MHz/V. Below 100 kHz it is inside the loop's bandwidth. The pair's margin on the same copy is 3.11 at slow (`tomvara.oscillator.conductance_ratios`, worst code 15), against 3.1 for the product tank.
+
+| Corner | Tank | Code | Step (MHz) | Drift (MHz) | Up at 125 C (MHz) | Down at -40 C (MHz) | Range ratio up | Range ratio down | Ki (MHz/V) | Code 0 at 125 C (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | doubled | 5 | 43.0 | 179.5 | 163.8 | 189.5 | 0.81 | 0.94 | 446 | |
+| tt | tracked | 5 | 42.1 | 85.5 | 107.4 | 170.7 | 1.01 | 1.60 | 378 | 4170 |
+| tt | tracked, L 0.18 | 3 | 42.9 | 67.2 | 111.9 | 153.0 | 1.26 | 1.73 | 370 | 4075 |
+| slow | doubled | 5 | 54.0 | 209.7 | 164.6 | 203.2 | 0.69 | 0.86 | 482 | |
+| slow | tracked | 5 | 52.6 | 120.2 | 106.0 | 183.3 | 0.72 | 1.25 | 410 | 4198 |
+| slow | tracked, L 0.18 | 3 | 53.5 | 93.5 | 106.4 | 164.2 | 0.88 | 1.37 | 395 | 4096 |
+| fast | doubled | 4 | 35.4 | 144.6 | 158.4 | 171.2 | 0.98 | 1.06 | 399 | 4061 |
+| fast | tracked | 4 | 34.9 | 51.6 | 107.0 | 154.5 | 1.55 | 2.24 | 338 | 4117 |
+| fast | tracked, L 0.18 | 1 | 35.2 | 44.4 | 120.0 | 143.9 | 1.94 | 2.32 | 348 | 4028 |
+
+Every figure is from the schematic, from `tomvara.oscillator.survey` on a copy of the cells with the tracked tank, at each corner's process, supply and passives and at -40, 27 and 125 C, computed as in the first table. The doubled rows are the product tank (the fast row's code 0 was run the same way on it). The "L 0.18" tank has an 88-finger varactor of L = 0.18 um (W = 396 um, about the same gate area), a follower of the same length, its follower gate on its own 0.56 vdd divider of xhigh_po (400 kOhm in all) and six coupling MIMs a side.
+
+Tracking cut the drift by half or more at every corner and brought the ratio to 1.01 at tt and 1.55 at fast on the same bank, but slow stays at 0.72. Two things hold it back.
+
+- The well bias cannot rise above vdd. At slow the supply is 1.71 V and the threshold is higher, so the follower runs into the rail at -40 C and `track` moves only 0.18 V from -40 to 125 C, where the varactor's threshold moves about 0.3 V (0.28 V at tt for a diode of L = 0.5 um).
+- At 125 C the well sits lower, so the range from centre up to the monitor's trip runs into the C-V curve's depletion floor. The up range fell from about 164 MHz to 106 MHz at every corner, while the down range kept 1.25 to 2.3 times what it needs.
+
+A follower with more tracking (W = 50 um, 300 kOhm, with an earlier 40 fF estimate on the well node) took the drift at tt to 66 MHz but the up range to 86 MHz (ratio 0.98), and a follower gate above mid-rail (0.58 vdd) kept the up range but lost the tracking at the cold end (slow 0.72, tt 0.92). The short-channel varactor has about 0.16 V less threshold, so its well bias can sit higher without reaching the rail. It reaches 0.88 at slow, but its larger overlap capacitance lowers the whole band, and code 0 at fast comes down to 4052 MHz at 27 C, so the band no longer covers 4.1 GHz there. A short-channel varactor 1.5 times larger (132 fingers, eight coupling MIMs, with an earlier 40 fF estimate on the well node) reached 1.18 at slow and 1.67 at tt, with code 0 only 3945 MHz at tt and 27 C.
+
+The ratio now sits against the band's top rather than the varactor's drift. The tracked tank of L = 0.5 um holds the band and the pair's margin and helps tt and fast, but slow needs at least 40 % more range, and a larger varactor takes that out of the band. Ki falls by about 15 % with tracking, so Cint would follow it down to hold the zero's ratio.
+
+## Attempt 3: a complementary pair
+
+A small-signal C-V of the large varactor (W = 144 um, L = 0.5 um, tt) shows why tracking alone runs out. Both of its edges move the same way with temperature, so at a fixed gate-to-well voltage the inversion edge gains capacitance when hot (236, 337 and 426 fF at -0.9 V and -40, 27 and 125 C) while the accumulation edge loses it (472, 345 and 248 fF at +0.2 V). A varactor tuned from its well on the accumulation edge therefore drifts against the one tuned from its gate on the inversion edge, and both lower their capacitance as vi rises.
+
+We split the large varactor into two pfet_01v8 pairs, with drain, source and body tied in each:
+
+- an inversion pair as in the product tank, with the gates on vi and the wells on outp and outn;
+- an accumulation pair with the wells on vi and each gate coupled to outp or outn by two 30 um x 30 um MIMs (3.7 pF), the gates biased at 0.72 vdd through 1 MOhm of xhigh_po from a 400 kOhm xhigh_po divider decoupled by two MIMs.
+
+The bias is a fixed fraction of vdd, so the pair needs no tracking device, and the gate nodes carry the 32 fF estimate of their MIM bottom plates. The accumulation pair's wells and junctions sit on vi, where they add to Cint and to the leakage that lf_int sees.
+
+| Corner | Varactors (fingers of 4.5 um a side) | Code | Step (MHz) | Drift (MHz) | Up at 125 C (MHz) | Down at -40 C (MHz) | Range ratio up | Range ratio down | Ki (MHz/V) | Code 0 at 125 C (MHz) | gm margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 inversion, 16 accumulation | 4 | 46.8 | 92.2 | 133.5 | 137.9 | 1.15 | 1.19 | 392 | 4152 | |
+| slow | 16 inversion, 16 accumulation | 4 | 58.6 | 96.8 | 149.5 | 159.0 | 1.19 | 1.26 | 472 | 4173 | 2.97 |
+| fast | 16 inversion, 16 accumulation | 4 | 37.5 | 76.5 | 115.4 | 117.5 | 1.21 | 1.23 | 319 | 4105 | |
+| tt | 12 inversion, 20 accumulation (0.70 vdd) | 5 | 47.2 | 68.7 | 117.0 | 132.3 | 1.27 | 1.43 | 386 | 4190 | |
+| slow | 12 inversion, 20 accumulation (0.70 vdd) | 4 | 61.2 | 62.7 | 138.0 | 154.1 | 1.48 | 1.65 | 497 | 4204 | 2.93 |
+| fast | 12 inversion, 20 accumulation (0.70 vdd) | 5 | 37.8 | 63.6 | 95.8 | 104.2 | 1.16 | 1.26 | 292 | 4147 | |
+| tt | 16 inversion, 23 accumulation of L 0.35 | 4 | 46.2 | 92.7 | 114.6 | 145.1 | 0.99 | 1.25 | 368 | 4157 | |
+| slow | 16 inversion, 23 accumulation of L 0.35 | 4 | 57.7 | 98.9 | 127.3 | 171.0 | 0.997 | 1.34 | 446 | 4182 | 3.01 |
+| fast | 16 inversion, 23 accumulation of L 0.35 | 4 | 37.0 | 75.7 | 100.0 | 121.1 | 1.06 | 1.28 | 297 | 4107 | |
+
+The figures come from the same runs as the table above, on a copy of the cells with the split varactor, and the gm margin from `tomvara.oscillator.conductance_ratios` on that copy at slow.
+
+The split pair meets the ratio of 1 at every corner and keeps code 0 above 4.1 GHz at 125 C, but every version that does so takes the pair's margin below 3 at slow. The accumulation pair adds loss to the tank, most likely through its RF current in the n-well, which we did not separate. The shorter accumulation device holds the margin at 3.01 but leaves the ratio at 0.99 at tt and 0.997 at slow. Raising its gate bias to 0.76 vdd lost the margin again (2.99), and a pair of 62 fingers instead of 59 on the 16 and 16 split gave only 2.99 on the same tail current. An accumulation pair of 32 fingers of L = 0.25 um held the margin at 3.03, but at 0.72 vdd its edge sat away from the window and the ratio fell to 0.81 at tt, 0.77 at slow and 0.88 at fast. Its bias was not re-tuned.
+
+The row is therefore still open. The split pair is the better direction, since it meets the ratio at every corner with the band intact. It needs about 2 % more margin at slow, from a lower-loss accumulation device or a little more tail current, and the loop's zero must be rechecked with its Ki (292 to 497 MHz/V) and the added capacitance and leakage on vi.
+
