@@ -151,3 +151,24 @@ def test_first_point_refuses_a_garbled_rawfile(tmp_path, text):
 def test_first_point_refuses_a_missing_rawfile(tmp_path):
     with pytest.raises(SimulationError):
         spice.first_point(tmp_path / "absent.raw")
+
+
+# RECOVERED STEPPING
+
+STEPPING = ["Note: Starting source stepping",
+            "Warning: singular matrix:  check node xbias.tail_set_point", ""]
+
+
+def test_singular_matrix_passes_once_source_stepping_completes():
+    assert spice.stepping_recovered(STEPPING[2:] + ["Note: Source stepping completed"])
+    assert spice.stepping_recovered(STEPPING[1:] + ["Note: Source stepping completed"])
+
+
+@pytest.mark.parametrize("rest", [
+    [],
+    ["Warning: Source stepping failed"],
+    ["Warning: singular matrix:  check node x", "Warning: Source stepping failed"],
+    ["doAnalyses: TRAN:  Timestep too small", "Note: Source stepping completed"],
+])
+def test_singular_matrix_stays_an_error_without_completed_stepping(rest):
+    assert not spice.stepping_recovered(rest)

@@ -108,10 +108,31 @@ def run(setup, name, deck, timeout=3600, allow=()):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if ERROR.search(line) and not any(word in line for word in allow):
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not ERROR.search(line) or any(word in line for word in allow):
+            continue
+        if "singular matrix" in line and stepping_recovered(lines[index + 1:]):
+            continue
+        raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
+
+
+def stepping_recovered(rest):
+    """Whether the gmin or source stepping that met a singular matrix then completed.
+
+    ngspice retries a singular matrix met while it steps towards the operating
+    point, and the point is good once the stepping completes. Any other
+    outcome, or a log that ends first, leaves the warning an error.
+    """
+    for line in rest:
+        if "stepping completed" in line:
+            return True
+        if "singular matrix" in line:
+            continue
+        if "stepping failed" in line or ERROR.search(line):
+            return False
+    return False
 
 
 SEED_TEMPERATURE = 27
