@@ -6,8 +6,8 @@ The model (`tomvara/model.py`) steps the loop once per reference period T = 1/fr
 
 One reference cycle runs these steps in order.
 
-1. PFD pulses. Both outputs rise at their own edge and reset together t_rst after the later one, so w_up = t_rst + max(e, 0) and w_dn = t_rst + max(-e, 0). The cycle is cut into three segments: the lead part of length |e|, the overlap of length t_rst, and the rest of the period.
-2. Pump currents. In the lead part the proportional pump gives I_p,up (e > 0) or -I_p,dn (e < 0). In the overlap it gives I_p,up - I_p,dn + q_p0/t_rst, so that a cycle's charge is Q = I_up w_up - I_dn w_dn + q0. The integral pump follows the same rule with its own currents and offset charge. With cp_en low both give nothing.
+1. PFD pulses. Both outputs rise at their own edge and reset together t_rst after the later one, so w_up = t_rst + max(e, 0) and w_dn = t_rst + max(-e, 0). The cycle is cut into three segments: the leading part of length |e|, the overlap of length t_rst, and the rest of the period.
+2. Pump currents. In the leading part the proportional pump gives I_p,up (e > 0) or -I_p,dn (e < 0). In the overlap it gives I_p,up - I_p,dn + q_p0/t_rst, so that a cycle's charge is Q = I_up w_up - I_dn w_dn + q0. The integral pump follows the same rule with its own currents and offset charge. With cp_en low both give nothing.
 3. vi. vi moves linearly on Cint in each segment with the pump current less the leakage current I_leak, and is clamped to 0 and vdd at each segment's end. With preset high vi is held at the measured preset level.
 4. vp. lf_prop is R (Thevenin, to its rest point v_rest) parallel Cp, with the small varactor in Cp. On each segment of constant current i, vp_end = v_inf + (vp - v_inf) exp(-t/(R Cp)) with v_inf = v_rest + i R, and the integral of vp - v_rest over the segment is (v_inf - v_rest) t + (vp - v_inf) R Cp (1 - exp(-t/(R Cp))).
 5. Oscillator. The tank is L (C_bank(code) + C_vi(vi) + C_vp(vp)), so
