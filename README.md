@@ -51,16 +51,16 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles | met |
 | fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.89 | -2.51 | -1.40 | cycles | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 8.30 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 8.30 | 9.30 | 9.09 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 12.3 | 11.1 | 15.8 | loop, settling run and model | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 8.28 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 8.28 | 9.31 | 9.05 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 12.1 | 10.5 | 15.7 | loop, settling run and model | met |
 | power (`cycles.power_mw`) | at most 40 mW | 20.86 | | | cycles | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
 | route_violations, setup_slack, hold_slack, logic_power, power_total_mw | | | | | | not built |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.30, 0.94 and 1.88 ps at tt, slow and fast. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The three planted faults are caught: the tail-ratio slip (`tests/faults/tail_ratio.patch`) by `gm_margin`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.17, 0.86 and 1.74 ps at tt, slow and fast. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The three planted faults are caught: the tail-ratio slip (`tests/faults/tail_ratio.patch`) by `gm_margin`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`.
 
 The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The pumps' static offset also spreads widely with mismatch, up to +44 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
 
