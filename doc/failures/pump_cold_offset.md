@@ -42,4 +42,5 @@ The worst static offset fell from 30.8 ps to 16.0 ps and its spread over the cas
 
 - The spread left is mostly the integral charge at zero offset, -1.6 to -2.0 fC at most corners and near zero at ss, 1.71 V, -40 C. A switch pair whose turn-on and turn-off do not depend on the driver's slew, such as a delay matched between the up and dn paths, would be the next step towards the stretch figure.
 - Mismatch moves the integral pump's zero far more than the corners do. The ten samples of the pump bench give -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast, so the nominal margin to the 25 ps hold limit does not cover every part. On four samples at tt with equal seeds (`tomvara.pumps.locate_zero` on a mismatch header with `.option seed=3, 4, 7, 9`), the zero spread over 19 ps with the old cell and over 31 ps with the new one. Four samples cannot settle it, but the new switches may have raised the mismatch spread.
+- The PMOS switch pair's own n-well sits on source_up, so its junction to the substrate now loads the steering node. The kit's pfet model does not include that junction, and the netlist does not add it yet, so the steering node's capacitance and its charge-sharing term are somewhat underestimated in every figure above.
 - The proportional pump still reaches zero charge 15 to 40 ps from the integral pump. The pump notes (section Settling run and the linear loop) give what that does to the settling run.
