@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/*.sp)))
 RUN = build/blocks/$(CORNER)/$@
 
-.PHONY: all gmid lsweep blocks test signoff check lock clean $(BLOCKS)
+.PHONY: all gmid lsweep blocks test signoff check lock clean layout signoff-tank $(BLOCKS)
 
 all: gmid blocks
 
@@ -34,6 +35,19 @@ test:
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending.
 signoff:
 	signoff run signoff/tomvara.toml
+
+# TANK LAYOUT
+# The GDS is built, never committed; the picture is.
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_tank.py build/gds/vco_tank.gds
+
+doc/tank_layout.png: layout/plot_layout.py layout/vco_tank.py
+	$(MAKE) layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/vco_tank.gds $@
+
+signoff-tank:
+	signoff run signoff/tank.toml
 
 check:
 	$(MAKE) -j4 all

@@ -1,0 +1,83 @@
+import pathlib
+import sys
+
+import klayout.db as db
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+import spine_resistance  # noqa: E402
+import vco_tank  # noqa: E402
+
+
+def test_end_fed_strap_is_a_third_of_its_resistance():
+    assert spine_resistance.strap([[(30.0, 0.01)]]) == pytest.approx(0.1)
+
+
+def test_centre_fed_strap_is_a_twelfth():
+    arm = [(10.0, 0.03)]
+    assert spine_resistance.strap([arm, arm]) == pytest.approx(0.03 * 20 / 12)
+
+
+def test_strap_pieces_of_one_sheet_add_up_to_the_whole():
+    whole = spine_resistance.strap([[(4.0, 0.02)], [(12.0, 0.02)]])
+    pieces = spine_resistance.strap([[(1.0, 0.02), (3.0, 0.02)], [(5.0, 0.02), (7.0, 0.02)]])
+    assert pieces == pytest.approx(whole)
+
+
+def test_one_tap_at_the_port_is_its_branch():
+    assert spine_resistance.equivalent([(10.0, 0.5, [(0.3, 1e-12)])], 10.0) == pytest.approx(0.3)
+
+
+def test_two_equal_loads_along_a_spine():
+    # 2 Ohm from the port to the upper tap carries all the current, 1 Ohm
+    # between the taps carries half, and each 4 Ohm branch carries half
+    taps = [(0.0, 0.1, [(4.0, 1e-12)]), (10.0, 0.1, [(4.0, 1e-12)])]
+    assert spine_resistance.equivalent(taps, 30.0) == pytest.approx(2.0 + 1.0 / 4 + 2 * 4.0 / 4)
+
+
+def test_parallel_sheets():
+    assert spine_resistance.parallel(47, 29) == pytest.approx(47 * 29 / 76)
+
+
+def test_cut_array_fills_a_box_with_its_margins():
+    before = vco_tank.top.shapes(vco_tank.index["via4"]).size()
+    vco_tank.cuts("via4", 0.0, 0.0, 8.0, 4.0)
+    # (8 - 2 * 0.31 - 0.8) / 1.6 + 1 = 5 across, (4 - 1.42) / 1.6 + 1 = 2 up
+    assert vco_tank.top.shapes(vco_tank.index["via4"]).size() - before == 10
+
+
+def test_cuts_refuse_a_box_too_small():
+    with pytest.raises(ValueError):
+        vco_tank.cuts("via2", 0.0, 0.0, 0.3, 0.3)
+
+
+def test_units_sit_on_their_pitch():
+    near, bottom, far, top = vco_tank.unit_box(2, 0)
+    assert (near, bottom) == pytest.approx((vco_tank.CAP_INNER + 2 * vco_tank.CAP_PITCH,
+                                            vco_tank.BANK_Y + 2 * vco_tank.CAP_PITCH))
+    assert (far - near, top - bottom) == pytest.approx((vco_tank.CAP, vco_tank.CAP))
+
+
+def test_every_side_has_fifteen_units_in_binary_groups():
+    sizes = {bit: len(units) for bit, units in vco_tank.GROUPS.items()}
+    assert sizes == {0: 1, 1: 2, 2: 4, 3: 8}
+    units = [unit for group in vco_tank.GROUPS.values() for unit in group]
+    assert len(set(units)) == 15
+
+
+def test_cut_counts_read_back_from_a_layout(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    for name in ("via1", "via2", "via3", "via4", "capm"):
+        layer = layout.layer(*vco_tank.LAYERS[name])
+        if name == "via3":
+            for i in range(4):
+                cell.shapes(layer).insert(db.DBox(i * 0.4, 0, i * 0.4 + 0.2, 0.2))
+        else:
+            cell.shapes(layer).insert(db.DBox(50, 50, 51, 51))
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    cuts = spine_resistance.Cuts(path)
+    assert cuts.count("via3", -1, -1, 1.0, 1) == 3
+    assert cuts.resistance("via3", 3.41, (-1, -1, 2, 1)) == pytest.approx(3.41 / 4)
