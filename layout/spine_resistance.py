@@ -22,7 +22,7 @@ CUT = {
 
 # Capacitance that sets each load's share of the tank's current
 COX = 8.32e-3            # F/m2, the 1.8 V devices' toxe of 4.148 nm
-UNIT = 51e-15            # one bank unit, as the schematic gives it
+UNIT = 2e-3 * ((drawn.CAP + 0.15) * 1e-6) ** 2   # one bank unit: the kit's 2 fF/um2 on a side grown by 0.15 um
 PAIR = COX * 295e-12 * 0.22
 VARACTOR = COX * (144e-12 + 16e-12) * 0.5
 

@@ -41,7 +41,7 @@ VAR_Y = 12.0
 VAR_OUTER = 30.6        # |x| of the large rows' outer end
 
 # BANK
-CAP = 5.0
+CAP = 3.8
 CAP_PITCH = 6.5
 CAP_INNER = 10.5        # |x| of the inner column's near edge
 BANK_Y = 20.0
@@ -53,13 +53,16 @@ GROUPS = {
     1: [(4, 1), (4, 2)],
 }
 # Switch of each bit: finger width, fingers, diffusion bottom above BANK_Y
-SWITCHES = {3: (10.0, 16, 0.9), 0: (4.0, 5, 14.0), 2: (4.0, 20, 20.5), 1: (4.0, 10, 27.0)}
+SWITCHES = {3: (5.0, 16, 0.9), 0: (2.5, 4, 14.0), 2: (2.5, 16, 20.5), 1: (2.5, 8, 27.0)}
 SWITCH_L = 0.15
 SPINE = (15.5, 23.5)    # |x| of each side's met4 and met5 spine, over the middle column
 SPINE_MET5 = (10.5, 28.5)
 
-# Bands of the pair's drain and tail straps above its diffusion
-BANDS = {"outp": (0.25, 1.65), "tail": (1.95, 2.95), "outn": (3.25, 4.65)}
+# Bands of the pair's drain and tail straps from the diffusion's bottom edge.
+# Each drain band also covers its own net's gate strap outside the row.
+BANDS = {"outp": (-0.6, 1.45), "tail": (1.95, 2.95), "outn": (3.45, PAIR_W + 0.6)}
+# Met1 on the pair's strips, from the same edge
+STRIP_METAL = {"outp": (0.0, 1.95), "tail": (1.95, 2.95), "outn": (2.95, PAIR_W)}
 VAR_NTAP = (VAR_Y + VAR_LARGE[0] + 0.4, VAR_Y + VAR_LARGE[0] + 0.81)
 VAR_BAND = (VAR_Y + 0.3, VAR_Y + 3.7)
 MID_LINE = (8.795, 9.055)
@@ -231,15 +234,23 @@ def draw_pair():
     pattern += ["tail", "tail"]
     pitch = PAIR_L + 0.28
     x0 = -(len(pattern) - 1) / 2 * pitch - 0.145
-    strips, gates, pair_right = mos(x0, PAIR_Y, PAIR_W, PAIR_L, len(pattern) - 1, "n")
+    strips, gates, pair_right = mos(x0, PAIR_Y, PAIR_W, PAIR_L, len(pattern) - 1, "n", metal=False)
     pair_left = x0
+
+    # Met1 covers each strip only next to its own band, so no drain faces a
+    # source or the other drain on met1. The rest of each strip is li alone.
+    for x, net in zip(strips, pattern):
+        low, high = STRIP_METAL[net]
+        rect("met1", x - 0.13, PAIR_Y + low, x + 0.13, PAIR_Y + high)
+        cuts("mcon", x - 0.13, PAIR_Y + low, x + 0.13, PAIR_Y + high, enclosure=0.045, ey=0.06)
 
     # Drain and tail straps on met2 and met3 across the fingers, each drain's
     # on met4 too as far as the other side's spine
     for net, (low, high) in BANDS.items():
         for x, strip_net in zip(strips, pattern):
             if strip_net == net:
-                cuts("via1", x - 0.13, PAIR_Y + low, x + 0.13, PAIR_Y + high, enclosure=0.055, ey=0.085)
+                cuts("via1", x - 0.13, PAIR_Y + max(low, 0), x + 0.13, PAIR_Y + min(high, PAIR_W),
+                     enclosure=0.055, ey=0.085)
         rect("met2", pair_left, PAIR_Y + low, pair_right, PAIR_Y + high)
         rect("met3", pair_left, PAIR_Y + low, pair_right, PAIR_Y + high)
         cuts("via2", pair_left, PAIR_Y + low, pair_right, PAIR_Y + high)
@@ -250,7 +261,7 @@ def draw_pair():
         cuts("via3", x1, PAIR_Y + low, x2, PAIR_Y + high)
 
     # Gates: the outp device's pairs are contacted above the row, the outn
-    # device's below, each strap tied to the other drain's band once a group
+    # device's below, each strap tied to the other drain's band along its length
     top_edge = PAIR_Y + PAIR_W
     for i, net in enumerate(pattern):
         if net in ("outp", "outn") and 0 < i < len(pattern) - 1:
@@ -268,13 +279,8 @@ def draw_pair():
         rect("met1", pair_left + 0.4, low, pair_right - 0.4, high)
     rect("npc", pair_left + 0.3, top_edge + 0.18, pair_right - 0.3, top_edge + 0.55)
     rect("npc", pair_left + 0.3, PAIR_Y - 0.55, pair_right - 0.3, PAIR_Y - 0.18)
-    for group in range(PAIR_GROUPS):
-        x = strips[1 + 8 * group] + 1.0
-        rect("met2", x - 0.4, below[0], x + 0.4, PAIR_Y + BANDS["outp"][0])
-        cuts("via1", x - 0.4, below[0], x + 0.4, below[1])
-        x = strips[1 + 8 * group] + 3.0
-        rect("met2", x - 0.4, PAIR_Y + BANDS["outn"][1], x + 0.4, above[1])
-        cuts("via1", x - 0.4, above[0], x + 0.4, above[1])
+    for low, high in (above, below):
+        cuts("via1", pair_left + 0.4, low, pair_right - 0.4, high)
 
     # Dummies: gate pad below the row, tied by li to the outer strip
     for gate, strip in ((gates[0], strips[0]), (gates[-1], strips[-1])):

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -81,3 +82,33 @@ def test_cut_counts_read_back_from_a_layout(tmp_path):
     cuts = spine_resistance.Cuts(path)
     assert cuts.count("via3", -1, -1, 1.0, 1) == 3
     assert cuts.resistance("via3", 3.41, (-1, -1, 2, 1)) == pytest.approx(3.41 / 4)
+
+
+def test_unit_capacitance_is_the_kit_model_of_the_drawn_side():
+    side = vco_tank.CAP
+    assert spine_resistance.UNIT == pytest.approx(2e-15 * (side + 0.15) ** 2)
+
+
+def test_switch_width_per_unit_is_the_same_on_every_bit():
+    widths = {bit: width * fingers / len(vco_tank.GROUPS[bit])
+              for bit, (width, fingers, _) in vco_tank.SWITCHES.items()}
+    assert len(set(widths.values())) == 1
+
+
+def test_schematic_sizes_match_the_drawing():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "vco_tank.spice").read_text()
+    for bit, (width, fingers, _) in vco_tank.SWITCHES.items():
+        match = re.search(rf"^xswitch{bit} a{bit} b{bit} c{bit} vss \S+ w=(\S+) l=(\S+)", text, flags=re.M)
+        assert float(match.group(1)) == pytest.approx(width * fingers)
+        assert float(match.group(2)) == pytest.approx(vco_tank.SWITCH_L)
+    plates = re.findall(r"cap_mim_m3_1 w=(\S+) l=(\S+)", text)
+    assert len(plates) == 30
+    assert {(float(w), float(l)) for w, l in plates} == {(vco_tank.CAP, vco_tank.CAP)}
+
+
+def test_pair_strip_metal_keeps_the_outputs_apart():
+    metal = vco_tank.STRIP_METAL
+    assert metal["outp"][1] <= metal["outn"][0]
+    for net, (low, high) in vco_tank.BANDS.items():
+        # via1 sits where the band and the strip's own met1 overlap
+        assert metal[net][0] <= max(low, 0.0) and min(high, vco_tank.PAIR_W) <= metal[net][1]
