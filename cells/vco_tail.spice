@@ -8,45 +8,62 @@ xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=134.4 l=0.3 nf=32
 * 32 fingers of the reference finger: 3.2 mA, leaves the pair 0.6 V of headroom
 
 * enable
-xpass ib en filtered vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+xpass ib en filtered vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-* about 1 kOhm against the filter's 58 kOhm
+* wide, adds little to the bypass path while the gate charges
+xpassp ib enb filtered vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+* LVT pair, because the gate's 0.9 V leaves an NMOS little drive at slow and cold
 xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the tail gate at vss while disabled
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter, drives only the clamp gate
+* minimum inverter, drives the clamp and the PMOS switches, about 50 fF
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum inverter, drives only the clamp gate
+* minimum inverter, drives the clamp and the PMOS switches, about 50 fF
 
 * GATE FILTER
 * The frequency moves about 25 MHz per 10 % of tail current at tt, so the
-* reference's noise is filtered before the tail, at 550 kHz. The cap also holds
-* the gate against the start-up kick through the tail's gate-drain capacitance.
-xfilter filtered gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=20
-* 58 kOhm xhigh_po
-xhold gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* reference's flicker and the filter's own thermal noise are cut at 12.5 kHz,
+* far below the loop's 2 MHz, and the loop takes out what is left. The cap
+* also holds the gate against the start-up kick through the tail's gate-drain
+* capacitance.
+xfilter filtered gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=400
+* 1.26 MOhm xhigh_po at tt: with 10 pF, a pole at 12.5 kHz
+xhold1 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF MIM
+xhold2 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF MIM, beside the first
 
 * FAST CHARGE
-* The filter alone takes about 2.5 us to bring the tail within 1 %, longer than
-* the sequencer's oscillator wait, so it is bypassed for the first 0.24 us after en rises.
-xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=69
-* 200 kOhm xhigh_po
+* The filter's time constant is 12.7 us, so it is bypassed for about the first
+* microsecond after en rises. The gate sits near 0.9 V, which an NMOS alone
+* passes poorly at slow and cold, so the bypass has an LVT NMOS and an LVT PMOS path.
+xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=200
+* 630 kOhm xhigh_po at tt
 xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 2 pF MIM: 0.24 us to the inverter's threshold
+* 2 pF MIM: about 0.9 us to the inverter's threshold at tt
+xdelayreset late enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* empties the timer while disabled, so a quick re-enable gets the whole bypass
 xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter, drives only the bypass gate
+* minimum inverter, drives only the bypass gates
 xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum inverter, drives only the bypass gate
-xbypass1 filtered en bypass vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 3 kOhm with the second: 15 ns with the 5 pF hold cap
-xbypass2 bypass lateb gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* opens once late has risen
+* minimum inverter, drives only the bypass gates
+xbypassn1 filtered en bypassn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate time constant about 30 ns through the diode and 10 pF at tt
+xbypassn2 bypassn lateb gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turns off once late has risen
+xbypassp1 filtered enb bypassp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum LVT PMOS length, carries the charge where the NMOS path is weak
+xbypassp2 bypassp late gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turns off once late has risen
 .ends vco_tail
