@@ -49,9 +49,12 @@ doc/tank_layout.png: layout/plot_layout.py layout/vco_tank.py
 signoff-tank:
 	signoff run signoff/tank.toml
 
+# The tank's own sign-off first, because the IP's benches simulate its extraction.
 check:
 	$(MAKE) -j4 all
 	$(MAKE) test
+	$(MAKE) layout
+	$(MAKE) signoff-tank
 	$(MAKE) signoff
 
 # MAIN JOB

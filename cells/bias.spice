@@ -96,15 +96,15 @@ XMregulator1 resistor_top regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMregulator2 resistor_top regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
-* four V/R units: 40 uA
-XMcpp1 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMcpp2 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMcpp3 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMcpp4 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* four V/R units of eleven fingers: 44 uA, for Kp on the extracted tank
+XMcpp1 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 nf=11
++ ad=2.871 as=2.871 pd=20.38 ps=20.38
+XMcpp2 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 nf=11
++ ad=2.871 as=2.871 pd=20.38 ps=20.38
+XMcpp3 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 nf=11
++ ad=2.871 as=2.871 pd=20.38 ps=20.38
+XMcpp4 ib_cpp regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 nf=11
++ ad=2.871 as=2.871 pd=20.38 ps=20.38
 
 * INTEGRAL PUMP BIAS
 * A small PMOS does not scale with its width in this kit (3 uA from a 0.9 um

@@ -6,12 +6,21 @@
 xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
 
 * OSCILLATOR
-xcoil vdd vss outp outn vdd coil
+xcoil vdd vss coilp coiln vdd coil
+* Spine metal of vco_tank from the coil port down to the pair, met4 and met5 in
+* parallel. The tank's extraction holds capacitance only, so the spine's series
+* resistance is kept here as plain resistors, which stand for metal and not for
+* a resistor device. The values are the drawn spines' largest over the codes at
+* the kit's high sheet and via resistance (tank layout note), so one value
+* covers every corner.
+rspinep coilp outp 0.130
+rspinen coiln outn 0.128
 xtank vdd vss outp outn vp vi b0 b1 b2 b3 tail vco_tank
 xtail vdd vss ib_tail tail vco_en vco_tail
 
 * FEEDBACK DIVIDERS
-xdiv1 vdd vss outp outn d1p d1n d1qp d1qn ib_div1 cml_div2
+* the first divider taps the spine at the coil port
+xdiv1 vdd vss coilp coiln d1p d1n d1qp d1qn ib_div1 cml_div2
 xdiv2 vdd vss d1p d1n d2p d2n d2qp d2qn ib_div2 cml_div2
 xc2c1 vdd vss d2qp d2qn c1g ib_c2c1 cml2cmos
 xdiv8 vdd vss c1g fb tspc_div8
@@ -34,12 +43,8 @@ xdrv vdd vss c2g fclk t0 t1 t2 t3 t4 clk_drv
 xdet vdd vss fclk chop ib_det duty_hi duty_det
 
 * WIRE ESTIMATES
-* Lumped metal-2/3 capacitance of the long routes at about 0.1 fF/um.
-* outp and outn carry the tank's own wiring from its floorplan instead: the
-* pair's drain fingers, the spine to the bank and coil, the varactor buses and
-* the divider tap, at the kit's nominal extraction values (tank floorplan note).
-cw_outp outp vss 79f
-cw_outn outn vss 79f
+* Lumped metal-2/3 capacitance of the long routes at about 0.1 fF/um. outp and
+* outn have none, because the drawn tank's extraction carries their wiring.
 cw_d1qp d1qp vss 20f
 cw_d1qn d1qn vss 20f
 cw_c2g c2g vss 15f

@@ -71,12 +71,18 @@ def test_tail_current_refuses_a_garbled_wave():
         oscillator.tail_current(time, nodes)
 
 
-TOP = """* WIRE ESTIMATES
+TOP = """* OSCILLATOR
+rspinep coilp outp 0.10
+rspinen coiln outn 120m
+
+* WIRE ESTIMATES
 cw_outp outp vss 12f
 cw_outn outn vss 8f
 cw_vp vp vss 20f
 cw_vi vi vss 0.03p
 """
+
+DRAWN = TOP.replace("cw_outp outp vss 12f\n", "").replace("cw_outn outn vss 8f\n", "")
 
 
 def test_wire_estimates_are_read_from_the_top_level(tmp_path):
@@ -88,14 +94,80 @@ def test_wire_estimates_are_read_from_the_top_level(tmp_path):
     assert wires["vi"] == pytest.approx(30e-15)
 
 
+def test_a_drawn_tank_has_no_wire_estimates(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(DRAWN)
+    wires = oscillator.wire_estimates(path)
+    assert sorted(wires) == ["vi", "vp"]
+    assert wires["vp"] == pytest.approx(20e-15)
+
+
 @pytest.mark.parametrize("text", [TOP.replace("cw_outn outn vss 8f\n", ""),
                                   TOP + "cw_outn outn vss 9f\n",
-                                  TOP.replace("12f", "twelve")])
+                                  TOP.replace("12f", "twelve"),
+                                  DRAWN.replace("cw_vi vi vss 0.03p\n", "")])
 def test_a_missing_or_garbled_wire_estimate_raises(tmp_path, text):
     path = tmp_path / "top.spice"
     path.write_text(text)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.wire_estimates(path)
+
+
+def test_spine_resistance_is_read_from_the_top_level(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP)
+    assert oscillator.spine_resistance(path) == pytest.approx({"p": 0.10, "n": 0.12})
+
+
+@pytest.mark.parametrize("text", [TOP.replace("rspinen coiln outn 120m\n", ""),
+                                  TOP + "rspinep coilp outp 0.2\n",
+                                  TOP.replace("coilp outp", "coilp outn"),
+                                  TOP.replace("120m", "0")])
+def test_a_missing_or_wrong_spine_raises(tmp_path, text):
+    path = tmp_path / "top.spice"
+    path.write_text(text)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.spine_resistance(path)
+
+
+SCHEMATIC_TANK = """.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
+xpairp outp outn tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
+xcap0p0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends vco_tank
+"""
+
+EXTRACTED_TANK = """.subckt coil vdd vss outp outn ct
+cp outp vss 10f
+.ends coil
+.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
+X0 outp outn tail vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.22
+C0 outp vss 31.2f
+.ends
+"""
+
+
+def test_an_extracted_tank_is_told_by_its_capacitors():
+    assert not oscillator.tank_is_extracted(SCHEMATIC_TANK + EXTRACTED_TANK.split(".subckt vco_tank")[0])
+    assert oscillator.tank_is_extracted(EXTRACTED_TANK)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tank_is_extracted(".subckt coil vdd vss outp outn ct\n.ends coil\n")
+
+
+@pytest.mark.parametrize("top, tank, wired", [(TOP, SCHEMATIC_TANK, True), (DRAWN, EXTRACTED_TANK, False)])
+def test_tank_wiring_follows_the_tank_in_use(tmp_path, top, tank, wired):
+    (tmp_path / "top.spice").write_text(top)
+    (tmp_path / "cells.spice").write_text(tank)
+    setup = type("Drawn", (), {"netlist": tmp_path / "cells.spice"})
+    assert ("outp" in oscillator.tank_wiring(setup, tmp_path / "top.spice")) == wired
+
+
+@pytest.mark.parametrize("top, tank", [(TOP, EXTRACTED_TANK), (DRAWN, SCHEMATIC_TANK)])
+def test_tank_wiring_counted_twice_or_not_at_all_raises(tmp_path, top, tank):
+    (tmp_path / "top.spice").write_text(top)
+    (tmp_path / "cells.spice").write_text(tank)
+    setup = type("Drawn", (), {"netlist": tmp_path / "cells.spice"})
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tank_wiring(setup, tmp_path / "top.spice")
 
 
 class Setup:
@@ -187,3 +259,45 @@ def test_settling_refuses_a_dead_or_unsettled_tail():
     ramp = np.where(time < 0.1e-6, 0.0, 3.4e-3 * (1 - np.exp(-(time - 0.1e-6) / 3e-6)))
     with pytest.raises(oscillator.OscillatorError):
         oscillator.settled_after(time, ramp, 0.1e-6)
+
+
+class Bench:
+    vdd = 1.8
+
+    @staticmethod
+    def preamble(title, temperature=None):
+        return f"{title}\n"
+
+
+def drawn(monkeypatch):
+    monkeypatch.setattr(oscillator, "tank_wiring", lambda setup: {"vp": 20e-15, "vi": 30e-15})
+    monkeypatch.setattr(oscillator, "spine_resistance", lambda: {"p": 0.1, "n": 0.12})
+
+
+def element(deck, name):
+    found = [line.split() for line in deck.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_the_spine_sits_between_the_coil_and_the_tank(monkeypatch):
+    drawn(monkeypatch)
+    deck = oscillator.circuit(Bench, 5, 0.9, 0.9)
+    assert element(deck, "xcoil")[3:5] == ["coilp", "coiln"]
+    assert element(deck, "rspinep") == ["rspinep", "coilp", "outp", "0.1"]
+    assert element(deck, "rspinen") == ["rspinen", "coiln", "outn", "0.12"]
+    assert element(deck, "xtank")[3:5] == ["outp", "outn"]
+    assert element(deck, "xdiv")[3:5] == ["coilp", "coiln"]
+    assert "cwireoutp" not in deck
+
+
+def test_the_conductance_sources_see_the_spine(monkeypatch):
+    drawn(monkeypatch)
+    deck = oscillator.conductance_deck(Bench)
+    for tag in ("on", "off"):
+        assert element(deck, f"vp{tag}")[1] == f"coilp{tag}"
+        assert element(deck, f"vn{tag}")[1] == f"coiln{tag}"
+        assert element(deck, f"rspinep{tag}")[1:3] == [f"coilp{tag}", f"outp{tag}"]
+        assert element(deck, f"rspinen{tag}")[1:3] == [f"coiln{tag}", f"outn{tag}"]
+        assert element(deck, f"xtank{tag}")[3:5] == [f"outp{tag}", f"outn{tag}"]
+        assert element(deck, f"xdiv{tag}")[3:5] == [f"coilp{tag}", f"coiln{tag}"]

@@ -275,3 +275,32 @@ def test_wire_estimates_read_the_top_level():
         {"ref": 30e-15, "fb": 25e-15, "vp": 20e-15, "vi": 30e-15})
     with pytest.raises(PumpError):
         pumps.wire_estimates(text.replace("cw_fb fb vss 25f\n", ""))
+
+
+def test_varactor_loads_of_one_control():
+    lines = pumps.varactor_loads(TANK, ("vi",)).splitlines()
+    assert lines == ["xvarip_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
+                     "+ ad=41.76 as=41.76 pd=306.6 ps=306.6"]
+
+
+EXTRACTED_TANK = """.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
+X7 outp vi outp outp sky130_fd_pr__pfet_01v8 ad=0.63 pd=4.78 as=47.265 ps=358.32001 w=4.5 l=0.5
+X12 outp vp outp outp sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.28 as=0 ps=0 w=4 l=0.5
+X21 c2 b2 a2 vss sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.15
+Cw114 outp vi 2.1155e-14
+Cw122 vi vp 3.6212e-16
+Cw124 vp vss 8.4837e-16
+Cw27 a2 c2 1.76062e-14
+.ends vco_tank
+"""
+
+
+def test_varactor_loads_of_an_extracted_tank_keep_its_wiring_on_the_controls():
+    lines = pumps.varactor_loads(EXTRACTED_TANK).splitlines()
+    assert lines == ["X7_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 ad=0.63 pd=4.78 as=47.265 ps=358.32001 "
+                     "w=4.5 l=0.5",
+                     "X12_load vdd vp vdd vdd sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.28 as=0 ps=0 w=4 l=0.5",
+                     "Cw114_load vdd vi 2.1155e-14", "Cw122_load vi vp 3.6212e-16",
+                     "Cw124_load vp vdd 8.4837e-16"]
+    assert pumps.varactor_loads(EXTRACTED_TANK, ("vi",)).splitlines()[1:] == [
+        "Cw114_load vdd vi 2.1155e-14", "Cw122_load vi vdd 3.6212e-16"]

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import types
 
@@ -172,3 +173,45 @@ def test_singular_matrix_passes_once_source_stepping_completes():
 ])
 def test_singular_matrix_stays_an_error_without_completed_stepping(rest):
     assert not spice.stepping_recovered(rest)
+
+
+# CELL NETLISTS
+
+def drawn_project(tmp_path):
+    configuration = tmp_path / "tomvara.toml"
+    layout = tmp_path / "vco_tank.gds"
+    configuration.write_text(f'[[cell]]\nname = "vco_tank"\nlayout = "{layout}"\nparasitics = "c"\n')
+    return configuration
+
+
+def test_a_drawn_cell_is_simulated_from_its_extraction(tmp_path):
+    configuration = drawn_project(tmp_path)
+    (tmp_path / "vco_tank.gds").write_bytes(b"gds")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "vco_tank.spice").write_text(".subckt vco_tank\n.ends\n")
+    paths = spice.cell_netlists(configuration, extracted)
+    names = [path.name for path in paths]
+    assert extracted / "vco_tank.spice" in paths
+    assert names.count("vco_tank.spice") == 1 and "coil.spice" in names and "tomvara.spice" not in names
+
+
+@pytest.mark.parametrize("written", [(), ("extraction",), ("extraction", "layout")])
+def test_a_missing_or_stale_extraction_raises(tmp_path, written):
+    configuration = drawn_project(tmp_path)
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for item in written:
+        path = extracted / "vco_tank.spice" if item == "extraction" else tmp_path / "vco_tank.gds"
+        path.write_text("x")
+    if len(written) == 2:
+        stamp = (extracted / "vco_tank.spice").stat().st_mtime
+        os.utime(tmp_path / "vco_tank.gds", (stamp + 10, stamp + 10))
+    with pytest.raises(SimulationError):
+        spice.cell_netlists(configuration, extracted)
+
+
+def test_without_a_layout_key_every_cell_is_its_schematic(tmp_path):
+    configuration = tmp_path / "tomvara.toml"
+    configuration.write_text('[library]\ncells = ["coil"]\n')
+    assert spice.cell_netlists(configuration, tmp_path) == spice.leaf_cells()

@@ -49,10 +49,7 @@ xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det i
 xlfi vdd vss vi preset lf_int
 xmon vdd vss vi ib_mon hi lo vi_mon
 * the tank's large varactors, wells at the coil's centre tap
-xvarip vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
-xvarin vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16
-+ ad=20.88 as=20.88 pd=153.3 ps=153.3
+{pumps.varactor_loads(setup.netlist.read_text(), ("vi",))}
 {drive}.control
 set num_threads=1
 op

@@ -46,19 +46,73 @@ BIAS_LOADS = {
 }
 
 # Wire estimates of the top level read on the oscillator's own nets
-WIRES = {"outp": "cw_outp", "outn": "cw_outn", "vp": "cw_vp", "vi": "cw_vi"}
+WIRES = ("vp", "vi")
+TANK_WIRES = ("outp", "outn")   # only while vco_tank is a schematic
 
 
 def wire_estimates(path=spice.TOP):
-    """Capacitance in F of each net in WIRES, from the top level's cw_ lines."""
+    """Capacitance in F of each net's cw_ line in the top level.
+
+    vp and vi must have one. outp and outn have one each while the tank is a
+    schematic and none once it is drawn, because its extraction holds its wiring.
+    """
+    text = pathlib.Path(path).read_text()
+    found = {net: re.findall(rf"^cw_{net}\s+{net}\s+vss\s+(\S+)\s*$", text, flags=re.M | re.I)
+             for net in WIRES + TANK_WIRES}
+    for net, lines in found.items():
+        if len(lines) > 1 or (net in WIRES and not lines):
+            raise OscillatorError(f"{path}: expected one cw_{net} line on {net}, found {len(lines)}")
+    if len({len(found[net]) for net in TANK_WIRES}) != 1:
+        raise OscillatorError(f"{path}: outp and outn must both have a wire estimate or neither")
+    return {net: spice_number(lines[0]) for net, lines in found.items() if lines}
+
+
+def spine_resistance(path=spice.TOP):
+    """Series resistance in Ohm of the tank's spine on each side, from the top level."""
     text = pathlib.Path(path).read_text()
     values = {}
-    for net, name in WIRES.items():
-        found = re.findall(rf"^{name}\s+{net}\s+vss\s+(\S+)\s*$", text, flags=re.M | re.I)
+    for side in ("p", "n"):
+        found = re.findall(rf"^rspine{side}\s+coil{side}\s+out{side}\s+(\S+)\s*$", text, flags=re.M | re.I)
         if len(found) != 1:
-            raise OscillatorError(f"{path}: expected one {name} line on {net}, found {len(found)}")
-        values[net] = spice_number(found[0])
+            raise OscillatorError(f"{path}: expected one rspine{side} from coil{side} to out{side}, "
+                                  f"found {len(found)}")
+        values[side] = spice_number(found[0])
+        if not values[side] > 0:
+            raise OscillatorError(f"{path}: rspine{side} must be positive")
     return values
+
+
+EXTRACTED = re.compile(r"^c\S*\s", re.M | re.I)
+
+
+def tank_is_extracted(netlist):
+    """Whether the netlist's vco_tank holds parasitic capacitors, as an extraction does."""
+    tank = re.search(r"^\.subckt\s+vco_tank\b.*?^\.ends\b", netlist, flags=re.M | re.S | re.I)
+    if not tank:
+        raise OscillatorError("the netlist has no vco_tank")
+    return bool(EXTRACTED.search(tank.group(0)))
+
+
+def tank_wiring(setup, path=spice.TOP):
+    """The wire estimates to add on the oscillator's nets, checked against the tank in use.
+
+    A drawn tank carries its own wiring, so an estimate on outp or outn would
+    count it twice, and a schematic tank without one would have none.
+    """
+    wires = wire_estimates(path)
+    extracted = tank_is_extracted(pathlib.Path(setup.netlist).read_text())
+    if extracted and "outp" in wires:
+        raise OscillatorError(f"{path}: the tank is extracted, so outp and outn need no wire estimate")
+    if not extracted and "outp" not in wires:
+        raise OscillatorError(f"{path}: the schematic tank needs wire estimates on outp and outn")
+    return wires
+
+
+def spine(plus="outp", minus="outn", tag=""):
+    """The spine's resistors from the coil's ports to the tank's, as in the top level."""
+    values = spine_resistance()
+    return (f"rspinep{tag} coilp{tag} {plus} {values['p']:.4g}\n"
+            f"rspinen{tag} coiln{tag} {minus} {values['n']:.4g}\n")
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -106,14 +160,15 @@ def controls(vi, vp, vdd):
 
 
 def circuit(setup, code, vi, vp):
-    wires = wire_estimates()
+    wires = tank_wiring(setup)
     text = [f"vdd vdd 0 {setup.vdd}\n",
             "* centre tap on its own source, whose current is the tail's\n",
             f"vtank ct 0 {setup.vdd}\n",
-            "xcoil vdd 0 outp outn ct coil\n",
+            "xcoil vdd 0 coilp coiln ct coil\n",
+            spine(),
             "xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank\n",
             "xtail vdd 0 ib_tail tail en vco_tail\n",
-            bias(), divider_load(), controls(vi, vp, setup.vdd), driver("en", 1, setup.vdd),
+            bias(), divider_load("coilp", "coiln"), controls(vi, vp, setup.vdd), driver("en", 1, setup.vdd),
             "* wire estimates of the top level\n"]
     text += [f"cwire{net} {net} 0 {value:.4g}\n" for net, value in wires.items()]
     text += [driver(f"b{k}", bit, setup.vdd) for k, bit in enumerate(bits(code))]
@@ -344,13 +399,17 @@ def conductance_deck(setup):
     lines = [setup.preamble("Pair conductance against tank loss"), f"vdd vdd 0 {vdd}\n"]
 
     # Tank and tail, with the tail on and off, each on its own bias cell
+    # The sources drive the coil's side of the spine, so the tank's loss includes it.
+    wires = tank_wiring(setup)
     for tag, enable in (("on", 1), ("off", 0)):
-        lines += [f"vp{tag} outp{tag} 0 dc {vdd} ac 0.5\n",
-                  f"vn{tag} outn{tag} 0 dc {vdd} ac 0.5 180\n",
+        lines += [f"vp{tag} coilp{tag} 0 dc {vdd} ac 0.5\n",
+                  f"vn{tag} coiln{tag} 0 dc {vdd} ac 0.5 180\n",
+                  spine(f"outp{tag}", f"outn{tag}", tag),
                   f"xtank{tag} vdd 0 outp{tag} outn{tag} vp vi b0 b1 b2 b3 tail{tag} vco_tank\n",
                   f"xtail{tag} vdd 0 ib_tail{tag} tail{tag} en{tag} vco_tail\n",
                   bias(tag), driver(f"en{tag}", enable, vdd),
-                  divider_load(f"outp{tag}", f"outn{tag}", tag)]
+                  divider_load(f"coilp{tag}", f"coiln{tag}", tag)]
+        lines += [f"cwire{net}{tag} {net}{tag} 0 {wires[net]:.4g}\n" for net in TANK_WIRES if net in wires]
 
     # Coil alone, centre tap at vdd
     lines += [f"vpcoil outpcoil 0 dc {vdd} ac 0.5\n",

@@ -51,22 +51,32 @@ VARACTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(vp|vi)\s+(\S+)\s+(\S+)\s+(sky130_fd_p
                       r"((?:[^\n]*)(?:\n\+[^\n]*)*)", re.M | re.I)
 
 
-def varactor_loads(netlist):
-    """Copies of vco_tank's varactors on vp and vi, with their wells at vdd.
+CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
+
+
+def varactor_loads(netlist, controls=("vp", "vi")):
+    """Copies of vco_tank's varactors on CONTROLS with their wells at vdd, and its wiring on them.
 
     A varactor is a PMOS with drain, source and body on one tank node and its
-    gate on a control. Both controls must have one.
+    gate on a control. vp and vi must both have one.
     """
     tank = re.search(r"^\.subckt\s+vco_tank\b.*?^\.ends\b", netlist, flags=re.M | re.S | re.I)
     if not tank:
         raise PumpError("the netlist has no vco_tank, whose varactors load vp and vi")
-    lines, controls = [], set()
+    lines, found = [], set()
     for name, drain, gate, source, body, model, rest in VARACTOR.findall(tank.group(0)):
         if drain == source == body:
-            lines.append(f"{name}_load vdd {gate} vdd vdd {model}{rest}")
-            controls.add(gate.lower())
-    if controls != {"vp", "vi"}:
-        raise PumpError(f"vco_tank has varactors on {sorted(controls)}, expected vp and vi")
+            found.add(gate.lower())
+            if gate.lower() in controls:
+                lines.append(f"{name}_load vdd {gate} vdd vdd {model}{rest}")
+    if found != {"vp", "vi"}:
+        raise PumpError(f"vco_tank has varactors on {sorted(found)}, expected vp and vi")
+
+    # extracted wiring, the tank's other nets taken as AC grounds
+    for name, first, second, value in CAPACITOR.findall(tank.group(0)):
+        nets = [net if net.lower() in controls else "vdd" for net in (first, second)]
+        if nets != ["vdd", "vdd"]:
+            lines.append(f"{name}_load {nets[0]} {nets[1]} {value}")
     return "\n".join(lines)
 
 

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -18,6 +19,8 @@ class SimulationError(RuntimeError):
 
 
 TOP = ROOT / "cells" / "tomvara.spice"
+CONFIGURATION = ROOT / "signoff" / "tomvara.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 def leaf_cells():
@@ -25,12 +28,38 @@ def leaf_cells():
     return [path for path in sorted((ROOT / "cells").glob("*.spice")) if path != TOP]
 
 
+def drawn_cells(configuration=CONFIGURATION):
+    """Layout of each cell that the sign-off configuration simulates as drawn, by name."""
+    with open(configuration, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: ROOT / entry["layout"] for entry in table.get("cell", []) if entry.get("layout")}
+
+
+def cell_netlists(configuration=CONFIGURATION, extracted=EXTRACTED):
+    """The netlist of every leaf cell as signoff simulates it: a drawn cell's extraction, else its schematic.
+
+    An extraction older than its layout is refused, because it no longer
+    describes what is drawn.
+    """
+    drawn = drawn_cells(configuration)
+    paths = []
+    for path in leaf_cells():
+        if path.stem in drawn:
+            layout, path = drawn[path.stem], pathlib.Path(extracted) / f"{path.stem}.spice"
+            if not path.exists() or not layout.exists() or path.stat().st_mtime < layout.stat().st_mtime:
+                raise SimulationError(f"{path.stem} is drawn but {path} is missing or older than {layout}: "
+                                      f"run signoff extract on it first")
+        paths.append(path)
+    return paths
+
+
 class Setup:
     """Corner, models and cells of one bench run.
 
     Inside signoff every value comes from the SIGNOFF_* variables. Alone, the
     corner comes from TOMVARA_CORNER (default tt), the models from a header
-    written under build/sim and the cells from every file in cells/.
+    written under build/run and the cells from cells/, with the extraction in
+    build/extracted standing in for each cell drawn in the sign-off configuration.
     """
 
     def __init__(self, bench):
@@ -53,7 +82,7 @@ class Setup:
             table = corners.write_header(self.header, self.corner)
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("".join(
-                path.read_text() + "\n" for path in leaf_cells()))
+                path.read_text() + "\n" for path in cell_netlists()))
             self.vdd = float(table["vdd"])
             self.temp = float(table["temp"])
             self.process = table["process"]

@@ -85,6 +85,11 @@ def parameter_set(run, corner, vdd, centre, bank, polys, kp, monitor, pump_scale
     return model.validate(parameters)
 
 
+def mean_steps(banks):
+    """Mean step (Hz) between adjacent codes of each bank, positive as the frequency falls with the code."""
+    return {name: float(np.mean(-np.diff(np.asarray(bank, dtype=float)))) for name, bank in banks.items()}
+
+
 def scaled(bank, polys, ki, step_scale, ki_target):
     """BANK with its steps scaled about the code nearest 4 GHz, and the vi term scaled to KI_TARGET."""
     anchor = int(np.argmin(np.abs(bank - 4.0e9)))
@@ -119,15 +124,15 @@ def main():
                       "parameters": parameter_set(run, corner, entry["vdd"], centre, bank, polys, KP,
                                                   monitors[corner])}
 
-    steps = {c: np.diff(fits[c][0]) for c in fits}
+    steps = mean_steps({c: fits[c][0] for c in fits})
     kis = {c: fits[c][2] for c in fits}
     for name, corner, sign in (("low", "slow", -1), ("high", "fast", 1)):
         bank, polys, ki, centre = fits[corner]
         factor = 1 + sign * SPARE
         pick = min if sign < 0 else max
         extreme = pick(kis.values())
-        own_step = np.mean(steps[corner])
-        wide = pick(np.mean(s) for s in steps.values())
+        own_step = steps[corner]
+        wide = pick(steps.values())
         bank, polys = scaled(bank, polys, ki, factor * wide / own_step, factor * extreme)
         entry = table[corner]
         mid = entry["vdd"] / 2
