@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import copy
 import csv
 import pathlib
@@ -7,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tomvara import control, fits, linear, model, spice  # noqa: E402
+from tomvara import control, fits, linear, model, noise, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
 REFERENCES = np.linspace(121.875e6, 128.125e6, 33)     # 0.195 MHz steps
@@ -20,6 +21,7 @@ COMPLIANCE = 0.4                 # pump headroom to either rail, V
 BIAS_HALF_CYCLES = 64 + 128      # sequencer's bias and oscillator waits, ref_half cycles
 RELEASE_HALF_CYCLES = 4
 SEARCH_SETTLE = 16               # the search's wait after each code change, ref_half cycles
+NOISE_REFERENCE = 125e6
 
 
 class StudyError(RuntimeError):
@@ -258,11 +260,29 @@ def study(parameters, folder=None):
     }
 
 
+# NOISE
+
+def noise_point(parameters, temperature):
+    """The lock at the nominal reference and the corner's own temperature, for the noise budget."""
+    tables = model.Tables(parameters)
+    point = acquire(parameters, tables, NOISE_REFERENCE, temperature)
+    if point["cal_fail"] or not point["locked"]:
+        raise StudyError(f"no lock at {NOISE_REFERENCE / 1e6:g} MHz and {temperature:g} C for the noise budget")
+    return tables, point
+
+
 def main():
     setup = spice.Setup("model")
     parameters = fits.characterise(setup, f"model bench at {setup.corner}")
     model.save_parameters(parameters, setup.dir / "model_parameters.json")
-    figures = study(parameters, setup.dir)
+    tables, point = noise_point(parameters, setup.temp)
+
+    # The noise budget's ngspice runs go beside the study, which runs no ngspice.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        budget = pool.submit(noise.estimate, setup, tables, point, setup.temp, fits.WORKERS)
+        figures = study(parameters, setup.dir)
+        budget = budget.result()
+    noise.save(budget, setup.dir)
 
     spice.figure("bw_mhz", figures["bw_low_mhz"])
     spice.figure("bw_mhz", figures["bw_high_mhz"])
@@ -270,6 +290,8 @@ def main():
                  "int_cover_ratio", "ramp_unlocks", "ramp_slips", "ramp_code_changes",
                  "ramp_headroom_v", "cold_start_lock_us"):
         spice.figure(name, figures[name])
+    for name, value in budget["figures"].items():
+        spice.figure(name, value)
     setup.done()
 
 

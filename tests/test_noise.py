@@ -1,0 +1,270 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from tomvara import linear, noise
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ISF
+
+def test_a_unit_sine_isf_has_rms_one_over_root_two():
+    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 16))
+    coefficients = noise.fourier_fit(phases, np.sin(phases))
+    assert noise.isf_rms(coefficients) == pytest.approx(2**-0.5, rel=1e-9)
+    assert noise.isf_dc(coefficients) == pytest.approx(0, abs=1e-12)
+
+
+def test_fourier_fit_returns_the_dc_term_and_the_shape():
+    phases = 2 * np.pi * np.arange(14) / 14
+    values = 0.3 + np.cos(phases) - 0.2 * np.sin(2 * phases)
+    coefficients = noise.fourier_fit(phases, values)
+    assert noise.isf_dc(coefficients) == pytest.approx(0.3)
+    assert noise.isf_rms(coefficients) == pytest.approx(np.sqrt(0.09 + 0.5 + 0.02))
+    assert noise.fourier_value(coefficients, [0.7]) == pytest.approx(
+        0.3 + np.cos(0.7) - 0.2 * np.sin(1.4))
+
+
+def test_too_few_samples_for_the_harmonics_raise():
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(np.arange(6.0), np.ones(6), harmonics=3)
+
+
+def synthetic_crossings(kicks, shifts, period=250e-12, stop=40e-9, drift=2e-6, tails=(0.3, 0.1)):
+    """Zero crossings of a drifting oscillator whose kicks move them by SHIFTS, partly at once."""
+    times = np.arange(0, stop, period / 2)
+    times = times + drift * times**2 / stop + 3e-15 * (np.arange(times.size) % 2)
+    moved = times.copy()
+    for kick, shift in zip(kicks, shifts):
+        after = np.clip(times - kick, 0, None)
+        late = sum(share * (1 - np.exp(-after / tau)) for share, tau in zip(tails, noise.RECOVERY))
+        moved += np.where(times > kick, shift * (1 - sum(tails) + late), 0.0)
+    labels = np.where(np.arange(times.size) % 2 == 0, 1.0, -1.0)
+    return moved, labels
+
+
+def test_kick_shifts_recovers_each_kick_under_drift_and_recovery_tails():
+    period = 250e-12
+    kicks = 3e-9 + np.arange(14) * 8 * period + np.arange(14) / 14 * period
+    shifts = 4e-13 * np.cos(2 * np.pi * np.arange(14) / 14) * (-1) ** np.arange(14)
+    times, labels = synthetic_crossings(kicks, shifts, period)
+    found, residual = noise.kick_shifts(times, labels, kicks)
+    assert found == pytest.approx(shifts, abs=2e-16)
+    assert residual < 1e-16
+
+
+def test_kick_phases_follow_the_last_rising_crossing():
+    period = 250e-12
+    times = np.arange(0, 5e-9, period / 2)
+    labels = np.where(np.arange(times.size) % 2 == 0, 1.0, -1.0)
+    phases = noise.kick_phases(times, labels, np.array([1e-9 + period / 4, 2e-9 + 0.9 * period]))
+    assert phases == pytest.approx([np.pi / 2, 1.8 * np.pi])
+
+
+def test_kicks_take_the_nodes_in_turn_with_alternating_signs():
+    kicks = noise.kick_schedule(4e9, {"outp": 2, "tail": 1})
+    assert [node for _, node, _ in kicks] == ["outp", "tail", "outp"]
+    assert [np.sign(charge) for _, _, charge in kicks] == [1, -1, 1]
+    assert kicks[2][0] - kicks[0][0] == pytest.approx(2 * noise.KICK_SPACING / 4e9 + 0.5 / 4e9)
+
+
+# PHASE NOISE FROM THE ISF
+
+class Flat:
+    """A held node's spectrum with chosen generators of flat density."""
+
+    def __init__(self, densities):
+        self.generators = densities
+        self.groups = {}
+
+    def density(self, name, frequency):
+        return self.generators[name] * np.ones_like(np.asarray(frequency, dtype=float))
+
+
+def held_points(phases, outp, outn=0.0, tail=0.0, name="m.xtank.xpairp.id"):
+    return [{"outp": Flat({name: outp}), "outn": Flat({name: outn}), "tail": Flat({name: tail})}
+            for _ in phases]
+
+
+def test_white_noise_on_one_node_gives_the_hajimiri_lee_density():
+    phases = 2 * np.pi * np.arange(12) / 12
+    gain = 5e11
+    isf = {"outp": np.array([0, gain, 0]), "outn": np.zeros(3), "tail": np.zeros(3)}
+    offsets = np.array([1e5, 1e6])
+    spectra = noise.oscillator_phase_noise(isf, phases, held_points(phases, 1e-11), 4e9, offsets, 0.0)
+    expected = 0.5 * gain**2 * 1e-22 / (2 * np.pi * offsets)**2
+    assert spectra["pair"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_device_between_two_held_nodes_sees_their_difference():
+    phases = 2 * np.pi * np.arange(12) / 12
+    isf = {"outp": np.array([0, 1e12, 0]), "outn": np.zeros(3), "tail": np.array([0, 1e12, 0])}
+    held = held_points(phases, 1e-11, tail=1e-11)
+    spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 0.0)
+    assert spectra["pair"] == pytest.approx([0.0], abs=1e-30)
+
+
+def test_flicker_acts_through_the_dc_term_only():
+    phases = 2 * np.pi * np.arange(12) / 12
+    isf = {"outp": np.array([2e11, 5e11, 0]), "outn": np.zeros(3), "tail": np.zeros(3)}
+    held = held_points(phases, 1e-10, name="m.xtank.xpairp.1overf")
+    spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 0.0)
+    assert spectra["pair"] == pytest.approx((2e11 * 1e-10 / (2 * np.pi * 1e6))**2, rel=1e-9)
+
+
+def test_tail_noise_at_baseband_goes_through_the_frequency_slope():
+    phases = 2 * np.pi * np.arange(12) / 12
+    isf = {"outp": np.zeros(3), "outn": np.zeros(3), "tail": np.array([3e11, 0, 0])}
+    held = held_points(phases, 0.0, tail=1e-10, name="m.xtail.xtail.id")
+    spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 8e10)
+    # the DC part at the carrier is left to the slope
+    assert spectra["tail"] == pytest.approx((8e10 * 1e-10 / 1e6)**2, rel=1e-9)
+
+
+# PUMPS AND SHAPING
+
+def test_pump_noise_is_scaled_by_its_duty():
+    spectrum = Flat({"m.xcpp.xmsink1.id": 1e-11, "m.xcpp.xmsink1.1overf": 2e-11,
+                     "r.xlfp.xrtop.rbody_thermal": 3e-12})
+    currents = noise.pump_currents({"vp": spectrum}, 0.02, np.array([1e6]))
+    assert currents[("vp", "pump_p")] == pytest.approx(0.02 * 1e-22 + 0.02**2 * 4e-22)
+    assert currents[("vp", "filter_r")] == pytest.approx(9e-24)
+
+
+def test_shapes_pass_the_reference_in_band_and_the_oscillator_above():
+    loop = linear.FIRST_CUT
+    shapes = noise.loop_shapes(loop, np.array([1e3, 6e7]), 4e9)
+    assert shapes["input"][0] == pytest.approx(1, rel=1e-3)
+    assert shapes["oscillator"][1] * (2 * np.pi * 4e9)**2 == pytest.approx(1, rel=0.1)
+    assert shapes["oscillator"][0] * (2 * np.pi * 4e9)**2 < 1e-6
+
+
+def test_reference_floor_in_timing():
+    assert noise.reference_timing(125e6, -150) == pytest.approx(2e-15 / (2 * np.pi * 125e6)**2)
+
+
+def test_edge_errors_once_a_cycle_are_white_up_to_half_the_rate():
+    density = noise.edge_timing(1e-13, 125e6)
+    assert noise.integrated([1, 62.5e6], density) == pytest.approx(1e-13)
+
+
+def test_kt_over_c_jitter_of_one_cmos_stage():
+    slews = [("fb", "cmos", 2e10)]
+    thermal = noise.BOLTZMANN * (27 + noise.KELVIN) * noise.EXCESS
+    expected = np.sqrt((1 + noise.PFD_EDGES) * thermal / noise.CMOS_NODE) / 2e10
+    assert noise.chain_jitter(slews, 27) == pytest.approx(expected)
+
+
+# INTEGRATION
+
+def test_a_flat_spectrum_integrates_to_its_density_times_the_band():
+    grid = noise.frequency_grid()
+    assert noise.integrated(grid, 1e-30) == pytest.approx(np.sqrt(1e-30 * (1e8 - 1e4)), rel=1e-12)
+
+
+def test_integration_refuses_a_negative_or_missing_density():
+    with pytest.raises(noise.NoiseError):
+        noise.integrated([1, 2, 3], [1e-30, -1e-30, 1e-30])
+    with pytest.raises(noise.NoiseError):
+        noise.integrated([1, 2, 3], [1e-30, np.nan, 1e-30])
+
+
+def test_phase_noise_of_a_known_timing_density():
+    assert noise.phase_noise_dbc(2e-15 / (2 * np.pi * 4e9)**2, 4e9) == pytest.approx(-150)
+
+
+# NOISE FILES
+
+def test_a_noise_file_gives_its_generators_without_the_device_total():
+    spectra = noise.Spectra(CASES / "noise_small.raw")
+    assert sorted(spectra.generators) == ["m.x1.mfet.1overf", "m.x1.mfet.id"]
+    assert spectra.density("m.x1.mfet.id", 1e7) == pytest.approx(3e-11)
+    assert spectra.density("m.x1.mfet.1overf", 1e4) == pytest.approx(4e-11 / np.sqrt(10), rel=1e-6)
+
+
+def test_a_garbled_noise_file_raises():
+    with pytest.raises(noise.NoiseError):
+        noise.Spectra(CASES / "noise_garbled.raw")
+
+
+def test_a_missing_noise_file_raises(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.Spectra(tmp_path / "none.raw")
+
+
+def test_a_density_outside_the_analysis_raises():
+    spectra = noise.Spectra(CASES / "noise_small.raw")
+    with pytest.raises(noise.NoiseError):
+        spectra.density("m.x1.mfet.id", 1e8)
+
+
+def test_generators_that_do_not_add_up_raise(tmp_path):
+    text = (CASES / "noise_small.raw").read_text().replace("3.000000000000000e-11\n\t3.000266",
+                                                           "3.000000000000000e-11\n\t4.000266")
+    (tmp_path / "bad.raw").write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.Spectra(tmp_path / "bad.raw")
+
+
+def test_the_filter_resistor_takes_its_thermal_noise_in_place_of_its_generators():
+    spectrum = Flat({"r.xlfp.xrtop.rend1_thermal": 3e-14})
+    currents = noise.pump_currents({"vp": spectrum}, 0.02, np.array([1e6]), (20e3, 27))
+    expected = 4 * noise.BOLTZMANN * 300.15 / 20e3
+    assert currents[("vp", "filter_r")] == pytest.approx([expected])
+
+
+NETLIST = """.subckt inner a b
+xbody a b 0 sky130_fd_pr__res_xhigh_po w=0.69 l=20 $ 58 kOhm
+xother a b 0 0 sky130_fd_pr__nfet_01v8 w=1
++ l=0.15
+.ends inner
+"""
+
+
+def test_poly_geometry_follows_the_instance_path():
+    deck = "xtop n1 n2 inner\nxlone n1 0 0 sky130_fd_pr__res_xhigh_po w=1\n+ l=2\n"
+    assert noise.poly_geometry("xtop.xbody", deck, NETLIST) == (0.69, 20.0)
+    assert noise.poly_geometry("xlone", deck, NETLIST) == (1.0, 2.0)
+    assert noise.poly_geometry("xtop.xother", deck, NETLIST) is None
+    fixed = "xwide n1 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=17.5\n"
+    assert noise.poly_geometry("xwide.x0", fixed, NETLIST) == (0.35, 17.5)
+    with pytest.raises(noise.NoiseError):
+        noise.poly_geometry("xtop.xmissing", deck, NETLIST)
+
+
+def test_a_device_between_two_held_nodes_keeps_one_direction():
+    phases = 2 * np.pi * np.arange(12) / 12
+    isf = {"outp": np.array([3e11, 5e11, 0]), "outn": np.zeros(3), "tail": np.array([1e11, 0, 2e11])}
+    held = held_points(phases, 1e-10, tail=1e-10 * (1 + 1e-12), name="m.xtank.xpairp.1overf")
+    held[3]["outp"].generators["m.xtank.xpairp.1overf"] *= 1 + 2e-12
+    spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 0.0)
+    assert spectra["pair"] == pytest.approx(((3e11 - 1e11) * 1e-10 / (2 * np.pi * 1e6))**2, rel=1e-6)
+
+
+def test_extracted_tank_devices_are_grouped_by_their_nets():
+    netlist = """.subckt vco_tank vdd vss outp outn vp vi b0 tail
+X0 tail outn outp vss sky130_fd_pr__nfet_01v8 w=4.9 l=0.22
+X1 outp vi outp outp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5
+X2 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X3 vdd mid vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+.ends
+"""
+    deck = "xtank vdd 0 outp outn vp vi b0 tail vco_tank\n"
+    names = ["m.xtank.x0.msky130_fd_pr__nfet_01v8.id", "m.xtank.x1.msky130_fd_pr__pfet_01v8.rs",
+             "m.xtank.x2.msky130_fd_pr__nfet_01v8.id", "r.xtank.x3.x0.rend1_thermal", "r.xcoil.rp_thermal"]
+    groups = noise.tank_groups(names, deck, netlist)
+    assert [groups.get(name) for name in names] == ["pair", "varactors", "bank", "bank", None]
+
+
+def test_a_generator_without_a_number_raises_unless_it_is_set_aside(tmp_path):
+    text = (CASES / "noise_small.raw").read_text().splitlines()
+    text[16] = "\t-nan"                      # the id generator at the first frequency
+    text[17] = "\t-nan"                      # and so the total
+    (tmp_path / "nan.raw").write_text("\n".join(text) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.Spectra(tmp_path / "nan.raw")
+    spectra = noise.Spectra(tmp_path / "nan.raw", allow_failed=True)
+    assert spectra.failed == ["m.x1.mfet.id"]
+    assert sorted(spectra.generators) == ["m.x1.mfet.1overf"]

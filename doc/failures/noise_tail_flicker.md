@@ -1,0 +1,25 @@
+# Tail current noise through the oscillator's current sensitivity
+
+The first full noise budget missed the jitter row at two corners. The figures are the noise step of the model bench (`noise.estimate`) on the schematic, at the lock at 125 MHz and each corner's own temperature, on the parameters of `TOMVARA_CORNER=<corner> python3 benches/model.py`. On the extracted tank the model bench alone gave 3.17 ps at tt.
+
+| Corner | Jitter, 10 kHz to 100 MHz | Of which the tail and its bias |
+|---|---|---|
+| tt, 27 C | 2.18 ps | 2.15 ps |
+| slow, 125 C | 0.85 ps | 0.70 ps |
+| fast, -40 C | 4.31 ps | 4.29 ps |
+
+## Cause
+
+The tail current's low-frequency noise moves the tank's frequency through df/dI, which is -77 MHz per mA at tt, -103 at fast and -36 at slow (two oscillator runs with 160 uA added and taken at the tail node). Most of that noise is the flicker of the reference diode `xref` (4.2 um by 0.3 um), multiplied by 32 through the mirror, and the thermal noise of the 58 kOhm gate filter resistor. Below the filter's 550 kHz pole the tail's phase noise rises as 1/f^3 towards low offsets, while the loop's suppression |1 - H|^2 grows only as 1/f^4 below its bandwidth (2.0 MHz at tt). The closed-loop tail term therefore peaks at about -86 dBc/Hz near 300 kHz at tt.
+
+The estimate in the note on the tail bias drift (0.24 ps at tt) integrated only from 2 to 100 MHz, open loop, and read the tail noise from a `.noise` run in which the `res_xhigh_po` filter resistor is silent. The kit's xhigh_po body is a behavioural element, and ngspice's noise analysis gives it no thermal noise. The noise budget now adds it from the heads' generators.
+
+## Attempt
+
+On a copy of the cells we moved the gate filter's pole to 27 kHz, with the filter resistor at l = 200 um (about 580 kOhm) and a second 50 um MIM beside the first (10 pF). The same noise step on the same parameters gave 0.80 ps at tt (tail 0.69 ps) and 1.41 ps at fast (tail 1.34 ps). The change is not in `cells/vco_tail.spice`. The RC is twenty times longer, so the bypass that charges the gate after `vco_en` must be retimed and the tail's settling checked again before it can go in.
+
+A larger reference diode would cut the flicker in proportion to its area, and a lower df/dI would help every corner. Neither has been tried.
+
+## Fix
+
+The gate filter went into `vco_tail` with its pole at 12.5 kHz (1.26 MOhm and 10 pF), below the attempt's 27 kHz, with the bypass retimed to about 0.9 us and LVT switches so the tail settles within 1 % inside the sequencer's wait at every corner. The note on the tail current noise filter has the settling and noise figures. The noise budget has not yet been run on the new cell.

@@ -1,0 +1,99 @@
+# Noise budget
+
+The model bench estimates the loop's random jitter from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate of that kind. The bench prints `jitter_ps`, the rms jitter integrated from 10 kHz to 100 MHz, together with `pn_1mhz_dbc` (closed loop), `oscillator_pn_1mhz_dbc` and `oscillator_fom_db`, which gate nothing. It writes `noise_spectra.csv` (phase noise by source) and `noise_budget.json` (figures, sensitivities and jitter by source) into its run folder.
+
+## Operating point
+
+The budget is taken at the model's lock at 125 MHz and the corner's own temperature (27 C at tt, 125 C at slow, -40 C at fast), after the band search and 12288 reference cycles. The oscillator runs at that code, vi and vp, the loop transfer is `model.linear_loop` there, and the pumps' duty is the measured reset pulse times the reference rate.
+
+## Oscillator
+
+We follow Hajimiri and Lee, with the noise's modulation over the cycle taken into account.
+
+- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
+- Each node's ISF is a Fourier series to the fifth harmonic (third on the tail) in rad/C.
+- `.noise` runs on the same circuit with outp, outn, tail, vi and vp held by sources at 12 points of one settled cycle give every generator's current into each held node. A generator's effective ISF is the sum of the node ISFs weighted by its currents. White noise acts through its rms at the carrier, L = S_phi / 2 with S_phi = <(Gamma i)^2> / (2 pi f)^2, and flicker through the DC term, S_phi = <Gamma i_1/f>^2 / (2 pi f)^2.
+- The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from two runs with 160 uA added and taken at the tail node. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
+- The kit's `res_xhigh_po` body is a behavioural element that ngspice's noise analysis leaves silent. Each one is given thermal noise by scaling its head's generator by the square root of body over head resistance, read from the kit's model at the corner.
+- At -40 C ngspice returned nan for the channel noise of the schematic tank's closed bank switches. A generator without a number is taken from the same analyses 10 C warmer and scaled by the square root of the absolute temperatures, and `noise_budget.json` lists it.
+
+## Loop and reference
+
+- Both pumps, the bias cell and both filters run `.noise` with up and dn asserted and vp and vi held. A pump's white noise counts in proportion to its duty and its flicker in proportion to the duty squared.
+- lf_prop's resistance gets 4kT/R with the R that the fits measure.
+- The divider chain and the PFD are a documented estimate. Each switching node adds 2kT/C of noise over its slew squared, with the slews read from the chain run that the fits make, 50 fF on a CML output and 10 fF on a CMOS node, plus two PFD edges at fb's slew. The edges' errors are independent from one reference cycle to the next.
+- The reference is assumed to have a flat floor of -150 dBc/Hz at 125 MHz.
+
+The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H|^2, reference, divider and PFD timing through |H|^2, and a current into vp or vi through Kp Z_p / (s f0) or Ki / (s^2 C_int f0), each over 1 + L.
+
+## Results
+
+Figures in fs rms from 10 kHz to 100 MHz. The present cells, with the drawn tank's extraction and the tail's gate filter at 12.5 kHz, come from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`) on the working tree at commit 9a2684c. The final sign-off run replaces them in the section below.
+
+| Source | tt, 27 C | fast, -40 C | slow, 125 C |
+|---|---|---|---|
+| Cross pair | 260 | 389 | 167 |
+| Tail and its bias | 845 | 1352 | 332 |
+| Bank switches | 29 | 34 | 27 |
+| Varactors | 7 | 7 | 7 |
+| Coil and spine loss | 63 | 65 | 56 |
+| Other parts of the oscillator deck | 19 | 20 | 16 |
+| Proportional pump | 179 | 115 | 272 |
+| Integral pump | 255 | 230 | 285 |
+| Bias cell through the pumps | 31 | 20 | 47 |
+| Loop-filter resistor | 32 | 22 | 44 |
+| Integral node | 0 | 0 | 0 |
+| Reference floor | 90 | 84 | 98 |
+| Dividers and PFD | 20 | 15 | 29 |
+| Total (`jitter_ps`) | 946 | 1436 | 558 |
+
+| Figure | tt | fast | slow |
+|---|---|---|---|
+| `pn_1mhz_dbc`, closed loop | -101.0 | -97.3 | -106.2 |
+| Oscillator alone at 1 MHz, dBc/Hz | -97.6 | -94.9 | -104.0 |
+| `oscillator_fom_db` | -161.8 | -158.0 | -169.2 |
+| df/dI of the pair's current, MHz/mA | -95.0 | -107.6 | -52.8 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.74 | 1.44 | 2.15 |
+| Pumps' duty | 0.021 | 0.016 | 0.029 |
+| Divider and PFD edge jitter, fs | 99 | 82 | 134 |
+
+The tail's frequency modulation is still the largest term, and fast is within 0.07 ps of the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+
+### First budget, on the schematic
+
+The first budget ran on the schematic tank with its wire estimates and the spine resistors (0.10 Ohm), on the cells of commit 45f6e8c, whose tail gate filter sat at 550 kHz. Each corner is the noise step (`noise.estimate`) run on the parameters of the model bench alone at that corner. It missed the jitter row at tt and fast, which led to the lower filter pole (failure note on tail current noise).
+
+| Figure | tt, 27 C | slow, 125 C | fast, -40 C |
+|---|---|---|---|
+| `jitter_ps` | 2.18 | 0.85 | 4.31 |
+| of which the tail and its bias, ps | 2.15 | 0.70 | 4.29 |
+| of which the cross pair, ps | 0.21 | 0.22 | 0.32 |
+| `pn_1mhz_dbc` | -94.3 | -103.3 | -87.6 |
+| `oscillator_fom_db` | -153.9 | -164.0 | -147.5 |
+| df/dI, MHz/mA | -77.4 | -35.7 | -103.0 |
+
+## Figure of merit
+
+At tt the oscillator alone has L(1 MHz) = -97.6 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -161.8 dB (extracted tank, bench alone at tt as above). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. Most of the 10.6 dB gap is the tail's frequency modulation, which still sets our oscillator's phase noise at 1 MHz.
+
+## Extracted tank, sign-off
+
+The final sign-off run fills this table from `model.jitter_ps`, `model.pn_1mhz_dbc` and `model.oscillator_fom_db`. An extracted tank numbers its devices, so the split by source reads them by their nets.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `jitter_ps` | | | |
+| `pn_1mhz_dbc` | | | |
+| `oscillator_fom_db` | | | |
+
+## Cost
+
+The noise step adds one ISF transient of about 65 ns, two tail runs of 10 ns, 36 `.noise` analyses of the held oscillator, two of the pumps and two operating points for the poly bodies. It runs on two threads beside the study, which runs no ngspice. In the bench-alone run on the extracted tank at tt the ISF transient took 147 s, the tail runs 50 s beside it and the held analyses 16 s, about 3.6 CPU minutes of ngspice. The step ended 149 s after the study, so the bench took 928 s in all. On the schematic the same step took about 2 CPU minutes and 90 s of wall time.
+
+## Limits
+
+- Only thermal and flicker noise of the kit's devices and resistors are counted. Gate-induced and shot noise are not.
+- The held nodes freeze the tank at each bias point, so a device's noise is its small-signal noise there. The bank's nodes and the divider's inputs follow from the operating point, not from the transient.
+- The divider and PFD term rests on assumed node capacitances. It is small against the rest at every corner.
+- The kicks' recovery tails overlap at seven cycles' spacing, so the ISF depends on the two time constants chosen. Other pairs of time constants moved a node's ISF rms by up to 20 % at tt and by up to a factor of two at slow, where the fit leaves 6 fs rms. On the extracted tank of commit f713375 the pair's row went from 0.27 to 0.53 ps between 40 kicks eight cycles apart and the present setting. The tail's low-frequency path, most of the total, does not use the ISF.
+- The budget is taken at one operating point a corner, not at the crossings or across the reference range.
