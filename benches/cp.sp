@@ -5,7 +5,7 @@ Charge pump currents, mismatch and leakage
 
 * SUPPLY AND BIAS
 Vsupply vdd 0 {vdd}
-Ireference mirror 0 40u
+Ireference mirror 0 44u
 XMmirror_diode mirror mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMmirror_out ib mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2

@@ -19,7 +19,7 @@ XRfb fb_source fb sky130_fd_pr__res_generic_po w=1 l=1
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 
 * PUMP BIASES
-Iproportional proportional_mirror 0 40u
+Iproportional proportional_mirror 0 44u
 XMproportional_diode proportional_mirror proportional_mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMproportional_out ib_proportional proportional_mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2

@@ -27,7 +27,7 @@ Xfilter_integral vdd 0 vi preset lf_int
 .ic v(vi)={vdd/2}
 
 * PUMP BIASES
-Iproportional proportional_mirror 0 40u
+Iproportional proportional_mirror 0 44u
 XMproportional_diode proportional_mirror proportional_mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMproportional_out ib_proportional proportional_mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2

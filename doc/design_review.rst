@@ -180,8 +180,9 @@ of ``signoff/pending`` under which the case is carried.
        the whole deck ran 198 MHz below the fit with 1.43 V of amplitude.
      - high
      - The tail has its own reference in the bias cell, vdd/2 across
-       ``res_high_po``, within 8 % from -40 to 125 C, with a 550 kHz filter
-       on the tail's gate for the reference's noise. Amplitude regulation was
+       ``res_high_po``, within 8 % from -40 to 125 C, with a 12.5 kHz filter
+       on the tail's gate for the reference's noise (550 kHz at first, which
+       the noise budget showed too high). Amplitude regulation was
        weighed and gave more drift on the same code.
      - Row ``gm_margin`` at every corner, ``vco.startup_ns`` (start-up from
        rest at the end codes) at every corner, and the drift table of the

@@ -178,7 +178,7 @@ def test_phase_noise_of_a_known_timing_density():
 # NOISE FILES
 
 def test_a_noise_file_gives_its_generators_without_the_device_total():
-    spectra = noise.Spectra(CASES / "noise_small.raw")
+    spectra = noise.Spectra(CASES / "noise_small.txt")
     assert sorted(spectra.generators) == ["m.x1.mfet.1overf", "m.x1.mfet.id"]
     assert spectra.density("m.x1.mfet.id", 1e7) == pytest.approx(3e-11)
     assert spectra.density("m.x1.mfet.1overf", 1e4) == pytest.approx(4e-11 / np.sqrt(10), rel=1e-6)
@@ -186,7 +186,7 @@ def test_a_noise_file_gives_its_generators_without_the_device_total():
 
 def test_a_garbled_noise_file_raises():
     with pytest.raises(noise.NoiseError):
-        noise.Spectra(CASES / "noise_garbled.raw")
+        noise.Spectra(CASES / "noise_garbled.txt")
 
 
 def test_a_missing_noise_file_raises(tmp_path):
@@ -195,13 +195,13 @@ def test_a_missing_noise_file_raises(tmp_path):
 
 
 def test_a_density_outside_the_analysis_raises():
-    spectra = noise.Spectra(CASES / "noise_small.raw")
+    spectra = noise.Spectra(CASES / "noise_small.txt")
     with pytest.raises(noise.NoiseError):
         spectra.density("m.x1.mfet.id", 1e8)
 
 
 def test_generators_that_do_not_add_up_raise(tmp_path):
-    text = (CASES / "noise_small.raw").read_text().replace("3.000000000000000e-11\n\t3.000266",
+    text = (CASES / "noise_small.txt").read_text().replace("3.000000000000000e-11\n\t3.000266",
                                                            "3.000000000000000e-11\n\t4.000266")
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(noise.NoiseError):
@@ -259,7 +259,7 @@ X3 vdd mid vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 
 def test_a_generator_without_a_number_raises_unless_it_is_set_aside(tmp_path):
-    text = (CASES / "noise_small.raw").read_text().splitlines()
+    text = (CASES / "noise_small.txt").read_text().splitlines()
     text[16] = "\t-nan"                      # the id generator at the first frequency
     text[17] = "\t-nan"                      # and so the total
     (tmp_path / "nan.raw").write_text("\n".join(text) + "\n")

@@ -102,32 +102,26 @@ def test_a_drawn_tank_has_no_wire_estimates(tmp_path):
     assert wires["vp"] == pytest.approx(20e-15)
 
 
-@pytest.mark.parametrize("text", [TOP.replace("cw_outn outn vss 8f\n", ""),
-                                  TOP + "cw_outn outn vss 9f\n",
-                                  TOP.replace("12f", "twelve"),
-                                  DRAWN.replace("cw_vi vi vss 0.03p\n", "")])
-def test_a_missing_or_garbled_wire_estimate_raises(tmp_path, text):
-    path = tmp_path / "top.spice"
-    path.write_text(text)
-    with pytest.raises(oscillator.OscillatorError):
-        oscillator.wire_estimates(path)
-
-
 def test_spine_resistance_is_read_from_the_top_level(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(TOP)
     assert oscillator.spine_resistance(path) == pytest.approx({"p": 0.10, "n": 0.12})
 
 
-@pytest.mark.parametrize("text", [TOP.replace("rspinen coiln outn 120m\n", ""),
-                                  TOP + "rspinep coilp outp 0.2\n",
-                                  TOP.replace("coilp outp", "coilp outn"),
-                                  TOP.replace("120m", "0")])
-def test_a_missing_or_wrong_spine_raises(tmp_path, text):
+@pytest.mark.parametrize("reader, text", [
+    ("wire_estimates", TOP.replace("cw_outn outn vss 8f\n", "")),
+    ("wire_estimates", TOP + "cw_outn outn vss 9f\n"),
+    ("wire_estimates", TOP.replace("12f", "twelve")),
+    ("wire_estimates", DRAWN.replace("cw_vi vi vss 0.03p\n", "")),
+    ("spine_resistance", TOP.replace("rspinen coiln outn 120m\n", "")),
+    ("spine_resistance", TOP + "rspinep coilp outp 0.2\n"),
+    ("spine_resistance", TOP.replace("coilp outp", "coilp outn")),
+    ("spine_resistance", TOP.replace("120m", "0"))])
+def test_a_missing_or_wrong_top_level_line_raises(tmp_path, reader, text):
     path = tmp_path / "top.spice"
     path.write_text(text)
     with pytest.raises(oscillator.OscillatorError):
-        oscillator.spine_resistance(path)
+        getattr(oscillator, reader)(path)
 
 
 SCHEMATIC_TANK = """.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail

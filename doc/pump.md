@@ -1,6 +1,6 @@
 # Pumps
 
-Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors the 40 uA of `ib_cpp` eight times (320 uA) into `lf_prop`, and the integral pump mirrors the 3 uA of `ib_cpi` eight times (24 uA) into `lf_int`. In lock the integral pump must deliver zero net charge a cycle, so the loop settles at the phase offset where it does. That offset is the static phase error. The proportional pump then delivers whatever charge it has at that offset, which holds vp off its rest point and sets the reference spur.
+Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors the 44 uA of `ib_cpp` eight times (352 uA) into `lf_prop`, and the integral pump mirrors the 3 uA of `ib_cpi` eight times (24 uA) into `lf_int`. In lock the integral pump must deliver zero net charge a cycle, so the loop settles at the phase offset where it does. That offset is the static phase error. The proportional pump then delivers whatever charge it has at that offset, which holds vp off its rest point and sets the reference spur.
 
 ## Characterisation
 

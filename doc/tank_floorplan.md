@@ -37,6 +37,6 @@ Values are the kit's nominal extraction values in the Magic tech file for sky130
 | tap to the first divider | met3 | 30 x 1 um | 2.9 |
 | total | | | 78.6 |
 
-The top level's `cw_outp` and `cw_outn` carry 79 fF each, where the first estimate had 8 fF. The pair's finger wiring is about half of it, because every drain strip runs beside two source strips at the contacted pitch, so it couples to the tail node (an AC ground for the differential mode). With the kit's high-capacitance variant (hrhc) the same floorplan gives 89.2 fF.
+The top level's `cw_outp` and `cw_outn` carried 79 fF each until the tank was drawn, where the first estimate had 8 fF. The drawn tank's extraction replaced them (tank layout note), with 179 fF a side. The pair's finger wiring is about half of it, because every drain strip runs beside two source strips at the contacted pitch, so it couples to the tail node (an AC ground for the differential mode). With the kit's high-capacitance variant (hrhc) the same floorplan gives 89.2 fF.
 
 Two parts of the layout are left out. The MIM bottom plates add about 1.2 fF each to the switch nodes, not to outp or outn. The varactors' n-wells (about 220 um2 a side) sit on outp and outn with a junction to the substrate that neither the device models nor the extraction rules hold, so the drawn tank will read somewhat lower in frequency than this estimate.

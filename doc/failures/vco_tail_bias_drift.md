@@ -48,4 +48,4 @@ The same command starts the tank from rest, with its tail at its operating point
 
 The tail's noise now reaches the phase along two paths: through the impulse sensitivity function, as before, and as frequency modulation through the sensitivity above. The second is not small. Integrating (K i_n / f)^2 from 2 to 100 MHz with the tt sensitivity at 27 C (71 kHz per uA of tail current) and the tail current's noise from `.noise` of the bias cell and `vco_tail` (`oscillator.tail_noise` at tt, run before the gate filter below was added, and again with the bias cell of commit 618669b) gives about 2.1 ps rms with the constant-gm reference and 1.2 ps with the new reference alone, against the specification's 1.5 ps for the whole loop. This is an estimate from simulated sensitivities and device noise, open loop above the loop's bandwidth.
 
-We therefore filter the tail's gate. A 58 kOhm `res_xhigh_po` and a 5 pF MIM put a pole at 550 kHz between the reference diode and the tail, and a bypass shorts the resistor for the first 0.24 us after `vco_en` rises, so the tail still settles within the sequencer's wait. The bypass timer is an xhigh_po resistor on a MIM, and ngspice leaves out that resistor's temperature coefficient, so its 0.24 us will move on silicon. The sequencer's 2 us oscillator wait leaves room for that. The tail current's noise at tt falls from 0.93 to 0.41 nA/sqrt(Hz) at 1 MHz and from 0.49 to 0.064 nA/sqrt(Hz) at 10 MHz, and the estimate falls to about 0.24 ps at tt. At fast, with its larger sensitivity (-42.9 MHz at -40 C), it is about 0.46 ps. At 10 MHz what remains is the tail device's own noise. The noise budget must still carry this path at every corner.
+We therefore filter the tail's gate. A 58 kOhm `res_xhigh_po` and a 5 pF MIM put a pole at 550 kHz between the reference diode and the tail, and a bypass shorts the resistor for the first 0.24 us after `vco_en` rises, so the tail still settles within the sequencer's wait. The bypass timer is an xhigh_po resistor on a MIM, and ngspice leaves out that resistor's temperature coefficient, so its 0.24 us will move on silicon. The sequencer's 2 us oscillator wait leaves room for that. The tail current's noise at tt falls from 0.93 to 0.41 nA/sqrt(Hz) at 1 MHz and from 0.49 to 0.064 nA/sqrt(Hz) at 10 MHz, and the estimate falls to about 0.24 ps at tt. At fast, with its larger sensitivity (-42.9 MHz at -40 C), it is about 0.46 ps. At 10 MHz what remains is the tail device's own noise. The noise budget must still carry this path at every corner. It did, and showed the estimate above low, because ngspice's `.noise` leaves the xhigh_po filter resistor silent and the estimate was integrated open loop from 2 MHz up. The filter is now at 12.5 kHz (failure notes on tail current noise and on the tail's noise filter).
