@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone, on the schematic with junction areas and estimated wire loads. No block is drawn yet. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit dddafab, on the schematic with junction areas and estimated wire loads, before the tank was drawn. The tank is now drawn and the oscillator benches simulate its extraction, but no whole sign-off run has been made on it yet, so these figures do not describe the present cells. The extracted tank's figures from single bench runs are in the notes on the tank layout, the extracted tank and the noise budget. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
