@@ -4,7 +4,7 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/*.sp)))
 RUN = build/blocks/$(CORNER)/$@
 
-.PHONY: all gmid lsweep blocks test signoff check lock clean layout signoff-tank $(BLOCKS)
+.PHONY: all gmid lsweep blocks test signoff check lock clean layout extract signoff-tank $(BLOCKS)
 
 all: gmid blocks
 
@@ -46,14 +46,19 @@ doc/tank_layout.png: layout/plot_layout.py layout/vco_tank.py
 	$(MAKE) layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/vco_tank.gds $@
 
+# The extraction that benches run alone simulate (build/extracted/vco_tank.spice).
+extract: layout
+	signoff extract signoff/tank.toml vco_tank
+
 signoff-tank:
 	signoff run signoff/tank.toml
 
-# The tank's own sign-off first, because the IP's benches simulate its extraction.
+# The tank is drawn and extracted first, because every bench that holds the
+# oscillator simulates its extraction; then its own sign-off, then the IP's.
 check:
+	$(MAKE) extract
 	$(MAKE) -j4 all
 	$(MAKE) test
-	$(MAKE) layout
 	$(MAKE) signoff-tank
 	$(MAKE) signoff
 
