@@ -19,7 +19,8 @@ from tomvara import corners  # noqa: E402
 ROW_BENCHES = ["gm", "cycles", "loop", "vco"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 TIMEOUT = 3600
-PROCESSES = 2
+PROCESSES = 2                   # ngspice runs at once by default
+MAX_PROCESSES = os.cpu_count() or 1
 # The loop bench runs two ngspice fits side by side, so it takes every slot.
 SLOTS = {"loop": 2}
 
@@ -265,19 +266,22 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def record(entries, rows, path, started, waiting=()):
+def record(entries, rows, path, started, jobs, waiting=()):
     table = corners.crossings()
     text = ["# Crossings of the corners", "",
             "This file is written by `tools/crossings.py` (`make crossings`); edit the generator, not the file.",
             "",
             "`make crossings` runs each block deck of `benches/` and the row benches `vco`, `gm`, `loop` and "
-            "`cycles` once at each crossing, on the schematic with the wire estimates of the top level. The crossings are "
+            "`cycles` once at each crossing. Block decks simulate the schematics; the row benches simulate the "
+            "tank's extraction (`build/extracted/vco_tank.spice`, capacitance only) with the spine resistors "
+            "computed from the drawn geometry, and every other block with the top level's wire estimates. "
+            "The crossings are "
             "outside the sign-off corners, so they run outside CI. Row benches are judged against the "
             "specification's rows that apply at every corner. Block decks are judged only on the figures "
             "the review or the architecture gives a number for, and fail on any measurement they report "
             "as failed. Every other figure is recorded as printed.",
             "",
-            f"The run started {started} and ran at most two ngspice processes at once.",
+            f"The run started {started} and ran at most {jobs} ngspice processes at once.",
             ""]
     if waiting:
         text += ["The record is rewritten after every run. When this copy was written these runs had "
@@ -344,8 +348,8 @@ def main(argv=None):
     for bench in benches:
         if bench not in ROW_BENCHES and bench not in block_decks():
             raise SystemExit(f"crossings: unknown bench {bench!r}")
-    if not 1 <= arguments.jobs <= PROCESSES:
-        raise SystemExit(f"crossings: at most {PROCESSES} ngspice runs at once")
+    if not 1 <= arguments.jobs <= MAX_PROCESSES:
+        raise SystemExit(f"crossings: at most {MAX_PROCESSES} ngspice runs at once")
     rows = spec_rows()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -362,8 +366,8 @@ def main(argv=None):
             _, passed = verdicts(entry, rows, known[entry["crossing"]]["vdd"])
             print(f"{entry['crossing']:13s} {entry['bench']:14s} {'pass' if passed else 'FAIL'}"
                   + (f"  {entry['error']}" if entry["error"] else ""), flush=True)
-            record(entries, rows, arguments.record, started, waiting)
-    summary = record(entries, rows, arguments.record, started)
+            record(entries, rows, arguments.record, started, arguments.jobs, waiting)
+    summary = record(entries, rows, arguments.record, started, arguments.jobs)
     print(f"record written to {arguments.record}")
     return 1 if any(summary.values()) else 0
 
