@@ -6,7 +6,9 @@ specification and the plan. Each finding below was worked as a concrete
 failing case, and the plan was fixed before any block was sized. A second
 reading of the plan added cases S1 to S4. Cases V1 to V7 come from a
 review of the first closed loop as built, its benches and one whole sign-off
-run, with the row benches rerun at crossings of the corners. The last column
+run, with the row benches rerun at crossings of the corners. Cases N1 to N5
+come from a reading of the plan for the drawn tank and the noise budget;
+N3 was withdrawn (below the table). The last column
 names the test or run that covers each case. Where that part is not built yet, it gives the key
 of ``signoff/pending`` under which the case is carried.
 
@@ -256,4 +258,61 @@ of ``signoff/pending`` under which the case is carried.
      - Row ``integral_cover`` and the ramp rows of bench ``model``, still
        unmet and listed in ``signoff/pending``, and the table of the failure
        note on the integral range.
+   * - N1
+     - The model bench could cost 30 to 40 minutes a corner if its fits ran
+       on the whole top level, and each fault that fails a model row reruns
+       it at every corner.
+     - high
+     - The fits run on the oscillator with its bias cell, tail, first
+       divider and loop filters (``tomvara/fits.py``), two ngspice runs at
+       once, never on the whole deck. The ISF's 32 kicks ride on one
+       transient. Budget 10 minutes a corner.
+     - The CI log's wall time of each bench at each corner. The bench alone
+       on the extracted tank took 780 s at tt and about 1000 s at slow and
+       fast with other runs sharing the cores, over the budget (pending key
+       ``model-time``).
+   * - N2
+     - The first wording of ``integral_cover`` measured the range from the
+       post-search vi and added half a step again, counting the search
+       residual twice, and the fit stopped 0.3 V from centre while the trips
+       sit 0.38 to 0.42 V out.
+     - high
+     - The range runs from the centre to the monitor's trip in the drift's
+       direction at the end temperature, over half the larger neighbouring
+       step plus the drift. f(vi) is fitted out to 0.45 V from centre at
+       1.8 V, past both trips.
+     - ``tests/test_model_bench.py`` (a known answer, and the trip taken in
+       the drift's direction). Row ``integral_cover`` of bench ``model``,
+       still unmet and listed in ``signoff/pending``.
+   * - N4
+     - Re-sizing after the tank is drawn can break fault patches written
+       against the old cells and leave the logic bench's parameter sets and
+       the crossings stale.
+     - medium
+     - Every patch is applied to a copy and caught in each CI run; the
+       parameter sets are written again from the extracted tank's runs by
+       their generator; the crossings of the changed blocks are run again.
+     - The four faults of the two sign-off configurations (``tail_ratio``,
+       ``lock_difference_cleared``, ``lf_prop_short_resistor`` and the
+       tank's ``bank_switch_fingers_swapped``), each reported caught by
+       ``signoff run``. ``tests/cases/logic_sets.json`` with its generator
+       ``tools/logic_params.py``, and the logic bench's 36 cases. The
+       crossings record, run again whole on the extracted tank.
+   * - N5
+     - Capacitance-only extraction leaves out the spines' series
+       resistance, which can take 15 to 21 % off the tank's Q where
+       ``gm_margin`` had 16 % to spare at slow.
+     - medium
+     - The extraction stays capacitance only. ``layout/spine_resistance.py``
+       computes each spine's resistance from the drawn shapes and the kit's
+       sheet and via resistances (0.093 Ohm nominal, 0.130 Ohm at the high
+       sheet values), and every bench that holds the tank adds it as the
+       named resistors ``rspinep`` and ``rspinen`` at the high values.
+     - ``tests/test_layout.py`` (the resistance on known shapes). Rows
+       ``gm_margin`` of bench ``gm`` and ``tank_gm_margin`` of the tank's
+       own sign-off at every corner, with the resistors in.
 
+N3 was raised as a -41 dBc reference spur from the proportional pump's
+25 ps offset. The arithmetic gives about -59 dBc instead, because the ripple
+pole at 16.8 MHz lies far below the reference, so the spur is judged by the
+pump bench alone (rows ``reference_spur`` and ``reference_spur_mismatch``).

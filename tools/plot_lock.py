@@ -34,7 +34,7 @@ def main(folder, output):
     axis.axhspan(-25, 25, color="0.9", label="specification's hold limit")
     axis.set_xlabel("time from the first reference edge (us)")
     axis.set_ylabel("fb minus ref (ps)")
-    axis.set_title(f"Lock transient at tt, bank code {fit['code']} (make lock)", fontsize=10)
+    axis.set_title(f"Lock transient at tt, bank code {fit['code']}, extracted tank (make lock)", fontsize=10)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)

@@ -34,7 +34,7 @@ def main():
     axes.set_xlabel("vi (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Tuning per bank code, vp at mid-rail\n"
-                   f"TOMVARA_CORNER={corner} python3 benches/vco.py", fontsize=9)
+                   f"TOMVARA_CORNER={corner} python3 benches/vco.py (extracted tank)", fontsize=9)
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
     axes.grid(alpha=0.3)

@@ -28,36 +28,54 @@ The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H
 
 ## Results
 
-Figures in fs rms from 10 kHz to 100 MHz. The present cells, with the drawn tank's extraction and the tail's gate filter at 12.5 kHz, come from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`) on the working tree at commit 9a2684c. The final sign-off run replaces them in the section below.
+Figures in fs rms from 10 kHz to 100 MHz. The present cells (those of commit 9454cc8: the drawn tank's extraction, the tail's gate filter at 12.5 kHz and the proportional pump's 44 uA bias) come from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once). The sign-off run's figures are in the section below.
 
 | Source | tt, 27 C | fast, -40 C | slow, 125 C |
 |---|---|---|---|
-| Cross pair | 260 | 389 | 167 |
-| Tail and its bias | 845 | 1352 | 332 |
-| Bank switches | 29 | 34 | 27 |
-| Varactors | 7 | 7 | 7 |
-| Coil and spine loss | 63 | 65 | 56 |
-| Other parts of the oscillator deck | 19 | 20 | 16 |
-| Proportional pump | 179 | 115 | 272 |
-| Integral pump | 255 | 230 | 285 |
+| Cross pair | 241 | 362 | 155 |
+| Tail and its bias | 772 | 1245 | 313 |
+| Bank switches | 27 | 32 | 24 |
+| Varactors | 6 | 7 | 6 |
+| Coil and spine loss | 59 | 62 | 51 |
+| Other parts of the oscillator deck | 18 | 19 | 15 |
+| Proportional pump | 176 | 113 | 266 |
+| Integral pump | 245 | 223 | 272 |
 | Bias cell through the pumps | 31 | 20 | 47 |
-| Loop-filter resistor | 32 | 22 | 44 |
+| Loop-filter resistor | 30 | 21 | 42 |
 | Integral node | 0 | 0 | 0 |
-| Reference floor | 90 | 84 | 98 |
-| Dividers and PFD | 20 | 15 | 29 |
-| Total (`jitter_ps`) | 946 | 1436 | 558 |
+| Reference floor | 94 | 87 | 101 |
+| Dividers and PFD | 21 | 16 | 30 |
+| Total (`jitter_ps`) | 873 | 1325 | 534 |
 
 | Figure | tt | fast | slow |
 |---|---|---|---|
-| `pn_1mhz_dbc`, closed loop | -101.0 | -97.3 | -106.2 |
-| Oscillator alone at 1 MHz, dBc/Hz | -97.6 | -94.9 | -104.0 |
-| `oscillator_fom_db` | -161.8 | -158.0 | -169.2 |
-| df/dI of the pair's current, MHz/mA | -95.0 | -107.6 | -52.8 |
-| Jitter transfer bandwidth at the noise point, MHz | 1.74 | 1.44 | 2.15 |
+| `pn_1mhz_dbc`, closed loop | -101.8 | -98.0 | -106.8 |
+| Oscillator alone at 1 MHz, dBc/Hz | -97.9 | -95.1 | -104.1 |
+| `oscillator_fom_db` | -162.0 | -158.1 | -169.3 |
+| df/dI of the pair's current, MHz/mA | -92.4 | -105.8 | -52.8 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.90 | 1.56 | 2.35 |
 | Pumps' duty | 0.021 | 0.016 | 0.029 |
 | Divider and PFD edge jitter, fs | 99 | 82 | 134 |
 
-The tail's frequency modulation is still the largest term, and fast is within 0.07 ps of the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+The tail's frequency modulation is still the largest term, and fast is 0.17 ps inside the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+
+### Crossings
+
+The design review asks for the budget at the slow-cold and fast-hot crossings, with the reset pulse measured there. The model bench alone ran once at each (`TOMVARA_CORNER=slow_cold python3 benches/model.py`, and `fast_hot`), on the cells of commit 9454cc8; the pumps' duty is the reset pulse that the bench measures at the crossing. Figures in fs rms unless marked.
+
+| Figure | slow_cold (ss, 1.71 V, -40 C) | fast_hot (ff, 1.71 V, 125 C) |
+|---|---|---|
+| Tail and its bias | 712 | 685 |
+| Cross pair | 203 | 273 |
+| Proportional pump | 192 | 169 |
+| Integral pump | 256 | 267 |
+| Total (`jitter_ps`) | 815 | 814 |
+| `pn_1mhz_dbc`, closed loop | -102.7 | -102.1 |
+| `oscillator_fom_db` | -164.4 | -162.9 |
+| Pumps' duty | 0.026 | 0.021 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.69 | 1.89 |
+
+Both are inside the specification's 1.5 ps.
 
 ### First budget, on the schematic
 
@@ -74,7 +92,7 @@ The first budget ran on the schematic tank with its wire estimates and the spine
 
 ## Figure of merit
 
-At tt the oscillator alone has L(1 MHz) = -97.6 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -161.8 dB (extracted tank, bench alone at tt as above). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. Most of the 10.6 dB gap is the tail's frequency modulation, which still sets our oscillator's phase noise at 1 MHz.
+At tt the oscillator alone has L(1 MHz) = -97.9 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -162.0 dB (extracted tank, bench alone at tt as above). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. Most of the 10.4 dB gap is the tail's frequency modulation, which still sets our oscillator's phase noise at 1 MHz.
 
 ## Extracted tank, sign-off
 

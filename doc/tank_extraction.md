@@ -8,7 +8,7 @@ The extraction holds no resistance. The spine's series resistance is therefore a
 - `oscillator.circuit`, used by the vco bench and by the oscillator fits of the model, pump and loop benches,
 - `oscillator.conductance_deck` (gm), where the AC sources drive the coil's side, so the tank's loss includes the spine.
 
-The first CML divider taps at the coil's side, as drawn. The pump decks hold only copies of the varactors, now with the extracted wiring on vp and vi, and need no spine. We use the drawn spines' largest lumped value over the codes at nominal sheet resistance, 0.093 Ohm on outp and 0.092 Ohm on outn (tank layout note), at every corner. Every figure in this note includes the spine resistance as these named resistors, at the value given beside it.
+The first CML divider taps at the coil's side, as drawn. The pump decks hold only copies of the varactors, now with the extracted wiring on vp and vi, and need no spine. The top level now holds the drawn spines' largest lumped value over the codes at the kit's high sheet and via resistance, 0.130 Ohm on outp and 0.128 Ohm on outn (tank layout note), at every corner. Most figures in this note were run before that, at the nominal 0.093 and 0.092 Ohm; every figure includes the spine resistance as these named resistors, at the value given beside it.
 
 The top level's wire estimates on outp and outn (`cw_outp`, `cw_outn`, 79 fF each) are gone, because the extraction carries the tank's wiring. Every other net keeps its estimate. The benches check that the two agree, so a schematic tank without the estimates, or an extracted tank with them, stops the run.
 

@@ -80,7 +80,7 @@ The pair, the varactors and every bank unit join the spine at their own height. 
 | bank branches | | 0.010 Ohm | |
 | total | 0.093 Ohm | 0.070 Ohm | 0.130 Ohm |
 
-We use the largest value over the 16 codes, so `rspinep` is 0.093 Ohm and `rspinen` 0.092 Ohm at nominal resistance, and 0.130 and 0.128 Ohm with the high-resistance values (`$PYTHON_EXE layout/spine_resistance.py build/gds/vco_tank.gds`, with `--corner high` for the second pair). The slow corner takes the high values.
+We use the largest value over the 16 codes, so `rspinep` is 0.093 Ohm and `rspinen` 0.092 Ohm at nominal resistance, and 0.130 and 0.128 Ohm with the high-resistance values (`$PYTHON_EXE layout/spine_resistance.py build/gds/vco_tank.gds`, with `--corner high` for the second pair). The top level (`cells/tomvara.spice`) holds the high values at every corner, so one value covers the worst sheet resistance. The table below was run before that change, with the values it names.
 
 ## Tuning on the extracted tank
 
