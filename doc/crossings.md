@@ -6,8 +6,6 @@ This file is written by `tools/crossings.py` (`make crossings`); edit the genera
 
 The run started 2026-12-22 11:52 UTC and ran at most 4 ngspice processes at once.
 
-The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `slow_rc_low`.
-
 | Crossing | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
 | `slow_cold` | ss | 1.71 | -40 | high | high |
@@ -21,7 +19,7 @@ The record is rewritten after every run. When this copy was written these runs h
 |---|---|---|---|
 | `slow_cold` | 18 | 1 | `cp` |
 | `fast_hot` | 19 | 0 | none |
-| `slow_rc_low` | 17 | 1 | `cp` |
+| `slow_rc_low` | 18 | 1 | `cp` |
 | `fast_rc_high` | 18 | 1 | `cp` |
 
 ## Row benches
@@ -32,7 +30,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|---|---|---|
 | `slow_cold` | 3.797 | 4.396 | 110.7 | 4.81 | 5.197 | 0 | 0 | -2.43 |
 | `fast_hot` | 3.722 | 4.163 | 125.9 | 4.005 | 1.625 | 0 | 0 | -1.306 |
-| `slow_rc_low` | 3.74 | 4.167 | 117 | 4.146 |  | 0 | 0 | -1.462 |
+| `slow_rc_low` | 3.74 | 4.167 | 117 | 4.146 | 13.78 | 0 | 0 | -1.462 |
 | `fast_rc_high` | 3.726 | 4.341 | 129 | 5.138 | 1.328 | 0 | 0 | -3.01 |
 
 ## slow_cold
@@ -317,6 +315,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cycles` |  | `first_error_ps` | 99.62 |  | recorded |
 | `cycles` |  | `warm_error_mhz` | -1.462 |  | recorded |
 | `gm` | gm_margin | `ratio_min` | 4.146 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 13.78 | max 25 | not at crossings |
+| `loop` | lock_corners | `hold_error_ps` | 13.78 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 10.78 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 0.8763 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 5 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 380.5 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 41.71 |  | recorded |
 | `vco` | tuning_low | `fmin_ghz` | 3.74 | max 3.9 | pass |
 | `vco` | tuning_high | `fmax_ghz` | 4.167 | min 4.1 | pass |
 | `vco` | band_overlap | `overlap_min_mhz` | 117 | min 0 | pass |
@@ -573,7 +579,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 ## Cell state
 
-The cells were those of commit `811b089`.
+The cells were those of commit `a5c3228`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|
