@@ -116,6 +116,16 @@ def test_slip_is_counted_once_in_its_direction(offset, kind, direction):
     assert np.all(np.abs(trace.error) < 8e-9)
 
 
+def test_every_slip_of_a_long_free_run_is_kept():
+    # Seven codes off the lock, the open loop slips every few cycles, far more
+    # often than a locked ramp ever does.
+    loop = locked()
+    loop.code = 0
+    trace = loop.run(4_000_000, enable=False, stride=1000)
+    assert trace.slip_count() > 1 << 18
+    assert trace.slip_count() == abs(loop.state[model.SLIPS])
+
+
 def test_monitor_flag_sets_and_clears_with_hysteresis():
     # 2 uA into 20 pF raises vi 0.8 mV a cycle, so it reaches 1.3 V after 500 cycles
     rising = locked(leak_a=-2e-6)

@@ -456,8 +456,6 @@ class Trace:
 class Loop:
     """The loop at one reference frequency, with its state between runs."""
 
-    MAX_EVENTS = 1 << 18
-
     def __init__(self, parameters, reference, temperature, code):
         self.tables = Tables(parameters)
         self.reference = float(reference)
@@ -484,15 +482,17 @@ class Loop:
         if not 0 <= self.code < CODES:
             raise ValueError(f"bank code {self.code} out of range")
         rows = np.zeros(((cycles + stride - 1) // stride, 4))
-        events = np.zeros((self.MAX_EVENTS, 2))
+        # A cycle writes at most one slip and one monitor event, so a buffer of
+        # two a cycle holds every event of a loop that slips on every cycle.
+        events = np.zeros((2 * cycles, 2))
         start = int(self.state[CYCLE])
         flags = (int(self.state[HIGH]), int(self.state[LOW]))
         t = self.tables
         written = advance(self.state, self.code, self.reference, float(rate), bool(preset), bool(enable),
                           cycles, int(stride), t.bank, t.vi_codes, t.vi_poly, t.scalars,
                           t.temperatures, t.vdd, t.centre, t.span[0], t.span[1], rows, events)
-        if written >= self.MAX_EVENTS:
-            raise RuntimeError(f"more than {self.MAX_EVENTS} events in one run")
+        if written >= events.shape[0]:
+            raise RuntimeError(f"{written} events in {cycles} cycles: the event buffer is full")
         return Trace(start, stride, rows, events[:written].astype(np.int64), flags)
 
 

@@ -15,7 +15,7 @@ Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on 
  rtl/tomvara_ctrl.sv (ref_half, fb_half, vi_hi, vi_lo, duty_hi) --> en, vco_en, preset, cp_en, bank, trim, chop
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables (`make gmid`), with the reason for each size beside the device. `cells/tomvara.spice` is the top level, with wire-load estimates on the long nets (the tank's from its floorplan, `doc/tank_floorplan.md`). The logic is in `rtl/`, and `tomvara/model.py` is the phase-domain model of the loop at the reference rate.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables (`make gmid`), with the reason for each size beside the device. `cells/tomvara.spice` is the top level, with wire-load estimates on the long nets. The tank (`cells/vco_tank.spice`) is the one drawn block: `layout/vco_tank.py` draws it in KLayout shapes, and every bench that holds the oscillator simulates its extraction (capacitance only) with the spines' series resistance from the drawn geometry as the named resistors `rspinep` and `rspinen` (`doc/tank_layout.md`, `doc/tank_extraction.md`). The logic is in `rtl/`, and `tomvara/model.py` is the phase-domain model of the loop at the reference rate.
 
 ## Results
 
@@ -70,11 +70,11 @@ The main job closes the loop at typical and writes the lock transient with the m
 
     make lock
 
-The tests are the project's own pytest cases, then the whole sign-off of every configuration in `signoff/`:
+The tests draw and extract the tank, run the block decks and the project's own pytest cases, then the whole sign-off of both configurations in `signoff/`, the tank's (`signoff/tank.toml`, kind analog: DRC, LVS, extraction and `tank_gm_margin`) and the IP's (`signoff/tomvara.toml`):
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list and runs `make check`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall time.
 
 Single benches while designing:
 
@@ -84,7 +84,7 @@ Single benches while designing:
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
-| `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (about 85 minutes on two threads) |
+| `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (two runs at once; the last record, `python3 tools/crossings.py --jobs 4 --record doc/crossings.md`, took about 85 minutes beside other runs) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
 | `python3 tools/loop_cost.py` | the whole transistor deck's cost on a 20 ns slice |
 
@@ -112,5 +112,6 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`: the phase-domain model and its fits, the pumps and their bench, the control logic.
 - `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
-- `doc/tank_floorplan.md`: the tank's floorplan and wiring estimate.
-- `doc/tuning.png`, `doc/lock_transient.png`: tuning curves and the lock transient.
+- `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
+- `doc/noise_budget.md`: phase noise by source and the jitter estimate.
+- `doc/tuning.png`, `doc/lock_transient.png`, `doc/phase_noise.png`, `doc/tank_layout.png`: tuning curves, the lock transient, phase noise by source and the drawn tank.
