@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit dddafab, on the schematic with junction areas and estimated wire loads, before the tank was drawn. The tank is now drawn and the oscillator benches simulate its extraction, but no whole sign-off run has been made on it yet, so these figures do not describe the present cells. The extracted tank's figures from single bench runs are in the notes on the tank layout, the extracted tank and the noise budget. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 56ed802, with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.18 / 6.50 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
@@ -28,39 +28,39 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.531 | 3.347 | 3.634 | vco | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.330 | 4.277 | 4.290 | vco | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 120.9 | 106.3 | 105.0 | vco | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.66 | 3.11 | 6.44 | gm | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.820 | 1.726 | 1.914 | vco | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | 1.48 to 1.94 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | 1.14 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | | | | | not built |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | 0.945 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.750 | 3.617 | 3.796 | vco, extracted tank | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 98.0 | vco, extracted tank | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.81 | 0.69 | 1.01 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.873 | 0.534 | 1.325 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.79 | 0.67 | 0.95 | model | unmet |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 37 | 52 | 11 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 42 | 11 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.099 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.148 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.5 | -61.7 | -73.9 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.2 | -61.2 | pump | met |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -73.7 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
 | static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
 | duty_trimmed, duty_trimmed_mismatch, duty_untrimmed | 48 to 52 % | | | | | not built |
-| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles | met |
-| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.89 | -2.51 | -1.40 | cycles | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 8.28 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 8.28 | 9.31 | 9.05 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 12.1 | 10.5 | 15.7 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 20.86 | | | cycles | met |
+| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
+| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.23 | -2.66 | -0.44 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.81 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.81 | 8.75 | 5.73 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.8 | 17.3 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 20.93 | | | cycles, extracted tank | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
 | route_violations, setup_slack, hold_slack, logic_power, power_total_mw | | | | | | not built |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.17, 0.86 and 1.74 ps at tt, slow and fast. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The three planted faults are caught: the tail-ratio slip (`tests/faults/tail_ratio.patch`) by `gm_margin`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.58, 0.92 and 1.77 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
 The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The pumps' static offset also spreads widely with mismatch, up to +44 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
 
