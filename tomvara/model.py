@@ -482,9 +482,9 @@ class Loop:
         if not 0 <= self.code < CODES:
             raise ValueError(f"bank code {self.code} out of range")
         rows = np.zeros(((cycles + stride - 1) // stride, 4))
-        # A cycle writes at most one slip and one monitor event, so a buffer of
-        # two a cycle holds every event of a loop that slips on every cycle.
-        events = np.zeros((2 * cycles, 2))
+        # A cycle writes at most one slip and one monitor event. The spare row
+        # stays empty, so a full buffer can only mean an event was lost.
+        events = np.zeros((2 * cycles + 1, 2))
         start = int(self.state[CYCLE])
         flags = (int(self.state[HIGH]), int(self.state[LOW]))
         t = self.tables
