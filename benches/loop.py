@@ -47,7 +47,7 @@ def comparison_parameters(setup, fit):
     frequencies = np.polyval(fit["vi_poly"], offsets) + shift
     centre = float(np.polyval(fit["vi_poly"], 0.0) + shift)
     poly, _ = fits.vi_polynomial(offsets, frequencies, centre, COMPARISON_ORDER)
-    bank = list(fit["centres_hz"])
+    bank = bank_table(fit["centres_hz"])
     bank[fit["code"]] = centre
     table = {key: float(pump[key]) for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a",
                                                "q_p_offset_c", "q_i_offset_c", "reset_s",
@@ -63,6 +63,22 @@ def comparison_parameters(setup, fit):
     for temperature in model.TEMPERATURES:
         parameters[f"{temperature}"] = dict(table)
     return model.validate(parameters)
+
+
+def bank_table(centres):
+    """Every code's centre for the model's table, from the codes that were run.
+
+    The comparison stays on one code, so the codes that were not run only fill
+    the table, from a straight line in 1/f^2 through the measured ones.
+    """
+    codes = np.array([int(code) for code in centres])
+    inverse = 1 / np.array(list(centres.values()), dtype=float)**2
+    if codes.size < 2 or not np.all(np.isfinite(inverse)):
+        raise measure.MeasureError("the bank table needs two measured codes or more")
+    line = np.polyfit(codes, inverse, 1)
+    bank = np.polyval(line, np.arange(operating.CODES))**-0.5
+    bank[codes] = inverse**-0.5
+    return bank.tolist()
 
 
 def model_run(setup, fit, parameters, cycles):

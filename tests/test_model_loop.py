@@ -21,7 +21,7 @@ PUMPS = {"ip_up_a": 320e-6, "ip_dn_a": 310e-6, "ii_up_a": 24e-6, "ii_dn_a": 24e-
          "q_p_offset_c": 1e-15, "q_i_offset_c": 0.0, "reset_s": 150e-12, "r_ohm": 20e3,
          "cp_f": 0.475e-12, "cint_f": 20.4e-12, "v_rest_v": 0.899}
 TRIPS = {"trip_high_v": 1.3, "release_high_v": 1.286, "trip_low_v": 0.5, "release_low_v": 0.514}
-FIT = {"code": 8, "centres_hz": [4.0e9 - 50e6 * (code - 8) for code in range(16)],
+FIT = {"code": 8, "centres_hz": {str(code): 4.0e9 - 50e6 * (code - 8) for code in range(6, 10)},
        "vi_poly": [0.0, 0.0, 5e6, -1e7, 220e6, 4.0e9], "vp_poly": [2e6, 50e6, 0.0],
        "vi_span_v": 0.5, "vi_preset": 0.909, "divider_delay": 5.85e-10,
        "pumps": PUMPS, "monitor": TRIPS, "hold": {"leak_a": 1e-12, "vi_preset_v": 0.9}}

@@ -63,3 +63,43 @@ def test_vi_for_keeps_to_the_fitted_span():
     assert operating.vi_for(narrow, Supply, 4.0e9 + 30e6) == pytest.approx(0.9 + 0.15, abs=2e-4)
     with pytest.raises(ValueError):
         operating.vi_for(narrow, Supply, 4.0e9 + 50e6)
+
+
+# CODE NEAREST THE TARGET
+
+BANK = 4.3e9 - 30e6 * np.arange(16) - 0.4e6 * np.arange(16)**2
+
+
+def fake_measure(runs):
+    def measure(setup, points, name="oscillator", temperature=None):
+        runs.append([code for code, _, _ in points])
+        return np.array([BANK[code] for code, _, _ in points])
+    return measure
+
+
+@pytest.mark.parametrize("target", [4.31e9, 4.0e9, 3.97e9, 3.8e9, 3.5e9])
+def test_nearest_code_matches_a_full_sweep(monkeypatch, target):
+    runs = []
+    monkeypatch.setattr(operating.oscillator, "measure", fake_measure(runs))
+    code, centres = operating.nearest_code(Supply, target)
+    assert code == int(np.argmin(np.abs(BANK - target)))
+    assert all(centres[c] == BANK[c] for c in centres)
+    assert sum(len(run) for run in runs) <= 7
+
+
+def test_nearest_code_refuses_a_bank_that_does_not_fall(monkeypatch):
+    def rising(setup, points, name="oscillator", temperature=None):
+        return np.array([3.8e9 + 30e6 * code for code, _, _ in points])
+    monkeypatch.setattr(operating.oscillator, "measure", rising)
+    with pytest.raises(operating.oscillator.OscillatorError):
+        operating.nearest_code(Supply, 4.0e9)
+
+
+def test_bank_table_keeps_measured_codes_and_fills_the_rest():
+    line = 1 / 4.0e9**2 + 1e-21 * (np.arange(16) - 8)
+    measured = {str(c): float(line[c]**-0.5) for c in (6, 7, 9)}
+    bank = loop.bank_table(measured)
+    assert len(bank) == 16
+    assert bank == pytest.approx(line**-0.5, rel=1e-9)
+    with pytest.raises(Exception):
+        loop.bank_table({"8": 4.0e9})

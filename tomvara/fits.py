@@ -146,19 +146,19 @@ def oscillator_fit(setup, temperature, vi_codes, rest, bank_codes, results, know
 
 # WHOLE CHARACTERISATION
 
-def _room(setup):
-    pump = pumps.characterise(setup, temperature=27, name="pumps_27")
-    trips = monitor.characterise(setup, 27, "monitor_27")
-    held = hold(setup, 27)
-    bank = oscillator.characterise(setup, [(code, setup.vdd / 2, pump["v_rest_v"])
-                                           for code in range(model.CODES)], "bank_27", 27)
-    return pump, trips, held, bank
-
-
-def _end(setup, temperature):
+def _first(setup, temperature):
     pump = pumps.characterise(setup, temperature=temperature, name=f"pumps_{temperature}")
     trips = monitor.characterise(setup, temperature, f"monitor_{temperature}")
     return pump, trips, hold(setup, temperature)
+
+
+def _bank(pool, setup, rest):
+    """Every code at 27 C with vi at mid-rail, in one share of the codes a worker."""
+    codes = np.array_split(np.arange(model.CODES), WORKERS)
+    jobs = [pool.submit(oscillator.characterise, setup,
+                        [(int(code), setup.vdd / 2, rest) for code in share], f"bank_27_{index}", 27)
+            for index, share in enumerate(codes)]
+    return np.vstack([job.result() for job in jobs])
 
 
 def characterise(setup, run):
@@ -168,12 +168,10 @@ def characterise(setup, run):
     given to all three, because it only places the starting phase.
     """
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        room = pool.submit(_room, setup)
-        ends = {t: pool.submit(_end, setup, t) for t in (-40, 125)}
+        starts = {t: pool.submit(_first, setup, t) for t in TEMPERATURES}
         chain = pool.submit(dividers.chain, setup, 32 * 125e6)
-        pump27, trips27, held27, bank27 = room.result()
-        first = {27: (pump27, trips27, held27)}
-        first.update((t, job.result()) for t, job in ends.items())
+        first = {t: job.result() for t, job in starts.items()}
+        bank27 = _bank(pool, setup, first[27][0]["v_rest_v"])
         divider_delay = chain.result()["delay"]
 
     room_bank = bank27[:, 0]

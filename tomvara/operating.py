@@ -10,11 +10,33 @@ WINDOW = 0.5          # vi span of the fit around mid-rail at 1.8 V, past the vi
 VI_POINTS = 11
 VI_ORDER = 5
 VP_STEP = 0.15
+SCOUT_CODES = (3, 7, 11)
 
 
 def window(setup):
     """Half-span in V of the fit about mid-rail, scaled to the supply."""
     return WINDOW * setup.vdd / 1.8
+
+
+def nearest_code(setup, target):
+    """Bank code nearest TARGET with both controls at mid-rail, and the centres measured on the way.
+
+    Frequency falls as the code rises, so a first run on SCOUT_CODES brackets
+    the target and a second runs only the codes inside that bracket.
+    """
+    mid = setup.vdd / 2
+    scouted = oscillator.measure(setup, [(code, mid, mid) for code in SCOUT_CODES], "scout")
+    if np.any(np.diff(scouted) >= 0):
+        raise oscillator.OscillatorError(f"frequency does not fall over codes {SCOUT_CODES}")
+    centres = dict(zip(SCOUT_CODES, scouted.tolist()))
+    above = [code for code in SCOUT_CODES if centres[code] >= target]
+    below = [code for code in SCOUT_CODES if centres[code] < target]
+    low = max(above) if above else 0
+    high = min(below) if below else CODES - 1
+    rest = [code for code in range(low, high + 1) if code not in centres]
+    centres.update(zip(rest, oscillator.measure(setup, [(code, mid, mid) for code in rest], "centres").tolist()))
+    code = min(centres, key=lambda c: abs(centres[c] - target))
+    return code, dict(sorted(centres.items()))
 
 
 def tuning_fit(setup, target=RATIO * REFERENCE):
@@ -26,8 +48,7 @@ def tuning_fit(setup, target=RATIO * REFERENCE):
     """
     mid = setup.vdd / 2
     span = window(setup)
-    centres = oscillator.measure(setup, [(code, mid, mid) for code in range(CODES)], "centres")
-    code = int(np.argmin(np.abs(centres - target)))
+    code, centres = nearest_code(setup, target)
 
     vi_offsets = np.linspace(-span, span, VI_POINTS)
     vp_offsets = np.array([-VP_STEP, VP_STEP])
@@ -42,7 +63,7 @@ def tuning_fit(setup, target=RATIO * REFERENCE):
     return {
         "code": code,
         "target_hz": target,
-        "centres_hz": centres.tolist(),
+        "centres_hz": {str(c): f for c, f in centres.items()},
         "vi_span_v": span,
         "vi_offsets_v": vi_offsets.tolist(),
         "vi_hz": vi_freqs.tolist(),

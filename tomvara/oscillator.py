@@ -7,9 +7,9 @@ import numpy as np
 from tomvara import spice
 from tomvara.measure import crossings, frequency as mean_frequency
 
-STOP = 15e-9
+STOP = 9e-9
 STEP = 4e-12
-SETTLE = 7e-9
+SETTLE = 4e-9
 MIN_AMPLITUDE = 0.2
 TAIL_RATIO = 32       # vco_tail's tail fingers over its reference finger
 
