@@ -83,3 +83,7 @@ The split pair meets the ratio of 1 at every corner and keeps code 0 above 4.1 G
 
 The row is therefore still open. The split pair is the better direction, since it meets the ratio at every corner with the band intact. It needs about 2 % more margin at slow, from a lower-loss accumulation device or a little more tail current, and the loop's zero must be rechecked with its Ki (292 to 497 MHz/V) and the added capacitance and leakage on vi.
 
+
+## Effect on the ramps
+
+The ramp rows follow this one. On the product tank the model bench counts 23, 42 and 11 unlocks over 66 ramps at tt, slow and fast, because vi passes a monitor trip before the ramp ends (the worst ramp's headroom is -0.40 V at tt and slow). None of the three attempts went into `cells/`, so none was run through the model's ramps. Their range ratios stand for them here, and a ratio below 1 at a corner means that some ramp from the far temperature end must cross a trip there. Only the split pair reaches 1 at every corner, and it fails the pair's margin.
