@@ -68,6 +68,17 @@ lock:
 	TOMVARA_CORNER=tt $(PYTHON) benches/loop.py
 	$(PYTHON) tools/plot_lock.py build/run/loop/tt doc/lock_transient.png
 
+# RAMP STUDIES AND BLOCK POWER
+# The ramp plot reads the parameters that the model bench leaves in its run
+# folder, so run TOMVARA_CORNER=slow python3 benches/model.py first.
+RAMP_PARAMETERS ?= build/run/model/slow/model_parameters.json
+.PHONY: ramp power
+ramp:
+	$(PYTHON) tools/ramp_study.py $(RAMP_PARAMETERS) --output doc/ramp.png
+
+power:
+	TOMVARA_CORNER=$(CORNER) $(PYTHON) tools/block_power.py
+
 # CROSSINGS
 # Every block deck and row bench once at each crossing of the corners, outside
 # CI, recorded in doc/crossings.md. The loop and cycles runs take about 7 minutes each.

@@ -1,0 +1,263 @@
+# Tomvara datasheet
+
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32) around an LC oscillator with a 4-bit MIM bank, and it makes 3.9 to 4.1 GHz from a 121.875 to 128.125 MHz reference. The first CML divider's 2 GHz output is buffered as the link's forwarded clock (`fclk`). The loop has a proportional path (a pump into a resistor held at mid-rail, tuning a small varactor) and an integral path (a pump into a 40 pF MIM capacitor, tuning a large varactor), so that the frequency is held by the integral path while the bank code stays fixed under traffic.
+
+The IP comes in two parts, which the integrator connects pin for pin:
+
+- the analog macro `tomvara`, hand-written SPICE with the tank (cross pair, varactors and bank) drawn and extracted, and the 2 nH coil kept as a pi model outside the drawn cell,
+- the control logic `tomvara_ctrl` in SystemVerilog, clocked by the halved reference, which brings the loop up, picks the bank code, watches lock and trims the forwarded clock's duty.
+
+A phase-domain model of the loop, fitted to transistor runs at each corner, gives the loop dynamics, the temperature ramps and the cold start.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference `ref` | 121.875 | 125.000 | 128.125 | MHz |
+| Oscillator frequency (32 x `ref`) | 3.9 | 4.0 | 4.1 | GHz |
+| Forwarded clock `fclk` (16 x `ref`) | 1.95 | 2.0 | 2.05 | GHz |
+| Load on `fclk` | | 200 | | fF |
+| Logic clock `ref_half` | 60.94 | 62.5 | 64.06 | MHz |
+| Temperature slew in lock | | | 10 | C/ms |
+
+`ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP does not meet yet (ramp studies below).
+
+## Pins
+
+### Analog macro `tomvara`
+
+| Pin | Direction | Driven by or drives | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 1.8 V supply and ground of every block, the coil's centre tap included |
+| `ref` | in | reference source | reference clock |
+| `en` | in | logic `en` | bias enable |
+| `vco_en` | in | logic `vco_en` | oscillator tail enable |
+| `cp_en` | in | logic `cp_en` | enables both pumps |
+| `preset` | in | logic `preset` | holds vi at its preset level (mid-rail) |
+| `b0` to `b3` | in | logic `bank[3:0]` | bank code, frequency falls as the code rises |
+| `t0` to `t4` | in | logic `trim[4:0]` | forwarded-clock duty trim, a higher code gives a higher duty |
+| `chop` | in | logic `chop` | swaps the duty detector's inputs |
+| `fclk` | out | link | 2 GHz forwarded clock |
+| `ref_half` | out | logic `ref_half` | reference halved, the logic's clock |
+| `fb_half` | out | logic `fb_half` | feedback halved, counted by the logic |
+| `vi_hi`, `vi_lo` | out | logic `vi_hi`, `vi_lo` | vi above or below the monitor's window |
+| `duty_hi` | out | logic `duty_hi` | `fclk` duty above 50 % (after `chop`) |
+
+### Control logic `tomvara_ctrl`
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref_half` | in | clock |
+| `rst_n` | in | asynchronous reset, active low, released in step with `ref_half` inside |
+| `fb_half` | in | counted in its own clock domain and passed over in Gray code |
+| `vi_hi`, `vi_lo`, `duty_hi` | in | synchronised inside by two flops |
+| `reg_addr[3:0]`, `reg_write`, `reg_wdata[15:0]` | in | register bus, sampled on the rising `ref_half` edge |
+| `reg_rdata[15:0]` | out | read data, registered, valid one cycle after the address |
+| `en`, `vco_en`, `preset`, `cp_en`, `chop`, `bank[3:0]`, `trim[4:0]` | out | to the macro's pins of the same names |
+
+The user's own connections are therefore `vdd`, `vss`, `ref`, `fclk`, `rst_n` and the register bus. The bus runs in the `ref_half` domain, so a host in another clock domain must synchronise to it.
+
+## Registers
+
+All registers are 16 bits. A write takes effect at the next `ref_half` edge.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x0000 | 0 restart (write 1, reads 0), 1 bank override, 2 trim override, 3 clear sticky flags (write 1, reads 0) |
+| 0x1 | STATUS | r | 0x0000 | 3:0 state, 4 lock, 5 cal_fail, 6 lost, 7 lost on count, 8 lost on vi_hi, 9 lost on vi_lo (6 to 9 sticky), 10 ready |
+| 0x2 | BANK | rw 3:0 | 0x0008 | 3:0 override code, 7:4 searched code, 11:8 driven code |
+| 0x3 | TRIM | rw 4:0 | 0x0010 | 4:0 override trim, 9:5 searched trim, 14:10 driven trim |
+| 0x4 | LOCK_WINDOW | rw 9:0 | 0x0100 | lock window in `ref_half` cycles, at least 2 |
+| 0x5 | DETECTOR_WAIT | rw 9:0 | 0x0010 | cycles per duty step, at least five detector time constants (25 ns each) |
+| 0x6 | COUNT_LOW | r | 0x0000 | 4096-cycle count at the lower neighbour code |
+| 0x7 | COUNT_HIGH | r | 0x0000 | 4096-cycle count at the upper neighbour code |
+| 0x8 | DUTY_CODES | r | 0x0000 | 4:0 trim found with `chop` low, 12:8 trim found with `chop` high |
+| 0x9 | LOCK_COUNT | r | 0x0000 | `fb_half` count of the last window |
+| 0xA | LOCK_DIFFERENCE | r | 0x0000 | running `fb_half` minus `ref_half` difference, signed |
+
+Restart returns the sequencer to RESET, stops a search that is running, and clears the sticky flags and `cal_fail`. The overrides drive the bank or trim outputs at once and leave the searched values in place.
+
+## Start-up and calibration
+
+After `rst_n` is released the sequencer steps through the states below without help from the host. Times are at a 125 MHz reference (16 ns a `ref_half` cycle).
+
+| State | Code | Outputs | Duration |
+|---|---|---|---|
+| RESET | 0 | everything off, `preset` high | 1 cycle |
+| BIAS | 1 | `en` | 64 cycles, 1.0 us |
+| OSCILLATOR | 2 | `en`, `vco_en` | 128 cycles, 2.0 us |
+| SEARCH | 3 | `preset` high, `cp_en` low, bank code searched | 10336 cycles, 165.4 us |
+| RELEASE | 4 | `preset` low, `cp_en` low | 4 cycles |
+| LOCK_WAIT | 5 | `cp_en`, lock detector running | 4 lock windows, about 1024 cycles (16.4 us) at the reset window |
+| DUTY | 6 | duty search | 10 trials of `DETECTOR_WAIT`, 160 cycles (2.6 us) at reset |
+| READY | 7 | loop running, detector watching | until restart or reset |
+| FAIL | 8 | `preset` high, `cp_en` low, code parked at 8, `cal_fail` | until restart or reset |
+
+The band search holds vi at its preset with the pumps off. It counts `fb_half` edges over 512 cycles for each of four binary steps (bits 3 to 0), then compares the code found and its upper neighbour over 4096 cycles each (0.98 MHz a count) and keeps the one nearer 32 x `ref`. Each reading waits 16 cycles after the code change. A reference beyond the bank's ends by more than half an end step, or neighbour counts less than 8 apart (a dead oscillator), ends the search in FAIL with the pumps off.
+
+Lock is declared after 4 windows in a row within one count of the window, with neither vi flag seen. From then on the detector keeps a running difference of `fb_half` against `ref_half` and drops lock when that difference spreads by 2 counts (four feedback slips) or when `vi_hi` or `vi_lo` is seen. The cause is kept in STATUS bits 7 to 9. The sequencer never searches again by itself, so the bank code never moves under traffic. A host that sees a sticky loss of lock must write restart to search again. The restart turns the oscillator off, so `fclk` stops for about 190 us.
+
+From reset release to the lock flag the model gives 189.6 us (`cold_start`), the same at every corner because every wait is a fixed count. The worst case is the lowest reference (121.875 MHz), where each cycle is longest. The logic bench reaches READY in about 11700 `ref_half` cycles (187 us at 125 MHz).
+
+## Performance
+
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 56ed802. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+
+- `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
+- `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
+- `pump`: PFD, both pumps, filters and bias cell on their schematics, with the oscillator's gain taken from the extracted tank;
+- `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the bench makes at the corner, worst over 33 references and the three temperatures;
+- `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner;
+- `cycles`: the whole transistor deck with the extracted tank, ten reference cycles from lock;
+- `logic`, `reset`: RTL simulation in Icarus, with no process corner.
+
+| Row (figure) | Specification's limit | tt | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.750 | 3.617 | 3.796 | vco, extracted tank | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 98.0 | vco, extracted tank | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
+| tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | tank, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.81 | 0.69 | 1.01 | model | met |
+| jitter (`model.jitter_ps`) | at most 1.5 ps | 0.873 | 0.534 | 1.325 | model and noise budget, estimate | met |
+| jitter_typical (`model.jitter_ps`, stretch, tt only) | at most 1.2 ps | 0.873 | | | model and noise budget, estimate | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
+| search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
+| ramp_unlocks (`model.ramp_unlocks`, of 66 ramps) | 0 | 23 | 42 | 11 | model | unmet |
+| ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
+| ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.148 | model | reported |
+| cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -73.7 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
+| cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
+| cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.23 | -2.66 | -0.44 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`, tt only) | at most 25 ps | 10.81 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.81 | 8.75 | 5.73 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.8 | 17.3 | loop, settling run and model | met |
+| power (`cycles.power_mw`, tt only) | at most 40 mW | 20.93 | | | cycles, extracted tank | met |
+| logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
+| logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
+| reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
+| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | | | | duty, transistor bench | not built yet |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, every one of 8 samples) | 48 to 52 % | | | | duty, transistor bench | not built yet |
+| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | | | | duty, transistor bench | not built yet |
+| route_violations (`flow.route_violations`) | at most 0 | | | | flow, routed logic | not built yet |
+| setup_slack (`flow.setup_slack_ns`, slow and fast with a 5 % derate) | at least 0 ns | | | | flow, routed logic | not built yet |
+| hold_slack (`flow.hold_slack_ns`, slow and fast with a 5 % derate) | at least 0 ns | | | | flow, routed logic | not built yet |
+| logic_power (`flow.power_mw`, stretch, tt only) | reported | | | | flow, routed logic | not built yet |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | | | | cycles and flow | not built yet |
+
+The settling run also gives the phase error's drift over its hold window, 1.58, 0.92 and 1.77 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+
+## Power
+
+The macro draws 20.93 mW at tt in lock with `fclk` into 200 fF, against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals the sign-off run's `cycles.power_mw`.
+
+| Block | Instances | Current (mA) | Power (mW) |
+|---|---|---|---|
+| Oscillator | `xcoil` (centre tap, the tail current), `xtank`, `xtail` | 3.456 | 6.221 |
+| First CML divider, 4 to 2 GHz | `xdiv1` | 1.705 | 3.069 |
+| Second CML divider, 2 to 1 GHz | `xdiv2` | 1.244 | 2.240 |
+| CML-to-CMOS and TSPC divide-by-8 of the feedback | `xc2c1`, `xdiv8` | 0.733 | 1.319 |
+| CML-to-CMOS of the forwarded clock | `xc2c2` | 0.949 | 1.707 |
+| Clock driver into 200 fF | `xdrv` | 2.180 | 3.924 |
+| Duty detector | `xdet` | 0.031 | 0.056 |
+| PFD | `xpfd` | 0.064 | 0.116 |
+| Proportional pump | `xcpp` | 0.528 | 0.950 |
+| Integral pump | `xcpi` | 0.058 | 0.104 |
+| Loop filters and vi monitor | `xlfp`, `xlfi`, `xmon` | 0.112 | 0.202 |
+| Reference and feedback halvers | `xhref`, `xhfb` | 0.007 | 0.013 |
+| Bias cell | `xbias` | 0.562 | 1.012 |
+| Total | | 11.630 | 20.934 |
+
+The bias cell's row includes the reference currents that it sends into the other blocks' mirrors. The logic is not included, because it has not been through the flow (row logic_power). The architecture's budget puts it at about 1.0 mW (Tomvara architecture, section Budgets).
+
+## Noise and jitter
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
+
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench alone at each corner on the extracted tank (`TOMVARA_CORNER=<corner> python3 benches/model.py`). The totals are the sign-off run's `jitter_ps`, and the slow column was run again on commit cd8f64e with the same figures to the femtosecond.
+
+| Source | tt, 27 C | slow, 125 C | fast, -40 C |
+|---|---|---|---|
+| Cross pair | 241 | 155 | 362 |
+| Tail and its bias | 772 | 313 | 1245 |
+| Bank switches | 27 | 24 | 32 |
+| Varactors | 6 | 6 | 7 |
+| Coil and spine loss | 59 | 51 | 62 |
+| Other parts of the oscillator deck | 18 | 15 | 19 |
+| Proportional pump | 176 | 266 | 113 |
+| Integral pump | 245 | 272 | 223 |
+| Bias cell through the pumps | 31 | 47 | 20 |
+| Loop-filter resistor | 30 | 42 | 21 |
+| Reference floor | 94 | 101 | 87 |
+| Dividers and PFD | 21 | 30 | 16 |
+| Total (`jitter_ps`) | 873 | 534 | 1325 |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -101.8 | -106.8 | -98.0 |
+| Oscillator alone at 1 MHz (dBc/Hz) | -97.9 | -104.1 | -95.1 |
+| Oscillator figure of merit (dB) | -162.0 | -169.3 | -158.1 |
+| Jitter transfer bandwidth at the noise point (MHz) | 1.90 | 2.35 | 1.56 |
+
+The tail's frequency modulation is the largest term at every corner. The fast corner keeps 0.17 ps to the specification's 1.5 ps. At the crossings the model bench gave 0.815 ps (slow devices, 1.71 V, -40 C) and 0.814 ps (fast devices, 1.71 V, 125 C).
+
+## Temperature ramps
+
+The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover). The slow corner is the worst (42 of 66 ramps unlock), so the plot below is taken there.
+
+![Ramp studies at slow](ramp.png)
+
+The plot comes from `make ramp`, which runs `tools/ramp_study.py` on the parameter file that `TOMVARA_CORNER=slow python3 benches/model.py` leaves in its run folder (`build/run/model/slow/model_parameters.json`). That bench run was made alone on commit cd8f64e, whose cells are those of 56ed802, and printed the sign-off run's slow figures exactly (42 unlocks, no slip, `int_cover_ratio` 0.73). The tool repeats the bench's search, lock and ramps at all 33 references, takes the reference whose two ramps unlock most and then come nearest a trip (122.852 MHz), and runs both of its ramps again cycle by cycle. The counts agree with the bench's. The left column is the ramp from -40 C after a search there, the right column the ramp from 125 C, each plotted against the junction temperature with time running left to right. The red and orange lines are the vi monitor's fitted trip levels, the dotted lines the pumps' compliance, and the dashed line marks the first loss of lock.
+
+- Heating from -40 C (code 14): vi rises from 0.895 V as the tank slows, reaches the `vi_hi` trip (1.237 V) at 64 C, and the lock flag drops. Above about 72 C vi leaves the span over which the varactor was fitted (0.43 to 1.28 V at 1.71 V), where the model gives it no gain, so vi runs to the rail and the proportional path carries the rest of the drift. The phase error grows to 1.1 ns but no cycle slips. Every one of the 33 heating ramps at slow loses lock in this way.
+- Cooling from 125 C (code 7): vi falls from 0.814 V and reaches the `vi_lo` trip (0.472 V) at -26 C, 31 mV past it at -40 C. Here the search residual decides the outcome, so 9 of the 33 cooling ramps lose lock and the other 24 keep 1 to 45 mV above the trip.
+
+The figures past the first trip show a loop that has already failed, not a working margin, because the model's pumps have no compliance limit. For a system with this IP it means that, at slow, a part searched at -40 C and then heated, or searched at 125 C and cooled to -40 C, can raise a sticky loss of lock (cause `vi_hi` or `vi_lo`) and must then be restarted.
+
+## Plots
+
+![Tuning per bank code](tuning.png)
+
+Tuning per bank code at tt, vp at mid-rail, from `TOMVARA_CORNER=tt python3 benches/vco.py` on the extracted tank. The dashed lines are the 3.9 and 4.1 GHz ends of the range.
+
+![Lock transient](lock_transient.png)
+
+Lock transient at tt from `make lock`: the settling run (transistor pumps, filters and bias around a behavioural oscillator and divider fitted at tt, extracted tank) from a 300 ps lag, with the model started the same way beside it.
+
+![Phase noise by source](phase_noise.png)
+
+Phase noise by source at tt, an estimate from the model bench alone on the extracted tank (`TOMVARA_CORNER=tt python3 benches/model.py`), made by `tools/plot_phase_noise.py`.
+
+![Drawn tank](tank_layout.png)
+
+The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the bottom, each side's varactors in their own n-well, the 15 unit MIMs of the bank with its four switches on the centre line, and the mid-rail resistors along the top edge, where the coil attaches to both spines.
+
+## What this datasheet does not cover
+
+- The low-dropout regulator for the oscillator supply is not built. Every bench runs the oscillator from the IP's own 1.8 V supply, and no bench applies supply noise.
+- Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
+- The logic has not been through the OpenROAD flow, so its area, timing and power are not given. The power above is the analog macro's alone.
+- The forwarded-clock duty after trim has no transistor bench yet. The trim search itself is covered by the logic bench around the model.
+- Rows still pending, with their best figures:
+
+| Row | Best figure | Reason |
+|---|---|---|
+| search_centre | 0.945 V at fast, 0.038 V at tt, 0.042 V at slow | at fast the bank's top falls short at 125 C, so 11 of the 99 searches there end in `cal_fail` and count as vdd/2 |
+| integral_cover | 0.87 at tt, 0.73 at slow, 1.05 at fast | the large varactor's own C-V moves by about 0.33 V of vi from -40 to 125 C; three recorded attempts reached at best 1.15 / 1.19 / 1.21, at the cost of gm_margin 2.97 at slow |
+| ramp_unlocks | 23 at tt, 42 at slow, 11 at fast, of 66 ramps a corner | the integral range is short of the drift, so vi passes the monitor's trip during the ramp |
+| duty_trimmed, duty_trimmed_mismatch | not built | the forwarded-clock bench with the trim search replayed does not exist yet |
+| route_violations, setup_slack, hold_slack | not built | the logic has not been through the stock OpenROAD flow yet |
+| power_total_mw | not built | needs the routed logic's power from the flow |
+
+- The pump's up and down currents mismatch by up to 5.86 % at the slow-cold crossing (5.04 % at slow with low resistors, 5.18 % at fast with high resistors) against the architecture's 5 % budget. The spur rows with mismatch still meet their limit at the corners.
+- The model bench takes 780 s at tt and about 1000 s at slow and fast, against the design review's budget of 10 minutes a corner.
