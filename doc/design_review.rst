@@ -105,7 +105,9 @@ of ``signoff/pending`` under which the case is carried.
      - The jitter budget had no margin at slow.
      - medium
      - Ip doubled and R halved, shares re-allocated.
-     - Not built yet (pending key ``noise-budget``).
+     - Rows ``jitter`` and ``jitter_typical`` of bench ``model`` at every
+       corner, from the noise budget (an estimate from .noise and the ISF),
+       and the noise budget note.
    * - R10
      - The tank swings above the thin-oxide rating at fast.
      - medium
