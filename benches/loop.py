@@ -1,4 +1,5 @@
 """Settling run of the closed loop at one corner (signoff bench `loop`)."""
+import concurrent.futures
 import json
 import pathlib
 import sys
@@ -18,17 +19,25 @@ COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's
 
 
 def characterise(setup):
-    fit = operating.tuning_fit(setup)
+    # The pumps, monitor and divider chain do not depend on the oscillator's fit,
+    # so they run beside it.
+    target = RATIO * REFERENCE
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        blocks = pool.submit(block_fits, setup, target)
+        fit = operating.tuning_fit(setup, target)
+        fit.update(blocks.result())
     fit["vi_preset"] = float(operating.vi_for(fit, setup, fit["target_hz"] + PRESET_OFFSET))
     fit["preset_offset_hz"] = PRESET_OFFSET
     fit["phase_offset_s"] = PHASE_OFFSET
-    chain = dividers.chain(setup, frequency=fit["target_hz"])
-    fit["divider_delay"] = float(chain["delay"])
-    fit["divider_power"] = float(chain["power"])
-    fit["pumps"] = pumps.characterise(setup, name="pumps")
-    fit["monitor"] = monitor.characterise(setup, name="monitor")
-    fit["hold"] = fits.hold(setup, setup.temp)
     return fit
+
+
+def block_fits(setup, target):
+    chain = dividers.chain(setup, frequency=target)
+    return {"divider_delay": float(chain["delay"]), "divider_power": float(chain["power"]),
+            "pumps": pumps.characterise(setup, name="pumps"),
+            "monitor": monitor.characterise(setup, name="monitor"),
+            "hold": fits.hold(setup, setup.temp)}
 
 
 def comparison_parameters(setup, fit):
