@@ -86,5 +86,11 @@ power:
 crossings:
 	$(PYTHON) tools/crossings.py --record doc/crossings.md
 
+# DESIGN REVIEW R8
+# The duty bench on copies with a comparator offset and a skewed divider, outside CI.
+.PHONY: duty-review
+duty-review:
+	$(PYTHON) tools/duty_review.py --record doc/duty_review.md
+
 clean:
 	rm -rf build

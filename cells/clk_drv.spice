@@ -12,9 +12,9 @@ XMP2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.
 XMN2 b a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * gm/ID 1 at L 0.15: 2.3 mA, half the pfet width
 XMP3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=4.06 pd=29.16 ps=29.16
-* gm/ID 1 at L 0.15: 4.2 mA, width set so that code 16 leaves the input duty unchanged at tt
-XMN3 c b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* gm/ID 1 at L 0.15: 5.4 mA into the 100 fF gate of stage 4
+* gm/ID 1 at L 0.15: 4.2 mA into the 100 fF gate of stage 4
+XMN3 c b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 1 at L 0.15: 7.2 mA, width set so that code 16 gives 50 % behind the CML-to-CMOS converter at tt
 XMP4 out c vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=10.44 pd=75.48 ps=75.48
 * gm/ID 1 at L 0.15: 11 mA, 200 fF rises in about 30 ps (20 to 80 %)
 XMN4 out c vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
