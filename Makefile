@@ -92,5 +92,11 @@ crossings:
 duty-review:
 	$(PYTHON) tools/duty_review.py --record doc/duty_review.md
 
+# LOGIC FLOW
+# The stock OpenROAD flow on the control logic, its outputs under build/flow.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 clean:
 	rm -rf build
