@@ -100,7 +100,11 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - Duty bench from 4 GHz through ``cml_div2``, ``cml2cmos``, driver and
        detector, with the detector settled at each decision.
-     - Not built yet (pending key ``duty-bench``).
+     - Bench ``duty``: rows ``duty_trimmed`` and ``duty_trimmed_mismatch``
+       at every corner, with the comparator's settled input printed at each
+       decision. ``make duty-review`` runs it on copies with a +30 mV
+       comparator offset and the divider skewed 2 % either way, recorded in
+       "Duty bench on patched copies".
    * - R9
      - The jitter budget had no margin at slow.
      - medium
@@ -149,9 +153,12 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - ``duty_det`` restores polarity after the comparator, so ``duty_hi``
        high means duty above 50 % in both chop states.
-     - ``benches/duty_det.sp`` (both chop states at 49 % and 51 %).
-       Logic-bench cases ``duty_offset_high`` and ``duty_offset_low`` trim to
-       within one code of 50 % with a comparator offset of either sign.
+     - ``benches/duty_det.sp`` (both chop states at 49 % and 51 %). Bench
+       ``duty`` (``polarity_errors``) judges every decision on the whole
+       forwarded-clock path whose clock lies 1 % clear of 50 %, codes 0 and
+       31 in both chop states among them. Logic-bench cases
+       ``duty_offset_high`` and ``duty_offset_low`` trim to within one code
+       of 50 % with a comparator offset of either sign.
    * - S4
      - The band search rejects a reference at 3.9 or 4.1 GHz that only the
        end code reaches with vi off centre.

@@ -1,0 +1,66 @@
+# Forwarded-clock duty bench
+
+The bench `duty` (`benches/duty.py`) runs the forwarded-clock path on transistors at the corner and replays the logic's duty search on it, decision for decision. A 4 GHz differential sine of 0.6 V a side, centred on vdd, drives the first `cml_div2` through about 100 Ohm of kit poly on each side. The first divider drives the second divider, as on the top level, and `cml2cmos`, which drives `clk_drv` into the 200 fF pad capacitor and `duty_det`. Every bias current comes from the bias cell, the top level's wire estimates sit on their nets, and `duty_hi` drives a minimum inverter for the synchroniser. The trim bits and `chop` come through logic-level buffers.
+
+## How a sample runs
+
+Each step is its own ngspice run on the same header and netlist, so every run draws the sample's mismatch again from the corner's seed.
+
+- Clock run. Code 16 runs for 12 ns from the simulator start, because the second divider's input bias settles with a time constant of about 2 ns at slow. Every other code starts from the state that code 16 ended in, with its own trim, and runs for 3.5 ns. The duty at vdd/2 and the mean level are read over the last five cycles, and the two halves of that window must agree within 0.02 %.
+- Decision run. The run restarts from the clock run's node voltages, with the source's phase matched, at the point of the last cycle where an RC average of the clock sits on its own mean. The detector's clock average starts at the clock's mean level, so it is settled, and the detector's other nodes start from their operating point. The comparator decides on transistors and is run for 3 ns more. `duty_hi` is read at vdd/2 at the end, and the comparator's input difference is averaged over the last four cycles. The run must repeat its clock run's duty within 0.02 %, which shows that the sample held.
+- Search. The decisions are taken in the order of the logic's duty search ("Control logic", section "Duty search"): five bits from code 16 with `chop` low, five again with `chop` high, then the mean of the two codes rounded up. A code's clock run serves both chop states.
+
+The detector's 25 ns average would need about 250 ns a decision to settle from the previous code. Starting it settled keeps a sample near one minute.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `untrimmed_pct` | duty at code 16 |
+| `trimmed_pct` | duty at the driven code |
+| `code_chop_low`, `code_chop_high`, `code` | codes found in each chop state, and the driven code |
+| `input_stepN_mv` | comparator input (positive minus negative input) at decision N, 0 to 4 with `chop` low and 5 to 9 with `chop` high |
+| `polarity_errors` | decisions that read the wrong side of 50 % |
+| `polarity_checks` | decisions judged for polarity |
+
+The polarity of `duty_hi` (design review case S3) is judged on every decision whose clock level lies at least 1 % (18 mV) from 50 %, codes 0 and 31 in both chop states among them. Nearer than that the comparator's own offset may decide, and the two chop states cancel it. The bench fails when a chop state has no decision that far out.
+
+## Results
+
+All runs are `signoff sim signoff/tomvara.toml duty --samples 8 -j 3` at commit 86baf9b, on the schematics.
+
+| Corner | Code 0 (%) | Untrimmed, code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | Polarity checks, errors |
+|---|---|---|---|---|---|---|---|
+| tt | 45.59 | 49.87 | 53.55 | 17, 18 | 18 | 50.38 | 6, 0 |
+| slow | 48.26 | 52.38 | 56.22 | 8, 8 | 8 | 50.35 | 8, 0 |
+| fast | 44.05 | 47.90 | 51.21 | 26, 27 | 27 | 50.33 | 4, 0 |
+
+Eight mismatch samples at each corner:
+
+| Corner | Untrimmed (%) | Driven codes | Trimmed (%) | Polarity errors |
+|---|---|---|---|---|
+| tt | 48.81 to 50.75 | 14 to 22 | 50.17 to 50.64 | 0 |
+| slow | 50.80 to 53.65 | 3 to 13 | 50.08 to 50.60 | 0 |
+| fast | 46.81 to 48.60 | 23 to 31 | 50.09 to 50.59 | 0 |
+
+Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and sample. The comparator's input at each decision at tt, without mismatch:
+
+| Decision | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Chop | low | low | low | low | low | high | high | high | high | high |
+| Code | 16 | 24 | 20 | 18 | 17 | 16 | 24 | 20 | 18 | 19 |
+| Clock level (%) | 49.49 | 51.50 | 50.54 | 50.01 | 49.74 | 49.49 | 51.50 | 50.54 | 50.01 | 50.26 |
+| Input (mV) | -9.21 | +26.78 | +9.61 | +0.07 | -4.78 | +9.20 | -26.77 | -9.61 | -0.06 | -4.46 |
+| `duty_hi` | 0 | 1 | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 1 |
+
+With `chop` high the comparator's inputs are swapped, so its input changes sign. The clock's average drifted by at most 0.05 mV over a decision run at tt and slow and 0.18 mV at fast.
+
+We note two things about the trimmed duty:
+- The detector balances the clock's mean level, while the row reads the duty at vdd/2. The output's edges are not symmetric about vdd/2, so its mean level sits 0.3 to 0.4 % below the duty, and every trimmed duty lands 0.1 to 0.6 % above 50 %.
+- The chop cancels the comparator's offset but not a mismatch of the mid-rail divider's resistors, which moves the trim point directly. In fast sample 2 the inputs at code 31 in the two chop states put the mid-rail average 4.8 mV high, about 0.25 % of duty.
+
+One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass take about 30 CPU minutes.
+
+## Design review case R8
+
+`make duty-review` (`tools/duty_review.py`) applies patches to a copy of the cells and runs the bench there at each corner without mismatch, outside CI. The comparator's positive input reads 30 mV high (a source in series with its gate in the copy), and the first divider's slave latch has one load resistor 15 % above the other, which moves the forwarded clock's duty by 2 % at tt, in either direction. Every run trims into 48 to 52 %. The record is "Duty bench on patched copies". The worst is 51.78 % at slow with the duty skewed high, where the chop-low pass ends on code 0.
