@@ -299,7 +299,10 @@ def main():
     logs = work / "logs" / "sky130hd" / "tomvara_ctrl" / "base"
 
     # FLOW
-    run([str(ROOT / "flow" / "run.sh"), str(work)], folder / "flow.log", FLOW_SECONDS, what="flow")
+    # Signoff starts this bench last, as the other runs end, so the flow takes two threads.
+    threads = {"FLOW_THREADS": os.environ.get("FLOW_THREADS", "2")}
+    run([str(ROOT / "flow" / "run.sh"), str(work)], folder / "flow.log", FLOW_SECONDS, os.environ | threads,
+        what="flow")
     violations = route_violations((logs / "5_2_route.log").read_text())
 
     # SLACK, ONE CORNER A SESSION

@@ -24,7 +24,9 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
 - `cycles`: the whole transistor deck, ten reference cycles from lock.
+- `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `logic`, `reset`: RTL simulation in Icarus, with no process corner.
+- `flow`: the control logic placed and routed by the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5 % derate, power at typical from a logic-bench run's activity (`doc/flow.md`).
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -85,6 +87,10 @@ Single benches while designing:
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
 | `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (two runs at once; the last record, `python3 tools/crossings.py --jobs 4 --record doc/crossings.md`, took about 85 minutes beside other runs) |
+| `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
+| `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
+| `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
+| `make duty-review` | the duty bench on patched copies with a comparator offset and a skewed divider (`doc/duty_review.md`) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
 | `python3 tools/loop_cost.py` | the whole transistor deck's cost on a 20 ns slice |
 
@@ -108,9 +114,10 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 
 ## Documents
 
+- `doc/datasheet.md`: the IP's datasheet, with pins, registers, operating conditions, every row of both locked files, power by block, start-up timing and the ramp studies (`doc/ramp.png`).
 - `doc/design_review.rst`: the review of the plan and of the first loop, each case with the test or run that covers it.
 - `doc/failures/`: each design failure with its cause and fix.
-- `doc/model.md`, `doc/pump.md`, `doc/logic.md`: the phase-domain model and its fits, the pumps and their bench, the control logic.
+- `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
 - `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.

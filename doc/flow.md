@@ -35,7 +35,7 @@ The kit's hd Liberty stops at 100 C. Parasitics are the flow's OpenRCX extractio
 - `ADDER_MAP_FILE` is empty, so ABC builds the adders. With the platform's ripple full adders the lock detector's difference path missed the slow corner by 8.75 ns (failure note on the logic flow's ripple adders).
 - `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60`, `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` of 0.1 ns.
 - `sky130_fd_sc_hd__conb_1` gets one site of padding on each side before every legalisation (`flow/padding.tcl` before detailed placement, clock tree synthesis and global routing), because a tie cell beside some cells breaks npc.2.
-- The flow runs on one thread (`FLOW_THREADS`, default 1).
+- The flow runs on one thread under `make flow` and on two in the bench (`FLOW_THREADS`).
 
 ## Results
 
@@ -53,7 +53,7 @@ Run: `signoff sim signoff/tomvara.toml flow` on commit `e08f065`, the flow on on
 
 The worst setup path at slow runs from the second Gray flop through the Gray decode, the running difference and `slipped` to `window_start` in the lock detector, which reloads on a loss of lock. The worst hold is the reset removal of the search registers at fast. With the 20.93 mW of the analog blocks the IP takes 23.10 mW, against the specification's 40 mW.
 
-The flow takes 986 s on one thread, 956 s of it in the Makefile's stages, most of them in global routing (237 s, of which 107 s pin access) and detailed routing (663 s). The bench takes 1002 s in all. The same flow on two threads (`FLOW_THREADS=2 make flow`) takes 595 s, 565 s of it in the stages, and gives the same routed database. The bench keeps to one thread because CI runs many benches side by side.
+The flow takes 986 s on one thread, 956 s of it in the Makefile's stages, most of them in global routing (237 s, of which 107 s pin access) and detailed routing (663 s). The bench takes 1002 s in all. The same flow on two threads (`FLOW_THREADS=2 make flow`) takes 595 s, 565 s of it in the stages, and gives the same routed database. The bench runs the flow on two threads, because signoff starts it last, when the other runs are ending and cores are free.
 
 ## Power
 

@@ -12,7 +12,7 @@ The logic is one SystemVerilog top, `rtl/tomvara_ctrl.sv`, clocked by `ref_half`
 | `duty_search` | `rtl/duty_search.sv` | `trim` and `chop` |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | register bus |
 
-The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2282 generic cells, 346 of them flops, checked by `tests/test_logic_synth.py`. The mapped cell count comes from the stock flow, which is not run yet.
+The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ctrl`) to 2282 generic cells, 346 of them flops, checked by `tests/test_logic_synth.py`. The stock flow maps it to 3072 sky130hd cells (fill, decap and taps left out), whose timing and power are in the logic flow notes.
 
 ## Ports
 
