@@ -14,7 +14,7 @@ FAST_RATE = 100e3               # C/s, ten times the study's rate to keep the ru
 
 @pytest.fixture(scope="module")
 def bench():
-    return ramp_study.load_model_bench()
+    return ramp_study.spice.bench_module("model")
 
 
 def drifting(shift_hz):

@@ -1,4 +1,5 @@
 """Run ngspice decks for the command benches, inside signoff or alone."""
+import importlib.util
 import os
 import pathlib
 import re
@@ -237,3 +238,11 @@ def figure(name, value):
     if not np.isfinite(value):
         raise SimulationError(f"figure {name} is not a number ({value})")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def bench_module(name):
+    """benches/NAME.py as a module, for tools that reuse a bench's steps."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench

@@ -1,7 +1,6 @@
 """Supply power of each block of the whole transistor deck, over the cycles bench's ten counted cycles."""
 import argparse
 import csv
-import importlib.util
 import pathlib
 import re
 import sys
@@ -27,13 +26,6 @@ BALANCE = 1e-3
 
 class PowerError(RuntimeError):
     pass
-
-
-def load_cycles_bench():
-    spec = importlib.util.spec_from_file_location("cycles_bench", ROOT / "benches" / "cycles.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
 
 
 # SPLIT TOP LEVEL
@@ -170,7 +162,7 @@ def write_table(path, instances, powers, vdd):
 
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
-    bench = load_cycles_bench()
+    bench = spice.bench_module("cycles")
     setup = spice.Setup("block_power")
     instances, total, powers = run(setup, bench)
     groups = grouped(instances, powers)

@@ -8,7 +8,6 @@ TOMVARA_CORNER=slow python3 benches/model.py. Usage:
 """
 import argparse
 import copy
-import importlib.util
 import json
 import pathlib
 import sys
@@ -17,7 +16,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tomvara import model  # noqa: E402
+from tomvara import model, spice  # noqa: E402
 
 COLD, HOT = model.TEMPERATURES[0], model.TEMPERATURES[-1]
 DIRECTIONS = ((COLD, HOT), (HOT, COLD))
@@ -26,13 +25,6 @@ PLOT_BINS = 2048
 
 class RampError(RuntimeError):
     pass
-
-
-def load_model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
 
 
 # LEVELS AND MARGINS
@@ -215,7 +207,7 @@ def main(argv=None):
         raise RampError(f"{path}: no parameter file; run the model bench at the corner first "
                         "(TOMVARA_CORNER=slow python3 benches/model.py)")
     parameters = model.load_parameters(path)
-    bench = load_model_bench()
+    bench = spice.bench_module("model")
 
     if args.reference is None:
         chosen, summaries = worst_reference(bench, parameters, bench.REFERENCES)
