@@ -276,10 +276,11 @@ of ``signoff/pending`` under which the case is carried.
        divider and loop filters (``tomvara/fits.py``), two ngspice runs at
        once, never on the whole deck. The ISF's 32 kicks ride on one
        transient. Budget 10 minutes a corner.
-     - The CI log's wall time of each bench at each corner. The bench alone
-       on the extracted tank took 780 s at tt and about 1000 s at slow and
-       fast with other runs sharing the cores, over the budget (pending key
-       ``model-time``).
+     - The CI log's wall time of each bench at each corner. With the
+       oscillator's transients cut to 9 ns and the 27 C bank split over the
+       fit workers, the bench alone took 506 s at tt, but 969 to 1000 s a
+       corner in the CI run on e513d6e with every core busy, over the budget
+       (pending key ``model-time``).
    * - N2
      - The first wording of ``integral_cover`` measured the range from the
        post-search vi and added half a step again, counting the search

@@ -19,52 +19,58 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 56ed802, with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.18 / 6.50 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit e513d6e, with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.18 / 6.50 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
+- `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
 - `cycles`: the whole transistor deck, ten reference cycles from lock.
-- `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `logic`, `reset`: RTL simulation in Icarus, with no process corner.
 - `flow`: the control logic placed and routed by the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5 % derate, power at typical from a logic-bench run's activity (`doc/flow.md`).
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.750 | 3.617 | 3.796 | vco, extracted tank | met |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.751 | 3.617 | 3.796 | vco, extracted tank | met |
 | tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 98.0 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 97.9 | vco, extracted tank | met |
 | gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
 | oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.81 | 0.69 | 1.01 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.873 | 0.534 | 1.325 | model, noise budget (estimate) | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.52 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.69 | 1.01 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.873 | 0.537 | 1.396 | model, noise budget (estimate) | met |
 | search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
 | integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
 | ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 42 | 11 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.148 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.145 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -73.7 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.4 | -73.7 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.6 | pump | met |
 | static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
-| duty_trimmed, duty_trimmed_mismatch, duty_untrimmed | 48 to 52 % | | | | | not built |
+| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 50.38 | 50.35 | 50.33 | duty | met |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 50.17 to 50.64 | 50.08 to 50.60 | 50.09 to 50.59 | duty | met |
+| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 49.87 | 52.38 | 47.90 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.23 | -2.66 | -0.44 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.81 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.81 | 8.75 | 5.73 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.8 | 17.3 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 20.93 | | | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.27 | -2.75 | -0.72 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.71 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.71 | 8.78 | 5.80 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.7 | 17.4 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 20.97 | | | cycles, extracted tank | met |
+| logic_power (`flow.power_mw`, stretch) | reported | 2.17 | | | flow, routed logic | reported |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.14 | | | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
-| route_violations, setup_slack, hold_slack, logic_power, power_total_mw | | | | | | not built |
+| route_violations (`flow.route_violations`) | at most 0 | 0 | | | flow, routed logic | met |
+| setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.297 | | | flow, routed logic | met |
+| hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.112 | | | flow, routed logic | met |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.58, 0.92 and 1.77 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.51, 1.13 and 1.83 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3072 cells (fill, decap and taps left out) in 28022 um2 of cell area on a 60268 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
-The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The pumps' static offset also spreads widely with mismatch, up to +44 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
+The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads widely with mismatch, up to +44 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 
@@ -76,7 +82,7 @@ The tests draw and extract the tank, run the block decks and the project's own p
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall time.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall time. On a clean clone of e513d6e on 8 cores it took 70 minutes: 9 for the build, the tests and the tank's sign-off, 46 for the IP's benches and 16.5 for the planted faults (pending key `ci-time`).
 
 Single benches while designing:
 

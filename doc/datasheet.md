@@ -103,63 +103,64 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 56ed802. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit e513d6e. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
 - `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
 - `pump`: PFD, both pumps, filters and bias cell on their schematics, with the oscillator's gain taken from the extracted tank;
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the bench makes at the corner, worst over 33 references and the three temperatures;
+- `duty`: the forwarded-clock path on transistors from a 4 GHz source, with the logic's duty search replayed;
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner;
 - `cycles`: the whole transistor deck with the extracted tank, ten reference cycles from lock;
-- `logic`, `reset`: RTL simulation in Icarus, with no process corner.
+- `logic`, `reset`: RTL simulation in Icarus, with no process corner;
+- `flow`: the control logic routed by the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5 % derate.
 
 | Row (figure) | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.750 | 3.617 | 3.796 | vco, extracted tank | met |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.751 | 3.617 | 3.796 | vco, extracted tank | met |
 | tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 98.0 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 97.9 | vco, extracted tank | met |
 | gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
 | tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | tank, extracted tank | met |
 | oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.81 | 0.69 | 1.01 | model | met |
-| jitter (`model.jitter_ps`) | at most 1.5 ps | 0.873 | 0.534 | 1.325 | model and noise budget, estimate | met |
-| jitter_typical (`model.jitter_ps`, stretch, tt only) | at most 1.2 ps | 0.873 | | | model and noise budget, estimate | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.52 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.69 | 1.01 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.873 | 0.537 | 1.396 | model, noise budget (estimate) | met |
 | search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
 | integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
-| ramp_unlocks (`model.ramp_unlocks`, of 66 ramps) | 0 | 23 | 42 | 11 | model | unmet |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 42 | 11 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.148 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.145 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -73.7 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.4 | -73.7 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.6 | pump | met |
 | static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
+| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 50.38 | 50.35 | 50.33 | duty | met |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 50.17 to 50.64 | 50.08 to 50.60 | 50.09 to 50.59 | duty | met |
+| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 49.87 | 52.38 | 47.90 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.23 | -2.66 | -0.44 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`, tt only) | at most 25 ps | 10.81 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.81 | 8.75 | 5.73 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.8 | 17.3 | loop, settling run and model | met |
-| power (`cycles.power_mw`, tt only) | at most 40 mW | 20.93 | | | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.27 | -2.75 | -0.72 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.71 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.71 | 8.78 | 5.80 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.7 | 17.4 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 20.97 | | | cycles, extracted tank | met |
+| logic_power (`flow.power_mw`, stretch) | reported | 2.17 | | | flow, routed logic | reported |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.14 | | | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
-| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | | | | duty, transistor bench | not built yet |
-| duty_trimmed_mismatch (`duty.trimmed_pct`, every one of 8 samples) | 48 to 52 % | | | | duty, transistor bench | not built yet |
-| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | | | | duty, transistor bench | not built yet |
-| route_violations (`flow.route_violations`) | at most 0 | | | | flow, routed logic | not built yet |
-| setup_slack (`flow.setup_slack_ns`, slow and fast with a 5 % derate) | at least 0 ns | | | | flow, routed logic | not built yet |
-| hold_slack (`flow.hold_slack_ns`, slow and fast with a 5 % derate) | at least 0 ns | | | | flow, routed logic | not built yet |
-| logic_power (`flow.power_mw`, stretch, tt only) | reported | | | | flow, routed logic | not built yet |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | | | | cycles and flow | not built yet |
+| route_violations (`flow.route_violations`) | at most 0 | 0 | | | flow, routed logic | met |
+| setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.297 | | | flow, routed logic | met |
+| hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.112 | | | flow, routed logic | met |
 
-The settling run also gives the phase error's drift over its hold window, 1.58, 0.92 and 1.77 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+The settling run also gives the phase error's drift over its hold window, 1.51, 1.13 and 1.83 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
 
 ## Power
 
-The macro draws 20.93 mW at tt in lock with `fclk` into 200 fF, against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals the sign-off run's `cycles.power_mw`.
+The macro draws 20.97 mW at tt in lock with `fclk` into 200 fF in the sign-off run on e513d6e, and the routed logic 2.17 mW, 23.14 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's stage 3 nfet was widened after that run for the duty trim's centre, which adds about 0.03 mW.
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -178,38 +179,38 @@ The macro draws 20.93 mW at tt in lock with `fclk` into 200 fF, against the spec
 | Bias cell | `xbias` | 0.562 | 1.012 |
 | Total | | 11.630 | 20.934 |
 
-The bias cell's row includes the reference currents that it sends into the other blocks' mirrors. The logic is not included, because it has not been through the flow (row logic_power). The architecture's budget puts it at about 1.0 mW (Tomvara architecture, section Budgets).
+The bias cell's row includes the reference currents that it sends into the other blocks' mirrors. The logic is not in the table. The stock flow gives 2.17 mW for it at typical and 62.5 MHz, with the activity of a logic-bench run (the logic flow notes), against about 1.0 mW in the architecture's budget (Tomvara architecture, section Budgets). Half of it is the clock tree.
 
 ## Noise and jitter
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
 
-Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench alone at each corner on the extracted tank (`TOMVARA_CORNER=<corner> python3 benches/model.py`). The totals are the sign-off run's `jitter_ps`, and the slow column was run again on commit cd8f64e with the same figures to the femtosecond.
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on e513d6e (each run folder's `noise_budget.json`). The tail's term at fast is 6 % above the noise budget note's, which was made before the oscillator's transients were shortened from 15 to 9 ns. The tail's frequency pushing is now read over a 5 ns window in place of 8 ns, which is the likely cause; it was not checked further.
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 241 | 155 | 362 |
-| Tail and its bias | 772 | 313 | 1245 |
-| Bank switches | 27 | 24 | 32 |
+| Cross pair | 243 | 161 | 359 |
+| Tail and its bias | 772 | 314 | 1322 |
+| Bank switches | 27 | 26 | 28 |
 | Varactors | 6 | 6 | 7 |
-| Coil and spine loss | 59 | 51 | 62 |
-| Other parts of the oscillator deck | 18 | 15 | 19 |
+| Coil and spine loss | 59 | 54 | 63 |
+| Other parts of the oscillator deck | 18 | 16 | 19 |
 | Proportional pump | 176 | 266 | 113 |
-| Integral pump | 245 | 272 | 223 |
+| Integral pump | 245 | 272 | 213 |
 | Bias cell through the pumps | 31 | 47 | 20 |
 | Loop-filter resistor | 30 | 42 | 21 |
-| Reference floor | 94 | 101 | 87 |
+| Reference floor | 94 | 101 | 86 |
 | Dividers and PFD | 21 | 30 | 16 |
-| Total (`jitter_ps`) | 873 | 534 | 1325 |
+| Total (`jitter_ps`) | 873 | 537 | 1396 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -101.8 | -106.8 | -98.0 |
-| Oscillator alone at 1 MHz (dBc/Hz) | -97.9 | -104.1 | -95.1 |
-| Oscillator figure of merit (dB) | -162.0 | -169.3 | -158.1 |
-| Jitter transfer bandwidth at the noise point (MHz) | 1.90 | 2.35 | 1.56 |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -101.8 | -106.8 | -97.8 |
+| Oscillator alone at 1 MHz (dBc/Hz) | -97.9 | -104.0 | -94.8 |
+| Oscillator figure of merit (dB) | -162.0 | -169.2 | -157.8 |
+| Jitter transfer bandwidth at the noise point (MHz) | 1.90 | 2.35 | 1.54 |
 
-The tail's frequency modulation is the largest term at every corner. The fast corner keeps 0.17 ps to the specification's 1.5 ps. At the crossings the model bench gave 0.815 ps (slow devices, 1.71 V, -40 C) and 0.814 ps (fast devices, 1.71 V, 125 C).
+The tail's frequency modulation is the largest term at every corner. The fast corner keeps 0.10 ps to the specification's 1.5 ps. At the crossings the model bench gave 0.815 ps (slow devices, 1.71 V, -40 C) and 0.814 ps (fast devices, 1.71 V, 125 C).
 
 ## Temperature ramps
 
@@ -246,18 +247,14 @@ The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the
 
 - The low-dropout regulator for the oscillator supply is not built. Every bench runs the oscillator from the IP's own 1.8 V supply, and no bench applies supply noise.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
-- The logic has not been through the OpenROAD flow, so its area, timing and power are not given. The power above is the analog macro's alone.
-- The forwarded-clock duty after trim has no transistor bench yet. The trim search itself is covered by the logic bench around the model.
+- The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
 - Rows still pending, with their best figures:
 
 | Row | Best figure | Reason |
 |---|---|---|
-| search_centre | 0.945 V at fast, 0.038 V at tt, 0.042 V at slow | at fast the bank's top falls short at 125 C, so 11 of the 99 searches there end in `cal_fail` and count as vdd/2 |
+| search_centre | 0.945 V at fast, 0.038 V at tt, 0.042 V at slow | at fast the bank's top falls short at 125 C, so 11 of the 99 searches there end in `cal_fail` and count as vdd/2; the best of three recorded attempts (a shorter cross pair and a larger bank unit, on a copy of the extracted tank) gives 0.042 V at fast but takes bandwidth_high to 2.71 MHz at slow |
 | integral_cover | 0.87 at tt, 0.73 at slow, 1.05 at fast | the large varactor's own C-V moves by about 0.33 V of vi from -40 to 125 C; three recorded attempts reached at best 1.15 / 1.19 / 1.21, at the cost of gm_margin 2.97 at slow |
 | ramp_unlocks | 23 at tt, 42 at slow, 11 at fast, of 66 ramps a corner | the integral range is short of the drift, so vi passes the monitor's trip during the ramp |
-| duty_trimmed, duty_trimmed_mismatch | not built | the forwarded-clock bench with the trim search replayed does not exist yet |
-| route_violations, setup_slack, hold_slack | not built | the logic has not been through the stock OpenROAD flow yet |
-| power_total_mw | not built | needs the routed logic's power from the flow |
 
 - The pump's up and down currents mismatch by up to 5.86 % at the slow-cold crossing (5.04 % at slow with low resistors, 5.18 % at fast with high resistors) against the architecture's 5 % budget. The spur rows with mismatch still meet their limit at the corners.
-- The model bench takes 780 s at tt and about 1000 s at slow and fast, against the design review's budget of 10 minutes a corner.
+- The model bench takes 506 s at tt alone, but 969 to 1000 s a corner in CI with every core busy, against the design review's budget of 10 minutes a corner.
