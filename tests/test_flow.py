@@ -93,8 +93,79 @@ def test_annotation_counts():
 
 # ACTIVITY
 
+# A short dump with known toggles, kept here so that no waveform file is committed
+ACTIVITY_DUMP = """\
+$date
+	today
+$end
+$timescale
+	1ns
+$end
+$scope module tb $end
+$var wire 1 ! clock $end
+$scope module dut $end
+$var wire 1 " clock $end
+$var wire 3 $# count [2:0] $end
+$var wire 1 % flag $end
+$var parameter 32 & WIDTH $end
+$scope module u_sub $end
+$var wire 2 ' bus [1:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+0"
+b0 $#
+x%
+b100000 &
+b10 '
+$end
+#10
+1!
+1"
+b1 $#
+#20
+0!
+0"
+b10 $#
+1%
+#30
+1!
+1"
+b11 $#
+#40
+0!
+0"
+b100 $#
+0%
+b01 '
+#50
+1!
+1"
+b101 $#
+x%
+#60
+0!
+0"
+b110 $#
+#70
+1!
+1"
+b111 $#
+1%
+#80
+0!
+0"
+b0 $#
+#100
+"""
+
+
 def activity():
-    return flow.vcd_activity(text("flow_activity.vcd"), "tb.dut")
+    return flow.vcd_activity(ACTIVITY_DUMP, "tb.dut")
 
 
 @pytest.mark.parametrize("name, density, duty", [
@@ -133,17 +204,17 @@ def test_activity_density_is_per_nanosecond():
     ("$var wire 1 % flag $end", "$var wire one % flag $end"),
 ])
 def test_garbled_vcd_fails(change):
-    garbled = text("flow_activity.vcd").replace(*change)
+    garbled = ACTIVITY_DUMP.replace(*change)
     with pytest.raises(flow.BenchError):
         flow.vcd_activity(garbled, "tb.dut")
 
 
 def test_vcd_that_covers_no_time_fails():
-    header = text("flow_activity.vcd").split("#10\n")[0]
+    header = ACTIVITY_DUMP.split("#10\n")[0]
     with pytest.raises(flow.BenchError):
         flow.vcd_activity(header, "tb.dut")
 
 
 def test_vcd_without_the_scope_fails():
     with pytest.raises(flow.BenchError):
-        flow.vcd_activity(text("flow_activity.vcd"), "tb.nothing")
+        flow.vcd_activity(ACTIVITY_DUMP, "tb.nothing")
