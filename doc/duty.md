@@ -43,7 +43,7 @@ Eight mismatch samples at each corner:
 | slow | 50.80 to 53.65 | 3 to 13 | 50.08 to 50.60 | 0 |
 | fast | 46.81 to 48.60 | 23 to 31 | 50.09 to 50.59 | 0 |
 
-Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and sample. The comparator's input at each decision at tt, without mismatch:
+Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and sample. The CI run on e513d6e printed the same figures at every corner and sample. The comparator's input at each decision at tt, without mismatch:
 
 | Decision | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ The kit's hd Liberty stops at 100 C. Parasitics are the flow's OpenRCX extractio
 
 ## Results
 
-Run: `signoff sim signoff/tomvara.toml flow` on commit `e08f065`, the flow on one thread.
+Run: `signoff sim signoff/tomvara.toml flow` on commit `e08f065`, the flow on one thread. The CI run on e513d6e, with the flow on two threads, printed the same slack, violations and power.
 
 | Figure | Slow | Fast | Reported |
 |---|---|---|---|
