@@ -25,6 +25,19 @@ CROSSINGS = {
 }
 
 
+# VERTICES
+# The corners of the specification's whole range, outside CI: each process with
+# its own passives, at both supply ends and both temperature ends.
+PROCESS_PASSIVES = {"tt": "typ", "ss": "high", "ff": "low"}
+SUPPLIES = {"1v71": 1.71, "1v89": 1.89}
+TEMPERATURES = {"cold": -40, "hot": 125}
+VERTICES = {f"{process}_{supply}_{temperature}": {"process": process, "vdd": vdd, "temp": temp,
+                                                    "res": passives, "cap": passives}
+            for process, passives in PROCESS_PASSIVES.items()
+            for supply, vdd in SUPPLIES.items()
+            for temperature, temp in TEMPERATURES.items()}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -35,10 +48,15 @@ def crossings():
     return {name: dict(entry, name=name) for name, entry in CROSSINGS.items()}
 
 
+def vertices():
+    return {name: dict(entry, name=name) for name, entry in VERTICES.items()}
+
+
 def lookup(name):
-    """A sign-off corner of the locked file or a crossing, by name."""
+    """A sign-off corner of the locked file, a crossing or a vertex, by name."""
     table = corners()
     table.update((key, value) for key, value in crossings().items() if key not in table)
+    table.update((key, value) for key, value in vertices().items() if key not in table)
     if name not in table:
         raise KeyError(f"unknown corner {name!r}: expected one of {', '.join(table)}")
     return dict(table[name])

@@ -3,6 +3,7 @@ import importlib.util
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -92,9 +93,15 @@ class Setup:
         self.dir.mkdir(parents=True, exist_ok=True)
 
     def done(self):
-        """Log the bench's wall time on standard error, where no figure is read."""
+        """Log the bench's wall and CPU time on standard error, where no figure is read.
+
+        The CPU time is user plus system of the bench and every process it
+        waited for, ngspice runs included.
+        """
         seconds = time.monotonic() - self.started
-        print(f"bench {self.bench} at {self.corner}: wall time {seconds:.0f} s", file=sys.stderr)
+        sample = f" sample {self.seed}" if self.seed else ""
+        print(f"bench {self.bench} at {self.corner}{sample}: wall time {seconds:.0f} s, "
+              f"cpu time {cpu_seconds():.0f} s", file=sys.stderr)
 
     def preamble(self, title, temperature=None):
         header = self.header if temperature is None else self.header_at(temperature)
@@ -114,6 +121,18 @@ class Setup:
         path = self.dir / f"header_{temperature:g}C.spice"
         path.write_text(re.sub(r"^\.temp\b.*$", f".temp {temperature:g}", text, flags=re.M))
         return path
+
+
+def cpu_seconds():
+    """User plus system time of this process and its waited-for children, in s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def workers():
+    """ngspice runs a bench may start at once: the CPUs this process may use."""
+    return len(os.sched_getaffinity(0))
 
 
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
