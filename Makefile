@@ -1,6 +1,8 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
+# the CPUs this process may use
+JOBS := $(shell nproc)
 BLOCKS := $(basename $(notdir $(wildcard benches/*.sp)))
 RUN = build/blocks/$(CORNER)/$@
 
@@ -57,7 +59,7 @@ signoff-tank:
 # oscillator simulates its extraction; then its own sign-off, then the IP's.
 check:
 	$(MAKE) extract
-	$(MAKE) -j4 all
+	$(MAKE) -j$(JOBS) all
 	$(MAKE) test
 	$(MAKE) signoff-tank
 	$(MAKE) signoff

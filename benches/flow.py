@@ -11,6 +11,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
+from tomvara import spice  # noqa: E402
 
 LIB_DIR = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
@@ -336,7 +337,8 @@ def main():
     print(f"cells = {int(block['cells'])}")
     print(f"area_um2 = {block['die_area_um2']:.1f}")
     print(f"cell_area_um2 = {block['cell_area_um2']:.1f}")
-    print(f"bench flow: wall time {time.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"bench flow: wall time {time.monotonic() - started:.0f} s, cpu time {spice.cpu_seconds():.0f} s",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tomvara import model  # noqa: E402
+from tomvara import model, spice  # noqa: E402
 
 SETS = ROOT / "tests" / "cases" / "logic_sets.json"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "logic" / "loop_model.sv",
@@ -187,7 +187,8 @@ def main():
         crashed = crashed or crash
     print(f"failures = {failures}")
     print(f"cases = {len(table)}")
-    print(f"bench logic: wall time {time.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"bench logic: wall time {time.monotonic() - started:.0f} s, cpu time {spice.cpu_seconds():.0f} s",
+          file=sys.stderr)
     if crashed:
         sys.exit("logic: the simulator crashed or hung on a case")
 

@@ -4,14 +4,19 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tomvara import spice  # noqa: E402
+
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "reset" / "reset_tb.sv"]
 RESULT = re.compile(r"^reset undriven=(\d) unknown=(\d+) state=(\d+)$", re.M)
 RUN_SECONDS = 120           # guard against a hung simulator; the test bounds its own cycles
 
 
 def main():
+    started = time.monotonic()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "reset"))
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset.vvp"
@@ -35,6 +40,8 @@ def main():
         print(f"reset with {inputs}: {found[0].group(2)} unknown output bits, state {found[0].group(3)}",
               file=sys.stderr)
     print(f"unknown_outputs = {unknown}")
+    print(f"bench reset: wall time {time.monotonic() - started:.0f} s, cpu time {spice.cpu_seconds():.0f} s",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
