@@ -62,17 +62,17 @@ let k = 0
 while k < 7
   let delay = 1n + const.offsets[const.k]
   alter @vfb[pulse] = [ 0 $&const.supply $&delay 150p 150p 3.85n 8n ]
-  tran 1p 50n 0 5p
+  tran 1p 34n 0 5p
   let half = v(vdd)[0] / 2
-  meas tran up_rise when v(up)=half rise=1 td=40.5n
-  meas tran up_fall when v(up)=half fall=1 td=40.5n
-  meas tran dn_rise when v(dn)=half rise=1 td=40.5n
-  meas tran dn_fall when v(dn)=half fall=1 td=40.5n
-  meas tran charge integ i(vsense) from=40.5n to=48.5n
+  meas tran up_rise when v(up)=half rise=1 td=24.5n
+  meas tran up_fall when v(up)=half fall=1 td=24.5n
+  meas tran dn_rise when v(dn)=half rise=1 td=24.5n
+  meas tran dn_fall when v(dn)=half fall=1 td=24.5n
+  meas tran charge integ i(vsense) from=24.5n to=32.5n
   let const.up_ps[const.k] = 1e12 * (up_fall - up_rise)
   let const.dn_ps[const.k] = 1e12 * (dn_fall - dn_rise)
   let const.charge_fc[const.k] = 1e15 * charge
-  let const.valid[const.k] = (up_rise gt 40.5n) & (dn_rise gt 40.5n) & (up_fall gt up_rise) & (dn_fall gt dn_rise)
+  let const.valid[const.k] = (up_rise gt 24.5n) & (dn_rise gt 24.5n) & (up_fall gt up_rise) & (dn_fall gt dn_rise)
   let const.k = const.k + 1
 end
 
