@@ -79,12 +79,13 @@ ramp:
 power:
 	TOMVARA_CORNER=$(CORNER) $(PYTHON) tools/block_power.py
 
-# CROSSINGS
-# Every block deck and row bench once at each crossing of the corners, outside
-# CI, recorded in doc/crossings.md. The loop and cycles runs take about 7 minutes each.
+# CROSSINGS AND VERTICES
+# Every block deck and row bench once at each crossing and vertex of the corners,
+# outside CI, recorded in doc/crossings.md. CORNERS picks a subset (names, or
+# crossings or vertices).
 .PHONY: crossings
 crossings:
-	$(PYTHON) tools/crossings.py --record doc/crossings.md
+	$(PYTHON) tools/crossings.py --record doc/crossings.md $(if $(CORNERS),--corners $(CORNERS))
 
 # DESIGN REVIEW R8
 # The duty bench on copies with a comparator offset and a skewed divider, outside CI.
