@@ -82,7 +82,7 @@ power:
 # CROSSINGS AND VERTICES
 # Every block deck and row bench once at each crossing and vertex of the corners,
 # outside CI, recorded in doc/crossings.md. CORNERS picks a subset (names, or
-# crossings or vertices).
+# crossings or vertices). The whole sweep takes about 12 CPU hours.
 .PHONY: crossings
 crossings:
 	$(PYTHON) tools/crossings.py --record doc/crossings.md $(if $(CORNERS),--corners $(CORNERS))

@@ -160,9 +160,10 @@ def test_an_unknown_corner_fails():
         crossings.pick_corners(["tt", "nokit_1v8_warm"], crossings.corner_table())
 
 
-def test_the_estimate_counts_every_corner():
-    cpu, wall = crossings.estimate(["gm", "loop"], ["slow_cold", "tt_1v71_cold"], 2)
-    assert cpu == pytest.approx(15) and wall == pytest.approx(7.5)
+def test_the_estimate_counts_every_corner(monkeypatch):
+    monkeypatch.setattr(crossings, "MINUTES", {"gm": 0.5, "loop": 7})
+    cpu, wall = crossings.estimate(["gm", "loop", "lf"], ["slow_cold", "tt_1v71_cold"], 2)
+    assert cpu == pytest.approx(16) and wall == pytest.approx(8)
     assert crossings.estimate(["loop"], ["slow_cold"], 8)[1] == pytest.approx(7)
 
 

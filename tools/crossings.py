@@ -48,10 +48,11 @@ STATE = [("vco", "fmin_ghz"), ("vco", "fmax_ghz"), ("vco", "overlap_min_mhz"), (
 DECK_FAILURES = re.compile(r"^[a-z_0-9 ]+ bench: |^no oscillation$", re.I)
 DECK_ERRORS = re.compile(r"\berror\b|\babort|timestep too small|singular matrix", re.I)
 
-# CPU minutes a run takes with one ngspice process, for the order of the runs and
-# the estimate; a block deck not listed takes about half a minute.
-MINUTES = {"loop": 7, "cycles": 7, "vco": 6, "gm": 0.5, "duty": 1.5, "duty_det": 6, "pump_off": 4.5,
-           "static_offset": 2, "pfd": 1.2}
+# CPU minutes a run takes, for the order of the runs and the estimate; a block
+# deck not listed takes about half a minute. The vco, gm, duty and tspc_half
+# figures are this tool's or the bench's own CPU time at one vertex or crossing.
+MINUTES = {"loop": 7, "cycles": 7, "vco": 10.7, "gm": 0.25, "duty": 1.0, "duty_det": 6, "pump_off": 4.5,
+           "static_offset": 2, "pfd": 1.2, "tspc_half": 0.05}
 DECK_MINUTES = 0.5
 
 
@@ -437,7 +438,8 @@ def record(entries, rows, path, started, jobs, names, start_revision, waiting=()
             "",
             f"The run started {started} on commit `{head}`"
             + (f" with uncommitted changes in {', '.join(f'`{c}`' for c in changed)}" if changed else "")
-            + f" and ran at most {jobs} ngspice processes at once. CPU time is user plus system time of "
+            + f" and ran at most {jobs} ngspice {'process' if jobs == 1 else 'processes'} at once. "
+            "CPU time is user plus system time of "
             "each run and its ngspice children.",
             ""]
     if waiting:
@@ -462,14 +464,18 @@ def record(entries, rows, path, started, jobs, names, start_revision, waiting=()
         text.append(f"| `{name}` | {states.count('met')} | {states.count('missed')} | {states.count('failed')} | "
                     f"{sum(entry['cpu_s'] for entry in own) / 60:.1f} |")
 
-    text += ["", "## Runs not met", "",
-             "Every run that missed a row (with the row, its figure and limit) or failed (with its error line).",
-             "", "| Corner | Bench | Status | Detail | CPU (s) |", "|---|---|---|---|---|"]
+    misses = []
     for name in names:
         for entry in sorted((entry for entry in entries if entry["corner"] == name), key=lambda e: e["bench"]):
             state, detail = status(entry, rows, table[name]["vdd"], pending)
             if state != "met":
-                text.append(f"| `{name}` | `{entry['bench']}` | {state} | {cell(detail)} | {entry['cpu_s']:.0f} |")
+                misses.append(f"| `{name}` | `{entry['bench']}` | {state} | {cell(detail)} | {entry['cpu_s']:.0f} |")
+    text += ["", "## Runs not met", ""]
+    if misses:
+        text += ["Every run that missed a row (with the row, its figure and limit) or failed (with its error "
+                 "line).", "", "| Corner | Bench | Status | Detail | CPU (s) |", "|---|---|---|---|---|"] + misses
+    else:
+        text.append("Every run met its rows.")
 
     text += ["", "## Worst case of each judged row", "",
              "The figure with the least margin to its limit over the corners that printed it.", "",
@@ -530,8 +536,8 @@ def main(argv=None):
         raise SystemExit(f"crossings: at most {spice.workers()} ngspice runs at once, the usable CPUs")
 
     cpu, wall = estimate(benches, names, arguments.jobs)
-    print(f"{len(benches)} benches at {len(names)} corners: about {cpu:.0f} CPU minutes, "
-          f"{wall:.0f} minutes with {arguments.jobs} ngspice runs at once")
+    print(f"benches {len(benches)}, corners {len(names)}: about {cpu:.0f} CPU minutes, "
+          f"{wall:.0f} minutes of wall time at {arguments.jobs} at once")
     if arguments.estimate:
         return 0
 
