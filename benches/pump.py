@@ -12,7 +12,7 @@ from tomvara.measure import MeasureError  # noqa: E402
 TARGET = 4e9
 FIRST_CODES = (8, 9)
 GAIN_STEP = 0.05           # control step for Kp and Ki, V
-CYCLES = 10
+CYCLES = 7
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
 
@@ -49,12 +49,12 @@ def main():
     if not (kp > 0 and ki > 0):
         raise spice.SimulationError(f"tuning gains must be positive: Kp {kp:.3g}, Ki {ki:.3g} Hz/V")
 
-    zero, residual, search, filters, slope, probe = pumps.locate_zero(setup, "pump")
+    zero, residual, search, filters, slope, probe, seeds = pumps.locate_zero(setup, "pump")
 
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])
     vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * pumps.REFERENCE
-    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=vp_start)
+    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=vp_start, seeds=seeds)
     time = run["time"]
     edges = run["stops"][-SPUR_CYCLES - 1:]
     levels = np.interp(edges, time, run["vp"])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import special
 
-from tomvara import pumps
+from tomvara import pumps, spice
 from tomvara.pumps import PumpError
 
 REFERENCE = 125e6
@@ -144,7 +144,7 @@ def test_next_offset_uses_the_last_two_points():
 def fake_runs(monkeypatch, law):
     calls = []
 
-    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None):
+    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None):
         calls.append(offsets[-1])
         return {"charge_i": np.array([law(offset) for offset in offsets])}
 
@@ -170,7 +170,80 @@ def test_search_gives_up_after_its_runs(monkeypatch):
     assert len(calls) <= pumps.SEARCH_RUNS
 
 
+def test_search_hands_its_seeds_to_every_run(monkeypatch):
+    seen = []
+
+    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None):
+        seen.append((len(offsets), seeds))
+        return {"charge_i": np.array([1e-18] * len(offsets))}
+
+    monkeypatch.setattr(pumps, "run_offsets", run)
+    pumps.search_zero(types.SimpleNamespace(), 0.0, 30e-6, "test", seeds={"ib": 0.8})
+    assert seen == [(pumps.SEARCH_CYCLES, {"ib": 0.8})]
+
+
 # DECK PIECES
+
+OPERATING_POINT = """Title: op
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 14
+No. Points: 1
+Variables:
+	0	v(vp)	voltage
+	1	v(vi)	voltage
+	2	v(ib)	voltage
+	3	v(xcpp.sink_dn)	voltage
+	4	v(xcpp.xmsink1.msky130_fd_pr__nfet_01v8#body)	voltage
+	5	v(up)	voltage
+	6	v(dn)	voltage
+	7	v(ref)	voltage
+	8	v(fb)	voltage
+	9	v(vdd)	voltage
+	10	v(xcpi.sink_dn)	voltage
+	11	v(xcpp.source_up)	voltage
+	12	v(xcpi.source_up)	voltage
+	13	i(vsense_p)	current
+Values:
+ 0	0.9
+	0.905
+	0.84
+	0.41
+	0.0
+	0.0
+	0.0
+	0.0
+	0.0
+	1.8
+	0.42
+	1.22
+	1.23
+	1e-9
+"""
+
+
+def test_operating_point_keeps_nodes_and_node_sets_skip_the_controls(tmp_path):
+    path = tmp_path / "probe_op.raw"
+    path.write_text(OPERATING_POINT)
+    seeds = pumps.operating_point(path)
+    assert seeds["vp"] == 0.9 and seeds["xcpp.sink_dn"] == 0.41 and seeds["vdd"] == 1.8
+    assert len(seeds) == 12 and not any("#" in node for node in seeds)
+    lines = pumps.node_sets(seeds).splitlines()
+    assert ".nodeset v(xcpp.sink_dn)=0.41" in lines and ".nodeset v(ib)=0.84" in lines
+    assert len(lines) == 10 and not any(re.search(r"v\((vp|vi)\)", line) for line in lines)
+
+
+def test_operating_point_refuses_a_missing_or_short_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pumps.operating_point(tmp_path / "missing.raw")
+    path = tmp_path / "short.raw"
+    path.write_text(OPERATING_POINT.replace("No. Variables: 14", "No. Variables: 3"))
+    with pytest.raises(PumpError):
+        pumps.operating_point(path)
+    path.write_text(OPERATING_POINT.replace("0.41", "nan"))
+    with pytest.raises(PumpError):
+        pumps.operating_point(path)
 
 def test_clock_edges_follow_the_offsets():
     text = pumps.clock("fb", [0.0, 20e-12, -20e-12], 1.8)

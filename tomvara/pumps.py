@@ -12,11 +12,12 @@ FIRST = 2.5e-9              # first reference edge starts rising here
 WARM_CYCLES = 2
 CURVE_OFFSETS = (0.0, 5e-12, -5e-12, 20e-12, -20e-12, 60e-12, -60e-12, 0.0)
 SEARCH_RUNS = 4
+SEARCH_CYCLES = 2
 SEARCH_TOLERANCE = 0.25e-12  # integral charge within this many seconds of its current
 SEARCH_LIMIT = 1e-9
 PROBE = 10e-12
 FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
-MAX_STEP = 5e-12
+MAX_STEP = 50e-12
 QUIET = 2e-9                # charge windows open this long before a reference edge
 
 WIRED_NETS = ("ref", "fb", "vp", "vi")
@@ -128,11 +129,19 @@ xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
 """
 
 
-def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None):
+def node_sets(seeds):
+    """.nodeset lines for every node in SEEDS (name to volts) but vp and vi, which have .ic."""
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds.items()
+                   if node.lower() not in ("vp", "vi"))
+
+
+def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None, seeds=None):
     """Transient through OFFSETS, optionally after an AC run of the filters.
 
     With STEM (a file stem), vp and vi are first driven by AC currents
     with preset closed, so vi has a DC path, and preset opens for the transient.
+    That run also writes its operating point, whose node voltages (SEEDS) let
+    a later run skip gmin stepping.
     """
     stop = FIRST + len(offsets) * PERIOD
     preset, small_signal = 0, ""
@@ -140,6 +149,8 @@ def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None):
         preset = setup.vdd
         small_signal = f"""op
 print v(vp)
+set filetype=ascii
+write {stem}_op.raw
 ac lin 10 1e6 1e7
 wrdata {stem}_p.dat v(vp)
 alter @ipin_p[acmag] = 0
@@ -150,7 +161,11 @@ alter vpreset dc = 0
 """
     return (setup.preamble("Pump charge per cycle against phase offset", temperature)
             + circuit(setup, offsets, vi, vp).replace("vpreset preset 0 0", f"vpreset preset 0 {preset}")
-            + f""".option method=trap abstol=1e-10 vntol=1e-5 klu
+            + node_sets(seeds or {})
+            # A charge tolerance far under the default 10 fC keeps the truncation
+            # error control on the pump pulses, so the quiet part of a cycle can take
+            # MAX_STEP without the charge per cycle wandering from run to run.
+            + f""".option method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 klu
 ipin_p 0 vp dc 0 ac {1 if stem else 0}
 ipin_i 0 vi dc 0 ac 0
 .control
@@ -162,11 +177,13 @@ wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
 """)
 
 
-def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None):
+def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None,
+                seeds=None):
     """One transient through OFFSETS (s, fb minus ref), one reference cycle each.
 
     Returns the time axis, the waveforms and each cycle's charge into vp and vi
-    (C), with every window running from quiet to quiet.
+    (C), with every window running from quiet to quiet. SEEDS (node to volts)
+    become node sets for the operating point.
     """
     vi = setup.vdd / 2 if vi is None else vi
     data = f"{name}.dat"
@@ -174,7 +191,7 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
     # The kit's resistor model can blow up while the operating point is solved,
     # which ngspice reports (a singular matrix, a power out of range) and then
     # recovers from by gmin stepping.
-    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp),
+    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds),
                     allow=("singular matrix", "out of range for ^"))
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
@@ -189,7 +206,17 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
               "charge_p": charge_p, "charge_i": charge_i, "starts": starts, "stops": stops}
     if small_signal:
         result.update(filter_figures(setup, stem, log))
+        result["seeds"] = operating_point(setup.dir / f"{stem}_op.raw")
     return result
+
+
+def operating_point(path):
+    """Node voltages (name to volts) of an operating point's ASCII rawfile, device nodes left out."""
+    values = {name[2:-1]: value for name, value in spice.first_point(path).items()
+              if "#" not in name}
+    if len(values) < 10 or not all(np.isfinite(value) for value in values.values()):
+        raise PumpError(f"{path}: expected the node voltages of an operating point")
+    return values
 
 
 def pulse_width(time, wave, level, start, stop):
@@ -238,13 +265,14 @@ def next_offset(points, slope):
     return offset - charge / slope
 
 
-def search_zero(setup, start, slope, name, temperature=None, vi=None):
+def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None):
     """Secant search for the offset where the integral pump's charge nets to zero.
 
-    START (s) and SLOPE (A) come from an earlier run. Each search run holds its
-    offset for three cycles and reads the last, so every point of the search
-    has the same history. Raises PumpError when the bounded count of runs ends
-    with the charge still outside the tolerance.
+    START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
+    operating point. Each search run holds its offset for SEARCH_CYCLES cycles
+    and reads the last, so every point of the search has the same history.
+    Raises PumpError when the bounded count of runs ends with the charge still
+    outside the tolerance.
     """
     if not (np.isfinite(start) and np.isfinite(slope) and slope > 0):
         raise PumpError(f"{name}: the search needs a finite start and a positive slope")
@@ -253,7 +281,8 @@ def search_zero(setup, start, slope, name, temperature=None, vi=None):
     for index in range(SEARCH_RUNS):
         if abs(offset) > SEARCH_LIMIT:
             raise PumpError(f"{name}: the search left the PFD's range at {offset * 1e12:.1f} ps")
-        result = run_offsets(setup, [offset] * 3, f"{name}_search{index}", temperature, vi)
+        result = run_offsets(setup, [offset] * SEARCH_CYCLES, f"{name}_search{index}", temperature,
+                             vi, seeds=seeds)
         charge = float(result["charge_i"][-1])
         points.append((offset, charge))
         if abs(charge) <= SEARCH_TOLERANCE * slope:
@@ -267,7 +296,8 @@ def locate_zero(setup, name, temperature=None, vi=None):
     """The integral pump's zero-charge offset from scratch.
 
     Returns the offset (s), its residual charge (C), the last run, the filters'
-    figures, the integral charge's slope (A) and the probe's charges.
+    figures, the integral charge's slope (A), the probe's charges and the
+    probe's operating point.
 
     The first run steps from zero offset to -PROBE, which gives the search its
     start and slope.
@@ -279,10 +309,10 @@ def locate_zero(setup, name, temperature=None, vi=None):
     if not slope > 0:
         raise PumpError(f"{name}: the integral charge does not rise with offset ({slope:.3g} A)")
     start = -charge_zero / slope
-    offset, residual, result = search_zero(setup, start, slope, name, temperature, vi)
+    offset, residual, result = search_zero(setup, start, slope, name, temperature, vi, first["seeds"])
     filters = {key: first[key] for key in FILTER_KEYS}
     probe = {"charge_p": first["charge_p"][[1, 3]], "charge_i": first["charge_i"][[1, 3]]}
-    return offset, residual, result, filters, slope, probe
+    return offset, residual, result, filters, slope, probe, first["seeds"]
 
 
 def admittance(path):
@@ -333,7 +363,7 @@ def characterise(setup, temperature=None, name="pumps", vi=None):
     reset = float(np.mean(widths))
 
     zero, residual, _ = search_zero(setup, curve_zero(q_i, ii_up, ii_dn), 0.5 * (ii_up + ii_dn),
-                                    name, temperature, vi)
+                                    name, temperature, vi, curve["seeds"])
     result = {
         "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
         "q_p_offset_c": q_p - (ip_up - ip_dn) * reset,
