@@ -12,7 +12,7 @@ from tomvara.measure import MeasureError  # noqa: E402
 TARGET = 4e9
 FIRST_CODES = (8, 9)
 GAIN_STEP = 0.05           # control step for Kp and Ki, V
-CYCLES = 7
+CYCLES = 10
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
 
