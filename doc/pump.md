@@ -4,12 +4,12 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 
 ## Characterisation
 
-`tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks. One call costs 45 to 60 s on one thread.
+`tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks.
 
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
 - One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
 - The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
-- A secant search on three-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call.
+- A secant search on two-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 1.3 s an operating point).
 
 | Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
 |---|---|---|
@@ -25,26 +25,67 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 
 The after column has `lf_int` at its present 40 pF and the doubled large varactor, the before column the 20 pF and the first varactor. The figures come from `characterise` at tt on the schematic. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
 
+## Up and dn currents
+
+The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and reads both currents. The NMOS units are at L 2, and the worst mismatch is 4.77 % at slow_cold and ss_1v71_cold, under the architecture's 5 % at every corner, crossing and vertex. The failure note on the pump's up/dn mismatch has the table.
+
 ## Bench pump
 
-`benches/pump.py` measures the spur and the static phase error at the corner. The figures below are the nominal runs of `signoff sim signoff/tomvara.toml pump --corner tt,slow,fast --samples 10` on the schematic, with the cells after the fix.
+`benches/pump.py` measures the spur and the static phase error at the corner.
 
 1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Runs on that code at mid-rail (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
 2. A probe run steps from zero offset to -10 ps and starts the secant search for the integral pump's zero.
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-A sample costs about 90 s of one thread, 30 to 40 s of it in the oscillator runs, which is over the 1 minute planned for it.
+The pump deck runs with a 50 ps largest step and a charge tolerance of 1e-18 C. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run because seven left vp drifting 0.69 mV over the last four at slow once the sinks went to L 2.
+
+### Cost
+
+CPU seconds of one run on one core of the shared machine, summed over the bench's ngspice runs, with the oscillator runs (Kp and Ki) counted apart. Other jobs on the machine made the same run vary by up to half.
+
+| Run | Oscillator runs | Probe, search and spur, 5 ps step | Same, 50 ps step |
+|---|---|---|---|
+| tt | 44 | 96 | 29 |
+| slow | 49 | 101 | 29 |
+| fast | 66 | 111 | 32 |
+| tt, mismatch seed 1 | 44 | 103 | 33 |
+
+The before column is the bench on 70fb0d5 and the after column the bench on ac777d9 (seven spur cycles), both with the cells of 70fb0d5. With ten spur cycles and the new cell (fd286b1) the pump's part took 38, 32 and 29 s at tt, slow and fast. A probe run costs 9 to 13 s, of which four operating points with gmin stepping take about 5 s, a two-cycle search run 3 to 4 s, and the spur run 13 to 21 s.
+
+### Check of the step change
+
+The same runs, cells of 70fb0d5, outside signoff (`TOMVARA_CORNER`, and for the samples a mismatch header with `.option seed=1` or `seed=2` as signoff writes it). Kp and Ki were the same in both columns.
+
+| Run | spur_dbc, 5 ps | spur_dbc, 50 ps | static_phase_error_ps, 5 ps | static_phase_error_ps, 50 ps |
+|---|---|---|---|---|
+| tt | -65.40 | -65.37 | 14.18 | 14.25 |
+| slow | -61.35 | -61.30 | 13.83 | 13.77 |
+| fast | -73.71 | -74.24 | 11.20 | 11.25 |
+| tt, seed 1 | -68.62 | -68.48 | 17.70 | 17.49 |
+| tt, seed 2 | -59.53 | -59.54 | 7.44 | 7.52 |
+
+Every offset stays within 0.25 ps and every spur within 0.2 dB except fast, where the old figure was the one in error.
+
+### Figures with the L 2 sinks
+
+The bench on fd286b1, outside signoff, nominal runs. The sinks' longer channel moves every loop figure.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| spur_dbc | -65.5 | -61.7 | -73.9 |
-| static_phase_error_ps | 14.2 | 13.8 | 11.2 |
-| kp_mhz_per_v, ki_mhz_per_v | 48.9, 460.9 | 54.5, 497.9 | 38.1, 376.5 |
-| code | 5 | 3 | 6 |
-| settling_undershoot_ps, without the offsets | -19.6, -42.4 | -7.9, -35.8 | -34.5, -48.9 |
+| spur_dbc, L 1 sinks | -65.37 | -61.30 | -74.24 |
+| spur_dbc, L 2 sinks | -63.65 | -58.89 | -76.25 |
+| static_phase_error_ps, L 1 sinks | 14.25 | 13.77 | 11.25 |
+| static_phase_error_ps, L 2 sinks | 14.33 | 12.28 | 13.28 |
+| vp_offset_mv, L 1 sinks | -11.7 | -19.2 | -4.2 |
+| vp_offset_mv, L 2 sinks | -14.1 | -24.8 | -3.2 |
+| settling_undershoot_ps, L 2 sinks, without the offsets | -15.7, -39.6 | -3.4, -32.1 | -31.3, -47.1 |
+| kp_mhz_per_v, ki_mhz_per_v | 45.2, 404.5 | 52.1, 468.1 | 35.2, 314.8 |
+| code | 8 | 5 | 7 |
 
-With the kit's mismatch the ten samples of the same runs give spurs from -77.4 to -57.1 dBc at tt, -70.3 to -54.2 dBc at slow and -77.6 to -61.2 dBc at fast, so the worst sample keeps 12 dB to the specification's limit. The integral pump's zero moves much more with mismatch than over the corners. It ranges from -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast over the ten samples (sigma 10, 16 and 8 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps.
+The proportional pump's offset charge grew at tt and slow, which holds vp further from its rest point and raises the spur by 1.7 and 2.4 dB. At fast it fell and the spur improved by 2 dB.
+
+With the kit's mismatch, the ten samples of the CI run on e513d6e (L 1 sinks, 5 ps step) gave spurs from -77.4 to -57.1 dBc at tt, -70.3 to -54.2 dBc at slow and -77.6 to -61.2 dBc at fast, so the worst sample kept 12 dB to the specification's limit. The integral pump's zero moves much more with mismatch than over the corners. It ranged from -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast over the ten samples (sigma 10, 16 and 8 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps. Those ten samples have not been run again with the L 2 sinks. On the two seeds of the step check the L 2 sinks moved the spur from -68.48 to -64.40 dBc (seed 1) and from -59.54 to -59.72 dBc (seed 2), and the static phase error from 17.49 to 16.73 ps and from 7.52 to 9.94 ps.
 
 ## Static phase error over corners and crossings
 
