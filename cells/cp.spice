@@ -3,14 +3,12 @@
 * MIRRORS
 * Ratios come from repeated unit devices: the kit's Vth correction and
 * binning follow the total width, so one wide device does not scale exactly.
-* L 2 at the W/L of the former L 1 unit: 40 uA. At L 1 the sinks lost 4 % of
-* their current from 0.9 V down to 0.5 V on the output at tt, and the up and dn
-* currents drifted 5.9 % apart at ss, 1.71 V and -40 C.
-XMbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
+* gm/ID 8 at L 1: 40 uA unit, Vdsat near 0.2 V
+XMbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 * one unit: 40 uA into the PMOS diode
-XMcopy bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
+XMcopy bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 * gm/ID 10 at L 1: Vsg 1.18 V keeps 0.4 V compliance at 1.71 V
 XMdiode diode_top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
 + ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -36,23 +34,23 @@ XMsource7 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
 + ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMsource8 source_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4
 + ad=10.44 as=10.44 pd=72.58 ps=72.58
-* eight NMOS units: 320 uA, L 2 for the output resistance
-XMsink1 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink2 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink3 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink4 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink5 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink6 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink7 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMsink8 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
+* eight NMOS units: 320 uA
+XMsink1 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink2 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink3 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink4 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink5 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink6 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink7 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMsink8 sink_dn ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * STEERING SWITCHES
 * The switch pair of each side sits on the output's level, near mid-rail. The
@@ -140,9 +138,9 @@ XMnand_dn_nb nand_dn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * costs about 1 ps of static offset in the 24 uA pump. A two-stage follower
 * holds the dummy at the output, and its currents scale with ib, so one
 * cell serves both pumps.
-* L 4 halves the unit current: about ib/2 in the tail
-XMbuffer_tail buffer_tail ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=4 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
+* L 2 halves the unit current: about ib/2 in the tail
+XMbuffer_tail buffer_tail ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=2 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 * gm/ID 17 at L 0.5, ib/4 each; 10 um keeps the tail in saturation at 0.85 V in
 XMbuffer_feedback buffer_mirror dummy buffer_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -159,10 +157,10 @@ XMbuffer_load buffer_gate buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 XMbuffer_drive dummy buffer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 * two units: 2 ib, eight times the worst idle mismatch into the dummy
-XMbuffer_sink1 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
-XMbuffer_sink2 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=4
-+ ad=3.074 as=3.074 pd=22.36 ps=22.36
+XMbuffer_sink1 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMbuffer_sink2 dummy ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 * 1 pF Miller MIM: with the 1 pF load both the second pole and the zero sit near 4x the crossover
 XCcompensation dummy buffer_gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 pF MIM: holds the dummy node through a steering edge
