@@ -9,7 +9,7 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
 - One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
 - The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
-- A secant search on two-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 1.3 s an operating point).
+- A secant search on two-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 0.5 s an operating point at tt).
 
 | Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
 |---|---|---|
@@ -27,7 +27,7 @@ The after column has `lf_int` at its present 40 pF and the doubled large varacto
 
 ## Up and dn currents
 
-The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and reads both currents. The NMOS units are at L 2, and the worst mismatch is 4.77 % at slow_cold and ss_1v71_cold, under the architecture's 5 % at every corner, crossing and vertex. The failure note on the pump's up/dn mismatch has the table.
+The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and reads both currents. The worst mismatch is 5.86 % at slow_cold, 5.04 % at slow and 5.18 % at fast, over the architecture's 5 %, and up to 6.23 % at the vertices. A cell that held 5 % everywhere (NMOS units at L 2) cost too much static offset at slow_cold and was not kept (the failure note on the pump's up/dn mismatch). The spur and static phase error rows are shown below with the pump skewed by about 7 % instead.
 
 ## Bench pump
 
@@ -38,7 +38,7 @@ The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-The pump deck runs with a 50 ps largest step and a charge tolerance of 1e-18 C. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run because seven left vp drifting 0.69 mV over the last four at slow once the sinks went to L 2.
+The pump deck runs with a 50 ps largest step and a charge tolerance of 1e-18 C. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp.
 
 ### Cost
 
@@ -51,41 +51,38 @@ CPU seconds of one run on one core of the shared machine, summed over the bench'
 | fast | 66 | 111 | 32 |
 | tt, mismatch seed 1 | 44 | 103 | 33 |
 
-The before column is the bench on 70fb0d5 and the after column the bench on ac777d9 (seven spur cycles), both with the cells of 70fb0d5. With ten spur cycles and the new cell (fd286b1) the pump's part took 38, 32 and 29 s at tt, slow and fast. A probe run costs 9 to 13 s, of which four operating points with gmin stepping take about 5 s, a two-cycle search run 3 to 4 s, and the spur run 13 to 21 s.
+The before column is the bench on 70fb0d5 and the after column the bench on ac777d9 (seven spur cycles), both with the cells of 70fb0d5. The bench on d05116f (ten spur cycles) took 33, 33 and 42 s at tt, slow and fast for the same part, and its figures are in the 7 % table below. A probe run costs 9 to 15 s, of which about 2 s is gmin stepping at its four operating points, a two-cycle search run 3 to 4 s, and the ten-cycle spur run 12 to 14 s.
 
 ### Check of the step change
 
-The same runs, cells of 70fb0d5, outside signoff (`TOMVARA_CORNER`, and for the samples a mismatch header with `.option seed=1` or `seed=2` as signoff writes it). Kp and Ki were the same in both columns.
+The same runs, cells of 70fb0d5, outside signoff (`TOMVARA_CORNER`, and for the samples a mismatch header with `.option seed=1` or `seed=2` as signoff writes it). Kp and Ki were the same in every column.
 
-| Run | spur_dbc, 5 ps | spur_dbc, 50 ps | static_phase_error_ps, 5 ps | static_phase_error_ps, 50 ps |
-|---|---|---|---|---|
-| tt | -65.40 | -65.37 | 14.18 | 14.25 |
-| slow | -61.35 | -61.30 | 13.83 | 13.77 |
-| fast | -73.71 | -74.24 | 11.20 | 11.25 |
-| tt, seed 1 | -68.62 | -68.48 | 17.70 | 17.49 |
-| tt, seed 2 | -59.53 | -59.54 | 7.44 | 7.52 |
+| Run | spur_dbc, 5 ps | spur_dbc, 50 ps | spur_dbc, 50 ps, ten cycles | static_phase_error_ps, 5 ps | static_phase_error_ps, 50 ps |
+|---|---|---|---|---|---|
+| tt | -65.40 | -65.37 | -65.42 | 14.18 | 14.25 |
+| slow | -61.35 | -61.30 | -61.33 | 13.83 | 13.77 |
+| fast | -73.71 | -74.24 | -74.32 | 11.20 | 11.25 |
+| tt, seed 1 | -68.62 | -68.48 | -68.37 | 17.70 | 17.49 |
+| tt, seed 2 | -59.53 | -59.54 | -59.51 | 7.44 | 7.52 |
 
-Every offset stays within 0.25 ps and every spur within 0.2 dB except fast, where the old figure was the one in error.
+The 5 ps columns are the bench on 70fb0d5, the 50 ps columns the bench on ac777d9 (seven spur cycles) and on d05116f (ten). The static phase error does not depend on the spur run, so it is the same on both. Every offset stays within 0.25 ps. The spur stays within 0.2 dB except at fast, where the old figure was the one in error, and on seed 1 with ten cycles (0.25 dB). On seed 1 the zero moved by 0.21 ps and the spur follows it. The spur deck of that run at its new zero gives -68.40 dBc with the old 5 ps step, -68.52 dBc with a 2 ps step and -68.37 dBc as the bench runs it, so the step change itself accounts for under 0.2 dB there.
 
-### Figures with the L 2 sinks
+### Spur and offset with a 7 % mismatch
 
-The bench on fd286b1, outside signoff, nominal runs. The sinks' longer channel moves every loop figure.
+The eight sinks were made narrower (w=4.847) or wider (w=5.575) on a copy of the cell, which gives a mismatch at mid-rail of +7.5, +8.5 and +7.0 % (up stronger) or -7.2, -5.7 and -8.0 % (dn stronger) at tt, slow and fast in the block deck. The bench ran as on d05116f, outside signoff.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| spur_dbc, L 1 sinks | -65.37 | -61.30 | -74.24 |
-| spur_dbc, L 2 sinks | -63.65 | -58.89 | -76.25 |
-| static_phase_error_ps, L 1 sinks | 14.25 | 13.77 | 11.25 |
-| static_phase_error_ps, L 2 sinks | 14.33 | 12.28 | 13.28 |
-| vp_offset_mv, L 1 sinks | -11.7 | -19.2 | -4.2 |
-| vp_offset_mv, L 2 sinks | -14.1 | -24.8 | -3.2 |
-| settling_undershoot_ps, L 2 sinks, without the offsets | -15.7, -39.6 | -3.4, -32.1 | -31.3, -47.1 |
-| kp_mhz_per_v, ki_mhz_per_v | 45.2, 404.5 | 52.1, 468.1 | 35.2, 314.8 |
-| code | 8 | 5 | 7 |
+| spur_dbc, cell as drawn | -65.42 | -61.33 | -74.32 |
+| spur_dbc, up stronger | -66.16 | -62.59 | -70.64 |
+| spur_dbc, dn stronger | -64.31 | -60.38 | -74.27 |
+| static_phase_error_ps, cell as drawn | 14.25 | 13.77 | 11.25 |
+| static_phase_error_ps, up stronger | 3.03 | 0.01 | 1.31 |
+| static_phase_error_ps, dn stronger | 20.17 | 21.34 | 16.24 |
 
-The proportional pump's offset charge grew at tt and slow, which holds vp further from its rest point and raises the spur by 1.7 and 2.4 dB. At fast it fell and the spur improved by 2 dB.
+A stronger dn side moves the integral pump's zero later by 5 to 8 ps and costs up to 1.1 dB of spur. A stronger up side brings the zero to within about 3 ps of zero offset, and costs 3.7 dB of spur at fast, where the proportional pump's offset charge grows. Every figure keeps the specification's spur limit by more than 18 dB and stays inside the 25 ps hold limit. The skew adds to the spread from the kit's mismatch below, which these runs do not include.
 
-With the kit's mismatch, the ten samples of the CI run on e513d6e (L 1 sinks, 5 ps step) gave spurs from -77.4 to -57.1 dBc at tt, -70.3 to -54.2 dBc at slow and -77.6 to -61.2 dBc at fast, so the worst sample kept 12 dB to the specification's limit. The integral pump's zero moves much more with mismatch than over the corners. It ranged from -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast over the ten samples (sigma 10, 16 and 8 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps. Those ten samples have not been run again with the L 2 sinks. On the two seeds of the step check the L 2 sinks moved the spur from -68.48 to -64.40 dBc (seed 1) and from -59.54 to -59.72 dBc (seed 2), and the static phase error from 17.49 to 16.73 ps and from 7.52 to 9.94 ps.
+With the kit's mismatch, the ten samples of the CI run on e513d6e (5 ps step) gave spurs from -77.4 to -57.1 dBc at tt, -70.3 to -54.2 dBc at slow and -77.6 to -61.2 dBc at fast, so the worst sample kept 12 dB to the specification's limit. The integral pump's zero moves much more with mismatch than over the corners. It ranged from -1.3 to +29.6 ps at tt, -10.7 to +44.3 ps at slow and +0.5 to +21.7 ps at fast over the ten samples (sigma 10, 16 and 8 ps), so a mismatched part can break the 25 ps hold limit that the nominal offset keeps.
 
 ## Static phase error over corners and crossings
 
