@@ -23,6 +23,8 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 | r_ohm, v_rest_v | 20.0 kOhm, 0.900 V | 20.0 kOhm, 0.900 V |
 | cp_f, cint_f | 0.508 pF, 20.4 pF | 0.508 pF, 40.8 pF |
 
+The after column has `lf_int` at its present 40 pF and the doubled large varactor, the before column the 20 pF and the first varactor. The figures come from `characterise` at tt on the schematic. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
+
 One call at tt took 53 CPU-s with the 5 ps step (70fb0d5) and 21 s with the 50 ps step, the charge tolerance and the seeded two-cycle search (eee7de3). The loop and model benches take their pump figures from it, and these moved as follows.
 
 | Figure (tt) | 5 ps step | 50 ps step |
@@ -32,8 +34,6 @@ One call at tt took 53 CPU-s with the 5 ps step (70fb0d5) and 21 s with the 50 p
 | reset_s | 168.39 ps | 168.27 ps |
 | q_p_offset_c, q_i_offset_c | -9.36, -1.913 fC | -9.50, -1.923 fC |
 | zero_charge_s, zero_charge_p_s | 14.05, 31.30 ps | 14.01, 31.34 ps |
-
-The after column has `lf_int` at its present 40 pF and the doubled large varactor, the before column the 20 pF and the first varactor. The figures come from `characterise` at tt on the schematic. The delivered slopes sit 10 to 50 % above the pumps' DC currents. Part of that is the PFD, whose up and dn pulses differ by about 1.15 ps per picosecond of offset near zero. The model must use these slopes and not the mirrors' currents.
 
 ## Up and dn currents
 
