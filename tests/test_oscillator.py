@@ -63,6 +63,22 @@ def test_tail_current_is_the_settled_mean():
     assert oscillator.tail_current(time, nodes) == pytest.approx(3.2e-3, rel=0.01)
 
 
+def test_tail_current_takes_whole_cycles_only():
+    # The centre tap's ripple is at twice the tank's frequency, and a plain mean over the window is 6 uA off
+    time, nodes = tank(4.3e9, 1.0)
+    nodes["tank_current"] = 3.2e-3 + 2e-3 * np.sin(2 * np.pi * 8.6e9 * time + 1.0)
+    assert oscillator.tail_current(time, nodes) == pytest.approx(3.2e-3, abs=1e-6)
+
+
+def test_tail_current_needs_a_whole_cycle():
+    time, nodes = tank(4e9, 1.0)
+    nodes["outp"] = np.full_like(time, VDD + 0.3)
+    nodes["outn"] = np.full_like(time, VDD - 0.3)
+    nodes["tank_current"] = np.full_like(time, 3e-3)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tail_current(time, nodes)
+
+
 def test_tail_current_refuses_a_garbled_wave():
     time, nodes = tank(4e9, 1.0)
     nodes["tank_current"] = np.full_like(time, 3e-3)
@@ -194,13 +210,51 @@ def test_a_missing_or_dead_calibration_raises(monkeypatch, log):
 
 
 def test_startup_time_of_a_growing_tank():
-    time = np.arange(0, oscillator.STOP, oscillator.STEP)
+    time = np.arange(0, 9e-9, oscillator.STEP)
     envelope = 1.0 - np.exp(-time / 1e-9)
     nodes = {"outp": VDD + 0.5 * envelope * np.sin(2 * np.pi * 4e9 * time),
              "outn": VDD - 0.5 * envelope * np.sin(2 * np.pi * 4e9 * time)}
     # 90 % of the envelope at 2.30 ns, less one half-cycle at most
-    assert oscillator.startup_time(time, nodes) == pytest.approx(2.30e-9 - 0.0625e-9, abs=0.07e-9)
-    assert oscillator.startup_time(time, nodes, fraction=0.5) == pytest.approx(0.693e-9, abs=0.07e-9)
+    assert oscillator.startup_time(time, nodes, settle=4e-9) == pytest.approx(2.30e-9 - 0.0625e-9, abs=0.07e-9)
+    assert oscillator.startup_time(time, nodes, fraction=0.5, settle=4e-9) == pytest.approx(0.693e-9, abs=0.07e-9)
+
+
+class Deck:
+    vdd = 1.8
+    netlist = "cells.spice"
+
+    @staticmethod
+    def preamble(title, temperature=None):
+        return f"{title}\n"
+
+
+def test_the_tuning_deck_kicks_the_tank_without_an_initial_condition(monkeypatch):
+    monkeypatch.setattr(oscillator, "circuit", lambda setup, code, vi, vp: "")
+    deck = oscillator.deck(Deck, [(3, 1.0, 0.9), (12, 0.8, 0.9)])
+    assert ".ic" not in deck
+    kick = element(deck, "ikick")
+    assert kick[1:3] == ["outn", "outp"]
+    # the pulse carries the kick's charge, rise and fall counted half each
+    current = float(kick[4])
+    assert current * (oscillator.KICK_WIDTH + 10e-12) == pytest.approx(oscillator.KICK_CHARGE, rel=1e-3)
+    control = deck.split(".control", 1)[1]
+    assert control.index("op") < control.index("alter @ikick") < control.index("tran")
+    assert control.count("tran ") == 2
+    assert "alter vvi dc = $&source" in control and "alter vvp dc = $&source" in control
+
+
+def test_calibration_levels_give_rest_and_gain():
+    (vp_rest, vp_gain), (vi_rest, vi_gain) = oscillator.calibration_levels(
+        "calibration0 0.900004 0.9\ncalibration1 1.08 1.1\nkick_current 0.0277\n", "test")
+    assert (vp_rest, vi_rest) == (0.900004, 0.9)
+    assert vp_gain == pytest.approx(0.9, abs=1e-4)
+    assert vi_gain == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["", "calibration1 1.08 1.1\n", "calibration0 0.9 0.9\ncalibration1 0.7 1.1\n"])
+def test_calibration_levels_refuse_a_missing_or_reversed_run(log):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.calibration_levels(log, "test")
 
 
 def test_startup_time_refuses_a_tank_that_only_decays():

@@ -7,7 +7,7 @@ import numpy as np
 from tomvara import dividers, model, monitor, oscillator, pumps, spice
 
 TEMPERATURES = model.TEMPERATURES
-WORKERS = 3                     # ngspice runs at once: the three temperatures side by side
+WORKERS = spice.workers()       # ngspice runs at once, never more than the usable CPUs
 VI_OFFSETS = (-0.45, -0.22, 0.22, 0.45)   # at 1.8 V, scaled to the supply
 VI_ORDER = 3
 VP_STEP = 0.1

@@ -7,9 +7,12 @@ import numpy as np
 from tomvara import spice
 from tomvara.measure import crossings, frequency as mean_frequency
 
-STOP = 9e-9
+STOP = 3.75e-9
 STEP = 4e-12
-SETTLE = 4e-9
+SETTLE = 2e-9
+KICK_CHARGE = 0.83e-12     # lands the tank near its settled amplitude at tt
+KICK_CURRENT = 3.45e-3     # the tank's rest current at tt
+KICK_WIDTH = 20e-12
 MIN_AMPLITUDE = 0.2
 TAIL_RATIO = 32       # vco_tail's tail fingers over its reference finger
 
@@ -191,13 +194,8 @@ def calibration_deck(setup, code, temperature=None):
     return "".join(lines)
 
 
-def source_settings(setup, points, name, temperature=None):
-    """Bench source voltages that put vi and vp at each point's values.
-
-    lf_prop holds vp at its rest point through 20 kOhm, so the source behind its
-    kit resistor must go a little further than the target.
-    """
-    log = spice.run(setup, f"{name}_calibration", calibration_deck(setup, points[0][0], temperature))
+def calibration_levels(log, name):
+    """Rest level and gain of vp and vi against their bench sources, from a log's calibration lines."""
     levels = {}
     for line in log.splitlines():
         match = re.match(r"^calibration([01])\s+(\S+)\s+(\S+)\s*$", line.strip())
@@ -205,7 +203,6 @@ def source_settings(setup, points, name, temperature=None):
             levels[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
     if sorted(levels) != [0, 1]:
         raise OscillatorError(f"{name}: calibration printed {len(levels)} of 2 operating points")
-    mid = setup.vdd / 2
     settings = []
     for control in (0, 1):
         rest, moved = levels[0][control], levels[1][control]
@@ -213,25 +210,73 @@ def source_settings(setup, points, name, temperature=None):
         if not (np.isfinite(gain) and 0.5 < gain <= 1.0 + 1e-6):
             raise OscillatorError(f"{name}: control {('vp', 'vi')[control]} gain {gain:.3f} from its source")
         settings.append((rest, gain))
-    (vp_rest, vp_gain), (vi_rest, vi_gain) = settings
+    return settings
+
+
+def source_settings(setup, points, name, temperature=None):
+    """Bench source voltages that put vi and vp at each point's values.
+
+    lf_prop holds vp at its rest point through 20 kOhm, so the source behind its
+    kit resistor must go a little further than the target.
+    """
+    log = spice.run(setup, f"{name}_calibration", calibration_deck(setup, points[0][0], temperature))
+    (vp_rest, vp_gain), (vi_rest, vi_gain) = calibration_levels(log, name)
+    mid = setup.vdd / 2
     return [(code, mid + (vi - vi_rest) / vi_gain, mid + (vp - vp_rest) / vp_gain)
             for code, vi, vp in points]
+
+
+def calibration_steps(setup):
+    """Control lines that calibrate both controls in the deck itself and keep the result in variables."""
+    mid = setup.vdd / 2
+    lines = []
+    for index, offset in enumerate((0.0, CALIBRATION_STEP)):
+        lines += [f"alter vvi dc = {mid + offset:.4f}\n", f"alter vvp dc = {mid + offset:.4f}\n", "op\n"]
+        for control in ("vp", "vi"):
+            lines += [f"let level = v({control})\n", f"set {control}_level{index} = $&level\n"]
+        if index == 0:
+            lines += ["let level = -i(vtank)\n", "set rest_current = $&level\n"]
+        lines += [f'echo "calibration{index} $vp_level{index} $vi_level{index}"\n', "destroy all\n"]
+    for control in ("vp", "vi"):
+        lines += [f"let gain = (${control}_level1 - ${control}_level0) / {CALIBRATION_STEP}\n",
+                  f"set {control}_gain = $&gain\n"]
+
+    # The settled amplitude follows the tail current over the corners, so the kick does too.
+    current = KICK_CHARGE / (KICK_WIDTH + 10e-12)
+    lines += [f"let kick = {current:.5e} * $rest_current / {KICK_CURRENT:g}\n",
+              f"alter @ikick[pulse] = [ 0 $&kick 0 10p 10p {KICK_WIDTH:g} 1 ]\n",
+              'echo "kick_current $&kick"\n']
+    return lines
+
+
+def kick():
+    """A differential charge across the tank at the start, with no DC current through the coil."""
+    current = KICK_CHARGE / (KICK_WIDTH + 10e-12)
+    return f"ikick outn outp pulse(0 {current:.5e} 0 10p 10p {KICK_WIDTH:g} 1)\n"
 
 
 def deck(setup, points, temperature=None, sources=None, extra=""):
     """One deck for every point: the first point's circuit, altered for the rest.
 
     TEMPERATURE (C) moves the junction temperature away from the corner's.
-    SOURCES gives the bench sources' (code, vi, vp) settings, the points themselves by default.
+    SOURCES gives the bench sources' (code, vi, vp) settings. Without them the
+    deck calibrates both controls first and sets each source from that.
     EXTRA is added to the circuit.
     """
-    sources = points if sources is None else sources
-    code, vi, vp = sources[0]
-    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, vi, vp), extra,
-             f".ic v(outp)={setup.vdd + 0.05} v(outn)={setup.vdd - 0.05}\n",
-             ".option method=trap\n", ".control\n", "set num_threads=1\n"]
-    for index, (code, vi, vp) in enumerate(sources):
-        lines.append(f"alter vvi dc = {vi:.5f}\nalter vvp dc = {vp:.5f}\n")
+    mid = setup.vdd / 2
+    code = (points if sources is None else sources)[0][0]
+    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, mid, mid), extra,
+             kick(), ".option method=trap\n", ".control\n", "set num_threads=1\n"]
+    if sources is None:
+        lines += calibration_steps(setup)
+    for index, point in enumerate(points if sources is None else sources):
+        code, vi, vp = point
+        if sources is None:
+            for control, target in (("vi", vi), ("vp", vp)):
+                lines += [f"let source = {mid:.4f} + ({target:.5f} - ${control}_level0) / ${control}_gain\n",
+                          f"alter v{control} dc = $&source\n"]
+        else:
+            lines.append(f"alter vvi dc = {vi:.5f}\nalter vvp dc = {vp:.5f}\n")
         for k, bit in enumerate(bits(code)):
             lines.append(f"alter vinb{k} dc = {0 if bit else setup.vdd}\n")
         lines.append(f"tran {STEP:g} {STOP:g} 0 {STEP:g}\n")
@@ -249,9 +294,8 @@ def simulate(setup, points, name="oscillator", temperature=None, extra=""):
     points = list(points)
     if not points:
         raise ValueError("no points to simulate")
-    sources = source_settings(setup, points, name, temperature)
-    text = deck(setup, points, temperature, sources, extra).replace("wrdata point", f"wrdata {name}_point")
-    spice.run(setup, name, text)
+    text = deck(setup, points, temperature, None, extra).replace("wrdata point", f"wrdata {name}_point")
+    calibration_levels(spice.run(setup, name, text), name)
     waves = []
     for index in range(len(points)):
         time, values = spice.read_wrdata(setup.dir / f"{name}_point{index}.dat", len(NODES) + 1)
@@ -263,11 +307,19 @@ def simulate(setup, points, name="oscillator", temperature=None, extra=""):
 
 
 def tail_current(time, nodes):
-    """Mean current drawn by the tank over the settled part, in A."""
-    current = settled(time, np.asarray(nodes["tank_current"], dtype=float))
-    if current.size < 2 or not np.all(np.isfinite(current)):
+    """Mean current drawn by the tank over whole cycles of the settled part, in A."""
+    current = np.asarray(nodes["tank_current"], dtype=float)
+    if current.shape != np.shape(time) or not np.all(np.isfinite(current)):
         raise OscillatorError("no settled tank current")
-    return float(np.mean(current))
+    difference = np.asarray(nodes["outp"], dtype=float) - np.asarray(nodes["outn"], dtype=float)
+    edges = crossings(time, difference, 0.0, "rise")
+    edges = edges[edges >= SETTLE]
+    if edges.size < 2:
+        raise OscillatorError("no whole cycle in the settled part")
+    inside = (time > edges[0]) & (time < edges[-1])
+    span = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    samples = np.interp(span, time, current)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(span)) / (edges[-1] - edges[0]))
 
 
 def settled(time, wave):
