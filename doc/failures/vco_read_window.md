@@ -1,0 +1,33 @@
+# Oscillator points read before vi recovers
+
+Every tuning point now starts from the tank's own operating point, with no initial condition on outp and outn, and a differential current pulse at 0 ns puts about 0.83 pC across the tank. The pulse is scaled by the centre tap's rest current from the deck's first operating point, because the settled amplitude follows the tail current over the corners. The point is read from 2 to 3.75 ns at a 4 ps step with trap integration. The old deck held outp and outn 50 mV either side of vdd in its operating point, which drove about 19 mA through the coil, and read from 4 to 9 ns.
+
+We compared both methods on the same points with the `vco` bench (48 points a corner) at tt, slow and fast, the old one on 70fb0d5 and the new one on 10c0a90. The bench figures agree:
+
+| Figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.75054 | 3.75070 | 3.61692 | 3.61681 | 3.79632 | 3.79647 |
+| fmax_ghz | 4.26479 | 4.26494 | 4.25675 | 4.25695 | 4.19876 | 4.19883 |
+| overlap_min_mhz | 126.08 | 125.92 | 134.71 | 134.66 | 97.89 | 97.65 |
+| stress_v | 1.8333 | 1.8333 | 1.7402 | 1.7401 | 1.9252 | 1.9252 |
+| startup_ns | 2.012 | 2.012 | 3.799 | 3.799 | 1.176 | 1.176 |
+| tail_ma | 3.4478 | 3.4512 | 2.8044 | 2.8153 | 4.2102 | 4.2100 |
+| amplitude_v | 1.1240 | 1.1241 | 0.9471 | 0.9466 | 1.2900 | 1.2903 |
+| cpu time (s) | 528 | 241 | 459 | 228 | 551 | 243 |
+
+Point by point the new frequencies are higher by 0.14, 0.11 and 0.07 MHz on average at tt, slow and fast. Eleven of the 144 points differ by more than 0.2 MHz, the largest by 0.26 MHz (tt, code 0, vi 0.7 V), all on the high codes or at the low end of vi. Amplitudes agree within 0.8 mV, stress within 1.1 mV and the tail current within 1 %.
+
+## Cause
+
+Neither window is settled on vi. When the tank starts, the varactors' mean charge changes and lifts vi by about 2 mV, which then leaks back through the kit resistor from the bench source over tens of ns and more. We ran the worst point for 20 ns from the kick (tt, code 0, vi set to 0.7 V):
+
+| 1 ns bin from (ns) | 3 | 4 | 6 | 9 | 14 | 19 |
+|---|---|---|---|---|---|---|
+| Frequency (MHz) | 4106.10 | 4106.04 | 4105.92 | 4105.82 | 4105.55 | 4105.35 |
+| Mean vi (V) | 0.70179 | 0.70167 | 0.70146 | 0.70120 | 0.70086 | 0.70061 |
+
+The old start follows the same curve, because releasing the coil's forced current also starts the tank at a large amplitude. At equal times the two starts agree within 0.2 MHz from 3 ns on, the old one reading up to 0.2 MHz higher. The old 4 to 9 ns window simply sits further down the recovery of vi. The kick's own run averages 4105.93 MHz over 4 to 9 ns, while the new bench read 4106.25 MHz over 2 to 3.75 ns and the old bench 4105.99 MHz at this point. With the code's slope of about 425 MHz/V, both read some 0.6 to 0.8 MHz above the frequency at the intended vi, by the same mechanism.
+
+## Fix
+
+We kept the 2 to 3.75 ns window. A later window moves both results along the same recovery and does not make either correct, and the whole run would be needed to reach the source's vi. The bench figures move by 0.25 MHz at most. Correcting each point to the intended vi, from the mean vi over its window and the code's own slope, would remove the offset from both methods and is left open.
