@@ -7,7 +7,7 @@ import numpy as np
 from tomvara import spice
 from tomvara.measure import crossings, frequency as mean_frequency
 
-STOP = 3.75e-9
+STOP = 4.25e-9
 STEP = 4e-12
 SETTLE = 2e-9
 KICK_CHARGE = 0.83e-12     # lands the tank near its settled amplitude at tt
