@@ -11,13 +11,15 @@ from tomvara.measure import MeasureError  # noqa: E402
 
 WINDOW = 0.2
 STARTUP_CODES = (0, 15)    # end codes of the bank
+MIDDLE_CODE = 8            # tail current and amplitude at mid-rail
 
 
 def main():
     setup = spice.Setup("vco")
     half = setup.vdd / 2
-    offsets = (-WINDOW, 0.0, WINDOW)
-    points = [(code, half + offset, half) for code in range(16) for offset in offsets]
+    # Only the window's edges bear on the rows, so mid-rail is run on one code.
+    points = [(code, half + offset, half) for code in range(16) for offset in (-WINDOW, WINDOW)]
+    points.append((MIDDLE_CODE, half, half))
     results = oscillator.survey(setup, points, "vco")
 
     with open(setup.dir / "tuning.csv", "w", newline="") as handle:
@@ -27,8 +29,8 @@ def main():
             writer.writerow([setup.corner, code, f"{vi:.4f}", f"{vp:.4f}", f"{hertz:.6e}",
                              f"{amplitude:.4f}", f"{stress:.4f}", f"{tail:.5e}"])
 
-    frequency = results[:, 0].reshape(16, 3)
-    low, high = frequency[:, 0], frequency[:, 2]
+    frequency = results[:-1, 0].reshape(16, 2)
+    low, high = frequency[:, 0], frequency[:, 1]
     if np.any(high <= low):
         raise spice.SimulationError("frequency does not rise with vi at every code")
     overlap = high[1:] - low[:-1]
@@ -39,7 +41,7 @@ def main():
     spice.figure("overlap_min_mhz", overlap.min() / 1e6)
     spice.figure("stress_v", results[edges, 2].max())
     spice.figure("startup_ns", oscillator.startup(setup, STARTUP_CODES, "vco_startup").max() * 1e9)
-    middle = points.index((8, half, half))
+    middle = points.index((MIDDLE_CODE, half, half))
     spice.figure("tail_ma", results[middle, 3] * 1e3)
     spice.figure("amplitude_v", results[middle, 1])
     setup.done()
