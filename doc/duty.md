@@ -73,6 +73,41 @@ With one session a sample, the bench run alone on one free core (`TOMVARA_CORNER
 
 Slow and fast before are the CI run on e513d6e. Untrimmed duty and codes did not move. The comparator inputs moved by up to 0.05 mV, and the decision runs read their clock about 0.01 % higher, because the clamps open 0.5 ps into the run while the source runs on. In tt sample 1 that moved the decision at code 16 from 1.005 % to 0.994 % below 50 %, so it left the polarity check, which then held four decisions (codes 0 and 31 in both chop states) in place of six.
 
+## Range over the vertices
+
+Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`TOMVARA_CORNER=... python3 benches/duty.py`, commit 46d6e04). Codes 0, 16 and 31 are the bench's own clock runs of those codes on the same cells, and the CPU time is the bench's.
+
+| Corner | Process, supply, temperature, passives | Code 0 (%) | Code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| `tt_1v71_cold` | tt, 1.71 V, -40 C, typ | 42.19 | 46.34 | 50.02 | 31, 31 | 31 | 50.01 | 54 |
+| `tt_1v71_hot` | tt, 1.71 V, 125 C, typ | 48.86 | 53.15 | 56.94 | 4, 5 | 5 | 50.33 | 73 |
+| `tt_1v89_cold` | tt, 1.89 V, -40 C, typ | 43.19 | 47.36 | 50.96 | 28, 28 | 28 | 50.27 | 53 |
+| `tt_1v89_hot` | tt, 1.89 V, 125 C, typ | 48.48 | 52.91 | 56.82 | 5, 5 | 5 | 50.01 | 55 |
+| `ss_1v71_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
+| `ss_1v71_hot` | ss, 1.71 V, 125 C, high | 48.27 | 52.38 | 56.21 | 8, 8 | 8 | 50.35 | 44 |
+| `ss_1v89_cold` | ss, 1.89 V, -40 C, high | 42.35 | 46.62 | 50.39 | bench fails |  |  |  |
+| `ss_1v89_hot` | ss, 1.89 V, 125 C, high | 47.68 | 52.12 | 56.17 | 9, 9 | 9 | 50.25 | 53 |
+| `ff_1v71_cold` | ff, 1.71 V, -40 C, low | 43.30 | 47.23 | 50.62 | bench fails |  |  |  |
+| `ff_1v71_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 48 |
+| `ff_1v89_cold` | ff, 1.89 V, -40 C, low | 44.05 | 47.90 | 51.21 | 26, 27 | 27 | 50.33 | 65 |
+| `ff_1v89_hot` | ff, 1.89 V, 125 C, low | 50.45 | 54.83 | 58.67 | 0, 0 | 0 | 50.45 | 49 |
+| `slow_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
+| `fast_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 50 |
+| `slow_rc_low` | ss, 1.71 V, 125 C, low | 49.90 | 54.13 | 58.05 | 1, 1 | 1 | 50.20 | 51 |
+| `fast_rc_high` | ff, 1.89 V, -40 C, high | 43.22 | 47.04 | 50.30 | 31, 31 | 31 | 50.30 | 50 |
+
+Design review case H3 is open. The search ends at least 4 codes from either end at only five of the sixteen (`tt_1v71_hot`, `tt_1v89_hot`, `ss_1v71_hot`, `ss_1v89_hot` and `ff_1v89_cold`, the last on code 27). It ends on code 0 at both hot ff vertices and `fast_hot`, on code 1 at `slow_rc_low`, on code 28 at `tt_1v89_cold` and on code 31 at `tt_1v71_cold` and `fast_rc_high`. Every trimmed duty that was read lies within 48 to 52 %, but at ss, 1.71 V, -40 C (`ss_1v71_cold` and `slow_cold`) code 31 gives only 47.73 %, below the specification's 48 %.
+
+At three cold vertices the bench stops before the search, because the decision run at code 16 does not repeat its clock run within 0.02 %:
+
+| Corner | Clock run (%) | Decision run (%) |
+|---|---|---|
+| `ss_1v71_cold`, `slow_cold` | 43.803 | 43.775 |
+| `ss_1v89_cold` | 46.616 | 46.584 |
+| `ff_1v71_cold` | 47.228 | 47.251 |
+
+The driver is unchanged. The cause of the range and the copies that were tried are in the failure note "Driver trim: the centre of the trim array drifts with temperature".
+
 ## Design review case R8
 
 `make duty-review` (`tools/duty_review.py`) applies patches to a copy of the cells and runs the bench there at each corner without mismatch, outside CI. The comparator's positive input reads 30 mV high (a source in series with its gate in the copy), and the first divider's slave latch has one load resistor 15 % above the other, which moves the forwarded clock's duty by 2 % at tt, in either direction. Every run trims into 48 to 52 %. The record is "Duty bench on patched copies". The worst is 51.78 % at slow with the duty skewed high, where the chop-low pass ends on code 0.
