@@ -31,11 +31,19 @@ We tried these changes on copies of the driver (code 16 at the two extreme verti
 
 A load on node a drifts the other way, because a sits one inversion from b, and it cancels part of the array's drift for little power. With stage 1 at 5/2.5 um, 45 fF on a and XMN3 at 12 um the two vertices came within 4.9 %, but fast (ff, 1.89 V, -40 C) fell to 46.88 % and the step to 0.21 to 0.24 % a code, so the search would still end on code 31 there. None of the copies was kept, and the driver is unchanged.
 
-The trim needs a structure whose centre does not follow the stage's pull-up to pull-down ratio. A second array on node a with the opposite bit polarity drifts against the one on b while its range adds to it. A first copy with bits 2 to 4 repeated on a at 0.4 of their width on b (each gate from its own minimum inverter after u) gave these duties at codes 0, 16 and 31:
+The trim needs a structure whose centre does not follow the stage's pull-up to pull-down ratio. A second array on node a with the opposite bit polarity drifts against the one on b while its range adds to it. We repeated bits 2 to 4 on a at 0.4 of their width on b, each gate driven by its own minimum inverter after u, and narrowed XMN3 to 12 um to bring the centre down. Clock runs of the `duty` bench at codes 0, 16 and 31 gave:
 
-| Vertex | Code 0 (%) | Code 16 (%) | Code 31 (%) |
+| Corner | Code 0 (%) | Code 16 (%) | Code 31 (%) |
 |---|---|---|---|
-| ss, 1.71 V, -40 C | 39.7, not settled | 48.24 | 54.98 |
-| ff, 1.71 V, 125 C | 50.21 | 57.67 | 63.92 |
+| tt | 42.30 | 49.86 | 55.87 |
+| fast | 41.22 | 48.22 | 53.58 |
+| `tt_1v89_cold` | 40.38 | 47.86 | 53.72 |
+| ss, 1.71 V, -40 C | 37.5, not settled | 46.08 | 52.62 |
+| ff, 1.71 V, 125 C | 47.32 | 54.74 | 60.80 |
+| `slow_rc_low` | 47.11 | 55.19 | 62.06 |
 
-The range grew from about 8 % to 14 %, at about 0.45 % a code, and the two vertices' centres came within 9.4 %. The centre still has to come down by about 2.4 % at both, and at ss, 1.71 V, -40 C code 0 did not settle to 0.02 % within a clock run, so the copy was not kept either. Every such change must be run at fast and at the hot ff vertices, where the kit's small-width bins stop the simulator.
+The range grew from about 8 % to 12 to 15 %, and interpolated between those codes every one of these corners would end between codes 6 and 26. The full search ended on code 17 at tt (50.10 %) and on code 6 at ff, 1.71 V, 125 C (49.88 %). The copy was not kept, for two reasons:
+- Bits 0 and 1 have no part on node a, so the code does not weigh evenly. The driver's block deck (`make clk_drv`) read a step of 1.45 % from code 15 to 16 at tt, against 0.31 % at most today. The array on a must carry all five bits in the same ratio, which needs a unit below the kit's minimum width at this scale.
+- At ss, 1.71 V, -40 C code 0 did not settle to 0.02 % within a clock run, and the bench runs code 0 in both chop states for the polarity check.
+
+The block deck read 3.75 mW at tt for this copy against 3.70 mW today, so the power is not the limit. Every such change must be run at fast and at the hot ff vertices, where the kit's small-width bins stop the simulator.
