@@ -2,9 +2,9 @@
 
 Over the vertices of the whole range the untrimmed duty at code 16 spans 43.80 % (ss, 1.71 V, -40 C) to 55.24 % (ff, 1.71 V, 125 C), while codes 0 to 31 cover only about 8 % at any one vertex. At ss, 1.71 V, -40 C even code 31 gives 47.73 %, below the specification's 48 %. The figures are clock runs of the `duty` bench at codes 16, 0 and 31 on the cells of 46d6e04, and the section "Range over the vertices" of the forwarded-clock duty bench notes holds the full searches.
 
-The duty of each node at vdd/2 in the same runs at code 16 shows where the drift comes from. The converter moves by 4.6 %, and node b, which carries the trim array, moves by twice that:
+The duty of each node at vdd/2 in the same runs at code 16 shows where the drift comes from. The converter moves by 4.6 %, and node b, which carries the trim array, moves by more than twice that:
 
-| Vertex | c2g (%) | a (%) | b (%) | c (%) | fclk (%) |
+| Corner | c2g (%) | a (%) | b (%) | c (%) | fclk (%) |
 |---|---|---|---|---|---|
 | ss, 1.71 V, -40 C | 46.53 | 50.72 | 40.33 | 54.31 | 43.80 |
 | tt | 48.87 | 49.91 | 46.46 | 49.86 | 49.87 |
