@@ -4,7 +4,7 @@ The bench `duty` (`benches/duty.py`) runs the forwarded-clock path on transistor
 
 ## How a sample runs
 
-Each step is its own ngspice run on the same header and netlist, so every run draws the sample's mismatch again from the corner's seed.
+A sample runs in one interactive ngspice session, which the bench feeds command by command through a pipe (`ngspice -p`). The session loads the bench twice: once with the start-up `.ic` lines for the first clock run, and once more with a clamp on every node of the restart state for all later runs. Each load draws the sample's mismatch from the corner's seed. A clamp is a switch from the node to its own voltage source, closed by a gate that is high for the operating point and falls over the first 1 ps, so it holds a node as an `.ic` line does. Between runs the session alters the trim and `chop` levels, the source phase and the clamp values. A switch opened within 1 fs stalled the first time step, and a behavioural clamp of 10 kS failed the operating point on its own convergence test.
 
 - Clock run. Code 16 runs for 12 ns from the simulator start, because the second divider's input bias settles with a time constant of about 2 ns at slow. Every other code starts from the state that code 16 ended in, with its own trim, and runs for 3.5 ns. The duty at vdd/2 and the mean level are read over the last five cycles, and the two halves of that window must agree within 0.02 %.
 - Decision run. The run restarts from the clock run's node voltages, with the source's phase matched, at the point of the last cycle where an RC average of the clock sits on its own mean. The detector's clock average starts at the clock's mean level, so it is settled, and the detector's other nodes start from their operating point. The comparator decides on transistors and is run for 3 ns more. `duty_hi` is read at vdd/2 at the end, and the comparator's input difference is averaged over the last four cycles. The run must repeat its clock run's duty within 0.02 %, which shows that the sample held.
@@ -59,7 +59,54 @@ We note two things about the trimmed duty:
 - The detector balances the clock's mean level, while the row reads the duty at vdd/2. The output's edges are not symmetric about vdd/2, so its mean level sits 0.3 to 0.4 % below the duty, and every trimmed duty lands 0.1 to 0.6 % above 50 %.
 - The chop cancels the comparator's offset but not a mismatch of the mid-rail divider's resistors, which moves the trim point directly. In fast sample 2 the inputs at code 31 in the two chop states put the mid-rail average 4.8 mV high, about 0.25 % of duty.
 
-One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass take about 30 CPU minutes.
+One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass took about 30 CPU minutes.
+
+With one session a sample, the bench run alone on one free core (`TOMVARA_CORNER=... python3 benches/duty.py`, commit eb63988) took 48 CPU s at tt, 46 at slow and 52 at fast, against 59 CPU s at tt for the same command at 70fb0d5. A run's CPU time went about 13 s to loading the kit's models once a run (0.6 s each, 22 runs at tt), 7 s to operating points and 39 s to transients, which one session leaves as they were. The change was checked against 70fb0d5 with the same commands and with `signoff sim signoff/tomvara.toml duty --corner tt --samples 2`:
+
+| Run | Untrimmed (%) | Codes, chop low and high | Code | Trimmed (%), before | Trimmed (%), after |
+|---|---|---|---|---|---|
+| tt | 49.872 | 17, 18 | 18 | 50.377 | 50.377 |
+| slow | 52.376 | 8, 8 | 8 | 50.35 | 50.354 |
+| fast | 47.900 | 26, 27 | 27 | 50.33 | 50.327 |
+| tt sample 1 | 49.368 | 20, 21 | 21 | 50.635 | 50.634 |
+| tt sample 2 | 49.180 | 23, 19 | 21 | 50.450 | 50.450 |
+
+Slow and fast before are the CI run on e513d6e. Untrimmed duty and codes did not move. The comparator inputs moved by up to 0.05 mV, and the decision runs read their clock about 0.01 % higher, because the clamps open 0.5 ps into the run while the source runs on. In tt sample 1 that moved the decision at code 16 from 1.005 % to 0.994 % below 50 %, so it left the polarity check, which then held four decisions (codes 0 and 31 in both chop states) in place of six.
+
+## Range over the vertices
+
+Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`TOMVARA_CORNER=... python3 benches/duty.py`, commit 46d6e04). Codes 0, 16 and 31 are the bench's own clock runs of those codes on the same cells, and the CPU time is the bench's.
+
+| Corner | Process, supply, temperature, passives | Code 0 (%) | Code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| `tt_1v71_cold` | tt, 1.71 V, -40 C, typ | 42.19 | 46.34 | 50.02 | 31, 31 | 31 | 50.01 | 54 |
+| `tt_1v71_hot` | tt, 1.71 V, 125 C, typ | 48.86 | 53.15 | 56.94 | 4, 5 | 5 | 50.33 | 73 |
+| `tt_1v89_cold` | tt, 1.89 V, -40 C, typ | 43.19 | 47.36 | 50.96 | 28, 28 | 28 | 50.27 | 53 |
+| `tt_1v89_hot` | tt, 1.89 V, 125 C, typ | 48.48 | 52.91 | 56.82 | 5, 5 | 5 | 50.01 | 55 |
+| `ss_1v71_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
+| `ss_1v71_hot` | ss, 1.71 V, 125 C, high | 48.27 | 52.38 | 56.21 | 8, 8 | 8 | 50.35 | 44 |
+| `ss_1v89_cold` | ss, 1.89 V, -40 C, high | 42.35 | 46.62 | 50.39 | bench fails |  |  |  |
+| `ss_1v89_hot` | ss, 1.89 V, 125 C, high | 47.68 | 52.12 | 56.17 | 9, 9 | 9 | 50.25 | 53 |
+| `ff_1v71_cold` | ff, 1.71 V, -40 C, low | 43.30 | 47.23 | 50.62 | bench fails |  |  |  |
+| `ff_1v71_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 48 |
+| `ff_1v89_cold` | ff, 1.89 V, -40 C, low | 44.05 | 47.90 | 51.21 | 26, 27 | 27 | 50.33 | 65 |
+| `ff_1v89_hot` | ff, 1.89 V, 125 C, low | 50.45 | 54.83 | 58.67 | 0, 0 | 0 | 50.45 | 49 |
+| `slow_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
+| `fast_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 50 |
+| `slow_rc_low` | ss, 1.71 V, 125 C, low | 49.90 | 54.13 | 58.05 | 1, 1 | 1 | 50.20 | 51 |
+| `fast_rc_high` | ff, 1.89 V, -40 C, high | 43.22 | 47.04 | 50.30 | 31, 31 | 31 | 50.30 | 50 |
+
+Design review case H3 is open. The search ends at least 4 codes from either end at only five of the sixteen (`tt_1v71_hot`, `tt_1v89_hot`, `ss_1v71_hot`, `ss_1v89_hot` and `ff_1v89_cold`, the last on code 27). It ends on code 0 at both hot ff vertices and `fast_hot`, on code 1 at `slow_rc_low`, on code 28 at `tt_1v89_cold` and on code 31 at `tt_1v71_cold` and `fast_rc_high`. Every trimmed duty that was read lies within 48 to 52 %, but at ss, 1.71 V, -40 C (`ss_1v71_cold` and `slow_cold`) code 31 gives only 47.73 %, below the specification's 48 %.
+
+At three cold vertices the bench stops before the search, because the decision run at code 16 does not repeat its clock run within 0.02 %:
+
+| Corner | Clock run (%) | Decision run (%) |
+|---|---|---|
+| `ss_1v71_cold`, `slow_cold` | 43.803 | 43.775 |
+| `ss_1v89_cold` | 46.616 | 46.584 |
+| `ff_1v71_cold` | 47.228 | 47.251 |
+
+The driver is unchanged. The cause of the range and the copies that were tried are in the failure note "Driver trim: the centre of the trim array drifts with temperature".
 
 ## Design review case R8
 
