@@ -1,5 +1,6 @@
 import os
 import pathlib
+import subprocess
 import types
 
 import numpy as np
@@ -29,7 +30,7 @@ echo "half_ps = $&half_ps"
 
 @pytest.fixture
 def bench(tmp_path):
-    return types.SimpleNamespace(dir=tmp_path)
+    return types.SimpleNamespace(dir=tmp_path, vdd=1.8)
 
 
 # READ_WRDATA
@@ -78,7 +79,7 @@ def test_read_wrdata_refuses_a_bad_file(tmp_path, text, columns):
 
 
 def test_run_refuses_a_dropped_line(bench):
-    deck = "dropped line\nv1 a 0 1\nr9 a\n.op\n.end\n"
+    deck = "dropped line\nv1 a 0 1\nr9 a\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         spice.run(bench, "dropped", deck)
 
@@ -215,3 +216,122 @@ def test_without_a_layout_key_every_cell_is_its_schematic(tmp_path):
     configuration = tmp_path / "tomvara.toml"
     configuration.write_text('[library]\ncells = ["coil"]\n')
     assert spice.cell_netlists(configuration, tmp_path) == spice.leaf_cells()
+
+
+# OPERATING POINT CHECK
+
+def divider_point(tmp_path, change=None):
+    # 0.9 V at mid and 0.9 mA from each source
+    subprocess.run(["ngspice", "-b", str(CASES / "op_divider.sp")], cwd=tmp_path,
+                   capture_output=True, check=True)
+    text = (tmp_path / "op_divider.raw").read_text()
+    path = tmp_path / "op.raw"
+    path.write_text(text.replace(*change) if change else text)
+    return path
+
+
+def test_a_good_point_passes(tmp_path):
+    voltages, drawn = spice.check_operating_point(divider_point(tmp_path), 1.8, ["vdd", "vtank"])
+    assert voltages["v(mid)"] == pytest.approx(0.9)
+    assert drawn == pytest.approx(1.8e-3)
+
+
+def test_a_node_far_below_ground_fails_by_name(tmp_path):
+    path = divider_point(tmp_path, ("9.000000000000001e-01", "-5.840870000000000e+02"))
+    with pytest.raises(spice.OperatingPointError, match=r"v\(mid\) at -584\.1 V"):
+        spice.check_operating_point(path, 1.8, ["vdd", "vtank"])
+
+
+@pytest.mark.parametrize("value, passes", [("-2.900000000000000e-01", True), ("-3.100000000000000e-01", False),
+                                           ("2.990000000000000e+00", True), ("3.010000000000000e+00", False),
+                                           ("nan", False)])
+def test_the_window_is_from_minus_0v3_to_1v2_over_the_supply(tmp_path, value, passes):
+    path = divider_point(tmp_path, ("9.000000000000001e-01", value))
+    if passes:
+        spice.check_operating_point(path, 1.8, ["vdd"])
+    else:
+        with pytest.raises(spice.OperatingPointError, match=r"v\(mid\)"):
+            spice.check_operating_point(path, 1.8, ["vdd"])
+
+
+def test_the_supply_budget_counts_every_supply_source(tmp_path):
+    path = divider_point(tmp_path)
+    spice.check_operating_point(path, 1.8, ["vdd", "vtank"], budget=1.0e-3)
+    spice.check_operating_point(path, 1.8, ["vdd"], budget=0.8e-3)
+    with pytest.raises(spice.OperatingPointError, match="1.8 mA through vdd, vtank"):
+        spice.check_operating_point(path, 1.8, ["vdd", "vtank"], budget=0.8e-3)
+
+
+def test_the_default_budget_is_the_whole_ip(tmp_path):
+    path = divider_point(tmp_path, ("\t-9.000000000000000e-04", "\t-2.700000000000000e-02"))
+    spice.check_operating_point(path, 1.8, ["vtank"])
+    with pytest.raises(spice.OperatingPointError, match="27.9 mA"):
+        spice.check_operating_point(path, 1.8, ["vdd", "vtank"])
+
+
+def test_a_supply_source_without_a_current_fails(tmp_path):
+    with pytest.raises(spice.OperatingPointError, match="vsupply"):
+        spice.check_operating_point(divider_point(tmp_path), 1.8, ["vdd", "vsupply"])
+
+
+@pytest.mark.parametrize("change", [
+    ("Values:", "Numbers:"),
+    ("9.000000000000001e-01", "garbled"),
+    ("No. Variables: 5", "No. Variables: 7"),
+    ("\t2\tv(mid)\tvoltage\n", "\t2\tv(mid)\n"),
+], ids=["no values", "not a number", "short table", "no kind"])
+def test_a_garbled_point_fails(tmp_path, change):
+    with pytest.raises(spice.OperatingPointError):
+        spice.check_operating_point(divider_point(tmp_path, change), 1.8, ["vdd"])
+
+
+def test_a_missing_or_empty_point_fails(tmp_path):
+    with pytest.raises(spice.OperatingPointError):
+        spice.check_operating_point(tmp_path / "absent.raw", 1.8, [])
+    (tmp_path / "empty.raw").write_text("")
+    with pytest.raises(spice.OperatingPointError):
+        spice.check_operating_point(tmp_path / "empty.raw", 1.8, [])
+
+
+def test_supply_sources_from_vdd_and_the_centre_tap():
+    deck = ("title\n.subckt cell vdd out\nvinner vdd 0 1\n.ends\nVdd vdd 0 1.8\nvsupply vdd gnd 1.8\n"
+            "vtank ct 0 1.8\nvin in 0 0.9\nvpull 0 vdd 1\n.control\nop\n.endc\n.end\n")
+    assert spice.supply_sources(deck) == ["vdd", "vsupply", "vtank"]
+
+
+SUPPLY_DECK = """Supply for the runner's operating point check
+vdd vdd 0 1.8
+rload vdd 0 1k
+vhigh high 0 3.1
+rhigh high 0 1k
+.control
+set num_threads=1
+op
+let drawn = -1e3 * op1.i(vdd)
+echo "drawn_ma = $&drawn"
+.endc
+.end
+"""
+
+
+def test_run_checks_the_point_before_the_deck(bench):
+    log = spice.run(bench, "supply", SUPPLY_DECK.replace("3.1", "2.9"))
+    assert float(log.split("drawn_ma = ")[1].split()[0]) == pytest.approx(1.8)
+    assert "op\nset filetype=ascii\nwrite supply_op.raw all" in (bench.dir / "supply.sp").read_text()
+
+
+def test_run_fails_naming_a_node_outside_the_rails(bench):
+    with pytest.raises(spice.OperatingPointError, match=r"v\(high\) at 3.1 V"):
+        spice.run(bench, "supply", SUPPLY_DECK)
+    assert ".option noopiter\n.control" in (bench.dir / "supply.sp").read_text()
+
+
+def test_run_fails_a_supply_over_its_budget(bench):
+    with pytest.raises(spice.OperatingPointError, match="over twice"):
+        spice.run(bench, "supply", SUPPLY_DECK.replace("3.1", "2.9"), budget=0.8e-3)
+    spice.run(bench, "supply", SUPPLY_DECK.replace("3.1", "2.9"), budget=1.0e-3)
+
+
+def test_run_needs_a_control_section(bench):
+    with pytest.raises(SimulationError, match=".control"):
+        spice.run(bench, "plain", "plain\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")

@@ -135,18 +135,135 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+# OPERATING POINT CHECK
+POWER_BUDGET = 23.5e-3    # whole IP at 1.8 V, W
+SUPPLY_BUDGET = POWER_BUDGET / 1.8    # A
+BELOW_GROUND = 0.3    # V
+ABOVE_SUPPLY = 1.2    # V
+SUPPLY_NODES = ("vdd",)
+SUPPLY_SOURCES = ("vtank",)    # the tank's centre tap
+CONTROL = re.compile(r"^\s*\.control\s*$", re.I | re.M)
+
+
+class OperatingPointError(SimulationError):
+    pass
+
+
+def with_operating_point(deck, raw):
+    """DECK with an op, written to RAW as ASCII, ahead of its own analyses.
+
+    The op's plot is destroyed, so the deck's own first op is still op1.
+    """
+    match = CONTROL.search(deck)
+    if not match:
+        raise SimulationError("the deck has no .control line to check its operating point from")
+    check = (f"\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw} all\n"
+             "unset filetype\ndestroy all\n")
+    return deck[:match.end()] + check + deck[match.end():].lstrip("\n")
+
+
+def stepped(deck):
+    """DECK with its operating points solved by gmin stepping from the start."""
+    match = CONTROL.search(deck)
+    if not match:
+        raise SimulationError("the deck has no .control line")
+    return deck[:match.start()] + ".option noopiter\n" + deck[match.start():]
+
+
+def supply_sources(deck):
+    """Top-level voltage sources from a vdd node or the tank's centre tap to ground."""
+    names = []
+    depth = 0
+    for line in deck.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif words[0] == ".control":
+            break
+        elif depth == 0 and words[0].startswith("v") and len(words) >= 3:
+            if words[0] in SUPPLY_SOURCES or (words[1] in SUPPLY_NODES and words[2] in ("0", "gnd")):
+                names.append(words[0])
+    return names
+
+
+def operating_point(path):
+    """Node voltages and branch currents of an ASCII rawfile's single point."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise OperatingPointError(f"no operating point was written ({path.name} is missing)")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        rows = [lines[names_at + index].split() for index in range(count)]
+        values = [float(lines[values_at + index].split()[-1]) for index in range(count)]
+        voltages = {row[1]: value for row, value in zip(rows, values) if row[2] == "voltage"}
+        currents = {row[1]: value for row, value in zip(rows, values) if row[2] == "current"}
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise OperatingPointError(f"{path.name}: not the ASCII rawfile of an operating point") from exc
+    if not voltages:
+        raise OperatingPointError(f"{path.name}: holds no node voltage")
+    return voltages, currents
+
+
+def check_operating_point(path, vdd, sources, budget=SUPPLY_BUDGET):
+    """Refuse an operating point with a node outside -0.3 V to vdd + 1.2 V or
+    a supply current over twice BUDGET (A), summed over SOURCES.
+    """
+    voltages, currents = operating_point(path)
+    low, high = -BELOW_GROUND, vdd + ABOVE_SUPPLY
+    outside = sorted((name for name, value in voltages.items() if not low <= value <= high),
+                     key=lambda name: -abs(voltages[name]) if np.isfinite(voltages[name]) else -np.inf)
+    if outside:
+        listed = ", ".join(f"{name} at {voltages[name]:.4g} V" for name in outside[:4])
+        more = f" and {len(outside) - 4} more" if len(outside) > 4 else ""
+        raise OperatingPointError(f"operating point outside {low:g} to {high:g} V: {listed}{more}")
+    drawn = 0.0
+    for source in sources:
+        key = f"i({source})"
+        if key not in currents:
+            raise OperatingPointError(f"{path.name}: no current for supply source {source}")
+        # a source's branch current flows into its positive node
+        drawn -= currents[key]
+    if not np.isfinite(drawn) or drawn > 2 * budget:
+        raise OperatingPointError(f"supply current {drawn * 1e3:.4g} mA through {', '.join(sources)} "
+                                  f"is over twice the {budget * 1e3:.4g} mA budget")
+    return voltages, drawn
+
+
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
                    r"doAnalyses: TRAN|Timestep too small|singular matrix|ignored!", re.I)
 
 
-def run(setup, name, deck, timeout=3600, allow=()):
+def run(setup, name, deck, timeout=3600, allow=(), budget=SUPPLY_BUDGET):
     """Write DECK as NAME.sp in the run folder, run it and return its log.
 
-    Raises SimulationError on a non-zero exit, a time-out or an error line,
-    unless the line holds one of the strings in ALLOW.
+    The deck's operating point is solved and checked first (see
+    check_operating_point), against BUDGET (A) for the supply current.
+    Raises SimulationError on a point outside the rails or the budget, a
+    non-zero exit, a time-out or an error line, unless the line holds one of
+    the strings in ALLOW.
     """
+    try:
+        return attempt(setup, name, deck, timeout, allow, budget)
+    except OperatingPointError as error:
+        # Direct Newton can settle on a root of the kit's poly resistor model
+        # hundreds of volts outside the rails, so the deck is run once more
+        # with gmin stepping from the start, which follows the physical root.
+        print(f"{name}: {error}; run again with gmin stepping from the start", file=sys.stderr)
+    return attempt(setup, name, stepped(deck), timeout, allow, budget)
+
+
+def attempt(setup, name, deck, timeout, allow, budget):
     path = setup.dir / f"{name}.sp"
-    path.write_text(deck)
+    raw = setup.dir / f"{name}_op.raw"
+    raw.unlink(missing_ok=True)
+    path.write_text(with_operating_point(deck, raw.name))
     log = setup.dir / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.dir,
@@ -155,6 +272,9 @@ def run(setup, name, deck, timeout=3600, allow=()):
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
     log.write_text(text)
+    sources = supply_sources(deck)
+    if raw.exists():
+        check_operating_point(raw, setup.vdd, sources, budget)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     lines = text.splitlines()
@@ -164,6 +284,7 @@ def run(setup, name, deck, timeout=3600, allow=()):
         if "singular matrix" in line and stepping_recovered(lines[index + 1:]):
             continue
         raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    check_operating_point(raw, setup.vdd, sources, budget)
     return text
 
 
