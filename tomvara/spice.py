@@ -260,10 +260,26 @@ def run(setup, name, deck, timeout=3600, allow=(), budget=SUPPLY_BUDGET):
 
 
 def attempt(setup, name, deck, timeout, allow, budget):
-    path = setup.dir / f"{name}.sp"
     raw = setup.dir / f"{name}_op.raw"
     raw.unlink(missing_ok=True)
-    path.write_text(with_operating_point(deck, raw.name))
+    sources = supply_sources(deck)
+
+    def check():
+        if raw.exists():
+            check_operating_point(raw, setup.vdd, sources, budget)
+
+    text = run_unchecked(setup, name, with_operating_point(deck, raw.name), timeout, allow, check)
+    check_operating_point(raw, setup.vdd, sources, budget)
+    return text
+
+
+def run_unchecked(setup, name, deck, timeout=3600, allow=(), check=None):
+    """Run DECK as NAME.sp and return its log, without an operating point check.
+
+    CHECK, if given, is called once the log is written and before it is read.
+    """
+    path = setup.dir / f"{name}.sp"
+    path.write_text(deck)
     log = setup.dir / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.dir,
@@ -272,9 +288,8 @@ def attempt(setup, name, deck, timeout, allow, budget):
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
     log.write_text(text)
-    sources = supply_sources(deck)
-    if raw.exists():
-        check_operating_point(raw, setup.vdd, sources, budget)
+    if check:
+        check()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     lines = text.splitlines()
@@ -284,7 +299,6 @@ def attempt(setup, name, deck, timeout, allow, budget):
         if "singular matrix" in line and stepping_recovered(lines[index + 1:]):
             continue
         raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    check_operating_point(raw, setup.vdd, sources, budget)
     return text
 
 
@@ -320,8 +334,9 @@ def seeded(setup, name, deck):
     circuit = deck.split(".control", 1)[0].replace(str(setup.header), str(header))
     raw = setup.dir / f"{name}_seed.raw"
     # The kit's resistor model can blow up during gmin stepping, which ngspice
-    # reports as a singular matrix and then recovers from.
-    run(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
+    # reports as a singular matrix and then recovers from. The seed only guides
+    # the deck's own operating point, which run checks, so it is not checked twice.
+    run_unchecked(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
         f"write {raw.name}\n.endc\n.end\n", allow=("singular matrix",))
     sets = [f".nodeset {node}={value:.6g}" for node, value in first_point(raw).items()
             if "#" not in node]

@@ -1,0 +1,35 @@
+# False operating point at tt, 1.71 V, -40 C
+
+At the vertex `tt_1v71_cold` every oscillator deck started from an operating point that no circuit can hold. The bias cell's `resistor_top` sat at -584 V, the first divider's `ip` and `in` at 86.8 V, and vdd drew 58.8 mA. The runner accepted it because ngspice reported no error, and each transient then stopped within 20 ps with "timestep too small" at a load device of the bias cell. `vco`, `loop` and `cycles` all failed this way.
+
+## Cause
+
+ngspice's first attempt at the operating point, a plain Newton iteration from zero, converged without any stepping onto a root of the kit's xhigh_po model. The model's body resistance falls with the voltage across it (its `bp2` term is negative) and passes through zero at about 110 V for Rset (w 0.69, l 14.27) and about 16 V for the divider's 0.74 kOhm loads. Beyond that the resistor is negative, so a PMOS driving it from vdd can balance it at hundreds of volts. The point is a solution of the model equations only.
+
+We ruled out the other suspects on copies of the deck:
+- The bias cell has no second state of its own. Its block deck with en high converges to the normal point at this vertex.
+- The start-up `.ic` on outp and outn is not the cause. A plain `op`, which ignores `.ic`, lands on the same point.
+- No singular matrix was met, so the runner's acceptance of recovered stepping played no part.
+- With `.option noopiter` (gmin stepping from the start) or with source stepping alone, the same deck converges to the normal point, with 1.77 mA from vdd and 3.19 mA from the centre tap, and the transient runs.
+
+The oscillator's calibration deck met the same false point. It reads only vi and vp, which stayed at their bench values, so its result looked normal.
+
+## Fix
+
+`spice.run` now solves an `op` ahead of each deck's own analyses, writes it as ASCII and checks it before the deck's results are read:
+- every node must lie between -0.3 V and vdd + 1.2 V
+- the current drawn from every top-level source between a node named vdd and ground, plus the centre-tap source `vtank`, must stay within twice the supply budget (the whole IP's 23.5 mW at 1.8 V by default, or a tighter figure from the bench)
+- a missing, garbled or empty op output fails the run
+
+A point that fails is reported with the worst nodes by name, and the deck is run once more with `.option noopiter`. If that point fails too, the run fails with the nodes named. Decks that pass the first time run exactly as before. The 27 C seed run of the whole transistor deck is not checked itself, because its solution only sets `.nodeset` values for the deck, whose own point is checked.
+
+## Results
+
+This run of one oscillator point (code 8, vi and vp at vdd/2, `oscillator.survey`) at `tt_1v71_cold` reported the false point, ran again with gmin stepping and gave 4.086 GHz, 1.149 V of differential amplitude and 3.32 mA of tail current. At tt the same point gave 3.991 GHz, 1.124 V and 3.45 mA without a second run.
+
+The check's `op` costs about 0.2 to 0.3 s of CPU on an oscillator, duty or whole-loop deck at tt. A pump transient deck costs about 1.5 s more, because its operating point needs dynamic gmin stepping, which the check repeats.
+
+## Open points
+
+- The check sees the deck's point without `.ic`. A deck whose `.ic` moves its transient onto a false root would still stop on its first time step, now with an error rather than a result.
+- The `.ic` of +-50 mV on the tank nodes drives about 18.9 mA of DC through the coil before each oscillator transient starts. That belongs to the oscillator decks.
