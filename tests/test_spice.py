@@ -293,6 +293,34 @@ def test_a_missing_or_empty_point_fails(tmp_path):
         spice.check_operating_point(tmp_path / "empty.raw", 1.8, [])
 
 
+def gate_verdict(tmp_path, path, vdd, sources, budget=spice.SUPPLY_BUDGET):
+    program = tmp_path / "gate.awk"
+    program.write_text(spice.gate_program(vdd, sources, budget))
+    verdict = tmp_path / "verdict.raw"
+    subprocess.run(["awk", "-v", f"verdict={verdict}", "-f", str(program), str(path)], check=True)
+    return verdict.read_text().split("Values:")[1].split()[1]
+
+
+@pytest.mark.parametrize("change, budget, verdict", [
+    (None, 1.0e-3, "1"),
+    (None, 0.8e-3, "0"),
+    (("9.000000000000001e-01", "-5.840870000000000e+02"), 1.0e-3, "0"),
+    (("9.000000000000001e-01", "3.010000000000000e+00"), 1.0e-3, "0"),
+    (("9.000000000000001e-01", "2.990000000000000e+00"), 1.0e-3, "1"),
+    (("9.000000000000001e-01", "nan"), 1.0e-3, "0"),
+    (("No. Variables: 5", "No. Variables: 7"), 1.0e-3, "0"),
+], ids=["good", "over budget", "far below ground", "over the window", "inside the window", "not a number",
+        "short table"])
+def test_the_gate_agrees_with_the_check(tmp_path, change, budget, verdict):
+    path = divider_point(tmp_path, change)
+    assert gate_verdict(tmp_path, path, 1.8, ["vdd", "vtank"], budget) == verdict
+    if verdict == "1":
+        spice.check_operating_point(path, 1.8, ["vdd", "vtank"], budget)
+    else:
+        with pytest.raises(spice.OperatingPointError):
+            spice.check_operating_point(path, 1.8, ["vdd", "vtank"], budget)
+
+
 def test_supply_sources_from_vdd_and_the_centre_tap():
     deck = ("title\n.subckt cell vdd out\nvinner vdd 0 1\n.ends\nVdd vdd 0 1.8\nvsupply vdd gnd 1.8\n"
             "vtank ct 0 1.8\nvin in 0 0.9\nvpull 0 vdd 1\n.control\nop\n.endc\n.end\n")
@@ -324,6 +352,7 @@ def test_run_fails_naming_a_node_outside_the_rails(bench):
     with pytest.raises(spice.OperatingPointError, match=r"v\(high\) at 3.1 V"):
         spice.run(bench, "supply", SUPPLY_DECK)
     assert ".option noopiter\n.control" in (bench.dir / "supply.sp").read_text()
+    assert "drawn_ma" not in (bench.dir / "supply.log").read_text()
 
 
 def test_run_fails_a_supply_over_its_budget(bench):

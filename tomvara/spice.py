@@ -149,17 +149,54 @@ class OperatingPointError(SimulationError):
     pass
 
 
-def with_operating_point(deck, raw):
+def with_operating_point(deck, raw, gate=None):
     """DECK with an op, written to RAW as ASCII, ahead of its own analyses.
 
-    The op's plot is destroyed, so the deck's own first op is still op1.
+    GATE, if given, is an awk program from gate_program, and ngspice quits
+    before the deck's analyses when it fails the point. The op's plot is
+    destroyed, so the deck's own first op is still op1.
     """
     match = CONTROL.search(deck)
     if not match:
         raise SimulationError("the deck has no .control line to check its operating point from")
     check = (f"\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw} all\n"
              "unset filetype\ndestroy all\n")
+    if gate:
+        verdict = f"{raw}.verdict"
+        check += (f"shell awk -v verdict={verdict} -f {gate} {raw}\nload {verdict}\n"
+                  "if passed < 0.5\n  quit 1\nend\ndestroy all\n")
     return deck[:match.end()] + check + deck[match.end():].lstrip("\n")
+
+
+def gate_program(vdd, sources, budget=SUPPLY_BUDGET):
+    """An awk program that writes a one-vector rawfile, passed 1 or 0, to the
+    file named by its verdict variable, for an op rawfile, with the limits of
+    check_operating_point.
+
+    It only stops a failing deck early. check_operating_point still decides
+    and names the nodes. ngspice's shell command takes a > for itself, so
+    awk writes the file.
+    """
+    supplies = " ".join(f'supply["i({source})"] = 1;' for source in sources)
+    return f"""BEGIN {{ passed = 1; drawn = 0; seen = 0; {supplies} }}
+/^No\\. Variables:/ {{ count = $3 }}
+/^Variables:/ {{ names = 1; next }}
+/^Values:/ {{ names = 0; values = 1; next }}
+names {{ name[$1] = $2; kind[$1] = $3; next }}
+values && NF {{
+    value = $NF
+    if (value !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) passed = 0
+    value += 0
+    if (kind[seen] == "voltage" && (value < {-BELOW_GROUND!r} || value > {vdd + ABOVE_SUPPLY!r})) passed = 0
+    if (name[seen] in supply) drawn -= value
+    seen++
+}}
+END {{
+    if (!count || seen != count || drawn > {2 * budget!r}) passed = 0
+    printf "Title: gate\\nDate: none\\nPlotname: gate\\nFlags: real\\nNo. Variables: 1\\n" > verdict
+    printf "No. Points: 1\\nVariables:\\n\\t0\\tpassed\\tnotype\\nValues:\\n 0\\t%d\\n", passed > verdict
+}}
+"""
 
 
 def stepped(deck):
@@ -268,7 +305,9 @@ def attempt(setup, name, deck, timeout, allow, budget):
         if raw.exists():
             check_operating_point(raw, setup.vdd, sources, budget)
 
-    text = run_unchecked(setup, name, with_operating_point(deck, raw.name), timeout, allow, check)
+    gate = setup.dir / f"{name}_op.awk"
+    gate.write_text(gate_program(setup.vdd, sources, budget))
+    text = run_unchecked(setup, name, with_operating_point(deck, raw.name, gate.name), timeout, allow, check)
     check_operating_point(raw, setup.vdd, sources, budget)
     return text
 
