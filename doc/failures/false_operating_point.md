@@ -21,13 +21,25 @@ The oscillator's calibration deck met the same false point. It reads only vi and
 - the current drawn from every top-level source between a node named vdd and ground, plus the centre-tap source `vtank`, must stay within twice the supply budget (the whole IP's 23.5 mW at 1.8 V by default, or a tighter figure from the bench)
 - a missing, garbled or empty op output fails the run
 
-A point that fails is reported with the worst nodes by name, and the deck is run once more with `.option noopiter`. If that point fails too, the run fails with the nodes named. Decks that pass the first time run exactly as before. The 27 C seed run of the whole transistor deck is not checked itself, because its solution only sets `.nodeset` values for the deck, whose own point is checked.
+An awk program applies the same limits inside the run, and ngspice reads its verdict back and quits before the deck's own analyses when the point fails. The worst nodes are then reported by name, and the deck is run once more with `.option noopiter`. If that point fails too, the run fails with the nodes named. Decks that pass the first time run exactly as before. The 27 C seed run of the whole transistor deck is not checked itself, because its solution only sets `.nodeset` values for the deck, whose own point is checked.
 
 ## Results
 
-This run of one oscillator point (code 8, vi and vp at vdd/2, `oscillator.survey`) at `tt_1v71_cold` reported the false point, ran again with gmin stepping and gave 4.086 GHz, 1.149 V of differential amplitude and 3.32 mA of tail current. At tt the same point gave 3.991 GHz, 1.124 V and 3.45 mA without a second run.
+One oscillator point (code 8, vi and vp at vdd/2, `oscillator.survey`) was run at `tt_1v71_cold` on the final runner. It stopped on the false point, ran again with gmin stepping and gave 4.086 GHz, 1.149 V of differential amplitude and 3.32 mA of tail current, in 17.6 s of CPU. At tt the same point gave 3.991 GHz, 1.124 V and 3.45 mA without a second run, as before the check.
 
-The check's `op` costs about 0.2 to 0.3 s of CPU on an oscillator, duty or whole-loop deck at tt. A pump transient deck costs about 1.5 s more, because its operating point needs dynamic gmin stepping, which the check repeats.
+The check costs what the deck's own operating point costs, because ngspice solves it afresh for the deck's first analysis. The table gives the CPU time of the check alone, from the deck cut after the check against the same deck cut before it, on one core.
+
+| Deck | Corner | Check |
+|---|---|---|
+| Oscillator point | tt | 0.28 s |
+| Oscillator calibration | tt | 0.37 s |
+| Duty clock run (middle code) | tt | 0.07 s |
+| Duty decision (middle code, chop 0) | tt | 0.23 s |
+| Pump transient (three cycles) | tt | 1.56 s |
+| Whole loop, seeded, 2 ns | tt | 0.39 s |
+| Whole loop, seeded, 2 ns | tt_1v71_cold | 3.22 s |
+
+The pump deck and the whole loop at the cold vertex need dynamic gmin stepping for their operating point, and the check repeats it.
 
 ## Open points
 
