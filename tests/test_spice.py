@@ -309,8 +309,9 @@ def gate_verdict(tmp_path, path, vdd, sources, budget=spice.SUPPLY_BUDGET):
     (("9.000000000000001e-01", "2.990000000000000e+00"), 1.0e-3, "1"),
     (("9.000000000000001e-01", "nan"), 1.0e-3, "0"),
     (("No. Variables: 5", "No. Variables: 7"), 1.0e-3, "0"),
+    (("\tvoltage", "\tnotype"), 1.0e-3, "0"),
 ], ids=["good", "over budget", "far below ground", "over the window", "inside the window", "not a number",
-        "short table"])
+        "short table", "no node voltage"])
 def test_the_gate_agrees_with_the_check(tmp_path, change, budget, verdict):
     path = divider_point(tmp_path, change)
     assert gate_verdict(tmp_path, path, 1.8, ["vdd", "vtank"], budget) == verdict

@@ -178,7 +178,7 @@ def gate_program(vdd, sources, budget=SUPPLY_BUDGET):
     awk writes the file.
     """
     supplies = " ".join(f'supply["i({source})"] = 1;' for source in sources)
-    return f"""BEGIN {{ passed = 1; drawn = 0; seen = 0; {supplies} }}
+    return f"""BEGIN {{ passed = 1; drawn = 0; seen = 0; voltages = 0; {supplies} }}
 /^No\\. Variables:/ {{ count = $3 }}
 /^Variables:/ {{ names = 1; next }}
 /^Values:/ {{ names = 0; values = 1; next }}
@@ -187,12 +187,13 @@ values && NF {{
     value = $NF
     if (value !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) passed = 0
     value += 0
+    if (kind[seen] == "voltage") voltages++
     if (kind[seen] == "voltage" && (value < {-BELOW_GROUND!r} || value > {vdd + ABOVE_SUPPLY!r})) passed = 0
     if (name[seen] in supply) drawn -= value
     seen++
 }}
 END {{
-    if (!count || seen != count || drawn > {2 * budget!r}) passed = 0
+    if (!count || seen != count || !voltages || drawn > {2 * budget!r}) passed = 0
     printf "Title: gate\\nDate: none\\nPlotname: gate\\nFlags: real\\nNo. Variables: 1\\n" > verdict
     printf "No. Points: 1\\nVariables:\\n\\t0\\tpassed\\tnotype\\nValues:\\n 0\\t%d\\n", passed > verdict
 }}
