@@ -27,6 +27,17 @@ An awk program applies the same limits inside the run, and ngspice reads its ver
 
 One oscillator point (code 8, vi and vp at vdd/2, `oscillator.survey`) was run at `tt_1v71_cold` on the final runner. It stopped on the false point, ran again with gmin stepping and gave 4.086 GHz, 1.149 V of differential amplitude and 3.32 mA of tail current, in 17.6 s of CPU. At tt the same point gave 3.991 GHz, 1.124 V and 3.45 mA without a second run, as before the check.
 
+Whole benches at `tt_1v71_cold` on the runner of commit d90b859, which lacks only the later refusal of an op without node voltages:
+
+| Bench | Decks run twice | Figures | CPU |
+|---|---|---|---|
+| `vco` | calibration, survey, start-up | `fmin_ghz` 3.844, `fmax_ghz` 4.344, `overlap_min_mhz` 105.0, `stress_v` 1.748, `startup_ns` 1.715, `tail_ma` 3.321, `amplitude_v` 1.149 | 526 s |
+| `gm` | conductance | `ratio_min` 5.303 | 29 s |
+
+At tt the same `vco` bench ran no deck twice, gave `fmin_ghz` 3.751, `fmax_ghz` 4.265, `overlap_min_mhz` 126.1 and `stress_v` 1.833, the README's figures from the CI run on e513d6e, and took 511 s of CPU, of which the check is about 1 s.
+
+A pump transient of three cycles, the duty bench's middle-code clock run and decision, and a 2 ns slice of the seeded whole loop (`cycles.deck`) all passed the check at `tt_1v71_cold` on their first run.
+
 The check costs what the deck's own operating point costs, because ngspice solves it afresh for the deck's first analysis. The table gives the CPU time of the check alone, from the deck cut after the check against the same deck cut before it, on one core.
 
 | Deck | Corner | Check |
