@@ -1,6 +1,6 @@
 # False operating point at tt, 1.71 V, -40 C
 
-At the vertex `tt_1v71_cold` every oscillator deck started from an operating point that no circuit can hold. The bias cell's `resistor_top` sat at -584 V, the first divider's `ip` and `in` at 86.8 V, and vdd drew 58.8 mA. The runner accepted it because ngspice reported no error, and each transient then stopped within 20 ps with "timestep too small" at a load device of the bias cell. `vco`, `loop` and `cycles` all failed this way.
+At the vertex `tt_1v71_cold` every oscillator deck started from an operating point that no circuit can hold. The bias cell's `resistor_top` sat at -584 V, the first divider's `ip` and `in` at 86.8 V, and vdd drew 58.8 mA. ngspice reported no error for the point itself, so the runner had nothing to refuse until each transient stopped within 20 ps with "timestep too small" at a load device of the bias cell. `vco`, `loop` and `cycles` all failed this way.
 
 ## Cause
 
@@ -34,7 +34,7 @@ Whole benches at `tt_1v71_cold` on the runner of commit d90b859, which lacks onl
 | `vco` | calibration, survey, start-up | `fmin_ghz` 3.844, `fmax_ghz` 4.344, `overlap_min_mhz` 105.0, `stress_v` 1.748, `startup_ns` 1.715, `tail_ma` 3.321, `amplitude_v` 1.149 | 526 s |
 | `gm` | conductance | `ratio_min` 5.303 | 29 s |
 
-At tt the same `vco` bench ran no deck twice, gave `fmin_ghz` 3.751, `fmax_ghz` 4.265, `overlap_min_mhz` 126.1 and `stress_v` 1.833, the README's figures from the CI run on e513d6e, and took 511 s of CPU, of which the check is about 1 s.
+At tt the same `vco` bench ran no deck twice, gave `fmin_ghz` 3.751, `fmax_ghz` 4.265, `overlap_min_mhz` 126.1 and `stress_v` 1.833, the figures recorded from the CI run on e513d6e, and took 511 s of CPU, of which the check's three ops take about 1 s by the table below.
 
 A pump transient of three cycles, the duty bench's middle-code clock run and decision, and a 2 ns slice of the seeded whole loop (`cycles.deck`) all passed the check at `tt_1v71_cold` on their first run.
 
@@ -50,9 +50,9 @@ The check costs what the deck's own operating point costs, because ngspice solve
 | Whole loop, seeded, 2 ns | tt | 0.39 s |
 | Whole loop, seeded, 2 ns | tt_1v71_cold | 3.22 s |
 
-The pump deck and the whole loop at the cold vertex need dynamic gmin stepping for their operating point, and the check repeats it.
+The pump deck and the whole loop at the cold vertex need gmin stepping for their operating point, and the check repeats it.
 
 ## Open points
 
-- The check sees the deck's point without `.ic`. A deck whose `.ic` moves its transient onto a false root would still stop on its first time step, now with an error rather than a result.
+- The check sees the deck's point without `.ic`. A deck whose `.ic` alone moves its transient onto a false root passes the check and fails on its own transient error, as before.
 - The `.ic` of +-50 mV on the tank nodes drives about 18.9 mA of DC through the coil before each oscillator transient starts. That belongs to the oscillator decks.
