@@ -365,3 +365,46 @@ def test_run_fails_a_supply_over_its_budget(bench):
 def test_run_needs_a_control_section(bench):
     with pytest.raises(SimulationError, match=".control"):
         spice.run(bench, "plain", "plain\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+
+
+INTEGRATOR_DECK = """Behavioural phase integrator held by its .ic
+vdd vdd 0 1.8
+rload vdd 0 10k
+cphase phase 0 1
+rleak phase 0 1e12
+bphase 0 phase i = 1e-9
+.ic v(phase)=0
+.control
+set num_threads=1
+tran 1p 2p
+.endc
+.end
+"""
+
+
+def test_run_checks_the_point_with_the_decks_initial_conditions(bench):
+    spice.run(bench, "integrator", INTEGRATOR_DECK)
+    with pytest.raises(spice.OperatingPointError, match=r"v\(phase\)"):
+        spice.run(bench, "integrator", INTEGRATOR_DECK.replace(".ic v(phase)=0\n", ""))
+
+
+def test_initial_conditions_of_a_deck():
+    deck = "title\n.ic v(vi)=0.8816 V(Phase)=0\n+ v(xtop.outp)=1.85\nr1 a 0 1k\n.ic v(b) = -1e-3\n"
+    assert spice.initial_conditions(deck) == {"v(vi)": 0.8816, "v(phase)": 0.0, "v(xtop.outp)": 1.85,
+                                               "v(b)": -1e-3}
+    with pytest.raises(SimulationError):
+        spice.initial_conditions(".ic v(vi)={supply/2}\n")
+
+
+@pytest.mark.parametrize("pinned, verdict", [({"v(mid)": 0.9}, "1"), ({"v(mid)": 3.2}, "0")])
+def test_a_pinned_node_is_checked_at_its_initial_condition(tmp_path, pinned, verdict):
+    path = divider_point(tmp_path, ("9.000000000000001e-01", "-5.840870000000000e+02"))
+    program = tmp_path / "gate.awk"
+    program.write_text(spice.gate_program(1.8, ["vdd"], spice.SUPPLY_BUDGET, pinned))
+    subprocess.run(["awk", "-v", f"verdict={tmp_path / 'verdict.raw'}", "-f", str(program), str(path)], check=True)
+    assert (tmp_path / "verdict.raw").read_text().split()[-1] == verdict
+    if verdict == "1":
+        spice.check_operating_point(path, 1.8, ["vdd"], pinned=pinned)
+    else:
+        with pytest.raises(spice.OperatingPointError, match=r"v\(mid\) at 3.2 V"):
+            spice.check_operating_point(path, 1.8, ["vdd"], pinned=pinned)

@@ -168,7 +168,7 @@ def with_operating_point(deck, raw, gate=None):
     return deck[:match.end()] + check + deck[match.end():].lstrip("\n")
 
 
-def gate_program(vdd, sources, budget=SUPPLY_BUDGET):
+def gate_program(vdd, sources, budget=SUPPLY_BUDGET, pinned=None):
     """An awk program that writes a one-vector rawfile, passed 1 or 0, to the
     file named by its verdict variable, for an op rawfile, with the limits of
     check_operating_point.
@@ -178,6 +178,7 @@ def gate_program(vdd, sources, budget=SUPPLY_BUDGET):
     awk writes the file.
     """
     supplies = " ".join(f'supply["i({source})"] = 1;' for source in sources)
+    supplies += "".join(f' pinned["{node}"] = {value!r};' for node, value in (pinned or {}).items())
     return f"""BEGIN {{ passed = 1; drawn = 0; seen = 0; voltages = 0; {supplies} }}
 /^No\\. Variables:/ {{ count = $3 }}
 /^Variables:/ {{ names = 1; next }}
@@ -187,6 +188,7 @@ values && NF {{
     value = $NF
     if (value !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) passed = 0
     value += 0
+    if (name[seen] in pinned) value = pinned[name[seen]]
     if (kind[seen] == "voltage") voltages++
     if (kind[seen] == "voltage" && (value < {-BELOW_GROUND!r} || value > {vdd + ABOVE_SUPPLY!r})) passed = 0
     if (name[seen] in supply) drawn -= value
@@ -249,11 +251,30 @@ def operating_point(path):
     return voltages, currents
 
 
-def check_operating_point(path, vdd, sources, budget=SUPPLY_BUDGET):
+def initial_conditions(deck):
+    """Node voltages the deck's .ic lines set, as v(node): volts."""
+    values = {}
+    lines = re.sub(r"\n\+", " ", deck.lower()).splitlines()
+    for line in lines:
+        if not line.startswith(".ic"):
+            continue
+        for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line):
+            try:
+                values[f"v({node.strip()})"] = float(value)
+            except ValueError as exc:
+                raise SimulationError(f"can't read the .ic value {value!r} of {node}") from exc
+    return values
+
+
+def check_operating_point(path, vdd, sources, budget=SUPPLY_BUDGET, pinned=None):
     """Refuse an operating point with a node outside -0.3 V to vdd + 1.2 V or
     a supply current over twice BUDGET (A), summed over SOURCES.
+
+    A node in PINNED, the deck's .ic, starts its transients at that value
+    rather than at the op's, so the value is checked instead.
     """
     voltages, currents = operating_point(path)
+    voltages.update((node, value) for node, value in (pinned or {}).items() if node in voltages)
     low, high = -BELOW_GROUND, vdd + ABOVE_SUPPLY
     outside = sorted((name for name, value in voltages.items() if not low <= value <= high),
                      key=lambda name: -abs(voltages[name]) if np.isfinite(voltages[name]) else -np.inf)
@@ -301,15 +322,16 @@ def attempt(setup, name, deck, timeout, allow, budget):
     raw = setup.dir / f"{name}_op.raw"
     raw.unlink(missing_ok=True)
     sources = supply_sources(deck)
+    pinned = initial_conditions(deck)
 
     def check():
         if raw.exists():
-            check_operating_point(raw, setup.vdd, sources, budget)
+            check_operating_point(raw, setup.vdd, sources, budget, pinned)
 
     gate = setup.dir / f"{name}_op.awk"
-    gate.write_text(gate_program(setup.vdd, sources, budget))
+    gate.write_text(gate_program(setup.vdd, sources, budget, pinned))
     text = run_unchecked(setup, name, with_operating_point(deck, raw.name, gate.name), timeout, allow, check)
-    check_operating_point(raw, setup.vdd, sources, budget)
+    check_operating_point(raw, setup.vdd, sources, budget, pinned)
     return text
 
 
