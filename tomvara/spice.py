@@ -159,7 +159,10 @@ def with_operating_point(deck, raw, gate=None):
     match = CONTROL.search(deck)
     if not match:
         raise SimulationError("the deck has no .control line to check its operating point from")
-    check = (f"\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw} all\n"
+    # A plain op leaves a node held only by its .ic (a behavioural integrator)
+    # singular, so a deck with .ic is checked at its transient's first point.
+    analysis = "tran 1p 1p 0 1p" if initial_conditions(deck) else "op"
+    check = (f"\nset num_threads=1\n{analysis}\nset filetype=ascii\nwrite {raw} all\n"
              "unset filetype\ndestroy all\n")
     if gate:
         verdict = f"{raw}.verdict"
@@ -184,7 +187,7 @@ def gate_program(vdd, sources, budget=SUPPLY_BUDGET, pinned=None):
 /^Variables:/ {{ names = 1; next }}
 /^Values:/ {{ names = 0; values = 1; next }}
 names {{ name[$1] = $2; kind[$1] = $3; next }}
-values && NF {{
+values && NF && seen < count {{
     value = $NF
     if (value !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) passed = 0
     value += 0

@@ -21,7 +21,7 @@ The oscillator's calibration deck met the same false point. It reads only vi and
 - the current drawn from every top-level source between a node named vdd and ground, plus the centre-tap source `vtank`, must stay within twice the supply budget (the whole IP's 23.5 mW at 1.8 V by default, or a tighter figure from the bench)
 - a missing, garbled or empty op output fails the run
 
-A node that the deck sets with `.ic` is checked at that value, because `op` ignores `.ic` and every transient of the deck starts there. The loop bench's deck needs this: its behavioural phase integrator (`phase`, a 1 F capacitor fed by a current) has no DC path and sat at 10.9 kV in the plain op at `tt_1v71_cold`, and its vi, preset to 0.88 V by `.ic`, sat at -0.33 V in the same op.
+A deck with `.ic` is checked at the first point of a 1 ps transient instead, because `op` ignores `.ic` and every transient of the deck starts from it. The loop bench's deck needs this. Its behavioural phase integrator (`phase`, a 1 F capacitor fed by a current) has no DC path, so the plain op at `tt_1v71_cold` met singular matrices, failed gmin and source stepping, and left `phase` at 10.9 kV and the preset vi at -0.33 V. Nodes set by `.ic` are also checked at their `.ic` values.
 
 An awk program applies the same limits inside the run, and ngspice reads its verdict back and quits before the deck's own analyses when the point fails. The worst nodes are then reported by name, and the deck is run once more with `.option noopiter`. If that point fails too, the run fails with the nodes named. Decks that pass the first time run exactly as before. The 27 C seed run of the whole transistor deck is not checked itself, because its solution only sets `.nodeset` values for the deck, whose own point is checked.
 
@@ -56,5 +56,5 @@ The pump deck and the whole loop at the cold vertex need gmin stepping for their
 
 ## Open points
 
-- The check's op is solved without `.ic`, and only the pinned nodes take their `.ic` values. A deck whose `.ic` alone moves its transient onto a false root passes the check and fails on its own transient error, as before. Checking the transient's first point instead costs a gmin-stepped solution with the `.ic` held (1.46 s on the oscillator point at tt, against 0.28 s for the op).
+- The oscillator point at tt costs 13.6 s of CPU with the transient-start check, against 12.0 s with a plain op, because the point with the tank's `.ic` held needs gmin stepping. The check costs in the table were taken with the plain op.
 - The `.ic` of +-50 mV on the tank nodes drives about 18.9 mA of DC through the coil before each oscillator transient starts. That belongs to the oscillator decks.
