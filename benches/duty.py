@@ -23,8 +23,6 @@ RAIL = 0.1                 # duty_hi within this fraction of a rail counts as de
 DETECTOR_NODES = ("xdet", "det_")
 TRIM_NODES = ("p0", "p1", "p2", "p3", "p4", "t0", "t1", "t2", "t3", "t4", "xb0.", "xb1.", "xb2.", "xb3.",
               "xb4.", "xdrv.u")
-AVERAGE = "xdet.avg_clk"
-CLAMP_NODES = ("clamp", "gate_")
 
 CIRCUIT = """\
 * SUPPLY AND BIAS
@@ -89,80 +87,27 @@ SAVED = ("fclk", "det_out", "xdet.inp", "xdet.inn", "xdet.avg_clk", "xdet.avg_re
 
 
 class Chain:
-    """One sample of the forwarded-clock path at one corner, in one ngspice session.
+    """One sample of the forwarded-clock path at one corner, run code by code.
 
-    The warm run loads the bench with its start-up .ic lines. Every later run
-    is a transient of a second copy of the bench that carries a clamp on each
-    node of the restart state, so the kit's models are parsed twice a sample
-    and not once a run. The mismatch is drawn once a load from the corner's
-    seed, and a decision run must repeat its clock run's duty, which shows
-    that both loads hold the same sample.
+    Every run is its own ngspice process on the same netlist and header, so
+    each draws the sample's mismatch again from the corner's seed. A decision
+    run restarts from its clock run and must repeat that run's duty, which
+    shows that the sample held.
     """
 
     def __init__(self, setup):
         self.setup = setup
-        self.session = duty.Session(setup.dir, setup.dir / "session.log")
         self.clocks = {}
         self.decisions = {}
         self.runs = 0
         self.warm = None
-        self.clamped = None
 
-    def circuit(self, code, chop, phase):
+    def deck(self, title, code, chop, phase, initial, control):
         levels = [self.setup.vdd * ((code >> bit) & 1) for bit in range(duty.BITS)]
-        return CIRCUIT.format(source_hz=SOURCE_HZ, phase=phase, levels=levels,
-                              chop_level=self.setup.vdd * chop)
-
-    def load(self, name, title, body):
-        path = self.setup.dir / f"{name}.sp"
-        path.write_text(self.setup.preamble(title) + "\n" + body + ".option method=trap\n.end\n")
-        self.session.command(f"source {path.name}\nset num_threads=1")
-
-    def set_run(self, code, chop, phase, clamps):
-        """Trim, chop and source phase of the next run, and the node values it starts from."""
-        lines = [f"alter vt{bit} dc={self.setup.vdd * ((code >> bit) & 1):g}" for bit in range(duty.BITS)]
-        lines.append(f"alter vdet_chop dc={self.setup.vdd * chop:g}")
-        for name, sign in (("vsp", ""), ("vsn", "-")):
-            lines.append(f"alter @{name}[sin] = [ 0 {sign}0.6 {SOURCE_HZ:g} 0 0 {phase:.6f} ]")
-        for group in duty.CLAMP_GROUPS:
-            level = 1 if group in clamps else 0
-            lines.append(f"alter @vgate_{group}[pulse] = [ {level} 0 0 1e-12 1e-12 1 2 ]")
-            for node, value in clamps.get(group, {}).items():
-                lines.append(f"alter vclamp{self.clamped[node]} dc={value:.9g}")
-        self.session.command("\n".join(lines))
-
-    def start(self):
-        """The middle code from the simulator start, and the clamped copy of the bench."""
-        code = duty.MIDDLE
-        raw = "clock_16.raw"
-        initial = START + f".ic v(xdet.avg_clk)={self.setup.vdd / 2:.6g}\n"
-        self.load("warm", f"Forwarded clock at trim code {code}", self.circuit(code, 0, 0.0) + initial)
-        self.session.command(f"tran 5p {WARM_RUN:g}\nwrite {raw}\ndestroy all")
-        self.runs += 1
-        entry, names, data = self.read_clock(raw, WARM_RUN)
-        self.warm = duty.node_voltages(names, data, WARM_RUN, leave_out=DETECTOR_NODES + TRIM_NODES)
-        self.clocks[code] = entry
-
-        nodes = sorted(entry["nodes"]) + [AVERAGE]
-        self.clamped = {node: index for index, node in enumerate(nodes)}
-        groups = {node: duty.clamp_group(node, TRIM_NODES, AVERAGE) for node in nodes}
-        self.load("clamped", "Forwarded clock with restart clamps",
-                  self.circuit(code, 0, 0.0) + duty.clamp_lines(self.clamped, groups))
-
-    def read_clock(self, raw, stop):
-        names, data = duty.read_raw(self.setup.dir / raw)
-        time = data[:, 0]
-        (self.setup.dir / raw).unlink()
-        fclk = data[:, names.index("v(fclk)")]
-        duty_pct, level_pct = duty.clock(time, fclk, self.setup.vdd, stop - WINDOW,
-                                         halves_within=SETTLED_PCT)
-        mean = level_pct / 100 * self.setup.vdd
-        at = duty.restart_time(time, fclk, mean, self.setup.vdd)
-        nodes = duty.node_voltages(names, data, at, leave_out=DETECTOR_NODES + CLAMP_NODES)
-        if "d1qp" not in nodes or "fclk" not in nodes:
-            raise spice.SimulationError(f"{raw}: the restart state misses the clock nodes")
-        entry = {"duty_pct": duty_pct, "level_pct": level_pct, "mean_v": mean, "at": at, "nodes": nodes}
-        return entry, names, data
+        circuit = CIRCUIT.format(source_hz=SOURCE_HZ, phase=phase, levels=levels,
+                                 chop_level=self.setup.vdd * chop)
+        return (self.setup.preamble(title) + "\n" + circuit + "\n" + initial
+                + ".option method=trap\n\n.control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
     def clock(self, code):
         """Duty, mean level and restart state of CODE.
@@ -173,18 +118,35 @@ class Chain:
         """
         if code in self.clocks:
             return self.clocks[code]
+        name = f"clock_{code:02d}"
+        raw = f"{name}.raw"
+        initial = f".ic v(xdet.avg_clk)={self.expected_mean(code):.6g}\n"
         if self.warm is None:
             if code != duty.MIDDLE:
                 raise ValueError(f"the first clock run must be the middle code, not {code}")
-            self.start()
-            return self.clocks[code]
-        name = f"clock_{code:02d}"
-        self.set_run(code, 0, 0.0, {"state": self.warm, "average": {AVERAGE: self.expected_mean(code)}})
-        self.session.command(f"delete all\ntran 5p {CLOCK_RUN:g}\nwrite {name}.raw\ndestroy all")
+            stop = WARM_RUN
+            initial = START + initial
+        else:
+            stop = CLOCK_RUN
+            initial = "".join(f".ic v({node})={value:.9g}\n" for node, value in self.warm.items()) + initial
+        control = f"tran 5p {stop:g}\nwrite {raw}\n"
+        spice.run(self.setup, name, self.deck(f"Forwarded clock at trim code {code}", code, 0, 0.0,
+                                              initial, control))
         self.runs += 1
-        entry, names, data = self.read_clock(f"{name}.raw", CLOCK_RUN)
-        if set(entry["nodes"]) != set(self.clocks[duty.MIDDLE]["nodes"]):
-            raise spice.SimulationError(f"{name}: the restart state holds other nodes than the warm run's")
+        names, data = duty.read_raw(self.setup.dir / raw)
+        time = data[:, 0]
+        (self.setup.dir / raw).unlink()
+        fclk = data[:, names.index("v(fclk)")]
+        duty_pct, level_pct = duty.clock(time, fclk, self.setup.vdd, stop - WINDOW,
+                                         halves_within=SETTLED_PCT)
+        mean = level_pct / 100 * self.setup.vdd
+        at = duty.restart_time(time, fclk, mean, self.setup.vdd)
+        nodes = duty.node_voltages(names, data, at, leave_out=DETECTOR_NODES)
+        if "d1qp" not in nodes or "fclk" not in nodes:
+            raise spice.SimulationError(f"{name}: the restart state misses the clock nodes")
+        if self.warm is None:
+            self.warm = duty.node_voltages(names, data, stop, leave_out=DETECTOR_NODES + TRIM_NODES)
+        entry = {"duty_pct": duty_pct, "level_pct": level_pct, "mean_v": mean, "at": at, "nodes": nodes}
         self.clocks[code] = entry
         return entry
 
@@ -213,12 +175,12 @@ class Chain:
         start = self.clock(code)
         name = f"decide_{code:02d}_{chop}"
         phase = 360.0 * ((start["at"] * SOURCE_HZ) % 1.0)
-        trim = {node: value for node, value in start["nodes"].items() if node.startswith(TRIM_NODES)}
-        state = {node: value for node, value in start["nodes"].items() if node not in trim}
-        self.set_run(code, chop, phase, {"state": state, "trim": trim, "average": {AVERAGE: start["mean_v"]}})
+        initial = "".join(f".ic v({node})={value:.9g}\n" for node, value in start["nodes"].items())
+        initial += f".ic v(xdet.avg_clk)={start['mean_v']:.9g}\n"
         saved = " ".join(f"v({node})" for node in SAVED)
-        self.session.command(f"delete all\nsave {saved}\ntran 5p {DECISION_RUN:g}\n"
-                             f"wrdata {name}.txt {saved}\ndestroy all")
+        control = f"save {saved}\ntran 5p {DECISION_RUN:g}\nwrdata {name}.txt {saved}\n"
+        spice.run(self.setup, name, self.deck(f"Duty decision at trim code {code}, chop {chop}",
+                                              code, chop, phase, initial, control))
         self.runs += 1
         time, (fclk, out, inp, inn, average, reference) = spice.read_wrdata(
             self.setup.dir / f"{name}.txt", len(SAVED))
@@ -295,7 +257,6 @@ def main():
     spice.figure("polarity_errors", errors)
     spice.figure("polarity_checks", checks[0] + checks[1])
     spice.figure("runs", chain.runs)
-    chain.session.close()
     setup.done()
 
 

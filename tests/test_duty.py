@@ -146,38 +146,3 @@ def test_search_rounds_the_mean_up():
 def test_search_at_the_ends_of_the_range():
     assert duty.search(lambda code, chop: False)[:3] == (31, 31, 31)
     assert duty.search(lambda code, chop: True)[:3] == (0, 0, 0)
-
-
-# RESTART CLAMPS
-
-def test_clamp_groups():
-    trim = ("t0", "xb0.")
-    assert duty.clamp_group("xdet.avg_clk", trim, "xdet.avg_clk") == "average"
-    assert duty.clamp_group("xb0.mid", trim, "xdet.avg_clk") == "trim"
-    assert duty.clamp_group("fclk", trim, "xdet.avg_clk") == "state"
-
-
-def test_clamp_lines_name_every_node_once():
-    index = {"fclk": 0, "t0": 1, "xdet.avg_clk": 2}
-    groups = {"fclk": "state", "t0": "trim", "xdet.avg_clk": "average"}
-    lines = duty.clamp_lines(index, groups).splitlines()
-    switches = [line.split() for line in lines if line.startswith("sclamp")]
-    assert [words[1:4] for words in switches] == [["fclk", "clamp0", "gate_state"], ["t0", "clamp1", "gate_trim"],
-                                                  ["xdet.avg_clk", "clamp2", "gate_average"]]
-    assert sum(line.startswith("vgate_") for line in lines) == 3
-
-
-def test_clamp_lines_refuse_a_missing_or_unknown_group():
-    with pytest.raises(ValueError):
-        duty.clamp_lines({"fclk": 0, "b": 1}, {"fclk": "state"})
-    with pytest.raises(ValueError):
-        duty.clamp_lines({"fclk": 0}, {"fclk": "detector"})
-
-
-def test_session_output_check():
-    duty.check(["Note: Starting dynamic gmin stepping\n", "No. of Data Rows : 12\n"], "tran")
-    with pytest.raises(duty.spice.SimulationError):
-        duty.check(["doAnalyses: TRAN:  Timestep too small\n"], "tran")
-    with pytest.raises(duty.spice.SimulationError):
-        duty.check(["Warning: singular matrix:  check node a\n", "Warning: source stepping failed\n"], "op")
-    duty.check(["Warning: singular matrix:  check node a\n", "Note: Source stepping completed\n"], "op")

@@ -1,10 +1,9 @@
 """Forwarded-clock duty: clock readings, restart points and the logic's duty search."""
 import pathlib
-import subprocess
 
 import numpy as np
 
-from tomvara import measure, spice
+from tomvara import measure
 from tomvara.measure import MeasureError
 
 MIDDLE = 16
@@ -155,91 +154,3 @@ def search(decide, middle=MIDDLE, bits=BITS):
         codes.append(result)
     final = (codes[0] + codes[1] + 1) >> 1
     return codes[0], codes[1], final, trials
-
-
-# ONE NGSPICE SESSION
-
-MARKER = "@@done@@"
-CLAMP_GROUPS = ("state", "trim", "average")
-
-
-class Session:
-    """An interactive ngspice process fed command by command through a pipe.
-
-    Every command's output is logged and checked like a batch run's log, so
-    an error line fails the bench.
-    """
-
-    def __init__(self, folder, log):
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def command(self, text):
-        """Run TEXT (one command a line) and return what ngspice printed."""
-        self.process.stdin.write(text + f"\necho {MARKER}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                self.log.flush()
-                raise spice.SimulationError(f"ngspice stopped during: {text.splitlines()[0]}")
-            if line.rstrip().endswith(MARKER) and "echo" not in line:
-                break
-            lines.append(line)
-        self.log.write("".join(lines))
-        self.log.flush()
-        check(lines, text.splitlines()[0])
-        return "".join(lines)
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        code = self.process.wait()
-        self.log.close()
-        if code != 0:
-            raise spice.SimulationError(f"ngspice exited {code} at the end of the session")
-
-
-def check(lines, what):
-    """Raise on an error line of ngspice's output, as a batch run's log is checked."""
-    for index, line in enumerate(lines):
-        if not spice.ERROR.search(line):
-            continue
-        if "singular matrix" in line and spice.stepping_recovered(lines[index + 1:]):
-            continue
-        raise spice.SimulationError(f"{what}: {line.strip()}")
-
-
-def clamp_group(node, trim, average):
-    """The clamp group of NODE: the trim lines, the detector's clock average or the rest."""
-    if node == average:
-        return "average"
-    if node.startswith(trim):
-        return "trim"
-    return "state"
-
-
-def clamp_lines(index, groups):
-    """Netlist lines that hold each node of INDEX at its own source through the operating point.
-
-    A clamp is a switch closed by its group's gate, which the session raises
-    for the operating point of a run, as an .ic line holds a node. The gate
-    falls over the first 1 ps because a switch opened within 1 fs stalled the
-    first time step. Gates start low.
-    """
-    if set(index) != set(groups):
-        raise ValueError("every clamped node needs a group")
-    unknown = set(groups.values()) - set(CLAMP_GROUPS)
-    if unknown:
-        raise ValueError(f"unknown clamp groups {sorted(unknown)}")
-    lines = ["* RESTART CLAMPS"]
-    for group in CLAMP_GROUPS:
-        lines.append(f"vgate_{group} gate_{group} 0 pulse(0 0 0 1p 1p 1 2)")
-    for node, number in sorted(index.items(), key=lambda item: item[1]):
-        lines.append(f"vclamp{number} clamp{number} 0 0")
-        lines.append(f"sclamp{number} {node} clamp{number} gate_{groups[node]} 0 restart_clamp")
-    lines.append(".model restart_clamp sw vt=0.5 vh=0 ron=0.01 roff=1e12")
-    return "\n".join(lines) + "\n"
