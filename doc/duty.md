@@ -4,7 +4,7 @@ The bench `duty` (`benches/duty.py`) runs the forwarded-clock path on transistor
 
 ## How a sample runs
 
-A sample runs in one interactive ngspice session, which the bench feeds command by command through a pipe (`ngspice -p`). The session loads the bench twice: once with the start-up `.ic` lines for the first clock run, and once more with a clamp on every node of the restart state for all later runs. Each load draws the sample's mismatch from the corner's seed. A clamp is a switch from the node to its own voltage source, closed by a gate that is high for the operating point and falls over the first 1 ps, so it holds a node as an `.ic` line does. Between runs the session alters the trim and `chop` levels, the source phase and the clamp values. A switch opened within 1 fs stalled the first time step, and a behavioural clamp of 10 kS failed the operating point on its own convergence test.
+Each step is its own ngspice run on the same header and netlist, so every run draws the sample's mismatch again from the corner's seed.
 
 - Clock run. Code 16 runs for 12 ns from the simulator start, because the second divider's input bias settles with a time constant of about 2 ns at slow. Every other code starts from the state that code 16 ended in, with its own trim, and runs for 3.5 ns. The duty at vdd/2 and the mean level are read over the last five cycles, and the two halves of that window must agree within 0.02 %.
 - Decision run. The run restarts from the clock run's node voltages, with the source's phase matched, at the point of the last cycle where an RC average of the clock sits on its own mean. The detector's clock average starts at the clock's mean level, so it is settled, and the detector's other nodes start from their operating point. The comparator decides on transistors and is run for 3 ns more. `duty_hi` is read at vdd/2 at the end, and the comparator's input difference is averaged over the last four cycles. The run must repeat its clock run's duty within 0.02 %, which shows that the sample held.
@@ -59,19 +59,7 @@ We note two things about the trimmed duty:
 - The detector balances the clock's mean level, while the row reads the duty at vdd/2. The output's edges are not symmetric about vdd/2, so its mean level sits 0.3 to 0.4 % below the duty, and every trimmed duty lands 0.1 to 0.6 % above 50 %.
 - The chop cancels the comparator's offset but not a mismatch of the mid-rail divider's resistors, which moves the trim point directly. In fast sample 2 the inputs at code 31 in the two chop states put the mid-rail average 4.8 mV high, about 0.25 % of duty.
 
-One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass took about 30 CPU minutes.
-
-With one session a sample, the bench run alone on one free core (`TOMVARA_CORNER=... python3 benches/duty.py`, commit eb63988) took 48 CPU s at tt, 46 at slow and 52 at fast, against 59 CPU s at tt for the same command at 70fb0d5. A run's CPU time went about 13 s to loading the kit's models once a run (0.6 s each, 22 runs at tt), 7 s to operating points and 39 s to transients, which one session leaves as they were. The change was checked against 70fb0d5 with the same commands and with `signoff sim signoff/tomvara.toml duty --corner tt --samples 2`:
-
-| Run | Untrimmed (%) | Codes, chop low and high | Code | Trimmed (%), before | Trimmed (%), after |
-|---|---|---|---|---|---|
-| tt | 49.872 | 17, 18 | 18 | 50.377 | 50.377 |
-| slow | 52.376 | 8, 8 | 8 | 50.35 | 50.354 |
-| fast | 47.900 | 26, 27 | 27 | 50.33 | 50.327 |
-| tt sample 1 | 49.368 | 20, 21 | 21 | 50.635 | 50.634 |
-| tt sample 2 | 49.180 | 23, 19 | 21 | 50.450 | 50.450 |
-
-Slow and fast before are the CI run on e513d6e. Untrimmed duty and codes did not move. The comparator inputs moved by up to 0.05 mV, and the decision runs read their clock about 0.01 % higher, because the clamps open 0.5 ps into the run while the source runs on. In tt sample 1 that moved the decision at code 16 from 1.005 % to 0.994 % below 50 %, so it left the polarity check, which then held four decisions (codes 0 and 31 in both chop states) in place of six.
+One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass take about 30 CPU minutes.
 
 ## Range over the vertices
 
