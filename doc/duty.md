@@ -63,7 +63,7 @@ One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspic
 
 ## Range over the vertices
 
-Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`TOMVARA_CORNER=... python3 benches/duty.py`, commit 46d6e04). Codes 0, 16 and 31 are the bench's own clock runs of those codes on the same cells, and the CPU time is the bench's.
+Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`TOMVARA_CORNER=... python3 benches/duty.py`, commit 46d6e04). That commit ran each sample in one ngspice session, since withdrawn (failure note "Restart clamps in one ngspice session a duty sample"). Its codes and duty agree with the bench of one ngspice run a step wherever both ran, but three cold vertices stopped on the session's restart check. The bench as it stands gives code 29 (50.18 % trimmed) at `ff_1v71_cold` and stops at `ss_1v71_cold` on the same check (43.772 against 43.803 %), both on 70fb0d5. Codes 0, 16 and 31 are the bench's own clock runs of those codes on the same cells, and the CPU time is the bench's.
 
 | Corner | Process, supply, temperature, passives | Code 0 (%) | Code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
