@@ -8,7 +8,10 @@ reading of the plan added cases S1 to S4. Cases V1 to V7 come from a
 review of the first closed loop as built, its benches and one whole sign-off
 run, with the row benches rerun at crossings of the corners. Cases N1 to N5
 come from a reading of the plan for the drawn tank and the noise budget;
-N3 was withdrawn (below the table). The last column
+N3 was withdrawn (below the table). Cases H1 to H3, C1 and J1 come from a
+review of the calibrated loop as built, with the row benches run at points
+of the specification's range that neither CI nor the crossings visited,
+and cases P1 to P5 from a reading of the plan for the regulated tank. The last column
 names the test or run that covers each case. Where that part is not built yet, it gives the key
 of ``signoff/pending`` under which the case is carried.
 
@@ -321,6 +324,108 @@ of ``signoff/pending`` under which the case is carried.
      - ``tests/test_layout.py`` (the resistance on known shapes). Rows
        ``gm_margin`` of bench ``gm`` and ``tank_gm_margin`` of the tank's
        own sign-off at every corner, with the resistors in.
+
+   * - H1
+     - At tt, 1.71 V, -40 C the operating point was non-physical (the bias
+       cell's ``resistor_top`` at -584 V, the first divider's ``ip`` and
+       ``in`` at 86.8 V, 58.8 mA from vdd) and every oscillator transient
+       aborted within 20 ps. The start-up ``.ic`` on outp and outn also
+       drove 18.9 mA through the coil in every operating point.
+     - high
+     - ngspice's first Newton solve, with no stepping and no warning, landed
+       on a root where the kit's xhigh_po model has a negative resistance
+       (failure note on the false operating point). The bias cell has no
+       second state. ``spice.run`` now checks the starting point of every
+       deck: a node outside -0.3 V to vdd + 1.2 V or a supply current over
+       twice its budget stops the deck before its analyses, and the deck is
+       run once more with ``.option noopiter``. The oscillator decks start
+       from a differential current pulse and hold no ``.ic`` on the tank.
+     - ``tests/test_spice.py`` (a node at -584 V named, a supply over budget,
+       garbled and missing output). Bench ``vco`` at ``tt_1v71_cold``:
+       fmin 3.844, fmax 4.344 GHz. The vertices of the crossings record.
+   * - H2
+     - The supply is a tuning input. At ff, 1.89 V, 125 C with low passives
+       ``tuning_high`` was 4.098 GHz (4.163 GHz at 1.71 V), about
+       -360 MHz/V on code 0.
+     - high
+     - The oscillator supply regulator, a tail set from a supply-independent
+       reference, and the band judged at both temperature ends. Not built
+       yet.
+     - ``supply_pushing`` and ``regulator_psrr``, not built (pending key
+       ``ldo``). ``tuning_high`` at the vertices in the crossings record
+       (pending key ``crossings``).
+   * - H3
+     - The duty search ended on code 0 at ff, 1.89 V, 125 C and on code 31 at
+       tt, 1.71 V, -40 C, before mismatch.
+     - medium
+     - Open. Code 16 spans 43.8 to 55.2 % over the vertices while the trim
+       covers about 8 %, and a wider array drifts as fast as it widens
+       (failure note on the trim's drift). The copies tried are recorded.
+     - Bench ``duty`` at the 12 vertices and four crossings, recorded in the
+       forwarded-clock note (pending key ``duty-range``).
+   * - C1
+     - CI could not land on a two-core machine: 70 minutes on 8 cores, about
+       285 CPU-minutes, against 120 minutes on two cores.
+     - high
+     - Cheaper oscillator points (a pulse start from the deck's own operating
+       point, a shorter read window, the calibration inside each point
+       deck), a 50 ps pump step with a tight charge tolerance, a shorter
+       PFD deck, the cycles bench as one transient, the noise budget's tail
+       runs in one transient, worker pools from the usable CPUs. Each cut
+       checked against the figures before it.
+     - The CPU table that ``.ci/run`` prints (``tools/ci_cost.py`` and
+       ``tests/test_ci_cost.py``), and the CI cost note with the run on two
+       CPUs.
+   * - J1
+     - The noise budget's tail term moved 6 % at fast when the oscillator's
+       read window went from 15 to 9 ns (jitter 1.325 to 1.396 ps).
+     - medium
+     - Every run length and read window of the budget is one setting, and
+       ``benches/model.py --convergence`` doubles each in turn and fails on a
+       move of 2 % or more.
+     - The convergence record of the noise budget note.
+   * - P1
+     - ``supply_pushing`` could not be met with a perfect regulator, because
+       the tail is vdd/2 across res_high_po and pushes 83 to 249 MHz/V
+       through the amplitude.
+     - high
+     - The bias cell gains ``vref``, which does not follow vdd, and the
+       tail's set point moves to vosc or ``vref``. Not built yet.
+     - ``supply_pushing`` (pending key ``ldo``).
+   * - P2
+     - 30 dB at 10 MHz on 200 pF at 120 mV of dropout is out of reach (an
+       ideal device's output resistance is under 275 Ohm there).
+     - high
+     - At least 200 mV across the pass device at 1.71 V, the decoupling
+       sized from its measured output resistance, 20 dB binding and 30 dB as
+       a stretch row. Not built yet.
+     - ``regulator_psrr`` and ``regulator_psrr_target`` (pending key
+       ``ldo``).
+   * - P3
+     - Re-sizing the proportional path moves every corner alike and cannot
+       narrow the bandwidth's spread (1.74 to 1 today).
+     - high
+     - The spread of Ip R Kp is cut to 1.6 or less first, by holding the
+       small varactor's bias over temperature or a proportional current that
+       follows Kp, and the slope study reports the span. Not built yet.
+     - Rows ``bandwidth_low`` and ``bandwidth_high``; the slope study
+       (pending key ``ldo``).
+   * - P4
+     - Buying the pair's margin with tail current can break the jitter row at
+       fast, where the tail's term is 1.32 of 1.396 ps.
+     - high
+     - Margin first from a lower-loss accumulation device, tail current only
+       where the margin is short, jitter at fast kept under 1.43 ps. Not
+       built yet.
+     - Row ``jitter`` at fast, recomputed after each change of the tank.
+   * - P5
+     - A reference filtered below 10 kHz settles in tens of microseconds,
+       while the sequencer waits 1 us for the bias.
+     - medium
+     - A start-up bypass of the filter, the wait sized from an enable
+       transient at ss, 1.71 V, -40 C, and vosc's settling in the model's
+       cold start. Not built yet.
+     - Pending key ``ldo``.
 
 N3 was raised as a -41 dBc reference spur from the proportional pump's
 25 ps offset. The arithmetic gives about -59 dBc instead, because the ripple
