@@ -1,6 +1,7 @@
 """Ten reference cycles of the whole transistor loop, started in lock (signoff bench `cycles`)."""
 import json
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,33 +12,43 @@ from tomvara import measure, operating, spice  # noqa: E402
 REFERENCE = operating.REFERENCE
 RATIO = operating.RATIO
 PERIOD = 1 / REFERENCE
-WARM_UP = 5 * PERIOD      # oscillator start-up and divider flush
-ENABLE = WARM_UP - 1.5 * PERIOD   # pumps on, after the reference's first edge
+WARM_UP = 5 * PERIOD      # oscillator start-up and divider flush, frequency read over its second half
 LEAD = 100e-12            # ref leads fb by this much at its first edge
 CYCLES = 10
 TRIM = 16                 # forwarded-clock trim at mid-code
+
+# start-up kick, 100 fC differential
+KICK_CURRENT = 2e-3
+KICK_WIDTH = 50e-12
+
+# vi correction after the warm-up
+NOMINAL_CINT = 40e-12     # sizes the first charge alone
+CHARGE_WIDTH = 1e-9
+EDGE = 10e-12
+READ = 2.2e-9             # second charge, from the end of the warm-up
+READY = 3.5e-9            # both charges in, from the end of the warm-up
+ENABLE_LEAD = 1.5 * PERIOD
+COUNT_FROM = WARM_UP + READY + ENABLE_LEAD
+PLACE = COUNT_FROM - 3 * PERIOD - 0.5e-9
+STOP = COUNT_FROM + (CYCLES + 1.5) * PERIOD
+
+# ngspice echoes six digits, so frequencies are echoed as their error from the target
+ECHOED = ("counted_s", "placed_error_hz", "running_error_hz", "vi_step_v", "vi_moved_v", "vi_capacitance_f")
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def deck(setup, fit, vi, stop, data, reference_edge=None):
+def circuit(setup, fit, vi):
+    """The whole deck up to its control section, reference and pumps held off."""
     vdd = setup.vdd
     bank = bits(fit["code"], 4)
     trim = bits(TRIM, 5)
-    if reference_edge is None:
-        reference = "vref refsrc 0 0"
-        enable = "vcpen cp_en 0 0"
-    else:
-        reference = (f"vref refsrc 0 pulse(0 {vdd} {reference_edge - 75e-12:.6e} 150p 150p "
-                     f"{PERIOD / 2 - 150e-12:.6e} {PERIOD:.6e})")
-        # The pumps come on a cycle and a half before the counted window, so the
-        # charge their enable injects on vi has settled before the first counted cycle.
-        enable = (f"vcpen cp_en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + 100e-12:.6e} {vdd})")
     controls = "\n".join(
         [f"vb{index} b{index} 0 {vdd * level}" for index, level in enumerate(bank)]
         + [f"vt{index} t{index} 0 {vdd * level}" for index, level in enumerate(trim)])
+    pulse_width = PERIOD / 2 - 150e-12
     return f"""Tomvara whole transistor loop, ten reference cycles
 .include {setup.header}
 .include {setup.netlist}
@@ -47,13 +58,14 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * REFERENCE
-{reference}
+* Held low until the control section places its first edge ahead of fb's.
+vref refsrc 0 pulse(0 {vdd} 1 150p 150p {pulse_width:.6e} {PERIOD:.6e})
 rref refsrc ref 50
 
 * CONTROL
 ven en 0 {vdd}
 vvco vco_en 0 {vdd}
-{enable}
+vcpen cp_en 0 pulse(0 {vdd} 1 100p 100p 1 2)
 vpreset preset 0 0
 vchop chop 0 0
 {controls}
@@ -62,20 +74,130 @@ xtop vdd vss ref en vco_en cp_en preset chop b0 b1 b2 b3 t0 t1 t2 t3 t4
 + fclk ref_half fb_half vi_hi vi_lo duty_hi tomvara
 cload fclk vss 200f
 
-* A small imbalance starts the oscillator in a noiseless run, and the CML
-* latches are set off their metastable point for the same reason.
-.ic v(xtop.vi)={vi:.6f} v(xtop.outp)={vdd + 0.05:.4f} v(xtop.outn)={vdd - 0.05:.4f}
+* START-UP KICK
+* A noiseless run never leaves the balanced point. The tank is kicked by a
+* short current pulse, because an .ic on its nodes holds during the operating
+* point and drives DC current through the coil.
+ikick xtop.outn xtop.outp pulse(0 {KICK_CURRENT:g} 10p 10p 10p {KICK_WIDTH:.3e} 1)
+
+* VI CORRECTION
+icharge1 0 xtop.vi pulse(0 0 1 {EDGE:.3e} {EDGE:.3e} {CHARGE_WIDTH:.3e} 2)
+icharge2 0 xtop.vi pulse(0 0 1 {EDGE:.3e} {EDGE:.3e} {CHARGE_WIDTH:.3e} 2)
+
+* The CML latches are set off their metastable point, as noise would set them.
+.ic v(xtop.vi)={vi:.6f}
 .ic v(xtop.d1p)={vdd - 0.1:.3f} v(xtop.d1n)={vdd - 0.6:.3f} v(xtop.d1qp)={vdd - 0.1:.3f} v(xtop.d1qn)={vdd - 0.6:.3f}
 .ic v(xtop.d2p)={vdd - 0.1:.3f} v(xtop.d2n)={vdd - 0.6:.3f} v(xtop.d2qp)={vdd - 0.1:.3f} v(xtop.d2qn)={vdd - 0.6:.3f}
+"""
 
-.control
+
+def tank_frequency(name, start):
+    """Control lines setting NAME to the tank's mean frequency from START to the present time.
+
+    As measure.frequency, rising crossings counted over the span between the first and the last.
+    meas takes no difference of two nodes, so the tank's voltage is made a vector
+    of its own, again at each pause.
+    """
+    return f"""let tank = v(xtop.outp) - v(xtop.outn)
+meas tran {name}_first when tank=0 rise=1 from={start:.6e}
+meas tran {name}_second when tank=0 rise=2 from={start:.6e}
+meas tran {name}_last when tank=0 rise=last
+let {name}_cycles = floor(({name}_last - {name}_first) / ({name}_second - {name}_first) + 0.5)
+let {name} = {name}_cycles / ({name}_last - {name}_first)
+"""
+
+
+def control(setup, fit, data):
+    """One transient: warm-up, ref placed on fb's edges, vi moved by the warm-up's error, ten cycles.
+
+    The run pauses three times. Before ref's first edge, fb's edges are projected
+    past the vi correction at the target frequency and ref is placed LEAD ahead
+    of one of them. At the end of the warm-up a first charge moves vi by its
+    nominal capacitance. Once that step is read, a second charge finishes the move.
+    """
+    vdd = setup.vdd
+    target = fit["target_hz"]
+    width = 4 / target
+    turn = WARM_UP + READ / 2
+    vectors = "v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)"
+    return f""".control
 set num_threads=1
-save v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)
-tran 2p {stop:.6e} 0 5p
-wrdata {data} v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)
+save {vectors}
+stop when time = {PLACE:.6e}
+stop when time = {WARM_UP:.6e}
+stop when time = {WARM_UP + READ:.6e}
+tran 2p {STOP:.6e} 0 5p
+
+* PLACE REF
+{tank_frequency("placed_hz", WARM_UP / 2)}meas tran fb_last when v(xtop.fb)={vdd / 2:.4f} rise=last
+let fb_turns = ({turn:.6e} - fb_last) * placed_hz / {RATIO}
+let edge_count = ceil(fb_turns + ({COUNT_FROM:.6e} - {turn:.6e}) * {REFERENCE:.6e})
+let counted_s = {turn:.6e} + (edge_count - fb_turns) / {REFERENCE:.6e} - {LEAD:.3e}
+let placed_error_hz = placed_hz - {target:.6e}
+let ref_at = counted_s - 3 * {PERIOD:.6e} - 75p
+let enable_at = counted_s - {ENABLE_LEAD:.6e}
+let finish = counted_s + {CYCLES + 0.5} * {PERIOD:.6e}
+alter @vref[pulse] = [ 0 {vdd} $&ref_at 150p 150p {PERIOD / 2 - 150e-12:.6e} {PERIOD:.6e} ]
+alter @vcpen[pulse] = [ 0 {vdd} $&enable_at 100p 100p 1 2 ]
+stop when time = $&finish
+resume
+
+* FIRST CHARGE
+{tank_frequency("running_hz", WARM_UP / 2)}meas tran vi_before avg v(xtop.vi) from={WARM_UP - width:.6e} to={WARM_UP:.6e}
+let running_error_hz = running_hz - {target:.6e}
+let vi_step_v = -running_error_hz / {fit["ki_hz_per_v"]:.6e}
+let first_charge = vi_step_v * {NOMINAL_CINT:.3e}
+let first_current = first_charge / {CHARGE_WIDTH + EDGE:.6e}
+alter @icharge1[pulse] = [ 0 $&first_current {WARM_UP + EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {CHARGE_WIDTH:.3e} 2 ]
+resume
+
+* SECOND CHARGE
+meas tran vi_after avg v(xtop.vi) from={WARM_UP + READ - width:.6e} to={WARM_UP + READ:.6e}
+let vi_moved_v = vi_after - vi_before
+* A step too small to read leaves the nominal capacitance, for a second charge near zero.
+let vi_capacitance_f = {NOMINAL_CINT:.3e}
+if abs(vi_moved_v) > 1e-4
+  let vi_capacitance_f = first_charge / vi_moved_v
+end
+let second_current = (vi_step_v - vi_moved_v) * vi_capacitance_f / {CHARGE_WIDTH + EDGE:.6e}
+alter @icharge2[pulse] = [ 0 $&second_current {WARM_UP + READ + EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {CHARGE_WIDTH:.3e} 2 ]
+resume
+
+{"".join(f'echo "{name} = $&{name}"{chr(10)}' for name in ECHOED)}wrdata {data} {vectors}
 .endc
 .end
 """
+
+
+def deck(setup, fit, vi, data):
+    return circuit(setup, fit, vi) + "\n" + control(setup, fit, data)
+
+
+def echoed(log):
+    """The control section's placement and correction figures from an ngspice log."""
+    values = {}
+    for name in ECHOED:
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name} is echoed {len(found)} times in the log, expected once")
+        values[name] = float(found[0])
+        if not np.isfinite(values[name]):
+            raise spice.SimulationError(f"{name} is not a number in the log")
+    return values
+
+
+def counted_edges(time, ref, vdd, counted):
+    """The CYCLES + 1 buffered reference edges from the first counted one."""
+    edges = measure.crossings(time, ref, vdd / 2, "rise")
+    edges = edges[edges > counted - PERIOD / 2][:CYCLES + 1]
+    if edges.size < CYCLES + 1:
+        raise spice.SimulationError(f"only {edges.size} reference edges after the warm-up")
+    return edges
+
+
+def warm_frequency(time, outp, outn):
+    warm = time <= WARM_UP
+    return measure.frequency(time[warm], outp[warm] - outn[warm], level=0.0, start=WARM_UP / 2)
 
 
 def main():
@@ -84,34 +206,20 @@ def main():
     vi = operating.vi_for(fit, setup, fit["target_hz"])
     (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
 
-    # warm-up alone, to find where fb's edges fall
-    spice.run(setup, "warm", spice.seeded(setup, "warm", deck(setup, fit, vi, WARM_UP, "warm.dat")))
-    time, (outp, outn, _, _, _, _, _, fb) = spice.read_wrdata(setup.dir / "warm.dat", 8)
-    running = measure.frequency(time, outp - outn, level=0.0, start=WARM_UP / 2)
-    fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
-    settled = fb_edges[fb_edges > WARM_UP / 2]
-    if settled.size < 3:
-        raise spice.SimulationError(f"only {settled.size} fb edges after start-up")
-
-    # The whole deck runs a few MHz away from the fit, so vi is moved by the
-    # measured error and fb's edges are scaled to the corrected frequency.
-    vi -= (running - fit["target_hz"]) / fit["ki_hz_per_v"]
-    settled = settled * running / fit["target_hz"]
-    first = settled[-1]
-    while first > WARM_UP - 2 * PERIOD:
-        first -= PERIOD
-    reference_edge = first - LEAD
-
-    stop = WARM_UP + (CYCLES + 1.5) * PERIOD
-    spice.run(setup, "cycles", spice.seeded(setup, "cycles", deck(setup, fit, vi, stop, "cycles.dat", reference_edge)))
+    log = spice.run(setup, "cycles", spice.seeded(setup, "cycles", deck(setup, fit, vi, "cycles.dat")))
+    placed = echoed(log)
     # Phase is read at the PFD's buffered clocks, where it is compared.
     time, (outp, outn, ref, fb, vi_wave, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
 
-    ref_edges = measure.crossings(time, ref, setup.vdd / 2, "rise")
+    # The run moved vi by the error ngspice read, which must be this one.
+    running = warm_frequency(time, outp, outn)
+    error = running - fit["target_hz"]
+    if abs(error - placed["running_error_hz"]) > 10e3:
+        raise spice.SimulationError(f"the run corrected vi for {placed['running_error_hz'] / 1e6:.4f} MHz, "
+                                    f"the warm-up ran {error / 1e6:.4f} MHz off")
+
+    ref_edges = counted_edges(time, ref, setup.vdd, placed["counted_s"])
     fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > WARM_UP][:CYCLES + 1]
-    if ref_edges.size < CYCLES + 1:
-        raise spice.SimulationError(f"only {ref_edges.size} reference edges after the warm-up")
     errors = measure.phase_error(ref_edges, fb_edges)
 
     # count on the tank itself
@@ -140,12 +248,13 @@ def main():
     power = measure.mean_power(time, setup.vdd, -supply, ref_edges[0], ref_edges[-1])
     np.savetxt(setup.dir / "cycles.csv", np.column_stack([ref_edges[:CYCLES], errors[:CYCLES]]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    (setup.dir / "placement.json").write_text(json.dumps(placed, indent=1))
 
     spice.figure("count_error", count_error)
     spice.figure("sign_errors", sign_errors)
     spice.figure("power_mw", power * 1e3)
     spice.figure("first_error_ps", errors[0] * 1e12)
-    spice.figure("warm_error_mhz", (running - fit["target_hz"]) / 1e6)
+    spice.figure("warm_error_mhz", error / 1e6)
     setup.done()
 
 

@@ -83,3 +83,79 @@ def test_control_loads_follow_the_tank_and_the_top_level(tmp_path):
     assert sum(line.split()[2] == "vi" for line in text.splitlines() if "_load " in line) >= 2
     assert sum(line.split()[2] == "vp" for line in text.splitlines() if "_load " in line) >= 2
     assert "cw_vp vp 0" in text and "cw_vi vi 0" in text
+
+
+# WHOLE TRANSISTOR LOOP
+
+import cycles  # noqa: E402
+from tomvara import spice  # noqa: E402
+
+PLACED = {"counted_s": 6.1e-8, "placed_error_hz": -2.28e6, "running_error_hz": -2.315e6, "vi_step_v": 0.0056,
+          "vi_moved_v": 0.0095, "vi_capacitance_f": 4.3e-11}
+
+
+def placement_log(values):
+    return "Doing analysis\n" + "".join(f"{name} = {value:e}\n" for name, value in values.items()) + "done\n"
+
+
+def test_echoed_placement_reads_every_figure():
+    assert cycles.echoed(placement_log(PLACED)) == pytest.approx(PLACED, rel=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    placement_log({name: value for name, value in PLACED.items() if name != "counted_s"}),
+    placement_log(PLACED) + "counted_s = 1e-8\n",
+    placement_log({**PLACED, "vi_moved_v": float("nan")}),
+    "",
+])
+def test_echoed_placement_refuses_a_missing_or_garbled_log(log):
+    with pytest.raises(spice.SimulationError):
+        cycles.echoed(log)
+
+
+def square(time, period, first):
+    return 1.8 * (((time - first) % period) < period / 2) * (time >= first)
+
+
+def test_counted_edges_start_at_the_counted_one():
+    time = np.arange(0, 200e-9, 1e-12)
+    ref = square(time, cycles.PERIOD, 20.05e-9)
+    edges = cycles.counted_edges(time, ref, 1.8, 52.1e-9)
+    assert edges.size == cycles.CYCLES + 1
+    assert edges[0] == pytest.approx(52.05e-9, abs=1e-12)
+    assert np.diff(edges) == pytest.approx(np.full(cycles.CYCLES, cycles.PERIOD), abs=1e-12)
+
+
+def test_counted_edges_refuse_a_short_run():
+    time = np.arange(0, 120e-9, 1e-12)
+    with pytest.raises(spice.SimulationError):
+        cycles.counted_edges(time, square(time, cycles.PERIOD, 20.05e-9), 1.8, 52.1e-9)
+
+
+def test_warm_frequency_reads_the_warm_up_alone():
+    time = np.arange(0, 80e-9, 2e-12)
+    warm = time <= cycles.WARM_UP
+    # 3.998 GHz during the warm-up, 4.2 GHz after it
+    phase = np.where(warm, 3.998e9 * time, 3.998e9 * cycles.WARM_UP + 4.2e9 * (time - cycles.WARM_UP))
+    wave = 0.5 * np.sin(2 * np.pi * phase)
+    assert cycles.warm_frequency(time, wave, -wave) == pytest.approx(3.998e9, rel=2e-4)
+
+
+def test_warm_frequency_refuses_a_dead_tank():
+    time = np.arange(0, 80e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        cycles.warm_frequency(time, np.zeros_like(time), np.zeros_like(time))
+
+
+def test_cycles_deck_kicks_the_tank_without_an_ic_on_it():
+    class Deck:
+        vdd = 1.8
+        header = pathlib.Path("header.spice")
+        netlist = pathlib.Path("cells.spice")
+
+    text = cycles.deck(Deck, {"code": 8, "target_hz": 4e9, "ki_hz_per_v": 220e6}, 0.92, "cycles.dat")
+    ics = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert ics and not any(node in line for line in ics for node in ("outp", "outn", "coilp", "coiln"))
+    assert "ikick xtop.outn xtop.outp pulse(" in text
+    assert ".ic v(xtop.vi)=0.920000" in text
+    assert text.count("stop when time") == 4

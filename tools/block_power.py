@@ -109,8 +109,8 @@ def run(setup, bench):
     split_path.write_text(top)
     vectors = sense_vectors(instances)
 
-    def deck(fit, vi, stop, data, reference_edge=None):
-        text = bench.deck(setup, fit, vi, stop, data, reference_edge)
+    def deck(fit, vi, data):
+        text = bench.deck(setup, fit, vi, data)
         if any(text.count(line) != 1 for line in (f".include {spice.TOP}", "\nsave ", "\nwrdata ")):
             raise PowerError("the cycles deck no longer has one top-level include, save and wrdata line")
         text = text.replace(f".include {spice.TOP}", f".include {split_path}")
@@ -122,32 +122,16 @@ def run(setup, bench):
         # vdd now touches only voltage sources, so KLU has no diagonal entry for its node set.
         return re.sub(r"^\.nodeset v\(vdd\)=\S+\n", "", spice.seeded(setup, name, text), flags=re.M)
 
-    # same warm-up and reference placement as the cycles bench
+    # same run and reference placement as the cycles bench
     fit = bench.operating.tuning_fit(setup)
     vi = bench.operating.vi_for(fit, setup, fit["target_hz"])
-    spice.run(setup, "warm", seeded("warm", deck(fit, vi, bench.WARM_UP, "warm.dat")))
-    time, (outp, outn, _, _, _, _, _, fb) = spice.read_wrdata(setup.dir / "warm.dat", 8)
-    running = measure.frequency(time, outp - outn, level=0.0, start=bench.WARM_UP / 2)
-    fb_edges = measure.crossings(time, fb, setup.vdd / 2, "rise")
-    settled = fb_edges[fb_edges > bench.WARM_UP / 2]
-    if settled.size < 3:
-        raise spice.SimulationError(f"only {settled.size} fb edges after start-up")
-    vi -= (running - fit["target_hz"]) / fit["ki_hz_per_v"]
-    settled = settled * running / fit["target_hz"]
-    first = settled[-1]
-    while first > bench.WARM_UP - 2 * bench.PERIOD:
-        first -= bench.PERIOD
-    stop = bench.WARM_UP + (bench.CYCLES + 1.5) * bench.PERIOD
-    spice.run(setup, "cycles", seeded("cycles", deck(fit, vi, stop, "cycles.dat", first - bench.LEAD)))
+    placed = bench.echoed(spice.run(setup, "cycles", seeded("cycles", deck(fit, vi, "cycles.dat"))))
 
     time, (_, _, ref, _, _, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
     block_time, currents = spice.read_wrdata(setup.dir / "cycles_blocks.dat", len(instances))
     if block_time.size != time.size or np.any(block_time != time):
         raise PowerError("the block currents and the deck's vectors have different time points")
-    ref_edges = measure.crossings(time, ref, setup.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > bench.WARM_UP][:bench.CYCLES + 1]
-    if ref_edges.size < bench.CYCLES + 1:
-        raise spice.SimulationError(f"only {ref_edges.size} reference edges after the warm-up")
+    ref_edges = bench.counted_edges(time, ref, setup.vdd, placed["counted_s"])
     total, powers = block_powers(time, setup.vdd, supply, currents, ref_edges[0], ref_edges[-1])
     return instances, total, powers
 
