@@ -15,6 +15,8 @@ PRESET_OFFSET = 2e6        # preset frequency error, the most the fit is trusted
 PHASE_OFFSET = 300e-12     # fb lags ref at the start
 CYCLES = 320               # reference cycles in the settling run
 HOLD_CYCLES = 32
+STEP = 10e-12
+MAX_STEP = 20e-12
 COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's quintic
 
 
@@ -22,7 +24,7 @@ def characterise(setup):
     # The pumps, monitor and divider chain do not depend on the oscillator's fit,
     # so they run beside it.
     target = RATIO * REFERENCE
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
         blocks = pool.submit(block_fits, setup, target)
         fit = operating.tuning_fit(setup, target)
         fit.update(blocks.result())
@@ -181,7 +183,7 @@ bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first +
 
 .control
 set num_threads=1
-tran 10p {stop:.6e} 0 20p
+tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 wrdata settle.dat v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 .endc
 .end
