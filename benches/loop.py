@@ -22,12 +22,17 @@ COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's
 
 def characterise(setup):
     # The pumps, monitor and divider chain do not depend on the oscillator's fit,
-    # so they run beside it.
+    # so they run beside it when a second CPU is free.
     target = RATIO * REFERENCE
-    with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        blocks = pool.submit(block_fits, setup, target)
+    if spice.workers() > 1:
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            blocks = pool.submit(block_fits, setup, target)
+            fit = operating.tuning_fit(setup, target)
+            fit.update(blocks.result())
+    else:
+        blocks = block_fits(setup, target)
         fit = operating.tuning_fit(setup, target)
-        fit.update(blocks.result())
+        fit.update(blocks)
     fit["vi_preset"] = float(operating.vi_for(fit, setup, fit["target_hz"] + PRESET_OFFSET))
     fit["preset_offset_hz"] = PRESET_OFFSET
     fit["phase_offset_s"] = PHASE_OFFSET
