@@ -84,9 +84,10 @@ power:
 # CROSSINGS AND VERTICES
 # Every block deck and row bench once at each crossing and vertex of the corners,
 # outside CI, recorded in doc/crossings.md. CORNERS picks a subset (names, or
-# crossings or vertices). The whole sweep takes about 12 CPU hours.
+# crossings or vertices). The whole sweep takes about 12 CPU hours. The tank is
+# extracted first, because every bench that holds the oscillator simulates it.
 .PHONY: crossings
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py --record doc/crossings.md $(if $(CORNERS),--corners $(CORNERS))
 
 # DESIGN REVIEW R8
