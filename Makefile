@@ -19,7 +19,8 @@ lsweep:
 
 # BLOCK DECKS
 # Each deck runs in its own folder beside header.spice (the corner's models)
-# and cells.spice (every cell), as signoff lays out a command bench.
+# and cells.spice (every cell), as signoff lays out a command bench, and its
+# operating point is checked before its analyses (tools/block.py).
 blocks: $(BLOCKS)
 
 $(BLOCKS):
@@ -27,7 +28,7 @@ $(BLOCKS):
 	$(PYTHON) tomvara/corners.py $(CORNER) $(RUN)/header.spice
 	cat $(filter-out cells/tomvara.spice,$(wildcard cells/*.spice)) > $(RUN)/cells.spice
 	cp benches/$@.sp $(RUN)/
-	cd $(RUN) && ngspice -b $@.sp > $@.log 2>&1 || (tail -20 $@.log; exit 1)
+	$(PYTHON) tools/block.py $@ $(RUN) $(CORNER) || (tail -20 $(RUN)/$@.log; exit 1)
 	@grep -E '^[a-z_0-9]+ = ' $(RUN)/$@.log | sed 's/^/$@ $(CORNER): /'
 
 test:

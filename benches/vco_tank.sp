@@ -55,8 +55,10 @@ xinv0p b0 high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 xinv0n b0 high 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start from a small differential offset, since the balanced operating point never leaves itself.
-.ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}
+* Start from the operating point with a differential charge across the tank, since the
+* balanced point never leaves itself; 0.83 pC lands near the settled amplitude at tt and
+* puts no DC current through the coil, as in the oscillator benches.
+ikick outn outp pulse(0 27.67m 0 10p 10p 20p 1)
 .option method=trap
 
 .control

@@ -338,11 +338,16 @@ of ``signoff/pending`` under which the case is carried.
        second state. ``spice.run`` now checks the starting point of every
        deck: a node outside -0.3 V to vdd + 1.2 V or a supply current over
        twice its budget stops the deck before its analyses, and the deck is
-       run once more with ``.option noopiter``. The oscillator decks start
-       from a differential current pulse and hold no ``.ic`` on the tank.
+       run once more with ``.option noopiter``. The block decks of
+       ``make`` go through the same runner (``tools/block.py``). The
+       oscillator decks, the ``vco_tank`` block deck among them, start from
+       a differential current pulse and hold no ``.ic`` on the tank.
      - ``tests/test_spice.py`` (a node at -584 V named, a supply over budget,
-       garbled and missing output). Bench ``vco`` at ``tt_1v71_cold``:
-       fmin 3.844, fmax 4.344 GHz. The vertices of the crossings record.
+       garbled and missing output) and ``tests/test_block.py``. Bench
+       ``vco`` at ``tt_1v71_cold``: fmin 3.844, fmax 4.344 GHz. ``make
+       CORNER=tt_1v71_cold vco_tank``: the check names the bias cell's
+       resistor at -584 V and the rerun oscillates at 4.321 GHz. The
+       vertices of the crossings record.
    * - H2
      - The supply is a tuning input. At ff, 1.89 V, 125 C with low passives
        ``tuning_high`` was 4.098 GHz (4.163 GHz at 1.71 V), about

@@ -54,7 +54,12 @@ The check costs what the deck's own operating point costs, because ngspice solve
 
 The pump deck and the whole loop at the cold vertex need gmin stepping for their operating point, and the check repeats it.
 
+## Block decks
+
+The block decks of `benches/` ran straight from `make` and bypassed the check. In the vertices sweep on ef059ec the `vco_tank` deck at `tt_1v71_cold` sat on the same false point and crawled at a step of about 0.3 fs. The decks now run through `tools/block.py`, which makes the same check with the IP's supply budget and reruns a failing deck with gmin stepping from the start. `make CORNER=tt_1v71_cold vco_tank` then named `v(xbias.xrset.t1)` at -584.3 V, and the rerun oscillated at 4.321 GHz with 1137 mV of amplitude. A measure that fails is left to the deck, because the sensitivity searches step until one fails.
+
+The `vco_tank` deck now starts from the same differential current pulse as the oscillator benches (0.83 pC, no `.ic` across the coil). At tt its figures moved from 4.175 to 4.196 GHz and from 1158 to 1128 mV, and the tail current printed from its first operating point from 3531 to 3333 uA, the old figure being the one with the coil's forced 18.9 mA in it. The deck reads rises 30 to 55, about 7 to 13 ns from the start, with vi behind the 40 pF integral capacitor and its resistor, and neither start was checked for settling there. The deck is a quick look at the oscillator; the rows come from the `vco` bench.
+
 ## Open points
 
-- The oscillator point at tt costs 13.6 s of CPU with the transient-start check, against 12.0 s with a plain op, because the point with the tank's `.ic` held needs gmin stepping. The check costs in the table were taken with the plain op.
-- The `.ic` of +-50 mV on the tank nodes drives about 18.9 mA of DC through the coil before each oscillator transient starts. That belongs to the oscillator decks.
+- The oscillator point at tt costs 13.6 s of CPU with the transient-start check, against 12.0 s with a plain op, because the point with the tank's `.ic` held needs gmin stepping. The check costs in the table were taken with the plain op, and the points now start from a pulse with no `.ic`.
