@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
 import copy
 import csv
+import json
 import pathlib
 import sys
 
@@ -89,7 +91,7 @@ def start_phase(tables, reference):
 
 # OPERATING POINT
 
-def acquire(parameters, tables, reference, temperature):
+def acquire(parameters, tables, reference, temperature, lock_cycles=LOCK_CYCLES, settled_cycles=SETTLED_CYCLES):
     """Search, release and lock at one reference and temperature.
 
     Returns the search result, and for a successful search the loop at its
@@ -103,13 +105,13 @@ def acquire(parameters, tables, reference, temperature):
     loop.state[model.E] = start_phase(tables, reference)
     loop.run(2 * RELEASE_HALF_CYCLES, preset=False, enable=False)
     detector = control.LockDetector()
-    trace = loop.run(LOCK_CYCLES)
+    trace = loop.run(lock_cycles)
     locked = step_detector(detector, *detector_inputs(trace, loop))
     first = np.argmax(locked) if locked.any() else -1
     point.update(loop=loop, detector=detector, locked=bool(locked[-1]),
                  lock_half_cycles=int(first) + 1 if first >= 0 else None,
-                 vi=float(np.mean(trace.vi[-SETTLED_CYCLES:])),
-                 vp=float(np.mean(trace.vp[-SETTLED_CYCLES:])),
+                 vi=float(np.mean(trace.vi[-settled_cycles:])),
+                 vp=float(np.mean(trace.vp[-settled_cycles:])),
                  slips=trace.slip_count())
     return point
 
@@ -262,24 +264,103 @@ def study(parameters, folder=None):
 
 # NOISE
 
-def noise_point(parameters, temperature):
+def noise_point(parameters, temperature, lock_cycles=LOCK_CYCLES, settled_cycles=SETTLED_CYCLES):
     """The lock at the nominal reference and the corner's own temperature, for the noise budget."""
     tables = model.Tables(parameters)
-    point = acquire(parameters, tables, NOISE_REFERENCE, temperature)
+    point = acquire(parameters, tables, NOISE_REFERENCE, temperature, lock_cycles, settled_cycles)
     if point["cal_fail"] or not point["locked"]:
         raise StudyError(f"no lock at {NOISE_REFERENCE / 1e6:g} MHz and {temperature:g} C for the noise budget")
     return tables, point
 
 
+# CONVERGENCE
+
+CONVERGED = 0.02                 # largest change of a row with its window doubled
+TERMS = ("isf", "tail", "sweep", "grid", "lock")
+
+
+def convergence(setup):
+    """Every row of the noise budget with each term's window doubled in turn, from the last bench run.
+
+    The bench's own run at the corner leaves the fitted parameters and the
+    divider chain's run in its folder. The "lock" term doubles the model's
+    lock and its settled average, which set the operating point.
+    """
+    path = setup.dir / "model_parameters.json"
+    if not path.exists():
+        raise StudyError(f"{path} is missing, so the bench must run at {setup.corner} first")
+    parameters = model.load_parameters(path)
+    runs = {}
+    base = noise.Windows()
+    budgets = {}
+    tables, point = noise_point(parameters, setup.temp)
+    budgets["base"] = noise.estimate(setup, tables, point, setup.temp, spice.workers(), base, runs)
+    for term in TERMS:
+        if term == "lock":
+            # The oscillator's runs are kept, so this term is the loop's shaping at the longer lock
+            tables, point = noise_point(parameters, setup.temp, 2 * LOCK_CYCLES, 2 * SETTLED_CYCLES)
+            windows = base
+            moved = {key: point[key] - budgets["base"]["details"][f"{key}_v"] for key in ("vi", "vp")}
+        else:
+            tables, point = noise_point(parameters, setup.temp)
+            windows = base.doubled(term)
+        budgets[term] = noise.estimate(setup, tables, point, setup.temp, spice.workers(), windows, runs)
+    rows = list(budgets["base"]["details"]["jitter_fs"]) + ["total"]
+    table = {}
+    for term in ("base",) + TERMS:
+        jitter = dict(budgets[term]["details"]["jitter_fs"], total=budgets[term]["figures"]["jitter_ps"] * 1e3)
+        table[term] = jitter
+    changes = {term: {row: change(table["base"][row], table[term][row]) for row in rows} for term in TERMS}
+    record = {"corner": setup.corner, "temperature_c": setup.temp, "windows": dataclass_dict(base),
+              "jitter_fs": table, "change": changes, "lock_moved_v": moved, "cpu_s": spice.cpu_seconds()}
+    (setup.dir / "noise_convergence.json").write_text(json.dumps(record, indent=1) + "\n")
+    print("lock doubled moves " + ", ".join(f"{key} by {value * 1e6:+.1f} uV" for key, value in moved.items()))
+    print("| Row | " + " | ".join(("base, fs",) + tuple(f"{term} doubled" for term in TERMS)) + " |")
+    print("|---" * (len(TERMS) + 2) + "|")
+    for row in rows:
+        cells = [f"{table['base'][row]:.1f}"] + [percent(changes[term][row]) for term in TERMS]
+        print(f"| {row} | " + " | ".join(cells) + " |")
+    return changes
+
+
+def change(before, after):
+    """Relative change, zero where both are zero."""
+    if not (np.isfinite(before) and np.isfinite(after)):
+        raise StudyError(f"a jitter row is not a number ({before}, {after})")
+    if before == 0:
+        return 0.0 if after == 0 else np.inf
+    return after / before - 1
+
+
+def percent(value):
+    return f"{100 * value:+.2f} %"
+
+
+def dataclass_dict(windows):
+    return {field: getattr(windows, field) for field in windows.__dataclass_fields__}
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--convergence", action="store_true",
+                        help="the noise budget with each window doubled, on the last run's fits")
+    options = parser.parse_args()
     setup = spice.Setup("model")
+    if options.convergence:
+        changes = convergence(setup)
+        setup.done()
+        moved = [(term, row) for term, rows in changes.items() for row, value in rows.items()
+                 if abs(value) >= CONVERGED]
+        if moved:
+            sys.exit("model: not converged: " + ", ".join(f"{row} with {term} doubled" for term, row in moved))
+        return
     parameters = fits.characterise(setup, f"model bench at {setup.corner}")
     model.save_parameters(parameters, setup.dir / "model_parameters.json")
     tables, point = noise_point(parameters, setup.temp)
 
     # The noise budget's ngspice runs go beside the study, which runs no ngspice.
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        budget = pool.submit(noise.estimate, setup, tables, point, setup.temp, fits.WORKERS)
+        budget = pool.submit(noise.estimate, setup, tables, point, setup.temp, spice.workers())
         figures = study(parameters, setup.dir)
         budget = budget.result()
     noise.save(budget, setup.dir)

@@ -133,3 +133,23 @@ def test_study_marks_a_reference_the_bank_cannot_reach(monkeypatch, tmp_path):
     assert figures["ramp_slips"] == 0 and figures["out_of_range_misses"] == 0
     assert figures["bw_low_mhz"] == pytest.approx(1.9, rel=0.1)
     assert (tmp_path / "ramp_worst.csv").exists()
+
+
+# CONVERGENCE
+
+def test_change_is_relative_and_refuses_a_missing_number():
+    assert bench.change(100.0, 101.5) == pytest.approx(0.015)
+    assert bench.change(100.0, 97.0) == pytest.approx(-0.03)
+    assert bench.change(0.0, 0.0) == 0.0
+    assert bench.change(0.0, 1.0) == np.inf
+    with pytest.raises(bench.StudyError):
+        bench.change(np.nan, 1.0)
+
+
+def test_convergence_needs_the_bench_run_first(tmp_path):
+    class Folder:
+        dir = tmp_path
+        corner = "tt"
+        temp = 27.0
+    with pytest.raises(bench.StudyError):
+        bench.convergence(Folder())

@@ -67,7 +67,7 @@ def test_kicks_take_the_nodes_in_turn_with_alternating_signs():
     kicks = noise.kick_schedule(4e9, {"outp": 2, "tail": 1})
     assert [node for _, node, _ in kicks] == ["outp", "tail", "outp"]
     assert [np.sign(charge) for _, _, charge in kicks] == [1, -1, 1]
-    assert kicks[2][0] - kicks[0][0] == pytest.approx(2 * noise.KICK_SPACING / 4e9 + 0.5 / 4e9)
+    assert kicks[2][0] - kicks[0][0] == pytest.approx(2 * noise.Windows.kick_spacing / 4e9 + 0.5 / 4e9)
 
 
 # PHASE NOISE FROM THE ISF
@@ -268,3 +268,39 @@ def test_a_generator_without_a_number_raises_unless_it_is_set_aside(tmp_path):
     spectra = noise.Spectra(tmp_path / "nan.raw", allow_failed=True)
     assert spectra.failed == ["m.x1.mfet.id"]
     assert sorted(spectra.generators) == ["m.x1.mfet.1overf"]
+
+
+# RUN WINDOWS
+
+def test_start_pulse_pushes_half_a_picocoulomb_from_outn_into_outp():
+    words = noise.start_pulse().split()
+    assert words[:3] == ["istart", "outn", "outp"]
+    assert noise.START_CURRENT * noise.START_WIDTH == pytest.approx(0.5e-12)
+    assert ".ic" not in noise.start_pulse()
+
+
+def test_each_term_doubles_only_its_own_window():
+    base = noise.Windows()
+    isf = base.doubled("isf")
+    assert (isf.kick_start, isf.kick_spacing) == (2 * base.kick_start, 2 * base.kick_spacing)
+    assert isf.tail_read == base.tail_read and isf.sweep_decade == base.sweep_decade
+    tail = base.doubled("tail")
+    assert (tail.tail_settle, tail.tail_read) == (12e-9, 8e-9) and tail.kick_spacing == base.kick_spacing
+    assert base.doubled("sweep").sweep_decade == 4 and base.doubled("grid").grid_points == 800
+    with pytest.raises(ValueError):
+        base.doubled("pair")
+
+
+def test_tail_windows_follow_the_swing():
+    added, taken = noise.tail_windows(noise.Windows())
+    assert added == pytest.approx((6e-9, 10e-9))
+    assert taken == pytest.approx((13.01e-9, 17.01e-9))
+
+
+def test_window_frequency_of_a_known_edge_train():
+    rising = np.arange(0, 20e-9, 1 / 4.1e9)
+    assert noise.window_frequency(rising, 6e-9, 10e-9) == pytest.approx(4.1e9, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.window_frequency(rising, 6e-9, 7e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.window_frequency(np.array([]), 6e-9, 10e-9)

@@ -1,6 +1,7 @@
 """Phase noise and integrated jitter of the locked loop, from simulated sensitivities and device noise."""
 import concurrent.futures
 import csv
+import dataclasses
 import json
 import re
 
@@ -16,6 +17,40 @@ BAND = (1e4, 1e8)
 GRID_POINTS = 400
 REFERENCE_FLOOR_DBC = -150.0     # assumed reference floor at 125 MHz, dBc/Hz
 
+# Every run starts from the true operating point with this pulse from outn to
+# outp. An .ic on the tank nodes would be held in the operating point as well
+# and drive about 19 mA of DC through the coil.
+START_CURRENT = 10e-3
+START_WIDTH = 50e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class Windows:
+    """Run lengths and read windows of the noise runs."""
+    kick_start: float = 7e-9         # start-up before the settled cycle and the first kick
+    kick_spacing: int = 7            # oscillator cycles between kicks
+    tail_settle: float = 6e-9        # start-up, and settling after the tail current steps
+    tail_read: float = 4e-9          # each tail current's frequency window
+    sweep_decade: int = 2            # .noise points a decade
+    grid_points: int = GRID_POINTS   # integration grid
+
+    def doubled(self, term):
+        """These windows with TERM's run length or read window doubled."""
+        if term == "isf":
+            return dataclasses.replace(self, kick_start=2 * self.kick_start, kick_spacing=2 * self.kick_spacing)
+        if term == "tail":
+            return dataclasses.replace(self, tail_settle=2 * self.tail_settle, tail_read=2 * self.tail_read)
+        if term == "sweep":
+            return dataclasses.replace(self, sweep_decade=2 * self.sweep_decade)
+        if term == "grid":
+            return dataclasses.replace(self, grid_points=2 * self.grid_points)
+        raise ValueError(f"no window for {term!r}")
+
+
+def start_pulse():
+    """The start-up kick, a differential current pulse on the tank."""
+    return (f"istart outn outp pulse(0 {START_CURRENT:g} 10p 10p 10p {START_WIDTH:g} 1)\n")
+
 
 class NoiseError(spice.SimulationError):
     pass
@@ -26,8 +61,6 @@ class NoiseError(spice.SimulationError):
 KICK_NODES = {"outp": 12, "outn": 12, "tail": 8}
 KICK_CHARGE = 20e-15            # about 2 % of the tank node's peak charge
 KICK_RAMP = 2e-12               # triangle of 4 ps
-KICK_SPACING = 7                # oscillator cycles between kicks
-KICK_START = 7e-9
 FIT_START = 5e-9                # crossings before this are start-up
 FIT_RESIDUAL = 0.05             # of the kicks' rms shift, at most
 KICK_STEP = 2e-12
@@ -41,7 +74,7 @@ HARMONICS = 5
 BIAS_POINTS = 12
 
 
-def kick_schedule(frequency, counts=None, start=KICK_START, spacing=KICK_SPACING,
+def kick_schedule(frequency, counts=None, start=Windows.kick_start, spacing=Windows.kick_spacing,
                   charge=KICK_CHARGE):
     """Kicks as (time, node, charge), the nodes taken in turn and the signs alternating.
 
@@ -78,12 +111,11 @@ def kick_sources(kicks):
     return "".join(lines)
 
 
-def isf_deck(setup, code, sources, kicks, frequency, temperature=None):
+def isf_deck(setup, code, sources, kicks, frequency, temperature=None, spacing=Windows.kick_spacing):
     _, vi, vp = sources
-    stop = kicks[-1][0] + (KICK_SPACING + 2) / frequency
+    stop = kicks[-1][0] + (spacing + 2) / frequency
     return (setup.preamble("Oscillator kicks for the impulse sensitivity", temperature)
-            + oscillator.circuit(setup, code, vi, vp) + kick_sources(kicks)
-            + f".ic v(outp)={setup.vdd + 0.05} v(outn)={setup.vdd - 0.05}\n"
+            + oscillator.circuit(setup, code, vi, vp) + kick_sources(kicks) + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
             + f"tran {KICK_STEP:g} {stop:.4e} 0 {KICK_STEP:g}\n"
             + "wrdata isf.dat v(outp) v(outn) v(tail) v(vi) v(vp) i(vtank)\n.endc\n.end\n")
@@ -176,14 +208,15 @@ def isf_dc(coefficients):
     return float(coefficients[0])
 
 
-def impulse_sensitivity(setup, code, sources, frequency, name="isf", temperature=None):
+def impulse_sensitivity(setup, code, sources, frequency, name="isf", temperature=None, windows=Windows()):
     """ISF of each kicked node in rad/C as Fourier coefficients, with the run's waveform.
 
     Returns (isf, run) where run holds the frequency, the tank current, the
     waveform of one settled cycle before the first kick and the fit residual.
     """
-    kicks = kick_schedule(frequency)
-    deck = isf_deck(setup, code, sources, kicks, frequency, temperature).replace("isf.dat", f"{name}.dat")
+    kicks = kick_schedule(frequency, start=windows.kick_start, spacing=windows.kick_spacing)
+    deck = isf_deck(setup, code, sources, kicks, frequency, temperature,
+                    windows.kick_spacing).replace("isf.dat", f"{name}.dat")
     spice.run(setup, name, deck)
     return analyse_kicks(setup.dir / f"{name}.dat", kicks)
 
@@ -238,44 +271,57 @@ def bias_points(cycle, period, count=BIAS_POINTS):
 # TAIL CURRENT SENSITIVITY
 
 TAIL_STEP = 160e-6              # about 5 % of the tail current, into the tail node
-TAIL_STOP = 10e-9
-TAIL_MEASURE = 6e-9
+TAIL_SWING = 10e-12             # edge of the step from added to taken current
 
 
-def tail_step_deck(setup, code, sources, current, temperature=None):
+def tail_windows(windows=Windows()):
+    """Read windows (start, stop) in s with current added, then taken.
+
+    The current swings at the end of the first window, and the second window
+    waits half the start-up time for the tail node and the amplitude.
+    """
+    swing = windows.tail_settle + windows.tail_read
+    second = swing + TAIL_SWING + windows.tail_settle / 2
+    return (windows.tail_settle, swing), (second, second + windows.tail_read)
+
+
+def tail_step_deck(setup, code, sources, temperature=None, windows=Windows()):
     _, vi, vp = sources
-    return (setup.preamble("Oscillator with current added at the tail node", temperature)
-            + oscillator.circuit(setup, code, vi, vp) + f"istep 0 tail dc {current:.5e}\n"
-            + f".ic v(outp)={setup.vdd + 0.05} v(outn)={setup.vdd - 0.05}\n"
+    (_, swing), (_, stop) = tail_windows(windows)
+    return (setup.preamble("Oscillator with current added, then taken, at the tail node", temperature)
+            + oscillator.circuit(setup, code, vi, vp)
+            + f"istep 0 tail pwl(0 {TAIL_STEP:.5e} {swing:.5e} {TAIL_STEP:.5e} "
+            + f"{swing + TAIL_SWING:.5e} {-TAIL_STEP:.5e})\n" + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
-            + f"tran {KICK_STEP:g} {TAIL_STOP:g} 0 {KICK_STEP:g}\n"
+            + f"tran {KICK_STEP:g} {stop:.5e} 0 {KICK_STEP:g}\n"
             + "wrdata tail_step.dat v(outp) v(outn)\n.endc\n.end\n")
 
 
-def step_frequency(setup, code, sources, current, name, temperature=None):
-    deck = tail_step_deck(setup, code, sources, current, temperature).replace("tail_step.dat", f"{name}.dat")
-    spice.run(setup, name, deck)
-    time, (outp, outn) = spice.read_wrdata(setup.dir / f"{name}.dat", 2)
-    rising = crossings(time, outp - outn, 0.0, "rise")
-    rising = rising[rising > TAIL_MEASURE]
-    if rising.size < 8:
-        raise NoiseError(f"{name}: {rising.size} rising crossings after {TAIL_MEASURE * 1e9:g} ns")
-    return (rising.size - 1) / (rising[-1] - rising[0])
+def window_frequency(rising, start, stop):
+    """Mean frequency in Hz of the rising crossings between START and STOP."""
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 8:
+        raise NoiseError(f"{inside.size} rising crossings from {start * 1e9:g} to {stop * 1e9:g} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def tail_slope(setup, code, sources, name="tail_step", temperature=None):
-    """df/dI of the pair's current in Hz/A, from two runs with current added and taken at the tail node.
+def tail_slope(setup, code, sources, name="tail_step", temperature=None, windows=Windows()):
+    """df/dI of the pair's current in Hz/A, from one run with current added and then taken at the tail node.
 
     Current pushed into the tail node is current the pair no longer carries.
     """
-    low, high = (step_frequency(setup, code, sources, sign * TAIL_STEP, f"{name}_{tag}", temperature)
-                 for sign, tag in ((1, "less"), (-1, "more")))
+    deck = tail_step_deck(setup, code, sources, temperature, windows).replace("tail_step.dat", f"{name}.dat")
+    spice.run(setup, name, deck)
+    time, (outp, outn) = spice.read_wrdata(setup.dir / f"{name}.dat", 2)
+    rising = crossings(time, outp - outn, 0.0, "rise")
+    added, taken = tail_windows(windows)
+    low, high = window_frequency(rising, *added), window_frequency(rising, *taken)
     return (high - low) / (2 * TAIL_STEP)
 
 
 # NOISE ANALYSES
 
-NOISE_SWEEP = "dec 2 1e4 1e10"
+SWEEP = (1e4, 1e10)
 HELD = ("outp", "outn", "tail")
 
 
@@ -367,7 +413,11 @@ def read_raw(path):
     return names, table[:, 1:]
 
 
-def held_deck(setup, code, sources, points, temperature=None):
+def sweep(decade=Windows.sweep_decade):
+    return f"dec {decade} {SWEEP[0]:g} {SWEEP[1]:g}"
+
+
+def held_deck(setup, code, sources, points, temperature=None, decade=Windows.sweep_decade):
     """The oscillator with its tank, tail and control nodes held, one noise run a point and node.
 
     Each held node's current is read through a noiseless 1 V/A sense.
@@ -387,21 +437,21 @@ def held_deck(setup, code, sources, points, temperature=None):
         for node in HELD:
             lines.append(f"alter vhold{node} dc = {points[node][index]:.5f}\n")
         for node in HELD:
-            lines += [f"noise v(sense{node}) vnoisein {NOISE_SWEEP} 1\n", "setplot noise1\n",
+            lines += [f"noise v(sense{node}) vnoisein {sweep(decade)} 1\n", "setplot noise1\n",
                       f"write held_{index}_{node}.raw\n", "destroy all\n"]
     lines += [".endc\n", ".end\n"]
     return "".join(lines)
 
 
-def held_spectra(setup, code, sources, points, name="held", temperature=None):
+def held_spectra(setup, code, sources, points, name="held", temperature=None, decade=Windows.sweep_decade):
     """Spectra of each held node's current, a list over the bias points of {node: Spectra}."""
-    deck = held_deck(setup, code, sources, points, temperature).replace("write held_", f"write {name}_")
+    deck = held_deck(setup, code, sources, points, temperature, decade).replace("write held_", f"write {name}_")
     spice.run(setup, name, deck)
     held = [{node: Spectra(setup.dir / f"{name}_{index}_{node}.raw", allow_failed=True) for node in HELD}
             for index in range(len(points["outp"]))]
     spectra = [point[node] for point in held for node in HELD]
     if any(spectrum.failed for spectrum in spectra):
-        warmed(setup, code, sources, points, spectra, f"{name}_warm", temperature)
+        warmed(setup, code, sources, points, spectra, f"{name}_warm", temperature, decade)
     add_poly_bodies(setup, spectra, deck, f"{name}_bodies", temperature)
     groups = tank_groups(spectra[0].generators, deck, setup.netlist.read_text())
     for spectrum in spectra:
@@ -412,7 +462,7 @@ def held_spectra(setup, code, sources, points, name="held", temperature=None):
 WARMER = 10.0                   # C
 
 
-def warmed(setup, code, sources, points, spectra, name, temperature=None):
+def warmed(setup, code, sources, points, spectra, name, temperature=None, decade=Windows.sweep_decade):
     """Fill the generators that gave no number from the same analyses WARMER degrees up.
 
     At -40 C ngspice returned nan for the channel noise of the schematic
@@ -421,7 +471,7 @@ def warmed(setup, code, sources, points, spectra, name, temperature=None):
     as for thermal noise.
     """
     cold = setup.temp if temperature is None else temperature
-    deck = held_deck(setup, code, sources, points, cold + WARMER).replace("write held_", f"write {name}_")
+    deck = held_deck(setup, code, sources, points, cold + WARMER, decade).replace("write held_", f"write {name}_")
     spice.run(setup, name, deck)
     scale = np.sqrt((cold + KELVIN) / (cold + WARMER + KELVIN))
     for index, spectrum in enumerate(spectra):
@@ -438,7 +488,7 @@ def warmed(setup, code, sources, points, spectra, name, temperature=None):
 PUMP_LOADS = ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det", "ib_mon")
 
 
-def pump_deck(setup, vp, vi, temperature=None):
+def pump_deck(setup, vp, vi, temperature=None, decade=Windows.sweep_decade):
     """Bias cell, both pumps with up and dn asserted, and both filters, vp and vi held.
 
     Both switches of a pump conduct together for the reset pulse of a locked
@@ -462,14 +512,14 @@ def pump_deck(setup, vp, vi, temperature=None):
              "vnoisein noisein 0 dc 0 ac 1\n", "rnoisein noisein 0 1k\n",
              ".control\n", "set num_threads=1\n", "set filetype=ascii\n"]
     for node in ("vp", "vi"):
-        lines += [f"noise v(sense{node}) vnoisein {NOISE_SWEEP} 1\n", "setplot noise1\n",
+        lines += [f"noise v(sense{node}) vnoisein {sweep(decade)} 1\n", "setplot noise1\n",
                   f"write pumps_{node}.raw\n", "destroy all\n"]
     lines += [".endc\n", ".end\n"]
     return "".join(lines)
 
 
-def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None):
-    deck = pump_deck(setup, vp, vi, temperature).replace("write pumps_", f"write {name}_")
+def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None, decade=Windows.sweep_decade):
+    deck = pump_deck(setup, vp, vi, temperature, decade).replace("write pumps_", f"write {name}_")
     spice.run(setup, name, deck)
     spectra = {node: Spectra(setup.dir / f"{name}_{node}.raw") for node in ("vp", "vi")}
     add_poly_bodies(setup, list(spectra.values()), deck, f"{name}_bodies", temperature)
@@ -748,12 +798,14 @@ def closed_loop(oscillator_spectra, currents, loop, carrier, chain_sigma, offset
     return rows
 
 
-def estimate(setup, tables, point, temperature, workers=1):
+def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), runs=None):
     """The noise budget at one locked operating point of the model.
 
     POINT holds the search's code and the settled vi and vp at the reference
     of its loop. Returns the figures, the rows' output densities on the
     integration grid and the oscillator's open-loop phase noise there.
+    RUNS keeps each ngspice run by its windows, so calls that share it run
+    only what their windows change.
     """
     code, vi, vp = point["code"], point["vi"], point["vp"]
     reference = point["loop"].reference
@@ -764,18 +816,30 @@ def estimate(setup, tables, point, temperature, workers=1):
     duty = scalars["reset_s"] * reference
     chain_sigma = chain_jitter(chain_edges(*read_chain(setup), setup.vdd), temperature)
 
-    sources = oscillator.source_settings(setup, [(code, vi, vp)], "noise_sources", at)[0]
+    runs = {} if runs is None else runs
+    kick = (windows.kick_start, windows.kick_spacing)
+    tail = (windows.tail_settle, windows.tail_read)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        kicked = pool.submit(impulse_sensitivity, setup, code, sources, carrier, "isf", at)
-        pumped = pool.submit(pump_spectra, setup, scalars["v_rest_v"], vi, "pump_noise", at)
-        sloped = pool.submit(tail_slope, setup, code, sources, "tail_step", at)
+
+        def once(key, name, function, *arguments):
+            if key not in runs:
+                tag = f"_{len(runs)}" if any(known[0] == key[0] for known in runs) else ""
+                runs[key] = pool.submit(function, setup, *arguments[:-1], f"{name}{tag}", *arguments[-1])
+            return runs[key]
+
+        sources = once(("sources",), "noise_sources", source_point, code, vi, vp, (at,)).result()
+        kicked = once(("isf",) + kick, "isf", impulse_sensitivity, code, sources, carrier, (at, windows))
+        pumped = once(("pumps", windows.sweep_decade), "pump_noise", pump_spectra,
+                      scalars["v_rest_v"], vi, (at, windows.sweep_decade))
+        sloped = once(("tail",) + tail, "tail_step", tail_slope, code, sources, (at, windows))
         isf, run = kicked.result()
         phases, levels = bias_points(run["cycle"], run["period"])
         levels.update(vi=run["vi"], vp=run["vp"])
-        holding = pool.submit(held_spectra, setup, code, sources, levels, "held", at)
+        holding = once(("held", windows.sweep_decade) + kick, "held", held_spectra, code, sources, levels,
+                       (at, windows.sweep_decade))
         held, pumps, slope = holding.result(), pumped.result(), sloped.result()
 
-    grid = frequency_grid()
+    grid = frequency_grid(points=windows.grid_points)
     spectra = oscillator_phase_noise(isf, phases, held, run["frequency"], grid, slope)
     # The kit's poly resistor body is a behavioural element, which ngspice's
     # noise analysis leaves silent, so lf_prop's resistance is given its thermal
@@ -809,6 +873,10 @@ def estimate(setup, tables, point, temperature, workers=1):
     }
     return {"figures": figures, "details": details, "grid": grid, "rows": rows,
             "open_loop": open_loop, "carrier": carrier}
+
+
+def source_point(setup, code, vi, vp, name, temperature=None):
+    return oscillator.source_settings(setup, [(code, vi, vp)], name, temperature)[0]
 
 
 def read_chain(setup):
