@@ -265,3 +265,13 @@ def test_systemverilog_include(tmp_path):
     assert text.count("localparam real") == len(model.SCALARS) + 7
     with pytest.raises(model.ParameterError):
         model.write_include(model.first_cut_parameters(), 85, path)
+
+
+def test_flag_series_from_events_in_the_same_cycle():
+    events = np.array([[3, model.HIGH_SET], [3, model.LOST_EDGE], [6, model.HIGH_CLEAR],
+                       [6, model.LOW_SET]], dtype=np.int64)
+    trace = model.Trace(0, 1, np.zeros((8, 4)), events)
+    high, low = model.flag_series(trace)
+    assert high.tolist() == [False] * 3 + [True] * 3 + [False] * 2
+    assert low.tolist() == [False] * 6 + [True] * 2
+    assert model.half_counts(trace, 8e-9).tolist() == [1, 0, 1, 1]

@@ -509,11 +509,9 @@ def half_counts(trace, period, phase=0.5):
         raise ValueError("half_counts needs a trace of every cycle")
     cycles = trace.cycle.size
     count = np.ones(cycles, dtype=np.int64)
-    for cycle, kind in trace.events:
-        if kind == LOST_EDGE:
-            count[cycle - trace.start] -= 1
-        elif kind == EXTRA_EDGE:
-            count[cycle - trace.start] += 1
+    cycle, kind = trace.events[:, 0] - trace.start, trace.events[:, 1]
+    np.subtract.at(count, cycle[kind == LOST_EDGE], 1)
+    np.add.at(count, cycle[kind == EXTRA_EDGE], 1)
     times = np.repeat((trace.cycle - trace.start) * period + trace.error, count)
     extra = np.nonzero(np.repeat(count, count) == 2)[0][::2]
     times[extra] -= period
@@ -531,11 +529,9 @@ def flag_series(trace, cycles=None):
     for flag, (set_kind, clear_kind) in enumerate(((HIGH_SET, HIGH_CLEAR), (LOW_SET, LOW_CLEAR))):
         step = np.zeros(cycles + 1, dtype=np.int64)
         step[0] = trace.initial_flags[flag]
-        for cycle, kind in trace.events:
-            if kind == set_kind:
-                step[cycle - trace.start] += 1
-            elif kind == clear_kind:
-                step[cycle - trace.start] -= 1
+        cycle, kind = trace.events[:, 0] - trace.start, trace.events[:, 1]
+        np.add.at(step, cycle[kind == set_kind], 1)
+        np.subtract.at(step, cycle[kind == clear_kind], 1)
         series.append(np.cumsum(step)[:cycles].astype(bool))
     return series
 
