@@ -10,10 +10,10 @@ The budget is taken at the model's lock at 125 MHz and the corner's own temperat
 
 We follow Hajimiri and Lee, with the noise's modulation over the cycle taken into account.
 
-- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
+- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) starts from the operating point with a differential current pulse of 0.5 pC from outn into outp and carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. The first comes at 7 ns. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
 - Each node's ISF is a Fourier series to the fifth harmonic (third on the tail) in rad/C.
 - `.noise` runs on the same circuit with outp, outn, tail, vi and vp held by sources at 12 points of one settled cycle give every generator's current into each held node. A generator's effective ISF is the sum of the node ISFs weighted by its currents. White noise acts through its rms at the carrier, L = S_phi / 2 with S_phi = <(Gamma i)^2> / (2 pi f)^2, and flicker through the DC term, S_phi = <Gamma i_1/f>^2 / (2 pi f)^2.
-- The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from two runs with 160 uA added and taken at the tail node. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
+- The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
 - The kit's `res_xhigh_po` body is a behavioural element that ngspice's noise analysis leaves silent. Each one is given thermal noise by scaling its head's generator by the square root of body over head resistance, read from the kit's model at the corner.
 - At -40 C ngspice returned nan for the channel noise of the schematic tank's closed bank switches. A generator without a number is taken from the same analyses 10 C warmer and scaled by the square root of the absolute temperatures, and `noise_budget.json` lists it.
 
