@@ -106,7 +106,19 @@ The final sign-off run fills this table from `model.jitter_ps`, `model.pn_1mhz_d
 
 ## Cost
 
-The noise step adds one ISF transient of about 65 ns, two tail runs of 10 ns, 36 `.noise` analyses of the held oscillator, two of the pumps and two operating points for the poly bodies. It runs on two threads beside the study, which runs no ngspice. In the bench-alone run on the extracted tank at tt the ISF transient took 147 s, the tail runs 50 s beside it and the held analyses 16 s, about 3.6 CPU minutes of ngspice. The step ended 149 s after the study, so the bench took 928 s in all. On the schematic the same step took about 2 CPU minutes and 90 s of wall time.
+The noise step adds one ISF transient of about 63 ns, one tail run of 17 ns, 36 `.noise` analyses of the held oscillator, two of the pumps and two operating points for the poly bodies. It runs beside the study on a pool sized from the usable CPUs. The split below is the bench at tt on one core (`TOMVARA_CORNER=tt taskset -c 2 python3 benches/model.py` on commit 70fb0d5, still with two tail runs of 10 ns), which took 1376 CPU seconds in all.
+
+| Part | CPU seconds |
+|---|---|
+| Oscillator tuning and bank runs of the fits, with their calibrations | 797 |
+| Pump characterisation | 249 |
+| Divider chain | 17 |
+| Monitor, hold and preset | 23 |
+| ISF transient | 171 |
+| Tail runs | 55 |
+| Held and pump `.noise` analyses, with their calibration | 23 |
+| Study in Python, numba compile included | 26 |
+| Noise step in Python and its lock | 12 |
 
 ## Limits
 
