@@ -276,15 +276,16 @@ def noise_point(parameters, temperature, lock_cycles=LOCK_CYCLES, settled_cycles
 # CONVERGENCE
 
 CONVERGED = 0.02                 # largest change of a row with its window doubled
-TERMS = ("isf", "tail", "sweep", "grid", "lock")
+TERMS = ("isf", "tail", "step", "sweep", "grid", "lock")
 
 
 def convergence(setup):
     """Every row of the noise budget with each term's window doubled in turn, from the last bench run.
 
     The bench's own run at the corner leaves the fitted parameters and the
-    divider chain's run in its folder. The "lock" term doubles the model's
-    lock and its settled average, which set the operating point.
+    divider chain's run in its folder. The "step" term halves the largest
+    step of the kicked and tail transients. The "lock" term doubles the
+    model's lock and its settled average, which set the operating point.
     """
     path = setup.dir / "model_parameters.json"
     if not path.exists():
@@ -312,7 +313,9 @@ def convergence(setup):
         table[term] = jitter
     changes = {term: {row: change(table["base"][row], table[term][row]) for row in rows} for term in TERMS}
     record = {"corner": setup.corner, "temperature_c": setup.temp, "windows": dataclass_dict(base),
-              "jitter_fs": table, "change": changes, "lock_moved_v": moved, "cpu_s": spice.cpu_seconds()}
+              "jitter_fs": table, "change": changes, "lock_moved_v": moved,
+              "tail_slope_hz_per_a": {term: budgets[term]["details"]["tail_slope_hz_per_a"] for term in budgets},
+              "cpu_s": spice.cpu_seconds()}
     (setup.dir / "noise_convergence.json").write_text(json.dumps(record, indent=1) + "\n")
     print("lock doubled moves " + ", ".join(f"{key} by {value * 1e6:+.1f} uV" for key, value in moved.items()))
     print("| Row | " + " | ".join(("base, fs",) + tuple(f"{term} doubled" for term in TERMS)) + " |")

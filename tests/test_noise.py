@@ -287,8 +287,28 @@ def test_each_term_doubles_only_its_own_window():
     tail = base.doubled("tail")
     assert (tail.tail_settle, tail.tail_read) == (12e-9, 8e-9) and tail.kick_spacing == base.kick_spacing
     assert base.doubled("sweep").sweep_decade == 4 and base.doubled("grid").grid_points == 800
+    step = base.doubled("step")
+    assert step.step == pytest.approx(2e-12) and step.kick_start == base.kick_start
     with pytest.raises(ValueError):
         base.doubled("pair")
+
+
+class Bench:
+    vdd = 1.8
+
+    @staticmethod
+    def preamble(title, temperature=None):
+        return f"{title}\n"
+
+
+def test_transients_take_the_step_of_their_windows(monkeypatch):
+    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp: "* oscillator\n")
+    finer = noise.Windows().doubled("step")
+    kicks = noise.kick_schedule(4e9)
+    deck = noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9, windows=finer)
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["2e-12", "2e-12"]
+    deck = noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["4e-12", "4e-12"]
 
 
 def test_tail_windows_follow_the_swing():

@@ -33,9 +33,10 @@ class Windows:
     tail_read: float = 4e-9          # each tail current's frequency window
     sweep_decade: int = 2            # .noise points a decade
     grid_points: int = GRID_POINTS   # integration grid
+    step: float = 4e-12              # largest step of the kicked and tail transients
 
     def doubled(self, term):
-        """These windows with TERM's run length or read window doubled."""
+        """These windows with TERM's run length, read window or resolution doubled."""
         if term == "isf":
             return dataclasses.replace(self, kick_start=2 * self.kick_start, kick_spacing=2 * self.kick_spacing)
         if term == "tail":
@@ -44,6 +45,8 @@ class Windows:
             return dataclasses.replace(self, sweep_decade=2 * self.sweep_decade)
         if term == "grid":
             return dataclasses.replace(self, grid_points=2 * self.grid_points)
+        if term == "step":
+            return dataclasses.replace(self, step=self.step / 2)
         raise ValueError(f"no window for {term!r}")
 
 
@@ -63,7 +66,6 @@ KICK_CHARGE = 20e-15            # about 2 % of the tank node's peak charge
 KICK_RAMP = 2e-12               # triangle of 4 ps
 FIT_START = 5e-9                # crossings before this are start-up
 FIT_RESIDUAL = 0.05             # of the kicks' rms shift, at most
-KICK_STEP = 2e-12
 KICK_BLANK = 0.6e-9             # crossings this soon after a kick are left out
 # The phase keeps moving after a kick while the amplitude recovers, through the
 # varactors' AM-to-PM conversion. Two exponentials with these time constants
@@ -111,13 +113,14 @@ def kick_sources(kicks):
     return "".join(lines)
 
 
-def isf_deck(setup, code, sources, kicks, frequency, temperature=None, spacing=Windows.kick_spacing):
+def isf_deck(setup, code, sources, kicks, frequency, temperature=None, windows=Windows()):
     _, vi, vp = sources
-    stop = kicks[-1][0] + (spacing + 2) / frequency
+    stop = kicks[-1][0] + (windows.kick_spacing + 2) / frequency
+    step = windows.step
     return (setup.preamble("Oscillator kicks for the impulse sensitivity", temperature)
             + oscillator.circuit(setup, code, vi, vp) + kick_sources(kicks) + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
-            + f"tran {KICK_STEP:g} {stop:.4e} 0 {KICK_STEP:g}\n"
+            + f"tran {step:g} {stop:.4e} 0 {step:g}\n"
             + "wrdata isf.dat v(outp) v(outn) v(tail) v(vi) v(vp) i(vtank)\n.endc\n.end\n")
 
 
@@ -215,8 +218,7 @@ def impulse_sensitivity(setup, code, sources, frequency, name="isf", temperature
     waveform of one settled cycle before the first kick and the fit residual.
     """
     kicks = kick_schedule(frequency, start=windows.kick_start, spacing=windows.kick_spacing)
-    deck = isf_deck(setup, code, sources, kicks, frequency, temperature,
-                    windows.kick_spacing).replace("isf.dat", f"{name}.dat")
+    deck = isf_deck(setup, code, sources, kicks, frequency, temperature, windows).replace("isf.dat", f"{name}.dat")
     spice.run(setup, name, deck)
     return analyse_kicks(setup.dir / f"{name}.dat", kicks)
 
@@ -293,7 +295,7 @@ def tail_step_deck(setup, code, sources, temperature=None, windows=Windows()):
             + f"istep 0 tail pwl(0 {TAIL_STEP:.5e} {swing:.5e} {TAIL_STEP:.5e} "
             + f"{swing + TAIL_SWING:.5e} {-TAIL_STEP:.5e})\n" + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
-            + f"tran {KICK_STEP:g} {stop:.5e} 0 {KICK_STEP:g}\n"
+            + f"tran {windows.step:g} {stop:.5e} 0 {windows.step:g}\n"
             + "wrdata tail_step.dat v(outp) v(outn)\n.endc\n.end\n")
 
 
@@ -817,8 +819,8 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
     chain_sigma = chain_jitter(chain_edges(*read_chain(setup), setup.vdd), temperature)
 
     runs = {} if runs is None else runs
-    kick = (windows.kick_start, windows.kick_spacing)
-    tail = (windows.tail_settle, windows.tail_read)
+    kick = (windows.kick_start, windows.kick_spacing, windows.step)
+    tail = (windows.tail_settle, windows.tail_read, windows.step)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
 
         def once(key, name, function, *arguments):
