@@ -279,13 +279,14 @@ CONVERGED = 0.02                 # largest change of a row with its window doubl
 TERMS = ("isf", "tail", "step", "sweep", "grid", "lock")
 
 
-def convergence(setup):
+def convergence(setup, terms=TERMS):
     """Every row of the noise budget with each term's window doubled in turn, from the last bench run.
 
     The bench's own run at the corner leaves the fitted parameters and the
     divider chain's run in its folder. The "step" term halves the largest
-    step of the kicked and tail transients. The "lock" term doubles the
+    steps of the kicked and tail transients. The "lock" term doubles the
     model's lock and its settled average, which set the operating point.
+    TERMS may name a subset, and the record says which ran.
     """
     path = setup.dir / "model_parameters.json"
     if not path.exists():
@@ -294,9 +295,10 @@ def convergence(setup):
     runs = {}
     base = noise.Windows()
     budgets = {}
+    moved = {}
     tables, point = noise_point(parameters, setup.temp)
     budgets["base"] = noise.estimate(setup, tables, point, setup.temp, spice.workers(), base, runs)
-    for term in TERMS:
+    for term in terms:
         if term == "lock":
             # The oscillator's runs are kept, so this term is the loop's shaping at the longer lock
             tables, point = noise_point(parameters, setup.temp, 2 * LOCK_CYCLES, 2 * SETTLED_CYCLES)
@@ -308,20 +310,21 @@ def convergence(setup):
         budgets[term] = noise.estimate(setup, tables, point, setup.temp, spice.workers(), windows, runs)
     rows = list(budgets["base"]["details"]["jitter_fs"]) + ["total"]
     table = {}
-    for term in ("base",) + TERMS:
+    for term in ("base",) + tuple(terms):
         jitter = dict(budgets[term]["details"]["jitter_fs"], total=budgets[term]["figures"]["jitter_ps"] * 1e3)
         table[term] = jitter
-    changes = {term: {row: change(table["base"][row], table[term][row]) for row in rows} for term in TERMS}
-    record = {"corner": setup.corner, "temperature_c": setup.temp, "windows": dataclass_dict(base),
+    changes = {term: {row: change(table["base"][row], table[term][row]) for row in rows} for term in terms}
+    record = {"corner": setup.corner, "temperature_c": setup.temp, "windows": dataclass_dict(base), "terms": list(terms),
               "jitter_fs": table, "change": changes, "lock_moved_v": moved,
               "tail_slope_hz_per_a": {term: budgets[term]["details"]["tail_slope_hz_per_a"] for term in budgets},
               "cpu_s": spice.cpu_seconds()}
     (setup.dir / "noise_convergence.json").write_text(json.dumps(record, indent=1) + "\n")
-    print("lock doubled moves " + ", ".join(f"{key} by {value * 1e6:+.1f} uV" for key, value in moved.items()))
-    print("| Row | " + " | ".join(("base, fs",) + tuple(f"{term} doubled" for term in TERMS)) + " |")
-    print("|---" * (len(TERMS) + 2) + "|")
+    if "lock" in terms:
+        print("lock doubled moves " + ", ".join(f"{key} by {value * 1e6:+.1f} uV" for key, value in moved.items()))
+    print("| Row | " + " | ".join(("base, fs",) + tuple(f"{term} doubled" for term in terms)) + " |")
+    print("|---" * (len(terms) + 2) + "|")
     for row in rows:
-        cells = [f"{table['base'][row]:.1f}"] + [percent(changes[term][row]) for term in TERMS]
+        cells = [f"{table['base'][row]:.1f}"] + [percent(changes[term][row]) for term in terms]
         print(f"| {row} | " + " | ".join(cells) + " |")
     return changes
 
@@ -347,10 +350,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--convergence", action="store_true",
                         help="the noise budget with each window doubled, on the last run's fits")
+    parser.add_argument("--terms", nargs="+", choices=TERMS, default=list(TERMS),
+                        help="the windows to double in the convergence check")
     options = parser.parse_args()
     setup = spice.Setup("model")
     if options.convergence:
-        changes = convergence(setup)
+        changes = convergence(setup, tuple(options.terms))
         setup.done()
         moved = [(term, row) for term, rows in changes.items() for row, value in rows.items()
                  if abs(value) >= CONVERGED]

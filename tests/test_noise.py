@@ -288,7 +288,7 @@ def test_each_term_doubles_only_its_own_window():
     assert (tail.tail_settle, tail.tail_read) == (12e-9, 8e-9) and tail.kick_spacing == base.kick_spacing
     assert base.doubled("sweep").sweep_decade == 4 and base.doubled("grid").grid_points == 800
     step = base.doubled("step")
-    assert step.step == pytest.approx(2e-12) and step.kick_start == base.kick_start
+    assert (step.kick_step, step.tail_step) == pytest.approx((1e-12, 2e-12)) and step.kick_start == base.kick_start
     with pytest.raises(ValueError):
         base.doubled("pair")
 
@@ -306,7 +306,7 @@ def test_transients_take_the_step_of_their_windows(monkeypatch):
     finer = noise.Windows().doubled("step")
     kicks = noise.kick_schedule(4e9)
     deck = noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9, windows=finer)
-    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["2e-12", "2e-12"]
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["1e-12", "1e-12"]
     deck = noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))
     assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["4e-12", "4e-12"]
 

@@ -33,7 +33,8 @@ class Windows:
     tail_read: float = 4e-9          # each tail current's frequency window
     sweep_decade: int = 2            # .noise points a decade
     grid_points: int = GRID_POINTS   # integration grid
-    step: float = 4e-12              # largest step of the kicked and tail transients
+    kick_step: float = 2e-12         # largest step of the kicked transient
+    tail_step: float = 4e-12         # largest step of the tail transient
 
     def doubled(self, term):
         """These windows with TERM's run length, read window or resolution doubled."""
@@ -46,7 +47,7 @@ class Windows:
         if term == "grid":
             return dataclasses.replace(self, grid_points=2 * self.grid_points)
         if term == "step":
-            return dataclasses.replace(self, step=self.step / 2)
+            return dataclasses.replace(self, kick_step=self.kick_step / 2, tail_step=self.tail_step / 2)
         raise ValueError(f"no window for {term!r}")
 
 
@@ -116,7 +117,7 @@ def kick_sources(kicks):
 def isf_deck(setup, code, sources, kicks, frequency, temperature=None, windows=Windows()):
     _, vi, vp = sources
     stop = kicks[-1][0] + (windows.kick_spacing + 2) / frequency
-    step = windows.step
+    step = windows.kick_step
     return (setup.preamble("Oscillator kicks for the impulse sensitivity", temperature)
             + oscillator.circuit(setup, code, vi, vp) + kick_sources(kicks) + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
@@ -295,7 +296,7 @@ def tail_step_deck(setup, code, sources, temperature=None, windows=Windows()):
             + f"istep 0 tail pwl(0 {TAIL_STEP:.5e} {swing:.5e} {TAIL_STEP:.5e} "
             + f"{swing + TAIL_SWING:.5e} {-TAIL_STEP:.5e})\n" + start_pulse()
             + ".option method=trap\n.control\nset num_threads=1\n"
-            + f"tran {windows.step:g} {stop:.5e} 0 {windows.step:g}\n"
+            + f"tran {windows.tail_step:g} {stop:.5e} 0 {windows.tail_step:g}\n"
             + "wrdata tail_step.dat v(outp) v(outn)\n.endc\n.end\n")
 
 
@@ -819,8 +820,8 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
     chain_sigma = chain_jitter(chain_edges(*read_chain(setup), setup.vdd), temperature)
 
     runs = {} if runs is None else runs
-    kick = (windows.kick_start, windows.kick_spacing, windows.step)
-    tail = (windows.tail_settle, windows.tail_read, windows.step)
+    kick = (windows.kick_start, windows.kick_spacing, windows.kick_step)
+    tail = (windows.tail_settle, windows.tail_read, windows.tail_step)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
 
         def once(key, name, function, *arguments):
