@@ -293,6 +293,23 @@ def test_each_term_doubles_only_its_own_window():
         base.doubled("pair")
 
 
+def test_a_kick_on_its_corners_is_taken_whole():
+    kicks = [(10e-12, "outp", 20e-15), (30e-12, "outn", -20e-15)]
+    time = np.arange(0, 50e-12, 2e-12)
+    assert noise.delivered_charge(time, kicks) == pytest.approx([1.0, 1.0])
+
+
+def test_a_kick_whose_peak_is_stepped_over_is_lost():
+    kicks = [(10e-12, "outp", 20e-15)]
+    assert noise.delivered_charge(np.array([0, 8e-12, 12e-12, 20e-12]), kicks) == pytest.approx([0.0])
+    assert noise.delivered_charge(np.array([0, 9e-12, 13e-12, 20e-12]), kicks) == pytest.approx([1.625])
+
+
+def test_a_transient_that_misses_a_kick_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.delivered_charge(np.array([0, 9e-12]), [(10e-12, "outp", 20e-15)])
+
+
 class Bench:
     vdd = 1.8
 

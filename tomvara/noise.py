@@ -67,6 +67,7 @@ KICK_CHARGE = 20e-15            # about 2 % of the tank node's peak charge
 KICK_RAMP = 2e-12               # triangle of 4 ps
 FIT_START = 5e-9                # crossings before this are start-up
 FIT_RESIDUAL = 0.05             # of the kicks' rms shift, at most
+DELIVERED = 0.05                # largest error of a kick's charge as the transient took it
 KICK_BLANK = 0.6e-9             # crossings this soon after a kick are left out
 # The phase keeps moving after a kick while the amplitude recovers, through the
 # varactors' AM-to-PM conversion. Two exponentials with these time constants
@@ -123,6 +124,27 @@ def isf_deck(setup, code, sources, kicks, frequency, temperature=None, windows=W
             + ".option method=trap\n.control\nset num_threads=1\n"
             + f"tran {step:g} {stop:.4e} 0 {step:g}\n"
             + "wrdata isf.dat v(outp) v(outn) v(tail) v(vi) v(vp) i(vtank)\n.endc\n.end\n")
+
+
+def delivered_charge(time, kicks):
+    """Each kick's charge as the transient took it, over the charge asked for.
+
+    A source's current is linear between the accepted timepoints, so a kick
+    whose corners the transient steps over delivers the wrong charge. On a
+    126 ns run at 4 ps ngspice kept timepoints 2 ps either side of some
+    peaks and none on them, and those kicks gave no shift at all.
+    """
+    time = np.asarray(time, dtype=float)
+    ratios = []
+    for start, _, _ in kicks:
+        first = np.searchsorted(time, start - KICK_RAMP, side="right") - 1
+        last = np.searchsorted(time, start + KICK_RAMP, side="left")
+        if first < 0 or last >= time.size:
+            raise NoiseError(f"the transient does not cover the kick at {start * 1e9:.4f} ns")
+        points = time[first:last + 1]
+        current = np.interp(points, [start - KICK_RAMP, start, start + KICK_RAMP], [0.0, 1.0, 0.0])
+        ratios.append(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(points)) / KICK_RAMP)
+    return np.array(ratios)
 
 
 def labelled_crossings(time, difference):
@@ -226,6 +248,12 @@ def impulse_sensitivity(setup, code, sources, frequency, name="isf", temperature
 
 def analyse_kicks(path, kicks):
     time, (outp, outn, tail, vi, vp, tank) = spice.read_wrdata(path, 6)
+    delivered = delivered_charge(time, kicks)
+    if np.any(np.abs(delivered - 1) > DELIVERED):
+        worst = int(np.argmax(np.abs(delivered - 1)))
+        raise NoiseError(f"{path}: {np.sum(np.abs(delivered - 1) > DELIVERED)} of {len(kicks)} kicks were "
+                         f"taken wrongly by the transient, the worst at {kicks[worst][0] * 1e9:.4f} ns "
+                         f"with {delivered[worst]:.2f} of its charge")
     times, labels = labelled_crossings(time, outp - outn)
     window = times > FIT_START
     times, labels = times[window], labels[window]
