@@ -10,10 +10,10 @@ The budget is taken at the model's lock at 125 MHz and the corner's own temperat
 
 We follow Hajimiri and Lee, with the noise's modulation over the cycle taken into account.
 
-- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) starts from the operating point with a differential current pulse of 0.5 pC from outn into outp and carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. The first comes at 7 ns. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
+- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) starts from the operating point with a differential current pulse of 0.5 pC from outn into outp and carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. The first comes at 7 ns. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The run's largest step is 2 ps. Each kick's charge is recomputed on the run's own timepoints and must be within 5 % of 20 fC, because the simulator can step over a kick's corners (failure note "ISF kicks stepped over by the transient"). The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
 - Each node's ISF is a Fourier series to the fifth harmonic (third on the tail) in rad/C.
 - `.noise` runs on the same circuit with outp, outn, tail, vi and vp held by sources at 12 points of one settled cycle give every generator's current into each held node. A generator's effective ISF is the sum of the node ISFs weighted by its currents. White noise acts through its rms at the carrier, L = S_phi / 2 with S_phi = <(Gamma i)^2> / (2 pi f)^2, and flicker through the DC term, S_phi = <Gamma i_1/f>^2 / (2 pi f)^2.
-- The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
+- The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run at a largest step of 4 ps in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
 - The kit's `res_xhigh_po` body is a behavioural element that ngspice's noise analysis leaves silent. Each one is given thermal noise by scaling its head's generator by the square root of body over head resistance, read from the kit's model at the corner.
 - At -40 C ngspice returned nan for the channel noise of the schematic tank's closed bank switches. A generator without a number is taken from the same analyses 10 C warmer and scaled by the square root of the absolute temperatures, and `noise_budget.json` lists it.
 
@@ -90,6 +90,54 @@ The first budget ran on the schematic tank with its wire estimates and the spine
 | `oscillator_fom_db` | -153.9 | -164.0 | -147.5 |
 | df/dI, MHz/mA | -77.4 | -35.7 | -103.0 |
 
+## Convergence
+
+`python3 benches/model.py --convergence` redoes the noise step on the fits that the last bench run left at the corner, once with the base windows and once with each term's window doubled, and fails if any row moves by 2 % or more. The terms are:
+
+| Term | Doubled |
+|---|---|
+| isf | start-up before the first kick (7 ns) and the kick spacing (7 cycles) |
+| tail | the tail run's settling (6 ns) and read window (4 ns) |
+| step | the resolution, so the kicked and tail transients' largest steps are halved |
+| sweep | `.noise` points a decade (2) |
+| grid | integration points (400) |
+| lock | the model's lock and its settled average before the noise point |
+
+The first record ran on commit dac49fc with both transients at 4 ps, at tt on the fits of the bench run at tt on commit 70fb0d5 (cells and fits unchanged since) and at fast on the fits of the bench run at fast on commit 5ef96ff (`TOMVARA_CORNER=fast taskset -c 2 python3 benches/model.py`). Figures are base in fs and the change with each term doubled.
+
+| Row | tt base | isf | tail | step | sweep | grid | lock | fast base | isf | tail | step | sweep | grid | lock |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Cross pair | 241.2 | +0.0 % | +0.0 % | +3.9 % | -0.0 % | -0.0 % | +0.0 % | 362.4 | +396.1 % | +0.0 % | +3.4 % | -0.0 % | -0.0 % | +0.0 % |
+| Tail and its bias | 775.0 | -0.0 % | +0.1 % | +0.2 % | +0.2 % | -0.0 % | +0.0 % | 1325.4 | -0.0 % | -0.0 % | +0.2 % | +0.2 % | -0.0 % | +0.0 % |
+| Bank switches | 27.0 | -1.8 % | +0.0 % | +1.5 % | +0.2 % | -0.0 % | +0.0 % | 28.1 | +188.3 % | +0.0 % | +2.6 % | +0.5 % | -0.0 % | +0.0 % |
+| Varactors | 6.2 | +10.8 % | +0.0 % | +1.3 % | +0.0 % | -0.0 % | +0.0 % | 6.8 | +239.3 % | +0.0 % | +2.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Coil and spine loss | 58.2 | +1.6 % | +0.0 % | +1.5 % | +0.1 % | -0.0 % | +0.0 % | 62.2 | +252.5 % | +0.0 % | +2.8 % | +0.1 % | -0.0 % | +0.0 % |
+| Other parts of the oscillator deck | 17.7 | -1.1 % | +0.0 % | +1.5 % | +1.6 % | -0.0 % | +0.0 % | 18.9 | +210.7 % | +0.0 % | +2.9 % | +1.6 % | -0.0 % | +0.0 % |
+| Proportional pump | 175.8 | +0.0 % | +0.0 % | +0.0 % | +0.1 % | -0.0 % | +0.0 % | 113.2 | +0.0 % | +0.0 % | +0.0 % | +0.1 % | -0.0 % | +0.0 % |
+| Integral pump | 245.3 | +0.0 % | +0.0 % | +0.0 % | +0.1 % | -0.0 % | +0.0 % | 213.4 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Bias cell through the pumps | 31.3 | +0.0 % | +0.0 % | +0.0 % | +1.2 % | -0.0 % | +0.0 % | 19.6 | +0.0 % | +0.0 % | +0.0 % | +0.2 % | -0.0 % | +0.0 % |
+| Loop-filter resistor | 30.3 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % | 21.3 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Integral node | 0.001 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % | 0.001 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Other loop parts | 0.005 | +0.0 % | +0.0 % | +0.0 % | +8.1 % | -0.0 % | +0.0 % | 0.003 | +0.0 % | +0.0 % | +0.0 % | +12.8 % | -0.0 % | +0.0 % |
+| Reference floor | 93.9 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % | 86.2 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Dividers and PFD | 20.7 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % | 15.6 | +0.0 % | +0.0 % | +0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| Total | 874.9 | -0.0 % | +0.1 % | +0.5 % | +0.1 % | -0.0 % | +0.0 % | 1399.9 | +61.5 % | -0.0 % | +0.4 % | +0.2 % | -0.0 % | +0.0 % |
+
+Both corners failed the check, for these reasons:
+- The tail row moved 0.14 % or less at tt and 0.24 % or less at fast for every term, so the tail's read window is converged and the 6 % move of the design review came from elsewhere (see below).
+- With the kicks 14 cycles apart the 126 ns run at 4 ps took 12 of its 32 kicks wrongly (from none to 1.63 of their charge), because the simulator kept timepoints either side of a kick's peak and none on it. At fast that tripled the oscillator rows. The short runs at 2 and 4 ps took every kick whole. The check now stops on such a run (failure note "ISF kicks stepped over by the transient"), so the isf term is not shown converged at either corner.
+- Halving the 4 ps step moved the pair's row by 3.9 % at tt and 3.4 % at fast, and bank, coil and other oscillator parts by up to 2.9 % at fast. The kicked transient therefore stays at 2 ps. The tail run moved 0.2 % and keeps 4 ps.
+- The sweep term moved `loop_other` by 8 % at tt and 13 % at fast. That row is 0.005 fs, so the change is of no weight, but the check counts it.
+- The varactors' row moved 10.8 % with the isf term at tt, on a run with the wrong kicks.
+
+### The pair's row and the start state
+
+With the start-up pulse instead of the `.ic` the pair's row at tt went from 242.5 to 250.6 fs (+3.3 %), both at 2 ps and on the same fits. The settled cycle before the first kick is the same in both runs within 0.1 % (amplitude 1.126 V, tail node 1.1244 V, centre-tap current 3.45 mA, frequency 4.0029 GHz), and every kick was taken whole in both. The oscillator's phase at 7 ns differs, so the kicks land 2.58 rad later in the cycle and each node's twelve samples fall on other points of the ISF. The node ISF rms moved 0.4 to 4.9 %. The pair's row moves by as much when only the step changes (3.9 % at tt), so we read the 3.3 % as the spread of the ISF fit on this row and not as a change of the oscillator's state.
+
+### The tail row in the design review
+
+At fast the tail row moved by 6 % when the oscillator fits' transients went from 15 to 9 ns. Its own run's window and step are converged (above), so the change comes through the fits, which set the operating point and the loop's shaping. The convergence check does not double the fits' windows, which are set in the oscillator's characterisation.
+
 ## Figure of merit
 
 At tt the oscillator alone has L(1 MHz) = -97.9 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -162.0 dB (extracted tank, bench alone at tt as above). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. Most of the 10.4 dB gap is the tail's frequency modulation, which still sets our oscillator's phase noise at 1 MHz.
@@ -120,6 +168,17 @@ The noise step adds one ISF transient of about 63 ns, one tail run of 17 ns, 36 
 | Study in Python, numba compile included | 26 |
 | Noise step in Python and its lock | 12 |
 
+The bench at fast on commit 5ef96ff took 1322 CPU seconds on core 2. The ngspice runs of the noise step at both steps come from the convergence runs on commit dac49fc (one process each on core 2, each run's own CPU time).
+
+| ngspice run | tt, 2 ps | tt, 4 ps | fast, 2 ps | fast, 4 ps |
+|---|---|---|---|---|
+| ISF transient | 149.0 | 112.2 | 144.7 | 84.7 |
+| Tail run | 46.9 | 29.1 | 56.4 | 25.4 |
+| Held `.noise`, with the poly bodies | 18.8 | | 24.2 | |
+| Pump `.noise` and source calibration | 3.3 | | 2.6 | |
+
+The step was 2 ps for both transients before. The ISF transient keeps 2 ps because 4 ps moved the pair's row by 3.9 % (section Convergence), and the tail run moves to 4 ps. That takes the noise step's ngspice time from 218 to 200 CPU seconds at tt and from 228 to 197 at fast. Fewer kicks would not keep the fit, since twelve kicks a tank node are the least that carry five harmonics. The tail run could share the kicked deck after its last kick, which would save only its 6 ns start-up.
+
 ## Limits
 
 - Only thermal and flicker noise of the kit's devices and resistors are counted. Gate-induced and shot noise are not.
@@ -127,3 +186,4 @@ The noise step adds one ISF transient of about 63 ns, one tail run of 17 ns, 36 
 - The divider and PFD term rests on assumed node capacitances. It is small against the rest at every corner.
 - The kicks' recovery tails overlap at seven cycles' spacing, so the ISF depends on the two time constants chosen. Other pairs of time constants moved a node's ISF rms by up to 20 % at tt and by up to a factor of two at slow, where the fit leaves 6 fs rms. On the extracted tank of commit f713375 the pair's row went from 0.27 to 0.53 ps between 40 kicks eight cycles apart and the present setting. The tail's low-frequency path, most of the total, does not use the ISF.
 - The budget is taken at one operating point a corner, not at the crossings or across the reference range.
+- The ISF's run length and kick spacing are not shown converged, because the doubled run steps over its kicks. The pair's row moves by 3 to 4 % between runs whose kicks fall on other points of the cycle.
