@@ -135,15 +135,213 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+# OPERATING POINT CHECK
+POWER_BUDGET = 23.5e-3    # whole IP at 1.8 V, W
+SUPPLY_BUDGET = POWER_BUDGET / 1.8    # A
+BELOW_GROUND = 0.3    # V
+ABOVE_SUPPLY = 1.2    # V
+SUPPLY_NODES = ("vdd",)
+SUPPLY_SOURCES = ("vtank",)    # the tank's centre tap
+CONTROL = re.compile(r"^\s*\.control\s*$", re.I | re.M)
+
+
+class OperatingPointError(SimulationError):
+    pass
+
+
+def with_operating_point(deck, raw, gate=None):
+    """DECK with an op, written to RAW as ASCII, ahead of its own analyses.
+
+    GATE, if given, is an awk program from gate_program, and ngspice quits
+    before the deck's analyses when it fails the point. The op's plot is
+    destroyed, so the deck's own first op is still op1.
+    """
+    match = CONTROL.search(deck)
+    if not match:
+        raise SimulationError("the deck has no .control line to check its operating point from")
+    # A plain op leaves a node held only by its .ic (a behavioural integrator)
+    # singular, so a deck with .ic is checked at its transient's first point.
+    analysis = "tran 1p 1p 0 1p" if initial_conditions(deck) else "op"
+    check = (f"\nset num_threads=1\n{analysis}\nset filetype=ascii\nwrite {raw} all\n"
+             "unset filetype\ndestroy all\n")
+    if gate:
+        verdict = f"{raw}.verdict"
+        check += (f"shell awk -v verdict={verdict} -f {gate} {raw}\nload {verdict}\n"
+                  "if passed < 0.5\n  quit 1\nend\ndestroy all\n")
+    return deck[:match.end()] + check + deck[match.end():].lstrip("\n")
+
+
+def gate_program(vdd, sources, budget=SUPPLY_BUDGET, pinned=None):
+    """An awk program that writes a one-vector rawfile, passed 1 or 0, to the
+    file named by its verdict variable, for an op rawfile, with the limits of
+    check_operating_point.
+
+    It only stops a failing deck early. check_operating_point still decides
+    and names the nodes. ngspice's shell command takes a > for itself, so
+    awk writes the file.
+    """
+    supplies = " ".join(f'supply["i({source})"] = 1;' for source in sources)
+    supplies += "".join(f' pinned["{node}"] = {value!r};' for node, value in (pinned or {}).items())
+    return f"""BEGIN {{ passed = 1; drawn = 0; seen = 0; voltages = 0; {supplies} }}
+/^No\\. Variables:/ {{ count = $3 }}
+/^Variables:/ {{ names = 1; next }}
+/^Values:/ {{ names = 0; values = 1; next }}
+names {{ name[$1] = $2; kind[$1] = $3; next }}
+values && NF && seen < count {{
+    value = $NF
+    if (value !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) passed = 0
+    value += 0
+    if (name[seen] in pinned) value = pinned[name[seen]]
+    if (kind[seen] == "voltage") voltages++
+    if (kind[seen] == "voltage" && (value < {-BELOW_GROUND!r} || value > {vdd + ABOVE_SUPPLY!r})) passed = 0
+    if (name[seen] in supply) drawn -= value
+    seen++
+}}
+END {{
+    if (!count || seen != count || !voltages || drawn > {2 * budget!r}) passed = 0
+    printf "Title: gate\\nDate: none\\nPlotname: gate\\nFlags: real\\nNo. Variables: 1\\n" > verdict
+    printf "No. Points: 1\\nVariables:\\n\\t0\\tpassed\\tnotype\\nValues:\\n 0\\t%d\\n", passed > verdict
+}}
+"""
+
+
+def stepped(deck):
+    """DECK with its operating points solved by gmin stepping from the start."""
+    match = CONTROL.search(deck)
+    if not match:
+        raise SimulationError("the deck has no .control line")
+    return deck[:match.start()] + ".option noopiter\n" + deck[match.start():]
+
+
+def supply_sources(deck):
+    """Top-level voltage sources from a vdd node or the tank's centre tap to ground."""
+    names = []
+    depth = 0
+    for line in deck.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif words[0] == ".control":
+            break
+        elif depth == 0 and words[0].startswith("v") and len(words) >= 3:
+            if words[0] in SUPPLY_SOURCES or (words[1] in SUPPLY_NODES and words[2] in ("0", "gnd")):
+                names.append(words[0])
+    return names
+
+
+def operating_point(path):
+    """Node voltages and branch currents of an ASCII rawfile's single point."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise OperatingPointError(f"no operating point was written ({path.name} is missing)")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        rows = [lines[names_at + index].split() for index in range(count)]
+        values = [float(lines[values_at + index].split()[-1]) for index in range(count)]
+        voltages = {row[1]: value for row, value in zip(rows, values) if row[2] == "voltage"}
+        currents = {row[1]: value for row, value in zip(rows, values) if row[2] == "current"}
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise OperatingPointError(f"{path.name}: not the ASCII rawfile of an operating point") from exc
+    if not voltages:
+        raise OperatingPointError(f"{path.name}: holds no node voltage")
+    return voltages, currents
+
+
+def initial_conditions(deck):
+    """Node voltages the deck's .ic lines set, as v(node): volts."""
+    values = {}
+    lines = re.sub(r"\n\+", " ", deck.lower()).splitlines()
+    for line in lines:
+        if not line.startswith(".ic"):
+            continue
+        for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line):
+            try:
+                values[f"v({node.strip()})"] = float(value)
+            except ValueError as exc:
+                raise SimulationError(f"can't read the .ic value {value!r} of {node}") from exc
+    return values
+
+
+def check_operating_point(path, vdd, sources, budget=SUPPLY_BUDGET, pinned=None):
+    """Refuse an operating point with a node outside -0.3 V to vdd + 1.2 V or
+    a supply current over twice BUDGET (A), summed over SOURCES.
+
+    A node in PINNED, the deck's .ic, starts its transients at that value
+    rather than at the op's, so the value is checked instead.
+    """
+    voltages, currents = operating_point(path)
+    voltages.update((node, value) for node, value in (pinned or {}).items() if node in voltages)
+    low, high = -BELOW_GROUND, vdd + ABOVE_SUPPLY
+    outside = sorted((name for name, value in voltages.items() if not low <= value <= high),
+                     key=lambda name: -abs(voltages[name]) if np.isfinite(voltages[name]) else -np.inf)
+    if outside:
+        listed = ", ".join(f"{name} at {voltages[name]:.4g} V" for name in outside[:4])
+        more = f" and {len(outside) - 4} more" if len(outside) > 4 else ""
+        raise OperatingPointError(f"operating point outside {low:g} to {high:g} V: {listed}{more}")
+    drawn = 0.0
+    for source in sources:
+        key = f"i({source})"
+        if key not in currents:
+            raise OperatingPointError(f"{path.name}: no current for supply source {source}")
+        # a source's branch current flows into its positive node
+        drawn -= currents[key]
+    if not np.isfinite(drawn) or drawn > 2 * budget:
+        raise OperatingPointError(f"supply current {drawn * 1e3:.4g} mA through {', '.join(sources)} "
+                                  f"is over twice the {budget * 1e3:.4g} mA budget")
+    return voltages, drawn
+
+
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*(unknown|not found|could not)|"
                    r"doAnalyses: TRAN|Timestep too small|singular matrix|ignored!", re.I)
 
 
-def run(setup, name, deck, timeout=3600, allow=()):
+def run(setup, name, deck, timeout=3600, allow=(), budget=SUPPLY_BUDGET):
     """Write DECK as NAME.sp in the run folder, run it and return its log.
 
-    Raises SimulationError on a non-zero exit, a time-out or an error line,
-    unless the line holds one of the strings in ALLOW.
+    The deck's operating point is solved and checked first (see
+    check_operating_point), against BUDGET (A) for the supply current.
+    Raises SimulationError on a point outside the rails or the budget, a
+    non-zero exit, a time-out or an error line, unless the line holds one of
+    the strings in ALLOW.
+    """
+    try:
+        return attempt(setup, name, deck, timeout, allow, budget)
+    except OperatingPointError as error:
+        # Direct Newton can settle on a root of the kit's poly resistor model
+        # hundreds of volts outside the rails, so the deck is run once more
+        # with gmin stepping from the start, which follows the physical root.
+        print(f"{name}: {error}; run again with gmin stepping from the start", file=sys.stderr)
+    return attempt(setup, name, stepped(deck), timeout, allow, budget)
+
+
+def attempt(setup, name, deck, timeout, allow, budget):
+    raw = setup.dir / f"{name}_op.raw"
+    raw.unlink(missing_ok=True)
+    sources = supply_sources(deck)
+    pinned = initial_conditions(deck)
+
+    def check():
+        if raw.exists():
+            check_operating_point(raw, setup.vdd, sources, budget, pinned)
+
+    gate = setup.dir / f"{name}_op.awk"
+    gate.write_text(gate_program(setup.vdd, sources, budget, pinned))
+    text = run_unchecked(setup, name, with_operating_point(deck, raw.name, gate.name), timeout, allow, check)
+    check_operating_point(raw, setup.vdd, sources, budget, pinned)
+    return text
+
+
+def run_unchecked(setup, name, deck, timeout=3600, allow=(), check=None):
+    """Run DECK as NAME.sp and return its log, without an operating point check.
+
+    CHECK, if given, is called once the log is written and before it is read.
     """
     path = setup.dir / f"{name}.sp"
     path.write_text(deck)
@@ -155,6 +353,8 @@ def run(setup, name, deck, timeout=3600, allow=()):
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
     log.write_text(text)
+    if check:
+        check()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     lines = text.splitlines()
@@ -199,8 +399,9 @@ def seeded(setup, name, deck):
     circuit = deck.split(".control", 1)[0].replace(str(setup.header), str(header))
     raw = setup.dir / f"{name}_seed.raw"
     # The kit's resistor model can blow up during gmin stepping, which ngspice
-    # reports as a singular matrix and then recovers from.
-    run(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
+    # reports as a singular matrix and then recovers from. The seed only guides
+    # the deck's own operating point, which run checks, so it is not checked twice.
+    run_unchecked(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
         f"write {raw.name}\n.endc\n.end\n", allow=("singular matrix",))
     sets = [f".nodeset {node}={value:.6g}" for node, value in first_point(raw).items()
             if "#" not in node]
