@@ -67,7 +67,7 @@ def test_kicks_take_the_nodes_in_turn_with_alternating_signs():
     kicks = noise.kick_schedule(4e9, {"outp": 2, "tail": 1})
     assert [node for _, node, _ in kicks] == ["outp", "tail", "outp"]
     assert [np.sign(charge) for _, _, charge in kicks] == [1, -1, 1]
-    assert kicks[2][0] - kicks[0][0] == pytest.approx(2 * noise.KICK_SPACING / 4e9 + 0.5 / 4e9)
+    assert kicks[2][0] - kicks[0][0] == pytest.approx(2 * noise.Windows.kick_spacing / 4e9 + 0.5 / 4e9)
 
 
 # PHASE NOISE FROM THE ISF
@@ -268,3 +268,76 @@ def test_a_generator_without_a_number_raises_unless_it_is_set_aside(tmp_path):
     spectra = noise.Spectra(tmp_path / "nan.raw", allow_failed=True)
     assert spectra.failed == ["m.x1.mfet.id"]
     assert sorted(spectra.generators) == ["m.x1.mfet.1overf"]
+
+
+# RUN WINDOWS
+
+def test_start_pulse_pushes_half_a_picocoulomb_from_outn_into_outp():
+    words = noise.start_pulse().split()
+    assert words[:3] == ["istart", "outn", "outp"]
+    assert noise.START_CURRENT * noise.START_WIDTH == pytest.approx(0.5e-12)
+    assert ".ic" not in noise.start_pulse()
+
+
+def test_each_term_doubles_only_its_own_window():
+    base = noise.Windows()
+    isf = base.doubled("isf")
+    assert (isf.kick_start, isf.kick_spacing) == (2 * base.kick_start, 2 * base.kick_spacing)
+    assert isf.tail_read == base.tail_read and isf.sweep_decade == base.sweep_decade
+    tail = base.doubled("tail")
+    assert (tail.tail_settle, tail.tail_read) == (12e-9, 8e-9) and tail.kick_spacing == base.kick_spacing
+    assert base.doubled("sweep").sweep_decade == 4 and base.doubled("grid").grid_points == 800
+    step = base.doubled("step")
+    assert (step.kick_step, step.tail_step) == pytest.approx((1e-12, 2e-12)) and step.kick_start == base.kick_start
+    with pytest.raises(ValueError):
+        base.doubled("pair")
+
+
+def test_a_kick_on_its_corners_is_taken_whole():
+    kicks = [(10e-12, "outp", 20e-15), (30e-12, "outn", -20e-15)]
+    time = np.arange(0, 50e-12, 2e-12)
+    assert noise.delivered_charge(time, kicks) == pytest.approx([1.0, 1.0])
+
+
+def test_a_kick_whose_peak_is_stepped_over_is_lost():
+    kicks = [(10e-12, "outp", 20e-15)]
+    assert noise.delivered_charge(np.array([0, 8e-12, 12e-12, 20e-12]), kicks) == pytest.approx([0.0])
+    assert noise.delivered_charge(np.array([0, 9e-12, 13e-12, 20e-12]), kicks) == pytest.approx([1.625])
+
+
+def test_a_transient_that_misses_a_kick_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.delivered_charge(np.array([0, 9e-12]), [(10e-12, "outp", 20e-15)])
+
+
+class Bench:
+    vdd = 1.8
+
+    @staticmethod
+    def preamble(title, temperature=None):
+        return f"{title}\n"
+
+
+def test_transients_take_the_step_of_their_windows(monkeypatch):
+    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp: "* oscillator\n")
+    finer = noise.Windows().doubled("step")
+    kicks = noise.kick_schedule(4e9)
+    deck = noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9, windows=finer)
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["1e-12", "1e-12"]
+    deck = noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["4e-12", "4e-12"]
+
+
+def test_tail_windows_follow_the_swing():
+    added, taken = noise.tail_windows(noise.Windows())
+    assert added == pytest.approx((6e-9, 10e-9))
+    assert taken == pytest.approx((13.01e-9, 17.01e-9))
+
+
+def test_window_frequency_of_a_known_edge_train():
+    rising = np.arange(0, 20e-9, 1 / 4.1e9)
+    assert noise.window_frequency(rising, 6e-9, 10e-9) == pytest.approx(4.1e9, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.window_frequency(rising, 6e-9, 7e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.window_frequency(np.array([]), 6e-9, 10e-9)
