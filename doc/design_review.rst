@@ -387,8 +387,12 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - Every run length and read window of the budget is one setting, and
        ``benches/model.py --convergence`` doubles each in turn and fails on a
-       move of 2 % or more.
-     - The convergence record of the noise budget note.
+       move of 2 % or more. The tail row moves under 0.25 % with every term
+       and the total under 0.34 %, but the pair's row moves 3.9 % at tt and
+       4.7 % at fast with the kicked run doubled, and a row of under 0.01 fs
+       8 to 13 % with the sweep doubled: open under the pending key
+       ``noise-convergence``.
+     - The convergence records of the noise budget note (tt and fast).
    * - P1
      - ``supply_pushing`` could not be met with a perfect regulator, because
        the tail is vdd/2 across res_high_po and pushes 83 to 249 MHz/V

@@ -88,8 +88,8 @@ Single benches while designing:
 
 | Command | What it runs |
 |---|---|
-| `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner (`make varactor` prints the varactors' C-V and the bank's steps) |
-| `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` |
+| `make CORNER=slow cml_div2` | one block deck of `benches/` at a corner, its operating point checked first (`tools/block.py`); `make varactor` prints the varactors' C-V and the bank's steps |
+| `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` and the twelve vertices, named as `tt_1v71_cold` or `ff_1v89_hot` (`tomvara/corners.py`) |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
 | `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (two runs at once; the last record, `python3 tools/crossings.py --jobs 4 --record doc/crossings.md`, took about 85 minutes beside other runs) |
@@ -125,6 +125,7 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
 - `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.
 - `doc/tuning.png`, `doc/lock_transient.png`, `doc/phase_noise.png`, `doc/tank_layout.png`: tuning curves, the lock transient, phase noise by source and the drawn tank.

@@ -130,6 +130,35 @@ Both corners failed the check, for these reasons:
 - The sweep term moved `loop_other` by 8 % at tt and 13 % at fast. That row is 0.005 fs, so the change is of no weight, but the check counts it.
 - The varactors' row moved 10.8 % with the isf term at tt, on a run with the wrong kicks.
 
+### Second record, kicked run at 2 ps
+
+The second record ran on the code of commit e8d25cc (the noise step as it is now: the kicked transient at 2 ps with its kicks' charge checked, the tail run at 4 ps), each corner on one bench run of the same code (`TOMVARA_CORNER=tt python3 benches/model.py`, then `--convergence`; the same at fast). The bench runs gave `jitter_ps` 0.878 at tt and 1.403 at fast. Every kick of every run, the 126 ns isf run among them, was taken within 5 % of its charge. Figures are base in fs and the change with each term doubled (the step term halves both largest steps, to 1 and 2 ps).
+
+| Row | tt base | isf | tail | step | sweep | grid | lock | fast base | isf | tail | step | sweep | grid | lock |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Cross pair | 250.5 | -3.91 % | +0.00 % | +0.08 % | -0.00 % | -0.00 % | +0.00 % | 374.4 | -4.71 % | +0.00 % | +1.93 % | -0.00 % | -0.00 % | +0.00 % |
+| Tail and its bias | 775.5 | -0.04 % | +0.13 % | +0.11 % | +0.16 % | -0.00 % | +0.00 % | 1325.3 | -0.01 % | -0.03 % | +0.21 % | +0.24 % | -0.00 % | +0.00 % |
+| Bank switches | 27.4 | -0.53 % | +0.00 % | +0.70 % | +0.21 % | -0.00 % | +0.00 % | 28.8 | -1.50 % | +0.00 % | +1.10 % | +0.53 % | -0.00 % | +0.00 % |
+| Varactors | 6.2 | +2.12 % | +0.00 % | +0.83 % | +0.01 % | -0.00 % | +0.00 % | 6.9 | +0.83 % | +0.00 % | +1.23 % | +0.01 % | -0.00 % | +0.00 % |
+| Coil and spine loss | 58.9 | -0.03 % | +0.00 % | +0.75 % | +0.14 % | -0.00 % | +0.00 % | 63.9 | -1.12 % | +0.00 % | +1.34 % | +0.14 % | -0.00 % | +0.00 % |
+| Other parts of the oscillator deck | 17.9 | +0.23 % | +0.00 % | +0.81 % | +1.55 % | -0.00 % | +0.00 % | 19.4 | -0.93 % | +0.00 % | +1.35 % | +1.60 % | -0.00 % | +0.00 % |
+| Proportional pump | 175.8 | +0.00 % | +0.00 % | +0.00 % | +0.13 % | -0.00 % | +0.00 % | 113.1 | +0.00 % | +0.00 % | +0.00 % | +0.09 % | -0.00 % | +0.00 % |
+| Integral pump | 245.1 | +0.00 % | +0.00 % | +0.00 % | +0.07 % | -0.00 % | +0.00 % | 213.2 | +0.00 % | +0.00 % | +0.00 % | +0.04 % | -0.00 % | +0.00 % |
+| Bias cell through the pumps | 31.3 | +0.00 % | +0.00 % | +0.00 % | +1.15 % | -0.00 % | +0.00 % | 19.6 | +0.00 % | +0.00 % | +0.00 % | +0.22 % | -0.00 % | +0.00 % |
+| Loop-filter resistor | 30.3 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 21.3 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Integral node | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Other loop parts | 0.0 | +0.00 % | +0.00 % | +0.00 % | +8.08 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +12.81 % | -0.00 % | +0.00 % |
+| Reference floor | 93.8 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 86.2 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Dividers and PFD | 20.7 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 15.6 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Total | 878.0 | -0.34 % | +0.10 % | +0.10 % | +0.14 % | -0.00 % | +0.00 % | 1403.1 | -0.34 % | -0.03 % | +0.33 % | +0.22 % | -0.00 % | +0.00 % |
+
+The check failed at both corners again, on three rows:
+- The pair's row moved by 3.9 % at tt and 4.7 % at fast with the isf term, and the varactors' by 2.1 % at tt. The longer run places the kicks at other points of the cycle, as the pulse start did (below), so this is the spread of the twelve-sample ISF fit on these rows. The pair's row carries 8 and 7 % of the total's square at tt and fast, and the total moved 0.34 % at both corners.
+- `loop_other` moved 8 and 13 % with the sweep term, on a row of under 0.01 fs.
+- Every other row moved under 2 % with every term. The step term is now converged: halving the 2 ps step moved no row by 2 % or more (1.93 % on the pair at fast).
+
+The tail row, which the design review found moving 6 %, moved under 0.25 % with every term at both corners, and so did the total `jitter_ps` within 0.34 %. The pending list carries the check's failure under the key `noise-convergence`.
+
 ### The pair's row and the start state
 
 With the start-up pulse instead of the `.ic` the pair's row at tt went from 242.5 to 250.6 fs (+3.3 %), both at 2 ps and on the same fits. The settled cycle before the first kick is the same in both runs within 0.1 % (amplitude 1.126 V, tail node 1.1244 V, centre-tap current 3.45 mA, frequency 4.0029 GHz), and every kick was taken whole in both. The oscillator's phase at 7 ns differs, so the kicks land 2.58 rad later in the cycle and each node's twelve samples fall on other points of the ISF. The node ISF rms moved 0.4 to 4.9 %. The pair's row moves by as much when only the step changes (3.9 % at tt), so we read the 3.3 % as the spread of the ISF fit on this row and not as a change of the oscillator's state.
@@ -186,4 +215,4 @@ The step was 2 ps for both transients before. The ISF transient keeps 2 ps becau
 - The divider and PFD term rests on assumed node capacitances. It is small against the rest at every corner.
 - The kicks' recovery tails overlap at seven cycles' spacing, so the ISF depends on the two time constants chosen. Other pairs of time constants moved a node's ISF rms by up to 20 % at tt and by up to a factor of two at slow, where the fit leaves 6 fs rms. On the extracted tank of commit f713375 the pair's row went from 0.27 to 0.53 ps between 40 kicks eight cycles apart and the present setting. The tail's low-frequency path, most of the total, does not use the ISF.
 - The budget is taken at one operating point a corner, not at the crossings or across the reference range.
-- The ISF's run length and kick spacing are not shown converged, because the doubled run steps over its kicks. The pair's row moves by 3 to 4 % between runs whose kicks fall on other points of the cycle.
+- The ISF's run length and kick spacing are not shown converged: with both doubled the pair's row moved 3.9 % at tt and 4.7 % at fast (section Convergence), the spread of the ISF fit when the kicks fall on other points of the cycle.
