@@ -379,8 +379,9 @@ of ``signoff/pending`` under which the case is carried.
        runs in one transient, worker pools from the usable CPUs. Each cut
        checked against the figures before it.
      - The CPU table that ``.ci/run`` prints (``tools/ci_cost.py`` and
-       ``tests/test_ci_cost.py``), and the CI cost note with the run on two
-       CPUs.
+       ``tests/test_ci_cost.py``), and the CI cost note with the runs on two
+       and eight CPUs. Open: 87 minutes on 8 CPUs and 497 CPU-minutes of
+       benches (pending key ``ci-time``).
    * - J1
      - The noise budget's tail term moved 6 % at fast when the oscillator's
        read window went from 15 to 9 ns (jitter 1.325 to 1.396 ps).

@@ -17,7 +17,7 @@ SEARCH_TOLERANCE = 0.25e-12  # integral charge within this many seconds of its c
 SEARCH_LIMIT = 1e-9
 PROBE = 10e-12
 FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
-MAX_STEP = 50e-12
+MAX_STEP = 20e-12
 QUIET = 2e-9                # charge windows open this long before a reference edge
 
 WIRED_NETS = ("ref", "fb", "vp", "vi")

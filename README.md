@@ -82,7 +82,7 @@ The tests draw and extract the tank, run the block decks and the project's own p
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall time. On a clean clone of e513d6e on 8 cores it took 70 minutes: 9 for the build, the tests and the tank's sign-off, 46 for the IP's benches and 16.5 for the planted faults (pending key `ci-time`).
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 3516c2a on 8 CPUs `make check` took 87 minutes, with 497 CPU-minutes of benches, and failed on four runs whose causes were then changed without a second whole run (`doc/ci_cost.md`, pending key `ci-time`). Two CPUs are not enough at this cost: under `taskset -c 0,1` the run was stopped after 73 minutes with the IP's sign-off about a fifth done.
 
 Single benches while designing:
 
@@ -92,7 +92,7 @@ Single benches while designing:
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` and the twelve vertices, named as `tt_1v71_cold` or `ff_1v89_hot` (`tomvara/corners.py`) |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
-| `make crossings` | every block deck and row bench once at each crossing, recorded in `doc/crossings.md` (two runs at once; the last record, `python3 tools/crossings.py --jobs 4 --record doc/crossings.md`, took about 85 minutes beside other runs) |
+| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset. The last record (`python3 tools/crossings.py --jobs 6 --record doc/crossings.md` on ef059ec) ran 2 h 49 min on six CPUs and was stopped with 12 `loop` runs and the `pfd`, `static_offset`, `pump_off` and `duty_det` decks not run |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |

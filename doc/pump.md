@@ -48,7 +48,7 @@ The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-The pump deck runs with a 50 ps largest step and a charge tolerance of 1e-18 C. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp.
+The pump deck runs with a 20 ps largest step and a charge tolerance of 1e-18 C. It ran at 50 ps until the CI run on 3516c2a, where the cycle's charge at 50 ps carried about 2e-17 C of noise at slow and stalled the zero search at -40 C and the drift check of two samples (failure note on the pump zero search); the tables below are of the 50 ps deck. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp.
 
 ### Cost
 
