@@ -67,7 +67,7 @@ def wire_estimates(path=spice.TOP):
             raise OscillatorError(f"{path}: expected one cw_{net} line on {net}, found {len(lines)}")
     if len({len(found[net]) for net in TANK_WIRES}) != 1:
         raise OscillatorError(f"{path}: outp and outn must both have a wire estimate or neither")
-    return {net: spice_number(lines[0]) for net, lines in found.items() if lines}
+    return {net: top_number(lines[0]) for net, lines in found.items() if lines}
 
 
 def spine_resistance(path=spice.TOP):
@@ -79,7 +79,7 @@ def spine_resistance(path=spice.TOP):
         if len(found) != 1:
             raise OscillatorError(f"{path}: expected one rspine{side} from coil{side} to out{side}, "
                                   f"found {len(found)}")
-        values[side] = spice_number(found[0])
+        values[side] = top_number(found[0])
         if not values[side] > 0:
             raise OscillatorError(f"{path}: rspine{side} must be positive")
     return values
@@ -118,14 +118,12 @@ def spine(plus="outp", minus="outn", tag=""):
             f"rspinen{tag} coiln{tag} {minus} {values['n']:.4g}\n")
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)[a-z]*", text.strip().lower())
-    if not match:
-        raise OscillatorError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+def top_number(text):
+    """A value on a line of the top level, whose errors are the oscillator's."""
+    try:
+        return spice.number(text)
+    except spice.SimulationError as error:
+        raise OscillatorError(f"top level: {error}") from error
 
 
 def bias(tag="", enable="en"):

@@ -34,7 +34,7 @@ def wire_estimates(text):
         found = re.findall(rf"^cw_{net}\s+{net}\s+vss\s+(\S+)\s*$", text, flags=re.M | re.I)
         if len(found) != 1:
             raise PumpError(f"the top level has {len(found)} wire estimates on {net}, expected one")
-        values[net] = oscillator.spice_number(found[0])
+        values[net] = spice.number(found[0])
     return values
 
 

@@ -135,6 +135,19 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+# SPICE NUMBERS
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
+
+
+def number(text):
+    """A SPICE number with its scale letters, such as 20f, 8n or 2meg."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
 # OPERATING POINT CHECK
 POWER_BUDGET = 23.5e-3    # whole IP at 1.8 V, W
 SUPPLY_BUDGET = POWER_BUDGET / 1.8    # A

@@ -19,8 +19,6 @@ sys.path.insert(0, str(ROOT))
 from tomvara import corners, spice  # noqa: E402
 
 MEASURE = ("Error: measure",)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
 
 
 def value(text, params):
@@ -28,10 +26,7 @@ def value(text, params):
     text = text.strip().lower()
     if text.startswith("{") and text.endswith("}"):
         return float(eval(text[1:-1], {"__builtins__": {}}, dict(params)))
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    return spice.number(text)
 
 
 def resolved(deck, vdd):
@@ -48,7 +43,7 @@ def resolved(deck, vdd):
             for name, text in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
                 try:
                     params[name.lower()] = value(text, params)
-                except (ValueError, NameError, SyntaxError, ZeroDivisionError):
+                except (spice.SimulationError, ValueError, NameError, SyntaxError, ZeroDivisionError):
                     pass    # a parameter no .ic uses may stay unread
         elif words and words[0] == ".ic":
             line = re.sub(r"\{[^}]*\}", lambda match: f"{value(match[0], params):.6g}", line)
