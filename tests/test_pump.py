@@ -134,11 +134,26 @@ def test_curve_zero_uses_the_side_it_falls_on():
     assert pumps.curve_zero(-0.3e-15, 30e-6, 32e-6) == pytest.approx(10e-12)
 
 
-def test_next_offset_uses_the_last_two_points():
-    points = [(0.0, 0.15e-15), (-5e-12, -0.01e-15)]
-    assert pumps.next_offset(points, 30e-6) == pytest.approx(-5e-12 + 0.01 / 0.16 * -5e-12 * -1)
-    assert pumps.next_offset(points[:1], 30e-6) == pytest.approx(-5e-12)
-    assert pumps.next_offset([(0.0, 0.15e-15), (0.0, 0.15e-15)], 30e-6) == pytest.approx(-5e-12)
+def test_next_offset_steps_with_the_measured_slope_alone():
+    assert pumps.next_offset([(0.0, 0.15e-15)], 30e-6) == pytest.approx(-5e-12)
+    # two noisy points 0.19 ps apart (the characterisation at tt, -40 C): a
+    # secant through them would step the wrong way
+    points = [(8.627e-12, -1.148e-17), (8.819e-12, 8.115e-18)]
+    assert pumps.next_offset(points, 33e-6) == pytest.approx(8.819e-12 - 8.115e-18 / 33e-6)
+
+
+def test_search_holds_the_zero_through_the_deck_noise(monkeypatch):
+    # zero at 8.7 ps, slope 33 uA, and 7e-18 C of noise from run to run
+    noise = iter(np.random.default_rng(5).normal(0, 7e-18, 400))
+    fake_runs(monkeypatch, lambda offset: 33e-6 * (offset - 8.7e-12) + next(noise))
+    failures = 0
+    for _ in range(12):
+        try:
+            offset, _, _ = pumps.search_zero(types.SimpleNamespace(), 9.0e-12, 33e-6, "test")
+            assert offset == pytest.approx(8.7e-12, abs=0.7e-12)
+        except PumpError:
+            failures += 1
+    assert failures == 0
 
 
 def fake_runs(monkeypatch, law):

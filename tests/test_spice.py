@@ -166,6 +166,30 @@ def test_singular_matrix_passes_once_source_stepping_completes():
     assert spice.stepping_recovered(STEPPING[1:] + ["Note: Source stepping completed"])
 
 
+def test_a_failed_stepping_passes_on_to_the_next():
+    # the whole loop's seed at tt, 1.89 V
+    rest = ["    in line b.xtop.xdiv2.xrbp.brbody", "", "Note: Starting dynamic gmin stepping",
+            "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+            "Note: True gmin stepping completed"]
+    assert spice.stepping_recovered(rest)
+
+
+def test_a_resistor_overflow_passes_once_stepping_completes(tmp_path, monkeypatch):
+    log = ("Error: 2.72329e+183, 2 out of range for ^\n    in line b.xtop.xdiv2.xrbp.brbody\n"
+           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    setup = types.SimpleNamespace(dir=tmp_path)
+
+    def ngspice(ending):
+        monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: types.SimpleNamespace(
+            returncode=0, stdout="", stderr=log + ending))
+
+    ngspice("Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert "completed" in spice.run_unchecked(setup, "seed", "deck\n")
+    ngspice("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    with pytest.raises(SimulationError, match="out of range"):
+        spice.run_unchecked(setup, "seed", "deck\n")
+
+
 @pytest.mark.parametrize("rest", [
     [],
     ["Warning: Source stepping failed"],
@@ -408,3 +432,20 @@ def test_a_pinned_node_is_checked_at_its_initial_condition(tmp_path, pinned, ver
     else:
         with pytest.raises(spice.OperatingPointError, match=r"v\(mid\) at 3.2 V"):
             spice.check_operating_point(path, 1.8, ["vdd"], pinned=pinned)
+
+
+# HEADERS AT OTHER TEMPERATURES
+
+def test_a_temperature_header_is_written_once_and_replaced_whole(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    setup = types.SimpleNamespace(dir=tmp_path, header=header)
+    first = spice.Setup.header_at(setup, -40)
+    assert first.read_text() == "* tt\n.temp -40\n.param vdd=1.8\n"
+    inode = first.stat().st_ino
+    # asked again while ngspice runs may be reading it: left alone
+    assert spice.Setup.header_at(setup, -40).stat().st_ino == inode
+    # a changed corner header: replaced by a new file, never truncated in place
+    header.write_text("* ss\n.temp 27\n.param vdd=1.62\n")
+    assert spice.Setup.header_at(setup, -40).read_text() == "* ss\n.temp -40\n.param vdd=1.62\n"
+    assert [path.name for path in tmp_path.iterdir() if ".spice." in path.name] == []

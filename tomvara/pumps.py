@@ -11,13 +11,14 @@ EDGE = 150e-12
 FIRST = 2.5e-9              # first reference edge starts rising here
 WARM_CYCLES = 2
 CURVE_OFFSETS = (0.0, 5e-12, -5e-12, 20e-12, -20e-12, 60e-12, -60e-12, 0.0)
-SEARCH_RUNS = 4
+SEARCH_RUNS = 6
 SEARCH_CYCLES = 2
 SEARCH_TOLERANCE = 0.25e-12  # integral charge within this many seconds of its current
 SEARCH_LIMIT = 1e-9
 PROBE = 10e-12
 FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
 MAX_STEP = 20e-12
+RELTOL = 1e-4
 QUIET = 2e-9                # charge windows open this long before a reference edge
 
 WIRED_NETS = ("ref", "fb", "vp", "vi")
@@ -164,13 +165,18 @@ alter vpreset dc = 0
             + node_sets(seeds or {})
             # A charge tolerance far under the default 10 fC keeps the truncation
             # error control on the pump pulses, so the quiet part of a cycle can take
-            # MAX_STEP without the charge per cycle wandering from run to run.
+            # MAX_STEP. At the default reltol of 1e-3 each pulse's charge still
+            # wanders by its tenth of a per cent, 1.1e-17 to 1.8e-17 C a cycle at
+            # slow and -40 C, more than the search tolerance; at 1e-4 it is 3e-19 C.
+            # The transient alone takes it: with it the filters' plain op at slow
+            # and -40 C fell into source stepping for nine minutes.
             + f""".option method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 klu
 ipin_p 0 vp dc 0 ac {1 if stem else 0}
 ipin_i 0 vi dc 0 ac 0
 .control
 set num_threads=1
-{small_signal}tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
+{small_signal}option reltol={RELTOL:g}
+tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
 wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
 .endc
 .end
@@ -256,17 +262,19 @@ def curve_zero(q0, up, dn):
 
 
 def next_offset(points, slope):
-    """Secant step from the last two (offset, charge) points, or a slope step from one."""
+    """Newton step from the last (offset, charge) point with the measured SLOPE (A).
+
+    Not a secant: two points a fraction of a picosecond apart give a slope
+    made mostly of the deck's charge noise, which at the default reltol turned
+    the slope's sign. The slope measured over 10 ps or more is good to a few
+    per cent, and a step with it closes the error by that much each run.
+    """
     offset, charge = points[-1]
-    if len(points) > 1:
-        previous, previous_charge = points[-2]
-        if charge != previous_charge and offset != previous:
-            return offset - charge * (offset - previous) / (charge - previous_charge)
     return offset - charge / slope
 
 
 def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None):
-    """Secant search for the offset where the integral pump's charge nets to zero.
+    """Newton search for the offset where the integral pump's charge nets to zero.
 
     START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
     operating point. Each search run holds its offset for SEARCH_CYCLES cycles

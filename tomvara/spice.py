@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 
@@ -119,7 +120,13 @@ class Setup:
         if len(lines) != 1:
             raise SimulationError(f"{self.header}: expected one .temp line, found {len(lines)}")
         path = self.dir / f"header_{temperature:g}C.spice"
-        path.write_text(re.sub(r"^\.temp\b.*$", f".temp {temperature:g}", text, flags=re.M))
+        wanted = re.sub(r"^\.temp\b.*$", f".temp {temperature:g}", text, flags=re.M)
+        # Workers of one bench ask for the same temperature while ngspice runs
+        # read it, so the file is replaced whole and never rewritten in place.
+        if not path.exists() or path.read_text() != wanted:
+            partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+            partial.write_text(wanted)
+            os.replace(partial, path)
         return path
 
 
@@ -374,25 +381,32 @@ def run_unchecked(setup, name, deck, timeout=3600, allow=(), check=None):
     for index, line in enumerate(lines):
         if not ERROR.search(line) or any(word in line for word in allow):
             continue
-        if "singular matrix" in line and stepping_recovered(lines[index + 1:]):
+        if RECOVERABLE.search(line) and stepping_recovered(lines[index + 1:]):
             continue
         raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
 
 
-def stepping_recovered(rest):
-    """Whether the gmin or source stepping that met a singular matrix then completed.
+# Lines that ngspice prints while it searches for an operating point and that
+# a completed stepping makes good: a singular matrix, and an overflow in the
+# kit's poly resistor body (2.7e183 to the power 2 at tt, 1.89 V).
+RECOVERABLE = re.compile(r"singular matrix|out of range for \^")
 
-    ngspice retries a singular matrix met while it steps towards the operating
-    point, and the point is good once the stepping completes. Any other
-    outcome, or a log that ends first, leaves the warning an error.
+
+def stepping_recovered(rest):
+    """Whether a gmin or source stepping after a recoverable line then completed.
+
+    ngspice retries the operating point by dynamic gmin, true gmin and source
+    stepping in turn, and the point is good once one of them completes. A
+    stepping that fails passes on to the next. Any error line first, or a log
+    that ends with no stepping completed, leaves the line an error.
     """
     for line in rest:
         if "stepping completed" in line:
             return True
-        if "singular matrix" in line:
+        if RECOVERABLE.search(line) or "stepping failed" in line:
             continue
-        if "stepping failed" in line or ERROR.search(line):
+        if ERROR.search(line):
             return False
     return False
 
@@ -414,7 +428,7 @@ def seeded(setup, name, deck):
     # The kit's resistor model can blow up during gmin stepping, which ngspice
     # reports as a singular matrix and then recovers from. The seed only guides
     # the deck's own operating point, which run checks, so it is not checked twice.
-    run_unchecked(setup, f"{name}_seed", circuit + ".control\nset filetype=ascii\ntran 1p 1p\n"
+    run_unchecked(setup, f"{name}_seed", circuit + ".control\nset num_threads=1\nset filetype=ascii\ntran 1p 1p\n"
         f"write {raw.name}\n.endc\n.end\n", allow=("singular matrix",))
     sets = [f".nodeset {node}={value:.6g}" for node, value in first_point(raw).items()
             if "#" not in node]

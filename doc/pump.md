@@ -9,7 +9,7 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
 - One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
 - The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
-- A secant search on two-cycle runs finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most four runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 0.5 s an operating point at tt).
+- A Newton search on two-cycle runs, stepping with the measured slope, finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most six runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 0.5 s an operating point at tt).
 
 | Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
 |---|---|---|
@@ -44,11 +44,11 @@ The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and
 `benches/pump.py` measures the spur and the static phase error at the corner.
 
 1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Runs on that code at mid-rail (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
-2. A probe run steps from zero offset to -10 ps and starts the secant search for the integral pump's zero.
+2. A probe run steps from zero offset to -10 ps and starts the search for the integral pump's zero.
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-The pump deck runs with a 20 ps largest step and a charge tolerance of 1e-18 C. It ran at 50 ps until the CI run on 3516c2a, where the cycle's charge at 50 ps carried about 2e-17 C of noise at slow and stalled the zero search at -40 C and the drift check of two samples (failure note on the pump zero search); the tables below are of the 50 ps deck. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp.
+The pump deck's transient runs with a 20 ps largest step, a charge tolerance of 1e-18 C and a relative tolerance of 1e-4. At ngspice's default relative tolerance (1e-3) each cycle's net charge carried 1e-17 to 2e-17 C of noise at slow, whatever the step, which stalled the zero search and the drift check in the CI runs on 3516c2a and bbc94cb; at 1e-4 it carries about 3e-19 C (failure note on the pump zero search, with the bench's figures at tt, slow and fast before and after). The tables below are of the 50 ps deck at the default tolerance. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). Ten cycles are kept for the spur run. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp.
 
 ### Cost
 

@@ -1,4 +1,4 @@
-# Pump zero search stalls on the deck's charge noise at slow
+# Pump zero search stalls on the deck's charge noise
 
 Seen: in the CI run on a clean clone of 3516c2a (8 CPUs), two runs failed at slow.
 - The `model` bench at slow stopped in the pump characterisation at -40 C: "pumps_-40: no zero of the integral charge within 4 runs (last 6.12e-17 C at -0.10 ps)".
@@ -25,3 +25,24 @@ Fix: the deck's largest step is 20 ps. On the two failing cases, run alone with 
 | `pump`, slow sample 7: spur (dBc), offset (ps) | drift check failed | -58.66, 10.13 | -58.66, 10.12 |
 
 The third failure, `pump` at fast sample 4 (drift 1.65e-17 C), was not rerun, because the copy of its run stopped in the kit's BSIM4 parameter check on the reproduction's set-up, and no whole CI has run at 20 ps. The figures of the pump notes' tables are of the 50 ps deck.
+
+## Second failure: the default reltol
+
+Seen: in the CI run on bbc94cb (8 CPUs), at the 20 ps step, the `model` bench at tt stopped in the pump characterisation at -40 C: "pumps_-40: no zero of the integral charge within 4 runs (last -7.96e-18 C at 8.74 ps)". The short-resistor fault then failed too, because `bandwidth_low` had no figure at tt.
+
+It repeats alone. The secant's four runs lay between 8.63 and 9.00 ps, with charges of -1.15e-17 to +1.10e-17 C against a tolerance of 8.2e-18 C, and no two of them gave a slope of the right size. Thirteen search runs 0.05 ps apart around the zero at slow and -40 C (three cycles held, each cycle read) show that the step was not the cause:
+
+| Deck | Charge left about a line through the 13 runs, rms (C) | As offset (ps) | Zero from the line (ps) | CPU s a three-cycle run, seven at once |
+|---|---|---|---|---|
+| 20 ps step, default reltol (1e-3) | 1.1e-17 to 1.8e-17, in every cycle read | 0.4 to 0.7 | -1.61 | 20 |
+| 20 ps step, reltol 1e-4 | 3.4e-19 to 4.6e-19 | 0.02 | -1.91 to -1.92 | 37 |
+| 50 ps step, reltol 1e-4 | 3.0e-19 | 0.01 | -1.90 to -1.94 | 35 |
+
+At tt and -40 C the same comparison at 20 ps gave 6.9e-18 C at the default reltol and 4.3e-18 C at a 5 ps step. Cause: ngspice's default relative tolerance lets each pulse's charge wander by about a tenth of a per cent, and the up and down pulses carry some 5e-15 C each at slow, so the net charge of a cycle carries 1e-17 C of noise whatever the step. The first fix (the step from 50 to 20 ps) only halved it. The secant then made it worse, since two points a fraction of a picosecond apart give a slope made of noise.
+
+Fix:
+- The pump deck's transient runs at reltol 1e-4 (`pumps.RELTOL`), set in its control block just before the transient. Set for the whole deck, the filters' plain operating point at slow and -40 C fell into source stepping for nine minutes.
+- The search steps with the measured slope (Newton), not a secant, and may take six runs.
+- The step stays at 20 ps. At 50 ps with reltol 1e-4 the run cost about the same.
+
+Rerun alone with the fix, characterisation at -40 C: tt gives 8.48 ps in 2 runs (secant at the default reltol: no zero in 4), slow -1.83 ps in 1 run (five runs before), and at 125 C fast gives 1.19 ps in 1 run. The `pump` bench at tt, slow and fast with reltol 1e-4 gives -65.48, -61.38 and -73.88 dBc and 14.17, 13.79 and 11.12 ps, against -65.42, -61.33 and -74.32 dBc and 14.25, 13.77 and 11.25 ps in the pump notes' table. Those three runs set reltol for the whole deck; with it set for the transient alone, as kept, slow gives -61.37 dBc and 13.78 ps. A run costs 217 to 310 CPU-s with four to seven other runs on the machine, against 172 to 290 s at the default reltol in the CI run on bbc94cb.
