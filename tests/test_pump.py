@@ -134,12 +134,34 @@ def test_curve_zero_uses_the_side_it_falls_on():
     assert pumps.curve_zero(-0.3e-15, 30e-6, 32e-6) == pytest.approx(10e-12)
 
 
-def test_next_offset_steps_with_the_measured_slope_alone():
+def test_next_offset_steps_with_the_given_slope_from_one_point():
     assert pumps.next_offset([(0.0, 0.15e-15)], 30e-6) == pytest.approx(-5e-12)
-    # two noisy points 0.19 ps apart (the characterisation at tt, -40 C): a
-    # secant through them would step the wrong way
-    points = [(8.627e-12, -1.148e-17), (8.819e-12, 8.115e-18)]
-    assert pumps.next_offset(points, 33e-6) == pytest.approx(8.819e-12 - 8.115e-18 / 33e-6)
+
+
+def test_next_offset_takes_the_secant_of_points_far_apart():
+    # fast, mismatch sample 1: the probe's slope (23.3 uA, down side) against
+    # the up side's 41.7 uA where the zero lies
+    points = [(0.0, -3.33e-16), (18.13e-12, 4.225e-16)]
+    slope = (4.225e-16 + 3.33e-16) / 18.13e-12
+    assert pumps.next_offset(points, 23.3e-6) == pytest.approx(18.13e-12 - 4.225e-16 / slope)
+
+
+def test_next_offset_keeps_the_given_slope_for_points_within_the_noise():
+    # two points a fraction of a picosecond apart whose charges differ by less
+    # than the tolerance's charge: a secant through them is mostly noise
+    points = [(8.627e-12, -1.148e-18), (8.819e-12, 4.115e-18)]
+    assert pumps.next_offset(points, 33e-6) == pytest.approx(8.819e-12 - 4.115e-18 / 33e-6)
+    # a secant of the wrong sign is never taken
+    points = [(8.0e-12, 2e-17), (9.0e-12, -2e-17)]
+    assert pumps.next_offset(points, 33e-6) == pytest.approx(9.0e-12 + 2e-17 / 33e-6)
+
+
+def test_search_converges_on_a_steep_up_side(monkeypatch):
+    law = lambda offset: 42e-6 * max(offset, 0) + 23e-6 * min(offset, 0) - 5.4e-16
+    calls = fake_runs(monkeypatch, law)
+    offset, residual, _ = pumps.search_zero(types.SimpleNamespace(), 18e-12, 23.3e-6, "test")
+    assert offset == pytest.approx(5.4e-16 / 42e-6, abs=pumps.SEARCH_TOLERANCE)
+    assert len(calls) <= pumps.SEARCH_RUNS
 
 
 def test_search_holds_the_zero_through_the_deck_noise(monkeypatch):

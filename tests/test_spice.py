@@ -376,8 +376,24 @@ def test_run_checks_the_point_before_the_deck(bench):
 def test_run_fails_naming_a_node_outside_the_rails(bench):
     with pytest.raises(spice.OperatingPointError, match=r"v\(high\) at 3.1 V"):
         spice.run(bench, "supply", SUPPLY_DECK)
-    assert ".option noopiter\n.control" in (bench.dir / "supply.sp").read_text()
+    # the last attempt: source stepping from the start, after gmin stepping
+    assert ".option noopiter gminsteps=0\n.control" in (bench.dir / "supply.sp").read_text()
     assert "drawn_ma" not in (bench.dir / "supply.log").read_text()
+
+
+def test_run_tries_gmin_then_source_stepping(bench, monkeypatch):
+    decks = []
+
+    def attempt(setup, name, deck, timeout, allow, budget):
+        decks.append(deck)
+        if len(decks) < 3:
+            raise spice.OperatingPointError("v(xlfp.xrtop.t2) at -32.75 V")
+        return "log"
+
+    monkeypatch.setattr(spice, "attempt", attempt)
+    assert spice.run(bench, "supply", SUPPLY_DECK) == "log"
+    assert [".option noopiter" in deck for deck in decks] == [False, True, True]
+    assert ["gminsteps=0" in deck for deck in decks] == [False, False, True]
 
 
 def test_run_fails_a_supply_over_its_budget(bench):

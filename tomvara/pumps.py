@@ -262,19 +262,28 @@ def curve_zero(q0, up, dn):
 
 
 def next_offset(points, slope):
-    """Newton step from the last (offset, charge) point with the measured SLOPE (A).
+    """Step from the last (offset, charge) point toward zero charge.
 
-    Not a secant: two points a fraction of a picosecond apart give a slope
-    made mostly of the deck's charge noise, which at the default reltol turned
-    the slope's sign. The slope measured over 10 ps or more is good to a few
-    per cent, and a step with it closes the error by that much each run.
+    The slope is the secant through the last two points when their charges
+    differ by more than the search tolerance's charge at SLOPE (A), so that the
+    deck's charge noise (about 3e-19 C) is a few per cent of it at most, and
+    SLOPE otherwise. The curve has a kink at zero offset, and with mismatch the
+    up side can be twice as steep as the down side, which a step with the
+    probe's slope alone overshoots without end.
     """
     offset, charge = points[-1]
+    if len(points) > 1:
+        previous, previous_charge = points[-2]
+        change = charge - previous_charge
+        if offset != previous and abs(change) > SEARCH_TOLERANCE * slope:
+            secant = change / (offset - previous)
+            if secant > 0:
+                slope = secant
     return offset - charge / slope
 
 
 def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None):
-    """Newton search for the offset where the integral pump's charge nets to zero.
+    """Secant search for the offset where the integral pump's charge nets to zero.
 
     START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
     operating point. Each search run holds its offset for SEARCH_CYCLES cycles

@@ -225,12 +225,14 @@ END {{
 """
 
 
-def stepped(deck):
-    """DECK with its operating points solved by gmin stepping from the start."""
+def stepped(deck, source=False):
+    """DECK with its operating points solved by gmin stepping from the start,
+    or with SOURCE by source stepping from the start (no gmin steps)."""
     match = CONTROL.search(deck)
     if not match:
         raise SimulationError("the deck has no .control line")
-    return deck[:match.start()] + ".option noopiter\n" + deck[match.start():]
+    option = ".option noopiter gminsteps=0\n" if source else ".option noopiter\n"
+    return deck[:match.start()] + option + deck[match.start():]
 
 
 def supply_sources(deck):
@@ -338,7 +340,14 @@ def run(setup, name, deck, timeout=3600, allow=(), budget=SUPPLY_BUDGET):
         # hundreds of volts outside the rails, so the deck is run once more
         # with gmin stepping from the start, which follows the physical root.
         print(f"{name}: {error}; run again with gmin stepping from the start", file=sys.stderr)
-    return attempt(setup, name, stepped(deck), timeout, allow, budget)
+    try:
+        return attempt(setup, name, stepped(deck), timeout, allow, budget)
+    except OperatingPointError as error:
+        # gmin stepping too can end on such a root (lf_prop's upper resistor at
+        # half length, tt and 125 C: its body at -32.8 and +21.5 V), while
+        # source stepping brings every supply up from zero on the physical branch.
+        print(f"{name}: {error}; run again with source stepping from the start", file=sys.stderr)
+    return attempt(setup, name, stepped(deck, source=True), timeout, allow, budget)
 
 
 def attempt(setup, name, deck, timeout, allow, budget):

@@ -6,31 +6,27 @@ The architecture's section on budgets sets the CI time: a CI machine may have tw
 
 Every bench logs `bench NAME at CORNER [sample S]: wall time N s, cpu time N s`, the CPU time being user plus system time of the bench and every ngspice run it waited for. `.ci/run` prints them all with `tools/ci_cost.py`, as a table by run and a total by bench and by fault, after `make check`.
 
-The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in the run on a clean clone of 3516c2a on 8 CPUs (section Runs), summed by bench and by fault. A run whose bench failed or ran out of time logged no time and is listed under the table; the per-run table is in that run's output.
+The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in three runs on clean clones on 8 CPUs (section Runs), summed by bench and by fault. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
 
-| bench or fault | runs | cpu minutes |
-|---|---|---|
-| pump | 31 | 93.8 |
-| loop | 3 | 80.2 |
-| duty | 25 | 78.0 |
-| model | 2 | 62.3 |
-| cycles | 3 | 56.9 |
-| fault lf_prop_short_resistor | 2 | 48.5 |
-| flow | 1 | 34.3 |
-| vco | 3 | 33.7 |
-| logic | 1 | 2.2 |
-| gm | 3 | 2.0 |
-| fault lock_difference_cleared | 1 | 1.8 |
-| fault tail_ratio | 3 | 1.6 |
-| tank | 3 | 1.4 |
-| reset | 1 | 0.0 |
-| total | 82 | 497.0 |
-no time logged: build/signoff/tomvara/faults/lf_prop_short_resistor/run/spec/model/tt/command.log
-no time logged: build/signoff/tomvara/spec/duty/fast_sample_4/command.log
-no time logged: build/signoff/tomvara/spec/duty/fast_sample_8/command.log
-no time logged: build/signoff/tomvara/spec/model/slow/command.log
-no time logged: build/signoff/tomvara/spec/pump/fast_sample_4/command.log
-no time logged: build/signoff/tomvara/spec/pump/slow_sample_7/command.log
+| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes |
+|---|---|---|---|---|---|---|
+| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 |
+| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 |
+| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 |
+| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 |
+| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 |
+| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 |
+| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 |
+| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 |
+| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 |
+| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 |
+| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 |
+| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 |
+| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 |
+| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 |
+
+On 70870ed a pump run cost 298 to 513 CPU-s, against 172 to 290 s on bbc94cb: its transient runs at reltol 1e-4 since that commit (failure note on the pump zero search). The model bench rose from about 30 to 37.5 CPU-minutes a corner for the same reason. Wall time ran ahead of CPU time wherever a bench's own pool ran beside signoff's: `vco` 1171 s of wall time for 681 CPU-s, `model` 1414 s for 2227 CPU-s with its workers, the pump's nominal runs 730 to 774 s for 391 to 473 CPU-s.
 
 ## Cuts
 
@@ -56,7 +52,7 @@ Cuts not made:
 
 ## Runs
 
-Two runs of `.ci/run` on clean clones with an empty HOME (`env -u HOME CI=true`), on this machine of 8 CPUs.
+Runs of `.ci/run` on clean clones with an empty HOME (`env -u HOME CI=true`), on this machine of 8 CPUs, and the project's CI run on bbc94cb, also on 8 CPUs.
 
 On two CPUs (`taskset -c 0,1 bash .ci/run`, clone of 69bc696, started 05:59 UTC) the run was stopped after 73 minutes, with the IP's sign-off about a fifth done. The vertices sweep of the crossings record ran on the other six CPUs throughout, so every CPU of the machine was busy. The run took:
 
@@ -78,3 +74,11 @@ The IP's sign-off failed on four runs, none of them a row:
 The pump deck's largest step is now 20 ps, and the duty bench's time-out 15 minutes. At 20 ps the characterisation at slow and -40 C finds its zero at -1.817 ps (-1.811 ps at 5 ps), and the pump bench at slow sample 7 gives -58.66 dBc and 10.13 ps (5 ps: -58.66 dBc, 10.12 ps). No whole CI has run on these two changes.
 
 Against the targets: 87 minutes on 8 CPUs against 30, and about 250 CPU-minutes of benches against the 150 of the architecture's budget. The two-CPU target of 100 minutes is out of reach at this cost. The largest parts against the plan: `model` about 31 CPU-minutes a corner and its fault again (plan 5), `pump` 33 runs of about 3 (plan 0.6), `duty` 27 runs of about 3 (plan 0.5), `loop` about 27 a corner (plan 5), `cycles` about 19 (plan 6) and `flow` 34 (plan 17).
+
+The project's CI on bbc94cb (8 CPUs) took 90 minutes and failed: `model` at tt stopped in its pump characterisation at -40 C, where the cycle's charge noise at ngspice's default reltol stalled the zero search even at the 20 ps step, and the short-resistor fault then lacked its tt figure; `loop` at tt logged no time, past its 30-minute time-out with every CPU busy (it takes 1219 CPU-s alone on two CPUs, with hold_error 10.50 ps and model_error 13.44 %). 674 pytest cases and the tank's sign-off passed.
+
+On 70870ed (this machine, 8 CPUs, started 11:43 UTC; a loop bench on two CPUs ran beside it for its first ten minutes) `.ci/run` took 115 minutes and failed. 678 pytest cases and the tank's sign-off passed. The IP's sign-off failed on two items:
+- `pump` at fast samples 1, 7 and 10: the zero search, then stepping with the probe's slope alone, overshot on the steeper up side of the charge curve for six runs (failure note on the pump zero search, third failure). With the mended secant, `signoff sim signoff/tomvara.toml pump --corner fast` passed the nominal run and all ten samples (samples 1, 7 and 10 at 15.78, 18.37 and 21.65 ps; samples 2 and 3 the same figures as in CI).
+- the short-resistor fault: at tt its model run stopped on a non-physical operating point of the patched resistor's body (-32.75 and +21.51 V), which gmin stepping from the start did not leave, so the row had no figure there; at slow and fast the fault gave 1.30 and 0.63 MHz against the 1.4 MHz limit. The runner now tries source stepping third, and the model with the patch at tt then gives 0.714 and 1.309 MHz (failure note on the short-resistor fault's false operating point).
+
+Every other run passed: `model` at three corners, `loop` at three (hold and model rows met), `cycles`, `duty` at 27 runs, `vco`, `gm`, `flow`, `logic`, `reset`. No whole CI has run on the two mends. At 115 minutes on 8 CPUs the run is within 5 minutes of CI's 120-minute stop, so the cost is the first work left: 721.6 CPU-minutes of benches against the architecture's 150.

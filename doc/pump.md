@@ -9,7 +9,7 @@ Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors
 - An operating point and AC run with preset closed give the Thevenin R and rest point of vp and the capacitance on vp and on vi.
 - One transient holds 0, +5, -5, +20, -20, +60, -60 and 0 ps of offset for a cycle each after two cycles at zero, and the charges are returned with their offsets (curve_offsets_s, curve_p_c, curve_i_c) for a model that follows the curve near zero. Each pump's charge per cycle, from quiet to quiet, is fitted with Q = Q0 + I_up max(e, 0) + I_dn min(e, 0). The slopes are the currents as delivered, PFD gain included.
 - The up and dn pulses at mid-rail on the pump inputs at zero offset give the reset pulse. The offset charges are Q0 less (I_up - I_dn) times that pulse.
-- A Newton search on two-cycle runs, stepping with the measured slope, finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most six runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 0.5 s an operating point at tt).
+- A secant search on two-cycle runs (the probe's slope until two points differ by more than the tolerance's charge) finds the offset where the integral charge nets to zero, to within 0.25 ps of its slope, in at most six runs. A search that does not get there fails the call. Each search run is given the first run's operating point as node sets, which spares it the gmin stepping that the first run needs (about 0.5 s an operating point at tt).
 
 | Figure (tt, 27 C, vi at vdd/2) | Before the fix | After the fix |
 |---|---|---|

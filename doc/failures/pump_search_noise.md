@@ -42,7 +42,17 @@ At tt and -40 C the same comparison at 20 ps gave 6.9e-18 C at the default relto
 
 Fix:
 - The pump deck's transient runs at reltol 1e-4 (`pumps.RELTOL`), set in its control block just before the transient. Set for the whole deck, the filters' plain operating point at slow and -40 C fell into source stepping for nine minutes.
-- The search steps with the measured slope (Newton), not a secant, and may take six runs.
+- The search may take six runs, and its secant is taken only through points whose charges differ by more than the tolerance's charge (below).
 - The step stays at 20 ps. At 50 ps with reltol 1e-4 the run cost about the same.
 
 Rerun alone with the fix, characterisation at -40 C: tt gives 8.48 ps in 2 runs (secant at the default reltol: no zero in 4), slow -1.83 ps in 1 run (five runs before), and at 125 C fast gives 1.19 ps in 1 run. The `pump` bench at tt, slow and fast with reltol 1e-4 gives -65.48, -61.38 and -73.88 dBc and 14.17, 13.79 and 11.12 ps, against -65.42, -61.33 and -74.32 dBc and 14.25, 13.77 and 11.25 ps in the pump notes' table. Those three runs set reltol for the whole deck; with it set for the transient alone, as kept, slow gives -61.37 dBc and 13.78 ps. A run costs 217 to 310 CPU-s with four to seven other runs on the machine, against 172 to 290 s at the default reltol in the CI run on bbc94cb.
+
+## Third failure: a fixed slope on the kinked curve
+
+Seen: in the CI run on 70870ed (8 CPUs), with the fix above but a search that stepped with the probe's slope alone (Newton), the `pump` bench failed at fast samples 1, 7 and 10: "no zero of the integral charge within 6 runs", last -1.34e-16 C at 12.54 ps, -1.81e-17 C at 17.96 ps and -2.57e-16 C at 16.05 ps. Every other pump run and the model's characterisations at three corners passed.
+
+At sample 1 the six runs gave +4.2e-16, -3.3e-16, +2.6e-16, -2.1e-16, +1.7e-16 and -1.3e-16 C: each step overshot the zero by nine tenths of the last error. The probe measures the slope from 0 to -10 ps, the down side of the kink at zero offset, 23.3 uA there. With that sample's mismatch the zero lies at +12 to +18 ps, on the up side, where the slope is about 42 uA, so a step with the probe's slope goes 1.8 times too far.
+
+Fix: the step takes the secant through the last two points when their charges differ by more than the search tolerance's charge (6 to 12e-18 C, twenty times the deck's noise at reltol 1e-4) and the secant is positive, and the given slope otherwise. Tests hold the sample's two points, a steep up side, and two points within the noise.
+
+With it, `signoff sim signoff/tomvara.toml pump --corner fast` passed the nominal run and all ten samples: samples 1, 7 and 10 at 15.78, 18.37 and 21.65 ps of static phase error and -76.96, -76.74 and -67.13 dBc of spur.
