@@ -338,7 +338,9 @@ of ``signoff/pending`` under which the case is carried.
        second state. ``spice.run`` now checks the starting point of every
        deck: a node outside -0.3 V to vdd + 1.2 V or a supply current over
        twice its budget stops the deck before its analyses, and the deck is
-       run once more with ``.option noopiter``. The block decks of
+       run once more with ``.option noopiter`` (gmin stepping), then with
+       source stepping, which the short-resistor fault's false root at tt
+       needs (failure note on that fault). The block decks of
        ``make`` go through the same runner (``tools/block.py``). The
        oscillator decks, the ``vco_tank`` block deck among them, start from
        a differential current pulse and hold no ``.ic`` on the tank.
@@ -374,14 +376,15 @@ of ``signoff/pending`` under which the case is carried.
      - high
      - Cheaper oscillator points (a pulse start from the deck's own operating
        point, a shorter read window, the calibration inside each point
-       deck), a 50 ps pump step with a tight charge tolerance, a shorter
+       deck), a 20 ps pump step with a tight charge tolerance, a shorter
        PFD deck, the cycles bench as one transient, the noise budget's tail
        runs in one transient, worker pools from the usable CPUs. Each cut
        checked against the figures before it.
      - The CPU table that ``.ci/run`` prints (``tools/ci_cost.py`` and
        ``tests/test_ci_cost.py``), and the CI cost note with the runs on two
-       and eight CPUs. Open: 87 minutes on 8 CPUs and 497 CPU-minutes of
-       benches (pending key ``ci-time``).
+       and eight CPUs. Open: 115 minutes on 8 CPUs and 721.6 CPU-minutes of
+       benches on 70870ed, after the pump deck's transient went to reltol
+       1e-4 for its zero search (pending key ``ci-time``).
    * - J1
      - The noise budget's tail term moved 6 % at fast when the oscillator's
        read window went from 15 to 9 ns (jitter 1.325 to 1.396 ps).
