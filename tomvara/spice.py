@@ -138,8 +138,19 @@ def cpu_seconds():
 
 
 def workers():
-    """ngspice runs a bench may start at once: the CPUs this process may use."""
-    return len(os.sched_getaffinity(0))
+    """ngspice runs a bench may start at once.
+
+    The CPUs this process may use, or fewer where the runner that started it
+    granted it fewer: signoff hands each command bench one core, says so in
+    OMP_NUM_THREADS, and fills the other cores with other runs. A bench pool
+    of every CPU beside them put three runs or more on each CPU, and each
+    run then cost about three times its CPU time alone.
+    """
+    usable = len(os.sched_getaffinity(0))
+    granted = os.environ.get("OMP_NUM_THREADS", "").strip()
+    if granted.isdigit() and int(granted) > 0:
+        return min(usable, int(granted))
+    return usable
 
 
 # SPICE NUMBERS
