@@ -12,7 +12,7 @@ from tomvara.measure import MeasureError  # noqa: E402
 TARGET = 4e9
 FIRST_CODES = (8, 9)
 GAIN_STEP = 0.05           # control step for Kp and Ki, V
-CYCLES = 10
+CYCLES = 8
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
 
@@ -54,9 +54,16 @@ def main():
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])
     vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * pumps.REFERENCE
-    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=vp_start, seeds=seeds)
-    time = run["time"]
+    spur_start = vp_start
+    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=spur_start, seeds=seeds)
     edges = run["stops"][-SPUR_CYCLES - 1:]
+    if np.ptp(np.interp(edges, run["time"], run["vp"])) > SETTLED:
+        # The start misses vp's settled level by up to 2 mV, since the
+        # proportional pump's charge follows vp. A run left drifting is run
+        # once more from the level vp had at the same point of its last cycle.
+        spur_start = float(np.interp((CYCLES - 1) * pumps.PERIOD, run["time"], run["vp"]))
+        run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur_again", vp=spur_start, seeds=seeds)
+    time = run["time"]
     levels = np.interp(edges, time, run["vp"])
     if np.ptp(levels) > SETTLED:
         raise spice.SimulationError(f"vp has not settled over the spur cycles ({np.ptp(levels) * 1e3:.2f} mV)")
@@ -80,7 +87,7 @@ def main():
               "ki_hz_per_v": ki, "zero_charge_s": zero, "zero_residual_c": residual,
               "proportional_charge_c": proportional, **filters,
               "probe_charge_p_c": probe["charge_p"].tolist(), "probe_charge_i_c": probe["charge_i"].tolist(),
-              "settling_undershoot_s": undershoot,
+              "settling_undershoot_s": undershoot, "spur_vp_start_v": spur_start,
               "spur_charge_i_c": run["charge_i"].tolist(), "spur_charge_p_c": run["charge_p"].tolist()}
     (setup.dir / "pump.json").write_text(json.dumps(record, indent=1))
 

@@ -164,6 +164,21 @@ def test_search_converges_on_a_steep_up_side(monkeypatch):
     assert len(calls) <= pumps.SEARCH_RUNS
 
 
+def test_search_takes_its_first_secant_through_the_probe(monkeypatch):
+    # the probe's zero-offset cycle and its down-side slope start the search
+    # on the steeper up side; the secant through that cycle lands on the zero
+    law = lambda offset: 42e-6 * max(offset, 0) + 23e-6 * min(offset, 0) - 3.33e-16
+    start = 3.33e-16 / 23.3e-6
+    calls = fake_runs(monkeypatch, law)
+    offset, _, _ = pumps.search_zero(types.SimpleNamespace(), start, 23.3e-6, "test",
+                                     known=[(0.0, law(0.0))])
+    assert offset == pytest.approx(3.33e-16 / 42e-6, abs=pumps.SEARCH_TOLERANCE)
+    assert len(calls) == 2
+    calls.clear()
+    pumps.search_zero(types.SimpleNamespace(), start, 23.3e-6, "test")
+    assert len(calls) > 2
+
+
 def test_search_holds_the_zero_through_the_deck_noise(monkeypatch):
     # zero at 8.7 ps, slope 33 uA, and 7e-18 C of noise from run to run
     noise = iter(np.random.default_rng(5).normal(0, 7e-18, 400))

@@ -282,18 +282,20 @@ def next_offset(points, slope):
     return offset - charge / slope
 
 
-def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None):
+def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None, known=()):
     """Secant search for the offset where the integral pump's charge nets to zero.
 
     START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
     operating point. Each search run holds its offset for SEARCH_CYCLES cycles
     and reads the last, so every point of the search has the same history.
-    Raises PumpError when the bounded count of runs ends with the charge still
-    outside the tolerance.
+    KNOWN holds (offset, charge) points of that history read in an earlier
+    run, which the first step may take its secant through. Raises PumpError
+    when the bounded count of runs ends with the charge still outside the
+    tolerance.
     """
     if not (np.isfinite(start) and np.isfinite(slope) and slope > 0):
         raise PumpError(f"{name}: the search needs a finite start and a positive slope")
-    points = []
+    points = [(float(offset), float(charge)) for offset, charge in known]
     offset = start
     for index in range(SEARCH_RUNS):
         if abs(offset) > SEARCH_LIMIT:
@@ -317,7 +319,9 @@ def locate_zero(setup, name, temperature=None, vi=None):
     probe's operating point.
 
     The first run steps from zero offset to -PROBE, which gives the search its
-    start and slope.
+    start and slope. Its second cycle at zero offset has the search runs'
+    history, so the search's first step takes the secant from it: the probe's
+    slope is the down side's, and the zero mostly lies on the steeper up side.
     """
     first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
                         small_signal=True)
@@ -326,7 +330,8 @@ def locate_zero(setup, name, temperature=None, vi=None):
     if not slope > 0:
         raise PumpError(f"{name}: the integral charge does not rise with offset ({slope:.3g} A)")
     start = -charge_zero / slope
-    offset, residual, result = search_zero(setup, start, slope, name, temperature, vi, first["seeds"])
+    offset, residual, result = search_zero(setup, start, slope, name, temperature, vi, first["seeds"],
+                                           known=[(0.0, charge_zero)])
     filters = {key: first[key] for key in FILTER_KEYS}
     probe = {"charge_p": first["charge_p"][[1, 3]], "charge_i": first["charge_i"][[1, 3]]}
     return offset, residual, result, filters, slope, probe, first["seeds"]
