@@ -21,6 +21,8 @@ RAIL = 0.1                 # duty_hi within this fraction of a rail counts as de
 # the chop state and the comparator never inherit another run's state. The trim
 # lines are left out of the warm state that every code's clock run starts from.
 DETECTOR_NODES = ("xdet", "det_")
+AVERAGE = "xdet.avg_clk"
+REFERENCE = "xdet.avg_ref"
 TRIM_NODES = ("p0", "p1", "p2", "p3", "p4", "t0", "t1", "t2", "t3", "t4", "xb0.", "xb1.", "xb2.", "xb3.",
               "xb4.", "xdrv.u")
 
@@ -101,6 +103,43 @@ class Chain:
         self.decisions = {}
         self.runs = 0
         self.warm = None
+        self.starts = []
+
+    # DETECTOR STARTING GUESS
+    # Direct Newton fails on the detector's high-gain comparator from a cold
+    # guess, and the point then comes from gmin stepping after 100 iterations,
+    # up to 20 s a run at fast. Node sets from an earlier run in the same chop
+    # state only start Newton there, and a guess that fails still falls back to
+    # the stepping. The point agrees within the solver's tolerance: the
+    # comparator's first stage can differ by 2 mV, which moves a decision's
+    # input reading by up to 0.015 mV and no duty reading. A guess from the
+    # other side of the reference fails, so that side is avoided.
+
+    def guess(self, chop, average):
+        """.nodeset lines for the detector from the earlier run in CHOP nearest in average level.
+
+        Runs whose average sat on the same side of their reference as AVERAGE
+        come first.
+        """
+        known = [start for start in self.starts if start[0] == chop]
+        if not known:
+            return ""
+
+        def distance(start):
+            reference = start[2][REFERENCE]
+            return ((average > reference) != (start[1] > reference), abs(start[1] - average))
+
+        _, _, nodes = min(reversed(known), key=distance)
+        return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items())
+
+    def keep_start(self, chop, names, data):
+        """Keep the detector's point at the start of a run as a later run's guess."""
+        nodes = duty.node_voltages(names, data, data[0, 0])
+        detector = {node: value for node, value in nodes.items()
+                    if node.startswith(DETECTOR_NODES) and node != AVERAGE}
+        if REFERENCE not in detector:
+            raise spice.SimulationError("the run holds no detector reference to start a later run from")
+        self.starts.append((chop, nodes[AVERAGE], detector))
 
     def deck(self, title, code, chop, phase, initial, control):
         levels = [self.setup.vdd * ((code >> bit) & 1) for bit in range(duty.BITS)]
@@ -120,7 +159,8 @@ class Chain:
             return self.clocks[code]
         name = f"clock_{code:02d}"
         raw = f"{name}.raw"
-        initial = f".ic v(xdet.avg_clk)={self.expected_mean(code):.6g}\n"
+        average = float(f"{self.expected_mean(code):.6g}")
+        initial = f".ic v({AVERAGE})={average:.6g}\n" + self.guess(0, average)
         if self.warm is None:
             if code != duty.MIDDLE:
                 raise ValueError(f"the first clock run must be the middle code, not {code}")
@@ -136,6 +176,7 @@ class Chain:
         names, data = duty.read_raw(self.setup.dir / raw)
         time = data[:, 0]
         (self.setup.dir / raw).unlink()
+        self.keep_start(0, names, data)
         fclk = data[:, names.index("v(fclk)")]
         duty_pct, level_pct = duty.clock(time, fclk, self.setup.vdd, stop - WINDOW,
                                          halves_within=SETTLED_PCT)
@@ -176,14 +217,20 @@ class Chain:
         name = f"decide_{code:02d}_{chop}"
         phase = 360.0 * ((start["at"] * SOURCE_HZ) % 1.0)
         initial = "".join(f".ic v({node})={value:.9g}\n" for node, value in start["nodes"].items())
-        initial += f".ic v(xdet.avg_clk)={start['mean_v']:.9g}\n"
+        initial += f".ic v({AVERAGE})={start['mean_v']:.9g}\n" + self.guess(chop, start["mean_v"])
         saved = " ".join(f"v({node})" for node in SAVED)
-        control = f"save {saved}\ntran 5p {DECISION_RUN:g}\nwrdata {name}.txt {saved}\n"
+        detector = [*self.starts[0][2], AVERAGE]
+        extra = "".join(f" v({node})" for node in detector if node not in SAVED)
+        control = (f"save {saved}{extra}\ntran 5p {DECISION_RUN:g}\nwrdata {name}.txt {saved}\n"
+                   f"write {name}_start.raw {' '.join(f'v({node})' for node in detector)}\n")
         spice.run(self.setup, name, self.deck(f"Duty decision at trim code {code}, chop {chop}",
                                               code, chop, phase, initial, control))
         self.runs += 1
         time, (fclk, out, inp, inn, average, reference) = spice.read_wrdata(
             self.setup.dir / f"{name}.txt", len(SAVED))
+        names, data = duty.read_raw(self.setup.dir / f"{name}_start.raw")
+        (self.setup.dir / f"{name}_start.raw").unlink()
+        self.keep_start(chop, names, data)
         duty_pct, level_pct = duty.clock(time, fclk, self.setup.vdd, 0.0)
         if abs(duty_pct - start["duty_pct"]) > SAME_SAMPLE_PCT:
             raise spice.SimulationError(f"{name}: duty {duty_pct:.4f} % after the restart, "

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tomvara import duty
+from tomvara import duty, spice
 from tomvara.measure import MeasureError
 
 PERIOD = 500e-12
@@ -146,3 +146,39 @@ def test_search_rounds_the_mean_up():
 def test_search_at_the_ends_of_the_range():
     assert duty.search(lambda code, chop: False)[:3] == (31, 31, 31)
     assert duty.search(lambda code, chop: True)[:3] == (0, 0, 0)
+
+
+# DETECTOR STARTING GUESS
+
+def bench_chain():
+    return spice.bench_module("duty").Chain(setup=None)
+
+
+def start_data(average, output, reference=0.9):
+    names = ["time", "v(fclk)", "v(xdet.avg_clk)", "v(xdet.avg_ref)", "v(xdet.o2)", "v(xdet.m1#body)"]
+    return names, np.array([[0.0, 0.1, average, reference, output, 0.0], [1e-12, 0.2, average, reference, 0.9, 0.0]])
+
+
+def test_guess_takes_the_nearest_run_in_the_same_chop_state():
+    chain = bench_chain()
+    assert chain.guess(0, 0.9) == ""
+    chain.keep_start(0, *start_data(0.85, 0.0))
+    chain.keep_start(0, *start_data(0.97, 1.8))
+    chain.keep_start(1, *start_data(0.94, 0.5))
+    assert chain.guess(0, 0.95).splitlines() == [".nodeset v(xdet.avg_ref)=0.9", ".nodeset v(xdet.o2)=1.8"]
+    assert chain.guess(0, 0.86).splitlines()[1] == ".nodeset v(xdet.o2)=0"
+    assert chain.guess(1, 0.80).splitlines()[1] == ".nodeset v(xdet.o2)=0.5"
+
+
+def test_guess_prefers_the_same_side_of_the_reference():
+    chain = bench_chain()
+    chain.keep_start(0, *start_data(0.85, 0.0))
+    chain.keep_start(0, *start_data(0.91, 1.8))
+    assert chain.guess(0, 0.89).splitlines()[1] == ".nodeset v(xdet.o2)=0"
+    assert chain.guess(0, 0.905).splitlines()[1] == ".nodeset v(xdet.o2)=1.8"
+
+
+def test_start_without_detector_reference_fails():
+    chain = bench_chain()
+    with pytest.raises(spice.SimulationError):
+        chain.keep_start(0, ["time", "v(xdet.avg_clk)", "v(xdet.o2)"], np.array([[0.0, 0.9, 0.1], [1e-12, 0.9, 0.2]]))
