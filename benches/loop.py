@@ -188,6 +188,7 @@ bfb fb 0 v = {setup.vdd / 4}*(1+tanh(40*sin(2*pi*({REFERENCE:.6e}*(time-{first +
 
 .control
 set num_threads=1
+save v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 wrdata settle.dat v(xpfd.clock_ref) v(xpfd.clock_fb) v(vp) v(vi)
 .endc
