@@ -83,6 +83,20 @@ def test_oscillator_points_and_fit_agree():
     assert len(polys) == 2 and residual < 2e6
 
 
+def test_tuning_runs_solve_with_klu(monkeypatch):
+    seen = {}
+
+    def simulate(setup, points, name, temperature, extra):
+        seen.update(name=name, temperature=temperature, extra=extra)
+        return [(None, {}) for _ in points]
+
+    monkeypatch.setattr(fits.oscillator, "simulate", simulate)
+    monkeypatch.setattr(fits.oscillator, "analyse", lambda time, nodes, vdd: (4.0e9, 1.0, 1.5))
+    results = fits.tuning_runs(Supply, [(0, 0.9, 0.9), (15, 0.9, 0.9)], "tuning_27", 27)
+    assert results.shape == (2, 3) and results[1, 0] == 4.0e9
+    assert seen == {"name": "tuning_27", "temperature": 27, "extra": ".option klu\n"}
+
+
 # MONITOR
 
 def ramp(trip_high=1.3, release_high=1.286, trip_low=0.5, release_low=0.514):

@@ -328,6 +328,18 @@ def test_transients_take_the_step_of_their_windows(monkeypatch):
     assert [line for line in deck.splitlines() if line.startswith("tran ")][0].split()[1::3] == ["4e-12", "4e-12"]
 
 
+def test_transients_solve_with_klu_and_noise_analyses_do_not(monkeypatch):
+    # ngspice stops a noise analysis under option klu
+    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp: "* oscillator\n")
+    kicks = noise.kick_schedule(4e9)
+    for deck in (noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9),
+                 noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))):
+        assert ".option method=trap klu" in deck
+    points = {"vi": 0.9, "vp": 0.9, "outp": [1.0], "outn": [1.0], "tail": [0.3]}
+    for deck in (noise.held_deck(Bench, 5, (None, 0.6, 0.7), points), noise.pump_deck(Bench, 0.9, 0.9)):
+        assert "klu" not in deck.lower()
+
+
 def test_tail_windows_follow_the_swing():
     added, taken = noise.tail_windows(noise.Windows())
     assert added == pytest.approx((6e-9, 10e-9))

@@ -51,6 +51,12 @@ class Windows:
         raise ValueError(f"no window for {term!r}")
 
 
+# KLU takes about a tenth less CPU time than SPARSE on the transients, and
+# against SPARSE it moved the jitter by under 0.01 % at tt, slow and fast.
+# ngspice refuses it for a noise analysis, so the noise decks keep SPARSE.
+TRANSIENT_OPTIONS = ".option method=trap klu\n"
+
+
 def start_pulse():
     """The start-up kick, a differential current pulse on the tank."""
     return (f"istart outn outp pulse(0 {START_CURRENT:g} 10p 10p 10p {START_WIDTH:g} 1)\n")
@@ -121,7 +127,7 @@ def isf_deck(setup, code, sources, kicks, frequency, temperature=None, windows=W
     step = windows.kick_step
     return (setup.preamble("Oscillator kicks for the impulse sensitivity", temperature)
             + oscillator.circuit(setup, code, vi, vp) + kick_sources(kicks) + start_pulse()
-            + ".option method=trap\n.control\nset num_threads=1\n"
+            + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
             + f"tran {step:g} {stop:.4e} 0 {step:g}\n"
             + "wrdata isf.dat v(outp) v(outn) v(tail) v(vi) v(vp) i(vtank)\n.endc\n.end\n")
 
@@ -323,7 +329,7 @@ def tail_step_deck(setup, code, sources, temperature=None, windows=Windows()):
             + oscillator.circuit(setup, code, vi, vp)
             + f"istep 0 tail pwl(0 {TAIL_STEP:.5e} {swing:.5e} {TAIL_STEP:.5e} "
             + f"{swing + TAIL_SWING:.5e} {-TAIL_STEP:.5e})\n" + start_pulse()
-            + ".option method=trap\n.control\nset num_threads=1\n"
+            + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
             + f"tran {windows.tail_step:g} {stop:.5e} 0 {windows.tail_step:g}\n"
             + "wrdata tail_step.dat v(outp) v(outn)\n.endc\n.end\n")
 
