@@ -6,27 +6,50 @@ The architecture's section on budgets sets the CI time: a CI machine may have tw
 
 Every bench logs `bench NAME at CORNER [sample S]: wall time N s, cpu time N s`, the CPU time being user plus system time of the bench and every ngspice run it waited for. `.ci/run` prints them all with `tools/ci_cost.py`, as a table by run and a total by bench and by fault, after `make check`.
 
-The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in three runs on clean clones on 8 CPUs (section Runs), summed by bench and by fault. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
+The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in four runs on clean clones on 8 CPUs (section Runs), summed by bench and by fault. The first three ran the benches' own pools beside signoff's runs (section Pools under the sign-off), so their figures are two to three times a run's CPU time alone. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
 
-| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes |
-|---|---|---|---|---|---|---|
-| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 |
-| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 |
-| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 |
-| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 |
-| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 |
-| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 |
-| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 |
-| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 |
-| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 |
-| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 |
-| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 |
-| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 |
-| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 |
-| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 |
+| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes | 0af8672: runs | cpu minutes |
+|---|---|---|---|---|---|---|---|---|
+| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 | 33 | 71.0 |
+| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 | 3 | 38.9 |
+| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 | 27 | 31.0 |
+| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 | 3 | 36.6 |
+| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 | 3 | 28.2 |
+| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 | 3 | 38.8 |
+| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 | 1 | 19.6 |
+| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 | 3 | 11.5 |
+| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 | 1 | 1.0 |
+| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 | 3 | 0.9 |
+| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 | 1 | 1.1 |
+| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 | 3 | 0.8 |
+| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 | 3 | 1.0 |
+| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 | 88 | 280.3 |
 
 On 70870ed a pump run cost 298 to 513 CPU-s, against 172 to 290 s on bbc94cb: its transient runs at reltol 1e-4 since that commit (failure note on the pump zero search). The model bench rose from about 30 to 37.5 CPU-minutes a corner for the same reason. Wall time ran ahead of CPU time wherever a bench's own pool ran beside signoff's: `vco` 1171 s of wall time for 681 CPU-s, `model` 1414 s for 2227 CPU-s with its workers, the pump's nominal runs 730 to 774 s for 391 to 473 CPU-s.
+
+## Pools under the sign-off
+
+signoff runs as many bench runs at once as the process has CPUs, and hands each command bench one core, which it states in `OMP_NUM_THREADS=1`. Until fd6f59a the benches sized their own ngspice pools from every CPU the process may use, so the `model` bench at three corners and its fault at three more each started eight ngspice runs beside signoff's eight runs. With three runs or more on each CPU every run cost about three times its CPU time alone:
+
+| Runs of one pump search deck (`pump_search0.sp`, tt) on 8 CPUs | CPU-s each |
+|---|---|
+| one alone | 8.3 |
+| eight at once, one a CPU | 8.3 to 9.3 |
+| 24 at once | 12.8 on average |
+
+`spice.workers()` now takes the smaller of the usable CPUs and `OMP_NUM_THREADS`, so a bench under signoff runs its ngspice runs one at a time and every CPU holds one run. The IP's sign-off on fd6f59a (8 CPUs, nothing else running, stopped in the `loop` runs) gave these CPU times, against the CI run on b1ad1fe:
+
+| Bench | runs | CPU-s a run, fd6f59a | CPU-s a run, CI on b1ad1fe |
+|---|---|---|---|
+| `model` | 3 | 831 to 851 | 2211 to 2311 |
+| `pump` | 33 | 128 to 189 | 317 to 754 |
+| `vco` | 3 | 244 to 278 | 638 to 698 |
+| `duty` | 27 | 67 to 184 | 199 on average |
+| `cycles` | 2 | 537 and 601 | 1130 on average |
+| `gm` | 3 | 18 to 22 | 40 on average |
+
+No figure depends on the pool size.
 
 ## Cuts
 
@@ -40,15 +63,23 @@ Each cut was taken only with a check that the figures it touches did not move by
 | PFD deck reads the fourth reference cycle instead of the sixth | `make pfd` at tt | offset within 0.01 ps | commit 42a8e55; 49 against 74 CPU-s |
 | `cycles` bench as one transient continued from its warm-up | `cycles` at tt, slow and fast | counts and signs unchanged; warm error within 0.14 MHz | loop cost note, section on the `cycles` bench; 406 against 558 CPU-s at tt |
 | Noise budget: both tail currents in one run at a 4 ps step; the kicked run stays at 2 ps | the convergence check at tt and fast | tail row within 0.24 % with its step halved; the kicked run at 4 ps moved the pair's row 3.9 %, so it was not cut | noise budget note, sections Convergence and Cost |
-| Worker pools from `len(os.sched_getaffinity(0))` in signoff's benches, the fits, the noise budget, the loop bench and `make -j` | | no figure depends on it | `spice.workers()` |
+| Worker pools from `len(os.sched_getaffinity(0))` in signoff's benches, the fits, the noise budget, the loop bench and `make -j`, capped by the cores signoff grants a run (`OMP_NUM_THREADS`) | | no figure depends on it | `spice.workers()`, section Pools under the sign-off |
+| Pump zero search: the first step's secant goes through the probe's zero-offset cycle, which has the search runs' history; the spur run has eight cycles, and a ninth to sixteenth only when vp still spreads over the settle limit | `pump` at tt, slow and fast; `signoff sim` of `pump` at slow, nominal and ten samples | spur within 0.09 dB and offset within 0.12 ps (tt, slow, fast and slow samples 1 to 3, the others having no earlier figures); Kp, Ki and code the same; no slow sample needed the second spur run (largest spread 0.31 mV, sample 4) | commit 357eecb; 16 simulated cycles a run against 20 at tt and slow, 18 against 20 at fast |
+| Duty bench: the detector of each run starts from node sets of the nearest earlier run in the same chop state, so direct Newton converges (7 to 20 iterations) where gmin stepping took up to 18 s a run at fast | `duty` at tt, slow and fast; `signoff sim` of `duty` at fast, nominal and eight samples, before and after | every code the same; duty within 1e-7 %; detector input steps within 0.015 mV | commit ab47328; fast 1392 against 701 CPU-s for nine runs; tt 74 against 64, slow 69 against 60 |
+| The model bench's oscillator transients (the 27 C bank, the tuning sweeps, the kicked run and the tail step) on ngspice's KLU solver; the noise decks stay on the default solver, because ngspice 45 refuses a noise analysis under `option klu` | `model` at tt, slow and fast | banks within 7.6 kHz; bandwidths within 0.05 %; jitter within 0.007 %; every count the same | about a tenth off each transient run (isf 142 against 133 s at tt side by side), about 5 % of the bench |
+| Settling run saves only the four vectors it reads | `loop` at tt, slow and fast | every figure identical | commit be27121; 0.47 GB of memory against 1.6 GB, CPU time within the machine's noise |
 
 Cuts tried and not kept:
 - one ngspice session a duty sample, later runs restarted through switched clamps: it failed a cold vertex and bypassed the runner's operating-point check (failure note on the duty bench's restart clamps);
+- the duty bench at a 10 ps step: tt failed the bench's own restart check (decide_24_0 at 51.7660 % against 51.8023 % in its clock run) and slow moved the trimmed duty by 0.037 %, while some decisions sit 0.065 mV from the comparator's threshold;
+- one warm-up cycle in the pump characterisation: the up and down currents moved 1.03 % at 125 C and the proportional offset charge up to 19 %;
+- a shorter spur run from a predicted vp: from an already settled level five cycles still spread 0.19 mV at slow, because the first cycles after the operating point carry an extra charge, and seven would have needed the second run at slow samples 3 to 5;
+- a looser reltol for the spur run's settling cycles alone: in ngspice 45 an `option reltol` between `stop` and `resume` does not take effect (the resumed part ran at about 660 points a cycle against 1394 at 1e-4);
+- the settling run at a 100 ps largest step (254 against 679 CPU-s for the run at tt, since about 90 % of its 148,500 points sit at the 20 ps step between edges): hold error +0.23 ps, drift +0.07 ps and model error +1.00 point at tt, and with the varactor loads merged +1.69 points at slow, over the 0.5-point tolerance. The unchanged deck with its cells listed in the sign-off's order moved them by +0.40 ps, +0.10 ps and +0.93 points, so the comparison's own numerical spread is about one point, and a step change needs a tolerance drawn from that spread over several orderings before it is judged;
 
 Cuts not made:
 - f(vi) from one slow ramp of vi in place of four points. Each point now costs a 2 ns start and a 2.25 ns read, so a ramp that gives each of the four levels a read of the same length, with the up and down halves averaged against the lag of vi behind its resistor, would run about as long as the four points.
 - The bank from fewer codes with a residual check. The fits read all 16 codes at 27 C in one run split over the workers; the end temperatures already read five codes and map the rest.
-- The settling run's step. Its largest step stays 20 ps, because a change there needs the hold, drift and model comparison checked at all three corners.
 
 ## Runs
 
@@ -82,3 +113,19 @@ On 70870ed (this machine, 8 CPUs, started 11:43 UTC; a loop bench on two CPUs ra
 - the short-resistor fault: at tt its model run stopped on a non-physical operating point of the patched resistor's body (-32.75 and +21.51 V), which gmin stepping from the start did not leave, so the row had no figure there; at slow and fast the fault gave 1.30 and 0.63 MHz against the 1.4 MHz limit. The runner now tries source stepping third, and the model with the patch at tt then gives 0.714 and 1.309 MHz (failure note on the short-resistor fault's false operating point).
 
 Every other run passed: `model` at three corners, `loop` at three (hold and model rows met), `cycles`, `duty` at 27 runs, `vco`, `gm`, `flow`, `logic`, `reset`. No whole CI has run on the two mends. At 115 minutes on 8 CPUs the run is within 5 minutes of CI's 120-minute stop, so the cost is the first work left: 721.6 CPU-minutes of benches against the architecture's 150.
+
+The project's CI on b1ad1fe (8 CPUs) took 118 minutes and failed on one item alone: the pending row for the stretch row `regulator_psrr_target`, under which nothing fails, because a stretch row that is not measured is printed as a note. That row now stands under the `ldo` key. Every bench and fault passed there, the pump samples at fast and the short-resistor fault included.
+
+On 0af8672 (this machine, 8 CPUs, started 20:08 UTC, nothing else running) `.ci/run` passed in 64 minutes: the tank's sign-off SIGNOFF PASS and the IP's SIGNOFF OPEN, with every failing item on the pending list, and 688 pytest cases passed. The block decks took about 9 minutes (`duty_det` alone, 380 CPU-s, is the last), the IP's benches 33 minutes and its faults 24. The benches took 280.3 CPU-minutes against 714.4 on b1ad1fe, and `make check` 290 CPU-minutes of user time in all:
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 104 to 155 |
+| `duty` | 58 to 90 |
+| `model` and its short-resistor fault | 754 to 797 |
+| `loop` | 687 to 786 |
+| `cycles` | 466 to 705 |
+| `vco` | 218 to 250 |
+| `flow` | 1173, on two threads |
+
+Against the targets: 64 minutes on 8 CPUs against 30, and on two CPUs the 290 CPU-minutes need at least 145 minutes, over the target of 100 and over CI's 120-minute stop, so the two-CPU run was not started. The parts still furthest over the architecture's budget are `pump` (33 runs of about 2 CPU-minutes, plan 0.6), `model` and its fault (about 13 a corner each, plan 5), `loop` (about 12 a corner, plan 5, of which the settling run is about 10; section Cuts on its step) and `cycles` (about 9 a corner, plan 6).
