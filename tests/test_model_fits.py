@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import numpy as np
 import pytest
 
@@ -83,18 +85,18 @@ def test_oscillator_points_and_fit_agree():
     assert len(polys) == 2 and residual < 2e6
 
 
-def test_tuning_runs_solve_with_klu(monkeypatch):
-    seen = {}
+def test_bank_transients_solve_with_klu(monkeypatch):
+    seen = []
 
-    def simulate(setup, points, name, temperature, extra):
-        seen.update(name=name, temperature=temperature, extra=extra)
-        return [(None, {}) for _ in points]
+    def characterise(setup, points, name, temperature, extra=""):
+        seen.append((name, temperature, extra))
+        return np.array([(4.0e9, 1.0, 1.5) for _ in points])
 
-    monkeypatch.setattr(fits.oscillator, "simulate", simulate)
-    monkeypatch.setattr(fits.oscillator, "analyse", lambda time, nodes, vdd: (4.0e9, 1.0, 1.5))
-    results = fits.tuning_runs(Supply, [(0, 0.9, 0.9), (15, 0.9, 0.9)], "tuning_27", 27)
-    assert results.shape == (2, 3) and results[1, 0] == 4.0e9
-    assert seen == {"name": "tuning_27", "temperature": 27, "extra": ".option klu\n"}
+    monkeypatch.setattr(fits.oscillator, "characterise", characterise)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        bank = fits._bank(pool, Supply, 0.9)
+    assert bank.shape == (16, 3)
+    assert seen and all(temperature == 27 and extra == fits.SOLVER for _, temperature, extra in seen)
 
 
 # MONITOR

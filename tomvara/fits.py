@@ -122,11 +122,6 @@ def choose_vi_codes(bank):
 SOLVER = ".option klu\n"
 
 
-def tuning_runs(setup, points, name, temperature):
-    """Frequency (Hz), amplitude (V) and stress (V) of each point, as oscillator.characterise gives them."""
-    waves = oscillator.simulate(setup, points, name, temperature, SOLVER)
-    return np.array([oscillator.analyse(time, nodes, setup.vdd) for time, nodes in waves]).reshape(-1, 3)
-
 
 def oscillator_points(setup, temperature, vi_codes, rest, bank_codes):
     mid = setup.vdd / 2
@@ -167,8 +162,8 @@ def _first(setup, temperature):
 def _bank(pool, setup, rest):
     """Every code at 27 C with vi at mid-rail, in one share of the codes a worker."""
     codes = np.array_split(np.arange(model.CODES), WORKERS)
-    jobs = [pool.submit(tuning_runs, setup,
-                        [(int(code), setup.vdd / 2, rest) for code in share], f"bank_27_{index}", 27)
+    jobs = [pool.submit(oscillator.characterise, setup,
+                        [(int(code), setup.vdd / 2, rest) for code in share], f"bank_27_{index}", 27, SOLVER)
             for index, share in enumerate(codes)]
     return np.vstack([job.result() for job in jobs])
 
@@ -195,7 +190,7 @@ def characterise(setup, run):
     def sweep(temperature):
         rest = first[temperature][0]["v_rest_v"]
         points = oscillator_points(setup, temperature, vi_codes, rest, bank_codes[temperature])
-        return tuning_runs(setup, points, f"tuning_{temperature}", temperature)
+        return oscillator.characterise(setup, points, f"tuning_{temperature}", temperature, SOLVER)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         sweeps = {t: pool.submit(sweep, t) for t in TEMPERATURES}

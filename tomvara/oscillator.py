@@ -343,10 +343,10 @@ def analyse(time, nodes, vdd):
     return hertz, amplitude, stress
 
 
-def characterise(setup, points, name="oscillator", temperature=None):
+def characterise(setup, points, name="oscillator", temperature=None, extra=""):
     """Frequency (Hz), differential peak amplitude (V) and stress (V) of each point."""
     results = [analyse(time, nodes, setup.vdd)
-               for time, nodes in simulate(setup, points, name, temperature)]
+               for time, nodes in simulate(setup, points, name, temperature, extra)]
     return np.array(results).reshape(-1, 3)
 
 
