@@ -16,6 +16,13 @@ CYCLES = 8
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
 
+# The search and spur runs take a charge tolerance of 1e-16 C, a hundredth of
+# ngspice's default, against the probe's and the characterisation's 1e-18 C: at
+# tt, slow and fast the spur run's cycle charges moved by under 2e-18 C and its
+# spur by under 0.04 dB, at half the CPU time. The probe keeps 1e-18 C, because
+# at 1e-16 C its slopes moved the settling undershoot by up to 1.8 %.
+CHARGE_TOLERANCE = 1e-16
+
 # Start of the settling run (bench loop): fb 300 ps behind ref, oscillator 2 MHz high
 SETTLING_PHASE = 300e-12
 SETTLING_FREQUENCY = 2e6
@@ -49,20 +56,23 @@ def main():
     if not (kp > 0 and ki > 0):
         raise spice.SimulationError(f"tuning gains must be positive: Kp {kp:.3g}, Ki {ki:.3g} Hz/V")
 
-    zero, residual, search, filters, slope, probe, seeds = pumps.locate_zero(setup, "pump")
+    zero, residual, search, filters, slope, probe, seeds = pumps.locate_zero(
+        setup, "pump", charge_tolerance=CHARGE_TOLERANCE)
 
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])
     vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * pumps.REFERENCE
     spur_start = vp_start
-    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=spur_start, seeds=seeds)
+    run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=spur_start, seeds=seeds,
+                            charge_tolerance=CHARGE_TOLERANCE)
     edges = run["stops"][-SPUR_CYCLES - 1:]
     if np.ptp(np.interp(edges, run["time"], run["vp"])) > SETTLED:
         # The start misses vp's settled level by up to 2 mV, since the
         # proportional pump's charge follows vp. A run left drifting is run
         # once more from the level vp had at the same point of its last cycle.
         spur_start = float(np.interp((CYCLES - 1) * pumps.PERIOD, run["time"], run["vp"]))
-        run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur_again", vp=spur_start, seeds=seeds)
+        run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur_again", vp=spur_start, seeds=seeds,
+                                charge_tolerance=CHARGE_TOLERANCE)
     time = run["time"]
     levels = np.interp(edges, time, run["vp"])
     if np.ptp(levels) > SETTLED:

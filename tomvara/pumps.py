@@ -19,6 +19,7 @@ PROBE = 10e-12
 FILTER_KEYS = ("r_ohm", "v_rest_v", "cp_f", "cint_f")
 MAX_STEP = 20e-12
 RELTOL = 1e-4
+CHARGE_TOLERANCE = 1e-18    # truncation error's charge floor, C
 QUIET = 2e-9                # charge windows open this long before a reference edge
 
 WIRED_NETS = ("ref", "fb", "vp", "vi")
@@ -136,7 +137,8 @@ def node_sets(seeds):
                    if node.lower() not in ("vp", "vi"))
 
 
-def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None, seeds=None):
+def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None, seeds=None,
+                   charge_tolerance=CHARGE_TOLERANCE):
     """Transient through OFFSETS, optionally after an AC run of the filters.
 
     With STEM (a file stem), vp and vi are first driven by AC currents
@@ -170,7 +172,7 @@ alter vpreset dc = 0
             # slow and -40 C, more than the search tolerance; at 1e-4 it is 3e-19 C.
             # The transient alone takes it: with it the filters' plain op at slow
             # and -40 C fell into source stepping for nine minutes.
-            + f""".option method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 klu
+            + f""".option method=trap abstol=1e-10 vntol=1e-5 chgtol={charge_tolerance:g} klu
 ipin_p 0 vp dc 0 ac {1 if stem else 0}
 ipin_i 0 vi dc 0 ac 0
 .control
@@ -184,21 +186,22 @@ wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
 
 
 def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None,
-                seeds=None):
+                seeds=None, charge_tolerance=CHARGE_TOLERANCE):
     """One transient through OFFSETS (s, fb minus ref), one reference cycle each.
 
     Returns the time axis, the waveforms and each cycle's charge into vp and vi
     (C), with every window running from quiet to quiet. SEEDS (node to volts)
-    become node sets for the operating point.
+    become node sets for the operating point, and CHARGE_TOLERANCE (C) is the
+    transient's chgtol.
     """
     vi = setup.vdd / 2 if vi is None else vi
     data = f"{name}.dat"
     stem = f"{name}_filter" if small_signal else None
+    deck = transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds, charge_tolerance)
     # The kit's resistor model can blow up while the operating point is solved,
     # which ngspice reports (a singular matrix, a power out of range) and then
     # recovers from by gmin stepping.
-    log = spice.run(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds),
-                    allow=("singular matrix", "out of range for ^"))
+    log = spice.run(setup, name, deck, allow=("singular matrix", "out of range for ^"))
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
     # charge windows from quiet to quiet
@@ -282,7 +285,8 @@ def next_offset(points, slope):
     return offset - charge / slope
 
 
-def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None, known=()):
+def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None, known=(),
+                charge_tolerance=CHARGE_TOLERANCE):
     """Secant search for the offset where the integral pump's charge nets to zero.
 
     START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
@@ -301,7 +305,7 @@ def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None
         if abs(offset) > SEARCH_LIMIT:
             raise PumpError(f"{name}: the search left the PFD's range at {offset * 1e12:.1f} ps")
         result = run_offsets(setup, [offset] * SEARCH_CYCLES, f"{name}_search{index}", temperature,
-                             vi, seeds=seeds)
+                             vi, seeds=seeds, charge_tolerance=charge_tolerance)
         charge = float(result["charge_i"][-1])
         points.append((offset, charge))
         if abs(charge) <= SEARCH_TOLERANCE * slope:
@@ -311,7 +315,7 @@ def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None
                     f"(last {points[-1][1]:.3g} C at {points[-1][0] * 1e12:.2f} ps)")
 
 
-def locate_zero(setup, name, temperature=None, vi=None):
+def locate_zero(setup, name, temperature=None, vi=None, charge_tolerance=CHARGE_TOLERANCE):
     """The integral pump's zero-charge offset from scratch.
 
     Returns the offset (s), its residual charge (C), the last run, the filters'
@@ -322,6 +326,9 @@ def locate_zero(setup, name, temperature=None, vi=None):
     start and slope. Its second cycle at zero offset has the search runs'
     history, so the search's first step takes the secant from it: the probe's
     slope is the down side's, and the zero mostly lies on the steeper up side.
+
+    CHARGE_TOLERANCE (C) is the search runs' chgtol. The probe keeps the
+    default, because the settling figures follow its slopes closely.
     """
     first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
                         small_signal=True)
@@ -331,7 +338,7 @@ def locate_zero(setup, name, temperature=None, vi=None):
         raise PumpError(f"{name}: the integral charge does not rise with offset ({slope:.3g} A)")
     start = -charge_zero / slope
     offset, residual, result = search_zero(setup, start, slope, name, temperature, vi, first["seeds"],
-                                           known=[(0.0, charge_zero)])
+                                           known=[(0.0, charge_zero)], charge_tolerance=charge_tolerance)
     filters = {key: first[key] for key in FILTER_KEYS}
     probe = {"charge_p": first["charge_p"][[1, 3]], "charge_i": first["charge_i"][[1, 3]]}
     return offset, residual, result, filters, slope, probe, first["seeds"]
