@@ -16,11 +16,12 @@ CYCLES = 8
 SPUR_CYCLES = 4
 SETTLED = 0.5e-3           # vp must repeat within this over the spur cycles, V
 
-# The search and spur runs take a charge tolerance of 1e-16 C, a hundredth of
-# ngspice's default, against the probe's and the characterisation's 1e-18 C: at
-# tt, slow and fast the spur run's cycle charges moved by under 2e-18 C and its
-# spur by under 0.04 dB, at half the CPU time. The probe keeps 1e-18 C, because
-# at 1e-16 C its slopes moved the settling undershoot by up to 1.8 %.
+# The spur runs take a charge tolerance of 1e-16 C, a hundredth of ngspice's
+# default, against 1e-18 C for the probe and the search: their spur moved by
+# 0.03 dB at most at tt, slow, fast and five samples, at about half the CPU time.
+# The probe and the search keep 1e-18 C, because vp's offset and the settling
+# undershoot follow their charges closely: at 1e-16 C the undershoot moved by
+# 1.8 % at slow sample 1 and vp's offset by 2.8 % at fast sample 1.
 CHARGE_TOLERANCE = 1e-16
 
 # Start of the settling run (bench loop): fb 300 ps behind ref, oscillator 2 MHz high
@@ -56,8 +57,7 @@ def main():
     if not (kp > 0 and ki > 0):
         raise spice.SimulationError(f"tuning gains must be positive: Kp {kp:.3g}, Ki {ki:.3g} Hz/V")
 
-    zero, residual, search, filters, slope, probe, seeds = pumps.locate_zero(
-        setup, "pump", charge_tolerance=CHARGE_TOLERANCE)
+    zero, residual, search, filters, slope, probe, seeds = pumps.locate_zero(setup, "pump")
 
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])

@@ -196,8 +196,7 @@ def test_search_holds_the_zero_through_the_deck_noise(monkeypatch):
 def fake_runs(monkeypatch, law):
     calls = []
 
-    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None,
-            charge_tolerance=pumps.CHARGE_TOLERANCE):
+    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None):
         calls.append(offsets[-1])
         return {"charge_i": np.array([law(offset) for offset in offsets])}
 
@@ -223,19 +222,16 @@ def test_search_gives_up_after_its_runs(monkeypatch):
     assert len(calls) <= pumps.SEARCH_RUNS
 
 
-def test_search_hands_its_seeds_and_charge_tolerance_to_every_run(monkeypatch):
+def test_search_hands_its_seeds_to_every_run(monkeypatch):
     seen = []
 
-    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None,
-            charge_tolerance=pumps.CHARGE_TOLERANCE):
-        seen.append((len(offsets), seeds, charge_tolerance))
+    def run(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None, seeds=None):
+        seen.append((len(offsets), seeds))
         return {"charge_i": np.array([1e-18] * len(offsets))}
 
     monkeypatch.setattr(pumps, "run_offsets", run)
     pumps.search_zero(types.SimpleNamespace(), 0.0, 30e-6, "test", seeds={"ib": 0.8})
-    pumps.search_zero(types.SimpleNamespace(), 0.0, 30e-6, "test", seeds={"ib": 0.8},
-                      charge_tolerance=1e-16)
-    assert seen == [(pumps.SEARCH_CYCLES, {"ib": 0.8}, 1e-18), (pumps.SEARCH_CYCLES, {"ib": 0.8}, 1e-16)]
+    assert seen == [(pumps.SEARCH_CYCLES, {"ib": 0.8})]
 
 
 # DECK PIECES

@@ -285,8 +285,7 @@ def next_offset(points, slope):
     return offset - charge / slope
 
 
-def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None, known=(),
-                charge_tolerance=CHARGE_TOLERANCE):
+def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None, known=()):
     """Secant search for the offset where the integral pump's charge nets to zero.
 
     START (s) and SLOPE (A) come from an earlier run, and SEEDS from its
@@ -305,7 +304,7 @@ def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None
         if abs(offset) > SEARCH_LIMIT:
             raise PumpError(f"{name}: the search left the PFD's range at {offset * 1e12:.1f} ps")
         result = run_offsets(setup, [offset] * SEARCH_CYCLES, f"{name}_search{index}", temperature,
-                             vi, seeds=seeds, charge_tolerance=charge_tolerance)
+                             vi, seeds=seeds)
         charge = float(result["charge_i"][-1])
         points.append((offset, charge))
         if abs(charge) <= SEARCH_TOLERANCE * slope:
@@ -315,7 +314,7 @@ def search_zero(setup, start, slope, name, temperature=None, vi=None, seeds=None
                     f"(last {points[-1][1]:.3g} C at {points[-1][0] * 1e12:.2f} ps)")
 
 
-def locate_zero(setup, name, temperature=None, vi=None, charge_tolerance=CHARGE_TOLERANCE):
+def locate_zero(setup, name, temperature=None, vi=None):
     """The integral pump's zero-charge offset from scratch.
 
     Returns the offset (s), its residual charge (C), the last run, the filters'
@@ -326,9 +325,6 @@ def locate_zero(setup, name, temperature=None, vi=None, charge_tolerance=CHARGE_
     start and slope. Its second cycle at zero offset has the search runs'
     history, so the search's first step takes the secant from it: the probe's
     slope is the down side's, and the zero mostly lies on the steeper up side.
-
-    CHARGE_TOLERANCE (C) is the search runs' chgtol. The probe keeps the
-    default, because the settling figures follow its slopes closely.
     """
     first = run_offsets(setup, [0.0, 0.0, -PROBE, -PROBE], f"{name}_probe", temperature, vi,
                         small_signal=True)
@@ -338,7 +334,7 @@ def locate_zero(setup, name, temperature=None, vi=None, charge_tolerance=CHARGE_
         raise PumpError(f"{name}: the integral charge does not rise with offset ({slope:.3g} A)")
     start = -charge_zero / slope
     offset, residual, result = search_zero(setup, start, slope, name, temperature, vi, first["seeds"],
-                                           known=[(0.0, charge_zero)], charge_tolerance=charge_tolerance)
+                                           known=[(0.0, charge_zero)])
     filters = {key: first[key] for key in FILTER_KEYS}
     probe = {"charge_p": first["charge_p"][[1, 3]], "charge_i": first["charge_i"][[1, 3]]}
     return offset, residual, result, filters, slope, probe, first["seeds"]
