@@ -16,7 +16,10 @@ PHASE_OFFSET = 300e-12     # fb lags ref at the start
 CYCLES = 320               # reference cycles in the settling run
 HOLD_CYCLES = 32
 STEP = 10e-12
-MAX_STEP = 20e-12
+# Most points sit at the largest step between edges. At 100 ps against 20 ps the
+# hold error moved 0.10 ps at most and the model error 0.10 points at tt, slow
+# and fast, for about 30 % less CPU time.
+MAX_STEP = 100e-12
 COMPARISON_ORDER = 7       # 1/f^2 polynomial standing in for the settling run's quintic
 
 
