@@ -68,6 +68,8 @@ Each cut was taken only with a check that the figures it touches did not move by
 | Duty bench: the detector of each run starts from node sets of the nearest earlier run in the same chop state, so direct Newton converges (7 to 20 iterations) where gmin stepping took up to 18 s a run at fast | `duty` at tt, slow and fast; `signoff sim` of `duty` at fast, nominal and eight samples, before and after | every code the same; duty within 1e-7 %; detector input steps within 0.015 mV | commit ab47328; fast 1392 against 701 CPU-s for nine runs; tt 74 against 64, slow 69 against 60 |
 | The model bench's oscillator transients (the 27 C bank, the tuning sweeps, the kicked run and the tail step) on ngspice's KLU solver; the noise decks stay on the default solver, because ngspice 45 refuses a noise analysis under `option klu` | `model` at tt, slow and fast | banks within 7.6 kHz; bandwidths within 0.05 %; jitter within 0.007 %; every count the same | about a tenth off each transient run (isf 142 against 133 s at tt side by side), about 5 % of the bench |
 | Settling run saves only the four vectors it reads | `loop` at tt, slow and fast | every figure identical | commit be27121; 0.47 GB of memory against 1.6 GB, CPU time within the machine's noise |
+| Pump bench's spur runs at a charge tolerance (`chgtol`) of 1e-16 C; the probe, the search and the characterisation keep 1e-18 C | `pump` at tt, slow and fast, old and new code side by side; the spur decks of slow samples 1 to 3 and fast samples 1 and 2 | spur within 0.03 dB (samples within 0.016 dB); every other figure the same to its printed digit; vp's spread and drift checks as before | commit d9df5a3; tt 111 against 88 CPU-s, slow 112 against 87, fast 127 against 112; the spur run at tt 44 against 25 s |
+| Settling run at a 100 ps largest step (was 20 ps) | `loop` at tt, slow and fast against the unchanged bench, and the unchanged settling deck with its instances in three other orders (section Settling run's numerical spread) | hold error within 0.10 ps (tolerance 0.25 ps, as for the pump's offset), model error within 0.10 points (tolerance 0.5 points of its 20 % limit), Kp, Ki and code the same | commit 264c4d7; 473 to 502 CPU-s a run against 688 to 720 |
 
 Cuts tried and not kept:
 - one ngspice session a duty sample, later runs restarted through switched clamps: it failed a cold vertex and bypassed the runner's operating-point check (failure note on the duty bench's restart clamps);
@@ -75,11 +77,52 @@ Cuts tried and not kept:
 - one warm-up cycle in the pump characterisation: the up and down currents moved 1.03 % at 125 C and the proportional offset charge up to 19 %;
 - a shorter spur run from a predicted vp: from an already settled level five cycles still spread 0.19 mV at slow, because the first cycles after the operating point carry an extra charge, and seven would have needed the second run at slow samples 3 to 5;
 - a looser reltol for the spur run's settling cycles alone: in ngspice 45 an `option reltol` between `stop` and `resume` does not take effect (the resumed part ran at about 660 points a cycle against 1394 at 1e-4);
-- the settling run at a 100 ps largest step (254 against 679 CPU-s for the run at tt, since about 90 % of its 148,500 points sit at the 20 ps step between edges): hold error +0.23 ps, drift +0.07 ps and model error +1.00 point at tt, and with the varactor loads merged +1.69 points at slow, over the 0.5-point tolerance. The unchanged deck with its cells listed in the sign-off's order moved them by +0.40 ps, +0.10 ps and +0.93 points, so the comparison's own numerical spread is about one point, and a step change needs a tolerance drawn from that spread over several orderings before it is judged;
+- every pump deck at a charge tolerance of 1e-16 C: 72 to 78 CPU-s a run, but the settling undershoot moved 1.8 % at slow sample 1 (the probe's slope, which the undershoot follows about six times over); with the probe alone at 1e-18 C, vp's offset moved 2.75 % at fast sample 1 (the zero by 0.034 ps);
+- the last search run merged into the spur run: the proportional charge read in that cycle moved 5 % with vp's start;
+- on the spur deck, `.option bypass=1` (the transient aborted at 2.5 ns), `trtol=10` (slower), a 50 ps largest step at 1e-16 C (no gain) and `chgtol` 1e-15 C (spur 0.044 dB off at fast for 13 % less);
+- the pump characterisation's curve without its first zero cycle, or without its 5 or 20 ps offsets: the currents moved up to 0.19 to 1.43 % and the offset charges 2 to 6 %;
+- the 27 C bank from fewer codes: 1/f² linear in the four bits misses the 16 measured codes by up to 4.8 MHz at tt, and a cubic in code with bit terms, fitted on 8 to 10 codes, misses the others by 204 to 640 kHz, over the 0.2 MHz tolerance, so no residual check can vouch for the codes left out;
+- the tuning sweeps with three vi offsets (Kvco at the centre moved 0.9 to 4.6 %), Kp from one side (2.7 to 6 % off), or the end temperatures mapped without code 0 or 8 (bank moved 0.48 to 0.77 MHz);
+- the pump curves at -40 and 125 C and the held noise deck seeded with node sets from the 27 C curve and the kicked run: every model figure within 0.008 %, but 50 CPU-s less at tt and 3 to 4 s at slow and fast, within the machine's noise, so not taken;
+- the settling deck on KLU: about 6 % less CPU time;
+- the settling run at a 50 ps largest step: about a third less for its run, but no more than the 100 ps step saves;
 
 Cuts not made:
 - f(vi) from one slow ramp of vi in place of four points. Each point now costs a 2 ns start and a 2.25 ns read, so a ramp that gives each of the four levels a read of the same length, with the up and down halves averaged against the lag of vi behind its resistor, would run about as long as the four points.
 - The bank from fewer codes with a residual check. The fits read all 16 codes at 27 C in one run split over the workers; the end temperatures already read five codes and map the rest.
+
+## Settling run's numerical spread
+
+The settling run's figures move a little when nothing but the netlist's order changes, so a cut to its step is judged against that spread and against the tolerances above. Copies of each corner's settling deck (the bench on c4194b2, one core each) were run with ngspice directly and read with the bench's own functions, which reproduce the bench's figures exactly. Reordering the subcircuit definitions gave bit-identical figures; reordering the instance lines moves them:
+
+| Corner | Run | hold_error_ps | hold_drift_ps | model_error_pct |
+|---|---|---|---|---|
+| tt | as written | 10.4971 | 1.4903 | 13.4382 |
+| tt | instances reversed | 10.7530 | 1.5718 | 13.4377 |
+| tt | instances shuffled, first | 10.7420 | 1.4135 | 13.4554 |
+| tt | instances shuffled, second | 10.4403 | 1.5649 | 13.4452 |
+| slow | as written | 8.7541 | 1.0154 | 9.9414 |
+| slow | instances reversed | 8.5490 | 0.8064 | 9.9387 |
+| slow | instances shuffled, first | 8.4865 | 0.7422 | 9.9515 |
+| slow | instances shuffled, second | 8.3890 | 0.8017 | 9.9629 |
+| fast | as written | 5.7883 | 1.7766 | 17.1697 |
+| fast | instances reversed | 5.8041 | 1.8156 | 17.1561 |
+| fast | instances shuffled, first | 5.7924 | 1.7903 | 17.1681 |
+
+The spread (largest less smallest) is 0.31, 0.37 and 0.02 ps of hold error and 0.018, 0.024 and 0.014 points of model error at tt, slow and fast. The reorderings leave the first ten cycles, where the phase errors are 100 to 280 ps, unchanged; a larger step shifts them by about +0.1 ps, a systematic move that shows in the model error at two to six times its spread. The one-point move recorded earlier for the deck in the sign-off's order came from that run's own oscillator fit, whose coefficients differ in the seventh digit, not from the order.
+
+The step was judged on the tolerances: hold error within 0.25 ps and model error within 0.5 points.
+
+| Corner | largest step | hold_error_ps | hold_drift_ps | model_error_pct | CPU-s of the bench |
+|---|---|---|---|---|---|
+| tt | 20 ps | 10.4971 | 1.4903 | 13.4382 | 688 |
+| tt | 100 ps | 10.4930 | 1.8301 | 13.5098 | 502 |
+| slow | 20 ps | 8.7541 | 1.0154 | 9.9414 | 709 |
+| slow | 100 ps | 8.6511 | 0.9116 | 10.0430 | 473 |
+| fast | 20 ps | 5.7883 | 1.7766 | 17.1697 | 720 |
+| fast | 100 ps | 5.7149 | 1.8439 | 17.1658 | 496 |
+
+Kp, Ki, code and preset error were the same in every run. The 20 ps runs had every CPU of the machine busy and the 100 ps runs about six of eight, so the CPU columns compare only roughly.
 
 ## Runs
 

@@ -48,7 +48,7 @@ The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.
 
-The pump deck's transient runs with a 20 ps largest step, a charge tolerance of 1e-18 C and a relative tolerance of 1e-4. At ngspice's default relative tolerance (1e-3) each cycle's net charge carried 1e-17 to 2e-17 C of noise at slow, whatever the step, which stalled the zero search and the drift check in the CI runs on 3516c2a and bbc94cb; at 1e-4 it carries about 3e-19 C (failure note on the pump zero search, with the bench's figures at tt, slow and fast before and after). The tables below are of the 50 ps deck at the default tolerance. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). The spur run has eight cycles. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp. A run whose last five quiet points still spread over 0.5 mV is run once more, with vp starting where it stood at the same point of the first run's last cycle. Eight cycles against ten moved the spur by 0.09 dB at most and the offset by 0.12 ps at most at tt, slow and fast and at slow samples 1 to 3, and no sample of the slow corner needed the second run (largest spread 0.31 mV, sample 4).
+The pump deck's transient runs with a 20 ps largest step, a charge tolerance of 1e-18 C and a relative tolerance of 1e-4. At ngspice's default relative tolerance (1e-3) each cycle's net charge carried 1e-17 to 2e-17 C of noise at slow, whatever the step, which stalled the zero search and the drift check in the CI runs on 3516c2a and bbc94cb; at 1e-4 it carries about 3e-19 C (failure note on the pump zero search, with the bench's figures at tt, slow and fast before and after). The tables below are of the 50 ps deck at the default tolerance. The tight tolerance puts the time steps on the pump pulses, and the quiet part of each cycle takes the large step. With the default tolerance and a 5 ps step the spur at fast was 0.5 dB off its converged value (the failure note on the spur's time step has the study). The spur run has eight cycles. Seven were enough with this cell, but on the trial cell with L 2 sinks they left vp drifting 0.69 mV over the last four at slow, because the proportional pump's charge follows vp. A run whose last five quiet points still spread over 0.5 mV is run once more, with vp starting where it stood at the same point of the first run's last cycle. Eight cycles against ten moved the spur by 0.09 dB at most and the offset by 0.12 ps at most at tt, slow and fast and at slow samples 1 to 3, and no sample of the slow corner needed the second run (largest spread 0.31 mV, sample 4). The spur runs alone take a charge tolerance of 1e-16 C (commit d9df5a3): the spur moved 0.03 dB at most at tt, slow and fast and 0.016 dB at most at slow samples 1 to 3 and fast samples 1 and 2, every other figure staying the same to its printed digit, and the spur run at tt fell from 44 to 25 CPU-s. The probe and the search keep 1e-18 C, because at 1e-16 C the settling undershoot moved 1.8 % at slow sample 1 (the probe's slope) and vp's offset 2.8 % at fast sample 1 (the zero moved 0.034 ps, and the proportional charge follows it).
 
 ### Cost
 
