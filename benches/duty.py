@@ -8,7 +8,9 @@ from tomvara import duty, measure, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
 SOURCE_HZ = 4e9
-WARM_RUN = 12e-9           # the middle code's run from the simulator start, s
+# At ss, 1.71 V, -40 C the second divider's bias still moved 1.5 mV/ns at 12 ns,
+# enough to fail the restart check by 0.005 %, so the first run is 16 ns.
+WARM_RUN = 16e-9           # the middle code's run from the simulator start, s
 CLOCK_RUN = 3.5e-9         # each other code's run from the warm state, s
 WINDOW = 2.5e-9            # the clock is read over the run's last five cycles, s
 DECISION_RUN = 3e-9
