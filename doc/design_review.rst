@@ -365,11 +365,15 @@ of ``signoff/pending`` under which the case is carried.
      - The duty search ended on code 0 at ff, 1.89 V, 125 C and on code 31 at
        tt, 1.71 V, -40 C, before mismatch.
      - medium
-     - Open. Code 16 spans 43.8 to 55.2 % over the vertices while the trim
-       covers about 8 %, and a wider array drifts as fast as it widens
-       (failure note on the trim's drift). The copies tried are recorded.
-     - Bench ``duty`` at the 12 vertices and four crossings, recorded in the
-       forwarded-clock note (pending key ``duty-range``).
+     - The trim is five binary pull-up and pull-down legs on the driver's
+       stage 3 in place of switched capacitors on node b: the code sets the
+       stage's drive ratio, so code 16 drifts as an ordinary inverter does
+       (failure note on the trim's drift, section Fix). The duty bench's
+       first run is 16 ns, which the restart check needs at ss, 1.71 V,
+       -40 C (failure note on the duty bench's first run).
+     - Bench ``duty`` at the 12 vertices and four crossings, and the
+       ``duty_det`` block deck there, recorded in the crossings record of the
+       duty bench; ``duty_trimmed_mismatch`` at tt, slow and fast.
    * - C1
      - CI could not land on a two-core machine: 70 minutes on 8 cores, about
        285 CPU-minutes, against 120 minutes on two cores.
@@ -378,13 +382,15 @@ of ``signoff/pending`` under which the case is carried.
        point, a shorter read window, the calibration inside each point
        deck), a 20 ps pump step with a tight charge tolerance, a shorter
        PFD deck, the cycles bench as one transient, the noise budget's tail
-       runs in one transient, worker pools from the usable CPUs. Each cut
-       checked against the figures before it.
+       runs in one transient, worker pools from the usable CPUs and capped
+       at the one core signoff grants a run, node sets for the duty
+       detector, a looser charge tolerance for the pump's spur runs alone,
+       the settling run at a 100 ps largest step. Each cut checked against
+       the figures before it.
      - The CPU table that ``.ci/run`` prints (``tools/ci_cost.py`` and
        ``tests/test_ci_cost.py``), and the CI cost note with the runs on two
-       and eight CPUs. Open: 115 minutes on 8 CPUs and 721.6 CPU-minutes of
-       benches on 70870ed, after the pump deck's transient went to reltol
-       1e-4 for its zero search (pending key ``ci-time``).
+       and eight CPUs. Open under the pending key ``ci-time``: the run on
+       two CPUs is in the CI cost note, section Runs.
    * - J1
      - The noise budget's tail term moved 6 % at fast when the oscillator's
        read window went from 15 to 9 ns (jitter 1.325 to 1.396 ps).

@@ -47,3 +47,38 @@ The range grew from about 8 % to 12 to 15 %, and interpolated between those code
 - At ss, 1.71 V, -40 C code 0 did not settle to 0.02 % within a clock run, and the bench runs code 0 in both chop states for the polarity check.
 
 The block deck read 3.75 mW at tt for this copy against 3.70 mW today, so the power is not the limit. Every such change must be run at fast and at the hot ff vertices, where the kit's small-width bins stop the simulator.
+
+## Fix: trim legs on stage 3
+
+The switched capacitors on node b are gone. Stage 3 keeps a fixed core (XMP3 13 um, XMN3 9.4 um) and gains five binary legs driven from b: a bit low adds a pull-up leg (a 1.05 x 2^k um pfet driver behind a switch twice as wide), a bit high a pull-down leg (a 0.42 x 2^k um nfet driver and switch). Each switch sits between c and its leg's driver. The code now sets the stage's drive ratio, and no charge is hung on a node through a switch whose threshold follows supply and temperature, so code 16 drifts only as an ordinary inverter does. The trim lines are buffered twice (un, then u) to hold the switch gates against the kick from c.
+
+The duty bench (`TOMVARA_CORNER=... python3 benches/duty.py`, one core each, commit 1e37ccc with a 12 ns first run) gave:
+
+| Corner | Untrimmed before (%) | Code before | Untrimmed after (%) | Code after | Trimmed after (%) |
+|---|---|---|---|---|---|
+| tt | 49.87 | 18 | 51.27 | 14 | 49.84 |
+| slow (`ss_1v71_hot`) | 52.38 | 8 | 54.64 | 11 | 50.14 |
+| fast (`ff_1v89_cold`) | 47.90 | 27 | 48.45 | 20 | 50.32 |
+| `tt_1v71_cold` | 46.34 | 31 | 49.92 | 16 | 49.92 |
+| `tt_1v71_hot` | 53.15 | 5 | 54.13 | 10 | 49.59 |
+| `tt_1v89_cold` | 47.36 | 28 | 48.87 | 18 | 50.00 |
+| `tt_1v89_hot` | 52.90 | 5 | 53.00 | 11 | 49.62 |
+| `ss_1v71_cold`, `slow_cold` | 43.80 | bench fails | 49.81 | bench fails | |
+| `ss_1v89_cold` | 46.62 | bench fails | 49.54 | 17 | 50.14 |
+| `ss_1v89_hot` | 52.11 | 9 | 53.09 | 12 | 49.88 |
+| `ff_1v71_cold` | 47.23 | 29 | 49.06 | 18 | 50.11 |
+| `ff_1v71_hot`, `fast_hot` | 55.24 | 0 | 54.90 | 8 | 49.43 |
+| `ff_1v89_hot` | 54.83 | 0 | 53.95 | 9 | 49.64 |
+| `slow_rc_low` | 54.13 | 1 | 56.01 | 9 | 49.94 |
+| `fast_rc_high` | 47.04 | 31 | 47.69 | 21 | 50.08 |
+
+Every search ends between codes 8 and 21, with no polarity error. At `ss_1v71_cold` the bench still stopped on its restart check, which the failure note on the duty bench's first run mends; with a 16 ns first run it ends on code 17 (50.52 %). Eight mismatch samples a corner (`signoff sim signoff/tomvara.toml duty --samples 8`, same commit) ended on codes 14 to 17 at tt, 10 to 14 at slow and 19 to 23 at fast, trimmed 49.74 to 50.90 %. The driver's block deck (`make clk_drv`) reads 43.63, 54.31 and 66.90 % at codes 0, 16 and 31 at tt, steps of 0.61 to 1.16 % a code (0.42 to 0.80 % at fast, 0.78 to 1.56 % at slow), and 3.83 mW against 3.70 mW. The steps grow toward both ends of the code, where a leg adds to the least drive, and the carries at 7 to 8, 15 to 16 and 23 to 24 are 0.3 to 0.4 % above their neighbours at slow; every search still lands within 49.4 to 50.9 %. A sample costs about 15 % more CPU time, from the legs' transistors.
+
+Tried on the way, code 16 at the extreme vertices:
+
+| Change | Result |
+|---|---|
+| a second array on c with the opposite polarity, three times b's widths, beside b's | `ss_1v71_cold` 44.98 %, `ff_1v71_hot` 57.11 %: a spread of 12.1 % against 11.4 %, and code 0 did not settle at ss cold |
+| the array on c alone, five to six times b's, XMN3 narrowed to centre it | the spread fell to 4.45 % at five times, but at six times fast gave 41.74 % against 53.26 % at `ff_1v71_hot`, because the charge through a switch follows vdd and Vt; at ss cold every code but 16 failed the settling check, and large switch gates behind minimum inverters took about 1 ns to settle |
+| the legs with the switch on the rail side | the operating-point check refused it: the node between switch and driver floats while off, and b's edge kicked it to -0.32 V |
+| centring by XMN3 or by a load on a | XMN3 moves the hot vertices about ten times more than the cold ones (+1.8 um: +1.4 to 1.6 % hot, +0.12 % cold); 20 fF of pfet gate on a moved fast and `ff_1v71_hot` by +2.8 % and ss cold by +4.7 % |
