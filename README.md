@@ -92,7 +92,7 @@ Single benches while designing:
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` and the twelve vertices, named as `tt_1v71_cold` or `ff_1v89_hot` (`tomvara/corners.py`) |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
-| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset. The last record (`python3 tools/crossings.py --jobs 6 --record doc/crossings.md` on ef059ec) ran 2 h 49 min on six CPUs and was stopped with 12 `loop` runs and the `pfd`, `static_offset`, `pump_off` and `duty_det` decks not run |
+| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The whole range is recorded in five runs: every bench on ef059ec (`doc/crossings.md`, stopped with 12 `loop` runs and four decks not run), `loop` at six corners on ad925b6 (`doc/crossings_loop.md`), the `pfd`, `static_offset` and `pump_off` decks on c4194b2 (`doc/crossings_blocks.md`), `loop` at the last six corners on 264c4d7 (`doc/crossings_loop_rest.md`), and `duty` with the `duty_det` deck (`doc/crossings_duty.md`) and `cycles` at two corners (`doc/crossings_cycles.md`) on ed13a2e |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
@@ -124,7 +124,7 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/design_review.rst`: the review of the plan and of the first loop, each case with the test or run that covers it.
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
-- `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/crossings.md` and the other `doc/crossings_*.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
 - `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.

@@ -6,7 +6,7 @@ The bench `duty` (`benches/duty.py`) runs the forwarded-clock path on transistor
 
 Each step is its own ngspice run on the same header and netlist, so every run draws the sample's mismatch again from the corner's seed.
 
-- Clock run. Code 16 runs for 12 ns from the simulator start, because the second divider's input bias settles with a time constant of about 2 ns at slow. Every other code starts from the state that code 16 ended in, with its own trim, and runs for 3.5 ns. The duty at vdd/2 and the mean level are read over the last five cycles, and the two halves of that window must agree within 0.02 %.
+- Clock run. Code 16 runs for 16 ns from the simulator start, because the second divider's input bias settles with a time constant of about 2 ns at slow and more at ss, 1.71 V, -40 C (failure note on the duty bench's first run). Every other code starts from the state that code 16 ended in, with its own trim, and runs for 3.5 ns. The duty at vdd/2 and the mean level are read over the last five cycles, and the two halves of that window must agree within 0.02 %.
 - Decision run. The run restarts from the clock run's node voltages, with the source's phase matched, at the point of the last cycle where an RC average of the clock sits on its own mean. The detector's clock average starts at the clock's mean level, so it is settled, and the detector's other nodes start from their operating point. The comparator decides on transistors and is run for 3 ns more. `duty_hi` is read at vdd/2 at the end, and the comparator's input difference is averaged over the last four cycles. The run must repeat its clock run's duty within 0.02 %, which shows that the sample held.
 - Search. The decisions are taken in the order of the logic's duty search ("Control logic", section "Duty search"): five bits from code 16 with `chop` low, five again with `chop` high, then the mean of the two codes rounded up. A code's clock run serves both chop states.
 
@@ -63,38 +63,27 @@ One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspic
 
 ## Range over the vertices
 
-Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`TOMVARA_CORNER=... python3 benches/duty.py`, commit 46d6e04). That commit ran each sample in one ngspice session, since withdrawn (failure note "Restart clamps in one ngspice session a duty sample"). Its codes and duty agree with the bench of one ngspice run a step wherever both ran, but three cold vertices stopped on the session's restart check. The bench as it stands gives code 29 (50.18 % trimmed) at `ff_1v71_cold` and stops at `ss_1v71_cold` on the same check (43.772 against 43.803 %), both on 70fb0d5. Codes 0, 16 and 31 are the bench's own clock runs of those codes on the same cells, and the CPU time is the bench's.
+Each vertex of the specification's range and each crossing was run alone on one core without mismatch (`python3 tools/crossings.py --benches duty duty_det --jobs 2`, commit ed13a2e, the crossings record of the duty bench), and tt, slow and fast the same way (`TOMVARA_CORNER=... python3 benches/duty.py`, same commit). Codes 0, 16 and 31 are the bench's own clock runs of those codes.
 
-| Corner | Process, supply, temperature, passives | Code 0 (%) | Code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| `tt_1v71_cold` | tt, 1.71 V, -40 C, typ | 42.19 | 46.34 | 50.02 | 31, 31 | 31 | 50.01 | 54 |
-| `tt_1v71_hot` | tt, 1.71 V, 125 C, typ | 48.86 | 53.15 | 56.94 | 4, 5 | 5 | 50.33 | 73 |
-| `tt_1v89_cold` | tt, 1.89 V, -40 C, typ | 43.19 | 47.36 | 50.96 | 28, 28 | 28 | 50.27 | 53 |
-| `tt_1v89_hot` | tt, 1.89 V, 125 C, typ | 48.48 | 52.91 | 56.82 | 5, 5 | 5 | 50.01 | 55 |
-| `ss_1v71_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
-| `ss_1v71_hot` | ss, 1.71 V, 125 C, high | 48.27 | 52.38 | 56.21 | 8, 8 | 8 | 50.35 | 44 |
-| `ss_1v89_cold` | ss, 1.89 V, -40 C, high | 42.35 | 46.62 | 50.39 | bench fails |  |  |  |
-| `ss_1v89_hot` | ss, 1.89 V, 125 C, high | 47.68 | 52.12 | 56.17 | 9, 9 | 9 | 50.25 | 53 |
-| `ff_1v71_cold` | ff, 1.71 V, -40 C, low | 43.30 | 47.23 | 50.62 | bench fails |  |  |  |
-| `ff_1v71_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 48 |
-| `ff_1v89_cold` | ff, 1.89 V, -40 C, low | 44.05 | 47.90 | 51.21 | 26, 27 | 27 | 50.33 | 65 |
-| `ff_1v89_hot` | ff, 1.89 V, 125 C, low | 50.45 | 54.83 | 58.67 | 0, 0 | 0 | 50.45 | 49 |
-| `slow_cold` | ss, 1.71 V, -40 C, high | 39.40 | 43.80 | 47.73 | bench fails |  |  |  |
-| `fast_hot` | ff, 1.71 V, 125 C, low | 50.85 | 55.24 | 59.02 | 0, 0 | 0 | 50.85 | 50 |
-| `slow_rc_low` | ss, 1.71 V, 125 C, low | 49.90 | 54.13 | 58.05 | 1, 1 | 1 | 50.20 | 51 |
-| `fast_rc_high` | ff, 1.89 V, -40 C, high | 43.22 | 47.04 | 50.30 | 31, 31 | 31 | 50.30 | 50 |
+| Corner | Code 0 (%) | Code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) |
+|---|---|---|---|---|---|---|
+| tt | 40.48 | 51.27 | 63.89 | 14, 14 | 14 | 49.84 |
+| slow (`ss_1v71_hot`) | 40.08 | 54.64 | 71.41 | 11, 11 | 11 | 50.14 |
+| fast (`ff_1v89_cold`) | 41.14 | 48.44 | 57.27 | 20, 20 | 20 | 50.32 |
+| `tt_1v71_cold` | 39.36 | 49.91 | 63.38 | 16, 16 | 16 | 49.91 |
+| `tt_1v71_hot` | 41.46 | 54.13 | 68.65 | 10, 10 | 10 | 49.59 |
+| `tt_1v89_cold` | 39.59 | 48.86 | 59.96 | 18, 18 | 18 | 50.00 |
+| `tt_1v89_hot` | 41.58 | 53.00 | 65.66 | 11, 11 | 11 | 49.62 |
+| `ss_1v71_cold`, `slow_cold` | 36.85 | 49.79 | 66.25 | 17, 17 | 17 | 50.52 |
+| `ss_1v89_cold` | 38.65 | 49.51 | 62.74 | 17, 17 | 17 | 50.12 |
+| `ss_1v89_hot` | 40.29 | 53.08 | 67.41 | 12, 12 | 12 | 49.88 |
+| `ff_1v71_cold` | 40.92 | 49.06 | 59.51 | 18, 18 | 18 | 50.11 |
+| `ff_1v71_hot`, `fast_hot` | 43.23 | 54.90 | 68.26 | 8, 8 | 8 | 49.43 |
+| `ff_1v89_hot` | 43.29 | 53.95 | 65.90 | 9, 9 | 9 | 49.64 |
+| `slow_rc_low` | 41.77 | 56.01 | 72.61 | 9, 9 | 9 | 49.94 |
+| `fast_rc_high` | 40.29 | 47.68 | 56.67 | 21, 21 | 21 | 50.07 |
 
-Design review case H3 is open. The search ends at least 4 codes from either end at only five of the sixteen (`tt_1v71_hot`, `tt_1v89_hot`, `ss_1v71_hot`, `ss_1v89_hot` and `ff_1v89_cold`, the last on code 27). It ends on code 0 at both hot ff vertices and `fast_hot`, on code 1 at `slow_rc_low`, on code 28 at `tt_1v89_cold` and on code 31 at `tt_1v71_cold` and `fast_rc_high`. Every trimmed duty that was read lies within 48 to 52 %, but at ss, 1.71 V, -40 C (`ss_1v71_cold` and `slow_cold`) code 31 gives only 47.73 %, below the specification's 48 %.
-
-At three cold vertices the bench stops before the search, because the decision run at code 16 does not repeat its clock run within 0.02 %:
-
-| Corner | Clock run (%) | Decision run (%) |
-|---|---|---|
-| `ss_1v71_cold`, `slow_cold` | 43.803 | 43.775 |
-| `ss_1v89_cold` | 46.616 | 46.584 |
-| `ff_1v71_cold` | 47.228 | 47.251 |
-
-The driver is unchanged. The cause of the range and the copies that were tried are in the failure note "Driver trim: the centre of the trim array drifts with temperature".
+Design review case H3 is met: every search ends between codes 8 and 21, at least 8 codes from either end, with no polarity error, and the eight mismatch samples of tt, slow and fast end on codes 10 to 23 (section Results). Code 16 still spans 47.7 to 56.0 % over the vertices, but the trim now covers 16 to 31 % at each, because it sets stage 3's drive ratio instead of hanging switched capacitors on node b (failure note on the trim's drift, section Fix). The steps are 0.4 to 1.6 % a code and grow toward both ends of the code, so the trimmed duty lands within 49.4 to 50.5 % here.
 
 ## Design review case R8
 
