@@ -103,7 +103,7 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit e513d6e. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit ed13a2e, on two CPUs (`taskset -c 0,1`). The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
 - `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
@@ -119,36 +119,36 @@ Every figure in this table comes from one run of the project's whole sign-off th
 |---|---|---|---|---|---|---|
 | tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.751 | 3.617 | 3.796 | vco, extracted tank | met |
 | tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 126.1 | 134.7 | 97.9 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 125.9 | 134.7 | 97.7 | vco, extracted tank | met |
 | gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
 | tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | tank, extracted tank | met |
 | oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.52 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.69 | 1.01 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.873 | 0.537 | 1.396 | model, noise budget (estimate) | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.877 | 0.535 | 1.403 | model, noise budget (estimate) | met |
 | search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
 | integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 42 | 11 | model | unmet |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 43 | 11 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.145 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.4 | -73.7 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.6 | pump | met |
-| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.2 | 13.8 | 11.2 | pump | missed (stretch) |
-| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 50.38 | 50.35 | 50.33 | duty | met |
-| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 50.17 to 50.64 | 50.08 to 50.60 | 50.09 to 50.59 | duty | met |
-| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 49.87 | 52.38 | 47.90 | duty | reported |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -74.1 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.0 | 13.7 | 11.2 | pump | missed (stretch) |
+| duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.74 to 50.81 | 49.89 to 50.77 | 50.04 to 50.90 | duty | met |
+| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.44 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.27 | -2.75 | -0.72 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.71 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.71 | 8.78 | 5.80 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.4 | 9.7 | 17.4 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 20.97 | | | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.58 | -2.89 | -1.06 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.59 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.59 | 8.53 | 5.50 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.5 | 10.0 | 17.1 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 21.13 | | | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.17 | | | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.14 | | | cycles and flow | met |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.30 | | | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
@@ -156,11 +156,11 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.297 | | | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.112 | | | flow, routed logic | met |
 
-The settling run also gives the phase error's drift over its hold window, 1.51, 1.13 and 1.83 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+The settling run also gives the phase error's drift over its hold window, 1.87, 0.92 and 1.71 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
 
 ## Power
 
-The macro draws 20.97 mW at tt in lock with `fclk` into 200 fF in the sign-off run on e513d6e, and the routed logic 2.17 mW, 23.14 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's stage 3 nfet was widened after that run for the duty trim's centre, which adds about 0.03 mW.
+The macro draws 21.13 mW at tt in lock with `fclk` into 200 fF in the sign-off run on ed13a2e (two CPUs), and the routed logic 2.17 mW, 23.30 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's duty trim has since become binary legs on its stage 3, which its block deck (`make clk_drv`) reads as 3.83 mW against 3.70 mW at tt.
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
