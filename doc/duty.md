@@ -27,23 +27,25 @@ The polarity of `duty_hi` (design review case S3) is judged on every decision wh
 
 ## Results
 
-All runs are `signoff sim signoff/tomvara.toml duty --samples 8 -j 3` at commit 86baf9b, on the schematics.
+Every figure below is from the IP's sign-off in `.ci/run` on a clean clone of ed13a2e on two CPUs, the corners without mismatch and eight samples each. Codes 0 and 31 are the bench's own clock runs of those codes, from the vertex runs on the same commit (section Range over the vertices).
 
 | Corner | Code 0 (%) | Untrimmed, code 16 (%) | Code 31 (%) | Codes, chop low and high | Code | Trimmed (%) | Polarity checks, errors |
 |---|---|---|---|---|---|---|---|
-| tt | 45.59 | 49.87 | 53.55 | 17, 18 | 18 | 50.38 | 6, 0 |
-| slow | 48.26 | 52.38 | 56.22 | 8, 8 | 8 | 50.35 | 8, 0 |
-| fast | 44.05 | 47.90 | 51.21 | 26, 27 | 27 | 50.33 | 4, 0 |
+| tt | 40.48 | 51.27 | 63.89 | 14, 14 | 14 | 49.84 | 8, 0 |
+| slow | 40.08 | 54.64 | 71.41 | 11, 11 | 11 | 50.14 | 8, 0 |
+| fast | 41.14 | 48.44 | 57.27 | 20, 20 | 20 | 50.32 | 8, 0 |
 
 Eight mismatch samples at each corner:
 
 | Corner | Untrimmed (%) | Driven codes | Trimmed (%) | Polarity errors |
 |---|---|---|---|---|
-| tt | 48.81 to 50.75 | 14 to 22 | 50.17 to 50.64 | 0 |
-| slow | 50.80 to 53.65 | 3 to 13 | 50.08 to 50.60 | 0 |
-| fast | 46.81 to 48.60 | 23 to 31 | 50.09 to 50.59 | 0 |
+| tt | 49.97 to 51.99 | 14 to 17 | 49.74 to 50.81 | 0 |
+| slow | 52.87 to 55.47 | 10 to 14 | 49.89 to 50.77 | 0 |
+| fast | 47.36 to 49.14 | 19 to 23 | 50.04 to 50.90 | 0 |
 
-Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and sample. The CI run on e513d6e printed the same figures at every corner and sample. The comparator's input at each decision at tt, without mismatch:
+Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and sample. The 27 runs took 35.2 CPU-minutes in that run. The decision table below is of the earlier driver, with switched capacitors on node b (commit 86baf9b), and shows how the bench reads a search; the codes and levels differ with the present trim.
+
+The comparator's input at each decision at tt, without mismatch:
 
 | Decision | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -56,10 +58,10 @@ Rows `duty_trimmed` and `duty_trimmed_mismatch` are met at every corner and samp
 With `chop` high the comparator's inputs are swapped, so its input changes sign. The clock's average drifted by at most 0.05 mV over a decision run at tt and slow and 0.18 mV at fast.
 
 We note two things about the trimmed duty:
-- The detector balances the clock's mean level, while the row reads the duty at vdd/2. The output's edges are not symmetric about vdd/2, so its mean level sits 0.3 to 0.4 % below the duty, and every trimmed duty lands 0.1 to 0.6 % above 50 %.
+- The detector balances the clock's mean level, while the row reads the duty at vdd/2. The output's edges are not symmetric about vdd/2, so its mean level sat 0.3 to 0.4 % below the duty on the earlier driver, and every trimmed duty landed 0.1 to 0.6 % above 50 %; with the present trim's larger steps the trimmed duty lands on either side, 49.74 to 50.90 % over the samples.
 - The chop cancels the comparator's offset but not a mismatch of the mid-rail divider's resistors, which moves the trim point directly. In fast sample 2 the inputs at code 31 in the two chop states put the mid-rail average 4.8 mV high, about 0.25 % of duty.
 
-One sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample. The 27 runs of a CI pass take about 30 CPU minutes.
+On the earlier driver one sample took 60 s at tt, 54 s at slow and 82 s at fast (wall time, one ngspice process at a time, mean of nine runs with three running side by side), with 18 to 24 ngspice runs a sample.
 
 ## Range over the vertices
 
