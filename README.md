@@ -82,7 +82,7 @@ The tests draw and extract the tank, run the block decks and the project's own p
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 0af8672 on 8 CPUs `.ci/run` passed in 64 minutes, with 280.3 CPU-minutes of benches, since the benches run their ngspice runs one at a time under signoff (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two (`taskset -c 0,1 bash .ci/run`), and at about 290 CPU-minutes in all two CPUs need at least 145 minutes, so both stay open under the pending key `ci-time`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of ed13a2e on two CPUs (`taskset -c 0,1 bash .ci/run`) `.ci/run` passed in 141 minutes, with 230.9 CPU-minutes of benches, and on 8 CPUs it passed in 64 minutes on 0af8672 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
 
 Single benches while designing:
 

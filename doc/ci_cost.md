@@ -6,25 +6,25 @@ The architecture's section on budgets sets the CI time: a CI machine may have tw
 
 Every bench logs `bench NAME at CORNER [sample S]: wall time N s, cpu time N s`, the CPU time being user plus system time of the bench and every ngspice run it waited for. `.ci/run` prints them all with `tools/ci_cost.py`, as a table by run and a total by bench and by fault, after `make check`.
 
-The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in four runs on clean clones on 8 CPUs (section Runs), summed by bench and by fault. The first three ran the benches' own pools beside signoff's runs (section Pools under the sign-off), so their figures are two to three times a run's CPU time alone. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
+The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in four runs on clean clones on 8 CPUs and one on two CPUs (section Runs), summed by bench and by fault. The first three ran the benches' own pools beside signoff's runs (section Pools under the sign-off), so their figures are two to three times a run's CPU time alone. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
 
-| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes | 0af8672: runs | cpu minutes |
-|---|---|---|---|---|---|---|---|---|
-| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 | 33 | 71.0 |
-| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 | 3 | 38.9 |
-| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 | 27 | 31.0 |
-| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 | 3 | 36.6 |
-| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 | 3 | 28.2 |
-| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 | 3 | 38.8 |
-| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 | 1 | 19.6 |
-| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 | 3 | 11.5 |
-| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 | 1 | 1.0 |
-| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 | 3 | 0.9 |
-| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 | 1 | 1.1 |
-| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 | 3 | 0.8 |
-| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 | 3 | 1.0 |
-| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 | 88 | 280.3 |
+| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes | 0af8672: runs | cpu minutes | ed13a2e, two CPUs: runs | cpu minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 | 33 | 71.0 | 33 | 52.2 |
+| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 | 3 | 38.9 | 3 | 34.2 |
+| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 | 27 | 31.0 | 27 | 35.2 |
+| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 | 3 | 36.6 | 3 | 21.1 |
+| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 | 3 | 28.2 | 3 | 21.2 |
+| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 | 3 | 38.8 | 3 | 33.6 |
+| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 | 1 | 19.6 | 1 | 18.2 |
+| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 | 3 | 11.5 | 3 | 11.1 |
+| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 | 1 | 1.0 | 1 | 0.9 |
+| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 | 3 | 0.9 | 3 | 0.7 |
+| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 | 1 | 1.1 | 1 | 0.9 |
+| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 | 3 | 0.8 | 3 | 0.7 |
+| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 | 3 | 1.0 | 3 | 0.8 |
+| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 | 88 | 280.3 | 88 | 230.9 |
 
 On 70870ed a pump run cost 298 to 513 CPU-s, against 172 to 290 s on bbc94cb: its transient runs at reltol 1e-4 since that commit (failure note on the pump zero search). The model bench rose from about 30 to 37.5 CPU-minutes a corner for the same reason. Wall time ran ahead of CPU time wherever a bench's own pool ran beside signoff's: `vco` 1171 s of wall time for 681 CPU-s, `model` 1414 s for 2227 CPU-s with its workers, the pump's nominal runs 730 to 774 s for 391 to 473 CPU-s.
 
@@ -172,3 +172,28 @@ On 0af8672 (this machine, 8 CPUs, started 20:08 UTC, nothing else running) `.ci/
 | `flow` | 1173, on two threads |
 
 Against the targets: 64 minutes on 8 CPUs against 30, and on two CPUs the 290 CPU-minutes need at least 145 minutes, over the target of 100 and over CI's 120-minute stop, so the two-CPU run was not started. The parts still furthest over the architecture's budget are `pump` (33 runs of about 2 CPU-minutes, plan 0.6), `model` and its fault (about 13 a corner each, plan 5), `loop` (about 12 a corner, plan 5, of which the settling run is about 10; section Cuts on its step) and `cycles` (about 9 a corner, plan 6).
+
+On ed13a2e on two CPUs (`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, clean clone, started 00:26 UTC) `.ci/run` passed in 141 minutes: the tank's sign-off SIGNOFF PASS and the IP's SIGNOFF OPEN, with every failing item on the pending list, and 688 pytest cases passed. The other six CPUs ran vertex records and studies for most of it, so each run shared the machine's memory with six others. The parts:
+
+| Part | Minutes |
+|---|---|
+| block decks (`make -j2 all`) | about 8 |
+| pytest and the tank's sign-off | about 2 |
+| IP's benches (spec) | 99 |
+| IP's faults | 33 |
+
+The benches took 230.9 CPU-minutes against 280.3 on 0af8672, from the pump's spur runs (52.2 against 71.0), the settling run's step (`loop` 21.1 against 36.6) and less load; `duty` rose from 31.0 to 35.2 with the driver's trim legs and its 16 ns first run.
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 76 to 116 |
+| `duty` | 60 to 133 |
+| `model` | 646 to 718 |
+| short-resistor fault (`model`) | 665 to 679 |
+| `loop` | 401 to 440 |
+| `cycles` | 341 to 521 |
+| `vco` | 211 to 228 |
+| `flow` | 1093, on two threads |
+
+Against the targets: 141 minutes on two CPUs against 100, and over CI's 120-minute stop. At two CPUs the wall time is about half the CPU time: 231 CPU-minutes of benches and about 16 of decks and tests. To land within 100 minutes the whole run must fall to about 185 CPU-minutes, with the faults' model runs, which start only after every bench has finished, as the last 33 minutes. No 8-CPU run was made on this commit.
+
