@@ -21,7 +21,8 @@ RAIL = 0.1                 # duty_hi within this fraction of a rail counts as de
 
 # Detector-side nodes are left to the operating point of each decision run, so
 # the chop state and the comparator never inherit another run's state. The trim
-# lines are left out of the warm state that every code's clock run starts from.
+# lines are left out of the warm state that every code's clock run starts from;
+# "xdrv.u" covers both of the driver's buffered lines of each bit, un and u.
 DETECTOR_NODES = ("xdet", "det_")
 AVERAGE = "xdet.avg_clk"
 REFERENCE = "xdet.avg_ref"

@@ -30,8 +30,6 @@ XMN4 out c vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=3
 * its leg's driver: on the rail side it would leave the node between them floating while
 * off, and b's edge kicks that node below ground. Steps grow toward both ends of the code,
 * where a leg adds to the least drive.
-* Both buffered trim lines are named u, which the duty bench leaves out of the state it
-* restarts every code from, as it must for a line that changes with the code.
 XMI0P un0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum inverter, buffers the trim line
 XMI0N un0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
