@@ -1,12 +1,13 @@
 import os
 import pathlib
 import subprocess
+import re
 import types
 
 import numpy as np
 import pytest
 
-from tomvara import spice
+from tomvara import corners, spice
 from tomvara.spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -465,3 +466,64 @@ def test_a_temperature_header_is_written_once_and_replaced_whole(tmp_path):
     header.write_text("* ss\n.temp 27\n.param vdd=1.62\n")
     assert spice.Setup.header_at(setup, -40).read_text() == "* ss\n.temp -40\n.param vdd=1.62\n"
     assert [path.name for path in tmp_path.iterdir() if ".spice." in path.name] == []
+
+
+# PARALLEL DEVICES
+
+FINGERS = """.subckt pair a b t vss
+X0 t a b vss sky130_fd_pr__nfet_01v8 ad=0.69 pd=5.2 as=0.69 ps=5.2 w=4.9 l=0.22
+X1 b a t vss sky130_fd_pr__nfet_01v8 ad=0.69 pd=5.2 as=0.69 ps=5.2 w=4.9 l=0.22
+X2 t a b vss sky130_fd_pr__nfet_01v8 ad=0.69
++ pd=5.2 as=0.69 ps=5.2 w=4.9 l=0.22
+X3 t a b vss sky130_fd_pr__nfet_01v8 ad=1.4 pd=10.6 as=0.69 ps=5.2 w=4.9 l=0.22
+X4 b a t vss sky130_fd_pr__nfet_01v8 ad=0.69 pd=5.2 as=1.4 ps=10.6 w=4.9 l=0.22
+X5 t a b vss sky130_fd_pr__nfet_01v8 ad=0.69 pd=5.2 as=0.69 ps=5.2 w=4.9 l=0.22 m=2
+X6 t b a vss sky130_fd_pr__nfet_01v8 ad=0.69 pd=5.2 as=0.69 ps=5.2 w=4.9 l=0.22
+C0 a vss 1f
+.ends pair
+"""
+
+
+def test_parallel_fingers_become_one_instance_with_m():
+    lines = spice.parallel_merged(FINGERS).splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    # X0 to X2 alike, X1 with drain and source the other way; X4 is X3 turned round
+    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3")
+    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2")
+    # an instance that has its own m, and one on other nets, stay as they are
+    assert devices[2].endswith("m=2") and devices[2].startswith("X5 ")
+    assert devices[3].startswith("X6 ") and " m=" not in devices[3]
+    assert len(devices) == 4
+    assert "C0 a vss 1f" in lines
+
+
+def test_devices_outside_a_subcircuit_or_in_another_stay_apart():
+    text = ("X0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+            ".subckt one t a b\nX0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends one\n"
+            ".subckt two t a b\nX0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends two\n")
+    assert spice.parallel_merged(text) == text
+
+
+def test_only_a_header_with_mismatch_off_is_merged():
+    assert spice.mismatch_off(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert not spice.mismatch_off(".param MC_MM_SWITCH=1\n")
+    assert not spice.mismatch_off(".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n")
+    assert not spice.mismatch_off("* no switch\n")
+
+
+def test_merged_fingers_draw_what_the_fingers_draw(tmp_path):
+    header, _ = corners.header_text("tt")
+    cell = (".subckt fingers d g s\n"
+            + "".join(f"X{index} {'d g s' if index % 2 else 's g d'} s sky130_fd_pr__nfet_01v8 "
+                      "w=4.9 l=0.22 ad=0.69 as=0.69 pd=5.2 ps=5.2\n" for index in range(4))
+            + ".ends fingers\n")
+    deck = ("{title}\n{header}\n{cell}\nvd d 0 1.2\nvg g 0 0.9\nxf d g 0 fingers\n"
+            ".control\nop\nprint i(vd)\n.endc\n.end\n")
+    currents = []
+    for title, text in (("fingers", cell), ("merged", spice.parallel_merged(cell))):
+        path = tmp_path / f"{title}.sp"
+        path.write_text(deck.format(title=title, header=header, cell=text))
+        log = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300).stdout
+        currents.append(float(re.search(r"i\(vd\) = (\S+)", log).group(1)))
+    assert currents[0] != 0
+    assert currents[1] == pytest.approx(currents[0], rel=1e-9)

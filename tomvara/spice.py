@@ -92,6 +92,10 @@ class Setup:
             self.seed = ""
             (self.dir / ".spiceinit").write_text(corners.SPICEINIT)
         self.dir.mkdir(parents=True, exist_ok=True)
+        if mismatch_off(self.header.read_text()):
+            merged = self.dir / "cells_parallel.spice"
+            merged.write_text(parallel_merged(self.netlist.read_text()))
+            self.netlist = merged
 
     def done(self):
         """Log the bench's wall and CPU time on standard error, where no figure is read.
@@ -128,6 +132,81 @@ class Setup:
             partial.write_text(wanted)
             os.replace(partial, path)
         return path
+
+
+# PARALLEL DEVICES
+# ngspice evaluates every MOSFET instance at every Newton step, and with the
+# kit's body resistor network (rbodymod 1) each instance adds five nodes to
+# the matrix. The drawn tank's extraction keeps each finger as its own
+# instance: 286 of them, 36 distinct. Identical fingers on the same nets are
+# one instance with m = N, which ngspice multiplies through every current,
+# charge and noise source of the device.
+KIT_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+# d and s swap with the geometry of their sides
+SIDES = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
+MERGEABLE = {"w", "l", "nf", "ad", "as", "pd", "ps", "nrd", "nrs"}
+
+
+def mismatch_off(header):
+    """Whether a model header sets the kit's mismatch switch, and sets it to 0 only."""
+    values = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header, flags=re.M | re.I)
+    return bool(values) and all(value == "0" for value in values)
+
+
+def parallel_key(words):
+    """(model, nets, parameters) of a kit MOSFET instance line, drain and source in name order, or None."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) != 5 or not KIT_MOSFET.match(plain[-1]) or words[1:6] != plain:
+        return None
+    drain, gate, source, body, model = (word.lower() for word in plain)
+    parameters = {}
+    for word in words[6:]:
+        name, _, value = word.lower().partition("=")
+        if name not in MERGEABLE or not value or name in parameters:
+            return None
+        parameters[name] = value
+    if source < drain:
+        drain, source = source, drain
+        for first, second in SIDES:
+            first_value, second_value = parameters.pop(first, None), parameters.pop(second, None)
+            if second_value is not None:
+                parameters[first] = second_value
+            if first_value is not None:
+                parameters[second] = first_value
+    return model, (drain, gate, source, body), tuple(sorted(parameters.items()))
+
+
+def parallel_merged(netlist):
+    """NETLIST with identical kit MOSFETs in parallel inside each subcircuit as one instance with m.
+
+    Only instances whose nets, model and every parameter agree, drain and
+    source taken either way round with their own side's geometry, are joined;
+    the first keeps its name and place. For runs without mismatch only: the
+    kit draws one threshold offset an instance.
+    """
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    out, depth, groups, first = [], 0, {}, {}
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            depth += 1
+            groups, first = {}, {}
+        elif head == ".ends":
+            depth -= 1
+            for key, index in first.items():
+                if groups[key] > 1:
+                    out[index] += f" m={groups[key]}"
+        elif depth and head.startswith("x"):
+            key = parallel_key(words)
+            if key is not None:
+                if key in groups:
+                    groups[key] += 1
+                    continue
+                groups[key] = 1
+                first[key] = len(out)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def cpu_seconds():
