@@ -78,8 +78,12 @@ KICK_BLANK = 0.6e-9             # crossings this soon after a kick are left out
 # The phase keeps moving after a kick while the amplitude recovers, through the
 # varactors' AM-to-PM conversion. Two exponentials with these time constants
 # carry that tail, so each kick's full shift is read long before it has settled.
-RECOVERY = (0.4e-9, 2e-9)
-BASELINE_ORDER = 4
+# With 0.4 and 2 ns the 7 cycles between kicks left the slow tail's size loose,
+# and the pair's row moved by 4 to 5 % with the kick spacing doubled.
+RECOVERY = (0.2e-9, 0.6e-9)
+# The oscillator still drifts by a few hundred kHz over the run, which an
+# order of 4 followed less well on the longer runs of the convergence check.
+BASELINE_ORDER = 8
 HARMONICS = 5
 BIAS_POINTS = 12
 
