@@ -488,8 +488,8 @@ def test_parallel_fingers_become_one_instance_with_m():
     lines = spice.parallel_merged(FINGERS).splitlines()
     devices = [line for line in lines if line.startswith("X")]
     # X0 to X2 alike, X1 with drain and source the other way; X4 is X3 turned round
-    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3")
-    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2")
+    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3 mult=3")
+    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2 mult=2")
     # an instance that has its own m, and one on other nets, stay as they are
     assert devices[2].endswith("m=2") and devices[2].startswith("X5 ")
     assert devices[3].startswith("X6 ") and " m=" not in devices[3]
@@ -509,6 +509,18 @@ def test_only_a_header_with_mismatch_off_is_merged():
     assert not spice.mismatch_off(".param MC_MM_SWITCH=1\n")
     assert not spice.mismatch_off(".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n")
     assert not spice.mismatch_off("* no switch\n")
+
+
+@pytest.mark.parametrize("switch, merged", [(0, {"drawn", "drawn_by_hand"}), (1, {"drawn"})])
+def test_with_mismatch_only_the_drawn_cells_are_merged(tmp_path, switch, merged):
+    body = "X0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} t a b\n{body}.ends {name}\n" for name in ("drawn", "drawn_by_hand")))
+    header = tmp_path / "header.spice"
+    header.write_text(f".param MC_MM_SWITCH={switch}\n")
+    text = spice.merged_netlist(netlist, header, tmp_path, ["drawn"]).read_text()
+    cells = re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text, flags=re.M | re.S)
+    assert {name for name, lines in cells if lines.count("\n") == 1 and "m=2 mult=2" in lines} == merged
 
 
 def test_merged_fingers_draw_what_the_fingers_draw(tmp_path):

@@ -92,10 +92,7 @@ class Setup:
             self.seed = ""
             (self.dir / ".spiceinit").write_text(corners.SPICEINIT)
         self.dir.mkdir(parents=True, exist_ok=True)
-        if mismatch_off(self.header.read_text()):
-            merged = self.dir / "cells_parallel.spice"
-            merged.write_text(parallel_merged(self.netlist.read_text()))
-            self.netlist = merged
+        self.netlist = merged_netlist(self.netlist, self.header, self.dir, drawn_cells())
 
     def done(self):
         """Log the bench's wall and CPU time on standard error, where no figure is read.
@@ -138,9 +135,10 @@ class Setup:
 # ngspice evaluates every MOSFET instance at every Newton step, and with the
 # kit's body resistor network (rbodymod 1) each instance adds five nodes to
 # the matrix. The drawn tank's extraction keeps each finger as its own
-# instance: 286 of them, 36 distinct. Identical fingers on the same nets are
+# instance: 286 of them, 38 distinct. Identical fingers on the same nets are
 # one instance with m = N, which ngspice multiplies through every current,
-# charge and noise source of the device.
+# charge and noise source of the device, and mult = N, which gives the kit's
+# threshold mismatch the spread of the fingers' whole area.
 KIT_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 # d and s swap with the geometry of their sides
 SIDES = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
@@ -176,28 +174,28 @@ def parallel_key(words):
     return model, (drain, gate, source, body), tuple(sorted(parameters.items()))
 
 
-def parallel_merged(netlist):
-    """NETLIST with identical kit MOSFETs in parallel inside each subcircuit as one instance with m.
+def parallel_merged(netlist, cells=None):
+    """NETLIST with identical kit MOSFETs in parallel inside a subcircuit as one instance with m and mult.
 
     Only instances whose nets, model and every parameter agree, drain and
     source taken either way round with their own side's geometry, are joined;
-    the first keeps its name and place. For runs without mismatch only: the
-    kit draws one threshold offset an instance.
+    the first keeps its name and place. CELLS names the subcircuits to merge
+    (default: every one).
     """
     lines = re.sub(r"\n\+", " ", netlist).splitlines()
-    out, depth, groups, first = [], 0, {}, {}
+    out, inside, groups, first = [], None, {}, {}
     for line in lines:
         words = line.split()
         head = words[0].lower() if words else ""
-        if head == ".subckt":
-            depth += 1
+        if head == ".subckt" and inside is None:
+            inside = words[1] if len(words) > 1 else ""
             groups, first = {}, {}
-        elif head == ".ends":
-            depth -= 1
+        elif head == ".ends" and inside is not None:
+            inside = None
             for key, index in first.items():
                 if groups[key] > 1:
-                    out[index] += f" m={groups[key]}"
-        elif depth and head.startswith("x"):
+                    out[index] += f" m={groups[key]} mult={groups[key]}"
+        elif inside is not None and head.startswith("x") and (cells is None or inside in cells):
             key = parallel_key(words)
             if key is not None:
                 if key in groups:
@@ -207,6 +205,21 @@ def parallel_merged(netlist):
                 first[key] = len(out)
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def merged_netlist(netlist, header, folder, drawn):
+    """The run's netlist with parallel fingers merged, written to FOLDER.
+
+    Without mismatch every subcircuit is merged, which leaves every figure as
+    it was. With mismatch only the DRAWN cells are: an extraction lists a
+    finger an instance, and merged they draw one threshold offset with the
+    spread of their whole area, where the schematic cells keep the units
+    their designer drew, and with them each sample's draws.
+    """
+    cells = None if mismatch_off(pathlib.Path(header).read_text()) else set(drawn)
+    path = pathlib.Path(folder) / "cells_parallel.spice"
+    path.write_text(parallel_merged(pathlib.Path(netlist).read_text(), cells))
+    return path
 
 
 def cpu_seconds():
