@@ -45,7 +45,7 @@ def characterise(setup):
 def block_fits(setup, target):
     chain = dividers.chain(setup, frequency=target)
     return {"divider_delay": float(chain["delay"]), "divider_power": float(chain["power"]),
-            "pumps": pumps.characterise(setup, name="pumps"),
+            "pumps": pumps.characterise(setup, name="pumps", zero=False),
             "monitor": monitor.characterise(setup, name="monitor"),
             "hold": fits.hold(setup, setup.temp)}
 

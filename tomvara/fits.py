@@ -154,7 +154,7 @@ def oscillator_fit(setup, temperature, vi_codes, rest, bank_codes, results, know
 # WHOLE CHARACTERISATION
 
 def _first(setup, temperature):
-    pump = pumps.characterise(setup, temperature=temperature, name=f"pumps_{temperature}")
+    pump = pumps.characterise(setup, temperature=temperature, name=f"pumps_{temperature}", zero=False)
     trips = monitor.characterise(setup, temperature, f"monitor_{temperature}")
     return pump, trips, hold(setup, temperature)
 
@@ -227,6 +227,5 @@ def characterise(setup, run):
         parameters[f"{temperature}"] = table
         parameters["fit"][f"{temperature}"] = {
             "vi_residual_hz": residual, "bank_map_residual_hz": map_error,
-            "amplitude_v": [float(a) for a in amplitude],
-            "zero_charge_s": float(pump["zero_charge_s"])}
+            "amplitude_v": [float(a) for a in amplitude]}
     return model.validate(parameters)

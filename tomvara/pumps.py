@@ -365,14 +365,15 @@ def filter_figures(setup, stem, log):
             "cp_f": float(vp[-1].imag / omega), "cint_f": float(vi[-1].imag / omega)}
 
 
-def characterise(setup, temperature=None, name="pumps", vi=None):
+def characterise(setup, temperature=None, name="pumps", vi=None, zero=True):
     """Both pumps as the loop sees them at the setup's corner and TEMPERATURE (C).
 
     Currents are the slopes of charge per cycle against offset on each side of
     zero, as delivered into the filters. The offset charges are what each pump
     delivers at zero offset beyond I_up t_rst - I_dn t_rst, with t_rst the PFD's
     up and dn pulse at zero offset measured at mid-rail on the pump inputs. vi
-    defaults to mid-rail.
+    defaults to mid-rail. With ZERO the integral pump's zero-charge offset is
+    searched too (zero_charge_s), a figure no loop model reads.
     """
     offsets = [0.0] * WARM_CYCLES + list(CURVE_OFFSETS)
     curve = run_offsets(setup, offsets, f"{name}_curve", temperature, vi, small_signal=True)
@@ -387,21 +388,22 @@ def characterise(setup, temperature=None, name="pumps", vi=None):
     widths = [pulse_width(curve["time"], curve[net], half, start, stop) for net in ("up", "dn")]
     reset = float(np.mean(widths))
 
-    zero, residual, _ = search_zero(setup, curve_zero(q_i, ii_up, ii_dn), 0.5 * (ii_up + ii_dn),
-                                    name, temperature, vi, curve["seeds"])
     result = {
         "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
         "q_p_offset_c": q_p - (ip_up - ip_dn) * reset,
         "q_i_offset_c": q_i - (ii_up - ii_dn) * reset,
         "q_p_zero_c": q_p, "q_i_zero_c": q_i,
         "reset_s": reset, "reset_up_s": widths[0], "reset_dn_s": widths[1],
-        "zero_charge_s": float(zero), "zero_residual_c": residual,
         "zero_charge_p_s": float(curve_zero(q_p, ip_up, ip_dn)),
         "curve_offsets_s": list(CURVE_OFFSETS),
         "curve_p_c": curve["charge_p"][measured].tolist(),
         "curve_i_c": curve["charge_i"][measured].tolist(),
     }
     result.update({key: curve[key] for key in FILTER_KEYS})
+    if zero:
+        offset, residual, _ = search_zero(setup, curve_zero(q_i, ii_up, ii_dn), 0.5 * (ii_up + ii_dn),
+                                          name, temperature, vi, curve["seeds"])
+        result.update(zero_charge_s=float(offset), zero_residual_c=residual)
     return result
 
 
