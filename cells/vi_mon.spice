@@ -72,13 +72,13 @@ XMlow_gain_b low_out low_stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2
 * one PMOS unit: 10 uA
 XMlow_source low_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
-* minimum inverter: drives the hysteresis switch
+* minimum inverter
 XMlow_b_n lo_b low_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum inverter
 XMlow_b_p lo_b low_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter
+* minimum inverter: drives the hysteresis switch
 XMlow_inv_n lo lo_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum inverter
@@ -86,22 +86,27 @@ XMlow_inv_p lo lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HYSTERESIS
-* Either flag shorts Rhysteresis, which lowers tap_high and raises tap_low by about 14 mV.
-* 600 Ohm at Vsg 1.3 V against 10 kOhm
-XMhyst_high tap_high hi_b hysteresis vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* hi shorts Rhysteresis_high, which lowers tap_high by about 14 mV, and lo
+* shorts Rhysteresis_low, which raises tap_low by about 14 mV.
+* 1.2 to 3.7 kOhm at Vsg 1.2 to 1.35 V against 10 kOhm
+XMhyst_high tap_high hi_b hysteresis_high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as Mhyst_high
-XMhyst_low tap_high lo_b hysteresis vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* next to its own tap, so that its gate edge moves the tap the way the
+* hysteresis does (failure note on the vi monitor's chatter)
+* 0.45 to 1.1 kOhm at Vgs 1.2 to 1.35 V against 10 kOhm
+XMhyst_low tap_low lo hysteresis_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIP DIVIDER
 * Taps at 0.722 and 0.278 of vdd: 1.3 V and 0.5 V at 1.8 V
 * 100 kOhm xhigh_po: top of the 360 kOhm string, 5 uA
 XRtop vdd tap_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
-* 10 kOhm xhigh_po: 3 % of the string for the hysteresis
-XRhysteresis tap_high hysteresis vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.17
-* 150 kOhm xhigh_po: middle of the string
-XRmiddle hysteresis tap_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=47.6
+* 10 kOhm xhigh_po: 3 % of the string for the hysteresis of hi
+XRhysteresis_high tap_high hysteresis_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.17
+* 140 kOhm xhigh_po: middle of the string
+XRmiddle hysteresis_high hysteresis_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=44.43
+* 10 kOhm xhigh_po: 3 % of the string for the hysteresis of lo
+XRhysteresis_low hysteresis_low tap_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.17
 * 100 kOhm xhigh_po: bottom of the string, matches XRtop
 XRbottom tap_low vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
 
