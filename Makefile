@@ -57,13 +57,20 @@ signoff-tank:
 	signoff run signoff/tank.toml
 
 # The tank is drawn and extracted first, because every bench that holds the
-# oscillator simulates its extraction; then its own sign-off, then the IP's.
+# oscillator simulates its extraction; then the tests, its own sign-off and
+# the IP's. The block decks run beside the IP's sign-off at the lowest
+# priority, on the cores it leaves idle, mostly while its faults run one core
+# each; they have no time limit, so they only wait. Their log follows.
 check:
 	$(MAKE) extract
-	$(MAKE) -j$(JOBS) all
 	$(MAKE) test
 	$(MAKE) signoff-tank
-	$(MAKE) signoff
+	mkdir -p build
+	nice -n 19 $(MAKE) -j$(JOBS) all > build/blocks.log 2>&1 & blocks=$$!; \
+	$(MAKE) signoff; signed=$$?; \
+	wait $$blocks; built=$$?; \
+	echo "== block decks at $(CORNER) (make all, run beside the IP's sign-off)"; cat build/blocks.log; \
+	test $$signed -eq 0 && test $$built -eq 0
 
 # MAIN JOB
 # The closed loop at typical, then the lock-transient plot from its run folder.
