@@ -137,6 +137,20 @@ def test_monitor_garbled_ramp_fails():
         monitor.trips(time, vi, high, low, 1.8)
 
 
+def test_monitor_taps_inside_the_rails_pass():
+    time = np.linspace(0, 40e-6, 101)
+    monitor.inside_rails(time, {"xmon.tap_high": np.full_like(time, 1.3), "xmon.tap_low": np.full_like(time, -0.3)}, 1.8)
+
+
+def test_monitor_tap_on_a_false_root_fails_by_name():
+    # tap_high at -607 V, as on the kit's poly model's false root at tt, 1.71 V, 125 C
+    time = np.linspace(0, 40e-6, 101)
+    tap = np.full_like(time, 1.23)
+    tap[40] = -607.0
+    with pytest.raises(monitor.MonitorError, match=r"xmon.tap_high at -607 V at 16.0000 us"):
+        monitor.inside_rails(time, {"xmon.tap_low": np.full_like(time, 0.48), "xmon.tap_high": tap}, 1.71)
+
+
 def test_fits_cover_the_model_temperatures():
     assert fits.TEMPERATURES == model.TEMPERATURES
     offsets = fits.offsets(Supply)

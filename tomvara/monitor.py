@@ -5,6 +5,8 @@ from tomvara import measure, spice
 
 RAMP_TIME = 20e-6      # each way, 0.3 V to vdd - 0.3 V
 STEP = 5e-9
+# the divider's taps, which a false root of the kit's poly model throws far outside the rails
+TAPS = ("xmon.tap_high", "xmon.tap_low")
 UNUSED_BIAS = ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_cpp", "ib_cpi", "ib_det")
 
 
@@ -39,7 +41,7 @@ xlo_p lo_sync lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .control
 set num_threads=1
 tran {STEP:.3g} {2 * RAMP_TIME:.3e} 0 {STEP:.3g}
-wrdata {data} v(vi) v(hi) v(lo)
+wrdata {data} v(vi) v(hi) v(lo) {" ".join(f"v({node})" for node in TAPS)}
 .endc
 .end
 """
@@ -69,9 +71,21 @@ def trips(time, vi, high, low, vdd):
             "trip_low_v": level["low_set"], "release_low_v": level["low_clear"]}
 
 
+def inside_rails(time, nodes, vdd):
+    """Refuse a run in which a node of NODES (name to waveform) leaves -0.3 V to vdd + 1.2 V."""
+    low, high = -spice.BELOW_GROUND, vdd + spice.ABOVE_SUPPLY
+    for node, wave in nodes.items():
+        outside = np.flatnonzero((wave < low) | (wave > high))
+        if outside.size:
+            at = outside[0]
+            raise MonitorError(f"{node} at {wave[at]:.4g} V at {time[at] * 1e6:.4f} us, "
+                               f"outside {low:g} to {high:g} V")
+
+
 def characterise(setup, temperature=None, name="monitor"):
     """The monitor's trip and release levels at the setup's corner and TEMPERATURE (C)."""
     data = f"{name}.dat"
     spice.run(setup, name, deck(setup, temperature, data))
-    time, (vi, high, low) = spice.read_wrdata(setup.dir / data, 3)
+    time, (vi, high, low, *taps) = spice.read_wrdata(setup.dir / data, 3 + len(TAPS))
+    inside_rails(time, dict(zip(TAPS, taps)), setup.vdd)
     return trips(time, vi, high, low, setup.vdd)
