@@ -287,6 +287,7 @@ def test_each_term_doubles_only_its_own_window():
     tail = base.doubled("tail")
     assert (tail.tail_settle, tail.tail_read) == (12e-9, 8e-9) and tail.kick_spacing == base.kick_spacing
     assert base.doubled("sweep").sweep_decade == 4 and base.doubled("grid").grid_points == 800
+    assert base.doubled("sweep").pump_decade == 16 and isf.pump_decade == base.pump_decade
     step = base.doubled("step")
     assert (step.kick_step, step.tail_step) == pytest.approx((1e-12, 2e-12)) and step.kick_start == base.kick_start
     with pytest.raises(ValueError):

@@ -31,7 +31,10 @@ class Windows:
     kick_spacing: int = 7            # oscillator cycles between kicks
     tail_settle: float = 6e-9        # start-up, and settling after the tail current steps
     tail_read: float = 4e-9          # each tail current's frequency window
-    sweep_decade: int = 2            # .noise points a decade
+    sweep_decade: int = 2            # .noise points a decade of the held oscillator
+    # The pump deck's smallest row (drivers and loads, under 0.01 fs) moved 8 to
+    # 13 % with 2 points a decade doubled and 0.6 % with 8 doubled.
+    pump_decade: int = 8             # .noise points a decade of the pumps and filters
     grid_points: int = GRID_POINTS   # integration grid
     kick_step: float = 2e-12         # largest step of the kicked transient
     tail_step: float = 4e-12         # largest step of the tail transient
@@ -43,7 +46,7 @@ class Windows:
         if term == "tail":
             return dataclasses.replace(self, tail_settle=2 * self.tail_settle, tail_read=2 * self.tail_read)
         if term == "sweep":
-            return dataclasses.replace(self, sweep_decade=2 * self.sweep_decade)
+            return dataclasses.replace(self, sweep_decade=2 * self.sweep_decade, pump_decade=2 * self.pump_decade)
         if term == "grid":
             return dataclasses.replace(self, grid_points=2 * self.grid_points)
         if term == "step":
@@ -529,7 +532,7 @@ def warmed(setup, code, sources, points, spectra, name, temperature=None, decade
 PUMP_LOADS = ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det", "ib_mon")
 
 
-def pump_deck(setup, vp, vi, temperature=None, decade=Windows.sweep_decade):
+def pump_deck(setup, vp, vi, temperature=None, decade=Windows.pump_decade):
     """Bias cell, both pumps with up and dn asserted, and both filters, vp and vi held.
 
     Both switches of a pump conduct together for the reset pulse of a locked
@@ -559,7 +562,7 @@ def pump_deck(setup, vp, vi, temperature=None, decade=Windows.sweep_decade):
     return "".join(lines)
 
 
-def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None, decade=Windows.sweep_decade):
+def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None, decade=Windows.pump_decade):
     deck = pump_deck(setup, vp, vi, temperature, decade).replace("write pumps_", f"write {name}_")
     spice.run(setup, name, deck)
     spectra = {node: Spectra(setup.dir / f"{name}_{node}.raw") for node in ("vp", "vi")}
@@ -870,8 +873,8 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
 
         sources = once(("sources",), "noise_sources", source_point, code, vi, vp, (at,)).result()
         kicked = once(("isf",) + kick, "isf", impulse_sensitivity, code, sources, carrier, (at, windows))
-        pumped = once(("pumps", windows.sweep_decade), "pump_noise", pump_spectra,
-                      scalars["v_rest_v"], vi, (at, windows.sweep_decade))
+        pumped = once(("pumps", windows.pump_decade), "pump_noise", pump_spectra,
+                      scalars["v_rest_v"], vi, (at, windows.pump_decade))
         sloped = once(("tail",) + tail, "tail_step", tail_slope, code, sources, (at, windows))
         isf, run = kicked.result()
         phases, levels = bias_points(run["cycle"], run["period"])
