@@ -488,8 +488,8 @@ def test_parallel_fingers_become_one_instance_with_m():
     lines = spice.parallel_merged(FINGERS).splitlines()
     devices = [line for line in lines if line.startswith("X")]
     # X0 to X2 alike, X1 with drain and source the other way; X4 is X3 turned round
-    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3 mult=3")
-    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2 mult=2")
+    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3")
+    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2")
     # an instance that has its own m, and one on other nets, stay as they are
     assert devices[2].endswith("m=2") and devices[2].startswith("X5 ")
     assert devices[3].startswith("X6 ") and " m=" not in devices[3]
@@ -511,16 +511,16 @@ def test_only_a_header_with_mismatch_off_is_merged():
     assert not spice.mismatch_off("* no switch\n")
 
 
-@pytest.mark.parametrize("switch, merged", [(0, {"drawn", "drawn_by_hand"}), (1, {"drawn"})])
-def test_with_mismatch_only_the_drawn_cells_are_merged(tmp_path, switch, merged):
-    body = "X0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+@pytest.mark.parametrize("switch, merged", [(0, True), (1, False)])
+def test_only_a_run_without_mismatch_is_merged(tmp_path, switch, merged):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {name} t a b\n{body}.ends {name}\n" for name in ("drawn", "drawn_by_hand")))
+    netlist.write_text(".subckt drawn t a b\nX0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                       "X1 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends drawn\n")
     header = tmp_path / "header.spice"
     header.write_text(f".param MC_MM_SWITCH={switch}\n")
-    text = spice.merged_netlist(netlist, header, tmp_path, ["drawn"]).read_text()
-    cells = re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text, flags=re.M | re.S)
-    assert {name for name, lines in cells if lines.count("\n") == 1 and "m=2 mult=2" in lines} == merged
+    path = spice.merged_netlist(netlist, header, tmp_path)
+    assert (path != netlist) == merged
+    assert (" m=2" in path.read_text()) == merged
 
 
 def test_merged_fingers_draw_what_the_fingers_draw(tmp_path):

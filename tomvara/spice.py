@@ -92,7 +92,7 @@ class Setup:
             self.seed = ""
             (self.dir / ".spiceinit").write_text(corners.SPICEINIT)
         self.dir.mkdir(parents=True, exist_ok=True)
-        self.netlist = merged_netlist(self.netlist, self.header, self.dir, drawn_cells())
+        self.netlist = merged_netlist(self.netlist, self.header, self.dir)
 
     def done(self):
         """Log the bench's wall and CPU time on standard error, where no figure is read.
@@ -137,8 +137,7 @@ class Setup:
 # the matrix. The drawn tank's extraction keeps each finger as its own
 # instance: 286 of them, 38 distinct. Identical fingers on the same nets are
 # one instance with m = N, which ngspice multiplies through every current,
-# charge and noise source of the device, and mult = N, which gives the kit's
-# threshold mismatch the spread of the fingers' whole area.
+# charge and noise source of the device.
 KIT_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 # d and s swap with the geometry of their sides
 SIDES = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
@@ -174,13 +173,12 @@ def parallel_key(words):
     return model, (drain, gate, source, body), tuple(sorted(parameters.items()))
 
 
-def parallel_merged(netlist, cells=None):
-    """NETLIST with identical kit MOSFETs in parallel inside a subcircuit as one instance with m and mult.
+def parallel_merged(netlist):
+    """NETLIST with identical kit MOSFETs in parallel inside a subcircuit as one instance with m.
 
     Only instances whose nets, model and every parameter agree, drain and
     source taken either way round with their own side's geometry, are joined;
-    the first keeps its name and place. CELLS names the subcircuits to merge
-    (default: every one).
+    the first keeps its name and place.
     """
     lines = re.sub(r"\n\+", " ", netlist).splitlines()
     out, inside, groups, first = [], None, {}, {}
@@ -194,8 +192,8 @@ def parallel_merged(netlist, cells=None):
             inside = None
             for key, index in first.items():
                 if groups[key] > 1:
-                    out[index] += f" m={groups[key]} mult={groups[key]}"
-        elif inside is not None and head.startswith("x") and (cells is None or inside in cells):
+                    out[index] += f" m={groups[key]}"
+        elif inside is not None and head.startswith("x"):
             key = parallel_key(words)
             if key is not None:
                 if key in groups:
@@ -207,18 +205,18 @@ def parallel_merged(netlist, cells=None):
     return "\n".join(out) + "\n"
 
 
-def merged_netlist(netlist, header, folder, drawn):
-    """The run's netlist with parallel fingers merged, written to FOLDER.
+def merged_netlist(netlist, header, folder):
+    """The run's netlist with parallel fingers merged, written to FOLDER, or NETLIST itself.
 
-    Without mismatch every subcircuit is merged, which leaves every figure as
-    it was. With mismatch only the DRAWN cells are: an extraction lists a
-    finger an instance, and merged they draw one threshold offset with the
-    spread of their whole area, where the schematic cells keep the units
-    their designer drew, and with them each sample's draws.
+    Only a run without mismatch is merged, which leaves its figures as they
+    were. With mismatch the kit draws one threshold offset an instance, so a
+    merged group would draw one offset where its fingers draw one each: on the
+    drawn tank that moved a pump sample's code by three and its Kp by 11 %.
     """
-    cells = None if mismatch_off(pathlib.Path(header).read_text()) else set(drawn)
+    if not mismatch_off(pathlib.Path(header).read_text()):
+        return pathlib.Path(netlist)
     path = pathlib.Path(folder) / "cells_parallel.spice"
-    path.write_text(parallel_merged(pathlib.Path(netlist).read_text(), cells))
+    path.write_text(parallel_merged(pathlib.Path(netlist).read_text()))
     return path
 
 
