@@ -6,4 +6,6 @@ Cause: lo's hysteresis switch kicks tap_low the wrong way. XMhyst_low is a PMOS 
 
 The 5 ns step hides the kick at every other corner. At `tt_1v71_hot` one step took lo_b from 1.59 to -0.46 V and Newton landed on a false root of the kit's xhigh_po model (tap_high at -607 V, then -2511 V, where the model's body resistance turns negative), and hi's set at 0.444 V happened on that branch. The characterisation reads only vi, hi and lo, so it named the flag and not the node.
 
-Fix, proposed and not yet in the cell: each flag gets its own 10 kOhm in the string, and lo's switch becomes an NMOS gated by lo beside tap_low (w 2, l 0.15; 0.45 to 1.1 kOhm over the corners), so that each switch's gate edge moves its own tap the way its hysteresis does. XRmiddle goes from 150 to 140 kOhm (l 44.43) so the string stays 360 kOhm, and the DC taps stay at 260/360 and 100/360 of vdd open. On copies of the cell the monitor deck gave one clean edge each way at all 19 corners at 1 and 5 ns, and at 0.2 ns with tight tolerances at tt, slow, fast and `tt_1v71_hot`. The trip levels, which the model bench reads, moved 0.4 mV at most; release_low rose up to 2.5 mV at the cold corners, where the NMOS switch is stronger than the old PMOS. The characterisation should also write the taps and refuse a node outside the rails, so that a false root is named.
+Fix (commit f7181e3): each flag gets its own 10 kOhm in the string, and lo's switch becomes an NMOS gated by lo beside tap_low (w 2, l 0.15; 0.45 to 1.1 kOhm over the corners), so that each switch's gate edge moves its own tap the way its hysteresis does. XRmiddle goes from 150 to 140 kOhm (l 44.43) so the string stays 360 kOhm, and the DC taps stay at 260/360 and 100/360 of vdd open. On copies of the cell the monitor deck gave one clean edge each way at all 19 corners at 1 and 5 ns, and at 0.2 ns with tight tolerances at tt, slow, fast and `tt_1v71_hot`. The trip levels, which the model bench reads, moved 0.4 mV at most; release_low rose up to 2.5 mV at the cold corners, where the NMOS switch is stronger than the old PMOS.
+
+The characterisation now also writes both taps and refuses a run that takes one outside -0.3 V to vdd + 1.2 V, naming the node and the time (commit 711314b), so a false root is no longer read as a flag's edge.
