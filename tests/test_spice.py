@@ -488,8 +488,8 @@ def test_parallel_fingers_become_one_instance_with_m():
     lines = spice.parallel_merged(FINGERS).splitlines()
     devices = [line for line in lines if line.startswith("X")]
     # X0 to X2 alike, X1 with drain and source the other way; X4 is X3 turned round
-    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3")
-    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2")
+    assert devices[0].startswith("X0 t a b vss") and devices[0].endswith(" m=3 mult=3")
+    assert devices[1].startswith("X3 ") and devices[1].endswith(" m=2 mult=2")
     # an instance that has its own m, and one on other nets, stay as they are
     assert devices[2].endswith("m=2") and devices[2].startswith("X5 ")
     assert devices[3].startswith("X6 ") and " m=" not in devices[3]
@@ -504,23 +504,13 @@ def test_devices_outside_a_subcircuit_or_in_another_stay_apart():
     assert spice.parallel_merged(text) == text
 
 
-def test_only_a_header_with_mismatch_off_is_merged():
-    assert spice.mismatch_off(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
-    assert not spice.mismatch_off(".param MC_MM_SWITCH=1\n")
-    assert not spice.mismatch_off(".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n")
-    assert not spice.mismatch_off("* no switch\n")
-
-
-@pytest.mark.parametrize("switch, merged", [(0, True), (1, False)])
-def test_only_a_run_without_mismatch_is_merged(tmp_path, switch, merged):
+def test_the_runs_netlist_is_merged_beside_it(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt drawn t a b\nX0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                        "X1 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends drawn\n")
-    header = tmp_path / "header.spice"
-    header.write_text(f".param MC_MM_SWITCH={switch}\n")
-    path = spice.merged_netlist(netlist, header, tmp_path)
-    assert (path != netlist) == merged
-    assert (" m=2" in path.read_text()) == merged
+    path = spice.merged_netlist(netlist, tmp_path / "run")
+    assert path.parent == tmp_path / "run" and netlist.read_text().count("X1") == 1
+    assert "X0 t a b 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2" in path.read_text()
 
 
 def test_merged_fingers_draw_what_the_fingers_draw(tmp_path):

@@ -27,7 +27,9 @@ START_WIDTH = 50e-12
 @dataclasses.dataclass(frozen=True)
 class Windows:
     """Run lengths and read windows of the noise runs."""
-    kick_start: float = 7e-9         # start-up before the settled cycle and the first kick
+    # At slow (125 C) the oscillator still settled at 7 ns: the pair's row moved
+    # 3.2 % with the start doubled from 7 ns, and 1.2 % from 10 ns.
+    kick_start: float = 10e-9        # start-up before the settled cycle and the first kick
     kick_spacing: int = 7            # oscillator cycles between kicks
     tail_settle: float = 6e-9        # start-up, and settling after the tail current steps
     tail_read: float = 4e-9          # each tail current's frequency window

@@ -92,7 +92,7 @@ class Setup:
             self.seed = ""
             (self.dir / ".spiceinit").write_text(corners.SPICEINIT)
         self.dir.mkdir(parents=True, exist_ok=True)
-        self.netlist = merged_netlist(self.netlist, self.header, self.dir)
+        self.netlist = merged_netlist(self.netlist, self.dir)
 
     def done(self):
         """Log the bench's wall and CPU time on standard error, where no figure is read.
@@ -137,17 +137,13 @@ class Setup:
 # the matrix. The drawn tank's extraction keeps each finger as its own
 # instance: 286 of them, 38 distinct. Identical fingers on the same nets are
 # one instance with m = N, which ngspice multiplies through every current,
-# charge and noise source of the device.
+# charge and noise source of the device, and mult = N, with which the kit
+# draws the group's threshold offset with the spread of its whole area, as
+# for any device of N fingers.
 KIT_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 # d and s swap with the geometry of their sides
 SIDES = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
 MERGEABLE = {"w", "l", "nf", "ad", "as", "pd", "ps", "nrd", "nrs"}
-
-
-def mismatch_off(header):
-    """Whether a model header sets the kit's mismatch switch, and sets it to 0 only."""
-    values = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header, flags=re.M | re.I)
-    return bool(values) and all(value == "0" for value in values)
 
 
 def parallel_key(words):
@@ -174,7 +170,7 @@ def parallel_key(words):
 
 
 def parallel_merged(netlist):
-    """NETLIST with identical kit MOSFETs in parallel inside a subcircuit as one instance with m.
+    """NETLIST with identical kit MOSFETs in parallel inside a subcircuit as one instance with m and mult.
 
     Only instances whose nets, model and every parameter agree, drain and
     source taken either way round with their own side's geometry, are joined;
@@ -192,7 +188,7 @@ def parallel_merged(netlist):
             inside = None
             for key, index in first.items():
                 if groups[key] > 1:
-                    out[index] += f" m={groups[key]}"
+                    out[index] += f" m={groups[key]} mult={groups[key]}"
         elif inside is not None and head.startswith("x"):
             key = parallel_key(words)
             if key is not None:
@@ -205,17 +201,16 @@ def parallel_merged(netlist):
     return "\n".join(out) + "\n"
 
 
-def merged_netlist(netlist, header, folder):
-    """The run's netlist with parallel fingers merged, written to FOLDER, or NETLIST itself.
+def merged_netlist(netlist, folder):
+    """The run's netlist with parallel fingers merged, written to FOLDER.
 
-    Only a run without mismatch is merged, which leaves its figures as they
-    were. With mismatch the kit draws one threshold offset an instance, so a
-    merged group would draw one offset where its fingers draw one each: on the
-    drawn tank that moved a pump sample's code by three and its Kp by 11 %.
+    In a run without mismatch the figures stay as they were. A mismatch
+    sample draws each group's offset once, where its fingers drew one each,
+    and the kit draws its offsets in netlist order, so every device of the
+    sample gets another draw of the same spread.
     """
-    if not mismatch_off(pathlib.Path(header).read_text()):
-        return pathlib.Path(netlist)
     path = pathlib.Path(folder) / "cells_parallel.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(parallel_merged(pathlib.Path(netlist).read_text()))
     return path
 
