@@ -73,10 +73,11 @@ class NoiseError(spice.SimulationError):
 
 # IMPULSE SENSITIVITY
 
-# Sixteen kicks a tank node: with twelve the fifth-harmonic fit (eleven terms)
-# had one sample to spare, and at slow the pair's row moved 9 % with the step
-# halved; with sixteen it moved under 1 % with the step halved or the run doubled.
-KICK_NODES = {"outp": 16, "outn": 16, "tail": 8}
+# Twelve kicks a tank node. The fifth-harmonic fit (eleven terms) then has one
+# sample to spare, and with the step halved the pair's row moved 9 % at slow;
+# sixteen held slow but moved the small tank rows 3 to 6 % at tt and fast,
+# where twelve hold (failure note on the ISF kick fit).
+KICK_NODES = {"outp": 12, "outn": 12, "tail": 8}
 KICK_CHARGE = 20e-15            # about 2 % of the tank node's peak charge
 KICK_RAMP = 2e-12               # triangle of 4 ps
 FIT_START = 5e-9                # crossings before this are start-up
