@@ -277,13 +277,16 @@ of ``signoff/pending`` under which the case is carried.
      - high
      - The fits run on the oscillator with its bias cell, tail, first
        divider and loop filters (``tomvara/fits.py``), two ngspice runs at
-       once, never on the whole deck. The ISF's 32 kicks ride on one
+       once, never on the whole deck. The ISF's kicks ride on one
        transient. Budget 10 minutes a corner.
      - The CI log's wall time of each bench at each corner. With the
        oscillator's transients cut to 9 ns and the 27 C bank split over the
        fit workers, the bench alone took 506 s at tt, but 969 to 1000 s a
-       corner in the CI run on e513d6e with every core busy, over the budget
-       (pending key ``model-time``).
+       corner in the CI run on e513d6e with every core busy, over the budget.
+       With the parallel fingers merged it took 421 to 456 CPU-s a corner in
+       the stopped two-CPU run on f4aa2d1 (CI cost note, section Runs),
+       within this budget but over the architecture's 5 CPU-minutes a
+       corner (pending key ``model-time``).
    * - N2
      - The first wording of ``integral_cover`` measured the range from the
        post-search vi and added half a step again, counting the search
@@ -385,8 +388,11 @@ of ``signoff/pending`` under which the case is carried.
        runs in one transient, worker pools from the usable CPUs and capped
        at the one core signoff grants a run, node sets for the duty
        detector, a looser charge tolerance for the pump's spur runs alone,
-       the settling run at a 100 ps largest step. Each cut checked against
-       the figures before it.
+       the settling run at a 100 ps largest step, identical parallel
+       fingers run as one instance with ``m`` (and ``mult`` in the mismatch
+       samples), no zero search in the model's and loop's pump fits, and the
+       block decks beside the IP's sign-off at the lowest priority. Each cut
+       checked against the figures before it.
      - The CPU table that ``.ci/run`` prints (``tools/ci_cost.py`` and
        ``tests/test_ci_cost.py``), and the CI cost note with the runs on two
        and eight CPUs. Open under the pending key ``ci-time``: the run on
@@ -397,12 +403,14 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - Every run length and read window of the budget is one setting, and
        ``benches/model.py --convergence`` doubles each in turn and fails on a
-       move of 2 % or more. The tail row moves under 0.25 % with every term
-       and the total under 0.34 %, but the pair's row moves 3.9 % at tt and
-       4.7 % at fast with the kicked run doubled, and a row of under 0.01 fs
-       8 to 13 % with the sweep doubled: open under the pending key
-       ``noise-convergence``.
-     - The convergence records of the noise budget note (tt and fast).
+       move of 2 % or more. The kick fit's recovery tails are 0.2 and 0.6 ns
+       on a baseline of order 8 (failure note on the ISF kick fit), the
+       kicks start at 10 ns, where the oscillator has settled at slow, and
+       the pumps' noise deck takes 8 points a decade. Every row then holds at
+       tt and fast; at slow the pair's row still moves 9 % with the kicked
+       run's step halved: open under the pending key ``noise-convergence``.
+     - The convergence records of the noise budget note; the third, on the
+       present code, at tt, slow and fast.
    * - P1
      - ``supply_pushing`` could not be met with a perfect regulator, because
        the tail is vdd/2 across res_high_po and pushes 83 to 249 MHz/V

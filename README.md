@@ -78,7 +78,7 @@ The main job closes the loop at typical and writes the lock transient with the m
 
     make lock
 
-The tests draw and extract the tank, run the block decks and the project's own pytest cases, then the whole sign-off of both configurations in `signoff/`, the tank's (`signoff/tank.toml`, kind analog: DRC, LVS, extraction and `tank_gm_margin`) and the IP's (`signoff/tomvara.toml`):
+The tests draw and extract the tank, run the project's own pytest cases, then the whole sign-off of both configurations in `signoff/`, the tank's (`signoff/tank.toml`, kind analog: DRC, LVS, extraction and `tank_gm_margin`) and the IP's (`signoff/tomvara.toml`), with the block decks beside the IP's sign-off at the lowest priority (their log follows the sign-off's):
 
     make check
 
@@ -92,7 +92,7 @@ Single benches while designing:
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` and the twelve vertices, named as `tt_1v71_cold` or `ff_1v89_hot` (`tomvara/corners.py`) |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
-| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The whole range is recorded in five runs: every bench on ef059ec (`doc/crossings.md`, stopped with 12 `loop` runs and four decks not run), `loop` at six corners on ad925b6 (`doc/crossings_loop.md`), the `pfd`, `static_offset` and `pump_off` decks on c4194b2 (`doc/crossings_blocks.md`), `loop` at the last six corners on 264c4d7 (`doc/crossings_loop_rest.md`), and `duty` with the `duty_det` deck (`doc/crossings_duty.md`) and `cycles` at two corners (`doc/crossings_cycles.md`) on ed13a2e |
+| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The whole range is recorded in six runs: every bench on ef059ec (`doc/crossings.md`, stopped with 12 `loop` runs and four decks not run), `loop` at six corners on ad925b6 (`doc/crossings_loop.md`), the `pfd`, `static_offset` and `pump_off` decks on c4194b2 (`doc/crossings_blocks.md`), `loop` at the last six corners on 264c4d7 (`doc/crossings_loop_rest.md`), `duty` with the `duty_det` deck (`doc/crossings_duty.md`) and `cycles` at two corners (`doc/crossings_cycles.md`) on ed13a2e, and the `vi_mon` deck, `loop` and `cycles` at all 16 on f4aa2d1, after the monitor's hysteresis was mended (`doc/crossings_monitor.md`, every run met) |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |

@@ -10,7 +10,7 @@ The budget is taken at the model's lock at 125 MHz and the corner's own temperat
 
 We follow Hajimiri and Lee, with the noise's modulation over the cycle taken into account.
 
-- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) starts from the operating point with a differential current pulse of 0.5 pC from outn into outp and carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. The first comes at 7 ns. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The run's largest step is 2 ps. Each kick's charge is recomputed on the run's own timepoints and must be within 5 % of 20 fC, because the simulator can step over a kick's corners (failure note "ISF kicks stepped over by the transient"). The zero crossings are fitted at once with a slow baseline, a rise and fall offset, and for each kick a step with two exponential tails (0.4 and 2 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt. The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
+- One transient of the oscillator (`oscillator.circuit`, with its bias cell, tail, first divider and filters) starts from the operating point with a differential current pulse of 0.5 pC from outn into outp and carries 32 charge kicks of 20 fC, 12 on outp, 12 on outn and 8 on the tail node. The first comes at 10 ns, after the oscillator has settled at slow. They are seven cycles apart, alternate in sign, and each node's kicks step through one cycle. The run's largest step is 2 ps. Each kick's charge is recomputed on the run's own timepoints and must be within 5 % of 20 fC, because the simulator can step over a kick's corners (failure note "ISF kicks stepped over by the transient"). The zero crossings are fitted at once with a slow baseline (a polynomial of order 8), a rise and fall offset, and for each kick a step with two exponential tails (0.2 and 0.6 ns). The tails carry the varactors' AM-to-PM conversion while the amplitude recovers, which added about 10 % to a kick's shift in a single-kick run at tt; with seven cycles between kicks their time constants are a fit that holds with the spacing doubled, not a measured recovery (failure note on the ISF kick fit). The fit leaves 1 to 8 fs rms against shifts of several hundred fs.
 - Each node's ISF is a Fourier series to the fifth harmonic (third on the tail) in rad/C.
 - `.noise` runs on the same circuit with outp, outn, tail, vi and vp held by sources at 12 points of one settled cycle give every generator's current into each held node. A generator's effective ISF is the sum of the node ISFs weighted by its currents. White noise acts through its rms at the carrier, L = S_phi / 2 with S_phi = <(Gamma i)^2> / (2 pi f)^2, and flicker through the DC term, S_phi = <Gamma i_1/f>^2 / (2 pi f)^2.
 - The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run at a largest step of 4 ps in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
@@ -19,7 +19,7 @@ We follow Hajimiri and Lee, with the noise's modulation over the cycle taken int
 
 ## Loop and reference
 
-- Both pumps, the bias cell and both filters run `.noise` with up and dn asserted and vp and vi held. A pump's white noise counts in proportion to its duty and its flicker in proportion to the duty squared.
+- Both pumps, the bias cell and both filters run `.noise` with up and dn asserted and vp and vi held, at 8 points a decade (the held oscillator runs take 2). A pump's white noise counts in proportion to its duty and its flicker in proportion to the duty squared.
 - lf_prop's resistance gets 4kT/R with the R that the fits measure.
 - The divider chain and the PFD are a documented estimate. Each switching node adds 2kT/C of noise over its slew squared, with the slews read from the chain run that the fits make, 50 fF on a CML output and 10 fF on a CMOS node, plus two PFD edges at fb's slew. The edges' errors are independent from one reference cycle to the next.
 - The reference is assumed to have a flat floor of -150 dBc/Hz at 125 MHz.
@@ -158,6 +158,47 @@ The check failed at both corners again, on three rows:
 - Every other row moved under 2 % with every term. The step term is now converged: halving the 2 ps step moved no row by 2 % or more (1.93 % on the pair at fast).
 
 The tail row, which the design review found moving 6 %, moved under 0.25 % with every term at both corners, and so did the total `jitter_ps` within 0.34 %. The pending list carries the check's failure under the key `noise-convergence`.
+
+### Third record, present code
+
+The third record ran on the noise step of commit 83f2e02 (the kick fit's tails of 0.2 and 0.6 ns on a baseline of order 8, the first kick at 10 ns, twelve kicks a tank node, the pumps' deck at 8 points a decade), at tt, slow and fast, each on the fits of one bench run of the cells of commit 9778521 (`TOMVARA_CORNER=<corner> python3 benches/model.py`, then `--convergence`; the fits do not depend on the noise step). Figures are base in fs and the change with each term doubled.
+
+| Row | tt base | isf | tail | step | sweep | grid | lock | slow base | isf | tail | step | sweep | grid | lock | fast base | isf | tail | step | sweep | grid | lock |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Cross pair | 234.3 | +0.57 % | +0.00 % | +1.26 % | -0.00 % | -0.00 % | +0.00 % | 144.6 | -1.22 % | +0.00 % | +9.00 % | -0.00 % | -0.00 % | +0.00 % | 345.7 | -0.80 % | +0.00 % | +0.02 % | -0.00 % | -0.00 % | +0.00 % |
+| Tail and its bias | 774.4 | -0.03 % | +0.14 % | +0.12 % | +0.16 % | -0.00 % | +0.00 % | 313.9 | -0.11 % | +0.40 % | +0.73 % | +0.12 % | -0.00 % | +0.00 % | 1324.8 | -0.00 % | -0.03 % | +0.21 % | +0.24 % | -0.00 % | +0.00 % |
+| Bank switches | 26.9 | -0.36 % | +0.00 % | +0.35 % | +0.21 % | -0.00 % | +0.00 % | 23.3 | -0.37 % | +0.00 % | +1.09 % | +0.58 % | -0.00 % | +0.00 % | 27.6 | -0.45 % | +0.00 % | -0.01 % | +0.53 % | -0.00 % | +0.00 % |
+| Varactors | 6.3 | +0.03 % | +0.00 % | +0.38 % | +0.01 % | -0.00 % | +0.00 % | 5.9 | +0.26 % | +0.00 % | -0.03 % | +0.01 % | -0.00 % | +0.00 % | 6.7 | -0.11 % | +0.00 % | +0.20 % | +0.01 % | -0.00 % | +0.00 % |
+| Coil and spine loss | 58.0 | -0.21 % | +0.00 % | +0.35 % | +0.14 % | -0.00 % | +0.00 % | 49.0 | -0.25 % | +0.00 % | +0.32 % | +0.15 % | -0.00 % | +0.00 % | 61.4 | -0.32 % | +0.00 % | +0.08 % | +0.14 % | -0.00 % | +0.00 % |
+| Other parts of the oscillator deck | 17.7 | -0.19 % | +0.00 % | +0.40 % | +1.56 % | -0.00 % | +0.00 % | 14.3 | -0.22 % | +0.00 % | +0.27 % | +1.75 % | -0.00 % | +0.00 % | 18.7 | -0.31 % | +0.00 % | +0.11 % | +1.60 % | -0.00 % | +0.00 % |
+| Proportional pump | 175.9 | +0.00 % | +0.00 % | +0.00 % | +0.01 % | -0.00 % | +0.00 % | 266.1 | +0.00 % | +0.00 % | +0.00 % | +0.01 % | -0.00 % | +0.00 % | 113.2 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Integral pump | 245.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 272.7 | +0.00 % | +0.00 % | +0.00 % | +0.01 % | -0.00 % | +0.00 % | 213.2 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Bias cell through the pumps | 31.8 | +0.00 % | +0.00 % | +0.00 % | +0.09 % | -0.00 % | +0.00 % | 48.3 | +0.00 % | +0.00 % | +0.00 % | +0.16 % | -0.00 % | +0.00 % | 19.7 | +0.00 % | +0.00 % | +0.00 % | +0.02 % | -0.00 % | +0.00 % |
+| Loop-filter resistor | 30.3 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 41.6 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 21.3 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Integral node | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Other loop parts | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.62 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.56 % | -0.00 % | +0.00 % | 0.0 | +0.00 % | +0.00 % | +0.00 % | +0.70 % | -0.00 % | +0.00 % |
+| Reference floor | 93.9 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 101.3 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 86.2 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Dividers and PFD | 20.7 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 30.2 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % | 15.6 | +0.00 % | +0.00 % | +0.00 % | +0.00 % | -0.00 % | +0.00 % |
+| Total | 872.5 | +0.02 % | +0.11 % | +0.19 % | +0.13 % | -0.00 % | +0.00 % | 532.0 | -0.13 % | +0.14 % | +0.95 % | +0.05 % | -0.00 % | +0.00 % | 1395.1 | -0.05 % | -0.03 % | +0.19 % | +0.22 % | -0.00 % | +0.00 % |
+
+At tt and fast every row moved under 2 % with every term: 1.56 and 1.60 % at most, on the other oscillator parts with the held deck's points doubled, and the total 0.19 and 0.22 %. At slow the pair's row moved 9.0 % with the kicked run's step halved (bank 1.1 %, total 0.95 %), though 1.2 % with the run doubled. The changes that led here, each tried at slow first:
+
+| Noise step | slow: pair's row, isf term | step term | tt and fast, worst row |
+|---|---|---|---|
+| tails 0.2 and 0.6 ns, first kick at 7 ns, twelve kicks (commit 1c6bfc4) | -3.23 % | -0.73 % | under 1.6 % with every term |
+| the same, four harmonics | -3.67 % | | |
+| the same, tails 0.3 and 1 ns | -6.36 % | | |
+| the same, tails 0.15 and 0.45 ns | -1.83 % | | |
+| the same, sixteen kicks a tank node | -2.30 % | | |
+| first kick at 10 ns (commit 1edaf55) | -1.22 % | +9.00 % | under 1.6 % with every term |
+| first kick at 12 ns | +0.44 % | +13.66 % | |
+| first kick at 10 ns, sixteen kicks (commit 7d7a2f4) | -1.01 % | -0.86 % | step term: 3.1 % at tt, 6.4 % at fast (small tank rows), pair's row 3.7 % at fast |
+| the same, kicks of 8 ps | -0.77 % | -0.42 % | step term: 7.2 % at tt, 6.3 % at fast (small tank rows) |
+| first kick at 10 ns, twelve kicks of 8 ps | -0.91 % | +15.46 % | under 1.7 % (isf and step terms) |
+
+The pumps' points a decade were found the same way at tt: the drivers' row (under 0.01 fs) moved 8.1 % from 2 a decade, 2.5 % from 4 and 0.6 % from 8.
+
+So the noise step keeps twelve kicks, which hold the fast corner, where the jitter row has least margin, and the step term at slow stays open under the pending key `noise-convergence`. Which kicks the fit reads differently at a finer step depends on where they fall in the cycle, and the fit has one sample to spare over its eleven terms; the total moved under 1 % in every run above.
 
 ### The pair's row and the start state
 
