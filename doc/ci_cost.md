@@ -6,25 +6,25 @@ The architecture's section on budgets sets the CI time: a CI machine may have tw
 
 Every bench logs `bench NAME at CORNER [sample S]: wall time N s, cpu time N s`, the CPU time being user plus system time of the bench and every ngspice run it waited for. `.ci/run` prints them all with `tools/ci_cost.py`, as a table by run and a total by bench and by fault, after `make check`.
 
-The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in four runs on clean clones on 8 CPUs and one on two CPUs (section Runs), summed by bench and by fault. The first three ran the benches' own pools beside signoff's runs (section Pools under the sign-off), so their figures are two to three times a run's CPU time alone. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
+The totals below are what `.ci/run` printed (`tools/ci_cost.py`) in four runs on clean clones on 8 CPUs and two on two CPUs (section Runs), summed by bench and by fault. The first three ran the benches' own pools beside signoff's runs (section Pools under the sign-off), so their figures are two to three times a run's CPU time alone. A run whose bench failed or ran out of time logged no time and is not counted; the per-run tables are in those runs' output.
 
-| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes | 0af8672: runs | cpu minutes | ed13a2e, two CPUs: runs | cpu minutes |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 | 33 | 71.0 | 33 | 52.2 |
-| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 | 3 | 38.9 | 3 | 34.2 |
-| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 | 27 | 31.0 | 27 | 35.2 |
-| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 | 3 | 36.6 | 3 | 21.1 |
-| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 | 3 | 28.2 | 3 | 21.2 |
-| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 | 3 | 38.8 | 3 | 33.6 |
-| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 | 1 | 19.6 | 1 | 18.2 |
-| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 | 3 | 11.5 | 3 | 11.1 |
-| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 | 1 | 1.0 | 1 | 0.9 |
-| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 | 3 | 0.9 | 3 | 0.7 |
-| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 | 1 | 1.1 | 1 | 0.9 |
-| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 | 3 | 0.8 | 3 | 0.7 |
-| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 | 3 | 1.0 | 3 | 0.8 |
-| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 | 88 | 280.3 | 88 | 230.9 |
+| bench or fault | 3516c2a: runs | cpu minutes | bbc94cb: runs | cpu minutes | 70870ed: runs | cpu minutes | 0af8672: runs | cpu minutes | ed13a2e, two CPUs: runs | cpu minutes | 7d7a2f4, two CPUs: runs | cpu minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pump | 31 | 93.8 | 33 | 124.3 | 30 | 199.7 | 33 | 71.0 | 33 | 52.2 | 33 | 37.8 |
+| model | 2 | 62.3 | 2 | 59.7 | 3 | 112.5 | 3 | 38.9 | 3 | 34.2 | 3 | 22.8 |
+| duty | 25 | 78.0 | 27 | 100.9 | 27 | 105.0 | 27 | 31.0 | 27 | 35.2 | 27 | 36.3 |
+| loop | 3 | 80.2 | 2 | 62.4 | 3 | 98.1 | 3 | 36.6 | 3 | 21.1 | 3 | 14.5 |
+| cycles | 3 | 56.9 | 3 | 66.2 | 3 | 66.4 | 3 | 28.2 | 3 | 21.2 | 3 | 16.1 |
+| fault lf_prop_short_resistor | 2 | 48.5 | 1 | 18.5 | 2 | 57.8 | 3 | 38.8 | 3 | 33.6 | 3 | 19.9 |
+| flow | 1 | 34.3 | 1 | 42.0 | 1 | 39.2 | 1 | 19.6 | 1 | 18.2 | 1 | 20.8 |
+| vco | 3 | 33.7 | 3 | 31.4 | 3 | 33.7 | 3 | 11.5 | 3 | 11.1 | 3 | 5.2 |
+| logic | 1 | 2.2 | 1 | 2.3 | 1 | 2.3 | 1 | 1.0 | 1 | 0.9 | 1 | 0.9 |
+| gm | 3 | 2.0 | 3 | 1.8 | 3 | 2.2 | 3 | 0.9 | 3 | 0.7 | 3 | 0.3 |
+| fault lock_difference_cleared | 1 | 1.8 | 1 | 1.8 | 1 | 1.8 | 1 | 1.1 | 1 | 0.9 | 1 | 1.2 |
+| fault tail_ratio | 3 | 1.6 | 3 | 1.6 | 3 | 1.6 | 3 | 0.8 | 3 | 0.7 | 3 | 0.3 |
+| tank | 3 | 1.4 | 3 | 1.4 | 3 | 1.4 | 3 | 1.0 | 3 | 0.8 | 3 | 1.0 |
+| reset | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| total | 82 | 497.0 | 84 | 514.4 | 84 | 721.6 | 88 | 280.3 | 88 | 230.9 | 88 | 177.1 |
 
 On 70870ed a pump run cost 298 to 513 CPU-s, against 172 to 290 s on bbc94cb: its transient runs at reltol 1e-4 since that commit (failure note on the pump zero search). The model bench rose from about 30 to 37.5 CPU-minutes a corner for the same reason. Wall time ran ahead of CPU time wherever a bench's own pool ran beside signoff's: `vco` 1171 s of wall time for 681 CPU-s, `model` 1414 s for 2227 CPU-s with its workers, the pump's nominal runs 730 to 774 s for 391 to 473 CPU-s.
 
@@ -205,3 +205,27 @@ Against the targets: 141 minutes on two CPUs against 100, and over CI's 120-minu
 The faults run after every bench, and each fault's sign-off gets the CPUs divided by the count of faults (at least one), so on two CPUs the short-resistor fault runs its three `model` runs one after another on one CPU while the other waits; that is why they were the last 33 minutes.
 
 On f4aa2d1 on two CPUs (clean clone, started 04:43 UTC, the other six CPUs running the vertex record and the noise budget's convergence checks) the run was stopped after 30 minutes, in the IP's benches, to take the next cut. It had finished extraction, pytest (696 cases passed) and the tank's sign-off in 3 minutes, and `vco` (100 to 108 CPU-s a run), `gm` (7 to 8), `model` (421 to 456) and 15 `pump` runs (66 to 83 CPU-s nominal, 73 to 124 with mismatch, whose runs kept every finger). 52 CPU-minutes were spent in 26.5 minutes of benches, so both CPUs were busy. With the remaining runs at the costs above (`pump` samples about 100 CPU-s, `duty` 75, `cycles` 300, `loop` 330, `flow` 1093) the benches would have ended at about 85 minutes and the faults' three `model` runs (about 22 minutes) at about 108. The mismatch samples were then merged too (section Cuts).
+
+A run on 1edaf55 (started 05:22 UTC) was stopped after 25 minutes, when the noise step's kicks were changed; its `pump` runs with mismatch, now merged, took about 69 CPU-s each.
+
+On 7d7a2f4 on two CPUs (`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, clean clone, started 05:48 UTC) `make check` passed in 102 minutes: the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with every failing item on the pending list, every block deck ran without an error, 694 pytest cases passed. The other six CPUs ran the noise budget's convergence checks for its first twenty minutes and were then idle. The parts:
+
+| Part | Minutes |
+|---|---|
+| extraction, pytest and the tank's sign-off | about 1 |
+| IP's benches (spec) | 81.8 |
+| IP's faults, with the block decks beside them | 19.2 |
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 52 to 78 |
+| `duty` | 58 to 117 |
+| `model` | 391 to 472, its fault's runs among them |
+| `loop` | 285 to 295 |
+| `cycles` | 262 to 407 |
+| `vco` | 95 to 117 |
+| `flow` | 1245, on two threads |
+
+The benches took 177.1 CPU-minutes against 230.9 on ed13a2e. The run is 2 minutes over the target of 100. The sign-off takes its benches in the order of the specification's rows, so `flow`, whose rows come last, ran alone from 06:56 to 07:11 (875 s of wall time on its two threads), and the faults' three `model` runs followed on one CPU (19 minutes). The commit after it, 83f2e02, returns the noise step from sixteen to twelve kicks a tank node, which shortens the kicked run, so it costs no more.
+
+On 6222bf7 on 8 CPUs (`env -u HOME CI=true bash .ci/run`, clean clone, started 07:33 UTC, nothing else running) `make check` passed in 35 minutes: the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with every failing item pending, 694 pytest cases passed, the block decks without an error. The IP's benches took 24.4 minutes, `flow` last from 07:47 to 07:59, and its faults 10.6 minutes, the short-resistor fault's three `model` runs on two CPUs. The benches took 158.5 CPU-minutes. Against the targets: 35 minutes on 8 CPUs against 30, and 102 on two CPUs (7d7a2f4) against 100. What is left is mostly order: `flow`, whose rows come last in the specification, runs alone at the end of the benches, and the faults' `model` runs follow it.

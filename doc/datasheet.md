@@ -103,7 +103,7 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit ed13a2e, on two CPUs (`taskset -c 0,1`). The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 6222bf7, on 8 CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
 - `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
@@ -125,27 +125,27 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.69 | 1.01 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.877 | 0.535 | 1.403 | model, noise budget (estimate) | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.872 | 0.532 | 1.395 | model, noise budget (estimate) | met |
 | search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.87 | 0.73 | 1.05 | model | unmet at tt and slow |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.86 | 0.73 | 1.05 | model | unmet at tt and slow |
 | ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 43 | 11 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.145 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
 | reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -74.1 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.1 | -54.0 | -61.7 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.8 | -55.2 | -61.9 | pump | met |
 | static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.0 | 13.7 | 11.2 | pump | missed (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
-| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.74 to 50.81 | 49.89 to 50.77 | 50.04 to 50.90 | duty | met |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.89 to 50.72 | 49.46 to 50.36 | 49.61 to 50.70 | duty | met |
 | duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.44 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.58 | -2.89 | -1.06 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.59 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.59 | 8.53 | 5.50 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.5 | 10.0 | 17.1 | loop, settling run and model | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.52 | | | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.52 | 8.54 | 5.64 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.5 | 10.1 | 17.1 | loop, settling run and model | met |
 | power (`cycles.power_mw`) | at most 40 mW | 21.13 | | | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.17 | | | flow, routed logic | reported |
 | power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.30 | | | cycles and flow | met |
@@ -156,11 +156,11 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.297 | | | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.112 | | | flow, routed logic | met |
 
-The settling run also gives the phase error's drift over its hold window, 1.87, 0.92 and 1.71 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to +44 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+The settling run also gives the phase error's drift over its hold window, 1.68, 0.87 and 1.67 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to 33.9 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
 
 ## Power
 
-The macro draws 21.13 mW at tt in lock with `fclk` into 200 fF in the sign-off run on ed13a2e (two CPUs), and the routed logic 2.17 mW, 23.30 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's duty trim has since become binary legs on its stage 3, which its block deck (`make clk_drv`) reads as 3.83 mW against 3.70 mW at tt.
+The macro draws 21.13 mW at tt in lock with `fclk` into 200 fF in the sign-off run on 6222bf7 (8 CPUs), and the routed logic 2.17 mW, 23.30 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's duty trim has since become binary legs on its stage 3, which its block deck (`make clk_drv`) reads as 3.83 mW against 3.70 mW at tt.
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -185,32 +185,32 @@ The bias cell's row includes the reference currents that it sends into the other
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
 
-Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on e513d6e (each run folder's `noise_budget.json`). The tail's term at fast is 6 % above the noise budget note's, which was made before the oscillator's transients were shortened from 15 to 9 ns. The tail's frequency pushing is now read over a 5 ns window in place of 8 ns, which is the likely cause; it was not checked further.
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on 6222bf7 on 8 CPUs (each run folder's `noise_budget.json`). The noise step's convergence check holds at tt and fast; at slow the pair's row moves 9 % with the kicked run's step halved (noise budget note, third record).
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 243 | 161 | 359 |
-| Tail and its bias | 772 | 314 | 1322 |
-| Bank switches | 27 | 26 | 28 |
+| Cross pair | 234 | 145 | 346 |
+| Tail and its bias | 774 | 314 | 1325 |
+| Bank switches | 27 | 23 | 28 |
 | Varactors | 6 | 6 | 7 |
-| Coil and spine loss | 59 | 54 | 63 |
-| Other parts of the oscillator deck | 18 | 16 | 19 |
+| Coil and spine loss | 58 | 49 | 61 |
+| Other parts of the oscillator deck | 18 | 14 | 19 |
 | Proportional pump | 176 | 266 | 113 |
-| Integral pump | 245 | 272 | 213 |
-| Bias cell through the pumps | 31 | 47 | 20 |
+| Integral pump | 245 | 273 | 213 |
+| Bias cell through the pumps | 32 | 48 | 20 |
 | Loop-filter resistor | 30 | 42 | 21 |
 | Reference floor | 94 | 101 | 86 |
 | Dividers and PFD | 21 | 30 | 16 |
-| Total (`jitter_ps`) | 873 | 537 | 1396 |
+| Total (`jitter_ps`) | 872 | 532 | 1395 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -101.8 | -106.8 | -97.8 |
-| Oscillator alone at 1 MHz (dBc/Hz) | -97.9 | -104.0 | -94.8 |
-| Oscillator figure of merit (dB) | -162.0 | -169.2 | -157.8 |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -101.8 | -106.9 | -97.8 |
+| Oscillator alone at 1 MHz (dBc/Hz) | -97.9 | -104.2 | -94.8 |
+| Oscillator figure of merit (dB) | -162.0 | -169.4 | -157.8 |
 | Jitter transfer bandwidth at the noise point (MHz) | 1.90 | 2.35 | 1.54 |
 
-The tail's frequency modulation is the largest term at every corner. The fast corner keeps 0.10 ps to the specification's 1.5 ps. At the crossings the model bench gave 0.815 ps (slow devices, 1.71 V, -40 C) and 0.814 ps (fast devices, 1.71 V, 125 C).
+The tail's frequency modulation is the largest term at every corner. The fast corner keeps 0.11 ps to the specification's 1.5 ps. At the crossings the model bench gave 0.815 ps (slow devices, 1.71 V, -40 C) and 0.814 ps (fast devices, 1.71 V, 125 C).
 
 ## Temperature ramps
 
