@@ -27,8 +27,8 @@ START_WIDTH = 50e-12
 @dataclasses.dataclass(frozen=True)
 class Windows:
     """Run lengths and read windows of the noise runs."""
-    # At slow (125 C) the oscillator still settled at 7 ns: the pair's row moved
-    # 3.2 % with the start doubled from 7 ns, and 1.2 % from 10 ns.
+    # At slow (125 C) the oscillator still settled at 7 ns: with the kicked run
+    # doubled the pair's row moved 3.2 % from a 7 ns start and 1.2 % from 10 ns.
     kick_start: float = 10e-9        # start-up before the settled cycle and the first kick
     kick_spacing: int = 7            # oscillator cycles between kicks
     tail_settle: float = 6e-9        # start-up, and settling after the tail current steps
