@@ -10,7 +10,7 @@ Ven en_source 0 pwl(0 0 200n 0 200.2n {vdd})
 XRen en_source en sky130_fd_pr__res_generic_po w=1 l=1
 
 * BIAS CELL
-Xbias vdd 0 en tail_sense div1_sense div2_sense c2c1_sense c2c2_sense cpp_sense cpi_sense det_sense mon_sense bias
+Xbias vdd 0 en tail_sense div1_sense div2_sense c2c1_sense c2c2_sense cpp_sense cpi_sense det_sense mon_sense ib_ldo vref bias
 
 * SENSE SOURCES
 Vtail tail_sense ib_tail 0

@@ -33,7 +33,7 @@ CIRCUIT = """\
 * SUPPLY AND BIAS
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 
 * OSCILLATOR OUTPUTS
 * The tank's common mode is vdd, each side behind about 100 Ohm of kit poly.

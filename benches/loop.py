@@ -166,7 +166,7 @@ vcpen cp_en 0 {setup.vdd}
 vpreset preset 0 0
 
 * TRANSISTOR BLOCKS
-xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcpp vdd vss up upb dn dnb vp ib_cpp cp_en cp
 xcpi vdd vss up upb dn dnb vi ib_cpi cp_en cp

@@ -15,7 +15,7 @@ XRref ref_source ref sky130_fd_pr__res_generic_po w=1 l=1
 XRfb fb_source fb sky130_fd_pr__res_generic_po w=1 l=1
 
 * BIAS
-Xbias vdd 0 vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+Xbias vdd 0 vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 XMtail_load ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
 XMdiv1_load ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2

@@ -11,7 +11,7 @@ cwirep outp 0 8f
 cwiren outn 0 8f
 
 * bias cell, its unused outputs into diode loads like their blocks
-xbias vdd 0 en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd 0 en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 xloaddiv2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 nf=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xloadc2c1 ib_c2c1 ib_c2c1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadc2c2 ib_c2c2 ib_c2c2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

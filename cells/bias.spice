@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon
+.subckt bias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref
 
 * ENABLE
 * minimum inverter: en is static
@@ -72,6 +72,19 @@ XMdet ib_det pcore vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=8
 * 4 fingers: 10 uA
 XMmon ib_mon pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* OSCILLATOR SUPPLY REFERENCE
+* vref is a PMOS diode's |Vgs| at the constant-gm current, referred to vss, so
+* it does not follow vdd. First cut, not yet line-regulated.
+* 8 fingers: 20 uA for the regulator's error amplifier
+XMldo ib_ldo pcore vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=8
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 4 fingers: 10 uA into the reference diode
+XMref_feed vref pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* gm/ID about 8 at L 2, |Vgs| near 0.8 V
+XMref_diode vss vss vref vref sky130_fd_pr__pfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * V/R REFERENCE FOR THE PUMPS
 * The set point is vdd/2 across an xhigh_po resistor, so Ip times the filter's

@@ -3,7 +3,7 @@
 + fclk ref_half fb_half vi_hi vi_lo duty_hi
 
 * BIAS
-xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 
 * OSCILLATOR
 xcoil vdd vss coilp coiln vdd coil

@@ -44,7 +44,7 @@ def hold_deck(setup, temperature, preset):
     return setup.preamble("Integral node leakage and preset level", temperature) + f"""
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 {loads}
 xlfi vdd vss vi preset lf_int
 xmon vdd vss vi ib_mon hi lo vi_mon

@@ -21,7 +21,7 @@ def deck(setup, temperature, data):
     return setup.preamble("vi monitor trip points on the bias cell", temperature) + f"""
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 * Each unused output goes into a diode like the input of the block it feeds.
 {loads}
 

@@ -35,7 +35,7 @@ def bits(code):
 
 
 BIAS_PORTS = ["ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_cpp", "ib_cpi",
-              "ib_det", "ib_mon"]
+              "ib_det", "ib_mon", "ib_ldo", "vref"]
 
 # Diode loads on the bias outputs whose blocks the bench leaves out, sized like their inputs
 BIAS_LOADS = {

@@ -107,7 +107,7 @@ xhalf_ref vdd vss ref ref_half tspc_half
 xhalf_fb vdd vss fb fb_half tspc_half
 
 * BIAS
-xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon bias
+xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 {loads}
 
 * PHASE DETECTOR, PUMPS AND FILTERS
