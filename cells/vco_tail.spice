@@ -1,28 +1,15 @@
 .subckt vco_tail vdd vss ib tail en
-* reference diode and tail, 32 equal 4.2 um fingers
-xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 nf=1
-+ ad=1.218 as=1.218 pd=8.98 ps=8.98
-* gm/ID 8 at L 0.3: 100 uA at 24 uA/um, Vdsat about 0.2 V
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=134.4 l=0.3 nf=32
-+ ad=38.98 as=38.98 pd=287.4 ps=287.4
-* 32 fingers of the reference finger: 3.2 mA, leaves the pair 0.6 V of headroom
+* MIRROR
+xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ gm/ID 8 at L 0.3: 100 uA at 24 uA/um
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=134.4 l=0.3 nf=32 ad=38.98 as=38.98 pd=287.4 ps=287.4 $ 32 reference fingers, 3.2 mA
 
-* enable
-xpass ib en filtered vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
-* wide, adds little to the bypass path while the gate charges
-xpassp ib enb filtered vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
+* ENABLE
+xpass ib en filtered vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide, adds little to the bypass path
 * LVT pair, because the gate's 0.9 V leaves an NMOS little drive at slow and cold
-xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds the tail gate at vss while disabled
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter, drives the clamp and the PMOS switches, about 50 fF
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum inverter, drives the clamp and the PMOS switches, about 50 fF
+xpassp ib enb filtered vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at vss while disabled
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 50 fF
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives about 50 fF
 
 * GATE FILTER
 * The frequency moves about 25 MHz per 10 % of tail current at tt, so the
@@ -30,40 +17,23 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 * far below the loop's 2 MHz, and the loop takes out what is left. The cap
 * also holds the gate against the start-up kick through the tail's gate-drain
 * capacitance.
-xfilter filtered gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=400
-* 1.26 MOhm xhigh_po at tt: with 10 pF, a pole at 12.5 kHz
-xhold1 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF MIM
-xhold2 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF MIM, beside the first
+xfilter filtered gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=400 $ 1.26 MOhm at tt
+xhold1 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xhold2 gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * FAST CHARGE
 * The filter's time constant is 12.7 us, so it is bypassed for about the first
 * microsecond after en rises. The gate sits near 0.9 V, which an NMOS alone
 * passes poorly at slow and cold, so the bypass has an LVT NMOS and an LVT PMOS path.
-xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=200
-* 630 kOhm xhigh_po at tt
-xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 2 pF MIM: about 0.9 us to the inverter's threshold at tt
-xdelayreset late enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=200 $ 630 kOhm at tt
+xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 0.9 us to the inverter's threshold at tt
 * empties the timer while disabled, so a quick re-enable gets the whole bypass
-xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter, drives only the bypass gates
-xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum inverter, drives only the bypass gates
-xbypassn1 filtered en bypassn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate time constant about 30 ns through the diode and 10 pF at tt
-xbypassn2 bypassn lateb gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* turns off once late has risen
-xbypassp1 filtered enb bypassp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum LVT PMOS length, carries the charge where the NMOS path is weak
-xbypassp2 bypassp late gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* turns off once late has risen
+xdelayreset late enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the bypass gates
+xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives only the bypass gates
+xbypassn1 filtered en bypassn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 ns with the diode
+xbypassn2 bypassn lateb gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shortest LVT PMOS, carries the charge where the NMOS path is weak
+xbypassp1 filtered enb bypassp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypassp2 bypassp late gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends vco_tail
