@@ -117,10 +117,41 @@ def test_flicker_acts_through_the_dc_term_only():
 def test_tail_noise_at_baseband_goes_through_the_frequency_slope():
     phases = 2 * np.pi * np.arange(12) / 12
     isf = {"outp": np.zeros(3), "outn": np.zeros(3), "tail": np.array([3e11, 0, 0])}
-    held = held_points(phases, 0.0, tail=1e-10, name="m.xtail.xtail.id")
+    held = held_points(phases, 0.0, tail=1e-10, name="m.xtail.xtail.msky130_fd_pr__nfet_01v8.id")
     spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 8e10)
     # the DC part at the carrier is left to the slope
-    assert spectra["tail"] == pytest.approx((8e10 * 1e-10 / 1e6)**2, rel=1e-9)
+    assert spectra["tail_thermal"] == pytest.approx((8e10 * 1e-10 / 1e6)**2, rel=1e-9)
+
+
+def test_tail_sources_are_split_by_device_and_kind():
+    names = {"m.xtail.xtail.msky130_fd_pr__nfet_01v8.1overf": "tail_flicker",
+             "m.xtail.xtail.msky130_fd_pr__nfet_01v8.id": "tail_thermal",
+             "m.xtail.xtail.msky130_fd_pr__nfet_01v8.rbsb": "tail_thermal",
+             "m.xtail.xref.msky130_fd_pr__nfet_01v8.1overf": "tail_reference",
+             "r.xtail.xfilter.rend1_thermal": "tail_filter",
+             "r.xtail.xfilter.body_thermal": "tail_filter",
+             "m.xtail.xpass.msky130_fd_pr__nfet_01v8_lvt.id": "tail_switches",
+             "m.xtail.xbypassp2.msky130_fd_pr__pfet_01v8_lvt.1overf": "tail_switches",
+             "r.xtail.xdelay.body_thermal": "tail_switches",
+             "m.xbias.xmamp_diode.msky130_fd_pr__pfet_01v8.1overf": "tail_bias",
+             "m.xloadib_div2.msky130_fd_pr__nfet_01v8.id": "tail_bias"}
+    assert {name: noise.tail_source(name) for name in names} == names
+    with pytest.raises(noise.NoiseError):
+        noise.tail_source("m.xtank.xpairp.id")
+
+
+def test_every_tail_source_goes_through_the_frequency_slope_on_its_own_row():
+    phases = 2 * np.pi * np.arange(12) / 12
+    isf = {"outp": np.zeros(3), "outn": np.zeros(3), "tail": np.zeros(3)}
+    names = ("m.xtail.xtail.msky130_fd_pr__nfet_01v8.1overf", "m.xtail.xref.msky130_fd_pr__nfet_01v8.id",
+             "r.xtail.xfilter.body_thermal", "m.xbias.xmamp_diode.msky130_fd_pr__pfet_01v8.1overf")
+    held = [{node: Flat({name: 1e-10 if node == "tail" else 0.0 for name in names}) for node in noise.HELD}
+            for _ in phases]
+    spectra = noise.oscillator_phase_noise(isf, phases, held, 4e9, np.array([1e6]), 8e10)
+    expected = (8e10 * 1e-10 / 1e6)**2
+    for row in ("tail_flicker", "tail_reference", "tail_filter", "tail_bias"):
+        assert spectra[row] == pytest.approx(expected, rel=1e-9)
+    assert "tail" not in spectra and "bias" not in spectra
 
 
 # PUMPS AND SHAPING

@@ -585,6 +585,24 @@ GROUPS = (("pair", r"^m\.xtank\.xpair"), ("bank", r"^m\.xtank\.x(switch|down|hol
           ("filter_r", r"xlfp\."), ("filter_int", r"xlfi\."))
 
 
+# The tail and the bias cell behind it, by source. The tail device's own
+# generators are split by kind, as flicker or thermal noise. The loads on the
+# bias cell's other outputs count with the bias cell.
+TAIL_SOURCES = (("tail_reference", r"^m\.xtail\.xref\."), ("tail_filter", r"^r\.xtail\.xfilter\."),
+                ("tail_switches", r"^[mr]\.xtail\.x(?!tail\.)"), ("tail_bias", r"xbias\.|^m\.xload"))
+TAIL_ROWS = ("tail_flicker", "tail_thermal", "tail_filter", "tail_reference", "tail_switches", "tail_bias")
+
+
+def tail_source(generator):
+    """The tail row of a generator of the tail or the bias cell in the oscillator's deck."""
+    if re.search(r"^m\.xtail\.xtail\.", generator):
+        return "tail_flicker" if is_flicker(generator) else "tail_thermal"
+    for source, pattern in TAIL_SOURCES:
+        if re.search(pattern, generator):
+            return source
+    raise NoiseError(f"{generator} is in no tail source")
+
+
 def group_of(generator):
     """The source a generator belongs to, or "other" (drivers, divider load, bench parts)."""
     for group, pattern in GROUPS:
@@ -657,12 +675,12 @@ def oscillator_phase_noise(isf, phases, held, frequency, offsets, tail_slope_hz)
     first = held[0][HELD[0]]
     for name in sorted(first.generators):
         group = first.groups.get(name) or group_of(name)
-        group = "tail" if group == "bias" else group
+        group = tail_source(name) if group in ("tail", "bias") else group
         carrier = np.array([[point[node].density(name, frequency) for node in HELD] for point in held])
         low = np.array([[point[node].density(name, offsets) for node in HELD] for point in held])
         signs = node_signs(np.concatenate((carrier[:, :, None], low), axis=2).swapaxes(1, 2))
         effective = np.sum(signs * carrier * gains, axis=1)
-        if group == "tail":
+        if group in TAIL_ROWS:
             white[group] = white.get(group, 0.0) + max(np.mean(effective**2) - np.mean(effective)**2, 0.0)
             baseband[group] = baseband.get(group, 0.0) + np.mean(low[:, tail, :]**2, axis=0)
         elif is_flicker(name):
@@ -819,7 +837,7 @@ def chain_jitter(slews, temperature):
 
 # BUDGET
 
-OSCILLATOR_ROWS = ("pair", "tail", "bank", "varactors", "coil", "other")
+OSCILLATOR_ROWS = ("pair",) + TAIL_ROWS + ("bank", "varactors", "coil", "other")
 LOOP_ROWS = {"pump_p": ("vp", "pump_p"), "pump_i": ("vi", "pump_i"), "bias": None,
              "filter_r": ("vp", "filter_r"), "filter_int": ("vi", "filter_int")}
 ROWS = tuple(f"oscillator_{row}" if row == "other" else row for row in OSCILLATOR_ROWS) \

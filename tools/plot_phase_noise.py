@@ -17,7 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LABELS = {
-    "pair": "cross pair", "tail": "tail and its bias", "bank": "bank switches",
+    "pair": "cross pair", "tail_flicker": "tail device, flicker", "tail_thermal": "tail device, thermal",
+    "tail_filter": "tail gate filter", "tail_reference": "tail reference diode",
+    "tail_switches": "tail enable and bypass", "tail_bias": "bias cell via tail", "bank": "bank switches",
     "varactors": "varactors", "coil": "coil loss", "oscillator_other": "oscillator, other",
     "pump_p": "proportional pump", "pump_i": "integral pump", "bias": "bias cell via pumps",
     "filter_r": "filter resistor", "filter_int": "integral node", "loop_other": "loop, other",
