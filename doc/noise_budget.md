@@ -14,6 +14,7 @@ We follow Hajimiri and Lee, with the noise's modulation over the cycle taken int
 - Each node's ISF is a Fourier series to the fifth harmonic (third on the tail) in rad/C.
 - `.noise` runs on the same circuit with outp, outn, tail, vi and vp held by sources at 12 points of one settled cycle give every generator's current into each held node. A generator's effective ISF is the sum of the node ISFs weighted by its currents. White noise acts through its rms at the carrier, L = S_phi / 2 with S_phi = <(Gamma i)^2> / (2 pi f)^2, and flicker through the DC term, S_phi = <Gamma i_1/f>^2 / (2 pi f)^2.
 - The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run at a largest step of 4 ps in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
+- The tail term is split by source. The tail device's own generators are split by kind into flicker and thermal noise. The gate filter's row is its `res_xhigh_po` heads and body, the switches' row holds the enable, clamp and bypass devices with the bypass timer, and the bias cell's row includes the loads on its other outputs.
 - The kit's `res_xhigh_po` body is a behavioural element that ngspice's noise analysis leaves silent. Each one is given thermal noise by scaling its head's generator by the square root of body over head resistance, read from the kit's model at the corner.
 - At -40 C ngspice returned nan for the channel noise of the schematic tank's closed bank switches. A generator without a number is taken from the same analyses 10 C warmer and scaled by the square root of the absolute temperatures, and `noise_budget.json` lists it.
 
@@ -28,36 +29,75 @@ The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H
 
 ## Results
 
-Figures in fs rms from 10 kHz to 100 MHz. The present cells (those of commit 9454cc8: the drawn tank's extraction, the tail's gate filter at 12.5 kHz and the proportional pump's 44 uA bias) come from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once). The sign-off run's figures are in the section below.
+Figures in fs rms from 10 kHz to 100 MHz, from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once) with the drawn tank's extraction. The sign-off run's figures are in the section below.
 
-| Source | tt, 27 C | fast, -40 C | slow, 125 C |
+The present cells are those of commit 08609b2, whose tail and reference diode are 1 um long with 448 um2 of tail gate. The table is from the bench run at each corner on that commit.
+
+| Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 241 | 362 | 155 |
-| Tail and its bias | 772 | 1245 | 313 |
-| Bank switches | 27 | 32 | 24 |
-| Varactors | 6 | 7 | 6 |
-| Coil and spine loss | 59 | 62 | 51 |
-| Other parts of the oscillator deck | 18 | 19 | 15 |
-| Proportional pump | 176 | 113 | 266 |
-| Integral pump | 245 | 223 | 272 |
-| Bias cell through the pumps | 31 | 20 | 47 |
-| Loop-filter resistor | 30 | 21 | 42 |
+| Cross pair | 225 | 139 | 356 |
+| Tail device (`xtail`), flicker | 271 | 106 | 452 |
+| Tail device, thermal | 132 | 77 | 178 |
+| Gate filter resistor (`xfilter`) | 328 | 130 | 579 |
+| Reference diode (`xref`) | 87 | 30 | 166 |
+| Enable and bypass switches | 4 | 2 | 6 |
+| Bias cell through the tail | 53 | 21 | 92 |
+| Tail and its bias, together | 457 | 188 | 779 |
+| Bank switches | 26 | 23 | 31 |
+| Varactors | 6 | 6 | 7 |
+| Coil and spine loss | 57 | 48 | 60 |
+| Other parts of the oscillator deck | 17 | 14 | 18 |
+| Proportional pump | 178 | 268 | 114 |
+| Integral pump | 242 | 272 | 218 |
+| Bias cell through the pumps | 32 | 49 | 20 |
+| Loop-filter resistor | 31 | 42 | 21 |
 | Integral node | 0 | 0 | 0 |
-| Reference floor | 94 | 87 | 101 |
-| Dividers and PFD | 21 | 16 | 30 |
-| Total (`jitter_ps`) | 873 | 1325 | 534 |
+| Reference floor | 95 | 102 | 87 |
+| Dividers and PFD | 21 | 30 | 16 |
+| Total (`jitter_ps`) | 604 | 468 | 899 |
 
-| Figure | tt | fast | slow |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| `pn_1mhz_dbc`, closed loop | -101.8 | -98.0 | -106.8 |
-| Oscillator alone at 1 MHz, dBc/Hz | -97.9 | -95.1 | -104.1 |
-| `oscillator_fom_db` | -162.0 | -158.1 | -169.3 |
-| df/dI of the pair's current, MHz/mA | -92.4 | -105.8 | -52.8 |
-| Jitter transfer bandwidth at the noise point, MHz | 1.90 | 1.56 | 2.35 |
-| Pumps' duty | 0.021 | 0.016 | 0.029 |
-| Divider and PFD edge jitter, fs | 99 | 82 | 134 |
+| `pn_1mhz_dbc`, closed loop | -106.0 | -108.5 | -102.4 |
+| Oscillator alone at 1 MHz, dBc/Hz | -102.7 | -108.2 | -99.5 |
+| `oscillator_fom_db` | -166.9 | -173.4 | -162.5 |
+| df/dI of the pair's current, MHz/mA | -92.9 | -52.7 | -107.5 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.93 | 2.38 | 1.58 |
+| Pumps' duty | 0.021 | 0.029 | 0.015 |
+| Divider and PFD edge jitter, fs | 99 | 134 | 82 |
 
-The tail's frequency modulation is still the largest term, and fast is 0.17 ps inside the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+The tail and its bias are still the largest term at tt and fast, but the gate filter's resistor now leads it, ahead of the tail device's flicker. Fast is 0.60 ps inside the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+
+### Previous tail
+
+The cells of commit 7441d69 had the tail at 134.4 um by 0.3 um (40 um2) and the reference diode at 4.2 um by 0.3 um. The bench ran once at each corner on that commit, and the split rows are the noise step of commit 2e302a7 on the fits of those runs (`TOMVARA_CORNER=<corner> python3 benches/model.py --convergence --terms grid`, base column). The circuit did not change between the two commits, and the totals agree with the bench runs to 0.1 fs.
+
+| Source | tt, 27 C | slow, 125 C | fast, -40 C |
+|---|---|---|---|
+| Cross pair | 234 | 145 | 346 |
+| Tail device (`xtail`), flicker | 663 | 268 | 1088 |
+| Tail device, thermal | 123 | 74 | 152 |
+| Gate filter resistor (`xfilter`) | 316 | 124 | 598 |
+| Reference diode (`xref`) | 207 | 74 | 424 |
+| Enable and bypass switches | 5 | 2 | 7 |
+| Bias cell through the tail | 53 | 21 | 103 |
+| Tail and its bias, together | 774 | 314 | 1325 |
+| Bank switches | 27 | 23 | 28 |
+| Varactors | 6 | 6 | 7 |
+| Coil and spine loss | 58 | 49 | 61 |
+| Other parts of the oscillator deck | 18 | 14 | 19 |
+| Proportional pump | 176 | 266 | 113 |
+| Integral pump | 245 | 273 | 213 |
+| Bias cell through the pumps | 32 | 48 | 20 |
+| Loop-filter resistor | 30 | 42 | 21 |
+| Integral node | 0 | 0 | 0 |
+| Reference floor | 94 | 101 | 86 |
+| Dividers and PFD | 21 | 30 | 16 |
+| Total (`jitter_ps`) | 872 | 532 | 1395 |
+
+The same runs gave `pn_1mhz_dbc` -101.8, -106.9 and -97.8 dBc/Hz, the oscillator alone -97.9, -104.2 and -94.8 dBc/Hz and `oscillator_fom_db` -162.0, -169.4 and -157.8 dB at tt, slow and fast.
+
+With the longer tail the tail device's flicker fell by 2.4 to 2.5 times in rms, against the 3.3 that an 11-fold gate area gives at a fixed flicker coefficient, and the reference diode's by 2.4 to 2.6 times. The filter resistor's thermal noise did not move, because the gate's pole stayed at 12.5 kHz. The tail device's thermal noise rose 3 to 17 %, since its gm at the same current is about 12 % higher (25.4 against 22.6 mS at tt with the drain at 0.35 V).
 
 ### Crossings
 
@@ -210,7 +250,7 @@ At fast the tail row moved by 6 % when the oscillator fits' transients went from
 
 ## Figure of merit
 
-At tt the oscillator alone has L(1 MHz) = -97.9 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -162.0 dB (extracted tank, bench alone at tt as above). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. Most of the 10.4 dB gap is the tail's frequency modulation, which still sets our oscillator's phase noise at 1 MHz.
+At tt the oscillator alone has L(1 MHz) = -102.7 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -166.9 dB (extracted tank, bench alone at tt on commit 08609b2). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. The tail's frequency modulation, now led by the gate filter's resistor, still sets most of the 5.5 dB gap.
 
 ## Extracted tank, sign-off
 

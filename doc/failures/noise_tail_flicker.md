@@ -23,3 +23,17 @@ A larger reference diode would cut the flicker in proportion to its area, and a 
 ## Fix
 
 The gate filter went into `vco_tail` with its pole at 12.5 kHz (1.26 MOhm and 10 pF), below the attempt's 27 kHz, with the bypass retimed to about 0.9 us and LVT switches so the tail settles within 1 % inside the sequencer's wait at every corner. The note on the tail current noise filter has the settling and noise figures. The noise budget has not yet been run on the new cell.
+
+## Next attempt, a longer tail
+
+On the extracted tank with the 12.5 kHz filter every corner met the jitter row, but the tail and its bias gave 774 of 872 fs at tt and 1325 of 1395 fs at fast, and the tail device's own flicker was most of it (663 and 1088 fs). The tail and the reference diode went to L 1 um with the overdrive kept (0.23 V at tt), the tail at 448 um by 1 um in 32 fingers of 14 um and the reference at one such finger, so the tail has 11 times the gate area. The second hold MIM went from 50 to 37 um so the tail's added 2.3 pF of gate keeps the filter's pole at 12.5 kHz.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `jitter_ps` | 0.872 | 0.604 | 0.532 | 0.468 | 1.395 | 0.899 |
+| Tail and its bias, fs | 774 | 457 | 314 | 188 | 1325 | 779 |
+| Tail device's flicker, fs | 663 | 271 | 268 | 106 | 1088 | 452 |
+| Gate filter resistor, fs | 316 | 328 | 124 | 130 | 598 | 579 |
+| `gm_margin` | 4.74 | 4.75 | 3.18 | 3.17 | 6.50 | 6.55 |
+
+Before is the bench on commit 7441d69 with the split budget of commit 2e302a7, after is the bench on commit 08609b2 (`TOMVARA_CORNER=<corner> python3 benches/model.py`), and `gm_margin` after is `signoff sim signoff/tomvara.toml gm --corner <corner>` on 08609b2. The jitter at fast is 0.90 ps, inside 1.0 ps, so no second attempt was needed. The gate filter's resistor is now the largest single term at every corner, and a lower filter pole or a smaller resistor with a larger capacitance would be the next step.

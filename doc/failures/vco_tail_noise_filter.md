@@ -65,3 +65,21 @@ The model bench's last noise budget at tt on the previous cell (`TOMVARA_CORNER=
 ## Oscillator benches
 
 The oscillator benches start the tank from its operating point, with `en` already high and the bypass already off. On code 8 at tt (`oscillator.survey`, schematic) the tail now reads 3.439 mA against 3.453 mA before, and the frequency 3987.3 MHz against 3985.9 MHz. We put this down to the start-up kick. When the oscillation starts, the tail node's step couples through the tail's gate-drain capacitance onto the gate, and that kick used to recover in about 0.3 us but now stays for the whole run. The frequency moves 0.1 MHz over the measuring window, as before. On silicon the oscillator starts while the bypass still holds the gate, so the kick is gone before the bypass turns off.
+
+## Longer tail
+
+The tail and the reference diode later went to L 1 um (commit 08609b2, note on tail current noise through the oscillator's current sensitivity). The tail's gate-drain capacitance is now about 62 fF against 2 fF at tt (the model's Cgd with the drain at 0.35 V), so the start-up kick on the gate is larger, and the tail's own 2.5 pF of gate is part of the filter's capacitance, so the second MIM is 37 um square. The table below is the same deck as above (`oscillator.tail_settling`, 3 us run, and the same deck run for 40 us for the error at 2.05 us) on that commit.
+
+| Corner | Temperature | Time to 1 % | Bypass off | Error at 2.05 us | Tail current at 40 us |
+|---|---|---|---|---|---|
+| tt | -40 C | 0.18 us | 0.89 us | -0.15 % | 3.2822 mA |
+| tt | 27 C | 0.19 us | 0.89 us | -0.15 % | 3.1928 mA |
+| tt | 125 C | 0.21 us | 0.89 us | -0.04 % | 3.0015 mA |
+| slow | -40 C | 0.33 us | 1.15 us | -0.14 % | 2.8376 mA |
+| slow | 27 C | 0.29 us | 1.15 us | -0.14 % | 2.7619 mA |
+| slow | 125 C | 0.29 us | 1.15 us | -0.07 % | 2.6003 mA |
+| fast | -40 C | 0.13 us | 0.67 us | -0.20 % | 3.8957 mA |
+| fast | 27 C | 0.14 us | 0.67 us | -0.13 % | 3.7861 mA |
+| fast | 125 C | 0.15 us | 0.67 us | -0.03 % | 3.5495 mA |
+
+Every case settles within 1 % by 0.33 us, well inside the sequencer's 2.05 us, and slow at -40 C is faster than before (0.68 us). The current with the drain at 0.35 V is about 7 % above the DC table above (3.19 against 2.97 mA at tt and 27 C), because the longer devices copy the reference with less error from the lower drain voltage. At the oscillator's own drain level, near 1.05 V, the tank current on code 8 at tt is 3.450 mA against 3.451 mA before (`signoff sim signoff/tomvara.toml vco --corner tt`, extracted tank, on commit 08609b2 and on the cells of commit 2e302a7).
