@@ -36,4 +36,17 @@ On the extracted tank with the 12.5 kHz filter every corner met the jitter row, 
 | Gate filter resistor, fs | 316 | 328 | 124 | 130 | 598 | 579 |
 | `gm_margin` | 4.74 | 4.75 | 3.18 | 3.17 | 6.50 | 6.55 |
 
-Before is the bench on commit 7441d69 with the split budget of commit 2e302a7, after is the bench on commit 08609b2 (`TOMVARA_CORNER=<corner> python3 benches/model.py`), and `gm_margin` after is `signoff sim signoff/tomvara.toml gm --corner <corner>` on 08609b2. The jitter at fast is 0.90 ps, inside 1.0 ps, so no second attempt was needed. The gate filter's resistor is now the largest single term at every corner, and a lower filter pole or a smaller resistor with a larger capacitance would be the next step.
+Before is the bench on commit 7441d69 with the split budget of commit 2e302a7, after is the bench on commit 08609b2 (`TOMVARA_CORNER=<corner> python3 benches/model.py`), and `gm_margin` after is `signoff sim signoff/tomvara.toml gm --corner <corner>` on 08609b2. The oscillator's rows moved little (`signoff sim signoff/tomvara.toml vco --corner <corner>` on 08609b2, against the sign-off run on 6222bf7):
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| `fmin_ghz` | 3.743 (3.751) | 3.613 (3.617) | 3.783 (3.796) |
+| `fmax_ghz` | 4.262 (4.265) | 4.256 (4.257) | 4.190 (4.199) |
+| `overlap_min_mhz` | 127.3 (125.9) | 135.5 (134.7) | 99.0 (97.7) |
+| `stress_v` | 1.834 (1.833) | 1.741 (1.740) | 1.926 (1.925) |
+| `startup_ns` | 1.86 | 3.65 | 1.05 |
+| `amplitude_v`, code 8 | 1.129 | 0.950 | 1.295 |
+
+The tail drain's added capacitance lowers the top of the band by 9 MHz at fast. The ratio fault, drawn with 16 of the 32 fingers, still fails `gm_margin` at slow (1.79 against 3, the gm bench on a copy with the patch applied).
+
+The jitter at fast is 0.90 ps, inside 1.0 ps, so no second attempt was needed. The gate filter's resistor is now the largest single term at every corner, and a lower filter pole or a smaller resistor with a larger capacitance would be the next step.
