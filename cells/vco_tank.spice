@@ -1,57 +1,43 @@
 .subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
 * CROSS PAIR
 xpairp outp outn tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
-+ ad=85.55 as=85.55 pd=624.2 ps=624.2
-* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.2 times the extracted tank's loss at slow
++ ad=85.55 as=85.55 pd=624.2 ps=624.2 $ gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.2 times the extracted tank's loss at slow
 xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
-+ ad=85.55 as=85.55 pd=624.2 ps=624.2
-* gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.2 times the extracted tank's loss at slow
++ ad=85.55 as=85.55 pd=624.2 ps=624.2 $ gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.2 times the extracted tank's loss at slow
 
 * VARACTORS
 * The wells sit on the tank (vdd DC) and the gates on the controls, so the gate
 * is about 0.9 V below the well, on the steep edge of inversion. Raising vi or vp
 * weakens the inversion layer and lowers C, so the frequency rises with both.
 xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
-+ ad=41.76 as=41.76 pd=306.6 ps=306.6
-* Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
++ ad=41.76 as=41.76 pd=306.6 ps=306.6 $ Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
 xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
-+ ad=41.76 as=41.76 pd=306.6 ps=306.6
-* Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
++ ad=41.76 as=41.76 pd=306.6 ps=306.6 $ Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
 xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-* Kp about 50 MHz/V at the divider's rest point
++ ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Kp about 50 MHz/V at the divider's rest point
 xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-* Kp about 50 MHz/V at the divider's rest point
++ ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Kp about 50 MHz/V at the divider's rest point
 
 * BANK
 * Each bit is a pair of unit MIM capacitors per weight with an NMOS switch
 * between them. An open switch is held at mid-rail rather than vdd, so the
 * swing coupled through the MIM keeps its gate oxide under vdd.
-xmidhi vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-* 100 kOhm a side, 9 uA
-xmidlo mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-* 100 kOhm a side, 9 uA
+xmidhi vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5 $ 100 kOhm a side, 9 uA
+xmidlo mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5 $ 100 kOhm a side, 9 uA
 
 * bit 0, 1 unit a side (16 fF across the tank when closed)
-xcap0p0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-* 3.8 um square, 31 fF: the open bank then leaves code 0 above 4.18 GHz at fast
+xcap0p0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 3.8 um square, 31 fF: the open bank then leaves code 0 above 4.18 GHz at fast
 xcap0n0 outn c0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xswitch0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4
-+ ad=2.9 as=2.9 pd=22.32 ps=22.32
-* 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
++ ad=2.9 as=2.9 pd=22.32 ps=22.32 $ 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
 xdown0a a0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold0a a0 b0 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 xdown0c c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold0c c0 b0 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 
 * bit 1, 2 units a side (31 fF across the tank when closed)
 xcap1p0 outp a1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
@@ -59,20 +45,15 @@ xcap1p1 outp a1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap1n0 outn c1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap1n1 outn c1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xswitch1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
-+ ad=5.8 as=5.8 pd=44.64 ps=44.64
-* 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
++ ad=5.8 as=5.8 pd=44.64 ps=44.64 $ 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
 xdown1a a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold1a a1 b1 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 xdown1c c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold1c c1 b1 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 
 * bit 2, 4 units a side (62 fF across the tank when closed)
 xcap2p0 outp a2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
@@ -84,20 +65,15 @@ xcap2n1 outn c2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap2n2 outn c2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap2n3 outn c2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xswitch2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16
-+ ad=11.6 as=11.6 pd=89.28 ps=89.28
-* 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
++ ad=11.6 as=11.6 pd=89.28 ps=89.28 $ 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
 xdown2a a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold2a a2 b2 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 xdown2c c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold2c c2 b2 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 
 * bit 3, 8 units a side (125 fF across the tank when closed)
 xcap3p0 outp a3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
@@ -117,18 +93,13 @@ xcap3n5 outn c3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap3n6 outn c3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap3n7 outn c3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xswitch3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-+ ad=23.2 as=23.2 pd=169.3 ps=169.3
-* 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
++ ad=23.2 as=23.2 pd=169.3 ps=169.3 $ 10 um per unit at L 0.15: 78 Ohm closed, Q about 33 at 4 GHz, a small drain when open
 xdown3a a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold3a a3 b3 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 xdown3c c3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC path only, grounds the switch while it is closed
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, grounds the switch while it is closed
 xhold3c c3 b3 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and long, biases the open switch without loading the tank
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, biases the open switch without loading the tank
 .ends vco_tank

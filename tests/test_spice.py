@@ -529,3 +529,14 @@ def test_merged_fingers_draw_what_the_fingers_draw(tmp_path):
         currents.append(float(re.search(r"i\(vd\) = (\S+)", log).group(1)))
     assert currents[0] != 0
     assert currents[1] == pytest.approx(currents[0], rel=1e-9)
+
+
+def test_size_reasons_after_dollar_close_a_device_and_hold_no_parameter():
+    # netgen reads key=value words after $ as the device's parameters, and a
+    # continuation joined behind a $ comment would be commented out with it
+    for path in sorted((pathlib.Path(__file__).resolve().parent.parent / "cells").glob("*.spice")):
+        lines = path.read_text().splitlines() + [""]
+        for index, line in enumerate(lines[:-1]):
+            if " $ " in line:
+                assert not line.startswith("*") and not lines[index + 1].startswith("+"), f"{path.name}:{index + 1}"
+                assert "=" not in line.split(" $ ", 1)[1], f"{path.name}:{index + 1}"
