@@ -5,16 +5,18 @@ CORNER ?= tt
 JOBS := $(shell nproc)
 BLOCKS := $(basename $(notdir $(wildcard benches/*.sp)))
 RUN = build/blocks/$(CORNER)/$@
+TANK_GDS := build/gds/vco_tank.gds
+TANK_EXTRACTED := build/extracted/vco_tank.spice
 
 .PHONY: all gmid lsweep blocks test signoff check lock clean layout extract signoff-tank $(BLOCKS)
 
 all: gmid blocks
 
-gmid:
+gmid: $(TANK_EXTRACTED)
 	$(PYTHON) tools/gmid.py
 
 # Channel-length sweep of the cross pair, recorded in doc/vco_length_sweep.md
-lsweep:
+lsweep: $(TANK_EXTRACTED)
 	$(PYTHON) tools/length_sweep.py
 
 # BLOCK DECKS
@@ -22,6 +24,10 @@ lsweep:
 # and cells.spice (every cell), as signoff lays out a command bench, and its
 # operating point is checked before its analyses (tools/block.py).
 blocks: $(BLOCKS)
+
+# The decks that hold the tank simulate its schematic, but wait for the
+# extraction like every other target that simulates the oscillator.
+vco_tank varactor: $(TANK_EXTRACTED)
 
 $(BLOCKS):
 	mkdir -p $(RUN)
@@ -40,10 +46,18 @@ signoff:
 	signoff run signoff/tomvara.toml
 
 # TANK LAYOUT
-# The GDS is built, never committed; the picture is.
+# The GDS is built, never committed; the picture is. layout and extract
+# always redraw and extract again, the file targets only when their sources
+# are newer. A bench run alone refuses a missing extraction, so every target
+# that runs one depends on the file and a fresh clone draws and extracts the
+# tank first.
 layout:
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/vco_tank.py build/gds/vco_tank.gds
+	$(PYTHON_EXE) layout/vco_tank.py $(TANK_GDS)
+
+$(TANK_GDS): layout/vco_tank.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_tank.py $@
 
 doc/tank_layout.png: layout/plot_layout.py layout/vco_tank.py
 	$(MAKE) layout
@@ -51,6 +65,9 @@ doc/tank_layout.png: layout/plot_layout.py layout/vco_tank.py
 
 # The extraction that benches run alone simulate (build/extracted/vco_tank.spice).
 extract: layout
+	signoff extract signoff/tank.toml vco_tank
+
+$(TANK_EXTRACTED): $(TANK_GDS) cells/vco_tank.spice signoff/tank.toml
 	signoff extract signoff/tank.toml vco_tank
 
 signoff-tank:
@@ -74,19 +91,24 @@ check:
 
 # MAIN JOB
 # The closed loop at typical, then the lock-transient plot from its run folder.
-lock:
+lock: $(TANK_EXTRACTED)
 	TOMVARA_CORNER=tt $(PYTHON) benches/loop.py
 	$(PYTHON) tools/plot_lock.py build/run/loop/tt doc/lock_transient.png
 
 # RAMP STUDIES AND BLOCK POWER
 # The ramp plot reads the parameters that the model bench leaves in its run
-# folder, so run TOMVARA_CORNER=slow python3 benches/model.py first.
+# folder, and a missing one is made by the model bench at its corner.
 RAMP_PARAMETERS ?= build/run/model/slow/model_parameters.json
 .PHONY: ramp power
-ramp:
+ramp: $(RAMP_PARAMETERS)
 	$(PYTHON) tools/ramp_study.py $(RAMP_PARAMETERS) --output doc/ramp.png
 
-power:
+# Order-only on the extraction: a fresh extraction of the same drawing
+# does not call for the model bench again.
+build/run/model/%/model_parameters.json: | $(TANK_EXTRACTED)
+	TOMVARA_CORNER=$* $(PYTHON) benches/model.py
+
+power: $(TANK_EXTRACTED)
 	TOMVARA_CORNER=$(CORNER) $(PYTHON) tools/block_power.py
 
 # CROSSINGS AND VERTICES
@@ -95,7 +117,7 @@ power:
 # crossings or vertices). The whole sweep takes about 12 CPU hours. The tank is
 # extracted first, because every bench that holds the oscillator simulates it.
 .PHONY: crossings
-crossings: extract
+crossings: $(TANK_EXTRACTED)
 	$(PYTHON) tools/crossings.py --record doc/crossings.md $(if $(CORNERS),--corners $(CORNERS))
 
 # DESIGN REVIEW R8
