@@ -9,7 +9,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tomvara import model, spice  # noqa: E402
+from tomvara import model, operating, spice  # noqa: E402
 
 SETS = ROOT / "tests" / "cases" / "logic_sets.json"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "logic" / "loop_model.sv",
@@ -95,14 +95,14 @@ def expected(entry, reference_hz):
 
 def cases(sets):
     """Every case: name, testbench kind, set, reference, plusargs and model extras."""
-    nominal = 125e6
+    nominal = operating.REFERENCE
     table = []
     for name in ("hot", "cold", "low", "high"):
-        for reference in (121.875e6, 125e6, 128.125e6):
+        for reference in (operating.REFERENCE_LOW, operating.REFERENCE, operating.REFERENCE_HIGH):
             table.append((f"search_{name}_{reference / 1e6:g}", "search", name, reference, {}, {}))
     table.append(("search_tt_125", "search", "tt", nominal, {}, {}))
     for name in sorted(set(sets) - {"tt", "hot", "cold", "low", "high"}):
-        for reference in (121.875e6, 125e6, 128.125e6):
+        for reference in (operating.REFERENCE_LOW, operating.REFERENCE, operating.REFERENCE_HIGH):
             table.append((f"search_{name}_{reference / 1e6:g}", "search", name, reference, {}, {}))
     table.append(("reference_100", "search", "tt", 100e6, {}, {}))
     table.append(("reference_150", "search", "tt", 150e6, {}, {}))

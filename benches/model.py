@@ -10,10 +10,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tomvara import control, fits, linear, model, noise, spice  # noqa: E402
+from tomvara import control, fits, linear, model, noise, operating, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
-REFERENCES = np.linspace(121.875e6, 128.125e6, 33)     # 0.195 MHz steps
+REFERENCES = np.linspace(operating.REFERENCE_LOW, operating.REFERENCE_HIGH, 33)     # 0.195 MHz steps
 OUT_OF_RANGE = (100e6, 150e6)
 RAMP_RATE = 10e3                 # C/s
 RAMP_STRIDE = 256
@@ -23,7 +23,7 @@ COMPLIANCE = 0.4                 # pump headroom to either rail, V
 BIAS_HALF_CYCLES = 64 + 128      # sequencer's bias and oscillator waits, ref_half cycles
 RELEASE_HALF_CYCLES = 4
 SEARCH_SETTLE = 16               # the search's wait after each code change, ref_half cycles
-NOISE_REFERENCE = 125e6
+NOISE_REFERENCE = operating.REFERENCE
 
 
 class StudyError(RuntimeError):

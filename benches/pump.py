@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tomvara import linear, oscillator, pumps, spice  # noqa: E402
+from tomvara import linear, operating, oscillator, pumps, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
 TARGET = 4e9
@@ -61,7 +61,7 @@ def main():
 
     # vp starts at its mean for the proportional pump's net charge at that offset
     proportional = float(search["charge_p"][-1])
-    vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * pumps.REFERENCE
+    vp_start = filters["v_rest_v"] + filters["r_ohm"] * proportional * operating.REFERENCE
     spur_start = vp_start
     run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur", vp=spur_start, seeds=seeds,
                             charge_tolerance=CHARGE_TOLERANCE)
@@ -70,7 +70,7 @@ def main():
         # The start misses vp's settled level by up to 2 mV, since the
         # proportional pump's charge follows vp. A run left drifting is run
         # once more from the level vp had at the same point of its last cycle.
-        spur_start = float(np.interp((CYCLES - 1) * pumps.PERIOD, run["time"], run["vp"]))
+        spur_start = float(np.interp((CYCLES - 1) * pumps.period(), run["time"], run["vp"]))
         run = pumps.run_offsets(setup, [zero] * CYCLES, "pump_spur_again", vp=spur_start, seeds=seeds,
                                 charge_tolerance=CHARGE_TOLERANCE)
     time = run["time"]
@@ -81,12 +81,12 @@ def main():
     if abs(drift) > 2 * pumps.SEARCH_TOLERANCE * slope:
         raise spice.SimulationError(f"the integral charge moved to {drift:.3g} C over the spur run")
     keep = time <= edges[-1]
-    spur = pumps.spur(time[keep], run["vp"][keep], run["vi"][keep], kp, ki, pumps.REFERENCE, SPUR_CYCLES)
+    spur = pumps.spur(time[keep], run["vp"][keep], run["vi"][keep], kp, ki, operating.REFERENCE, SPUR_CYCLES)
 
     # linear loop from the settling run's start, with the gains near zero offset
     probe_slope = (probe["charge_p"][0] - probe["charge_p"][1]) / pumps.PROBE
     loop = linear.Loop(ip=probe_slope, r=filters["r_ohm"], cp=filters["cp_f"], kp=kp, ii=slope,
-                       cint=filters["cint_f"], ki=ki, n=32, period=pumps.PERIOD)
+                       cint=filters["cint_f"], ki=ki, n=32, period=pumps.period())
     undershoot = {}
     for key, (offset, charge) in {"offsets": (zero, proportional), "none": (0.0, 0.0)}.items():
         _, error = pumps.settling(loop, offset, charge, SETTLING_PHASE, SETTLING_FREQUENCY,

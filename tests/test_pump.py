@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import special
 
-from tomvara import pumps, spice
+from tomvara import operating, pumps, spice
 from tomvara.pumps import PumpError
 
 REFERENCE = 125e6
@@ -306,7 +306,7 @@ def test_clock_edges_follow_the_offsets():
     for index in range(len(times) - 1):
         if levels[index] < 0.9 <= levels[index + 1]:
             rising.append(np.interp(0.9, levels[index:index + 2], times[index:index + 2]))
-    expected = pumps.FIRST + pumps.EDGE / 2 + np.arange(3) * pumps.PERIOD + np.array([0, 20e-12, -20e-12])
+    expected = pumps.FIRST + pumps.EDGE / 2 + np.arange(3) * pumps.period() + np.array([0, 20e-12, -20e-12])
     assert rising == pytest.approx(expected, abs=1e-15)
 
 
@@ -429,3 +429,35 @@ def test_varactor_loads_of_an_extracted_tank_keep_its_wiring_on_the_controls():
                      "Cw124_load vp vdd 8.4837e-16"]
     assert pumps.varactor_loads(EXTRACTED_TANK, ("vi",)).splitlines()[1:] == [
         "Cw114_load vdd vi 2.1155e-14", "Cw122_load vi vdd 3.6212e-16"]
+
+
+# REFERENCE OF THE DECK
+
+def pump_deck(tmp_path, cycles):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TANK)
+    setup = types.SimpleNamespace(vdd=1.8, netlist=netlist,
+                                  preamble=lambda title, temperature=None: f"{title}\n")
+    return pumps.transient_deck(setup, [0.0] * cycles, 0.9, None, "run.dat")
+
+
+@pytest.mark.parametrize("reference", [128.125e6, 121.875e6])
+def test_the_pump_deck_runs_at_the_operating_reference(tmp_path, monkeypatch, reference):
+    monkeypatch.setattr(operating, "REFERENCE", reference)
+    deck = pump_deck(tmp_path, 4)
+
+    # reference edges and the transient's end
+    values = [float(number) for number in re.search(r"^vref \S+ 0 pwl\(([^)]*)\)", deck, flags=re.M).group(1).split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    starts = times[:-1][(levels[:-1] == 0) & (levels[1:] > 0)]
+    assert len(starts) == 4
+    assert np.diff(starts) == pytest.approx(1 / reference, rel=1e-6)
+    assert f"{pumps.FIRST + 1 / reference:.6e}" in deck
+    stop = float(re.search(r"^tran 1p (\S+) ", deck, flags=re.M).group(1))
+    assert stop == pytest.approx(pumps.FIRST + 4 / reference, rel=1e-6)
+
+
+def test_the_pump_deck_follows_a_reference_set_after_import(tmp_path, monkeypatch):
+    assert f"{pumps.FIRST + 1 / operating.REFERENCE:.6e}" in pump_deck(tmp_path, 2)
+    monkeypatch.setattr(operating, "REFERENCE", 128.125e6)
+    assert f"{pumps.FIRST + 7.804878e-9:.6e}" in pump_deck(tmp_path, 2)

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from tomvara import dividers, model, monitor, oscillator, pumps, spice
+from tomvara import dividers, model, monitor, operating, oscillator, pumps, spice
 
 TEMPERATURES = model.TEMPERATURES
 WORKERS = spice.workers()       # ngspice runs at once, never more than the usable CPUs
@@ -176,7 +176,7 @@ def characterise(setup, run):
     """
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         starts = {t: pool.submit(_first, setup, t) for t in TEMPERATURES}
-        chain = pool.submit(dividers.chain, setup, 32 * 125e6)
+        chain = pool.submit(dividers.chain, setup, operating.RATIO * operating.REFERENCE)
         first = {t: job.result() for t, job in starts.items()}
         bank27 = _bank(pool, setup, first[27][0]["v_rest_v"])
         divider_delay = chain.result()["delay"]
@@ -198,7 +198,7 @@ def characterise(setup, run):
 
     mid = setup.vdd / 2
     parameters = {"run": run, "corner": setup.corner, "vdd": setup.vdd,
-                  "fref_nominal_hz": 125e6, "ratio": model.RATIO,
+                  "fref_nominal_hz": operating.REFERENCE, "ratio": model.RATIO,
                   "temperatures_c": list(TEMPERATURES), "vi_centre_v": mid,
                   "vi_span_v": [float(mid + offsets(setup)[0]), float(mid + offsets(setup)[-1])],
                   "vi_codes": vi_codes, "fit": {}}

@@ -15,7 +15,10 @@ KELVIN = 273.15
 
 BAND = (1e4, 1e8)
 GRID_POINTS = 400
-REFERENCE_FLOOR_DBC = -150.0     # assumed reference floor at 125 MHz, dBc/Hz
+# The reference's floor is an assumption given for a 125 MHz carrier. It is
+# held in dBc/Hz at whatever reference a run uses.
+REFERENCE_FLOOR_DBC = -150.0     # dBc/Hz
+FLOOR_FREQUENCY = 125e6
 
 # Every run starts from the true operating point with this pulse from outn to
 # outp. An .ic on the tank nodes would be held in the operating point as well
@@ -920,6 +923,7 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
         "jitter_fs": {row: integrated(grid, value) * 1e15 for row, value in rows.items()},
         "bandwidth_hz": linear.bandwidth(loop, sampled=True),
         "reference_floor_dbc": REFERENCE_FLOOR_DBC,
+        "reference_floor_given_at_hz": FLOOR_FREQUENCY,
     }
     return {"figures": figures, "details": details, "grid": grid, "rows": rows,
             "open_loop": open_loop, "carrier": carrier}

@@ -4,6 +4,8 @@ import numpy as np
 from tomvara import oscillator
 
 REFERENCE = 125e6
+REFERENCE_LOW = 121.875e6       # the specification's range
+REFERENCE_HIGH = 128.125e6
 RATIO = 32
 CODES = 16
 WINDOW = 0.5          # vi span of the fit around mid-rail at 1.8 V, past the vi monitor's trips

@@ -3,10 +3,8 @@ import re
 
 import numpy as np
 
-from tomvara import linear, measure, oscillator, spice
+from tomvara import linear, measure, operating, oscillator, spice
 
-REFERENCE = 125e6
-PERIOD = 1 / REFERENCE
 EDGE = 150e-12
 FIRST = 2.5e-9              # first reference edge starts rising here
 WARM_CYCLES = 2
@@ -29,6 +27,11 @@ class PumpError(spice.SimulationError):
     pass
 
 
+def period():
+    """The reference period, read when a deck is written, so that a run at another reference takes it."""
+    return 1 / operating.REFERENCE
+
+
 def wire_estimates(text):
     """Capacitance (F) of the top level's cw_NET estimate on each wired net."""
     values = {}
@@ -41,12 +44,13 @@ def wire_estimates(text):
 
 
 def clock(name, offsets, vdd):
-    """PWL clock whose k-th rising edge starts at FIRST + k PERIOD + OFFSETS[k]."""
+    """PWL clock whose k-th rising edge starts at FIRST + k reference periods + OFFSETS[k]."""
+    cycle = period()
     points = ["0 0"]
     for index, offset in enumerate(offsets):
-        start = FIRST + index * PERIOD + offset
+        start = FIRST + index * cycle + offset
         points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
-                   f"{start + PERIOD / 2:.6e} {vdd}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
+                   f"{start + cycle / 2:.6e} {vdd}", f"{start + cycle / 2 + EDGE:.6e} 0"]
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
 
 
@@ -146,7 +150,7 @@ def transient_deck(setup, offsets, vi, temperature, data, stem=None, vp=None, se
     That run also writes its operating point, whose node voltages (SEEDS) let
     a later run skip gmin stepping.
     """
-    stop = FIRST + len(offsets) * PERIOD
+    stop = FIRST + len(offsets) * period()
     preset, small_signal = 0, ""
     if stem:
         preset = setup.vdd
@@ -205,8 +209,8 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
     # charge windows from quiet to quiet
-    starts = FIRST + np.arange(len(offsets)) * PERIOD - QUIET
-    stops = starts + PERIOD
+    starts = FIRST + np.arange(len(offsets)) * period() - QUIET
+    stops = starts + period()
     if starts[0] < time[0] or stops[-1] > time[-1]:
         raise PumpError(f"{name}: the run does not cover every charge window")
     charge_p = np.array([measure.charge(time, current_p, a, b) for a, b in zip(starts, stops)])

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tomvara import corners, model  # noqa: E402
+from tomvara import corners, model, operating  # noqa: E402
 
 OUTPUT = ROOT / "tests" / "cases" / "logic_sets.json"
 SPARE = 0.2
@@ -76,7 +76,7 @@ def parameter_set(run, corner, vdd, centre, bank, polys, kp, monitor, pump_scale
              "trip_high_v": monitor["trip_high"], "trip_low_v": monitor["trip_low"],
              "release_high_v": monitor["release_high"], "release_low_v": monitor["release_low"],
              "divider_delay_s": 0.0}
-    parameters = {"run": run, "corner": corner, "vdd": vdd, "fref_nominal_hz": 125e6,
+    parameters = {"run": run, "corner": corner, "vdd": vdd, "fref_nominal_hz": operating.REFERENCE,
                   "ratio": model.RATIO, "temperatures_c": list(model.TEMPERATURES),
                   "vi_centre_v": centre, "vi_span_v": [centre - SPAN, centre + SPAN],
                   "vi_codes": list(range(model.CODES))}
