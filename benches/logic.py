@@ -21,7 +21,10 @@ RESOLUTION_HZ = 2e6         # a code within this of the nearest one is accepted 
 # Bench-side detector and start-up, the same for every case unless a case sets its own
 DEFAULTS = {"start_phase_s": 1e-9, "duty_untrimmed_pct": 50.6, "duty_step_pct": 0.25,
             "comparator_offset_pct": 0.4, "detector_tau_s": 25e-9, "dead_hz": 0.0,
-            "hold_offset_hz": 0.0, "fb_half_start": 0.0}
+            "hold_offset_hz": 0.0, "fb_half_start": 0.0,
+            # regulator's enable and load-step settling to 2.5 mV, worst of the ldo
+            # block deck at ss 1.71 V -40 C and four more range points (e358a78)
+            "vosc_enable_s": 23.0e-6, "vosc_step_s": 1.64e-6}
 
 
 class BenchError(RuntimeError):

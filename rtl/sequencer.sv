@@ -21,11 +21,14 @@ module sequencer (
                            RELEASE = 4'd4, LOCK_WAIT = 4'd5, DUTY = 4'd6, READY = 4'd7,
                            FAIL = 4'd8;
 
-    localparam int BIAS_CYCLES       = 64;     // bias core start-up, 1 us
-    localparam int OSCILLATOR_CYCLES = 128;    // tank amplitude and dividers, 2 us
+    // The bandgap behind the regulator's reference sets the bias wait. vosc is
+    // within 2.5 mV 23 us after en at worst, and 2048 cycles still last 27 us
+    // at the 150 MHz reference of the out-of-range check.
+    localparam int BIAS_CYCLES       = 2048;   // bandgap and oscillator supply, 32.8 us
+    localparam int OSCILLATOR_CYCLES = 128;    // tank amplitude, dividers and vosc's load step, 2 us
     localparam int RELEASE_CYCLES    = 4;      // preset opens before the pumps start
 
-    logic [7:0] timer;
+    logic [11:0] timer;
     logic       started;                       // the sub-block was started in this state
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,13 +66,13 @@ module sequencer (
                     en    <= 1'b1;
                 end
 
-                BIAS: if (timer == 8'(BIAS_CYCLES - 1)) begin
+                BIAS: if (timer == 12'(BIAS_CYCLES - 1)) begin
                     state  <= OSCILLATOR;
                     timer  <= '0;
                     vco_en <= 1'b1;
                 end
 
-                OSCILLATOR: if (timer == 8'(OSCILLATOR_CYCLES - 1)) begin
+                OSCILLATOR: if (timer == 12'(OSCILLATOR_CYCLES - 1)) begin
                     state        <= SEARCH;
                     timer        <= '0;
                     started      <= 1'b1;
@@ -87,7 +90,7 @@ module sequencer (
                     end
                 end
 
-                RELEASE: if (timer == 8'(RELEASE_CYCLES - 1)) begin
+                RELEASE: if (timer == 12'(RELEASE_CYCLES - 1)) begin
                     state  <= LOCK_WAIT;
                     cp_en  <= 1'b1;
                     detect <= 1'b1;

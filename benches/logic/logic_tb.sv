@@ -49,6 +49,10 @@ module logic_tb;
     bit pumps_early = 1'b0;
     bit pumps_after_fail = 1'b0;
     bit fail_seen = 1'b0;
+    bit counted_early = 1'b0;
+    bit counting = 1'b0;
+    realtime en_rise = 0.0;
+    realtime vco_en_rise = 0.0;
 
     task automatic check(input bit condition, input string what);
         checks += 1;
@@ -62,6 +66,7 @@ module logic_tb;
         check(!pumps_with_preset, "cp_en high while preset is high");
         check(!pumps_early, "cp_en high before the search has ended");
         check(!pumps_after_fail, "cp_en high or preset low after cal_fail");
+        check(!counted_early, "search counted before vosc settled");
         $display("result %s failures=%0d checks=%0d cycles=%0d", case_name, failures, checks, cycles);
         if (trace) begin
             $fwrite(trace, "final %0d %0d %0d %0d %0d\n", dut.search_code, dut.search_trim,
@@ -89,6 +94,21 @@ module logic_tb;
                     (dut.u_band_search.phase < 4) ? 512 : 4096, dut.u_band_search.reading);
         if (trace && dut.u_duty_search.busy && dut.u_duty_search.timer == dut.detector_wait - 1)
             $fwrite(trace, "duty %0d %0d %0d\n", dut.chop, dut.search_trim, dut.duty_hi_sync);
+    end
+
+    // REGULATOR SETTLING
+    // Every count window must open after vosc has settled from the regulator's
+    // enable and from the tail's load step at vco_en.
+    always @(posedge en) en_rise = $realtime;
+    always @(posedge vco_en) vco_en_rise = $realtime;
+
+    always @(posedge ref_half) begin
+        if (dut.u_band_search.state == 2 && !counting) begin
+            if (vco_en_rise - en_rise < model.vosc_enable_s * 1e12 ||
+                $realtime - vco_en_rise < model.vosc_step_s * 1e12)
+                counted_early = 1'b1;
+        end
+        counting = (dut.u_band_search.state == 2);
     end
 
     always @(negedge ref_half) if (!bus_busy) status <= reg_rdata;

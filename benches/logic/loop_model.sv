@@ -31,6 +31,8 @@ module loop_model (
     real    duty_untrimmed_pct, duty_step_pct, comparator_offset_pct, detector_tau_s;
     real    dead_hz;                   // fixed divider frequency of a stopped tank, 0 when alive
     real    fb_half_start;             // 1 starts the fb divider in its other phase
+    real    vosc_enable_s;             // en to vosc within 2.5 mV of its final value
+    real    vosc_step_s;               // vco_en to vosc back within 2.5 mV after the tail's step
 
     // STIMULUS SET BY THE TESTBENCH
     real    hold_offset_hz = 0.0;      // with hold set the pumps are dead and the oscillator
@@ -96,6 +98,8 @@ module loop_model (
             else if (name == "detector_tau_s") detector_tau_s = value;
             else if (name == "dead_hz") dead_hz = value;
             else if (name == "fb_half_start") fb_half_start = value;
+            else if (name == "vosc_enable_s") vosc_enable_s = value;
+            else if (name == "vosc_step_s") vosc_step_s = value;
             else if (name == "hold_offset_hz") hold_offset_hz = value;
             else $fatal(1, "loop_model: unknown parameter %s", name);
         end

@@ -86,7 +86,7 @@ After `rst_n` is released the sequencer steps through the states below without h
 | State | Code | Outputs | Duration |
 |---|---|---|---|
 | RESET | 0 | everything off, `preset` high | 1 cycle |
-| BIAS | 1 | `en` | 64 cycles, 1.0 us |
+| BIAS | 1 | `en` | 2048 cycles, 32.8 us |
 | OSCILLATOR | 2 | `en`, `vco_en` | 128 cycles, 2.0 us |
 | SEARCH | 3 | `preset` high, `cp_en` low, bank code searched | 10336 cycles, 165.4 us |
 | RELEASE | 4 | `preset` low, `cp_en` low | 4 cycles |
@@ -97,9 +97,9 @@ After `rst_n` is released the sequencer steps through the states below without h
 
 The band search holds vi at its preset with the pumps off. It counts `fb_half` edges over 512 cycles for each of four binary steps (bits 3 to 0), then compares the code found and its upper neighbour over 4096 cycles each (0.98 MHz a count) and keeps the one nearer 32 x `ref`. Each reading waits 16 cycles after the code change. A reference beyond the bank's ends by more than half an end step, or neighbour counts less than 8 apart (a dead oscillator), ends the search in FAIL with the pumps off.
 
-Lock is declared after 4 windows in a row within one count of the window, with neither vi flag seen. From then on the detector keeps a running difference of `fb_half` against `ref_half` and drops lock when that difference spreads by 2 counts (four feedback slips) or when `vi_hi` or `vi_lo` is seen. The cause is kept in STATUS bits 7 to 9. The sequencer never searches again by itself, so the bank code never moves under traffic. A host that sees a sticky loss of lock must write restart to search again. The restart turns the oscillator off, so `fclk` stops for about 190 us.
+Lock is declared after 4 windows in a row within one count of the window, with neither vi flag seen. From then on the detector keeps a running difference of `fb_half` against `ref_half` and drops lock when that difference spreads by 2 counts (four feedback slips) or when `vi_hi` or `vi_lo` is seen. The cause is kept in STATUS bits 7 to 9. The sequencer never searches again by itself, so the bank code never moves under traffic. A host that sees a sticky loss of lock must write restart to search again. The restart turns the oscillator off, so `fclk` stops for about 220 us.
 
-From reset release to the lock flag the model gives 189.6 us (`cold_start`), the same at every corner because every wait is a fixed count. The worst case is the lowest reference (121.875 MHz), where each cycle is longest. The logic bench reaches READY in about 11700 `ref_half` cycles (187 us at 125 MHz).
+From reset release to the lock flag the model gives 189.6 us (`cold_start`), the same at every corner because every wait is a fixed count. The worst case is the lowest reference (121.875 MHz), where each cycle is longest. The logic bench reaches READY in about 13700 `ref_half` cycles (219 us at 125 MHz).
 
 ## Performance
 
