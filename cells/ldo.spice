@@ -1,0 +1,82 @@
+.subckt ldo vdd vss en ib vref vosc
+
+* ENABLE
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, en is static
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the pass device off
+xbiasoff ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes ib, so the tail and the minimum load turn off
+xdriveoff drive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate driver off
+xdischarge vosc enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the decoupling in about 1 us
+
+* BIAS
+xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 20 uA
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ four units: 80 uA
+xminimum vosc ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=25 ad=29 as=29 pd=205.8 ps=205.8 $ 25 units: 500 uA minimum load, the pass device's gm near 9 mS with the oscillator off
+
+* ERROR AMPLIFIER
+* A symmetrical OTA, so the driver's gate can sit at its own Vgs at every corner
+* whatever the inputs' common mode. fb pulls the driver down through the NMOS mirror.
+xinfb left fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ gm/ID 15 at 40 uA, 40 um2 of gate for flicker
+xinref right filtered tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xinfb
+xleft left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ LVT, so the pair keeps 0.5 V across it at ss and -40 C; 1 uA/um
+xright right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
+xleftcopy turn left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
+xrightcopy drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xright
+xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 10 at 40 uA
+xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xturn
+
+* LAG NETWORK
+* Above the zero the amplifier's gain is its gm times the series resistor, which
+* with the decoupling sets the crossover; below it the OTA's own output resistance
+* gives the DC gain. The cap sits on vss like the driver's source.
+xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=9.1 $ about 3 kOhm
+xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=750 l=20 nf=75 $ LVT MOS cap, 15000 um2, about 120 pF: the zero near 0.9 MHz; LVT stays inverted at the driver's 0.5 V
+
+* GATE DRIVER
+* The pass device mirrors xsense twenty times, so its gate hangs from vdd
+* through one diode's 1/gm and follows vdd at every frequency.
+xdriver gate drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 26 to 200 uA, oscillator off to full load
+xsense gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=323 ps=323 $ one twentieth of the pass device, its gm puts the gate pole near 60 MHz
+
+* PASS DEVICE
+xpass vosc gate vdd vdd sky130_fd_pr__pfet_01v8 w=3200 l=0.35 nf=320 ad=928 as=928 pd=6458 ps=6458 $ 1.25 uA/um at 4 mA, ss and -40 C: gm/ID 13, gm/gds about 25 with 0.2 V across it
+
+* FEEDBACK DIVIDER
+* The benches break the loop at vloop, a 0 V source between vosc and the divider.
+* vosc = vref (1 + 2/11), 1.418 V for 1.2 V; the ratio is set by the count of equal units.
+vloop vosc divider 0
+xtop1 divider top1 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit, about 5 kOhm
+xtop2 top1 fb vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot1 fb bot1 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot2 bot1 bot2 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot3 bot2 bot3 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot4 bot3 bot4 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot5 bot4 bot5 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot6 bot5 bot6 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot7 bot6 bot7 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot8 bot7 bot8 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot9 bot8 bot9 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot10 bot9 bot10 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xbot11 bot10 vss vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+
+* DECOUPLING
+xdecouple vss vosc vss vss sky130_fd_pr__nfet_01v8 w=8000 l=10 nf=800 $ MOS cap, 80000 um2, about 600 pF
+
+* REFERENCE FILTER
+xfilter vref filtered vss sky130_fd_pr__res_high_po w=0.35 l=700 $ about 650 kOhm, with 40 pF a pole near 6 kHz
+xhold vss filtered vss vss sky130_fd_pr__nfet_01v8 w=250 l=20 nf=25 $ MOS cap, 5000 um2, about 40 pF
+
+* FAST CHARGE
+* The filter's time constant is about 26 us, so it is bypassed for about the
+* first 2 us after en rises. An NMOS passes 1.2 V poorly from 1.71 V, so the
+* bypass has an LVT NMOS and an LVT PMOS path.
+xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=400 $ 1.26 MOhm xhigh_po at tt
+xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF MIM, about 2 us to the inverter's threshold
+xdelayreset late enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the timer while disabled
+xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xbypassn1 vref en bypassn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while en is high and late low
+xbypassn2 bypassn lateb filtered vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns off once late has risen
+xbypassp1 vref enb bypassp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum LVT PMOS length, carries most of the charge
+xbypassp2 bypassp late filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns off once late has risen
+.ends ldo
