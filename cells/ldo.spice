@@ -4,33 +4,31 @@
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, en is static
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the pass device off
-xbiasoff ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes ib, so the tail and the minimum load turn off
+xbiasoff ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes ib, so the tail turns off
 xdriveoff drive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate driver off
-xdischarge vosc enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the decoupling in about 1 us
 
 * BIAS
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 20 uA
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ four units: 80 uA
-xminimum vosc ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=25 ad=29 as=29 pd=205.8 ps=205.8 $ 25 units: 500 uA minimum load, the pass device's gm near 9 mS with the oscillator off
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ eight units: 160 uA, set by the OTA's thermal noise
 
 * ERROR AMPLIFIER
 * A symmetrical OTA, so the driver's gate can sit at its own Vgs at every corner
 * whatever the inputs' common mode. fb pulls the driver down through the NMOS mirror.
-xinfb left fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ gm/ID 15 at 40 uA, 40 um2 of gate for flicker
-xinref right filtered tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xinfb
-xleft left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ LVT, so the pair keeps 0.5 V across it at ss and -40 C; 1 uA/um
-xright right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
-xleftcopy turn left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
-xrightcopy drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xright
-xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 10 at 40 uA
-xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xturn
+xinfb left fb tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion at 80 uA, gm near 1.6 mS; 160 um2 of gate for flicker
+xinref right filtered tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ matches xinfb
+xleft left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 2 uA/um at L 2, gm/ID near 8 so the loads add little noise; LVT leaves the pair 0.4 V at ss and -40 C
+xright right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
+xleftcopy turn left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
+xrightcopy drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xright
+xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ gm/ID near 6 at 80 uA, 48 um2 for flicker
+xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matches xturn
 
 * LAG NETWORK
 * Above the zero the amplifier's gain is its gm times the series resistor, which
 * with the decoupling sets the crossover; below it the OTA's own output resistance
 * gives the DC gain. The cap sits on vss like the driver's source.
-xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=9.1 $ about 3 kOhm
-xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=750 l=20 nf=75 $ LVT MOS cap, 15000 um2, about 120 pF: the zero near 0.9 MHz; LVT stays inverted at the driver's 0.5 V
+xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=4.3 $ about 1.4 kOhm
+xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=1050 l=20 nf=105 $ LVT MOS cap, 21000 um2, about 170 pF: the zero near 0.7 MHz; LVT stays inverted at the driver's 0.5 V
 
 * GATE DRIVER
 * The pass device mirrors xsense twenty times, so its gate hangs from vdd
@@ -44,20 +42,22 @@ xpass vosc gate vdd vdd sky130_fd_pr__pfet_01v8 w=3200 l=0.35 nf=320 ad=928 as=9
 * FEEDBACK DIVIDER
 * The benches break the loop at vloop, a 0 V source between vosc and the divider.
 * vosc = vref (1 + 2/11), 1.418 V for 1.2 V; the ratio is set by the count of equal units.
+* Its 400 uA is the minimum load that keeps the loop stable with the oscillator
+* off, and its low resistance keeps its noise at fb near 3 nV/sqrt(Hz).
 vloop vosc divider 0
-xtop1 divider top1 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit, about 5 kOhm
-xtop2 top1 fb vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot1 fb bot1 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot2 bot1 bot2 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot3 bot2 bot3 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot4 bot3 bot4 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot5 bot4 bot5 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot6 bot5 bot6 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot7 bot6 bot7 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot8 bot7 bot8 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot9 bot8 bot9 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot10 bot9 bot10 vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
-xbot11 bot10 vss vss sky130_fd_pr__res_high_po w=1 l=15 $ unit
+xtop1 divider top1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit, about 270 Ohm
+xtop2 top1 fb vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot1 fb bot1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot2 bot1 bot2 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot3 bot2 bot3 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot4 bot3 bot4 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot5 bot4 bot5 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot6 bot5 bot6 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot7 bot6 bot7 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot8 bot7 bot8 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot9 bot8 bot9 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot10 bot9 bot10 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot11 bot10 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 
 * DECOUPLING
 xdecouple vss vosc vss vss sky130_fd_pr__nfet_01v8 w=8000 l=10 nf=800 $ MOS cap, 80000 um2, about 600 pF
