@@ -20,14 +20,14 @@ xleft left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.
 xright right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
 xleftcopy turn left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
 xrightcopy drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xright
-xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ gm/ID near 6 at 80 uA, 48 um2 for flicker
-xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matches xturn
+xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 160 um2 for flicker; its Vgs near the driver's at full load, so both PMOS copies see one Vds and vdd moves neither current more
+xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xturn
 
 * LAG NETWORK
 * Above the zero the amplifier's gain is its gm times the series resistor, which
 * with the decoupling sets the crossover; below it the OTA's own output resistance
 * gives the DC gain. The cap sits on vss like the driver's source.
-xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=4.3 $ about 1.4 kOhm
+xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=7.3 $ about 2.4 kOhm
 xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=1050 l=20 nf=105 $ LVT MOS cap, 21000 um2, about 170 pF: the zero near 0.7 MHz; LVT stays inverted at the driver's 0.5 V
 
 * GATE DRIVER
@@ -60,7 +60,7 @@ xbot10 bot9 bot10 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot11 bot10 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 
 * DECOUPLING
-xdecouple vss vosc vss vss sky130_fd_pr__nfet_01v8 w=8000 l=10 nf=800 $ MOS cap, 80000 um2, about 600 pF
+xdecouple vss vosc vss vss sky130_fd_pr__nfet_01v8 w=10700 l=10 nf=1070 $ MOS cap, 107000 um2, about 800 pF
 
 * REFERENCE FILTER
 xfilter vref filtered vss sky130_fd_pr__res_high_po w=0.35 l=700 $ about 650 kOhm, with 40 pF a pole near 6 kHz
