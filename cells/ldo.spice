@@ -14,13 +14,15 @@ xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=6
 * ERROR AMPLIFIER
 * A symmetrical OTA, so the driver's gate can sit at its own Vgs at every corner
 * whatever the inputs' common mode. fb pulls the driver down through the NMOS mirror.
+* The turn mirror's Vgs is close to the driver's at full load, so both PMOS copies
+* see one Vds and a move of vdd changes neither current more than the other.
 xinfb left fb tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion at 80 uA, gm near 1.6 mS; 160 um2 of gate for flicker
 xinref right filtered tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ matches xinfb
 xleft left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 2 uA/um at L 2, gm/ID near 8 so the loads add little noise; LVT leaves the pair 0.4 V at ss and -40 C
 xright right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
 xleftcopy turn left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xleft
 xrightcopy drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xright
-xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 160 um2 for flicker; its Vgs near the driver's at full load, so both PMOS copies see one Vds and vdd moves neither current more
+xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 160 um2 for flicker, Vgs near the driver's
 xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ matches xturn
 
 * LAG NETWORK
@@ -28,12 +30,12 @@ xturncopy drive turn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11
 * with the decoupling sets the crossover; below it the OTA's own output resistance
 * gives the DC gain. The cap sits on vss like the driver's source.
 xlagres drive lag vss sky130_fd_pr__res_high_po w=1 l=7.3 $ about 2.4 kOhm
-xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=1050 l=20 nf=105 $ LVT MOS cap, 21000 um2, about 170 pF: the zero near 0.7 MHz; LVT stays inverted at the driver's 0.5 V
+xlagcap vss lag vss vss sky130_fd_pr__nfet_01v8_lvt w=1050 l=20 nf=105 $ LVT MOS cap, 21000 um2, about 170 pF, the zero near 400 kHz; LVT stays inverted at 0.5 V
 
 * GATE DRIVER
 * The pass device mirrors xsense twenty times, so its gate hangs from vdd
 * through one diode's 1/gm and follows vdd at every frequency.
-xdriver gate drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 26 to 200 uA, oscillator off to full load
+xdriver gate drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 13 to 215 uA, oscillator off to full load
 xsense gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=323 ps=323 $ one twentieth of the pass device, its gm puts the gate pole near 60 MHz
 
 * PASS DEVICE
@@ -42,10 +44,11 @@ xpass vosc gate vdd vdd sky130_fd_pr__pfet_01v8 w=3200 l=0.35 nf=320 ad=928 as=9
 * FEEDBACK DIVIDER
 * The benches break the loop at vloop, a 0 V source between vosc and the divider.
 * vosc = vref (1 + 2/11), 1.418 V for 1.2 V; the ratio is set by the count of equal units.
-* Its 400 uA is the minimum load that keeps the loop stable with the oscillator
-* off, and its low resistance keeps its noise at fb near 3 nV/sqrt(Hz).
+* Its 260 uA is the minimum load that keeps the loop stable with the oscillator
+* off and empties the decoupling while en is low; its low resistance keeps its
+* noise at fb near 3 nV/sqrt(Hz).
 vloop vosc divider 0
-xtop1 divider top1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit, about 270 Ohm
+xtop1 divider top1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit, about 420 Ohm
 xtop2 top1 fb vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot1 fb bot1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot2 bot1 bot2 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
