@@ -4,13 +4,14 @@ Bias currents and start-up
 .option method=trap
 
 * SUPPLY AND ENABLE
-* en rises at 200 ns through 50 Ohm of poly with a 200 ps edge.
+* en rises at 200 ns through 50 Ohm of poly with a 200 ps edge. The dc value
+* holds en high in the operating points after the transient.
 Vsupply vdd 0 {vdd}
-Ven en_source 0 pwl(0 0 200n 0 200.2n {vdd})
+Ven en_source 0 dc {vdd} pwl(0 0 200n 0 200.2n {vdd})
 XRen en_source en sky130_fd_pr__res_generic_po w=1 l=1
 
 * BIAS CELL
-Xbias vdd 0 en tail_sense div1_sense div2_sense c2c1_sense c2c2_sense cpp_sense cpi_sense det_sense mon_sense ib_ldo vref bias
+Xbias vdd 0 en tail_sense div1_sense div2_sense c2c1_sense c2c2_sense cpp_sense cpi_sense det_sense mon_sense ldo_sense vref bias
 
 * SENSE SOURCES
 Vtail tail_sense ib_tail 0
@@ -22,6 +23,7 @@ Vcpp cpp_sense ib_cpp 0
 Vcpi cpi_sense ib_cpi 0
 Vdet det_sense ib_det 0
 Vmon mon_sense ib_mon 0
+Vldo ldo_sense ib_ldo 0
 
 * LOADS
 * The oscillator tail drains through 400 Ohm of poly, near the tank's common node.
@@ -39,6 +41,9 @@ Xmonitor vdd 0 vi ib_mon vi_hi vi_lo vi_mon
 * The detector's input is a diode at L 0.5 until its cell is in the library.
 XMdetector ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The regulator's amplifier tail is a diode like the detector's until its cell is in the library.
+XMregulator_amp ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
@@ -49,7 +54,7 @@ let off = abs(i(vtail)) + abs(i(vdiv1)) + abs(i(vdiv2)) + abs(i(vc2c1)) + abs(i(
 + + abs(i(vcpp)) + abs(i(vcpi)) + abs(i(vdet)) + abs(i(vmon))
 meas tran off_na find off at=190n
 let off_na = 1e9 * off_na
-foreach source tail div1 div2 c2c1 c2c2 cpp cpi det mon
+foreach source tail div1 div2 c2c1 c2c2 cpp cpi det mon ldo
   meas tran settled_$source find i(v$source) at=3u
 end
 let tail_ua = 1e6 * settled_tail
@@ -61,6 +66,8 @@ let cpp_ua = 1e6 * settled_cpp
 let cpi_ua = 1e6 * settled_cpi
 let det_ua = 1e6 * settled_det
 let mon_ua = 1e6 * settled_mon
+let ldo_ua = 1e6 * settled_ldo
+meas tran vref_settled find v(vref) at=3u
 
 * start-up: last time any output is more than 2 % from its settled value
 let error_tail = abs(i(vtail) / settled_tail - 1)
@@ -85,5 +92,38 @@ echo "ib_det_ua = $&det_ua"
 echo "ib_mon_ua = $&mon_ua"
 echo "disabled_na = $&off_na"
 echo "startup_ns = $&startup_ns"
+echo "ib_ldo_ua = $&ldo_ua"
+echo "vref_v = $&vref_settled"
+
+* vref over the supply range at the corner's temperature, then at both temperature ends
+meas tran supply_nominal find v(vdd) at=3u
+set nominal = "$&supply_nominal"
+setplot const
+let supply = vector(2)
+let supply[0] = 1.71
+let supply[1] = 1.89
+let reference = vector(2)
+let index = 0
+while index < 2
+  let level = supply[index]
+  alter vsupply dc = $&level
+  alter ven dc = $&level
+  op
+  let const.reference[const.index] = v(vref)
+  setplot const
+  let index = index + 1
+end
+let line_mv = 1e3 * abs(reference[1] - reference[0])
+echo "vref_line_mv = $&line_mv"
+alter vsupply dc = $nominal
+alter ven dc = $nominal
+option temp = -40
+op
+let cold = v(vref)
+echo "vref_cold_v = $&cold"
+option temp = 125
+op
+let hot = v(vref)
+echo "vref_hot_v = $&hot"
 .endc
 .end

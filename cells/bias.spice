@@ -74,17 +74,86 @@ XMmon ib_mon pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * OSCILLATOR SUPPLY REFERENCE
-* vref is a PMOS diode's |Vgs| at the constant-gm current, referred to vss, so
-* it does not follow vdd. First cut, not yet line-regulated.
 * 8 fingers: 20 uA for the regulator's error amplifier
 XMldo ib_ldo pcore vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=8
 + ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 4 fingers: 10 uA into the reference diode
-XMref_feed vref pcore vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-* gm/ID about 8 at L 2, |Vgs| near 0.8 V
-XMref_diode vss vss vref vref sky130_fd_pr__pfet_01v8 w=2 l=2
+
+* BANDGAP CORE
+* The amplifier holds bg_a_top and bg_b_top equal, so the 12.3 kOhm resistor
+* carries the 8:1 PNP pair's delta Vbe and each branch a PTAT 4.9 uA. bg_a_top
+* is Vbe plus 6.4 times delta Vbe, about 1.17 V.
+* Low-Vt PMOS for about 0.7 V of |Vgs|: the standard device needs 1.3 V at ss,
+* -40 C, which leaves the amplifier no headroom at 1.71 V. L 4 for matching and
+* output resistance.
+XMbg_a bg_a_top bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* matches Mbg_a
+XMbg_b bg_b_top bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 78.6 kOhm: 6.4 times the PTAT resistor, for a flat bg_a_top
+XRbg_lift_a bg_a_top bg_a vss sky130_fd_pr__res_high_po w=0.35 l=78
+* matches Rbg_lift_a
+XRbg_lift_b bg_b_top bg_b vss sky130_fd_pr__res_high_po w=0.35 l=78
+* 12.3 kOhm: 60 mV of delta Vbe at 4.9 uA
+XRbg_ptat bg_b bg_c vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+XQbg_a vss vss bg_a sky130_fd_pr__pnp_05v5_W0p68L0p68
+* eight units: ln 8 of Vt across Rbg_ptat
+XQbg_b1 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b2 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b3 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b4 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b5 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b6 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b7 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQbg_b8 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* VREF OUTPUT
+* A replica of the a branch outside the loop. Its PMOS sees the same drain
+* voltage as Mbg_a at every supply, so their output conductances cancel, and
+* vref's own resistance is 84 kOhm instead of about 0.7 MOhm at bg_a_top.
+* vref carries no DC load: only gates hang on it.
+XMbg_out vref bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* matches Rbg_lift_a
+XRbg_out vref bg_d vss sky130_fd_pr__res_high_po w=0.35 l=78
+XQbg_out vss vss bg_d sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* BANDGAP AMPLIFIER
+* one core unit: 10 uA tail
+XMbg_amp_tail bg_amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf=2
++ ad=1.131 as=1.131 pd=8.38 ps=8.38
+* L 2 for gain: vref's line sensitivity is the amplifier's offset change times 7
+XMbg_amp_plus bg_amp_diode bg_b_top bg_amp_tail vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=2
++ ad=3.074 as=3.074 pd=21.78 ps=21.78
+* matches Mbg_amp_plus
+XMbg_amp_minus bg_gate bg_a_top bg_amp_tail vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 nf=2
++ ad=3.074 as=3.074 pd=21.78 ps=21.78
+* same device and current as Mbg_a, so the diode sits at bg_gate
+XMbg_amp_diode bg_amp_diode bg_amp_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* matches Mbg_amp_diode
+XMbg_amp_load bg_gate bg_amp_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 1 pF MIM to vdd: dominant pole, overdamped at tt, slow and fast
+XCbg_compensation bg_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* BANDGAP START-UP
+* bg_kick pulls bg_gate down only while bg_a_top sits near vss.
+* long and weak: about 1 uA, loses to Mbg_start_sense
+XMbg_start_pull bg_kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbg_start_sense bg_kick bg_a_top vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 2: weak, so bg_gate is not dragged far below its working point before
+* the amplifier's tail current is up
+XMbg_start_kick bg_gate bg_kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* holds the bandgap off while en is low
+XMbg_shut bg_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeps the start-up off
+XMbg_shut_kick bg_kick en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * V/R REFERENCE FOR THE PUMPS
 * The set point is vdd/2 across an xhigh_po resistor, so Ip times the filter's
@@ -163,10 +232,24 @@ XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 
 * TAIL REFERENCE
 * The oscillator's frequency follows its tail current through the amplitude, so
-* the tail gets a fraction of vdd across a res_high_po resistor rather than the
-* constant-gm current, which rises 75 % from -40 to 125 C. The res_high_po TC of
-* +0.5e-3/K leaves the tail 8 % lower at 125 C than at -40 C, the direction that
-* offsets a little of the varactors' own drift.
+* the tail is a set point from the bandgap across a res_high_po resistor rather
+* than the constant-gm current, which rises 75 % from -40 to 125 C, or a fraction
+* of vdd, which pushes the oscillator. vref itself is flat, and across
+* res_high_po (+0.5e-3/K) it would leave the tail 8 % lower at 125 C, so the set
+* point is a PTAT current into a Vbe and resistor network that rises by the
+* resistor's own coefficient.
+
+* TAIL SET POINT
+* one bandgap unit: 4.9 uA PTAT
+XMbg_set tail_set_point bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 240 kOhm: the set point is 0.69 of Vbe plus 110 kOhm of PTAT drop, 0.89 V at 27 C
+XRset_ground tail_set_point vss vss sky130_fd_pr__res_high_po w=0.35 l=240
+* 110 kOhm: sets the slope, 0.84 V at -40 C and 0.93 V at 125 C
+XRset_ptat tail_set_point bg_e vss sky130_fd_pr__res_high_po w=0.35 l=110
+XQbg_set vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* TAIL AMPLIFIER
 * one core unit: 10 uA tail
 XMtail_amp_tail tail_amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf=2
 + ad=1.131 as=1.131 pd=8.38 ps=8.38
@@ -211,15 +294,8 @@ XMtail10 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 * holds the tail units off while en is low
 XMtail_shut tail_regulate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 250 Ohm against 200 kOhm
-XMtail_shut_divider tail_divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 40 kOhm res_high_po: 22.5 uA at vdd/2
-XRtail tail_top vss vss sky130_fd_pr__res_high_po w=0.35 l=42.6
-* 200 kOhm pair: vdd/2 set point for 4.5 uA
-XRtail_divider_top vdd tail_set_point vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-* matches the upper half
-XRtail_divider_bottom tail_set_point tail_divider_foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+* 42.6 kOhm res_high_po: 20.9 uA at the 0.89 V set point
+XRtail tail_top vss vss sky130_fd_pr__res_high_po w=0.35 l=41.8
 * 3 pF MIM to vdd: dominant pole of the tail loop
 XCtail_compensation tail_regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
