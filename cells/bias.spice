@@ -304,10 +304,12 @@ XCtail_compensation tail_regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XRs source_rs vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.85
 * 45 kOhm xhigh_po: 20 uA at vdd/2, the filter resistor's own material
 XRset resistor_top vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.27
-* 100 kOhm pair: vdd/2 set point for 9 uA
-XRdivider_top vdd set_point vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+* 100 kOhm pair: vdd/2 set point for 9 uA. res_high_po, because with the foot
+* switch off two xhigh_po bodies leave set_point without a DC path in ngspice
+* (singular matrix at the start of source stepping).
+XRdivider_top vdd set_point vss sky130_fd_pr__res_high_po w=0.35 l=99.2
 * matches the upper half
-XRdivider_bottom set_point divider_foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+XRdivider_bottom set_point divider_foot vss sky130_fd_pr__res_high_po w=0.35 l=99.2
 * 3 pF MIM to vdd: dominant pole of the V/R loop, 70 degrees with the pole at resistor_top
 XCcompensation regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
