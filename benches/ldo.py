@@ -11,10 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tomvara import ldo, oscillator, spice  # noqa: E402
 
 TEMPERATURES = (-40, 125)    # run beside the corner's own
-REFERENCE = 1.2              # V, the bias cell's vref at nominal
-SPREAD = 0.04                # its process and temperature spread, either way
 FULL_LOAD = 4e-3             # A, the dropout's load
-EXTRA = 0.5e-3               # A beside the oscillator's tail for the full load
+EXTRA = 1.2e-3               # A beside the oscillator's tail, 4 mA or more with the least tail
 CODE = 8
 SWEEP = "dec 20 100 100meg"
 NOISE_SWEEP = "dec 20 100k 10meg"
@@ -27,17 +25,15 @@ def circuit(setup):
     """The regulator with the oscillator on transistors as its load.
 
     The coil's centre tap is on vosc here only; the tank's own vdd port and
-    every other block stay on vdd. The bias cell's vref is left on its own node
-    and an ideal source feeds the regulator.
+    every other block stay on vdd. vref and ib come from the bias cell.
     """
     half = setup.vdd / 2
     wires = oscillator.tank_wiring(setup)
-    ports = " ".join("vref_bias" if port == "vref" else port for port in oscillator.BIAS_PORTS)
+    ports = " ".join(oscillator.BIAS_PORTS)
     text = [f"vdd vdd 0 {setup.vdd}\n",
             "* the regulator's own supply and bias current, sensed\n",
             "vsense_ldo vdd vdd_ldo 0\n",
             "vsense_ib ib_ldo ib_sense 0\n",
-            f"vref_source vref 0 {REFERENCE}\n",
             "xldo vdd_ldo 0 en ib_sense vref vosc ldo\n",
             "iprobe 0 vosc dc 0 ac 0\n",
             "iextra vosc 0 dc 0\n",
@@ -77,7 +73,6 @@ echo "{name}_ib = $&i(vsense_ib)"
 
 
 def deck(setup, temperature, name):
-    high, low = REFERENCE * (1 + SPREAD), REFERENCE * (1 - SPREAD)
     return (setup.preamble(f"Regulator on the oscillator at {temperature:g} C", temperature)
             + circuit(setup) + f"""
 .control
@@ -85,10 +80,8 @@ set num_threads=1
 * The noise analysis solves its own operating point without gmin stepping.
 option itl1=1000
 
-* LEAST HEADROOM
-* The high end of the reference's spread, with the tail and the extra load
-* making up the full load for the dropout.
-alter @vref_source[dc] = {high:.5f}
+* FULL LOAD
+* The tail and the extra load make up the full load for the dropout.
 alter @iextra[dc] = {EXTRA}
 {operating("full")}alter @iextra[dc] = 0
 {operating("on")}
@@ -103,12 +96,8 @@ setplot previous
 wrdata {name}_noise.dat onoise_spectrum
 alter @vdd[acmag] = 0
 
-* LOW END OF THE REFERENCE
-alter @vref_source[dc] = {low:.5f}
-{operating("low")}
 * OSCILLATOR OFF
 alter @vinvco_en[dc] = {setup.vdd}
-alter @vref_source[dc] = {high:.5f}
 {operating("off")}{loop_runs(name, "off")}.endc
 .end
 """)
@@ -116,7 +105,7 @@ alter @vref_source[dc] = {high:.5f}
 
 def scalars(log):
     values = {name: float(value) for name, value in SCALAR.findall(log)}
-    wanted = [f"{run}_{part}" for run in ("full", "on", "low", "off") for part in ("vosc", "supply", "ib")]
+    wanted = [f"{run}_{part}" for run in ("full", "on", "off") for part in ("vosc", "supply", "ib")]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise spice.SimulationError(f"the log holds no {', '.join(missing)}")
@@ -156,7 +145,7 @@ def run(setup, temperature):
     for at in ZOUT_AT:
         row[f"zout_{at / 1e6:g}mhz_ohm"] = ldo.magnitude_at(on_frequency, zout, at)
     row["noise_nv"] = noise_density(folder, name) * 1e9
-    row["vosc_low_v"] = values["low_vosc"]
+    row["vosc_low_v"] = min(values["on_vosc"], values["off_vosc"])
     row["vosc_high_v"] = max(values["on_vosc"], values["off_vosc"])
     row["dropout_mv"] = (setup.vdd - values["full_vosc"]) * 1e3
     row["quiescent_ua"] = (values["off_supply"] + values["off_ib"]) * 1e6
@@ -176,9 +165,9 @@ def main():
         for row in rows:
             writer.writerow({key: f"{value:.6g}" for key, value in row.items()})
     for row in rows:
-        if row["dropout_mv"] < 0 or row["tail_ma"] * 1e-3 + EXTRA < FULL_LOAD * 0.95:
-            print(f"note: at {row['temperature']:g} C the full load was {row['tail_ma'] + EXTRA * 1e3:.2f} mA",
-                  file=sys.stderr)
+        if row["tail_ma"] * 1e-3 + EXTRA < FULL_LOAD:
+            raise spice.SimulationError(f"at {row['temperature']:g} C the dropout's load was "
+                                        f"{row['tail_ma'] + EXTRA * 1e3:.2f} mA, under {FULL_LOAD * 1e3:g} mA")
 
     worst = {key: [row[key] for row in rows] for key in rows[0]}
     spice.figure("psrr_min_db", min(worst["psrr_min_db"]))

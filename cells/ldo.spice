@@ -43,13 +43,14 @@ xpass vosc gate vdd vdd sky130_fd_pr__pfet_01v8 w=3200 l=0.35 nf=320 ad=928 as=9
 
 * FEEDBACK DIVIDER
 * The benches break the loop at vloop, a 0 V source between vosc and the divider.
-* vosc = vref (1 + 2/11), 1.418 V for 1.2 V; the ratio is set by the count of equal units.
-* Its 260 uA is the minimum load that keeps the loop stable with the oscillator
-* off and empties the decoupling while en is low; its low resistance keeps its
-* noise at fb near 3 nV/sqrt(Hz).
+* vosc = vref (1 + 4/19), 1.420 V on the bandgap's 1.173 V at tt; the ratio is set
+* by the count of equal units. Its 150 uA is the minimum load that keeps the loop
+* stable with the oscillator off and empties the decoupling while en is low.
 vloop vosc divider 0
-xtop1 divider top1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit, about 420 Ohm
-xtop2 top1 fb vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xtop1 divider top1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit, about 400 Ohm
+xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xtop3 top2 top3 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xtop4 top3 fb vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot1 fb bot1 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot2 bot1 bot2 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot3 bot2 bot3 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
@@ -60,7 +61,15 @@ xbot7 bot6 bot7 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot8 bot7 bot8 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot9 bot8 bot9 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 xbot10 bot9 bot10 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
-xbot11 bot10 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot11 bot10 bot11 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot12 bot11 bot12 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot13 bot12 bot13 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot14 bot13 bot14 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot15 bot14 bot15 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot16 bot15 bot16 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot17 bot16 bot17 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot18 bot17 bot18 vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
+xbot19 bot18 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ unit
 
 * DECOUPLING
 xdecouple vss vosc vss vss sky130_fd_pr__nfet_01v8 w=10700 l=10 nf=1070 $ MOS cap, 107000 um2, about 800 pF
