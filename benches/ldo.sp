@@ -3,26 +3,29 @@ Oscillator supply regulator
 .include cells.spice
 .option method=trap
 
-* SUPPLY, REFERENCE AND BIAS
-* vref is ideal here and ib stands in for the bias cell's 20 uA output. The
-* enable run has its own supply, so the quiescent current is the loop's alone.
+* SUPPLY AND BIAS
+* Each regulator has its own bias cell, whose other outputs run into vss. The
+* enable run has its own supply, and the loop's supply and ib are sensed, so
+* the quiescent current is the regulator's alone.
 Vsupply vdd 0 {vdd}
-Vref vref 0 1.2
-Iib vdd ib 20u
+Xbias vdd 0 vdd 0 0 0 0 0 0 0 0 0 ib_bias vref bias
+Vsense vdd vdd_reg 0
+Vsense_ib ib_bias ib 0
 Vstart_supply vdd_start 0 {vdd}
-Iib_start vdd_start ib_start 20u
+Xbias_start vdd_start 0 en 0 0 0 0 0 0 0 0 0 ib_start vref_start bias
 
 * REGULATOR AT ITS OPERATING POINT
-* 405 Ohm draws 3.5 mA at 1.418 V; iprobe injects current for the loop gain.
-Xreg vdd 0 vdd ib vref vosc ldo
+* 405 Ohm draws 3.5 mA at 1.42 V; iprobe injects current for the loop gain.
+Xreg vdd_reg 0 vdd ib vref vosc ldo
 Rload vosc 0 405
 Iprobe 0 vosc dc 0 ac 0
 
 * ENABLE TRANSIENT
-* en rises at 1 us, the oscillator's 3.5 mA steps in at 60 us.
+* en rises at 1 us for the bias cell and the regulator together, and the
+* oscillator's 3.5 mA steps in at 200 us.
 Ven en 0 pwl(0 0 1u 0 1.0002u {vdd})
-Xstart vdd_start 0 en ib_start vref vstart ldo
-Istep vstart 0 pwl(0 0 60u 0 60.02u 3.5m)
+Xstart vdd_start 0 en ib_start vref_start vstart ldo
+Istep vstart 0 pwl(0 0 200u 0 200.02u 3.5m)
 
 .control
 set num_threads=1
@@ -32,6 +35,8 @@ op
 let vosc_v = v(vosc)
 let dropout_mv = 1e3 * (v(vdd) - v(vosc))
 set vosc_v = $&vosc_v
+let vref_v = v(vref)
+set vref_v = $&vref_v
 set dropout_mv = $&dropout_mv
 
 * PSRR
@@ -67,10 +72,10 @@ set crossover_on_mhz = $&crossover_on_mhz
 alter @iprobe[acmag] = 0
 
 * OSCILLATOR OFF
-* Only the divider and the cell's own minimum load remain on vosc.
+* Only the divider remains on vosc.
 alter rload = 1g
 op
-let quiescent_ua = -1e6 * i(vsupply)
+let quiescent_ua = 1e6 * (i(vsense) + i(vsense_ib))
 set quiescent_ua = $&quiescent_ua
 alter @v.xreg.vloop[acmag] = 1
 ac dec 20 1k 100meg
@@ -92,19 +97,25 @@ set crossover_off_mhz = $&crossover_off_mhz
 
 * ENABLE AND LOAD STEP
 * Settled means within 2.5 mV of the value at the end of each interval.
-tran 5n 90u 0 20n
-meas tran enabled_v avg v(vstart) from=56u to=59.9u
+tran 5n 230u 0 20n
+meas tran enabled_v avg v(vstart) from=196u to=199.9u
 let enable_error = abs(v(vstart) - enabled_v)
-meas tran enable_last when enable_error=2.5m cross=last from=1u to=59.9u
+meas tran enable_last when enable_error=2.5m cross=last from=1u to=199.9u
 let enable_us = 1e6 * (enable_last - 1u)
-meas tran loaded_v avg v(vstart) from=86u to=90u
+meas tran reference_v avg v(vref_start) from=196u to=199.9u
+let reference_error = abs(v(vref_start) - reference_v)
+* the bias cell's vref within the same error referred to vref
+meas tran reference_last when reference_error=2.07m cross=last from=1u to=199.9u
+let reference_us = 1e6 * (reference_last - 1u)
+meas tran loaded_v avg v(vstart) from=226u to=230u
 let step_error = abs(v(vstart) - loaded_v)
-meas tran step_last when step_error=2.5m cross=last from=60u to=90u
-let step_us = 1e6 * (step_last - 60u)
-meas tran step_low min v(vstart) from=60u to=90u
+meas tran step_last when step_error=2.5m cross=last from=200u to=230u
+let step_us = 1e6 * (step_last - 200u)
+meas tran step_low min v(vstart) from=200u to=230u
 let undershoot_mv = 1e3 * (loaded_v - step_low)
 let load_shift_mv = 1e3 * (enabled_v - loaded_v)
 
+echo "vref_v = $vref_v"
 echo "vosc_v = $vosc_v"
 echo "dropout_mv = $dropout_mv"
 echo "quiescent_ua = $quiescent_ua"
@@ -115,6 +126,7 @@ echo "margin_on_deg = $margin_on_deg"
 echo "crossover_off_mhz = $crossover_off_mhz"
 echo "margin_off_deg = $margin_off_deg"
 echo "enable_us = $&enable_us"
+echo "reference_us = $&reference_us"
 echo "step_us = $&step_us"
 echo "undershoot_mv = $&undershoot_mv"
 echo "load_shift_mv = $&load_shift_mv"

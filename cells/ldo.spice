@@ -80,15 +80,18 @@ xhold vss filtered vss vss sky130_fd_pr__nfet_01v8 w=250 l=20 nf=25 $ MOS cap, 5
 
 * FAST CHARGE
 * The filter's time constant is about 26 us, so it is bypassed for about the
-* first 2 us after en rises. An NMOS passes 1.2 V poorly from 1.71 V, so the
-* bypass has an LVT NMOS and an LVT PMOS path.
-xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=400 $ 1.26 MOhm xhigh_po at tt
-xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF MIM, about 2 us to the inverter's threshold
+* first 26 us after en rises, which covers the bandgap's own start and settling
+* (its 84 kOhm output charges the filter cap meanwhile). An NMOS passes 1.2 V
+* poorly from 1.71 V, so the bypass has an LVT NMOS and an LVT PMOS path.
+xdelay en late vss sky130_fd_pr__res_xhigh_po w=0.69 l=1200 $ 3.8 MOhm xhigh_po at tt
+xdelaycap late vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF MIM, about 26 us to the inverter's threshold
 xdelayreset late enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the timer while disabled
 xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xsharpp sharp lateb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, a sharp edge for the PMOS path
+xsharpn sharp lateb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xbypassn1 vref en bypassn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while en is high and late low
 xbypassn2 bypassn lateb filtered vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns off once late has risen
 xbypassp1 vref enb bypassp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum LVT PMOS length, carries most of the charge
-xbypassp2 bypassp late filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns off once late has risen
+xbypassp2 bypassp sharp filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns off once late has risen
 .ends ldo
