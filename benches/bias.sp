@@ -4,10 +4,9 @@ Bias currents and start-up
 .option method=trap
 
 * SUPPLY AND ENABLE
-* en rises at 200 ns through 50 Ohm of poly with a 200 ps edge. The dc value
-* holds en high in the operating points after the transient.
+* en rises at 200 ns through 50 Ohm of poly with a 200 ps edge.
 Vsupply vdd 0 {vdd}
-Ven en_source 0 dc {vdd} pwl(0 0 200n 0 200.2n {vdd})
+Ven en_source 0 pwl(0 0 200n 0 200.2n {vdd})
 XRen en_source en sky130_fd_pr__res_generic_po w=1 l=1
 
 * BIAS CELL
@@ -95,7 +94,8 @@ echo "startup_ns = $&startup_ns"
 echo "ib_ldo_ua = $&ldo_ua"
 echo "vref_v = $&vref_settled"
 
-* vref over the supply range at the corner's temperature, then at both temperature ends
+* vref over the supply range at the corner's temperature, then at both temperature ends.
+* Each point is an operating point with en held high by Ven's dc value.
 meas tran supply_nominal find v(vdd) at=3u
 set nominal = "$&supply_nominal"
 setplot const

@@ -82,8 +82,8 @@ XMldo ib_ldo pcore vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=8
 * The amplifier holds bg_a_top and bg_b_top equal, so the 12.3 kOhm resistor
 * carries the 8:1 PNP pair's delta Vbe and each branch a PTAT 4.9 uA. bg_a_top
 * is Vbe plus 6.4 times delta Vbe, about 1.17 V.
-* Low-Vt PMOS for about 0.7 V of |Vgs|: the standard device needs 1.3 V at ss,
-* -40 C, which leaves the amplifier no headroom at 1.71 V. L 4 for matching and
+* Low-Vt PMOS, because the standard device needs 1.3 V of |Vgs| at ss and -40 C
+* and would leave the amplifier no headroom at 1.71 V. L 4 for matching and
 * output resistance.
 XMbg_a bg_a_top bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
 + ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -96,6 +96,7 @@ XRbg_lift_a bg_a_top bg_a vss sky130_fd_pr__res_high_po w=0.35 l=78
 XRbg_lift_b bg_b_top bg_b vss sky130_fd_pr__res_high_po w=0.35 l=78
 * 12.3 kOhm: 60 mV of delta Vbe at 4.9 uA
 XRbg_ptat bg_b bg_c vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+* one unit at 4.9 uA, Vbe 0.79 V at 27 C
 XQbg_a vss vss bg_a sky130_fd_pr__pnp_05v5_W0p68L0p68
 * eight units: ln 8 of Vt across Rbg_ptat
 XQbg_b1 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -111,11 +112,12 @@ XQbg_b8 vss vss bg_c sky130_fd_pr__pnp_05v5_W0p68L0p68
 * A replica of the a branch outside the loop. Its PMOS sees the same drain
 * voltage as Mbg_a at every supply, so their output conductances cancel, and
 * vref's own resistance is 84 kOhm instead of about 0.7 MOhm at bg_a_top.
-* vref carries no DC load: only gates hang on it.
+* Only gates may hang on vref, because any DC load moves it by 84 mV per uA.
 XMbg_out vref bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
 + ad=5.22 as=5.22 pd=36.58 ps=36.58
 * matches Rbg_lift_a
 XRbg_out vref bg_d vss sky130_fd_pr__res_high_po w=0.35 l=78
+* matches Qbg_a
 XQbg_out vss vss bg_d sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * BANDGAP AMPLIFIER
@@ -142,6 +144,7 @@ XCbg_compensation bg_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * long and weak: about 1 uA, loses to Mbg_start_sense
 XMbg_start_pull bg_kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
+* strong once bg_a_top is up, so bg_kick falls to near vss
 XMbg_start_sense bg_kick bg_a_top vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * L 2: weak, so bg_gate is not dragged far below its working point before
@@ -247,6 +250,7 @@ XMbg_set tail_set_point bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=
 XRset_ground tail_set_point vss vss sky130_fd_pr__res_high_po w=0.35 l=240
 * 110 kOhm: sets the slope, 0.84 V at -40 C and 0.93 V at 125 C
 XRset_ptat tail_set_point bg_e vss sky130_fd_pr__res_high_po w=0.35 l=110
+* one unit, as Qbg_a
 XQbg_set vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * TAIL AMPLIFIER
@@ -307,9 +311,9 @@ XRset resistor_top vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.27
 * 100 kOhm pair: vdd/2 set point for 9 uA. res_high_po, because with the foot
 * switch off two xhigh_po bodies leave set_point without a DC path in ngspice
 * (singular matrix at the start of source stepping).
-XRdivider_top vdd set_point vss sky130_fd_pr__res_high_po w=0.35 l=99.2
+XRdivider_top vdd set_point vss sky130_fd_pr__res_high_po w=0.35 l=99
 * matches the upper half
-XRdivider_bottom set_point divider_foot vss sky130_fd_pr__res_high_po w=0.35 l=99.2
+XRdivider_bottom set_point divider_foot vss sky130_fd_pr__res_high_po w=0.35 l=99
 * 3 pF MIM to vdd: dominant pole of the V/R loop, 70 degrees with the pole at resistor_top
 XCcompensation regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
