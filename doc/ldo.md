@@ -24,7 +24,7 @@ Above the lag zero the loop gain is
 
 T = beta gm1 R_lag N gm_driver R_out / (1 + s R_out C_out)
 
-with beta = 19/23 = 0.83, gm1 R_lag = 1.6 mS x 2.4 kOhm = 3.8, N gm_driver = 20 x 2 mS = 40 mS (the pass device's own gm) and C_out = 800 pF. The crossover is that gain times the output pole, beta gm1 R_lag N gm_driver / (2 pi C_out), about 25 MHz by this estimate and 11 to 17 MHz measured, because the pair and driver run at lower gm than the estimate. The gate pole near 60 MHz then costs about 15 degrees. Below the zero the OTA's output resistance raises the DC loop gain to 66 to 71 dB.
+with beta = 19/23 = 0.83, gm1 R_lag = 1.6 mS x 2.4 kOhm = 3.8, N gm_driver = 20 x 2 mS = 40 mS (the pass device's own gm) and C_out = 800 pF. The crossover is that gain times the output pole, beta gm1 R_lag N gm_driver / (2 pi C_out), about 25 MHz by this estimate and 11 to 17 MHz measured, because the pair and driver run at lower gm than the estimate. The gate pole near 60 MHz then costs about 15 degrees. Below the zero the OTA's output resistance raises the loop gain at 100 Hz to 67 to 73 dB with the oscillator on and 61 to 72 dB with it off.
 
 With the oscillator off the pass device carries the divider's 150 uA, its gm falls about tenfold and the crossover falls to 1.1 to 1.9 MHz, still above the lag zero, so the loop keeps 55 degrees or more.
 
@@ -93,6 +93,6 @@ At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator,
 ## Limitations
 
 - The output noise is 16 to 23 nV/sqrt(Hz) at 1 MHz, above the 10 nV/sqrt(Hz) that the plan's phase-noise estimate assumed. Most of it is the OTA's own noise inside the loop's bandwidth: with an earlier sizing, doubling the OTA's tail current took the block deck's figure at 1 MHz from 20.5 to 16.2 nV/sqrt(Hz). Halving it needs about four times the OTA's current, which the quiescent allowance does not leave at fast, or a lower-noise amplifier, so the noise budget must carry the regulator as it is.
-- Below 1 MHz the bandgap's own noise dominates, passed by the 6 kHz filter and the divider's gain of 1.21: the block deck at tt on b450792 gives 710 nV/sqrt(Hz) on `vosc` at 10 kHz and 64 nV/sqrt(Hz) at 100 kHz, falling 20 dB a decade. The loop suppresses it below 2 MHz, but a lower filter corner (more capacitance, since a longer bypass is then needed too) would take it down further if the noise budget asks.
+- Below 1 MHz the bandgap's own noise dominates, passed by the 6 kHz filter and the divider's gain of 1.21: the block deck at tt on b450792 gives 710 nV/sqrt(Hz) on `vosc` at 10 kHz and 64 nV/sqrt(Hz) at 100 kHz, falling 20 dB a decade. The PLL suppresses it inside its 2 MHz bandwidth, but a lower filter corner (more capacitance, since a longer bypass is then needed too) would take it down further if the noise budget asks.
 - 800 pF of MOS decoupling is 0.11 mm2, and the lag cap another 21000 um2.
 - The least in-band rejection at slow is 31.2 dB, 1.2 dB over the stretch row. More comes only from more decoupling or a higher crossover, which the gate pole limits.
