@@ -12,7 +12,7 @@ from tomvara import ldo, oscillator, spice  # noqa: E402
 
 TEMPERATURES = (-40, 125)    # run beside the corner's own
 FULL_LOAD = 4e-3             # A, the dropout's load
-EXTRA = 1.2e-3               # A beside the oscillator's tail, 4 mA or more with the least tail
+EXTRA = 1.5e-3               # A beside the oscillator's tail, 4 mA or more with the least tail (2.7 mA)
 CODE = 8
 SWEEP = "dec 20 100 100meg"
 NOISE_SWEEP = "dec 20 100k 10meg"

@@ -49,7 +49,7 @@ The loop gain is measured with Middlebrook's double injection at `vloop`. One AC
 
 For the AC runs the oscillator is held at its DC point, which is the symmetric one because the coil shorts both tank nodes to the centre tap. The pair and the real tail are linearised there. A vdd or `vosc` disturbance is common-mode to the tank and excites no differential mode, and the tank's resonance is far above the 100 MHz sweep, so the oscillation is not needed.
 
-The bench prints the worst over its temperatures. Each dropout runs at the tail's current plus 1.2 mA, 4 mA or more. `quiescent_ua` is the regulator's supply current and `ib` with the tail disabled. The noise is `.noise` of `vosc` at 1 MHz with every device of the deck on, the tail and bias cell included.
+The bench prints the worst over its temperatures. Each dropout runs at the tail's current plus 1.5 mA, 4 mA or more (the least tail, 2.7 mA, is at ff, 1.89 V, -40 C with the high passives). `quiescent_ua` is the regulator's supply current and `ib` with the tail disabled. The noise is `.noise` of `vosc` at 1 MHz with every device of the deck on, the tail and bias cell included.
 
 `benches/ldo.sp` is the plain block deck (`make ldo`, also in `make crossings`). It loads the regulator with 405 Ohm (3.5 mA) from its own bias cell and runs the operating point, the rejection, the loop gain with the load and without it, and the enable transient with a 3.5 mA step.
 
