@@ -11,7 +11,9 @@ come from a reading of the plan for the drawn tank and the noise budget;
 N3 was withdrawn (below the table). Cases H1 to H3, C1 and J1 come from a
 review of the calibrated loop as built, with the row benches run at points
 of the specification's range that neither CI nor the crossings visited,
-and cases P1 to P5 from a reading of the plan for the regulated tank. The last column
+cases P1 to P5 from a reading of the plan for the regulated tank, and cases
+K1 to K6 and Q1 to Q5 from a review of the sign-off over the range and a
+second reading of the regulator's plan. The last column
 names the test or run that covers each case. Where that part is not built yet, it gives the key
 of ``signoff/pending`` under which the case is carried.
 
@@ -416,8 +418,9 @@ of ``signoff/pending`` under which the case is carried.
        the tail is vdd/2 across res_high_po and pushes 83 to 249 MHz/V
        through the amplitude.
      - high
-     - The bias cell gains ``vref``, which does not follow vdd, and the
-       tail's set point moves to vosc or ``vref``. Not built yet.
+     - The bias cell gains ``vref``, a bandgap that does not follow vdd, and
+       the tail's set point moves to ``vref``. Built; the pushing figure
+       waits for the tank on vosc.
      - ``supply_pushing`` (pending key ``ldo``).
    * - P2
      - 30 dB at 10 MHz on 200 pF at 120 mV of dropout is out of reach (an
@@ -425,9 +428,10 @@ of ``signoff/pending`` under which the case is carried.
      - high
      - At least 200 mV across the pass device at 1.71 V, the decoupling
        sized from its measured output resistance, 20 dB binding and 30 dB as
-       a stretch row. Not built yet.
-     - ``regulator_psrr`` and ``regulator_psrr_target`` (pending key
-       ``ldo``).
+       a stretch row. Built: 291 mV at ss, 1.71 V, -40 C, 800 pF of MOS
+       decoupling.
+     - Rows ``regulator_psrr`` and ``regulator_psrr_target`` in bench
+       ``ldo``.
    * - P3
      - Re-sizing the proportional path moves every corner alike and cannot
        narrow the bandwidth's spread (1.74 to 1 today).
@@ -451,7 +455,103 @@ of ``signoff/pending`` under which the case is carried.
      - medium
      - A start-up bypass of the filter, the wait sized from an enable
        transient at ss, 1.71 V, -40 C, and vosc's settling in the model's
-       cold start. Not built yet.
+       cold start. The bypass and the wait are built (2048 cycles against
+       vosc's 23 us at worst); the model's cold start is next issue.
+     - The logic bench's check that no count window opens before vosc has
+       settled, in every case; the regulator's block deck (regulator note,
+       section Enable transient); pending key ``ldo`` for the model.
+   * - K1
+     - The ``static_offset`` block deck failed at ff, 1.89 V, 125 C with the
+       low passives ("singular matrix" at the bias cell's set point), and no
+       pending row said so.
+     - medium
+     - The V/R divider moved to res_high_po, so the set point keeps a DC
+       path while its foot switch is still off during the operating point's
+       source stepping (failure note on the bias set point's DC path).
+     - The ``static_offset`` deck at all 16 points, K1_RUN.
+   * - K2
+     - Three conventions placed a size's reason beside the wrong device for
+       a reader (``duty_det``'s 190 fF reason stood over a resistor).
+     - low
+     - One convention in every cell: the device's own line after ``$``, or
+       the line before where the reason is long. Comments only, no size,
+       device or net changed.
+     - The netlists with comments stripped are unchanged; the tank's LVS
+       matches and ``tank_gm_margin`` stays 4.74 / 3.18 / 6.50.
+   * - K3
+     - The tail device's own flicker set the jitter (tail and bias 1245 of
+       1325 fs at fast).
+     - high
+     - ``xtail`` and ``xref`` at L 1 um with the overdrive kept, 448 um2 of
+       tail gate against 40, the 32:1 ratio kept; the tail's set point from
+       the bandgap; the noise budget splits the tail term by source.
+     - Row ``jitter`` at every corner, and the noise budget note's tables
+       before and after (K3_RUN).
+   * - K4
+     - The range has no single record.
+     - medium
+     - One ``make crossings`` on one commit once the tank is on vosc. Next
+       issue.
+     - Pending key ``crossings``.
+   * - K5
+     - The pumps were characterised at a reference of their own.
+     - low
+     - One reference constant in ``tomvara/operating.py`` for every bench
+       and fit; the noise budget names the carrier its floor was given for.
+     - ``tests/test_pump.py`` finds the 128.125 and 121.875 MHz periods in
+       the pump deck (failure note on the pumps' reference).
+   * - K6
+     - ``make lock`` failed at once on a fresh clone.
+     - medium
+     - The tank's drawing and extraction are file targets, and every target
+       that simulates the oscillator depends on the extraction.
+     - ``tests/test_make.py`` runs ``make -n lock`` on a copy with no
+       build folder; ``make lock`` on a fresh clone of c964ee9 ran to the
+       end (hold error 10.49 ps) (failure note on make lock on a fresh
+       clone).
+   * - Q1
+     - With the wells on vosc the varactors' gates move 0.2 to 0.55 V
+       toward depletion, by a different amount at each corner.
+     - high
+     - The varactor characterised with its wells on vosc, the rest points
+       of vp and vi referred to vosc. Next issue.
+     - Pending key ``ldo``.
+   * - Q2
+     - Supply pushing has paths that bypass vosc: the bank switches' gates
+       on vdd and ``vref``'s own line sensitivity.
+     - high
+     - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V against the
+       0.5 mV allowed (``vref_line_mv``); the switch drivers on vosc and the
+       pushing figure with vosc held are next issue.
+     - The bias block deck at tt, slow and fast (Q2_RUN); row
+       ``supply_pushing`` (pending key ``ldo``).
+   * - Q3
+     - A temperature slope put into the reference reaches the tail, and a
+       reference's process spread can leave under 200 mV across the pass
+       device at ss, 1.71 V, -40 C.
+     - high
+     - The reference is flat (a bandgap) and any slope goes into the
+       regulator's feedback ratio only (none yet). The ``ldo`` bench runs
+       each corner at its temperature and at -40 and 125 C.
+     - Bench ``ldo`` (``dropout_min_mv`` 291 mV at ss, 1.71 V, -40 C,
+       ``vosc_min_v`` and ``vosc_max_v`` within 1.406 and 1.448 V over eight
+       points; regulator note, section Results).
+   * - Q4
+     - A loop bandwidth of several MHz fails either the pushing row or the
+       phase margin with the oscillator off.
+     - high
+     - A decoupling-dominant loop (800 pF of MOS gate, crossover 11 to 17 MHz
+       with the oscillator on and 1.1 to 1.9 MHz off), the divider's 150 uA
+       as the minimum load, 505 to 803 uA of quiescent current.
+     - Rows ``regulator_psrr`` and ``regulator_phase_margin``, and
+       ``psrr_dc_db`` (at least 50.6 dB) in bench ``ldo``.
+   * - Q5
+     - The noise step's held runs would rail the regulator's loop, and the
+       tail's noise reaches vosc through the regulator's output impedance.
+     - medium
+     - vosc held by a source in the held and df/dI runs, the regulator's
+       ``.noise`` and ``zout_ohm`` in the budget. Next issue, with the tank
+       on vosc.
      - Pending key ``ldo``.
 
 N3 was raised as a -41 dBc reference spur from the proportional pump's
