@@ -235,23 +235,11 @@ XMcpi ib_cpi cpi_turn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 
 * TAIL REFERENCE
 * The oscillator's frequency follows its tail current through the amplitude, so
-* the tail is a set point from the bandgap across a res_high_po resistor rather
-* than the constant-gm current, which rises 75 % from -40 to 125 C, or a fraction
-* of vdd, which pushes the oscillator. vref itself is flat, and across
-* res_high_po (+0.5e-3/K) it would leave the tail 8 % lower at 125 C, so the set
-* point is a PTAT current into a Vbe and resistor network that rises by the
-* resistor's own coefficient.
-
-* TAIL SET POINT
-* one bandgap unit: 4.9 uA PTAT
-XMbg_set tail_set_point bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=2
-+ ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 240 kOhm: the set point is 0.69 of Vbe plus 110 kOhm of PTAT drop, 0.89 V at 27 C
-XRset_ground tail_set_point vss vss sky130_fd_pr__res_high_po w=0.35 l=240
-* 110 kOhm: sets the slope, 0.84 V at -40 C and 0.93 V at 125 C
-XRset_ptat tail_set_point bg_e vss sky130_fd_pr__res_high_po w=0.35 l=110
-* one unit, as Qbg_a
-XQbg_set vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+* the tail is the bandgap across a res_high_po resistor rather than the
+* constant-gm current, which rises 75 % from -40 to 125 C, or a fraction of vdd,
+* which pushes the oscillator. The resistor's +0.5e-3/K leaves the tail 8 %
+* lower at 125 C than at -40 C. Keep that fall: with the tail held flat the
+* band's top at tt and 125 C fell under 4.1 GHz at the search's preset.
 
 * TAIL AMPLIFIER
 * one core unit: 10 uA tail
@@ -261,7 +249,7 @@ XMtail_amp_tail tail_amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2 nf
 XMtail_sense tail_amp_diode tail_top tail_amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
 * matches Mtail_sense
-XMtail_set tail_regulate tail_set_point tail_amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
+XMtail_set tail_regulate vref tail_amp_tail vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
 * gm/ID 10 at L 1: 5 uA load
 XMtail_diode tail_amp_diode tail_amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
@@ -298,8 +286,8 @@ XMtail10 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
 * holds the tail units off while en is low
 XMtail_shut tail_regulate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 42.6 kOhm res_high_po: 20.9 uA at the 0.89 V set point
-XRtail tail_top vss vss sky130_fd_pr__res_high_po w=0.35 l=41.8
+* 57 kOhm res_high_po: 20.8 uA at the bandgap's 1.173 V
+XRtail tail_top vss vss sky130_fd_pr__res_high_po w=0.35 l=56.4
 * 3 pF MIM to vdd: dominant pole of the tail loop
 XCtail_compensation tail_regulate vdd sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
