@@ -1,7 +1,7 @@
 Bias currents and start-up
 .include header.spice
 .include cells.spice
-.option method=trap
+.option method=gear
 
 * SUPPLY AND ENABLE
 * en rises at 200 ns through 50 Ohm of poly with a 200 ps edge.
@@ -46,10 +46,11 @@ XMregulator_amp ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2
 
 .control
 set num_threads=1
-* 0.2 ns steps at most. With 1 ns the second divider's xhigh_po loads ran away
-* to kV on the kit model's negative root at 310 ns at ff, 1.71 V, -40 C, and
-* with 0.5 ns at 297 ns at ff, 1.89 V, 125 C.
-tran 1n 3u 0 0.2n
+* Gear, not trap: with trap the loads' steps collapsed after en rose at three
+* ff points whatever the largest step (the second divider's xhigh_po loads ran
+* away to kV on the kit model's negative root, or the integral pump stalled).
+* The deck reads settled currents, so trap's accuracy buys nothing here.
+tran 1n 3u 0 1n
 
 * currents with en low, then settled
 let off = abs(i(vtail)) + abs(i(vdiv1)) + abs(i(vdiv2)) + abs(i(vc2c1)) + abs(i(vc2c2))
