@@ -1,0 +1,101 @@
+# Bias cell
+
+The bias cell `bias` makes every bias current of the IP and the regulator's reference voltage from three references: a constant-gm core for the dividers, converters, detector and monitor, a V/R reference for the pumps, and a bandgap for `vref` and the oscillator's tail. One enable turns the whole cell off.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
+| `en` | in | high enables the cell, low turns every output off |
+| `ib_tail` | out | 104 uA at tt into the tail's reference diode, from the bandgap set point |
+| `ib_div1`, `ib_div2` | out | 100 and 75 uA, constant-gm |
+| `ib_c2c1`, `ib_c2c2` | out | 50 uA each, constant-gm |
+| `ib_cpp` | out | 44 uA, V/R reference |
+| `ib_cpi` | out | 3 uA, V/R reference |
+| `ib_det` | out | 20 uA, constant-gm |
+| `ib_mon` | out | 10 uA, constant-gm |
+| `ib_ldo` | out | 20 uA, constant-gm, for the regulator's error amplifier |
+| `vref` | out | 1.17 V bandgap reference for the regulator, gates only |
+
+## Constant-gm core
+
+A 4:1 NMOS pair with a 9.2 kOhm xhigh_po source resistor sets 10 uA in the core, so the unit NMOS's gm is 1/Rs and follows the resistor rather than the mobility. Every output is a multiple of a 2.5 uA PMOS finger (2.25 um at L 1, gm/ID 10). The core has a start-up device that pulls `pcore` low only while `nbias` sits at vss. The core's current rises about 75 % from -40 to 125 C, which is why the oscillator's tail no longer comes from it.
+
+## V/R reference for the pumps
+
+A 10 uA amplifier holds vdd/2 across Rset (45 kOhm xhigh_po), and the PMOS units that drive Rset are copied to `ib_cpp` and, through a 10:3 NMOS mirror, to `ib_cpi`. The pump current times the filter's xhigh_po resistor then follows only the supply. The divider that makes vdd/2 is a pair of 100 kOhm res_high_po resistors with a switch at the foot, so it draws nothing with `en` low. It was xhigh_po until the static offset deck met a singular matrix at `set_point` at ff, 1.89 V, 125 C (failure note on the set point's DC path).
+
+## Bandgap and vref
+
+`vref` must not follow vdd, must stay within about 4 % over process, temperature and supply, and must move at most 0.5 mV from 1.71 to 1.89 V, because the regulator multiplies it by about 1.18 into vosc. We use a bandgap on the kit's vertical PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) with its own amplifier.
+
+- Two branches carry equal currents from matched low-Vt PMOS sources. Branch a has one PNP, branch b eight in parallel with 12.3 kOhm of res_high_po in series. An NMOS-input amplifier, biased from the core's `nbias`, holds the tops of the two branches equal, so the resistor carries the pair's delta Vbe and each branch carries a PTAT current.
+- Each branch also has a 78.6 kOhm lift resistor above its PNP. The top of branch a is then Vbe plus 6.4 times delta Vbe, a bandgap voltage, and the amplifier's inputs sit near 1.17 V, well clear of its tail at every corner.
+- `vref` is a replica of branch a outside the loop: a third matched PMOS into 78.6 kOhm and one PNP. Its PMOS sees the same drain voltage as branch a's at every supply, so their output conductances cancel. A separate output branch into a larger resistor moved 1.3 mV over the supply range, because its drain sat 0.18 V higher than the branches'. The replica also drives `vref` from 84 kOhm rather than from the loop's own node, which is about 0.7 MOhm.
+
+The arithmetic at tt, 27 C, from the bias deck's operating point:
+
+| Quantity | Value |
+|---|---|
+| delta Vbe across 12.3 kOhm | 60.0 mV, against an ideal 55.3 mV (n Vt ln 8), because the single PNP runs nearer its high-injection knee |
+| branch current | 60.0 mV / 12.3 kOhm = 4.88 uA, PTAT |
+| Vbe of the single PNP at 4.88 uA | 0.789 V, falling 1.46 mV/K (0.883 V at -40 C, 0.642 V at 125 C) |
+| lift term | 78.6 / 12.3 x 60.0 mV = 0.384 V, rising 1.48 mV/K |
+| vref | 0.789 + 0.384 = 1.173 V |
+
+The resistor ratio sets the lift term, so the resistors' own spread and temperature coefficient drop out. Low-Vt PMOS sources are needed because the standard PMOS needs 1.3 V of |Vgs| at 5 uA at ss and -40 C, which at 1.71 V would leave the amplifier's output under its input pair's drain. L 4 gives the sources matching and output resistance. The amplifier's input pair is at L 2 for gain, because vref moves by about seven times any change of the amplifier's offset.
+
+Start-up follows the core's scheme. A weak PMOS pulls `bg_kick` high while `en` is high, an NMOS on the top of branch a pulls it low once the bandgap runs, and `bg_kick` drives a weak NMOS (L 2) that pulls the PMOS gates down. A stronger kick with 3 pF of compensation dragged the gates far below their working point before the amplifier's tail current was up, and vref sat near 1.5 V for about 700 ns. With the weak kick and 1 pF the cell settles in about 400 ns at every corner. A 0.2 uA step injected into branch b settles without ringing at tt, slow and fast.
+
+With `en` low the bandgap's PMOS gates are held at vdd. `vref` is then undriven, and the low-Vt sources' leakage of picoamperes into a PNP holds it at 0.4 to 0.55 V at ff.
+
+## Tail reference
+
+The tail amplifier holds a set point across `XRtail` (42.6 kOhm res_high_po), and the two PMOS units that drive it are copied ten times to `ib_tail`. The set point used to be vdd/2, so the tail rose 10 % over the supply range. vref itself is flat, so vref across res_high_po (+0.5e-3/K) would leave the tail 8 % lower at 125 C than at -40 C, as the vdd/2 scheme did. The set point therefore comes from a fourth bandgap unit, whose PTAT current feeds 240 kOhm to vss in parallel with 110 kOhm and a PNP. The node sits at 0.69 of (Vbe plus 110 kOhm of PTAT drop), 0.844, 0.892 and 0.932 V at -40, 27 and 125 C at tt, which rises by about the resistor's coefficient. It still does not follow vdd, and the resistor ratios again carry no process spread of their own.
+
+With `en` low the tail's shut device holds the tail units' gates at vdd.
+
+## Results
+
+The block deck `benches/bias.sp` (`make CORNER=tt bias`, gear integration, failure note on the bias deck's divider loads) starts the cell with `en` rising at 200 ns and reads every output at 3 us into the loads of the top level. It then solves operating points with `en` high at 1.71 and 1.89 V at the corner's process and temperature (`vref_line_mv`), and at -40 and 125 C at the corner's supply. Every figure in this table is from commit 276e71b.
+
+| Figure | tt | slow | fast | Before (7441d69, tt / slow / fast) |
+|---|---|---|---|---|
+| `ib_tail_ua` | 104.0 | 93.58 | 115.8 | 104.0 / 84.57 / 127.3 |
+| `ib_div1_ua` | 97.88 | 103.6 | 97.62 | 102.2 / 103.5 / 97.62 |
+| `ib_div2_ua` | 74.04 | 81.06 | 73.61 | 72.69 / 81.07 / 73.61 |
+| `ib_c2c1_ua`, `ib_c2c2_ua` | 49.95 | 55.18 | 49.53 | 50.13 / 55.18 / 49.53 |
+| `ib_cpp_ua` | 44.12 | 36.49 | 54.49 | 44.13 / 36.50 / 54.50 |
+| `ib_cpi_ua` | 3.086 | 2.597 | 3.782 | 3.087 / 2.597 / 3.783 |
+| `ib_det_ua` | 20.02 | 22.11 | 19.86 | 20.03 / 22.11 / 19.86 |
+| `ib_mon_ua` | 10.04 | 11.10 | 9.977 | 9.994 / 11.10 / 9.977 |
+| `ib_ldo_ua` | 20.02 | 22.11 | 19.86 | |
+| `disabled_na` | 0.056 | 3.37 | 0.048 | 0.056 / 3.37 / 0.048 |
+| `startup_ns` | 401.4 | 403.2 | 346.5 | 375.2 / 403.5 / 321.9 |
+| `vref_v` | 1.1725 | 1.1704 | 1.1740 | |
+| `vref_line_mv` | 0.216 | 0.294 | 0.185 | |
+| `vref_cold_v` | 1.1729 | 1.1725 | 1.1740 | |
+| `vref_hot_v` | 1.1753 | 1.1704 | 1.1832 | |
+
+The constant-gm outputs did not move. With ideal 0.9 V loads the operating point gives the same `pcore` (0.6506 V) and the same 99.89 uA on `ib_div1` before and after. The deck's `ib_div1_ua` at tt differed because the earlier run read a current still swinging at 3 us (93.6 uA at 2.9 us, 102.2 uA at 3.0 us), where this run holds 97.88 uA. At slow and fast every constant-gm and V/R output agrees within 0.3 %.
+
+The tail now holds its current over temperature. From operating points of the cell into 0.7 V at commit 65a9d98, whose cell 276e71b keeps, `ib_tail` goes from 102.4 to 103.9 uA between -40 and 125 C at tt, from 92.9 to 94.0 uA at slow's process and supply and from 116.2 to 118.6 uA at fast's, rising 1 to 2 %. The old scheme fell 8 % over the same range. At slow the tail is 93.6 uA, against at least 84.6 uA. It no longer follows the supply, so it is 11 % higher than before at slow (1.71 V) and 9 % lower at fast (1.89 V).
+
+Further figures of `vref` at tt from small-signal runs of the cell alone on commit 65a9d98:
+
+| Figure | Value |
+|---|---|
+| output resistance, DC to 10 MHz | 84 kOhm |
+| supply rejection | 58.5 dB at DC and 10 kHz, 36 dB at 1 MHz |
+| noise density | 17 uV/sqrt(Hz) at 10 Hz, 2.6 at 1 kHz, 1.2 at 10 kHz, 0.85 from 100 kHz to 1 MHz |
+| noise, 10 Hz to 10 MHz | 1.43 mV rms |
+| mismatch, 16 samples of the kit's mismatch models (fixed seeds 1 to 16) | mean 1.180 V, sigma 37.7 mV (3.2 %) |
+
+The white noise is the PMOS sources' current noise in about 84 kOhm, raised by the loop's gain of about seven. The regulator's reference filter must take it down, since 10 nV/sqrt(Hz) on vosc at 1 MHz is already a noticeable term. A first-order filter at 10 kHz leaves about 8.5 nV/sqrt(Hz) at 1 MHz, and one at 1 kHz about 0.85.
+
+Mismatch is the largest spread. Process, supply and temperature move `vref` over 1.1704 to 1.1832 V at tt, slow and fast (-0.2 % to +0.9 % of 1.1725 V), while mismatch alone gives a sigma of 3.2 %. The amplifier's offset, the PMOS sources' mismatch and the lift resistors' mismatch each appear multiplied by the loop's gain. Four times the area in every bandgap MOS device halved the sigma to 1.9 % in the same samples, but 12 pF of gate on `bg_gate` slowed the start-up to 1.3 to 1.6 us, so that step was not taken.
+
+## Static offset deck over the range
+
+CROSSINGS_PLACEHOLDER
