@@ -98,4 +98,40 @@ Mismatch is the largest spread. Process, supply and temperature move `vref` over
 
 ## Static offset deck over the range
 
-CROSSINGS_PLACEHOLDER
+`tools/crossings.py --benches static_offset bias` ran both decks at the four crossings and twelve vertices. The `static_offset` figures are from the run on commit f8f165d and the `bias` figures from the run on commit 276e71b, whose cell is the same. Every run met, and no `static_offset` log holds a singular matrix, `ff_1v89_hot` included. The bias deck's cold and hot figures are at the point's process and supply.
+
+| Point | `vref_v` | `vref_line_mv` | `vref_cold_v` | `vref_hot_v` | `ib_tail_ua` | `startup_ns` | `static_offset_int_ps` | `static_offset_prop_ps` |
+|---|---|---|---|---|---|---|---|---|
+| `slow_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 92.45 | 813 | -1.847 | 34.05 |
+| `fast_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.5 | 231.5 | 4.571 | 18.24 |
+| `slow_rc_low` | 1.193 | 0.2029 | 1.178 | 1.193 | 127.7 | 260.2 | 15.64 | 34.71 |
+| `fast_rc_high` | 1.169 | 0.1981 | 1.169 | 1.161 | 86.25 | 669.9 | 8.656 | 15.04 |
+| `tt_1v71_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 102 | 571.2 | 6.492 | 29.93 |
+| `tt_1v71_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 103.6 | 294.7 | 8.802 | 26.94 |
+| `tt_1v89_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 102 | 528.6 | 9.045 | 22.9 |
+| `tt_1v89_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 103.5 | 263.1 | 2.846 | 21.24 |
+| `ss_1v71_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 92.45 | 813 | -1.847 | 34.05 |
+| `ss_1v71_hot` | 1.17 | 0.2937 | 1.173 | 1.17 | 93.58 | 403.2 | 13.17 | 34.83 |
+| `ss_1v89_cold` | 1.173 | 0.2025 | 1.173 | 1.171 | 92.47 | 758.9 | 8.596 | 27.35 |
+| `ss_1v89_hot` | 1.171 | 0.2937 | 1.173 | 1.171 | 93.46 | 372.5 | 7.42 | 28.18 |
+| `ff_1v71_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 115.8 | 384.2 | 11.77 | 20.25 |
+| `ff_1v71_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.5 | 231.5 | 4.571 | 18.24 |
+| `ff_1v89_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 115.8 | 346.5 | 9.715 | 15.94 |
+| `ff_1v89_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.2 | 186 | 0.2193 | 14 |
+
+Over the 16 points `vref` lies between 1.161 and 1.193 V (-1.0 % to +1.7 % of 1.1725 V), and `vref_line_mv` is at most 0.398 (ff at 125 C). The start-up is longest at ss, -40 C (813 ns at 1.71 V), which leaves 19 % of the sequencer's 1 us bias wait. The tail follows the resistor corner as before, from 86.3 uA (ff, high resistors) to 127.7 uA (ss, low resistors).
+
+## Oscillator benches
+
+| Figure | This cell (32ab870, whose cell 276e71b keeps) | README's results table (6222bf7) |
+|---|---|---|
+| `gm.ratio_min` at slow | 3.434 | 3.18 |
+| `vco.fmin_ghz` at tt | 3.7506 | 3.751 |
+| `vco.fmax_ghz` at tt | 4.2647 | 4.265 |
+| `vco.overlap_min_mhz` at tt | 125.89 | 125.9 |
+| `vco.stress_v` at tt | 1.8333 | 1.833 |
+| `vco.tail_ma` at tt | 3.452 | |
+| `vco.amplitude_v` at tt | 1.124 | |
+
+Both come from `signoff sim signoff/tomvara.toml gm --corner slow` and `... vco --corner tt` with the extracted tank. The pair's margin at slow rises because the tail no longer falls with the supply (93.6 against 84.6 uA at 1.71 V). At tt the tail is unchanged, and so is the band.
+
