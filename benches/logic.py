@@ -23,8 +23,8 @@ DEFAULTS = {"start_phase_s": 1e-9, "duty_untrimmed_pct": 50.6, "duty_step_pct": 
             "comparator_offset_pct": 0.4, "detector_tau_s": 25e-9, "dead_hz": 0.0,
             "hold_offset_hz": 0.0, "fb_half_start": 0.0,
             # regulator's enable and load-step settling to 2.5 mV, worst of the ldo
-            # block deck at ss 1.71 V -40 C and four more range points (e358a78)
-            "vosc_enable_s": 23.0e-6, "vosc_step_s": 1.64e-6}
+            # block deck over the 16 crossings and vertices (c04adc6)
+            "vosc_enable_s": 23.2e-6, "vosc_step_s": 1.64e-6}
 
 
 class BenchError(RuntimeError):

@@ -456,7 +456,7 @@ of ``signoff/pending`` under which the case is carried.
      - A start-up bypass of the filter, the wait sized from an enable
        transient at ss, 1.71 V, -40 C, and vosc's settling in the model's
        cold start. The bypass and the wait are built (2048 cycles against
-       vosc's 23 us at worst); the model's cold start is next issue.
+       vosc's 23.2 us at worst); the model's cold start is next issue.
      - The logic bench's check that no count window opens before vosc has
        settled, in every case; the regulator's block deck (regulator note,
        section Enable transient); pending key ``ldo`` for the model.
@@ -468,7 +468,9 @@ of ``signoff/pending`` under which the case is carried.
      - The V/R divider moved to res_high_po, so the set point keeps a DC
        path while its foot switch is still off during the operating point's
        source stepping (failure note on the bias set point's DC path).
-     - The ``static_offset`` deck at all 16 points, K1_RUN.
+     - The ``static_offset`` deck at all 16 points with the bias and
+       regulator decks on c04adc6, every run met (bias cell note, section
+       Static offset deck over the range).
    * - K2
      - Three conventions placed a size's reason beside the wrong device for
        a reader (``duty_det``'s 190 fF reason stood over a resistor).
@@ -485,8 +487,10 @@ of ``signoff/pending`` under which the case is carried.
      - ``xtail`` and ``xref`` at L 1 um with the overdrive kept, 448 um2 of
        tail gate against 40, the 32:1 ratio kept; the tail's set point from
        the bandgap; the noise budget splits the tail term by source.
-     - Row ``jitter`` at every corner, and the noise budget note's tables
-       before and after (K3_RUN).
+     - Row ``jitter`` at every corner (0.643, 0.507 and 0.903 ps at tt,
+       slow and fast on c04adc6, the model bench alone, against 0.872,
+       0.532 and 1.395 ps), and the noise budget note's tables before and
+       after.
    * - K4
      - The range has no single record.
      - medium
@@ -523,7 +527,8 @@ of ``signoff/pending`` under which the case is carried.
      - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V against the
        0.5 mV allowed (``vref_line_mv``); the switch drivers on vosc and the
        pushing figure with vosc held are next issue.
-     - The bias block deck at tt, slow and fast (Q2_RUN); row
+     - The bias block deck (0.216, 0.294 and 0.185 mV at tt, slow and fast,
+       at most 0.398 mV over the 16 points, on c04adc6); row
        ``supply_pushing`` (pending key ``ldo``).
    * - Q3
      - A temperature slope put into the reference reaches the tail, and a

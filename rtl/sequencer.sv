@@ -22,7 +22,7 @@ module sequencer (
                            FAIL = 4'd8;
 
     // The bandgap behind the regulator's reference sets the bias wait. vosc is
-    // within 2.5 mV 23 us after en at worst, and 2048 cycles still last 27 us
+    // within 2.5 mV 23.2 us after en at worst, and 2048 cycles still last 27 us
     // at the 150 MHz reference of the out-of-range check.
     localparam int BIAS_CYCLES       = 2048;   // bandgap and oscillator supply, 32.8 us
     localparam int OSCILLATOR_CYCLES = 128;    // tank amplitude, dividers and vosc's load step, 2 us

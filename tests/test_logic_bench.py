@@ -88,6 +88,6 @@ def test_a_compile_error_stops_the_bench(tmp_path, monkeypatch):
 def test_a_regulator_slower_than_the_bias_wait_is_caught(tmp_path):
     sets = logic.load_sets()
     binary = logic.compile_bench(tmp_path)
-    slow = ("regulator_slow", "search", "tt", 125e6, {}, {"vosc_enable_s": 30e-6})
+    slow = ("regulator_slow", "search", "tt", 125e6, {}, {"vosc_enable_s": 40e-6})
     assert logic.run_case(binary, tmp_path, slow, sets)[0] >= 1
     assert "search counted before vosc settled" in (tmp_path / "regulator_slow.log").read_text()

@@ -8,7 +8,7 @@ The bias cell `bias` makes every bias current of the IP and the regulator's refe
 |---|---|---|
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
 | `en` | in | high enables the cell, low turns every output off |
-| `ib_tail` | out | 104 uA at tt into the tail's reference diode, from the bandgap set point |
+| `ib_tail` | out | 104 uA at tt into the tail's reference diode, `vref` across res_high_po |
 | `ib_div1`, `ib_div2` | out | 100 and 75 uA, constant-gm |
 | `ib_c2c1`, `ib_c2c2` | out | 50 uA each, constant-gm |
 | `ib_cpp` | out | 44 uA, V/R reference |
@@ -52,7 +52,9 @@ With `en` low the bandgap's PMOS gates are held at vdd. `vref` is then undriven,
 
 ## Tail reference
 
-The tail amplifier holds a set point across `XRtail` (42.6 kOhm res_high_po), and the two PMOS units that drive it are copied ten times to `ib_tail`. The set point used to be vdd/2, so the tail rose 10 % over the supply range. vref itself is flat, so vref across res_high_po (+0.5e-3/K) would leave the tail 8 % lower at 125 C than at -40 C, as the vdd/2 scheme did. The set point therefore comes from a fourth bandgap unit, whose PTAT current feeds 240 kOhm to vss in parallel with 110 kOhm and a PNP. The node sits at 0.69 of (Vbe plus 110 kOhm of PTAT drop), 0.844, 0.892 and 0.932 V at -40, 27 and 125 C at tt, which rises by about the resistor's coefficient. It still does not follow vdd, and the resistor ratios again carry no process spread of their own.
+The tail amplifier holds `vref` across `XRtail` (57 kOhm res_high_po), and the two PMOS units that drive it are copied ten times to `ib_tail`. The set point used to be vdd/2, so the tail rose 10 % over the supply range. `vref` is flat, so the resistor's +0.5e-3/K leaves the tail about 8 % lower at 125 C than at -40 C, the same slope as the vdd/2 scheme had.
+
+We first built a flat tail. A fourth bandgap unit fed its PTAT current into 240 kOhm to vss in parallel with 110 kOhm and a PNP, a set point of 0.844, 0.892 and 0.932 V at -40, 27 and 125 C at tt that rose by the resistor's coefficient (commit 276e71b). The tail then held within 1 to 2 % over temperature, but the oscillator's band fell at 125 C. The model bench on 8a2ab01 with that set point gave `search_vint_offset_v` 0.9 V at tt, because the search at 128.125 MHz and 125 C found code 0 at 4082 counts of 4096 and ended in cal_fail, and `int_cover_ratio` fell to 0.76, 0.69 and 0.83 at tt, slow and fast. With `vref` across the resistor the same bench gives 0.041 V at tt and 0.91, 0.76 and 1.07 (section Oscillator benches). A flat or rising tail must wait until the tank is re-centred on `vosc`, and the PTAT set point was removed, which also takes its noise out of the tail's term.
 
 With `en` low the tail's shut device holds the tail units' gates at vdd.
 
@@ -80,7 +82,7 @@ The block deck `benches/bias.sp` (`make CORNER=tt bias`, gear integration, failu
 
 The constant-gm outputs did not move. With ideal 0.9 V loads the operating point gives the same `pcore` (0.6506 V) and the same 99.89 uA on `ib_div1` before and after. The deck's `ib_div1_ua` at tt differed because the earlier run read a current still swinging at 3 us (93.6 uA at 2.9 us, 102.2 uA at 3.0 us), where this run holds 97.88 uA. At slow and fast every constant-gm and V/R output agrees within 0.3 %.
 
-The tail now holds its current over temperature. From operating points of the cell into 0.7 V at commit 65a9d98, whose cell 276e71b keeps, `ib_tail` goes from 102.4 to 103.9 uA between -40 and 125 C at tt, from 92.9 to 94.0 uA at slow's process and supply and from 116.2 to 118.6 uA at fast's, rising 1 to 2 %. The old scheme fell 8 % over the same range. At slow the tail is 93.6 uA, against at least 84.6 uA. It no longer follows the supply, so it is 11 % higher than before at slow (1.71 V) and 9 % lower at fast (1.89 V).
+The tail no longer follows the supply. With `vref` across `XRtail` (commit c04adc6) `ib_tail` is 103.8, 89.05 and 121.0 uA at tt, slow and fast, against 104.0, 84.57 and 127.3 uA with the vdd/2 set point, so it is 5 % higher at slow (1.71 V) and 5 % lower at fast (1.89 V). The `ib_tail_ua` row above and the column of the range table below are from the flat set point of 276e71b.
 
 Further figures of `vref` at tt from small-signal runs of the cell alone on commit 65a9d98:
 
@@ -98,40 +100,44 @@ Mismatch is the largest spread. Process, supply and temperature move `vref` over
 
 ## Static offset deck over the range
 
-`tools/crossings.py --benches static_offset bias` ran both decks at the four crossings and twelve vertices. The `static_offset` figures are from the run on commit f8f165d and the `bias` figures from the run on commit 276e71b, whose cell is the same. Every run met, and no `static_offset` log holds a singular matrix, `ff_1v89_hot` included. The bias deck's cold and hot figures are at the point's process and supply.
+`tools/crossings.py --benches bias static_offset ldo` ran the three decks at the four crossings and twelve vertices on commit c04adc6. Every run met, and no `static_offset` log holds a singular matrix, `ff_1v89_hot` included. The bias deck's cold and hot figures are at the point's process and supply. The regulator deck's figures from the same run are in the regulator note, section Results.
 
 | Point | `vref_v` | `vref_line_mv` | `vref_cold_v` | `vref_hot_v` | `ib_tail_ua` | `startup_ns` | `static_offset_int_ps` | `static_offset_prop_ps` |
 |---|---|---|---|---|---|---|---|---|
-| `slow_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 92.45 | 813 | -1.847 | 34.05 |
-| `fast_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.5 | 231.5 | 4.571 | 18.24 |
-| `slow_rc_low` | 1.193 | 0.2029 | 1.178 | 1.193 | 127.7 | 260.2 | 15.64 | 34.71 |
-| `fast_rc_high` | 1.169 | 0.1981 | 1.169 | 1.161 | 86.25 | 669.9 | 8.656 | 15.04 |
-| `tt_1v71_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 102 | 571.2 | 6.492 | 29.93 |
-| `tt_1v71_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 103.6 | 294.7 | 8.802 | 26.94 |
-| `tt_1v89_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 102 | 528.6 | 9.045 | 22.9 |
-| `tt_1v89_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 103.5 | 263.1 | 2.846 | 21.24 |
-| `ss_1v71_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 92.45 | 813 | -1.847 | 34.05 |
-| `ss_1v71_hot` | 1.17 | 0.2937 | 1.173 | 1.17 | 93.58 | 403.2 | 13.17 | 34.83 |
-| `ss_1v89_cold` | 1.173 | 0.2025 | 1.173 | 1.171 | 92.47 | 758.9 | 8.596 | 27.35 |
-| `ss_1v89_hot` | 1.171 | 0.2937 | 1.173 | 1.171 | 93.46 | 372.5 | 7.42 | 28.18 |
-| `ff_1v71_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 115.8 | 384.2 | 11.77 | 20.25 |
-| `ff_1v71_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.5 | 231.5 | 4.571 | 18.24 |
-| `ff_1v89_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 115.8 | 346.5 | 9.715 | 15.94 |
-| `ff_1v89_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 118.2 | 186 | 0.2193 | 14 |
+| `slow_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 97.04 | 730.2 | -1.847 | 34.05 |
+| `fast_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 112.6 | 250 | 4.571 | 18.24 |
+| `slow_rc_low` | 1.193 | 0.2029 | 1.178 | 1.193 | 121.8 | 272.1 | 15.64 | 34.71 |
+| `fast_rc_high` | 1.169 | 0.1981 | 1.169 | 1.161 | 90.25 | 624.6 | 8.656 | 15.04 |
+| `tt_1v71_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 107 | 537.6 | 6.492 | 29.93 |
+| `tt_1v71_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 98.55 | 294.8 | 8.802 | 26.94 |
+| `tt_1v89_cold` | 1.173 | 0.1903 | 1.173 | 1.175 | 106.6 | 470.4 | 9.045 | 22.9 |
+| `tt_1v89_hot` | 1.175 | 0.3034 | 1.173 | 1.175 | 98.12 | 233.4 | 2.846 | 21.24 |
+| `ss_1v71_cold` | 1.173 | 0.2025 | 1.173 | 1.17 | 97.04 | 730.2 | -1.847 | 34.05 |
+| `ss_1v71_hot` | 1.17 | 0.2937 | 1.173 | 1.17 | 89.05 | 383.5 | 13.17 | 34.83 |
+| `ss_1v89_cold` | 1.173 | 0.2025 | 1.173 | 1.171 | 96.8 | 662.8 | 8.596 | 27.35 |
+| `ss_1v89_hot` | 1.171 | 0.2937 | 1.173 | 1.171 | 88.72 | 330.4 | 7.42 | 28.18 |
+| `ff_1v71_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 121.5 | 384.1 | 11.77 | 20.25 |
+| `ff_1v71_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 112.6 | 250 | 4.571 | 18.24 |
+| `ff_1v89_cold` | 1.174 | 0.1855 | 1.174 | 1.183 | 121 | 323.4 | 9.715 | 15.94 |
+| `ff_1v89_hot` | 1.183 | 0.3982 | 1.174 | 1.183 | 112 | 188.5 | 0.2193 | 14 |
 
-Over the 16 points `vref` lies between 1.161 and 1.193 V (-1.0 % to +1.7 % of 1.1725 V), and `vref_line_mv` is at most 0.398 (ff at 125 C). The start-up is longest at ss, -40 C (813 ns at 1.71 V), which leaves 19 % of the sequencer's 1 us bias wait. The tail follows the resistor corner as before, from 86.3 uA (ff, high resistors) to 127.7 uA (ss, low resistors).
+Over the 16 points `vref` lies between 1.161 and 1.193 V (-1.0 % to +1.7 % of 1.1725 V), and `vref_line_mv` is at most 0.398 (ff at 125 C). The start-up is longest at ss, -40 C (730 ns at 1.71 V). The tail follows the resistor corner and temperature, from 88.7 uA (ss, 1.89 V, 125 C) to 121.8 uA (ss, low resistors, 125 C).
 
 ## Oscillator benches
 
-| Figure | This cell (32ab870, whose cell 276e71b keeps) | README's results table (6222bf7) |
-|---|---|---|
-| `gm.ratio_min` at slow | 3.434 | 3.18 |
-| `vco.fmin_ghz` at tt | 3.7506 | 3.751 |
-| `vco.fmax_ghz` at tt | 4.2647 | 4.265 |
-| `vco.overlap_min_mhz` at tt | 125.89 | 125.9 |
-| `vco.stress_v` at tt | 1.8333 | 1.833 |
-| `vco.tail_ma` at tt | 3.452 | |
-| `vco.amplitude_v` at tt | 1.124 | |
+The oscillator and model benches ran alone (`TOMVARA_CORNER=C python3 benches/gm.py`, `vco.py` and `model.py`) on commit c04adc6, with this cell, the long tail and the extracted tank, against the README's results table on 6222bf7. The flat tail's model runs are from 8a2ab01.
 
-Both come from `signoff sim signoff/tomvara.toml gm --corner slow` and `... vco --corner tt` with the extracted tank. The pair's margin at slow rises because the tail no longer falls with the supply (93.6 against 84.6 uA at 1.71 V). At tt the tail is unchanged, and so is the band.
+| Figure | tt | slow | fast | 6222bf7 (tt / slow / fast) | Flat tail, 8a2ab01 |
+|---|---|---|---|---|---|
+| `gm.ratio_min` | 4.742 | 3.298 | 6.311 | 4.74 / 3.18 / 6.50 | 3.431 at slow |
+| `vco.fmin_ghz` | 3.744 | 3.617 | 3.800 | 3.751 / 3.617 / 3.796 | |
+| `vco.fmax_ghz` | 4.263 | 4.240 | 4.219 | 4.265 / 4.257 / 4.199 | |
+| `vco.overlap_min_mhz` | 127.6 | 130.7 | 105.5 | 125.9 / 134.7 / 97.7 | |
+| `vco.stress_v` | 1.834 | 1.741 | 1.925 | 1.833 / 1.740 / 1.925 | |
+| `vco.tail_ma` | 3.440 | 2.932 | 4.036 | | |
+| `model.search_vint_offset_v` | 0.041 | 0.045 | 0.945 | 0.038 / 0.042 / 0.945 | 0.900 / 0.055 / 0.945 |
+| `model.int_cover_ratio` | 0.911 | 0.760 | 1.070 | 0.86 / 0.73 / 1.05 | 0.761 / 0.691 / 0.827 |
+| `model.ramp_unlocks` | 15 | 35 | 9 | 23 / 43 / 11 | 50 / 58 / 53 |
+| `model.jitter_ps` | 0.643 | 0.507 | 0.903 | 0.872 / 0.532 / 1.395 | 0.675 / 0.549 / 0.961 |
 
+The pair's margin at slow rises because the tail no longer falls with the supply (89.1 against 84.6 uA at 1.71 V). At fast the tail is lower for the same reason, which lifts the band's top by 20 MHz.

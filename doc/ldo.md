@@ -98,7 +98,7 @@ Block deck, `taskset -c 2,3 make CORNER=C ldo` on b450792 (405 Ohm load).
 
 ## Enable transient
 
-At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator, `vosc` is within 2.5 mV of its final value 21.3 us after `en` rises. The bandgap alone takes 21.1 us to come within the same error, so the regulator adds almost nothing once its filter is bypassed for 26 us. The oscillator's 3.5 mA step at `vco_en`, applied as a current step with a 20 ps edge, settles within 2.5 mV in 1.64 us after a 99 mV dip. The real tail rises through its own gate filter over tens of ns, so its dip is smaller. The same deck on e358a78 at fast_hot, fast_rc_high, ff_1v89_hot and ss_1v89_hot gives 18.2 to 23.0 us from `en` (the longest at ss, 1.89 V, 125 C) and phase margins with the resistive load from 46.5 degrees (ff, 1.89 V, -40 C, high passives) up. The sequencer's bias wait is therefore 2048 `ref_half` cycles (32.8 us at 125 MHz, 27.3 us at 150 MHz) from the bias and regulator enable, and its oscillator wait of 128 cycles covers the step after `vco_en` (control logic note, section Sequence).
+At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator, `vosc` is within 2.5 mV of its final value 21.3 us after `en` rises. The bandgap alone takes 21.1 us to come within the same error, so the regulator adds almost nothing once its filter is bypassed for 26 us. The oscillator's 3.5 mA step at `vco_en`, applied as a current step with a 20 ps edge, settles within 2.5 mV in 1.64 us after a 99 mV dip. The real tail rises through its own gate filter over tens of ns, so its dip is smaller. The same deck on e358a78 at fast_hot, fast_rc_high, ff_1v89_hot and ss_1v89_hot gives 18.2 to 23.0 us from `en` (the longest at ss, 1.89 V, 125 C) and phase margins with the resistive load from 46.5 degrees (ff, 1.89 V, -40 C, high passives) up. Over the 16 crossings and vertices on c04adc6 (`tools/crossings.py --benches bias static_offset ldo`) the deck gives 16.5 to 23.2 us from `en` (the longest at ss, 1.71 V, 125 C), 264.5 mV of dropout at least (ss, 1.71 V, 125 C, low passives), `vosc` from 1.415 to 1.446 V and margins of 46.5 degrees and more with the load and 55.4 and more without it. The sequencer's bias wait is therefore 2048 `ref_half` cycles (32.8 us at 125 MHz, 27.3 us at 150 MHz) from the bias and regulator enable, and its oscillator wait of 128 cycles covers the step after `vco_en` (control logic note, section Sequence).
 
 ## Limitations
 

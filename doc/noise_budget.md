@@ -31,42 +31,41 @@ The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H
 
 Figures in fs rms from 10 kHz to 100 MHz, from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once) with the drawn tank's extraction. The sign-off run's figures are in the section below.
 
-The present cells are those of commit 08609b2, whose tail and reference diode are 1 um long with 448 um2 of tail gate. The table is from the bench run at each corner on that commit.
+The present cells are those of commit c04adc6: the tail and reference diode are 1 um long with 448 um2 of tail gate, and the tail's set point is the bias cell's bandgap across res_high_po. The table is from the bench run at each corner on that commit.
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 225 | 139 | 356 |
-| Tail device (`xtail`), flicker | 271 | 106 | 452 |
-| Tail device, thermal | 132 | 77 | 178 |
-| Gate filter resistor (`xfilter`) | 328 | 130 | 579 |
-| Reference diode (`xref`) | 87 | 30 | 166 |
-| Enable and bypass switches | 4 | 2 | 6 |
-| Bias cell through the tail | 53 | 21 | 92 |
-| Tail and its bias, together | 457 | 188 | 779 |
-| Bank switches | 26 | 23 | 31 |
+| Cross pair | 224 | 155 | 307 |
+| Tail device (`xtail`), flicker | 270 | 130 | 429 |
+| Tail device, thermal | 131 | 89 | 161 |
+| Gate filter resistor (`xfilter`) | 326 | 160 | 547 |
+| Reference diode (`xref`) | 86 | 37 | 156 |
+| Enable and bypass switches | 4 | 3 | 6 |
+| Bias cell through the tail | 232 | 140 | 334 |
+| Tail and its bias, together | 507 | 268 | 804 |
+| Bank switches | 26 | 24 | 26 |
 | Varactors | 6 | 6 | 7 |
-| Coil and spine loss | 57 | 48 | 60 |
-| Other parts of the oscillator deck | 17 | 14 | 18 |
-| Proportional pump | 178 | 268 | 114 |
-| Integral pump | 242 | 272 | 218 |
-| Bias cell through the pumps | 32 | 49 | 20 |
-| Loop-filter resistor | 31 | 42 | 21 |
+| Coil and spine loss | 57 | 51 | 59 |
+| Other parts of the oscillator deck | 17 | 15 | 18 |
+| Proportional pump | 178 | 261 | 116 |
+| Integral pump | 242 | 274 | 218 |
+| Bias cell through the pumps | 32 | 47 | 21 |
+| Loop-filter resistor | 31 | 41 | 22 |
 | Integral node | 0 | 0 | 0 |
-| Reference floor | 95 | 102 | 87 |
+| Reference floor | 95 | 100 | 89 |
 | Dividers and PFD | 21 | 30 | 16 |
-| Total (`jitter_ps`) | 604 | 468 | 899 |
+| Total (`jitter_ps`) | 643 | 507 | 903 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `pn_1mhz_dbc`, closed loop | -106.0 | -108.5 | -102.4 |
-| Oscillator alone at 1 MHz, dBc/Hz | -102.7 | -108.2 | -99.5 |
-| `oscillator_fom_db` | -166.9 | -173.4 | -162.5 |
-| df/dI of the pair's current, MHz/mA | -92.9 | -52.7 | -107.5 |
-| Jitter transfer bandwidth at the noise point, MHz | 1.93 | 2.38 | 1.58 |
+| `pn_1mhz_dbc`, closed loop | -105.8 | -107.9 | -102.7 |
+| Oscillator alone at 1 MHz, dBc/Hz | -102.5 | -106.7 | -99.6 |
+| `oscillator_fom_db` | -166.6 | -171.8 | -162.9 |
+| df/dI of the pair's current, MHz/mA | -92.6 | -60.8 | -108.5 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.94 | 2.26 | 1.64 |
 | Pumps' duty | 0.021 | 0.029 | 0.015 |
-| Divider and PFD edge jitter, fs | 99 | 134 | 82 |
 
-The tail and its bias are still the largest term at tt and fast, but the gate filter's resistor now leads it, ahead of the tail device's flicker. Fast is 0.60 ps inside the specification's 1.5 ps. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
+The tail and its bias are still the largest term at tt and fast. The gate filter's resistor leads it, and the bias cell is now the second: the bandgap's white noise of about 0.85 uV/sqrt(Hz) (bias cell note, section Results) reaches the tail's set point, where the vdd/2 divider of the earlier cell gave 53, 21 and 92 fs. The jitter at fast, 0.903 ps, is inside the 1.0 ps target of the architecture's section Tail noise and 0.60 ps inside the specification's 1.5 ps. With the vdd/2 set point and the long tail (commit 08609b2) the totals were 604, 468 and 899 fs, with the tail and its bias at 457, 188 and 779 fs. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from the c04adc6 run's `noise_spectra.csv`.
 
 ### Previous tail
 
@@ -250,7 +249,7 @@ At fast the tail row moved by 6 % when the oscillator fits' transients went from
 
 ## Figure of merit
 
-At tt the oscillator alone has L(1 MHz) = -102.7 dBc/Hz at 4.003 GHz on 6.21 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -166.9 dB (extracted tank, bench alone at tt on commit 08609b2). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. The tail's frequency modulation, now led by the gate filter's resistor, still sets most of the 5.5 dB gap.
+At tt the oscillator alone has L(1 MHz) = -102.5 dBc/Hz at 4.003 GHz on 6.19 mW (supply times the centre tap's current), so FOM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) = -166.6 dB (extracted tank, bench alone at tt on commit c04adc6). The paper "Design and Simulation of Low Phase Noise Voltage-Controlled Oscillator" gives -106.4 dBc/Hz at 1 MHz from 5.5 GHz on 7.592 mW (section IV, Table III), which is -172.4 dB. The tail's frequency modulation, now led by the gate filter's resistor, still sets most of the 5.8 dB gap.
 
 ## Extracted tank, sign-off
 

@@ -50,3 +50,5 @@ Before is the bench on commit 7441d69 with the split budget of commit 2e302a7, a
 The tail drain's added capacitance lowers the top of the band by 9 MHz at fast. The ratio fault, drawn with 16 of the 32 fingers, still fails `gm_margin` at slow (1.79 against 3, the gm bench on a copy with the patch applied).
 
 The jitter at fast is 0.90 ps, inside 1.0 ps, so no second attempt was needed. The gate filter's resistor is now the largest single term at every corner, and a lower filter pole or a smaller resistor with a larger capacitance would be the next step.
+
+With the tail's set point moved from vdd/2 to the bandgap (commit c04adc6) the bench gives 0.643, 0.507 and 0.903 ps at tt, slow and fast. The bandgap's white noise raises the bias cell's share of the tail term from 92 to 334 fs at fast, and the tail's lower current at 1.89 V takes part of it back, so the target still holds.
