@@ -1,6 +1,6 @@
 # Tomvara
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail has its own V/R reference, so its current and the tank's amplitude hold over temperature. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. The oscillator supply regulator, a low-dropout regulator from the same bandgap, is built and proven on its own bench with the oscillator as its load; the product's tank is still on vdd. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
 
 ```
  ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (20 kOhm to mid-rail, Cp) ------+
@@ -11,7 +11,8 @@ Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on 
   |            |                                                 (2 GHz)
   |            +--> tspc_half --> fb_half                            +--> cml2cmos --> clk_drv --> fclk (200 fF)
   +--> tspc_half --> ref_half                                                  duty_det <-- fclk --> duty_hi
- bias (constant gm for the CML stages, V/R for the pumps and the tail) feeds every ib
+ bias (constant gm for the CML stages, V/R for the pumps, bandgap vref for the tail) feeds every ib
+ bias vref, ib_ldo --> ldo --> vosc 1.42 V (the coil's centre tap on the ldo bench only)
  rtl/tomvara_ctrl.sv (ref_half, fb_half, vi_hi, vi_lo, duty_hi) --> en, vco_en, preset, cp_en, bank, trim, chop
 ```
 
@@ -92,6 +93,7 @@ Single benches while designing:
 | `TOMVARA_CORNER=fast python3 benches/vco.py` | one sign-off bench alone; `TOMVARA_CORNER` also takes the crossings `slow_cold`, `fast_hot`, `slow_rc_low` and `fast_rc_high` and the twelve vertices, named as `tt_1v71_cold` or `ff_1v89_hot` (`tomvara/corners.py`) |
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
+| `TOMVARA_CORNER=slow_cold python3 benches/ldo.py` | the regulator's bench with the oscillator as its load at ss, 1.71 V and -40 C and at both temperature ends; `make CORNER=tt ldo` is its block deck with the enable transient |
 | `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The whole range is recorded in six runs: every bench on ef059ec (`doc/crossings.md`, stopped with 12 `loop` runs and four decks not run), `loop` at six corners on ad925b6 (`doc/crossings_loop.md`), the `pfd`, `static_offset` and `pump_off` decks on c4194b2 (`doc/crossings_blocks.md`), `loop` at the last six corners on 264c4d7 (`doc/crossings_loop_rest.md`), `duty` with the `duty_det` deck (`doc/crossings_duty.md`) and `cycles` at two corners (`doc/crossings_cycles.md`) on ed13a2e, and the `vi_mon` deck, `loop` and `cycles` at all 16 on f4aa2d1, after the monitor's hysteresis was mended (`doc/crossings_monitor.md`, every run met) |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
@@ -121,8 +123,9 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 ## Documents
 
 - `doc/datasheet.md`: the IP's datasheet, with pins, registers, operating conditions, every row of both locked files, power by block, start-up timing and the ramp studies (`doc/ramp.png`).
-- `doc/design_review.rst`: the review of the plan and of the first loop, each case with the test or run that covers it.
+- `doc/design_review.rst`: the reviews of the plan and of the loop as built, each case with the test or run that covers it.
 - `doc/failures/`: each design failure with its cause and fix.
+- `doc/ldo.md`, `doc/bias.md`: the oscillator supply regulator with its loop, rejection and enable transient (`doc/ldo.png`), and the bias cell with its bandgap.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
 - `doc/crossings.md` and the other `doc/crossings_*.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
 - `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.

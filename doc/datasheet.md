@@ -45,6 +45,18 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 | `vi_hi`, `vi_lo` | out | logic `vi_hi`, `vi_lo` | vi above or below the monitor's window |
 | `duty_hi` | out | logic `duty_hi` | `fclk` duty above 50 % (after `chop`) |
 
+### Oscillator supply regulator `ldo`
+
+The regulator is a cell of its own, proven on its bench with the oscillator as its load. The macro does not hold it yet, so the coil's centre tap is still on `vdd` in every bench but `ldo`.
+
+| Port | Direction | Driven by or drives | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 1.71 to 1.89 V supply of the pass device, and ground |
+| `en` | in | logic `en` | high enables, low holds `vosc` at vss with the pass device off |
+| `ib` | in | bias `ib_ldo` | 20 uA for the error amplifier |
+| `vref` | in | bias `vref` | the bandgap, 1.173 V at tt, 1.161 to 1.193 V over the range |
+| `vosc` | out | coil's centre tap, tank's bias references | 1.42 V, 4 mA or more with at least 200 mV across the pass device |
+
 ### Control logic `tomvara_ctrl`
 
 | Port | Direction | Function |
@@ -160,24 +172,26 @@ The settling run also gives the phase error's drift over its hold window, 1.68, 
 
 ## Power
 
-The macro draws 21.13 mW at tt in lock with `fclk` into 200 fF in the sign-off run on 6222bf7 (8 CPUs), and the routed logic 2.17 mW, 23.30 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on the cells of commit cd8f64e. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 20.934 mW, which equals `cycles.power_mw` on those cells. The driver's duty trim has since become binary legs on its stage 3, which its block deck (`make clk_drv`) reads as 3.83 mW against 3.70 mW at tt.
+The macro draws 21.16 mW at tt in lock with `fclk` into 200 fF (cycles bench alone on 88577b7), and the routed logic 2.17 mW in the sign-off run on 6222bf7, 23.33 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
-| Oscillator | `xcoil` (centre tap, the tail current), `xtank`, `xtail` | 3.456 | 6.221 |
-| First CML divider, 4 to 2 GHz | `xdiv1` | 1.705 | 3.069 |
-| Second CML divider, 2 to 1 GHz | `xdiv2` | 1.244 | 2.240 |
-| CML-to-CMOS and TSPC divide-by-8 of the feedback | `xc2c1`, `xdiv8` | 0.733 | 1.319 |
+| Oscillator | `xcoil` (centre tap, the tail current), `xtank`, `xtail` | 3.447 | 6.204 |
+| First CML divider, 4 to 2 GHz | `xdiv1` | 1.705 | 3.070 |
+| Second CML divider, 2 to 1 GHz | `xdiv2` | 1.244 | 2.239 |
+| CML-to-CMOS and TSPC divide-by-8 of the feedback | `xc2c1`, `xdiv8` | 0.732 | 1.319 |
 | CML-to-CMOS of the forwarded clock | `xc2c2` | 0.949 | 1.707 |
-| Clock driver into 200 fF | `xdrv` | 2.180 | 3.924 |
-| Duty detector | `xdet` | 0.031 | 0.056 |
+| Clock driver into 200 fF | `xdrv` | 2.299 | 4.138 |
+| Duty detector | `xdet` | 0.022 | 0.039 |
 | PFD | `xpfd` | 0.064 | 0.116 |
-| Proportional pump | `xcpp` | 0.528 | 0.950 |
-| Integral pump | `xcpi` | 0.058 | 0.104 |
+| Proportional pump | `xcpp` | 0.528 | 0.951 |
+| Integral pump | `xcpi` | 0.058 | 0.105 |
 | Loop filters and vi monitor | `xlfp`, `xlfi`, `xmon` | 0.112 | 0.202 |
-| Reference and feedback halvers | `xhref`, `xhfb` | 0.007 | 0.013 |
-| Bias cell | `xbias` | 0.562 | 1.012 |
-| Total | | 11.630 | 20.934 |
+| Reference and feedback halvers | `xhref`, `xhfb` | 0.008 | 0.013 |
+| Bias cell with its bandgap | `xbias` | 0.586 | 1.054 |
+| Total | | 11.754 | 21.158 |
+
+The oscillator supply regulator is not in the macro yet. On its bench it takes 610, 505 and 773 uA of quiescent current at tt, slow and fast (`ldo` bench alone on c04adc6), about 1.1 mW at tt, which the power row has room for.
 
 The bias cell's row includes the reference currents that it sends into the other blocks' mirrors. The logic is not in the table. The stock flow gives 2.17 mW for it at typical and 62.5 MHz, with the activity of a logic-bench run (the logic flow notes), against about 1.0 mW in the architecture's budget (Tomvara architecture, section Budgets). Half of it is the clock tree.
 
@@ -245,7 +259,7 @@ The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the
 
 ## What this datasheet does not cover
 
-- The low-dropout regulator for the oscillator supply is not built. Every bench runs the oscillator from the IP's own 1.8 V supply, and no bench applies supply noise.
+- The oscillator supply regulator is built and met on its own bench (rows regulator_psrr and regulator_phase_margin), but the macro does not hold it yet. Every bench but `ldo` runs the oscillator from the IP's own 1.8 V supply, so supply_pushing is not built, and the regulator's own noise (about 21 nV/sqrt(Hz) at 1 MHz) is not in the noise budget.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
 - The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
 - Rows still pending, with their best figures:
