@@ -20,8 +20,9 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 6222bf7 on 8 CPUs, with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.18 / 6.50 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 149036c on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
+- `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator as its load, the coil's centre tap on `vosc` in this bench alone, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
@@ -31,45 +32,49 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.751 | 3.617 | 3.796 | vco, extracted tank | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.265 | 4.257 | 4.199 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 125.9 | 134.7 | 97.7 | vco, extracted tank | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.18 | 6.50 | gm, extracted tank | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.833 | 1.740 | 1.925 | vco, extracted tank | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.51 to 2.25 | 1.56 to 2.54 | 1.46 to 1.94 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.69 | 1.01 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.872 | 0.532 | 1.395 | model, noise budget (estimate) | met |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.042 | 0.945 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.744 | 3.617 | 3.800 | vco, extracted tank | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.263 | 4.240 | 4.219 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 127.6 | 130.7 | 105.5 | vco, extracted tank | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.30 | 6.31 | gm, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.834 | 1.741 | 1.925 | vco, extracted tank | met |
+| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
+| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
+| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | | | | vco | not built (the tank is still on vdd) |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.041 | 0.045 | 0.945 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.86 | 0.73 | 1.05 | model | unmet at tt and slow |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 23 | 43 | 11 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.91 | 0.76 | 1.07 | model | unmet at tt and slow |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 15 | 35 | 9 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.145 | model | reported |
-| cold_start (`model.cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.4 | -61.3 | -74.1 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -57.8 | -55.2 | -61.9 | pump | met |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.166 | model | reported |
+| cold_start (`model.cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 | model | reported |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.5 | -73.8 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -58.0 | -56.4 | -59.9 | pump | met |
 | static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.0 | 13.7 | 11.2 | pump | missed (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
-| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.89 to 50.72 | 49.46 to 50.36 | 49.61 to 50.70 | duty | met |
-| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.44 | duty | reported |
+| duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.63 to 50.41 | 49.39 to 50.30 | 49.69 to 50.43 | duty | met |
+| duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.45 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.58 | -2.89 | -1.06 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 10.52 | | | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 10.52 | 8.54 | 5.64 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.5 | 10.1 | 17.1 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 21.13 | | | cycles, extracted tank | met |
-| logic_power (`flow.power_mw`, stretch) | reported | 2.17 | | | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.30 | | | cycles and flow | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.36 | -2.86 | -1.18 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 11.11 |  |  | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 11.11 | 8.98 | 5.28 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.9 | 9.9 | 14.9 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 21.16 |  |  | cycles, extracted tank | met |
+| logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.38 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
 | route_violations (`flow.route_violations`) | at most 0 | 0 | | | flow, routed logic | met |
-| setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.297 | | | flow, routed logic | met |
-| hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.112 | | | flow, routed logic | met |
+| setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
+| hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.68, 0.87 and 1.67 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3072 cells (fill, decap and taps left out) in 28022 um2 of cell area on a 60268 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.63, 0.86 and 2.06 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
 The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads widely with mismatch, up to 33.9 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
 
@@ -83,7 +88,7 @@ The tests draw and extract the tank, run the project's own pytest cases, then th
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 7d7a2f4 on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 102 minutes, with 177.1 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 149036c on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 103 minutes, with 179.9 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
 
 Single benches while designing:
 

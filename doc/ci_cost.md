@@ -229,3 +229,24 @@ On 7d7a2f4 on two CPUs (`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, clean
 The benches took 177.1 CPU-minutes against 230.9 on ed13a2e. The run is 2 minutes over the target of 100. The sign-off takes its benches in the order of the specification's rows, so `flow`, whose rows come last, ran alone from 06:56 to 07:11 (875 s of wall time on its two threads), and the faults' three `model` runs followed on one CPU (19 minutes). The commit after it, 83f2e02, returns the noise step from sixteen to twelve kicks a tank node, which shortens the kicked run, so it costs no more.
 
 On 6222bf7 on 8 CPUs (`env -u HOME CI=true bash .ci/run`, clean clone, started 07:33 UTC, nothing else running) `make check` passed in 35 minutes: the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with every failing item pending, 694 pytest cases passed, the block decks without an error. The IP's benches took 24.4 minutes, `flow` last from 07:47 to 07:59, and its faults 10.6 minutes, the short-resistor fault's three `model` runs on two CPUs. The benches took 158.5 CPU-minutes. Against the targets: 35 minutes on 8 CPUs against 30, and 102 on two CPUs (7d7a2f4) against 100. What is left is mostly order: `flow`, whose rows come last in the specification, runs alone at the end of the benches, and the faults' `model` runs follow it.
+
+On 149036c on two CPUs (`env HOME=<empty folder> taskset -c 0,1 bash .ci/run`, clean clone, started 16:46 UTC, with two vco bench runs on two of the other CPUs during its first 15 minutes) `make check` passed in 103 minutes: the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with every failing item on the pending list, and 727 pytest cases passed. This code adds the regulator's bench `ldo` (three runs of 15 to 25 CPU-s), its block deck, the longer tail and the bandgap in the bias cell.
+
+| Part | Minutes |
+|---|---|
+| extraction, pytest and the tank's sign-off | about 1 |
+| IP's benches (spec) | 80.9 |
+| IP's faults, with the block decks beside them | 21.4 |
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 52 to 81 |
+| `duty` | 65 to 131 |
+| `model` | 367 to 398, its fault's runs among them |
+| `loop` | 315 to 343 |
+| `cycles` | 337 to 420 |
+| `vco` | 97 to 99 |
+| `ldo` | 15 to 25 |
+| `flow` | 1117, on two threads |
+
+The benches took 179.9 CPU-minutes against 177.1 on 7d7a2f4. The run is 3 minutes over the target of 100 and 17 inside CI's 120-minute stop. No cut was tried in this step.
