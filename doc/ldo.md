@@ -82,7 +82,7 @@ Outside CI the bench also ran at crossings and vertices of the range, `TOMVARA_C
 | tt_1v71_cold (tt, 1.71 V) | 31.0 | 50.9 | 51.9 | 288 | 1.419, 1.425 | 603 |
 | ss_1v89_cold (ss, 1.89 V, high passives) | 33.6 | 54.0 | 49.9 | 471 | 1.417, 1.420 | 514 |
 
-`dropout_min_mv` is measured at the corner's own supply, so the tt and fast rows of the first table are at 1.8 and 1.89 V. At 1.71 V and full load (the tail plus 1.5 mA, 4 mA or more) the same bench on 7ffc82f gives 287.6 mV for tt (`TOMVARA_CORNER=tt_1v71_hot`), 277.9 mV for ff (`ff_1v71_cold`) and 291.3 mV for ss (`ss_1v71_hot`), each the least of -40, 27 and 125 C, with 30.8 dB or more of least rejection and 51.0 degrees or more of margin. The least over every point run is 264.5 mV at ss, 1.71 V, 125 C with the low passives (table above).
+`dropout_min_mv` is measured at the corner's own supply, so the tt and fast rows of the first table are at 1.8 and 1.89 V. At 1.71 V and full load (the tail plus 1.5 mA, 4 mA or more) the same bench on 7ffc82f gives 287.6 mV for tt (`TOMVARA_CORNER=tt_1v71_hot`), 277.9 mV for ff (`ff_1v71_cold`) and 291.3 mV for ss (`ss_1v71_hot`), each the least of -40, 27 and 125 C, with 30.8 dB or more of least rejection and 51.0 degrees or more of margin. The least over every point run is at ss, 1.71 V, 125 C with the low passives: 265 mV from this bench on 9652906 (table above) and 264.5 mV from the block deck on c04adc6 at 3.5 mA.
 
 Block deck, `taskset -c 2,3 make CORNER=C ldo` on b450792 (405 Ohm load).
 
