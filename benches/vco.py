@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import copy
 import csv
 import pathlib
 import sys
@@ -12,6 +13,27 @@ from tomvara.measure import MeasureError  # noqa: E402
 WINDOW = 0.2
 STARTUP_CODES = (0, 15)    # end codes of the bank
 MIDDLE_CODE = 8            # tail current and amplitude at mid-rail
+SUPPLY_ENDS = (1.71, 1.89)  # V, the specification's supply range
+TARGET = 4e9
+
+
+def nearest_code(low, high):
+    """The code whose window centre is nearest the carrier."""
+    return int(np.argmin(np.abs(0.5 * (low + high) - TARGET)))
+
+
+def pushing(setup, code, level, supply):
+    """Frequency change in MHz per volt of vdd on CODE, vi and vp held at LEVEL, centre tap fed by SUPPLY.
+
+    Process, temperature and passives stay at the corner; only vdd moves.
+    """
+    hertz = []
+    for vdd in SUPPLY_ENDS:
+        moved = copy.copy(setup)
+        moved.vdd = vdd
+        run = oscillator.survey(moved, [(code, level, level)], f"pushing_{supply}_{vdd:g}", supply=supply)
+        hertz.append(run[0, 0])
+    return (hertz[1] - hertz[0]) / (SUPPLY_ENDS[1] - SUPPLY_ENDS[0]) / 1e6
 
 
 def main():
@@ -44,6 +66,21 @@ def main():
     middle = points.index((MIDDLE_CODE, half, half))
     spice.figure("tail_ma", results[middle, 3] * 1e3)
     spice.figure("amplitude_v", results[middle, 1])
+
+    # SUPPLY PUSHING
+    # The top level's feed gives the row. Beside it the same code with the
+    # centre tap on vdd, on the regulator and on an ideal vosc, with vi and vp
+    # held at the corner's gate-to-well bias of the tank on vdd (vdd/2 below the
+    # well), so the three differ only in the supply paths.
+    code = nearest_code(low, high)
+    product = oscillator.top_supply()
+    spice.figure("pushing_code", code)
+    pushes = {}
+    for supply in oscillator.SUPPLIES:
+        well = setup.vdd if supply == "vdd" else oscillator.VOSC
+        pushes[supply] = pushing(setup, code, well - half, supply)
+        spice.figure(f"pushing_{supply}_signed_mhz_per_v", pushes[supply])
+    spice.figure("pushing_mhz_per_v", abs(pushes[product]))
     setup.done()
 
 

@@ -229,7 +229,7 @@ class Deck:
 
 
 def test_the_tuning_deck_kicks_the_tank_without_an_initial_condition(monkeypatch):
-    monkeypatch.setattr(oscillator, "circuit", lambda setup, code, vi, vp: "")
+    monkeypatch.setattr(oscillator, "circuit", lambda setup, code, vi, vp, supply=None: "")
     deck = oscillator.deck(Deck, [(3, 1.0, 0.9), (12, 0.8, 0.9)])
     assert ".ic" not in deck
     kick = element(deck, "ikick")
@@ -349,3 +349,40 @@ def test_the_conductance_sources_see_the_spine(monkeypatch):
         assert element(deck, f"rspinen{tag}")[1:3] == [f"coiln{tag}", f"outn{tag}"]
         assert element(deck, f"xtank{tag}")[3:5] == [f"outp{tag}", f"outn{tag}"]
         assert element(deck, f"xdiv{tag}")[3:5] == [f"coilp{tag}", f"coiln{tag}"]
+
+
+# CENTRE TAP FEED
+
+def test_the_top_level_feeds_the_centre_tap_from_vdd_or_vosc(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("xcoil vdd vss coilp coiln vdd coil\n")
+    assert oscillator.top_supply(top) == "vdd"
+    top.write_text("xcoil vdd vss coilp coiln vosc coil\n")
+    assert oscillator.top_supply(top) == "regulated"
+
+
+@pytest.mark.parametrize("text", ["xcoil vdd vss coilp coiln vref coil\n", "",
+                                  "xcoil vdd vss coilp coiln vdd coil\nxcoil vdd vss coilp coiln vdd coil\n"])
+def test_an_unknown_or_missing_centre_tap_raises(tmp_path, text):
+    top = tmp_path / "top.spice"
+    top.write_text(text)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.top_supply(top)
+
+
+class Supply:
+    vdd = 1.71
+
+
+def test_each_feed_senses_the_tail_current_in_vtank():
+    assert oscillator.centre_tap(Supply, "vdd") == "vtank ct 0 1.71\n"
+    regulated = oscillator.centre_tap(Supply, "regulated")
+    assert "xldo vdd 0 en ib_ldo vref vosc ldo" in regulated and "vtank vosc ct 0" in regulated
+    ideal = oscillator.centre_tap(Supply, "ideal")
+    assert f"vvosc vosc 0 {oscillator.VOSC}" in ideal and "vtank vosc ct 0" in ideal
+    with pytest.raises(ValueError):
+        oscillator.centre_tap(Supply, "nokit")
+
+
+def test_the_product_feeds_its_centre_tap_as_the_top_level_does():
+    assert oscillator.top_supply() in oscillator.SUPPLIES

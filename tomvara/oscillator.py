@@ -160,11 +160,42 @@ def controls(vi, vp, vdd):
             "xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n")
 
 
-def circuit(setup, code, vi, vp):
+# Where the coil's centre tap is fed from: vdd as in the top level today, the
+# regulator, or an ideal source at the regulator's set point. The tank's own
+# vdd port, its bank drivers and every other block stay on vdd in all three.
+SUPPLIES = ("vdd", "regulated", "ideal")
+VOSC = 1.42     # the regulator's set point, vref 1.1725 V times 23/19
+
+
+def top_supply(path=spice.TOP):
+    """The centre tap's feed in the top level: "vdd" or, on the regulator's vosc, "regulated"."""
+    text = pathlib.Path(path).read_text()
+    found = re.findall(r"^xcoil\s+vdd\s+vss\s+coilp\s+coiln\s+(\S+)\s+coil\s*$", text, flags=re.M | re.I)
+    if len(found) != 1:
+        raise OscillatorError(f"{path}: expected one xcoil line from vdd vss coilp coiln, found {len(found)}")
+    feeds = {"vdd": "vdd", "vosc": "regulated"}
+    if found[0].lower() not in feeds:
+        raise OscillatorError(f"{path}: the coil's centre tap is on {found[0]}, expected vdd or vosc")
+    return feeds[found[0].lower()]
+
+
+def centre_tap(setup, supply=None):
+    """The centre tap's feed, through vtank, whose current is the tail's; the top level's without SUPPLY."""
+    supply = top_supply() if supply is None else supply
+    if supply == "vdd":
+        return f"vtank ct 0 {setup.vdd}\n"
+    if supply == "regulated":
+        return "xldo vdd 0 en ib_ldo vref vosc ldo\nvtank vosc ct 0\n"
+    if supply == "ideal":
+        return f"vvosc vosc 0 {VOSC}\nvtank vosc ct 0\n"
+    raise ValueError(f"unknown centre tap supply {supply!r}: expected one of {', '.join(SUPPLIES)}")
+
+
+def circuit(setup, code, vi, vp, supply=None):
     wires = tank_wiring(setup)
     text = [f"vdd vdd 0 {setup.vdd}\n",
-            "* centre tap on its own source, whose current is the tail's\n",
-            f"vtank ct 0 {setup.vdd}\n",
+            "* centre tap\n",
+            centre_tap(setup, supply),
             "xcoil vdd 0 coilp coiln ct coil\n",
             spine(),
             "xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank\n",
@@ -253,17 +284,17 @@ def kick():
     return f"ikick outn outp pulse(0 {current:.5e} 0 10p 10p {KICK_WIDTH:g} 1)\n"
 
 
-def deck(setup, points, temperature=None, sources=None, extra=""):
+def deck(setup, points, temperature=None, sources=None, extra="", supply=None):
     """One deck for every point: the first point's circuit, altered for the rest.
 
     TEMPERATURE (C) moves the junction temperature away from the corner's.
     SOURCES gives the bench sources' (code, vi, vp) settings. Without them the
     deck calibrates both controls first and sets each source from that.
-    EXTRA is added to the circuit.
+    EXTRA is added to the circuit. SUPPLY feeds the centre tap (centre_tap).
     """
     mid = setup.vdd / 2
     code = (points if sources is None else sources)[0][0]
-    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, mid, mid), extra,
+    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, mid, mid, supply), extra,
              kick(), ".option method=trap\n", ".control\n", "set num_threads=1\n"]
     if sources is None:
         lines += calibration_steps(setup)
@@ -284,7 +315,7 @@ def deck(setup, points, temperature=None, sources=None, extra=""):
     return "".join(lines)
 
 
-def simulate(setup, points, name="oscillator", temperature=None, extra=""):
+def simulate(setup, points, name="oscillator", temperature=None, extra="", supply=None):
     """Run POINTS (code, vi, vp) and return a list of (time, {node: voltage}).
 
     Each dictionary also holds "tank_current", the centre tap's supply current.
@@ -292,7 +323,7 @@ def simulate(setup, points, name="oscillator", temperature=None, extra=""):
     points = list(points)
     if not points:
         raise ValueError("no points to simulate")
-    text = deck(setup, points, temperature, None, extra).replace("wrdata point", f"wrdata {name}_point")
+    text = deck(setup, points, temperature, None, extra, supply).replace("wrdata point", f"wrdata {name}_point")
     calibration_levels(spice.run(setup, name, text), name)
     waves = []
     for index in range(len(points)):
@@ -368,10 +399,10 @@ def startup_time(time, nodes, fraction=0.9, settle=SETTLE):
     return float(edges[low[-1] + 1] if low.size else edges[0])
 
 
-def survey(setup, points, name="survey", temperature=None, extra=""):
+def survey(setup, points, name="survey", temperature=None, extra="", supply=None):
     """Frequency (Hz), amplitude (V), stress (V) and tail current (A) of each point."""
     results = [analyse(time, nodes, setup.vdd) + (tail_current(time, nodes),)
-               for time, nodes in simulate(setup, points, name, temperature, extra)]
+               for time, nodes in simulate(setup, points, name, temperature, extra, supply)]
     return np.array(results).reshape(-1, 4)
 
 
