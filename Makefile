@@ -8,7 +8,7 @@ RUN = build/blocks/$(CORNER)/$@
 TANK_GDS := build/gds/vco_tank.gds
 TANK_EXTRACTED := build/extracted/vco_tank.spice
 
-.PHONY: all gmid lsweep blocks test signoff check lock clean layout extract signoff-tank $(BLOCKS)
+.PHONY: all gmid lsweep vosc-study blocks test signoff check lock clean layout extract signoff-tank $(BLOCKS)
 
 all: gmid blocks
 
@@ -18,6 +18,10 @@ gmid: $(TANK_EXTRACTED)
 # Channel-length sweep of the cross pair, recorded in doc/vco_length_sweep.md
 lsweep: $(TANK_EXTRACTED)
 	$(PYTHON) tools/length_sweep.py
+
+# Varactor C-V and tuning with the wells on vosc, recorded in doc/vosc_bias.md
+vosc-study: $(TANK_EXTRACTED)
+	$(PYTHON) tools/vosc_study.py
 
 # BLOCK DECKS
 # Each deck runs in its own folder beside header.spice (the corner's models)

@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRAW = "layout/vco_tank.py build/gds/vco_tank.gds"
 EXTRACT = "signoff extract signoff/tank.toml vco_tank"
-OSCILLATOR_TARGETS = ("lock", "power", "ramp", "crossings", "gmid", "lsweep", "vco_tank", "varactor")
+OSCILLATOR_TARGETS = ("lock", "power", "ramp", "crossings", "gmid", "lsweep", "vosc-study", "vco_tank", "varactor")
 
 
 @pytest.fixture
