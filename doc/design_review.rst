@@ -517,19 +517,29 @@ of ``signoff/pending`` under which the case is carried.
      - With the wells on vosc the varactors' gates move 0.2 to 0.55 V
        toward depletion, by a different amount at each corner.
      - high
-     - The varactor characterised with its wells on vosc, the rest points
-       of vp and vi referred to vosc. Next issue.
-     - Pending key ``ldo``.
+     - The varactor characterised with its wells on vosc: its edge lies at
+       0.40 to 0.70 V of vi over the corners and temperatures, and at vdd/2
+       the tuning curve folds near 1.0 V, so the rest points, Cint, the
+       monitor's trips and the integral pump's sink move down together
+       before the tank moves (failure note on the varactors on vosc). Not
+       yet built.
+     - ``make vosc-study`` on 68fa0f6 (note on varactor bias with the wells
+       on vosc); pending keys ``ldo`` and ``supply_pushing``.
    * - Q2
      - Supply pushing has paths that bypass vosc: the bank switches' gates
        on vdd and ``vref``'s own line sensitivity.
      - high
      - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V against the
-       0.5 mV allowed (``vref_line_mv``); the switch drivers on vosc and the
-       pushing figure with vosc held are next issue.
+       0.5 mV allowed (``vref_line_mv``). The ``vco`` bench prints the
+       pushing with the centre tap on vdd, on the regulator and on an ideal
+       vosc. With vosc ideal and the bank's gates still on vdd it is 1.9,
+       2.7 and 6.9 MHz/V at tt, slow and fast, under the row, so the switch
+       drivers move to vosc with the tank.
      - The bias block deck (0.216, 0.294 and 0.185 mV at tt, slow and fast,
-       at most 0.398 mV over the 16 points, on c04adc6); row
-       ``supply_pushing`` (pending key ``ldo``).
+       at most 0.398 mV over the 16 points, on c04adc6); the ``vco``
+       bench's ``pushing_ideal_signed_mhz_per_v`` and
+       ``pushing_regulated_signed_mhz_per_v`` on ecbed9e; row
+       ``supply_pushing`` (pending, the tank still on vdd).
    * - Q3
      - A temperature slope put into the reference reaches the tail, and a
        reference's process spread can leave under 200 mV across the pass

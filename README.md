@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 149036c on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
-- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell).
+- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with its centre tap on vdd, on the regulator and on an ideal `vosc` (`doc/ldo.md`, section Supply pushing).
 - `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator as its load, the coil's centre tap on `vosc` in this bench alone, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
@@ -40,7 +40,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
 | regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
 | regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | | | | vco | not built (the tank is still on vdd) |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on ecbed9e | unmet: the tank is still on vdd; 1.2, 1.6 and 6.4 through the regulator |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
 | jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
@@ -105,6 +105,7 @@ Single benches while designing:
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
 | `make duty-review` | the duty bench on patched copies with a comparator offset and a skewed divider (`doc/duty_review.md`) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
+| `make vosc-study` | the varactors' C-V and the oscillator's tuning with the wells on vosc against vdd, at three corners and temperatures (`doc/vosc_bias.md`) |
 | `python3 tools/loop_cost.py` | the whole transistor deck's cost on a 20 ns slice |
 
 ## Control registers
@@ -132,7 +133,7 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/ldo.md`, `doc/bias.md`: the oscillator supply regulator with its loop, rejection and enable transient (`doc/ldo.png`), and the bias cell with its bandgap.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
-- `doc/crossings.md` and the other `doc/crossings_*.md`, `doc/vco_length_sweep.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/crossings.md` and the other `doc/crossings_*.md`, `doc/vco_length_sweep.md`, `doc/vosc_bias.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
 - `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.

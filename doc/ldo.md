@@ -102,6 +102,10 @@ Block deck, `taskset -c 2,3 make CORNER=C ldo` on b450792 (405 Ohm load).
 
 At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator, `vosc` is within 2.5 mV of its final value 21.3 us after `en` rises. The bandgap alone takes 21.1 us to come within the same error, so the regulator adds almost nothing once its filter is bypassed for 26 us. The oscillator's 3.5 mA step at `vco_en`, applied as a current step with a 20 ps edge, settles within 2.5 mV in 1.64 us after a 99 mV dip. The real tail rises through its own gate filter over tens of ns, so its dip is smaller. The same deck on e358a78 at fast_hot, fast_rc_high, ff_1v89_hot and ss_1v89_hot gives 18.2 to 23.0 us from `en` (the longest at ss, 1.89 V, 125 C) and phase margins with the resistive load from 46.5 degrees (ff, 1.89 V, -40 C, high passives) up. Over the 16 crossings and vertices on c04adc6 (`tools/crossings.py --benches bias static_offset ldo`) the deck gives 16.5 to 23.2 us from `en` (the longest at ss, 1.71 V, 125 C), 264.5 mV of dropout at least (ss, 1.71 V, 125 C, low passives), `vosc` from 1.415 to 1.446 V and margins of 46.5 degrees and more with the load and 55.4 and more without it. The sequencer's bias wait is therefore 2048 `ref_half` cycles (32.8 us at 125 MHz, 27.3 us at 150 MHz) from the bias and regulator enable, and its oscillator wait of 128 cycles covers the step after `vco_en` (control logic note, section Sequence).
 
+## Supply pushing
+
+The `vco` bench runs the oscillator on the code nearest 4 GHz at 1.71 and 1.89 V with vi and vp held, its centre tap fed three ways. On ecbed9e the product's feed (vdd) gives -385.1, -397.3 and -266.1 MHz/V at tt, slow and fast, because with vi held the varactors' wells follow the supply. On this regulator the same code gives 1.22, 1.62 and 6.36 MHz/V, and on an ideal 1.42 V source 1.91, 2.67 and 6.88 MHz/V. The ideal column is every path that bypasses `vosc` (the bank's gates and mid-rail, the tail's reference, the first divider), so the regulator's own share is under 1 MHz/V and the rest already meets the specification's 10 MHz/V. The tank stays on vdd until vi's window is moved down to the varactors' edge on `vosc` (failure note on the varactors on vosc).
+
 ## Limitations
 
 - The output noise is 16 to 23 nV/sqrt(Hz) at 1 MHz, above the 10 nV/sqrt(Hz) that the phase-noise estimate of the Tomvara architecture (section Oscillator supply regulator) assumes. Most of it is the OTA's own noise inside the loop's bandwidth: with an earlier sizing, doubling the OTA's tail current took the block deck's figure at 1 MHz from 20.5 to 16.2 nV/sqrt(Hz). Halving it needs about four times the OTA's current, which the quiescent allowance does not leave at fast, or a lower-noise amplifier, so the noise budget must carry the regulator as it is.
