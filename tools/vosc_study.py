@@ -24,6 +24,10 @@ CODE = 8
 LENGTHS = (0.15, 0.5, 1.0)   # um, one side of the large varactor at its own fingers
 OUTPUTS = np.round(np.arange(0.1, 1.001, 0.05), 3)   # V, the pump's output
 REFERENCES = {"proportional": 44e-6, "integral": 3e-6}   # A, ib_cpp and ib_cpi
+SLOPES = (0.0, -0.75e-3, -1.5e-3, -2.5e-3)   # V/K of vosc about 27 C
+VI_REST = 0.60    # V, vi held here while vosc moves
+VP_REST = 0.55    # V, vp held here while vosc moves
+VOSC = oscillator.VOSC
 OUT = ROOT / "doc" / "vosc_bias.md"
 WORK = ROOT / "build" / "run" / "vosc_study"
 
@@ -146,6 +150,18 @@ def tuning_run(corner, supply):
     return corner, supply, setup.vdd, result[:, 0]
 
 
+def drift_run(corner, slope, temperature):
+    """Frequency on CODE with vi and vp held under an ideal vosc that moves SLOPE V/K from 27 C."""
+    os.environ["TOMVARA_CORNER"] = corner
+    setup = spice.Setup(f"vosc_study_drift_{slope * 1e3:g}_{temperature:g}")
+    level = VOSC + slope * (temperature - 27)
+    # The ideal source sits at oscillator.VOSC, so this worker moves it to the temperature's level.
+    oscillator.VOSC = level
+    point = (CODE, VI_REST, VP_REST)
+    result = oscillator.survey(setup, [point], f"drift_{temperature:g}", temperature, supply="ideal")
+    return corner, slope, temperature, level, result[0, 0]
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "cells.spice").write_text("".join(
@@ -156,6 +172,8 @@ def main():
         cv = list(pool.map(cv_run, *zip(*jobs)))
         tuning = list(pool.map(tuning_run, *zip(*[(c, s) for c in PROCESSES for s in ("vdd", "ideal")])))
         lengths = list(pool.map(length_run, LENGTHS))
+        drifts = list(pool.map(drift_run, *zip(*[(c, slope, t) for c in PROCESSES for slope in SLOPES
+                                                  for t in (-40, 125)])))
         pumps = list(pool.map(pump_run, *zip(*[(c, p) for p in REFERENCES for c in PROCESSES])))
 
     lines = ["# Varactor bias with the wells on vosc\n",
@@ -190,6 +208,19 @@ def main():
         gate, slope = edge(rows)
         lines.append(f"| {length:g} | {gate:.2f} | {slope:.0f} | {rows[0, 1]:.0f} | {rows[:, 1].min():.0f} | "
                      f"{rows[0, 1] / rows[:, 1].min():.2f} |")
+    lines.append("")
+    lines += [f"The drift table holds vi at {VI_REST} V and vp at {VP_REST} V under an ideal vosc that moves with "
+              f"temperature about {VOSC} V at 27 C, on code {CODE}, at each corner's process, supply and "
+              "passives. A falling vosc brings the wells toward the gates as the varactors' threshold falls. "
+              "The drift is the frequency at 125 C less that at -40 C.\n",
+              "| Corner | vosc slope (mV/K) | vosc at -40 / 125 C (V) | f at -40 C (GHz) | f at 125 C (GHz) | Drift (MHz) |",
+              "|---|---|---|---|---|---|"]
+    for corner in PROCESSES:
+        for slope in SLOPES:
+            found = {t: (level, hertz) for c, s_, t, level, hertz in drifts if c == corner and s_ == slope}
+            lines.append(f"| {corner} | {slope * 1e3:g} | {found[-40][0]:.3f} / {found[125][0]:.3f} | "
+                         f"{found[-40][1] / 1e9:.4f} | {found[125][1] / 1e9:.4f} | "
+                         f"{(found[125][1] - found[-40][1]) / 1e6:.1f} |")
     lines.append("")
     lines += ["The last tables are the pump cell's down current against its output, driven as in the cp block deck "
               "at each pump's reference (44 uA for the proportional pump, 3 uA for the integral pump), with its up current "

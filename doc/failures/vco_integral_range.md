@@ -84,6 +84,21 @@ The split pair meets the ratio of 1 at every corner and keeps code 0 above 4.1 G
 The row is therefore still open. The split pair is the better direction, since it meets the ratio at every corner with the band intact. It needs about 2 % more margin at slow, from a lower-loss accumulation device or a little more tail current, and the loop's zero must be rechecked with its Ki (292 to 497 MHz/V) and the added capacitance and leakage on vi.
 
 
+## Attempt 4: a vosc that falls with temperature (study)
+
+This is a study on the extracted tank with the centre tap on an ideal source, not a change in `cells/`. With the wells on vosc the varactors' edge lies at 0.40 to 0.70 V of vi (note on varactor bias with the wells on vosc), so vi is held at 0.60 V and vp at 0.55 V, and vosc moves linearly with temperature about 1.42 V at 27 C. A falling vosc brings the wells toward the gates as the threshold falls, which is the tracked well bias of attempt 2 without its coupling MIMs. Drift of code 8 from -40 to 125 C (`make vosc-study` on the commit that adds this attempt):
+
+| vosc slope (mV/K) | vosc at -40 / 125 C (V) | tt (MHz) | slow (MHz) | fast (MHz) |
+|---|---|---|---|---|
+| 0 | 1.420 / 1.420 | -145.7 | -167.2 | -121.3 |
+| -0.75 | 1.470 / 1.347 | -103.8 | -121.1 | -84.1 |
+| -1.5 | 1.520 / 1.273 | -61.6 | -74.6 | -46.4 |
+| -2.5 | 1.587 / 1.175 | -7.2 | -15.1 | 2.1 |
+
+The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K the drift falls to about 40 % of its value at zero slope at every corner, and at -2.5 mV/K it nearly vanishes. Neither slope fits vosc's bounds as they stand. At -1.5 mV/K vosc reaches 1.52 V at -40 C, over the 1.51 V that leaves 200 mV across the pass device at 1.71 V, so vosc at 27 C must come down to about 1.40 V. At -2.5 mV/K vosc spans 1.59 to 1.18 V, which leaves neither the pass device's headroom at -40 C nor, very likely, the pair's at 125 C.
+
+The study holds vi and vp against vss. If the preset, lf_prop's divider or Cint were referred to vosc, the slope would reach the varactors only in part (by one minus the divider's ratio), and the regulator's noise would then reach the oscillator through the varactors' full supply gain (about 385 MHz/V at tt with vi held), so the noise budget must carry it. The model bench's `integral_cover`, the bandwidth's span and the pair's headroom at 125 C wait for the tank on vosc with vi's window moved down.
+
 ## Effect on the ramps
 
 The ramp rows follow this one. On the product tank the model bench counts 23, 42 and 11 unlocks over 66 ramps at tt, slow and fast, because vi passes a monitor trip before the ramp ends (the worst ramp's headroom is -0.40 V at tt and slow). None of the three attempts went into `cells/`, so none was run through the model's ramps. Their range ratios stand for them here, and a ratio below 1 at a corner means that some ramp from the far temperature end must cross a trip there. Only the split pair reaches 1 at every corner, and it fails the pair's margin.
