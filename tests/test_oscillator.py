@@ -375,11 +375,12 @@ class Supply:
 
 
 def test_each_feed_senses_the_tail_current_in_vtank():
+    # vtank's positive node is the centre tap, so -i(vtank) is the tank's current in every feed
     assert oscillator.centre_tap(Supply, "vdd") == "vtank ct 0 1.71\n"
     regulated = oscillator.centre_tap(Supply, "regulated")
-    assert "xldo vdd 0 en ib_ldo vref vosc ldo" in regulated and "vtank vosc ct 0" in regulated
+    assert "xldo vdd 0 en ib_ldo vref vosc ldo" in regulated and "vtank ct vosc 0" in regulated
     ideal = oscillator.centre_tap(Supply, "ideal")
-    assert f"vvosc vosc 0 {oscillator.VOSC}" in ideal and "vtank vosc ct 0" in ideal
+    assert f"vvosc vosc 0 {oscillator.VOSC}" in ideal and "vtank ct vosc 0" in ideal
     with pytest.raises(ValueError):
         oscillator.centre_tap(Supply, "nokit")
 

@@ -180,14 +180,18 @@ def top_supply(path=spice.TOP):
 
 
 def centre_tap(setup, supply=None):
-    """The centre tap's feed, through vtank, whose current is the tail's; the top level's without SUPPLY."""
+    """The centre tap's feed, through vtank, whose current is the tail's; the top level's without SUPPLY.
+
+    vtank's positive node is the centre tap in every feed, so -i(vtank) is the
+    current drawn by the tank whichever way it is fed.
+    """
     supply = top_supply() if supply is None else supply
     if supply == "vdd":
         return f"vtank ct 0 {setup.vdd}\n"
     if supply == "regulated":
-        return "xldo vdd 0 en ib_ldo vref vosc ldo\nvtank vosc ct 0\n"
+        return "xldo vdd 0 en ib_ldo vref vosc ldo\nvtank ct vosc 0\n"
     if supply == "ideal":
-        return f"vvosc vosc 0 {VOSC}\nvtank vosc ct 0\n"
+        return f"vvosc vosc 0 {VOSC}\nvtank ct vosc 0\n"
     raise ValueError(f"unknown centre tap supply {supply!r}: expected one of {', '.join(SUPPLIES)}")
 
 

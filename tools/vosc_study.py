@@ -159,7 +159,7 @@ def drift_run(corner, slope, temperature):
     oscillator.VOSC = level
     point = (CODE, VI_REST, VP_REST)
     result = oscillator.survey(setup, [point], f"drift_{temperature:g}", temperature, supply="ideal")
-    return corner, slope, temperature, level, result[0, 0]
+    return corner, slope, temperature, level, result[0]
 
 
 def main():
@@ -213,14 +213,16 @@ def main():
               f"temperature about {VOSC} V at 27 C, on code {CODE}, at each corner's process, supply and "
               "passives. A falling vosc brings the wells toward the gates as the varactors' threshold falls. "
               "The drift is the frequency at 125 C less that at -40 C.\n",
-              "| Corner | vosc slope (mV/K) | vosc at -40 / 125 C (V) | f at -40 C (GHz) | f at 125 C (GHz) | Drift (MHz) |",
-              "|---|---|---|---|---|---|"]
+              "| Corner | vosc slope (mV/K) | vosc at -40 / 125 C (V) | f at -40 C (GHz) | f at 125 C (GHz) | Drift (MHz) | "
+              "Amplitude at -40 / 125 C (V) | Tail at -40 / 125 C (mA) |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner in PROCESSES:
         for slope in SLOPES:
-            found = {t: (level, hertz) for c, s_, t, level, hertz in drifts if c == corner and s_ == slope}
+            found = {t: (level, run) for c, s_, t, level, run in drifts if c == corner and s_ == slope}
+            cold, hot = found[-40][1], found[125][1]
             lines.append(f"| {corner} | {slope * 1e3:g} | {found[-40][0]:.3f} / {found[125][0]:.3f} | "
-                         f"{found[-40][1] / 1e9:.4f} | {found[125][1] / 1e9:.4f} | "
-                         f"{(found[125][1] - found[-40][1]) / 1e6:.1f} |")
+                         f"{cold[0] / 1e9:.4f} | {hot[0] / 1e9:.4f} | {(hot[0] - cold[0]) / 1e6:.1f} | "
+                         f"{cold[1]:.3f} / {hot[1]:.3f} | {cold[3] * 1e3:.2f} / {hot[3] * 1e3:.2f} |")
     lines.append("")
     lines += ["The last tables are the pump cell's down current against its output, driven as in the cp block deck "
               "at each pump's reference (44 uA for the proportional pump, 3 uA for the integral pump), with its up current "

@@ -48,20 +48,20 @@ The third table is one side of the large varactor (W 144 um, 32 fingers) at othe
 
 The drift table holds vi at 0.6 V and vp at 0.55 V under an ideal vosc that moves with temperature about 1.42 V at 27 C, on code 8, at each corner's process, supply and passives. A falling vosc brings the wells toward the gates as the varactors' threshold falls. The drift is the frequency at 125 C less that at -40 C.
 
-| Corner | vosc slope (mV/K) | vosc at -40 / 125 C (V) | f at -40 C (GHz) | f at 125 C (GHz) | Drift (MHz) |
-|---|---|---|---|---|---|
-| tt | 0 | 1.420 / 1.420 | 4.0441 | 3.8984 | -145.7 |
-| tt | -0.75 | 1.470 / 1.347 | 4.0288 | 3.9250 | -103.8 |
-| tt | -1.5 | 1.520 / 1.273 | 4.0119 | 3.9503 | -61.6 |
-| tt | -2.5 | 1.587 / 1.175 | 3.9871 | 3.9799 | -7.2 |
-| slow | 0 | 1.420 / 1.420 | 4.0570 | 3.8898 | -167.2 |
-| slow | -0.75 | 1.470 / 1.347 | 4.0402 | 3.9190 | -121.1 |
-| slow | -1.5 | 1.520 / 1.273 | 4.0212 | 3.9466 | -74.6 |
-| slow | -2.5 | 1.587 / 1.175 | 3.9936 | 3.9785 | -15.1 |
-| fast | 0 | 1.420 / 1.420 | 4.0085 | 3.8872 | -121.3 |
-| fast | -0.75 | 1.470 / 1.347 | 3.9951 | 3.9110 | -84.1 |
-| fast | -1.5 | 1.520 / 1.273 | 3.9803 | 3.9338 | -46.4 |
-| fast | -2.5 | 1.587 / 1.175 | 3.9587 | 3.9609 | 2.1 |
+| Corner | vosc slope (mV/K) | vosc at -40 / 125 C (V) | f at -40 C (GHz) | f at 125 C (GHz) | Drift (MHz) | Amplitude at -40 / 125 C (V) | Tail at -40 / 125 C (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.420 / 1.420 | 4.0441 | 3.8984 | -145.7 | 1.156 / 1.005 | -3.48 / -3.19 |
+| tt | -0.75 | 1.470 / 1.347 | 4.0288 | 3.9250 | -103.8 | 1.154 / 1.003 | -3.49 / -3.18 |
+| tt | -1.5 | 1.520 / 1.273 | 4.0119 | 3.9503 | -61.6 | 1.153 / 1.002 | -3.50 / -3.17 |
+| tt | -2.5 | 1.587 / 1.175 | 3.9871 | 3.9799 | -7.2 | 1.153 / 1.001 | -3.51 / -3.15 |
+| slow | 0 | 1.420 / 1.420 | 4.0570 | 3.8898 | -167.2 | 1.105 / 0.947 | -3.17 / -2.89 |
+| slow | -0.75 | 1.470 / 1.347 | 4.0402 | 3.9190 | -121.1 | 1.103 / 0.946 | -3.18 / -2.88 |
+| slow | -1.5 | 1.520 / 1.273 | 4.0212 | 3.9466 | -74.6 | 1.102 / 0.946 | -3.18 / -2.87 |
+| slow | -2.5 | 1.587 / 1.175 | 3.9936 | 3.9785 | -15.1 | 1.102 / 0.945 | -3.19 / -2.86 |
+| fast | 0 | 1.420 / 1.420 | 4.0085 | 3.8872 | -121.3 | 1.226 / 1.070 | -3.94 / -3.63 |
+| fast | -0.75 | 1.470 / 1.347 | 3.9951 | 3.9110 | -84.1 | 1.224 / 1.067 | -3.95 / -3.61 |
+| fast | -1.5 | 1.520 / 1.273 | 3.9803 | 3.9338 | -46.4 | 1.222 / 1.066 | -3.96 / -3.60 |
+| fast | -2.5 | 1.587 / 1.175 | 3.9587 | 3.9609 | 2.1 | 1.222 / 1.066 | -3.97 / -3.58 |
 
 The last tables are the pump cell's down current against its output, driven as in the cp block deck at each pump's reference (44 uA for the proportional pump, 3 uA for the integral pump), with its up current at the same output beside it. The sink is the one that limits a window moved down.
 
