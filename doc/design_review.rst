@@ -532,13 +532,13 @@ of ``signoff/pending`` under which the case is carried.
      - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V against the
        0.5 mV allowed (``vref_line_mv``). The ``vco`` bench prints the
        pushing with the centre tap on vdd, on the regulator and on an ideal
-       vosc. With vosc ideal and the bank's gates still on vdd it is 1.9,
-       2.7 and 6.9 MHz/V at tt, slow and fast, under the row, so the switch
+       vosc. With vosc ideal and the bank's gates still on vdd it is 1.8,
+       2.6 and 6.5 MHz/V at tt, slow and fast, under the row, so the switch
        drivers move to vosc with the tank.
      - The bias block deck (0.216, 0.294 and 0.185 mV at tt, slow and fast,
        at most 0.398 mV over the 16 points, on c04adc6); the ``vco``
        bench's ``pushing_ideal_signed_mhz_per_v`` and
-       ``pushing_regulated_signed_mhz_per_v`` on ecbed9e; row
+       ``pushing_regulated_signed_mhz_per_v`` on 2da754f; row
        ``supply_pushing`` (pending, the tank still on vdd).
    * - Q3
      - A temperature slope put into the reference reaches the tail, and a

@@ -40,7 +40,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
 | regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
 | regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on ecbed9e | unmet: the tank is still on vdd; 1.2, 1.6 and 6.4 through the regulator |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on 2da754f | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
 | jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |

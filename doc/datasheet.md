@@ -139,7 +139,7 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
 | regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
 | regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on ecbed9e | unmet: the tank is still on vdd; 1.2, 1.6 and 6.4 through the regulator |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on 2da754f | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
 | jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
@@ -269,7 +269,7 @@ The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the
 
 ## What this datasheet does not cover
 
-- The oscillator supply regulator is built and met on its own bench (rows regulator_psrr and regulator_phase_margin), but the macro does not hold it yet. The coil's centre tap is on the IP's own 1.8 V supply, so the oscillator moves 266 to 397 MHz/V with the supply (row supply_pushing), and the regulator's own noise (about 21 nV/sqrt(Hz) at 1 MHz) is not in the noise budget. On the regulator the same bench gives 1.2 to 6.4 MHz/V, but the varactors' bias point then needs vi's window moved down (failure note on the varactors on vosc).
+- The oscillator supply regulator is built and met on its own bench (rows regulator_psrr and regulator_phase_margin), but the macro does not hold it yet. The coil's centre tap is on the IP's own 1.8 V supply, so the oscillator moves 266 to 397 MHz/V with the supply (row supply_pushing), and the regulator's own noise (about 21 nV/sqrt(Hz) at 1 MHz) is not in the noise budget. On the regulator the same bench gives 1.1 to 6.0 MHz/V, but the varactors' bias point then needs vi's window moved down (failure note on the varactors on vosc).
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
 - The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
 - Rows still pending, with their best figures:
@@ -279,7 +279,7 @@ The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the
 | search_centre | 0.945 V at fast, 0.041 V at tt, 0.045 V at slow | at fast the bank's top falls short at 125 C, so 9 of the 99 searches there end in `cal_fail` and count as vdd/2; the best of three recorded attempts (a shorter cross pair and a larger bank unit, on a copy of the extracted tank) gives 0.042 V at fast but takes bandwidth_high to 2.71 MHz at slow |
 | integral_cover | 0.91 at tt, 0.76 at slow, 1.07 at fast | the large varactor's own C-V moves by about 0.33 V of vi from -40 to 125 C; three recorded attempts reached at best 1.15 / 1.19 / 1.21, at the cost of gm_margin 2.97 at slow |
 | ramp_unlocks | 15 at tt, 35 at slow, 9 at fast, of 66 ramps a corner | the integral range is short of the drift, so vi passes the monitor's trip during the ramp |
-| supply_pushing | 385.1 MHz/V at tt, 397.3 at slow, 266.1 at fast | the tank is still on `vdd`; through the regulator the `vco` bench gives 1.2, 1.6 and 6.4 MHz/V, and the tank moves onto `vosc` once vi's window, rest points and integral pump follow the varactors' edge on `vosc` |
+| supply_pushing | 385.1 MHz/V at tt, 397.3 at slow, 266.1 at fast | the tank is still on `vdd`; through the regulator the `vco` bench gives 1.1, 1.7 and 6.0 MHz/V, and the tank moves onto `vosc` once vi's window, rest points and integral pump follow the varactors' edge on `vosc` |
 
 - The pump's up and down currents mismatch by up to 5.86 % at the slow-cold crossing (5.04 % at slow with low resistors, 5.18 % at fast with high resistors) against the architecture's 5 % budget. The spur rows with mismatch still meet their limit at the corners.
 - The model bench takes 506 s at tt alone, but 969 to 1000 s a corner in CI with every core busy, against the design review's budget of 10 minutes a corner.

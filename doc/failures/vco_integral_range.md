@@ -86,16 +86,16 @@ The row is therefore still open. The split pair is the better direction, since i
 
 ## Attempt 4: a vosc that falls with temperature (study)
 
-This is a study on the extracted tank with the centre tap on an ideal source, not a change in `cells/`. With the wells on vosc the varactors' edge lies at 0.40 to 0.70 V of vi (note on varactor bias with the wells on vosc), so vi is held at 0.60 V and vp at 0.55 V, and vosc moves linearly with temperature about 1.42 V at 27 C. A falling vosc brings the wells toward the gates as the threshold falls, which is the tracked well bias of attempt 2 without its coupling MIMs. Drift of code 8 from -40 to 125 C (`make vosc-study` on 697535e):
+This is a study on the extracted tank with the centre tap on an ideal source, not a change in `cells/`. With the wells on vosc the varactors' edge lies at 0.40 to 0.70 V of vi (note on varactor bias with the wells on vosc), so vi is held at 0.60 V and vp at 0.55 V, and vosc moves linearly with temperature about 1.42 V at 27 C. A falling vosc brings the wells toward the gates as the threshold falls, which is the tracked well bias of attempt 2 without its coupling MIMs. Drift of code 8 from -40 to 125 C (`make vosc-study` on 2da754f):
 
 | vosc slope (mV/K) | vosc at -40 / 125 C (V) | tt (MHz) | slow (MHz) | fast (MHz) |
 |---|---|---|---|---|
 | 0 | 1.420 / 1.420 | -145.7 | -167.2 | -121.3 |
-| -0.75 | 1.470 / 1.347 | -103.8 | -121.1 | -84.1 |
+| -0.75 | 1.470 / 1.347 | -103.8 | -121.1 | -84.0 |
 | -1.5 | 1.520 / 1.273 | -61.6 | -74.6 | -46.4 |
-| -2.5 | 1.587 / 1.175 | -7.2 | -15.1 | 2.1 |
+| -2.5 | 1.587 / 1.175 | -7.2 | -15.1 | 2.2 |
 
-The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K the drift falls to about 40 % of its value at zero slope at every corner, and at -2.5 mV/K it nearly vanishes. Neither slope fits vosc's bounds as they stand. At -1.5 mV/K vosc reaches 1.52 V at -40 C, over the 1.51 V that leaves 200 mV across the pass device at 1.71 V, so vosc at 27 C must come down to about 1.40 V. At -2.5 mV/K vosc spans 1.59 to 1.18 V, which leaves neither the pass device's headroom at -40 C nor, very likely, the pair's at 125 C.
+The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K the drift falls to about 40 % of its value at zero slope at every corner, and at -2.5 mV/K it nearly vanishes. Neither slope fits vosc's bounds as they stand. At -1.5 mV/K vosc reaches 1.52 V at -40 C, over the 1.51 V that leaves 200 mV across the pass device at 1.71 V, so vosc at 27 C must come down to about 1.40 V. At -2.5 mV/K vosc spans 1.59 to 1.18 V, which leaves the pass device no headroom at -40 C. The tank itself holds at the low end: at 125 C on 1.18 V its amplitude and tail current are within 1.3 % of their values on 1.42 V at every corner, though its `gm_margin` there was not run.
 
 The study holds vi and vp against vss. The regulator's noise then reaches the oscillator through the varactors' full supply gain (about 385 MHz/V at tt with vi held), so the noise budget must carry it. If the preset, lf_prop's divider and Cint were referred to vosc instead, that noise would cancel on the varactors, but the slope would reach them only in part (one minus the divider's ratio). The model bench's `integral_cover`, the bandwidth's span and the pair's headroom at 125 C wait for the tank on vosc with vi's window moved down.
 

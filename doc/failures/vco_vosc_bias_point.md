@@ -18,13 +18,13 @@ The pfet_01v8 varactor's C-V edge sits about 0.9 V below its well at 27 C and mo
 Referring lf_prop's divider and lf_int's preset to vosc does hold each varactor's bias independent of vdd, but it puts the rest point near 0.55 V. Today's window needs 0.4 V of compliance under its lower trip, so the window cannot simply follow.
 
 ## What the regulator buys
-The `vco` bench on ecbed9e holds vi and vp at the same gate-to-well bias (vdd/2 below the well) and moves vdd from 1.71 to 1.89 V on the code nearest 4 GHz:
+The `vco` bench on 2da754f holds vi and vp at the same gate-to-well bias (vdd/2 below the well) and moves vdd from 1.71 to 1.89 V on the code nearest 4 GHz:
 
 | Corner | Code | Tank on vdd (MHz/V) | Tank on the regulator (MHz/V) | Tank on an ideal vosc (MHz/V) |
 |---|---|---|---|---|
-| tt | 7 | -385.1 | 1.22 | 1.91 |
-| slow | 5 | -397.3 | 1.62 | 2.67 |
-| fast | 8 | -266.1 | 6.36 | 6.88 |
+| tt | 7 | -385.1 | 1.11 | 1.80 |
+| slow | 5 | -397.3 | 1.65 | 2.59 |
+| fast | 8 | -266.1 | 6.03 | 6.53 |
 
 The ideal-vosc column is every path that bypasses vosc: the bank's gates and mid-rail on vdd, the tail's reference and the first divider's load. It stays under the specification's 10 MHz/V at every corner, so the bank's switch drivers can move to vosc with the rest of the tank, without being needed for the row. With the well on vdd, vi held, the varactors alone give most of the -385 MHz/V, which is also the gain with which noise on vosc would reach the output if Cint and the preset were referred to vss.
 
