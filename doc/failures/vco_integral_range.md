@@ -95,7 +95,7 @@ This is a study on the extracted tank with the centre tap on an ideal source, no
 | -1.5 | 1.520 / 1.273 | -61.6 | -74.6 | -46.4 |
 | -2.5 | 1.587 / 1.175 | -7.2 | -15.1 | 2.2 |
 
-The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K the drift falls to about 40 % of its value at zero slope at every corner, and at -2.5 mV/K it nearly vanishes. Neither slope fits vosc's bounds as they stand. At -1.5 mV/K vosc reaches 1.52 V at -40 C, over the 1.51 V that leaves 200 mV across the pass device at 1.71 V, so vosc at 27 C must come down to about 1.40 V. At -2.5 mV/K vosc spans 1.59 to 1.18 V, which leaves the pass device no headroom at -40 C. The tank itself holds at the low end: at 125 C on 1.18 V its amplitude and tail current are within 1.3 % of their values on 1.42 V at every corner, though its `gm_margin` there was not run.
+The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K the drift falls to about 40 % of its value at zero slope at every corner, and at -2.5 mV/K it nearly vanishes. Neither slope fits vosc's bounds as they stand. At -1.5 mV/K vosc reaches 1.52 V at -40 C, over the 1.51 V that leaves 200 mV across the pass device at 1.71 V, so vosc at 27 C must come down to about 1.40 V. At -2.5 mV/K vosc spans 1.59 to 1.18 V, which leaves the pass device no headroom at -40 C. The tank itself holds at the low end: at 125 C on 1.18 V its amplitude and tail current are within 1.4 % of their values on 1.42 V at every corner, though its `gm_margin` there was not run.
 
 The study holds vi and vp against vss. The regulator's noise then reaches the oscillator through the varactors' full supply gain (about 385 MHz/V at tt with vi held), so the noise budget must carry it. If the preset, lf_prop's divider and Cint were referred to vosc instead, that noise would cancel on the varactors, but the slope would reach them only in part (one minus the divider's ratio). The model bench's `integral_cover`, the bandwidth's span and the pair's headroom at 125 C wait for the tank on vosc with vi's window moved down.
 
