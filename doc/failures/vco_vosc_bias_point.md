@@ -29,4 +29,4 @@ The `vco` bench on 2da754f holds vi and vp at the same gate-to-well bias (vdd/2 
 The ideal-vosc column is every path that bypasses vosc: the bank's gates and mid-rail on vdd, the tail's reference and the first divider's load. It stays under the specification's 10 MHz/V at every corner, so the bank's switch drivers can move to vosc with the rest of the tank, without being needed for the row. With the well on vdd, vi held, the varactors alone give most of the -385 MHz/V, which is also the gain with which noise on vosc would reach the output if Cint and the preset were referred to vss.
 
 ## Fix
-Not yet in `cells/`. The rest points and the monitor's trips move down under the fold, which sits near 1.0 V at fast and -40 C. Where they are referred is a trade. Referred to vosc (with Cint), the varactors see vi - vosc, so vosc's noise cancels on them. Referred to vss, a vosc that falls with temperature holds the varactors' bias point and cuts the tank's drift to about 40 % at -1.5 mV/K (integral range note, attempt 4), but the regulator's noise reaches the output through the full supply gain. The pumps' sinks set how far down it can go (the last tables of the same run). The proportional pump, whose output stays near its rest point, gives a down current within 3.6 % of its up current at 0.55 V at every corner, so vp can rest there on today's cell. The integral pump at its 3 uA reference has no sharp compliance edge: its down current falls gently with the output, from 24.8 uA at 0.9 V to 23.5 uA at 0.45 V and 22.5 uA at 0.25 V at tt, so its mismatch to the up current grows from 1 % to 5 % at 0.45 V and 9 % at 0.25 V, at every corner alike. That mismatch moves the integral pump's zero and with it the static phase error, whose stretch row is already missed. A window of about 0.25 to 0.95 V on today's integral pump spans some 245 MHz at tt on the ideal vosc (extended by the slope at 0.4 V), against 279 MHz today over 0.5 to 1.3 V, about 12 % less integral range. The monitor's lower comparator must then trip near 0.25 V, and the model's vdd/2 centre must give way to the new rest point. None of it is built, and `integral_cover`, the static phase error and the spur must be rechecked in the same step.
+Not yet in `cells/`. The rest points and the monitor's trips move down under the fold, which sits near 1.0 V at fast and -40 C. Where they are referred is a trade. Referred to vosc (with Cint), the varactors see vi - vosc, so vosc's noise cancels on them. Referred to vss, a vosc that falls with temperature holds the varactors' bias point and cuts the tank's drift to about 40 % at -1.5 mV/K (integral range note, attempt 4), but the regulator's noise reaches the output through the full supply gain. At about 385 MHz/V the regulator's 21.5 nV/sqrt(Hz) at 1 MHz (tt) is 8.3 Hz/sqrt(Hz) of frequency noise, about -104.6 dBc/Hz at 1 MHz, against the oscillator's own -102.5 dBc/Hz at tt in the noise budget note, both before the loop's suppression. Referred to vss, the regulator's noise would have to fall about threefold to sit 10 dB under the oscillator's own. The pumps' sinks set how far down it can go (the last tables of the same run). The proportional pump, whose output stays near its rest point, gives a down current within 3.6 % of its up current at 0.55 V at every corner, so vp can rest there on today's cell. The integral pump at its 3 uA reference has no sharp compliance edge: its down current falls gently with the output, from 24.8 uA at 0.9 V to 23.5 uA at 0.45 V and 22.5 uA at 0.25 V at tt, so its mismatch to the up current grows from 1 % to 5 % at 0.45 V and 9 % at 0.25 V, at every corner alike. That mismatch moves the integral pump's zero and with it the static phase error, whose stretch row is already missed. A window of about 0.25 to 0.95 V on today's integral pump spans some 245 MHz at tt on the ideal vosc (extended by the slope at 0.4 V), against 279 MHz today over 0.5 to 1.3 V, about 12 % less integral range. The monitor's lower comparator must then trip near 0.25 V, and the model's vdd/2 centre must give way to the new rest point. None of it is built, and `integral_cover`, the static phase error and the spur must be rechecked in the same step.
