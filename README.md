@@ -20,9 +20,9 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 149036c on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 8459fd5 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with its centre tap on vdd, on the regulator and on an ideal `vosc` (`doc/ldo.md`, section Supply pushing).
-- `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator as its load, the coil's centre tap on `vosc` in this bench alone, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
+- `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator as its load, the coil's centre tap on `vosc` here and in the `vco` bench's pushing comparison only, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
@@ -40,7 +40,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
 | regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
 | regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on 2da754f | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
 | jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
@@ -88,7 +88,7 @@ The tests draw and extract the tank, run the project's own pytest cases, then th
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 149036c on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 103 minutes, with 179.9 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 8459fd5 on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 104 minutes, with 181.0 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
 
 Single benches while designing:
 

@@ -250,3 +250,24 @@ On 149036c on two CPUs (`env HOME=<empty folder> taskset -c 0,1 bash .ci/run`, c
 | `flow` | 1117, on two threads |
 
 The benches took 179.9 CPU-minutes against 177.1 on 7d7a2f4. The run is 3 minutes over the target of 100 and 17 inside CI's 120-minute stop. No cut was tried in this step.
+
+On 8459fd5 on two CPUs (`env -i` with the tool paths, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run`, clean clone, started 21:06 UTC, with nothing else on those two CPUs) `make check` passed in 104 minutes (6228 s): the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with every failing item on the pending list, and 734 pytest cases passed. This code adds the `vco` bench's six pushing runs, one code at both supply ends with the centre tap on vdd, on the regulator and on an ideal vosc.
+
+| Part | Minutes |
+|---|---|
+| extraction, pytest and the tank's sign-off | about 1 |
+| IP's benches (spec) | 80.8 |
+| IP's faults, with the block decks beside them | 21.8 |
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 55 to 86 |
+| `duty` | 63 to 117 |
+| `model` | 415 to 422, and 428 to 466 for its fault's runs |
+| `loop` | 323 to 340 |
+| `cycles` | 270 to 463 |
+| `vco` | 110 to 131 |
+| `ldo` | 17 to 26 |
+| `flow` | 1052, on two threads |
+
+The benches took 181.0 CPU-minutes against 179.9 on 149036c; the pushing runs added about 14 CPU-s a `vco` run. The run is 4 minutes over the target of 100 and 16 inside CI's 120-minute stop. No cut was tried in this step.

@@ -115,7 +115,7 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 149036c, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 8459fd5, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
 - `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
@@ -139,7 +139,7 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
 | regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
 | regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco, bench alone on 2da754f | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
 | bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
 | peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
 | jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
@@ -177,7 +177,7 @@ The settling run also gives the phase error's drift over its hold window, 1.63, 
 
 ## Power
 
-The macro draws 21.16 mW at tt in lock with `fclk` into 200 fF in the sign-off run on 149036c (two CPUs), and the routed logic 2.22 mW, 23.38 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
+The macro draws 21.16 mW at tt in lock with `fclk` into 200 fF in the sign-off run on 8459fd5 (two CPUs), and the routed logic 2.22 mW, 23.38 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -204,7 +204,7 @@ The bias cell's row includes the reference currents that it sends into the other
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
 
-Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on 149036c on two CPUs, which printed the same figures as the bench run alone on c04adc6 (noise budget note, section Results). The noise step's convergence check holds at tt and fast; at slow the pair's row moves 9 % with the kicked run's step halved (noise budget note, third record).
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on 8459fd5 on two CPUs, which printed the same figures as the bench run alone on c04adc6 (noise budget note, section Results). The noise step's convergence check holds at tt and fast; at slow the pair's row moves 9 % with the kicked run's step halved (noise budget note, third record).
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
@@ -238,7 +238,7 @@ The tail and its bias are still the largest group at tt and fast, led by the gat
 
 ## Temperature ramps
 
-The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover). The slow corner is the worst (35 of 66 ramps unlock in the sign-off run on 149036c, 42 on the cells of the plot below), so the plot is taken there.
+The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover). The slow corner is the worst (35 of 66 ramps unlock in the sign-off run on 8459fd5, 42 on the cells of the plot below), so the plot is taken there.
 
 ![Ramp studies at slow](ramp.png)
 
