@@ -32,6 +32,31 @@ OUT = ROOT / "doc" / "vosc_bias.md"
 WORK = ROOT / "build" / "run" / "vosc_study"
 
 
+def prepare(name, corner, **overrides):
+    """A run folder with the corner's header and the kit's ngspice settings; the corner's entry."""
+    folder = WORK / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(corners.SPICEINIT)
+    return folder, corners.write_header(folder / "header.spice", corner, **overrides)
+
+
+def run_deck(folder, name, text):
+    """Run TEXT as NAME in FOLDER with ngspice and return its standard output."""
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"{folder / name}: ngspice exited with {done.returncode}")
+    return done.stdout
+
+
+def cv_rows(log, folder):
+    """The (gate, large C, small C) rows a C-V deck echoed, one per gate level."""
+    rows = [tuple(float(x) for x in match) for match in re.findall(r"^cv (\S+) (\S+) (\S+)$", log, flags=re.M)]
+    if len(rows) != GATES.size:
+        raise SystemExit(f"{folder}: {len(rows)} of {GATES.size} C-V points")
+    return np.array(rows)
+
+
 def cv_deck(header, vdd, well):
     """Large and small varactor C (fF, both sides) at 100 MHz against their gate, wells at WELL."""
     lines = ["Varactor C-V with the wells on one level\n", f".include {header}\n",
@@ -50,34 +75,19 @@ def cv_deck(header, vdd, well):
 
 
 def cv_run(corner, temperature, well_name):
-    process = PROCESSES[corner]
-    entry = corners.lookup(corner)
+    folder, entry = prepare(f"cv_{corner}_{temperature}_{well_name}", corner, process=PROCESSES[corner],
+                            temp=temperature)
     vdd = entry["vdd"]
-    well = vdd if well_name == "vdd" else oscillator.VOSC
-    folder = WORK / f"cv_{corner}_{temperature}_{well_name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    corners.write_header(folder / "header.spice", corner, process=process, temp=temperature)
-    (folder / ".spiceinit").write_text(corners.SPICEINIT)
-    deck = folder / "cv.sp"
-    deck.write_text(cv_deck(folder / "header.spice", vdd, well))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"{deck}: ngspice exited with {done.returncode}")
-    log = done.stdout
-    rows = [tuple(float(x) for x in match) for match in re.findall(r"^cv (\S+) (\S+) (\S+)$", log, flags=re.M)]
-    if len(rows) != GATES.size:
-        raise SystemExit(f"{folder}: {len(rows)} of {GATES.size} C-V points")
-    return corner, temperature, well_name, vdd, well, np.array(rows)
+    well = vdd if well_name == "vdd" else VOSC
+    log = run_deck(folder, "cv.sp", cv_deck(folder / "header.spice", vdd, well))
+    return corner, temperature, well_name, vdd, well, cv_rows(log, folder)
 
 
 def length_run(length):
     """One side of the large varactor at LENGTH, well on vosc, tt and 27 C: (gate, C fF) rows."""
-    folder = WORK / f"length_{length:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    corners.write_header(folder / "header.spice", "tt")
-    (folder / ".spiceinit").write_text(corners.SPICEINIT)
+    folder, _ = prepare(f"length_{length:g}", "tt")
     lines = [f"Varactor C-V at L {length:g} um\n", f".include {folder / 'header.spice'}\n",
-             f"vwell well 0 {oscillator.VOSC}\nvgate gate 0 dc 0.9 ac 1\n",
+             f"vwell well 0 {VOSC}\nvgate gate 0 dc 0.9 ac 1\n",
              "xvar well gate well well sky130_fd_pr__pfet_01v8 w=144 l={length} nf=32 "
              "ad=41.76 as=41.76 pd=306.6 ps=306.6\n".format(length=length),
              ".control\nset num_threads=1\n"]
@@ -86,22 +96,13 @@ def length_run(length):
                   "let c = -imag(i(vgate)) / (2 * pi * 100e6) * 1e15\n", f'echo "cv {gate} $&c $&c"\n',
                   "destroy all\n"]
     lines += [".endc\n.end\n"]
-    (folder / "cv.sp").write_text("".join(lines))
-    done = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"{folder}: ngspice exited with {done.returncode}")
-    rows = [tuple(float(x) for x in match) for match in re.findall(r"^cv (\S+) (\S+) (\S+)$", done.stdout, flags=re.M)]
-    if len(rows) != GATES.size:
-        raise SystemExit(f"{folder}: {len(rows)} of {GATES.size} C-V points")
-    return length, np.array(rows)
+    log = run_deck(folder, "cv.sp", "".join(lines))
+    return length, cv_rows(log, folder)
 
 
 def pump_run(corner, pump):
     """The pump cell's up and down currents (uA) against its output, as the cp block deck drives it."""
-    folder = WORK / f"pump_{pump}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    entry = corners.write_header(folder / "header.spice", corner)
-    (folder / ".spiceinit").write_text(corners.SPICEINIT)
+    folder, entry = prepare(f"pump_{pump}_{corner}", corner)
     vdd = entry["vdd"]
     deck = (ROOT / "benches" / "cp.sp").read_text()
     head = deck[:deck.index(".control")].replace(".include cells.spice", f".include {WORK / 'cells.spice'}")
@@ -116,12 +117,9 @@ def pump_run(corner, pump):
                   f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\nop\n",
                   "let dn = -1e6 * i(vout)\n", f'echo "pump {level} $&dn"\n', "destroy all\n"]
     lines += [".endc\n.end\n"]
-    (folder / "pump.sp").write_text("".join(lines).replace("{vdd}", f"{vdd}"))
-    done = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"{folder}: ngspice exited with {done.returncode}")
-    ups = re.findall(r"^up (\S+)$", done.stdout, flags=re.M)
-    downs = re.findall(r"^pump (\S+) (\S+)$", done.stdout, flags=re.M)
+    log = run_deck(folder, "pump.sp", "".join(lines))
+    ups = re.findall(r"^up (\S+)$", log, flags=re.M)
+    downs = re.findall(r"^pump (\S+) (\S+)$", log, flags=re.M)
     rows = [(float(level), float(up), float(down)) for up, (level, down) in zip(ups, downs)]
     if len(ups) != OUTPUTS.size or len(rows) != OUTPUTS.size:
         raise SystemExit(f"{folder}: {len(rows)} of {OUTPUTS.size} pump points")
@@ -155,10 +153,14 @@ def drift_run(corner, slope, temperature):
     os.environ["TOMVARA_CORNER"] = corner
     setup = spice.Setup(f"vosc_study_drift_{slope * 1e3:g}_{temperature:g}")
     level = VOSC + slope * (temperature - 27)
-    # The ideal source sits at oscillator.VOSC, so this worker moves it to the temperature's level.
+    # The ideal feed is oscillator.VOSC, so it is moved for this run alone and put back,
+    # since the pool's worker goes on to other runs.
     oscillator.VOSC = level
-    point = (CODE, VI_REST, VP_REST)
-    result = oscillator.survey(setup, [point], f"drift_{temperature:g}", temperature, supply="ideal")
+    try:
+        result = oscillator.survey(setup, [(CODE, VI_REST, VP_REST)], f"drift_{temperature:g}", temperature,
+                                   supply="ideal")
+    finally:
+        oscillator.VOSC = VOSC
     return corner, slope, temperature, level, result[0]
 
 
@@ -179,7 +181,7 @@ def main():
     lines = ["# Varactor bias with the wells on vosc\n",
              "Generated by tools/vosc_study.py; the tables are its run.\n",
              f"The tank's wells sit on the coil's centre tap. Today that is vdd, and vi and vp rest at vdd/2. "
-             f"On the regulator the wells sit at vosc ({oscillator.VOSC} V). The first table is the schematic "
+             f"On the regulator the wells sit at vosc ({VOSC} V). The first table is the schematic "
              "tank's small-signal capacitance at 100 MHz, both sides, against the gate, at each corner's process, "
              "supply and passives and at three temperatures. The edge is the gate level of the large varactor's "
              "steepest fall.\n",

@@ -104,7 +104,7 @@ At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator,
 
 ## Supply pushing
 
-The `vco` bench runs the oscillator on the code nearest 4 GHz at 1.71 and 1.89 V with vi and vp held, its centre tap fed three ways. On 2da754f the product's feed (vdd) gives -385.1, -397.3 and -266.1 MHz/V at tt, slow and fast, because with vi held the varactors' wells follow the supply. On this regulator the same code gives 1.11, 1.65 and 6.03 MHz/V, and on an ideal 1.42 V source 1.80, 2.59 and 6.53 MHz/V. The ideal column is every path that bypasses `vosc` (the bank's gates and mid-rail, the tail's reference, the first divider), so the regulator's own share is under 1 MHz/V and the rest already meets the specification's 10 MHz/V. The tank stays on vdd until vi's window is moved down to the varactors' edge on `vosc` (failure note on the varactors on vosc).
+The `vco` bench runs the oscillator on the code nearest 4 GHz at 1.71 and 1.89 V with vi and vp held, its centre tap fed three ways. On 2da754f the product's feed (vdd) gives -385.1, -397.3 and -266.1 MHz/V at tt, slow and fast, because with vi held the varactors' wells follow the supply. On this regulator the same code gives 1.11, 1.65 and 6.03 MHz/V, and on an ideal 1.42 V source 1.80, 2.59 and 6.53 MHz/V. The ideal column is every path that bypasses `vosc` (the bank's gates and mid-rail, the tail's reference, the first divider), so the regulator's own share is under 1 MHz/V and the rest already meets the specification's 10 MHz/V. Each figure is the difference of two frequencies read from the settled part of a 4.25 ns run; reversing the start-up kick moved the regulated and ideal figures by up to 0.35 MHz/V (ecbed9e against 2da754f), which is the measurement's resolution. The tank stays on vdd until vi's window is moved down to the varactors' edge on `vosc` (failure note on the varactors on vosc).
 
 ## Limitations
 
