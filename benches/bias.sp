@@ -6,6 +6,7 @@ Bias currents and start-up
 * SUPPLY AND ENABLE
 * en rises at 200 ns through 50 Ohm of poly with a 200 ps edge.
 Vsupply vdd 0 {vdd}
+Vvosc vosc 0 1.42
 Ven en_source 0 pwl(0 0 200n 0 200.2n {vdd})
 XRen en_source en sky130_fd_pr__res_generic_po w=1 l=1
 
@@ -34,9 +35,9 @@ Xc2c1 vdd 0 vdd vdd c2c1_out ib_c2c1 cml2cmos
 Xc2c2 vdd 0 vdd vdd c2c2_out ib_c2c2 cml2cmos
 Xcpp vdd 0 0 vdd 0 vdd vp ib_cpp en cp
 Xcpi vdd 0 0 vdd 0 vdd vi ib_cpi en cp
-Xfilter_proportional vdd 0 vp lf_prop
-Xfilter_integral vdd 0 vi 0 lf_int
-Xmonitor vdd 0 vi ib_mon vi_hi vi_lo vi_mon
+Xfilter_proportional vosc 0 vp lf_prop
+Xfilter_integral vosc 0 vi 0 lf_int
+Xmonitor vdd 0 vosc vi ib_mon vi_hi vi_lo vi_mon
 * The detector's input is a diode at L 0.5 until its cell is in the library.
 XMdetector ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

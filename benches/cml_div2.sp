@@ -5,12 +5,12 @@ cml_div2 at 4 GHz into the second divider and the forwarded-clock converter
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
-vcm cm 0 {vdd}
+vvosc vosc 0 1.42
 
 * OSCILLATOR OUTPUTS
-* The tank's common mode is vdd. Each side sits behind about 100 Ohm of kit poly.
-vsp sp cm dc 0 ac 1 sin(0 0.6 4e9)
-vsn sn cm dc 0 sin(0 -0.6 4e9)
+* The tank's common mode is vosc. Each side sits behind about 100 Ohm of kit poly.
+vsp sp vosc dc 0 ac 1 sin(0 0.6 4e9)
+vsn sn vosc dc 0 sin(0 -0.6 4e9)
 xrsp sp inp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrsn sn inn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 vss vss 0 0

@@ -24,10 +24,10 @@ SCALAR = re.compile(r"^(\w+) = (\S+)$", re.M)
 def circuit(setup):
     """The regulator with the oscillator on transistors as its load.
 
-    The coil's centre tap is on vosc here only; the tank's own vdd port and
-    every other block stay on vdd. vref and ib come from the bias cell.
+    The coil's centre tap, the tank's bank references and switch drivers and
+    the loop filters' references are on vosc, as in the top level. vref and ib
+    come from the bias cell.
     """
-    half = setup.vdd / 2
     wires = oscillator.tank_wiring(setup)
     ports = " ".join(oscillator.BIAS_PORTS)
     text = [f"vdd vdd 0 {setup.vdd}\n",
@@ -39,12 +39,13 @@ def circuit(setup):
             "iextra vosc 0 dc 0\n",
             "xcoil vdd 0 coilp coiln vosc coil\n",
             oscillator.spine(),
-            "xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank\n",
+            "xbank vosc 0 b0 b1 b2 b3 g0 g1 g2 g3 bank_drv\n",
+            "xtank vosc 0 outp outn vp vi g0 g1 g2 g3 tail vco_tank\n",
             "xtail vdd 0 ib_tail tail vco_en vco_tail\n",
             f"xbias vdd 0 en {ports} bias\n"]
     text += [f"xload{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 {size}\n"
              for port, size in oscillator.BIAS_LOADS.items()]
-    text += [oscillator.divider_load("coilp", "coiln"), oscillator.controls(half, half, setup.vdd),
+    text += [oscillator.divider_load("coilp", "coiln"), oscillator.controls(setup.vi_centre, setup.vp_rest, setup.vdd),
              oscillator.driver("en", 1, setup.vdd), oscillator.driver("vco_en", 1, setup.vdd)]
     text += [f"cwire{net} {net} 0 {value:.4g}\n" for net, value in wires.items()]
     text += [oscillator.driver(f"b{k}", bit, setup.vdd) for k, bit in enumerate(oscillator.bits(CODE))]

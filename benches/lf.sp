@@ -6,36 +6,38 @@ Loop filters: proportional divider and integral capacitor
 * SUPPLY AND PRESET
 * preset is high for the first 4 us, driven through 50 Ohm of poly.
 Vsupply vdd 0 {vdd}
+Vvosc vosc 0 1.42
 Vpreset preset_source 0 pwl(0 {vdd} 4u {vdd} 4.0002u 0)
 XRpreset preset_source preset sky130_fd_pr__res_generic_po w=1 l=1
 
 * FILTERS WITH VARACTOR LOADS
 * The varactors are pfet_01v8 with drain, source and body tied, about 0.08 pF
-* on vp and 0.65 pF on vi, with the tank nodes held at vdd.
-Xproportional vdd 0 vp lf_prop
-XMvaractor_p vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
+* on vp and 0.65 pF on vi, with the tank nodes held at vosc.
+Xproportional vosc 0 vp lf_prop
+XMvaractor_p vosc vp vosc vosc sky130_fd_pr__pfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 Iprobe_p 0 vp dc 0 ac 1
-Xintegral vdd 0 vi preset lf_int
-XMvaractor_i vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
+Xintegral vosc 0 vi preset lf_int
+XMvaractor_i vosc vi vosc vosc sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 Iprobe_i 0 vi dc 0 ac 1
 .ic v(vi)=0
 
 * HOLD LEAKAGE
-* A second integral filter with preset low, its vi forced to a window edge.
-Xleak vdd 0 vi_forced 0 lf_int
-Vforced vi_forced 0 0.4
+* A second integral filter with preset low, its vi forced to each edge of
+* the monitor's window, 0.25 V and 0.95 V.
+Xleak vosc 0 vi_forced 0 lf_int
+Vforced vi_forced 0 0.25
 
 .control
 set num_threads=1
 op
 setplot const
-let supply = op1.v(vdd)
+let vosc_level = op1.v(vosc)
 let rest = 1e3 * op1.v(vp)
-let rest_error = rest - 500 * supply
+let rest_error = rest - 387 * vosc_level
 let leak_low = 1e12 * abs(op1.i(vforced))
-let high_level = supply - 0.4
+let high_level = 0.95
 let leak_high = 0
 let r_kohm = 0
 let cp_pf = 0
@@ -66,7 +68,7 @@ meas tran final find v(vi) at=4u
 let error = abs(v(vi) - final)
 meas tran settle when error=2m fall=last
 let const.preset_ns = 1e9 * settle
-let const.preset_error = 1e3 * (final - const.supply / 2)
+let const.preset_error = 1e3 * (final - 0.4225 * const.vosc_level)
 
 setplot const
 let worst_leak = leak_low

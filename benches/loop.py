@@ -57,12 +57,12 @@ def comparison_parameters(setup, fit):
     table is the same. The behavioural oscillator's quintic in vi is refitted as
     the model's 1/f^2 polynomial, and its vp term is read at the filter's rest point.
     """
-    mid = setup.vdd / 2
+    mid = setup.vi_centre
     pump = fit["pumps"]
     rest = pump["v_rest_v"]
     span = fit.get("vi_span_v", operating.window(setup))
     offsets = np.linspace(-span, span, 201)
-    shift = np.polyval(fit["vp_poly"], rest - mid)
+    shift = np.polyval(fit["vp_poly"], rest - setup.vp_rest)
     frequencies = np.polyval(fit["vi_poly"], offsets) + shift
     centre = float(np.polyval(fit["vi_poly"], 0.0) + shift)
     poly, _ = fits.vi_polynomial(offsets, frequencies, centre, COMPARISON_ORDER)
@@ -74,7 +74,7 @@ def comparison_parameters(setup, fit):
     table.update(fit["monitor"])
     table.update(fit["hold"])
     table.update({"bank_hz": [float(f) for f in bank], "vi_poly": [poly.tolist()],
-                  "kp_hz_per_v": float(np.polyval(np.polyder(fit["vp_poly"]), rest - mid)),
+                  "kp_hz_per_v": float(np.polyval(np.polyder(fit["vp_poly"]), rest - setup.vp_rest)),
                   "kp_reference_hz": centre, "divider_delay_s": fit["divider_delay"]})
     parameters = {"run": f"loop bench at {setup.corner}", "corner": setup.corner, "vdd": setup.vdd,
                   "fref_nominal_hz": REFERENCE, "ratio": RATIO, "temperatures_c": list(model.TEMPERATURES),
@@ -142,12 +142,11 @@ def polynomial(coefficients, variable):
 
 def settling_deck(setup, fit, cycles=CYCLES, loads=""):
     """The settling run's deck; LOADS holds the lines that load the control and clock nets."""
-    mid = setup.vdd / 2
     target = RATIO * REFERENCE
     stop = cycles / REFERENCE
     deviation = (f"{polynomial(fit['vi_poly'], 'x')}+{polynomial(fit['vp_poly'], 'y')}"
                  f"-{target:.9e}")
-    deviation = deviation.replace("x", f"(v(vi)-{mid})").replace("y", f"(v(vp)-{mid})")
+    deviation = deviation.replace("x", f"(v(vi)-{setup.vi_centre})").replace("y", f"(v(vp)-{setup.vp_rest})")
     first = 1 / REFERENCE
     return f"""Tomvara settling run, behavioural oscillator and dividers
 .include {setup.header}
@@ -155,6 +154,8 @@ def settling_deck(setup, fit, cycles=CYCLES, loads=""):
 .option method=trap reltol=1e-4
 vsup vdd 0 {setup.vdd}
 vgnd vss 0 0
+* the oscillator's supply at the regulator's set point
+vvosc vosc 0 {setup.vosc}
 
 * REFERENCE
 vref refsrc 0 pulse(0 {setup.vdd} {first - 75e-12:.6e} 150p 150p {0.5 / REFERENCE - 150e-12:.6e} {1 / REFERENCE:.6e})
@@ -170,9 +171,9 @@ xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcpp vdd vss up upb dn dnb vp ib_cpp cp_en cp
 xcpi vdd vss up upb dn dnb vi ib_cpi cp_en cp
-xlfp vdd vss vp lf_prop
-xlfi vdd vss vi preset lf_int
-xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+xlfp vosc vss vp lf_prop
+xlfi vosc vss vi preset lf_int
+xmon vdd vss vosc vi ib_mon vi_hi vi_lo vi_mon
 
 * UNUSED BIAS OUTPUTS
 * Each goes into a diode-connected load like the block it feeds.

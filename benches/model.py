@@ -211,8 +211,9 @@ def study(parameters, folder=None):
     """Every row's worst figure over the references and temperatures.
 
     A reference inside the range whose search ends in cal_fail, or that never
-    locks, is given vdd/2 as its distance from the centre, the most vi can
-    have, and each ramp from it counts as one unlock.
+    locks, is given the larger of the centre's distance to either rail as its
+    distance from the centre, the most vi can have, and each ramp from it
+    counts as one unlock.
     """
     tables = model.Tables(parameters)
     ends = (model.TEMPERATURES[0], model.TEMPERATURES[-1])
@@ -230,7 +231,7 @@ def study(parameters, folder=None):
             points[temperature] = point
             if point["cal_fail"] or not point["locked"]:
                 failures += 1
-                offsets.append(tables.vdd / 2)
+                offsets.append(max(tables.centre, tables.vdd - tables.centre))
                 continue
             bandwidth, peak = loop_figures(tables, point, temperature)
             bandwidths.append(bandwidth)

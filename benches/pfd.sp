@@ -7,6 +7,7 @@ Phase detector reset pulse, offset response and dead zone
 * SUPPLY
 Vsupply vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
+Vvosc vosc 0 1.42
 
 * REFERENCE AND FEEDBACK
 * Both come from sources behind 50 Ohm of poly with 150 ps edges.
@@ -34,9 +35,9 @@ XMintegral_out ib_integral integral_mirror bench_vdd bench_vdd sky130_fd_pr__pfe
 * The proportional pump's charge is read through a zero-volt sense source.
 Xproportional vdd 0 up upb dn dnb vp_pump ib_proportional vdd cp
 Vsense vp_pump vp 0
-Xfilter_proportional vdd 0 vp lf_prop
+Xfilter_proportional vosc 0 vp lf_prop
 Xintegral vdd 0 up upb dn dnb vi ib_integral vdd cp
-Xfilter_integral vdd 0 vi 0 lf_int
+Xfilter_integral vosc 0 vi 0 lf_int
 
 .control
 set num_threads=1

@@ -31,21 +31,21 @@ SETTLING_CYCLES = 320
 
 
 def gains(setup):
-    """Code nearest TARGET at mid-rail, its frequency, Kp and Ki (Hz/V).
+    """Code nearest TARGET with both controls at rest, its frequency, Kp and Ki (Hz/V).
 
     Two neighbouring codes give the local bank step, which picks the code.
     """
-    mid = setup.vdd / 2
-    first = oscillator.measure(setup, [(code, mid, mid) for code in FIRST_CODES], "pump_codes")
+    mid, rest = setup.vi_centre, setup.vp_rest
+    first = oscillator.measure(setup, [(code, mid, rest) for code in FIRST_CODES], "pump_codes")
     step = (first[0] - first[1]) / (FIRST_CODES[1] - FIRST_CODES[0])
     if not step > 0:
         raise spice.SimulationError(f"frequency does not fall from code {FIRST_CODES[0]} "
                                     f"to {FIRST_CODES[1]}")
     code = int(np.clip(np.rint(FIRST_CODES[0] + (first[0] - TARGET) / step), 0, 15))
     known = dict(zip(FIRST_CODES, first))
-    points = [(code, mid + GAIN_STEP, mid), (code, mid, mid + GAIN_STEP)]
+    points = [(code, mid + GAIN_STEP, rest), (code, mid, rest + GAIN_STEP)]
     if code not in known:
-        points.insert(0, (code, mid, mid))
+        points.insert(0, (code, mid, rest))
     values = oscillator.measure(setup, points, "pump_gains")
     centre = known.get(code, values[0])
     return code, float(centre), (values[-1] - centre) / GAIN_STEP, (values[-2] - centre) / GAIN_STEP

@@ -6,6 +6,7 @@ Pumps disabled during the band search
 * SUPPLY
 Vsupply vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
+Vvosc vosc 0 1.42
 
 * REFERENCE AND FEEDBACK
 * ref at 125 MHz, fb at 3975 MHz / 32 as from an oscillator 25 MHz low,
@@ -22,9 +23,9 @@ Ven en 0 0
 Vpreset preset 0 0
 Xproportional vdd 0 up upb dn dnb vp ib_proportional en cp
 Xintegral vdd 0 up upb dn dnb vi ib_integral en cp
-Xfilter_proportional vdd 0 vp lf_prop
-Xfilter_integral vdd 0 vi preset lf_int
-.ic v(vi)={vdd/2}
+Xfilter_proportional vosc 0 vp lf_prop
+Xfilter_integral vosc 0 vi preset lf_int
+.ic v(vi)={0.4225*1.42}
 
 * PUMP BIASES
 Iproportional proportional_mirror 0 44u

@@ -6,6 +6,7 @@ Static phase offset of the integral and proportional pumps
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
+Vvosc vosc 0 1.42
 
 * REFERENCE AND FEEDBACK
 * Both come from sources behind 50 Ohm of poly with 150 ps edges.
@@ -33,16 +34,23 @@ XMmon_load ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 
 * PHASE DETECTOR, PUMPS AND FILTERS
 * Each pump's charge is read through a zero-volt sense source. vi starts at
-* vi_start and the 20 pF holds it there within a millivolt over the run.
-.param vi_start={vdd/2}
+* Vstart's level and the 40 pF holds it there within a millivolt over the run.
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xproportional vdd 0 up upb dn dnb vp_pump ib_cpp vdd cp
 Vsense_proportional vp_pump vp 0
-Xfilter_proportional vdd 0 vp lf_prop
+Xfilter_proportional vosc 0 vp lf_prop
 Xintegral vdd 0 up upb dn dnb vi_pump ib_cpi vdd cp
 Vsense_integral vi_pump vi 0
-Xfilter_integral vdd 0 vi 0 lf_int
-.ic v(vi)={vi_start}
+Xfilter_integral vosc 0 vi 0 lf_int
+
+* START OF VI
+* A switch holds vi on Vstart until 0.5 ns, before the first edge. An .ic
+* would not do, since the block runner writes it as a number that alterparam
+* can no longer move.
+Vstart start 0 {0.4225*1.42}
+Vstart_gate start_gate 0 pwl(0 1 0.5n 1 0.51n 0)
+Sstart vi start start_gate 0 start_switch
+.model start_switch sw vt=0.5 ron=10 roff=1e12
 
 .control
 set num_threads=1
@@ -50,6 +58,7 @@ op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
+let centre = 0.4225 * op1.v(vosc)
 let shifts = vector(3)
 let shifts[0] = 0
 let shifts[1] = -0.1
@@ -66,11 +75,10 @@ let zero_proportional = vector(3)
 let j = 0
 let index = 0
 
-* vi at vdd/2, then 0.1 V below and above
+* vi at its centre, then 0.1 V below and above
 while j < 3
-  let level = const.supply / 2 + const.shifts[const.j]
-  alterparam vi_start = $&level
-  reset
+  let level = const.centre + const.shifts[const.j]
+  alter vstart dc = $&level
   let k = 0
   while k < 3
     let const.index = 3 * const.j + const.k

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from tomvara import oscillator, spice  # noqa: E402
 
 # Cells of the conductance deck around the tank, from the repository
-AROUND = ["coil", "vco_tail", "bias", "cml_div2", "lf_prop", "lf_int"]
+AROUND = ["coil", "vco_tail", "bias", "cml_div2", "lf_prop", "lf_int", "bank_drv"]
 
 
 def tank_netlist():

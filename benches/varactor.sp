@@ -2,80 +2,106 @@ Varactor C-V and bank steps at the tank's DC level
 .include header.spice
 .include cells.spice
 
+* SOLVER
+* KLU rather than the sparse solver, whose 4 GHz solution at slow moved a few
+* codes by 12 fF depending on which other instances the deck held.
+.option klu
+
 * TANK AT ITS DC LEVEL
-* Every tank node sits at vdd, as the coil's centre tap holds it, and the
-* pair's sources go to vdd too, so the pair is off and only its capacitance
-* stays. Each instance takes one point: a control level or a bank code.
+* Every tank node sits at vosc, as the coil's centre tap holds it, and the
+* pair's sources go to vosc too, so the pair is off and only its capacitance
+* stays. The varactors' wells are the tank nodes. Each instance takes one
+* point: a control level or a bank code.
 vdd vdd 0 {vdd}
+vvosc vosc 0 1.42
 vhigh high 0 {vdd}
 vlow low 0 0
-vmid mid 0 {vdd/2}
+vrest rest 0 {0.387*1.42}
+vcentre centre 0 {0.4225*1.42}
 
 * C-V SEEN FROM EACH CONTROL
-* mid-rail and 0.2 V either side, 1 V AC on the control alone
-vpslow pslow 0 dc {vdd/2-0.2} ac 1
-xsmalllow vdd 0 vdd vdd pslow mid low low low low vdd vco_tank
-vpllow pllow 0 dc {vdd/2-0.2} ac 1
-xlargelow vdd 0 vdd vdd mid pllow low low low low vdd vco_tank
-vpsmid psmid 0 dc {vdd/2} ac 1
-xsmallmid vdd 0 vdd vdd psmid mid low low low low vdd vco_tank
-vplmid plmid 0 dc {vdd/2} ac 1
-xlargemid vdd 0 vdd vdd mid plmid low low low low vdd vco_tank
-vpshigh pshigh 0 dc {vdd/2+0.2} ac 1
-xsmallhigh vdd 0 vdd vdd pshigh mid low low low low vdd vco_tank
-vplhigh plhigh 0 dc {vdd/2+0.2} ac 1
-xlargehigh vdd 0 vdd vdd mid plhigh low low low low vdd vco_tank
+* Each control at the window's edges, 0.25 V and 0.95 V, and at its own rest
+* point, the other control at rest. 1 V AC on the control alone, the bank open.
+vpslow pslow 0 dc 0.25 ac 1
+xsmalllow vosc 0 vosc vosc pslow centre low low low low vosc vco_tank
+vpllow pllow 0 dc 0.25 ac 1
+xlargelow vosc 0 vosc vosc rest pllow low low low low vosc vco_tank
+vpsmid psmid 0 dc {0.387*1.42} ac 1
+xsmallmid vosc 0 vosc vosc psmid centre low low low low vosc vco_tank
+vplmid plmid 0 dc {0.4225*1.42} ac 1
+xlargemid vosc 0 vosc vosc rest plmid low low low low vosc vco_tank
+vpshigh pshigh 0 dc 0.95 ac 1
+xsmallhigh vosc 0 vosc vosc pshigh centre low low low low vosc vco_tank
+vplhigh plhigh 0 dc 0.95 ac 1
+xlargehigh vosc 0 vosc vosc rest plhigh low low low low vosc vco_tank
 
 * BANK
-* 0.5 V AC either side of the tank at every code
-vbp0 bp0 0 dc {vdd} ac 0.5
-vbn0 bn0 0 dc {vdd} ac 0.5 180
-xbank0 vdd 0 bp0 bn0 mid mid low low low low vdd vco_tank
-vbp1 bp1 0 dc {vdd} ac 0.5
-vbn1 bn1 0 dc {vdd} ac 0.5 180
-xbank1 vdd 0 bp1 bn1 mid mid high low low low vdd vco_tank
-vbp2 bp2 0 dc {vdd} ac 0.5
-vbn2 bn2 0 dc {vdd} ac 0.5 180
-xbank2 vdd 0 bp2 bn2 mid mid low high low low vdd vco_tank
-vbp3 bp3 0 dc {vdd} ac 0.5
-vbn3 bn3 0 dc {vdd} ac 0.5 180
-xbank3 vdd 0 bp3 bn3 mid mid high high low low vdd vco_tank
-vbp4 bp4 0 dc {vdd} ac 0.5
-vbn4 bn4 0 dc {vdd} ac 0.5 180
-xbank4 vdd 0 bp4 bn4 mid mid low low high low vdd vco_tank
-vbp5 bp5 0 dc {vdd} ac 0.5
-vbn5 bn5 0 dc {vdd} ac 0.5 180
-xbank5 vdd 0 bp5 bn5 mid mid high low high low vdd vco_tank
-vbp6 bp6 0 dc {vdd} ac 0.5
-vbn6 bn6 0 dc {vdd} ac 0.5 180
-xbank6 vdd 0 bp6 bn6 mid mid low high high low vdd vco_tank
-vbp7 bp7 0 dc {vdd} ac 0.5
-vbn7 bn7 0 dc {vdd} ac 0.5 180
-xbank7 vdd 0 bp7 bn7 mid mid high high high low vdd vco_tank
-vbp8 bp8 0 dc {vdd} ac 0.5
-vbn8 bn8 0 dc {vdd} ac 0.5 180
-xbank8 vdd 0 bp8 bn8 mid mid low low low high vdd vco_tank
-vbp9 bp9 0 dc {vdd} ac 0.5
-vbn9 bn9 0 dc {vdd} ac 0.5 180
-xbank9 vdd 0 bp9 bn9 mid mid high low low high vdd vco_tank
-vbp10 bp10 0 dc {vdd} ac 0.5
-vbn10 bn10 0 dc {vdd} ac 0.5 180
-xbank10 vdd 0 bp10 bn10 mid mid low high low high vdd vco_tank
-vbp11 bp11 0 dc {vdd} ac 0.5
-vbn11 bn11 0 dc {vdd} ac 0.5 180
-xbank11 vdd 0 bp11 bn11 mid mid high high low high vdd vco_tank
-vbp12 bp12 0 dc {vdd} ac 0.5
-vbn12 bn12 0 dc {vdd} ac 0.5 180
-xbank12 vdd 0 bp12 bn12 mid mid low low high high vdd vco_tank
-vbp13 bp13 0 dc {vdd} ac 0.5
-vbn13 bn13 0 dc {vdd} ac 0.5 180
-xbank13 vdd 0 bp13 bn13 mid mid high low high high vdd vco_tank
-vbp14 bp14 0 dc {vdd} ac 0.5
-vbn14 bn14 0 dc {vdd} ac 0.5 180
-xbank14 vdd 0 bp14 bn14 mid mid low high high high vdd vco_tank
-vbp15 bp15 0 dc {vdd} ac 0.5
-vbn15 bn15 0 dc {vdd} ac 0.5 180
-xbank15 vdd 0 bp15 bn15 mid mid high high high high vdd vco_tank
+* 0.5 V AC either side of the tank at every code, the switch gates from
+* bank_drv as in the top level
+vbp0 bp0 0 dc 1.42 ac 0.5
+vbn0 bn0 0 dc 1.42 ac 0.5 180
+xdrive0 vosc 0 low low low low gate0_0 gate0_1 gate0_2 gate0_3 bank_drv
+xbank0 vosc 0 bp0 bn0 rest centre gate0_0 gate0_1 gate0_2 gate0_3 vosc vco_tank
+vbp1 bp1 0 dc 1.42 ac 0.5
+vbn1 bn1 0 dc 1.42 ac 0.5 180
+xdrive1 vosc 0 high low low low gate1_0 gate1_1 gate1_2 gate1_3 bank_drv
+xbank1 vosc 0 bp1 bn1 rest centre gate1_0 gate1_1 gate1_2 gate1_3 vosc vco_tank
+vbp2 bp2 0 dc 1.42 ac 0.5
+vbn2 bn2 0 dc 1.42 ac 0.5 180
+xdrive2 vosc 0 low high low low gate2_0 gate2_1 gate2_2 gate2_3 bank_drv
+xbank2 vosc 0 bp2 bn2 rest centre gate2_0 gate2_1 gate2_2 gate2_3 vosc vco_tank
+vbp3 bp3 0 dc 1.42 ac 0.5
+vbn3 bn3 0 dc 1.42 ac 0.5 180
+xdrive3 vosc 0 high high low low gate3_0 gate3_1 gate3_2 gate3_3 bank_drv
+xbank3 vosc 0 bp3 bn3 rest centre gate3_0 gate3_1 gate3_2 gate3_3 vosc vco_tank
+vbp4 bp4 0 dc 1.42 ac 0.5
+vbn4 bn4 0 dc 1.42 ac 0.5 180
+xdrive4 vosc 0 low low high low gate4_0 gate4_1 gate4_2 gate4_3 bank_drv
+xbank4 vosc 0 bp4 bn4 rest centre gate4_0 gate4_1 gate4_2 gate4_3 vosc vco_tank
+vbp5 bp5 0 dc 1.42 ac 0.5
+vbn5 bn5 0 dc 1.42 ac 0.5 180
+xdrive5 vosc 0 high low high low gate5_0 gate5_1 gate5_2 gate5_3 bank_drv
+xbank5 vosc 0 bp5 bn5 rest centre gate5_0 gate5_1 gate5_2 gate5_3 vosc vco_tank
+vbp6 bp6 0 dc 1.42 ac 0.5
+vbn6 bn6 0 dc 1.42 ac 0.5 180
+xdrive6 vosc 0 low high high low gate6_0 gate6_1 gate6_2 gate6_3 bank_drv
+xbank6 vosc 0 bp6 bn6 rest centre gate6_0 gate6_1 gate6_2 gate6_3 vosc vco_tank
+vbp7 bp7 0 dc 1.42 ac 0.5
+vbn7 bn7 0 dc 1.42 ac 0.5 180
+xdrive7 vosc 0 high high high low gate7_0 gate7_1 gate7_2 gate7_3 bank_drv
+xbank7 vosc 0 bp7 bn7 rest centre gate7_0 gate7_1 gate7_2 gate7_3 vosc vco_tank
+vbp8 bp8 0 dc 1.42 ac 0.5
+vbn8 bn8 0 dc 1.42 ac 0.5 180
+xdrive8 vosc 0 low low low high gate8_0 gate8_1 gate8_2 gate8_3 bank_drv
+xbank8 vosc 0 bp8 bn8 rest centre gate8_0 gate8_1 gate8_2 gate8_3 vosc vco_tank
+vbp9 bp9 0 dc 1.42 ac 0.5
+vbn9 bn9 0 dc 1.42 ac 0.5 180
+xdrive9 vosc 0 high low low high gate9_0 gate9_1 gate9_2 gate9_3 bank_drv
+xbank9 vosc 0 bp9 bn9 rest centre gate9_0 gate9_1 gate9_2 gate9_3 vosc vco_tank
+vbp10 bp10 0 dc 1.42 ac 0.5
+vbn10 bn10 0 dc 1.42 ac 0.5 180
+xdrive10 vosc 0 low high low high gate10_0 gate10_1 gate10_2 gate10_3 bank_drv
+xbank10 vosc 0 bp10 bn10 rest centre gate10_0 gate10_1 gate10_2 gate10_3 vosc vco_tank
+vbp11 bp11 0 dc 1.42 ac 0.5
+vbn11 bn11 0 dc 1.42 ac 0.5 180
+xdrive11 vosc 0 high high low high gate11_0 gate11_1 gate11_2 gate11_3 bank_drv
+xbank11 vosc 0 bp11 bn11 rest centre gate11_0 gate11_1 gate11_2 gate11_3 vosc vco_tank
+vbp12 bp12 0 dc 1.42 ac 0.5
+vbn12 bn12 0 dc 1.42 ac 0.5 180
+xdrive12 vosc 0 low low high high gate12_0 gate12_1 gate12_2 gate12_3 bank_drv
+xbank12 vosc 0 bp12 bn12 rest centre gate12_0 gate12_1 gate12_2 gate12_3 vosc vco_tank
+vbp13 bp13 0 dc 1.42 ac 0.5
+vbn13 bn13 0 dc 1.42 ac 0.5 180
+xdrive13 vosc 0 high low high high gate13_0 gate13_1 gate13_2 gate13_3 bank_drv
+xbank13 vosc 0 bp13 bn13 rest centre gate13_0 gate13_1 gate13_2 gate13_3 vosc vco_tank
+vbp14 bp14 0 dc 1.42 ac 0.5
+vbn14 bn14 0 dc 1.42 ac 0.5 180
+xdrive14 vosc 0 low high high high gate14_0 gate14_1 gate14_2 gate14_3 bank_drv
+xbank14 vosc 0 bp14 bn14 rest centre gate14_0 gate14_1 gate14_2 gate14_3 vosc vco_tank
+vbp15 bp15 0 dc 1.42 ac 0.5
+vbn15 bn15 0 dc 1.42 ac 0.5 180
+xdrive15 vosc 0 high high high high gate15_0 gate15_1 gate15_2 gate15_3 bank_drv
+xbank15 vosc 0 bp15 bn15 rest centre gate15_0 gate15_1 gate15_2 gate15_3 vosc vco_tank
 
 .control
 set num_threads=1

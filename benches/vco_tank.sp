@@ -1,11 +1,13 @@
-Oscillator at code 8 with both controls at mid-rail
+Oscillator at code 8 with both controls at rest
 .include header.spice
 .include cells.spice
 
 vdd vdd 0 {vdd}
-vtank ct 0 {vdd}
+vvosc vosc 0 1.42
+vtank ct vosc 0
 xcoil vdd 0 outp outn ct coil
-xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank
+xbank vosc 0 b0 b1 b2 b3 g0 g1 g2 g3 bank_drv
+xtank vosc 0 outp outn vp vi g0 g1 g2 g3 tail vco_tank
 xtail vdd 0 ib_tail tail en vco_tail
 cwirep outp 0 8f
 cwiren outn 0 8f
@@ -23,12 +25,12 @@ xloadmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2 ad=1.537 as=1.
 * first divider on the tank, fed by the bias cell
 xdiv vdd 0 outp outn divip divin divqp divqn ib_div1 cml_div2
 
-* controls on the loop filters' own cells, preset open
-xlfp vdd 0 vp lf_prop
-xlfi vdd 0 vi low lf_int
-vvi vidrive 0 {vdd/2}
+* controls on the loop filters' own cells, preset open, at their rest points on vosc
+xlfp vosc 0 vp lf_prop
+xlfi vosc 0 vi low lf_int
+vvi vidrive 0 {0.4225*1.42}
 xri vidrive vi 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
-vvp vpdrive 0 {vdd/2}
+vvp vpdrive 0 {0.387*1.42}
 xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
 
 * code 8 and enable through inverters

@@ -6,6 +6,7 @@ Integral voltage monitor trip points
 * SUPPLY AND BIAS
 Vsupply vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
+Vvosc vosc 0 1.42
 Ireference mirror 0 10u
 XMmirror_diode mirror mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -13,13 +14,14 @@ XMmirror_out ib mirror bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * INTEGRAL VOLTAGE RAMP
-* 0.3 V to vdd - 0.3 V and back at 60 mV/us, slow against the comparators' delay.
-Vramp ramp 0 pwl(0 0.3 20u {vdd-0.3} 40u 0.3)
+* 0.05 V to 1.25 V and back at 60 mV/us, slow against the comparators' delay.
+* The ends clear both trips on vosc with room for the hysteresis.
+Vramp ramp 0 pwl(0 0.05 20u 1.25 40u 0.05)
 XRramp ramp vi sky130_fd_pr__res_generic_po w=1 l=1
 XCvi vi 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * MONITOR AND SYNCHRONIZER INPUTS
-Xmonitor vdd 0 vi ib hi lo vi_mon
+Xmonitor vdd 0 vosc vi ib hi lo vi_mon
 XMhi_load_n hi_sync hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhi_load_p hi_sync hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15

@@ -1,15 +1,18 @@
-.subckt lf_prop vdd vss vp
+.subckt lf_prop vosc vss vp
 
-* RESISTOR TO MID-RAIL
-* 40 kOhm xhigh_po: the pair gives R = 20 kOhm, the same material as the pump's V/R reference
-XRtop vdd vp vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
-* matches the upper half, so the rest point is vdd/2
-XRbottom vp vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
+* RESISTOR TO THE REST POINT
+* The divider hangs from vosc, the varactors' well, so vp's rest sits 0.87 V
+* below the well whatever vdd does: 0.387 of vosc, 0.55 V at 1.42 V, where the
+* proportional pump's sink is within 2 % of its source.
+* 51.6 kOhm xhigh_po: with the lower half R = 20 kOhm, the same material as the pump's V/R reference
+XRtop vosc vp vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.39
+* 32.6 kOhm xhigh_po: sets the rest point at 0.387 of vosc
+XRbottom vp vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=10.35
 
 * RIPPLE CAPACITOR
 * Cp is 0.475 pF with the small varactor. We assume 0.08 pF for the varactor seen
 * from vp until the tank reports its own figure, so the MIM is 0.395 pF.
-* 13.9 um square MIM: 0.395 pF, R Cp = 9.5 ns with the varactor
-XCp vp vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+* 13.9 um square MIM: 0.395 pF, R Cp = 9.5 ns with the varactor; on vosc like Cint
+XCp vp vosc sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 
 .ends lf_prop

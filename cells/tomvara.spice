@@ -5,8 +5,14 @@
 * BIAS
 xbias vdd vss en ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 
+* OSCILLATOR SUPPLY
+* The regulator feeds the coil's centre tap, the tank's bank references and
+* switch drivers, and the loop filters' references, so the varactors' wells,
+* gates and the bank's switches all sit on vosc (design review Q1, Q2).
+xldo vdd vss en ib_ldo vref vosc ldo
+
 * OSCILLATOR
-xcoil vdd vss coilp coiln vdd coil
+xcoil vdd vss coilp coiln vosc coil
 * Spine metal of vco_tank from the coil port down to the pair, met4 and met5 in
 * parallel. The tank's extraction holds capacitance only, so the spine's series
 * resistance is kept here as plain resistors, which stand for metal and not for
@@ -15,7 +21,8 @@ xcoil vdd vss coilp coiln vdd coil
 * covers every corner.
 rspinep coilp outp 0.130
 rspinen coiln outn 0.128
-xtank vdd vss outp outn vp vi b0 b1 b2 b3 tail vco_tank
+xbank vosc vss b0 b1 b2 b3 g0 g1 g2 g3 bank_drv
+xtank vosc vss outp outn vp vi g0 g1 g2 g3 tail vco_tank
 xtail vdd vss ib_tail tail vco_en vco_tail
 
 * FEEDBACK DIVIDERS
@@ -29,9 +36,9 @@ xdiv8 vdd vss c1g fb tspc_div8
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcpp vdd vss up upb dn dnb vp ib_cpp cp_en cp
 xcpi vdd vss up upb dn dnb vi ib_cpi cp_en cp
-xlfp vdd vss vp lf_prop
-xlfi vdd vss vi preset lf_int
-xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+xlfp vosc vss vp lf_prop
+xlfi vosc vss vi preset lf_int
+xmon vdd vss vosc vi ib_mon vi_hi vi_lo vi_mon
 
 * LOGIC CLOCKS
 xhref vdd vss ref ref_half tspc_half

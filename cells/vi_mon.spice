@@ -1,4 +1,4 @@
-.subckt vi_mon vdd vss vi ib hi lo
+.subckt vi_mon vdd vss vosc vi ib hi lo
 
 * BIAS
 * gm/ID 15 at L 1: 10 uA unit of every NMOS source
@@ -15,7 +15,7 @@ XMbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 * one unit: 10 uA tail
 XMhigh_tail high_tail ib vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 + ad=1.537 as=1.537 pd=11.18 ps=11.18
-* gm/ID 15 at L 0.5: NMOS pair at 1.3 V
+* gm/ID 15 at L 0.5: NMOS pair at 0.95 V
 XMhigh_in high_diode vi high_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches Mhigh_in
@@ -48,11 +48,11 @@ XMhigh_b_p hi_b hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * LOWER COMPARATOR
 * The PMOS pair sits in its own n-well tied to its sources, which keeps the
-* tail in saturation with the inputs at 0.48 V and a 1.71 V supply.
+* tail in saturation with the inputs at 0.25 V and a 1.71 V supply.
 * one PMOS unit: 10 uA tail
 XMlow_tail low_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=4
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
-* gm/ID 15 at L 0.5: PMOS pair at 0.5 V
+* gm/ID 15 at L 0.5: PMOS pair at 0.25 V
 XMlow_in low_diode vi low_tail low_tail sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches Mlow_in
@@ -98,16 +98,20 @@ XMhyst_low tap_low lo hysteresis_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIP DIVIDER
-* Taps at 0.722 and 0.278 of vdd: 1.3 V and 0.5 V at 1.8 V
-* 100 kOhm xhigh_po: top of the 360 kOhm string, 5 uA
-XRtop vdd tap_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+* The string hangs from vosc, the varactors' well, like Cint and the preset, so
+* the window keeps its place below the well. Taps at 0.669 and 0.176 of vosc:
+* 0.95 V and 0.25 V at 1.42 V, 0.35 V either side of the centre, under the
+* tuning curve's fold above 1.0 V and over the pumps' sinks' compliance
+* (varactor bias note).
+* 119 kOhm xhigh_po: top of the 360 kOhm string, 3.9 uA
+XRtop vosc tap_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=37.78
 * 10 kOhm xhigh_po: 3 % of the string for the hysteresis of hi
 XRhysteresis_high tap_high hysteresis_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.17
-* 140 kOhm xhigh_po: middle of the string
-XRmiddle hysteresis_high hysteresis_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=44.43
+* 157 kOhm xhigh_po: middle of the string
+XRmiddle hysteresis_high hysteresis_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=49.9
 * 10 kOhm xhigh_po: 3 % of the string for the hysteresis of lo
 XRhysteresis_low hysteresis_low tap_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.17
-* 100 kOhm xhigh_po: bottom of the string, matches XRtop
-XRbottom tap_low vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7
+* 63 kOhm xhigh_po: bottom of the string
+XRbottom tap_low vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.1
 
 .ends vi_mon

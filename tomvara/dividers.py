@@ -37,7 +37,7 @@ def deck(setup, frequency, amplitude, stop):
     return setup.preamble("Divider chain from the oscillator outputs to fb") + f"""
 vdd vdd 0 {{supply}}
 vchain vchain 0 {{supply}}
-vcm cm 0 {{supply}}
+vcm cm 0 {setup.vosc}
 
 * OSCILLATOR OUTPUTS
 vsp sp cm sin(0 {amplitude:g} {frequency:g})
@@ -83,7 +83,7 @@ def latest(edges, before):
 
 
 def chain(setup, frequency=4e9, amplitude=0.6):
-    """Run the divider chain on a differential sine at vdd common mode.
+    """Run the divider chain on a differential sine at vosc common mode, the tank's.
 
     Returns ratio (input cycles per fb cycle), delay (s, input rising crossing
     to the fb rising edge it causes) and power (W, the feedback path and its bias

@@ -8,7 +8,7 @@ from tomvara import dividers, model, monitor, operating, oscillator, pumps, spic
 
 TEMPERATURES = model.TEMPERATURES
 WORKERS = spice.workers()       # ngspice runs at once, never more than the usable CPUs
-VI_OFFSETS = (-0.45, -0.22, 0.22, 0.45)   # at 1.8 V, scaled to the supply
+VI_OFFSETS = (-0.40, -0.20, 0.20, 0.40)   # about the centre, 0.05 V past the monitor's trips
 VI_ORDER = 3
 VP_STEP = 0.1
 VI_TARGETS = (4.15e9, 3.85e9)   # the two codes nearest these carry the vi sweep
@@ -25,13 +25,14 @@ class FitError(spice.SimulationError):
 
 
 def offsets(setup):
-    return np.array(VI_OFFSETS) * setup.vdd / 1.8
+    """vi's sweep about its centre; the window is on vosc, so the supply does not scale it."""
+    return np.array(VI_OFFSETS)
 
 
 # LEAKAGE AND PRESET LEVEL
 
 def hold_deck(setup, temperature, preset):
-    """vi forced to mid-rail with preset low for the leakage, or left to the preset."""
+    """vi forced to its centre with preset low for the leakage, or left to the preset."""
     vdd = setup.vdd
     loads = "\n".join(f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 "
                       "ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in monitor.UNUSED_BIAS)
@@ -39,15 +40,17 @@ def hold_deck(setup, temperature, preset):
         drive = f"vpreset preset 0 {vdd}\n"
         read = 'let level = v(vi)\necho "preset_level_v = $&level"\n'
     else:
-        drive = f"vpreset preset 0 0\nvforce vforced 0 {vdd / 2:.4f}\nvsense vforced vi 0\n"
+        drive = f"vpreset preset 0 0\nvforce vforced 0 {setup.vi_centre:.4f}\nvsense vforced vi 0\n"
         read = 'let leak = i(vsense)\necho "hold_leak_a = $&leak"\n'
     return setup.preamble("Integral node leakage and preset level", temperature) + f"""
 vsupply vdd 0 {vdd}
 vground vss 0 0
+* the oscillator's supply at the regulator's set point
+vvosc vosc 0 {setup.vosc}
 xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 {loads}
-xlfi vdd vss vi preset lf_int
-xmon vdd vss vi ib_mon hi lo vi_mon
+xlfi vosc vss vi preset lf_int
+xmon vdd vss vosc vi ib_mon hi lo vi_mon
 * the tank's large varactors, wells at the coil's centre tap
 {pumps.varactor_loads(setup.netlist.read_text(), ("vi",))}
 {drive}.control
@@ -124,7 +127,7 @@ SOLVER = ".option klu\n"
 
 
 def oscillator_points(setup, temperature, vi_codes, rest, bank_codes):
-    mid = setup.vdd / 2
+    mid = setup.vi_centre
     points = [(code, mid, rest) for code in bank_codes]
     points += [(code, mid + dv, rest) for code in vi_codes for dv in offsets(setup)]
     points += [(vi_codes[0], mid, rest - VP_STEP), (vi_codes[0], mid, rest + VP_STEP)]
@@ -160,10 +163,10 @@ def _first(setup, temperature):
 
 
 def _bank(pool, setup, rest):
-    """Every code at 27 C with vi at mid-rail, in one share of the codes a worker."""
+    """Every code at 27 C with vi at its centre, in one share of the codes a worker."""
     codes = np.array_split(np.arange(model.CODES), WORKERS)
     jobs = [pool.submit(oscillator.characterise, setup,
-                        [(int(code), setup.vdd / 2, rest) for code in share], f"bank_27_{index}", 27, SOLVER)
+                        [(int(code), setup.vi_centre, rest) for code in share], f"bank_27_{index}", 27, SOLVER)
             for index, share in enumerate(codes)]
     return np.vstack([job.result() for job in jobs])
 
@@ -196,7 +199,7 @@ def characterise(setup, run):
         sweeps = {t: pool.submit(sweep, t) for t in TEMPERATURES}
         sweeps = {t: job.result() for t, job in sweeps.items()}
 
-    mid = setup.vdd / 2
+    mid = setup.vi_centre
     parameters = {"run": run, "corner": setup.corner, "vdd": setup.vdd,
                   "fref_nominal_hz": operating.REFERENCE, "ratio": model.RATIO,
                   "temperatures_c": list(TEMPERATURES), "vi_centre_v": mid,

@@ -7,7 +7,7 @@ import numba
 import numpy as np
 from scipy import optimize
 
-from tomvara import linear
+from tomvara import levels, linear
 
 TEMPERATURES = (-40, 27, 125)
 RATIO = 32
@@ -102,7 +102,8 @@ def validate(parameters):
     return parameters
 
 
-def first_cut_parameters(loop=linear.FIRST_CUT, vdd=1.8, centre_hz=4.0e9, step_hz=50e6):
+def first_cut_parameters(loop=linear.FIRST_CUT, vdd=1.8, centre_hz=4.0e9, step_hz=50e6,
+                         centre_v=levels.VI_CENTRE, rest_v=levels.VP_REST):
     """A parameter set with the gains of a linear loop, the same at every temperature.
 
     Code 7 sits at CENTRE_HZ with vi at the centre, and each code below it is
@@ -114,14 +115,14 @@ def first_cut_parameters(loop=linear.FIRST_CUT, vdd=1.8, centre_hz=4.0e9, step_h
              "ip_up_a": loop.ip, "ip_dn_a": loop.ip, "ii_up_a": loop.ii, "ii_dn_a": loop.ii,
              "q_p_offset_c": 0.0, "q_i_offset_c": 0.0, "reset_s": max(loop.delay, 1e-12),
              "r_ohm": loop.r, "cp_f": loop.cp, "cint_f": loop.cint, "leak_a": 0.0,
-             "v_rest_v": vdd / 2, "vi_preset_v": vdd / 2,
-             "trip_high_v": vdd / 2 + 0.4, "trip_low_v": vdd / 2 - 0.4,
-             "release_high_v": vdd / 2 + 0.386, "release_low_v": vdd / 2 - 0.386,
+             "v_rest_v": rest_v, "vi_preset_v": centre_v,
+             "trip_high_v": centre_v + 0.35, "trip_low_v": centre_v - 0.35,
+             "release_high_v": centre_v + 0.336, "release_low_v": centre_v - 0.336,
              "divider_delay_s": 0.0}
     parameters = {"run": "first cut", "corner": "tt", "vdd": vdd,
                   "fref_nominal_hz": 1 / loop.period, "ratio": RATIO,
-                  "temperatures_c": list(TEMPERATURES), "vi_centre_v": vdd / 2,
-                  "vi_span_v": [vdd / 2 - 0.6, vdd / 2 + 0.6], "vi_codes": [7]}
+                  "temperatures_c": list(TEMPERATURES), "vi_centre_v": centre_v,
+                  "vi_span_v": [centre_v - 0.6, centre_v + 0.6], "vi_codes": [7]}
     for temperature in TEMPERATURES:
         parameters[f"{temperature}"] = json.loads(json.dumps(table))
     return validate(parameters)

@@ -3,7 +3,8 @@ import numpy as np
 
 from tomvara import measure, spice
 
-RAMP_TIME = 20e-6      # each way, 0.3 V to vdd - 0.3 V
+RAMP_TIME = 20e-6      # each way, RAMP_LOW to RAMP_HIGH
+RAMP_LOW, RAMP_HIGH = 0.05, 1.25   # past both trips on vosc with room for the hysteresis
 STEP = 5e-9
 # the divider's taps, which a false root of the kit's poly model throws far outside the rails
 TAPS = ("xmon.tap_high", "xmon.tap_low")
@@ -21,18 +22,20 @@ def deck(setup, temperature, data):
     return setup.preamble("vi monitor trip points on the bias cell", temperature) + f"""
 vsupply vdd 0 {vdd}
 vground vss 0 0
+* the oscillator's supply at the regulator's set point
+vvosc vosc 0 {setup.vosc}
 xbias vdd vss vdd ib_tail ib_div1 ib_div2 ib_c2c1 ib_c2c2 ib_cpp ib_cpi ib_det ib_mon ib_ldo vref bias
 * Each unused output goes into a diode like the input of the block it feeds.
 {loads}
 
 * INTEGRAL VOLTAGE RAMP
-* 0.3 V to vdd - 0.3 V and back, slow against the comparators' delay
-vramp ramp 0 pwl(0 0.3 {RAMP_TIME:.3e} {vdd - 0.3:.4f} {2 * RAMP_TIME:.3e} 0.3)
+* {RAMP_LOW} V to {RAMP_HIGH} V and back, slow against the comparators' delay
+vramp ramp 0 pwl(0 {RAMP_LOW} {RAMP_TIME:.3e} {RAMP_HIGH} {2 * RAMP_TIME:.3e} {RAMP_LOW})
 xrramp ramp vi sky130_fd_pr__res_generic_po w=1 l=1
 xcvi vi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * MONITOR AND SYNCHRONISER INPUTS
-xmon vdd vss vi ib_mon hi lo vi_mon
+xmon vdd vss vosc vi ib_mon hi lo vi_mon
 xhi_n hi_sync hi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhi_p hi_sync hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlo_n lo_sync lo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from tomvara import dividers, linear, model, oscillator, spice
+from tomvara import dividers, ldo, linear, model, oscillator, spice
 from tomvara.measure import crossings
 
 BOLTZMANN = 1.380649e-23
@@ -338,11 +338,17 @@ def tail_windows(windows=Windows()):
     return (windows.tail_settle, swing), (second, second + windows.tail_read)
 
 
+# The held runs pin outp and outn, which the coil ties to vosc through about
+# 1.3 Ohm, so the regulator's loop would rail there; vosc is held at its set
+# point in them and in the tail step, as the regulator holds it (design review Q5).
+HELD_SUPPLY = "ideal"
+
+
 def tail_step_deck(setup, code, sources, temperature=None, windows=Windows()):
     _, vi, vp = sources
     (_, swing), (_, stop) = tail_windows(windows)
     return (setup.preamble("Oscillator with current added, then taken, at the tail node", temperature)
-            + oscillator.circuit(setup, code, vi, vp)
+            + oscillator.circuit(setup, code, vi, vp, HELD_SUPPLY)
             + f"istep 0 tail pwl(0 {TAIL_STEP:.5e} {swing:.5e} {TAIL_STEP:.5e} "
             + f"{swing + TAIL_SWING:.5e} {-TAIL_STEP:.5e})\n" + start_pulse()
             + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
@@ -478,7 +484,7 @@ def held_deck(setup, code, sources, points, temperature=None, decade=Windows.swe
     _, vi, vp = sources
     vi_level, vp_level = points["vi"], points["vp"]
     lines = [setup.preamble("Device noise at the cycle's bias points", temperature),
-             oscillator.circuit(setup, code, vi, vp),
+             oscillator.circuit(setup, code, vi, vp, HELD_SUPPLY),
              f"vholdvi vi 0 dc {vi_level:.5f}\n", f"vholdvp vp 0 dc {vp_level:.5f}\n"]
     for node in HELD:
         lines += [f"vhold{node} {node} 0 dc {points[node][0]:.5f}\n",
@@ -536,6 +542,52 @@ def warmed(setup, code, sources, points, spectra, name, temperature=None, decade
             spectrum.generators[generator] = warm.generators[generator] * scale
 
 
+# REGULATOR
+# vosc's noise reaches the phase through df/dvosc. vi rides on Cint and vp on
+# lf_prop's divider, which both hang from vosc, so the step moves vi with vosc
+# and vp by the divider's ratio, as below R Cp's pole.
+
+VOSC_STEP = 0.02        # V
+
+
+def vosc_sensitivity(setup, code, vi, vp, name="vosc_step", temperature=None):
+    """df/dvosc in Hz/V on CODE about VI and VP, vosc held by a source either side of its set point."""
+    hertz = []
+    for tag, sign in (("down", -1), ("up", 1)):
+        step = sign * VOSC_STEP
+        point = (code, vi + step, vp + step * setup.vp_rest / setup.vosc)
+        hertz.append(oscillator.survey(setup, [point], f"{name}_{tag}", temperature, supply=setup.vosc + step)[0, 0])
+    return (hertz[1] - hertz[0]) / (2 * VOSC_STEP)
+
+
+def regulator_deck(setup, code, sources, temperature=None, decade=Windows.sweep_decade):
+    """The oscillator on the regulator at its DC point: vosc's noise and the regulator's output impedance."""
+    _, vi, vp = sources
+    return (setup.preamble("Regulator noise and output impedance with the oscillator", temperature)
+            + oscillator.circuit(setup, code, vi, vp, "regulated")
+            + "iprobe 0 vosc dc 0 ac 1\n"
+            + "* the noise analysis's input, apart from the circuit\n"
+            + "vnoisein noisein 0 dc 0 ac 1\nrnoisein noisein 0 1k\n"
+            + ".control\nset num_threads=1\nset filetype=ascii\n"
+            + f"ac dec {decade} {BAND[0]:g} {BAND[1]:g}\n"
+            + "wrdata regulator_zout.dat v(vosc)\ndestroy all\n"
+            + "alter @iprobe[acmag] = 0\n"
+            + f"noise v(vosc) vnoisein dec {decade} {BAND[0]:g} {BAND[1]:g} 1\n"
+            + "setplot noise1\nwrite regulator_noise.raw\n.endc\n.end\n")
+
+
+def regulator_noise(setup, code, sources, name="regulator", temperature=None, decade=Windows.sweep_decade):
+    """vosc's noise density (Spectra) and the regulator's output impedance (frequency, Ohm)."""
+    deck = regulator_deck(setup, code, sources, temperature, decade)
+    deck = deck.replace("regulator_zout.dat", f"{name}_zout.dat").replace("regulator_noise.raw", f"{name}_noise.raw")
+    spice.run(setup, name, deck)
+    try:
+        frequency, (impedance,) = ldo.read_complex(setup.dir / f"{name}_zout.dat", 1)
+    except ldo.LoopError as error:
+        raise NoiseError(str(error)) from error
+    return Spectra(setup.dir / f"{name}_noise.raw"), (frequency, np.abs(impedance))
+
+
 # PUMPS AND FILTERS
 
 PUMP_LOADS = ("ib_tail", "ib_div1", "ib_div2", "ib_c2c1", "ib_c2c2", "ib_det", "ib_mon")
@@ -555,7 +607,7 @@ def pump_deck(setup, vp, vi, temperature=None, decade=Windows.pump_decade):
              f"xbias vdd 0 vdd {ports} bias\n", loads,
              "xcpp vdd 0 up upb dn dnb vp ib_cpp vdd cp\n",
              "xcpi vdd 0 up upb dn dnb vi ib_cpi vdd cp\n",
-             "xlfp vdd 0 vp lf_prop\n", "xlfi vdd 0 vi preset lf_int\n",
+             f"vvosc vosc 0 {setup.vosc}\n", "xlfp vosc 0 vp lf_prop\n", "xlfi vosc 0 vi preset lf_int\n",
              oscillator.driver("up", 1, vdd), oscillator.driver("upb", 0, vdd),
              oscillator.driver("dn", 1, vdd), oscillator.driver("dnb", 0, vdd),
              oscillator.driver("preset", 0, vdd),
@@ -581,7 +633,8 @@ def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None, decade=Wind
 
 # SOURCES
 
-GROUPS = (("pair", r"^m\.xtank\.xpair"), ("bank", r"^m\.xtank\.x(switch|down|hold)|^r\.xtank\.xmid"),
+GROUPS = (("pair", r"^m\.xtank\.xpair"),
+          ("bank", r"^m\.xtank\.x(switch|down|hold)|^r\.xtank\.xmid|^m\.xbank\."),
           ("varactors", r"^m\.xtank\.xvar"), ("coil", r"xcoil|rspine"),
           ("tail", r"xtail\.|^m\.xload"), ("bias", r"xbias\."),
           ("pump_p", r"xcpp\."), ("pump_i", r"xcpi\."),
@@ -840,7 +893,7 @@ def chain_jitter(slews, temperature):
 
 # BUDGET
 
-OSCILLATOR_ROWS = ("pair",) + TAIL_ROWS + ("bank", "varactors", "coil", "other")
+OSCILLATOR_ROWS = ("pair",) + TAIL_ROWS + ("bank", "varactors", "coil", "regulator", "other")
 LOOP_ROWS = {"pump_p": ("vp", "pump_p"), "pump_i": ("vi", "pump_i"), "bias": None,
              "filter_r": ("vp", "filter_r"), "filter_int": ("vi", "filter_int")}
 ROWS = tuple(f"oscillator_{row}" if row == "other" else row for row in OSCILLATOR_ROWS) \
@@ -903,15 +956,25 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
         pumped = once(("pumps", windows.pump_decade), "pump_noise", pump_spectra,
                       scalars["v_rest_v"], vi, (at, windows.pump_decade))
         sloped = once(("tail",) + tail, "tail_step", tail_slope, code, sources, (at, windows))
+        regulated = once(("regulator", windows.sweep_decade), "regulator", regulator_noise, code, sources,
+                         (at, windows.sweep_decade))
+        stepped = once(("vosc",), "vosc_step", vosc_sensitivity, code, vi, vp, (at,))
         isf, run = kicked.result()
         phases, levels = bias_points(run["cycle"], run["period"])
         levels.update(vi=run["vi"], vp=run["vp"])
         holding = once(("held", windows.sweep_decade) + kick, "held", held_spectra, code, sources, levels,
                        (at, windows.sweep_decade))
         held, pumps, slope = holding.result(), pumped.result(), sloped.result()
+        (vosc_noise, (zout_frequency, zout)), vosc_slope = regulated.result(), stepped.result()
 
     grid = frequency_grid(points=windows.grid_points)
     spectra = oscillator_phase_noise(isf, phases, held, run["frequency"], grid, slope)
+    # vosc's whole noise at the DC point (the regulator, its reference and the
+    # tail's current through its output impedance) is added in power. The tail's
+    # share also moves the phase through df/dI, coherently, and the two paths'
+    # ratio, df/dvosc times Zout over df/dI, is kept with the details.
+    spectra["regulator"] = (vosc_slope / grid)**2 * log_interp(grid, vosc_noise.frequency, vosc_noise.total)**2
+    zout_1mhz = float(np.interp(np.log(1e6), np.log(zout_frequency), zout))
     # The kit's poly resistor body is a behavioural element, which ngspice's
     # noise analysis leaves silent, so lf_prop's resistance is given its thermal
     # noise here from the value the fits measured.
@@ -934,6 +997,9 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
         "oscillator_frequency_hz": run["frequency"], "oscillator_power_w": power,
         "kick_fit_residual_s": run["residual_s"], "duty": duty, "chain_jitter_s": chain_sigma,
         "tail_slope_hz_per_a": slope,
+        "vosc_slope_hz_per_v": vosc_slope, "regulator_zout_1mhz_ohm": zout_1mhz,
+        "vosc_noise_1mhz_nv": float(log_interp(1e6, vosc_noise.frequency, vosc_noise.total)) * 1e9,
+        "zout_over_tail_slope": vosc_slope * zout_1mhz / slope,
         "warmed_generators": sorted({name for point in held for node in HELD for name in point[node].failed}),
         "tail_isf_dc_hz_per_a": isf_dc(isf["tail"]) / (2 * np.pi),
         "isf_rms_rad_per_c": {node: isf_rms(c) for node, c in isf.items()},

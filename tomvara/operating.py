@@ -8,7 +8,7 @@ REFERENCE_LOW = 121.875e6       # the specification's range
 REFERENCE_HIGH = 128.125e6
 RATIO = 32
 CODES = 16
-WINDOW = 0.5          # vi span of the fit around mid-rail at 1.8 V, past the vi monitor's trips
+WINDOW = 0.4          # vi span of the fit about vi's centre, past the vi monitor's trips
 VI_POINTS = 11
 VI_ORDER = 5
 VP_STEP = 0.15
@@ -16,18 +16,18 @@ SCOUT_CODES = (3, 7, 11)
 
 
 def window(setup):
-    """Half-span in V of the fit about mid-rail, scaled to the supply."""
-    return WINDOW * setup.vdd / 1.8
+    """Half-span in V of the fit about vi's centre; the window is on vosc, so the supply does not scale it."""
+    return WINDOW
 
 
 def nearest_code(setup, target):
-    """Bank code nearest TARGET with both controls at mid-rail, and the centres measured on the way.
+    """Bank code nearest TARGET with both controls at rest, and the centres measured on the way.
 
     Frequency falls as the code rises, so a first run on SCOUT_CODES brackets
     the target and a second runs only the codes inside that bracket.
     """
-    mid = setup.vdd / 2
-    scouted = oscillator.measure(setup, [(code, mid, mid) for code in SCOUT_CODES], "scout")
+    rest = (setup.vi_centre, setup.vp_rest)
+    scouted = oscillator.measure(setup, [(code, *rest) for code in SCOUT_CODES], "scout")
     if np.any(np.diff(scouted) >= 0):
         raise oscillator.OscillatorError(f"frequency does not fall over codes {SCOUT_CODES}")
     centres = dict(zip(SCOUT_CODES, scouted.tolist()))
@@ -35,26 +35,26 @@ def nearest_code(setup, target):
     below = [code for code in SCOUT_CODES if centres[code] < target]
     low = max(above) if above else 0
     high = min(below) if below else CODES - 1
-    rest = [code for code in range(low, high + 1) if code not in centres]
-    centres.update(zip(rest, oscillator.measure(setup, [(code, mid, mid) for code in rest], "centres").tolist()))
+    others = [code for code in range(low, high + 1) if code not in centres]
+    centres.update(zip(others, oscillator.measure(setup, [(code, *rest) for code in others], "centres").tolist()))
     code = min(centres, key=lambda c: abs(centres[c] - target))
     return code, dict(sorted(centres.items()))
 
 
 def tuning_fit(setup, target=RATIO * REFERENCE):
-    """Pick the bank code nearest TARGET at mid-rail and fit f(vi, vp) on it.
+    """Pick the bank code nearest TARGET with both controls at rest and fit f(vi, vp) on it.
 
     Frequency is a quintic in vi over the whole fitted span and a quadratic in
-    vp about mid-rail, each from the oscillator's transistor runs at this corner,
+    vp about its rest, each from the oscillator's transistor runs at this corner,
     with the tail on the bias cell and both controls on their filters.
     """
-    mid = setup.vdd / 2
+    mid, rest = setup.vi_centre, setup.vp_rest
     span = window(setup)
     code, centres = nearest_code(setup, target)
 
     vi_offsets = np.linspace(-span, span, VI_POINTS)
     vp_offsets = np.array([-VP_STEP, VP_STEP])
-    points = [(code, mid + dv, mid) for dv in vi_offsets] + [(code, mid, mid + dv) for dv in vp_offsets]
+    points = [(code, mid + dv, rest) for dv in vi_offsets] + [(code, mid, rest + dv) for dv in vp_offsets]
     freqs = oscillator.measure(setup, points, "fit")
     vi_freqs = freqs[:VI_POINTS]
     vi_poly = np.polyfit(vi_offsets, vi_freqs, VI_ORDER)
@@ -78,11 +78,11 @@ def tuning_fit(setup, target=RATIO * REFERENCE):
 
 
 def vi_for(fit, setup, frequency):
-    """vi at which the fit gives FREQUENCY with vp at mid-rail, inside the fitted span only."""
+    """vi at which the fit gives FREQUENCY with vp at rest, inside the fitted span only."""
     span = fit.get("vi_span_v", window(setup))
     grid = np.linspace(-span, span, 6001)
     error = np.abs(np.polyval(fit["vi_poly"], grid) - frequency)
     best = int(np.argmin(error))
     if best in (0, grid.size - 1):
         raise ValueError(f"{frequency / 1e9:.4f} GHz lies outside code {fit['code']}'s fitted span")
-    return setup.vdd / 2 + grid[best]
+    return setup.vi_centre + grid[best]

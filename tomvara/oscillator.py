@@ -17,13 +17,13 @@ MIN_AMPLITUDE = 0.2
 TAIL_RATIO = 32       # vco_tail's tail fingers over its reference finger
 
 # Node groups of every thin-oxide device in vco_tank, for the stress figure
-NODES = ["outp", "outn", "tail", "vi", "vp"] + [f"b{k}" for k in range(4)] \
+NODES = ["outp", "outn", "tail", "vi", "vp"] + [f"g{k}" for k in range(4)] \
     + [f"xtank.a{k}" for k in range(4)] + [f"xtank.c{k}" for k in range(4)] + ["xtank.mid"]
 DEVICES = [("outp", "outn", "tail"), ("outn", "outp", "tail"),
            ("outp", "vi"), ("outn", "vi"), ("outp", "vp"), ("outn", "vp")]
 for k in range(4):
-    DEVICES += [(f"xtank.a{k}", f"b{k}", f"xtank.c{k}"),
-                (f"xtank.a{k}", f"b{k}", "xtank.mid"), (f"xtank.c{k}", f"b{k}", "xtank.mid")]
+    DEVICES += [(f"xtank.a{k}", f"g{k}", f"xtank.c{k}"),
+                (f"xtank.a{k}", f"g{k}", "xtank.mid"), (f"xtank.c{k}", f"g{k}", "xtank.mid")]
 
 
 class OscillatorError(spice.SimulationError):
@@ -150,21 +150,30 @@ def driver(name, level, vdd):
 
 
 def controls(vi, vp, vdd):
-    """vi and vp on the loop filters' own cells, each moved from a bench source by a kit resistor."""
-    return (f"xlfp vdd 0 vp lf_prop\n"
-            f"xlfi vdd 0 vi preset lf_int\n"
+    """vi and vp on the loop filters' own cells on vosc, each moved from a bench source through 350 Ohm.
+
+    The bench resistors are ideal and noiseless, and both controls start
+    every operating point from their bench levels. Without them the point
+    settled on a root of the kit's xhigh_po model with vp near -121 V or
+    +79 V, once lf_prop hung from the regulator's vosc (failure note on the
+    false operating point).
+    """
+    return (f"xlfp vosc 0 vp lf_prop\n"
+            f"xlfi vosc 0 vi preset lf_int\n"
             + driver("preset", 0, vdd) +
             f"vvi vidrive 0 {vi:.4f}\n"
-            "xri vidrive vi 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n"
+            "rri vidrive vi 350 noisy=0\n"
             f"vvp vpdrive 0 {vp:.4f}\n"
-            "xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1\n")
+            "rrp vpdrive vp 350 noisy=0\n"
+            f".nodeset v(vi)={vi:.4f} v(vp)={vp:.4f}\n")
 
 
-# Where the coil's centre tap is fed from: vdd as in the top level today, the
-# regulator, or an ideal source at the regulator's set point. The tank's own
-# vdd port, its bank drivers and every other block stay on vdd in all three.
+# What feeds vosc: the regulator as in the top level, an ideal source at its
+# set point, or vdd itself, the regulator bypassed. The coil's centre tap, the
+# tank's bank references and switch drivers and the loop filters' references
+# are on vosc in all three; the tail, the bias cell and the dividers on vdd.
 SUPPLIES = ("vdd", "regulated", "ideal")
-VOSC = 1.42     # the regulator's set point, vref 1.1725 V times 23/19
+VOSC = spice.VOSC     # the regulator's set point, vref 1.1725 V times 23/19
 
 
 def top_supply(path=spice.TOP):
@@ -180,14 +189,18 @@ def top_supply(path=spice.TOP):
 
 
 def centre_tap(setup, supply=None):
-    """The centre tap's feed, through vtank, whose current is the tail's; the top level's without SUPPLY.
+    """vosc's feed and the centre tap on it through vtank, whose current is the tail's; the top level's without SUPPLY.
+
+    A number for SUPPLY holds vosc at that level by an ideal source.
 
     vtank's positive node is the centre tap in every feed, so -i(vtank) is the
     current drawn by the tank whichever way it is fed.
     """
     supply = top_supply() if supply is None else supply
+    if isinstance(supply, float):
+        return f"vvosc vosc 0 {supply:.5f}\nvtank ct vosc 0\n"
     if supply == "vdd":
-        return f"vtank ct 0 {setup.vdd}\n"
+        return f"vvosc vosc 0 {setup.vdd}\nvtank ct vosc 0\n"
     if supply == "regulated":
         return "xldo vdd 0 en ib_ldo vref vosc ldo\nvtank ct vosc 0\n"
     if supply == "ideal":
@@ -202,7 +215,8 @@ def circuit(setup, code, vi, vp, supply=None):
             centre_tap(setup, supply),
             "xcoil vdd 0 coilp coiln ct coil\n",
             spine(),
-            "xtank vdd 0 outp outn vp vi b0 b1 b2 b3 tail vco_tank\n",
+            "xbank vosc 0 b0 b1 b2 b3 g0 g1 g2 g3 bank_drv\n",
+            "xtank vosc 0 outp outn vp vi g0 g1 g2 g3 tail vco_tank\n",
             "xtail vdd 0 ib_tail tail en vco_tail\n",
             bias(), divider_load("coilp", "coiln"), controls(vi, vp, setup.vdd), driver("en", 1, setup.vdd),
             "* wire estimates of the top level\n"]
@@ -216,11 +230,11 @@ CALIBRATION_STEP = 0.2
 
 def calibration_deck(setup, code, temperature=None):
     """Operating points at two source settings, for the gain from each bench source to its control."""
-    mid = setup.vdd / 2
     lines = [setup.preamble("Oscillator control calibration", temperature),
-             circuit(setup, code, mid, mid), ".control\n", "set num_threads=1\n"]
+             circuit(setup, code, setup.vi_centre, setup.vp_rest), ".control\n", "set num_threads=1\n"]
     for index, offset in enumerate((0.0, CALIBRATION_STEP)):
-        lines += [f"alter vvi dc = {mid + offset:.4f}\n", f"alter vvp dc = {mid + offset:.4f}\n",
+        lines += [f"alter vvi dc = {setup.vi_centre + offset:.4f}\n",
+                  f"alter vvp dc = {setup.vp_rest + offset:.4f}\n",
                   "op\n", "let vp_level = v(vp)\n", "let vi_level = v(vi)\n",
                   f'echo "calibration{index} $&vp_level $&vi_level"\n', "destroy all\n"]
     lines += [".endc\n", ".end\n"]
@@ -240,7 +254,9 @@ def calibration_levels(log, name):
     for control in (0, 1):
         rest, moved = levels[0][control], levels[1][control]
         gain = (moved - rest) / CALIBRATION_STEP
-        if not (np.isfinite(gain) and 0.5 < gain <= 1.0 + 1e-6):
+        # vi's node draws nothing but leakage, so its gain sits at 1 and the
+        # varactors' gate current moved it to 1.001 at 125 C.
+        if not (np.isfinite(gain) and 0.5 < gain <= 1.01):
             raise OscillatorError(f"{name}: control {('vp', 'vi')[control]} gain {gain:.3f} from its source")
         settings.append((rest, gain))
     return settings
@@ -254,17 +270,16 @@ def source_settings(setup, points, name, temperature=None):
     """
     log = spice.run(setup, f"{name}_calibration", calibration_deck(setup, points[0][0], temperature))
     (vp_rest, vp_gain), (vi_rest, vi_gain) = calibration_levels(log, name)
-    mid = setup.vdd / 2
-    return [(code, mid + (vi - vi_rest) / vi_gain, mid + (vp - vp_rest) / vp_gain)
+    return [(code, setup.vi_centre + (vi - vi_rest) / vi_gain, setup.vp_rest + (vp - vp_rest) / vp_gain)
             for code, vi, vp in points]
 
 
 def calibration_steps(setup):
     """Control lines that calibrate both controls in the deck itself and keep the result in variables."""
-    mid = setup.vdd / 2
     lines = []
     for index, offset in enumerate((0.0, CALIBRATION_STEP)):
-        lines += [f"alter vvi dc = {mid + offset:.4f}\n", f"alter vvp dc = {mid + offset:.4f}\n", "op\n"]
+        lines += [f"alter vvi dc = {setup.vi_centre + offset:.4f}\n",
+                  f"alter vvp dc = {setup.vp_rest + offset:.4f}\n", "op\n"]
         for control in ("vp", "vi"):
             lines += [f"let level = v({control})\n", f"set {control}_level{index} = $&level\n"]
         if index == 0:
@@ -282,13 +297,13 @@ def calibration_steps(setup):
     return lines
 
 
-def kick():
+def kick(current=None):
     """A differential charge across the tank at the start, with no DC current through the coil."""
-    current = KICK_CHARGE / (KICK_WIDTH + 10e-12)
+    current = KICK_CHARGE / (KICK_WIDTH + 10e-12) if current is None else current
     return f"ikick outn outp pulse(0 {current:.5e} 0 10p 10p {KICK_WIDTH:g} 1)\n"
 
 
-def deck(setup, points, temperature=None, sources=None, extra="", supply=None):
+def deck(setup, points, temperature=None, sources=None, extra="", supply=None, kick_current=None):
     """One deck for every point: the first point's circuit, altered for the rest.
 
     TEMPERATURE (C) moves the junction temperature away from the corner's.
@@ -296,17 +311,18 @@ def deck(setup, points, temperature=None, sources=None, extra="", supply=None):
     deck calibrates both controls first and sets each source from that.
     EXTRA is added to the circuit. SUPPLY feeds the centre tap (centre_tap).
     """
-    mid = setup.vdd / 2
+    base = {"vi": setup.vi_centre, "vp": setup.vp_rest}
     code = (points if sources is None else sources)[0][0]
-    lines = [setup.preamble("Oscillator tuning points", temperature), circuit(setup, code, mid, mid, supply), extra,
-             kick(), ".option method=trap\n", ".control\n", "set num_threads=1\n"]
+    lines = [setup.preamble("Oscillator tuning points", temperature),
+             circuit(setup, code, base["vi"], base["vp"], supply), extra,
+             kick(kick_current), ".option method=trap\n", ".control\n", "set num_threads=1\n"]
     if sources is None:
         lines += calibration_steps(setup)
     for index, point in enumerate(points if sources is None else sources):
         code, vi, vp = point
         if sources is None:
             for control, target in (("vi", vi), ("vp", vp)):
-                lines += [f"let source = {mid:.4f} + ({target:.5f} - ${control}_level0) / ${control}_gain\n",
+                lines += [f"let source = {base[control]:.4f} + ({target:.5f} - ${control}_level0) / ${control}_gain\n",
                           f"alter v{control} dc = $&source\n"]
         else:
             lines.append(f"alter vvi dc = {vi:.5f}\nalter vvp dc = {vp:.5f}\n")
@@ -327,16 +343,74 @@ def simulate(setup, points, name="oscillator", temperature=None, extra="", suppl
     points = list(points)
     if not points:
         raise ValueError("no points to simulate")
-    text = deck(setup, points, temperature, None, extra, supply).replace("wrdata point", f"wrdata {name}_point")
-    calibration_levels(spice.run(setup, name, text), name)
-    waves = []
-    for index in range(len(points)):
-        time, values = spice.read_wrdata(setup.dir / f"{name}_point{index}.dat", len(NODES) + 1)
-        nodes = dict(zip(NODES, values[:-1]))
-        # ngspice gives the source's branch current into its positive node
-        nodes["tank_current"] = -values[-1]
-        waves.append((time, nodes))
+    anchor = anchored(setup, points[0][0], f"{name}_anchor", temperature, extra, supply)
+    text = anchor(deck(setup, points, temperature, None, extra, supply)).replace("wrdata point", f"wrdata {name}_point")
+    log = spice.run(setup, name, text)
+    (vp_rest, vp_gain), (vi_rest, vi_gain) = calibration_levels(log, name)
+    waves = [read_point(setup, f"{name}_point{index}.dat") for index in range(len(points))]
+
+    # The runner checks a deck's first operating point only, and a later point
+    # can start from a root of the kit's xhigh_po model (vp at 79 V with
+    # lf_prop on vosc), so each such point is run again alone, where the
+    # runner checks its point and steps to the physical one.
+    for index, (time, nodes) in enumerate(waves):
+        if inside_rails(nodes, setup.vdd):
+            continue
+        code, vi, vp = points[index]
+        source = (code, setup.vi_centre + (vi - vi_rest) / vi_gain, setup.vp_rest + (vp - vp_rest) / vp_gain)
+        again = f"{name}_again{index}"
+        text = anchor(deck(setup, [points[index]], temperature, [source], extra, supply, kick_value(log, name)))
+        spice.run(setup, again, text.replace("wrdata point", f"wrdata {again}_point"))
+        waves[index] = read_point(setup, f"{again}_point0.dat")
+        if not inside_rails(waves[index][1], setup.vdd):
+            raise OscillatorError(f"{again}: the operating point lies outside the rails")
     return waves
+
+
+def anchored(setup, code, name, temperature=None, extra="", supply=None):
+    """A function that gives a deck .nodeset lines at every node of the circuit's checked rest point.
+
+    Each point of a deck solves its own operating point after its sources are
+    altered, and once the tank's bank divider and the filters hung from the
+    regulator, plain Newton there met roots of the kit's xhigh_po model (the
+    tank's mid node at -7.5 kV, vp at 79 V, the bias cell's Rset at -482 V)
+    that gmin and source stepping met as well. The rest point, solved and
+    checked once by the runner, holds every node near its physical branch
+    (failure note on the false operating point).
+    """
+    rest = (setup.preamble("Oscillator rest point", temperature)
+            + circuit(setup, code, setup.vi_centre, setup.vp_rest, supply) + extra
+            + ".control\nset num_threads=1\n.endc\n.end\n")
+    spice.run(setup, name, rest)
+    nodes = spice.first_point(setup.dir / f"{name}_op.raw")
+    sets = "".join(f".nodeset {node}={value:.6g}\n" for node, value in nodes.items() if "#" not in node)
+
+    def anchor(text):
+        before, after = text.split(".control", 1)
+        return before + sets + ".control" + after
+    return anchor
+
+
+def read_point(setup, data):
+    """(time, {node: voltage}) of one point's wrdata file, with "tank_current", the centre tap's supply current."""
+    time, values = spice.read_wrdata(setup.dir / data, len(NODES) + 1)
+    nodes = dict(zip(NODES, values[:-1]))
+    # ngspice gives the source's branch current into its positive node
+    nodes["tank_current"] = -values[-1]
+    return time, nodes
+
+
+def inside_rails(nodes, vdd):
+    """Whether every node starts between the runner's limits about the rails."""
+    return all(-spice.BELOW_GROUND <= nodes[node][0] <= vdd + spice.ABOVE_SUPPLY for node in NODES)
+
+
+def kick_value(log, name):
+    """The kick current (A) the calibration set, from a log's kick_current line."""
+    found = re.findall(r"^kick_current\s+(\S+)\s*$", log, flags=re.M)
+    if len(found) != 1:
+        raise OscillatorError(f"{name}: expected one kick_current line, found {len(found)}")
+    return float(found[0])
 
 
 def tail_current(time, nodes):
@@ -414,15 +488,15 @@ TRIM = 0.1
 
 
 def tail_sensitivity(setup, code, name="sensitivity", temperature=None):
-    """Frequency change in Hz for a 10 % rise of the tail current, on CODE at mid-rail.
+    """Frequency change in Hz for a 10 % rise of the tail current, on CODE with both controls at rest.
 
     A bench source adds and then takes away a tenth of the bias cell's tail
     reference at ib_tail, and the slope is read between the two runs.
     """
-    mid = setup.vdd / 2
-    centre = survey(setup, [(code, mid, mid)], f"{name}_centre", temperature)[0]
+    rest = (code, setup.vi_centre, setup.vp_rest)
+    centre = survey(setup, [rest], f"{name}_centre", temperature)[0]
     reference = centre[3] / TAIL_RATIO
-    runs = [survey(setup, [(code, mid, mid)], f"{name}_{tag}", temperature,
+    runs = [survey(setup, [rest], f"{name}_{tag}", temperature,
                    f"itrim 0 ib_tail dc {sign * TRIM * reference:.4e}\n")[0]
             for tag, sign in (("up", 1), ("down", -1))]
     slope = (runs[0][0] - runs[1][0]) / (runs[0][3] - runs[1][3])
@@ -440,8 +514,8 @@ def startup_deck(setup, codes, temperature=None):
     A noiseless run never leaves the balanced point, so a 0.4 fC kick on outp
     at KICK_AT stands in for the devices' noise.
     """
-    mid = setup.vdd / 2
-    lines = [setup.preamble("Oscillator start-up", temperature), circuit(setup, codes[0], mid, mid),
+    lines = [setup.preamble("Oscillator start-up", temperature),
+             circuit(setup, codes[0], setup.vi_centre, setup.vp_rest),
              f"ikick 0 outp pulse(0 20u {KICK_AT:.3e} 10p 10p 10p 1)\n",
              ".option method=trap\n", ".control\n", "set num_threads=1\n"]
     for index, code in enumerate(codes):
@@ -480,27 +554,27 @@ AC_START, AC_STOP, AC_POINTS = 3.5e9, 4.5e9, 21
 
 def conductance_deck(setup):
     vdd = setup.vdd
-    half = vdd / 2
-    lines = [setup.preamble("Pair conductance against tank loss"), f"vdd vdd 0 {vdd}\n"]
+    lines = [setup.preamble("Pair conductance against tank loss"), f"vdd vdd 0 {vdd}\n",
+             f"vvosc vosc 0 {VOSC}\n", "xbank vosc 0 b0 b1 b2 b3 g0 g1 g2 g3 bank_drv\n"]
 
     # Tank and tail, with the tail on and off, each on its own bias cell
     # The sources drive the coil's side of the spine, so the tank's loss includes it.
     wires = tank_wiring(setup)
     for tag, enable in (("on", 1), ("off", 0)):
-        lines += [f"vp{tag} coilp{tag} 0 dc {vdd} ac 0.5\n",
-                  f"vn{tag} coiln{tag} 0 dc {vdd} ac 0.5 180\n",
+        lines += [f"vp{tag} coilp{tag} 0 dc {VOSC} ac 0.5\n",
+                  f"vn{tag} coiln{tag} 0 dc {VOSC} ac 0.5 180\n",
                   spine(f"outp{tag}", f"outn{tag}", tag),
-                  f"xtank{tag} vdd 0 outp{tag} outn{tag} vp vi b0 b1 b2 b3 tail{tag} vco_tank\n",
+                  f"xtank{tag} vosc 0 outp{tag} outn{tag} vp vi g0 g1 g2 g3 tail{tag} vco_tank\n",
                   f"xtail{tag} vdd 0 ib_tail{tag} tail{tag} en{tag} vco_tail\n",
                   bias(tag), driver(f"en{tag}", enable, vdd),
                   divider_load(f"coilp{tag}", f"coiln{tag}", tag)]
         lines += [f"cwire{net}{tag} {net}{tag} 0 {wires[net]:.4g}\n" for net in TANK_WIRES if net in wires]
 
-    # Coil alone, centre tap at vdd
-    lines += [f"vpcoil outpcoil 0 dc {vdd} ac 0.5\n",
-              f"vncoil outncoil 0 dc {vdd} ac 0.5 180\n",
-              "xcoil vdd 0 outpcoil outncoil vdd coil\n",
-              driver("en", 1, vdd), controls(half, half, vdd)]
+    # Coil alone, centre tap at vosc
+    lines += [f"vpcoil outpcoil 0 dc {VOSC} ac 0.5\n",
+              f"vncoil outncoil 0 dc {VOSC} ac 0.5 180\n",
+              "xcoil vdd 0 outpcoil outncoil vosc coil\n",
+              driver("en", 1, vdd), controls(setup.vi_centre, setup.vp_rest, vdd)]
     lines += [driver(f"b{k}", 0, vdd) for k in range(4)]
     lines += [".control\n", "set num_threads=1\n"]
     for code in range(16):

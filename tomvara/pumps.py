@@ -62,7 +62,7 @@ CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
 
 
 def varactor_loads(netlist, controls=("vp", "vi")):
-    """Copies of vco_tank's varactors on CONTROLS with their wells at vdd, and its wiring on them.
+    """Copies of vco_tank's varactors on CONTROLS with their wells at vosc, and its wiring on them.
 
     A varactor is a PMOS with drain, source and body on one tank node and its
     gate on a control. vp and vi must both have one.
@@ -75,14 +75,14 @@ def varactor_loads(netlist, controls=("vp", "vi")):
         if drain == source == body:
             found.add(gate.lower())
             if gate.lower() in controls:
-                lines.append(f"{name}_load vdd {gate} vdd vdd {model}{rest}")
+                lines.append(f"{name}_load vosc {gate} vosc vosc {model}{rest}")
     if found != {"vp", "vi"}:
         raise PumpError(f"vco_tank has varactors on {sorted(found)}, expected vp and vi")
 
     # extracted wiring, the tank's other nets taken as AC grounds
     for name, first, second, value in CAPACITOR.findall(tank.group(0)):
-        nets = [net if net.lower() in controls else "vdd" for net in (first, second)]
-        if nets != ["vdd", "vdd"]:
+        nets = [net if net.lower() in controls else "vosc" for net in (first, second)]
+        if nets != ["vosc", "vosc"]:
             lines.append(f"{name}_load {nets[0]} {nets[1]} {value}")
     return "\n".join(lines)
 
@@ -102,6 +102,8 @@ def circuit(setup, offsets, vi, vp=None):
                       for net, value in wire_estimates(spice.TOP.read_text()).items())
     return f"""vsupply vdd 0 {vdd}
 vground vss 0 0
+* the oscillator's supply at the regulator's set point
+vvosc vosc 0 {setup.vosc}
 
 * REFERENCE AND FEEDBACK
 * Both come from equal sources behind the kit's poly, with {EDGE * 1e12:.0f} ps edges.
@@ -120,10 +122,10 @@ xcpp vdd vss up upb dn dnb vp_pump ib_cpp vdd cp
 vsense_p vp_pump vp 0
 xcpi vdd vss up upb dn dnb vi_pump ib_cpi vdd cp
 vsense_i vi_pump vi 0
-xlfp vdd vss vp lf_prop
-xlfi vdd vss vi preset lf_int
+xlfp vosc vss vp lf_prop
+xlfi vosc vss vi preset lf_int
 vpreset preset 0 0
-xmon vdd vss vi ib_mon vi_hi vi_lo vi_mon
+xmon vdd vss vosc vi ib_mon vi_hi vi_lo vi_mon
 
 * VARACTORS ON THE CONTROLS
 * The tank's own devices, wells at the coil's centre tap.
@@ -198,7 +200,7 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
     become node sets for the operating point, and CHARGE_TOLERANCE (C) is the
     transient's chgtol.
     """
-    vi = setup.vdd / 2 if vi is None else vi
+    vi = setup.vi_centre if vi is None else vi
     data = f"{name}.dat"
     stem = f"{name}_filter" if small_signal else None
     deck = transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds, charge_tolerance)
@@ -376,7 +378,7 @@ def characterise(setup, temperature=None, name="pumps", vi=None, zero=True):
     zero, as delivered into the filters. The offset charges are what each pump
     delivers at zero offset beyond I_up t_rst - I_dn t_rst, with t_rst the PFD's
     up and dn pulse at zero offset measured at mid-rail on the pump inputs. vi
-    defaults to mid-rail. With ZERO the integral pump's zero-charge offset is
+    defaults to its centre. With ZERO the integral pump's zero-charge offset is
     searched too (zero_charge_s), a figure no loop model reads.
     """
     offsets = [0.0] * WARM_CYCLES + list(CURVE_OFFSETS)

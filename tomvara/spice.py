@@ -12,7 +12,7 @@ import tomllib
 
 import numpy as np
 
-from tomvara import corners
+from tomvara import corners, levels
 
 ROOT = corners.ROOT
 
@@ -24,6 +24,8 @@ class SimulationError(RuntimeError):
 TOP = ROOT / "cells" / "tomvara.spice"
 CONFIGURATION = ROOT / "signoff" / "tomvara.toml"
 EXTRACTED = ROOT / "build" / "extracted"
+
+VOSC, VI_CENTRE, VP_REST = levels.VOSC, levels.VI_CENTRE, levels.VP_REST
 
 
 def leaf_cells():
@@ -64,6 +66,10 @@ class Setup:
     written under build/run and the cells from cells/, with the extraction in
     build/extracted standing in for each cell drawn in the sign-off configuration.
     """
+
+    vosc = VOSC
+    vi_centre = VI_CENTRE
+    vp_rest = VP_REST
 
     def __init__(self, bench):
         self.bench = bench

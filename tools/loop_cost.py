@@ -22,7 +22,7 @@ def main():
     os.environ.setdefault("TOMVARA_CORNER", "tt")
     setup = spice.Setup("loop_cost")
     fit = {"code": 8}
-    deck = cycles.circuit(setup, fit, setup.vdd / 2) + (
+    deck = cycles.circuit(setup, fit, setup.vi_centre) + (
         f"\n.control\nset num_threads=1\ntran 2p {SLICE:.6e} 0 5p\nrusage tranpoints\n.endc\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spice.run(setup, "slice", deck)
