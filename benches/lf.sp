@@ -35,7 +35,7 @@ op
 setplot const
 let vosc_level = op1.v(vosc)
 let rest = 1e3 * op1.v(vp)
-let rest_error = rest - 387 * vosc_level
+let rest_error = rest - 331 * vosc_level
 let leak_low = 1e12 * abs(op1.i(vforced))
 let high_level = 0.95
 let leak_high = 0

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vvosc vosc 0 1.42
 vhigh high 0 {vdd}
 vlow low 0 0
-vrest rest 0 {0.387*1.42}
+vrest rest 0 {0.331*1.42}
 vcentre centre 0 {0.4225*1.42}
 
 * C-V SEEN FROM EACH CONTROL
@@ -26,7 +26,7 @@ vpslow pslow 0 dc 0.25 ac 1
 xsmalllow vosc 0 vosc vosc pslow centre low low low low vosc vco_tank
 vpllow pllow 0 dc 0.25 ac 1
 xlargelow vosc 0 vosc vosc rest pllow low low low low vosc vco_tank
-vpsmid psmid 0 dc {0.387*1.42} ac 1
+vpsmid psmid 0 dc {0.331*1.42} ac 1
 xsmallmid vosc 0 vosc vosc psmid centre low low low low vosc vco_tank
 vplmid plmid 0 dc {0.4225*1.42} ac 1
 xlargemid vosc 0 vosc vosc rest plmid low low low low vosc vco_tank

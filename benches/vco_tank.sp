@@ -30,7 +30,7 @@ xlfp vosc 0 vp lf_prop
 xlfi vosc 0 vi low lf_int
 vvi vidrive 0 {0.4225*1.42}
 xri vidrive vi 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
-vvp vpdrive 0 {0.387*1.42}
+vvp vpdrive 0 {0.331*1.42}
 xrp vpdrive vp 0 sky130_fd_pr__res_xhigh_po w=5.73 l=1
 
 * code 8 and enable through inverters

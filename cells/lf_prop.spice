@@ -1,13 +1,14 @@
 .subckt lf_prop vosc vss vp
 
 * RESISTOR TO THE REST POINT
-* The divider hangs from vosc, the varactors' well, so vp's rest sits 0.87 V
-* below the well whatever vdd does: 0.387 of vosc, 0.55 V at 1.42 V, where the
-* proportional pump's sink is within 2 % of its source.
-* 51.6 kOhm xhigh_po: with the lower half R = 20 kOhm, the same material as the pump's V/R reference
-XRtop vosc vp vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.39
-* 32.6 kOhm xhigh_po: sets the rest point at 0.387 of vosc
-XRbottom vp vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=10.35
+* The divider hangs from vosc, the varactors' well, so vp's rest sits 0.95 V
+* below the well whatever vdd does: 0.331 of vosc, 0.47 V at 1.42 V. There the
+* small varactor's gain moves least from -40 to 125 C (within 13 % at tt, slow
+* and fast), and the proportional pump's sink is within 7 % of its source.
+* 60.4 kOhm xhigh_po: with the lower half R = 20 kOhm, the same material as the pump's V/R reference
+XRtop vosc vp vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.18
+* 29.9 kOhm xhigh_po: sets the rest point at 0.331 of vosc
+XRbottom vp vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=9.49
 
 * RIPPLE CAPACITOR
 * Cp is 0.475 pF with the small varactor. We assume 0.08 pF for the varactor seen

@@ -88,9 +88,9 @@ XMlow_inv_p lo lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * HYSTERESIS
 * hi shorts Rhysteresis_high, which lowers tap_high by about 14 mV, and lo
 * shorts Rhysteresis_low, which raises tap_low by about 14 mV.
-* 1.2 to 3.7 kOhm at Vsg 1.2 to 1.35 V against 10 kOhm
-XMhyst_high tap_high hi_b hysteresis_high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12 um: the tap sits at 0.95 V, so the switch has under 1 V of Vsg against 10 kOhm
+XMhyst_high tap_high hi_b hysteresis_high vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 * next to its own tap, so that its gate edge moves the tap the way the
 * hysteresis does (failure note on the vi monitor's chatter)
 * 0.45 to 1.1 kOhm at Vgs 1.2 to 1.35 V against 10 kOhm

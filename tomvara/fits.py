@@ -13,6 +13,7 @@ VI_ORDER = 3
 VP_STEP = 0.1
 VI_TARGETS = (4.15e9, 3.85e9)   # the two codes nearest these carry the vi sweep
 END_CODES = (0, 15)
+FILL_CODES = (4, 11)
 # The end temperatures read five codes and map the 27 C bank onto them by a
 # quadratic in 1/f^2, because the amplitude, and with it each code's share of
 # varactor capacitance, moves with temperature.
@@ -186,7 +187,13 @@ def characterise(setup, run):
 
     room_bank = bank27[:, 0]
     vi_codes = choose_vi_codes(room_bank)
-    end_codes = sorted(set(END_CODES) | set(vi_codes) | {int(np.mean(vi_codes))})
+    end_codes = set(END_CODES) | set(vi_codes) | {int(np.mean(vi_codes))}
+    # With a vi code at an end of the bank the set can fall under what the map needs.
+    for code in FILL_CODES:
+        if len(end_codes) >= MAP_ORDER + 2:
+            break
+        end_codes.add(code)
+    end_codes = sorted(end_codes)
     # the room temperature's vi codes are already in its bank run
     bank_codes = {t: [] if t == 27 else end_codes for t in TEMPERATURES}
 

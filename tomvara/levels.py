@@ -7,4 +7,4 @@ level does.
 """
 VOSC = 1.42
 VI_CENTRE = 0.4225 * VOSC     # lf_int's preset divider
-VP_REST = 0.387 * VOSC        # lf_prop's divider
+VP_REST = 0.331 * VOSC        # lf_prop's divider

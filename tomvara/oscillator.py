@@ -268,7 +268,8 @@ def source_settings(setup, points, name, temperature=None):
     lf_prop holds vp at its rest point through 20 kOhm, so the source behind its
     kit resistor must go a little further than the target.
     """
-    log = spice.run(setup, f"{name}_calibration", calibration_deck(setup, points[0][0], temperature))
+    anchor = anchored(setup, points[0][0], f"{name}_anchor", temperature)
+    log = spice.run(setup, f"{name}_calibration", anchor(calibration_deck(setup, points[0][0], temperature)))
     (vp_rest, vp_gain), (vi_rest, vi_gain) = calibration_levels(log, name)
     return [(code, setup.vi_centre + (vi - vi_rest) / vi_gain, setup.vp_rest + (vp - vp_rest) / vp_gain)
             for code, vi, vp in points]
@@ -533,7 +534,8 @@ def startup(setup, codes, name="startup", temperature=None):
     codes = list(codes)
     if not codes:
         raise ValueError("no codes to start")
-    spice.run(setup, name, startup_deck(setup, codes, temperature).replace("wrdata start", f"wrdata {name}_start"))
+    anchor = anchored(setup, codes[0], f"{name}_anchor", temperature)
+    spice.run(setup, name, anchor(startup_deck(setup, codes, temperature)).replace("wrdata start", f"wrdata {name}_start"))
     times = []
     for index in range(len(codes)):
         time, (outp, outn) = spice.read_wrdata(setup.dir / f"{name}_start{index}.dat", 2)

@@ -207,7 +207,16 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
     # The kit's resistor model can blow up while the operating point is solved,
     # which ngspice reports (a singular matrix, a power out of range) and then
     # recovers from by gmin stepping.
-    log = spice.run(setup, name, deck, allow=("singular matrix", "out of range for ^"))
+    try:
+        log = spice.run(setup, name, deck, allow=("singular matrix", "out of range for ^"))
+    except spice.SimulationError as error:
+        # KLU stopped the slow corner's 125 C curve at the first pump pulse with
+        # a timestep too small at the preset source, where the sparse solver runs
+        # through, so such a run is made once more on the sparse solver.
+        path = setup.dir / f"{name}.log"
+        if not path.exists() or "timestep too small" not in path.read_text().lower():
+            raise
+        log = spice.run(setup, name, deck.replace(" klu\n", "\n", 1), allow=("singular matrix", "out of range for ^"))
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
     # charge windows from quiet to quiet

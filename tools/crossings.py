@@ -34,7 +34,8 @@ EXPECT = {
     "cml_div2": {"out_ghz": (1.99, 2.01)},
     "tspc_div8": {"ratio": (7.99, 8.01)},
     "tspc_half": {"ratio": (1.99, 2.01)},
-    "vi_mon": {"trip_low_mv": (400, None), "trip_high_mv": (None, "vdd-400")},
+    # the window on vosc: the pumps' sinks hold to 0.2 V, the tuning curve folds above 1.0 V
+    "vi_mon": {"trip_low_mv": (200, None), "trip_high_mv": (None, 1000)},
     "varactor": {"bank_step_min_ff": (0, None)},
     # duty trim codes 0 to 31, at least 4 from either end
     "duty": {"code_chop_low": (4, 27), "code_chop_high": (4, 27), "code": (4, 27)},
