@@ -560,11 +560,18 @@ def vosc_sensitivity(setup, code, vi, vp, name="vosc_step", temperature=None):
     return (hertz[1] - hertz[0]) / (2 * VOSC_STEP)
 
 
-def regulator_deck(setup, code, sources, temperature=None, decade=Windows.sweep_decade):
-    """The oscillator on the regulator at its DC point: vosc's noise and the regulator's output impedance."""
-    _, vi, vp = sources
-    return (setup.preamble("Regulator noise and output impedance with the oscillator", temperature)
-            + oscillator.circuit(setup, code, vi, vp, "regulated")
+def regulator_deck(setup, load, temperature=None, decade=Windows.sweep_decade):
+    """The regulator on the bias cell with the oscillator's DC current as its load.
+
+    The held runs pin the tank, so vosc's own noise and the regulator's output
+    impedance are taken here, on a current load of LOAD (A).
+    """
+    return (setup.preamble("Regulator noise and output impedance", temperature)
+            + f"vdd vdd 0 {setup.vdd}\n" + oscillator.bias() + oscillator.driver("en", 1, setup.vdd)
+            + "xtailload ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1\n"
+            + "xdivload ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1\n"
+            + "xldo vdd 0 en ib_ldo vref vosc ldo\n"
+            + f"iload vosc 0 dc {load:.5e}\n"
             + "iprobe 0 vosc dc 0 ac 1\n"
             + "* the noise analysis's input, apart from the circuit\n"
             + "vnoisein noisein 0 dc 0 ac 1\nrnoisein noisein 0 1k\n"
@@ -576,9 +583,9 @@ def regulator_deck(setup, code, sources, temperature=None, decade=Windows.sweep_
             + "setplot noise1\nwrite regulator_noise.raw\n.endc\n.end\n")
 
 
-def regulator_noise(setup, code, sources, name="regulator", temperature=None, decade=Windows.sweep_decade):
-    """vosc's noise density (Spectra) and the regulator's output impedance (frequency, Ohm)."""
-    deck = regulator_deck(setup, code, sources, temperature, decade)
+def regulator_noise(setup, load, name="regulator", temperature=None, decade=Windows.sweep_decade):
+    """vosc's noise density (Spectra) and the regulator's output impedance (frequency, Ohm) at LOAD (A)."""
+    deck = regulator_deck(setup, load, temperature, decade)
     deck = deck.replace("regulator_zout.dat", f"{name}_zout.dat").replace("regulator_noise.raw", f"{name}_noise.raw")
     spice.run(setup, name, deck)
     try:
@@ -956,10 +963,10 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
         pumped = once(("pumps", windows.pump_decade), "pump_noise", pump_spectra,
                       scalars["v_rest_v"], vi, (at, windows.pump_decade))
         sloped = once(("tail",) + tail, "tail_step", tail_slope, code, sources, (at, windows))
-        regulated = once(("regulator", windows.sweep_decade), "regulator", regulator_noise, code, sources,
-                         (at, windows.sweep_decade))
         stepped = once(("vosc",), "vosc_step", vosc_sensitivity, code, vi, vp, (at,))
         isf, run = kicked.result()
+        regulated = once(("regulator", windows.sweep_decade), "regulator", regulator_noise, run["tank_current"],
+                         (at, windows.sweep_decade))
         phases, levels = bias_points(run["cycle"], run["period"])
         levels.update(vi=run["vi"], vp=run["vp"])
         holding = once(("held", windows.sweep_decade) + kick, "held", held_spectra, code, sources, levels,
@@ -969,10 +976,10 @@ def estimate(setup, tables, point, temperature, workers=1, windows=Windows(), ru
 
     grid = frequency_grid(points=windows.grid_points)
     spectra = oscillator_phase_noise(isf, phases, held, run["frequency"], grid, slope)
-    # vosc's whole noise at the DC point (the regulator, its reference and the
-    # tail's current through its output impedance) is added in power. The tail's
-    # share also moves the phase through df/dI, coherently, and the two paths'
-    # ratio, df/dvosc times Zout over df/dI, is kept with the details.
+    # vosc's own noise (the regulator and its reference) is added in power. The
+    # tail's current noise also reaches vosc through the regulator's output
+    # impedance, coherently with its path through df/dI, and the ratio of the
+    # two paths, df/dvosc times Zout over df/dI, is kept with the details.
     spectra["regulator"] = (vosc_slope / grid)**2 * log_interp(grid, vosc_noise.frequency, vosc_noise.total)**2
     zout_1mhz = float(np.interp(np.log(1e6), np.log(zout_frequency), zout))
     # The kit's poly resistor body is a behavioural element, which ngspice's

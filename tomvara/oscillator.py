@@ -188,15 +188,24 @@ def top_supply(path=spice.TOP):
     return feeds[found[0].lower()]
 
 
+# The characterisation runs hold vosc at the regulator's set point. With the
+# regulator in them, plain Newton, gmin and source stepping each met roots of
+# the kit's xhigh_po model hundreds of volts outside the rails at some corner
+# (failure note on the false operating point). The regulator itself runs in the
+# pushing figures, in its own bench and in the noise step, and the loop and
+# cycles benches simulate the whole top level with it.
+BENCH_SUPPLY = "ideal"
+
+
 def centre_tap(setup, supply=None):
-    """vosc's feed and the centre tap on it through vtank, whose current is the tail's; the top level's without SUPPLY.
+    """vosc's feed and the centre tap on it through vtank, whose current is the tail's; BENCH_SUPPLY without SUPPLY.
 
     A number for SUPPLY holds vosc at that level by an ideal source.
 
     vtank's positive node is the centre tap in every feed, so -i(vtank) is the
     current drawn by the tank whichever way it is fed.
     """
-    supply = top_supply() if supply is None else supply
+    supply = BENCH_SUPPLY if supply is None else supply
     if isinstance(supply, float):
         return f"vvosc vosc 0 {supply:.5f}\nvtank ct vosc 0\n"
     if supply == "vdd":
