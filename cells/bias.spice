@@ -257,32 +257,35 @@ XMtail_diode tail_amp_diode tail_amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5
 * matches Mtail_diode
 XMtail_load tail_regulate tail_amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=2
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
-* tail units: ten 0.9 um fingers at L 1, gm/ID 10 at 10 uA; two units through Rtail
-XMtail_ref1 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail_ref2 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* tail units: ten 1.35 um fingers at L 1.5, gm/ID 10 at 10 uA; two units through Rtail.
+* The reference units sit 0.35 V closer to vdd than the tail's, so at L 1 the
+* tail fell 2.5 %/V of vdd and pushed the oscillator 13.5 MHz/V at fast; L 1.5
+* brings that to -1.2 MHz/V at fast and 5.2 at tt (vco bench, regulated feed).
+XMtail_ref1 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail_ref2 tail_top tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
 * ten tail units: 104 uA into the tail's reference diode at tt, 3.4 mA in the tail
-XMtail1 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail2 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail3 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail4 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail5 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail6 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail7 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail8 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail9 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtail10 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=10
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtail1 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail2 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail3 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail4 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail5 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail6 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail7 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail8 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail9 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
+XMtail10 ib_tail tail_regulate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 nf=10
++ ad=3.915 as=3.915 pd=27.88 ps=27.88
 * holds the tail units off while en is low
 XMtail_shut tail_regulate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
