@@ -21,7 +21,7 @@ NOISE_AT = 1e6
 SCALAR = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def circuit(setup):
+def circuit(setup, running=True):
     """The regulator with the oscillator on transistors as its load.
 
     The coil's centre tap, the tank's bank references and switch drivers and
@@ -46,7 +46,7 @@ def circuit(setup):
     text += [f"xload{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 {size}\n"
              for port, size in oscillator.BIAS_LOADS.items()]
     text += [oscillator.divider_load("coilp", "coiln"), oscillator.controls(setup.vi_centre, setup.vp_rest, setup.vdd),
-             oscillator.driver("en", 1, setup.vdd), oscillator.driver("vco_en", 1, setup.vdd)]
+             oscillator.driver("en", 1, setup.vdd), oscillator.driver("vco_en", 1 if running else 0, setup.vdd)]
     text += [f"cwire{net} {net} 0 {value:.4g}\n" for net, value in wires.items()]
     text += [oscillator.driver(f"b{k}", bit, setup.vdd) for k, bit in enumerate(oscillator.bits(CODE))]
     return "".join(text)
@@ -74,6 +74,13 @@ echo "{name}_ib = $&i(vsense_ib)"
 
 
 def deck(setup, temperature, name):
+    """The oscillator running: full load, rejection, loop, impedance and noise.
+
+    The oscillator-off case has a deck of its own (off_deck), because an
+    operating point after an alter is not checked by the runner, and with the
+    tank's bank divider on vosc the one after vco_en fell put the tank's mid
+    node at -7.2 kV at 125 C.
+    """
     return (setup.preamble(f"Regulator on the oscillator at {temperature:g} C", temperature)
             + circuit(setup) + f"""
 .control
@@ -96,9 +103,17 @@ noise v(vosc) vdd {NOISE_SWEEP}
 setplot previous
 wrdata {name}_noise.dat onoise_spectrum
 alter @vdd[acmag] = 0
+.endc
+.end
+""")
 
-* OSCILLATOR OFF
-alter @vinvco_en[dc] = {setup.vdd}
+
+def off_deck(setup, temperature, name):
+    """The regulator's own current and loop with the oscillator's tail off."""
+    return (setup.preamble(f"Regulator with the oscillator off at {temperature:g} C", temperature)
+            + circuit(setup, running=False) + f"""
+.control
+set num_threads=1
 {operating("off")}{loop_runs(name, "off")}.endc
 .end
 """)
@@ -133,6 +148,7 @@ def noise_density(folder, name):
 def run(setup, temperature):
     folder, name = setup.dir, f"ldo_{temperature:g}C"
     log = spice.run(setup, name, deck(setup, temperature, name))
+    log += spice.run(setup, f"{name}_off", off_deck(setup, temperature, name))
     values = scalars(log)
     frequency, transfer = ldo.read_complex(folder / f"{name}_psrr.dat", 1)
     transfer = transfer[0]

@@ -6,9 +6,10 @@ xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 + ad=85.55 as=85.55 pd=624.2 ps=624.2 $ gm/ID 17 at L 0.22: 27 mS at 1.6 mA, -G 3.2 times the extracted tank's loss at slow
 
 * VARACTORS
-* The wells sit on the tank (vdd DC) and the gates on the controls, so the gate
-* is about 0.9 V below the well, on the steep edge of inversion. Raising vi or vp
-* weakens the inversion layer and lowers C, so the frequency rises with both.
+* The wells sit on the tank (vosc DC) and the gates on the controls, vi about
+* 0.82 V and vp about 0.95 V below the well, on the steep edge of inversion.
+* Raising vi or vp weakens the inversion layer and lowers C, so the frequency
+* rises with both.
 xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
 + ad=41.76 as=41.76 pd=306.6 ps=306.6 $ Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
 xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
@@ -20,9 +21,9 @@ xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 
 * BANK
 * Each bit is a pair of unit MIM capacitors per weight with an NMOS switch
-* between them. An open switch is held at mid-rail rather than vdd, so the
-* swing coupled through the MIM keeps its gate oxide under vdd.
-xmidhi vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5 $ 100 kOhm a side, 9 uA
+* between them. An open switch is held at half of vosc, the tank's supply
+* port, so the swing coupled through the MIM keeps its gate oxide under vdd.
+xmidhi vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5 $ 100 kOhm a side, 7 uA from vosc
 xmidlo mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5 $ 100 kOhm a side, 9 uA
 
 * bit 0, 1 unit a side (16 fF across the tank when closed)
