@@ -27,7 +27,7 @@ XRen en_source en sky130_fd_pr__res_generic_po w=1 l=1
 
 * PUMP AND FORCED OUTPUT
 Xpump vdd 0 up upb dn dnb out ib en cp
-Vout out 0 0.9
+Vout out 0 0.6
 
 .control
 set num_threads=1
@@ -35,10 +35,11 @@ op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
+* ends and centre of vi's window
 let levels = vector(3)
-let levels[0] = 0.5
-let levels[1] = supply / 2
-let levels[2] = supply - 0.5
+let levels[0] = 0.25
+let levels[1] = 0.6
+let levels[2] = 0.95
 let up_ua = 0 * levels
 let dn_ua = 0 * levels
 let off_na = 0 * levels
