@@ -75,7 +75,7 @@ def test_a_supply_with_the_wrong_sign_fails():
 
 
 def test_groups_add_their_instances():
-    groups = block_power.grouped(["coil", "tank", "bias"], [1e-3, 2e-3, 0.5e-3])
+    groups = block_power.grouped(["coil", "ldo", "bias"], [1e-3, 2e-3, 0.5e-3])
     assert groups == pytest.approx({"oscillator": 3e-3, "bias": 0.5e-3})
     with pytest.raises(block_power.PowerError):
         block_power.grouped(["nothing"], [1e-3])

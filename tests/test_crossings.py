@@ -61,10 +61,22 @@ def test_a_failed_run_fails_even_with_good_figures():
 
 # BLOCK DECKS
 
-@pytest.mark.parametrize("trip, verdict", [(1300, "pass"), (1320, "fail")])
-def test_deck_bound_follows_the_supply(trip, verdict):
-    table = crossings.judge_deck("vi_mon", {"trip_low_mv": 500, "trip_high_mv": trip}, 1.71)
-    assert dict((name, result) for name, _, _, result in table)["trip_high_mv"] == verdict
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+@pytest.mark.parametrize("low, high, verdicts", [(250, 950, ("pass", "pass")), (190, 1020, ("fail", "fail")),
+                                                 (200, 1000, ("pass", "pass"))])
+def test_the_monitor_window_holds_at_every_supply(vdd, low, high, verdicts):
+    # the window is on vosc, so its bounds do not move with vdd
+    table = crossings.judge_deck("vi_mon", {"trip_low_mv": low, "trip_high_mv": high}, vdd)
+    results = dict((name, result) for name, _, _, result in table)
+    assert (results["trip_low_mv"], results["trip_high_mv"]) == verdicts
+
+
+@pytest.mark.parametrize("vdd, expected", [(1.71, 1310), (1.89, 1490)])
+def test_a_bound_below_the_supply_follows_it(vdd, expected):
+    assert crossings.bound("vdd-400", vdd) == pytest.approx(expected)
+    assert crossings.bound(1000, vdd) == 1000
+    with pytest.raises(crossings.CrossingError):
+        crossings.bound("vdd+400", vdd)
 
 
 def test_deck_without_its_expected_figure_fails():

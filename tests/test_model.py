@@ -4,10 +4,11 @@ import json
 import numpy as np
 import pytest
 
-from tomvara import linear, model
+from tomvara import levels, linear, model
 from tomvara.linear import FIRST_CUT
 
 REFERENCE = 125e6
+CENTRE, REST = levels.VI_CENTRE, levels.VP_REST
 
 
 def locked(loop=FIRST_CUT, **changes):
@@ -67,7 +68,7 @@ def test_proportional_ripple_in_one_cycle():
     tau = FIRST_CUT.r * FIRST_CUT.cp
     reset = 1e-12
     peak = FIRST_CUT.ip * FIRST_CUT.r * (1 - np.exp(-width / tau)) * np.exp(-reset / tau)
-    expected = 0.9 + peak * np.exp(-(8e-9 - width - reset) / tau)
+    expected = REST + peak * np.exp(-(8e-9 - width - reset) / tau)
     assert loop.state[model.VP] == pytest.approx(expected, rel=1e-9)
 
 
@@ -75,14 +76,14 @@ def test_integral_charge_and_leakage():
     loop = locked(leak_a=1e-9)
     loop.state[model.E] = 50e-12
     loop.run(1)
-    expected = 0.9 + (FIRST_CUT.ii * 50e-12 - 1e-9 * 8e-9) / FIRST_CUT.cint
+    expected = CENTRE + (FIRST_CUT.ii * 50e-12 - 1e-9 * 8e-9) / FIRST_CUT.cint
     assert loop.state[model.VI] == pytest.approx(expected, rel=1e-9)
 
 
 def test_pump_mismatch_and_offset_charge_reach_the_filter():
     loop = locked(ii_up_a=26e-6, q_i_offset_c=2e-15)
     loop.run(1)
-    expected = 0.9 + (2e-6 * 1e-12 + 2e-15) / FIRST_CUT.cint
+    expected = CENTRE + (2e-6 * 1e-12 + 2e-15) / FIRST_CUT.cint
     assert loop.state[model.VI] == pytest.approx(expected, rel=1e-9)
 
 
@@ -91,7 +92,7 @@ def test_preset_holds_vi_and_disable_stops_the_pumps():
     loop.state[model.E] = 1e-9
     loop.run(10, preset=True, enable=False)
     assert loop.state[model.VI] == 0.95
-    assert loop.state[model.VP] == 0.9
+    assert loop.state[model.VP] == REST
 
 
 def test_vi_is_clamped_to_the_rails():
@@ -127,20 +128,21 @@ def test_every_slip_of_a_long_free_run_is_kept():
 
 
 def test_monitor_flag_sets_and_clears_with_hysteresis():
-    # 2 uA into 20 pF raises vi 0.8 mV a cycle, so it reaches 1.3 V after 500 cycles
+    # 2 uA into 20 pF raises vi 0.8 mV a cycle, so it reaches the trip 0.35 V
+    # above the centre after 437.5 cycles
     rising = locked(leak_a=-2e-6)
     trace = rising.run(600, enable=False)
     flags = trace.events[trace.events[:, 1] >= model.HIGH_SET]
     assert flags[:, 1].tolist() == [model.HIGH_SET]
-    assert flags[0, 0] == pytest.approx(500, abs=1)
+    assert flags[0, 0] == pytest.approx(437.5, abs=1)
 
-    # Back down at the same rate it clears 14 mV lower, 18 cycles below the trip
+    # Back down at the same rate it clears 14 mV lower, 17.5 cycles below the trip
     falling = locked(leak_a=2e-6)
     falling.state[:] = rising.state
     trace = falling.run(200, enable=False)
     flags = trace.events[trace.events[:, 1] >= model.HIGH_SET]
     assert flags[:, 1].tolist() == [model.HIGH_CLEAR]
-    assert flags[0, 0] == pytest.approx(600 + 100 + 18, abs=1)
+    assert flags[0, 0] == pytest.approx(600 + (600 - 437.5) + 17.5, abs=1)
     assert falling.state[model.HIGH] == 0.0
 
 
@@ -185,23 +187,23 @@ def test_ramp_moves_the_temperature_and_the_tank():
     loop.run(1000, rate=10e3 * 1000, stride=100)
     assert loop.state[model.TEMPERATURE] == pytest.approx(-40 + 10e6 * 8e-6)
     tables = model.Tables(parameters)
-    assert tables.frequency(7, 0.9, 0.9, 125) == pytest.approx(3.9e9)
-    assert tables.frequency(7, 0.9, 0.9, 27) == pytest.approx(4.0e9)
+    assert tables.frequency(7, CENTRE, REST, 125) == pytest.approx(3.9e9)
+    assert tables.frequency(7, CENTRE, REST, 27) == pytest.approx(4.0e9)
 
 
 def test_gains_follow_the_fit():
     tables = model.Tables(model.first_cut_parameters())
-    ki, kp, rest = tables.gains(7, 0.9, 27)
+    ki, kp, rest = tables.gains(7, CENTRE, 27)
     assert ki == pytest.approx(FIRST_CUT.ki, rel=1e-9)
     assert kp == pytest.approx(FIRST_CUT.kp, rel=1e-9)
-    assert rest == 0.9
+    assert rest == REST
 
 
 def test_frequency_is_flat_outside_the_fitted_span():
     tables = model.Tables(model.first_cut_parameters())
-    edge = tables.frequency(7, 1.5, 0.9, 27)
-    assert tables.frequency(7, 1.7, 0.9, 27) == edge
-    assert tables.gains(7, 1.7, 27)[0] == 0.0
+    edge = tables.frequency(7, CENTRE + 0.6, REST, 27)
+    assert tables.frequency(7, CENTRE + 0.8, REST, 27) == edge
+    assert tables.gains(7, CENTRE + 0.8, 27)[0] == 0.0
 
 
 def test_vi_polynomial_is_interpolated_between_codes():

@@ -5,9 +5,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from tomvara import control, model
+from tomvara import control, levels, model
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+CENTRE, REST = levels.VI_CENTRE, levels.VP_REST
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -27,16 +28,16 @@ def drifting(drift_hz=-100e6):
 def test_cover_ratio_known_answer():
     # 1/f^2 falls by 2 Ki / (4 GHz)^3 a volt from 3.9 GHz at 125 C, step 50 MHz, drift 100 MHz
     tables = model.Tables(drifting())
-    reach = tables.frequency(7, 1.3, 0.9, 125) - tables.frequency(7, 0.9, 0.9, 125)
-    assert reach == pytest.approx((3.9e9**-2 - 2 * 200e6 / 4e9**3 * 0.4)**-0.5 - 3.9e9, rel=1e-9)
+    reach = tables.frequency(7, CENTRE + 0.35, REST, 125) - tables.frequency(7, CENTRE, REST, 125)
+    assert reach == pytest.approx((3.9e9**-2 - 2 * 200e6 / 4e9**3 * 0.35)**-0.5 - 3.9e9, rel=1e-9)
     assert bench.cover_ratio(tables, 7, -40, 125) == pytest.approx(reach / (25e6 + 100e6), rel=1e-6)
 
 
 def test_cover_ratio_uses_the_trip_in_the_drift_direction():
     parameters = drifting(+100e6)
-    parameters["125"]["trip_low_v"] = 0.7
+    parameters["125"]["trip_low_v"] = CENTRE - 0.2
     tables = model.Tables(parameters)
-    reach = tables.frequency(7, 0.9, 0.9, 125) - tables.frequency(7, 0.7, 0.9, 125)
+    reach = tables.frequency(7, CENTRE, REST, 125) - tables.frequency(7, CENTRE - 0.2, REST, 125)
     assert bench.cover_ratio(tables, 7, -40, 125) == pytest.approx(reach / 125e6, rel=1e-6)
 
 
@@ -66,7 +67,7 @@ def test_acquire_locks_near_the_centre():
     tables = model.Tables(parameters)
     point = bench.acquire(parameters, tables, (4.0e9 + 10e6) / 32, 27)
     assert point["code"] == 7 and point["locked"]
-    assert point["vi"] - 0.9 == pytest.approx(10e6 / 200e6, rel=0.02)
+    assert point["vi"] - CENTRE == pytest.approx(10e6 / 200e6, rel=0.02)
     bandwidth, peaking = bench.loop_figures(tables, point, 27)
     assert bandwidth == pytest.approx(1.9e6, rel=0.1)
     assert 0 < peaking < 1.0
@@ -128,7 +129,8 @@ def test_study_marks_a_reference_the_bank_cannot_reach(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "REFERENCES", np.array([4.0e9, 4.45e9]) / 32)
     figures = bench.study(model.first_cut_parameters(), tmp_path)
     assert figures["search_failures"] == 3
-    assert figures["search_vint_offset_v"] == 0.9
+    # the centre's larger distance to a rail, on the first cut's 1.8 V
+    assert figures["search_vint_offset_v"] == max(CENTRE, 1.8 - CENTRE)
     assert figures["ramp_unlocks"] == 2
     assert figures["ramp_slips"] == 0 and figures["out_of_range_misses"] == 0
     assert figures["bw_low_mhz"] == pytest.approx(1.9, rel=0.1)

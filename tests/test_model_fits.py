@@ -3,12 +3,19 @@ import concurrent.futures
 import numpy as np
 import pytest
 
-from tomvara import fits, monitor, model
+from tomvara import fits, levels, monitor, model
 from tomvara.measure import MeasureError
 
 
 class Supply:
     vdd = 1.8
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
+
+
+class LowSupply(Supply):
+    vdd = 1.71
 
 
 # OSCILLATOR FITS
@@ -73,9 +80,9 @@ def test_echoed_figure():
 
 
 def test_oscillator_points_and_fit_agree():
-    codes, rest = [5, 12], 0.9
+    codes, rest = [5, 12], Supply.vp_rest
     points = fits.oscillator_points(Supply, 27, codes, rest, [0, 5, 12])
-    frequencies = np.array([4.0e9 - 50e6 * (code - 7) + 200e6 * (vi - 0.9) + 50e6 * (vp - rest)
+    frequencies = np.array([4.0e9 - 50e6 * (code - 7) + 200e6 * (vi - Supply.vi_centre) + 50e6 * (vp - rest)
                             for code, vi, vp in points])
     results = np.column_stack([frequencies, np.ones_like(frequencies), np.ones_like(frequencies)])
     bank, polys, residual, kp, reference = fits.oscillator_fit(Supply, 27, codes, rest, [0, 5, 12], results)
@@ -86,17 +93,47 @@ def test_oscillator_points_and_fit_agree():
 
 
 def test_bank_transients_solve_with_klu(monkeypatch):
-    seen = []
+    seen, swept = [], []
 
     def characterise(setup, points, name, temperature, extra=""):
         seen.append((name, temperature, extra))
+        swept.extend(points)
         return np.array([(4.0e9, 1.0, 1.5) for _ in points])
 
     monkeypatch.setattr(fits.oscillator, "characterise", characterise)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        bank = fits._bank(pool, Supply, 0.9)
+        bank = fits._bank(pool, Supply, Supply.vp_rest)
     assert bank.shape == (16, 3)
     assert seen and all(temperature == 27 and extra == fits.SOLVER for _, temperature, extra in seen)
+    assert sorted(swept) == [(code, Supply.vi_centre, Supply.vp_rest) for code in range(16)]
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("top, step, expected", [(4.15e9, 300e6, [0, 1, 4, 15]),
+                                                  (4.35e9, 50e6, [0, 4, 7, 10, 15])],
+                         ids=["vi codes at the bank's end", "vi codes inside the bank"])
+def test_end_temperatures_read_enough_codes_for_the_bank_map(monkeypatch, top, step, expected):
+    room = np.column_stack([top - step * np.arange(16), np.ones(16), np.ones(16)])
+    swept = {}
+
+    def characterise(setup, points, name, temperature, extra=""):
+        swept[temperature] = points
+        raise Stop
+
+    monkeypatch.setattr(fits, "_first", lambda setup, temperature: ({"v_rest_v": Supply.vp_rest}, {}, {}))
+    monkeypatch.setattr(fits, "_bank", lambda pool, setup, rest: room)
+    monkeypatch.setattr(fits.dividers, "chain", lambda setup, frequency: {"delay": 0.0})
+    monkeypatch.setattr(fits.oscillator, "characterise", characterise)
+    with pytest.raises(Stop):
+        fits.characterise(Supply, "fill")
+    vi_codes = fits.choose_vi_codes(room[:, 0])
+    assert len(expected) >= fits.MAP_ORDER + 2
+    for temperature in (-40, 125):
+        assert swept[temperature] == fits.oscillator_points(Supply, temperature, vi_codes, Supply.vp_rest, expected)
+    assert swept[27] == fits.oscillator_points(Supply, 27, vi_codes, Supply.vp_rest, [])
 
 
 # MONITOR
@@ -154,13 +191,21 @@ def test_monitor_tap_on_a_false_root_fails_by_name():
 def test_fits_cover_the_model_temperatures():
     assert fits.TEMPERATURES == model.TEMPERATURES
     offsets = fits.offsets(Supply)
-    assert offsets[0] < -0.4 and offsets[-1] > 0.4
+    table = model.first_cut_parameters()["27"]
+    assert offsets[0] < table["trip_low_v"] - levels.VI_CENTRE
+    assert offsets[-1] > table["trip_high_v"] - levels.VI_CENTRE
+
+
+def test_vi_offsets_do_not_follow_the_supply():
+    # the window is on vosc
+    assert fits.offsets(LowSupply) == pytest.approx(fits.offsets(Supply), abs=0)
+    assert fits.offsets(Supply) == pytest.approx(fits.VI_OFFSETS, abs=0)
 
 
 def test_oscillator_fit_takes_known_centres():
-    codes, rest = [5, 12], 0.9
+    codes, rest = [5, 12], Supply.vp_rest
     points = fits.oscillator_points(Supply, 27, codes, rest, [])
-    frequencies = np.array([4.0e9 - 50e6 * (code - 7) + 200e6 * (vi - 0.9) + 50e6 * (vp - rest)
+    frequencies = np.array([4.0e9 - 50e6 * (code - 7) + 200e6 * (vi - Supply.vi_centre) + 50e6 * (vp - rest)
                             for code, vi, vp in points])
     results = np.column_stack([frequencies, np.ones_like(frequencies), np.ones_like(frequencies)])
     known = {5: 4.1e9, 12: 3.75e9}

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from tomvara import model
+from tomvara import levels, model, operating
 from tomvara.measure import MeasureError
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -15,16 +15,21 @@ class Setup:
     vdd = 1.8
     temp = 27.0
     corner = "tt"
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
 
 
+CENTRE, REST = levels.VI_CENTRE, levels.VP_REST
 PUMPS = {"ip_up_a": 320e-6, "ip_dn_a": 310e-6, "ii_up_a": 24e-6, "ii_dn_a": 24e-6,
          "q_p_offset_c": 1e-15, "q_i_offset_c": 0.0, "reset_s": 150e-12, "r_ohm": 20e3,
-         "cp_f": 0.475e-12, "cint_f": 20.4e-12, "v_rest_v": 0.899}
-TRIPS = {"trip_high_v": 1.3, "release_high_v": 1.286, "trip_low_v": 0.5, "release_low_v": 0.514}
+         "cp_f": 0.475e-12, "cint_f": 20.4e-12, "v_rest_v": REST - 0.001}
+TRIPS = {"trip_high_v": CENTRE + 0.35, "release_high_v": CENTRE + 0.336,
+         "trip_low_v": CENTRE - 0.35, "release_low_v": CENTRE - 0.336}
 FIT = {"code": 8, "centres_hz": {str(code): 4.0e9 - 50e6 * (code - 8) for code in range(6, 10)},
        "vi_poly": [0.0, 0.0, 5e6, -1e7, 220e6, 4.0e9], "vp_poly": [2e6, 50e6, 0.0],
-       "vi_span_v": 0.5, "vi_preset": 0.909, "divider_delay": 5.85e-10,
-       "pumps": PUMPS, "monitor": TRIPS, "hold": {"leak_a": 1e-12, "vi_preset_v": 0.9}}
+       "vi_span_v": operating.WINDOW, "vi_preset": CENTRE + 0.009, "divider_delay": 5.85e-10,
+       "pumps": PUMPS, "monitor": TRIPS, "hold": {"leak_a": 1e-12, "vi_preset_v": CENTRE}}
 
 
 def test_model_error_known_answer():
@@ -58,8 +63,8 @@ def test_hold_drift_ignores_a_flat_offset_and_refuses_short_traces():
 def test_comparison_parameters_keep_the_settling_oscillator():
     parameters = loop.comparison_parameters(Setup, FIT)
     tables = model.Tables(parameters)
-    for vi, vp in ((0.9, 0.899), (1.2, 0.899), (0.55, 0.92)):
-        expected = np.polyval(FIT["vi_poly"], vi - 0.9) + np.polyval(FIT["vp_poly"], vp - 0.9)
+    for vi, vp in ((CENTRE, REST - 0.001), (CENTRE + 0.3, REST - 0.001), (CENTRE - 0.35, REST + 0.02)):
+        expected = np.polyval(FIT["vi_poly"], vi - CENTRE) + np.polyval(FIT["vp_poly"], vp - REST)
         assert tables.frequency(8, vi, vp, 27) == pytest.approx(expected, abs=0.2e6)
     assert parameters["27"]["ip_dn_a"] == 310e-6
     assert parameters["-40"] == parameters["125"] == parameters["27"]

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from tomvara import linear, noise
+from tomvara import levels, linear, noise
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -344,6 +344,9 @@ def test_a_transient_that_misses_a_kick_fails():
 
 class Bench:
     vdd = 1.8
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
 
     @staticmethod
     def preamble(title, temperature=None):
@@ -351,7 +354,7 @@ class Bench:
 
 
 def test_transients_take_the_step_of_their_windows(monkeypatch):
-    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp: "* oscillator\n")
+    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp, supply=None: "* oscillator\n")
     finer = noise.Windows().doubled("step")
     kicks = noise.kick_schedule(4e9)
     deck = noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9, windows=finer)
@@ -362,14 +365,61 @@ def test_transients_take_the_step_of_their_windows(monkeypatch):
 
 def test_transients_solve_with_klu_and_noise_analyses_do_not(monkeypatch):
     # ngspice stops a noise analysis under option klu
-    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp: "* oscillator\n")
+    monkeypatch.setattr(noise.oscillator, "circuit", lambda setup, code, vi, vp, supply=None: "* oscillator\n")
     kicks = noise.kick_schedule(4e9)
     for deck in (noise.isf_deck(Bench, 5, (None, 0.6, 0.7), kicks, 4e9),
                  noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))):
         assert ".option method=trap klu" in deck
-    points = {"vi": 0.9, "vp": 0.9, "outp": [1.0], "outn": [1.0], "tail": [0.3]}
-    for deck in (noise.held_deck(Bench, 5, (None, 0.6, 0.7), points), noise.pump_deck(Bench, 0.9, 0.9)):
+    points = {"vi": Bench.vi_centre, "vp": Bench.vp_rest, "outp": [1.0], "outn": [1.0], "tail": [0.3]}
+    for deck in (noise.held_deck(Bench, 5, (None, 0.6, 0.7), points),
+                 noise.pump_deck(Bench, Bench.vp_rest, Bench.vi_centre), noise.regulator_deck(Bench, 4e-3)):
         assert "klu" not in deck.lower()
+
+
+def test_held_runs_and_the_tail_step_hold_vosc_by_a_source(monkeypatch):
+    monkeypatch.setattr(noise.oscillator, "circuit",
+                        lambda setup, code, vi, vp, supply=None: f"* oscillator on {supply}\n")
+    points = {"vi": Bench.vi_centre, "vp": Bench.vp_rest, "outp": [1.0], "outn": [1.0], "tail": [0.3]}
+    assert noise.HELD_SUPPLY == "ideal"
+    assert "* oscillator on ideal\n" in noise.tail_step_deck(Bench, 5, (None, 0.6, 0.7))
+    assert "* oscillator on ideal\n" in noise.held_deck(Bench, 5, (None, 0.6, 0.7), points)
+    assert "* oscillator on None\n" in noise.isf_deck(Bench, 5, (None, 0.6, 0.7), noise.kick_schedule(4e9), 4e9)
+
+
+def test_pump_filters_hang_from_vosc():
+    lines = noise.pump_deck(Bench, Bench.vp_rest, Bench.vi_centre).splitlines()
+    assert f"vvosc vosc 0 {levels.VOSC}" in lines
+    assert "xlfp vosc 0 vp lf_prop" in lines and "xlfi vosc 0 vi preset lf_int" in lines
+
+
+def test_regulator_deck_loads_vosc_and_reads_it():
+    lines = noise.regulator_deck(Bench, 4.2e-3).splitlines()
+    assert "xldo vdd 0 en ib_ldo vref vosc ldo" in lines
+    assert "iload vosc 0 dc 4.20000e-03" in lines
+    assert "iprobe 0 vosc dc 0 ac 1" in lines
+    assert "wrdata regulator_zout.dat v(vosc)" in lines
+    # the probe is silenced before the noise analysis
+    assert lines.index("alter @iprobe[acmag] = 0") < next(
+        index for index, line in enumerate(lines) if line.startswith("noise v(vosc) vnoisein"))
+    assert not any(line.startswith(("vtank", "xtank", "xcoil")) for line in lines)
+
+
+def test_vosc_sensitivity_moves_both_controls_with_vosc(monkeypatch):
+    runs = []
+
+    def survey(setup, points, name, temperature=None, extra="", supply=None):
+        (code, vi, vp), = points
+        runs.append((name, supply))
+        frequency = (4.0e9 + 30e6 * (supply - levels.VOSC) + 200e6 * (vi - levels.VI_CENTRE)
+                     + 50e6 * (vp - levels.VP_REST))
+        return np.array([[frequency, 1.0, 1.0, 3e-3]])
+
+    monkeypatch.setattr(noise.oscillator, "survey", survey)
+    slope = noise.vosc_sensitivity(Bench, 8, levels.VI_CENTRE, levels.VP_REST)
+    assert slope == pytest.approx(30e6 + 200e6 + 50e6 * levels.VP_REST / levels.VOSC, rel=1e-9)
+    step = noise.VOSC_STEP
+    assert runs == [("vosc_step_down", pytest.approx(levels.VOSC - step)),
+                    ("vosc_step_up", pytest.approx(levels.VOSC + step))]
 
 
 def test_tail_windows_follow_the_swing():

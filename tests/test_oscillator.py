@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from tomvara import oscillator
+from tomvara import levels, oscillator
 from tomvara.measure import MeasureError
 
 VDD = 1.8
+CENTRE, REST = levels.VI_CENTRE, levels.VP_REST
 
 
 def tank(frequency, amplitude, stop=oscillator.STOP, step=oscillator.STEP):
@@ -182,23 +183,40 @@ def test_tank_wiring_counted_twice_or_not_at_all_raises(tmp_path, top, tank):
 
 class Setup:
     vdd = 1.8
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
 
 
-def calibrated(monkeypatch, log, points):
-    monkeypatch.setattr(oscillator.spice, "run", lambda setup, name, deck: log)
+def calibrated(monkeypatch, log, points, runs=None, anchors=None):
+    runs = [] if runs is None else runs
+    anchors = [] if anchors is None else anchors
+
+    def anchored(setup, code, name, temperature=None, extra="", supply=None):
+        anchors.append((code, name))
+        return lambda text: text + "* anchored\n"
+
+    monkeypatch.setattr(oscillator.spice, "run", lambda setup, name, deck: runs.append((name, deck)) or log)
     monkeypatch.setattr(oscillator, "calibration_deck", lambda setup, code, temperature=None: "")
+    monkeypatch.setattr(oscillator, "anchored", anchored)
     return oscillator.source_settings(Setup, points, "test")
 
 
 def test_sources_go_past_the_target_by_the_control_gain(monkeypatch):
     # vp moves 0.18 V for 0.2 V at its source (gain 0.9); vi follows exactly
-    log = "calibration0 0.900 0.901\ncalibration1 1.080 1.101\n"
-    ((code, vi, vp), (_, vi_low, vp_low)) = calibrated(monkeypatch, log, [(3, 1.2, 1.05), (3, 0.6, 0.75)])
+    log = (f"calibration0 {REST:.5f} {CENTRE + 0.001:.5f}\n"
+           f"calibration1 {REST + 0.18:.5f} {CENTRE + 0.201:.5f}\n")
+    runs, anchors = [], []
+    points = [(3, CENTRE + 0.3, REST + 0.15), (3, CENTRE - 0.3, REST - 0.15)]
+    ((code, vi, vp), (_, vi_low, vp_low)) = calibrated(monkeypatch, log, points, runs, anchors)
     assert code == 3
-    assert vp == pytest.approx(0.9 + 0.15 / 0.9, abs=1e-6)
-    assert vp_low == pytest.approx(0.9 - 0.15 / 0.9, abs=1e-6)
-    assert vi == pytest.approx(0.9 + 0.299, abs=1e-6)
-    assert vi_low == pytest.approx(0.9 - 0.301, abs=1e-6)
+    assert vp == pytest.approx(REST + 0.15 / 0.9, abs=1e-6)
+    assert vp_low == pytest.approx(REST - 0.15 / 0.9, abs=1e-6)
+    assert vi == pytest.approx(CENTRE + 0.299, abs=1e-6)
+    assert vi_low == pytest.approx(CENTRE - 0.301, abs=1e-6)
+    # the calibration starts from the first code's rest point
+    assert anchors == [(3, "test_anchor")]
+    assert runs == [("test_calibration", "* anchored\n")]
 
 
 @pytest.mark.parametrize("log", ["calibration0 0.9 0.9\n",
@@ -221,6 +239,9 @@ def test_startup_time_of_a_growing_tank():
 
 class Deck:
     vdd = 1.8
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
     netlist = "cells.spice"
 
     @staticmethod
@@ -230,7 +251,7 @@ class Deck:
 
 def test_the_tuning_deck_kicks_the_tank_without_an_initial_condition(monkeypatch):
     monkeypatch.setattr(oscillator, "circuit", lambda setup, code, vi, vp, supply=None: "")
-    deck = oscillator.deck(Deck, [(3, 1.0, 0.9), (12, 0.8, 0.9)])
+    deck = oscillator.deck(Deck, [(3, CENTRE + 0.1, REST), (12, CENTRE - 0.1, REST)])
     assert ".ic" not in deck
     kick = element(deck, "ikick")
     assert kick[1:3] == ["outn", "outp"]
@@ -241,6 +262,10 @@ def test_the_tuning_deck_kicks_the_tank_without_an_initial_condition(monkeypatch
     assert control.index("op") < control.index("alter @ikick") < control.index("tran")
     assert control.count("tran ") == 2
     assert "alter vvi dc = $&source" in control and "alter vvp dc = $&source" in control
+    # each source moves from its control's rest level
+    assert f"let source = {CENTRE:.4f} + ({CENTRE + 0.1:.5f} - $vi_level0) / $vi_gain" in control
+    assert f"let source = {REST:.4f} + ({REST:.5f} - $vp_level0) / $vp_gain" in control
+    assert f"alter vvi dc = {CENTRE:.4f}" in control and f"alter vvp dc = {REST:.4f}" in control
 
 
 def test_calibration_levels_give_rest_and_gain():
@@ -311,6 +336,9 @@ def test_settling_refuses_a_dead_or_unsettled_tail():
 
 class Bench:
     vdd = 1.8
+    vosc = levels.VOSC
+    vi_centre = levels.VI_CENTRE
+    vp_rest = levels.VP_REST
 
     @staticmethod
     def preamble(title, temperature=None):
@@ -339,6 +367,93 @@ def test_the_spine_sits_between_the_coil_and_the_tank(monkeypatch):
     assert "cwireoutp" not in deck
 
 
+def test_the_tank_its_bank_drivers_and_the_filters_hang_from_vosc(monkeypatch):
+    drawn(monkeypatch)
+    deck = oscillator.circuit(Bench, 5, CENTRE, REST)
+    assert element(deck, "xbank") == ["xbank", "vosc", "0", "b0", "b1", "b2", "b3", "g0", "g1", "g2", "g3",
+                                      "bank_drv"]
+    assert element(deck, "xtank") == ["xtank", "vosc", "0", "outp", "outn", "vp", "vi", "g0", "g1", "g2", "g3",
+                                      "tail", "vco_tank"]
+    assert element(deck, "xlfp")[1:3] == ["vosc", "0"] and element(deck, "xlfi")[1:3] == ["vosc", "0"]
+    assert element(deck, "xcoil")[5] == "ct" and element(deck, "vtank")[1:3] == ["ct", "vosc"]
+    # ideal, noiseless bench resistors, and both controls start at their bench levels
+    assert element(deck, "rri") == ["rri", "vidrive", "vi", "350", "noisy=0"]
+    assert element(deck, "rrp") == ["rrp", "vpdrive", "vp", "350", "noisy=0"]
+    assert f".nodeset v(vi)={CENTRE:.4f} v(vp)={REST:.4f}" in deck.splitlines()
+    assert [f"g{k}" for k in range(4)] == [node for node in oscillator.NODES if node.startswith("g")]
+
+
+def test_the_anchor_sets_every_node_of_the_rest_point(monkeypatch, tmp_path):
+    class Folder(Bench):
+        dir = tmp_path
+
+    drawn(monkeypatch)
+    runs, read = [], []
+    monkeypatch.setattr(oscillator.spice, "run", lambda setup, name, deck: runs.append((name, deck)) or "")
+    monkeypatch.setattr(oscillator.spice, "first_point", lambda path: read.append(path) or
+                        {"v(vi)": 0.6, "v(xtank.mid)": 0.71, "v(xtank.a0#body)": 1.2})
+    anchor = oscillator.anchored(Folder, 5, "rest", extra="* extra\n", supply="regulated")
+    (name, rest), = runs
+    assert read == [tmp_path / "rest_op.raw"]
+    assert name == "rest"
+    assert element(rest, "vvi")[3] == f"{CENTRE:.4f}" and element(rest, "vvp")[3] == f"{REST:.4f}"
+    assert "* extra\n" in rest and "xldo vdd 0 en ib_ldo vref vosc ldo" in rest
+    assert "tran " not in rest and rest.rstrip().endswith(".end")
+    text = anchor("title\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
+    assert text == ("title\nr1 a 0 1\n.nodeset v(vi)=0.6\n.nodeset v(xtank.mid)=0.71\n"
+                    ".control\ntran 1p 1n\n.endc\n.end\n")
+
+
+# A point's waves with every node at one level
+def flat_point(level):
+    time = np.arange(3) * oscillator.STEP
+    return time, dict({node: np.full(3, level) for node in oscillator.NODES}, tank_current=np.full(3, 3e-3))
+
+
+def rerun(monkeypatch, levels_by_file):
+    runs = []
+    log = (f"calibration0 {REST:.5f} {CENTRE:.5f}\ncalibration1 {REST + 0.18:.5f} {CENTRE + 0.2:.5f}\n"
+           "kick_current 2.50000e-02\n")
+    monkeypatch.setattr(oscillator, "circuit", lambda setup, code, vi, vp, supply=None: "")
+    monkeypatch.setattr(oscillator, "anchored", lambda setup, code, name, temperature=None, extra="", supply=None:
+                        (lambda text: text))
+    monkeypatch.setattr(oscillator.spice, "run", lambda setup, name, deck: runs.append((name, deck)) or log)
+    monkeypatch.setattr(oscillator, "read_point", lambda setup, data: flat_point(levels_by_file[data]))
+    return runs
+
+
+def test_a_point_outside_the_rails_is_run_again_alone(monkeypatch):
+    # the second point starts at 79 V, as vp did on a root of the kit's poly model
+    runs = rerun(monkeypatch, {"tune_point0.dat": 0.5, "tune_point1.dat": 79.0, "tune_again1_point0.dat": 0.6})
+    waves = oscillator.simulate(Deck, [(3, CENTRE, REST), (12, CENTRE + 0.1, REST + 0.09)], "tune")
+    assert [name for name, _ in runs] == ["tune", "tune_again1"]
+    assert waves[0][1]["vp"][0] == 0.5 and waves[1][1]["vp"][0] == 0.6
+    again = runs[1][1]
+    # its sources as the calibration set them, and the calibrated kick
+    assert f"alter vvi dc = {CENTRE + 0.1:.5f}\nalter vvp dc = {REST + 0.1:.5f}\n" in again
+    assert "ikick outn outp pulse(0 2.50000e-02 " in again
+    assert "wrdata tune_again1_point0.dat " in again and "$vi_gain" not in again
+
+
+def test_a_point_still_outside_the_rails_raises(monkeypatch):
+    rerun(monkeypatch, {"tune_point0.dat": -7500.0, "tune_again0_point0.dat": -7500.0})
+    with pytest.raises(oscillator.OscillatorError, match="tune_again0"):
+        oscillator.simulate(Deck, [(3, CENTRE, REST)], "tune")
+
+
+def test_rails_and_kick_current_are_read_as_the_runner_reads_them():
+    _, nodes = flat_point(0.5)
+    assert oscillator.inside_rails(nodes, 1.8)
+    nodes["xtank.mid"] = np.array([1.8 + oscillator.spice.ABOVE_SUPPLY + 0.01, 0.5, 0.5])
+    assert not oscillator.inside_rails(nodes, 1.8)
+    nodes["xtank.mid"] = np.array([-oscillator.spice.BELOW_GROUND - 0.01, 0.5, 0.5])
+    assert not oscillator.inside_rails(nodes, 1.8)
+    assert oscillator.kick_value("x\nkick_current 2.5e-02\n", "test") == 2.5e-2
+    for log in ("", "kick_current 1\nkick_current 2\n"):
+        with pytest.raises(oscillator.OscillatorError):
+            oscillator.kick_value(log, "test")
+
+
 def test_the_conductance_sources_see_the_spine(monkeypatch):
     drawn(monkeypatch)
     deck = oscillator.conductance_deck(Bench)
@@ -349,6 +464,11 @@ def test_the_conductance_sources_see_the_spine(monkeypatch):
         assert element(deck, f"rspinen{tag}")[1:3] == [f"coiln{tag}", f"outn{tag}"]
         assert element(deck, f"xtank{tag}")[3:5] == [f"outp{tag}", f"outn{tag}"]
         assert element(deck, f"xdiv{tag}")[3:5] == [f"coilp{tag}", f"coiln{tag}"]
+        # the tank's references and the sources' bias on vosc
+        assert element(deck, f"xtank{tag}")[1] == "vosc"
+        assert element(deck, f"vp{tag}")[3:5] == ["dc", f"{oscillator.VOSC}"]
+    assert element(deck, "xbank")[1:3] == ["vosc", "0"]
+    assert element(deck, "xcoil")[5] == "vosc"
 
 
 # CENTRE TAP FEED
@@ -376,13 +496,20 @@ class Supply:
 
 def test_each_feed_senses_the_tail_current_in_vtank():
     # vtank's positive node is the centre tap, so -i(vtank) is the tank's current in every feed
-    assert oscillator.centre_tap(Supply, "vdd") == "vtank ct 0 1.71\n"
+    assert oscillator.centre_tap(Supply, "vdd") == "vvosc vosc 0 1.71\nvtank ct vosc 0\n"
     regulated = oscillator.centre_tap(Supply, "regulated")
     assert "xldo vdd 0 en ib_ldo vref vosc ldo" in regulated and "vtank ct vosc 0" in regulated
     ideal = oscillator.centre_tap(Supply, "ideal")
     assert f"vvosc vosc 0 {oscillator.VOSC}" in ideal and "vtank ct vosc 0" in ideal
     with pytest.raises(ValueError):
         oscillator.centre_tap(Supply, "nokit")
+
+
+def test_a_bench_holds_vosc_at_the_set_point_or_at_a_given_level():
+    assert oscillator.VOSC == levels.VOSC
+    assert oscillator.centre_tap(Supply) == oscillator.centre_tap(Supply, oscillator.BENCH_SUPPLY)
+    assert oscillator.BENCH_SUPPLY == "ideal"
+    assert oscillator.centre_tap(Supply, 1.44) == "vvosc vosc 0 1.44000\nvtank ct vosc 0\n"
 
 
 def test_the_product_feeds_its_centre_tap_as_the_top_level_does():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import special
 
-from tomvara import operating, pumps, spice
+from tomvara import levels, operating, pumps, spice
 from tomvara.pumps import PumpError
 
 REFERENCE = 125e6
@@ -379,11 +379,11 @@ xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 """
 
 
-def test_varactor_loads_copy_the_tank_with_wells_at_vdd():
+def test_varactor_loads_copy_the_tank_with_wells_at_vosc():
     lines = pumps.varactor_loads("* other cells\n" + TANK).splitlines()
-    assert lines == ["xvarip_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
+    assert lines == ["xvarip_load vosc vi vosc vosc sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
                      "+ ad=41.76 as=41.76 pd=306.6 ps=306.6",
-                     "xvarpp_load vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4",
+                     "xvarpp_load vosc vp vosc vosc sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4",
                      "+ ad=4.64 as=4.64 pd=34.32 ps=34.32"]
 
 
@@ -404,7 +404,7 @@ def test_wire_estimates_read_the_top_level():
 
 def test_varactor_loads_of_one_control():
     lines = pumps.varactor_loads(TANK, ("vi",)).splitlines()
-    assert lines == ["xvarip_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
+    assert lines == ["xvarip_load vosc vi vosc vosc sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32",
                      "+ ad=41.76 as=41.76 pd=306.6 ps=306.6"]
 
 
@@ -422,13 +422,13 @@ Cw27 a2 c2 1.76062e-14
 
 def test_varactor_loads_of_an_extracted_tank_keep_its_wiring_on_the_controls():
     lines = pumps.varactor_loads(EXTRACTED_TANK).splitlines()
-    assert lines == ["X7_load vdd vi vdd vdd sky130_fd_pr__pfet_01v8 ad=0.63 pd=4.78 as=47.265 ps=358.32001 "
+    assert lines == ["X7_load vosc vi vosc vosc sky130_fd_pr__pfet_01v8 ad=0.63 pd=4.78 as=47.265 ps=358.32001 "
                      "w=4.5 l=0.5",
-                     "X12_load vdd vp vdd vdd sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.28 as=0 ps=0 w=4 l=0.5",
-                     "Cw114_load vdd vi 2.1155e-14", "Cw122_load vi vp 3.6212e-16",
-                     "Cw124_load vp vdd 8.4837e-16"]
+                     "X12_load vosc vp vosc vosc sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.28 as=0 ps=0 w=4 l=0.5",
+                     "Cw114_load vosc vi 2.1155e-14", "Cw122_load vi vp 3.6212e-16",
+                     "Cw124_load vp vosc 8.4837e-16"]
     assert pumps.varactor_loads(EXTRACTED_TANK, ("vi",)).splitlines()[1:] == [
-        "Cw114_load vdd vi 2.1155e-14", "Cw122_load vi vdd 3.6212e-16"]
+        "Cw114_load vosc vi 2.1155e-14", "Cw122_load vi vosc 3.6212e-16"]
 
 
 # REFERENCE OF THE DECK
@@ -436,9 +436,46 @@ def test_varactor_loads_of_an_extracted_tank_keep_its_wiring_on_the_controls():
 def pump_deck(tmp_path, cycles):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(TANK)
-    setup = types.SimpleNamespace(vdd=1.8, netlist=netlist,
-                                  preamble=lambda title, temperature=None: f"{title}\n")
-    return pumps.transient_deck(setup, [0.0] * cycles, 0.9, None, "run.dat")
+    setup = types.SimpleNamespace(vdd=1.8, vosc=levels.VOSC, vi_centre=levels.VI_CENTRE, vp_rest=levels.VP_REST,
+                                  netlist=netlist, preamble=lambda title, temperature=None: f"{title}\n")
+    return pumps.transient_deck(setup, [0.0] * cycles, levels.VI_CENTRE, None, "run.dat")
+
+
+def test_the_pump_deck_hangs_the_filters_and_the_wells_from_vosc(tmp_path):
+    lines = pump_deck(tmp_path, 2).splitlines()
+    assert f"vvosc vosc 0 {levels.VOSC}" in lines
+    assert {"xlfp vosc vss vp lf_prop", "xlfi vosc vss vi preset lf_int",
+            "xmon vdd vss vosc vi ib_mon vi_hi vi_lo vi_mon"} <= set(lines)
+    assert "xvarip_load vosc vi vosc vosc sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32" in lines
+
+
+def test_a_run_stopped_by_a_timestep_too_small_is_made_again_on_the_sparse_solver(tmp_path, monkeypatch):
+    class Stop(Exception):
+        pass
+
+    runs = []
+    logs = {"curve": "Error: Timestep too small; time = 1.2e-08\n", "other": "Error: singular matrix\n"}
+
+    def run(setup, name, deck, allow=()):
+        runs.append(deck)
+        if len(runs) == 1:
+            (tmp_path / f"{name}.log").write_text(logs[name])
+            raise spice.SimulationError(logs[name])
+        raise Stop
+
+    setup = types.SimpleNamespace(dir=tmp_path, vi_centre=levels.VI_CENTRE)
+    monkeypatch.setattr(pumps, "transient_deck", lambda *args: "deck\n.option method=trap chgtol=1e-16 klu\n.end\n")
+    monkeypatch.setattr(pumps.spice, "run", run)
+    with pytest.raises(Stop):
+        pumps.run_offsets(setup, [0.0], "curve")
+    assert runs == ["deck\n.option method=trap chgtol=1e-16 klu\n.end\n",
+                    "deck\n.option method=trap chgtol=1e-16\n.end\n"]
+
+    # any other failure stops the run
+    runs.clear()
+    with pytest.raises(spice.SimulationError, match="singular matrix"):
+        pumps.run_offsets(setup, [0.0], "other")
+    assert len(runs) == 1
 
 
 @pytest.mark.parametrize("reference", [128.125e6, 121.875e6])

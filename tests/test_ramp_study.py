@@ -7,9 +7,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
 import ramp_study  # noqa: E402
-from tomvara import linear, model  # noqa: E402
+from tomvara import levels, linear, model  # noqa: E402
 
 FAST_RATE = 100e3               # C/s, ten times the study's rate to keep the runs short
+TRIP = levels.VI_CENTRE - model.first_cut_parameters()["27"]["trip_low_v"]   # the first cut's 0.35 V
 
 
 @pytest.fixture(scope="module")
@@ -94,16 +95,16 @@ def test_a_drift_inside_the_range_moves_vi_by_drift_over_ki(bench):
     assert ramp["code"] == 7
     assert (ramp["unlocks"], ramp["slips"], ramp["first_unlock_c"]) == (0, 0, None)
     assert ramp["vi_end"] - ramp["vi_start"] == pytest.approx(-shift / linear.FIRST_CUT.ki, rel=0.05)
-    assert ramp["trip_margin_v"] == pytest.approx(0.4 - shift / linear.FIRST_CUT.ki, abs=0.005)
+    assert ramp["trip_margin_v"] == pytest.approx(TRIP - shift / linear.FIRST_CUT.ki, abs=0.005)
     assert ramp["locked"].all()
 
 
 def test_a_drift_past_the_low_trip_loses_lock_where_it_reaches_it(bench):
-    # 100 MHz at 125 C on the quadratic reaches 80 MHz, 0.4 V of vi, at 112 C
+    # 100 MHz at 125 C on the quadratic reaches 72 MHz, 0.35 V of vi, at 107 C
     ramp = ramp_study.full_ramp(bench, drifting(100e6), 125e6, -40, 125, rate=FAST_RATE)
     assert ramp["unlocks"] >= 1
-    assert 106 < ramp["first_unlock_c"] < 118
-    assert ramp["vi_end"] < 0.5
+    assert 101 < ramp["first_unlock_c"] < 113
+    assert ramp["vi_end"] < levels.VI_CENTRE - TRIP
     assert ramp["trip_margin_v"] < 0
     assert not ramp["locked"][-1]
 

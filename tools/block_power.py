@@ -12,12 +12,13 @@ sys.path.insert(0, str(ROOT))
 from tomvara import measure, spice  # noqa: E402
 from tomvara.measure import MeasureError  # noqa: E402
 
+# The regulator carries the tank and everything else on vosc (the bank's
+# drivers and the filters' and monitor's dividers), so it counts as the oscillator.
 GROUPS = {
-    "bias": "bias", "coil": "oscillator", "tank": "oscillator", "tail": "oscillator",
+    "bias": "bias", "ldo": "oscillator", "coil": "oscillator", "tail": "oscillator",
     "div1": "feedback dividers", "div2": "feedback dividers", "c2c1": "feedback dividers",
     "div8": "feedback dividers", "pfd": "PFD and pumps", "cpp": "PFD and pumps",
-    "cpi": "PFD and pumps", "lfp": "loop filters and monitor", "lfi": "loop filters and monitor",
-    "mon": "loop filters and monitor", "href": "logic clocks", "hfb": "logic clocks",
+    "cpi": "PFD and pumps", "mon": "loop filters and monitor", "href": "logic clocks", "hfb": "logic clocks",
     "c2c2": "forwarded clock", "drv": "forwarded clock", "det": "forwarded clock",
 }
 # The split supply must carry the whole supply current, so any larger gap is a fault.

@@ -63,3 +63,20 @@ The `vco_tank` deck now starts from the same differential current pulse as the o
 ## Open points
 
 - The oscillator point at tt costs 13.6 s of CPU with the transient-start check, against 12.0 s with a plain op, because the point with the tank's `.ic` held needs gmin stepping. The check costs in the table were taken with the plain op, and the points now start from a pulse with no `.ic`.
+
+## The tank and the filters on vosc
+
+Once the tank's bank divider, lf_prop and lf_int hung from the regulator's vosc, the same kind of root came back in the decks that step from point to point. The runner checks only a deck's first operating point, and each later point solves its own after its sources are altered:
+- the oscillator calibration's second point put vp at -121 V, through the bench's kit resistor into vp and lf_prop's lower half, which at 10.35 um reaches zero resistance near 80 V
+- tuning points after the first put vp at +79 V, the tank's mid node at -7.5 kV, or the bias cell's Rset at -482 V, and gmin and source stepping met the same roots on the single points at fast
+- the regulator bench's oscillator-off point, reached by an alter, put the tank's mid node at -7.2 kV at 125 C and read 2 mA of quiescent current
+
+On a copy of one failing point, the same deck with vosc held by a source instead of the regulator converged to the physical point with plain Newton, and so did every failing point we tried. The regulator's loop sends vosc, and every divider hung from it, far outside the rails during the first iterations.
+
+We changed the benches, not the cells:
+- The characterisation runs (tuning, bank, calibration, start-up, noise sources and kicks) hold vosc at the regulator's set point by a source. The regulator runs in the supply-pushing figures, in its own bench, in the noise step's regulator run and in the loop and cycles benches, which simulate the whole top level.
+- The bench resistors that move vi and vp from their sources are ideal and noiseless.
+- Each oscillator deck first solves its rest point alone, checked by the runner, and gives every node of it to the deck as `.nodeset`.
+- A tuning point whose first sample lies outside the rails is run again alone, where the runner checks its point, and fails the run if it is still outside.
+- The regulator bench's oscillator-off case is a deck of its own, so its point is checked.
+- The pump runs retry once on the sparse solver when KLU stops with a timestep too small, which it did at slow and 125 C at the first pump pulse.

@@ -99,6 +99,23 @@ The slope works on the whole tank, not on the large varactor alone. At -1.5 mV/K
 
 The study holds vi and vp against vss. The regulator's noise then reaches the oscillator through the varactors' full supply gain (about 385 MHz/V at tt with vi held), so the noise budget must carry it. If the preset, lf_prop's divider and Cint were referred to vosc instead, that noise would cancel on the varactors, but the slope would reach them only in part (one minus the divider's ratio). The model bench's `integral_cover`, the bandwidth's span and the pair's headroom at 125 C wait for the tank on vosc with vi's window moved down.
 
+## Attempt 5: the tank on vosc, with and without a slope
+
+The tank, the bank's drivers and both filters now sit on vosc, and vi's preset, Cint, lf_prop's divider and Cp are referred to vosc (note on the varactors on vosc). vi's window is 0.25 to 0.95 V about 0.60 V, 0.35 V either side against 0.4 V on vdd. The model bench gives `integral_cover` 0.77 at tt, 0.69 at slow and 0.87 at fast on 3f1304b (`TOMVARA_CORNER=X python3 benches/model.py`), against 0.91, 0.76 and 1.07 on vdd, and `ramp_unlocks` 40, 46 and 38 of 66. The narrower window costs most of it.
+
+With vi referred to vosc a slope of vosc no longer moves the varactors' gate to well, so it reaches the tank only through the pair and the centre tap. We gave the bench's ideal vosc a slope of -1.5 mV/K about 1.42 V at 27 C with vi 0.82 V under vosc and vp at 0.331 of vosc, on code 8 (`TOMVARA_CORNER=X python3 tools/slope_study.py` on 3280f19):
+
+| Corner | vosc slope (mV/K) | f at -40 / 125 C (GHz) | Drift (MHz) | Amplitude at -40 / 125 C (V) |
+|---|---|---|---|---|
+| tt | 0 | 4.0447 / 3.8997 | -145.0 | 1.147 / 0.994 |
+| tt | -1.5 | 4.0488 / 3.8932 | -155.6 | 1.161 / 0.971 |
+| slow | 0 | 4.0592 / 3.8904 | -168.9 | 1.091 / 0.933 |
+| slow | -1.5 | 4.0623 / 3.8847 | -177.6 | 1.107 / 0.906 |
+| fast | 0 | 4.0101 / 3.8892 | -120.9 | 1.217 / 1.060 |
+| fast | -1.5 | 4.0144 / 3.8825 | -131.9 | 1.231 / 1.037 |
+
+The slope makes the drift 5 to 9 % worse at every corner, because a lower vosc when hot lowers the amplitude, and the varactors' mean capacitance follows the swing. `integral_cover` scales as the range over the drift, so at -1.5 mV/K it would fall by the same fraction, to about 0.72, 0.66 and 0.80. The slope also takes vosc to 1.52 V at -40 C, over the 1.51 V that leaves the pass device 200 mV at 1.71 V. The product keeps vosc flat. The slope of attempt 4 helps only with vi referred to vss, where the regulator's noise reaches the varactors through about 360 MHz/V, against 33 MHz/V of df/dvosc with vi on vosc (noise budget note).
+
 ## Effect on the ramps
 
 The ramp rows follow this one. On the product tank the model bench counts 23, 42 and 11 unlocks over 66 ramps at tt, slow and fast, because vi passes a monitor trip before the ramp ends (the worst ramp's headroom is -0.40 V at tt and slow). None of the three attempts went into `cells/`, so none was run through the model's ramps. Their range ratios stand for them here, and a ratio below 1 at a corner means that some ramp from the far temperature end must cross a trip there. Only the split pair reaches 1 at every corner, and it fails the pair's margin.

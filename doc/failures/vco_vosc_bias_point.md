@@ -29,4 +29,32 @@ The `vco` bench on 2da754f holds vi and vp at the same gate-to-well bias (vdd/2 
 The ideal-vosc column is every path that bypasses vosc: the bank's gates and mid-rail on vdd, the tail's reference and the first divider's load. It stays under the specification's 10 MHz/V at every corner, so the bank's switch drivers can move to vosc with the rest of the tank, without being needed for the row. With the well on vdd, vi held, the varactors alone give most of the -385 MHz/V, which is also the gain with which noise on vosc would reach the output if Cint and the preset were referred to vss.
 
 ## Fix
-Not yet in `cells/`. The rest points and the monitor's trips move down under the fold, which sits near 1.0 V at fast and -40 C. Where they are referred is a trade. Referred to vosc (with Cint), the varactors see vi - vosc, so vosc's noise cancels on them. Referred to vss, a vosc that falls with temperature holds the varactors' bias point and cuts the tank's drift to about 40 % at -1.5 mV/K (integral range note, attempt 4), but the regulator's noise reaches the output through the full supply gain. At about 385 MHz/V the regulator's 21.5 nV/sqrt(Hz) at 1 MHz (tt) is 8.3 Hz/sqrt(Hz) of frequency noise, about -104.6 dBc/Hz at 1 MHz, against the oscillator's own -102.5 dBc/Hz at tt in the noise budget note, both before the loop's suppression. Referred to vss, the regulator's noise would have to fall about threefold to sit 10 dB under the oscillator's own. The pumps' sinks set how far down it can go (the last tables of the same run). The proportional pump, whose output stays near its rest point, gives a down current within 3.6 % of its up current at 0.55 V at every corner, so vp can rest there on today's cell. The integral pump at its 3 uA reference has no sharp compliance edge: its down current falls gently with the output, from 24.8 uA at 0.9 V to 23.5 uA at 0.45 V and 22.5 uA at 0.25 V at tt, so its mismatch to the up current grows from 1 % to 5 % at 0.45 V and 9 % at 0.25 V, at every corner alike. That mismatch moves the integral pump's zero and with it the static phase error, whose stretch row is already missed. A window of about 0.25 to 0.95 V on today's integral pump spans some 245 MHz at tt on the ideal vosc (extended by the slope at 0.4 V), against 279 MHz today over 0.5 to 1.3 V, about 12 % less integral range. The monitor's lower comparator must then trip near 0.25 V, and the model's vdd/2 centre must give way to the new rest point. None of it is built, and `integral_cover`, the static phase error and the spur must be rechecked in the same step.
+The tank now sits on vosc with its controls referred to it:
+- lf_int's preset divider gives vi 0.4225 of vosc (0.60 V), and Cint hangs from vosc, so vi holds its distance under the well and vosc's noise moves gate and well together.
+- lf_prop's divider gives vp 0.331 of vosc (0.47 V) and Cp hangs from vosc. R is 22.6 kOhm (below).
+- The monitor's trip string hangs from vosc, with trips at 0.954 and 0.248 V at every corner and temperature (`make vi_mon`), under the fold and over the pumps' sinks.
+- The bank's mid-rail divider and holds are on vosc, and its switches' gates are driven by inverters on vosc (`bank_drv`), so a closed switch's resistance no longer follows vdd (design review Q2). The gates at 1.42 V instead of vdd cost the pair's margin 0.14 at code 15 at slow (`gm` 3.30 to 3.16, `tank` 3.18 to 3.14, benches at slow on 904e625 and f2ca3f6).
+
+vp's rest was chosen on the small varactor's gain against vp at code 8 with vi at its centre (oscillator runs at each corner and temperature on ce332a8):
+
+| Corner | Temp (C) | Kp at 0.45 V | Kp at 0.50 V | Kp at 0.55 V | Kp at 0.60 V |
+|---|---|---|---|---|---|
+| tt | -40 | 45.8 | 43.8 | 40.9 | 36.8 |
+| tt | 27 | 49.4 | 48.5 | 46.8 | 44.5 |
+| tt | 125 | 44.0 | 45.8 | 46.4 | 46.8 |
+| slow | -40 | 51.7 | 48.5 | 44.9 | 40.2 |
+| slow | 125 | 48.1 | 49.8 | 50.6 | 50.6 |
+| fast | -40 | 40.2 | 38.7 | 36.6 | 33.2 |
+| fast | 125 | 39.8 | 41.4 | 42.4 | 42.6 |
+
+Kp in MHz/V. At 0.55 V the cold end's gain fell furthest, and the model bench at tt gave a bandwidth of 1.29 MHz at -40 C on the lowest reference (vp at 0.55 V, R 20 kOhm). Between 0.45 and 0.50 V the gain moves least with temperature, and the proportional pump's sink stays within 7 % of its source (down to 0.45 V at slow), so vp rests at 0.47 V. There the model bench at fast still gave 1.29 MHz (vp at 0.47 V, R 20 kOhm), so R rose 13 %, to 22.6 kOhm, which leaves the model's bandwidth at 1.47 to 2.23 MHz at tt, 1.64 to 2.45 at slow and 1.42 to 2.05 at fast (model bench on 3f1304b).
+
+With the tank on vosc the `vco` bench gives, on f2ca3f6:
+
+| Corner | Code | vosc tied to vdd (MHz/V) | On the regulator (MHz/V) | On an ideal vosc (MHz/V) |
+|---|---|---|---|---|
+| tt | 7 | -362.7 | 5.36 | 6.06 |
+| slow | 5 | -405.0 | 4.26 | 5.18 |
+| fast | 8 | -207.8 | -1.24 | -0.83 |
+
+Before the tail mirror moved to L 1.5 the regulated figure at fast was 13.5 MHz/V, nearly all of it the tail's reference falling with vdd (bias cell note).
