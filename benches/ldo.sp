@@ -26,6 +26,10 @@ Iprobe 0 vosc dc 0 ac 0
 Ven en 0 pwl(0 0 1u 0 1.0002u {vdd})
 Xstart vdd_start 0 en ib_start vref_start vstart ldo
 Istep vstart 0 pwl(0 0 200u 0 200.02u 3.5m)
+* The dividers on vosc (filters, monitor, bank) draw 60 uA from en on, and Cint
+* hangs from vosc.
+Rdividers vstart 0 23.7k
+Cfilters vstart 0 40p
 
 .control
 set num_threads=1

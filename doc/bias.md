@@ -56,6 +56,8 @@ The tail amplifier holds `vref` across `XRtail` (57 kOhm res_high_po), and the t
 
 We first built a flat tail. A fourth bandgap unit fed its PTAT current into 240 kOhm to vss in parallel with 110 kOhm and a PNP, a set point of 0.844, 0.892 and 0.932 V at -40, 27 and 125 C at tt that rose by the resistor's coefficient (commit 276e71b). The tail then held within 1 to 2 % over temperature, but the oscillator's band fell at 125 C. The model bench on 8a2ab01 with that set point gave `search_vint_offset_v` 0.9 V at tt, because the search at 128.125 MHz and 125 C found code 0 at 4082 counts of 4096 and ended in cal_fail, and `int_cover_ratio` fell to 0.76, 0.69 and 0.83 at tt, slow and fast. With `vref` across the resistor the same bench gives 0.041 V at tt and 0.91, 0.76 and 1.07 (section Oscillator benches). A flat or rising tail must wait until the tank is re-centred on `vosc`, and the PTAT set point was removed, which also takes its noise out of the tail's term.
 
+The reference units drive `XRtail` at `vref` (1.17 V) while the tail units drive vco_tail's diode near 0.83 V, so their Vsd differ by 0.35 V. At L 1 the reference units, closer to the edge of saturation at 1.71 V, gained more current with vdd than the tail units, and the tail fell 2.5 %/V of vdd (3.953 to 3.936 mA from 1.71 to 1.89 V at fast). With the tank on `vosc` that was the largest path left for supply pushing, 13.5 MHz/V at fast against the specification's 10. Holding the bias cell's supply alone took it to 2.8 MHz/V. The mirror is now 1.35 um fingers at L 1.5, which gives 5.4, 4.3 and -1.2 MHz/V at tt, slow and fast (`vco` bench on f2ca3f6). L 2 overshot to -15.9 MHz/V at fast.
+
 With `en` low the tail's shut device holds the tail units' gates at vdd.
 
 ## Results

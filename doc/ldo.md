@@ -104,11 +104,21 @@ At ss, 1.71 V and -40 C, with the bias cell enabled together with the regulator,
 
 ## Supply pushing
 
-The `vco` bench runs the oscillator on the code nearest 4 GHz at 1.71 and 1.89 V with vi and vp held, its centre tap fed three ways. On 2da754f the product's feed (vdd) gives -385.1, -397.3 and -266.1 MHz/V at tt, slow and fast, because with vi held the varactors' wells follow the supply. On this regulator the same code gives 1.11, 1.65 and 6.03 MHz/V, and on an ideal 1.42 V source 1.80, 2.59 and 6.53 MHz/V. The ideal column is every path that bypasses `vosc` (the bank's gates and mid-rail, the tail's reference, the first divider), so the regulator's own share is under 1 MHz/V and the rest already meets the specification's 10 MHz/V. Each figure is the difference of two frequencies read from the settled part of a 4.25 ns run; reversing the start-up kick moved the regulated and ideal figures by up to 0.35 MHz/V (ecbed9e against 2da754f), which is the measurement's resolution. The tank stays on vdd until vi's window is moved down to the varactors' edge on `vosc` (failure note on the varactors on vosc).
+The regulator feeds the coil's centre tap, the tank's bank divider and holds, the bank's switch drivers (`bank_drv`), both loop filters' references and the vi monitor's trip string, and Cint and Cp hang from `vosc`. The varactors' gates therefore keep their distance under the wells whatever vdd does, and `vosc`'s own noise moves both sides of each varactor together. The `vco` bench runs the code nearest 4 GHz at 1.71 and 1.89 V with vi and vp held, with `vosc` fed three ways (on f2ca3f6):
+
+| Corner | Code | On the regulator (row) | On an ideal 1.42 V source | Tied to vdd |
+|---|---|---|---|---|
+| tt | 7 | 5.36 | 6.06 | -362.7 |
+| slow | 5 | 4.26 | 5.18 | -405.0 |
+| fast | 8 | -1.24 | -0.83 | -207.8 |
+
+MHz/V. The ideal column is every path that bypasses `vosc`, which is now the tail's reference in the bias cell and the first divider's load. At L 1 the tail's mirror let the tail fall 2.5 %/V of vdd, and the regulated figure at fast was 13.5 MHz/V; at L 1.5 the mirror's two branches move together (bias cell note, section Tail reference). The regulator's own share is under 1 MHz/V. Each figure is the difference of two frequencies read from the settled part of a 4.25 ns run, with a resolution of about 0.35 MHz/V.
+
+The noise step runs the regulator on the bias cell with the oscillator's DC current as its load. At tt, 1 MHz, `vosc` carries 19.0 nV/sqrt(Hz) behind 11.6 Ohm of output impedance, and the oscillator moves 33 MHz/V with `vosc` when vi follows it on Cint and vp on lf_prop's divider (noise budget note).
 
 ## Limitations
 
-- The output noise is 16 to 23 nV/sqrt(Hz) at 1 MHz, above the 10 nV/sqrt(Hz) that the phase-noise estimate of the Tomvara architecture (section Oscillator supply regulator) assumes. Most of it is the OTA's own noise inside the loop's bandwidth: with an earlier sizing, doubling the OTA's tail current took the block deck's figure at 1 MHz from 20.5 to 16.2 nV/sqrt(Hz). Halving it needs about four times the OTA's current, which the quiescent allowance does not leave at fast, or a lower-noise amplifier, so the noise budget must carry the regulator as it is.
+- The output noise is 16 to 23 nV/sqrt(Hz) at 1 MHz, above the 10 nV/sqrt(Hz) that the phase-noise estimate of the Tomvara architecture (section Oscillator supply regulator) assumes. With the varactors referred to `vosc` it reaches the phase through 33 MHz/V only, where the architecture assumed the full supply gain. Most of it is the OTA's own noise inside the loop's bandwidth: with an earlier sizing, doubling the OTA's tail current took the block deck's figure at 1 MHz from 20.5 to 16.2 nV/sqrt(Hz). Halving it needs about four times the OTA's current, which the quiescent allowance does not leave at fast, or a lower-noise amplifier, so the noise budget must carry the regulator as it is.
 - Below 1 MHz the bandgap's own noise dominates, passed by the 6 kHz filter and the divider's gain of 1.21: the block deck at tt on b450792 gives 710 nV/sqrt(Hz) on `vosc` at 10 kHz and 64 nV/sqrt(Hz) at 100 kHz, falling 20 dB a decade. The PLL suppresses it inside its 2 MHz bandwidth, but a lower filter corner (more capacitance, since a longer bypass is then needed too) would take it down further if the noise budget asks.
 - 800 pF of MOS decoupling is 0.11 mm2, and the lag cap another 21000 um2.
 - The least in-band rejection at slow is 31.2 dB, 1.2 dB over the stretch row. More comes only from more decoupling or a higher crossover, which the gate pole limits.
