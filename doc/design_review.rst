@@ -517,29 +517,29 @@ of ``signoff/pending`` under which the case is carried.
      - With the wells on vosc the varactors' gates move 0.2 to 0.55 V
        toward depletion, by a different amount at each corner.
      - high
-     - The varactor characterised with its wells on vosc: its edge lies at
-       0.40 to 0.70 V of vi over the corners and temperatures, and at vdd/2
-       the tuning curve folds near 1.0 V, so the rest points, Cint, the
-       monitor's trips and the integral pump's sink move down together
-       before the tank moves (failure note on the varactors on vosc). Not
-       yet built.
-     - ``make vosc-study`` on 68fa0f6 (note on varactor bias with the wells
-       on vosc); pending keys ``ldo`` and ``supply_pushing``.
+     - The varactor characterised with its wells on vosc (edge at 0.40 to
+       0.70 V of vi), then the rest points, Cint, Cp and the monitor's trips
+       referred to vosc: vi at 0.4225 of vosc (0.60 V) in a window of 0.25
+       to 0.95 V, vp at 0.331 of vosc (0.47 V), where the small varactor's
+       gain moves least with temperature, and R at 22.6 kOhm. The pump cell's
+       drivers and dummy follower re-balanced for the lower outputs (failure
+       notes on the varactors on vosc and on the pump's lower window).
+     - ``make vosc-study`` on 68fa0f6; ``make vi_mon`` (trips 0.954 and
+       0.248 V at tt, slow and fast); rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``peaking`` in the model bench; row
+       ``static_phase_error`` in the pump bench.
    * - Q2
      - Supply pushing has paths that bypass vosc: the bank switches' gates
        on vdd and ``vref``'s own line sensitivity.
      - high
-     - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V against the
-       0.5 mV allowed (``vref_line_mv``). The ``vco`` bench prints the
-       pushing with the centre tap on vdd, on the regulator and on an ideal
-       vosc. With vosc ideal and the bank's gates still on vdd it is 1.8,
-       2.6 and 6.5 MHz/V at tt, slow and fast, under the row, so the switch
-       drivers move to vosc with the tank.
-     - The bias block deck (0.216, 0.294 and 0.185 mV at tt, slow and fast,
-       at most 0.398 mV over the 16 points, on c04adc6); the ``vco``
-       bench's ``pushing_ideal_signed_mhz_per_v`` and
-       ``pushing_regulated_signed_mhz_per_v`` on 2da754f; row
-       ``supply_pushing`` (pending, the tank still on vdd).
+     - ``vref`` from a bandgap, 0.22 mV over 1.71 to 1.89 V. The bank's
+       switches driven by inverters on vosc (``bank_drv``), which costs the
+       pair's margin 0.14 at code 15 at slow. With vosc ideal the tail's
+       reference was left as the largest path (13.5 MHz/V at fast), so its
+       mirror moved to L 1.5 (bias cell note, section Tail reference).
+     - Row ``supply_pushing`` (5.36, 4.26 and 1.24 MHz/V at tt, slow and
+       fast, the ``vco`` bench on f2ca3f6) with the ideal and vdd-tied
+       figures beside it; rows ``gm_margin`` and ``tank_gm_margin`` at slow.
    * - Q3
      - A temperature slope put into the reference reaches the tail, and a
        reference's process spread can leave under 200 mV across the pass
@@ -564,10 +564,14 @@ of ``signoff/pending`` under which the case is carried.
      - The noise step's held runs would rail the regulator's loop, and the
        tail's noise reaches vosc through the regulator's output impedance.
      - medium
-     - vosc held by a source in the held and df/dI runs, the regulator's
-       ``.noise`` and ``zout_ohm`` in the budget. Next issue, with the tank
-       on vosc.
-     - Pending key ``ldo``.
+     - vosc held by a source in the held runs, the kicked run and the tail
+       step. The regulator runs on the bias cell with the oscillator's
+       current as its load, and its ``.noise`` on vosc reaches the phase
+       through df/dvosc, measured with vi and vp moved with vosc as Cint and
+       lf_prop's divider move them. The ratio of the tail's path through
+       Zout to its path through df/dI is kept with the budget's details.
+     - Row ``regulator`` in ``noise_budget.json`` and the noise budget note;
+       row ``jitter`` at every corner.
 
 N3 was raised as a -41 dBc reference spur from the proportional pump's
 25 ps offset. The arithmetic gives about -59 dBc instead, because the ripple

@@ -633,9 +633,19 @@ def pump_deck(setup, vp, vi, temperature=None, decade=Windows.pump_decade):
 def pump_spectra(setup, vp, vi, name="pump_noise", temperature=None, decade=Windows.pump_decade):
     deck = pump_deck(setup, vp, vi, temperature, decade).replace("write pumps_", f"write {name}_")
     spice.run(setup, name, deck)
-    spectra = {node: Spectra(setup.dir / f"{name}_{node}.raw") for node in ("vp", "vi")}
+    spectra = {node: Spectra(setup.dir / f"{name}_{node}.raw", allow_failed=True) for node in ("vp", "vi")}
+    # ngspice gave no number at fast and -40 C for the channel noise of the
+    # pumps' driver stacks, whose gates are static in this state, so they carry
+    # no current and add no noise. Any other generator without a number fails.
+    for node, spectrum in spectra.items():
+        other = [generator for generator in spectrum.failed if not STATIC_DRIVER.search(generator)]
+        if other:
+            raise NoiseError(f"{name}: no number for {', '.join(other)} into {node}")
     add_poly_bodies(setup, list(spectra.values()), deck, f"{name}_bodies", temperature)
     return spectra
+
+
+STATIC_DRIVER = re.compile(r"^m\.xcp[pi]\.xmn(and|or)_[a-z]+_[pn][ab]\.\S*\.id$")
 
 
 # SOURCES

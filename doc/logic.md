@@ -47,7 +47,7 @@ The RTL synthesises in yosys (`read_slang` of `rtl/*.sv`, `synth -top tomvara_ct
 
 `preset` opens four cycles before the pumps start, so `cp_en` is never high with `preset` high. From reset release the sequence takes about 13700 `ref_half` cycles to READY in the logic bench (219 us at 125 MHz), of which the search takes 10336. A loss of lock after READY sets the sticky flags and the detector starts acquiring again. The sequencer does not search again by itself, so the code never moves under traffic.
 
-The bias wait is set by the oscillator supply. `en` starts the bias cell's bandgap and the regulator together, and `vosc` comes within 2.5 mV of its final value 21.3 us after `en` at ss, 1.71 V, -40 C and 23.2 us at worst over the 16 crossings and vertices (ss, 1.71 V, 125 C, block deck on c04adc6). 2048 cycles last 32.8 us at 125 MHz and 27.3 us at the 150 MHz reference of the out-of-range cases. The tail's 3.5 mA step at `vco_en` pulls `vosc` down by about 0.1 V, which recovers to 2.5 mV in 1.64 us, inside the oscillator wait of 128 cycles. Every logic bench case checks that no count window opens before both times have passed since the last rise of `en` and `vco_en`.
+The bias wait is set by the oscillator supply. `en` starts the bias cell's bandgap and the regulator together, and `vosc` comes within 2.5 mV of its final value 21.3 us after `en` at ss, 1.71 V, -40 C and 23.2 us at worst over the 16 crossings and vertices (ss, 1.71 V, 125 C, block deck on c04adc6). With the tank, the filters and the monitor on `vosc`, their 60 uA of dividers and Cint's 40 pF load the regulator from `en` on, and the block deck with that load gives the same 21.3 and 23.2 us at those two points (`make ldo` on 4fb004d). 2048 cycles last 32.8 us at 125 MHz and 27.3 us at the 150 MHz reference of the out-of-range cases. The tail's 3.5 mA step at `vco_en` pulls `vosc` down by about 0.1 V, which recovers to 2.5 mV in 1.64 us, inside the oscillator wait of 128 cycles. Every logic bench case checks that no count window opens before both times have passed since the last rise of `en` and `vco_en`.
 
 ## Band search
 
