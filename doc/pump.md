@@ -2,6 +2,8 @@
 
 Both pumps are instances of `cp` behind one `pfd`. The proportional pump mirrors the 44 uA of `ib_cpp` eight times (352 uA) into `lf_prop`, and the integral pump mirrors the 3 uA of `ib_cpi` eight times (24 uA) into `lf_int`. In lock the integral pump must deliver zero net charge a cycle, so the loop settles at the phase offset where it does. That offset is the static phase error. The proportional pump then delivers whatever charge it has at that offset, which holds vp off its rest point and sets the reference spur.
 
+Since the oscillator moved onto `vosc`, vp rests at 0.47 V and vi works from 0.25 to 0.95 V about 0.60 V. The switch drivers and the dummy follower were re-balanced for those levels, and the tables below that predate it describe the earlier cell (failure note on the pump's lower window). The re-balanced cell's charge near zero offset is about 1.4 times its DC current at every corner (`ip_up_a` 413 to 428 uA and `ip_dn_a` 460 to 468 uA at tt in the model bench's fits on d0c2a39), because its switches now turn on quickly, so lf_prop's R came down to 17.0 kOhm.
+
 ## Characterisation
 
 `tomvara.pumps.characterise(setup, temperature=None, name="pumps")` gives the model its pump figures. The deck holds the bias cell, the PFD, both pumps and both filters on transistors, loaded as in the top level: the tank's varactors on vp and vi with their wells at the coil's centre tap, `vi_mon` on vi, a `tspc_half` on ref and on fb, and the wire estimates. ref and fb come from equal PWL sources with 150 ps edges behind the kit's poly resistor, so an offset at the pins is the offset at the PFD's clocks.
