@@ -16,6 +16,7 @@ We follow Hajimiri and Lee, with the noise's modulation over the cycle taken int
 - The tail and the bias cell behind it reach the phase at low frequency as frequency modulation, S_phi = (df/dI)^2 S_I / f^2. df/dI comes from one run at a largest step of 4 ps in which 160 uA is added at the tail node and then taken from it. Each frequency is read over 4 ns, the first after 6 ns of start-up and the second 3 ns after the current swings. The tail's ISF DC term gives the same slope within 10 %, so only its AC part is used at the carrier.
 - The tail term is split by source. The tail device's own generators are split by kind into flicker and thermal noise. The gate filter's row is its `res_xhigh_po` heads and body, the switches' row holds the enable, clamp and bypass devices with the bypass timer, and the bias cell's row includes the loads on its other outputs.
 - The kit's `res_xhigh_po` body is a behavioural element that ngspice's noise analysis leaves silent. Each one is given thermal noise by scaling its head's generator by the square root of body over head resistance, read from the kit's model at the corner.
+- The oscillator's deck holds `vosc` by a source at the regulator's set point, because the held runs pin outp and outn, which the coil ties to `vosc` through about 1.3 Ohm. The regulator runs on its own with the bias cell and the oscillator's DC current as its load, and its `.noise` on `vosc` reaches the phase as frequency modulation through df/dvosc. df/dvosc comes from two runs with `vosc` 20 mV either side of its set point, vi moved with it as Cint moves it and vp by lf_prop's ratio, as below R Cp's pole. The tail's current also reaches `vosc` through the regulator's output impedance, coherently with its path through df/dI; `noise_budget.json` keeps the ratio of the two paths, df/dvosc times Zout over df/dI, which is 0.3 to 1.1 %.
 - At -40 C ngspice returned nan for the channel noise of the schematic tank's closed bank switches. A generator without a number is taken from the same analyses 10 C warmer and scaled by the square root of the absolute temperatures, and `noise_budget.json` lists it.
 
 ## Loop and reference
@@ -31,7 +32,47 @@ The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H
 
 Figures in fs rms from 10 kHz to 100 MHz, from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once) with the drawn tank's extraction. The sign-off run's figures are in the section below.
 
-The present cells are those of commit c04adc6: the tail and reference diode are 1 um long with 448 um2 of tail gate, and the tail's set point is the bias cell's bandgap across res_high_po. The table is from the bench run at each corner on that commit.
+The present cells are those of commit e70bf19: the tank, its bank drivers and both filters on `vosc`, vi at 0.60 V and vp at 0.47 V, R 17.0 kOhm, and the pump cell re-balanced for those levels. The table is from the bench run at each corner on that commit.
+
+| Source | tt, 27 C | slow, 125 C | fast, -40 C |
+|---|---|---|---|
+| Cross pair | 229 | 166 | 382 |
+| Tail device (`xtail`), flicker | 266 | 139 | 425 |
+| Tail device, thermal | 133 | 94 | 176 |
+| Gate filter resistor (`xfilter`) | 336 | 175 | 566 |
+| Reference diode (`xref`) | 90 | 41 | 165 |
+| Enable and bypass switches | 4 | 3 | 6 |
+| Bias cell through the tail | 234 | 149 | 341 |
+| Tail and its bias, together | 514 | 288 | 822 |
+| Bank switches and their drivers | 28 | 27 | 34 |
+| Varactors | 6 | 6 | 7 |
+| Coil and spine loss | 58 | 54 | 65 |
+| Regulator (`vosc` through df/dvosc) | 25 | 52 | 29 |
+| Other parts of the oscillator deck | 13 | 11 | 14 |
+| Proportional pump | 152 | 226 | 94 |
+| Integral pump | 227 | 291 | 171 |
+| Bias cell through the pumps | 36 | 59 | 20 |
+| Loop-filter resistor | 29 | 38 | 20 |
+| Integral node | 0 | 0 | 0 |
+| Reference floor | 96 | 97 | 91 |
+| Dividers and PFD | 21 | 29 | 17 |
+| Total (`jitter_ps`) | 639 | 517 | 935 |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `pn_1mhz_dbc`, closed loop | -106.1 | -107.9 | -102.4 |
+| Oscillator alone at 1 MHz, dBc/Hz | -102.1 | -106.3 | -98.7 |
+| `oscillator_fom_db` | -166.4 | -171.4 | -162.0 |
+| df/dI of the pair's current, MHz/mA | -98.5 | -64.7 | -118.8 |
+| df/dvosc, MHz/V | 29.2 | 49.2 | 36.3 |
+| `vosc` noise at 1 MHz, nV/sqrt(Hz) | 19.0 | 22.8 | 16.3 |
+| Regulator's output impedance at 1 MHz, Ohm | 11.7 | 15.1 | 8.9 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.99 | 2.10 | 1.72 |
+| Pumps' duty | 0.020 | 0.029 | 0.014 |
+
+The tail and its bias are still the largest term at tt and fast, and the jitter at fast, 0.935 ps, is 0.57 ps inside the specification's 1.5 ps. The regulator adds 25 to 52 fs. With vi and vp referred to `vosc` its noise meets only df/dvosc, 29 to 49 MHz/V, where referred to vss it would have met the varactors' full supply gain of about 360 MHz/V (failure note on the varactors on vosc). `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from the e70bf19 run's `noise_spectra.csv`. On c04adc6, with the tank on vdd, the totals were 643, 507 and 903 fs, and that run's table follows.
+
+### Tank on vdd
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
@@ -65,7 +106,7 @@ The present cells are those of commit c04adc6: the tail and reference diode are 
 | Jitter transfer bandwidth at the noise point, MHz | 1.94 | 2.26 | 1.64 |
 | Pumps' duty | 0.021 | 0.029 | 0.015 |
 
-The tail and its bias are still the largest term at tt and fast. The gate filter's resistor leads it, and the bias cell is now the second: the bandgap's white noise of about 0.85 uV/sqrt(Hz) (bias cell note, section Results) reaches the tail's set point, where the vdd/2 divider of the earlier cell gave 53, 21 and 92 fs. The jitter at fast, 0.903 ps, is inside the 1.0 ps target of the architecture's section Tail noise and 0.60 ps inside the specification's 1.5 ps. With the vdd/2 set point and the long tail (commit 08609b2) the totals were 604, 468 and 899 fs, with the tail and its bias at 457, 188 and 779 fs. `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from the c04adc6 run's `noise_spectra.csv`.
+The tail and its bias are still the largest term at tt and fast. The gate filter's resistor leads it, and the bias cell is now the second: the bandgap's white noise of about 0.85 uV/sqrt(Hz) (bias cell note, section Results) reaches the tail's set point, where the vdd/2 divider of the earlier cell gave 53, 21 and 92 fs. The jitter at fast, 0.903 ps, is inside the 1.0 ps target of the architecture's section Tail noise and 0.60 ps inside the specification's 1.5 ps. With the vdd/2 set point and the long tail (commit 08609b2) the totals were 604, 468 and 899 fs, with the tail and its bias at 457, 188 and 779 fs.
 
 ### Previous tail
 
