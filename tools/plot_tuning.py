@@ -33,7 +33,7 @@ def main():
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vi (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning per bank code, vp at mid-rail\n"
+    axes.set_title(f"Tuning per bank code, vp at its rest point\n"
                    f"TOMVARA_CORNER={corner} python3 benches/vco.py (extracted tank)", fontsize=9)
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))

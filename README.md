@@ -1,10 +1,10 @@
 # Tomvara
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at mid-rail and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. The oscillator supply regulator, a low-dropout regulator from the same bandgap, is built and proven on its own bench with the oscillator as its load; the product's tank is still on vdd. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at a rest point and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. A low-dropout regulator from the same bandgap supplies the oscillator's vosc (1.42 V). The coil's centre tap, the bank's switch drivers and mid-rail divider, and both loop filters' references sit on vosc, so the varactors' bias depends on vosc alone and the supply no longer tunes the tank. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
 
 ```
- ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (20 kOhm to mid-rail, Cp) ------+
-  |            +--> cp (24 uA) ---> vi: lf_int (40 pF, preset to mid-rail) -----+--> vco_tank + coil + vco_tail
+ ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (22.6 kOhm to 0.331 vosc, Cp) --+
+  |            +--> cp (24 uA) ---> vi: lf_int (40 pF to vosc, preset 0.60 V) --+--> vco_tank + coil + vco_tail
   |            ^                     +--> vi_mon --> vi_hi, vi_lo               |     (bank b3..b0)
   |            |                                                                |
   |           fb <-- tspc_div8 <-- cml2cmos <-- cml_div2 (1 GHz) <-- cml_div2 <--+
@@ -12,7 +12,7 @@ Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on 
   |            +--> tspc_half --> fb_half                            +--> cml2cmos --> clk_drv --> fclk (200 fF)
   +--> tspc_half --> ref_half                                                  duty_det <-- fclk --> duty_hi
  bias (constant gm for the CML stages, V/R for the pumps, bandgap vref for the tail) feeds every ib
- bias vref, ib_ldo --> ldo --> vosc 1.42 V (the coil's centre tap on the ldo bench only)
+ bias vref, ib_ldo --> ldo --> vosc 1.42 V: coil centre tap, bank_drv (b3..b0), lf_prop, lf_int, vi_mon trips
  rtl/tomvara_ctrl.sv (ref_half, fb_half, vi_hi, vi_lo, duty_hi) --> en, vco_en, preset, cp_en, bank, trim, chop
 ```
 
@@ -21,12 +21,12 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 8459fd5 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
-- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with its centre tap on vdd, on the regulator and on an ideal `vosc` (`doc/ldo.md`, section Supply pushing).
-- `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator as its load, the coil's centre tap on `vosc` here and in the `vco` bench's pushing comparison only, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
+- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
+- `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator on `vosc` as its load, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner, because the whole transistor deck would take about 100 minutes a corner (`doc/loop_cost.md`). Its model comparison starts the model exactly as the settling run.
-- `cycles`: the whole transistor deck, ten reference cycles from lock.
+- `cycles`: the whole transistor deck with the regulator, ten reference cycles from lock.
 - `logic`, `reset`: RTL simulation in Icarus, with no process corner.
 - `flow`: the control logic placed and routed by the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5 % derate, power at typical from a logic-bench run's activity (`doc/flow.md`).
 

@@ -1,6 +1,6 @@
 # Tomvara datasheet
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32) around an LC oscillator with a 4-bit MIM bank, and it makes 3.9 to 4.1 GHz from a 121.875 to 128.125 MHz reference. The first CML divider's 2 GHz output is buffered as the link's forwarded clock (`fclk`). The loop has a proportional path (a pump into a resistor held at mid-rail, tuning a small varactor) and an integral path (a pump into a 40 pF MIM capacitor, tuning a large varactor), so that the frequency is held by the integral path while the bank code stays fixed under traffic.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32) around an LC oscillator with a 4-bit MIM bank, and it makes 3.9 to 4.1 GHz from a 121.875 to 128.125 MHz reference. The first CML divider's 2 GHz output is buffered as the link's forwarded clock (`fclk`). The loop has a proportional path (a pump into a resistor held at a rest point, tuning a small varactor) and an integral path (a pump into a 40 pF MIM capacitor, tuning a large varactor), so that the frequency is held by the integral path while the bank code stays fixed under traffic. A low-dropout regulator supplies the oscillator's 1.42 V `vosc`, on which the coil's centre tap, the bank's switch drivers and both filters' references sit, so the supply does not tune the oscillator.
 
 The IP comes in two parts, which the integrator connects pin for pin:
 
@@ -35,7 +35,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 | `en` | in | logic `en` | bias enable |
 | `vco_en` | in | logic `vco_en` | oscillator tail enable |
 | `cp_en` | in | logic `cp_en` | enables both pumps |
-| `preset` | in | logic `preset` | holds vi at its preset level (mid-rail) |
+| `preset` | in | logic `preset` | holds vi at its preset level (0.4225 of `vosc`, 0.60 V) |
 | `b0` to `b3` | in | logic `bank[3:0]` | bank code, frequency falls as the code rises |
 | `t0` to `t4` | in | logic `trim[4:0]` | forwarded-clock duty trim, a higher code gives a higher duty |
 | `chop` | in | logic `chop` | swaps the duty detector's inputs |
@@ -47,7 +47,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 
 ### Oscillator supply regulator `ldo`
 
-The regulator is a cell of its own, proven on its bench with the oscillator as its load. The macro does not hold it yet, so the coil's centre tap is still on `vdd` in every bench but `ldo`.
+The regulator is a cell of the macro (`xldo`). Its output feeds only blocks inside the macro.
 
 | Port | Direction | Driven by or drives | Function |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The regulator is a cell of its own, proven on its bench with the oscillator as i
 | `en` | in | logic `en` | high enables, low holds `vosc` at vss with the pass device off |
 | `ib` | in | bias `ib_ldo` | 20 uA for the error amplifier |
 | `vref` | in | bias `vref` | the bandgap, 1.173 V at tt, 1.161 to 1.193 V over the range |
-| `vosc` | out | coil's centre tap, tank's bias references | 1.42 V, 4 mA or more with at least 200 mV across the pass device |
+| `vosc` | out | coil's centre tap, tank's bias references, bank drivers, loop filters, vi monitor's trips | 1.42 V, 4 mA or more with at least 200 mV across the pass device |
 
 ### Control logic `tomvara_ctrl`
 
@@ -253,7 +253,7 @@ The figures past the first trip show a loop that has already failed, not a worki
 
 ![Tuning per bank code](tuning.png)
 
-Tuning per bank code at tt, vp at mid-rail, from `TOMVARA_CORNER=tt python3 benches/vco.py` on the extracted tank. The dashed lines are the 3.9 and 4.1 GHz ends of the range.
+Tuning per bank code at tt, vp at its rest point, from `TOMVARA_CORNER=tt python3 benches/vco.py` on the extracted tank. The dashed lines are the 3.9 and 4.1 GHz ends of the range.
 
 ![Lock transient](lock_transient.png)
 
@@ -265,11 +265,11 @@ Phase noise by source at tt, an estimate from the model bench alone on the extra
 
 ![Drawn tank](tank_layout.png)
 
-The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the bottom, each side's varactors in their own n-well, the 15 unit MIMs of the bank with its four switches on the centre line, and the mid-rail resistors along the top edge, where the coil attaches to both spines.
+The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the bottom, each side's varactors in their own n-well, the 15 unit MIMs of the bank with its four switches on the centre line, and the bank's bias divider along the top edge, where the coil attaches to both spines.
 
 ## What this datasheet does not cover
 
-- The oscillator supply regulator is built and met on its own bench (rows regulator_psrr and regulator_phase_margin), but the macro does not hold it yet. The coil's centre tap is on the IP's own 1.8 V supply, so the oscillator moves 266 to 397 MHz/V with the supply (row supply_pushing), and the regulator's own noise (about 21 nV/sqrt(Hz) at 1 MHz) is not in the noise budget. On the regulator the same bench gives 1.1 to 6.0 MHz/V, but the varactors' bias point then needs vi's window moved down (failure note on the varactors on vosc).
+- The regulator's line of `vref` is set by the bandgap's devices; 16 samples of the kit's mismatch models give a sigma of 3.2 % (37.7 mV), which moves `vosc` about 45 mV a sigma, and no trim is built (bias cell note).
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
 - The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
 - Rows still pending, with their best figures:
