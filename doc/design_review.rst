@@ -521,7 +521,7 @@ of ``signoff/pending`` under which the case is carried.
        0.70 V of vi), then the rest points, Cint, Cp and the monitor's trips
        referred to vosc: vi at 0.4225 of vosc (0.60 V) in a window of 0.25
        to 0.95 V, vp at 0.331 of vosc (0.47 V), where the small varactor's
-       gain moves least with temperature, and R at 22.6 kOhm. The pump cell's
+       gain moves least with temperature, and R at 17.0 kOhm. The pump cell's
        drivers and dummy follower re-balanced for the lower outputs (failure
        notes on the varactors on vosc and on the pump's lower window).
      - ``make vosc-study`` on 68fa0f6; ``make vi_mon`` (trips 0.954 and

@@ -3,7 +3,7 @@
 Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at a rest point and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. A low-dropout regulator from the same bandgap supplies the oscillator's vosc (1.42 V). The coil's centre tap, the bank's switch drivers and mid-rail divider, and both loop filters' references sit on vosc, so the varactors' bias depends on vosc alone and the supply no longer tunes the tank. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
 
 ```
- ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (22.6 kOhm to 0.331 vosc, Cp) --+
+ ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (17.0 kOhm to 0.331 vosc, Cp) --+
   |            +--> cp (24 uA) ---> vi: lf_int (40 pF to vosc, preset 0.60 V) --+--> vco_tank + coil + vco_tail
   |            ^                     +--> vi_mon --> vi_hi, vi_lo               |     (bank b3..b0)
   |            |                                                                |

@@ -35,7 +35,7 @@ The model's jitter transfer, taken from the z-transform of its own response to a
 |---|---|
 | `run`, `corner`, `vdd`, `fref_nominal_hz`, `ratio` | the bench run that made the file, its corner, supply, nominal reference and N |
 | `temperatures_c` | [-40, 27, 125] |
-| `vi_centre_v`, `vi_span_v` | centre of the vi fit (vdd/2) and the fitted span |
+| `vi_centre_v`, `vi_span_v` | centre of the vi fit (lf_int's preset, 0.4225 of `vosc`) and the fitted span |
 | `vi_codes` | the codes that carry a vi polynomial |
 | `"-40"`, `"27"`, `"125"` | one table per temperature, keys below |
 
@@ -81,7 +81,7 @@ Each row is the worst over 33 references from 121.875 to 128.125 MHz (0.195 MHz 
 |---|---|---|
 | bandwidth_low, bandwidth_high | `bw_mhz`, printed as the lowest and the highest | search at the temperature, release, 12288 reference cycles of the model, then the -3 dB point of the sampled loop in `tomvara/linear.py` with Ki and Kp taken locally at the settled vi, the pumps' mean currents, the fitted R, Cp and Cint, and the reset pulse as the PFD delay |
 | peaking | `peaking_db` | the same loop's largest gain |
-| search_centre | `search_vint_offset_v` | distance of the settled vi (mean of the last 512 cycles) from vdd/2, after `control.band_search` with preset high and cp_en low, and lock by `control.LockDetector` |
+| search_centre | `search_vint_offset_v` | distance of the settled vi (mean of the last 512 cycles) from vi's centre, after `control.band_search` with preset high and cp_en low, and lock by `control.LockDetector` |
 | search_out_of_range | `out_of_range_misses` | searches at 100 and 150 MHz at each temperature that do not end in cal_fail |
 | integral_cover | `int_cover_ratio` | for the code searched at each end, the frequency reach from the centre to the monitor's trip in the direction the drift moves vi, at the far end, over half the larger step beside the code plus the drift from -40 to 125 C |
 | ramp_unlocks, ramp_slips, ramp_code_changes | same names | after search and lock at -40 C a ramp at 10 C/ms to 125 C, and the reverse from 125 C, 2.06 million reference cycles each, with the lock detector stepped on the model's own fb_half counts and monitor flags |
@@ -112,7 +112,7 @@ The model's rows at each corner, from bench `model` (`signoff sim signoff/tomvar
 | ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.099 |
 | cold_start (`cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 |
 
-The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. At fast the bank does not reach above 4.06 GHz at 125 C, so the four references from 127.54 MHz up end in cal_fail there (`search_failures` = 4). Each counts as vdd/2 in `search_centre` and as one unlock for its ramp from 125 C.
+The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. At fast the bank does not reach above 4.06 GHz at 125 C, so the four references from 127.54 MHz up end in cal_fail there (`search_failures` = 4). Each counts in `search_centre` as the larger of the centre's distances to the rails (vdd/2 while the centre was vdd/2, 1.29 V at fast now) and as one unlock for its ramp from 125 C.
 
 ## Settling run against the model
 

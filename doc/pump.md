@@ -39,13 +39,13 @@ One call at tt took 53 CPU-s with the 5 ps step (70fb0d5) and 21 s with the 50 p
 
 ## Up and dn currents
 
-The block deck (`make cp`) forces the output to 0.5 V, vdd/2 and vdd - 0.5 V and reads both currents. The worst mismatch is 5.86 % at slow_cold, 5.04 % at slow and 5.18 % at fast, over the architecture's 5 %, and up to 6.23 % at the vertices. A cell that held 5 % everywhere (NMOS units at L 2) cost too much static offset at slow_cold and was not kept (the failure note on the pump's up/dn mismatch). The spur and static phase error rows are shown below with the pump skewed by about 7 % instead.
+The block deck (`make cp`) forces the output to 0.25, 0.60 and 0.95 V (0.5 V, vdd/2 and vdd - 0.5 V before the tank moved onto `vosc`) and reads both currents. The figures in this paragraph are from the earlier levels. The worst mismatch is 5.86 % at slow_cold, 5.04 % at slow and 5.18 % at fast, over the architecture's 5 %, and up to 6.23 % at the vertices. A cell that held 5 % everywhere (NMOS units at L 2) cost too much static offset at slow_cold and was not kept (the failure note on the pump's up/dn mismatch). The spur and static phase error rows are shown below with the pump skewed by about 7 % instead.
 
 ## Bench pump
 
 `benches/pump.py` measures the spur and the static phase error at the corner.
 
-1. Two oscillator runs at codes 8 and 9 with vi and vp at mid-rail give the local bank step and pick the code nearest 4 GHz. Runs on that code at mid-rail (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
+1. Two oscillator runs at codes 8 and 9 with vi and vp at their rest points give the local bank step and pick the code nearest 4 GHz. Runs on that code at rest (unless already run) and 50 mV up in vi and in vp give Ki and Kp.
 2. A probe run steps from zero offset to -10 ps and starts the search for the integral pump's zero.
 3. Ten reference cycles run at that offset, with vp started at its mean for the proportional pump's net charge. vp must repeat within 0.5 mV over the last four cycles, and the integral charge must stay within twice the search's tolerance.
 4. The frequency deviation Kp (vp - mean) + Ki (vi - mean) over the last four whole cycles is integrated to a phase, and the spur is the larger of the two sidebands of exp(j phase) at plus and minus the reference.

@@ -47,7 +47,7 @@ vp's rest was chosen on the small varactor's gain against vp at code 8 with vi a
 | fast | -40 | 40.2 | 38.7 | 36.6 | 33.2 |
 | fast | 125 | 39.8 | 41.4 | 42.4 | 42.6 |
 
-Kp in MHz/V. At 0.55 V the cold end's gain fell furthest, and the model bench at tt gave a bandwidth of 1.29 MHz at -40 C on the lowest reference (vp at 0.55 V, R 20 kOhm). Between 0.45 and 0.50 V the gain moves least with temperature, and the proportional pump's sink stays within 7 % of its source (down to 0.45 V at slow), so vp rests at 0.47 V. There the model bench at fast still gave 1.29 MHz (vp at 0.47 V, R 20 kOhm), so R rose 13 %, to 22.6 kOhm, which leaves the model's bandwidth at 1.47 to 2.23 MHz at tt, 1.64 to 2.45 at slow and 1.42 to 2.05 at fast (model bench on 3f1304b).
+Kp in MHz/V. At 0.55 V the cold end's gain fell furthest, and the model bench at tt gave a bandwidth of 1.29 MHz at -40 C on the lowest reference (vp at 0.55 V, R 20 kOhm). Between 0.45 and 0.50 V the gain moves least with temperature, and the proportional pump's sink stays within 7 % of its source (down to 0.45 V at slow), so vp rests at 0.47 V. There the model bench at fast still gave 1.29 MHz (vp at 0.47 V, R 20 kOhm), so R rose 13 %, to 22.6 kOhm, which gave 1.47 to 2.23 MHz at tt, 1.64 to 2.45 at slow and 1.42 to 2.05 at fast (model bench on 3f1304b). The pump cell re-balanced for the lower window then gave a charge near zero offset about 1.4 times its DC current (failure note on the pump's lower window), and the bandwidth rose to 2.17 to 3.13 MHz at tt and 2.29 to 3.25 at slow (model bench on d0c2a39). R is now 17.0 kOhm, which gives 1.61 to 2.23 MHz at tt, 1.65 to 2.27 at slow and 1.63 to 2.13 at fast, with peaking at most 0.90 dB (model bench on e70bf19).
 
 With the tank on vosc the `vco` bench gives, on f2ca3f6:
 
