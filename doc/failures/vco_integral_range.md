@@ -101,7 +101,7 @@ The study holds vi and vp against vss. The regulator's noise then reaches the os
 
 ## Attempt 5: the tank on vosc, with and without a slope
 
-The tank, the bank's drivers and both filters now sit on vosc, and vi's preset, Cint, lf_prop's divider and Cp are referred to vosc (note on the varactors on vosc). vi's window is 0.25 to 0.95 V about 0.60 V, 0.35 V either side against 0.4 V on vdd. The model bench gives `integral_cover` 0.77 at tt, 0.69 at slow and 0.87 at fast on 3f1304b (`TOMVARA_CORNER=X python3 benches/model.py`), against 0.91, 0.76 and 1.07 on vdd, and `ramp_unlocks` 40, 46 and 38 of 66. The narrower window costs most of it.
+The tank, the bank's drivers and both filters now sit on vosc, and vi's preset, Cint, lf_prop's divider and Cp are referred to vosc (note on the varactors on vosc). vi's window is 0.25 to 0.95 V about 0.60 V, 0.35 V either side against 0.4 V on vdd. The model bench gives `integral_cover` 0.77 at tt, 0.69 at slow and 0.87 at fast on e70bf19 (`TOMVARA_CORNER=X python3 benches/model.py`), against 0.91, 0.76 and 1.07 on vdd, and `ramp_unlocks` 41, 48 and 34 of 66. The narrower window costs most of it.
 
 With vi referred to vosc a slope of vosc no longer moves the varactors' gate to well, so it reaches the tank only through the pair and the centre tap. We gave the bench's ideal vosc a slope of -1.5 mV/K about 1.42 V at 27 C with vi 0.82 V under vosc and vp at 0.331 of vosc, on code 8 (`TOMVARA_CORNER=X python3 tools/slope_study.py` on 3280f19):
 
