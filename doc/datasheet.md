@@ -238,14 +238,14 @@ The tail and its bias are still the largest group at tt and fast, led by the gat
 
 ## Temperature ramps
 
-The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover). The slow corner is the worst (35 of 66 ramps unlock in the sign-off run on 8459fd5, 42 on the cells of the plot below), so the plot is taken there.
+The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover), and the window of vi on `vosc` (0.25 to 0.95 V) is narrower than it was on vdd. The slow corner is the worst (48 of 66 ramps unlock in the model bench at slow on e70bf19), so the plot is taken there.
 
 ![Ramp studies at slow](ramp.png)
 
-The plot comes from `make ramp`, which runs `tools/ramp_study.py` on the parameter file that `TOMVARA_CORNER=slow python3 benches/model.py` leaves in its run folder (`build/run/model/slow/model_parameters.json`). That bench run was made alone on commit cd8f64e, whose cells are those of 56ed802, and printed the sign-off run's slow figures exactly (42 unlocks, no slip, `int_cover_ratio` 0.73). The tool repeats the bench's search, lock and ramps at all 33 references, takes the reference whose two ramps unlock most and then come nearest a trip (122.852 MHz), and runs both of its ramps again cycle by cycle. The counts agree with the bench's. The left column is the ramp from -40 C after a search there, the right column the ramp from 125 C, each plotted against the junction temperature with time running left to right. The red and orange lines are the vi monitor's fitted trip levels, the dotted lines the pumps' compliance, and the dashed line marks the first loss of lock.
+The plot comes from `make ramp`, which runs `tools/ramp_study.py` on the parameter file that `TOMVARA_CORNER=slow python3 benches/model.py` leaves in its run folder (`build/run/model/slow/model_parameters.json`), here from the bench run on e70bf19. The tool repeats the bench's search, lock and ramps at all 33 references and counts the same 48 unlocks, takes the reference whose two ramps unlock most and then come nearest a trip (126.172 MHz), and runs both of its ramps again cycle by cycle. The left column is the ramp from -40 C after a search there, the right column the ramp from 125 C, each plotted against the junction temperature with time running left to right. The red and orange lines are the vi monitor's fitted trip levels, the dotted lines the model bench's 0.4 V pump compliance, and the dashed line marks the first loss of lock.
 
-- Heating from -40 C (code 14): vi rises from 0.895 V as the tank slows, reaches the `vi_hi` trip (1.237 V) at 64 C, and the lock flag drops. Above about 72 C vi leaves the span over which the varactor was fitted (0.43 to 1.28 V at 1.71 V), where the model gives it no gain, so vi runs to the rail and the proportional path carries the rest of the drift. The phase error grows to 1.1 ns but no cycle slips. Every one of the 33 heating ramps at slow loses lock in this way.
-- Cooling from 125 C (code 7): vi falls from 0.814 V and reaches the `vi_lo` trip (0.472 V) at -26 C, 31 mV past it at -40 C. Here the search residual decides the outcome, so 9 of the 33 cooling ramps lose lock and the other 24 keep 1 to 45 mV above the trip.
+- Heating from -40 C (code 9): vi rises from 0.611 V as the tank slows and reaches the `vi_hi` trip (0.954 V) at 83.4 C, where the lock flag drops. Past the fitted span the model gives the varactor no gain, so vi runs to the rail and the proportional path carries the rest of the drift. No cycle slips.
+- Cooling from 125 C (code 3): vi falls from 0.574 V and reaches the `vi_lo` trip (0.248 V) at -30.9 C, 17 mV past it at -40 C.
 
 The figures past the first trip show a loop that has already failed, not a working margin, because the model's pumps have no compliance limit. For a system with this IP it means that, at slow, a part searched at -40 C and then heated, or searched at 125 C and cooled to -40 C, can raise a sticky loss of lock (cause `vi_hi` or `vi_lo`) and must then be restarted.
 
