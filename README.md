@@ -76,7 +76,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.63, 0.86 and 2.06 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
-The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). On the regulated supply a vosc that falls 1.5 mV/K with vi held cuts the tank's drift to about 40 % in a study on the extracted tank, but the varactors' edge then sits at 0.40 to 0.70 V of vi, so vi's window must move down before the tank moves onto vosc (`doc/vosc_bias.md`, `doc/failures/vco_vosc_bias_point.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads widely with mismatch, up to 33.9 ps at slow over ten samples, which the nominal hold rows do not see (`doc/pump.md`).
+The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). On `vosc` the varactors' edge sits at 0.40 to 0.70 V of vi, so vi's window moved down to 0.25 to 0.95 V, 0.7 V wide against 0.8 V on vdd, and the range ratio fell with it. A `vosc` that falls with temperature no longer helps, because vi is referred to `vosc` so that the regulator's noise cancels on the varactors (`doc/failures/vco_vosc_bias_point.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 
