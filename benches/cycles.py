@@ -119,7 +119,8 @@ def control(setup, fit, data):
     target = fit["target_hz"]
     width = 4 / target
     turn = WARM_UP + READ / 2
-    vectors = "v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) i(vsup) v(xtop.fb)"
+    vectors = ("v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) "
+               "i(vsup) v(xtop.fb) v(xtop.vosc)")
     return f""".control
 set num_threads=1
 save {vectors}
@@ -209,7 +210,7 @@ def main():
     log = spice.run(setup, "cycles", spice.seeded(setup, "cycles", deck(setup, fit, vi, "cycles.dat")))
     placed = echoed(log)
     # Phase is read at the PFD's buffered clocks, where it is compared.
-    time, (outp, outn, ref, fb, vi_wave, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
+    time, (outp, outn, ref, fb, vi_wave, _, supply, _, vosc) = spice.read_wrdata(setup.dir / "cycles.dat", 9)
 
     # The run moved vi by the error ngspice read, which must be this one.
     running = warm_frequency(time, outp, outn)
@@ -234,13 +235,15 @@ def main():
     # Correction sign from each cycle's charge on the integral capacitor. vi carries
     # the tank's second harmonic through the integral varactor, about a millivolt
     # against a tenth of that for a cycle's charge, so each end is a mean over four
-    # tank cycles, which holds eight periods of the ripple.
+    # tank cycles, which holds eight periods of the ripple. Cint hangs from vosc,
+    # whose own movement reaches vi through it, so the charge is read across Cint.
     width = 4 / running
+    cint_wave = vi_wave - vosc
     sign_errors = 0
     for index in range(CYCLES):
         start, stop_cycle = ref_edges[index] - PERIOD / 4, ref_edges[index + 1] - PERIOD / 4
-        before = measure.charge(time, vi_wave, start - width / 2, start + width / 2) / width
-        after = measure.charge(time, vi_wave, stop_cycle - width / 2, stop_cycle + width / 2) / width
+        before = measure.charge(time, cint_wave, start - width / 2, start + width / 2) / width
+        after = measure.charge(time, cint_wave, stop_cycle - width / 2, stop_cycle + width / 2) / width
         if np.sign(after - before) != np.sign(errors[index]):
             sign_errors += 1
 
