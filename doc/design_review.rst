@@ -494,9 +494,11 @@ of ``signoff/pending`` under which the case is carried.
    * - K4
      - The range has no single record.
      - medium
-     - One ``make crossings`` on one commit once the tank is on vosc. Next
-       issue.
-     - Pending key ``crossings``.
+     - One ``make crossings`` on one commit with the tank on vosc, the
+       earlier records removed.
+     - ``doc/crossings.md``: every block deck and row bench at the 16 points
+       on b41ead0, every run met but the pump deck's up/dn mismatch at
+       0.25 V (pending key ``crossings``).
    * - K5
      - The pumps were characterised at a reference of their own.
      - low

@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit 8459fd5 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.74 / 3.30 / 6.31 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit b41ead0 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.56 / 3.14 / 6.09 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
 - `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
 - `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator on `vosc` as its load, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
@@ -32,41 +32,41 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.744 | 3.617 | 3.800 | vco, extracted tank | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.263 | 4.240 | 4.219 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 127.6 | 130.7 | 105.5 | vco, extracted tank | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.30 | 6.31 | gm, extracted tank | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.834 | 1.741 | 1.925 | vco, extracted tank | met |
-| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
-| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
-| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.041 | 0.045 | 0.945 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.753 | 3.607 | 3.823 | vco, extracted tank | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.252 | 4.220 | 4.207 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 121.7 | 134.1 | 91.1 | vco, extracted tank | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | gm, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.533 | 1.489 | 1.596 | vco, extracted tank | met |
+| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.7 | 31.5 | 33.4 | ldo, regulator with the oscillator as its load | met |
+| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.7 | 31.5 | 33.4 | ldo | met |
+| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.6 | 52.9 | 50.8 | ldo | met |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.35 | 4.26 | 1.24 | vco, through the regulator | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.61 to 2.23 | 1.65 to 2.27 | 1.63 to 2.13 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.71 | 0.58 | 0.90 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.639 | 0.517 | 0.935 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.048 | 1.290 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.91 | 0.76 | 1.07 | model | unmet at tt and slow |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 15 | 35 | 9 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.77 | 0.69 | 0.87 | model | unmet |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 41 | 48 | 34 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.166 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | -0.40 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.5 | -73.8 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -58.0 | -56.4 | -59.9 | pump | met |
-| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.0 | 13.7 | 11.2 | pump | missed (stretch) |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.9 | -58.3 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -55.4 | -54.4 | -52.1 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.2 | 6.8 | pump | met (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
 | duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.63 to 50.41 | 49.39 to 50.30 | 49.69 to 50.43 | duty | met |
 | duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.45 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.36 | -2.86 | -1.18 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 11.11 |  |  | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 11.11 | 8.98 | 5.28 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.9 | 9.9 | 14.9 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 21.16 |  |  | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.15 | -1.33 | -0.33 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.69 |  |  | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.69 | 5.22 | 2.05 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 10.8 | 9.0 | 12.6 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 22.26 |  |  | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.38 |  |  | cycles and flow | met |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.48 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
@@ -74,7 +74,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.63, 0.86 and 2.06 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 2.09, 2.48 and 2.14 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
 The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). On `vosc` the varactors' edge sits at 0.40 to 0.70 V of vi, so vi's window moved down to 0.25 to 0.95 V, 0.7 V wide against 0.8 V on vdd, and the range ratio fell with it. A `vosc` that falls with temperature no longer helps, because vi is referred to `vosc` so that the regulator's noise cancels on the varactors (`doc/failures/vco_vosc_bias_point.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 
@@ -88,7 +88,7 @@ The tests draw and extract the tank, run the project's own pytest cases, then th
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of 8459fd5 on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 104 minutes, with 181.0 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two, so both stay open under the pending key `ci-time`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of b41ead0 on two CPUs (`taskset -c 0,1 bash .ci/run`) `make check` passed in 70 minutes, with 121.7 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two; the two-CPU target is met, and the 8-CPU one, not measured on this code, stays open under the pending key `ci-time`.
 
 Single benches while designing:
 
@@ -99,7 +99,7 @@ Single benches while designing:
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
 | `TOMVARA_CORNER=slow_cold python3 benches/ldo.py` | the regulator's bench with the oscillator as its load at ss, 1.71 V and -40 C and at both temperature ends; `make CORNER=tt ldo` is its block deck with the enable transient |
-| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The whole range is recorded in six runs: every bench on ef059ec (`doc/crossings.md`, stopped with 12 `loop` runs and four decks not run), `loop` at six corners on ad925b6 (`doc/crossings_loop.md`), the `pfd`, `static_offset` and `pump_off` decks on c4194b2 (`doc/crossings_blocks.md`), `loop` at the last six corners on 264c4d7 (`doc/crossings_loop_rest.md`), `duty` with the `duty_det` deck (`doc/crossings_duty.md`) and `cycles` at two corners (`doc/crossings_cycles.md`) on ed13a2e, and the `vi_mon` deck, `loop` and `cycles` at all 16 on f4aa2d1, after the monitor's hysteresis was mended (`doc/crossings_monitor.md`, every run met) |
+| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The record is one run of everything at all 16 points on b41ead0 (about 12 CPU-hours, 71 minutes on six CPUs): every run met but the pump's block deck, whose up/dn mismatch at 0.25 V is over the architecture's 5 % at every point |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
@@ -133,7 +133,7 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/ldo.md`, `doc/bias.md`: the oscillator supply regulator with its loop, rejection and enable transient (`doc/ldo.png`), and the bias cell with its bandgap.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
-- `doc/crossings.md` and the other `doc/crossings_*.md`, `doc/vco_length_sweep.md`, `doc/vosc_bias.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/vosc_bias.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
 - `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.

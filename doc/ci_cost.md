@@ -271,3 +271,20 @@ On 8459fd5 on two CPUs (`env -i` with the tool paths, `HOME` an empty folder, `t
 | `flow` | 1052, on two threads |
 
 The benches took 181.0 CPU-minutes against 179.9 on 149036c; the pushing runs added about 14 CPU-s a `vco` run. The run is 4 minutes over the target of 100 and 16 inside CI's 120-minute stop. No cut was tried in this step.
+
+On b41ead0 on two CPUs (the same set-up, clean clone, started 02:02 UTC, with `make crossings` on the other six CPUs) `make check` passed in 70 minutes (4201 s): the tank's sign-off SIGNOFF PASS, the IP's SIGNOFF OPEN with its three failing rows on the pending list, and 756 pytest cases passed. This code holds `vosc` by a source in the characterisation runs and simulates the regulator only in the pushing figures, its bench, the noise step's regulator run and the whole-deck benches.
+
+| Part | Minutes |
+|---|---|
+| IP's benches (spec) | 55.7 |
+| IP's faults, with the block decks beside them | 13.1 |
+
+| Bench | CPU-s a run |
+|---|---|
+| `model` | 292 to 312, and 271 to 290 for its fault's runs |
+| `loop` | 189 to 207 |
+| `cycles` | 210 to 364 |
+| `vco` | 80 to 91 |
+| `flow` | 727, on two threads |
+
+The benches took 121.7 CPU-minutes against 181.0 on 8459fd5. The run is inside the target of 100 minutes on two CPUs.

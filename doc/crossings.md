@@ -6,9 +6,7 @@ This file is written by `tools/crossings.py` (`make crossings`); edit the genera
 
 Row benches are judged against the specification's rows that apply at every corner. Rows held to the sign-off corners or to mismatch samples are shown but not judged here. Block decks and the duty bench's trim codes are judged on the figures the architecture or the design review gives a number for, and a deck fails on any measurement it reports as failed. A run that crashes, times out or prints no figure is a failure. Every other figure is recorded as printed.
 
-The run started 2026-12-23 04:23 UTC on commit `ef059ec` and ran at most 6 ngspice processes at once. CPU time is user plus system time of each run and its ngspice children.
-
-The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `ff_1v89_cold`, `loop` at `ff_1v89_hot`, `loop` at `slow_cold`, `loop` at `slow_rc_low`, `loop` at `ss_1v71_cold`, `loop` at `ss_1v71_hot`, `loop` at `ss_1v89_cold`, `loop` at `ss_1v89_hot`, `loop` at `tt_1v71_cold`, `loop` at `tt_1v71_hot`, `loop` at `tt_1v89_cold`, `loop` at `tt_1v89_hot`, `pfd` at `fast_hot`, `pfd` at `fast_rc_high`, `pfd` at `ff_1v71_cold`, `pfd` at `ff_1v71_hot`, `pfd` at `ff_1v89_cold`, `pfd` at `ff_1v89_hot`, `pfd` at `slow_cold`, `pfd` at `slow_rc_low`, `pfd` at `ss_1v71_cold`, `pfd` at `ss_1v71_hot`, `pfd` at `ss_1v89_cold`, `pfd` at `ss_1v89_hot`, `pfd` at `tt_1v71_cold`, `pfd` at `tt_1v71_hot`, `pfd` at `tt_1v89_cold`, `pfd` at `tt_1v89_hot`, `static_offset` at `fast_hot`, `static_offset` at `fast_rc_high`, `static_offset` at `ff_1v71_cold`, `static_offset` at `ff_1v71_hot`, `static_offset` at `ff_1v89_cold`, `static_offset` at `ff_1v89_hot`, `static_offset` at `slow_cold`, `static_offset` at `slow_rc_low`, `static_offset` at `ss_1v71_cold`, `static_offset` at `ss_1v71_hot`, `static_offset` at `ss_1v89_cold`, `static_offset` at `ss_1v89_hot`, `static_offset` at `tt_1v71_cold`, `static_offset` at `tt_1v71_hot`, `static_offset` at `tt_1v89_cold`, `static_offset` at `tt_1v89_hot`, `pump_off` at `fast_hot`, `pump_off` at `fast_rc_high`, `pump_off` at `ff_1v71_cold`, `pump_off` at `ff_1v71_hot`, `pump_off` at `ff_1v89_cold`, `pump_off` at `ff_1v89_hot`, `pump_off` at `slow_cold`, `pump_off` at `slow_rc_low`, `pump_off` at `ss_1v71_cold`, `pump_off` at `ss_1v71_hot`, `pump_off` at `ss_1v89_cold`, `pump_off` at `ss_1v89_hot`, `pump_off` at `tt_1v71_cold`, `pump_off` at `tt_1v71_hot`, `pump_off` at `tt_1v89_cold`, `pump_off` at `tt_1v89_hot`, `duty_det` at `fast_hot`, `duty_det` at `fast_rc_high`, `duty_det` at `ff_1v71_cold`, `duty_det` at `ff_1v71_hot`, `duty_det` at `ff_1v89_cold`, `duty_det` at `ff_1v89_hot`, `duty_det` at `slow_cold`, `duty_det` at `slow_rc_low`, `duty_det` at `ss_1v71_cold`, `duty_det` at `ss_1v71_hot`, `duty_det` at `ss_1v89_cold`, `duty_det` at `ss_1v89_hot`, `duty_det` at `tt_1v71_cold`, `duty_det` at `tt_1v71_hot`, `duty_det` at `tt_1v89_cold`, `duty_det` at `tt_1v89_hot`.
+The run started 2026-12-25 02:02 UTC on commit `b41ead0` and ran at most 6 ngspice processes at once. CPU time is user plus system time of each run and its ngspice children.
 
 | Corner | Kind | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|---|
@@ -33,22 +31,22 @@ The record is rewritten after every run. When this copy was written these runs h
 
 | Corner | Met | Missed | Failed | CPU (min) |
 |---|---|---|---|---|
-| `slow_cold` | 13 | 1 | 1 | 35.4 |
-| `fast_hot` | 15 | 1 | 0 | 68.2 |
-| `slow_rc_low` | 13 | 2 | 0 | 37.5 |
-| `fast_rc_high` | 14 | 2 | 0 | 79.8 |
-| `tt_1v71_cold` | 12 | 2 | 1 | 38.2 |
-| `tt_1v71_hot` | 15 | 0 | 0 | 36.6 |
-| `tt_1v89_cold` | 13 | 1 | 1 | 24.0 |
-| `tt_1v89_hot` | 13 | 1 | 1 | 22.4 |
-| `ss_1v71_cold` | 13 | 1 | 1 | 36.7 |
-| `ss_1v71_hot` | 14 | 1 | 0 | 36.6 |
-| `ss_1v89_cold` | 14 | 0 | 1 | 36.9 |
-| `ss_1v89_hot` | 14 | 1 | 0 | 36.2 |
-| `ff_1v71_cold` | 14 | 2 | 0 | 79.8 |
-| `ff_1v71_hot` | 15 | 1 | 0 | 68.8 |
-| `ff_1v89_cold` | 14 | 1 | 0 | 47.3 |
-| `ff_1v89_hot` | 12 | 3 | 0 | 39.4 |
+| `slow_cold` | 20 | 1 | 0 | 21.4 |
+| `fast_hot` | 20 | 1 | 0 | 20.8 |
+| `slow_rc_low` | 20 | 1 | 0 | 21.0 |
+| `fast_rc_high` | 20 | 1 | 0 | 26.7 |
+| `tt_1v71_cold` | 20 | 1 | 0 | 22.0 |
+| `tt_1v71_hot` | 20 | 1 | 0 | 20.5 |
+| `tt_1v89_cold` | 20 | 1 | 0 | 22.5 |
+| `tt_1v89_hot` | 20 | 1 | 0 | 20.9 |
+| `ss_1v71_cold` | 20 | 1 | 0 | 21.3 |
+| `ss_1v71_hot` | 20 | 1 | 0 | 20.0 |
+| `ss_1v89_cold` | 20 | 1 | 0 | 21.5 |
+| `ss_1v89_hot` | 20 | 1 | 0 | 20.3 |
+| `ff_1v71_cold` | 20 | 1 | 0 | 24.7 |
+| `ff_1v71_hot` | 20 | 1 | 0 | 20.8 |
+| `ff_1v89_cold` | 20 | 1 | 0 | 26.1 |
+| `ff_1v89_hot` | 20 | 1 | 0 | 21.1 |
 
 ## Runs not met
 
@@ -56,32 +54,22 @@ Every run that missed a row (with the row, its figure and limit) or failed (with
 
 | Corner | Bench | Status | Detail | CPU (s) |
 |---|---|---|---|---|
-| `slow_cold` | `cp` | missed | mismatch_worst_pct 5.861 (max 5) | 1 |
-| `slow_cold` | `duty` | failed | exit 1: duty: decide_16_0: duty 43.7719 % after the restart, 43.8033 % in its clock run | 31 |
-| `fast_hot` | `duty` | missed | code_chop_low 0 (min 4 max 27), code_chop_high 0 (min 4 max 27), code 0 (min 4 max 27) | 161 |
-| `slow_rc_low` | `cp` | missed | mismatch_worst_pct 5.04 (max 5) | 1 |
-| `slow_rc_low` | `duty` | missed | code_chop_low 1 (min 4 max 27), code_chop_high 1 (min 4 max 27), code 1 (min 4 max 27) | 140 |
-| `fast_rc_high` | `cp` | missed | mismatch_worst_pct 5.18 (max 5) | 1 |
-| `fast_rc_high` | `duty` | missed | code_chop_low 31 (min 4 max 27), code_chop_high 31 (min 4 max 27), code 31 (min 4 max 27) | 245 |
-| `tt_1v71_cold` | `cp` | missed | mismatch_worst_pct 5.833 (max 5) | 1 |
-| `tt_1v71_cold` | `duty` | missed | code_chop_low 31 (min 4 max 27), code_chop_high 31 (min 4 max 27), code 31 (min 4 max 27) | 106 |
-| `tt_1v71_cold` | `vco_tank` | failed | timed out after 3600 s | 0 |
-| `tt_1v89_cold` | `cycles` | failed | exit 1: tomvara.spice.SimulationError: cycles_seed: Error: 2.72329e+183, 2 out of range for ^ (see /work/wt/vertex/build/run/cycles/tt_1v89_cold/cycles_seed.log) | 331 |
-| `tt_1v89_cold` | `duty` | missed | code_chop_low 28 (min 4 max 27), code_chop_high 28 (min 4 max 27), code 28 (min 4 max 27) | 156 |
-| `tt_1v89_hot` | `cp` | missed | mismatch_worst_pct 6.023 (max 5) | 1 |
-| `tt_1v89_hot` | `cycles` | failed | exit 1: tomvara.spice.SimulationError: cycles_seed: Error: 2.72329e+183, 2 out of range for ^ (see /work/wt/vertex/build/run/cycles/tt_1v89_hot/cycles_seed.log) | 323 |
-| `ss_1v71_cold` | `cp` | missed | mismatch_worst_pct 5.861 (max 5) | 1 |
-| `ss_1v71_cold` | `duty` | failed | exit 1: duty: decide_16_0: duty 43.7719 % after the restart, 43.8033 % in its clock run | 33 |
-| `ss_1v71_hot` | `cp` | missed | mismatch_worst_pct 5.04 (max 5) | 1 |
-| `ss_1v89_cold` | `duty` | failed | exit 1: duty: decide_16_0: duty 46.5896 % after the restart, 46.6161 % in its clock run | 26 |
-| `ss_1v89_hot` | `cp` | missed | mismatch_worst_pct 6.23 (max 5) | 1 |
-| `ff_1v71_cold` | `cp` | missed | mismatch_worst_pct 6.071 (max 5) | 1 |
-| `ff_1v71_cold` | `duty` | missed | code_chop_low 29 (min 4 max 27), code_chop_high 29 (min 4 max 27), code 29 (min 4 max 27) | 275 |
-| `ff_1v71_hot` | `duty` | missed | code_chop_low 0 (min 4 max 27), code_chop_high 0 (min 4 max 27), code 0 (min 4 max 27) | 154 |
-| `ff_1v89_cold` | `cp` | missed | mismatch_worst_pct 5.18 (max 5) | 1 |
-| `ff_1v89_hot` | `cp` | missed | mismatch_worst_pct 5.995 (max 5) | 1 |
-| `ff_1v89_hot` | `duty` | missed | code_chop_low 0 (min 4 max 27), code_chop_high 0 (min 4 max 27), code 0 (min 4 max 27) | 147 |
-| `ff_1v89_hot` | `vco` | missed | tuning_high 4.098 (min 4.1) | 678 |
+| `slow_cold` | `cp` | missed | mismatch_worst_pct 9.64 (max 5) | 1 |
+| `fast_hot` | `cp` | missed | mismatch_worst_pct 28.71 (max 5) | 1 |
+| `slow_rc_low` | `cp` | missed | mismatch_worst_pct 33.98 (max 5) | 1 |
+| `fast_rc_high` | `cp` | missed | mismatch_worst_pct 10.87 (max 5) | 1 |
+| `tt_1v71_cold` | `cp` | missed | mismatch_worst_pct 9.145 (max 5) | 1 |
+| `tt_1v71_hot` | `cp` | missed | mismatch_worst_pct 31.13 (max 5) | 1 |
+| `tt_1v89_cold` | `cp` | missed | mismatch_worst_pct 11.13 (max 5) | 1 |
+| `tt_1v89_hot` | `cp` | missed | mismatch_worst_pct 31.11 (max 5) | 1 |
+| `ss_1v71_cold` | `cp` | missed | mismatch_worst_pct 9.64 (max 5) | 1 |
+| `ss_1v71_hot` | `cp` | missed | mismatch_worst_pct 33.98 (max 5) | 1 |
+| `ss_1v89_cold` | `cp` | missed | mismatch_worst_pct 11.54 (max 5) | 1 |
+| `ss_1v89_hot` | `cp` | missed | mismatch_worst_pct 33.59 (max 5) | 1 |
+| `ff_1v71_cold` | `cp` | missed | mismatch_worst_pct 8.817 (max 5) | 1 |
+| `ff_1v71_hot` | `cp` | missed | mismatch_worst_pct 28.71 (max 5) | 1 |
+| `ff_1v89_cold` | `cp` | missed | mismatch_worst_pct 10.87 (max 5) | 1 |
+| `ff_1v89_hot` | `cp` | missed | mismatch_worst_pct 28.99 (max 5) | 1 |
 
 ## Worst case of each judged row
 
@@ -90,24 +78,27 @@ The figure with the least margin to its limit over the corners that printed it.
 | Bench | Row | Figure | Limit | Worst | Corner | Corners | Verdict |
 |---|---|---|---|---|---|---|---|
 | `cml_div2` |  | `out_ghz` | min 1.99 max 2.01 | 2 | `ss_1v71_hot` | 16 | pass |
-| `cp` |  | `mismatch_worst_pct` | max 5 | 6.23 | `ss_1v89_hot` | 16 | fail |
-| `cycles` | cycles_correction | `sign_errors` | max 0 | 0 | `fast_hot` | 14 | pass |
-| `cycles` | cycles_count | `count_error` | max 0 | 0 | `fast_hot` | 14 | pass |
-| `duty` |  | `code_chop_high` | min 4 max 27 | 0 | `fast_hot` | 13 | fail |
-| `duty` |  | `code_chop_low` | min 4 max 27 | 0 | `fast_hot` | 13 | fail |
-| `duty` |  | `code` | min 4 max 27 | 0 | `fast_hot` | 13 | fail |
-| `duty` | duty_trimmed | `trimmed_pct` | min 48 max 52 | 50.85 | `fast_hot` | 13 | pass |
-| `gm` | gm_margin | `ratio_min` | min 3 | 3.183 | `ss_1v71_hot` | 16 | pass |
-| `loop` | lock_corners | `hold_error_ps` | max 25 | 4.516 | `ff_1v71_cold` | 4 | pass |
-| `loop` | model_agreement | `model_error_pct` | max 20 | 17.27 | `fast_rc_high` | 4 | pass |
+| `cp` |  | `mismatch_worst_pct` | max 5 | 33.98 | `slow_rc_low` | 16 | fail |
+| `cycles` | cycles_correction | `sign_errors` | max 0 | 0 | `fast_hot` | 16 | pass |
+| `cycles` | cycles_count | `count_error` | max 0 | 0 | `fast_hot` | 16 | pass |
+| `duty` |  | `code_chop_high` | min 4 max 27 | 8 | `fast_hot` | 16 | pass |
+| `duty` |  | `code_chop_low` | min 4 max 27 | 8 | `fast_hot` | 16 | pass |
+| `duty` |  | `code` | min 4 max 27 | 8 | `fast_hot` | 16 | pass |
+| `duty` | duty_trimmed | `trimmed_pct` | min 48 max 52 | 49.43 | `fast_hot` | 16 | pass |
+| `gm` | gm_margin | `ratio_min` | min 3 | 3.135 | `ss_1v89_hot` | 16 | pass |
+| `loop` | lock_corners | `hold_error_ps` | max 25 | 22.06 | `slow_cold` | 16 | pass |
+| `loop` | model_agreement | `model_error_pct` | max 20 | 14.74 | `fast_rc_high` | 16 | pass |
+| `pump_off` |  | `vi_move_mv` | max 5 | 0.006983 | `slow_rc_low` | 16 | pass |
+| `pump_off` |  | `vp_move_mv` | max 5 | 0.3236 | `slow_rc_low` | 16 | pass |
 | `tspc_div8` |  | `ratio` | min 7.99 max 8.01 | 8 | `fast_hot` | 16 | pass |
-| `tspc_half` |  | `ratio` | min 1.99 max 2.01 | 2 | `ff_1v71_cold` | 16 | pass |
-| `varactor` |  | `bank_step_min_ff` | min 0 | 9.571 | `slow_rc_low` | 16 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | min 0 | 97.07 | `ff_1v71_cold` | 16 | pass |
-| `vco` | tuning_high | `fmax_ghz` | min 4.1 | 4.098 | `ff_1v89_hot` | 16 | fail |
-| `vco` | tuning_low | `fmin_ghz` | max 3.9 | 3.86 | `ff_1v71_cold` | 16 | pass |
-| `vi_mon` |  | `trip_high_mv` | max vdd-400 | 1237 | `ss_1v71_hot` | 16 | pass |
-| `vi_mon` |  | `trip_low_mv` | min 400 | 472 | `slow_cold` | 16 | pass |
+| `tspc_half` |  | `ratio` | min 1.99 max 2.01 | 2 | `fast_hot` | 16 | pass |
+| `varactor` |  | `bank_step_min_ff` | min 0 | 9.526 | `slow_rc_low` | 16 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | min 0 | 91.08 | `ff_1v89_cold` | 16 | pass |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | max 10 | 9.813 | `slow_rc_low` | 16 | pass |
+| `vco` | tuning_high | `fmax_ghz` | min 4.1 | 4.115 | `fast_hot` | 16 | pass |
+| `vco` | tuning_low | `fmin_ghz` | max 3.9 | 3.823 | `ff_1v71_cold` | 16 | pass |
+| `vi_mon` |  | `trip_high_mv` | max 1000 | 954.8 | `ss_1v89_hot` | 16 | pass |
+| `vi_mon` |  | `trip_low_mv` | min 200 | 247.4 | `ss_1v89_cold` | 16 | pass |
 
 ## Row benches
 
@@ -115,22 +106,22 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 | Corner | `vco.fmin_ghz` | `vco.fmax_ghz` | `vco.overlap_min_mhz` | `gm.ratio_min` | `duty.trimmed_pct` | `duty.code` | `loop.hold_error_ps` | `cycles.count_error` | `cycles.sign_errors` | `cycles.warm_error_mhz` |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `slow_cold` | 3.797 | 4.396 | 110.4 | 4.81 |  |  |  | 0 | 0 | -2.637 |
-| `fast_hot` | 3.723 | 4.163 | 125.9 | 4.005 | 50.85 | 0 | 1.628 | 0 | 0 | -1.579 |
-| `slow_rc_low` | 3.74 | 4.168 | 116.9 | 4.146 | 50.2 | 1 |  | 0 | 0 | -1.694 |
-| `fast_rc_high` | 3.726 | 4.341 | 128.8 | 5.138 | 50.3 | 31 | 1.109 | 0 | 0 | -3.334 |
-| `tt_1v71_cold` | 3.844 | 4.344 | 104.8 | 5.303 | 50.02 | 31 |  | 0 | 0 | -3.225 |
-| `tt_1v71_hot` | 3.685 | 4.218 | 130 | 3.561 | 50.33 | 5 |  | 0 | 0 | -2.446 |
-| `tt_1v89_cold` | 3.787 | 4.272 | 108.4 | 5.812 | 50.27 | 28 |  |  |  |  |
-| `tt_1v89_hot` | 3.658 | 4.155 | 113.6 | 3.927 | 50.01 | 5 |  |  |  |  |
-| `ss_1v71_cold` | 3.797 | 4.396 | 110.4 | 4.81 |  |  |  | 0 | 0 | -2.637 |
-| `ss_1v71_hot` | 3.617 | 4.257 | 134.7 | 3.183 | 50.35 | 8 |  | 0 | 0 | -2.844 |
-| `ss_1v89_cold` | 3.75 | 4.328 | 116 | 5.291 |  |  |  | 0 | 0 | -2.759 |
-| `ss_1v89_hot` | 3.603 | 4.197 | 117.6 | 3.517 | 50.25 | 9 |  | 0 | 0 | -2.619 |
-| `ff_1v71_cold` | 3.86 | 4.273 | 97.07 | 5.944 | 50.18 | 29 | 4.516 | 0 | 0 | -2.283 |
-| `ff_1v71_hot` | 3.723 | 4.163 | 125.9 | 4.005 | 50.85 | 0 | 1.628 | 0 | 0 | -1.579 |
-| `ff_1v89_cold` | 3.796 | 4.199 | 97.69 | 6.501 | 50.33 | 27 |  | 0 | 0 | -0.9105 |
-| `ff_1v89_hot` | 3.685 | 4.098 | 109.6 | 4.412 | 50.45 | 0 |  | 0 | 0 | -0.8412 |
+| `slow_cold` | 3.784 | 4.335 | 103.7 | 4.796 | 50.52 | 17 | 22.06 | 0 | 0 | -1.286 |
+| `fast_hot` | 3.695 | 4.115 | 122.7 | 4.089 | 49.43 | 8 | 1.308 | 0 | 0 | -5.28 |
+| `slow_rc_low` | 3.711 | 4.116 | 113.7 | 4.218 | 49.94 | 9 | 2.1 | 0 | 0 | -9.222 |
+| `fast_rc_high` | 3.761 | 4.353 | 114.6 | 4.734 | 50.07 | 21 | 7.479 | 0 | 0 | 0.625 |
+| `tt_1v71_cold` | 3.818 | 4.281 | 97.18 | 5.371 | 49.91 | 16 | 13.59 | 0 | 0 | -1.069 |
+| `tt_1v71_hot` | 3.667 | 4.177 | 128.4 | 3.576 | 49.59 | 10 | 2.142 | 0 | 0 | -3.166 |
+| `tt_1v89_cold` | 3.818 | 4.281 | 96.99 | 5.374 | 50 | 18 | 13.56 | 0 | 0 | -0.5831 |
+| `tt_1v89_hot` | 3.667 | 4.178 | 128.7 | 3.569 | 49.62 | 11 | 2.391 | 0 | 0 | -3.11 |
+| `ss_1v71_cold` | 3.784 | 4.335 | 103.7 | 4.796 | 50.52 | 17 | 22.06 | 0 | 0 | -1.286 |
+| `ss_1v71_hot` | 3.607 | 4.22 | 134.1 | 3.141 | 50.14 | 11 | 5.296 | 0 | 0 | -1.331 |
+| `ss_1v89_cold` | 3.785 | 4.335 | 103.5 | 4.799 | 50.12 | 17 | 20.42 | 0 | 0 | -1.003 |
+| `ss_1v89_hot` | 3.607 | 4.221 | 134.4 | 3.135 | 49.88 | 12 | 5.537 | 0 | 0 | -1.231 |
+| `ff_1v71_cold` | 3.823 | 4.207 | 91.26 | 6.088 | 50.11 | 18 | 4.128 | 0 | 0 | -0.338 |
+| `ff_1v71_hot` | 3.695 | 4.115 | 122.7 | 4.089 | 49.43 | 8 | 1.308 | 0 | 0 | -5.28 |
+| `ff_1v89_cold` | 3.823 | 4.207 | 91.08 | 6.091 | 50.32 | 20 | 2.169 | 0 | 0 | -0.3262 |
+| `ff_1v89_hot` | 3.695 | 4.117 | 123.1 | 4.078 | 49.64 | 9 | 1.55 | 0 | 0 | -4.949 |
 
 ## slow_cold
 
@@ -138,27 +129,51 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 15.87 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 111.1 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.637 |  | recorded |
-| `duty` | | | | | fail: exit 1: duty: decide_16_0: duty 43.7719 % after the restart, 43.8033 % in its clock run |
-| `duty` | duty_trimmed | `trimmed_pct` |  | min 48 max 52 | fail (no figure) |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` |  | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` |  | reported | fail (no figure) |
-| `duty` |  | `code_chop_low` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code_chop_high` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code` |  | min 4 max 27 | fail (no figure) |
-| `gm` | gm_margin | `ratio_min` | 4.81 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.797 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.396 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 110.4 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.749 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.368 |  | recorded |
-| `vco` |  | `tail_ma` | 3.059 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.102 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 92.06 |  | recorded |
-| `bias` |  | `ib_div1_ua` | 63.19 |  | recorded |
+| `cycles` | power | `power_mw` | 17.18 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 109.6 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.286 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.52 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.52 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 49.79 | reported | stretch |
+| `duty` |  | `code_chop_low` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code` | 17 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -13.8 |  | recorded |
+| `duty` |  | `input_step1_mv` | 112 |  | recorded |
+| `duty` |  | `input_step2_mv` | 42.66 |  | recorded |
+| `duty` |  | `input_step3_mv` | 13.32 |  | recorded |
+| `duty` |  | `input_step4_mv` | -1.317 |  | recorded |
+| `duty` |  | `input_step5_mv` | 13.8 |  | recorded |
+| `duty` |  | `input_step6_mv` | -112 |  | recorded |
+| `duty` |  | `input_step7_mv` | -42.42 |  | recorded |
+| `duty` |  | `input_step8_mv` | -13.32 |  | recorded |
+| `duty` |  | `input_step9_mv` | 1.317 |  | recorded |
+| `duty` |  | `polarity_errors` | 0 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
+| `duty` |  | `runs` | 21 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.796 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 22.06 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 22.06 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.889 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.869 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 361.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 49.79 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.784 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 103.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.064 |  | recorded |
+| `vco` |  | `tail_ma` | 3.148 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.091 |  | recorded |
+| `vco` |  | `pushing_code` | 10 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -409.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 96.42 |  | recorded |
+| `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 47.64 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 32.03 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 32.03 |  | recorded |
@@ -166,18 +181,23 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `bias` |  | `ib_cpi_ua` | 2.43 |  | recorded |
 | `bias` |  | `ib_det_ua` | 12.82 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 6.419 |  | recorded |
-| `bias` |  | `disabled_na` | 0.03485 |  | recorded |
-| `bias` |  | `startup_ns` | 771.2 |  | recorded |
+| `bias` |  | `disabled_na` | 0.03603 |  | recorded |
+| `bias` |  | `startup_ns` | 805.2 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 12.82 |  | recorded |
+| `bias` |  | `vref_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2025 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.17 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 52.78 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.84 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 53.17 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 57.2 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.258 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.32 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.176 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 40.08 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 30.42 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.323 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.61 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 58.3 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 75.1 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 1.198 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.66 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.668 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 41.26 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 35.53 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.435 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 50.22 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 222.3 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 854.6 |  | recorded |
@@ -189,26 +209,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.861 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 327.7 |  | recorded |
-| `cp` |  | `dn_low_ua` | 329.8 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | -0.6576 |  | recorded |
-| `cp` |  | `up_mid_ua` | 326.4 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 339.4 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -3.911 |  | recorded |
-| `cp` |  | `up_high_ua` | 321.3 |  | recorded |
-| `cp` |  | `dn_high_ua` | 340.7 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -5.861 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.0009349 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1921 |  | recorded |
-| `lf` |  | `r_kohm` | 23 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4714 |  | recorded |
-| `lf` |  | `rc_ns` | 10.84 |  | recorded |
-| `lf` |  | `cint_pf` | 45.1 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3789 |  | recorded |
-| `lf` |  | `preset_error_mv` | -15.52 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 0.9127 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 9.64 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 328.3 |  | recorded |
+| `cp` |  | `dn_low_ua` | 298.1 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 9.64 |  | recorded |
+| `cp` |  | `up_mid_ua` | 327.4 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 334.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -2.026 |  | recorded |
+| `cp` |  | `up_high_ua` | 325.9 |  | recorded |
+| `cp` |  | `dn_high_ua` | 340 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -4.232 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.000885 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.18 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.14 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0375 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 33 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.545 |  | recorded |
+| `duty_det` |  | `supply_ua` | 38.64 |  | recorded |
+| `ldo` |  | `vref_v` | 1.173 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.419 |  | recorded |
+| `ldo` |  | `dropout_mv` | 291.2 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 359.2 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 53.62 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 32.76 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 15.57 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 50.75 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.446 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 60.75 |  | recorded |
+| `ldo` |  | `enable_us` | 21.33 |  | recorded |
+| `ldo` |  | `reference_us` | 21.15 |  | recorded |
+| `ldo` |  | `step_us` | 1.605 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 89.75 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.029 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
+| `lf` |  | `r_kohm` | 19.56 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4787 |  | recorded |
+| `lf` |  | `rc_ns` | 9.366 |  | recorded |
+| `lf` |  | `cint_pf` | 46.36 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3253 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.4585 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 212.1 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 184.8 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 319.9 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 178.4 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 223.8 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 316.5 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 124.4 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 114.7 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 3.509 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -9.319 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2164 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002492 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 45.88 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.2336 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 1.834 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -9.035 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -4.222 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.17 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -8.042 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 42.25 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 392.3 |  | recorded |
@@ -217,25 +283,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.459 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 218.4 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 5.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 14.64 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 83.31 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 744.8 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 43.73 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 393.4 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 33.87 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 307.3 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 443.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 667.6 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.06 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2934 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.321 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1078 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1235 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1223 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 487.8 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 11.71 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 15.76 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3025 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1070 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.1 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 7.334 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.49 |  | recorded |
 
 ## fast_hot
 
@@ -243,66 +309,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 24.19 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 94.93 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.579 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.85 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.85 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 55.24 | reported | stretch |
-| `duty` |  | `code_chop_low` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code` | 0 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | 87.95 |  | recorded |
-| `duty` |  | `input_step1_mv` | 50.91 |  | recorded |
-| `duty` |  | `input_step2_mv` | 33.35 |  | recorded |
-| `duty` |  | `input_step3_mv` | 23.06 |  | recorded |
-| `duty` |  | `input_step4_mv` | 17.55 |  | recorded |
-| `duty` |  | `input_step5_mv` | -87.94 |  | recorded |
-| `duty` |  | `input_step6_mv` | -50.91 |  | recorded |
-| `duty` |  | `input_step7_mv` | -33.35 |  | recorded |
-| `duty` |  | `input_step8_mv` | -23.06 |  | recorded |
-| `duty` |  | `input_step9_mv` | -17.55 |  | recorded |
+| `cycles` | power | `power_mw` | 26.38 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 93.29 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -5.28 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.43 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.43 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 54.9 | reported | stretch |
+| `duty` |  | `code_chop_low` | 8 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 8 | min 4 max 27 | pass |
+| `duty` |  | `code` | 8 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 83.55 |  | recorded |
+| `duty` |  | `input_step1_mv` | -7.15 |  | recorded |
+| `duty` |  | `input_step2_mv` | 37.57 |  | recorded |
+| `duty` |  | `input_step3_mv` | 15.59 |  | recorded |
+| `duty` |  | `input_step4_mv` | 4.789 |  | recorded |
+| `duty` |  | `input_step5_mv` | -83.55 |  | recorded |
+| `duty` |  | `input_step6_mv` | 7.147 |  | recorded |
+| `duty` |  | `input_step7_mv` | -37.56 |  | recorded |
+| `duty` |  | `input_step8_mv` | -15.59 |  | recorded |
+| `duty` |  | `input_step9_mv` | -4.788 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 12 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.005 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.628 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.628 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 14.38 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 0.8542 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.089 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.308 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.308 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.465 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.005 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 4 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 396.4 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 43.32 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.723 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.163 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 125.9 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.74 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.881 |  | recorded |
-| `vco` |  | `tail_ma` | 3.456 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.061 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 105.6 |  | recorded |
+| `loop` |  | `code` | 2 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 386.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 41.32 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.115 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 122.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.588 |  | recorded |
+| `vco` |  | `tail_ma` | 3.63 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.062 |  | recorded |
+| `vco` |  | `pushing_code` | 2 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -322.6 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 112 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 87.46 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 87.46 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 49.35 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.523 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 49.33 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.522 |  | recorded |
 | `bias` |  | `ib_det_ua` | 35.12 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 17.67 |  | recorded |
-| `bias` |  | `disabled_na` | 3.476 |  | recorded |
-| `bias` |  | `startup_ns` | 233.2 |  | recorded |
-| `clk_drv` |  | `duty_in_pct` | 50.77 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 50.74 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 55.17 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 59 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.202 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.319 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.134 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 29.44 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 31.02 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.399 |  | recorded |
+| `bias` |  | `disabled_na` | 3.827 |  | recorded |
+| `bias` |  | `startup_ns` | 249.4 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 35.12 |  | recorded |
+| `bias` |  | `vref_v` | 1.183 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.3982 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.183 |  | recorded |
+| `clk_drv` |  | `duty_in_pct` | 50.78 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 43.31 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.8 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 67.98 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.702 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.28 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.606 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 32.06 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 34.14 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.537 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 49.37 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 190.6 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 952.1 |  | recorded |
@@ -314,26 +389,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 100 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 4.443 | max 5 | pass |
-| `cp` |  | `up_low_ua` | 343.5 |  | recorded |
-| `cp` |  | `dn_low_ua` | 328.6 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 4.443 |  | recorded |
-| `cp` |  | `up_mid_ua` | 341.3 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 344.5 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.9217 |  | recorded |
-| `cp` |  | `up_high_ua` | 334 |  | recorded |
-| `cp` |  | `dn_high_ua` | 348.9 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.377 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.2452 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
-| `lf` |  | `r_kohm` | 17 |  | recorded |
-| `lf` |  | `cp_pf` | 0.3983 |  | recorded |
-| `lf` |  | `rc_ns` | 6.768 |  | recorded |
-| `lf` |  | `cint_pf` | 36.83 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3204 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.7192 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 28.71 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 344.2 |  | recorded |
+| `cp` |  | `dn_low_ua` | 257.8 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 28.71 |  | recorded |
+| `cp` |  | `up_mid_ua` | 343.1 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 335.5 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 2.233 |  | recorded |
+| `cp` |  | `up_high_ua` | 340.2 |  | recorded |
+| `cp` |  | `dn_high_ua` | 346.5 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -1.824 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.02574 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.007503 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0275 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 21 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.158 |  | recorded |
+| `duty_det` |  | `supply_ua` | 42.95 |  | recorded |
+| `ldo` |  | `vref_v` | 1.183 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.433 |  | recorded |
+| `ldo` |  | `dropout_mv` | 277.5 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 755.6 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 51.08 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 31.48 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 13.22 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 57.13 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.369 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 56.25 |  | recorded |
+| `ldo` |  | `enable_us` | 18.17 |  | recorded |
+| `ldo` |  | `reference_us` | 18.06 |  | recorded |
+| `ldo` |  | `step_us` | 1.349 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 96.64 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 2.323 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
+| `lf` |  | `r_kohm` | 14.45 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4053 |  | recorded |
+| `lf` |  | `rc_ns` | 5.858 |  | recorded |
+| `lf` |  | `cint_pf` | 38.25 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2341 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2867 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 170.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 156.2 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 268.5 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 135.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 171.3 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 277.7 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 147.7 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 147.2 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 8.523 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -21.66 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2907 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005397 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.42 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1655 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 10.81 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.48 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -18.02 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3787 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.837 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312.1 |  | recorded |
@@ -342,25 +463,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.714 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 152.7 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 9.957 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 110.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 990.1 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 91.68 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 822.7 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 65.67 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 589.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 564 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 720.3 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.9 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3352 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.114 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1092 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 489.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 15.46 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 17.05 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3534 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.068 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1093 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 19.29 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 10.99 |  | recorded |
 
 ## slow_rc_low
 
@@ -368,58 +489,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 24.24 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 102.8 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.694 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.2 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.2 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 54.13 | reported | stretch |
-| `duty` |  | `code_chop_low` | 1 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 1 | min 4 max 27 | fail |
-| `duty` |  | `code` | 1 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | 65.86 |  | recorded |
-| `duty` |  | `input_step1_mv` | 30.45 |  | recorded |
-| `duty` |  | `input_step2_mv` | 13.58 |  | recorded |
-| `duty` |  | `input_step3_mv` | 3.518 |  | recorded |
-| `duty` |  | `input_step4_mv` | -1.888 |  | recorded |
-| `duty` |  | `input_step5_mv` | -65.85 |  | recorded |
-| `duty` |  | `input_step6_mv` | -30.44 |  | recorded |
-| `duty` |  | `input_step7_mv` | -13.57 |  | recorded |
-| `duty` |  | `input_step8_mv` | -3.514 |  | recorded |
-| `duty` |  | `input_step9_mv` | 1.884 |  | recorded |
+| `cycles` | power | `power_mw` | 26.63 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 101.4 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -9.222 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.94 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.94 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 56.01 | reported | stretch |
+| `duty` |  | `code_chop_low` | 9 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 9 | min 4 max 27 | pass |
+| `duty` |  | `code` | 9 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 98.59 |  | recorded |
+| `duty` |  | `input_step1_mv` | -15.99 |  | recorded |
+| `duty` |  | `input_step2_mv` | 37.75 |  | recorded |
+| `duty` |  | `input_step3_mv` | 11.48 |  | recorded |
+| `duty` |  | `input_step4_mv` | -2.903 |  | recorded |
+| `duty` |  | `input_step5_mv` | -98.59 |  | recorded |
+| `duty` |  | `input_step6_mv` | 15.99 |  | recorded |
+| `duty` |  | `input_step7_mv` | -37.73 |  | recorded |
+| `duty` |  | `input_step8_mv` | -11.48 |  | recorded |
+| `duty` |  | `input_step9_mv` | 2.899 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.146 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.74 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.168 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 116.9 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.739 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.748 |  | recorded |
-| `vco` |  | `tail_ma` | 3.72 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.143 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 112.8 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.218 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 2.1 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 2.1 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 7.818 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.179 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 3 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 368.2 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 40.6 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.711 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.116 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 113.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.579 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 9.813 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.334 |  | recorded |
+| `vco` |  | `tail_ma` | 3.917 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.142 |  | recorded |
+| `vco` |  | `pushing_code` | 3 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -305.7 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 9.813 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 10.51 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 121 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 142.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 128.9 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 94.56 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 94.56 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 49.34 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.487 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 49.33 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.486 |  | recorded |
 | `bias` |  | `ib_det_ua` | 37.95 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 19.09 |  | recorded |
-| `bias` |  | `disabled_na` | 3.373 |  | recorded |
-| `bias` |  | `startup_ns` | 272 |  | recorded |
+| `bias` |  | `disabled_na` | 3.724 |  | recorded |
+| `bias` |  | `startup_ns` | 270.6 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 37.95 |  | recorded |
+| `bias` |  | `vref_v` | 1.193 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2029 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.178 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.193 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51.01 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.09 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.21 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.08 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.14 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.2964 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.128 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 33.35 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 31.76 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.187 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 40.22 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.32 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 70.62 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 1.168 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.52 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.772 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 36.01 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 36.3 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.364 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 50.58 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 234.4 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 928.6 |  | recorded |
@@ -431,26 +569,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 150 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.04 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 339.9 |  | recorded |
-| `cp` |  | `dn_low_ua` | 323.2 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 5.04 |  | recorded |
-| `cp` |  | `up_mid_ua` | 338.2 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 340 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.5377 |  | recorded |
-| `cp` |  | `up_high_ua` | 329 |  | recorded |
-| `cp` |  | `dn_high_ua` | 343 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.17 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.02643 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
-| `lf` |  | `r_kohm` | 17 |  | recorded |
-| `lf` |  | `cp_pf` | 0.3962 |  | recorded |
-| `lf` |  | `rc_ns` | 6.733 |  | recorded |
-| `lf` |  | `cint_pf` | 36.47 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3455 |  | recorded |
-| `lf` |  | `preset_error_mv` | -2.051 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 33.98 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 340.4 |  | recorded |
+| `cp` |  | `dn_low_ua` | 241.6 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 33.98 |  | recorded |
+| `cp` |  | `up_mid_ua` | 339.6 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 331.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 2.548 |  | recorded |
+| `cp` |  | `up_high_ua` | 337.1 |  | recorded |
+| `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 21 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.952 |  | recorded |
+| `duty_det` |  | `supply_ua` | 41.29 |  | recorded |
+| `ldo` |  | `vref_v` | 1.193 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.446 |  | recorded |
+| `ldo` |  | `dropout_mv` | 264.5 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 803.4 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 65.42 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 31.68 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 12.45 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 59.33 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.355 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 56.27 |  | recorded |
+| `ldo` |  | `enable_us` | 17.72 |  | recorded |
+| `ldo` |  | `reference_us` | 17.56 |  | recorded |
+| `ldo` |  | `step_us` | 1.338 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 98.97 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 2.468 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
+| `lf` |  | `r_kohm` | 14.45 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4036 |  | recorded |
+| `lf` |  | `rc_ns` | 5.832 |  | recorded |
+| `lf` |  | `cint_pf` | 37.99 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2448 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2621 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 240.2 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 223.6 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 337 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 206.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 242.2 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 343.2 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 127.8 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 129.8 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 8.346 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -23.22 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.3236 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.006983 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.18 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1625 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 11.41 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.051 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -22.45 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.03916 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 5.972 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 45.82 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 420.3 |  | recorded |
@@ -459,25 +643,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.877 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 240.9 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 9.571 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 107.8 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 968.4 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 87.64 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 786.7 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 61.6 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 553.8 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 559.9 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 710.2 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.55 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3612 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.115 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1150 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 488.5 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 14.92 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 16.44 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 9.526 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 562.6 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 711.8 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.35 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3813 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.067 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1147 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 935.5 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 18.21 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.2 |  | recorded |
 
 ## fast_rc_high
 
@@ -485,66 +669,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 18.71 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 98.43 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -3.334 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.3 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.3 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 47.04 | reported | stretch |
-| `duty` |  | `code_chop_low` | 31 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 31 | min 4 max 27 | fail |
-| `duty` |  | `code` | 31 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | -64.69 |  | recorded |
-| `duty` |  | `input_step1_mv` | -31.53 |  | recorded |
-| `duty` |  | `input_step2_mv` | -14.58 |  | recorded |
-| `duty` |  | `input_step3_mv` | -6.344 |  | recorded |
-| `duty` |  | `input_step4_mv` | -2.478 |  | recorded |
-| `duty` |  | `input_step5_mv` | 64.7 |  | recorded |
-| `duty` |  | `input_step6_mv` | 31.52 |  | recorded |
-| `duty` |  | `input_step7_mv` | 14.57 |  | recorded |
-| `duty` |  | `input_step8_mv` | 6.341 |  | recorded |
-| `duty` |  | `input_step9_mv` | 2.476 |  | recorded |
+| `cycles` | power | `power_mw` | 19.38 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 95.59 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | 0.625 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.07 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.07 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 47.68 | reported | stretch |
+| `duty` |  | `code_chop_low` | 21 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 21 | min 4 max 27 | pass |
+| `duty` |  | `code` | 21 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -52.11 |  | recorded |
+| `duty` |  | `input_step1_mv` | 24.2 |  | recorded |
+| `duty` |  | `input_step2_mv` | -16.95 |  | recorded |
+| `duty` |  | `input_step3_mv` | 1.972 |  | recorded |
+| `duty` |  | `input_step4_mv` | -7.81 |  | recorded |
+| `duty` |  | `input_step5_mv` | 52.1 |  | recorded |
+| `duty` |  | `input_step6_mv` | -24.19 |  | recorded |
+| `duty` |  | `input_step7_mv` | 16.95 |  | recorded |
+| `duty` |  | `input_step8_mv` | -1.97 |  | recorded |
+| `duty` |  | `input_step9_mv` | 7.809 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
-| `duty` |  | `runs` | 18 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.138 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.109 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.109 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 17.27 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.78 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
+| `duty` |  | `runs` | 21 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.734 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 7.479 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 7.479 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 14.74 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.822 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 9 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 439.9 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 48.34 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.726 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.341 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 128.8 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.929 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.073 |  | recorded |
-| `vco` |  | `tail_ma` | 3.183 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.087 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 95.43 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 393.7 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 53.36 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.761 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.353 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 114.6 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.501 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.329 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.077 |  | recorded |
+| `vco` |  | `tail_ma` | 2.936 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.027 |  | recorded |
+| `vco` |  | `pushing_code` | 9 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -286.3 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.329 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 1.019 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 90.02 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 61.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 46.41 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 31.17 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 31.17 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 40.31 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 2.817 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 40.3 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 2.816 |  | recorded |
 | `bias` |  | `ib_det_ua` | 12.5 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 6.279 |  | recorded |
-| `bias` |  | `disabled_na` | 0.048 |  | recorded |
-| `bias` |  | `startup_ns` | 623.8 |  | recorded |
+| `bias` |  | `disabled_na` | 0.053 |  | recorded |
+| `bias` |  | `startup_ns` | 718.1 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 12.5 |  | recorded |
+| `bias` |  | `vref_v` | 1.169 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.1981 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.169 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.161 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.3 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.29 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 55.74 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.272 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.273 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.156 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 26.02 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 22.51 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.248 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.34 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 52.67 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 61.6 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.53 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 0.8 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.43 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 27.06 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 26.17 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.355 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 47.94 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 165.7 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 946.2 |  | recorded |
@@ -556,26 +749,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.18 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 341.6 |  | recorded |
-| `cp` |  | `dn_low_ua` | 334.7 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 2.015 |  | recorded |
-| `cp` |  | `up_mid_ua` | 340.2 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 349.2 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -2.605 |  | recorded |
-| `cp` |  | `up_high_ua` | 334.7 |  | recorded |
-| `cp` |  | `dn_high_ua` | 352.5 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -5.18 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.001219 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2348 |  | recorded |
-| `lf` |  | `r_kohm` | 23 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4812 |  | recorded |
-| `lf` |  | `rc_ns` | 11.07 |  | recorded |
-| `lf` |  | `cint_pf` | 45.89 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3597 |  | recorded |
-| `lf` |  | `preset_error_mv` | -2.883 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 1.11 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 10.87 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 342.1 |  | recorded |
+| `cp` |  | `dn_low_ua` | 306.9 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 10.87 |  | recorded |
+| `cp` |  | `up_mid_ua` | 341.3 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 339.3 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 0.5917 |  | recorded |
+| `cp` |  | `up_high_ua` | 340.2 |  | recorded |
+| `cp` |  | `dn_high_ua` | 349.3 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -2.639 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.000877 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 33 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.03 |  | recorded |
+| `duty_det` |  | `supply_ua` | 42.98 |  | recorded |
+| `ldo` |  | `vref_v` | 1.169 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.415 |  | recorded |
+| `ldo` |  | `dropout_mv` | 475.2 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 349.1 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 56.44 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 34.27 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 16.46 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 46.53 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.442 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 59.76 |  | recorded |
+| `ldo` |  | `enable_us` | 21.45 |  | recorded |
+| `ldo` |  | `reference_us` | 21.46 |  | recorded |
+| `ldo` |  | `step_us` | 1.618 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 89.73 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.939 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
+| `lf` |  | `r_kohm` | 19.56 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4816 |  | recorded |
+| `lf` |  | `rc_ns` | 9.422 |  | recorded |
+| `lf` |  | `cint_pf` | 46.65 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3119 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.1291 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 124.3 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 104.9 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 229.6 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 94.13 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 130 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 231.3 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 158.9 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 167.9 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 4.152 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -10.5 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.1913 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002036 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 47.01 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.281 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 3.506 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 7.958 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -6.6 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 6.537 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.713 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.37 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 250.9 |  | recorded |
@@ -584,25 +823,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.041 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 110 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 15.05 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 106 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 950.9 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 64.69 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 578.2 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 37.23 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 336.3 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 482.6 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 714 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.67 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3054 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.246 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1091 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 522 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1367 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1350 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 541.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 16.83 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 19.14 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 15.1 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 445.2 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 675.5 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 16.23 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2822 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.285 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1027 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.8 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 942.5 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 11.31 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.3 |  | recorded |
 
 ## tt_1v71_cold
 
@@ -610,58 +849,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 17.46 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 100.5 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -3.225 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.02 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.02 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 46.34 | reported | stretch |
-| `duty` |  | `code_chop_low` | 31 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 31 | min 4 max 27 | fail |
-| `duty` |  | `code` | 31 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | -71.28 |  | recorded |
-| `duty` |  | `input_step1_mv` | -37.4 |  | recorded |
-| `duty` |  | `input_step2_mv` | -20.14 |  | recorded |
-| `duty` |  | `input_step3_mv` | -11.89 |  | recorded |
-| `duty` |  | `input_step4_mv` | -8.081 |  | recorded |
-| `duty` |  | `input_step5_mv` | 71.47 |  | recorded |
-| `duty` |  | `input_step6_mv` | 37.43 |  | recorded |
-| `duty` |  | `input_step7_mv` | 20.16 |  | recorded |
-| `duty` |  | `input_step8_mv` | 11.9 |  | recorded |
-| `duty` |  | `input_step9_mv` | 8.078 |  | recorded |
+| `cycles` | power | `power_mw` | 18.94 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 97.87 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.069 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.91 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.91 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 49.91 | reported | stretch |
+| `duty` |  | `code_chop_low` | 16 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 16 | min 4 max 27 | pass |
+| `duty` |  | `code` | 16 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -9.99 |  | recorded |
+| `duty` |  | `input_step1_mv` | 92.83 |  | recorded |
+| `duty` |  | `input_step2_mv` | 36.91 |  | recorded |
+| `duty` |  | `input_step3_mv` | 12.88 |  | recorded |
+| `duty` |  | `input_step4_mv` | 1.012 |  | recorded |
+| `duty` |  | `input_step5_mv` | 9.99 |  | recorded |
+| `duty` |  | `input_step6_mv` | -92.83 |  | recorded |
+| `duty` |  | `input_step7_mv` | -36.91 |  | recorded |
+| `duty` |  | `input_step8_mv` | -12.88 |  | recorded |
+| `duty` |  | `input_step9_mv` | -1.005 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
-| `duty` |  | `runs` | 18 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.303 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.844 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.344 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 104.8 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.748 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 1.715 |  | recorded |
-| `vco` |  | `tail_ma` | 3.333 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.15 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 101.4 |  | recorded |
+| `duty` |  | `runs` | 21 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 5.371 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 13.59 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 13.59 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 10.64 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.003 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 329.8 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 44.75 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.818 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.281 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 97.18 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.56 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.035 | max 10 | pass |
+| `vco` |  | `startup_ns` | 1.554 |  | recorded |
+| `vco` |  | `tail_ma` | 3.464 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.146 |  | recorded |
+| `vco` |  | `pushing_code` | 9 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -361.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.035 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.4846 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 106.2 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 75.52 |  | recorded |
-| `bias` |  | `ib_div2_ua` | 56.98 |  | recorded |
+| `bias` |  | `ib_div2_ua` | 56.99 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 38.35 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 38.35 |  | recorded |
 | `bias` |  | `ib_cpp_ua` | 41.86 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 2.804 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 2.803 |  | recorded |
 | `bias` |  | `ib_det_ua` | 15.37 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 7.71 |  | recorded |
-| `bias` |  | `disabled_na` | 0.03531 |  | recorded |
-| `bias` |  | `startup_ns` | 568.1 |  | recorded |
+| `bias` |  | `disabled_na` | 0.03667 |  | recorded |
+| `bias` |  | `startup_ns` | 588.8 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 15.37 |  | recorded |
+| `bias` |  | `vref_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.1903 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.175 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 52.2 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.21 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.58 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.44 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.35 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.35 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.2 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 31.6 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 25.03 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.217 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.1 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 55.61 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 69.2 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.834 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.26 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.6 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 32.78 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 29.35 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.328 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 48.96 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 204.2 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 864.5 |  | recorded |
@@ -673,26 +929,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 200 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.833 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 329.4 |  | recorded |
-| `cp` |  | `dn_low_ua` | 331.1 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | -0.5038 |  | recorded |
-| `cp` |  | `up_mid_ua` | 328.2 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 341.6 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -3.996 |  | recorded |
-| `cp` |  | `up_high_ua` | 323.8 |  | recorded |
-| `cp` |  | `dn_high_ua` | 343.3 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -5.833 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.0009655 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1921 |  | recorded |
-| `lf` |  | `r_kohm` | 20.01 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4206 |  | recorded |
-| `lf` |  | `rc_ns` | 8.415 |  | recorded |
-| `lf` |  | `cint_pf` | 40.48 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3655 |  | recorded |
-| `lf` |  | `preset_error_mv` | -6.311 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 0.9126 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 9.145 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 330.1 |  | recorded |
+| `cp` |  | `dn_low_ua` | 301.2 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 9.145 |  | recorded |
+| `cp` |  | `up_mid_ua` | 329.1 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 335.4 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -1.894 |  | recorded |
+| `cp` |  | `up_high_ua` | 327.7 |  | recorded |
+| `cp` |  | `dn_high_ua` | 342.3 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -4.372 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.0008196 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.04 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.007497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 27 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.037 |  | recorded |
+| `duty_det` |  | `supply_ua` | 40.14 |  | recorded |
+| `ldo` |  | `vref_v` | 1.173 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.419 |  | recorded |
+| `ldo` |  | `dropout_mv` | 290.7 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 418 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 54.3 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 32.79 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 16.03 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 51.73 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.628 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 60.6 |  | recorded |
+| `ldo` |  | `enable_us` | 19.15 |  | recorded |
+| `ldo` |  | `reference_us` | 19 |  | recorded |
+| `ldo` |  | `step_us` | 1.413 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 84.53 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.976 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.05789 |  | recorded |
+| `lf` |  | `r_kohm` | 17.01 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4287 |  | recorded |
+| `lf` |  | `rc_ns` | 7.294 |  | recorded |
+| `lf` |  | `cint_pf` | 42.22 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2692 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2957 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 176.4 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 151.8 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 283 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 143.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 185.6 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 281.8 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 141.4 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 135.5 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 3.232 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -8.358 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2433 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002669 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.01 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.01574 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 2.846 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -0.5408 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -5.421 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -5.399 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -0.6476 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 41.98 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 328 |  | recorded |
@@ -701,24 +1003,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.362 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 159.7 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 12.32 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 86.68 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 775.1 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 45.66 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 410.2 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 34.12 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 309.3 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 442.6 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 631.9 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 13.65 |  | recorded |
-| `vco_tank` | | | | | fail: timed out after 3600 s |
-| `vco_tank` |  | `tail_ua` | 3193 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1235 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1223 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 488.1 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 11.74 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 15.97 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 12.31 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 107.3 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 962.7 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 62.46 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 374.9 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.52 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 322.5 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 445 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 633.4 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 13.44 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3328 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.268 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1137 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 952.8 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 945 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 7.859 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.49 |  | recorded |
 
 ## tt_1v71_hot
 
@@ -726,58 +1029,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 21.09 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 98.23 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.446 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.33 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.33 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 53.15 | reported | stretch |
-| `duty` |  | `code_chop_low` | 4 | min 4 max 27 | pass |
-| `duty` |  | `code_chop_high` | 5 | min 4 max 27 | pass |
-| `duty` |  | `code` | 5 | min 4 max 27 | pass |
-| `duty` |  | `input_step0_mv` | 49.05 |  | recorded |
-| `duty` |  | `input_step1_mv` | 12.79 |  | recorded |
-| `duty` |  | `input_step2_mv` | -4.456 |  | recorded |
-| `duty` |  | `input_step3_mv` | 5.61 |  | recorded |
-| `duty` |  | `input_step4_mv` | 0.4667 |  | recorded |
-| `duty` |  | `input_step5_mv` | -49.04 |  | recorded |
-| `duty` |  | `input_step6_mv` | -12.79 |  | recorded |
-| `duty` |  | `input_step7_mv` | 4.454 |  | recorded |
-| `duty` |  | `input_step8_mv` | -5.608 |  | recorded |
-| `duty` |  | `input_step9_mv` | -0.4643 |  | recorded |
+| `cycles` | power | `power_mw` | 22.86 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 96.35 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -3.166 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.59 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.59 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 54.13 | reported | stretch |
+| `duty` |  | `code_chop_low` | 10 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 10 | min 4 max 27 | pass |
+| `duty` |  | `code` | 10 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 66.47 |  | recorded |
+| `duty` |  | `input_step1_mv` | -33.87 |  | recorded |
+| `duty` |  | `input_step2_mv` | 14.5 |  | recorded |
+| `duty` |  | `input_step3_mv` | -9.103 |  | recorded |
+| `duty` |  | `input_step4_mv` | 3.341 |  | recorded |
+| `duty` |  | `input_step5_mv` | -66.47 |  | recorded |
+| `duty` |  | `input_step6_mv` | 33.86 |  | recorded |
+| `duty` |  | `input_step7_mv` | -14.5 |  | recorded |
+| `duty` |  | `input_step8_mv` | 9.101 |  | recorded |
+| `duty` |  | `input_step9_mv` | -3.339 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.561 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.685 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.218 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 130 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.741 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 3.436 |  | recorded |
-| `vco` |  | `tail_ma` | 3.077 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.003 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 93.18 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.576 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 2.142 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 2.142 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 7.983 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.803 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 4 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 426.8 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 45.3 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.667 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.177 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 128.4 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.509 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.124 | max 10 | pass |
+| `vco` |  | `startup_ns` | 3.084 |  | recorded |
+| `vco` |  | `tail_ma` | 3.182 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9951 |  | recorded |
+| `vco` |  | `pushing_code` | 4 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -366.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.124 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.963 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 98.03 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 122.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 98.97 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 67.71 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 67.71 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 41.96 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 2.992 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 41.95 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 2.991 |  | recorded |
 | `bias` |  | `ib_det_ua` | 27.16 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 13.65 |  | recorded |
-| `bias` |  | `disabled_na` | 3.417 |  | recorded |
-| `bias` |  | `startup_ns` | 310.3 |  | recorded |
-| `clk_drv` |  | `duty_in_pct` | 50.91 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.85 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 53.16 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.98 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.202 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.3104 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.146 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 32.99 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 31.95 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.43 |  | recorded |
+| `bias` |  | `disabled_na` | 3.767 |  | recorded |
+| `bias` |  | `startup_ns` | 300.1 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 27.16 |  | recorded |
+| `bias` |  | `vref_v` | 1.175 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.3034 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.175 |  | recorded |
+| `clk_drv` |  | `duty_in_pct` | 50.9 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 41.54 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.07 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 68.4 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.886 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.38 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.666 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 35.53 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 36 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.592 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 50.06 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 205.5 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 931.5 |  | recorded |
@@ -789,26 +1109,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 200 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 200 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 4.629 | max 5 | pass |
-| `cp` |  | `up_low_ua` | 341.7 |  | recorded |
-| `cp` |  | `dn_low_ua` | 326.2 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 4.629 |  | recorded |
-| `cp` |  | `up_mid_ua` | 339.8 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 342.4 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.7726 |  | recorded |
-| `cp` |  | `up_high_ua` | 331.8 |  | recorded |
-| `cp` |  | `dn_high_ua` | 346 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.19 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.05962 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
-| `lf` |  | `r_kohm` | 19.99 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4458 |  | recorded |
-| `lf` |  | `rc_ns` | 8.913 |  | recorded |
-| `lf` |  | `cint_pf` | 41.01 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3611 |  | recorded |
-| `lf` |  | `preset_error_mv` | -3.546 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 31.13 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 342.3 |  | recorded |
+| `cp` |  | `dn_low_ua` | 250.1 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 31.13 |  | recorded |
+| `cp` |  | `up_mid_ua` | 341.4 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 333.5 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 2.336 |  | recorded |
+| `cp` |  | `up_high_ua` | 338.7 |  | recorded |
+| `cp` |  | `dn_high_ua` | 344.1 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -1.584 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01849 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.007503 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 27 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.889 |  | recorded |
+| `duty_det` |  | `supply_ua` | 41.43 |  | recorded |
+| `ldo` |  | `vref_v` | 1.175 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.423 |  | recorded |
+| `ldo` |  | `dropout_mv` | 287.3 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 603.3 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 50.83 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 31.53 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 12.98 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 55.08 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.201 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 56.25 |  | recorded |
+| `ldo` |  | `enable_us` | 20.83 |  | recorded |
+| `ldo` |  | `reference_us` | 20.71 |  | recorded |
+| `ldo` |  | `step_us` | 1.573 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 101.9 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.991 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.1101 |  | recorded |
+| `lf` |  | `r_kohm` | 17 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4527 |  | recorded |
+| `lf` |  | `rc_ns` | 7.696 |  | recorded |
+| `lf` |  | `cint_pf` | 42.01 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2957 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.0575 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.77 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 201.4 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 186.1 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 298.8 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 167.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 202.7 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 306.6 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 136.2 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 137.6 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 7.669 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -20.57 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2392 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005655 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.24 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2115 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 7.003 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 5.827 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -14.55 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.4522 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.588 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 358.1 |  | recorded |
@@ -817,83 +1183,101 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.138 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 196.7 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 11.97 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 109 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 979.4 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 89.68 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 804.8 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 63.6 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 571.4 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 563.9 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 750.9 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 14.12 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2985 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.114 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1021 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 489.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 15.47 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 17.07 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 11.93 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 115.4 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1038 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 100.2 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 765.2 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 45.98 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 414.9 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.6 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 752.3 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 13.93 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3098 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.078 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1012 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.8 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.5 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 19.24 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.13 |  | recorded |
 
 ## tt_1v89_cold
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
-| `cycles` | | | | | fail: exit 1: tomvara.spice.SimulationError: cycles_seed: Error: 2.72329e+183, 2 out of range for ^ (see /work/wt/vertex/build/run/cycles/tt_1v89_cold/cycles_seed.log) |
-| `cycles` | cycles_count | `count_error` |  | max 0 | fail (no figure) |
-| `cycles` | cycles_correction | `sign_errors` |  | max 0 | fail (no figure) |
-| `cycles` | power | `power_mw` |  | max 40 | sign-off corners only |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.27 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.27 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 47.36 | reported | stretch |
-| `duty` |  | `code_chop_low` | 28 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 28 | min 4 max 27 | fail |
-| `duty` |  | `code` | 28 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | -58.22 |  | recorded |
-| `duty` |  | `input_step1_mv` | -21.6 |  | recorded |
-| `duty` |  | `input_step2_mv` | -2.949 |  | recorded |
-| `duty` |  | `input_step3_mv` | 6.03 |  | recorded |
-| `duty` |  | `input_step4_mv` | 1.286 |  | recorded |
-| `duty` |  | `input_step5_mv` | 58.24 |  | recorded |
-| `duty` |  | `input_step6_mv` | 21.61 |  | recorded |
-| `duty` |  | `input_step7_mv` | 2.941 |  | recorded |
-| `duty` |  | `input_step8_mv` | -6.02 |  | recorded |
-| `duty` |  | `input_step9_mv` | -1.281 |  | recorded |
+| `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
+| `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
+| `cycles` | power | `power_mw` | 22.12 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.71 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.5831 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 48.86 | reported | stretch |
+| `duty` |  | `code_chop_low` | 18 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 18 | min 4 max 27 | pass |
+| `duty` |  | `code` | 18 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -30 |  | recorded |
+| `duty` |  | `input_step1_mv` | 64.06 |  | recorded |
+| `duty` |  | `input_step2_mv` | 13.27 |  | recorded |
+| `duty` |  | `input_step3_mv` | -8.749 |  | recorded |
+| `duty` |  | `input_step4_mv` | 1.948 |  | recorded |
+| `duty` |  | `input_step5_mv` | 30.01 |  | recorded |
+| `duty` |  | `input_step6_mv` | -64.05 |  | recorded |
+| `duty` |  | `input_step7_mv` | -13.26 |  | recorded |
+| `duty` |  | `input_step8_mv` | 8.747 |  | recorded |
+| `duty` |  | `input_step9_mv` | -1.94 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.812 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.787 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.272 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 108.4 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.929 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 1.479 |  | recorded |
-| `vco` |  | `tail_ma` | 3.756 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.218 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 112.3 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 5.374 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 13.56 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 13.56 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.482 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.574 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 329.3 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 44.68 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.818 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.281 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 96.99 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.562 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.035 | max 10 | pass |
+| `vco` |  | `startup_ns` | 1.459 |  | recorded |
+| `vco` |  | `tail_ma` | 3.468 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.147 |  | recorded |
+| `vco` |  | `pushing_code` | 9 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -228.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.035 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.4846 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 106.3 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 78.18 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 58.91 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 39.59 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 39.59 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 46.35 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.209 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 46.34 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.208 |  | recorded |
 | `bias` |  | `ib_det_ua` | 15.86 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 7.954 |  | recorded |
-| `bias` |  | `disabled_na` | 0.048 |  | recorded |
-| `bias` |  | `startup_ns` | 468 |  | recorded |
+| `bias` |  | `disabled_na` | 0.05201 |  | recorded |
+| `bias` |  | `startup_ns` | 543.7 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 15.86 |  | recorded |
+| `bias` |  | `vref_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.1903 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.175 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51.59 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.54 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.98 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.8 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.344 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.344 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.184 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 26.81 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 22.4 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.01 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 44.84 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.05 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 65.18 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.686 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.02 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.522 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 27.9 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 26.06 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.164 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 48.01 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 185.4 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 946.6 |  | recorded |
@@ -905,26 +1289,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 200 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 4.783 | max 5 | pass |
-| `cp` |  | `up_low_ua` | 340.1 |  | recorded |
-| `cp` |  | `dn_low_ua` | 333.8 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 1.885 |  | recorded |
-| `cp` |  | `up_mid_ua` | 339 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 347.6 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -2.514 |  | recorded |
-| `cp` |  | `up_high_ua` | 333.7 |  | recorded |
-| `cp` |  | `dn_high_ua` | 350 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.783 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.001197 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2348 |  | recorded |
-| `lf` |  | `r_kohm` | 20 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4281 |  | recorded |
-| `lf` |  | `rc_ns` | 8.561 |  | recorded |
-| `lf` |  | `cint_pf` | 41.18 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3357 |  | recorded |
-| `lf` |  | `preset_error_mv` | -1.202 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 1.111 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 11.13 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 340.6 |  | recorded |
+| `cp` |  | `dn_low_ua` | 304.7 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 11.13 |  | recorded |
+| `cp` |  | `up_mid_ua` | 339.9 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 338.3 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 0.4812 |  | recorded |
+| `cp` |  | `up_high_ua` | 339 |  | recorded |
+| `cp` |  | `dn_high_ua` | 347.7 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -2.542 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.0009499 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 48.98 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 27 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.037 |  | recorded |
+| `duty_det` |  | `supply_ua` | 43.2 |  | recorded |
+| `ldo` |  | `vref_v` | 1.173 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.42 |  | recorded |
+| `ldo` |  | `dropout_mv` | 470.4 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 426.3 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 56.71 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 35.02 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 16.91 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 49.54 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.67 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 59.5 |  | recorded |
+| `ldo` |  | `enable_us` | 18.85 |  | recorded |
+| `ldo` |  | `reference_us` | 18.76 |  | recorded |
+| `ldo` |  | `step_us` | 1.391 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 81.68 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.939 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.05789 |  | recorded |
+| `lf` |  | `r_kohm` | 17.01 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4287 |  | recorded |
+| `lf` |  | `rc_ns` | 7.294 |  | recorded |
+| `lf` |  | `cint_pf` | 42.52 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2572 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3542 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 146.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 125.4 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 252.7 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 117.1 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 154.4 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 252.3 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 142.5 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 150.9 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 2.207 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -5.887 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2839 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003094 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.76 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.07612 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 2.603 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 1.951 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -4.807 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.732 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 3.041 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.21 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 280.4 |  | recorded |
@@ -933,83 +1363,101 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.133 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 134.2 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 8 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 12.29 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 103.8 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 930.3 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 61.39 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 549 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 36.38 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 328.9 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 477.7 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 667.3 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 13.82 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3612 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.234 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1214 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 522 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1367 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1351 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 540.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 16.21 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 18.17 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 12.31 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 107.3 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 962.7 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 62.46 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 374.9 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.52 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 322.5 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 445 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 633.4 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 13.44 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3331 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.265 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1138 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 954 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 945.2 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 8.776 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.41 |  | recorded |
 
 ## tt_1v89_hot
 
 | Bench | Row | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
-| `cycles` | | | | | fail: exit 1: tomvara.spice.SimulationError: cycles_seed: Error: 2.72329e+183, 2 out of range for ^ (see /work/wt/vertex/build/run/cycles/tt_1v89_hot/cycles_seed.log) |
-| `cycles` | cycles_count | `count_error` |  | max 0 | fail (no figure) |
-| `cycles` | cycles_correction | `sign_errors` |  | max 0 | fail (no figure) |
-| `cycles` | power | `power_mw` |  | max 40 | sign-off corners only |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.01 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.01 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 52.9 | reported | stretch |
-| `duty` |  | `code_chop_low` | 5 | min 4 max 27 | pass |
-| `duty` |  | `code_chop_high` | 5 | min 4 max 27 | pass |
-| `duty` |  | `code` | 5 | min 4 max 27 | pass |
-| `duty` |  | `input_step0_mv` | 49.34 |  | recorded |
-| `duty` |  | `input_step1_mv` | 8.493 |  | recorded |
-| `duty` |  | `input_step2_mv` | -11.21 |  | recorded |
-| `duty` |  | `input_step3_mv` | 0.4721 |  | recorded |
-| `duty` |  | `input_step4_mv` | -5.483 |  | recorded |
-| `duty` |  | `input_step5_mv` | -49.33 |  | recorded |
-| `duty` |  | `input_step6_mv` | -8.491 |  | recorded |
-| `duty` |  | `input_step7_mv` | 11.21 |  | recorded |
-| `duty` |  | `input_step8_mv` | -0.4695 |  | recorded |
-| `duty` |  | `input_step9_mv` | 5.481 |  | recorded |
+| `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
+| `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
+| `cycles` | power | `power_mw` | 27.08 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.62 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -3.11 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.62 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.62 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 53 | reported | stretch |
+| `duty` |  | `code_chop_low` | 11 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 11 | min 4 max 27 | pass |
+| `duty` |  | `code` | 11 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 51.74 |  | recorded |
+| `duty` |  | `input_step1_mv` | -47.22 |  | recorded |
+| `duty` |  | `input_step2_mv` | 0.8049 |  | recorded |
+| `duty` |  | `input_step3_mv` | -22.5 |  | recorded |
+| `duty` |  | `input_step4_mv` | -10.16 |  | recorded |
+| `duty` |  | `input_step5_mv` | -51.74 |  | recorded |
+| `duty` |  | `input_step6_mv` | 47.21 |  | recorded |
+| `duty` |  | `input_step7_mv` | -0.8036 |  | recorded |
+| `duty` |  | `input_step8_mv` | 22.5 |  | recorded |
+| `duty` |  | `input_step9_mv` | 10.16 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 10 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.927 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.658 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.155 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 113.6 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.923 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.809 |  | recorded |
-| `vco` |  | `tail_ma` | 3.458 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.072 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 103.1 |  | recorded |
-| `bias` |  | `ib_div1_ua` | 133.5 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.569 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 2.391 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 2.391 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 7.865 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.592 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 4 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 427.8 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 45.38 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.667 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.178 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 128.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.508 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.124 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.876 |  | recorded |
+| `vco` |  | `tail_ma` | 3.174 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9939 |  | recorded |
+| `vco` |  | `pushing_code` | 4 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -366.3 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.124 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.963 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 97.77 |  | recorded |
+| `bias` |  | `ib_div1_ua` | 133.8 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 102.5 |  | recorded |
-| `bias` |  | `ib_c2c1_ua` | 69.58 |  | recorded |
-| `bias` |  | `ib_c2c2_ua` | 69.58 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 46.44 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.381 |  | recorded |
+| `bias` |  | `ib_c2c1_ua` | 69.56 |  | recorded |
+| `bias` |  | `ib_c2c2_ua` | 69.56 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 46.43 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.38 |  | recorded |
 | `bias` |  | `ib_det_ua` | 27.89 |  | recorded |
-| `bias` |  | `ib_mon_ua` | 14.01 |  | recorded |
-| `bias` |  | `disabled_na` | 3.458 |  | recorded |
-| `bias` |  | `startup_ns` | 245.2 |  | recorded |
+| `bias` |  | `ib_mon_ua` | 14 |  | recorded |
+| `bias` |  | `disabled_na` | 3.814 |  | recorded |
+| `bias` |  | `startup_ns` | 283.6 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 27.89 |  | recorded |
+| `bias` |  | `vref_v` | 1.175 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.3034 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.175 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 50.67 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.85 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 53.33 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 57.3 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.14 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.326 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.134 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 29.81 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 29.32 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.323 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 42.04 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 53.32 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 65.86 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.772 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.18 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.592 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 32.2 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 32.79 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.504 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 49.22 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 193 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 1025 |  | recorded |
@@ -1021,26 +1469,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 200 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 6.023 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 350.6 |  | recorded |
-| `cp` |  | `dn_low_ua` | 330.1 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 6.023 |  | recorded |
-| `cp` |  | `up_mid_ua` | 348.4 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 348.6 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.04097 |  | recorded |
-| `cp` |  | `up_high_ua` | 339.9 |  | recorded |
-| `cp` |  | `dn_high_ua` | 352.8 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -3.707 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.03676 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2349 |  | recorded |
-| `lf` |  | `r_kohm` | 19.99 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4526 |  | recorded |
-| `lf` |  | `rc_ns` | 9.047 |  | recorded |
-| `lf` |  | `cint_pf` | 41.46 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3454 |  | recorded |
-| `lf` |  | `preset_error_mv` | -1.503 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.85 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 31.11 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 351.1 |  | recorded |
+| `cp` |  | `dn_low_ua` | 256.5 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 31.11 |  | recorded |
+| `cp` |  | `up_mid_ua` | 350.3 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 337.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 3.852 |  | recorded |
+| `cp` |  | `up_high_ua` | 348.4 |  | recorded |
+| `cp` |  | `dn_high_ua` | 348.7 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -0.0882 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01737 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 27 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.889 |  | recorded |
+| `duty_det` |  | `supply_ua` | 43.63 |  | recorded |
+| `ldo` |  | `vref_v` | 1.175 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.423 |  | recorded |
+| `ldo` |  | `dropout_mv` | 466.9 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 615.6 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 53.6 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 33.91 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 13.71 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 52.68 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.227 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 55.44 |  | recorded |
+| `ldo` |  | `enable_us` | 20.64 |  | recorded |
+| `ldo` |  | `reference_us` | 20.6 |  | recorded |
+| `ldo` |  | `step_us` | 1.547 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 101.3 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.886 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.1101 |  | recorded |
+| `lf` |  | `r_kohm` | 17 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4527 |  | recorded |
+| `lf` |  | `rc_ns` | 7.696 |  | recorded |
+| `lf` |  | `cint_pf` | 42.28 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2812 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.0857 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.77 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 175.3 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 161.5 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 274.2 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 144.6 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 176.8 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 281.6 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 142.7 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 142.4 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 6.73 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -18 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.3223 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005927 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.55 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2045 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 7.642 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.928 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -14.45 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -0.07342 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.052 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312 |  | recorded |
@@ -1049,25 +1543,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.759 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 159.1 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 12 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 114.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1027 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 99.73 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 895.5 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 75.32 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 676 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 583.9 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 771.5 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 14.21 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3362 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.055 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1099 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 521.7 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1368 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1349 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 541.3 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 18.62 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 19.63 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 11.93 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 115.4 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1038 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 100.2 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 765.2 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 45.98 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 414.9 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.6 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 752.3 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 13.93 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3090 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.079 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1011 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 954.6 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 20.19 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.06 |  | recorded |
 
 ## ss_1v71_cold
 
@@ -1075,27 +1569,51 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 15.87 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 111.1 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.637 |  | recorded |
-| `duty` | | | | | fail: exit 1: duty: decide_16_0: duty 43.7719 % after the restart, 43.8033 % in its clock run |
-| `duty` | duty_trimmed | `trimmed_pct` |  | min 48 max 52 | fail (no figure) |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` |  | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` |  | reported | fail (no figure) |
-| `duty` |  | `code_chop_low` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code_chop_high` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code` |  | min 4 max 27 | fail (no figure) |
-| `gm` | gm_margin | `ratio_min` | 4.81 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.797 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.396 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 110.4 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.749 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.368 |  | recorded |
-| `vco` |  | `tail_ma` | 3.059 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.102 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 92.06 |  | recorded |
-| `bias` |  | `ib_div1_ua` | 63.19 |  | recorded |
+| `cycles` | power | `power_mw` | 17.18 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 109.6 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.286 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.52 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.52 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 49.79 | reported | stretch |
+| `duty` |  | `code_chop_low` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code` | 17 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -13.8 |  | recorded |
+| `duty` |  | `input_step1_mv` | 112 |  | recorded |
+| `duty` |  | `input_step2_mv` | 42.66 |  | recorded |
+| `duty` |  | `input_step3_mv` | 13.32 |  | recorded |
+| `duty` |  | `input_step4_mv` | -1.317 |  | recorded |
+| `duty` |  | `input_step5_mv` | 13.8 |  | recorded |
+| `duty` |  | `input_step6_mv` | -112 |  | recorded |
+| `duty` |  | `input_step7_mv` | -42.42 |  | recorded |
+| `duty` |  | `input_step8_mv` | -13.32 |  | recorded |
+| `duty` |  | `input_step9_mv` | 1.317 |  | recorded |
+| `duty` |  | `polarity_errors` | 0 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
+| `duty` |  | `runs` | 21 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.796 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 22.06 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 22.06 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.889 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.869 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 361.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 49.79 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.784 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 103.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.064 |  | recorded |
+| `vco` |  | `tail_ma` | 3.148 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.091 |  | recorded |
+| `vco` |  | `pushing_code` | 10 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -409.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 96.42 |  | recorded |
+| `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 47.64 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 32.03 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 32.03 |  | recorded |
@@ -1103,18 +1621,23 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `bias` |  | `ib_cpi_ua` | 2.43 |  | recorded |
 | `bias` |  | `ib_det_ua` | 12.82 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 6.419 |  | recorded |
-| `bias` |  | `disabled_na` | 0.03485 |  | recorded |
-| `bias` |  | `startup_ns` | 771.2 |  | recorded |
+| `bias` |  | `disabled_na` | 0.03603 |  | recorded |
+| `bias` |  | `startup_ns` | 805.2 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 12.82 |  | recorded |
+| `bias` |  | `vref_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2025 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.17 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 52.78 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.84 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 53.17 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 57.2 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.258 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.32 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.176 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 40.08 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 30.42 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.323 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.61 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 58.3 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 75.1 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 1.198 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.66 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.668 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 41.26 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 35.53 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.435 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 50.22 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 222.3 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 854.6 |  | recorded |
@@ -1126,26 +1649,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.861 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 327.7 |  | recorded |
-| `cp` |  | `dn_low_ua` | 329.8 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | -0.6576 |  | recorded |
-| `cp` |  | `up_mid_ua` | 326.4 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 339.4 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -3.911 |  | recorded |
-| `cp` |  | `up_high_ua` | 321.3 |  | recorded |
-| `cp` |  | `dn_high_ua` | 340.7 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -5.861 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.0009349 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1921 |  | recorded |
-| `lf` |  | `r_kohm` | 23 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4714 |  | recorded |
-| `lf` |  | `rc_ns` | 10.84 |  | recorded |
-| `lf` |  | `cint_pf` | 45.1 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3789 |  | recorded |
-| `lf` |  | `preset_error_mv` | -15.52 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 0.9127 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 9.64 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 328.3 |  | recorded |
+| `cp` |  | `dn_low_ua` | 298.1 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 9.64 |  | recorded |
+| `cp` |  | `up_mid_ua` | 327.4 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 334.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -2.026 |  | recorded |
+| `cp` |  | `up_high_ua` | 325.9 |  | recorded |
+| `cp` |  | `dn_high_ua` | 340 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -4.232 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.000885 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.18 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.14 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0375 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 33 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.545 |  | recorded |
+| `duty_det` |  | `supply_ua` | 38.64 |  | recorded |
+| `ldo` |  | `vref_v` | 1.173 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.419 |  | recorded |
+| `ldo` |  | `dropout_mv` | 291.2 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 359.2 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 53.62 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 32.76 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 15.57 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 50.75 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.446 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 60.75 |  | recorded |
+| `ldo` |  | `enable_us` | 21.33 |  | recorded |
+| `ldo` |  | `reference_us` | 21.15 |  | recorded |
+| `ldo` |  | `step_us` | 1.605 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 89.75 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.029 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
+| `lf` |  | `r_kohm` | 19.56 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4787 |  | recorded |
+| `lf` |  | `rc_ns` | 9.366 |  | recorded |
+| `lf` |  | `cint_pf` | 46.36 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3253 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.4585 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 212.1 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 184.8 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 319.9 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 178.4 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 223.8 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 316.5 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 124.4 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 114.7 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 3.509 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -9.319 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2164 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002492 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 45.88 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.2336 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 1.834 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -9.035 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -4.222 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.17 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -8.042 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 42.25 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 392.3 |  | recorded |
@@ -1154,25 +1723,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.459 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 218.4 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 5.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 14.64 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 83.31 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 744.8 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 43.73 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 393.4 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 33.87 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 307.3 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 443.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 667.6 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.06 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2934 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.321 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1078 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1235 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1223 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 487.8 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 11.71 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 15.76 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3025 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1070 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.1 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 7.334 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.49 |  | recorded |
 
 ## ss_1v71_hot
 
@@ -1180,58 +1749,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 18.85 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 103.9 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.844 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.35 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.35 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 52.38 | reported | stretch |
-| `duty` |  | `code_chop_low` | 8 | min 4 max 27 | pass |
-| `duty` |  | `code_chop_high` | 8 | min 4 max 27 | pass |
-| `duty` |  | `code` | 8 | min 4 max 27 | pass |
-| `duty` |  | `input_step0_mv` | 34.11 |  | recorded |
-| `duty` |  | `input_step1_mv` | -0.6609 |  | recorded |
-| `duty` |  | `input_step2_mv` | 18.26 |  | recorded |
-| `duty` |  | `input_step3_mv` | 8.856 |  | recorded |
-| `duty` |  | `input_step4_mv` | 3.948 |  | recorded |
-| `duty` |  | `input_step5_mv` | -34.1 |  | recorded |
-| `duty` |  | `input_step6_mv` | 0.6579 |  | recorded |
-| `duty` |  | `input_step7_mv` | -18.26 |  | recorded |
-| `duty` |  | `input_step8_mv` | -8.852 |  | recorded |
-| `duty` |  | `input_step9_mv` | -3.945 |  | recorded |
+| `cycles` | power | `power_mw` | 20.35 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 101.5 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.331 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.14 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.14 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 54.64 | reported | stretch |
+| `duty` |  | `code_chop_low` | 11 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 11 | min 4 max 27 | pass |
+| `duty` |  | `code` | 11 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 73.3 |  | recorded |
+| `duty` |  | `input_step1_mv` | -43.24 |  | recorded |
+| `duty` |  | `input_step2_mv` | 11.62 |  | recorded |
+| `duty` |  | `input_step3_mv` | -15.22 |  | recorded |
+| `duty` |  | `input_step4_mv` | -1.899 |  | recorded |
+| `duty` |  | `input_step5_mv` | -73.3 |  | recorded |
+| `duty` |  | `input_step6_mv` | 43.24 |  | recorded |
+| `duty` |  | `input_step7_mv` | -11.62 |  | recorded |
+| `duty` |  | `input_step8_mv` | 15.22 |  | recorded |
+| `duty` |  | `input_step9_mv` | 1.897 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.183 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.617 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.257 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 134.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.74 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 3.799 |  | recorded |
-| `vco` |  | `tail_ma` | 2.815 |  | recorded |
-| `vco` |  | `amplitude_v` | 0.9466 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 84.57 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.141 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 5.296 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 5.296 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.066 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.421 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 5 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 462.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.99 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.607 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.22 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 134.1 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.489 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.259 | max 10 | pass |
+| `vco` |  | `startup_ns` | 3.512 |  | recorded |
+| `vco` |  | `tail_ma` | 2.876 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9326 |  | recorded |
+| `vco` |  | `pushing_code` | 5 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -405 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.259 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.18 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 88.57 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 103.6 |  | recorded |
-| `bias` |  | `ib_div2_ua` | 81.05 |  | recorded |
+| `bias` |  | `ib_div2_ua` | 81.06 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 55.18 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 55.18 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 36.5 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 36.49 |  | recorded |
 | `bias` |  | `ib_cpi_ua` | 2.597 |  | recorded |
 | `bias` |  | `ib_det_ua` | 22.11 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 11.1 |  | recorded |
-| `bias` |  | `disabled_na` | 3.373 |  | recorded |
-| `bias` |  | `startup_ns` | 405 |  | recorded |
+| `bias` |  | `disabled_na` | 3.724 |  | recorded |
+| `bias` |  | `startup_ns` | 412 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 22.11 |  | recorded |
+| `bias` |  | `vref_v` | 1.17 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2937 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.17 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51.01 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.19 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.29 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.16 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.146 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.3 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.13 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 38.97 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 36.98 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.506 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 40.12 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.49 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 71.08 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 1.196 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.56 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.784 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 41.56 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 41.91 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.679 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 51.03 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 225.3 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 914.3 |  | recorded |
@@ -1243,26 +1829,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.04 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 339.9 |  | recorded |
-| `cp` |  | `dn_low_ua` | 323.2 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 5.04 |  | recorded |
-| `cp` |  | `up_mid_ua` | 338.2 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 340 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.5377 |  | recorded |
-| `cp` |  | `up_high_ua` | 329 |  | recorded |
-| `cp` |  | `dn_high_ua` | 343 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.17 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.02643 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1923 |  | recorded |
-| `lf` |  | `r_kohm` | 22.99 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4963 |  | recorded |
-| `lf` |  | `rc_ns` | 11.41 |  | recorded |
-| `lf` |  | `cint_pf` | 45.55 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3790 |  | recorded |
-| `lf` |  | `preset_error_mv` | -10.01 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 33.98 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 340.4 |  | recorded |
+| `cp` |  | `dn_low_ua` | 241.6 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 33.98 |  | recorded |
+| `cp` |  | `up_mid_ua` | 339.6 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 331.1 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 2.548 |  | recorded |
+| `cp` |  | `up_high_ua` | 337.1 |  | recorded |
+| `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 35 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.909 |  | recorded |
+| `duty_det` |  | `supply_ua` | 40.24 |  | recorded |
+| `ldo` |  | `vref_v` | 1.17 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.417 |  | recorded |
+| `ldo` |  | `dropout_mv` | 293.3 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 504.5 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 50.31 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 31.52 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 12.59 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 53.91 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.065 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 56.33 |  | recorded |
+| `ldo` |  | `enable_us` | 23.2 |  | recorded |
+| `ldo` |  | `reference_us` | 23.06 |  | recorded |
+| `ldo` |  | `step_us` | 1.787 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 108.6 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.858 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.1308 |  | recorded |
+| `lf` |  | `r_kohm` | 19.55 |  | recorded |
+| `lf` |  | `cp_pf` | 0.5035 |  | recorded |
+| `lf` |  | `rc_ns` | 9.841 |  | recorded |
+| `lf` |  | `cint_pf` | 46.28 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3442 |  | recorded |
+| `lf` |  | `preset_error_mv` | -1.371 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 240.2 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 223.6 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 337 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 206.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 242.2 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 343.2 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 127.9 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 129.8 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 8.402 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -23.67 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2569 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.00553 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.18 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1533 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 5.213 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 5.193 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -13.18 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -1.254 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.214 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 45.82 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 420.2 |  | recorded |
@@ -1271,25 +1903,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.909 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 242.1 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 14.26 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 107.8 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 968.4 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 87.64 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 786.7 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 61.6 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 553.8 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 563.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 784.9 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.56 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2735 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.093 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 955.9 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1221 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 489.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 15.95 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 17.11 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 14.18 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.2 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 786.2 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 16.34 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2803 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.064 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 938.7 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.7 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 19 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.04 |  | recorded |
 
 ## ss_1v89_cold
 
@@ -1297,46 +1929,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 19.44 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 99.13 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.759 |  | recorded |
-| `duty` | | | | | fail: exit 1: duty: decide_16_0: duty 46.5896 % after the restart, 46.6161 % in its clock run |
-| `duty` | duty_trimmed | `trimmed_pct` |  | min 48 max 52 | fail (no figure) |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` |  | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` |  | reported | fail (no figure) |
-| `duty` |  | `code_chop_low` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code_chop_high` |  | min 4 max 27 | fail (no figure) |
-| `duty` |  | `code` |  | min 4 max 27 | fail (no figure) |
-| `gm` | gm_margin | `ratio_min` | 5.291 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.75 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.328 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 116 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.931 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.082 |  | recorded |
-| `vco` |  | `tail_ma` | 3.446 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.167 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 102.3 |  | recorded |
-| `bias` |  | `ib_div1_ua` | 51.52 |  | recorded |
-| `bias` |  | `ib_div2_ua` | 62.11 |  | recorded |
-| `bias` |  | `ib_c2c1_ua` | 33.11 |  | recorded |
-| `bias` |  | `ib_c2c2_ua` | 33.11 |  | recorded |
+| `cycles` | power | `power_mw` | 20.1 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 96.87 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.003 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.12 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.12 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 49.51 | reported | stretch |
+| `duty` |  | `code_chop_low` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 17 | min 4 max 27 | pass |
+| `duty` |  | `code` | 17 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -19.34 |  | recorded |
+| `duty` |  | `input_step1_mv` | 92.97 |  | recorded |
+| `duty` |  | `input_step2_mv` | 31.43 |  | recorded |
+| `duty` |  | `input_step3_mv` | 5.26 |  | recorded |
+| `duty` |  | `input_step4_mv` | -8.055 |  | recorded |
+| `duty` |  | `input_step5_mv` | 19.36 |  | recorded |
+| `duty` |  | `input_step6_mv` | -92.96 |  | recorded |
+| `duty` |  | `input_step7_mv` | -31.36 |  | recorded |
+| `duty` |  | `input_step8_mv` | -5.252 |  | recorded |
+| `duty` |  | `input_step9_mv` | 8.05 |  | recorded |
+| `duty` |  | `polarity_errors` | 0 |  | recorded |
+| `duty` |  | `polarity_checks` | 10 |  | recorded |
+| `duty` |  | `runs` | 21 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.799 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 20.42 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 20.42 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.021 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.586 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 10 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 360.7 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 49.75 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.785 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 103.5 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
+| `vco` |  | `startup_ns` | 1.966 |  | recorded |
+| `vco` |  | `tail_ma` | 3.15 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.092 |  | recorded |
+| `vco` |  | `pushing_code` | 10 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -252.7 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 96.5 |  | recorded |
+| `bias` |  | `ib_div1_ua` | 65.35 |  | recorded |
+| `bias` |  | `ib_div2_ua` | 49.22 |  | recorded |
+| `bias` |  | `ib_c2c1_ua` | 33.05 |  | recorded |
+| `bias` |  | `ib_c2c2_ua` | 33.05 |  | recorded |
 | `bias` |  | `ib_cpp_ua` | 40.31 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 2.783 |  | recorded |
-| `bias` |  | `ib_det_ua` | 13.18 |  | recorded |
-| `bias` |  | `ib_mon_ua` | 6.61 |  | recorded |
-| `bias` |  | `disabled_na` | 0.04776 |  | recorded |
-| `bias` |  | `startup_ns` | 642.4 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 2.782 |  | recorded |
+| `bias` |  | `ib_det_ua` | 13.22 |  | recorded |
+| `bias` |  | `ib_mon_ua` | 6.619 |  | recorded |
+| `bias` |  | `disabled_na` | 0.05098 |  | recorded |
+| `bias` |  | `startup_ns` | 751 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 13.22 |  | recorded |
+| `bias` |  | `vref_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2025 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.171 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51.96 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.9 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 53.45 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 57.48 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.306 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.32 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.186 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 33.04 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 26.79 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.18 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 44.91 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 55.7 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 69.08 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.95 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.24 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.57 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 34.06 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 31.07 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.336 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 48.72 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 202.2 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 938.5 |  | recorded |
@@ -1348,26 +2009,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 250 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 4.464 | max 5 | pass |
-| `cp` |  | `up_low_ua` | 338.8 |  | recorded |
-| `cp` |  | `dn_low_ua` | 332.7 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 1.793 |  | recorded |
-| `cp` |  | `up_mid_ua` | 337.7 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 345.9 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -2.387 |  | recorded |
-| `cp` |  | `up_high_ua` | 332.5 |  | recorded |
-| `cp` |  | `dn_high_ua` | 347.7 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.464 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.001175 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2348 |  | recorded |
-| `lf` |  | `r_kohm` | 23 |  | recorded |
-| `lf` |  | `cp_pf` | 0.4783 |  | recorded |
-| `lf` |  | `rc_ns` | 11 |  | recorded |
-| `lf` |  | `cint_pf` | 45.59 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3683 |  | recorded |
-| `lf` |  | `preset_error_mv` | -4.972 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 1.111 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 11.54 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 339.2 |  | recorded |
+| `cp` |  | `dn_low_ua` | 302.2 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 11.54 |  | recorded |
+| `cp` |  | `up_mid_ua` | 338.6 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 337.2 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 0.4027 |  | recorded |
+| `cp` |  | `up_high_ua` | 337.7 |  | recorded |
+| `cp` |  | `dn_high_ua` | 346 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -2.409 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.001016 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.04 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002503 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 33 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.091 |  | recorded |
+| `duty_det` |  | `supply_ua` | 42.38 |  | recorded |
+| `ldo` |  | `vref_v` | 1.173 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.419 |  | recorded |
+| `ldo` |  | `dropout_mv` | 470.9 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 366.1 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 56.46 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 35.01 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 16.44 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 48.52 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.485 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 59.7 |  | recorded |
+| `ldo` |  | `enable_us` | 21.03 |  | recorded |
+| `ldo` |  | `reference_us` | 20.85 |  | recorded |
+| `ldo` |  | `step_us` | 1.579 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 87.27 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.991 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
+| `lf` |  | `r_kohm` | 19.56 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4787 |  | recorded |
+| `lf` |  | `rc_ns` | 9.366 |  | recorded |
+| `lf` |  | `cint_pf` | 46.58 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3152 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.1938 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 173.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 150.4 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 280.4 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 144 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 183.5 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 278.7 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 132.7 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 123.7 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 2.07 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -5.651 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2878 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003186 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.34 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.2006 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 1.538 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -7.659 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -3.405 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.72 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -2.893 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 325.9 |  | recorded |
@@ -1376,25 +2083,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.886 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 168.6 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 14.62 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 101.4 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 908.3 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 58.26 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 521.4 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 35.64 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 322.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 474.9 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 699.8 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.24 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3316 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.241 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1150 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 521.7 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1367 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1351 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 540.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 16.36 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 18.49 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3028 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1071 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.4 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 954 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 8.198 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.63 |  | recorded |
 
 ## ss_1v89_hot
 
@@ -1402,58 +2109,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 23.04 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 98.64 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.619 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.25 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.25 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 52.11 | reported | stretch |
-| `duty` |  | `code_chop_low` | 9 | min 4 max 27 | pass |
-| `duty` |  | `code_chop_high` | 9 | min 4 max 27 | pass |
-| `duty` |  | `code` | 9 | min 4 max 27 | pass |
-| `duty` |  | `input_step0_mv` | 32.64 |  | recorded |
-| `duty` |  | `input_step1_mv` | -8.095 |  | recorded |
-| `duty` |  | `input_step2_mv` | 14.66 |  | recorded |
-| `duty` |  | `input_step3_mv` | 3.442 |  | recorded |
-| `duty` |  | `input_step4_mv` | -2.455 |  | recorded |
-| `duty` |  | `input_step5_mv` | -32.64 |  | recorded |
-| `duty` |  | `input_step6_mv` | 8.094 |  | recorded |
-| `duty` |  | `input_step7_mv` | -14.66 |  | recorded |
-| `duty` |  | `input_step8_mv` | -3.441 |  | recorded |
-| `duty` |  | `input_step9_mv` | 2.454 |  | recorded |
+| `cycles` | power | `power_mw` | 23.99 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 95.82 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.231 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.88 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.88 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 53.09 | reported | stretch |
+| `duty` |  | `code_chop_low` | 12 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 12 | min 4 max 27 | pass |
+| `duty` |  | `code` | 12 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 51.69 |  | recorded |
+| `duty` |  | `input_step1_mv` | -60.78 |  | recorded |
+| `duty` |  | `input_step2_mv` | -7.462 |  | recorded |
+| `duty` |  | `input_step3_mv` | 19.55 |  | recorded |
+| `duty` |  | `input_step4_mv` | 5.48 |  | recorded |
+| `duty` |  | `input_step5_mv` | -51.69 |  | recorded |
+| `duty` |  | `input_step6_mv` | 60.77 |  | recorded |
+| `duty` |  | `input_step7_mv` | 7.46 |  | recorded |
+| `duty` |  | `input_step8_mv` | -19.54 |  | recorded |
+| `duty` |  | `input_step9_mv` | -5.479 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 10 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.517 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.603 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.197 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 117.6 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.924 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 3.098 |  | recorded |
-| `vco` |  | `tail_ma` | 3.163 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.018 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 93.63 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.135 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 5.537 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 5.537 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 10.14 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.321 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 5 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 462.9 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 49.05 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.607 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.221 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 134.4 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.489 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.259 | max 10 | pass |
+| `vco` |  | `startup_ns` | 3.265 |  | recorded |
+| `vco` |  | `tail_ma` | 2.87 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9317 |  | recorded |
+| `vco` |  | `pushing_code` | 5 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -404.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.259 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.18 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 88.38 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 109.9 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 83.61 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 56.6 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 56.6 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 40.4 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 2.936 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 40.39 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 2.935 |  | recorded |
 | `bias` |  | `ib_det_ua` | 22.67 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 11.37 |  | recorded |
-| `bias` |  | `disabled_na` | 3.411 |  | recorded |
-| `bias` |  | `startup_ns` | 327.2 |  | recorded |
-| `clk_drv` |  | `duty_in_pct` | 50.75 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.2 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.68 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 56.8 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.09 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.3292 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.09 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 34.81 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 33.68 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.406 |  | recorded |
+| `bias` |  | `disabled_na` | 3.767 |  | recorded |
+| `bias` |  | `startup_ns` | 380.7 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 22.67 |  | recorded |
+| `bias` |  | `vref_v` | 1.171 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.2937 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.173 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.171 |  | recorded |
+| `clk_drv` |  | `duty_in_pct` | 50.74 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 40.86 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 53.51 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 67.7 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 1.022 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.34 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.696 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 37.37 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 37.93 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.614 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 49.99 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 210.7 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 1006 |  | recorded |
@@ -1465,26 +2189,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 300 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 250 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 6.23 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 348.8 |  | recorded |
-| `cp` |  | `dn_low_ua` | 327.7 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 6.23 |  | recorded |
-| `cp` |  | `up_mid_ua` | 347 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 346.7 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | 0.07617 |  | recorded |
-| `cp` |  | `up_high_ua` | 337.9 |  | recorded |
-| `cp` |  | `dn_high_ua` | 350.2 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -3.561 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.0202 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.235 |  | recorded |
-| `lf` |  | `r_kohm` | 22.98 |  | recorded |
-| `lf` |  | `cp_pf` | 0.5031 |  | recorded |
-| `lf` |  | `rc_ns` | 11.56 |  | recorded |
-| `lf` |  | `cint_pf` | 45.9 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3734 |  | recorded |
-| `lf` |  | `preset_error_mv` | -5.683 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.85 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 33.59 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 349.2 |  | recorded |
+| `cp` |  | `dn_low_ua` | 248.8 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 33.59 |  | recorded |
+| `cp` |  | `up_mid_ua` | 348.6 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 335.2 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 3.92 |  | recorded |
+| `cp` |  | `up_high_ua` | 346.9 |  | recorded |
+| `cp` |  | `dn_high_ua` | 346.8 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | 0.03644 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01742 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 35 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.909 |  | recorded |
+| `duty_det` |  | `supply_ua` | 42.76 |  | recorded |
+| `ldo` |  | `vref_v` | 1.171 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.417 |  | recorded |
+| `ldo` |  | `dropout_mv` | 472.9 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 514.1 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 53.95 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 33.83 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 13.3 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 51.53 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.088 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 55.56 |  | recorded |
+| `ldo` |  | `enable_us` | 23.02 |  | recorded |
+| `ldo` |  | `reference_us` | 22.92 |  | recorded |
+| `ldo` |  | `step_us` | 1.758 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 106.5 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 1.761 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.1308 |  | recorded |
+| `lf` |  | `r_kohm` | 19.55 |  | recorded |
+| `lf` |  | `cp_pf` | 0.5035 |  | recorded |
+| `lf` |  | `rc_ns` | 9.841 |  | recorded |
+| `lf` |  | `cint_pf` | 46.48 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 3341 |  | recorded |
+| `lf` |  | `preset_error_mv` | -0.8563 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 207.1 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 192.4 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 305.5 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 176.7 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 209.4 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 311.9 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 131.5 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 130.5 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 7.006 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -19.65 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2585 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005812 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.27 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1229 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 5.748 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.646 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -13.12 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.113 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.311 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.29 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 361.6 |  | recorded |
@@ -1493,25 +2263,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.592 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 173 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 14.29 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 113.4 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1019 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 98.04 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 880.3 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 73.13 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 656.7 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 575.8 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 798.3 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 16.66 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3078 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.041 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1034 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 521.6 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1368 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1349 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 541.4 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 19.24 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 19.77 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 14.18 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.2 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 786.2 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 16.34 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2797 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.065 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 937.7 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 954.8 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.7 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 20.06 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.38 |  | recorded |
 
 ## ff_1v71_cold
 
@@ -1519,66 +2289,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 19.78 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 95.02 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -2.283 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.18 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.18 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 47.23 | reported | stretch |
-| `duty` |  | `code_chop_low` | 29 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 29 | min 4 max 27 | fail |
-| `duty` |  | `code` | 29 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | -53.89 |  | recorded |
-| `duty` |  | `input_step1_mv` | -22.54 |  | recorded |
-| `duty` |  | `input_step2_mv` | -6.676 |  | recorded |
-| `duty` |  | `input_step3_mv` | 0.918 |  | recorded |
-| `duty` |  | `input_step4_mv` | -3.114 |  | recorded |
-| `duty` |  | `input_step5_mv` | 53.98 |  | recorded |
-| `duty` |  | `input_step6_mv` | 22.55 |  | recorded |
-| `duty` |  | `input_step7_mv` | 6.669 |  | recorded |
-| `duty` |  | `input_step8_mv` | -0.9099 |  | recorded |
-| `duty` |  | `input_step9_mv` | 3.104 |  | recorded |
+| `cycles` | power | `power_mw` | 21.54 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 93.5 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.338 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.11 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.11 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 49.06 | reported | stretch |
+| `duty` |  | `code_chop_low` | 18 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 18 | min 4 max 27 | pass |
+| `duty` |  | `code` | 18 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -21.95 |  | recorded |
+| `duty` |  | `input_step1_mv` | 58.11 |  | recorded |
+| `duty` |  | `input_step2_mv` | 14.77 |  | recorded |
+| `duty` |  | `input_step3_mv` | -4.144 |  | recorded |
+| `duty` |  | `input_step4_mv` | 4.937 |  | recorded |
+| `duty` |  | `input_step5_mv` | 21.96 |  | recorded |
+| `duty` |  | `input_step6_mv` | -58.11 |  | recorded |
+| `duty` |  | `input_step7_mv` | -14.76 |  | recorded |
+| `duty` |  | `input_step8_mv` | 4.132 |  | recorded |
+| `duty` |  | `input_step9_mv` | -4.925 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 6 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.944 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 4.516 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 4.516 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 13.5 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.357 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 6.088 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 4.128 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 4.128 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 13.79 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.051 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 11 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 319.4 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 35.3 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.86 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.273 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 97.07 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.745 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 1.318 |  | recorded |
-| `vco` |  | `tail_ma` | 3.734 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.212 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 115 |  | recorded |
+| `loop` |  | `code` | 9 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 297.2 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 39.39 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.823 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.207 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 91.26 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.594 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.241 | max 10 | pass |
+| `vco` |  | `startup_ns` | 1.107 |  | recorded |
+| `vco` |  | `tail_ma` | 3.921 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.215 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -315.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.241 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.8305 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 120.5 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 94.2 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 71.15 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 47.95 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 47.95 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 49.23 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.308 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 49.22 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.307 |  | recorded |
 | `bias` |  | `ib_det_ua` | 19.23 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 9.667 |  | recorded |
-| `bias` |  | `disabled_na` | 0.03572 |  | recorded |
-| `bias` |  | `startup_ns` | 405.8 |  | recorded |
+| `bias` |  | `disabled_na` | 0.0373 |  | recorded |
+| `bias` |  | `startup_ns` | 412.4 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 19.23 |  | recorded |
+| `bias` |  | `vref_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.1855 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.183 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51.43 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.11 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.26 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 55.82 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.326 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.326 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.186 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 24.86 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 21.75 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.092 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.64 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 53.72 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 64.16 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.598 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 0.96 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.478 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 26.09 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 25.6 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.223 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 47.93 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 188.4 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 872.5 |  | recorded |
@@ -1590,26 +2369,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 200 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 150 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 6.071 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 331.1 |  | recorded |
-| `cp` |  | `dn_low_ua` | 332.2 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | -0.3408 |  | recorded |
-| `cp` |  | `up_mid_ua` | 329.8 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 343.5 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -4.091 |  | recorded |
-| `cp` |  | `up_high_ua` | 325.5 |  | recorded |
-| `cp` |  | `dn_high_ua` | 345.9 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -6.071 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.0009952 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1921 |  | recorded |
-| `lf` |  | `r_kohm` | 17.01 |  | recorded |
-| `lf` |  | `cp_pf` | 0.3734 |  | recorded |
-| `lf` |  | `rc_ns` | 6.35 |  | recorded |
-| `lf` |  | `cint_pf` | 36.21 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3324 |  | recorded |
-| `lf` |  | `preset_error_mv` | -1.606 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 0.9125 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 8.817 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 331.8 |  | recorded |
+| `cp` |  | `dn_low_ua` | 303.8 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 8.817 |  | recorded |
+| `cp` |  | `up_mid_ua` | 330.8 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 336.7 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | -1.76 |  | recorded |
+| `cp` |  | `up_high_ua` | 329.2 |  | recorded |
+| `cp` |  | `dn_high_ua` | 344.7 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -4.585 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.0007464 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.007503 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0275 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 19 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.684 |  | recorded |
+| `duty_det` |  | `supply_ua` | 41.6 |  | recorded |
+| `ldo` |  | `vref_v` | 1.174 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.421 |  | recorded |
+| `ldo` |  | `dropout_mv` | 289.4 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 505.2 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 54.62 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 32.77 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 16.49 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 53.26 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.872 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 60.39 |  | recorded |
+| `ldo` |  | `enable_us` | 16.76 |  | recorded |
+| `ldo` |  | `reference_us` | 16.63 |  | recorded |
+| `ldo` |  | `step_us` | 1.208 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 79.04 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.93 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.09079 |  | recorded |
+| `lf` |  | `r_kohm` | 14.46 |  | recorded |
+| `lf` |  | `cp_pf` | 0.3818 |  | recorded |
+| `lf` |  | `rc_ns` | 5.523 |  | recorded |
+| `lf` |  | `cint_pf` | 38.7 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2081 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.465 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 147.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 125.6 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 252.9 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 114 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 154.4 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 254 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 167 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 166 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 5.614 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -13.51 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2195 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002446 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.78 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2193 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 7.215 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.236 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -10.36 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.352 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 1.486 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 41.97 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 290.6 |  | recorded |
@@ -1618,25 +2443,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 4.493 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 179.1 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 10.28 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 89.98 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 804.8 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 47.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 428.9 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 34.42 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 311.9 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 441.9 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 600.2 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.5 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3579 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.293 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1213 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.4 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1234 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1223 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 488.1 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 11.55 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 15.73 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 10.29 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 442.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 600.4 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.28 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3771 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.229 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1222 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.8 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 952.8 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 943.1 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 9.729 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.25 |  | recorded |
 
 ## ff_1v71_hot
 
@@ -1644,66 +2469,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 24.19 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 94.93 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.579 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.85 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.85 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 55.24 | reported | stretch |
-| `duty` |  | `code_chop_low` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code` | 0 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | 87.95 |  | recorded |
-| `duty` |  | `input_step1_mv` | 50.91 |  | recorded |
-| `duty` |  | `input_step2_mv` | 33.35 |  | recorded |
-| `duty` |  | `input_step3_mv` | 23.06 |  | recorded |
-| `duty` |  | `input_step4_mv` | 17.55 |  | recorded |
-| `duty` |  | `input_step5_mv` | -87.94 |  | recorded |
-| `duty` |  | `input_step6_mv` | -50.91 |  | recorded |
-| `duty` |  | `input_step7_mv` | -33.35 |  | recorded |
-| `duty` |  | `input_step8_mv` | -23.06 |  | recorded |
-| `duty` |  | `input_step9_mv` | -17.55 |  | recorded |
+| `cycles` | power | `power_mw` | 26.38 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 93.29 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -5.28 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.43 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.43 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 54.9 | reported | stretch |
+| `duty` |  | `code_chop_low` | 8 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 8 | min 4 max 27 | pass |
+| `duty` |  | `code` | 8 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 83.55 |  | recorded |
+| `duty` |  | `input_step1_mv` | -7.15 |  | recorded |
+| `duty` |  | `input_step2_mv` | 37.57 |  | recorded |
+| `duty` |  | `input_step3_mv` | 15.59 |  | recorded |
+| `duty` |  | `input_step4_mv` | 4.789 |  | recorded |
+| `duty` |  | `input_step5_mv` | -83.55 |  | recorded |
+| `duty` |  | `input_step6_mv` | 7.147 |  | recorded |
+| `duty` |  | `input_step7_mv` | -37.56 |  | recorded |
+| `duty` |  | `input_step8_mv` | -15.59 |  | recorded |
+| `duty` |  | `input_step9_mv` | -4.788 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 12 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.005 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.628 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.628 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 14.38 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 0.8542 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.089 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.308 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.308 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.465 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.005 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 4 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 396.4 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 43.32 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.723 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.163 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 125.9 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.74 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.881 |  | recorded |
-| `vco` |  | `tail_ma` | 3.456 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.061 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 105.6 |  | recorded |
+| `loop` |  | `code` | 2 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 386.1 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 41.32 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.115 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 122.7 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.588 |  | recorded |
+| `vco` |  | `tail_ma` | 3.63 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.062 |  | recorded |
+| `vco` |  | `pushing_code` | 2 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -322.6 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 112 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 87.46 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 87.46 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 49.35 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.523 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 49.33 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.522 |  | recorded |
 | `bias` |  | `ib_det_ua` | 35.12 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 17.67 |  | recorded |
-| `bias` |  | `disabled_na` | 3.476 |  | recorded |
-| `bias` |  | `startup_ns` | 233.2 |  | recorded |
-| `clk_drv` |  | `duty_in_pct` | 50.77 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 50.74 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 55.17 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 59 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.202 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.319 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.134 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 29.44 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 31.02 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.399 |  | recorded |
+| `bias` |  | `disabled_na` | 3.827 |  | recorded |
+| `bias` |  | `startup_ns` | 249.4 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 35.12 |  | recorded |
+| `bias` |  | `vref_v` | 1.183 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.3982 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.183 |  | recorded |
+| `clk_drv` |  | `duty_in_pct` | 50.78 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 43.31 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.8 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 67.98 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.702 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.28 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.606 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 32.06 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 34.14 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.537 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 49.37 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 190.6 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 952.1 |  | recorded |
@@ -1715,26 +2549,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 100 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 4.443 | max 5 | pass |
-| `cp` |  | `up_low_ua` | 343.5 |  | recorded |
-| `cp` |  | `dn_low_ua` | 328.6 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 4.443 |  | recorded |
-| `cp` |  | `up_mid_ua` | 341.3 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 344.5 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.9217 |  | recorded |
-| `cp` |  | `up_high_ua` | 334 |  | recorded |
-| `cp` |  | `dn_high_ua` | 348.9 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -4.377 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.2452 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 855.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.1922 |  | recorded |
-| `lf` |  | `r_kohm` | 17 |  | recorded |
-| `lf` |  | `cp_pf` | 0.3983 |  | recorded |
-| `lf` |  | `rc_ns` | 6.768 |  | recorded |
-| `lf` |  | `cint_pf` | 36.83 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3204 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.7192 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.66 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 28.71 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 344.2 |  | recorded |
+| `cp` |  | `dn_low_ua` | 257.8 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 28.71 |  | recorded |
+| `cp` |  | `up_mid_ua` | 343.1 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 335.5 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 2.233 |  | recorded |
+| `cp` |  | `up_high_ua` | 340.2 |  | recorded |
+| `cp` |  | `dn_high_ua` | 346.5 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -1.824 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.02574 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.007503 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0275 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 21 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.158 |  | recorded |
+| `duty_det` |  | `supply_ua` | 42.95 |  | recorded |
+| `ldo` |  | `vref_v` | 1.183 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.433 |  | recorded |
+| `ldo` |  | `dropout_mv` | 277.5 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 755.6 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 51.08 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 31.48 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 13.22 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 57.13 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.369 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 56.25 |  | recorded |
+| `ldo` |  | `enable_us` | 18.17 |  | recorded |
+| `ldo` |  | `reference_us` | 18.06 |  | recorded |
+| `ldo` |  | `step_us` | 1.349 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 96.64 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 2.323 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
+| `lf` |  | `r_kohm` | 14.45 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4053 |  | recorded |
+| `lf` |  | `rc_ns` | 5.858 |  | recorded |
+| `lf` |  | `cint_pf` | 38.25 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2341 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2867 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 170.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 156.2 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 268.5 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 135.2 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 171.3 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 277.7 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 147.7 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 147.2 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 8.523 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -21.66 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2907 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005397 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.42 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1655 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 10.81 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.48 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -18.02 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3787 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.837 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312.1 |  | recorded |
@@ -1743,25 +2623,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.714 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 152.7 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 9.957 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 110.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 990.1 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 91.68 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 822.7 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 65.67 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 589.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 564 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 720.3 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.9 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3352 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.114 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1092 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 472.1 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1237 | max 1310 | pass |
-| `vi_mon` |  | `release_high_mv` | 1222 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 489.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 15.46 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 17.05 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3534 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.068 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1093 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 19.29 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 10.99 |  | recorded |
 
 ## ff_1v89_cold
 
@@ -1769,58 +2649,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 24.09 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 92.69 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -0.9105 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.33 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.33 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 47.9 | reported | stretch |
-| `duty` |  | `code_chop_low` | 26 | min 4 max 27 | pass |
-| `duty` |  | `code_chop_high` | 27 | min 4 max 27 | pass |
-| `duty` |  | `code` | 27 | min 4 max 27 | pass |
-| `duty` |  | `input_step0_mv` | -46.07 |  | recorded |
-| `duty` |  | `input_step1_mv` | -12.46 |  | recorded |
-| `duty` |  | `input_step2_mv` | 4.665 |  | recorded |
-| `duty` |  | `input_step3_mv` | -3.931 |  | recorded |
-| `duty` |  | `input_step4_mv` | 0.09322 |  | recorded |
-| `duty` |  | `input_step5_mv` | 46.1 |  | recorded |
-| `duty` |  | `input_step6_mv` | 12.45 |  | recorded |
-| `duty` |  | `input_step7_mv` | -4.659 |  | recorded |
-| `duty` |  | `input_step8_mv` | 3.926 |  | recorded |
-| `duty` |  | `input_step9_mv` | -0.08854 |  | recorded |
+| `cycles` | power | `power_mw` | 25.12 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 90.6 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.3262 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 50.32 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.32 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 48.45 | reported | stretch |
+| `duty` |  | `code_chop_low` | 20 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 20 | min 4 max 27 | pass |
+| `duty` |  | `code` | 20 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | -35.49 |  | recorded |
+| `duty` |  | `input_step1_mv` | 39.82 |  | recorded |
+| `duty` |  | `input_step2_mv` | -0.6647 |  | recorded |
+| `duty` |  | `input_step3_mv` | 17.98 |  | recorded |
+| `duty` |  | `input_step4_mv` | 8.35 |  | recorded |
+| `duty` |  | `input_step5_mv` | 35.52 |  | recorded |
+| `duty` |  | `input_step6_mv` | -39.81 |  | recorded |
+| `duty` |  | `input_step7_mv` | 0.6607 |  | recorded |
+| `duty` |  | `input_step8_mv` | -17.97 |  | recorded |
+| `duty` |  | `input_step9_mv` | -8.341 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
-| `duty` |  | `polarity_checks` | 4 |  | recorded |
+| `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 6.501 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.796 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.199 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 97.69 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.925 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 1.176 |  | recorded |
-| `vco` |  | `tail_ma` | 4.21 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.29 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 127.3 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 6.091 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 2.169 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 2.169 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 12.58 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.171 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 9 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 296.7 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 39.33 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.823 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.207 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 91.08 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.596 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.241 | max 10 | pass |
+| `vco` |  | `startup_ns` | 1.007 |  | recorded |
+| `vco` |  | `tail_ma` | 3.926 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.217 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -207.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.241 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.8305 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 120.7 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 97.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 73.61 |  | recorded |
-| `bias` |  | `ib_c2c1_ua` | 49.52 |  | recorded |
+| `bias` |  | `ib_c2c1_ua` | 49.53 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 49.53 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 54.5 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.783 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 54.49 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.782 |  | recorded |
 | `bias` |  | `ib_det_ua` | 19.86 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 9.977 |  | recorded |
-| `bias` |  | `disabled_na` | 0.048 |  | recorded |
-| `bias` |  | `startup_ns` | 325.9 |  | recorded |
+| `bias` |  | `disabled_na` | 0.053 |  | recorded |
+| `bias` |  | `startup_ns` | 376.5 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 19.86 |  | recorded |
+| `bias` |  | `vref_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.1855 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.183 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 51 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 48.34 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 52.34 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 55.82 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.272 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.2738 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.154 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 21.77 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 19.64 |  | recorded |
-| `clk_drv` |  | `power_mw` | 3.858 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 45.4 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 52.64 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 61.38 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.516 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 0.8 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.424 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 22.85 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 22.98 |  | recorded |
+| `clk_drv` |  | `power_mw` | 3.966 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 47.43 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 169.8 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 956.7 |  | recorded |
@@ -1832,26 +2729,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 200 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 150 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.18 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 341.6 |  | recorded |
-| `cp` |  | `dn_low_ua` | 334.7 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 2.015 |  | recorded |
-| `cp` |  | `up_mid_ua` | 340.2 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 349.2 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -2.605 |  | recorded |
-| `cp` |  | `up_high_ua` | 334.7 |  | recorded |
-| `cp` |  | `dn_high_ua` | 352.5 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -5.18 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.001219 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2348 |  | recorded |
-| `lf` |  | `r_kohm` | 17 |  | recorded |
-| `lf` |  | `cp_pf` | 0.3813 |  | recorded |
-| `lf` |  | `rc_ns` | 6.483 |  | recorded |
-| `lf` |  | `cint_pf` | 37.23 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2752 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.0081 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 1.11 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 10.87 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 342.1 |  | recorded |
+| `cp` |  | `dn_low_ua` | 306.9 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 10.87 |  | recorded |
+| `cp` |  | `up_mid_ua` | 341.3 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 339.3 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 0.5917 |  | recorded |
+| `cp` |  | `up_high_ua` | 340.2 |  | recorded |
+| `cp` |  | `dn_high_ua` | 349.3 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -2.639 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.000877 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 48.96 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 19 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.684 |  | recorded |
+| `duty_det` |  | `supply_ua` | 44.15 |  | recorded |
+| `ldo` |  | `vref_v` | 1.174 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.421 |  | recorded |
+| `ldo` |  | `dropout_mv` | 469.1 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 515.6 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 56.73 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 34.95 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 17.37 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 51.16 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.918 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 59.27 |  | recorded |
+| `ldo` |  | `enable_us` | 16.48 |  | recorded |
+| `ldo` |  | `reference_us` | 16.61 |  | recorded |
+| `ldo` |  | `step_us` | 1.189 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 77.08 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 0.893 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | 0.09079 |  | recorded |
+| `lf` |  | `r_kohm` | 14.46 |  | recorded |
+| `lf` |  | `cp_pf` | 0.3818 |  | recorded |
+| `lf` |  | `rc_ns` | 5.523 |  | recorded |
+| `lf` |  | `cint_pf` | 39.14 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1977 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.4711 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 124.3 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 104.9 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 229.5 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 94.13 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 130 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 231.3 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 159.9 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 168.6 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 4.163 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -10.55 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.2426 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.002584 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 47.01 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2983 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 6.489 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 6.063 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -9.128 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.256 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 6.244 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.51 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 250.4 |  | recorded |
@@ -1860,25 +2803,25 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 5.049 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 110.7 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 10.24 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 106 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 950.9 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 64.69 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 578.2 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 37.23 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 336.3 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 480.3 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 638.8 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.67 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 4052 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.201 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1302 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 522 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1367 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1351 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 540.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 16.12 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 18.15 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 10.29 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 442.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 600.4 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.28 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3775 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.228 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1224 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.9 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 943.4 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 259 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 10.28 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.16 |  | recorded |
 
 ## ff_1v89_hot
 
@@ -1886,58 +2829,75 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 30.03 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 93.24 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -0.8412 |  | recorded |
-| `duty` | duty_trimmed | `trimmed_pct` | 50.45 | min 48 max 52 | pass |
-| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.45 | min 48 max 52 | sign-off corners only |
-| `duty` | duty_untrimmed | `untrimmed_pct` | 54.83 | reported | stretch |
-| `duty` |  | `code_chop_low` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code_chop_high` | 0 | min 4 max 27 | fail |
-| `duty` |  | `code` | 0 | min 4 max 27 | fail |
-| `duty` |  | `input_step0_mv` | 88.91 |  | recorded |
-| `duty` |  | `input_step1_mv` | 48.35 |  | recorded |
-| `duty` |  | `input_step2_mv` | 29.02 |  | recorded |
-| `duty` |  | `input_step3_mv` | 17.66 |  | recorded |
-| `duty` |  | `input_step4_mv` | 11.55 |  | recorded |
-| `duty` |  | `input_step5_mv` | -88.9 |  | recorded |
-| `duty` |  | `input_step6_mv` | -48.35 |  | recorded |
-| `duty` |  | `input_step7_mv` | -29.02 |  | recorded |
-| `duty` |  | `input_step8_mv` | -17.66 |  | recorded |
-| `duty` |  | `input_step9_mv` | -11.55 |  | recorded |
+| `cycles` | power | `power_mw` | 31.54 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 90.66 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -4.949 |  | recorded |
+| `duty` | duty_trimmed | `trimmed_pct` | 49.64 | min 48 max 52 | pass |
+| `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.64 | min 48 max 52 | sign-off corners only |
+| `duty` | duty_untrimmed | `untrimmed_pct` | 53.95 | reported | stretch |
+| `duty` |  | `code_chop_low` | 9 | min 4 max 27 | pass |
+| `duty` |  | `code_chop_high` | 9 | min 4 max 27 | pass |
+| `duty` |  | `code` | 9 | min 4 max 27 | pass |
+| `duty` |  | `input_step0_mv` | 73.56 |  | recorded |
+| `duty` |  | `input_step1_mv` | -17.35 |  | recorded |
+| `duty` |  | `input_step2_mv` | 27.76 |  | recorded |
+| `duty` |  | `input_step3_mv` | 5.692 |  | recorded |
+| `duty` |  | `input_step4_mv` | -5.327 |  | recorded |
+| `duty` |  | `input_step5_mv` | -73.55 |  | recorded |
+| `duty` |  | `input_step6_mv` | 17.35 |  | recorded |
+| `duty` |  | `input_step7_mv` | -27.75 |  | recorded |
+| `duty` |  | `input_step8_mv` | -5.69 |  | recorded |
+| `duty` |  | `input_step9_mv` | 5.324 |  | recorded |
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.412 | min 3 | pass |
-| `vco` | tuning_low | `fmin_ghz` | 3.685 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.098 | min 4.1 | fail |
-| `vco` | band_overlap | `overlap_min_mhz` | 109.6 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.922 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` |  | max 10 | pending (no figure) |
-| `vco` |  | `startup_ns` | 2.497 |  | recorded |
-| `vco` |  | `tail_ma` | 3.887 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.136 |  | recorded |
-| `bias` |  | `ib_tail_ua` | 116.9 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.078 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.55 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.55 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.38 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.169 |  | recorded |
+| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
+| `loop` |  | `code` | 2 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 387.4 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 41.42 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.117 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 123.1 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
+| `vco` |  | `startup_ns` | 2.493 |  | recorded |
+| `vco` |  | `tail_ma` | 3.617 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.06 |  | recorded |
+| `vco` |  | `pushing_code` | 2 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -320.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `bias` |  | `ib_tail_ua` | 111.6 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 167.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 132 |  | recorded |
 | `bias` |  | `ib_c2c1_ua` | 90.07 |  | recorded |
 | `bias` |  | `ib_c2c2_ua` | 90.07 |  | recorded |
-| `bias` |  | `ib_cpp_ua` | 54.62 |  | recorded |
-| `bias` |  | `ib_cpi_ua` | 3.98 |  | recorded |
+| `bias` |  | `ib_cpp_ua` | 54.6 |  | recorded |
+| `bias` |  | `ib_cpi_ua` | 3.979 |  | recorded |
 | `bias` |  | `ib_det_ua` | 36.15 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 18.18 |  | recorded |
-| `bias` |  | `disabled_na` | 3.519 |  | recorded |
-| `bias` |  | `startup_ns` | 181.9 |  | recorded |
+| `bias` |  | `disabled_na` | 3.879 |  | recorded |
+| `bias` |  | `startup_ns` | 192.3 |  | recorded |
+| `bias` |  | `ib_ldo_ua` | 36.15 |  | recorded |
+| `bias` |  | `vref_v` | 1.183 |  | recorded |
+| `bias` |  | `vref_line_mv` | 0.3982 |  | recorded |
+| `bias` |  | `vref_cold_v` | 1.174 |  | recorded |
+| `bias` |  | `vref_hot_v` | 1.183 |  | recorded |
 | `clk_drv` |  | `duty_in_pct` | 50.58 |  | recorded |
-| `clk_drv` |  | `duty_code0_pct` | 50.59 |  | recorded |
-| `clk_drv` |  | `duty_code16_pct` | 55.01 |  | recorded |
-| `clk_drv` |  | `duty_code31_pct` | 58.9 |  | recorded |
-| `clk_drv` |  | `step_mid_pct` | 0.146 |  | recorded |
-| `clk_drv` |  | `step_max_pct` | 0.3218 |  | recorded |
-| `clk_drv` |  | `step_min_pct` | 0.122 |  | recorded |
-| `clk_drv` |  | `rise_ps` | 26.78 |  | recorded |
-| `clk_drv` |  | `fall_ps` | 28.59 |  | recorded |
-| `clk_drv` |  | `power_mw` | 4.323 |  | recorded |
+| `clk_drv` |  | `duty_code0_pct` | 43.58 |  | recorded |
+| `clk_drv` |  | `duty_code16_pct` | 54.08 |  | recorded |
+| `clk_drv` |  | `duty_code31_pct` | 65.9 |  | recorded |
+| `clk_drv` |  | `step_mid_pct` | 0.616 |  | recorded |
+| `clk_drv` |  | `step_max_pct` | 1.14 |  | recorded |
+| `clk_drv` |  | `step_min_pct` | 0.55 |  | recorded |
+| `clk_drv` |  | `rise_ps` | 29.07 |  | recorded |
+| `clk_drv` |  | `fall_ps` | 31.25 |  | recorded |
+| `clk_drv` |  | `power_mw` | 4.438 |  | recorded |
 | `cml2cmos` |  | `duty_pct` | 48.62 |  | recorded |
 | `cml2cmos` |  | `delay_ps` | 178.5 |  | recorded |
 | `cml2cmos` |  | `current_ua` | 1055 |  | recorded |
@@ -1949,26 +2909,72 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cml_div2` |  | `self_osc_ghz` | 0 |  | recorded |
 | `cml_div2` |  | `min_amp_4g5_mv` | 150 |  | recorded |
 | `cml_div2` |  | `min_amp_3g5_mv` | 150 |  | recorded |
-| `cp` |  | `mismatch_worst_pct` | 5.995 | max 5 | fail |
-| `cp` |  | `up_low_ua` | 352.4 |  | recorded |
-| `cp` |  | `dn_low_ua` | 331.9 |  | recorded |
-| `cp` |  | `mismatch_low_pct` | 5.995 |  | recorded |
-| `cp` |  | `up_mid_ua` | 349.9 |  | recorded |
-| `cp` |  | `dn_mid_ua` | 350.3 |  | recorded |
-| `cp` |  | `mismatch_mid_pct` | -0.0913 |  | recorded |
-| `cp` |  | `up_high_ua` | 341.7 |  | recorded |
-| `cp` |  | `dn_high_ua` | 355.4 |  | recorded |
-| `cp` |  | `mismatch_high_pct` | -3.916 |  | recorded |
-| `cp` |  | `leakage_off_na` | 0.1366 |  | recorded |
-| `lf` |  | `vp_rest_mv` | 945.2 |  | recorded |
-| `lf` |  | `vp_rest_error_mv` | 0.2349 |  | recorded |
-| `lf` |  | `r_kohm` | 16.99 |  | recorded |
-| `lf` |  | `cp_pf` | 0.405 |  | recorded |
-| `lf` |  | `rc_ns` | 6.881 |  | recorded |
-| `lf` |  | `cint_pf` | 37.45 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2907 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.0753 |  | recorded |
-| `lf` |  | `hold_leakage_pa` | 10.85 |  | recorded |
+| `cp` |  | `mismatch_worst_pct` | 28.99 | max 5 | fail |
+| `cp` |  | `up_low_ua` | 353 |  | recorded |
+| `cp` |  | `dn_low_ua` | 263.6 |  | recorded |
+| `cp` |  | `mismatch_low_pct` | 28.99 |  | recorded |
+| `cp` |  | `up_mid_ua` | 352.1 |  | recorded |
+| `cp` |  | `dn_mid_ua` | 338.8 |  | recorded |
+| `cp` |  | `mismatch_mid_pct` | 3.857 |  | recorded |
+| `cp` |  | `up_high_ua` | 349.9 |  | recorded |
+| `cp` |  | `dn_high_ua` | 350.5 |  | recorded |
+| `cp` |  | `mismatch_high_pct` | -0.1663 |  | recorded |
+| `cp` |  | `leakage_off_na` | 0.01732 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 21 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.158 |  | recorded |
+| `duty_det` |  | `supply_ua` | 45 |  | recorded |
+| `ldo` |  | `vref_v` | 1.183 |  | recorded |
+| `ldo` |  | `vosc_v` | 1.433 |  | recorded |
+| `ldo` |  | `dropout_mv` | 457 |  | recorded |
+| `ldo` |  | `quiescent_ua` | 772.9 |  | recorded |
+| `ldo` |  | `psrr_dc_db` | 51.85 |  | recorded |
+| `ldo` |  | `psrr_min_db` | 33.91 |  | recorded |
+| `ldo` |  | `crossover_on_mhz` | 14.04 |  | recorded |
+| `ldo` |  | `margin_on_deg` | 54.59 |  | recorded |
+| `ldo` |  | `crossover_off_mhz` | 1.402 |  | recorded |
+| `ldo` |  | `margin_off_deg` | 55.43 |  | recorded |
+| `ldo` |  | `enable_us` | 18.17 |  | recorded |
+| `ldo` |  | `reference_us` | 18.18 |  | recorded |
+| `ldo` |  | `step_us` | 1.324 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 95.15 |  | recorded |
+| `ldo` |  | `load_shift_mv` | 2.199 |  | recorded |
+| `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
+| `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
+| `lf` |  | `r_kohm` | 14.45 |  | recorded |
+| `lf` |  | `cp_pf` | 0.4053 |  | recorded |
+| `lf` |  | `rc_ns` | 5.858 |  | recorded |
+| `lf` |  | `cint_pf` | 38.66 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2200 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3083 |  | recorded |
+| `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
+| `pfd` |  | `reset_pulse_up_ps` | 149.8 |  | recorded |
+| `pfd` |  | `reset_pulse_dn_ps` | 136.4 |  | recorded |
+| `pfd` |  | `lead_100ps_up_ps` | 248.8 |  | recorded |
+| `pfd` |  | `lead_100ps_dn_ps` | 117.6 |  | recorded |
+| `pfd` |  | `lag_100ps_up_ps` | 150.6 |  | recorded |
+| `pfd` |  | `lag_100ps_dn_ps` | 257.6 |  | recorded |
+| `pfd` |  | `gain_10ps_pct` | 150.3 |  | recorded |
+| `pfd` |  | `gain_3ps_pct` | 151.8 |  | recorded |
+| `pfd` |  | `charge_zero_fc` | 7.706 |  | recorded |
+| `pfd` |  | `static_offset_ps` | -19.69 |  | recorded |
+| `pump_off` |  | `vp_move_mv` | 0.3119 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.005743 | max 5 | pass |
+| `pump_off` |  | `up_duty_pct` | 46.79 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2057 |  | recorded |
+| `static_offset` |  | `charge_prop_zero_fc` | 11.5 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.897 |  | recorded |
+| `static_offset` |  | `static_offset_prop_ps` | -17.72 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.6393 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 6.49 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.92 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 277.5 |  | recorded |
@@ -1977,45 +2983,47 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `current_ua` | 6.458 |  | recorded |
 | `tspc_half` |  | `delay_ps` | 166.1 |  | recorded |
 | `tspc_half` |  | `fmax_ghz` | 10 |  | recorded |
-| `varactor` |  | `bank_step_min_ff` | 9.975 | min 0 | pass |
-| `varactor` |  | `c_small_ff_low` | 115.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1035 |  | recorded |
-| `varactor` |  | `c_small_ff_mid` | 101.4 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 910.3 |  | recorded |
-| `varactor` |  | `c_small_ff_high` | 77.54 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 695.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 583.4 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 740.2 |  | recorded |
-| `varactor` |  | `bank_step_max_ff` | 11.98 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3778 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.049 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1177 |  | recorded |
-| `vi_mon` |  | `trip_low_mv` | 521.9 | min 400 | pass |
-| `vi_mon` |  | `trip_high_mv` | 1368 | max 1490 | pass |
-| `vi_mon` |  | `release_high_mv` | 1349 |  | recorded |
-| `vi_mon` |  | `release_low_mv` | 541.2 |  | recorded |
-| `vi_mon` |  | `hysteresis_high_mv` | 18.62 |  | recorded |
-| `vi_mon` |  | `hysteresis_low_mv` | 19.23 |  | recorded |
+| `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
+| `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3521 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.07 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1091 |  | recorded |
+| `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
+| `vi_mon` |  | `trip_high_mv` | 954.6 | max 1000 | pass |
+| `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
+| `vi_mon` |  | `release_low_mv` | 258.7 |  | recorded |
+| `vi_mon` |  | `hysteresis_high_mv` | 20.15 |  | recorded |
+| `vi_mon` |  | `hysteresis_low_mv` | 11.01 |  | recorded |
 
 ## Cell state
 
-The cells at the start of the run, commit `ef059ec`.
+The cells at the start of the run, commit `b41ead0`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|
-| `bias.spice` | 061e99926339 |
-| `clk_drv.spice` | e4003878d1a3 |
+| `bank_drv.spice` | 740e726c3e2c |
+| `bias.spice` | eb61e86d833f |
+| `clk_drv.spice` | 25f4e0da8886 |
 | `cml2cmos.spice` | f2c41123c668 |
 | `cml_div2.spice` | ab09038923ef |
 | `coil.spice` | e78ba65a51b7 |
-| `cp.spice` | 8c80561f8836 |
-| `duty_det.spice` | 472ce2c56266 |
-| `lf_int.spice` | acd422c1d514 |
-| `lf_prop.spice` | cb5863029509 |
+| `cp.spice` | 08593e48d1d6 |
+| `duty_det.spice` | 3f0787eb957e |
+| `ldo.spice` | bec0489df99e |
+| `lf_int.spice` | e2872dc8c450 |
+| `lf_prop.spice` | 35d97a6dcd86 |
 | `pfd.spice` | db054c2dbb5f |
-| `tomvara.spice` | 323f304af5f2 |
+| `tomvara.spice` | 5548e3552b40 |
 | `tspc_div8.spice` | 831705e95e15 |
 | `tspc_half.spice` | 15523b467b92 |
-| `vco_tail.spice` | cb4d7e351496 |
-| `vco_tank.spice` | 2789a3c14083 |
-| `vi_mon.spice` | 1ee7826fa51d |
+| `vco_tail.spice` | 3985d2c52369 |
+| `vco_tank.spice` | afc97f427760 |
+| `vi_mon.spice` | 60ed4b18c74c |

@@ -115,57 +115,57 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit 8459fd5, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit b41ead0, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
-- `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank;
+- `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank and `vosc` held at the regulator's set point (`vco`'s pushing row through the regulator);
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
 - `ldo`: the oscillator supply regulator with the bias cell's bandgap and the oscillator on transistors as its load, at the corner and at -40 and 125 C;
 - `pump`: PFD, both pumps, filters and bias cell on their schematics, with the oscillator's gain taken from the extracted tank;
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the bench makes at the corner, worst over 33 references and the three temperatures;
 - `duty`: the forwarded-clock path on transistors from a 4 GHz source, with the logic's duty search replayed;
 - `loop`: the settling run, with transistor bias, PFD, pumps, filters and vi monitor around a behavioural oscillator and divider fitted at the corner;
-- `cycles`: the whole transistor deck with the extracted tank, ten reference cycles from lock;
+- `cycles`: the whole transistor deck with the extracted tank and the regulator, ten reference cycles from lock;
 - `logic`, `reset`: RTL simulation in Icarus, with no process corner;
 - `flow`: the control logic routed by the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5 % derate.
 
 | Row (figure) | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.744 | 3.617 | 3.800 | vco, extracted tank | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.263 | 4.240 | 4.219 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 127.6 | 130.7 | 105.5 | vco, extracted tank | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.74 | 3.30 | 6.31 | gm, extracted tank | met |
-| tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.74 | 3.30 | 6.31 | tank, extracted tank | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.834 | 1.741 | 1.925 | vco, extracted tank | met |
-| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.5 | 31.2 | 33.2 | ldo, regulator with the oscillator as its load | met |
-| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.5 | 31.2 | 33.2 | ldo | met |
-| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 49.9 | 51.0 | 49.3 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 385.1 | 397.3 | 266.1 | vco | unmet: the tank is still on vdd; 1.1, 1.7 and 6.0 through the regulator |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.54 to 2.28 | 1.49 to 2.44 | 1.55 to 2.02 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.80 | 0.71 | 0.97 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.643 | 0.507 | 0.903 | model, noise budget (estimate) | met |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.041 | 0.045 | 0.945 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.753 | 3.607 | 3.823 | vco, extracted tank | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.252 | 4.220 | 4.207 | vco, extracted tank | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 121.7 | 134.1 | 91.1 | vco, extracted tank | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | gm, extracted tank | met |
+| tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | tank, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.533 | 1.489 | 1.596 | vco, extracted tank | met |
+| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.7 | 31.5 | 33.4 | ldo, regulator with the oscillator as its load | met |
+| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.7 | 31.5 | 33.4 | ldo | met |
+| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.6 | 52.9 | 50.8 | ldo | met |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.35 | 4.26 | 1.24 | vco, through the regulator | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.61 to 2.23 | 1.65 to 2.27 | 1.63 to 2.13 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.71 | 0.58 | 0.90 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.639 | 0.517 | 0.935 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.048 | 1.290 | model | unmet at fast |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.91 | 0.76 | 1.07 | model | unmet at tt and slow |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 15 | 35 | 9 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.77 | 0.69 | 0.87 | model | unmet |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 41 | 48 | 34 | model | unmet |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.166 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | -0.40 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.5 | -73.8 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -58.0 | -56.4 | -59.9 | pump | met |
-| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 14.0 | 13.7 | 11.2 | pump | missed (stretch) |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.9 | -58.3 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -55.4 | -54.4 | -52.1 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.2 | 6.8 | pump | met (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
 | duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.63 to 50.41 | 49.39 to 50.30 | 49.69 to 50.43 | duty | met |
 | duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.45 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -2.36 | -2.86 | -1.18 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 11.11 |  |  | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 11.11 | 8.98 | 5.28 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 13.9 | 9.9 | 14.9 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 21.16 |  |  | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.15 | -1.33 | -0.33 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.69 |  |  | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.69 | 5.22 | 2.05 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 10.8 | 9.0 | 12.6 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 22.26 |  |  | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 23.38 |  |  | cycles and flow | met |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.48 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
@@ -173,11 +173,11 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
-The settling run also gives the phase error's drift over its hold window, 1.63, 0.86 and 2.06 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves much more with mismatch than over the corners, up to 33.9 ps at slow over ten samples, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+The settling run also gives the phase error's drift over its hold window, 2.09, 2.48 and 2.14 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves more with mismatch than over the corners, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
 
 ## Power
 
-The macro draws 21.16 mW at tt in lock with `fclk` into 200 fF in the sign-off run on 8459fd5 (two CPUs), and the routed logic 2.22 mW, 23.38 mW in all against the specification's 40 mW. The split by block comes from `make power` (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
+The macro draws 22.26 mW at tt in lock with `fclk` into 200 fF in the sign-off run on b41ead0 (two CPUs), and the routed logic 2.22 mW, 24.48 mW in all against the specification's 40 mW. The oscillator, its bank drivers and the filters' dividers now draw through the regulator, whose quiescent current (about 0.6 mA at tt) accounts for most of the rise. The split by block below comes from `make power` with the tank still on vdd (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The macro draws 21.16 mW at tt in lock with `fclk` into 200 fF in the sign-off r
 | Bias cell with its bandgap | `xbias` | 0.586 | 1.054 |
 | Total | | 11.754 | 21.158 |
 
-The oscillator supply regulator is not in the macro yet. On its bench it takes 610, 505 and 773 uA of quiescent current at tt, slow and fast (`ldo` bench alone on c04adc6), about 1.1 mW at tt, which the power row has room for.
+`make power` now groups the regulator with the oscillator, because everything on `vosc` draws through it.
 
 The bias cell's row includes the reference currents that it sends into the other blocks' mirrors. The logic is not in the table. The stock flow gives 2.22 mW for it at typical and 62.5 MHz, with the activity of a logic-bench run (the logic flow notes), against about 1.0 mW in the architecture's budget (Tomvara architecture, section Budgets). Half of it is the clock tree.
 
@@ -204,37 +204,38 @@ The bias cell's row includes the reference currents that it sends into the other
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
 
-Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on 8459fd5 on two CPUs, which printed the same figures as the bench run alone on c04adc6 (noise budget note, section Results). The noise step's convergence check holds at tt and fast; at slow the pair's row moves 9 % with the kicked run's step halved (noise budget note, third record).
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on b41ead0 on two CPUs, which printed the same totals as the bench run alone on e70bf19 (noise budget note, section Results). The noise step's convergence check was last run on the tank on vdd, where it held at tt and fast; at slow the pair's row moved 9 % with the kicked run's step halved (noise budget note, third record).
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 224 | 155 | 307 |
-| Tail device, flicker | 270 | 130 | 429 |
-| Tail device, thermal | 131 | 89 | 161 |
-| Tail's gate filter resistor | 326 | 160 | 547 |
-| Tail's reference diode | 86 | 37 | 156 |
+| Cross pair | 229 | 166 | 382 |
+| Tail device, flicker | 266 | 139 | 425 |
+| Tail device, thermal | 133 | 94 | 176 |
+| Tail's gate filter resistor | 336 | 175 | 566 |
+| Tail's reference diode | 90 | 41 | 165 |
 | Tail's enable and bypass switches | 4 | 3 | 6 |
-| Bias cell through the tail (bandgap set point) | 232 | 140 | 334 |
-| Bank switches | 26 | 24 | 26 |
+| Bias cell through the tail (bandgap set point) | 234 | 149 | 341 |
+| Bank switches and their drivers | 28 | 27 | 34 |
 | Varactors | 6 | 6 | 7 |
-| Coil and spine loss | 57 | 51 | 59 |
-| Other parts of the oscillator deck | 17 | 15 | 18 |
-| Proportional pump | 178 | 261 | 116 |
-| Integral pump | 242 | 274 | 218 |
-| Bias cell through the pumps | 32 | 47 | 21 |
-| Loop-filter resistor | 31 | 41 | 22 |
-| Reference floor | 95 | 100 | 89 |
-| Dividers and PFD | 21 | 30 | 16 |
-| Total (`jitter_ps`) | 643 | 507 | 903 |
+| Coil and spine loss | 58 | 54 | 65 |
+| Regulator (`vosc` through df/dvosc) | 25 | 52 | 29 |
+| Other parts of the oscillator deck | 13 | 11 | 14 |
+| Proportional pump | 152 | 226 | 94 |
+| Integral pump | 227 | 291 | 171 |
+| Bias cell through the pumps | 36 | 59 | 20 |
+| Loop-filter resistor | 29 | 38 | 20 |
+| Reference floor | 96 | 97 | 91 |
+| Dividers and PFD | 21 | 29 | 17 |
+| Total (`jitter_ps`) | 639 | 517 | 935 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -105.8 | -107.9 | -102.7 |
-| Oscillator alone at 1 MHz (dBc/Hz) | -102.5 | -106.7 | -99.6 |
-| Oscillator figure of merit (dB) | -166.6 | -171.8 | -162.9 |
-| Jitter transfer bandwidth at the noise point (MHz) | 1.94 | 2.26 | 1.64 |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -106.1 | -107.9 | -102.4 |
+| Oscillator alone at 1 MHz (dBc/Hz) | -102.1 | -106.3 | -98.7 |
+| Oscillator figure of merit (dB) | -166.4 | -171.4 | -162.0 |
+| Jitter transfer bandwidth at the noise point (MHz) | 1.99 | 2.10 | 1.72 |
 
-The tail and its bias are still the largest group at tt and fast, led by the gate filter's resistor now that the tail device is 1 um long. The fast corner keeps 0.60 ps to the specification's 1.5 ps. The regulator's own noise (about 21 nV/sqrt(Hz) at 1 MHz on its bench) is not in this budget, because the tank is still on vdd.
+The tail and its bias are still the largest group at tt and fast, led by the gate filter's resistor. The fast corner keeps 0.57 ps to the specification's 1.5 ps. The regulator's own noise (16 to 23 nV/sqrt(Hz) at 1 MHz) reaches the phase through 29 to 49 MHz/V only, because vi and vp are referred to `vosc` and its noise moves gate and well of each varactor together.
 
 ## Temperature ramps
 
@@ -276,10 +277,9 @@ The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the
 
 | Row | Best figure | Reason |
 |---|---|---|
-| search_centre | 0.945 V at fast, 0.041 V at tt, 0.045 V at slow | at fast the bank's top falls short at 125 C, so 9 of the 99 searches there end in `cal_fail` and count as vdd/2; the best of three recorded attempts (a shorter cross pair and a larger bank unit, on a copy of the extracted tank) gives 0.042 V at fast but takes bandwidth_high to 2.71 MHz at slow |
-| integral_cover | 0.91 at tt, 0.76 at slow, 1.07 at fast | the large varactor's own C-V moves by about 0.33 V of vi from -40 to 125 C; three recorded attempts reached at best 1.15 / 1.19 / 1.21, at the cost of gm_margin 2.97 at slow |
-| ramp_unlocks | 15 at tt, 35 at slow, 9 at fast, of 66 ramps a corner | the integral range is short of the drift, so vi passes the monitor's trip during the ramp |
-| supply_pushing | 385.1 MHz/V at tt, 397.3 at slow, 266.1 at fast | the tank is still on `vdd`; through the regulator the `vco` bench gives 1.1, 1.7 and 6.0 MHz/V, and the tank moves onto `vosc` once vi's window, rest points and integral pump follow the varactors' edge on `vosc` |
+| search_centre | 1.29 V at fast, 0.038 V at tt, 0.048 V at slow | at fast the bank's top falls short at 125 C, so 8 of the 99 searches there end in `cal_fail` and count as the larger of vi's centre's distances to the rails; the best of three recorded attempts (a shorter cross pair and a larger bank unit, on a copy of the extracted tank) gives 0.042 V at fast but takes bandwidth_high to 2.71 MHz at slow |
+| integral_cover | 0.77 at tt, 0.69 at slow, 0.87 at fast | the large varactor's own C-V moves by about 0.33 V of vi from -40 to 125 C, and vi's window on `vosc` is 0.7 V wide; five recorded attempts, the best 1.15 / 1.19 / 1.21 on the tank on vdd at the cost of gm_margin 2.97 at slow |
+| ramp_unlocks | 41 at tt, 48 at slow, 34 at fast, of 66 ramps a corner | the integral range is short of the drift, so vi passes the monitor's trip during the ramp |
 
-- The pump's up and down currents mismatch by up to 5.86 % at the slow-cold crossing (5.04 % at slow with low resistors, 5.18 % at fast with high resistors) against the architecture's 5 % budget. The spur rows with mismatch still meet their limit at the corners.
-- The model bench takes 506 s at tt alone, but 969 to 1000 s a corner in CI with every core busy, against the design review's budget of 10 minutes a corner.
+- The pump cell's up and down currents, forced at 0.25 V, mismatch by 8.8 to 34.0 % over the 16 crossings and vertices (crossings record on b41ead0), against the architecture's 5 % budget. The proportional pump rests near 0.47 V and the integral pump's lower trip is 0.248 V, and the spur rows with mismatch meet their limit at the corners.
+- The model bench takes 292 to 312 CPU-s a corner in CI on two CPUs (b41ead0), against the architecture's 5 CPU-minutes.
