@@ -15,6 +15,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 |---|---|---|---|---|
 | Supply `vdd` | 1.71 | 1.80 | 1.89 | V |
 | Junction temperature | -40 | 27 | 125 | C |
+| Oscillator supply `vosc` (internal, from `xldo`) | 1.417 | 1.42 | 1.435 | V |
 | Reference `ref` | 121.875 | 125.000 | 128.125 | MHz |
 | Oscillator frequency (32 x `ref`) | 3.9 | 4.0 | 4.1 | GHz |
 | Forwarded clock `fclk` (16 x `ref`) | 1.95 | 2.0 | 2.05 | GHz |
@@ -22,7 +23,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 | Logic clock `ref_half` | 60.94 | 62.5 | 64.06 | MHz |
 | Temperature slew in lock | | | 10 | C/ms |
 
-`ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP does not meet yet (ramp studies below).
+`vosc`'s range is the regulator bench's over tt, slow and fast and -40 and 125 C in the sign-off run on b41ead0. `ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP does not meet yet (ramp studies below).
 
 ## Pins
 
