@@ -76,7 +76,7 @@ On a copy of one failing point, the same deck with vosc held by a source instead
 We changed the benches, not the cells:
 - The characterisation runs (tuning, bank, calibration, start-up, noise sources and kicks) hold vosc at the regulator's set point by a source. The regulator runs in the supply-pushing figures, in its own bench, in the noise step's regulator run and in the loop and cycles benches, which simulate the whole top level.
 - The bench resistors that move vi and vp from their sources are ideal and noiseless.
-- Each oscillator deck first solves its rest point alone, checked by the runner, and gives every node of it to the deck as `.nodeset`.
+- Each oscillator deck first solves its rest point alone, checked by the runner, and gives every node of it to the deck as `.nodeset`. The decks that keep the regulator need it: with it taken out, the `vco` bench's pushing runs through the regulator met a calibration root at tt (a vp gain of -408 from its source) and a false calibration at slow (gain 1.033), and the figure at fast moved from 1.24 to 1.38 MHz/V on a point that needed gmin and source stepping (`vco` bench on 93a23ca with the anchor removed, not kept).
 - A tuning point whose first sample lies outside the rails is run again alone, where the runner checks its point, and fails the run if it is still outside.
 - The regulator bench's oscillator-off case is a deck of its own, so its point is checked.
 - The pump runs retry once on the sparse solver when KLU stops with a timestep too small, which it did at slow and 125 C at the first pump pulse.
