@@ -26,3 +26,12 @@ def test_scaled_bank_keeps_its_anchor_and_scales_its_steps():
     assert scaled[anchor] == pytest.approx(bank[anchor])
     assert np.diff(scaled) == pytest.approx(np.full(15, -10e6))
     assert scaled_polys == pytest.approx(0.5 * polys)
+
+
+def test_only_the_corners_own_temperature_is_read():
+    rows = [{"corner": "slow", "temperature_c": "125", "code": "0"},
+            {"corner": "slow", "temperature_c": "-40", "code": "0"}]
+    assert logic_params.corner_rows(rows) == rows[:1]
+    # a tuning.csv from before the temperature column holds the corner's alone
+    plain = [{"corner": "tt", "code": "0"}, {"corner": "tt", "code": "1"}]
+    assert logic_params.corner_rows(plain) == plain

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tomvara import levels, oscillator
+from tomvara import levels, oscillator, spice
 from tomvara.measure import MeasureError
 
 VDD = 1.8
@@ -514,3 +514,101 @@ def test_a_bench_holds_vosc_at_the_set_point_or_at_a_given_level():
 
 def test_the_product_feeds_its_centre_tap_as_the_top_level_does():
     assert oscillator.top_supply() in oscillator.SUPPLIES
+
+
+# BAND OVER TEMPERATURE
+
+def bank_edges(top=4.25e9, step=22e6, width=150e6, codes=range(16), carry=0.0):
+    """Window edges of a bank falling STEP a code, WIDTH wide, with CARRY more at the 7 to 8 step."""
+    edges = {}
+    for code in codes:
+        high = top - step * code - (carry if code >= 8 else 0.0)
+        edges[(code, "low")], edges[(code, "high")] = high - width, high
+    return edges
+
+
+def test_the_band_runs_from_code_15_low_to_code_0_high():
+    bottom, top, overlap = oscillator.band(bank_edges())
+    assert bottom == pytest.approx(4.25e9 - 15 * 22e6 - 150e6)
+    assert top == pytest.approx(4.25e9)
+    assert overlap == pytest.approx(150e6 - 22e6)
+
+
+def test_the_overlap_is_the_least_over_neighbouring_codes():
+    # the bank's largest step, from code 7 to 8, leaves the least overlap
+    assert oscillator.band(bank_edges(carry=30e6))[2] == pytest.approx(150e6 - 52e6)
+
+
+def test_the_band_ends_alone_give_no_overlap():
+    edges = bank_edges()
+    ends = {key: edges[key] for key in (oscillator.BOTTOM, oscillator.TOP)}
+    assert oscillator.band(ends) == pytest.approx((edges[(15, "low")], edges[(0, "high")], None))
+    # a pair of neighbouring codes gives its own overlap
+    ends.update({(7, "low"): edges[(7, "low")], (8, "high"): edges[(8, "high")]})
+    assert oscillator.band(ends)[2] == pytest.approx(150e6 - 22e6)
+
+
+@pytest.mark.parametrize("missing", [(15, "low"), (0, "high")])
+def test_the_band_without_an_end_raises(missing):
+    edges = bank_edges()
+    del edges[missing]
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band(edges)
+
+
+def test_a_code_whose_frequency_falls_with_vi_raises():
+    edges = bank_edges()
+    edges[(4, "low")], edges[(4, "high")] = edges[(4, "high")], edges[(4, "low")]
+    with pytest.raises(oscillator.OscillatorError, match="code 4"):
+        oscillator.band(edges)
+
+
+def test_a_garbled_or_unknown_edge_raises():
+    edges = bank_edges()
+    edges[(3, "low")] = np.nan
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band(edges)
+    with pytest.raises(ValueError):
+        oscillator.band({**bank_edges(), (8, "centre"): 4e9})
+
+
+def test_the_band_over_temperatures_is_the_worst_of_each_figure():
+    bands = {27: (3.75e9, 4.25e9, 121e6), -40: (3.80e9, 4.30e9, 95e6), 125: (3.70e9, 4.15e9, 130e6)}
+    # the bottom must be under 3.9 GHz and the top over 4.1 GHz at every temperature
+    assert oscillator.worst_band(bands) == (3.80e9, 4.15e9, 95e6)
+
+
+def test_a_temperature_without_an_overlap_adds_none():
+    bands = {27: (3.75e9, 4.25e9, 121e6), -40: (3.80e9, 4.30e9, None), 125: (3.70e9, 4.15e9, None)}
+    assert oscillator.worst_band(bands) == (3.80e9, 4.15e9, 121e6)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.worst_band({27: (3.75e9, 4.25e9, None)})
+    with pytest.raises(ValueError):
+        oscillator.worst_band({})
+
+
+def vco_bench():
+    return spice.bench_module("vco")
+
+
+def test_the_ends_run_the_bands_edges_and_the_carry():
+    bench = vco_bench()
+    points = bench.end_points(CENTRE, REST)
+    assert points == [(15, CENTRE - bench.WINDOW, REST), (0, CENTRE + bench.WINDOW, REST),
+                      (7, CENTRE - bench.WINDOW, REST), (8, CENTRE + bench.WINDOW, REST)]
+    # the ends' points read back as the edges they were run for
+    results = np.array([[3.7e9], [4.2e9], [3.9e9], [4.0e9]])
+    edges = bench.window_edges(points, results, CENTRE)
+    assert set(edges) == set(bench.END_EDGES)
+    assert oscillator.band(edges) == pytest.approx((3.7e9, 4.2e9, 0.1e9))
+
+
+def test_the_window_centre_is_no_edge():
+    bench = vco_bench()
+    points = [(8, CENTRE - bench.WINDOW, REST), (8, CENTRE, REST), (8, CENTRE + bench.WINDOW, REST)]
+    edges = bench.window_edges(points, np.array([[3.9e9], [3.95e9], [4.0e9]]), CENTRE)
+    assert edges == {(8, "low"): 3.9e9, (8, "high"): 4.0e9}
+
+
+def test_the_bench_judges_the_band_at_both_ends_of_the_range():
+    assert sorted(vco_bench().ENDS.values()) == [-40, 125]

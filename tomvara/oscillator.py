@@ -494,6 +494,55 @@ def survey(setup, points, name="survey", temperature=None, extra="", supply=None
     return np.array(results).reshape(-1, 4)
 
 
+# BAND
+# The vco bench reads each code at vi's two window edges. Code 15 holds every
+# bank capacitor that any other code holds, so the band's bottom is code 15 at
+# the low edge and its top code 0 at the high edge, at any temperature.
+BOTTOM, TOP = (15, "low"), (0, "high")
+
+
+def band(edges):
+    """Bottom and top frequency (Hz) and least overlap (Hz) of one temperature's window edges.
+
+    EDGES maps (code, "low" or "high") to the frequency at vi's low or high
+    window edge, and must hold BOTTOM and TOP. The frequency falls as the code
+    rises, so code k + 1's high edge must reach code k's low edge. The overlap
+    is the least of high[k + 1] - low[k] over the neighbouring codes whose two
+    edges are there, and None without such a pair.
+    """
+    sides = {side for _, side in edges}
+    if not sides <= {"low", "high"}:
+        raise ValueError(f"window edges are low or high, not {', '.join(sorted(sides - {'low', 'high'}))}")
+    for code, side in (BOTTOM, TOP):
+        if (code, side) not in edges:
+            raise OscillatorError(f"the band needs code {code} at vi's {side} window edge")
+    values = np.array(list(edges.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise OscillatorError("a window edge's frequency is not a number")
+    low = {code: hertz for (code, side), hertz in edges.items() if side == "low"}
+    high = {code: hertz for (code, side), hertz in edges.items() if side == "high"}
+    falling = sorted(code for code in low.keys() & high.keys() if high[code] <= low[code])
+    if falling:
+        raise OscillatorError(f"frequency does not rise with vi on code {', '.join(map(str, falling))}")
+    overlaps = [high[code + 1] - low[code] for code in sorted(low) if code + 1 in high]
+    return float(min(low.values())), float(max(high.values())), (float(min(overlaps)) if overlaps else None)
+
+
+def worst_band(bands):
+    """The band every temperature of BANDS gives: the highest bottom, the lowest top and the least overlap.
+
+    BANDS maps each temperature to band()'s (bottom, top, overlap). A
+    temperature whose overlap is None adds none, and at least one must have one.
+    """
+    if not bands:
+        raise ValueError("no temperature to judge the band at")
+    overlaps = [overlap for _, _, overlap in bands.values() if overlap is not None]
+    if not overlaps:
+        raise OscillatorError("no temperature gives an overlap between neighbouring codes")
+    return (max(bottom for bottom, _, _ in bands.values()), min(top for _, top, _ in bands.values()),
+            min(overlaps))
+
+
 TRIM = 0.1
 
 

@@ -28,9 +28,21 @@ FIRST_CUT = {"ip_a": 320e-6, "ii_a": 24e-6, "reset_s": 150e-12, "r_ohm": 20e3, "
 MONITOR = re.compile(r"^(trip_high|release_high|trip_low|release_low)_mv = ([-+0-9.eE]+)$", re.M)
 
 
+def corner_rows(rows):
+    """The rows of a tuning.csv at their corner's own temperature."""
+    if not rows or "temperature_c" not in rows[0]:
+        return rows
+    own = float(corners.lookup(rows[0]["corner"])["temp"])
+    return [row for row in rows if float(row["temperature_c"]) == own]
+
+
 def read_tuning(path):
-    """bank_hz, and 1/f^2 against vi offset per code, from a vco bench tuning.csv."""
-    rows = list(csv.DictReader(open(path)))
+    """bank_hz, and 1/f^2 against vi offset per code, from a vco bench tuning.csv.
+
+    Only the points at the corner's own temperature are read; a file without a
+    temperature column holds no others.
+    """
+    rows = corner_rows(list(csv.DictReader(open(path))))
     if len(rows) != 48:
         raise ValueError(f"{path}: expected 48 points, found {len(rows)}")
     table = {}

@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit b41ead0 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.56 / 3.14 / 6.09 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
-- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
+- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` judges the band at the corner's temperature and at -40 and 125 C, with the corner's process, supply and passives: every code at both of vi's window edges at the corner's temperature, and at -40 and 125 C only code 15's low edge (the band's bottom), code 0's high edge (its top) and codes 7 and 8, the bank's largest step, which had the least overlap at all three temperatures at tt; `overlap_min_mhz` is the least over every pair of neighbouring codes at the corner's temperature and over codes 7 and 8 at -40 and 125 C. All 16 codes at both ends took the bench's CPU time at tt from 126 to 279 s, these four edges to 151 s (`benches/vco.py`). The table's tuning rows are from b41ead0, at the corner's temperature alone. The bench's other figures are at the corner's temperature, and it also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
 - `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator on `vosc` as its load, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
