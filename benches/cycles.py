@@ -22,7 +22,7 @@ KICK_CURRENT = 2e-3
 KICK_WIDTH = 50e-12
 
 # vi correction after the warm-up
-NOMINAL_CINT = 40e-12     # sizes the first charge alone
+NOMINAL_CINT = 28e-12     # sizes the first charge alone
 CHARGE_WIDTH = 1e-9
 EDGE = 10e-12
 READ = 2.2e-9             # second charge, from the end of the warm-up

@@ -29,7 +29,7 @@ Istep vstart 0 pwl(0 0 200u 0 200.02u 3.5m)
 * The dividers on vosc (filters, monitor, bank) draw 60 uA from en on, and Cint
 * hangs from vosc.
 Rdividers vstart 0 23.7k
-Cfilters vstart 0 40p
+Cfilters vstart 0 28p
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ XMmon_load ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=2
 
 * PHASE DETECTOR, PUMPS AND FILTERS
 * Each pump's charge is read through a zero-volt sense source. vi starts at
-* Vstart's level and the 40 pF holds it there within a millivolt over the run.
+* Vstart's level and the 28 pF holds it there within a millivolt over the run.
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xproportional vdd 0 up upb dn dnb vp_pump ib_cpp vdd cp
 Vsense_proportional vp_pump vp 0

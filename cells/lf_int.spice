@@ -1,22 +1,22 @@
 .subckt lf_int vosc vss vi preset
 
 * INTEGRATING CAPACITOR
-* eight 50 um square MIMs: 5 pF each, Cint = 40 pF, twice the first cut with Ki
-* so that the loop's zero stays where it was. Cint hangs from vosc, the
-* varactors' well, so vi holds its distance below the well and vosc's noise
-* moves gate and well together (varactor bias note).
-XCint1 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint2 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint3 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint4 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint5 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint6 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint7 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCint8 vi vosc sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* seven 44.7 um square MIMs: 4 pF each, Cint = 28 pF. The complementary varactor
+* has about 0.7 of the inversion pair's Ki, so Cint follows it down to keep the
+* loop's zero where it was. Cint hangs from vosc, the varactors' well, so vi
+* holds its distance below the well and vosc's noise moves gate and well
+* together (varactor bias note).
+XCint1 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint2 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint3 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint4 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint5 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint6 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCint7 vi vosc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * PRESET TO THE CENTRE
 * 0.4225 of vosc: 0.60 V at 1.42 V, 0.82 V below the well, in the middle of the
-* monitor's window. 23.7 and 17.3 kOhm xhigh_po: 10 kOhm Thevenin, 0.5 us to charge Cint
+* monitor's window. 23.7 and 17.3 kOhm xhigh_po: 10 kOhm Thevenin, 0.3 us to charge Cint
 XRtop vosc middle vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.51
 * sets the centre at 0.4225 of vosc
 XRbottom middle vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.50

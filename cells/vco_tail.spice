@@ -1,10 +1,10 @@
 .subckt vco_tail vdd vss ib tail en
 * MIRROR
 * The tail's own flicker sets most of the jitter, so both devices are 1 um long,
-* with 448 um2 of tail gate at an overdrive of 0.23 V. The tail's drain swings down
+* with 462 um2 of tail gate at an overdrive of 0.23 V. The tail's drain swings down
 * to 0.98 V at slow against a Vdsat of 0.25 V, and to 1.12 V at fast (Vdsat 0.18 V).
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 8 at L 1: 104 uA at 7.4 uA/um
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=448 l=1 nf=32 ad=129.92 as=129.92 pd=914.56 ps=914.56 $ 32 reference fingers, 3.3 mA
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=462 l=1 nf=33 ad=133.98 as=133.98 pd=943.14 ps=943.14 $ 33 reference fingers, 3.4 mA, the pair's margin at slow
 
 * ENABLE
 xpass ib en filtered vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide, adds little to the bypass path

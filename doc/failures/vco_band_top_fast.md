@@ -97,3 +97,7 @@ Attempt 3 meets every condition we set for the band on the extraction copy: code
 - In `cells/vco_tank.spice` the pair becomes W = 283 um, L = 0.18 um in 59 fingers of 4.80 um (ad and as 82.1, pd and ps 600.2), and every bank MIM 4.12 um square. The switches, hold devices and varactors are unchanged.
 - The tank's layout script redraws the pair strips at the new finger width and length and the bank at the new MIM pitch, and the tank is extracted again. The pair's and bank's wiring is then new, so the band must be checked against the figures above before anything else.
 - The vco, gm, pump, model, loop and cycles benches run again at every corner, and the crossings record with them. The pair's gate area falls from 65 to 51 um², so its flicker noise rises by about a quarter, and the noise budget must be rerun. The logic bench sets are regenerated from the new fits, and the tank extraction note's tables follow.
+
+## Fix: the complementary varactor
+
+The complementary varactor of the integral range note (attempt 6) holds the top without a shorter pair or a larger unit. Its accumulation half loses capacitance when hot while the inversion half gains it, so code 0 no longer falls 88 MHz from 27 to 125 C at fast, and the pair of 11 and 11 fingers a side carries less fixed capacitance than the 32 inversion fingers did. On a copy of the extraction with that pair and the 33-finger tail, code 0 at fast and 125 C is 4126 MHz (1.4 steps above 4.1 GHz) and code 15 at -40 C 3865 MHz (2.2 steps under 3.9 GHz), and the model bench's search_centre is 0.060 V at fast with no failed search. The cross pair stays at L 0.22 um and 295 um, and the unit at 3.8 um, so the bandwidth at slow does not rise.

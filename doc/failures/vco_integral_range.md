@@ -116,6 +116,39 @@ With vi referred to vosc a slope of vosc no longer moves the varactors' gate to 
 
 The slope makes the drift 5 to 9 % worse at every corner, because a lower vosc when hot lowers the amplitude, and the varactors' mean capacitance follows the swing. `integral_cover` scales as the range over the drift, so at -1.5 mV/K it would fall by the same fraction, to about 0.72, 0.66 and 0.80. The slope also takes vosc to 1.52 V at -40 C, over the 1.51 V that leaves the pass device 200 mV at 1.71 V. The product keeps vosc flat. The slope of attempt 4 helps only with vi referred to vss, where the regulator's noise reaches the varactors through about 360 MHz/V, against 33 MHz/V of df/dvosc with vi on vosc (noise budget note).
 
+## Attempt 6: the complementary pair on vosc (the fix)
+
+With the tank on vosc the split pair of attempt 3 works far better than it did on vdd, because vi's window, the inversion pair's well and the accumulation pair's gate bias now all hang from the same regulated supply. We split the large varactor again on a copy of the drawn tank's extraction (13259f3): the inversion pair keeps some of its 32 fingers a side, and an accumulation pair of 4.5 um x 0.5 um fingers is added with its wells on vi, each gate coupled to outp or outn by two 30 um MIMs (3.7 pF) and biased through 1 MOhm of xhigh_po from 0.714 of vosc, with 32 fF of bottom plate on each gate node. Figures are from `tomvara.oscillator.survey` on the copy at each corner's process, supply and passives, computed as in the tables above, with vi's window of 0.25 to 0.95 V (trips 0.248 and 0.954 V). The range ratio is the least over every code within 30 MHz of the search's span at the search temperature, in the direction of the ramp.
+
+| Corner | Varactors (fingers a side) | Tail | Code | Drift (MHz) | Least range ratio | Ki (MHz/V) | Code 0 at 125 C (MHz) | Code 15 at -40 C (MHz) | gm margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32 inversion (product) | 32 fingers | 8 | 145.0 | 0.78 | 396 | 4096.0 | 3896.7 | 4.56 |
+| tt | 16 inversion, 16 accumulation | 32 fingers | 4 | 36.2 | 1.93 | 388 | 4061.9 | 3766.0 | 4.51 |
+| slow | 16 inversion, 16 accumulation | 32 fingers | 4 | 45.6 | 1.62 | 415 | 4087.9 | 3722.3 | 3.13 |
+| tt | 12 inversion, 12 accumulation | 32 fingers | 8 | 36.6 | 1.54 | 299 | 4161.5 | 3845.5 | 4.53 |
+| slow | 12 inversion, 12 accumulation | 32 fingers | 7 | 45.2 | 1.24 | 324 | 4192.6 | 3805.9 | 3.15 |
+| fast | 12 inversion, 12 accumulation | 32 fingers | 7 | 25.1 | 1.96 | 272 | 4112.7 | 3856.1 | 6.04 |
+| slow | 12 inversion, 12 accumulation | 33 fingers | 7 | 41.2 | 1.30 | 319 | 4184.8 | 3802.4 | 3.23 |
+| fast | 12 inversion, 12 accumulation | 33 fingers | 6 | 21.8 | 2.12 | 267 | 4101.8 | 3845.5 | 6.17 |
+| tt | 11 inversion, 11 accumulation | 33 fingers | 8 | 31.6 | 1.46 | 271 | 4177.8 | 3858.3 | 4.65 |
+| slow | 11 inversion, 11 accumulation | 33 fingers | 8 | 46.3 | 1.19 | 293 | 4211.8 | 3823.8 | 3.23 |
+| fast | 11 inversion, 11 accumulation | 33 fingers | 7 | 21.2 | 2.03 | 246 | 4126.1 | 3865.2 | 6.18 |
+
+The drift of the code nearest 4 GHz falls from 145 to 22 to 46 MHz. The pair of 16 and 16 lowers the whole band, so the varactors were cut to 12 and then 11 fingers a side, which lifts code 0 at fast and 125 C and still leaves the ratio above 1.2 at every corner. The tail's 33rd finger buys the pair's margin at slow (3.15 to 3.23) and lowers code 0 at fast by about 11 MHz, and with 12 and 12 that left code 0 only 0.1 of a step above 4.1 GHz at fast and 125 C. The product takes 11 and 11 with the 33-finger tail.
+
+On the copy with 11 and 11 and the 33-finger tail, the model bench (`TOMVARA_CORNER=X python3 benches/model.py`, Cint still 40 pF) gave:
+
+| Corner | integral_cover | ramp_unlocks | search_centre (V) | Bandwidth (MHz) | Peaking (dB) | Jitter (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1.56 | 0 | 0.063 | 1.59 to 2.06 | 0.57 | 0.668 |
+| slow | 1.26 | 0 | 0.066 | 1.65 to 2.11 | 0.47 | 0.528 |
+| fast | 1.95 | 0 | 0.060 | 1.58 to 2.01 | 0.74 | 0.865 |
+
+Ki falls to about 0.7 of the inversion pair's, so Cint goes from 40 to 28 pF to keep the loop's zero ratio. The bandwidth's span over corners and temperatures is 1.34, inside the 1.6 that the spread of Ip R Kp was to be cut to, because on vosc both varactors' bias points no longer move with the corner's supply. The product's own figures are in the README.
+
+### Loss of the accumulation device
+A small AC deck of one pfet_01v8 finger at 4 GHz, with the gate driven and drain, source and body held (the accumulation pair), gives at ss and a gate 0.4 V above the well a capacitance of 16.9 fF and a Q of 102 at -40 C, 12.1 fF and 146 at 125 C, for a 4.5 um x 0.5 um finger. The kit's model gives the same admittance with the two terminals swapped, so its loss is the gate's and the channel's series resistance along the finger, with no separate n-well network. The RF current that crosses the well to its taps is therefore not in these figures. A 2.25 um finger has twice the Q at half the capacitance. On the copy with 11 and 11, twice as many fingers of half the width moved the pair's margin at slow only from 3.232 to 3.237, so the accumulation pair adds about 0.2 % to the tank's loss and the 4.5 um finger is kept. The margin therefore comes from the tail.
+
 ## Effect on the ramps
 
 The ramp rows follow this one. On the product tank the model bench counts 23, 42 and 11 unlocks over 66 ramps at tt, slow and fast, because vi passes a monitor trip before the ramp ends (the worst ramp's headroom is -0.40 V at tt and slow). None of the three attempts went into `cells/`, so none was run through the model's ramps. Their range ratios stand for them here, and a ratio below 1 at a corner means that some ramp from the far temperature end must cross a trip there. Only the split pair reaches 1 at every corner, and it fails the pair's margin.
