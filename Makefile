@@ -124,6 +124,17 @@ power: $(TANK_EXTRACTED)
 crossings: $(TANK_EXTRACTED)
 	$(PYTHON) tools/crossings.py --record doc/crossings.md $(if $(CORNERS),--corners $(CORNERS))
 
+# HOLD OVER TEMPERATURE
+# The whole transistor deck (benches/cycles.py) at each temperature end on the
+# code and vi that the model's search and lock picked at the other, at tt, slow
+# and fast, one corner a worker, outside CI, recorded in doc/hold.md. Each corner
+# reads the model bench's parameters at that corner; tools/hold.py fits them
+# again where they were fitted on other cells (a redrawn tank).
+HOLD_CORNERS ?= tt slow fast
+.PHONY: hold
+hold: $(TANK_EXTRACTED) $(foreach corner,$(HOLD_CORNERS),build/run/model/$(corner)/model_parameters.json)
+	$(PYTHON) tools/hold.py --record doc/hold.md $(HOLD_CORNERS)
+
 # DESIGN REVIEW R8
 # The duty bench on copies with a comparator offset and a skewed divider, outside CI.
 .PHONY: duty-review

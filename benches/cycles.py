@@ -34,6 +34,9 @@ STOP = COUNT_FROM + (CYCLES + 1.5) * PERIOD
 
 # ngspice echoes six digits, so frequencies are echoed as their error from the target
 ECHOED = ("counted_s", "placed_error_hz", "running_error_hz", "vi_step_v", "vi_moved_v", "vi_capacitance_f")
+# the vectors every run writes, in the order analyse reads them
+VECTORS = ("v(xtop.outp)", "v(xtop.outn)", "v(xtop.xpfd.clock_ref)", "v(xtop.xpfd.clock_fb)", "v(xtop.vi)",
+           "v(xtop.vp)", "i(vsup)", "v(xtop.fb)", "v(xtop.vosc)")
 
 
 def bits(value, count):
@@ -107,20 +110,20 @@ let {name} = {name}_cycles / ({name}_last - {name}_first)
 """
 
 
-def control(setup, fit, data):
+def control(setup, fit, data, extra=()):
     """One transient: warm-up, ref placed on fb's edges, vi moved by the warm-up's error, ten cycles.
 
     The run pauses three times. Before ref's first edge, fb's edges are projected
     past the vi correction at the target frequency and ref is placed LEAD ahead
     of one of them. At the end of the warm-up a first charge moves vi by its
     nominal capacitance. Once that step is read, a second charge finishes the move.
+    EXTRA names vectors saved and written after VECTORS.
     """
     vdd = setup.vdd
     target = fit["target_hz"]
     width = 4 / target
     turn = WARM_UP + READ / 2
-    vectors = ("v(xtop.outp) v(xtop.outn) v(xtop.xpfd.clock_ref) v(xtop.xpfd.clock_fb) v(xtop.vi) v(xtop.vp) "
-               "i(vsup) v(xtop.fb) v(xtop.vosc)")
+    vectors = " ".join(VECTORS + tuple(extra))
     return f""".control
 set num_threads=1
 save {vectors}
@@ -170,8 +173,8 @@ resume
 """
 
 
-def deck(setup, fit, vi, data):
-    return circuit(setup, fit, vi) + "\n" + control(setup, fit, data)
+def deck(setup, fit, vi, data, extra=()):
+    return circuit(setup, fit, vi) + "\n" + control(setup, fit, data, extra)
 
 
 def echoed(log):
@@ -201,16 +204,22 @@ def warm_frequency(time, outp, outn):
     return measure.frequency(time[warm], outp[warm] - outn[warm], level=0.0, start=WARM_UP / 2)
 
 
-def main():
-    setup = spice.Setup("cycles")
-    fit = operating.tuning_fit(setup)
-    vi = operating.vi_for(fit, setup, fit["target_hz"])
-    (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
-
-    log = spice.run(setup, "cycles", spice.seeded(setup, "cycles", deck(setup, fit, vi, "cycles.dat")))
+def simulate(setup, fit, vi, name="cycles", extra=()):
+    """Run the deck as NAME from vi at VI; its echoed figures, time axis and vectors (VECTORS, then EXTRA)."""
+    log = spice.run(setup, name, spice.seeded(setup, name, deck(setup, fit, vi, f"{name}.dat", extra)))
     placed = echoed(log)
+    time, waves = spice.read_wrdata(setup.dir / f"{name}.dat", len(VECTORS) + len(extra))
+    return placed, time, waves
+
+
+def analyse(setup, fit, placed, time, waves):
+    """The count and sign rows, power and phase errors of one run on FIT's code.
+
+    Returns count_error, sign_errors, power_w, first_error_s, warm_error_hz,
+    the counted reference edges and each cycle's phase error.
+    """
     # Phase is read at the PFD's buffered clocks, where it is compared.
-    time, (outp, outn, ref, fb, vi_wave, _, supply, _, vosc) = spice.read_wrdata(setup.dir / "cycles.dat", 9)
+    outp, outn, ref, fb, vi_wave, _, supply, _, vosc = waves[:len(VECTORS)]
 
     # The run moved vi by the error ngspice read, which must be this one.
     running = warm_frequency(time, outp, outn)
@@ -249,15 +258,28 @@ def main():
 
     # ngspice gives vsup's branch current flowing into its positive node
     power = measure.mean_power(time, setup.vdd, -supply, ref_edges[0], ref_edges[-1])
+    return {"count_error": count_error, "sign_errors": sign_errors, "power_w": power,
+            "first_error_s": errors[0], "warm_error_hz": error, "ref_edges": ref_edges, "errors": errors}
+
+
+def main():
+    setup = spice.Setup("cycles")
+    fit = operating.tuning_fit(setup)
+    vi = operating.vi_for(fit, setup, fit["target_hz"])
+    (setup.dir / "fit.json").write_text(json.dumps(fit, indent=1))
+
+    placed, time, waves = simulate(setup, fit, vi)
+    rows = analyse(setup, fit, placed, time, waves)
+    ref_edges, errors = rows["ref_edges"], rows["errors"]
     np.savetxt(setup.dir / "cycles.csv", np.column_stack([ref_edges[:CYCLES], errors[:CYCLES]]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
     (setup.dir / "placement.json").write_text(json.dumps(placed, indent=1))
 
-    spice.figure("count_error", count_error)
-    spice.figure("sign_errors", sign_errors)
-    spice.figure("power_mw", power * 1e3)
-    spice.figure("first_error_ps", errors[0] * 1e12)
-    spice.figure("warm_error_mhz", error / 1e6)
+    spice.figure("count_error", rows["count_error"])
+    spice.figure("sign_errors", rows["sign_errors"])
+    spice.figure("power_mw", rows["power_w"] * 1e3)
+    spice.figure("first_error_ps", rows["first_error_s"] * 1e12)
+    spice.figure("warm_error_mhz", rows["warm_error_hz"] / 1e6)
     setup.done()
 
 

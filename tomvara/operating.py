@@ -48,15 +48,26 @@ def tuning_fit(setup, target=RATIO * REFERENCE):
     vp about its rest, each from the oscillator's transistor runs at this corner,
     with the tail on the bias cell and both controls on their filters.
     """
+    code, centres = nearest_code(setup, target)
+    return code_fit(setup, code, target, centres)
+
+
+def code_fit(setup, code, target=RATIO * REFERENCE, centres=None, temperature=None, name="fit"):
+    """f(vi, vp) on CODE as tuning_fit fits it, at the corner or at TEMPERATURE (C).
+
+    CENTRES gives the codes' centres measured on the way; without them the
+    code's own run with both controls at rest stands for its centre.
+    """
     mid, rest = setup.vi_centre, setup.vp_rest
     span = window(setup)
-    code, centres = nearest_code(setup, target)
 
     vi_offsets = np.linspace(-span, span, VI_POINTS)
     vp_offsets = np.array([-VP_STEP, VP_STEP])
     points = [(code, mid + dv, rest) for dv in vi_offsets] + [(code, mid, rest + dv) for dv in vp_offsets]
-    freqs = oscillator.measure(setup, points, "fit")
+    freqs = oscillator.measure(setup, points, name, temperature)
     vi_freqs = freqs[:VI_POINTS]
+    if centres is None:
+        centres = {code: float(vi_freqs[VI_POINTS // 2])}
     vi_poly = np.polyfit(vi_offsets, vi_freqs, VI_ORDER)
     residual = vi_freqs - np.polyval(vi_poly, vi_offsets)
     centre = np.polyval(vi_poly, 0.0)

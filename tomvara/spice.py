@@ -58,6 +58,11 @@ def cell_netlists(configuration=CONFIGURATION, extracted=EXTRACTED):
     return paths
 
 
+def cells_text(configuration=CONFIGURATION, extracted=EXTRACTED):
+    """Every leaf cell's netlist in one text, as a bench run alone writes it to its cells.spice."""
+    return "".join(path.read_text() + "\n" for path in cell_netlists(configuration, extracted))
+
+
 class Setup:
     """Corner, models and cells of one bench run.
 
@@ -90,8 +95,7 @@ class Setup:
             self.header = self.dir / "header.spice"
             table = corners.write_header(self.header, self.corner)
             self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text("".join(
-                path.read_text() + "\n" for path in cell_netlists()))
+            self.netlist.write_text(cells_text())
             self.vdd = float(table["vdd"])
             self.temp = float(table["temp"])
             self.process = table["process"]
