@@ -216,7 +216,8 @@ def analyse(setup, fit, placed, time, waves):
     """The count and sign rows, power and phase errors of one run on FIT's code.
 
     Returns count_error, sign_errors, power_w, first_error_s, warm_error_hz,
-    the counted reference edges and each cycle's phase error.
+    the counted reference edges, each cycle's phase error and each cycle's
+    step of vi less vosc, whose sign the sign row judges.
     """
     # Phase is read at the PFD's buffered clocks, where it is compared.
     outp, outn, ref, fb, vi_wave, _, supply, _, vosc = waves[:len(VECTORS)]
@@ -249,17 +250,20 @@ def analyse(setup, fit, placed, time, waves):
     width = 4 / running
     cint_wave = vi_wave - vosc
     sign_errors = 0
+    steps = []
     for index in range(CYCLES):
         start, stop_cycle = ref_edges[index] - PERIOD / 4, ref_edges[index + 1] - PERIOD / 4
         before = measure.charge(time, cint_wave, start - width / 2, start + width / 2) / width
         after = measure.charge(time, cint_wave, stop_cycle - width / 2, stop_cycle + width / 2) / width
+        steps.append(float(after - before))
         if np.sign(after - before) != np.sign(errors[index]):
             sign_errors += 1
 
     # ngspice gives vsup's branch current flowing into its positive node
     power = measure.mean_power(time, setup.vdd, -supply, ref_edges[0], ref_edges[-1])
     return {"count_error": count_error, "sign_errors": sign_errors, "power_w": power,
-            "first_error_s": errors[0], "warm_error_hz": error, "ref_edges": ref_edges, "errors": errors}
+            "first_error_s": errors[0], "warm_error_hz": error, "ref_edges": ref_edges, "errors": errors,
+            "cint_steps_v": steps}
 
 
 def main():

@@ -22,6 +22,11 @@ count and sign rows are zero. A search that ends in cal_fail, a model that
 does not lock, or a settled vi outside the window at the search's own end is
 a failed case without a deck run.
 
+The record also keeps what explains a case: the warm-up's error beside the
+model's, the vi the fit needs, vosc and vp at the end, the frequency error
+over the counted cycles from the phase error's slope, the integral pump's
+dummy node less vi, and each cycle's step of vi less vosc.
+
 Figures are printed per case (heated_*, cooled_*); the record is hold.json in
 the run folder.
 """
@@ -46,8 +51,9 @@ REFERENCE = operating.REFERENCE
 TARGET = operating.RATIO * REFERENCE
 COLD, HOT = model.TEMPERATURES[0], model.TEMPERATURES[-1]
 CASES = (("heated", COLD, HOT), ("cooled", HOT, COLD))
-# the deck's own monitor outputs, written after the cycles bench's vectors
-FLAGS = ("v(vi_hi)", "v(vi_lo)")
+# written after the cycles bench's vectors: the deck's own monitor outputs, and
+# the integral pump's dummy node, which its buffer holds at vi
+EXTRA = ("v(vi_hi)", "v(vi_lo)", "v(xtop.xcpi.dummy)")
 GRID = 6001                   # vi points of the fit's span, as operating.vi_for
 MODEL_RUNS = ROOT / "build" / "run" / "model"
 
@@ -148,46 +154,75 @@ def settled(time, wave, start, stop):
     return float(measure.charge(time, wave, start, stop) / (stop - start))
 
 
-def deck_run(setup, name, code, vi, temperature):
-    """Fit CODE at TEMPERATURE, then the cycles deck there from VI; the deck's rows and the fit's view."""
+def far_fit(setup, name, code, vi, temperature):
+    """CODE fitted at TEMPERATURE, and the fit's view of the move from VI: gain, the vi it needs, reached."""
     fit = operating.code_fit(setup, code, TARGET, temperature=temperature, name=f"{name}_fit")
-    gain, end, reached = correction_gain(fit, vi - setup.vi_centre)
     (setup.dir / f"{name}_fit.json").write_text(json.dumps(fit, indent=1))
-    found = {"fit_ki_hz_per_v": fit["ki_hz_per_v"], "correction_ki_hz_per_v": gain,
-             "fit_vi_v": setup.vi_centre + end, "fit_reaches_target": reached}
+    gain, end, reached = correction_gain(fit, vi - setup.vi_centre)
+    return fit, {"fit_ki_hz_per_v": fit["ki_hz_per_v"], "correction_ki_hz_per_v": gain,
+                 "fit_vi_v": setup.vi_centre + end, "fit_reaches_target": reached}
+
+
+def deck_run(setup, name, fit, gain, vi, temperature):
+    """The cycles deck at TEMPERATURE on FIT's code from VI, its correction at GAIN (Hz/V); its rows."""
     far = at_temperature(setup, temperature)
     deck_fit = dict(fit, ki_hz_per_v=gain)
-    placed, time, waves = cycles.simulate(far, deck_fit, vi, name, FLAGS)
+    placed, time, waves = cycles.simulate(far, deck_fit, vi, name, EXTRA)
     rows = cycles.analyse(far, deck_fit, placed, time, waves)
     (setup.dir / f"{name}_placement.json").write_text(json.dumps(placed, indent=1))
-    vi_wave, vosc_wave = waves[cycles.VECTORS.index("v(xtop.vi)")], waves[cycles.VECTORS.index("v(xtop.vosc)")]
-    high, low = waves[len(cycles.VECTORS):]
+    wave = dict(zip(cycles.VECTORS + EXTRA, waves))
     edges = rows["ref_edges"]
-    last = (edges[-2], edges[-1])
+    first, last = (edges[0], edges[1]), (edges[-2], edges[-1])
     counted = (time >= edges[0]) & (time <= edges[-1])
-    found.update({
+    lag = wave["v(xtop.xcpi.dummy)"] - wave["v(xtop.vi)"]
+    errors = rows["errors"][:cycles.CYCLES]
+    return {
         "count_error": rows["count_error"], "sign_errors": rows["sign_errors"],
         "warm_error_hz": rows["warm_error_hz"], "first_error_s": rows["first_error_s"],
+        "end_error_hz": end_error(errors),
         "vi_step_v": placed["vi_step_v"],
-        "vi_settled_v": settled(time, vi_wave, *last), "vosc_settled_v": settled(time, vosc_wave, *last),
+        "vi_settled_v": settled(time, wave["v(xtop.vi)"], *last),
+        "vosc_settled_v": settled(time, wave["v(xtop.vosc)"], *last),
+        "vp_settled_v": settled(time, wave["v(xtop.vp)"], *last),
         # a flag is read at half the supply, as monitor.trips reads it
-        "vi_hi_raised": bool(np.any(high[counted] > setup.vdd / 2)),
-        "vi_lo_raised": bool(np.any(low[counted] > setup.vdd / 2)),
-        "phase_errors_s": rows["errors"][:cycles.CYCLES].tolist()})
-    return found
+        "vi_hi_raised": bool(np.any(wave["v(vi_hi)"][counted] > setup.vdd / 2)),
+        "vi_lo_raised": bool(np.any(wave["v(vi_lo)"][counted] > setup.vdd / 2)),
+        "dummy_lag_first_v": settled(time, lag, *first), "dummy_lag_last_v": settled(time, lag, *last),
+        "cint_steps_v": rows["cint_steps_v"],
+        "phase_errors_s": errors.tolist()}
+
+
+def end_error(errors):
+    """The oscillator's frequency less the target over the counted cycles, from the phase error's slope (Hz).
+
+    fb lags a little more each cycle when the oscillator runs slow.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("the frequency error needs two finite phase errors or more")
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return float(operating.RATIO / (cycles.PERIOD + slope) - TARGET)
 
 
 def judged(case):
-    """CASE with its window judgement and verdict from whatever it holds."""
+    """CASE with its window judgement and verdict from whatever it holds; failure names every shortfall."""
     low, high = case["trip_low_v"], case["trip_high_v"]
     case["inside_window"] = inside(case.get("vi_settled_v"), low, high)
     ran = case.get("count_error") is not None
+    raised = [flag for flag in ("vi_hi", "vi_lo") if case.get(f"{flag}_raised")]
     case["held"] = bool(case["failure"] is None and ran and case["inside_window"]
-                        and case["count_error"] == 0 and case["sign_errors"] == 0
-                        and not case["vi_hi_raised"] and not case["vi_lo_raised"])
-    if case["failure"] is None and ran and not case["inside_window"]:
-        case["failure"] = (f"vi settles at {case['vi_settled_v']:.4f} V at {case['run_c']:g} C, outside the "
+                        and case["count_error"] == 0 and case["sign_errors"] == 0 and not raised)
+    if case["failure"] is None and ran and not case["held"]:
+        reasons = []
+        if not case["inside_window"]:
+            reasons.append(f"vi settles at {case['vi_settled_v']:.4f} V at {case['run_c']:g} C, outside the "
                            f"window {low:.4f} to {high:.4f} V")
+        if raised:
+            reasons.append(f"the deck's monitor raises {' and '.join(raised)}")
+        for row in ("count_error", "sign_errors"):
+            if case[row]:
+                reasons.append(f"{row} {case[row]} of {cycles.CYCLES} cycles")
+        case["failure"] = "; ".join(reasons)
     return case
 
 
@@ -203,17 +238,26 @@ def run_case(setup, parameters, tables, name, search_temperature, run_temperatur
             "search_trip_high_v": near["search_trip_high_v"],
             "trip_low_v": float(far["trip_low_v"]), "trip_high_v": float(far["trip_high_v"]),
             "failure": near["failure"], "count_error": None, "sign_errors": None, "vi_settled_v": None,
-            "model_cpu_s": model_cpu, "deck_cpu_s": 0.0}
+            "model_cpu_s": model_cpu, "fit_cpu_s": 0.0, "deck_cpu_s": 0.0}
     if near["failure"] is None:
         rest = tables.at(run_temperature)["v_rest_v"]
         case["model_warm_error_hz"] = float(tables.frequency(near["code"], near["vi_v"], rest, run_temperature)
                                             - TARGET)
         begun = spice.cpu_seconds()
         try:
-            case.update(deck_run(setup, name, near["code"], near["vi_v"], run_temperature))
+            fit, view = far_fit(setup, name, near["code"], near["vi_v"], run_temperature)
+            case.update(view)
         except (spice.SimulationError, MeasureError, HoldError, ValueError) as error:
-            case["failure"] = f"the deck at {run_temperature:g} C gave no rows: {error}"
-        case["deck_cpu_s"] = spice.cpu_seconds() - begun
+            case["failure"] = f"code {near['code']}'s fit at {run_temperature:g} C failed: {error}"
+        case["fit_cpu_s"] = spice.cpu_seconds() - begun
+        if case["failure"] is None:
+            begun = spice.cpu_seconds()
+            try:
+                case.update(deck_run(setup, name, fit, case["correction_ki_hz_per_v"], near["vi_v"],
+                                     run_temperature))
+            except (spice.SimulationError, MeasureError, ValueError) as error:
+                case["failure"] = f"the deck at {run_temperature:g} C gave no rows: {error}"
+            case["deck_cpu_s"] = spice.cpu_seconds() - begun
     return judged(case)
 
 
@@ -239,7 +283,7 @@ def report(case):
         spice.figure(f"{name}_warm_error_mhz", case["warm_error_hz"] / 1e6)
     spice.figure(f"{name}_inside_window", int(case["inside_window"]))
     spice.figure(f"{name}_held", int(case["held"]))
-    spice.figure(f"{name}_cpu_s", case["model_cpu_s"] + case["deck_cpu_s"])
+    spice.figure(f"{name}_cpu_s", case["model_cpu_s"] + case["fit_cpu_s"] + case["deck_cpu_s"])
     if case["failure"]:
         print(f"{name} failed: {case['failure']}", flush=True)
 

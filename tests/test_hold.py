@@ -121,11 +121,22 @@ def test_correction_gain_refuses_a_flat_fit():
 
 # JUDGEMENT
 
+@pytest.mark.parametrize("offset", [-3e6, 8e6])
+def test_end_error_from_the_phase_errors_slope(offset):
+    # fb's period is RATIO / f, so the phase error gains RATIO / f - T a cycle
+    frequency = bench.TARGET + offset
+    errors = 1e-10 + np.arange(10) * (bench.operating.RATIO / frequency - bench.cycles.PERIOD)
+    assert bench.end_error(errors) == pytest.approx(offset, abs=1.0)
+    with pytest.raises(bench.MeasureError):
+        bench.end_error([1e-10])
+
+
 def case(**changes):
     base = {"case": "heated", "searched_c": -40, "run_c": 125, "code": 9, "cal_fail": False, "locked": True,
             "vi_start_v": CENTRE, "trip_low_v": TRIPS[0], "trip_high_v": TRIPS[1], "failure": None,
             "count_error": 0, "sign_errors": 0, "vi_settled_v": CENTRE + 0.2, "vi_hi_raised": False,
-            "vi_lo_raised": False, "model_cpu_s": 1.0, "deck_cpu_s": 400.0, "warm_error_hz": -30e6}
+            "vi_lo_raised": False, "model_cpu_s": 1.0, "fit_cpu_s": 0.0, "deck_cpu_s": 400.0,
+            "warm_error_hz": -30e6}
     base.update(changes)
     return base
 
@@ -135,17 +146,20 @@ def test_a_case_inside_the_window_with_zero_rows_holds():
     assert judged["inside_window"] and judged["held"] and judged["failure"] is None
 
 
-@pytest.mark.parametrize("changes", [{"count_error": 3}, {"sign_errors": 1}, {"vi_hi_raised": True}],
+@pytest.mark.parametrize("changes, reason", [({"count_error": 3}, "count_error 3 of 10 cycles"),
+                                             ({"sign_errors": 1}, "sign_errors 1 of 10 cycles"),
+                                             ({"vi_hi_raised": True}, "the deck's monitor raises vi_hi")],
                          ids=["count", "sign", "flag"])
-def test_a_row_or_a_flag_fails_the_hold(changes):
+def test_a_row_or_a_flag_fails_the_hold(changes, reason):
     judged = bench.judged(case(**changes))
-    assert judged["inside_window"] and not judged["held"]
+    assert judged["inside_window"] and not judged["held"] and judged["failure"] == reason
 
 
 def test_a_settled_vi_past_the_trip_fails_and_says_so():
-    judged = bench.judged(case(vi_settled_v=TRIPS[1] + 0.2, vi_hi_raised=True))
+    judged = bench.judged(case(vi_settled_v=TRIPS[1] + 0.2, vi_hi_raised=True, sign_errors=10))
     assert not judged["inside_window"] and not judged["held"]
-    assert "outside the window" in judged["failure"]
+    assert judged["failure"].startswith("vi settles at")
+    assert judged["failure"].endswith("; the deck's monitor raises vi_hi; sign_errors 10 of 10 cycles")
 
 
 def test_a_case_without_a_deck_run_fails():
@@ -164,19 +178,35 @@ def record(corner="tt", cases=None):
                 bench.judged(case()),
                 bench.judged(case(case="cooled", searched_c=125, run_c=-40, code=8, cal_fail=True, vi_start_v=None,
                                   failure="the model's search at 125 C ends in cal_fail (parked on code 8)",
-                                  count_error=None, sign_errors=None, vi_settled_v=None, deck_cpu_s=0.0))]}
+                                  count_error=None, sign_errors=None, vi_settled_v=None, deck_cpu_s=0.0,
+                                  warm_error_hz=None))]}
 
 
 def test_the_table_holds_every_case_and_marks_a_failure():
     lines = tool.corner_table("tt", record())
-    rows = [line for line in lines if line.startswith("| heated") or line.startswith("| cooled")]
+    rows = [line for line in lines if line.startswith("| heated (") or line.startswith("| cooled (")]
     assert len(rows) == 2
     heated, cooled = (row.split(" | ") for row in rows)
-    assert len(heated) == len(cooled) == 13
-    assert heated[1] == "9" and heated[3] == f"{CENTRE + 0.2:.4f}" and heated[6:8] == ["0", "0"]
-    assert heated[8] == "yes" and heated[10] == "yes" and heated[11] == "401"
-    assert cooled[1] == "8 (cal_fail)" and cooled[2] == cooled[3] == "-" and cooled[8] == cooled[10] == "no"
-    assert "cal_fail" in cooled[12]
+    assert len(heated) == len(cooled) == 11
+    assert heated[1] == "9" and heated[3] == f"{CENTRE + 0.2:.4f}" and heated[5:7] == ["0", "0"]
+    assert heated[7] == "yes" and heated[8] == "none" and heated[9] == "yes"
+    assert cooled[1] == "8 (cal_fail)" and cooled[2] == cooled[3] == "-" and cooled[7] == cooled[9] == "no"
+    assert "cal_fail" in cooled[10]
+
+
+def test_the_diagnostics_show_what_each_case_holds():
+    ran = bench.judged(case(fit_vi_v=CENTRE + 0.4, fit_reaches_target=False, vi_step_v=0.43, end_error_hz=-2.7e6,
+                            model_warm_error_hz=-29e6, dummy_lag_first_v=-0.3, dummy_lag_last_v=-0.12,
+                            cint_steps_v=[-1.1e-3] + [0.0] * 8 + [-0.5e-3], vosc_settled_v=1.42,
+                            vp_settled_v=0.6))
+    lines = tool.corner_table("tt", record(cases=[ran, record()["cases"][1]]))
+    rows = [line.split(" | ") for line in lines if line.startswith("| heated |") or line.startswith("| cooled |")]
+    assert len(rows) == 2 and all(len(row) == 10 for row in rows)
+    heated, cooled = rows
+    assert heated[1] == "-30.00 / -29.00" and heated[2] == f"beyond {CENTRE + 0.4:.4f}" and heated[3] == "+0.4300"
+    assert heated[6] == "-2.70" and heated[7] == "-300.00 / -120.00" and heated[8] == "-1.10 / -0.50"
+    assert heated[9] == "1 / 0 / 400 |"
+    assert cooled[1] == "- / -" and cooled[2] == "-" and cooled[8] == "- / -" and cooled[9] == "1 / 0 / 0 |"
 
 
 def test_a_corner_whose_bench_stopped_says_so():
@@ -267,11 +297,12 @@ def test_a_case_runs_the_deck_at_the_other_end_from_the_models_pick(tmp_path, mo
         waves = [np.zeros_like(time) for _ in bench.cycles.VECTORS + tuple(extra)]
         waves[bench.cycles.VECTORS.index("v(xtop.vi)")] = np.full_like(time, CENTRE + 0.1)
         waves[bench.cycles.VECTORS.index("v(xtop.vosc)")] = np.full_like(time, 1.42)
+        waves[-1] = np.full_like(time, CENTRE + 0.1) - 0.02 * (time < edges[1])       # the pump's dummy
         return {"vi_step_v": 0.1}, time, waves
 
     def analyse(setup, deck_fit, placed, time, waves):
         return {"count_error": 0, "sign_errors": 0, "warm_error_hz": -20e6, "first_error_s": 1e-11,
-                "ref_edges": edges, "errors": np.zeros(11), "power_w": 0.02}
+                "ref_edges": edges, "errors": np.zeros(11), "power_w": 0.02, "cint_steps_v": [1e-4] * 10}
 
     monkeypatch.setattr(bench.operating, "code_fit", code_fit)
     monkeypatch.setattr(bench.cycles, "simulate", simulate)
@@ -280,12 +311,14 @@ def test_a_case_runs_the_deck_at_the_other_end_from_the_models_pick(tmp_path, mo
     pick = bench.pick(parameters, tables, -40)
     assert seen["fit_code"] == pick["code"] == result["code"] and seen["fit_temperature"] == 125
     assert seen["header"] == tmp_path / "header_125C.spice" and seen["temp"] == 125
-    assert seen["vi"] == result["vi_start_v"] == pick["vi_v"] and seen["extra"] == bench.FLAGS
+    assert seen["vi"] == result["vi_start_v"] == pick["vi_v"] and seen["extra"] == bench.EXTRA
     assert seen["gain"] == pytest.approx(bench.correction_gain(fit, pick["vi_v"] - CENTRE)[0])
     assert result["trip_high_v"] == parameters["125"]["trip_high_v"]
     assert result["vi_settled_v"] == pytest.approx(CENTRE + 0.1) and result["fit_vi_v"] == pytest.approx(CENTRE + 0.1)
     assert result["held"] and result["inside_window"] and result["failure"] is None
     assert not (result["vi_hi_raised"] or result["vi_lo_raised"])
+    assert result["dummy_lag_first_v"] == pytest.approx(-0.02, abs=5e-4) and result["dummy_lag_last_v"] == 0
+    assert result["end_error_hz"] == pytest.approx(0.0, abs=1.0) and result["cint_steps_v"] == [1e-4] * 10
     assert (tmp_path / "heated_fit.json").exists()
 
 

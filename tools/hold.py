@@ -99,30 +99,54 @@ def flags(case):
     return ", ".join(raised) if raised else "none"
 
 
+def millis(value):
+    return "-" if value is None else f"{value * 1e3:+.2f}"
+
+
+def megahertz(value):
+    return "-" if value is None else f"{value / 1e6:+.2f}"
+
+
 def corner_table(corner, record, failure=None):
-    """The markdown lines of one corner: its cases, or the bench's own failure."""
+    """The markdown lines of one corner: its cases and their diagnostics, or the bench's own failure."""
     lines = [f"### {corner}", ""]
     if record is None:
         return lines + [f"The bench did not complete: `{failure}` (build/run/hold/{corner}/hold.out).", ""]
     lines += [f"Model parameters from {record['parameters_run']} (`{pathlib.Path(record['parameters']).name}`), "
               f"bench run on {record['commit']}, {record['cpu_s']:.0f} CPU-s in all.", "",
               "| Direction | Code | vi start (V) | vi settled (V) | Trips low / high at the run (V) "
-              "| Warm-up error (MHz) | count_error | sign_errors | Inside window | Monitor flags | Held "
-              "| CPU-s | Note |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| count_error | sign_errors | Inside window | Monitor flags | Held | Note |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for case in record["cases"]:
-        warm = case.get("warm_error_hz")
         count, signs = case.get("count_error"), case.get("sign_errors")
         lines.append(" | ".join([
             f"| {case['case']} ({DIRECTIONS.get(case['case'], '')})",
             str(case["code"]) + (" (cal_fail)" if case["cal_fail"] else ""),
             number(case.get("vi_start_v")), number(case.get("vi_settled_v")),
             f"{case['trip_low_v']:.4f} / {case['trip_high_v']:.4f}",
-            number(None if warm is None else warm / 1e6, 2),
             "-" if count is None else str(count), "-" if signs is None else str(signs),
             yes_no(case["inside_window"]), flags(case), yes_no(case["held"]),
-            f"{case['model_cpu_s'] + case['deck_cpu_s']:.0f}",
             (case["failure"] or "").replace("|", "/")]) + " |")
+    lines += ["", "| Direction | Warm-up error, deck / model (MHz) | vi the fit needs (V) | vi step (V) "
+              "| vosc settled (V) | vp settled (V) | Error over the ten cycles (MHz) "
+              "| Dummy less vi, first / last cycle (mV) | Step of vi less vosc, first / last cycle (mV) | CPU-s: model / fit / deck |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for case in record["cases"]:
+        steps = case.get("cint_steps_v")
+        needed = case.get("fit_vi_v")
+        if needed is not None and not case.get("fit_reaches_target"):
+            needed_text = f"beyond {needed:.4f}"
+        else:
+            needed_text = number(needed)
+        lines.append(" | ".join([
+            f"| {case['case']}",
+            f"{megahertz(case.get('warm_error_hz'))} / {megahertz(case.get('model_warm_error_hz'))}",
+            needed_text, "-" if case.get("vi_step_v") is None else f"{case['vi_step_v']:+.4f}",
+            number(case.get("vosc_settled_v")), number(case.get("vp_settled_v")),
+            megahertz(case.get("end_error_hz")),
+            f"{millis(case.get('dummy_lag_first_v'))} / {millis(case.get('dummy_lag_last_v'))}",
+            f"{millis(steps[0])} / {millis(steps[-1])}" if steps else "- / -",
+            f"{case['model_cpu_s']:.0f} / {case.get('fit_cpu_s', 0.0):.0f} / {case['deck_cpu_s']:.0f}"]) + " |")
     return lines + [""]
 
 
