@@ -102,6 +102,7 @@ Single benches while designing:
 | `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The record is one run of everything at all 16 points on b41ead0 (about 12 CPU-hours, 71 minutes on six CPUs): every run met but the pump's block deck, whose up/dn mismatch at 0.25 V is over the architecture's 5 % at every point |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
+| `make hold` | the whole transistor deck (`benches/cycles.py`) at each temperature end on the code and vi that the model's search and lock picked at the other, at tt, slow and fast, outside CI (`doc/hold.md`; about 20 minutes on two CPUs once the model parameters exist) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
 | `make duty-review` | the duty bench on patched copies with a comparator offset and a skewed divider (`doc/duty_review.md`) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
