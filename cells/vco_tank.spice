@@ -10,14 +10,64 @@ xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 * 0.82 V and vp about 0.95 V below the well, on the steep edge of inversion.
 * Raising vi or vp weakens the inversion layer and lowers C, so the frequency
 * rises with both.
-xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
-+ ad=41.76 as=41.76 pd=306.6 ps=306.6 $ Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
-xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=32
-+ ad=41.76 as=41.76 pd=306.6 ps=306.6 $ Ki about 470 MHz/V at 4 GHz, twice the first cut, for the drift from -40 to 125 C
+xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
++ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ inversion half of the integral varactor, gains C when hot at a fixed vi
+xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
++ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ inversion half of the integral varactor, gains C when hot at a fixed vi
 xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Kp about 50 MHz/V at the divider's rest point
 xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Kp about 50 MHz/V at the divider's rest point
+
+* ACCUMULATION PAIR
+* The other half of the integral varactor works on the accumulation edge, its
+* well on vi and its gate held at abias, about 0.4 V above vi, through the
+* coupling MIMs. At a fixed gate to well voltage this edge loses C when hot
+* where the inversion edge gains it, so the two halves' drifts cancel. Raising
+* vi lowers C here too.
+xvarap vi accp vi vi sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
++ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ as large as the inversion half, whose ratio to it sets how much drift cancels
+xvaran vi accn vi vi sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
++ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ as large as the inversion half, whose ratio to it sets how much drift cancels
+* 3.6 pF a side, 16 times the device's oxide, so the device keeps 94 % of its
+* swing. The met3 bottom plates and their 40 fF to the substrate sit on the
+* gate node, off the tank.
+xcoupp0 outp accp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoupp1 outp accp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoupn0 outn accn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoupn1 outn accn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Ten units of the mid divider's size from each gate to abias, 1.3 MOhm at tt
+* in the kit's model: a pole at 32 kHz with the coupling MIMs, and under 1 uS
+* on each tank node.
+xchainp0 accp accp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp1 accp1 accp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp2 accp2 accp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp3 accp3 accp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp4 accp4 accp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp5 accp5 accp6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp6 accp6 accp7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp7 accp7 accp8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp8 accp8 accp9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainp9 accp9 abias vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn0 accn accn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn1 accn1 accn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn2 accn2 accn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn3 accn3 accn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn4 accn4 accn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn5 accn5 accn6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn6 accn6 accn7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn7 accn7 accn8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn8 accn8 accn9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xchainn9 accn9 abias vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+* abias at 5/7 of vosc, 1.01 V at 1.42 V, from 1.6 uA at tt
+xdivhi0 vdd abias_hi vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivhi1 abias_hi abias vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivlo0 abias abias_lo1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivlo1 abias_lo1 abias_lo2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivlo2 abias_lo2 abias_lo3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivlo3 abias_lo3 abias_lo4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdivlo4 abias_lo4 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xdecap vss abias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, a pole at 0.5 MHz with the divider's 184 kOhm at tt
 
 * BANK
 * Each bit is a pair of unit MIM capacitors per weight with an NMOS switch

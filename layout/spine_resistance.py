@@ -22,9 +22,12 @@ CUT = {
 
 # Capacitance that sets each load's share of the tank's current
 COX = 8.32e-3            # F/m2, the 1.8 V devices' toxe of 4.148 nm
-UNIT = 2e-3 * ((drawn.CAP + 0.15) * 1e-6) ** 2   # one bank unit: the kit's 2 fF/um2 on a side grown by 0.15 um
-PAIR = COX * 295e-12 * 0.22
-VARACTOR = COX * (144e-12 + 16e-12) * 0.5
+MIM = 2e-3               # F/m2, the kit's cap_mim_m3_1 on a side grown by 0.15 um
+UNIT = MIM * ((drawn.CAP + 0.15) * 1e-6) ** 2
+PAIR = COX * 295e-12 * drawn.PAIR_L
+VARACTOR = COX * (drawn.INV_FINGERS * drawn.VAR_W + drawn.VAR_SMALL[0] * drawn.VAR_SMALL[1]) * 1e-12 * drawn.VAR_L
+COUPLING = drawn.COUPLING_COUNT * MIM * ((drawn.COUPLING_SIDE + 0.15) * 1e-6) ** 2
+ACCUMULATION = 1 / (1 / (COX * drawn.ACC_FINGERS * drawn.ACC_W * drawn.ACC_L * 1e-12) + 1 / COUPLING)
 
 
 def parallel(*values):
@@ -112,15 +115,37 @@ def side_resistance(cuts, sign, corner, code):
               + cuts.resistance("via1", cut["via1"], (-half, low, half, high)))
     taps.append(((low + high) / 2, spine, [(branch, PAIR)]))
 
-    # Varactors, the same way
+    # Varactors in the tank's n-well, the same way. Their band is loaded only over the rows,
+    # and met4 alone joins it to the spine where the rows stop short of it.
     low, high = drawn.VAR_BAND
-    outer, inner = drawn.varactor_span()
-    per_um = strap_met4 / (high - low)
-    arms = ([(outer - drawn.SPINE[1], per_um)], [(drawn.SPINE[0] - inner, per_um)])
-    branch = (strap(arms)
+    height = high - low
+    inner, outer = drawn.varactor_span()
+    per_um = strap_met4 / height
+    arms = [[(min(outer, drawn.SPINE[0]) - inner, per_um)]]
+    if outer > drawn.SPINE[1]:
+        arms.append([(outer - drawn.SPINE[1], per_um)])
+    branch = (sheet["met4"] * max(0.0, drawn.SPINE[0] - outer) / height + strap(arms)
               + cuts.resistance("via2", cut["via2"], (sign * inner, low, sign * outer, high))
               + cuts.resistance("via1", cut["via1"], (sign * inner, low, sign * outer, high)))
-    taps.append(((low + high) / 2, spine, [(branch, VARACTOR)]))
+
+    # Accumulation pair: the bridge's met4 on to the coupling MIMs, their via3, both plates
+    # spreading from the bridge's and the route's height, the acc node's met3 route, then along
+    # the gate bar's met3 and down its cuts
+    boxes = drawn.coupling_boxes()
+    bottom, top = boxes[0][1], boxes[-1][3]
+    plate = drawn.COUPLING_SIDE
+    bridge, route, bar = drawn.BRIDGE, drawn.ACC_ROUTE, drawn.ACC_STACK
+    feeds = {"met4": sum(bridge) / 2, "met3": sum(route) / 2}
+    row = (sign * drawn.ACC_NEAR, bar[0] - 0.01, sign * drawn.ACC_FAR, bar[1] + 0.01)
+    coupled = (sheet["met4"] * (drawn.OUTER - drawn.SPINE[1]) / (bridge[1] - bridge[0])
+               + cuts.resistance("via3", cut["mimcc"], (sign * boxes[0][0], bottom, sign * boxes[0][2], top))
+               + sum(strap([[(feed - bottom, sheet[layer] / plate)], [(top - feed, sheet[layer] / plate)]])
+                     for layer, feed in feeds.items())
+               + sheet["met3"] * (drawn.OUTER - drawn.ACC_FAR) / (route[1] - route[0])
+               + strap([[(drawn.ACC_FAR - drawn.ACC_NEAR, sheet["met3"] / (route[1] - route[0]))]])
+               + cuts.resistance("via2", cut["via2"], row)
+               + cuts.resistance("via1", cut["via1"], row))
+    taps.append(((low + high) / 2, spine, [(branch, VARACTOR), (coupled, ACCUMULATION)]))
 
     # Bank rows: top plate along the met4 bar and through its own via3, bottom plate on met3 to the
     # switch, then the switch's via2, met2 strap and via1

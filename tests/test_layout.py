@@ -95,15 +95,61 @@ def test_switch_width_per_unit_is_the_same_on_every_bit():
     assert len(set(widths.values())) == 1
 
 
+SCHEMATIC = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "vco_tank.spice").read_text()
+
+
 def test_schematic_sizes_match_the_drawing():
-    text = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "vco_tank.spice").read_text()
     for bit, (width, fingers, _) in vco_tank.SWITCHES.items():
-        match = re.search(rf"^xswitch{bit} a{bit} b{bit} c{bit} vss \S+ w=(\S+) l=(\S+)", text, flags=re.M)
+        match = re.search(rf"^xswitch{bit} a{bit} b{bit} c{bit} vss \S+ w=(\S+) l=(\S+)", SCHEMATIC, flags=re.M)
         assert float(match.group(1)) == pytest.approx(width * fingers)
         assert float(match.group(2)) == pytest.approx(vco_tank.SWITCH_L)
-    plates = re.findall(r"cap_mim_m3_1 w=(\S+) l=(\S+)", text)
+    plates = re.findall(r"^xcap\S+ \S+ \S+ \S+cap_mim_m3_1 w=(\S+) l=(\S+)", SCHEMATIC, flags=re.M)
     assert len(plates) == 30
     assert {(float(w), float(l)) for w, l in plates} == {(vco_tank.CAP, vco_tank.CAP)}
+
+
+def test_accumulation_parts_match_the_drawing():
+    side = vco_tank.COUPLING_SIDE
+    coupling = re.findall(r"^xcoup([pn])\d+ (\S+) (\S+) \S+ w=(\S+) l=(\S+)", SCHEMATIC, flags=re.M)
+    assert sorted((tank, node) for _, tank, node, _, _ in coupling) == sorted(
+        [("outp", "accp"), ("outn", "accn")] * vco_tank.COUPLING_COUNT)
+    assert {(float(w), float(l)) for *_, w, l in coupling} == {(side, side)}
+    decap = re.findall(r"^xdecap vss abias \S+ w=(\S+) l=(\S+)", SCHEMATIC, flags=re.M)
+    assert [(float(w), float(l)) for w, l in decap] == [(vco_tank.DECAP_SIDE, vco_tank.DECAP_SIDE)]
+    for prefix, count in (("xchainp", vco_tank.BIAS_UNITS), ("xchainn", vco_tank.BIAS_UNITS),
+                          ("xdivhi", vco_tank.DIVIDER_UNITS[0]), ("xdivlo", vco_tank.DIVIDER_UNITS[1])):
+        units = re.findall(rf"^{prefix}\d+ .* w=0.35 l=(\S+)", SCHEMATIC, flags=re.M)
+        assert len(units) == count and {float(l) for l in units} == {vco_tank.RES_BODY}
+
+
+@pytest.mark.parametrize("name, width, length, fingers", [
+    ("xvarip", vco_tank.VAR_W, vco_tank.VAR_L, vco_tank.INV_FINGERS),
+    ("xvarap", vco_tank.ACC_W, vco_tank.ACC_L, vco_tank.ACC_FINGERS)])
+def test_varactor_sizes_match_the_drawing(name, width, length, fingers):
+    match = re.search(rf"^{name} .* w=(\S+) l=(\S+) nf=(\d+)", SCHEMATIC, flags=re.M)
+    assert float(match.group(1)) == pytest.approx(width * fingers)
+    assert float(match.group(2)) == pytest.approx(length)
+    assert int(match.group(3)) == fingers
+
+
+def test_accumulation_wells_keep_their_spacing_to_the_tank_wells():
+    _, outer = vco_tank.varactor_span()
+    assert (vco_tank.ACC_NEAR - 0.18) - (outer + 0.18) >= vco_tank.WELL_SPACE - 1e-9
+    assert vco_tank.ACC_FAR + 0.4 < vco_tank.RING[0] - 0.6
+
+
+def test_coupling_mims_fit_between_the_chain_and_the_top_edge():
+    boxes = vco_tank.coupling_boxes()
+    assert len(boxes) == vco_tank.COUPLING_COUNT
+    assert boxes[-1][3] + 0.14 <= vco_tank.RING[2] - 0.9
+    assert boxes[0][1] - vco_tank.CHAIN_Y > vco_tank.RES_HALF + 0.2
+
+
+@pytest.mark.parametrize("units, last", [(10, 1), (5, -1), (1, -1)])
+def test_chain_ends(units, last):
+    positions = [100.0 + 2.11 * index for index in range(units)]
+    first, end = vco_tank.chain(positions, centre=200.0)
+    assert first == (positions[0], 1) and end == (positions[-1], last)
 
 
 def test_pair_strip_metal_keeps_the_outputs_apart():
