@@ -112,7 +112,7 @@ RING = (CORE, 0.0, RES_Y + 3.6)                # the core's ring: |x|, bottom, t
 # under the pair.
 OUTER = RING[0] + 0.9                          # |x| of the coupling MIMs' bottom plates
 VDD_GAP = (RING[0] + 0.3, RING[0] + 0.6)       # divider's supply on met1, left half
-DECAP_TOP = -1.5                               # 1.36 um under the ring's vss landing
+DECAP_TOP = -1.5                               # 1.4 um under the ring's vss landing
 DIVIDER_INNER = DECAP_SIDE / 2 + 2.24          # |x| of the divider's innermost unit
 COUPLING_HEIGHT = COUPLING_COUNT * COUPLING_SIDE + (COUPLING_COUNT - 1) * 0.84
 # The band reaches under the decoupling MIM, or lower if the columns need it
