@@ -19,8 +19,8 @@ xcoil vdd vss coilp coiln vosc coil
 * a resistor device. The values are the drawn spines' largest over the codes at
 * the kit's high sheet and via resistance (tank layout note), so one value
 * covers every corner.
-rspinep coilp outp 0.130
-rspinen coiln outn 0.128
+rspinep coilp outp 0.138
+rspinen coiln outn 0.136
 xbank vosc vss b0 b1 b2 b3 g0 g1 g2 g3 bank_drv
 xtank vosc vss outp outn vp vi g0 g1 g2 g3 tail vco_tank
 xtail vdd vss ib_tail tail vco_en vco_tail

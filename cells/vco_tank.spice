@@ -10,10 +10,10 @@ xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=295 l=0.22 nf=59
 * 0.82 V and vp about 0.95 V below the well, on the steep edge of inversion.
 * Raising vi or vp weakens the inversion layer and lowers C, so the frequency
 * rises with both.
-xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
-+ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ inversion half of the integral varactor, gains C when hot at a fixed vi
-xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
-+ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ inversion half of the integral varactor, gains C when hot at a fixed vi
+xvarip outp vi outp outp sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
++ ad=14.355 as=14.355 pd=105.38 ps=105.38 $ inversion half of the integral varactor, gains C when hot at a fixed vi
+xvarin outn vi outn outn sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
++ ad=14.355 as=14.355 pd=105.38 ps=105.38 $ inversion half of the integral varactor, gains C when hot at a fixed vi
 xvarpp outp vp outp outp sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Kp about 50 MHz/V at the divider's rest point
 xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
@@ -25,10 +25,10 @@ xvarpn outn vp outn outn sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 * coupling MIMs. At a fixed gate to well voltage this edge loses C when hot
 * where the inversion edge gains it, so the two halves' drifts cancel. Raising
 * vi lowers C here too.
-xvarap vi accp vi vi sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
-+ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ as large as the inversion half, whose ratio to it sets how much drift cancels
-xvaran vi accn vi vi sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=12
-+ ad=15.66 as=15.66 pd=114.96 ps=114.96 $ as large as the inversion half, whose ratio to it sets how much drift cancels
+xvarap vi accp vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
++ ad=14.355 as=14.355 pd=105.38 ps=105.38 $ as large as the inversion half, whose ratio to it sets how much drift cancels
+xvaran vi accn vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
++ ad=14.355 as=14.355 pd=105.38 ps=105.38 $ as large as the inversion half, whose ratio to it sets how much drift cancels
 * 3.6 pF a side, 16 times the device's oxide, so the device keeps 94 % of its
 * swing. The met3 bottom plates and their 40 fF to the substrate sit on the
 * gate node, off the tank.

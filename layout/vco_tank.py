@@ -36,13 +36,13 @@ PAIR_Y = 2.6
 # VARACTORS
 VAR_L = 0.5
 VAR_W = 4.5             # inversion rows' finger width
-INV_FINGERS = 12
+INV_FINGERS = 11
 VAR_SMALL = (4.0, 4)    # finger width, fingers
 VAR_Y = 12.0
 VAR_INNER = 1.24        # |x| of the small rows' inner end
 
 # ACCUMULATION PAIR
-ACC_FINGERS = 12
+ACC_FINGERS = 11
 ACC_W = 4.5
 ACC_L = 0.5
 COUPLING_SIDE = 30.0    # coupling MIM units, stacked in each side's outer column

@@ -408,6 +408,14 @@ def test_varactor_loads_of_one_control():
                      "+ ad=41.76 as=41.76 pd=306.6 ps=306.6"]
 
 
+
+def test_varactor_loads_copy_the_accumulation_pair_with_its_gate_at_abias():
+    tank = TANK.replace(".ends vco_tank", "xvarap vi accp vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11\n"
+                        "xhold a0 b0 mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1\n.ends vco_tank")
+    lines = pumps.varactor_loads(tank).splitlines()
+    assert lines[4:] == ["xvarap_load vi abias_load vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11",
+                         f"eabias_load abias_load 0 vosc 0 {5 / 7:.4f}"]
+
 EXTRACTED_TANK = """.subckt vco_tank vdd vss outp outn vp vi b0 b1 b2 b3 tail
 X7 outp vi outp outp sky130_fd_pr__pfet_01v8 ad=0.63 pd=4.78 as=47.265 ps=358.32001 w=4.5 l=0.5
 X12 outp vp outp outp sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.28 as=0 ps=0 w=4 l=0.5

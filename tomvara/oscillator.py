@@ -14,13 +14,15 @@ KICK_CHARGE = 0.83e-12     # lands the tank near its settled amplitude at tt
 KICK_CURRENT = 3.45e-3     # the tank's rest current at tt
 KICK_WIDTH = 20e-12
 MIN_AMPLITUDE = 0.2
-TAIL_RATIO = 32       # vco_tail's tail fingers over its reference finger
+TAIL_RATIO = 33       # vco_tail's tail fingers over its reference finger
 
 # Node groups of every thin-oxide device in vco_tank, for the stress figure
 NODES = ["outp", "outn", "tail", "vi", "vp"] + [f"g{k}" for k in range(4)] \
-    + [f"xtank.a{k}" for k in range(4)] + [f"xtank.c{k}" for k in range(4)] + ["xtank.mid"]
+    + [f"xtank.a{k}" for k in range(4)] + [f"xtank.c{k}" for k in range(4)] + ["xtank.mid"] \
+    + ["xtank.accp", "xtank.accn"]
 DEVICES = [("outp", "outn", "tail"), ("outn", "outp", "tail"),
-           ("outp", "vi"), ("outn", "vi"), ("outp", "vp"), ("outn", "vp")]
+           ("outp", "vi"), ("outn", "vi"), ("outp", "vp"), ("outn", "vp"),
+           ("xtank.accp", "vi"), ("xtank.accn", "vi")]
 for k in range(4):
     DEVICES += [(f"xtank.a{k}", f"g{k}", f"xtank.c{k}"),
                 (f"xtank.a{k}", f"g{k}", "xtank.mid"), (f"xtank.c{k}", f"g{k}", "xtank.mid")]

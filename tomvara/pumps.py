@@ -54,30 +54,44 @@ def clock(name, offsets, vdd):
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
 
 
-VARACTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(vp|vi)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet\S*)"
+VARACTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet\S*)"
                       r"((?:[^\n]*)(?:\n\+[^\n]*)*)", re.M | re.I)
 
 
 CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
 
 
+ACCUMULATION_BIAS = 5 / 7     # vco_tank's abias divider, a fraction of vosc
+
+
 def varactor_loads(netlist, controls=("vp", "vi")):
     """Copies of vco_tank's varactors on CONTROLS with their wells at vosc, and its wiring on them.
 
-    A varactor is a PMOS with drain, source and body on one tank node and its
-    gate on a control. vp and vi must both have one.
+    A varactor is a PMOS with drain, source and body tied, and either its gate
+    on a control (inversion, well on the tank, copied with the well at vosc) or
+    its well on a control (accumulation, gate coupled to the tank, copied with
+    the gate at the tank's abias). vp and vi must both have one.
     """
     tank = re.search(r"^\.subckt\s+vco_tank\b.*?^\.ends\b", netlist, flags=re.M | re.S | re.I)
     if not tank:
         raise PumpError("the netlist has no vco_tank, whose varactors load vp and vi")
     lines, found = [], set()
     for name, drain, gate, source, body, model, rest in VARACTOR.findall(tank.group(0)):
-        if drain == source == body:
+        if not drain == source == body:
+            continue
+        if gate.lower() in ("vp", "vi"):
             found.add(gate.lower())
             if gate.lower() in controls:
                 lines.append(f"{name}_load vosc {gate} vosc vosc {model}{rest}")
+        elif drain.lower() in ("vp", "vi"):
+            # accumulation pair: well on the control, gate at the tank's abias
+            found.add(drain.lower())
+            if drain.lower() in controls:
+                lines.append(f"{name}_load {drain} abias_load {drain} {drain} {model}{rest}")
     if found != {"vp", "vi"}:
         raise PumpError(f"vco_tank has varactors on {sorted(found)}, expected vp and vi")
+    if any("abias_load" in line for line in lines):
+        lines.append(f"eabias_load abias_load 0 vosc 0 {ACCUMULATION_BIAS:.4f}")
 
     # extracted wiring, the tank's other nets taken as AC grounds
     for name, first, second, value in CAPACITOR.findall(tank.group(0)):
