@@ -128,7 +128,9 @@ def run(setup, bench):
     vi = bench.operating.vi_for(fit, setup, fit["target_hz"])
     placed = bench.echoed(spice.run(setup, "cycles", seeded("cycles", deck(fit, vi, "cycles.dat"))))
 
-    time, (_, _, ref, _, _, _, supply, _) = spice.read_wrdata(setup.dir / "cycles.dat", 8)
+    time, waves = spice.read_wrdata(setup.dir / "cycles.dat", len(bench.VECTORS))
+    wave = dict(zip(bench.VECTORS, waves))
+    ref, supply = wave["v(xtop.xpfd.clock_ref)"], wave["i(vsup)"]
     block_time, currents = spice.read_wrdata(setup.dir / "cycles_blocks.dat", len(instances))
     if block_time.size != time.size or np.any(block_time != time):
         raise PowerError("the block currents and the deck's vectors have different time points")
