@@ -175,9 +175,10 @@ of ``signoff/pending`` under which the case is carried.
        (125 C) and fast (-40 C) tuning and on sets 20 % beyond them, and
        ``tests/test_control.py`` at both end codes. Rows ``search_centre``
        and ``search_out_of_range`` of bench ``model`` run the search at
-       every corner, at -40, 27 and 125 C, over the reference sweep;
-       ``search_centre`` misses at fast, where the bank's top falls short at
-       125 C (``signoff/pending``).
+       every corner, at -40, 27 and 125 C, over the reference sweep. With
+       the complementary varactor code 0 holds 4.1 GHz at fast and 125 C,
+       and ``search_centre`` is met at every corner. The ``vco`` bench judges
+       the band at -40 and 125 C as well as at each corner's temperature.
    * - V1
      - The oscillator fit was not the whole deck's oscillator. The bench fed
        the tail from an ideal 100 uA reference through a bench mirror, so the
@@ -203,8 +204,8 @@ of ``signoff/pending`` under which the case is carried.
      - Row ``gm_margin`` at every corner, ``vco.startup_ns`` (start-up from
        rest at the end codes) at every corner, and the drift table of the
        failure note on the tail current (``python3 -m tomvara.oscillator``).
-       Row ``integral_cover`` and the ramp rows of bench ``model``, both
-       still unmet (``signoff/pending``).
+       Row ``integral_cover`` and the ramp rows of bench ``model``, met on
+       the complementary varactor (see V7).
    * - V3
      - At a cold crossing the settling run held a flat -28 ps against the
        25 ps hold limit, and at a cold crossing with high passives the whole
@@ -265,13 +266,16 @@ of ``signoff/pending`` under which the case is carried.
        centre to a monitor trip, so its range ratio was near 0.3, or 0.57
        with a flat tail current.
      - high
-     - Large varactor and Cint both doubled, so the zero's ratio holds
-       within 4 %. The range doubled, but the varactor's own drift grew with
-       it, so the transistor runs give 0.81 at tt, 0.69 at slow and 0.98 at
-       fast in the worse direction.
-     - Row ``integral_cover`` and the ramp rows of bench ``model``, still
-       unmet and listed in ``signoff/pending``, and the table of the failure
-       note on the integral range.
+     - Large varactor and Cint both doubled first, which doubled the range
+       and the varactor's own drift with it. The fix is a complementary
+       varactor: 11 inversion fingers a side with their gates on vi beside 11
+       accumulation fingers with their wells on vi and their gates coupled to
+       the tank by MIMs and biased at 5/7 of vosc. Their drifts cancel, the
+       drift on one code falls from 145 to 22 to 46 MHz, and Cint goes to
+       28 pF with the lower Ki to keep the zero's ratio.
+     - Row ``integral_cover`` and the ramp rows of bench ``model`` at every
+       corner, the table of the failure note on the integral range (sixth
+       attempt), and ``make hold`` on transistors (``doc/hold.md``).
    * - N1
      - The model bench could cost 30 to 40 minutes a corner if its fits ran
        on the whole top level, and each fault that fails a model row reruns
@@ -300,8 +304,7 @@ of ``signoff/pending`` under which the case is carried.
        step plus the drift. f(vi) is fitted out to 0.45 V from centre at
        1.8 V, past both trips.
      - ``tests/test_model_bench.py`` (a known answer, and the trip taken in
-       the drift's direction). Row ``integral_cover`` of bench ``model``,
-       still unmet and listed in ``signoff/pending``.
+       the drift's direction). Row ``integral_cover`` of bench ``model``.
    * - N4
      - Re-sizing after the tank is drawn can break fault patches written
        against the old cells and leave the logic bench's parameter sets and
@@ -436,19 +439,25 @@ of ``signoff/pending`` under which the case is carried.
      - Re-sizing the proportional path moves every corner alike and cannot
        narrow the bandwidth's spread (1.74 to 1 today).
      - high
-     - The spread of Ip R Kp is cut to 1.6 or less first, by holding the
-       small varactor's bias over temperature or a proportional current that
-       follows Kp, and the slope study reports the span. Not built yet.
-     - Rows ``bandwidth_low`` and ``bandwidth_high``; the slope study
-       (pending key ``ldo``).
+     - On vosc both varactors' bias points follow vosc alone, which holds
+       over corners, so the spread fell without a change to the proportional
+       path: 1.65 to 2.16 MHz over corners and temperatures with the
+       complementary varactor, a span of 1.31 against the 1.6 asked for
+       (model benches on baad429). The slope study kept vosc flat (failure
+       note on the integral range, fifth attempt).
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` of bench
+       ``model`` at every corner and temperature.
    * - P4
      - Buying the pair's margin with tail current can break the jitter row at
        fast, where the tail's term is 1.32 of 1.396 ps.
      - high
-     - Margin first from a lower-loss accumulation device, tail current only
-       where the margin is short, jitter at fast kept under 1.43 ps. Not
-       built yet.
-     - Row ``jitter`` at fast, recomputed after each change of the tank.
+     - The accumulation device's loss was measured first: on the copy with
+       11 and 11 fingers it adds about 0.2 % to the tank's loss, and fingers
+       of half the width moved the margin at slow from 3.232 to 3.237. The
+       margin came from the tail instead, one finger more (33 against 32),
+       which leaves the jitter at fast at 0.79 ps.
+     - Rows ``gm_margin`` and ``tank_gm_margin`` at slow, row ``jitter`` at
+       fast, and the failure note on the integral range (sixth attempt).
    * - P5
      - A reference filtered below 10 kHz settles in tens of microseconds,
        while the sequencer waits 1 us for the bias.

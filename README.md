@@ -1,10 +1,10 @@
 # Tomvara
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at a rest point and a small varactor, and an integral pump charges a 40 pF MIM capacitor on a large varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. A low-dropout regulator from the same bandgap supplies the oscillator's vosc (1.42 V). The coil's centre tap, the bank's switch drivers and mid-rail divider, and both loop filters' references sit on vosc, so the varactors' bias depends on vosc alone and the supply no longer tunes the tank. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32, reference 121.875 to 128.125 MHz) around an LC oscillator with a 4-bit MIM bank. The loop has two paths. A proportional pump drives a resistor held at a rest point and a small varactor, and an integral pump charges a 28 pF MIM capacitor on a complementary varactor, so the frequency is held by the integral path alone while the bank code stays fixed. The complementary varactor is an inversion pair with its gates on vi beside an accumulation pair with its wells on vi and its gates coupled to the tank by MIMs, and their drifts over temperature cancel, so one bank code holds from -40 to 125 C. The oscillator's tail is the bias cell's bandgap across a resistor, so its current follows neither the supply nor the constant-gm core. A low-dropout regulator from the same bandgap supplies the oscillator's vosc (1.42 V). The coil's centre tap, the bank's switch drivers and mid-rail divider, and both loop filters' references sit on vosc, so the varactors' bias depends on vosc alone and the supply no longer tunes the tank. The first CML divider's 2 GHz output also feeds the forwarded-clock driver, which has a switched-load duty trim and a chopped duty detector. SystemVerilog control logic picks the bank code, releases the loop, watches lock and trims the duty.
 
 ```
  ref --> pfd --+--> cp (320 uA) --> vp: lf_prop (17.0 kOhm to 0.331 vosc, Cp) --+
-  |            +--> cp (24 uA) ---> vi: lf_int (40 pF to vosc, preset 0.60 V) --+--> vco_tank + coil + vco_tail
+  |            +--> cp (24 uA) ---> vi: lf_int (28 pF to vosc, preset 0.60 V) --+--> vco_tank + coil + vco_tail
   |            ^                     +--> vi_mon --> vi_hi, vi_lo               |     (bank b3..b0)
   |            |                                                                |
   |           fb <-- tspc_div8 <-- cml2cmos <-- cml_div2 (1 GHz) <-- cml_div2 <--+
@@ -76,7 +76,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 2.09, 2.48 and 2.14 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
-The integral range is the open design problem. The large varactor's own C-V moves by about a third of a volt of vi from -40 to 125 C, so a larger varactor cannot cover the tank's drift, and the ramps from either temperature end run vi past the monitor's trips (`doc/failures/vco_integral_range.md`). On `vosc` the varactors' edge sits at 0.40 to 0.70 V of vi, so vi's window moved down to 0.25 to 0.95 V, 0.7 V wide against 0.8 V on vdd, and the range ratio fell with it. A `vosc` that falls with temperature no longer helps, because vi is referred to `vosc` so that the regulator's noise cancels on the varactors (`doc/failures/vco_vosc_bias_point.md`). The band's top at fast and 125 C is the other: a shorter cross pair with a larger bank unit lifts it on a copy of the extracted tank, but raises the loop bandwidth at slow past its limit (`doc/failures/vco_band_top_fast.md`). The pumps' static offset also spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
+The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 46 MHz, and vi's 0.7 V window on `vosc` covers it with half a bank step to spare (`doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 

@@ -23,7 +23,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 | Logic clock `ref_half` | 60.94 | 62.5 | 64.06 | MHz |
 | Temperature slew in lock | | | 10 | C/ms |
 
-`vosc`'s range is the regulator bench's over tt, slow and fast and -40 and 125 C in the sign-off run on b41ead0. `ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP does not meet yet (ramp studies below).
+`vosc`'s range is the regulator bench's over tt, slow and fast and -40 and 125 C in the sign-off run on b41ead0. `ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP meets at every corner in the model (ramp studies below).
 
 ## Pins
 
@@ -240,16 +240,16 @@ The tail and its bias are still the largest group at tt and fast, led by the gat
 
 ## Temperature ramps
 
-The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara does not meet this yet, because the large varactor's range is short of half a bank step plus the tank's drift (row integral_cover), and the window of vi on `vosc` (0.25 to 0.95 V) is narrower than it was on vdd. The slow corner is the worst (48 of 66 ramps unlock in the model bench at slow on e70bf19), so the plot is taken there.
+The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara holds every ramp at every corner (row ramp_unlocks). The complementary integral varactor cuts the tank's drift on one code to 22 to 46 MHz from -40 to 125 C, and vi's window on `vosc` (0.25 to 0.95 V) covers that with half a bank step to spare (row integral_cover). The slow corner has the least cover, so the plot is taken there.
 
 ![Ramp studies at slow](ramp.png)
 
-The plot comes from `make ramp`, which runs `tools/ramp_study.py` on the parameter file that `TOMVARA_CORNER=slow python3 benches/model.py` leaves in its run folder (`build/run/model/slow/model_parameters.json`), here from the bench run on e70bf19. The tool repeats the bench's search, lock and ramps at all 33 references and counts the same 48 unlocks, takes the reference whose two ramps unlock most and then come nearest a trip (126.172 MHz), and runs both of its ramps again cycle by cycle. The left column is the ramp from -40 C after a search there, the right column the ramp from 125 C, each plotted against the junction temperature with time running left to right. The red and orange lines are the vi monitor's fitted trip levels, the dotted lines the model bench's 0.4 V pump compliance, and the dashed line marks the first loss of lock.
+The plot comes from `make ramp`, which runs `tools/ramp_study.py` on the parameter file that `TOMVARA_CORNER=slow python3 benches/model.py` leaves in its run folder (`build/run/model/slow/model_parameters.json`), here from the bench run on baad429, whose cells and tank are those of the sign-off run. The tool repeats the bench's search, lock and ramps at all 33 references and counts no unlock, takes the reference whose two ramps come nearest a trip (122.461 MHz), and runs both of its ramps again cycle by cycle. The left column is the ramp from -40 C after a search there, the right column the ramp from 125 C, each plotted against the junction temperature with time running left to right. The red and orange lines are the vi monitor's fitted trip levels and the dotted lines the model bench's 0.4 V pump compliance.
 
-- Heating from -40 C (code 9): vi rises from 0.611 V as the tank slows and reaches the `vi_hi` trip (0.954 V) at 83.4 C, where the lock flag drops. Past the fitted span the model gives the varactor no gain, so vi runs to the rail and the proportional path carries the rest of the drift. No cycle slips.
-- Cooling from 125 C (code 3): vi falls from 0.574 V and reaches the `vi_lo` trip (0.248 V) at -30.9 C, 17 mV past it at -40 C.
+- Heating from -40 C (code 11): vi rises from 0.569 V to 0.738 V and stays 215 mV under the `vi_hi` trip (0.954 V). No cycle slips and the lock flag holds.
+- Cooling from 125 C (code 9): vi falls from 0.557 V to 0.347 V and stays 100 mV above the `vi_lo` trip (0.248 V).
 
-The figures past the first trip show a loop that has already failed, not a working margin, because the model's pumps have no compliance limit. For a system with this IP it means that, at slow, a part searched at -40 C and then heated, or searched at 125 C and cooled to -40 C, can raise a sticky loss of lock (cause `vi_hi` or `vi_lo`) and must then be restarted.
+The cooling ramp ends 53 mV under the model bench's 0.4 V compliance line, which is why `ramp_headroom` is negative at slow. That line is still the figure from the tank on vdd, 0.4 V from either rail. The pump's own behaviour at the bottom of vi's window is its up and down mismatch at 0.25 V, listed below.
 
 ## Plots
 

@@ -38,8 +38,8 @@ Met1 covers a drain strip only from the row's edge on its own band's side to the
 
 | Device | Gate | Drain, source and well | Fingers a side | W x L (um) | Constants |
 |---|---|---|---|---|---|
-| inversion | vi | outp, outn | 12 | 4.5 x 0.5 | INV_FINGERS, VAR_W, VAR_L |
-| accumulation | accp, accn | vi | 12 | 4.5 x 0.5 | ACC_FINGERS, ACC_W, ACC_L |
+| inversion | vi | outp, outn | 11 | 4.5 x 0.5 | INV_FINGERS, VAR_W, VAR_L |
+| accumulation | accp, accn | vi | 11 | 4.5 x 0.5 | ACC_FINGERS, ACC_W, ACC_L |
 | small | vp | outp, outn | 4 | 4.0 x 0.5 | VAR_SMALL, VAR_L |
 
 The rows run outwards from the centre line in the order small, inversion, accumulation. The accumulation n-well starts 1.27 um (nwell.2a) beyond the tank's n-well and stays 2.2 um above the substrate strip between the pair and the varactors. Its drains, sources and n-tap join a met2 band, which drops to the vi line between the two wells. The vi line is 1.8 um of met2 across the centre, because the accumulation pair's differential current returns through vi from one side to the other, and it sees about 1.5 Ohm a side there.
@@ -121,6 +121,8 @@ The extraction holds no resistance, so the spines' series resistance is computed
 
 The pair, the varactors, the accumulation pair and every bank unit join the spine at their own height. We take each load's share of the tank's current as its share of the capacitance (the pair and the varactors from their gate area at a toxe of 4.148 nm, the accumulation pair from its gate area in series with its coupling MIMs, a unit at its 31.2 fF), and weigh each resistor by the square of the share it carries. A strap fed at one point and loaded evenly along its length counts a third of its resistance. The accumulation branch holds the bridge, the coupling MIMs' via3, both plates, the met3 sheet and the gate bar's cuts. Neither varactor's vi side is counted. The lumped resistance between the coil port and the tank is largest with the bank open (code 0), where all of the current comes from the bottom of the spine.
 
+The parts below are those of the drawing with 12 fingers of each varactor a side (191ed5d).
+
 | Part (outp side) | Nominal, code 0 | Nominal, code 15 | High, code 0 |
 |---|---|---|---|
 | spine | 0.046 Ohm | 0.033 Ohm | 0.057 Ohm |
@@ -130,9 +132,9 @@ The pair, the varactors, the accumulation pair and every bank unit join the spin
 | bank branches | | 0.012 Ohm | |
 | total | 0.095 Ohm | 0.068 Ohm | 0.133 Ohm |
 
-We use the largest value over the 16 codes, so `rspinep` is 0.095 Ohm and `rspinen` 0.094 Ohm at nominal resistance, and 0.133 and 0.132 Ohm with the high-resistance values (`$PYTHON_EXE layout/spine_resistance.py build/gds/vco_tank.gds`, with `--corner high` for the second pair, on 191ed5d). The previous drawing gave 0.093 and 0.092 Ohm, and 0.130 and 0.128 Ohm. The spine's met5 was widened from 18 um to 23.5 um over each half, which took about 0.010 Ohm off the spine's part. The pair's branch rose from 0.027 Ohm, because the smaller varactors leave the pair a larger share of the tank's current, while the pair's own loss is unchanged. The first drawing of the accumulation branch gave 0.438 Ohm in all at code 0 (note on the accumulation branch's resistance).
+We use the largest value over the 16 codes. The drawing with 11 fingers of each varactor a side gives 0.098 Ohm for `rspinep` and 0.097 Ohm for `rspinen` at nominal resistance, and 0.138 and 0.136 Ohm with the high-resistance values (`$PYTHON_EXE layout/spine_resistance.py build/gds/vco_tank.gds`, with `--corner high` for the second pair, on baad429), against 0.095 and 0.094, and 0.133 and 0.132 Ohm, with 12 fingers. The shorter varactor rows leave the pair a larger share of the tank's current, while the pair's own loss is unchanged. The previous drawing, with the inversion varactor alone, gave 0.093 and 0.092 Ohm, and 0.130 and 0.128 Ohm. The spine's met5 was widened from 18 um to 23.5 um over each half, which took about 0.010 Ohm off the spine's part. The first drawing of the accumulation branch gave 0.438 Ohm in all at code 0 (note on the accumulation branch's resistance).
 
-The top level (`cells/tomvara.spice`) still holds the previous drawing's high values, 0.130 and 0.128 Ohm, at every corner, so one value covers the worst sheet resistance. With 0.133 and 0.132 Ohm there, on a copy of the tree, the gm ratio at slow is 3.144 against 3.147 (`TOMVARA_CORNER=slow python3 benches/tank.py` on the extraction of 191ed5d).
+The top level (`cells/tomvara.spice`) holds the high values, 0.138 and 0.136 Ohm, at every corner, so one value covers the worst sheet resistance.
 
 ## Tuning on the previous drawing
 
@@ -150,14 +152,14 @@ The fast corner sets both ends of the margin, because its varactor range is the 
 
 ## Sign-off
 
-`make extract && signoff run signoff/tank.toml` on 191ed5d gives zero DRC errors in the KLayout deck and in Magic's full rules, and LVS matches 92 devices and all 11 ports. LVS merges each chain's units in series on both sides. Its `tank` bench reads the top level's spine resistors, 0.130 and 0.128 Ohm at every corner.
+`make extract && signoff run signoff/tank.toml` on baad429 (11 fingers of each varactor a side, the 33-finger tail) gives SIGNOFF PASS: its DRC check finds no error, and LVS matches every device and all 11 ports. LVS merges each chain's units in series on both sides. Its `tank` bench reads the top level's spine resistors, 0.138 and 0.136 Ohm at every corner.
 
-| Corner | tank_gm_margin | Previous drawing |
-|---|---|---|
-| tt | 4.528 | 4.557 |
-| slow | 3.147 | 3.141 |
-| fast | 6.030 | 6.091 |
+| Corner | tank_gm_margin | 12 fingers a side, 32-finger tail (191ed5d) | Previous drawing |
+|---|---|---|---|
+| tt | 4.630 | 4.528 | 4.557 |
+| slow | 3.221 | 3.147 | 3.141 |
+| fast | 6.163 | 6.030 | 6.091 |
 
-The previous drawing's column is the same command on 13259f3. The margin at slow is against the specification's 3. Note that the tail's DC current collects in the tail band and its two met3 leads, which now run 38 um down to the bottom edge, and that no electromigration rule is checked here.
+The other columns are the same command on 191ed5d and on 13259f3. The margin at slow is against the specification's 3, and the tail's 33rd finger gives most of the rise at slow. Note that the tail's DC current collects in the tail band and its two met3 leads, which now run 38 um down to the bottom edge, and that no electromigration rule is checked here.
 
 The layout fault `tests/faults/bank_switch_fingers_swapped.patch` exchanges the finger counts of the switches of bits 1 and 2 in the script. It was made again for the script's moved lines and plants the same change. The cell still draws and passes DRC, and LVS catches it.
