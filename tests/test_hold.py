@@ -15,18 +15,10 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 sys.path.insert(0, str(ROOT / "tools"))
 import hold as tool  # noqa: E402
+from test_model_bench import drifting  # noqa: E402
 
 CENTRE = levels.VI_CENTRE
 TRIPS = (CENTRE - 0.35, CENTRE + 0.35)
-
-
-def drifting(drift_hz=-100e6):
-    """First-cut parameters whose tank falls by DRIFT_HZ from -40 to 125 C."""
-    parameters = model.first_cut_parameters()
-    for temperature, share in ((-40, 0.0), (27, 0.5), (125, 1.0)):
-        table = parameters[f"{temperature}"]
-        table["bank_hz"] = [f + share * drift_hz for f in table["bank_hz"]]
-    return parameters
 
 
 # THE MODEL'S PICK
