@@ -10,11 +10,15 @@ regulator included) at the other end:
 - heated: searched and locked at -40 C, the deck at 125 C;
 - cooled: searched and locked at 125 C, the deck at -40 C.
 
-The deck starts vi where the model left it, and its vi correction moves vi by
-the warm-up's frequency error. Its gain is the secant, from that vi to the vi
-that gives the target, of a fit of the same code at the deck's temperature
-(operating.code_fit, as tuning_fit fits it), so the correction puts vi where
-the transistor oscillator needs it at that end. The case holds when that
+The deck starts vi where a 10 C/ms ramp would have carried it on that code:
+at the vi that gives the target on a fit of the same code at the deck's
+temperature (operating.code_fit, as tuning_fit fits it). A ramp moves vi
+about 0.2 uV a cycle, so the integral pump's dummy node has followed it; a
+deck started from the picked vi would move vi 0.1 to 0.5 V in 2 ns, and the
+dummy's lag would then step vi against the correction for some 20 cycles and
+flip the sign row. Where the fit's span holds no such vi, the deck starts at
+the span's end nearest the target, outside the window. The deck's own vi
+correction takes the fit's slope there. The case holds when that
 settled vi lies inside the monitor's trips at the deck's temperature (the
 model's fitted levels, from monitor.characterise at the corner and that
 temperature), the deck's own monitor raises no flag, and the cycles bench's
@@ -252,8 +256,10 @@ def run_case(setup, parameters, tables, name, search_temperature, run_temperatur
         case["fit_cpu_s"] = spice.cpu_seconds() - begun
         if case["failure"] is None:
             begun = spice.cpu_seconds()
+            case["vi_deck_v"] = case["fit_vi_v"]
+            case["correction_ki_hz_per_v"] = correction_gain(fit, case["vi_deck_v"] - setup.vi_centre)[0]
             try:
-                case.update(deck_run(setup, name, fit, case["correction_ki_hz_per_v"], near["vi_v"],
+                case.update(deck_run(setup, name, fit, case["correction_ki_hz_per_v"], case["vi_deck_v"],
                                      run_temperature))
             except (spice.SimulationError, MeasureError, ValueError) as error:
                 case["failure"] = f"the deck at {run_temperature:g} C gave no rows: {error}"

@@ -179,11 +179,11 @@ def test_the_table_holds_every_case_and_marks_a_failure():
     rows = [line for line in lines if line.startswith("| heated (") or line.startswith("| cooled (")]
     assert len(rows) == 2
     heated, cooled = (row.split(" | ") for row in rows)
-    assert len(heated) == len(cooled) == 11
-    assert heated[1] == "9" and heated[3] == f"{CENTRE + 0.2:.4f}" and heated[5:7] == ["0", "0"]
-    assert heated[7] == "yes" and heated[8] == "none" and heated[9] == "yes"
-    assert cooled[1] == "8 (cal_fail)" and cooled[2] == cooled[3] == "-" and cooled[7] == cooled[9] == "no"
-    assert "cal_fail" in cooled[10]
+    assert len(heated) == len(cooled) == 12
+    assert heated[1] == "9" and heated[4] == f"{CENTRE + 0.2:.4f}" and heated[6:8] == ["0", "0"]
+    assert heated[8] == "yes" and heated[9] == "none" and heated[10] == "yes"
+    assert cooled[1] == "8 (cal_fail)" and cooled[2] == cooled[3] == cooled[4] == "-"
+    assert cooled[8] == cooled[10] == "no" and "cal_fail" in cooled[11]
 
 
 def test_the_diagnostics_show_what_each_case_holds():
@@ -303,8 +303,9 @@ def test_a_case_runs_the_deck_at_the_other_end_from_the_models_pick(tmp_path, mo
     pick = bench.pick(parameters, tables, -40)
     assert seen["fit_code"] == pick["code"] == result["code"] and seen["fit_temperature"] == 125
     assert seen["header"] == tmp_path / "header_125C.spice" and seen["temp"] == 125
-    assert seen["vi"] == result["vi_start_v"] == pick["vi_v"] and seen["extra"] == bench.EXTRA
-    assert seen["gain"] == pytest.approx(bench.correction_gain(fit, pick["vi_v"] - CENTRE)[0])
+    assert result["vi_start_v"] == pick["vi_v"] and seen["extra"] == bench.EXTRA
+    assert seen["vi"] == result["vi_deck_v"] == pytest.approx(result["fit_vi_v"])
+    assert seen["gain"] == pytest.approx(bench.correction_gain(fit, result["fit_vi_v"] - CENTRE)[0])
     assert result["trip_high_v"] == parameters["125"]["trip_high_v"]
     assert result["vi_settled_v"] == pytest.approx(CENTRE + 0.1) and result["fit_vi_v"] == pytest.approx(CENTRE + 0.1)
     assert result["held"] and result["inside_window"] and result["failure"] is None

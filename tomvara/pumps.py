@@ -205,6 +205,32 @@ wrdata {data} v(up) v(dn) i(vsense_p) i(vsense_i) v(vp) v(vi)
 """)
 
 
+def run_deck(setup, name, deck):
+    """Run a transient deck of run_offsets and return its log."""
+    # The kit's resistor model can blow up while the operating point is solved,
+    # which ngspice reports (a singular matrix, a power out of range) and then
+    # recovers from by gmin stepping.
+    try:
+        return spice.run(setup, name, deck, allow=("singular matrix", "out of range for ^"))
+    except spice.SimulationError:
+        # KLU stopped the slow corner's 125 C curve at the first pump pulse with
+        # a timestep too small at the preset source, where the sparse solver runs
+        # through, so such a run is made once more on the sparse solver.
+        path = setup.dir / f"{name}.log"
+        if not path.exists() or "timestep too small" not in path.read_text().lower():
+            raise
+        return spice.run(setup, name, deck.replace(" klu\n", "\n", 1), allow=("singular matrix", "out of range for ^"))
+
+
+def physical(setup, path):
+    """Whether every node of the operating point at PATH lies within the runner's limits about the rails."""
+    try:
+        spice.check_operating_point(path, setup.vdd, ())
+    except spice.OperatingPointError:
+        return False
+    return True
+
+
 def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=False, vp=None,
                 seeds=None, charge_tolerance=CHARGE_TOLERANCE):
     """One transient through OFFSETS (s, fb minus ref), one reference cycle each.
@@ -217,20 +243,18 @@ def run_offsets(setup, offsets, name, temperature=None, vi=None, small_signal=Fa
     vi = setup.vi_centre if vi is None else vi
     data = f"{name}.dat"
     stem = f"{name}_filter" if small_signal else None
-    deck = transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds, charge_tolerance)
-    # The kit's resistor model can blow up while the operating point is solved,
-    # which ngspice reports (a singular matrix, a power out of range) and then
-    # recovers from by gmin stepping.
-    try:
-        log = spice.run(setup, name, deck, allow=("singular matrix", "out of range for ^"))
-    except spice.SimulationError as error:
-        # KLU stopped the slow corner's 125 C curve at the first pump pulse with
-        # a timestep too small at the preset source, where the sparse solver runs
-        # through, so such a run is made once more on the sparse solver.
-        path = setup.dir / f"{name}.log"
-        if not path.exists() or "timestep too small" not in path.read_text().lower():
-            raise
-        log = spice.run(setup, name, deck.replace(" klu\n", "\n", 1), allow=("singular matrix", "out of range for ^"))
+    log = run_deck(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp, seeds,
+                                               charge_tolerance))
+    if small_signal and not physical(setup, setup.dir / f"{stem}_op.raw"):
+        # The filters' own op, solved afresh after the runner's checked one, can
+        # land on a root of the kit's xhigh_po model (vp at 20.4 V at slow, mismatch
+        # sample 2, with the accumulation pair on vi), so the run is made again
+        # with the runner's checked point as node sets.
+        anchor = operating_point(setup.dir / f"{name}_op.raw")
+        log = run_deck(setup, name, transient_deck(setup, offsets, vi, temperature, data, stem, vp,
+                                                   anchor, charge_tolerance))
+        if not physical(setup, setup.dir / f"{stem}_op.raw"):
+            raise PumpError(f"{name}: the filters' operating point lies outside the rails")
     time, (up, dn, current_p, current_i, vp, vi_wave) = spice.read_wrdata(setup.dir / data, 6)
 
     # charge windows from quiet to quiet

@@ -114,15 +114,15 @@ def corner_table(corner, record, failure=None):
         return lines + [f"The bench did not complete: `{failure}` (build/run/hold/{corner}/hold.out).", ""]
     lines += [f"Model parameters from {record['parameters_run']} (`{pathlib.Path(record['parameters']).name}`), "
               f"bench run on {record['commit']}, {record['cpu_s']:.0f} CPU-s in all.", "",
-              "| Direction | Code | vi start (V) | vi settled (V) | Trips low / high at the run (V) "
+              "| Direction | Code | vi picked (V) | vi at the deck's start (V) | vi settled (V) | Trips low / high at the run (V) "
               "| count_error | sign_errors | Inside window | Monitor flags | Held | Note |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for case in record["cases"]:
         count, signs = case.get("count_error"), case.get("sign_errors")
         lines.append(" | ".join([
             f"| {case['case']} ({DIRECTIONS.get(case['case'], '')})",
             str(case["code"]) + (" (cal_fail)" if case["cal_fail"] else ""),
-            number(case.get("vi_start_v")), number(case.get("vi_settled_v")),
+            number(case.get("vi_start_v")), number(case.get("vi_deck_v")), number(case.get("vi_settled_v")),
             f"{case['trip_low_v']:.4f} / {case['trip_high_v']:.4f}",
             "-" if count is None else str(count), "-" if signs is None else str(signs),
             yes_no(case["inside_window"]), flags(case), yes_no(case["held"]),
@@ -192,8 +192,8 @@ def main():
             print(f"hold {corner}: the bench did not complete: {failures[corner]}")
             continue
         for case in record["cases"]:
-            print(f"hold {corner} {case['case']}: code {case['code']}, vi {number(case.get('vi_start_v'))} -> "
-                  f"{number(case.get('vi_settled_v'))} V, trips {case['trip_low_v']:.4f} / "
+            print(f"hold {corner} {case['case']}: code {case['code']}, vi picked {number(case.get('vi_start_v'))}, "
+                  f"deck {number(case.get('vi_deck_v'))} -> {number(case.get('vi_settled_v'))} V, trips {case['trip_low_v']:.4f} / "
                   f"{case['trip_high_v']:.4f} V, count_error {case.get('count_error')}, "
                   f"sign_errors {case.get('sign_errors')}, inside {yes_no(case['inside_window'])}, "
                   f"held {yes_no(case['held'])}" + (f" ({case['failure']})" if case["failure"] else ""))
