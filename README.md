@@ -20,8 +20,8 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from gm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit b41ead0 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.56 / 3.14 / 6.09 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
-- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` judges the band at the corner's temperature and at -40 and 125 C, with the corner's process, supply and passives: every code at both of vi's window edges at the corner's temperature, and at -40 and 125 C only code 15's low edge (the band's bottom), code 0's high edge (its top) and codes 7 and 8, the bank's largest step, which had the least overlap at all three temperatures at tt; `overlap_min_mhz` is the least over every pair of neighbouring codes at the corner's temperature and over codes 7 and 8 at -40 and 125 C. All 16 codes at both ends took the bench's CPU time at tt from 126 to 279 s, these four edges to 151 s (`benches/vco.py`). The table's tuning rows are from b41ead0, at the corner's temperature alone. The bench's other figures are at the corner's temperature, and it also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
+Every figure below comes from one run of `signoff run signoff/tomvara.toml` through `.ci/run` on a clean clone of commit b01d389 on two CPUs (`taskset -c 0,1`), with the drawn tank's extraction (capacitance only, spine resistors at the kit's high sheet values) in every bench that holds the oscillator, and every other block on its schematic with junction areas and estimated wire loads. The tank's own sign-off in the same run (`signoff/tank.toml`) gave DRC 0, an LVS match and `tank_gm_margin` 4.63 / 3.22 / 6.16 at tt / slow / fast on the extracted tank. The run column names the bench and what it simulates:
+- `vco`, `gm`, `pump`: transistor benches (the oscillator on its bias cell, first divider and filters; the pumps with the PFD, filters and bias cell). These benches hold `vosc` by a source at the regulator's set point (failure note on the false operating point). `vco` judges the band at the corner's temperature and at -40 and 125 C, with the corner's process, supply and passives: every code at both of vi's window edges at the corner's temperature, and at -40 and 125 C only code 15's low edge (the band's bottom), code 0's high edge (its top) and codes 7 and 8, the bank's largest step, which had the least overlap at all three temperatures at tt; `overlap_min_mhz` is the least over every pair of neighbouring codes at the corner's temperature and over codes 7 and 8 at -40 and 125 C. Running all 16 codes at both ends would have more than doubled the bench's cost, and these edges add a fifth (`benches/vco.py`). The bench's other figures are at the corner's temperature, and it also runs the code nearest 4 GHz at 1.71 and 1.89 V with `vosc` on the regulator, on an ideal source and tied to vdd (`doc/ldo.md`, section Supply pushing).
 - `ldo`: the regulator on transistors with the bias cell's bandgap and the oscillator on `vosc` as its load, at the corner and at -40 and 125 C with the corner's process, supply and passives (`doc/ldo.md`).
 - `model`: the phase-domain model, fitted at -40, 27 and 125 C to transistor runs that the same bench makes at the corner. Each model figure is the worst over 33 references from 121.875 to 128.125 MHz and the three temperatures.
 - `duty`: the forwarded-clock path on transistors, from a 4 GHz source through the first CML divider, converter, driver into 200 fF and duty detector, with the logic's duty search replayed decision by decision (`doc/duty.md`).
@@ -32,41 +32,41 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 | Row | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.753 | 3.607 | 3.823 | vco, extracted tank | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.252 | 4.220 | 4.207 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 121.7 | 134.1 | 91.1 | vco, extracted tank | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | gm, extracted tank | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.533 | 1.489 | 1.596 | vco, extracted tank | met |
-| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.7 | 31.5 | 33.4 | ldo, regulator with the oscillator as its load | met |
-| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.7 | 31.5 | 33.4 | ldo | met |
-| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.6 | 52.9 | 50.8 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.35 | 4.26 | 1.24 | vco, through the regulator | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.61 to 2.23 | 1.65 to 2.27 | 1.63 to 2.13 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.71 | 0.58 | 0.90 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.639 | 0.517 | 0.935 | model, noise budget (estimate) | met |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.048 | 1.290 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.809 | 3.771 | 3.819 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.229 | 4.268 | 4.172 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 59.4 | 61.2 | 58.0 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.63 | 3.22 | 6.16 | gm, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.588 | 1.525 | 1.665 | vco, extracted tank | met |
+| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.6 | 31.4 | 33.3 | ldo, regulator with the oscillator as its load | met |
+| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.6 | 31.4 | 33.3 | ldo | met |
+| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.0 | 52.3 | 50.2 | ldo | met |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.31 | 4.73 | 0.57 | vco, through the regulator | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.65 to 2.12 | 1.69 to 2.16 | 1.65 to 2.09 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.76 | 0.63 | 0.97 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.626 | 0.536 | 0.788 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.065 | 0.070 | 0.066 | model | met |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.77 | 0.69 | 0.87 | model | unmet |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 41 | 48 | 34 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 1.52 | 1.23 | 1.90 | model | met |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | -0.40 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.003 | -0.053 | 0.043 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.9 | -58.3 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -55.4 | -54.4 | -52.1 | pump | met |
-| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.2 | 6.8 | pump | met (stretch) |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.3 | -61.8 | -58.1 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -56.6 | -56.0 | -53.5 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.3 | 6.8 | pump | met (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
 | duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.63 to 50.41 | 49.39 to 50.30 | 49.69 to 50.43 | duty | met |
 | duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.45 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.15 | -1.33 | -0.33 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.69 |  |  | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.69 | 5.22 | 2.05 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 10.8 | 9.0 | 12.6 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 22.26 |  |  | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.18 | -1.85 | -0.12 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.41 |  |  | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.41 | 7.01 | 1.81 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 11.3 | 6.5 | 11.0 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 22.47 |  |  | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.48 |  |  | cycles and flow | met |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.69 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
@@ -74,7 +74,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
-The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 2.09, 2.48 and 2.14 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
+The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.98, 2.49 and 2.10 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
 The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 46 MHz, and vi's 0.7 V window on `vosc` covers it with half a bank step to spare (`doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 

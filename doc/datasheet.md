@@ -116,7 +116,7 @@ From reset release to the lock flag the model gives 189.6 us (`cold_start`), the
 
 ## Performance
 
-Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit b41ead0, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
+Every figure in this table comes from one run of the project's whole sign-off through its CI script on a clean clone of commit b01d389, on two CPUs. The oscillator benches simulate the drawn tank's extraction (capacitance only, with the spines' series resistance as named resistors at the kit's high sheet values), and every other block is on its schematic with junction areas and estimated wire loads. The run column names the bench and what it simulates:
 
 - `vco`, `gm`: the oscillator on its bias cell, first divider and filters, on transistors, with the extracted tank and `vosc` held at the regulator's set point (`vco`'s pushing row through the regulator);
 - `tank`: the tank's own sign-off on its extraction, with DRC 0 and an LVS match in the same run;
@@ -131,40 +131,40 @@ Every figure in this table comes from one run of the project's whole sign-off th
 
 | Row (figure) | Specification's limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.753 | 3.607 | 3.823 | vco, extracted tank | met |
-| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.252 | 4.220 | 4.207 | vco, extracted tank | met |
-| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 121.7 | 134.1 | 91.1 | vco, extracted tank | met |
-| gm_margin (`gm.ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | gm, extracted tank | met |
-| tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.56 | 3.14 | 6.09 | tank, extracted tank | met |
-| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.533 | 1.489 | 1.596 | vco, extracted tank | met |
-| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.7 | 31.5 | 33.4 | ldo, regulator with the oscillator as its load | met |
-| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.7 | 31.5 | 33.4 | ldo | met |
-| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.6 | 52.9 | 50.8 | ldo | met |
-| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.35 | 4.26 | 1.24 | vco, through the regulator | met |
-| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.61 to 2.23 | 1.65 to 2.27 | 1.63 to 2.13 | model | met |
-| peaking (`model.peaking_db`) | at most 1.5 dB | 0.71 | 0.58 | 0.90 | model | met |
-| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.639 | 0.517 | 0.935 | model, noise budget (estimate) | met |
-| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.038 | 0.048 | 1.290 | model | unmet at fast |
+| tuning_low (`vco.fmin_ghz`) | at most 3.9 GHz | 3.809 | 3.771 | 3.819 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| tuning_high (`vco.fmax_ghz`) | at least 4.1 GHz | 4.229 | 4.268 | 4.172 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| band_overlap (`vco.overlap_min_mhz`) | at least 0 MHz | 59.4 | 61.2 | 58.0 | vco, extracted tank, worst of the corner and -40 and 125 C | met |
+| gm_margin (`gm.ratio_min`) | at least 3 | 4.63 | 3.22 | 6.16 | gm, extracted tank | met |
+| tank_gm_margin (`tank.gm_ratio_min`) | at least 3 | 4.63 | 3.22 | 6.16 | tank, extracted tank | met |
+| oxide_stress (`vco.stress_v`, stretch) | at most 1.95 V | 1.588 | 1.525 | 1.665 | vco, extracted tank | met |
+| regulator_psrr (`ldo.psrr_min_db`, worst of the corner and -40 and 125 C) | at least 20 dB | 32.6 | 31.4 | 33.3 | ldo, regulator with the oscillator as its load | met |
+| regulator_psrr_target (`ldo.psrr_min_db`, stretch) | at least 30 dB | 32.6 | 31.4 | 33.3 | ldo | met |
+| regulator_phase_margin (`ldo.phase_margin_deg`, oscillator off and on) | at least 45 deg | 51.0 | 52.3 | 50.2 | ldo | met |
+| supply_pushing (`vco.pushing_mhz_per_v`) | at most 10 MHz/V | 5.31 | 4.73 | 0.57 | vco, through the regulator | met |
+| bandwidth_low, bandwidth_high (`model.bw_mhz`, lowest and highest) | 1.4 to 2.6 MHz | 1.65 to 2.12 | 1.69 to 2.16 | 1.65 to 2.09 | model | met |
+| peaking (`model.peaking_db`) | at most 1.5 dB | 0.76 | 0.63 | 0.97 | model | met |
+| jitter, jitter_typical (`model.jitter_ps`) | at most 1.5 ps, 1.2 ps at tt | 0.626 | 0.536 | 0.788 | model, noise budget (estimate) | met |
+| search_centre (`model.search_vint_offset_v`) | at most 0.2 V | 0.065 | 0.070 | 0.066 | model | met |
 | search_out_of_range (`model.out_of_range_misses`) | 0 | 0 | 0 | 0 | model | met |
-| integral_cover (`model.int_cover_ratio`) | at least 1 | 0.77 | 0.69 | 0.87 | model | unmet |
-| ramp_unlocks (`model.ramp_unlocks`) | 0 | 41 | 48 | 34 | model | unmet |
+| integral_cover (`model.int_cover_ratio`) | at least 1 | 1.52 | 1.23 | 1.90 | model | met |
+| ramp_unlocks (`model.ramp_unlocks`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_slips (`model.ramp_slips`) | 0 | 0 | 0 | 0 | model | met |
 | ramp_code_changes (`model.ramp_code_changes`) | 0 | 0 | 0 | 0 | model | met |
-| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | -0.40 | model | reported |
+| ramp_headroom (`model.ramp_headroom_v`, stretch) | reported | -0.003 | -0.053 | 0.043 | model | reported |
 | cold_start (`model.cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 | model | reported |
-| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.1 | -61.9 | -58.3 | pump | met |
-| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -55.4 | -54.4 | -52.1 | pump | met |
-| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.2 | 6.8 | pump | met (stretch) |
+| reference_spur (`pump.spur_dbc`) | at most -42 dBc | -65.3 | -61.8 | -58.1 | pump | met |
+| reference_spur_mismatch (`pump.spur_dbc`, worst of 10 samples) | at most -42 dBc | -56.6 | -56.0 | -53.5 | pump | met |
+| static_phase_error (`pump.static_phase_error_ps`, stretch) | at most 10 ps | 1.9 | 5.3 | 6.8 | pump | met (stretch) |
 | duty_trimmed (`duty.trimmed_pct`) | 48 to 52 % | 49.84 | 50.14 | 50.32 | duty | met |
 | duty_trimmed_mismatch (`duty.trimmed_pct`, 8 samples) | 48 to 52 % | 49.63 to 50.41 | 49.39 to 50.30 | 49.69 to 50.43 | duty | met |
 | duty_untrimmed (`duty.untrimmed_pct`, stretch) | reported | 51.27 | 54.64 | 48.45 | duty | reported |
 | cycles_count (`cycles.count_error`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
 | cycles_correction (`cycles.sign_errors`) | at most 0 | 0 | 0 | 0 | cycles, extracted tank | met |
-| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.15 | -1.33 | -0.33 | cycles, extracted tank | met |
-| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.69 |  |  | loop, settling run | met |
-| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.69 | 5.22 | 2.05 | loop, settling run | met |
-| model_agreement (`loop.model_error_pct`) | at most 20 % | 10.8 | 9.0 | 12.6 | loop, settling run and model | met |
-| power (`cycles.power_mw`) | at most 40 mW | 22.26 |  |  | cycles, extracted tank | met |
+| fit_agreement (`cycles.warm_error_mhz`, the project's own row) | -5 to 5 MHz | -1.18 | -1.85 | -0.12 | cycles, extracted tank | met |
+| lock_typical (`loop.hold_error_ps`) | at most 25 ps | 7.41 |  |  | loop, settling run | met |
+| lock_corners (`loop.hold_error_ps`) | at most 25 ps | 7.41 | 7.01 | 1.81 | loop, settling run | met |
+| model_agreement (`loop.model_error_pct`) | at most 20 % | 11.3 | 6.5 | 11.0 | loop, settling run and model | met |
+| power (`cycles.power_mw`) | at most 40 mW | 22.47 |  |  | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
 | power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.48 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
@@ -174,7 +174,7 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
-The settling run also gives the phase error's drift over its hold window, 2.09, 2.48 and 2.14 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves more with mismatch than over the corners, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
+The settling run also gives the phase error's drift over its hold window, 1.98, 2.49 and 2.10 ps at tt, slow and fast, which shows that it has settled. The spur rows take the pumps' mismatch from the kit's mismatch models. The integral pump's zero moves more with mismatch than over the corners, so the static phase error of a given part can exceed the nominal figures above (Pumps, section Bench pump).
 
 ## Power
 
@@ -190,8 +190,8 @@ The macro draws 22.26 mW at tt in lock with `fclk` into 200 fF in the sign-off r
 | Clock driver into 200 fF | `xdrv` | 2.299 | 4.138 |
 | Duty detector | `xdet` | 0.022 | 0.039 |
 | PFD | `xpfd` | 0.064 | 0.116 |
-| Proportional pump | `xcpp` | 0.528 | 0.951 |
-| Integral pump | `xcpi` | 0.058 | 0.105 |
+| Proportional pump | 151 | 221 | 95 |
+| Integral pump | 227 | 298 | 175 |
 | Loop filters and vi monitor | `xlfp`, `xlfi`, `xmon` | 0.112 | 0.202 |
 | Reference and feedback halvers | `xhref`, `xhfb` | 0.008 | 0.013 |
 | Bias cell with its bandgap | `xbias` | 0.586 | 1.054 |
@@ -205,38 +205,38 @@ The bias cell's row includes the reference currents that it sends into the other
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from its impulse sensitivity function (32 charge kicks in one transient) and `.noise` of every device at 12 points of a settled cycle, the pumps' and filters' from `.noise` with the pumps asserted, and the tail's low-frequency noise from its measured frequency pushing. The reference is assumed to have a flat floor of -150 dBc/Hz. Each source is shaped by the sampled loop at the model's lock at 125 MHz and the corner's own temperature, after the band search. The method and its limits are in the noise budget note (Noise budget, sections Oscillator, Loop and reference, and Limits).
 
-Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on b41ead0 on two CPUs, which printed the same totals as the bench run alone on e70bf19 (noise budget note, section Results). The noise step's convergence check was last run on the tank on vdd, where it held at tt and fast; at slow the pair's row moved 9 % with the kicked run's step halved (noise budget note, third record).
+Integrated rms jitter from 10 kHz to 100 MHz by source, in fs, from the model bench at each corner on the extracted tank in the sign-off run on b01d389 on two CPUs, with the complementary varactor and the 33-finger tail (noise budget note, section Results). The noise step's convergence check was last run on the tank on vdd, where it held at tt and fast; at slow the pair's row moved 9 % with the kicked run's step halved (noise budget note, third record).
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| Cross pair | 229 | 166 | 382 |
-| Tail device, flicker | 266 | 139 | 425 |
-| Tail device, thermal | 133 | 94 | 176 |
-| Tail's gate filter resistor | 336 | 175 | 566 |
-| Tail's reference diode | 90 | 41 | 165 |
-| Tail's enable and bypass switches | 4 | 3 | 6 |
-| Bias cell through the tail (bandgap set point) | 234 | 149 | 341 |
-| Bank switches and their drivers | 28 | 27 | 34 |
-| Varactors | 6 | 6 | 7 |
-| Coil and spine loss | 58 | 54 | 65 |
-| Regulator (`vosc` through df/dvosc) | 25 | 52 | 29 |
-| Other parts of the oscillator deck | 13 | 11 | 14 |
-| Proportional pump | 152 | 226 | 94 |
-| Integral pump | 227 | 291 | 171 |
-| Bias cell through the pumps | 36 | 59 | 20 |
+| Cross pair | 216 | 192 | 281 |
+| Tail device, flicker | 257 | 140 | 365 |
+| Tail device, thermal | 126 | 100 | 142 |
+| Tail's gate filter resistor | 329 | 177 | 479 |
+| Tail's reference diode | 88 | 41 | 138 |
+| Tail's enable and bypass switches | 4 | 3 | 5 |
+| Bias cell through the tail (bandgap set point) | 229 | 150 | 288 |
+| Bank switches and their drivers | 27 | 31 | 31 |
+| Varactors | 7 | 6 | 7 |
+| Coil and spine loss | 56 | 53 | 54 |
+| Regulator (`vosc` through df/dvosc) | 64 | 94 | 63 |
+| Other parts of the oscillator deck | 12 | 10 | 12 |
+| Proportional pump | 151 | 221 | 95 |
+| Integral pump | 227 | 298 | 175 |
+| Bias cell through the pumps | 35 | 59 | 21 |
 | Loop-filter resistor | 29 | 38 | 20 |
-| Reference floor | 96 | 97 | 91 |
-| Dividers and PFD | 21 | 29 | 17 |
-| Total (`jitter_ps`) | 639 | 517 | 935 |
+| Reference floor | 95 | 96 | 92 |
+| Dividers and PFD | 21 | 28 | 17 |
+| Total (`jitter_ps`) | 626 | 536 | 788 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -106.1 | -107.9 | -102.4 |
-| Oscillator alone at 1 MHz (dBc/Hz) | -102.1 | -106.3 | -98.7 |
-| Oscillator figure of merit (dB) | -166.4 | -171.4 | -162.0 |
-| Jitter transfer bandwidth at the noise point (MHz) | 1.99 | 2.10 | 1.72 |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -106.3 | -107.5 | -103.9 |
+| Oscillator alone at 1 MHz (dBc/Hz) | -102.5 | -105.6 | -100.2 |
+| Oscillator figure of merit (dB) | -166.6 | -170.6 | -163.4 |
+| Jitter transfer bandwidth at the noise point (MHz) | 1.95 | 2.01 | 1.76 |
 
-The tail and its bias are still the largest group at tt and fast, led by the gate filter's resistor. The fast corner keeps 0.57 ps to the specification's 1.5 ps. The regulator's own noise (16 to 23 nV/sqrt(Hz) at 1 MHz) reaches the phase through 29 to 49 MHz/V only, because vi and vp are referred to `vosc` and its noise moves gate and well of each varactor together.
+The tail and its bias are still the largest group at tt and fast, led by the gate filter's resistor. The fast corner keeps 0.71 ps to the specification's 1.5 ps, and 0.41 ps to the 1.2 ps that the tail's 33rd finger was allowed to cost. The regulator's own noise (16 to 23 nV/sqrt(Hz) at 1 MHz) reaches the phase through 73 to 88 MHz/V of df/dvosc, because vi and vp are referred to `vosc` and its noise moves gate and well of the inversion varactors together. The accumulation pair's gates sit at 5/7 of `vosc` and its wells on vi, so 2/7 of `vosc`'s noise reaches them. With the inversion varactor alone the figure was 29 to 49 MHz/V.
 
 ## Temperature ramps
 
@@ -255,19 +255,19 @@ The cooling ramp ends 53 mV under the model bench's 0.4 V compliance line, which
 
 ![Tuning per bank code](tuning.png)
 
-Tuning per bank code at tt, vp at its rest point, from `TOMVARA_CORNER=tt python3 benches/vco.py` on the extracted tank. The dashed lines are the 3.9 and 4.1 GHz ends of the range.
+Tuning per bank code at tt, vp at its rest point, from the `vco` bench at tt in the sign-off run on b01d389 on the extracted tank (`tools/plot_tuning.py` on its `tuning.csv`). The markers are codes 0, 7, 8 and 15 at -40 and 125 C. The dashed lines are the 3.9 and 4.1 GHz ends of the range.
 
 ![Lock transient](lock_transient.png)
 
-Lock transient at tt from `make lock`: the settling run (transistor pumps, filters and bias around a behavioural oscillator and divider fitted at tt, extracted tank) from a 300 ps lag, with the model started the same way beside it.
+Lock transient at tt: the settling run of the `loop` bench at tt in the sign-off run on b01d389 (transistor pumps, filters and bias around a behavioural oscillator and divider fitted at tt, extracted tank) from a 300 ps lag, with the model started the same way beside it, drawn by `tools/plot_lock.py` from that run's folder as `make lock` draws it.
 
 ![Phase noise by source](phase_noise.png)
 
-Phase noise by source at tt, an estimate from the model bench alone on the extracted tank (`TOMVARA_CORNER=tt python3 benches/model.py`), made by `tools/plot_phase_noise.py`.
+Phase noise by source at tt, an estimate from the model bench at tt in the sign-off run on b01d389 on the extracted tank, made by `tools/plot_phase_noise.py` from that run's `noise_spectra.csv`.
 
 ![Drawn tank](tank_layout.png)
 
-The drawn tank, 70.0 by 56.4 um inside its substrate ring: the cross pair at the bottom, each side's varactors in their own n-well, the 15 unit MIMs of the bank with its four switches on the centre line, and the bank's bias divider along the top edge, where the coil attaches to both spines.
+The drawn tank, 134.6 by 88.7 um inside its substrate ring. The 70.0 by 56.4 um core holds the cross pair at the bottom, each side's small and inversion varactors in their own n-wells with the accumulation rows outside them in n-wells on vi, the 15 unit MIMs of the bank with its four switches on the centre line, and the bank's bias divider along the top edge, where the coil attaches to both spines. Each outer column holds one side's two 30 um coupling MIMs over its bias chain, and the band under the core holds the abias divider and its decoupling MIM (tank layout note).
 
 ## What this datasheet does not cover
 

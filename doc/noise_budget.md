@@ -32,7 +32,47 @@ The sources are shaped by the sampled loop. Oscillator noise goes through |1 - H
 
 Figures in fs rms from 10 kHz to 100 MHz, from the model bench alone (`TOMVARA_CORNER=<corner> python3 benches/model.py`, each corner run once) with the drawn tank's extraction. The sign-off run's figures are in the section below.
 
-The present cells are those of commit e70bf19: the tank, its bank drivers and both filters on `vosc`, vi at 0.60 V and vp at 0.47 V, R 17.0 kOhm, and the pump cell re-balanced for those levels. The table is from the bench run at each corner on that commit.
+The present cells are those of commit b01d389: the complementary integral varactor (11 inversion and 11 accumulation fingers a side), the 33-finger tail and Cint of 28 pF. The table is from the model bench at each corner in the sign-off run on b01d389 on two CPUs, whose cells and figures are those of the bench run alone on baad429.
+
+| Source | tt, 27 C | slow, 125 C | fast, -40 C |
+|---|---|---|---|
+| Cross pair | 216 | 192 | 281 |
+| Tail device (`xtail`), flicker | 257 | 140 | 365 |
+| Tail device (`xtail`), thermal | 126 | 100 | 142 |
+| Tail's gate filter resistor | 329 | 177 | 479 |
+| Tail's reference diode | 88 | 41 | 138 |
+| Tail's enable and bypass switches | 4 | 3 | 5 |
+| Bias cell through the tail | 229 | 150 | 288 |
+| Bank switches and their drivers | 27 | 31 | 31 |
+| Varactors | 7 | 6 | 7 |
+| Coil and spine loss | 56 | 53 | 54 |
+| Regulator (`vosc` through df/dvosc) | 64 | 94 | 63 |
+| Other parts of the oscillator deck | 12 | 10 | 12 |
+| Proportional pump | 151 | 221 | 95 |
+| Integral pump | 227 | 298 | 175 |
+| Bias cell through the pumps | 35 | 59 | 21 |
+| Loop-filter resistor | 29 | 38 | 20 |
+| Reference floor | 95 | 96 | 92 |
+| Dividers and PFD | 21 | 28 | 17 |
+| Total (`jitter_ps`) | 626 | 536 | 788 |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `pn_1mhz_dbc`, closed loop | -106.3 | -107.5 | -103.9 |
+| Oscillator alone at 1 MHz, dBc/Hz | -102.5 | -105.6 | -100.2 |
+| `oscillator_fom_db` | -166.6 | -170.6 | -163.4 |
+| df/dI of the pair's current, MHz/mA | -92.3 | -62.3 | -102.7 |
+| df/dvosc, MHz/V | 73.1 | 87.8 | 80.2 |
+| `vosc` noise at 1 MHz, nV/sqrt(Hz) | 19.0 | 22.8 | 16.3 |
+| Regulator's output impedance at 1 MHz, Ohm | 11.5 | 14.9 | 8.8 |
+| Jitter transfer bandwidth at the noise point, MHz | 1.95 | 2.01 | 1.76 |
+| Pumps' duty | 0.020 | 0.029 | 0.014 |
+
+The tail and its bias are still the largest term at tt and fast. The tail's 33rd finger raised its current by 3 %, and still the jitter at fast fell from 0.935 to 0.788 ps, mostly in the tail's rows (flicker 425 to 365 fs, gate filter 566 to 479 fs at fast) and the pair's (382 to 281 fs). The regulator's share rose to 63 to 94 fs: df/dvosc is now 73 to 88 MHz/V, because the accumulation pair's gates sit at 5/7 of `vosc` while its wells follow vi, so part of `vosc`'s noise reaches it. The inversion varactor alone met 29 to 49 MHz/V.
+
+### Inversion varactor alone on vosc
+
+The cells of commit e70bf19 had the tank, its bank drivers and both filters on `vosc`, vi at 0.60 V and vp at 0.47 V, R 17.0 kOhm, and the pump cell re-balanced for those levels. The table is from the bench run at each corner on that commit.
 
 | Source | tt, 27 C | slow, 125 C | fast, -40 C |
 |---|---|---|---|
@@ -70,7 +110,7 @@ The present cells are those of commit e70bf19: the tank, its bank drivers and bo
 | Jitter transfer bandwidth at the noise point, MHz | 1.99 | 2.10 | 1.72 |
 | Pumps' duty | 0.020 | 0.029 | 0.014 |
 
-The tail and its bias are still the largest term at tt and fast, and the jitter at fast, 0.935 ps, is 0.57 ps inside the specification's 1.5 ps. The regulator adds 25 to 52 fs. With vi and vp referred to `vosc` its noise meets only df/dvosc, 29 to 49 MHz/V, where referred to vss it would have met the varactors' full supply gain of about 360 MHz/V (failure note on the varactors on vosc). `doc/phase_noise.png` shows the tt spectra by source, made by `python3 tools/plot_phase_noise.py` from the e70bf19 run's `noise_spectra.csv`. On c04adc6, with the tank on vdd, the totals were 643, 507 and 903 fs, and that run's table follows.
+The tail and its bias are still the largest term at tt and fast, and the jitter at fast, 0.935 ps, is 0.57 ps inside the specification's 1.5 ps. The regulator adds 25 to 52 fs. With vi and vp referred to `vosc` its noise meets only df/dvosc, 29 to 49 MHz/V, where referred to vss it would have met the varactors' full supply gain of about 360 MHz/V (failure note on the varactors on vosc). The e70bf19 run's tt spectra were in `doc/phase_noise.png` before it was redrawn from the run above. On c04adc6, with the tank on vdd, the totals were 643, 507 and 903 fs, and that run's table follows.
 
 ### Tank on vdd
 
