@@ -76,7 +76,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.98, 2.49 and 2.10 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
-The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 46 MHz, and vi's 0.7 V window on `vosc` covers it with half a bank step to spare (`doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
+The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 46 MHz, and vi's 0.7 V window on `vosc` covers it with half a bank step to spare (`doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors: on the code searched at either end, the whole deck at the other end needs vi 190 to 297 mV inside the monitor's trips and counts and corrects without error at every corner (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 
@@ -102,7 +102,7 @@ Single benches while designing:
 | `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The record is one run of everything at all 16 points on b41ead0 (about 12 CPU-hours, 71 minutes on six CPUs): every run met but the pump's block deck, whose up/dn mismatch at 0.25 V is over the architecture's 5 % at every point |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
-| `make hold` | the whole transistor deck (`benches/cycles.py`) at each temperature end on the code and vi that the model's search and lock picked at the other, at tt, slow and fast, outside CI (`doc/hold.md`; about 20 minutes on two CPUs once the model parameters exist) |
+| `make hold` | the whole transistor deck (`benches/cycles.py`) at each temperature end on the code that the model's search and lock picked at the other, from the vi that code needs there, at tt, slow and fast, outside CI (`doc/hold.md`; about 20 minutes on two CPUs once the model parameters exist) |
 | `make power` | the whole transistor deck at tt with each block on its own supply sense, for the datasheet's power by block |
 | `make duty-review` | the duty bench on patched copies with a comparator offset and a skewed divider (`doc/duty_review.md`) |
 | `make lsweep` | the pair's channel-length sweep (`doc/vco_length_sweep.md`) |
