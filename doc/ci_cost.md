@@ -288,3 +288,22 @@ On b41ead0 on two CPUs (the same set-up, clean clone, started 02:02 UTC, with `m
 | `flow` | 727, on two threads |
 
 The benches took 121.7 CPU-minutes against 181.0 on 8459fd5. The run is inside the target of 100 minutes on two CPUs.
+
+On b01d389 on two CPUs (the same set-up, clean clone, started 06:45 UTC, with `make crossings` on four other CPUs, `make hold` and then both release runs on the last two) `make check` passed in 103 minutes (6213 s): the tank's sign-off and the IP's both SIGNOFF PASS, and 816 pytest cases passed.
+
+| Part | Minutes |
+|---|---|
+| IP's benches (spec) | 79.6 |
+| IP's faults, with the block decks beside them | 22.6 |
+
+| Bench | CPU-s a run |
+|---|---|
+| `pump` | 50 to 79 |
+| `duty` | 57 to 117 |
+| `model` | 476 to 517, and 442 to 483 for its fault's runs |
+| `loop` | 283 to 314 |
+| `cycles` | 367 to 490 |
+| `vco` | 178 to 202 |
+| `flow` | 765, on two threads |
+
+The benches took 179.9 CPU-minutes against 121.7 on b41ead0. The `vco` bench rose from 80 to 91 CPU-s a run to 178 to 202, of which the band at -40 and 125 C accounts for a fifth by the bench's own measurement at tt, the model bench from 292 to 312 to 476 to 517, and the cycles and loop benches by about a third. The rest of the rise is not yet traced. The run is 3 minutes over the target of 100 minutes on two CPUs and 17 inside CI's 120-minute stop.

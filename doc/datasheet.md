@@ -1,6 +1,6 @@
 # Tomvara datasheet
 
-Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32) around an LC oscillator with a 4-bit MIM bank, and it makes 3.9 to 4.1 GHz from a 121.875 to 128.125 MHz reference. The first CML divider's 2 GHz output is buffered as the link's forwarded clock (`fclk`). The loop has a proportional path (a pump into a resistor held at a rest point, tuning a small varactor) and an integral path (a pump into a 40 pF MIM capacitor, tuning a large varactor), so that the frequency is held by the integral path while the bank code stays fixed under traffic. A low-dropout regulator supplies the oscillator's 1.42 V `vosc`, on which the coil's centre tap, the bank's switch drivers and both filters' references sit, so the supply does not tune the oscillator.
+Tomvara is a 4 GHz clock generator for the transmit die of a die-to-die link on SKY130. It is an integer-N charge-pump PLL (N = 32) around an LC oscillator with a 4-bit MIM bank, and it makes 3.9 to 4.1 GHz from a 121.875 to 128.125 MHz reference. The first CML divider's 2 GHz output is buffered as the link's forwarded clock (`fclk`). The loop has a proportional path (a pump into a resistor held at a rest point, tuning a small varactor) and an integral path (a pump into a 28 pF MIM capacitor, tuning a complementary varactor whose inversion and accumulation halves cancel each other's drift over temperature), so that the frequency is held by the integral path while the bank code stays fixed under traffic. A low-dropout regulator supplies the oscillator's 1.42 V `vosc`, on which the coil's centre tap, the bank's switch drivers and both filters' references sit, so the supply does not tune the oscillator.
 
 The IP comes in two parts, which the integrator connects pin for pin:
 
@@ -23,7 +23,7 @@ A phase-domain model of the loop, fitted to transistor runs at each corner, give
 | Logic clock `ref_half` | 60.94 | 62.5 | 64.06 | MHz |
 | Temperature slew in lock | | | 10 | C/ms |
 
-`vosc`'s range is the regulator bench's over tt, slow and fast and -40 and 125 C in the sign-off run on b41ead0. `ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP meets at every corner in the model (ramp studies below).
+`vosc`'s range is the regulator bench's over tt, slow and fast and -40 and 125 C in the sign-off run on b01d389. `ref` is a full-swing CMOS clock. The benches drive it through a source resistance (50 Ohm in the loop and cycles benches) with 150 ps edges. The three corners at which figures are given are tt (tt devices, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistor and capacitor values) and fast (ff, 1.89 V, -40 C, low resistor and capacitor values). The 10 C/ms slew is the specification's condition for holding lock, which the IP meets at every corner in the model (ramp studies below).
 
 ## Pins
 
@@ -178,7 +178,7 @@ The settling run also gives the phase error's drift over its hold window, 1.98, 
 
 ## Power
 
-The macro draws 22.26 mW at tt in lock with `fclk` into 200 fF in the sign-off run on b41ead0 (two CPUs), and the routed logic 2.22 mW, 24.48 mW in all against the specification's 40 mW. The oscillator, its bank drivers and the filters' dividers now draw through the regulator, whose quiescent current (about 0.6 mA at tt) accounts for most of the rise. The split by block below comes from `make power` with the tank still on vdd (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
+The macro draws 22.47 mW at tt in lock with `fclk` into 200 fF in the sign-off run on b01d389 (two CPUs), and the routed logic 2.22 mW, 24.69 mW in all against the specification's 40 mW. The oscillator, its bank drivers and the filters' dividers now draw through the regulator, whose quiescent current (about 0.6 mA at tt) accounts for most of the rise. The split by block below comes from `make power` with the tank still on vdd (`TOMVARA_CORNER=tt python3 tools/block_power.py`), run alone on commit 88577b7, whose cells are those of c04adc6. It repeats the cycles bench (the whole transistor deck with the extracted tank, ten reference cycles from lock) with each instance of the top level fed through its own zero-volt source, and averages each source's current over the same ten counted cycles. The blocks add up to the supply's 21.158 mW, which equals `cycles.power_mw` of the cycles bench run alone on the same commit (21.16 mW).
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -275,4 +275,4 @@ The drawn tank, 134.6 by 88.7 um inside its substrate ring. The 70.0 by 56.4 um 
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
 - The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
 - The pump cell's up and down currents, forced at 0.25 V, mismatch by 8.8 to 34.0 % over the 16 crossings and vertices (crossings record on b41ead0), against the architecture's 5 % budget. The proportional pump rests near 0.47 V and the integral pump's lower trip is 0.248 V, and the spur rows with mismatch meet their limit at the corners.
-- The model bench takes 292 to 312 CPU-s a corner in CI on two CPUs (b41ead0), against the architecture's 5 CPU-minutes.
+- The model bench takes 476 to 517 CPU-s a corner in CI on two CPUs (b01d389), against the architecture's 5 CPU-minutes.
