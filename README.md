@@ -76,7 +76,7 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 
 The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.98, 2.49 and 2.10 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
-The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 46 MHz, and vi's 0.7 V window on `vosc` covers it with half a bank step to spare (`doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors: on the code searched at either end, the whole deck at the other end needs vi 190 to 297 mV inside the monitor's trips and counts and corrects without error at every corner (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
+The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 47 MHz, and vi's 0.7 V window on `vosc` covers half a bank step plus that drift 1.23 to 1.90 times (row integral_cover, `doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors: on the code searched at either end, the whole deck at the other end needs vi 190 to 297 mV inside the monitor's trips and counts and corrects without error at every corner (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
 
 ## Use
 
@@ -134,7 +134,7 @@ The logic's registers sit on a small synchronous bus in the `ref_half` domain. A
 - `doc/failures/`: each design failure with its cause and fix.
 - `doc/ldo.md`, `doc/bias.md`: the oscillator supply regulator with its loop, rejection and enable transient (`doc/ldo.png`), and the bias cell with its bandgap.
 - `doc/model.md`, `doc/pump.md`, `doc/logic.md`, `doc/duty.md`, `doc/flow.md`: the phase-domain model and its fits, the pumps and their bench, the control logic, the forwarded-clock duty bench and the logic's flow.
-- `doc/crossings.md`, `doc/vco_length_sweep.md`, `doc/vosc_bias.md`, `doc/loop_cost.md`: recorded sweeps outside CI.
+- `doc/crossings.md`, `doc/hold.md`, `doc/vco_length_sweep.md`, `doc/vosc_bias.md`, `doc/loop_cost.md`: recorded sweeps and runs outside CI.
 - `doc/ci_cost.md`: CI's time by bench and fault on two CPUs, and each cut with the check that kept its figures.
 - `doc/tank_floorplan.md`, `doc/tank_layout.md`, `doc/tank_extraction.md`: the tank's floorplan, its drawing and spine resistance, and the extracted tank's shift per code and gains.
 - `doc/noise_budget.md`: phase noise by source and the jitter estimate.

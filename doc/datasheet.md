@@ -240,7 +240,7 @@ The tail and its bias are still the largest group at tt and fast, led by the gat
 
 ## Temperature ramps
 
-The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara holds every ramp at every corner (row ramp_unlocks). The complementary integral varactor cuts the tank's drift on one code to 22 to 46 MHz from -40 to 125 C, and vi's window on `vosc` (0.25 to 0.95 V) covers that with half a bank step to spare (row integral_cover). The slow corner has the least cover, so the plot is taken there.
+The specification asks that, after the band search at either temperature end, lock is held on that code through a 10 C/ms ramp to the other end. The model runs each ramp as 2.06 million reference cycles, with the lock detector stepped on the model's own `fb_half` counts and monitor flags. Tomvara holds every ramp at every corner (row ramp_unlocks). The complementary integral varactor cuts the tank's drift on one code to 22 to 47 MHz from -40 to 125 C, and vi's window on `vosc` (0.25 to 0.95 V) covers half a bank step plus that drift 1.23 to 1.90 times (row integral_cover). The slow corner has the least cover, so the plot is taken there.
 
 ![Ramp studies at slow](ramp.png)
 
