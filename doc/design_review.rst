@@ -271,7 +271,7 @@ of ``signoff/pending`` under which the case is carried.
        varactor: 11 inversion fingers a side with their gates on vi beside 11
        accumulation fingers with their wells on vi and their gates coupled to
        the tank by MIMs and biased at 5/7 of vosc. Their drifts cancel, the
-       drift on one code falls from 145 to 22 to 46 MHz, and Cint goes to
+       drift on one code falls from 145 to 22 to 47 MHz, and Cint goes to
        28 pF with the lower Ki to keep the zero's ratio.
      - Row ``integral_cover`` and the ramp rows of bench ``model`` at every
        corner, the table of the failure note on the integral range (sixth

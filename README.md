@@ -74,6 +74,8 @@ Every figure below comes from one run of `signoff run signoff/tomvara.toml` thro
 | setup_slack (`flow.setup_slack_ns`, worst of slow and fast) | at least 0 ns | 0.212 |  |  | flow, routed logic | met |
 | hold_slack (`flow.hold_slack_ns`, worst of slow and fast) | at least 0 ns | 0.091 |  |  | flow, routed logic | met |
 
+Both configurations pass the release bars on b01d389: `signoff run signoff/tank.toml --release` and `signoff run signoff/tomvara.toml --release`, run on a clean checkout of that commit, each end in SIGNOFF PASS. The rows in `signoff/pending` are the project's own targets and records (CI time, the model bench's cost, the crossings, the reference's mismatch, the noise step's convergence and the logic set generator), none of them a row of the locked files.
+
 The settling run also prints `hold_drift_ps`, the phase error's drift over the hold window, so that settling is shown by a figure: 1.98, 2.49 and 2.10 ps at tt, slow and fast. The model, pump and loop benches fit the oscillator on the extracted tank too. The routed logic has 3244 cells (fill, decap and taps left out) in 29611 um2 of cell area on a 62758 um2 block. `signoff/pending` lists every row that is unmet or not built, with its best figure and reason. The four planted faults: the tail-ratio slip (`tests/faults/tail_ratio.patch`) is caught by `gm_margin`, a lock detector that clears its difference every window (`tests/faults/lock_difference_cleared.patch`) by `logic_bench`, a short filter resistor (`tests/faults/lf_prop_short_resistor.patch`) by `bandwidth_low`, and a bank switch's fingers swapped between bits in the tank's drawing (`tests/faults/bank_switch_fingers_swapped.patch`) by the tank's LVS.
 
 The tank holds one code over temperature. The inversion half of the integral varactor gains capacitance when hot at a fixed vi, and the accumulation half loses it, so with 11 fingers of each a side the drift of the code nearest 4 GHz falls from about 145 MHz to 22 to 47 MHz, and vi's 0.7 V window on `vosc` covers half a bank step plus that drift 1.23 to 1.90 times (row integral_cover, `doc/failures/vco_integral_range.md`, sixth attempt). The same split keeps code 0 above 4.1 GHz at fast and 125 C without a shorter cross pair (`doc/failures/vco_band_top_fast.md`). The tail's 33rd finger buys back the pair's margin at slow. `make hold` shows the same on transistors: on the code searched at either end, the whole deck at the other end needs vi 190 to 297 mV inside the monitor's trips and counts and corrects without error at every corner (`doc/hold.md`). The pumps' static offset spreads with mismatch, which the nominal hold rows do not see (`doc/pump.md`).
