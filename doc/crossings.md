@@ -6,7 +6,9 @@ This file is written by `tools/crossings.py` (`make crossings`); edit the genera
 
 Row benches are judged against the specification's rows that apply at every corner. Rows held to the sign-off corners or to mismatch samples are shown but not judged here. Block decks and the duty bench's trim codes are judged on the figures the architecture or the design review gives a number for, and a deck fails on any measurement it reports as failed. A run that crashes, times out or prints no figure is a failure. Every other figure is recorded as printed.
 
-The run started 2026-12-25 02:02 UTC on commit `b41ead0` and ran at most 6 ngspice processes at once. CPU time is user plus system time of each run and its ngspice children.
+The run started 2026-12-25 06:45 UTC on commit `b01d389` and ran at most 4 ngspice processes at once. CPU time is user plus system time of each run and its ngspice children.
+
+The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `tt_1v89_hot`, `duty_det` at `ff_1v89_cold`, `duty_det` at `slow_rc_low`, `duty_det` at `ss_1v71_cold`, `duty_det` at `ss_1v71_hot`, `duty_det` at `ss_1v89_cold`, `duty_det` at `ss_1v89_hot`, `duty_det` at `tt_1v71_cold`, `duty_det` at `tt_1v71_hot`, `duty_det` at `tt_1v89_cold`, `duty_det` at `tt_1v89_hot`.
 
 | Corner | Kind | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|---|
@@ -31,22 +33,22 @@ The run started 2026-12-25 02:02 UTC on commit `b41ead0` and ran at most 6 ngspi
 
 | Corner | Met | Missed | Failed | CPU (min) |
 |---|---|---|---|---|
-| `slow_cold` | 20 | 1 | 0 | 21.4 |
-| `fast_hot` | 20 | 1 | 0 | 20.8 |
-| `slow_rc_low` | 20 | 1 | 0 | 21.0 |
-| `fast_rc_high` | 20 | 1 | 0 | 26.7 |
-| `tt_1v71_cold` | 20 | 1 | 0 | 22.0 |
-| `tt_1v71_hot` | 20 | 1 | 0 | 20.5 |
-| `tt_1v89_cold` | 20 | 1 | 0 | 22.5 |
-| `tt_1v89_hot` | 20 | 1 | 0 | 20.9 |
-| `ss_1v71_cold` | 20 | 1 | 0 | 21.3 |
-| `ss_1v71_hot` | 20 | 1 | 0 | 20.0 |
-| `ss_1v89_cold` | 20 | 1 | 0 | 21.5 |
-| `ss_1v89_hot` | 20 | 1 | 0 | 20.3 |
-| `ff_1v71_cold` | 20 | 1 | 0 | 24.7 |
-| `ff_1v71_hot` | 20 | 1 | 0 | 20.8 |
-| `ff_1v89_cold` | 20 | 1 | 0 | 26.1 |
-| `ff_1v89_hot` | 20 | 1 | 0 | 21.1 |
+| `slow_cold` | 20 | 1 | 0 | 30.3 |
+| `fast_hot` | 20 | 1 | 0 | 29.9 |
+| `slow_rc_low` | 18 | 2 | 0 | 25.8 |
+| `fast_rc_high` | 20 | 1 | 0 | 37.3 |
+| `tt_1v71_cold` | 19 | 1 | 0 | 26.4 |
+| `tt_1v71_hot` | 19 | 1 | 0 | 24.5 |
+| `tt_1v89_cold` | 19 | 1 | 0 | 27.4 |
+| `tt_1v89_hot` | 18 | 1 | 0 | 20.0 |
+| `ss_1v71_cold` | 19 | 1 | 0 | 25.1 |
+| `ss_1v71_hot` | 19 | 1 | 0 | 23.9 |
+| `ss_1v89_cold` | 19 | 1 | 0 | 26.7 |
+| `ss_1v89_hot` | 19 | 1 | 0 | 25.2 |
+| `ff_1v71_cold` | 20 | 1 | 0 | 34.5 |
+| `ff_1v71_hot` | 20 | 1 | 0 | 29.3 |
+| `ff_1v89_cold` | 19 | 1 | 0 | 30.0 |
+| `ff_1v89_hot` | 20 | 1 | 0 | 31.1 |
 
 ## Runs not met
 
@@ -57,6 +59,7 @@ Every run that missed a row (with the row, its figure and limit) or failed (with
 | `slow_cold` | `cp` | missed | mismatch_worst_pct 9.64 (max 5) | 1 |
 | `fast_hot` | `cp` | missed | mismatch_worst_pct 28.71 (max 5) | 1 |
 | `slow_rc_low` | `cp` | missed | mismatch_worst_pct 33.98 (max 5) | 1 |
+| `slow_rc_low` | `vco` | missed | supply_pushing 10.29 (max 10) | 245 |
 | `fast_rc_high` | `cp` | missed | mismatch_worst_pct 10.87 (max 5) | 1 |
 | `tt_1v71_cold` | `cp` | missed | mismatch_worst_pct 9.145 (max 5) | 1 |
 | `tt_1v71_hot` | `cp` | missed | mismatch_worst_pct 31.13 (max 5) | 1 |
@@ -85,18 +88,18 @@ The figure with the least margin to its limit over the corners that printed it.
 | `duty` |  | `code_chop_low` | min 4 max 27 | 8 | `fast_hot` | 16 | pass |
 | `duty` |  | `code` | min 4 max 27 | 8 | `fast_hot` | 16 | pass |
 | `duty` | duty_trimmed | `trimmed_pct` | min 48 max 52 | 49.43 | `fast_hot` | 16 | pass |
-| `gm` | gm_margin | `ratio_min` | min 3 | 3.135 | `ss_1v89_hot` | 16 | pass |
-| `loop` | lock_corners | `hold_error_ps` | max 25 | 22.06 | `slow_cold` | 16 | pass |
-| `loop` | model_agreement | `model_error_pct` | max 20 | 14.74 | `fast_rc_high` | 16 | pass |
-| `pump_off` |  | `vi_move_mv` | max 5 | 0.006983 | `slow_rc_low` | 16 | pass |
+| `gm` | gm_margin | `ratio_min` | min 3 | 3.215 | `ss_1v89_hot` | 16 | pass |
+| `loop` | lock_corners | `hold_error_ps` | max 25 | 23.19 | `slow_cold` | 15 | pass |
+| `loop` | model_agreement | `model_error_pct` | max 20 | 13.47 | `fast_rc_high` | 15 | pass |
+| `pump_off` |  | `vi_move_mv` | max 5 | 0.009921 | `slow_rc_low` | 16 | pass |
 | `pump_off` |  | `vp_move_mv` | max 5 | 0.3236 | `slow_rc_low` | 16 | pass |
 | `tspc_div8` |  | `ratio` | min 7.99 max 8.01 | 8 | `fast_hot` | 16 | pass |
 | `tspc_half` |  | `ratio` | min 1.99 max 2.01 | 2 | `fast_hot` | 16 | pass |
 | `varactor` |  | `bank_step_min_ff` | min 0 | 9.526 | `slow_rc_low` | 16 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | min 0 | 91.08 | `ff_1v89_cold` | 16 | pass |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | max 10 | 9.813 | `slow_rc_low` | 16 | pass |
-| `vco` | tuning_high | `fmax_ghz` | min 4.1 | 4.115 | `fast_hot` | 16 | pass |
-| `vco` | tuning_low | `fmin_ghz` | max 3.9 | 3.823 | `ff_1v71_cold` | 16 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | min 0 | 54.2 | `slow_rc_low` | 16 | pass |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | max 10 | 10.29 | `slow_rc_low` | 16 | fail |
+| `vco` | tuning_high | `fmax_ghz` | min 4.1 | 4.161 | `slow_rc_low` | 16 | pass |
+| `vco` | tuning_low | `fmin_ghz` | max 3.9 | 3.824 | `slow_rc_low` | 16 | pass |
 | `vi_mon` |  | `trip_high_mv` | max 1000 | 954.8 | `ss_1v89_hot` | 16 | pass |
 | `vi_mon` |  | `trip_low_mv` | min 200 | 247.4 | `ss_1v89_cold` | 16 | pass |
 
@@ -106,22 +109,22 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 | Corner | `vco.fmin_ghz` | `vco.fmax_ghz` | `vco.overlap_min_mhz` | `gm.ratio_min` | `duty.trimmed_pct` | `duty.code` | `loop.hold_error_ps` | `cycles.count_error` | `cycles.sign_errors` | `cycles.warm_error_mhz` |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `slow_cold` | 3.784 | 4.335 | 103.7 | 4.796 | 50.52 | 17 | 22.06 | 0 | 0 | -1.286 |
-| `fast_hot` | 3.695 | 4.115 | 122.7 | 4.089 | 49.43 | 8 | 1.308 | 0 | 0 | -5.28 |
-| `slow_rc_low` | 3.711 | 4.116 | 113.7 | 4.218 | 49.94 | 9 | 2.1 | 0 | 0 | -9.222 |
-| `fast_rc_high` | 3.761 | 4.353 | 114.6 | 4.734 | 50.07 | 21 | 7.479 | 0 | 0 | 0.625 |
-| `tt_1v71_cold` | 3.818 | 4.281 | 97.18 | 5.371 | 49.91 | 16 | 13.59 | 0 | 0 | -1.069 |
-| `tt_1v71_hot` | 3.667 | 4.177 | 128.4 | 3.576 | 49.59 | 10 | 2.142 | 0 | 0 | -3.166 |
-| `tt_1v89_cold` | 3.818 | 4.281 | 96.99 | 5.374 | 50 | 18 | 13.56 | 0 | 0 | -0.5831 |
-| `tt_1v89_hot` | 3.667 | 4.178 | 128.7 | 3.569 | 49.62 | 11 | 2.391 | 0 | 0 | -3.11 |
-| `ss_1v71_cold` | 3.784 | 4.335 | 103.7 | 4.796 | 50.52 | 17 | 22.06 | 0 | 0 | -1.286 |
-| `ss_1v71_hot` | 3.607 | 4.22 | 134.1 | 3.141 | 50.14 | 11 | 5.296 | 0 | 0 | -1.331 |
-| `ss_1v89_cold` | 3.785 | 4.335 | 103.5 | 4.799 | 50.12 | 17 | 20.42 | 0 | 0 | -1.003 |
-| `ss_1v89_hot` | 3.607 | 4.221 | 134.4 | 3.135 | 49.88 | 12 | 5.537 | 0 | 0 | -1.231 |
-| `ff_1v71_cold` | 3.823 | 4.207 | 91.26 | 6.088 | 50.11 | 18 | 4.128 | 0 | 0 | -0.338 |
-| `ff_1v71_hot` | 3.695 | 4.115 | 122.7 | 4.089 | 49.43 | 8 | 1.308 | 0 | 0 | -5.28 |
-| `ff_1v89_cold` | 3.823 | 4.207 | 91.08 | 6.091 | 50.32 | 20 | 2.169 | 0 | 0 | -0.3262 |
-| `ff_1v89_hot` | 3.695 | 4.117 | 123.1 | 4.078 | 49.64 | 9 | 1.55 | 0 | 0 | -4.949 |
+| `slow_cold` | 3.771 | 4.268 | 61.19 | 4.852 | 50.52 | 17 | 23.19 | 0 | 0 | -1.645 |
+| `fast_hot` | 3.819 | 4.17 | 58.14 | 4.201 | 49.43 | 8 | 1.339 | 0 | 0 | -3.483 |
+| `slow_rc_low` | 3.824 | 4.161 | 54.2 | 4.32 | 49.94 | 9 | 1.44 | 0 | 0 | -5.75 |
+| `fast_rc_high` | 3.76 | 4.279 | 66.07 | 4.795 | 50.07 | 21 | 8.362 | 0 | 0 | -0.4098 |
+| `tt_1v71_cold` | 3.809 | 4.228 | 59.47 | 5.434 | 49.91 | 16 | 13.9 | 0 | 0 | -1.066 |
+| `tt_1v71_hot` | 3.809 | 4.228 | 59.47 | 3.671 | 49.59 | 10 | 2.963 | 0 | 0 | -2.75 |
+| `tt_1v89_cold` | 3.809 | 4.23 | 59.37 | 5.437 | 50 | 18 | 14.06 | 0 | 0 | -0.5616 |
+| `tt_1v89_hot` | 3.809 | 4.23 | 59.37 | 3.664 | 49.62 | 11 |  | 0 | 0 | -2.582 |
+| `ss_1v71_cold` | 3.771 | 4.268 | 61.19 | 4.852 | 50.52 | 17 | 23.19 | 0 | 0 | -1.645 |
+| `ss_1v71_hot` | 3.771 | 4.268 | 61.19 | 3.221 | 50.14 | 11 | 7.087 | 0 | 0 | -1.851 |
+| `ss_1v89_cold` | 3.771 | 4.269 | 61.11 | 4.854 | 50.12 | 17 | 21.53 | 0 | 0 | -1.251 |
+| `ss_1v89_hot` | 3.771 | 4.269 | 61.11 | 3.215 | 49.88 | 12 | 7.285 | 0 | 0 | -1.612 |
+| `ff_1v71_cold` | 3.819 | 4.17 | 58.14 | 6.16 | 50.11 | 18 | 3.188 | 0 | 0 | -0.2702 |
+| `ff_1v71_hot` | 3.819 | 4.17 | 58.14 | 4.201 | 49.43 | 8 | 1.339 | 0 | 0 | -3.483 |
+| `ff_1v89_cold` | 3.819 | 4.172 | 58.05 | 6.163 | 50.32 | 20 | 1.68 | 0 | 0 | -0.1226 |
+| `ff_1v89_hot` | 3.819 | 4.172 | 58.05 | 4.19 | 49.64 | 9 | 1.579 | 0 | 0 | -3.011 |
 
 ## slow_cold
 
@@ -129,9 +132,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 17.18 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 109.6 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.286 |  | recorded |
+| `cycles` | power | `power_mw` | 17.37 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 109.9 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.645 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.52 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.52 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 49.79 | reported | stretch |
@@ -151,27 +154,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.796 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 22.06 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 22.06 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 9.889 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.869 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.852 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 23.19 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 23.19 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.231 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.925 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 361.1 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 49.79 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.784 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 103.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.064 |  | recorded |
-| `vco` |  | `tail_ma` | 3.148 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.091 |  | recorded |
-| `vco` |  | `pushing_code` | 10 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -409.1 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 252.6 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.79 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.771 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.268 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 61.19 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.595 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1986 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 61.19 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 61.19 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.268 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 83.1 |  | recorded |
+| `vco` |  | `startup_ns` | 2.124 |  | recorded |
+| `vco` |  | `tail_ma` | 3.248 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.109 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -220.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.1986 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.6188 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 96.42 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 47.64 |  | recorded |
@@ -244,17 +256,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `margin_off_deg` | 60.75 |  | recorded |
 | `ldo` |  | `enable_us` | 21.33 |  | recorded |
 | `ldo` |  | `reference_us` | 21.15 |  | recorded |
-| `ldo` |  | `step_us` | 1.605 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 89.75 |  | recorded |
+| `ldo` |  | `step_us` | 1.606 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 90.15 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.029 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
 | `lf` |  | `r_kohm` | 19.56 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4787 |  | recorded |
 | `lf` |  | `rc_ns` | 9.366 |  | recorded |
-| `lf` |  | `cint_pf` | 46.36 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3253 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.4585 |  | recorded |
+| `lf` |  | `cint_pf` | 33.68 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2447 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3647 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 212.1 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 184.8 |  | recorded |
@@ -267,13 +279,13 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 3.509 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -9.319 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2164 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002492 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003537 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 45.88 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | 0.2336 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.2329 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 1.834 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | -9.035 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -9.028 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -4.222 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.17 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.16 |  | recorded |
 | `static_offset` |  | `static_offset_int_vi_high_ps` | -8.042 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 42.25 |  | recorded |
@@ -285,17 +297,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 5.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 708.9 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 481.1 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 335.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 476.1 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 699.2 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3025 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1070 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3119 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.288 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1079 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.1 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
@@ -309,9 +321,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 26.38 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 93.29 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -5.28 |  | recorded |
+| `cycles` | power | `power_mw` | 26.59 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.73 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -3.483 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.43 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.43 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 54.9 | reported | stretch |
@@ -331,27 +343,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.089 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.308 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.308 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 8.465 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.005 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.201 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.339 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.339 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.629 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.03 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 2 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 386.1 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 41.32 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.115 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 122.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.588 |  | recorded |
-| `vco` |  | `tail_ma` | 3.63 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.062 |  | recorded |
-| `vco` |  | `pushing_code` | 2 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -322.6 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `loop` |  | `code` | 6 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 265.3 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 40.47 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.819 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.17 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 58.14 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.589 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 7.409 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.784 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.17 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 79.19 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 58.14 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.784 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.17 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 79.19 |  | recorded |
+| `vco` |  | `startup_ns` | 2.403 |  | recorded |
+| `vco` |  | `tail_ma` | 3.744 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.108 |  | recorded |
+| `vco` |  | `pushing_code` | 6 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -174.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 7.409 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.935 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 112 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
@@ -425,16 +446,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 18.17 |  | recorded |
 | `ldo` |  | `reference_us` | 18.06 |  | recorded |
 | `ldo` |  | `step_us` | 1.349 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 96.64 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 97 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 2.323 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
 | `lf` |  | `r_kohm` | 14.45 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4053 |  | recorded |
 | `lf` |  | `rc_ns` | 5.858 |  | recorded |
-| `lf` |  | `cint_pf` | 38.25 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2341 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.2867 |  | recorded |
+| `lf` |  | `cint_pf` | 28.63 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1663 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3287 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 170.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 156.2 |  | recorded |
@@ -447,14 +468,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 8.523 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -21.66 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2907 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005397 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.007668 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.42 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.1655 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1649 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 10.81 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 3.48 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.479 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -18.02 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3787 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.837 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3862 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.825 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312.1 |  | recorded |
@@ -465,17 +486,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 715.2 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 516.3 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 284.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 499.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 654.7 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3534 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.068 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1093 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3644 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.22 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1130 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
@@ -489,9 +510,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 26.63 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 101.4 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -9.222 |  | recorded |
+| `cycles` | power | `power_mw` | 26.85 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 101 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -5.75 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.94 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.94 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 56.01 | reported | stretch |
@@ -511,27 +532,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.218 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 2.1 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 2.1 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 7.818 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.179 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.32 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.44 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.44 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 7.256 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.247 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 3 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 368.2 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 40.6 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.711 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.116 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 113.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.579 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 9.813 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.334 |  | recorded |
-| `vco` |  | `tail_ma` | 3.917 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.142 |  | recorded |
-| `vco` |  | `pushing_code` | 3 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -305.7 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 9.813 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 10.51 |  | recorded |
+| `loop` |  | `code` | 6 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 257 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 40.21 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.824 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.161 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 54.2 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.63 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 10.29 | max 10 | fail |
+| `vco` |  | `fmin_corner_ghz` | 3.789 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.161 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 71 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.824 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.162 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 54.2 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.789 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.161 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 71 |  | recorded |
+| `vco` |  | `startup_ns` | 2.266 |  | recorded |
+| `vco` |  | `tail_ma` | 4.04 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.188 |  | recorded |
+| `vco` |  | `pushing_code` | 6 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -162.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 10.29 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 10.76 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 121 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 142.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 128.9 |  | recorded |
@@ -580,18 +610,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
-| `duty_det` |  | `tau_ns` | 21 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.952 |  | recorded |
-| `duty_det` |  | `supply_ua` | 41.29 |  | recorded |
 | `ldo` |  | `vref_v` | 1.193 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.446 |  | recorded |
 | `ldo` |  | `dropout_mv` | 264.5 |  | recorded |
@@ -605,16 +623,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 17.72 |  | recorded |
 | `ldo` |  | `reference_us` | 17.56 |  | recorded |
 | `ldo` |  | `step_us` | 1.338 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 98.97 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 99.32 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 2.468 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
 | `lf` |  | `r_kohm` | 14.45 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4036 |  | recorded |
 | `lf` |  | `rc_ns` | 5.832 |  | recorded |
-| `lf` |  | `cint_pf` | 37.99 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2448 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.2621 |  | recorded |
+| `lf` |  | `cint_pf` | 28.29 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1742 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3279 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 240.2 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 223.6 |  | recorded |
@@ -627,14 +645,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 8.346 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -23.22 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.3236 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.006983 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.009921 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.18 |  | recorded |
 | `static_offset` |  | `charge_int_zero_fc` | -0.1625 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 11.41 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 4.051 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.063 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -22.45 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.03916 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 5.972 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.05461 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 5.977 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 45.82 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 420.3 |  | recorded |
@@ -645,17 +663,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 9.526 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 712.8 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 519.6 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 562.6 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 711.8 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 280.6 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 505.7 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 654.8 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.35 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3813 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.067 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1147 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3931 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.205 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1182 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 935.5 |  | recorded |
@@ -669,9 +687,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 19.38 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 95.59 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | 0.625 |  | recorded |
+| `cycles` | power | `power_mw` | 19.58 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 95.98 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.4098 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.07 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.07 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 47.68 | reported | stretch |
@@ -691,27 +709,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.734 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 7.479 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 7.479 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 14.74 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.822 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.795 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 8.362 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 8.362 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 13.47 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.762 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 393.7 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 53.36 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.761 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.353 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 114.6 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.501 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.329 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.077 |  | recorded |
-| `vco` |  | `tail_ma` | 2.936 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.027 |  | recorded |
-| `vco` |  | `pushing_code` | 9 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -286.3 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.329 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 1.019 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 269.9 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 52 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.76 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.279 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 66.07 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.557 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.8386 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.76 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.303 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 66.07 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.76 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.303 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 66.07 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.689 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.279 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 92.88 |  | recorded |
+| `vco` |  | `startup_ns` | 2.079 |  | recorded |
+| `vco` |  | `tail_ma` | 3.03 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.045 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -205 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.8386 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 1.273 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 90.02 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 61.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 46.41 |  | recorded |
@@ -722,7 +749,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `bias` |  | `ib_det_ua` | 12.5 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 6.279 |  | recorded |
 | `bias` |  | `disabled_na` | 0.053 |  | recorded |
-| `bias` |  | `startup_ns` | 718.1 |  | recorded |
+| `bias` |  | `startup_ns` | 717.8 |  | recorded |
 | `bias` |  | `ib_ldo_ua` | 12.5 |  | recorded |
 | `bias` |  | `vref_v` | 1.169 |  | recorded |
 | `bias` |  | `vref_line_mv` | 0.1981 |  | recorded |
@@ -784,17 +811,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `margin_off_deg` | 59.76 |  | recorded |
 | `ldo` |  | `enable_us` | 21.45 |  | recorded |
 | `ldo` |  | `reference_us` | 21.46 |  | recorded |
-| `ldo` |  | `step_us` | 1.618 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 89.73 |  | recorded |
+| `ldo` |  | `step_us` | 1.619 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 90.21 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.939 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
 | `lf` |  | `r_kohm` | 19.56 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4816 |  | recorded |
 | `lf` |  | `rc_ns` | 9.422 |  | recorded |
-| `lf` |  | `cint_pf` | 46.65 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3119 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.1291 |  | recorded |
+| `lf` |  | `cint_pf` | 34.06 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2297 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3972 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 124.3 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 104.9 |  | recorded |
@@ -807,14 +834,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 4.152 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -10.5 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.1913 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002036 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.00289 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 47.01 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.281 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2806 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 3.506 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 7.958 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 7.96 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -6.6 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 6.537 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.713 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 6.542 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.715 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.37 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 250.9 |  | recorded |
@@ -825,17 +852,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 15.1 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 720.7 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 488.4 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 445.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 675.5 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 319.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 469.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 699.6 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 16.23 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2822 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.285 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1027 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2910 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.303 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1038 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.8 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 942.5 |  | recorded |
@@ -849,9 +876,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 18.94 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 97.87 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.069 |  | recorded |
+| `cycles` | power | `power_mw` | 19.14 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 98.26 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.066 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.91 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.91 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 49.91 | reported | stretch |
@@ -871,27 +898,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.371 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 13.59 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 13.59 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 10.64 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.003 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 5.434 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 13.9 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 13.9 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 10.06 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.056 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 329.8 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 44.75 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.818 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.281 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 97.18 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.56 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.035 | max 10 | pass |
-| `vco` |  | `startup_ns` | 1.554 |  | recorded |
-| `vco` |  | `tail_ma` | 3.464 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.146 |  | recorded |
-| `vco` |  | `pushing_code` | 9 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -361.4 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.035 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.4846 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 235.9 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 43.93 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.809 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.228 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 59.47 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.621 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.4749 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 59.47 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 59.47 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.757 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.228 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 80.5 |  | recorded |
+| `vco` |  | `startup_ns` | 1.568 |  | recorded |
+| `vco` |  | `tail_ma` | 3.574 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.17 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -195.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.4749 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.1794 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 106.2 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 75.52 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 56.99 |  | recorded |
@@ -940,18 +976,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 342.3 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -4.372 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.0008196 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.04 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | -0.007497 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 27 |  | recorded |
-| `duty_det` |  | `settle_tau` | 7.037 |  | recorded |
-| `duty_det` |  | `supply_ua` | 40.14 |  | recorded |
 | `ldo` |  | `vref_v` | 1.173 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.419 |  | recorded |
 | `ldo` |  | `dropout_mv` | 290.7 |  | recorded |
@@ -965,16 +989,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 19.15 |  | recorded |
 | `ldo` |  | `reference_us` | 19 |  | recorded |
 | `ldo` |  | `step_us` | 1.413 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 84.53 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 84.89 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.976 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.05789 |  | recorded |
 | `lf` |  | `r_kohm` | 17.01 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4287 |  | recorded |
 | `lf` |  | `rc_ns` | 7.294 |  | recorded |
-| `lf` |  | `cint_pf` | 42.22 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2692 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.2957 |  | recorded |
+| `lf` |  | `cint_pf` | 31.16 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1926 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.4441 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 176.4 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 151.8 |  | recorded |
@@ -987,14 +1011,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 3.232 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -8.358 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2433 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002669 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.00379 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.01 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | 0.01574 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.01556 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 2.846 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | -0.5408 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -0.5354 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -5.421 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -5.399 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | -0.6476 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -5.387 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -0.6469 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 41.98 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 328 |  | recorded |
@@ -1005,17 +1029,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 12.31 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 107.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 962.7 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 712.8 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 62.46 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 374.9 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 482.6 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.52 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 322.5 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 445 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 633.4 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 326.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 471.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 659.7 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 13.44 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3328 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.268 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1137 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3432 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.293 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1152 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 952.8 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 945 |  | recorded |
@@ -1029,9 +1053,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 22.86 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 96.35 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -3.166 |  | recorded |
+| `cycles` | power | `power_mw` | 23.05 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 96.14 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -2.75 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.59 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.59 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 54.13 | reported | stretch |
@@ -1051,27 +1075,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.576 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 2.142 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 2.142 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 7.983 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.803 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.671 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 2.963 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 2.963 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 6.682 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.882 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 4 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 426.8 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 45.3 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.667 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.177 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 128.4 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.509 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.124 | max 10 | pass |
-| `vco` |  | `startup_ns` | 3.084 |  | recorded |
-| `vco` |  | `tail_ma` | 3.182 |  | recorded |
-| `vco` |  | `amplitude_v` | 0.9951 |  | recorded |
-| `vco` |  | `pushing_code` | 4 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -366.4 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.124 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.963 |  | recorded |
+| `loop` |  | `code` | 7 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 298 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 44.92 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.809 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.228 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 59.47 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.549 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.485 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.757 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.228 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 80.5 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 59.47 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.757 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.228 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 80.5 |  | recorded |
+| `vco` |  | `startup_ns` | 2.839 |  | recorded |
+| `vco` |  | `tail_ma` | 3.283 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.034 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -207.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.485 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 6.028 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 98.03 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 122.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 98.97 |  | recorded |
@@ -1120,18 +1153,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 344.1 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -1.584 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01849 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | -0.007503 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 27 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.889 |  | recorded |
-| `duty_det` |  | `supply_ua` | 41.43 |  | recorded |
 | `ldo` |  | `vref_v` | 1.175 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.423 |  | recorded |
 | `ldo` |  | `dropout_mv` | 287.3 |  | recorded |
@@ -1145,16 +1166,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 20.83 |  | recorded |
 | `ldo` |  | `reference_us` | 20.71 |  | recorded |
 | `ldo` |  | `step_us` | 1.573 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 101.9 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 102.3 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.991 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.1101 |  | recorded |
 | `lf` |  | `r_kohm` | 17 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4527 |  | recorded |
 | `lf` |  | `rc_ns` | 7.696 |  | recorded |
-| `lf` |  | `cint_pf` | 42.01 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2957 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.0575 |  | recorded |
+| `lf` |  | `cint_pf` | 30.8 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2154 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2871 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.77 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 201.4 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 186.1 |  | recorded |
@@ -1167,13 +1188,13 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 7.669 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -20.57 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2392 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005655 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.008032 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.24 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.2115 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2111 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 7.003 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 5.827 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 5.835 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -14.55 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.4522 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.4655 |  | recorded |
 | `static_offset` |  | `static_offset_int_vi_high_ps` | 8.588 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46 |  | recorded |
@@ -1185,17 +1206,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 11.93 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 115.4 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1038 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 716.4 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 100.2 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 765.2 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 519 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 45.98 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 414.9 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.6 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 752.3 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 282.5 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 504.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 690.6 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 13.93 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3098 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.078 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1012 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3195 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.227 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1040 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.8 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.5 |  | recorded |
@@ -1209,9 +1230,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 22.12 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 92.71 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -0.5831 |  | recorded |
+| `cycles` | power | `power_mw` | 22.35 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.76 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.5616 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 48.86 | reported | stretch |
@@ -1231,27 +1252,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 5.374 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 13.56 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 13.56 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 9.482 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.574 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 5.437 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 14.06 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 14.06 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.009 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.361 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 329.3 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 44.68 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.818 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.281 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 96.99 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.562 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.035 | max 10 | pass |
-| `vco` |  | `startup_ns` | 1.459 |  | recorded |
-| `vco` |  | `tail_ma` | 3.468 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.147 |  | recorded |
-| `vco` |  | `pushing_code` | 9 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -228.1 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.035 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.4846 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 235.6 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 43.87 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.809 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.23 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 59.37 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.623 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.4749 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 59.37 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 59.37 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.758 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.23 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 80.68 |  | recorded |
+| `vco` |  | `startup_ns` | 1.488 |  | recorded |
+| `vco` |  | `tail_ma` | 3.578 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.171 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -162.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.4749 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.1794 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 106.3 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 78.18 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 58.91 |  | recorded |
@@ -1262,7 +1292,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `bias` |  | `ib_det_ua` | 15.86 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 7.954 |  | recorded |
 | `bias` |  | `disabled_na` | 0.05201 |  | recorded |
-| `bias` |  | `startup_ns` | 543.7 |  | recorded |
+| `bias` |  | `startup_ns` | 544.3 |  | recorded |
 | `bias` |  | `ib_ldo_ua` | 15.86 |  | recorded |
 | `bias` |  | `vref_v` | 1.173 |  | recorded |
 | `bias` |  | `vref_line_mv` | 0.1903 |  | recorded |
@@ -1300,18 +1330,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 347.7 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -2.542 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.0009499 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 48.98 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 27 |  | recorded |
-| `duty_det` |  | `settle_tau` | 7.037 |  | recorded |
-| `duty_det` |  | `supply_ua` | 43.2 |  | recorded |
 | `ldo` |  | `vref_v` | 1.173 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.42 |  | recorded |
 | `ldo` |  | `dropout_mv` | 470.4 |  | recorded |
@@ -1323,18 +1341,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `crossover_off_mhz` | 1.67 |  | recorded |
 | `ldo` |  | `margin_off_deg` | 59.5 |  | recorded |
 | `ldo` |  | `enable_us` | 18.85 |  | recorded |
-| `ldo` |  | `reference_us` | 18.76 |  | recorded |
+| `ldo` |  | `reference_us` | 18.75 |  | recorded |
 | `ldo` |  | `step_us` | 1.391 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 81.68 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 83.15 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.939 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.05789 |  | recorded |
 | `lf` |  | `r_kohm` | 17.01 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4287 |  | recorded |
 | `lf` |  | `rc_ns` | 7.294 |  | recorded |
-| `lf` |  | `cint_pf` | 42.52 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2572 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.3542 |  | recorded |
+| `lf` |  | `cint_pf` | 31.57 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1831 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.4468 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 146.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 125.4 |  | recorded |
@@ -1347,14 +1365,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 2.207 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -5.887 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2839 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.003094 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.004394 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.76 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.07612 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.0764 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 2.603 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 1.951 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 1.962 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -4.807 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.732 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 3.041 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.705 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 3.047 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.21 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 280.4 |  | recorded |
@@ -1365,17 +1383,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 8 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 12.31 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 107.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 962.7 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 712.8 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 62.46 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 374.9 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 482.6 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.52 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 322.5 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 445 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 633.4 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 326.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 471.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 659.7 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 13.44 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3331 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.265 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1138 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3435 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.291 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1153 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 954 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 945.2 |  | recorded |
@@ -1389,9 +1407,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 27.08 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 92.62 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -3.11 |  | recorded |
+| `cycles` | power | `power_mw` | 27.28 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.53 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -2.582 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.62 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.62 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 53 | reported | stretch |
@@ -1411,27 +1429,28 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 10 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.569 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 2.391 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 2.391 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 7.865 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.592 |  | recorded |
-| `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 4 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 427.8 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 45.38 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.667 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.178 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 128.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.508 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.124 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.876 |  | recorded |
-| `vco` |  | `tail_ma` | 3.174 |  | recorded |
-| `vco` |  | `amplitude_v` | 0.9939 |  | recorded |
-| `vco` |  | `pushing_code` | 4 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -366.3 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.124 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.963 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.664 | min 3 | pass |
+| `vco` | tuning_low | `fmin_ghz` | 3.809 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.23 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 59.37 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.548 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 5.485 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.758 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.23 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 80.68 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.809 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.24 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 59.37 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.758 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.23 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 80.68 |  | recorded |
+| `vco` |  | `startup_ns` | 2.665 |  | recorded |
+| `vco` |  | `tail_ma` | 3.275 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.033 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -201.3 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 5.485 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 6.028 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 97.77 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 133.8 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 102.5 |  | recorded |
@@ -1480,18 +1499,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 348.7 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -0.0882 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01737 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 27 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.889 |  | recorded |
-| `duty_det` |  | `supply_ua` | 43.63 |  | recorded |
 | `ldo` |  | `vref_v` | 1.175 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.423 |  | recorded |
 | `ldo` |  | `dropout_mv` | 466.9 |  | recorded |
@@ -1503,18 +1510,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `crossover_off_mhz` | 1.227 |  | recorded |
 | `ldo` |  | `margin_off_deg` | 55.44 |  | recorded |
 | `ldo` |  | `enable_us` | 20.64 |  | recorded |
-| `ldo` |  | `reference_us` | 20.6 |  | recorded |
+| `ldo` |  | `reference_us` | 20.61 |  | recorded |
 | `ldo` |  | `step_us` | 1.547 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 101.3 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 101.8 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.886 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.1101 |  | recorded |
 | `lf` |  | `r_kohm` | 17 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4527 |  | recorded |
 | `lf` |  | `rc_ns` | 7.696 |  | recorded |
-| `lf` |  | `cint_pf` | 42.28 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2812 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.0857 |  | recorded |
+| `lf` |  | `cint_pf` | 31.17 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2025 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.2969 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.77 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 175.3 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 161.5 |  | recorded |
@@ -1527,14 +1534,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 6.73 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -18 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.3223 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005927 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.008417 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.55 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.2045 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2044 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 7.642 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 4.928 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.94 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -14.45 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -0.07342 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.052 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -0.05374 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 8.055 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312 |  | recorded |
@@ -1545,17 +1552,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 11.93 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 115.4 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1038 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 716.4 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 100.2 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 765.2 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 519 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 45.98 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 414.9 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.6 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 752.3 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 282.5 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 504.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 690.6 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 13.93 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3090 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.079 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1011 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3186 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.229 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1039 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 954.6 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
@@ -1569,9 +1576,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 17.18 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 109.6 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.286 |  | recorded |
+| `cycles` | power | `power_mw` | 17.37 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 109.9 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.645 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.52 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.52 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 49.79 | reported | stretch |
@@ -1591,27 +1598,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.796 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 22.06 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 22.06 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 9.889 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.869 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.852 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 23.19 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 23.19 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 9.231 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.925 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 361.1 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 49.79 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.784 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 103.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.064 |  | recorded |
-| `vco` |  | `tail_ma` | 3.148 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.091 |  | recorded |
-| `vco` |  | `pushing_code` | 10 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -409.1 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 252.6 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.79 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.771 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.268 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 61.19 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.595 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1986 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 61.19 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 61.19 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.268 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 83.1 |  | recorded |
+| `vco` |  | `startup_ns` | 2.124 |  | recorded |
+| `vco` |  | `tail_ma` | 3.248 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.109 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -220.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.1986 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.6188 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 96.42 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 63.17 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 47.64 |  | recorded |
@@ -1660,18 +1676,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 340 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -4.232 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.000885 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.18 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.14 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0375 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 33 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.545 |  | recorded |
-| `duty_det` |  | `supply_ua` | 38.64 |  | recorded |
 | `ldo` |  | `vref_v` | 1.173 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.419 |  | recorded |
 | `ldo` |  | `dropout_mv` | 291.2 |  | recorded |
@@ -1684,17 +1688,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `margin_off_deg` | 60.75 |  | recorded |
 | `ldo` |  | `enable_us` | 21.33 |  | recorded |
 | `ldo` |  | `reference_us` | 21.15 |  | recorded |
-| `ldo` |  | `step_us` | 1.605 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 89.75 |  | recorded |
+| `ldo` |  | `step_us` | 1.606 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 90.15 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.029 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
 | `lf` |  | `r_kohm` | 19.56 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4787 |  | recorded |
 | `lf` |  | `rc_ns` | 9.366 |  | recorded |
-| `lf` |  | `cint_pf` | 46.36 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3253 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.4585 |  | recorded |
+| `lf` |  | `cint_pf` | 33.68 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2447 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3647 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 212.1 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 184.8 |  | recorded |
@@ -1707,13 +1711,13 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 3.509 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -9.319 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2164 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002492 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003537 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 45.88 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | 0.2336 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.2329 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 1.834 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | -9.035 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -9.028 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -4.222 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.17 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.16 |  | recorded |
 | `static_offset` |  | `static_offset_int_vi_high_ps` | -8.042 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 42.25 |  | recorded |
@@ -1725,17 +1729,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 5.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 708.9 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 481.1 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 335.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 476.1 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 699.2 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3025 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1070 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3119 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.288 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1079 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.5 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.1 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
@@ -1749,9 +1753,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 20.35 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 101.5 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.331 |  | recorded |
+| `cycles` | power | `power_mw` | 20.51 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 101.6 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.851 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.14 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.14 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 54.64 | reported | stretch |
@@ -1771,27 +1775,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.141 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 5.296 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 5.296 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 9.066 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.421 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.221 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 7.087 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 7.087 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 6.47 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.542 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 5 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 462.1 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 48.99 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.607 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.22 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 134.1 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.489 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.259 | max 10 | pass |
-| `vco` |  | `startup_ns` | 3.512 |  | recorded |
-| `vco` |  | `tail_ma` | 2.876 |  | recorded |
-| `vco` |  | `amplitude_v` | 0.9326 |  | recorded |
-| `vco` |  | `pushing_code` | 5 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -405 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.259 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.18 |  | recorded |
+| `loop` |  | `code` | 7 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 326.8 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.92 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.771 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.268 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 61.19 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.525 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.73 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.268 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 83.1 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 61.19 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.268 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 83.1 |  | recorded |
+| `vco` |  | `startup_ns` | 3.448 |  | recorded |
+| `vco` |  | `tail_ma` | 2.969 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9685 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -235.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.73 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.312 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 88.57 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 103.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 81.06 |  | recorded |
@@ -1840,18 +1853,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
-| `duty_det` |  | `tau_ns` | 35 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.909 |  | recorded |
-| `duty_det` |  | `supply_ua` | 40.24 |  | recorded |
 | `ldo` |  | `vref_v` | 1.17 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.417 |  | recorded |
 | `ldo` |  | `dropout_mv` | 293.3 |  | recorded |
@@ -1865,16 +1866,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 23.2 |  | recorded |
 | `ldo` |  | `reference_us` | 23.06 |  | recorded |
 | `ldo` |  | `step_us` | 1.787 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 108.6 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 108.9 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.858 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.1308 |  | recorded |
 | `lf` |  | `r_kohm` | 19.55 |  | recorded |
 | `lf` |  | `cp_pf` | 0.5035 |  | recorded |
 | `lf` |  | `rc_ns` | 9.841 |  | recorded |
-| `lf` |  | `cint_pf` | 46.28 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3442 |  | recorded |
-| `lf` |  | `preset_error_mv` | -1.371 |  | recorded |
+| `lf` |  | `cint_pf` | 33.5 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2697 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.1291 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 240.2 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 223.6 |  | recorded |
@@ -1887,14 +1888,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 8.402 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -23.67 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2569 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.00553 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.007851 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.18 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.1533 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1532 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 5.213 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 5.193 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 5.205 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -13.18 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -1.254 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.214 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -1.236 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.219 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 45.82 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 420.2 |  | recorded |
@@ -1905,17 +1906,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 14.18 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 717.1 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 521.9 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 786.2 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 281.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 509.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 729.8 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 16.34 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2803 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.064 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 938.7 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2890 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.208 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 961.7 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.7 |  | recorded |
@@ -1929,9 +1930,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 20.1 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 96.87 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.003 |  | recorded |
+| `cycles` | power | `power_mw` | 20.32 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 97.29 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.251 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.12 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.12 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 49.51 | reported | stretch |
@@ -1951,27 +1952,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 10 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.799 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 20.42 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 20.42 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 9.021 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.586 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.854 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 21.53 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 21.53 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.299 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.914 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 10 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 360.7 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 49.75 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.785 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.335 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 103.5 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1767 | max 10 | pass |
-| `vco` |  | `startup_ns` | 1.966 |  | recorded |
-| `vco` |  | `tail_ma` | 3.15 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.092 |  | recorded |
-| `vco` |  | `pushing_code` | 10 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -252.7 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.1767 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.4398 |  | recorded |
+| `loop` |  | `code` | 8 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 252.3 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.7 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.771 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.269 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 61.11 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.597 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.1986 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 61.11 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 61.11 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.269 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 83.28 |  | recorded |
+| `vco` |  | `startup_ns` | 2.041 |  | recorded |
+| `vco` |  | `tail_ma` | 3.251 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.11 |  | recorded |
+| `vco` |  | `pushing_code` | 8 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -182 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 0.1986 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 0.6188 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 96.5 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 65.35 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 49.22 |  | recorded |
@@ -2020,18 +2030,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 346 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -2.409 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.001016 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49.04 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | 0.002503 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 33 |  | recorded |
-| `duty_det` |  | `settle_tau` | 7.091 |  | recorded |
-| `duty_det` |  | `supply_ua` | 42.38 |  | recorded |
 | `ldo` |  | `vref_v` | 1.173 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.419 |  | recorded |
 | `ldo` |  | `dropout_mv` | 470.9 |  | recorded |
@@ -2044,17 +2042,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `margin_off_deg` | 59.7 |  | recorded |
 | `ldo` |  | `enable_us` | 21.03 |  | recorded |
 | `ldo` |  | `reference_us` | 20.85 |  | recorded |
-| `ldo` |  | `step_us` | 1.579 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 87.27 |  | recorded |
+| `ldo` |  | `step_us` | 1.58 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 87.69 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.991 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.03357 |  | recorded |
 | `lf` |  | `r_kohm` | 19.56 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4787 |  | recorded |
 | `lf` |  | `rc_ns` | 9.366 |  | recorded |
-| `lf` |  | `cint_pf` | 46.58 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3152 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.1938 |  | recorded |
+| `lf` |  | `cint_pf` | 33.97 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2331 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3917 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9204 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 173.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 150.4 |  | recorded |
@@ -2067,14 +2065,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 2.07 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -5.651 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2878 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.003186 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.004523 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.34 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | 0.2006 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | 0.1999 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 1.538 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | -7.659 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | -7.646 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -3.405 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.72 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | -2.893 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -16.7 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | -2.887 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 325.9 |  | recorded |
@@ -2085,17 +2083,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 6.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 14.6 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 105.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 943.5 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 708.9 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 59.28 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 362.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 481.1 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.65 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 323.7 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 447 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 670.1 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 335.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 476.1 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 699.2 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 15.83 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3028 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.28 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1071 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3122 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.288 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1080 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.4 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 954 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 945.8 |  | recorded |
@@ -2109,9 +2107,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 23.99 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 95.82 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -1.231 |  | recorded |
+| `cycles` | power | `power_mw` | 24.18 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 95.9 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -1.612 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.88 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.88 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 53.09 | reported | stretch |
@@ -2131,27 +2129,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 10 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 3.135 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 5.537 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 5.537 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 10.14 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.321 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 3.215 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 7.285 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 7.285 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 7.033 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.936 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 5 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 462.9 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 49.05 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.607 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.221 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 134.4 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.489 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.259 | max 10 | pass |
-| `vco` |  | `startup_ns` | 3.265 |  | recorded |
-| `vco` |  | `tail_ma` | 2.87 |  | recorded |
-| `vco` |  | `amplitude_v` | 0.9317 |  | recorded |
-| `vco` |  | `pushing_code` | 5 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -404.4 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.259 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.18 |  | recorded |
+| `loop` |  | `code` | 7 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 327.4 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 48.98 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.771 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.269 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 61.11 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.525 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 4.73 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.269 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 83.29 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.771 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.283 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 61.11 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.699 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.269 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 83.29 |  | recorded |
+| `vco` |  | `startup_ns` | 3.072 |  | recorded |
+| `vco` |  | `tail_ma` | 2.962 |  | recorded |
+| `vco` |  | `amplitude_v` | 0.9676 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -231.5 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 4.73 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 5.312 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 88.38 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 109.9 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 83.61 |  | recorded |
@@ -2200,18 +2207,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 346.8 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | 0.03644 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01742 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 49 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 51 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 35 |  | recorded |
-| `duty_det` |  | `settle_tau` | 6.909 |  | recorded |
-| `duty_det` |  | `supply_ua` | 42.76 |  | recorded |
 | `ldo` |  | `vref_v` | 1.171 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.417 |  | recorded |
 | `ldo` |  | `dropout_mv` | 472.9 |  | recorded |
@@ -2223,18 +2218,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `crossover_off_mhz` | 1.088 |  | recorded |
 | `ldo` |  | `margin_off_deg` | 55.56 |  | recorded |
 | `ldo` |  | `enable_us` | 23.02 |  | recorded |
-| `ldo` |  | `reference_us` | 22.92 |  | recorded |
+| `ldo` |  | `reference_us` | 22.94 |  | recorded |
 | `ldo` |  | `step_us` | 1.758 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 106.5 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 107.2 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 1.761 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.1308 |  | recorded |
 | `lf` |  | `r_kohm` | 19.55 |  | recorded |
 | `lf` |  | `cp_pf` | 0.5035 |  | recorded |
 | `lf` |  | `rc_ns` | 9.841 |  | recorded |
-| `lf` |  | `cint_pf` | 46.48 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 3341 |  | recorded |
-| `lf` |  | `preset_error_mv` | -0.8563 |  | recorded |
+| `lf` |  | `cint_pf` | 33.77 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 2551 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.1979 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.76 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 207.1 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 192.4 |  | recorded |
@@ -2247,14 +2242,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 7.006 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -19.65 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2585 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005812 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.008251 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.27 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.1229 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1231 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 5.748 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 3.646 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.66 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -13.12 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.113 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.311 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | -3.094 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 9.32 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.29 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 361.6 |  | recorded |
@@ -2265,17 +2260,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 14.18 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 114.6 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1030 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 717.1 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 98.55 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 746.3 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 521.9 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 44.9 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 405.6 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.2 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 786.2 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 281.2 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 509.8 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 729.8 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 16.34 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 2797 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.065 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 937.7 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 2884 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.209 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 960.8 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.6 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 954.8 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.7 |  | recorded |
@@ -2289,9 +2284,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 21.54 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 93.5 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -0.338 |  | recorded |
+| `cycles` | power | `power_mw` | 21.77 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 93.38 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.2702 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.11 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.11 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 49.06 | reported | stretch |
@@ -2311,27 +2306,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 6.088 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 4.128 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 4.128 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 13.79 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.051 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 6.16 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 3.188 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 3.188 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 12.85 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.981 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 9 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 297.2 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 39.39 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.823 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.207 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 91.26 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.594 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.241 | max 10 | pass |
-| `vco` |  | `startup_ns` | 1.107 |  | recorded |
-| `vco` |  | `tail_ma` | 3.921 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.215 |  | recorded |
-| `vco` |  | `pushing_code` | 8 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -315.1 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.241 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.8305 |  | recorded |
+| `loop` |  | `code` | 7 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 218 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 39.37 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.819 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.17 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 58.14 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.664 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.5681 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 58.14 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 58.14 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.784 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.17 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 79.66 |  | recorded |
+| `vco` |  | `startup_ns` | 1.28 |  | recorded |
+| `vco` |  | `tail_ma` | 4.045 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.248 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -174.1 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.5681 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.3557 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 120.5 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 94.2 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 71.15 |  | recorded |
@@ -2405,16 +2409,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 16.76 |  | recorded |
 | `ldo` |  | `reference_us` | 16.63 |  | recorded |
 | `ldo` |  | `step_us` | 1.208 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 79.04 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 79.45 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.93 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.09079 |  | recorded |
 | `lf` |  | `r_kohm` | 14.46 |  | recorded |
 | `lf` |  | `cp_pf` | 0.3818 |  | recorded |
 | `lf` |  | `rc_ns` | 5.523 |  | recorded |
-| `lf` |  | `cint_pf` | 38.7 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2081 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.465 |  | recorded |
+| `lf` |  | `cint_pf` | 29.3 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1471 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.4774 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 147.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 125.6 |  | recorded |
@@ -2427,14 +2431,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 5.614 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -13.51 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2195 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002446 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003474 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.78 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.2193 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2189 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 7.215 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 4.236 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 4.234 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -10.36 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.352 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 1.486 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.354 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 1.484 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 41.97 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 290.6 |  | recorded |
@@ -2445,17 +2449,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 7.5 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 10.29 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 715.9 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 484.4 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 442.8 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 600.4 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 317.8 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 465.9 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 623.6 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.28 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3771 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.229 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1222 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3888 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.27 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1244 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.8 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 952.8 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 943.1 |  | recorded |
@@ -2469,9 +2473,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 26.38 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 93.29 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -5.28 |  | recorded |
+| `cycles` | power | `power_mw` | 26.59 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 92.73 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -3.483 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.43 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.43 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 54.9 | reported | stretch |
@@ -2491,27 +2495,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.089 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.308 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.308 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 8.465 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.005 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.201 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.339 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.339 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.629 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.03 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 2 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 386.1 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 41.32 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.115 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 122.7 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.542 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.588 |  | recorded |
-| `vco` |  | `tail_ma` | 3.63 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.062 |  | recorded |
-| `vco` |  | `pushing_code` | 2 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -322.6 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `loop` |  | `code` | 6 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 265.3 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 40.47 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.819 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.17 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 58.14 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.589 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 7.409 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.784 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.17 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 79.19 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 58.14 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.784 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.17 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 79.19 |  | recorded |
+| `vco` |  | `startup_ns` | 2.403 |  | recorded |
+| `vco` |  | `tail_ma` | 3.744 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.108 |  | recorded |
+| `vco` |  | `pushing_code` | 6 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -174.8 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 7.409 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.935 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 112 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 147.4 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 126 |  | recorded |
@@ -2585,16 +2598,16 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `enable_us` | 18.17 |  | recorded |
 | `ldo` |  | `reference_us` | 18.06 |  | recorded |
 | `ldo` |  | `step_us` | 1.349 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 96.64 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 97 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 2.323 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
 | `lf` |  | `r_kohm` | 14.45 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4053 |  | recorded |
 | `lf` |  | `rc_ns` | 5.858 |  | recorded |
-| `lf` |  | `cint_pf` | 38.25 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2341 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.2867 |  | recorded |
+| `lf` |  | `cint_pf` | 28.63 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1663 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3287 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 170.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 156.2 |  | recorded |
@@ -2607,14 +2620,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 8.523 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -21.66 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2907 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005397 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.007668 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.42 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.1655 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.1649 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 10.81 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 3.48 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.479 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -18.02 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3787 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.837 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.3862 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 4.825 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 46.44 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 312.1 |  | recorded |
@@ -2625,17 +2638,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 715.2 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 516.3 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 284.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 499.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 654.7 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3534 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.068 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1093 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3644 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.22 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1130 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
@@ -2649,9 +2662,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 25.12 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 90.6 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -0.3262 |  | recorded |
+| `cycles` | power | `power_mw` | 25.37 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 90.66 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -0.1226 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 50.32 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 50.32 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 48.45 | reported | stretch |
@@ -2671,27 +2684,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 6.091 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 2.169 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 2.169 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 12.58 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 2.171 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 6.163 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.68 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.68 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 11.03 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 2.134 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 9 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 296.7 |  | recorded |
+| `loop` |  | `code` | 7 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 217.8 |  | recorded |
 | `loop` |  | `kp_mhz_per_v` | 39.33 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.823 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.207 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 91.08 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.596 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 1.241 | max 10 | pass |
-| `vco` |  | `startup_ns` | 1.007 |  | recorded |
-| `vco` |  | `tail_ma` | 3.926 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.217 |  | recorded |
-| `vco` |  | `pushing_code` | 8 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -207.8 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -1.241 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.8305 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.819 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.172 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 58.05 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.665 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 0.5681 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 58.05 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 58.05 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.785 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.172 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 79.92 |  | recorded |
+| `vco` |  | `startup_ns` | 1.076 |  | recorded |
+| `vco` |  | `tail_ma` | 4.049 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.249 |  | recorded |
+| `vco` |  | `pushing_code` | 7 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -148 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | -0.5681 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | -0.3557 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 120.7 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 97.62 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 73.61 |  | recorded |
@@ -2740,18 +2762,6 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 349.3 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -2.639 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.000877 |  | recorded |
-| `duty_det` |  | `duty_low_pct` | 48.96 |  | recorded |
-| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
-| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
-| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
-| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
-| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
-| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
-| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
-| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
-| `duty_det` |  | `tau_ns` | 19 |  | recorded |
-| `duty_det` |  | `settle_tau` | 7.684 |  | recorded |
-| `duty_det` |  | `supply_ua` | 44.15 |  | recorded |
 | `ldo` |  | `vref_v` | 1.174 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.421 |  | recorded |
 | `ldo` |  | `dropout_mv` | 469.1 |  | recorded |
@@ -2763,18 +2773,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `crossover_off_mhz` | 1.918 |  | recorded |
 | `ldo` |  | `margin_off_deg` | 59.27 |  | recorded |
 | `ldo` |  | `enable_us` | 16.48 |  | recorded |
-| `ldo` |  | `reference_us` | 16.61 |  | recorded |
+| `ldo` |  | `reference_us` | 16.6 |  | recorded |
 | `ldo` |  | `step_us` | 1.189 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 77.08 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 77.3 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 0.893 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 470.1 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | 0.09079 |  | recorded |
 | `lf` |  | `r_kohm` | 14.46 |  | recorded |
 | `lf` |  | `cp_pf` | 0.3818 |  | recorded |
 | `lf` |  | `rc_ns` | 5.523 |  | recorded |
-| `lf` |  | `cint_pf` | 39.14 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 1977 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.4711 |  | recorded |
+| `lf` |  | `cint_pf` | 29.88 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1397 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.4775 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 0.9203 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 124.3 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 104.9 |  | recorded |
@@ -2787,13 +2797,13 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 4.163 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -10.55 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.2426 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.002584 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.003671 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 47.01 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.2983 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2979 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 6.489 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 6.063 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 6.065 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -9.128 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.256 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 5.26 |  | recorded |
 | `static_offset` |  | `static_offset_int_vi_high_ps` | 6.244 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 47.51 |  | recorded |
@@ -2805,17 +2815,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 9 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 10.29 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 109.3 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 980.7 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 715.9 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 65.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 389.4 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 484.4 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 35.41 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 321.4 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 442.8 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 600.4 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 317.8 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 465.9 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 623.6 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.28 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3775 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.228 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1224 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3893 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.27 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1246 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.9 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 953.7 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 943.4 |  | recorded |
@@ -2829,9 +2839,9 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 |---|---|---|---|---|---|
 | `cycles` | cycles_count | `count_error` | 0 | max 0 | pass |
 | `cycles` | cycles_correction | `sign_errors` | 0 | max 0 | pass |
-| `cycles` | power | `power_mw` | 31.54 | max 40 | sign-off corners only |
-| `cycles` |  | `first_error_ps` | 90.66 |  | recorded |
-| `cycles` |  | `warm_error_mhz` | -4.949 |  | recorded |
+| `cycles` | power | `power_mw` | 31.77 | max 40 | sign-off corners only |
+| `cycles` |  | `first_error_ps` | 90.5 |  | recorded |
+| `cycles` |  | `warm_error_mhz` | -3.011 |  | recorded |
 | `duty` | duty_trimmed | `trimmed_pct` | 49.64 | min 48 max 52 | pass |
 | `duty` | duty_trimmed_mismatch | `trimmed_pct` | 49.64 | min 48 max 52 | sign-off corners only |
 | `duty` | duty_untrimmed | `untrimmed_pct` | 53.95 | reported | stretch |
@@ -2851,27 +2861,36 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `duty` |  | `polarity_errors` | 0 |  | recorded |
 | `duty` |  | `polarity_checks` | 8 |  | recorded |
 | `duty` |  | `runs` | 21 |  | recorded |
-| `gm` | gm_margin | `ratio_min` | 4.078 | min 3 | pass |
-| `loop` | lock_typical | `hold_error_ps` | 1.55 | max 25 | sign-off corners only |
-| `loop` | lock_corners | `hold_error_ps` | 1.55 | max 25 | pass |
-| `loop` | model_agreement | `model_error_pct` | 8.38 | max 20 | pass |
-| `loop` |  | `hold_drift_ps` | 1.169 |  | recorded |
+| `gm` | gm_margin | `ratio_min` | 4.19 | min 3 | pass |
+| `loop` | lock_typical | `hold_error_ps` | 1.579 | max 25 | sign-off corners only |
+| `loop` | lock_corners | `hold_error_ps` | 1.579 | max 25 | pass |
+| `loop` | model_agreement | `model_error_pct` | 8.598 | max 20 | pass |
+| `loop` |  | `hold_drift_ps` | 1.061 |  | recorded |
 | `loop` |  | `preset_error_mhz` | 2 |  | recorded |
-| `loop` |  | `code` | 2 |  | recorded |
-| `loop` |  | `ki_mhz_per_v` | 387.4 |  | recorded |
-| `loop` |  | `kp_mhz_per_v` | 41.42 |  | recorded |
-| `vco` | tuning_low | `fmin_ghz` | 3.695 | max 3.9 | pass |
-| `vco` | tuning_high | `fmax_ghz` | 4.117 | min 4.1 | pass |
-| `vco` | band_overlap | `overlap_min_mhz` | 123.1 | min 0 | pass |
-| `vco` | oxide_stress | `stress_v` | 1.541 | max 1.95 | stretch |
-| `vco` | supply_pushing | `pushing_mhz_per_v` | 6.748 | max 10 | pass |
-| `vco` |  | `startup_ns` | 2.493 |  | recorded |
-| `vco` |  | `tail_ma` | 3.617 |  | recorded |
-| `vco` |  | `amplitude_v` | 1.06 |  | recorded |
-| `vco` |  | `pushing_code` | 2 |  | recorded |
-| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -320.1 |  | recorded |
-| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 6.748 |  | recorded |
-| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.684 |  | recorded |
+| `loop` |  | `code` | 6 |  | recorded |
+| `loop` |  | `ki_mhz_per_v` | 266.2 |  | recorded |
+| `loop` |  | `kp_mhz_per_v` | 40.58 |  | recorded |
+| `vco` | tuning_low | `fmin_ghz` | 3.819 | max 3.9 | pass |
+| `vco` | tuning_high | `fmax_ghz` | 4.172 | min 4.1 | pass |
+| `vco` | band_overlap | `overlap_min_mhz` | 58.05 | min 0 | pass |
+| `vco` | oxide_stress | `stress_v` | 1.588 | max 1.95 | stretch |
+| `vco` | supply_pushing | `pushing_mhz_per_v` | 7.409 | max 10 | pass |
+| `vco` |  | `fmin_corner_ghz` | 3.785 |  | recorded |
+| `vco` |  | `fmax_corner_ghz` | 4.172 |  | recorded |
+| `vco` |  | `overlap_corner_mhz` | 79.44 |  | recorded |
+| `vco` |  | `fmin_cold_ghz` | 3.819 |  | recorded |
+| `vco` |  | `fmax_cold_ghz` | 4.179 |  | recorded |
+| `vco` |  | `overlap_cold_mhz` | 58.05 |  | recorded |
+| `vco` |  | `fmin_hot_ghz` | 3.785 |  | recorded |
+| `vco` |  | `fmax_hot_ghz` | 4.172 |  | recorded |
+| `vco` |  | `overlap_hot_mhz` | 79.44 |  | recorded |
+| `vco` |  | `startup_ns` | 2.311 |  | recorded |
+| `vco` |  | `tail_ma` | 3.73 |  | recorded |
+| `vco` |  | `amplitude_v` | 1.106 |  | recorded |
+| `vco` |  | `pushing_code` | 6 |  | recorded |
+| `vco` |  | `pushing_vdd_signed_mhz_per_v` | -166.4 |  | recorded |
+| `vco` |  | `pushing_regulated_signed_mhz_per_v` | 7.409 |  | recorded |
+| `vco` |  | `pushing_ideal_signed_mhz_per_v` | 7.935 |  | recorded |
 | `bias` |  | `ib_tail_ua` | 111.6 |  | recorded |
 | `bias` |  | `ib_div1_ua` | 167.6 |  | recorded |
 | `bias` |  | `ib_div2_ua` | 132 |  | recorded |
@@ -2882,7 +2901,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `bias` |  | `ib_det_ua` | 36.15 |  | recorded |
 | `bias` |  | `ib_mon_ua` | 18.18 |  | recorded |
 | `bias` |  | `disabled_na` | 3.879 |  | recorded |
-| `bias` |  | `startup_ns` | 192.3 |  | recorded |
+| `bias` |  | `startup_ns` | 192.4 |  | recorded |
 | `bias` |  | `ib_ldo_ua` | 36.15 |  | recorded |
 | `bias` |  | `vref_v` | 1.183 |  | recorded |
 | `bias` |  | `vref_line_mv` | 0.3982 |  | recorded |
@@ -2943,18 +2962,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `ldo` |  | `crossover_off_mhz` | 1.402 |  | recorded |
 | `ldo` |  | `margin_off_deg` | 55.43 |  | recorded |
 | `ldo` |  | `enable_us` | 18.17 |  | recorded |
-| `ldo` |  | `reference_us` | 18.18 |  | recorded |
+| `ldo` |  | `reference_us` | 18.15 |  | recorded |
 | `ldo` |  | `step_us` | 1.324 |  | recorded |
-| `ldo` |  | `undershoot_mv` | 95.15 |  | recorded |
+| `ldo` |  | `undershoot_mv` | 95.57 |  | recorded |
 | `ldo` |  | `load_shift_mv` | 2.199 |  | recorded |
 | `lf` |  | `vp_rest_mv` | 469.9 |  | recorded |
 | `lf` |  | `vp_rest_error_mv` | -0.08211 |  | recorded |
 | `lf` |  | `r_kohm` | 14.45 |  | recorded |
 | `lf` |  | `cp_pf` | 0.4053 |  | recorded |
 | `lf` |  | `rc_ns` | 5.858 |  | recorded |
-| `lf` |  | `cint_pf` | 38.66 |  | recorded |
-| `lf` |  | `preset_settle_ns` | 2200 |  | recorded |
-| `lf` |  | `preset_error_mv` | 0.3083 |  | recorded |
+| `lf` |  | `cint_pf` | 29.17 |  | recorded |
+| `lf` |  | `preset_settle_ns` | 1559 |  | recorded |
+| `lf` |  | `preset_error_mv` | 0.3293 |  | recorded |
 | `lf` |  | `hold_leakage_pa` | 10.79 |  | recorded |
 | `pfd` |  | `reset_pulse_up_ps` | 149.8 |  | recorded |
 | `pfd` |  | `reset_pulse_dn_ps` | 136.4 |  | recorded |
@@ -2967,14 +2986,14 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `pfd` |  | `charge_zero_fc` | 7.706 |  | recorded |
 | `pfd` |  | `static_offset_ps` | -19.69 |  | recorded |
 | `pump_off` |  | `vp_move_mv` | 0.3119 | max 5 | pass |
-| `pump_off` |  | `vi_move_mv` | 0.005743 | max 5 | pass |
+| `pump_off` |  | `vi_move_mv` | 0.00816 | max 5 | pass |
 | `pump_off` |  | `up_duty_pct` | 46.79 |  | recorded |
-| `static_offset` |  | `charge_int_zero_fc` | -0.2057 |  | recorded |
+| `static_offset` |  | `charge_int_zero_fc` | -0.2052 |  | recorded |
 | `static_offset` |  | `charge_prop_zero_fc` | 11.5 |  | recorded |
-| `static_offset` |  | `static_offset_int_ps` | 3.897 |  | recorded |
+| `static_offset` |  | `static_offset_int_ps` | 3.901 |  | recorded |
 | `static_offset` |  | `static_offset_prop_ps` | -17.72 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.6393 |  | recorded |
-| `static_offset` |  | `static_offset_int_vi_high_ps` | 6.49 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_low_ps` | 0.6495 |  | recorded |
+| `static_offset` |  | `static_offset_int_vi_high_ps` | 6.486 |  | recorded |
 | `tspc_div8` |  | `ratio` | 8 | min 7.99 max 8.01 | pass |
 | `tspc_div8` |  | `current_ua` | 51.92 |  | recorded |
 | `tspc_div8` |  | `delay_ps` | 277.5 |  | recorded |
@@ -2985,17 +3004,17 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `tspc_half` |  | `fmax_ghz` | 10 |  | recorded |
 | `varactor` |  | `bank_step_min_ff` | 9.932 | min 0 | pass |
 | `varactor` |  | `c_small_ff_low` | 116.2 |  | recorded |
-| `varactor` |  | `c_large_ff_low` | 1045 |  | recorded |
+| `varactor` |  | `c_large_ff_low` | 715.2 |  | recorded |
 | `varactor` |  | `c_small_ff_mid` | 101.8 |  | recorded |
-| `varactor` |  | `c_large_ff_mid` | 784.1 |  | recorded |
+| `varactor` |  | `c_large_ff_mid` | 516.3 |  | recorded |
 | `varactor` |  | `c_small_ff_high` | 47.15 |  | recorded |
-| `varactor` |  | `c_large_ff_high` | 425.1 |  | recorded |
-| `varactor` |  | `bank_code0_ff` | 566.4 |  | recorded |
-| `varactor` |  | `bank_code15_ff` | 721.8 |  | recorded |
+| `varactor` |  | `c_large_ff_high` | 284.1 |  | recorded |
+| `varactor` |  | `bank_code0_ff` | 499.3 |  | recorded |
+| `varactor` |  | `bank_code15_ff` | 654.7 |  | recorded |
 | `varactor` |  | `bank_step_max_ff` | 11.71 |  | recorded |
-| `vco_tank` |  | `tail_ua` | 3521 |  | recorded |
-| `vco_tank` |  | `freq_ghz` | 4.07 |  | recorded |
-| `vco_tank` |  | `amplitude_mv` | 1091 |  | recorded |
+| `vco_tank` |  | `tail_ua` | 3631 |  | recorded |
+| `vco_tank` |  | `freq_ghz` | 4.222 |  | recorded |
+| `vco_tank` |  | `amplitude_mv` | 1128 |  | recorded |
 | `vi_mon` |  | `trip_low_mv` | 247.7 | min 200 | pass |
 | `vi_mon` |  | `trip_high_mv` | 954.6 | max 1000 | pass |
 | `vi_mon` |  | `release_high_mv` | 934.4 |  | recorded |
@@ -3005,7 +3024,7 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 
 ## Cell state
 
-The cells at the start of the run, commit `b41ead0`.
+The cells at the start of the run, commit `b01d389`.
 
 | Cell | SHA-256 (first 12) |
 |---|---|
@@ -3018,12 +3037,12 @@ The cells at the start of the run, commit `b41ead0`.
 | `cp.spice` | 08593e48d1d6 |
 | `duty_det.spice` | 3f0787eb957e |
 | `ldo.spice` | bec0489df99e |
-| `lf_int.spice` | e2872dc8c450 |
+| `lf_int.spice` | 6d8ec3bf2d18 |
 | `lf_prop.spice` | 35d97a6dcd86 |
 | `pfd.spice` | db054c2dbb5f |
-| `tomvara.spice` | 5548e3552b40 |
+| `tomvara.spice` | 80ebcff48ae5 |
 | `tspc_div8.spice` | 831705e95e15 |
 | `tspc_half.spice` | 15523b467b92 |
-| `vco_tail.spice` | 3985d2c52369 |
-| `vco_tank.spice` | afc97f427760 |
+| `vco_tail.spice` | 6ce5b04e4d59 |
+| `vco_tank.spice` | e209ce4080b3 |
 | `vi_mon.spice` | 60ed4b18c74c |

@@ -274,5 +274,6 @@ The drawn tank, 134.6 by 88.7 um inside its substrate ring. The 70.0 by 56.4 um 
 - The regulator's line of `vref` is set by the bandgap's devices; 16 samples of the kit's mismatch models give a sigma of 3.2 % (37.7 mV), which moves `vosc` about 45 mV a sigma, and no trim is built (bias cell note).
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise, as described above. The jitter of a noiseless transient is never given as random jitter here.
 - The logic's power is from OpenSTA at typical with the activity of one logic-bench case, and its parasitics from the flow's own extraction.
-- The pump cell's up and down currents, forced at 0.25 V, mismatch by 8.8 to 34.0 % over the 16 crossings and vertices (crossings record on b41ead0), against the architecture's 5 % budget. The proportional pump rests near 0.47 V and the integral pump's lower trip is 0.248 V, and the spur rows with mismatch meet their limit at the corners.
+- The pump cell's up and down currents, forced at 0.25 V, mismatch by 8.8 to 34.0 % over the 16 crossings and vertices (crossings record on b01d389), against the architecture's 5 % budget. The proportional pump rests near 0.47 V and the integral pump's lower trip is 0.248 V, and the spur rows with mismatch meet their limit at the corners.
+- At the crossing `slow_rc_low` (ss, 1.71 V, 125 C, low passives), outside the sign-off corners, the supply pushing is 10.29 MHz/V against the specification's 10 (crossings record on b01d389).
 - The model bench takes 476 to 517 CPU-s a corner in CI on two CPUs (b01d389), against the architecture's 5 CPU-minutes.
