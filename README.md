@@ -101,7 +101,7 @@ Single benches while designing:
 | `signoff sim signoff/tomvara.toml model --corner tt` | one sign-off bench through signoff |
 | `python3 -m tomvara.oscillator` | the tank's drift table on one code at -40, 27 and 125 C |
 | `TOMVARA_CORNER=slow_cold python3 benches/ldo.py` | the regulator's bench with the oscillator as its load at ss, 1.71 V and -40 C and at both temperature ends; `make CORNER=tt ldo` is its block deck with the enable transient |
-| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The record is one run of everything at all 16 points on b01d389 on four CPUs, stopped with 11 of its runs unfinished (named in the record): every finished run met but the pump's block deck, whose up/dn mismatch at 0.25 V is over the architecture's 5 % at every point, and `supply_pushing` at `slow_rc_low` (10.29 MHz/V against 10) |
+| `make crossings` | every block deck and the row benches `vco`, `gm`, `duty`, `loop` and `cycles` once at each crossing and vertex, recorded in `doc/crossings.md`; `CORNERS` picks a subset, and `tools/crossings.py --benches` some benches. The record is one run of everything at all 16 points on b01d389 on four CPUs, stopped with 7 of its runs unfinished (named in the record): every finished run met but the pump's block deck, whose up/dn mismatch at 0.25 V is over the architecture's 5 % at every point, and `supply_pushing` at `slow_rc_low` (10.29 MHz/V against 10) |
 | `make flow` | the stock OpenROAD flow on the control logic, outputs in `build/flow` (`doc/flow.md`) |
 | `make ramp` | the ramp studies of the datasheet from a model bench run's parameters (`doc/ramp.png`) |
 | `make hold` | the whole transistor deck (`benches/cycles.py`) at each temperature end on the code that the model's search and lock picked at the other, from the vi that code needs there, at tt, slow and fast, outside CI (`doc/hold.md`; about 20 minutes on two CPUs once the model parameters exist) |

@@ -8,7 +8,7 @@ Row benches are judged against the specification's rows that apply at every corn
 
 The run started 2026-12-25 06:45 UTC on commit `b01d389` and ran at most 4 ngspice processes at once. CPU time is user plus system time of each run and its ngspice children.
 
-The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `tt_1v89_hot`, `duty_det` at `ff_1v89_cold`, `duty_det` at `slow_rc_low`, `duty_det` at `ss_1v71_cold`, `duty_det` at `ss_1v71_hot`, `duty_det` at `ss_1v89_cold`, `duty_det` at `ss_1v89_hot`, `duty_det` at `tt_1v71_cold`, `duty_det` at `tt_1v71_hot`, `duty_det` at `tt_1v89_cold`, `duty_det` at `tt_1v89_hot`.
+The record is rewritten after every run. When this copy was written these runs had not finished: `loop` at `tt_1v89_hot`, `duty_det` at `ss_1v89_cold`, `duty_det` at `ss_1v89_hot`, `duty_det` at `tt_1v71_cold`, `duty_det` at `tt_1v71_hot`, `duty_det` at `tt_1v89_cold`, `duty_det` at `tt_1v89_hot`.
 
 | Corner | Kind | Process | Supply (V) | Junction (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|---|
@@ -35,19 +35,19 @@ The record is rewritten after every run. When this copy was written these runs h
 |---|---|---|---|---|
 | `slow_cold` | 20 | 1 | 0 | 30.3 |
 | `fast_hot` | 20 | 1 | 0 | 29.9 |
-| `slow_rc_low` | 18 | 2 | 0 | 25.8 |
+| `slow_rc_low` | 19 | 2 | 0 | 30.9 |
 | `fast_rc_high` | 20 | 1 | 0 | 37.3 |
 | `tt_1v71_cold` | 19 | 1 | 0 | 26.4 |
 | `tt_1v71_hot` | 19 | 1 | 0 | 24.5 |
 | `tt_1v89_cold` | 19 | 1 | 0 | 27.4 |
 | `tt_1v89_hot` | 18 | 1 | 0 | 20.0 |
-| `ss_1v71_cold` | 19 | 1 | 0 | 25.1 |
-| `ss_1v71_hot` | 19 | 1 | 0 | 23.9 |
+| `ss_1v71_cold` | 20 | 1 | 0 | 30.2 |
+| `ss_1v71_hot` | 20 | 1 | 0 | 29.3 |
 | `ss_1v89_cold` | 19 | 1 | 0 | 26.7 |
 | `ss_1v89_hot` | 19 | 1 | 0 | 25.2 |
 | `ff_1v71_cold` | 20 | 1 | 0 | 34.5 |
 | `ff_1v71_hot` | 20 | 1 | 0 | 29.3 |
-| `ff_1v89_cold` | 19 | 1 | 0 | 30.0 |
+| `ff_1v89_cold` | 20 | 1 | 0 | 37.9 |
 | `ff_1v89_hot` | 20 | 1 | 0 | 31.1 |
 
 ## Runs not met
@@ -610,6 +610,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 21 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.952 |  | recorded |
+| `duty_det` |  | `supply_ua` | 41.29 |  | recorded |
 | `ldo` |  | `vref_v` | 1.193 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.446 |  | recorded |
 | `ldo` |  | `dropout_mv` | 264.5 |  | recorded |
@@ -1676,6 +1688,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 340 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -4.232 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.000885 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.18 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.14 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0375 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 33 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.545 |  | recorded |
+| `duty_det` |  | `supply_ua` | 38.64 |  | recorded |
 | `ldo` |  | `vref_v` | 1.173 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.419 |  | recorded |
 | `ldo` |  | `dropout_mv` | 291.2 |  | recorded |
@@ -1853,6 +1877,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 341.5 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -1.277 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.01749 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 49.02 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 51.02 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | -0.0125 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0325 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.009997 |  | recorded |
+| `duty_det` |  | `tau_ns` | 35 |  | recorded |
+| `duty_det` |  | `settle_tau` | 6.909 |  | recorded |
+| `duty_det` |  | `supply_ua` | 40.24 |  | recorded |
 | `ldo` |  | `vref_v` | 1.17 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.417 |  | recorded |
 | `ldo` |  | `dropout_mv` | 293.3 |  | recorded |
@@ -2762,6 +2798,18 @@ The cells' state at the time of the run shows in the row benches' figures at eac
 | `cp` |  | `dn_high_ua` | 349.3 |  | recorded |
 | `cp` |  | `mismatch_high_pct` | -2.639 |  | recorded |
 | `cp` |  | `leakage_off_na` | 0.000877 |  | recorded |
+| `duty_det` |  | `duty_low_pct` | 48.96 |  | recorded |
+| `duty_det` |  | `duty_high_pct` | 50.98 |  | recorded |
+| `duty_det` |  | `out_low_chop0` | 0 |  | recorded |
+| `duty_det` |  | `out_low_chop1` | 0 |  | recorded |
+| `duty_det` |  | `out_high_chop0` | 1 |  | recorded |
+| `duty_det` |  | `out_high_chop1` | 1 |  | recorded |
+| `duty_det` |  | `offset_chop0_pct` | 0.002497 |  | recorded |
+| `duty_det` |  | `offset_chop1_pct` | 0.0225 |  | recorded |
+| `duty_det` |  | `offset_pct` | 0.0125 |  | recorded |
+| `duty_det` |  | `tau_ns` | 19 |  | recorded |
+| `duty_det` |  | `settle_tau` | 7.684 |  | recorded |
+| `duty_det` |  | `supply_ua` | 44.15 |  | recorded |
 | `ldo` |  | `vref_v` | 1.174 |  | recorded |
 | `ldo` |  | `vosc_v` | 1.421 |  | recorded |
 | `ldo` |  | `dropout_mv` | 469.1 |  | recorded |
