@@ -29,8 +29,8 @@ xvarap vi accp vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
 + ad=14.355 as=14.355 pd=105.38 ps=105.38 $ as large as the inversion half, whose ratio to it sets how much drift cancels
 xvaran vi accn vi vi sky130_fd_pr__pfet_01v8 w=49.5 l=0.5 nf=11
 + ad=14.355 as=14.355 pd=105.38 ps=105.38 $ as large as the inversion half, whose ratio to it sets how much drift cancels
-* 3.6 pF a side, 16 times the device's oxide, so the device keeps 94 % of its
-* swing. The met3 bottom plates and their 40 fF to the substrate sit on the
+* 3.6 pF a side, about 20 times the 11 fingers' 0.13 to 0.19 pF at their bias,
+* so the device keeps about 95 % of its swing. The met3 bottom plates and their 40 fF to the substrate sit on the
 * gate node, off the tank.
 xcoupp0 outp accp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoupp1 outp accp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
