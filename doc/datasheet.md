@@ -112,7 +112,7 @@ The band search holds vi at its preset with the pumps off. It counts `fb_half` e
 
 Lock is declared after 4 windows in a row within one count of the window, with neither vi flag seen. From then on the detector keeps a running difference of `fb_half` against `ref_half` and drops lock when that difference spreads by 2 counts (four feedback slips) or when `vi_hi` or `vi_lo` is seen. The cause is kept in STATUS bits 7 to 9. The sequencer never searches again by itself, so the bank code never moves under traffic. A host that sees a sticky loss of lock must write restart to search again. The restart turns the oscillator off, so `fclk` stops for about 220 us.
 
-From reset release to the lock flag the model gives 189.6 us (`cold_start`), the same at every corner because every wait is a fixed count. The worst case is the lowest reference (121.875 MHz), where each cycle is longest. The logic bench reaches READY in about 13700 `ref_half` cycles (219 us at 125 MHz).
+From reset release to the lock flag the model gives 222.2 us (`cold_start`), the same at every corner because every wait is a fixed count. The worst case is the lowest reference (121.875 MHz), where each cycle is longest. The logic bench reaches READY in about 13700 `ref_half` cycles (219 us at 125 MHz).
 
 ## Performance
 

@@ -92,27 +92,27 @@ The worst ramp's trajectory (time, temperature, vi, vp and phase error every 256
 
 Some behaviour of these rows is not obvious:
 - The sequencer never searches again once it is ready, so the code is held through a ramp and `ramp_code_changes` is 0 by construction. A ramp that runs out of integral range shows as an unlock, and as slips once the proportional path cannot hold the frequency either.
-- The pumps' currents are held up to the rails in the model, which has no compliance limit. A negative `ramp_headroom_v` therefore marks a ramp that has already failed, not a figure to trust.
+- The pumps' currents are held up to the rails in the model, which has no compliance limit. `ramp_headroom_v` is the worst ramp's vi distance from either rail less the 0.4 V the pumps are taken to need. A negative figure marks a stretch of ramp over which the model's pump currents are no longer to be trusted; it is not an unlock, which the monitor's trips decide.
 - The lock detector is stepped only where its outputs can change. Stretches in which it is locked and sees one edge a cycle and quiet flags are passed over, and so is the tail of a ramp that holds a monitor flag to its end after lock was lost. `tests/test_model_bench.py` compares this against stepping every cycle.
 
 ## Results
 
-The model's rows at each corner, from bench `model` (`signoff sim signoff/tomvara.toml model --corner CORNER` at tt and slow, `TOMVARA_CORNER=fast python3 benches/model.py` with one ngspice run at a time at fast). Every figure comes from the model fitted to that corner's schematic runs.
+The model's rows at each corner, from bench `model` in the sign-off run through the CI script on a clean clone of commit b01d389, on two CPUs. Every figure comes from the model fitted to that corner's transistor runs at -40, 27 and 125 C.
 
 | Row | Specification's limit | tt | slow | fast |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (`bw_mhz`) | 1.4 to 2.6 MHz | 1.58 to 2.21 | 1.61 to 2.50 | 1.48 to 1.94 |
-| peaking (`peaking_db`) | at most 1.5 dB | 0.88 | 0.72 | 1.14 |
-| search_centre (`search_vint_offset_v`) | at most 0.2 V | 0.055 | 0.063 | 0.945 |
+| bandwidth_low, bandwidth_high (`bw_mhz`) | 1.4 to 2.6 MHz | 1.65 to 2.12 | 1.69 to 2.16 | 1.65 to 2.09 |
+| peaking (`peaking_db`) | at most 1.5 dB | 0.76 | 0.63 | 0.97 |
+| search_centre (`search_vint_offset_v`) | at most 0.2 V | 0.065 | 0.070 | 0.066 |
 | search_out_of_range (`out_of_range_misses`) | 0 | 0 | 0 | 0 |
-| integral_cover (`int_cover_ratio`) | at least 1 | 0.79 | 0.67 | 0.95 |
-| ramp_unlocks | 0 | 37 | 52 | 11 |
+| integral_cover (`int_cover_ratio`) | at least 1 | 1.52 | 1.23 | 1.90 |
+| ramp_unlocks | 0 | 0 | 0 | 0 |
 | ramp_slips | 0 | 0 | 0 | 0 |
 | ramp_code_changes | 0 | 0 | 0 | 0 |
-| ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.40 | -0.40 | 0.099 |
-| cold_start (`cold_start_lock_us`, stretch) | reported | 189.6 | 189.6 | 189.6 |
+| ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.003 | -0.053 | 0.043 |
+| cold_start (`cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 |
 
-The integral range falls short of half a bank step plus the drift at every corner, so the ramps run vi past the monitor's trip and raise the flag. At fast the bank does not reach above 4.06 GHz at 125 C, so the four references from 127.54 MHz up end in cal_fail there (`search_failures` = 4). Each counts in `search_centre` as the larger of the centre's distances to the rails (vdd/2 while the centre was vdd/2, 1.29 V at fast now) and as one unlock for its ramp from 125 C.
+The integral range covers half a bank step plus the drift from -40 to 125 C at every corner, with slow the tightest (1.23). Every ramp therefore holds the code searched at its start with vi inside the monitor's trips: no unlock, no slip. No reference inside the range ends its search in cal_fail at any temperature, since each would count in `search_centre` as the centre's distance to the farther rail. At tt and slow the worst ramp takes vi 3 and 53 mV nearer a rail than the pumps' 0.4 V, still inside the monitor's trips. `cold_start` is the same at every corner because every wait of the sequencer is a fixed count; the worst case is the lowest reference (121.875 MHz), where each cycle is longest.
 
 ## Settling run against the model
 
