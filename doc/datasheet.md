@@ -166,7 +166,7 @@ Every figure in this table comes from one run of the project's whole sign-off th
 | model_agreement (`loop.model_error_pct`) | at most 20 % | 11.3 | 6.5 | 11.0 | loop, settling run and model | met |
 | power (`cycles.power_mw`) | at most 40 mW | 22.47 |  |  | cycles, extracted tank | met |
 | logic_power (`flow.power_mw`, stretch) | reported | 2.22 |  |  | flow, routed logic | reported |
-| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.48 |  |  | cycles and flow | met |
+| power_total_mw (goal, power plus logic_power) | at most 40 mW | 24.69 |  |  | cycles and flow | met |
 | logic_bench (`logic.failures`) | at most 0 | 0 | | | logic | met |
 | logic_cases (`logic.cases`) | at least 8 | 36 | | | logic | met |
 | reset_unknowns (`reset.unknown_outputs`) | at most 0 | 0 | | | reset | met |
