@@ -90,7 +90,7 @@ The tests draw and extract the tank, run the project's own pytest cases, then th
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of b01d389 on two CPUs (`taskset -c 0,1 bash .ci/run`, empty HOME) `make check` passed in 103 minutes, with 179.9 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The targets are 30 minutes on 8 CPUs and 100 on two. Both are missed on this code (the 8-CPU one not measured), and they stay open under the pending key `ci-time`.
+`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. `.ci/run` installs the Python packages (`requirements.txt`) and Icarus if it is missing, prints the pending list, runs `make check` and prints each bench's wall and CPU time by run and in total (`tools/ci_cost.py`). On a clean clone of b01d389 on two CPUs (`taskset -c 0,1 bash .ci/run`, empty HOME) `make check` passed in 103 minutes, with 179.9 CPU-minutes of benches, and on 8 CPUs in 35 minutes on 6222bf7 (`doc/ci_cost.md`). The same benches on cbc248c took 197 minutes and 342.2 CPU-minutes on a host that ran each bench 1.9 to 2.4 times as long, past CI's 120-minute stop. The targets are 30 minutes on 8 CPUs and 100 on two. Both are missed on this code (the 8-CPU one not measured), and they stay open under the pending key `ci-time`.
 
 Single benches while designing:
 

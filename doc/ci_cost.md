@@ -307,3 +307,22 @@ On b01d389 on two CPUs (the same set-up, clean clone, started 06:45 UTC, with `m
 | `flow` | 765, on two threads |
 
 The benches took 179.9 CPU-minutes against 121.7 on b41ead0. The `vco` bench rose from 80 to 91 CPU-s a run to 178 to 202, of which the band at -40 and 125 C accounts for a fifth by the bench's own measurement at tt, the model bench from 292 to 312 to 476 to 517, and the cycles and loop benches by about a third. The rest of the rise is not yet traced. The run is 3 minutes over the target of 100 minutes on two CPUs and 17 inside CI's 120-minute stop.
+
+On cbc248c on two CPUs (the same set-up, clean clone, started 18:45 UTC, nothing else running on the machine's eight CPUs), `make check` passed in 197 minutes. Both sign-offs gave SIGNOFF PASS, and 816 pytest cases passed. cbc248c changes documents only, so its benches and cells are those of b01d389. The host reads as an Intel Xeon at 2.00 GHz.
+
+| Part | Minutes |
+|---|---|
+| IP's benches (spec) | 147.7 |
+| IP's faults, with the block decks beside them | 46.9 |
+
+| Bench | CPU-s a run, cbc248c | CPU-s a run, b01d389 |
+|---|---|---|
+| `pump` | 85 to 172 | 50 to 79 |
+| `duty` | 84 to 165 | 57 to 117 |
+| `model` | 867 to 1053, and 882 to 1035 for its fault's runs | 476 to 517, and 442 to 483 |
+| `loop` | 454 to 562 | 283 to 314 |
+| `cycles` | 758 to 870 | 367 to 490 |
+| `vco` | 405 to 525 | 178 to 202 |
+| `flow` | 1694, on two threads | 765 |
+
+The benches took 342.2 CPU-minutes, against 179.9 for the same benches on b01d389. Every bench took 1.9 to 2.4 times its CPU time there. The code did not change, so the host is slower. On a two-core host of this speed the CI takes 197 minutes, 77 past its 120-minute stop.
