@@ -112,7 +112,7 @@ The model's rows at each corner, from bench `model` in the sign-off run through 
 | ramp_headroom (`ramp_headroom_v`, stretch) | reported | -0.003 | -0.053 | 0.043 |
 | cold_start (`cold_start_lock_us`, stretch) | reported | 222.2 | 222.2 | 222.2 |
 
-The integral range covers half a bank step plus the drift from -40 to 125 C at every corner, with slow the tightest (1.23). Every ramp therefore holds the code searched at its start with vi inside the monitor's trips: no unlock, no slip. No reference inside the range ends its search in cal_fail at any temperature, since each would count in `search_centre` as the centre's distance to the farther rail. At tt and slow the worst ramp takes vi 3 and 53 mV nearer a rail than the pumps' 0.4 V, still inside the monitor's trips. `cold_start` is the same at every corner because every wait of the sequencer is a fixed count; the worst case is the lowest reference (121.875 MHz), where each cycle is longest.
+The integral range covers half a bank step plus the drift from -40 to 125 C at every corner, with slow the tightest (1.23). Every ramp therefore holds the code searched at its start with vi inside the monitor's trips: no unlock, no slip. No reference inside the range ends its search in cal_fail at any temperature, since each would count in `search_centre` as the centre's distance to the farther rail. At tt and slow the worst ramp takes vi 3 and 53 mV nearer a rail than the pumps' 0.4 V. The datasheet's section on start-up and calibration gives what makes up `cold_start`.
 
 ## Settling run against the model
 
